@@ -1,0 +1,28 @@
+# docap.tcl --
+#
+#	Characterisation of sky130A standard cells with ngspice: input-pin
+#	capacitance, NLDM delay tables, logic function and arcs, Liberty views
+#	and comparison against the kit's shipped tables.
+#
+#	The package is one file per concern (kit, netlist, deck, ngspice,
+#	measure, arcs, fit, liberty, compare, sta); this file loads them and
+#	holds the user-level commands that parse keyed arguments once and call
+#	into the work.
+
+package require Tcl 8.6
+package require sha256
+
+namespace eval ::docap {
+    variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable libdir [file join $home lib docap]
+    variable version 0.1
+    namespace export kit cells pincap delay write_liberty compare arcs function
+}
+
+foreach ::docap::_f {util liberty kit netlist deck ngspice arcs measure fit analytic compare sta commands} {
+    set ::docap::_p [file join $::docap::libdir $::docap::_f.tcl]
+    if {[file exists $::docap::_p]} { source $::docap::_p }
+}
+unset ::docap::_f ::docap::_p
+
+package provide docap $::docap::version

@@ -1,0 +1,314 @@
+# kit.tcl --
+#
+#	The process kit: where the models, cell netlists and shipped Liberty
+#	files of a PDK/library/corner are, and what the shipped Liberty header
+#	says (units, thresholds, driver waveform, nominal conditions). The
+#	shipped tables are read for their grids only.
+
+namespace eval ::docap::kit {
+    namespace export open current cellnames fullname grid
+    variable current {}
+    variable cellnames_cache [dict create]
+}
+
+# docap::kit::open --
+#
+#	Resolve a kit and make it the current one.
+#
+# Arguments:
+#	opts	dict: pdk lib corner netlist pdk_root temp vdd
+#
+# Results:
+#	The kit dict: pdk, lib, corner, netlist, pdk_root, model_lib,
+#	model_section, cell_spice, liberty, temp, vdd, units and thresholds,
+#	driver_waveform, mag_dir, magicrc.
+
+proc ::docap::kit::open {opts} {
+    variable current
+    set root [dict get $opts pdk_root]
+    if {$root eq ""} {
+        set root [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    }
+    set pdk [dict get $opts pdk]
+    set lib [dict get $opts lib]
+    set corner [dict get $opts corner]
+    set netlist [dict get $opts netlist]
+    if {$netlist ni {spice magic}} {
+        return -code error "docap::kit: unknown netlist \"$netlist\", must be spice or magic"
+    }
+    set pdkdir [file join $root $pdk]
+    if {![file isdirectory $pdkdir]} {
+        set have [lsort [glob -nocomplain -tails -directory $root -type d *]]
+        return -code error "docap::kit: unknown pdk \"$pdk\": no folder $pdkdir (have: [join $have {, }])"
+    }
+    set libdir [file join $pdkdir libs.ref $lib]
+    if {![file isdirectory $libdir]} {
+        set have [lsort [glob -nocomplain -tails -directory [file join $pdkdir libs.ref] -type d *]]
+        return -code error "docap::kit: unknown lib \"$lib\": no folder $libdir (have: [join $have {, }])"
+    }
+    set modlib [file join $pdkdir libs.tech combined sky130.lib.spice]
+    if {![file exists $modlib]} {
+        return -code error "docap::kit: model library not found: $modlib"
+    }
+    set cellspice [file join $libdir spice $lib.spice]
+    if {![file exists $cellspice]} {
+        return -code error "docap::kit: cell netlist not found: $cellspice"
+    }
+    # The corner: a full Liberty corner name (tt_025C_1v80) or a process
+    # corner (tt, ss, ff, sf, fs) with the nominal conditions given by
+    # -temp/-vdd or, for tt, the kit's nominal Liberty.
+    set libs [glob -nocomplain -tails -directory [file join $libdir lib] ${lib}__*.lib]
+    set names {}
+    foreach l $libs {
+        regexp "^${lib}__(.*)\\.lib\$" $l -> c
+        if {![string match *ccsnoise* $c]} { lappend names $c }
+    }
+    set temp [dict get $opts temp]
+    set vdd [dict get $opts vdd]
+    set section ""
+    set libname ""
+    if {$corner in $names} {
+        set libname $corner
+        set section [string range $corner 0 1]
+    } elseif {$corner in {tt ss ff sf fs}} {
+        set section $corner
+        set cands {}
+        foreach c [lsort $names] {
+            if {![string match ${corner}_* $c]} continue
+            lassign [CornerConditions $c] ct cv
+            if {$temp ne "" && abs($ct - $temp) > 1e-9} continue
+            if {$vdd ne "" && abs($cv - $vdd) > 1e-9} continue
+            lappend cands $c
+        }
+        if {$corner eq "tt" && $temp eq "" && $vdd eq "" && "tt_025C_1v80" in $cands} {
+            set cands tt_025C_1v80
+        }
+        if {[llength $cands] == 1} {
+            set libname [lindex $cands 0]
+        } elseif {[llength $cands] > 1} {
+            return -code error "docap::kit: corner \"$corner\" is ambiguous in $lib: [join $cands {, }]; give -temp and -vdd or a full corner name"
+        } elseif {$temp eq "" || $vdd eq ""} {
+            return -code error "docap::kit: no shipped Liberty for corner \"$corner\" of $lib (looked for [file join $libdir lib ${lib}__${corner}_*.lib]); give -temp and -vdd explicitly"
+        }
+    } else {
+        return -code error "docap::kit: unknown corner \"$corner\", must be one of tt ss ff sf fs or [join [lsort $names] {, }]"
+    }
+    # Header of the shipped Liberty: the one of the corner, or the nominal
+    # one for grids and thresholds when the corner has none.
+    set hdrlib [expr {$libname ne "" ? $libname : "tt_025C_1v80"}]
+    set libpath [file join $libdir lib ${lib}__$hdrlib.lib]
+    if {![file exists $libpath]} {
+        return -code error "docap::kit: shipped Liberty not found: $libpath"
+    }
+    set kit [dict create pdk $pdk lib $lib corner $corner netlist $netlist \
+        pdk_root $root pdkdir $pdkdir libdir $libdir \
+        model_lib $modlib model_section $section cell_spice $cellspice \
+        liberty $libpath liberty_corner $libname \
+        mag_dir [file join $libdir mag] \
+        magicrc [file join $pdkdir libs.tech magic $pdk.magicrc]]
+    set kit [dict merge $kit [ReadHeader $libpath]]
+    if {$libname ne ""} {
+        lassign [CornerConditions $libname] ct cv
+        if {$temp eq ""} { set temp [dict get $kit nom_temperature] }
+        if {$vdd eq ""} { set vdd [dict get $kit nom_voltage] }
+    }
+    dict set kit temp [expr {double($temp)}]
+    dict set kit vdd [expr {double($vdd)}]
+    dict set kit opcond [OpcondName $section $temp $vdd]
+    set current $kit
+    return $kit
+}
+
+# docap::kit::OpcondName --
+#
+#	The corner name in the kit's convention (tt_025C_1v80).
+
+proc ::docap::kit::OpcondName {section temp vdd} {
+    set t [expr {round($temp)}]
+    if {$t < 0} {
+        set ts n[format %02d [expr {-$t}]]
+    } else {
+        set ts [format %03d $t]
+    }
+    set vs [string map {. v} [format %.2f $vdd]]
+    return ${section}_${ts}C_$vs
+}
+
+# docap::kit::CornerConditions --
+#
+#	Temperature and voltage from a corner name such as ss_n40C_1v60.
+#
+# Arguments:
+#	name	corner name
+#
+# Results:
+#	{temp vdd}
+
+proc ::docap::kit::CornerConditions {name} {
+    if {![regexp {^[a-z]+_(n?)(\d+)C_(\d+)v(\d+)} $name -> neg t vi vf]} {
+        return {{} {}}
+    }
+    set t [scan $t %d]
+    if {$neg ne ""} { set t [expr {-$t}] }
+    return [list $t [expr {double("$vi.$vf")}]]
+}
+
+# docap::kit::ReadHeader --
+#
+#	Units, thresholds, nominal conditions and driver waveform of a
+#	shipped Liberty header.
+#
+# Arguments:
+#	path	the Liberty file
+#
+# Results:
+#	A dict.
+
+proc ::docap::kit::ReadHeader {path} {
+    set h [::docap::liberty::header $path]
+    set d [dict create]
+    foreach k {time_unit voltage_unit current_unit pulling_resistance_unit
+               leakage_power_unit nom_voltage nom_temperature nom_process
+               input_threshold_pct_rise input_threshold_pct_fall
+               output_threshold_pct_rise output_threshold_pct_fall
+               slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+               slew_derate_from_library default_max_transition} {
+        set v [::docap::liberty::attr $h $k ""]
+        if {$v eq ""} {
+            return -code error "docap::kit: shipped Liberty $path has no header attribute $k"
+        }
+        dict set d $k [string trim $v]
+    }
+    foreach k {nom_voltage nom_temperature nom_process slew_derate_from_library default_max_transition} {
+        dict set d $k [expr {double([dict get $d $k])}]
+    }
+    foreach k [dict keys $d *_pct_*] { dict set d $k [expr {double([dict get $d $k])}] }
+    lassign [::docap::liberty::attr $h capacitive_load_unit] cv cu
+    dict set d cap_unit "[expr {double($cv)}] [string tolower $cu]"
+    dict set d cap_scale [expr {double($cv) * [UnitScale [string tolower $cu]]}]
+    dict set d time_scale [UnitScale [dict get $d time_unit]]
+    # normalized driver waveform: slews and the times of each voltage point
+    set wf {}
+    foreach g [::docap::liberty::groups $h normalized_driver_waveform] {
+        set wf [dict create \
+            slews [::docap::liberty::numbers [::docap::liberty::attr $g index_1]] \
+            volts [::docap::liberty::numbers [::docap::liberty::attr $g index_2]] \
+            times [::docap::liberty::numbers [::docap::liberty::attr $g values]]]
+    }
+    if {$wf eq ""} {
+        return -code error "docap::kit: shipped Liberty $path has no normalized_driver_waveform"
+    }
+    dict set d driver_waveform $wf
+    set vm {}
+    foreach {k v} [dict get $h attrs] {
+        if {$k eq "voltage_map"} { lappend vm [lindex $v 0] [expr {double([lindex $v 1])}] }
+    }
+    dict set d voltage_map $vm
+    return $d
+}
+
+# docap::kit::UnitScale --
+#
+#	SI scale of a unit string such as 1ns, pf, 1ff.
+
+proc ::docap::kit::UnitScale {u} {
+    set u [string tolower $u]
+    regexp {^([0-9.]*)(.*)$} $u -> n s
+    if {$n eq ""} { set n 1 }
+    set m [dict create ns 1e-9 ps 1e-12 us 1e-6 s 1.0 pf 1e-12 ff 1e-15 nf 1e-9]
+    if {![dict exists $m $s]} {
+        return -code error "docap::kit: unknown unit \"$u\""
+    }
+    return [expr {$n * [dict get $m $s]}]
+}
+
+# docap::kit::current --
+#
+#	The current kit; an error when none was opened.
+
+proc ::docap::kit::current {} {
+    variable current
+    if {$current eq ""} {
+        return -code error "docap: no kit; call docap::kit first"
+    }
+    return $current
+}
+
+# docap::kit::cellnames --
+#
+#	All cell names of the kit's netlist file.
+#
+# Arguments:
+#	kit	a kit dict
+#
+# Results:
+#	A sorted list of full cell names.
+
+proc ::docap::kit::cellnames {kit} {
+    variable cellnames_cache
+    set p [dict get $kit cell_spice]
+    if {![dict exists $cellnames_cache $p]} {
+        set f [::open $p]; set t [read $f]; close $f
+        set names {}
+        foreach {- n} [regexp -all -inline -line {^\.subckt\s+(\S+)} $t] { lappend names $n }
+        dict set cellnames_cache $p [lsort -unique $names]
+    }
+    return [dict get $cellnames_cache $p]
+}
+
+# docap::kit::fullname --
+#
+#	The full name of a cell given by short name (fa_1) or in full.
+#
+# Arguments:
+#	kit	a kit dict
+#	name	short or full name
+#
+# Results:
+#	The full name; an error listing near names when unknown.
+
+proc ::docap::kit::fullname {kit name} {
+    set lib [dict get $kit lib]
+    set all [cellnames $kit]
+    foreach c [list $name ${lib}__$name] {
+        if {$c in $all} { return $c }
+    }
+    set short {}
+    foreach c $all { lappend short [regsub "^${lib}__" $c ""] }
+    set near [::docap::util::nearnames $name $short]
+    return -code error "docap: unknown cell \"$name\" in $lib; near names: [join $near {, }]"
+}
+
+# docap::kit::grid --
+#
+#	The index_1/index_2 grid of a pin's timing tables in the shipped
+#	Liberty (values are never read).
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#	pin	output pin
+#	related	related input pin ("" for the first timing group)
+#
+# Results:
+#	dict: slews (index_1), loads (index_2), both in library units.
+
+proc ::docap::kit::grid {kit cell pin {related ""}} {
+    set c [::docap::liberty::cellblock [dict get $kit liberty] $cell]
+    foreach p [::docap::liberty::groups $c pin] {
+        if {[lindex [dict get $p name] 0] ne $pin} continue
+        foreach t [::docap::liberty::groups $p timing] {
+            if {$related ne "" && [::docap::liberty::attr $t related_pin ""] ne $related} continue
+            foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                foreach g [::docap::liberty::groups $t $tab] {
+                    return [dict create \
+                        slews [::docap::liberty::numbers [::docap::liberty::attr $g index_1]] \
+                        loads [::docap::liberty::numbers [::docap::liberty::attr $g index_2]]]
+                }
+            }
+        }
+        return -code error "docap::kit: no timing table for $cell/$pin related to \"$related\" in [dict get $kit liberty]"
+    }
+    return -code error "docap::kit: no pin \"$pin\" of $cell in [dict get $kit liberty]"
+}

@@ -1,0 +1,152 @@
+# netlist.tcl --
+#
+#	Cell netlists: the kit's SPICE subcircuits (-netlist spice) or a Magic
+#	extraction with parasitic capacitors (-netlist magic, see magic.tcl).
+#	A parsed netlist is a dict: cell, file (the file a deck includes),
+#	ports (in order), inputs, outputs, power, ground, wells, devices (list
+#	of dicts: name d g s b model w l ad as pd ps, sizes in metres and
+#	square metres), caps (list of {name n1 n2 value}), text (the subckt).
+
+namespace eval ::docap::netlist {
+    namespace export get parse
+    variable cache [dict create]
+    variable pgpins {VPWR VGND VPB VNB KAPWR VPWRIN LOWLVPWR VSS}
+}
+
+# docap::netlist::get --
+#
+#	The parsed netlist of a cell for the kit's netlist kind.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	A netlist dict.
+
+proc ::docap::netlist::get {kit cell} {
+    variable cache
+    set key [list [dict get $kit netlist] [dict get $kit cell_spice] $cell]
+    if {[dict exists $cache $key]} { return [dict get $cache $key] }
+    set plain [parse [dict get $kit cell_spice] $cell]
+    if {[dict get $kit netlist] eq "magic"} {
+        set n [::docap::magic::extract $kit $cell]
+        if {[dict get $n ports] ne [dict get $plain ports]} {
+            return -code error "docap: Magic extraction of $cell has ports \{[dict get $n ports]\}, the kit's netlist \{[dict get $plain ports]\}"
+        }
+    } else {
+        set n $plain
+    }
+    dict set cache $key $n
+    return $n
+}
+
+# docap::netlist::parse --
+#
+#	Parse one subcircuit of a SPICE file.
+#
+# Arguments:
+#	path	the SPICE file
+#	cell	subcircuit name
+#	scale	length scale of w/l/ad/... (the kit's netlists are written for
+#		.option scale=1e-6)
+#
+# Results:
+#	A netlist dict.
+
+proc ::docap::netlist::parse {path cell {scale 1e-6}} {
+    variable pgpins
+    if {![file readable $path]} {
+        return -code error "docap: netlist file not found: $path"
+    }
+    set f [open $path]; set t [read $f]; close $f
+    regsub -all {\n\+} $t { } t
+    set lines [split $t \n]
+    set start -1
+    set i 0
+    foreach l $lines {
+        if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $cell]\\s" "$l "]} { set start $i; break }
+        incr i
+    }
+    if {$start < 0} {
+        return -code error "docap: no subckt \"$cell\" in $path"
+    }
+    set hdr [lindex $lines $start]
+    set ports {}
+    foreach w [lrange [regexp -all -inline {\S+} $hdr] 2 end] {
+        if {[string first = $w] >= 0} break
+        lappend ports $w
+    }
+    set devices {}; set caps {}; set body {}
+    for {set i [expr {$start+1}]} {$i < [llength $lines]} {incr i} {
+        set l [string trim [lindex $lines $i]]
+        if {[regexp -nocase {^\.ends} $l]} break
+        lappend body $l
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $l]
+        switch -glob -- [string toupper [string index $l 0]] {
+            X - M {
+                set params [dict create]
+                set nodes {}
+                foreach x [lrange $w 1 end] {
+                    if {[regexp {^([^=]+)=(.*)$} $x -> k v]} {
+                        dict set params [string tolower $k] $v
+                    } else { lappend nodes $x }
+                }
+                if {[llength $nodes] < 5} continue
+                lassign $nodes d g s b model
+                if {![string match *fet* $model]} continue
+                set dev [dict create name [lindex $w 0] d $d g $g s $s b $b model $model]
+                foreach k {w l} {
+                    if {![dict exists $params $k]} {
+                        return -code error "docap: device [lindex $w 0] of $cell in $path has no $k"
+                    }
+                    dict set dev $k [expr {[Value [dict get $params $k]] * $scale}]
+                }
+                foreach k {ad as} {
+                    dict set dev $k [expr {[dict exists $params $k] ? [Value [dict get $params $k]]*$scale*$scale : 0.0}]
+                }
+                foreach k {pd ps} {
+                    dict set dev $k [expr {[dict exists $params $k] ? [Value [dict get $params $k]]*$scale : 0.0}]
+                }
+                lappend devices $dev
+            }
+            C {
+                lappend caps [list [lindex $w 0] [lindex $w 1] [lindex $w 2] [Value [lindex $w 3]]]
+            }
+        }
+    }
+    # Inputs drive gates only; outputs are the other signal ports.
+    set gates {}
+    foreach d $devices { lappend gates [dict get $d g] }
+    set inputs {}; set outputs {}; set power {}; set ground {}; set wells {}
+    foreach p $ports {
+        if {$p in {VPWR KAPWR VPWRIN LOWLVPWR}} { lappend power $p; continue }
+        if {$p in {VGND VSS}} { lappend ground $p; continue }
+        if {$p in {VPB VNB}} { lappend wells $p; continue }
+        set isgate [expr {$p in $gates}]
+        set issd 0
+        foreach d $devices {
+            if {[dict get $d d] eq $p || [dict get $d s] eq $p} { set issd 1; break }
+        }
+        if {$isgate && !$issd} { lappend inputs $p } elseif {$issd} { lappend outputs $p } else {
+            return -code error "docap: port $p of $cell is connected to no device"
+        }
+    }
+    return [dict create cell $cell file $path scale $scale ports $ports inputs $inputs \
+        outputs $outputs power $power ground $ground wells $wells \
+        devices $devices caps $caps text [join $body \n]]
+}
+
+# docap::netlist::Value --
+#
+#	A SPICE number with its scale suffix.
+
+proc ::docap::netlist::Value {s} {
+    set s [string tolower $s]
+    if {![regexp {^([-+0-9.eE]+)(meg|[afpnumkgt]?)} $s -> n suf]} {
+        return -code error "docap: not a SPICE number: \"$s\""
+    }
+    set m [dict create "" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
+    return [expr {double($n) * [dict get $m $suf]}]
+}

@@ -1,0 +1,147 @@
+# util.tcl --
+#
+#	Small helpers shared by the docap modules: keyed-argument parsing,
+#	atomic file writes, progress messages and near-name suggestions.
+
+namespace eval ::docap::util {
+    namespace export parseargs write_atomic progress nearnames fmt
+}
+
+# docap::util::parseargs --
+#
+#	Parse "-key value" arguments against a dict of defaults, once.
+#
+# Arguments:
+#	cmd	command name, for error messages
+#	defaults	dict of option (without dash) -> default value
+#	arglist	the caller's arguments
+#	flags	options that take no value (set to 1 when present)
+#
+# Results:
+#	A dict with every option of defaults (and flags) set.
+
+proc ::docap::util::parseargs {cmd defaults arglist {flags {}}} {
+    set opts $defaults
+    foreach f $flags { dict set opts $f 0 }
+    set n [llength $arglist]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $arglist $i]
+        set k [string range $a 1 end]
+        if {[string index $a 0] ne "-"} {
+            return -code error "$cmd: expected an option, got \"$a\""
+        }
+        if {$k in $flags} { dict set opts $k 1; continue }
+        if {![dict exists $defaults $k]} {
+            set known [lsort [concat [dict keys $defaults] $flags]]
+            return -code error "$cmd: unknown option \"$a\", must be one of -[join $known {, -}]"
+        }
+        if {$i + 1 >= $n} {
+            return -code error "$cmd: option \"$a\" needs a value"
+        }
+        dict set opts $k [lindex $arglist [incr i]]
+    }
+    return $opts
+}
+
+# docap::util::write_atomic --
+#
+#	Write text to a file through a temporary file in the same folder and a
+#	rename, so a failure never leaves a half-written file.
+#
+# Arguments:
+#	path	destination
+#	text	content
+#
+# Results:
+#	The path.
+
+proc ::docap::util::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]
+    if {[catch {puts -nonewline $f $text; close $f} err]} {
+        catch {close $f}
+        file delete -force $tmp
+        return -code error "cannot write $path: $err"
+    }
+    file rename -force $tmp $path
+    return $path
+}
+
+# docap::util::progress --
+#
+#	Print a progress line on stderr unless DOCAP_QUIET is set.
+#
+# Arguments:
+#	msg	the message
+#
+# Results:
+#	None.
+
+proc ::docap::util::progress {msg} {
+    if {[info exists ::env(DOCAP_QUIET)] && $::env(DOCAP_QUIET) ne ""} return
+    puts stderr "docap: $msg"
+    flush stderr
+}
+
+# docap::util::nearnames --
+#
+#	Names of a list that look like a given one: same prefix or a small
+#	edit distance.
+#
+# Arguments:
+#	name	the unknown name
+#	names	the known names
+#	max	how many to return
+#
+# Results:
+#	A list of at most max names.
+
+proc ::docap::util::nearnames {name names {max 6}} {
+    set scored {}
+    foreach n $names {
+        lappend scored [list $n [Distance $name $n]]
+    }
+    set out {}
+    foreach p [lsort -integer -index 1 $scored] {
+        if {[llength $out] >= $max} break
+        lappend out [lindex $p 0]
+    }
+    return $out
+}
+
+proc ::docap::util::Distance {a b} {
+    # Levenshtein distance, with a bonus for a shared prefix.
+    set la [string length $a]; set lb [string length $b]
+    set prev {}
+    for {set j 0} {$j <= $lb} {incr j} { lappend prev $j }
+    for {set i 1} {$i <= $la} {incr i} {
+        set cur [list $i]
+        set ca [string index $a [expr {$i-1}]]
+        for {set j 1} {$j <= $lb} {incr j} {
+            set cost [expr {$ca eq [string index $b [expr {$j-1}]] ? 0 : 1}]
+            lappend cur [expr {min([lindex $prev $j]+1, [lindex $cur end]+1,
+                                   [lindex $prev [expr {$j-1}]]+$cost)}]
+        }
+        set prev $cur
+    }
+    set d [lindex $prev end]
+    set pre [lindex [split $a _] 0]
+    if {[string match ${pre}_* $b]} { incr d -2 }
+    return $d
+}
+
+# docap::util::fmt --
+#
+#	Format a number for Liberty with a fixed count of significant digits.
+#
+# Arguments:
+#	x	the number
+#	digits	significant digits
+#
+# Results:
+#	The formatted string.
+
+proc ::docap::util::fmt {x {digits 6}} {
+    return [format %.${digits}g $x]
+}
