@@ -36,30 +36,7 @@ proc ::docap::arcs::truth {kit cell} {
     set outs [dict get $nl outputs]
     set n [llength $ins]
     set vdd [dict get $kit vdd]
-    set src {}; set pulls {}
-    foreach p $ins { lappend src "VIN_$p $p 0 0" }
-    foreach o $outs { lappend pulls "RPULL_$o $o pull $rpull" }
-    set body {}
-    set lets {}
-    set k 0
-    foreach o $outs { lappend lets "let docap_o$k = v($o)"; incr k }
-    set echo {}
-    for {set k 0} {$k < [llength $outs]} {incr k} { append echo " \$&docap_o$k" }
-    for {set v 0} {$v < (1 << $n)} {incr v} {
-        for {set i 0} {$i < $n} {incr i} {
-            set bit [expr {($v >> ($n-1-$i)) & 1}]
-            lappend body "alter VIN_[lindex $ins $i] = [expr {$bit ? $vdd : 0.0}]"
-        }
-        foreach pv [list 0.0 $vdd] tag {lo hi} {
-            lappend body "alter VPULL = $pv" "op" {*}$lets "echo \"DOCAP t${v}_$tag$echo\""
-        }
-    }
-    set map [::docap::deck::head $kit $nl "truth table of $cell"]
-    dict set map HEAD [::docap::deck::fill head $map]
-    dict set map INPUTS [join $src \n]
-    dict set map PULLS [join $pulls \n]
-    dict set map BODY [join $body \n]
-    set r [lindex [::docap::ngspice::run [list [::docap::deck::fill truth $map]] "truth $cell"] 0]
+    set r [lindex [::docap::ngspice::run [list [truthdeck $kit $cell]] "truth $cell"] 0]
     set keys {}
     for {set v 0} {$v < (1 << $n)} {incr v} { lappend keys t${v}_lo t${v}_hi }
     set vals [::docap::ngspice::values $r $keys]
@@ -85,6 +62,50 @@ proc ::docap::arcs::truth {kit cell} {
     Check $cell $res
     dict set cache $key $res
     return $res
+}
+
+# docap::arcs::truthdeck --
+#
+#	The DC deck of a cell's truth table.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	The deck text.
+
+proc ::docap::arcs::truthdeck {kit cell} {
+    variable rpull
+    set nl [::docap::netlist::get $kit $cell]
+    set ins [dict get $nl inputs]
+    set outs [dict get $nl outputs]
+    set n [llength $ins]
+    set vdd [dict get $kit vdd]
+    set src {}; set pulls {}
+    foreach p $ins { lappend src "VIN_$p $p 0 0" }
+    foreach o $outs { lappend pulls "RPULL_$o $o pull $rpull" }
+    set body {}
+    set lets {}
+    set k 0
+    foreach o $outs { lappend lets "let docap_o$k = v($o)"; incr k }
+    set echo {}
+    for {set k 0} {$k < [llength $outs]} {incr k} { append echo " \$&docap_o$k" }
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        for {set i 0} {$i < $n} {incr i} {
+            set bit [expr {($v >> ($n-1-$i)) & 1}]
+            lappend body "alter VIN_[lindex $ins $i] = [expr {$bit ? $vdd : 0.0}]"
+        }
+        foreach pv [list 0.0 $vdd] tag {lo hi} {
+            lappend body "alter VPULL = $pv" "op" {*}$lets "echo \"DOCAP t${v}_$tag$echo\""
+        }
+    }
+    set map [::docap::deck::head $kit $nl "truth table of $cell"]
+    dict set map HEAD [::docap::deck::fill head $map]
+    dict set map INPUTS [join $src \n]
+    dict set map PULLS [join $pulls \n]
+    dict set map BODY [join $body \n]
+    return [::docap::deck::fill truth $map]
 }
 
 # docap::arcs::VectorText --

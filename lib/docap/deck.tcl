@@ -78,3 +78,24 @@ proc ::docap::deck::head {kit nl title} {
         SUPPLIES [join $sup \n] \
         DUT "Xdut [join [dict get $nl ports]] [dict get $nl cell]"]
 }
+
+# docap::deck::fill_file --
+#
+#	Fill a template of any kind (Tcl for OpenSTA, Yosys script) named
+#	with its extension.
+#
+# Arguments:
+#	name	file name under templates/
+#	map	dict of placeholder -> text
+#
+# Results:
+#	The filled text.
+
+proc ::docap::deck::fill_file {name map} {
+    set p [file join $::docap::home templates $name]
+    if {![file exists $p]} { return -code error "docap: no template $p" }
+    set f [open $p]; set t [read $f]; close $f
+    set m {}
+    dict for {k v} $map { lappend m "{{$k}}" $v }
+    return [string map $m $t]
+}

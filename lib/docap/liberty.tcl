@@ -221,3 +221,152 @@ proc ::docap::liberty::header {path} {
     if {$i < 0} { set i [regexp -indices -inline {\n\s*cell\s*\(} $t]; set i [lindex $i 0 0] }
     return [lindex [parse "[string range $t 0 $i]\}"] 0]
 }
+
+# docap::liberty::libname --
+#
+#	The name of a written library: never the kit's own.
+#
+# Arguments:
+#	kit	kit dict
+#	view	spice, overlap, junction, sqlaw, idsat
+#
+# Results:
+#	e.g. docap_sky130_fd_sc_hd__tt_025C_1v80_spice
+
+proc ::docap::liberty::libname {kit view} {
+    set n docap_[dict get $kit lib]__[dict get $kit opcond]_$view
+    if {[dict get $kit netlist] ne "spice"} { append n _[dict get $kit netlist] }
+    return $n
+}
+
+# docap::liberty::write --
+#
+#	Write a Liberty library of characterised cells.
+#
+# Arguments:
+#	kit	kit dict
+#	view	the view's name
+#	data	dict cell -> characterisation (see docap::characterise::cells)
+#	path	the file to write (through a temporary file and a rename)
+#
+# Results:
+#	The path.
+
+proc ::docap::liberty::write {kit view data path} {
+    set F ::docap::util::fmt
+    set name [libname $kit $view]
+    set L {}
+    lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
+        "   netlist [dict get $kit netlist], models [dict get $kit model_lib] section [dict get $kit model_section]. */" \
+        "library (\"$name\") \{"
+    lappend L "    technology (\"cmos\");" "    delay_model : \"table_lookup\";" \
+        "    time_unit : \"[dict get $kit time_unit]\";" \
+        "    voltage_unit : \"[dict get $kit voltage_unit]\";" \
+        "    current_unit : \"[dict get $kit current_unit]\";" \
+        "    pulling_resistance_unit : \"[dict get $kit pulling_resistance_unit]\";" \
+        "    leakage_power_unit : \"[dict get $kit leakage_power_unit]\";"
+    lassign [dict get $kit cap_unit] cv cu
+    lappend L "    capacitive_load_unit ([$F $cv], \"$cu\");"
+    foreach k {input_threshold_pct_rise input_threshold_pct_fall
+               output_threshold_pct_rise output_threshold_pct_fall
+               slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+               slew_derate_from_library} {
+        lappend L "    $k : [$F [dict get $kit $k]];"
+    }
+    set oc [dict get $kit opcond]
+    lappend L "    nom_process : [$F [dict get $kit nom_process]];" \
+        "    nom_temperature : [$F [dict get $kit temp]];" \
+        "    nom_voltage : [$F [dict get $kit vdd]];" \
+        "    default_operating_conditions : \"$oc\";" \
+        "    operating_conditions (\"$oc\") \{" \
+        "        process : [$F [dict get $kit nom_process]];" \
+        "        temperature : [$F [dict get $kit temp]];" \
+        "        voltage : [$F [dict get $kit vdd]];" \
+        "    \}"
+    set vdd [dict get $kit vdd]
+    foreach {vn vv} {VPWR 1 VGND 0 VPB 1 VNB 0} {
+        lappend L "    voltage_map (\"$vn\", [$F [expr {$vv * $vdd}]]);"
+    }
+    # table templates, one per grid
+    set templates [dict create]
+    dict for {cell d} $data {
+        dict for {o od} [dict get $d outputs] {
+            foreach t [dict get $od timings] {
+                set g [list [dict get $t index_1] [dict get $t index_2]]
+                if {![dict exists $templates $g]} {
+                    dict set templates $g docap_del_[llength [dict get $t index_1]]x[llength [dict get $t index_2]]_[dict size $templates]
+                }
+            }
+        }
+    }
+    dict for {g tn} $templates {
+        lassign $g i1 i2
+        lappend L "    lu_table_template (\"$tn\") \{" \
+            "        variable_1 : \"input_net_transition\";" \
+            "        variable_2 : \"total_output_net_capacitance\";" \
+            "        index_1 (\"[Row $i1]\");" "        index_2 (\"[Row $i2]\");" "    \}"
+    }
+    dict for {cell d} $data {
+        lappend L "    cell (\"$cell\") \{" "        area : [$F [dict get $d area]];"
+        foreach {pg type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+            lappend L "        pg_pin (\"$pg\") \{" "            pg_type : \"$type\";" \
+                "            voltage_name : \"$pg\";" "        \}"
+        }
+        dict for {p pd} [dict get $d inputs] {
+            lappend L "        pin (\"$p\") \{" "            direction : \"input\";" \
+                "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
+            foreach k {capacitance rise_capacitance fall_capacitance} {
+                lappend L "            $k : [$F [dict get $pd $k]];"
+            }
+            lappend L "        \}"
+        }
+        dict for {o od} [dict get $d outputs] {
+            lappend L "        pin (\"$o\") \{" "            direction : \"output\";" \
+                "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
+                "            function : \"[dict get $od function]\";"
+            if {[dict get $od three_state] ne ""} {
+                lappend L "            three_state : \"[dict get $od three_state]\";"
+            }
+            lappend L "            max_capacitance : [$F [dict get $od max_capacitance]];"
+            foreach t [dict get $od timings] {
+                set tn [dict get $templates [list [dict get $t index_1] [dict get $t index_2]]]
+                lappend L "            timing () \{" \
+                    "                related_pin : \"[dict get $t related_pin]\";" \
+                    "                timing_sense : \"[dict get $t timing_sense]\";" \
+                    "                timing_type : \"[dict get $t timing_type]\";"
+                set names {cell_rise cell_fall rise_transition fall_transition}
+                if {[dict get $t timing_type] eq "three_state_disable"} {
+                    # cell_rise/cell_fall: the time to a 10 % move under
+                    # the pull. A disabled output drives nothing, so it has
+                    # no transition of its own: zero by definition, as
+                    # scalar tables (readers require the group).
+                    set names {cell_rise cell_fall}
+                    foreach tab {rise_transition fall_transition} {
+                        lappend L "                $tab (\"scalar\") \{" \
+                            "                    values (\"0\");" "                \}"
+                    }
+                }
+                foreach tab $names {
+                    if {![dict exists $t tables $tab]} continue
+                    lappend L "                $tab (\"$tn\") \{" \
+                        "                    index_1 (\"[Row [dict get $t index_1]]\");" \
+                        "                    index_2 (\"[Row [dict get $t index_2]]\");"
+                    set rows {}
+                    foreach r [dict get $t tables $tab] { lappend rows "\"[Row $r]\"" }
+                    lappend L "                    values ([join $rows ", \\\n                        "]);" "                \}"
+                }
+                lappend L "            \}"
+            }
+            lappend L "        \}"
+        }
+        lappend L "    \}"
+    }
+    lappend L "\}"
+    ::docap::util::write_atomic $path "[join $L \n]\n"
+    return $path
+}
+
+proc ::docap::liberty::Row {r} {
+    return [join [lmap x $r {::docap::util::fmt $x}] ", "]
+}

@@ -1,0 +1,158 @@
+# characterise.tcl --
+#
+#	The spice view of a set of cells: arcs from the truth table, pin
+#	capacitances and NLDM tables from transient runs on the kit's grids.
+#	The result is a plain dict the Liberty writer and compare read.
+
+namespace eval ::docap::characterise {
+    namespace export cells area
+    # input slew and switching load of the pin-capacitance runs, as a
+    # fraction of the kit's grid (index into the sorted grid): the
+    # middle point. See reports/pincap.md for the measurement behind it.
+    variable capslew_index 3
+    variable capload_index 3
+    # the pin capacitance written to Liberty: held or switching runs,
+    # integrated over the input ramp (see reports/pincap.md)
+    variable capkind switching
+    variable capwindow ramp
+}
+
+# docap::characterise::area --
+#
+#	Cell area from the kit's LEF (SIZE w BY h), in square microns.
+
+proc ::docap::characterise::area {kit cell} {
+    set lef [file join [dict get $kit libdir] lef [dict get $kit lib].lef]
+    set t [::docap::liberty::readtext $lef]
+    set i [string first "MACRO $cell\n" $t]
+    if {$i < 0} { return -code error "docap: no MACRO $cell in $lef" }
+    if {![regexp -start $i {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t -> w h]} {
+        return -code error "docap: no SIZE for $cell in $lef"
+    }
+    return [expr {$w * $h}]
+}
+
+# docap::characterise::cells --
+#
+#	Characterise cells for the spice view.
+#
+# Arguments:
+#	kit	kit dict
+#	cells	full cell names
+#
+# Results:
+#	dict cell -> dict: area, inputs (pin -> {capacitance rise_capacitance
+#	fall_capacitance pincap}), outputs (pin -> {function three_state
+#	max_capacitance timings}), where a timing is a dict related_pin
+#	timing_type timing_sense index_1 index_2 tables (name -> rows, the
+#	worst over the sensitising vectors) and vectors (list of {side
+#	tables}).
+
+proc ::docap::characterise::cells {kit cells} {
+    variable capslew_index
+    variable capload_index
+    variable capkind
+    variable capwindow
+    # truth tables of all cells in one pool round
+    Truths $kit $cells
+    set jobs {}; set jobref {}
+    set cappins {}
+    set capgrid {}
+    foreach cell $cells {
+        set nl [::docap::netlist::get $kit $cell]
+        foreach a [::docap::arcs::arcs $kit $cell] {
+            set g [::docap::kit::grid $kit $cell [dict get $a pin] [dict get $a related_pin]]
+            lappend jobs [dict create cell $cell arc $a slews [dict get $g slews] loads [dict get $g loads]]
+            lappend jobref [list $cell $a $g]
+            if {$capgrid eq ""} { set capgrid $g }
+        }
+        foreach p [dict get $nl inputs] { lappend cappins [list $cell $p] }
+    }
+    set slew [lindex [dict get $capgrid slews] $capslew_index]
+    set load [lindex [dict get $capgrid loads] $capload_index]
+    set caps [::docap::measure::pincap $kit $cappins $slew $load $capwindow]
+    set tabs [::docap::measure::arctables $kit $jobs]
+    set res [dict create]
+    foreach cell $cells {
+        set nl [::docap::netlist::get $kit $cell]
+        dict set res $cell area [area $kit $cell]
+        dict set res $cell inputs {}
+        foreach p [dict get $nl inputs] {
+            set c [dict get $caps [list $cell $p]]
+            set r [PinCap $c rise $capkind]
+            set f [PinCap $c fall $capkind]
+            dict set res $cell inputs $p [dict create capacitance [expr {($r+$f)/2.0}] \
+                rise_capacitance $r fall_capacitance $f pincap $c slew $slew load $load]
+        }
+        dict set res $cell outputs {}
+        foreach o [dict get $nl outputs] {
+            set fn [::docap::arcs::function $kit $cell $o]
+            dict set res $cell outputs $o [dict merge $fn [dict create max_capacitance "" timings {}]]
+        }
+    }
+    foreach jr $jobref t $tabs {
+        lassign $jr cell a g
+        set o [dict get $a pin]
+        set vecs {}
+        dict for {vi vt} $t {
+            lappend vecs [dict create side [lindex [dict get $a vectors] $vi] tables $vt]
+        }
+        set worst [Worst $vecs]
+        set tm [dict create related_pin [dict get $a related_pin] timing_type [dict get $a timing_type] \
+            timing_sense [dict get $a timing_sense] index_1 [dict get $g slews] index_2 [dict get $g loads] \
+            tables $worst vectors $vecs]
+        set d [dict get $res $cell outputs $o]
+        dict lappend d timings $tm
+        set mc [lindex [dict get $g loads] end]
+        if {[dict get $d max_capacitance] eq "" || $mc < [dict get $d max_capacitance]} {
+            dict set d max_capacitance $mc
+        }
+        dict set res $cell outputs $o $d
+    }
+    return $res
+}
+
+# docap::characterise::PinCap --
+#
+#	The capacitance of one edge written to Liberty: the kind asked for,
+#	or the switching value where no held vector exists.
+
+proc ::docap::characterise::PinCap {c dir kind} {
+    if {[dict exists $c $dir $kind]} { return [dict get $c $dir $kind] }
+    return [dict get $c $dir switching]
+}
+
+# docap::characterise::Worst --
+#
+#	Entry-wise maximum of each table over the sensitising vectors.
+
+proc ::docap::characterise::Worst {vecs} {
+    set w [dict create]
+    foreach v $vecs {
+        dict for {name rows} [dict get $v tables] {
+            if {![dict exists $w $name]} { dict set w $name $rows; continue }
+            set new {}
+            foreach ra [dict get $w $name] rb $rows {
+                set r {}
+                foreach a $ra b $rb { lappend r [expr {max($a, $b)}] }
+                lappend new $r
+            }
+            dict set w $name $new
+        }
+    }
+    return $w
+}
+
+# docap::characterise::Truths --
+#
+#	Truth tables of several cells, their decks run together.
+
+proc ::docap::characterise::Truths {kit cells} {
+    # truth runs are single decks; run them concurrently by preparing
+    # the decks through the pool first (their cache makes the per-cell
+    # calls below immediate).
+    set decks {}
+    foreach cell $cells { lappend decks [::docap::arcs::truthdeck $kit $cell] }
+    ::docap::ngspice::run $decks "truth tables"
+    foreach cell $cells { ::docap::arcs::truth $kit $cell }
+}

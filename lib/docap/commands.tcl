@@ -1,0 +1,296 @@
+# commands.tcl --
+#
+#	The user commands of docap, in OpenSTA's manner: keyed arguments are
+#	parsed once, then a thin call goes into the work.
+
+namespace eval ::docap {
+    namespace export kit cells pincap delay write_liberty compare arcs function characterise
+    variable selected {}
+    variable results [dict create]
+}
+
+# docap::kit --
+#
+#	Open a kit and make it the current one.
+#
+# Arguments:
+#	-pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice|magic
+#	-temp T -vdd V -pdk_root DIR -jobs N
+#
+# Results:
+#	The kit dict.
+
+proc ::docap::kit {args} {
+    set o [util::parseargs docap::kit {pdk sky130A lib sky130_fd_sc_hd corner tt
+        netlist spice temp "" vdd "" pdk_root "" jobs 0} $args]
+    if {![string is integer -strict [dict get $o jobs]] || [dict get $o jobs] < 0} {
+        return -code error "docap::kit: -jobs must be a whole number, got \"[dict get $o jobs]\""
+    }
+    set ngspice::jobs [dict get $o jobs]
+    return [kit::open $o]
+}
+
+# docap::cells --
+#
+#	Select cells by short or full name.
+#
+# Arguments:
+#	names	list of names (fa_1 or sky130_fd_sc_hd__fa_1)
+#
+# Results:
+#	The full names; an error listing near names for an unknown one.
+
+proc ::docap::cells {names} {
+    variable selected
+    set k [kit::current]
+    set selected [lmap n $names {kit::fullname $k $n}]
+    return $selected
+}
+
+# docap::arcs --
+#
+#	Timing arcs of a cell derived from its netlist.
+
+proc ::docap::arcs {cell} {
+    set k [kit::current]
+    set out {}
+    foreach a [arcs::arcs $k [kit::fullname $k $cell]] {
+        lappend out [dict create related_pin [dict get $a related_pin] pin [dict get $a pin] \
+            timing_type [dict get $a timing_type] timing_sense [dict get $a timing_sense] \
+            vectors [dict get $a vectors]]
+    }
+    return $out
+}
+
+# docap::function --
+#
+#	Liberty function (and three_state) of an output pin.
+
+proc ::docap::function {cell pin} {
+    set k [kit::current]
+    return [arcs::function $k [kit::fullname $k $cell] $pin]
+}
+
+# docap::CheckMethods --
+#
+#	Validate a method list.
+
+proc ::docap::CheckMethods {cmd methods allowed} {
+    foreach m $methods {
+        if {$m ni $allowed} {
+            return -code error "$cmd: unknown method \"$m\", must be one of [join $allowed {, }]"
+        }
+    }
+}
+
+# docap::GridOf --
+#
+#	The kit's grid of a cell's arc: the one from the related pin to the
+#	output, else the first of the output.
+
+proc ::docap::GridOf {k cell out rel} {
+    if {[catch {kit::grid $k $cell $out $rel} g]} { set g [kit::grid $k $cell $out] }
+    return $g
+}
+
+# docap::pincap --
+#
+#	Input-pin capacitance by one or more methods.
+#
+# Arguments:
+#	cell pin ?-edge rise|fall|both? ?-method {spice overlap junction}?
+#	?-slew S? ?-load C? ?-window ramp|full? ?-print 0|1?
+#
+# Results:
+#	dict method -> edge -> {held switching miller} in the kit's
+#	capacitance unit. Printed side by side unless -print 0.
+
+proc ::docap::pincap {cell pin args} {
+    set o [util::parseargs docap::pincap {edge both method spice slew "" load "" window ramp print 1} $args]
+    CheckMethods docap::pincap [dict get $o method] {spice overlap junction}
+    set edge [dict get $o edge]
+    if {$edge ni {rise fall both}} {
+        return -code error "docap::pincap: unknown edge \"$edge\", must be rise, fall or both"
+    }
+    set k [kit::current]
+    set full [kit::fullname $k $cell]
+    set nl [netlist::get $k $full]
+    if {$pin ni [dict get $nl inputs]} {
+        return -code error "docap::pincap: \"$pin\" is not an input of $full (inputs: [join [dict get $nl inputs] {, }])"
+    }
+    set edges [expr {$edge eq "both" ? {rise fall} : [list $edge]}]
+    set g [GridOf $k $full [lindex [dict get $nl outputs] 0] $pin]
+    set slew [dict get $o slew]; set load [dict get $o load]
+    if {$slew eq ""} { set slew [lindex [dict get $g slews] $characterise::capslew_index] }
+    if {$load eq ""} { set load [lindex [dict get $g loads] $characterise::capload_index] }
+    set res [dict create]
+    set cs [dict get $k cap_scale]
+    foreach m [dict get $o method] {
+        if {$m eq "spice"} {
+            set c [dict get [measure::pincap $k [list [list $full $pin]] $slew $load [dict get $o window]] [list $full $pin]]
+        } else {
+            set c [analytic::pincap $k $full $pin $m]
+            # farads to library units
+            foreach e {rise fall} {
+                foreach kind {held switching miller} {
+                    if {[dict exists $c $e $kind]} { dict set c $e $kind [expr {[dict get $c $e $kind] / $cs}] }
+                }
+            }
+        }
+        foreach e $edges {
+            foreach kind {held switching miller} {
+                dict set res $m $e $kind [expr {[dict exists $c $e $kind] ? [dict get $c $e $kind] : ""}]
+            }
+        }
+    }
+    if {[dict get $o print]} {
+        puts [format "%-10s %-5s %12s %12s %12s   (%s, slew %g, load %g)" method edge held switching miller [dict get $k cap_unit] $slew $load]
+        dict for {m d} $res {
+            dict for {e v} $d {
+                puts [format "%-10s %-5s %12s %12s %12s" $m $e {*}[lmap x [dict values $v] {expr {$x eq "" ? "-" : [format %.6f $x]}}]]
+            }
+        }
+    }
+    return $res
+}
+
+# docap::delay --
+#
+#	Delay and output transition of the arcs from one pin to another.
+#
+# Arguments:
+#	cell from to ?-method {spice sqlaw idsat}? ?-slew S? ?-load C?
+#	?-table 0|1? ?-print 0|1?
+#
+# Results:
+#	dict method -> "timing_type timing_sense" -> table name -> value (or,
+#	with -table 1, the whole grid as rows).
+
+proc ::docap::delay {cell from to args} {
+    set o [util::parseargs docap::delay {method spice slew "" load "" table 0 print 1} $args]
+    CheckMethods docap::delay [dict get $o method] {spice sqlaw sqlaw_ro idsat}
+    set k [kit::current]
+    set full [kit::fullname $k $cell]
+    set arcs {}
+    foreach a [arcs::arcs $k $full] {
+        if {[dict get $a related_pin] eq $from && [dict get $a pin] eq $to} { lappend arcs $a }
+    }
+    if {![llength $arcs]} {
+        return -code error "docap::delay: no arc from \"$from\" to \"$to\" in $full"
+    }
+    set g [GridOf $k $full $to $from]
+    set slews [dict get $g slews]; set loads [dict get $g loads]
+    if {![dict get $o table]} {
+        set slews [list [expr {[dict get $o slew] ne "" ? [dict get $o slew] : [lindex $slews 3]}]]
+        set loads [list [expr {[dict get $o load] ne "" ? [dict get $o load] : [lindex $loads 3]}]]
+    }
+    set res [dict create]
+    set ts [dict get $k time_scale]
+    foreach m [dict get $o method] {
+        foreach a $arcs {
+            set key "[dict get $a timing_type] [dict get $a timing_sense]"
+            if {$m eq "spice"} {
+                set t [lindex [measure::arctables $k [list [dict create cell $full arc $a slews $slews loads $loads]]] 0]
+                set worst [characterise::Worst [lmap {vi vt} $t {dict create tables $vt}]]
+            } else {
+                set worst [dict create]
+                foreach s $slews {
+                    set rowvals [dict create]
+                    foreach c $loads {
+                        set d [analytic::delay $k $full $a [expr {$s*$ts}] [expr {$c*[dict get $k cap_scale]}] $m]
+                        foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                            if {[dict exists $d $tab]} { dict lappend rowvals $tab [expr {[dict get $d $tab] / $ts}] }
+                        }
+                    }
+                    dict for {tab r} $rowvals { dict lappend worst $tab $r }
+                }
+            }
+            if {![dict get $o table]} {
+                dict for {tab rows} $worst { dict set worst $tab [lindex $rows 0 0] }
+            }
+            dict set res $m $key $worst
+        }
+    }
+    if {[dict get $o print] && ![dict get $o table]} {
+        puts [format "%-8s %-36s %10s %10s %10s %10s   (%s, slew %g, load %g)" method arc cell_rise cell_fall rise_tr fall_tr [dict get $k time_unit] [lindex $slews 0] [lindex $loads 0]]
+        dict for {m d} $res {
+            dict for {key v} $d {
+                set vals {}
+                foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                    lappend vals [expr {[dict exists $v $tab] ? [format %.5f [dict get $v $tab]] : "-"}]
+                }
+                puts [format "%-8s %-36s %10s %10s %10s %10s" $m "$from->$to $key" {*}$vals]
+            }
+        }
+    }
+    return $res
+}
+
+# docap::characterise --
+#
+#	Characterise the selected cells (or those given) for the spice view;
+#	results are kept for write_liberty.
+
+proc ::docap::characterise {args} {
+    variable selected
+    variable results
+    set o [util::parseargs docap::characterise [dict create cells $selected] $args]
+    set k [kit::current]
+    set cells [lmap c [dict get $o cells] {kit::fullname $k $c}]
+    if {![llength $cells]} { return -code error "docap::characterise: no cells selected; call docap::cells" }
+    set key [list [dict get $k netlist] [dict get $k opcond] $cells]
+    if {![dict exists $results $key]} {
+        dict set results $key [characterise::cells $k $cells]
+    }
+    return [dict get $results $key]
+}
+
+# docap::write_liberty --
+#
+#	Write one view of the selected cells as a Liberty library.
+#
+# Arguments:
+#	-view spice|overlap|junction|sqlaw|idsat -out DIR ?-cells {...}?
+#
+# Results:
+#	The path written.
+
+proc ::docap::write_liberty {args} {
+    variable selected
+    set o [util::parseargs docap::write_liberty [dict create view spice out out/lib cells $selected] $args]
+    set view [dict get $o view]
+    CheckMethods docap::write_liberty $view {spice overlap junction sqlaw idsat}
+    set k [kit::current]
+    set data [characterise -cells [dict get $o cells]]
+    if {$view ne "spice"} {
+        set data [analytic::view $k $view $data]
+    }
+    set path [file join [dict get $o out] [liberty::libname $k $view].lib]
+    liberty::write $k $view $data $path
+    util::progress "wrote $path"
+    return $path
+}
+
+# docap::compare --
+#
+#	Compare written libraries against the kit's shipped tables.
+#
+# Arguments:
+#	-ref shipped -libs {paths} -hist DIR -report FILE -gate {cap 0.25 delay 0.25}
+#
+# Results:
+#	The comparison dict; an error naming the worst arcs when a gate fails.
+
+proc ::docap::compare {args} {
+    set o [util::parseargs docap::compare {ref shipped libs "" hist out/hist report "" gate ""} $args]
+    if {[dict get $o ref] ne "shipped"} {
+        return -code error "docap::compare: unknown reference \"[dict get $o ref]\", must be shipped"
+    }
+    set k [kit::current]
+    set libs [dict get $o libs]
+    if {![llength $libs]} { return -code error "docap::compare: no library given (-libs)" }
+    set extra {}
+    if {[dict get $o report] ne ""} { lappend extra -report [dict get $o report] }
+    if {[dict get $o gate] ne ""} { lappend extra -gate [dict get $o gate] }
+    return [compare::check [dict get $k liberty] $libs [dict get $o hist] {*}$extra]
+}

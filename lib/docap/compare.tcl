@@ -1,0 +1,563 @@
+# compare.tcl --
+#
+#	Compare written Liberty views with the kit's shipped Liberty: input pin
+#	capacitances and the NLDM delay and transition tables, entry by entry
+#	where both files have the same grid. The result is statistics of the
+#	signed relative error (ours - kit)/kit per class (cap, delay, slew),
+#	histograms drawn with gnuplot, a Markdown report and optional gates.
+#
+#	The shipped Liberty is only the reference: its values enter nothing
+#	but the error statistics of this report.
+
+namespace eval ::docap::compare {
+    namespace export run check collect stats
+    # table (or attribute) type -> class
+    variable classes {
+        capacitance cap rise_capacitance cap fall_capacitance cap
+        cell_rise delay cell_fall delay
+        rise_transition slew fall_transition slew
+    }
+    variable classorder {cap delay slew}
+    variable tableorder {capacitance rise_capacitance fall_capacitance
+                         cell_rise cell_fall rise_transition fall_transition}
+    # relative tolerance for "the same grid point"
+    variable gridtol 1e-5
+    # histogram bin width in %
+    variable binwidth 2.5
+    # cut kit cells, per reference file and cell
+    variable refcache [dict create]
+    # gnuplot terminal ("" before the first look, "none" without gnuplot)
+    variable terminal ""
+}
+
+# docap::compare::run --
+#
+#	Compare written Liberty files with the kit's shipped Liberty.
+#
+# Arguments:
+#	refpath	the shipped Liberty (the reference)
+#	libpaths	list of written Liberty files
+#	histdir	folder for the histogram data, scripts and PNGs
+#	args	-gate dict class -> max median |err| (a fraction, default
+#		{cap 0.25 delay 0.25}; slew may be gated too but is not by
+#		default), -report path for the Markdown report
+#
+# Results:
+#	A dict: libs (library name -> statistics, see LibStats), pass (0/1),
+#	failures (list of messages), report (the Markdown text).
+
+proc ::docap::compare::run {refpath libpaths histdir args} {
+    variable classes
+    set opts [::docap::util::parseargs docap::compare::run \
+        {gate {cap 0.25 delay 0.25} report ""} $args]
+    set gate [dict get $opts gate]
+    if {[catch {dict size $gate}]} {
+        return -code error "docap::compare: bad -gate \"$gate\", must be a dict class -> bound"
+    }
+    dict for {c b} $gate {
+        if {$c ni {cap delay slew}} {
+            return -code error "docap::compare: unknown gate class \"$c\", must be cap, delay or slew"
+        }
+        if {![string is double -strict $b] || $b < 0} {
+            return -code error "docap::compare: bad gate bound \"$b\" for $c, must be a number >= 0 (a fraction: 0.25 is 25 %)"
+        }
+    }
+    if {![file readable $refpath]} {
+        return -code error "docap::compare: cannot read reference Liberty \"$refpath\""
+    }
+    if {[llength $libpaths] == 0} {
+        return -code error "docap::compare: no Liberty files to compare"
+    }
+    file mkdir $histdir
+    set libs [dict create]
+    set failures {}
+    foreach path $libpaths {
+        set c [collect $refpath $path]
+        set name [dict get $c library]
+        if {[dict exists $libs $name]} {
+            set i 2
+            while {[dict exists $libs ${name}_$i]} { incr i }
+            set name ${name}_$i
+        }
+        set s [LibStats $c]
+        dict set s path $path
+        set pngs [dict create]
+        foreach cl {cap delay slew} {
+            set errs [lmap e [dict get $c entries] {
+                if {[dict get $classes [lindex $e 0]] ne $cl} continue
+                lindex $e 4
+            }]
+            dict set pngs $cl [Histogram $histdir $name $cl $errs]
+        }
+        dict set s pngs $pngs
+        dict for {cl bound} $gate {
+            set cs [dict get $s classes $cl]
+            if {[dict get $cs count] == 0} {
+                lappend failures "$name: $cl: no values compared (gate [Pct $bound])"
+                continue
+            }
+            set med [dict get $cs median]
+            if {$med > $bound} {
+                set worst [lmap a [dict get $cs worst_arcs] {
+                    format "%s (median %s, %d entries)" [dict get $a arc] \
+                        [Pct [dict get $a median]] [dict get $a count]
+                }]
+                lappend failures "$name: $cl median |err| [Pct $med] exceeds bound [Pct $bound]; worst arcs: [join $worst {; }]"
+            }
+        }
+        dict set libs $name $s
+    }
+    set result [dict create libs $libs pass [expr {[llength $failures] == 0}] \
+        failures $failures]
+    set md [Report $refpath $result $gate]
+    dict set result report $md
+    if {[dict get $opts report] ne ""} {
+        ::docap::util::write_atomic [dict get $opts report] $md
+    }
+    return $result
+}
+
+# docap::compare::check --
+#
+#	docap::compare::run, raising an error when a gate fails.
+#
+# Arguments:
+#	args	as for docap::compare::run
+#
+# Results:
+#	The result dict of run; an error naming the failed classes, their
+#	medians, bounds and worst arcs when a gate fails.
+
+proc ::docap::compare::check {args} {
+    set r [run {*}$args]
+    if {![dict get $r pass]} {
+        return -code error "docap::compare: gate failed:\n[join [dict get $r failures] \n]"
+    }
+    return $r
+}
+
+# docap::compare::collect --
+#
+#	The signed relative errors of one written Liberty file against the
+#	reference.
+#
+# Arguments:
+#	refpath	the shipped Liberty
+#	path	a written Liberty file
+#
+# Results:
+#	A dict: library (its name), entries (list of {type cell arc index
+#	err}, err a fraction), skips (dict reason -> count: grid, missing,
+#	zero).
+
+proc ::docap::compare::collect {refpath path} {
+    set f [open $path]; set text [read $f]; close $f
+    set top [::docap::liberty::parse $text]
+    set libg ""
+    foreach g $top {
+        if {[dict get $g type] eq "library"} { set libg $g; break }
+    }
+    if {$libg eq ""} {
+        return -code error "docap::compare: no library group in \"$path\""
+    }
+    set name [lindex [dict get $libg name] 0]
+    if {$name eq ""} { set name [file rootname [file tail $path]] }
+    set entries {}
+    set skips [dict create grid 0 missing 0 zero 0]
+    foreach cell [::docap::liberty::groups $libg cell] {
+        set cn [lindex [dict get $cell name] 0]
+        set kc [RefCell $refpath $cn]
+        if {$kc eq ""} {
+            dict incr skips missing [CountValues $cell]
+            continue
+        }
+        set kpins [dict create]
+        foreach p [::docap::liberty::groups $kc pin] {
+            dict set kpins [lindex [dict get $p name] 0] $p
+        }
+        foreach pin [::docap::liberty::groups $cell pin] {
+            set pn [lindex [dict get $pin name] 0]
+            if {![dict exists $kpins $pn]} {
+                dict incr skips missing [CountValues $pin]
+                continue
+            }
+            set kp [dict get $kpins $pn]
+            if {[::docap::liberty::attr $pin direction ""] eq "input"} {
+                foreach k {capacitance rise_capacitance fall_capacitance} {
+                    set ov [::docap::liberty::attr $pin $k ""]
+                    if {$ov eq ""} continue
+                    set kv [::docap::liberty::attr $kp $k ""]
+                    if {$kv eq ""} { dict incr skips missing; continue }
+                    set e [RelErr $ov $kv]
+                    if {$e eq ""} { dict incr skips zero; continue }
+                    lappend entries [list $k $cn $cn/$pn/$k "" $e]
+                }
+            }
+            # kit timing groups by key
+            set ktim [dict create]
+            foreach t [::docap::liberty::groups $kp timing] {
+                set key [TimingKey $t]
+                if {![dict exists $ktim $key]} { dict set ktim $key $t }
+            }
+            foreach t [::docap::liberty::groups $pin timing] {
+                set key [TimingKey $t]
+                set arc [ArcName $cn $pn $key]
+                foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                    foreach og [::docap::liberty::groups $t $tab] {
+                        set orows [Rows $og]
+                        set n [llength [concat {*}$orows]]
+                        if {![dict exists $ktim $key]} {
+                            dict incr skips missing $n; continue
+                        }
+                        set kg [lindex [::docap::liberty::groups [dict get $ktim $key] $tab] 0]
+                        if {$kg eq ""} { dict incr skips missing $n; continue }
+                        set krows [Rows $kg]
+                        if {![SameGrid $og $kg] || [Shape $orows] ne [Shape $krows]} {
+                            dict incr skips grid $n; continue
+                        }
+                        set i 0
+                        foreach orow $orows krow $krows {
+                            set j 0
+                            foreach ov $orow kv $krow {
+                                set e [RelErr $ov $kv]
+                                if {$e eq ""} {
+                                    dict incr skips zero
+                                } else {
+                                    lappend entries [list $tab $cn $arc/$tab "\[$i,$j\]" $e]
+                                }
+                                incr j
+                            }
+                            incr i
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [dict create library $name entries $entries skips $skips]
+}
+
+# docap::compare::stats --
+#
+#	Statistics of a list of signed errors.
+#
+# Arguments:
+#	errs	list of signed relative errors
+#	wheres	list of locations, parallel to errs (may be empty)
+#
+# Results:
+#	dict: count, median (|err|), mean (signed), p90 (|err|), worst
+#	(signed error of largest |err|), where (its location).
+
+proc ::docap::compare::stats {errs {wheres {}}} {
+    set n [llength $errs]
+    if {$n == 0} {
+        return [dict create count 0 median 0.0 mean 0.0 p90 0.0 worst 0.0 where ""]
+    }
+    set abs [lsort -real [lmap e $errs {expr {abs($e)}}]]
+    set sum 0.0; set wi 0; set wa -1.0; set i 0
+    foreach e $errs {
+        set sum [expr {$sum + $e}]
+        if {abs($e) > $wa} { set wa [expr {abs($e)}]; set wi $i }
+        incr i
+    }
+    set p90i [expr {max(0, int(ceil(0.9 * $n)) - 1)}]
+    return [dict create count $n median [Median $abs] mean [expr {$sum / $n}] \
+        p90 [lindex $abs $p90i] worst [lindex $errs $wi] where [lindex $wheres $wi]]
+}
+
+# docap::compare::LibStats --
+#
+#	Per-class statistics, per-cell breakdown and worst arcs of one
+#	collected library.
+#
+# Arguments:
+#	c	a dict from docap::compare::collect
+#
+# Results:
+#	dict: classes (class -> stats plus worst_arcs, a list of dicts arc,
+#	median, mean, count), cells (cell -> table type -> median |err|),
+#	skips.
+
+proc ::docap::compare::LibStats {c} {
+    variable classes
+    variable classorder
+    set byclass [dict create]
+    set byarc [dict create]
+    set bycell [dict create]
+    foreach e [dict get $c entries] {
+        lassign $e type cell arc idx err
+        set cl [dict get $classes $type]
+        dict lappend byclass $cl [list $err $arc$idx]
+        dict lappend byarc $cl $arc $err
+        dict set bycell $cell $type [concat [expr {[dict exists $bycell $cell $type] ? [dict get $bycell $cell $type] : {}}] [list $err]]
+    }
+    set cs [dict create]
+    foreach cl $classorder {
+        set l [expr {[dict exists $byclass $cl] ? [dict get $byclass $cl] : {}}]
+        set s [stats [lmap x $l {lindex $x 0}] [lmap x $l {lindex $x 1}]]
+        set arcs [dict create]
+        if {[dict exists $byarc $cl]} {
+            foreach {a e} [dict get $byarc $cl] { dict lappend arcs $a $e }
+        }
+        set al {}
+        dict for {a es} $arcs {
+            set as [stats $es]
+            lappend al [dict create arc $a median [dict get $as median] \
+                mean [dict get $as mean] count [dict get $as count]]
+        }
+        set al [lsort -decreasing -command {apply {{x y} {
+            set a [dict get $x median]; set b [dict get $y median]
+            expr {$a < $b ? -1 : $a > $b ? 1 : 0}
+        }}} $al]
+        dict set s worst_arcs [lrange $al 0 4]
+        dict set cs $cl $s
+    }
+    set cells [dict create]
+    foreach cell [lsort [dict keys $bycell]] {
+        dict for {type es} [dict get $bycell $cell] {
+            dict set cells $cell $type [Median [lsort -real [lmap e $es {expr {abs($e)}}]]]
+        }
+    }
+    return [dict create classes $cs cells $cells skips [dict get $c skips] \
+        library [dict get $c library]]
+}
+
+# docap::compare::Histogram --
+#
+#	Write the signed errors (in %) of one class to a data file and draw
+#	their histogram with gnuplot from templates/hist.gp.
+#
+# Arguments:
+#	dir	histogram folder
+#	lib	library name
+#	cl	class
+#	errs	signed relative errors (fractions)
+#
+# Results:
+#	The PNG path, or "" when there is nothing to draw or no gnuplot.
+
+proc ::docap::compare::Histogram {dir lib cl errs} {
+    variable binwidth
+    set base [file join $dir [regsub -all {[^A-Za-z0-9_.-]} $lib _]_$cl]
+    set pct [lmap e $errs {format %.6f [expr {100.0 * $e}]}]
+    ::docap::util::write_atomic $base.dat "# signed error (ours - kit)/kit in %, $lib $cl\n[join $pct \n]\n"
+    if {[llength $pct] == 0} { return "" }
+    set term [Terminal]
+    if {$term eq "none"} { return "" }
+    set lo [tcl::mathfunc::min {*}$pct]
+    set hi [tcl::mathfunc::max {*}$pct]
+    set xmin [expr {(floor($lo / $binwidth) - 1) * $binwidth}]
+    set xmax [expr {(floor($hi / $binwidth) + 2) * $binwidth}]
+    set f [open [file join $::docap::home templates hist.gp]]; set tpl [read $f]; close $f
+    set q {s {string map {' ''} $s}}
+    set gp [string map [list @TERMINAL@ $term @OUTPUT@ [apply $q $base.png] \
+        @DATA@ [apply $q $base.dat] @TITLE@ [apply $q "$lib: $cl"] \
+        @BINWIDTH@ $binwidth @XMIN@ $xmin @XMAX@ $xmax @N@ [llength $pct]] $tpl]
+    ::docap::util::write_atomic $base.gp $gp
+    file delete $base.png
+    if {[catch {exec gnuplot $base.gp 2>@1} err] || ![file exists $base.png]} {
+        ::docap::util::progress "compare: gnuplot failed for $base.gp: $err"
+        return ""
+    }
+    return $base.png
+}
+
+# docap::compare::Terminal --
+#
+#	The gnuplot PNG terminal: pngcairo when available, else png; "none"
+#	without gnuplot.
+
+proc ::docap::compare::Terminal {} {
+    variable terminal
+    if {$terminal eq ""} {
+        set terminal none
+        if {[auto_execok gnuplot] ne "" && ![catch {exec gnuplot -e "set terminal" 2>@1} out]} {
+            if {[regexp -line {^\s*pngcairo\s} $out]} {
+                set terminal pngcairo
+            } elseif {[regexp -line {^\s*png\s} $out]} {
+                set terminal png
+            }
+        }
+    }
+    return $terminal
+}
+
+# docap::compare::Report --
+#
+#	The Markdown report of a comparison.
+#
+# Arguments:
+#	refpath	the reference Liberty
+#	r	the result dict of run (libs, pass, failures)
+#	gate	the gates
+#
+# Results:
+#	Markdown text.
+
+proc ::docap::compare::Report {refpath r gate} {
+    variable classorder
+    variable tableorder
+    set L [list "# docap comparison against the kit" "" \
+        "Reference: `$refpath` (reference only). Error: signed relative (ours − kit)/kit; entries compared only at equal index_1/index_2." ""]
+    lappend L "Gates (max median |err|): [join [lmap {c b} $gate {format "%s %s" $c [Pct $b]}] {, }].\
+        Result: **[expr {[dict get $r pass] ? "PASS" : "FAIL"}]**" ""
+    foreach m [dict get $r failures] { lappend L "- FAIL: $m" }
+    if {[llength [dict get $r failures]]} { lappend L "" }
+    dict for {lib s} [dict get $r libs] {
+        lappend L "## $lib" "" "File: `[dict get $s path]`" ""
+        set sk [dict get $s skips]
+        lappend L "Skipped entries: [dict get $sk grid] (different grid), [dict get $sk missing] (not in the kit), [dict get $sk zero] (kit value 0)." ""
+        lappend L "| class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |" \
+            "|---|---:|---:|---:|---:|---:|---|---|---|"
+        foreach cl $classorder {
+            set c [dict get $s classes $cl]
+            set g "—"
+            if {[dict exists $gate $cl]} {
+                set g "[Pct [dict get $gate $cl]] [expr {[dict get $c count] > 0 && [dict get $c median] <= [dict get $gate $cl] ? "pass" : "**fail**"}]"
+            }
+            set png [dict get $s pngs $cl]
+            lappend L "| $cl | [dict get $c count] | [Pct [dict get $c median]] | [Pct [dict get $c mean]] | [Pct [dict get $c p90]] | [Pct [dict get $c worst]] | `[dict get $c where]` | $g | [expr {$png eq "" ? "—" : "`[file tail $png]`"}] |"
+        }
+        lappend L ""
+        foreach cl $classorder {
+            set wa [dict get $s classes $cl worst_arcs]
+            if {![llength $wa]} continue
+            lappend L "Worst $cl arcs (by median |err|):" "" "| arc | entries | median abs | mean signed |" "|---|---:|---:|---:|"
+            foreach a $wa {
+                lappend L "| `[dict get $a arc]` | [dict get $a count] | [Pct [dict get $a median]] | [Pct [dict get $a mean]] |"
+            }
+            lappend L ""
+        }
+        set types [lmap t $tableorder {
+            set used 0
+            dict for {cell d} [dict get $s cells] { if {[dict exists $d $t]} { set used 1 } }
+            if {!$used} continue
+            set t
+        }]
+        if {[dict size [dict get $s cells]]} {
+            lappend L "Median |err| per cell and table type:" "" \
+                "| cell | [join $types { | }] |" "|---|[string repeat ---:| [llength $types]]"
+            dict for {cell d} [dict get $s cells] {
+                set row [lmap t $types { expr {[dict exists $d $t] ? [Pct [dict get $d $t]] : "—"} }]
+                lappend L "| $cell | [join $row { | }] |"
+            }
+            lappend L ""
+        }
+    }
+    return "[join $L \n]\n"
+}
+
+# --- small helpers ---------------------------------------------------------
+
+# docap::compare::RefCell --
+#
+#	The reference's cell group (cut out once per process), or "".
+
+proc ::docap::compare::RefCell {refpath cell} {
+    variable refcache
+    if {![dict exists $refcache $refpath $cell]} {
+        if {[catch {::docap::liberty::cellblock $refpath $cell} g]} { set g "" }
+        dict set refcache $refpath $cell $g
+    }
+    return [dict get $refcache $refpath $cell]
+}
+
+# docap::compare::TimingKey --
+#
+#	{related_pin timing_sense timing_type when} of a timing group; the
+#	timing type defaults to combinational.
+
+proc ::docap::compare::TimingKey {t} {
+    set A ::docap::liberty::attr
+    return [list [$A $t related_pin ""] [$A $t timing_sense ""] \
+        [$A $t timing_type combinational] [$A $t when ""]]
+}
+
+# docap::compare::ArcName --
+#
+#	A readable arc name: cell/pin/related(sense[,type][,when]).
+
+proc ::docap::compare::ArcName {cell pin key} {
+    lassign $key rel sense type when
+    set q [list $sense]
+    if {$type ne "combinational"} { lappend q $type }
+    if {$when ne ""} { lappend q "when $when" }
+    return "$cell/$pin/$rel\([join $q ,]\)"
+}
+
+# docap::compare::Rows --
+#
+#	The values of a table group as a list of rows.
+
+proc ::docap::compare::Rows {g} {
+    return [lmap s [::docap::liberty::attr $g values {}] {
+        ::docap::liberty::numbers [list $s]
+    }]
+}
+
+proc ::docap::compare::Shape {rows} {
+    return [lmap r $rows {llength $r}]
+}
+
+# docap::compare::SameGrid --
+#
+#	Whether two tables have equal index_1 and index_2 (within gridtol).
+
+proc ::docap::compare::SameGrid {a b} {
+    variable gridtol
+    foreach k {index_1 index_2} {
+        set x [::docap::liberty::numbers [::docap::liberty::attr $a $k {}]]
+        set y [::docap::liberty::numbers [::docap::liberty::attr $b $k {}]]
+        if {[llength $x] != [llength $y]} { return 0 }
+        foreach u $x v $y {
+            if {abs($u - $v) > $gridtol * max(abs($u), abs($v), 1e-12)} { return 0 }
+        }
+    }
+    return 1
+}
+
+# docap::compare::RelErr --
+#
+#	(ours - kit)/kit, or "" when the kit's value is 0.
+
+proc ::docap::compare::RelErr {ours kit} {
+    if {![string is double -strict $ours] || ![string is double -strict $kit]} {
+        return -code error "docap::compare: not a number: \"$ours\" or \"$kit\""
+    }
+    if {$kit == 0} { return "" }
+    return [expr {(double($ours) - $kit) / $kit}]
+}
+
+proc ::docap::compare::Median {sorted} {
+    set n [llength $sorted]
+    if {$n == 0} { return 0.0 }
+    set m [expr {$n / 2}]
+    if {$n % 2} { return [lindex $sorted $m] }
+    return [expr {([lindex $sorted [expr {$m - 1}]] + [lindex $sorted $m]) / 2.0}]
+}
+
+# docap::compare::CountValues --
+#
+#	How many comparable values a cell or pin group holds (for skip counts).
+
+proc ::docap::compare::CountValues {g} {
+    set n 0
+    if {[dict get $g type] eq "pin" && [::docap::liberty::attr $g direction ""] eq "input"} {
+        foreach k {capacitance rise_capacitance fall_capacitance} {
+            if {[::docap::liberty::attr $g $k ""] ne ""} { incr n }
+        }
+    }
+    foreach c [dict get $g groups] {
+        if {[dict get $c type] in {cell_rise cell_fall rise_transition fall_transition}} {
+            incr n [llength [concat {*}[Rows $c]]]
+        } else {
+            incr n [CountValues $c]
+        }
+    }
+    return $n
+}
+
+proc ::docap::compare::Pct {x} {
+    return [format %.2f%% [expr {100.0 * $x}]]
+}

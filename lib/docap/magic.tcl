@@ -1,0 +1,274 @@
+# magic.tcl --
+#
+#	Cell netlists extracted by Magic from the kit's mag/ layout views, with
+#	parasitic capacitors and no resistors (-netlist magic). Magic runs in
+#	batch in a work folder of docap's cache, keyed by the sha256 of the
+#	Magic script and the .mag file, so an extraction is done once. Nothing
+#	is written into the kit: Magic's working directory is the work folder
+#	and the script names only relative output paths there.
+#
+#	Magic writes sizes in microns with no unit suffix (w=0.42 l=0.15,
+#	ad=0.0567 in square microns) when "ext2spice scale off" is set; with
+#	.option scale=1e-6 these are the same sizes as the kit's netlists
+#	(w=420000u under scale 1e-6), so the extracted netlist's scale is 1e-6.
+
+namespace eval ::docap::magic {
+    namespace export extract binary
+    variable scale 1e-6
+    variable template ""
+}
+
+# docap::magic::binary --
+#
+#	The Magic executable: $DOCAP_MAGIC, else magic on PATH.
+#
+# Arguments:
+#	None.
+#
+# Results:
+#	The path; an error when there is none.
+
+proc ::docap::magic::binary {} {
+    set b [expr {[info exists ::env(DOCAP_MAGIC)] && $::env(DOCAP_MAGIC) ne "" ? $::env(DOCAP_MAGIC) : "magic"}]
+    set p [auto_execok $b]
+    if {$p eq ""} {
+        return -code error "docap: Magic not found (looked for \"$b\" on PATH); install magic 8.3 or use -netlist spice"
+    }
+    return [lindex $p 0]
+}
+
+# docap::magic::Template --
+#
+#	The text of templates/magic_extract.tcl, read once.
+#
+# Arguments:
+#	None.
+#
+# Results:
+#	The template text.
+
+proc ::docap::magic::Template {} {
+    variable template
+    if {$template eq ""} {
+        set p [file join $::docap::home templates magic_extract.tcl]
+        if {![file exists $p]} {
+            return -code error "docap: no Magic script template $p"
+        }
+        set f [open $p]; set template [read $f]; close $f
+    }
+    return $template
+}
+
+# docap::magic::script --
+#
+#	The Magic script that extracts one cell.
+#
+# Arguments:
+#	mag	the .mag file
+#	cell	full cell name
+#	out	the SPICE file Magic writes, relative to its working directory
+#
+# Results:
+#	The script text; an error if a placeholder is left unfilled.
+
+proc ::docap::magic::script {mag cell out} {
+    set text [string map [list "{{MAG}}" $mag "{{CELL}}" $cell "{{OUT}}" $out] [Template]]
+    if {[regexp {\{\{([A-Z_0-9]+)\}\}} $text -> left]} {
+        return -code error "docap: template magic_extract.tcl: placeholder {{$left}} not filled"
+    }
+    return $text
+}
+
+# docap::magic::extract --
+#
+#	Extract a cell from the kit's layout with parasitic capacitors, or
+#	take the extraction from the cache.
+#
+# Arguments:
+#	kit	a kit dict (mag_dir, magicrc, cell_spice, pdk_root)
+#	cell	full cell name
+#
+# Results:
+#	The netlist dict of docap::netlist::parse on the extracted file: file
+#	is the extracted SPICE file, whose subckt has the ports in the order
+#	of the kit's SPICE netlist, scale is 1e-6. A Magic failure is an
+#	error naming the cell and Magic's message.
+
+proc ::docap::magic::extract {kit cell} {
+    variable scale
+    set mag [file join [dict get $kit mag_dir] $cell.mag]
+    if {![file readable $mag]} {
+        return -code error "docap: no layout for cell \"$cell\": $mag not found"
+    }
+    set rc [dict get $kit magicrc]
+    if {![file readable $rc]} {
+        return -code error "docap: Magic startup file not found: $rc"
+    }
+    set raw $cell.magic.spice
+    set text [script $mag $cell $raw]
+    set f [open $mag rb]; set magtext [read $f]; close $f
+    set key [sha2::sha256 -hex $text$magtext]
+    set root [file join [::docap::ngspice::cachedir] magic]
+    set dir [file join $root $key]
+    set out [file join $dir $cell.spice]
+    set done [file join $dir done]
+    if {![file exists $done]} {
+        # Work in a private folder and rename it into place when complete,
+        # so concurrent docap processes never see half an extraction.
+        set tmp $dir.tmp[pid]
+        file delete -force $tmp
+        file mkdir $tmp
+        if {[catch {
+            Run $kit $cell $tmp $text $raw
+            set plain [::docap::netlist::parse [dict get $kit cell_spice] $cell]
+            Rewrite $cell [file join $tmp $raw] [file join $tmp $cell.spice] [dict get $plain ports]
+            close [open [file join $tmp done] w]
+        } err opts]} {
+            # keep the failed run's files for inspection, out of the cache
+            file delete -force $dir.failed
+            if {[catch {file rename $tmp $dir.failed}]} {
+                file delete -force $tmp
+            } else {
+                set err [string map [list $tmp $dir.failed] $err]
+            }
+            return -options $opts $err
+        }
+        if {[catch {file rename $tmp $dir}]} {
+            # another process finished first: use its result
+            file delete -force $tmp
+            if {![file exists $done]} {
+                return -code error "docap: cannot store the Magic extraction of $cell in $dir"
+            }
+        }
+    }
+    set nl [::docap::netlist::parse $out $cell $scale]
+    Check $kit $cell $nl
+    return $nl
+}
+
+# docap::magic::Run --
+#
+#	Run Magic in batch on a script, in a folder.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name, for messages
+#	dir	the working directory
+#	text	the script text
+#	raw	the SPICE file the script writes (relative to dir)
+#
+# Results:
+#	None; an error naming the cell and Magic's message on failure.
+
+proc ::docap::magic::Run {kit cell dir text raw} {
+    set bin [binary]
+    ::docap::util::write_atomic [file join $dir extract.tcl] $text
+    set log [file join $dir magic.log]
+    # The kit's magicrc finds the technology through PDK_ROOT.
+    set cmd [list env PDK_ROOT=[dict get $kit pdk_root] MAGTYPE=mag sh -c \
+        {cd "$1" && exec "$2" -dnull -noconsole -rcfile "$3" <extract.tcl >magic.log 2>&1} \
+        docap $dir $bin [dict get $kit magicrc]]
+    set rc [catch {exec {*}$cmd} err]
+    set lt ""
+    if {[file exists $log]} { set f [open $log]; set lt [read $f]; close $f }
+    set msg ""
+    if {[regexp -line {^DOCAP-ERROR: (.*)$} $lt -> m]} {
+        set msg $m
+    } elseif {$rc} {
+        set msg "magic exited with an error: $err"
+    } elseif {![regexp -line {^DOCAP-OK$} $lt]} {
+        set msg "magic stopped before the end of its script"
+    } elseif {![file exists [file join $dir $raw]]} {
+        set msg "magic wrote no $raw"
+    }
+    if {$msg ne ""} {
+        set more [regexp -all -inline -line {^.*(?:[Ee]rror|[Ww]arning|couldn't|not found|[Ff]ailed|Creating new cell).*$} $lt]
+        set more [lsearch -all -inline -not -glob $more DOCAP-ERROR:*]
+        if {[llength $more]} { append msg " ([join [lrange $more 0 3] {; }])" }
+        return -code error "docap: Magic extraction of $cell failed: $msg (log $log)"
+    }
+}
+
+# docap::magic::Rewrite --
+#
+#	Copy Magic's SPICE file, with the cell's subckt header listing the
+#	ports in the kit's order. Nodes are referenced by name in the body,
+#	so reordering the header is a pure port reorder.
+#
+# Arguments:
+#	cell	full cell name
+#	in	Magic's SPICE file
+#	out	the file to write
+#	ports	the port order of the kit's SPICE netlist
+#
+# Results:
+#	None; an error when the port sets differ.
+
+proc ::docap::magic::Rewrite {cell in out ports} {
+    set f [open $in]; set t [read $f]; close $f
+    # join continuation lines so the header is one line
+    regsub -all {\n\+} $t { } t
+    set lines [split $t \n]
+    set re "^\\.subckt\\s+[string map {. \\.} $cell](\\s|\$)"
+    set i [lsearch -regexp -nocase $lines $re]
+    if {$i < 0} {
+        return -code error "docap: Magic extraction of $cell failed: no subckt \"$cell\" in $in"
+    }
+    set words [regexp -all -inline {\S+} [lindex $lines $i]]
+    set mports {}; set params {}
+    foreach w [lrange $words 2 end] {
+        if {[string first = $w] >= 0} { lappend params $w } else { lappend mports $w }
+    }
+    if {[lsort $mports] ne [lsort $ports]} {
+        return -code error "docap: Magic extraction of $cell has ports \{$mports\}, the kit's netlist \{$ports\}"
+    }
+    lset lines $i [join [concat [lrange $words 0 1] $ports $params]]
+    if {$mports ne $ports} {
+        set lines [linsert $lines $i "* docap: ports reordered from Magic's order: $mports"]
+    }
+    ::docap::util::write_atomic $out [join $lines \n]
+}
+
+# docap::magic::Check --
+#
+#	Compare an extracted netlist with the kit's SPICE netlist: the same
+#	ports in the same order and the same transistors (model, W, L).
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#	nl	the extracted netlist dict
+#
+# Results:
+#	None; an error describing the first difference.
+
+proc ::docap::magic::Check {kit cell nl} {
+    set plain [::docap::netlist::parse [dict get $kit cell_spice] $cell]
+    if {[dict get $nl ports] ne [dict get $plain ports]} {
+        return -code error "docap: Magic extraction of $cell ([dict get $nl file]) has ports \{[dict get $nl ports]\}, the kit's netlist \{[dict get $plain ports]\}"
+    }
+    set a [Sizes $nl]; set b [Sizes $plain]
+    if {$a ne $b} {
+        return -code error "docap: Magic extraction of $cell ([dict get $nl file]) has transistors \{$a\}, the kit's netlist \{$b\} (model W/um L/um)"
+    }
+}
+
+# docap::magic::Sizes --
+#
+#	The sorted list of {model W L} (microns, rounded to 1 nm) of a netlist.
+#
+# Arguments:
+#	nl	a netlist dict
+#
+# Results:
+#	A list.
+
+proc ::docap::magic::Sizes {nl} {
+    set s {}
+    foreach d [dict get $nl devices] {
+        lappend s [list [dict get $d model] \
+            [format %.3f [expr {[dict get $d w]*1e6}]] \
+            [format %.3f [expr {[dict get $d l]*1e6}]]]
+    }
+    return [lsort $s]
+}

@@ -1,0 +1,519 @@
+# measure.tcl --
+#
+#	Measurements by transient simulation: input-pin capacitance (charge
+#	drawn from the driving source over the input ramp) and delay/transition
+#	of every arc on a grid of input slews and output loads. One deck (one
+#	model load) serves many points: a control loop alters the source and
+#	the load and reruns tran.
+
+namespace eval ::docap::measure {
+    namespace export pincap arctables point
+    # maximum time step: the input ramp / tmaxdiv, at most tmaxabs.
+    # Measured on fa_1 CIN->COUT (slews 0.01/0.12/1.5 ns x loads
+    # 0.5/8.8/156 fF) against a 0.2 ps step: 100 and 5 ps are within
+    # 0.37 % on every delay and transition (2.8x faster); 50 and 10 ps
+    # gave 1.9 %, no absolute bound 11 % (large slews, small loads).
+    variable tmaxdiv 100
+    variable tmaxabs 5e-12
+    # simulator options of transient decks
+    variable options ""
+    variable retries 3
+    # transient points per deck: a pin's points share one deck unless
+    # there are more than this, so the pool keeps every core busy
+    variable chunk 100
+}
+
+# docap::measure::ramp --
+#
+#	PWL points of the kit's normalized driver waveform for a slew.
+#
+# Arguments:
+#	kit	kit dict
+#	slew	input transition in library time units
+#	dir	rise or fall
+#	t0	start time (s)
+#
+# Results:
+#	{pwl-list ramp-duration-seconds}
+
+proc ::docap::measure::ramp {kit slew dir t0} {
+    set wf [dict get $kit driver_waveform]
+    set slews [dict get $wf slews]
+    set rows [dict get $wf times]
+    set volts [dict get $wf volts]
+    # times at each normalised voltage, linear in the slew between rows
+    set n [llength $slews]
+    set i 0
+    while {$i < $n-2 && $slew > [lindex $slews [expr {$i+1}]]} { incr i }
+    set s0 [lindex $slews $i]; set s1 [lindex $slews [expr {$i+1}]]
+    set f [expr {($slew - $s0) / ($s1 - $s0)}]
+    set ts [dict get $kit time_scale]
+    set vdd [dict get $kit vdd]
+    set pwl [list 0 [expr {$dir eq "rise" ? 0.0 : $vdd}]]
+    foreach v $volts a [lindex $rows $i] b [lindex $rows [expr {$i+1}]] {
+        set t [expr {($a + $f*($b-$a)) * $ts}]
+        set vv [expr {$dir eq "rise" ? $v*$vdd : (1.0-$v)*$vdd}]
+        lappend pwl [expr {$t0 + $t}] $vv
+    }
+    set dur [expr {[lindex $pwl end-1] - $t0}]
+    # the waveform's derate: the kit's table slew is the 20-80 (or the
+    # header's thresholds) time of this ramp times slew_derate_from_library
+    return [list $pwl $dur]
+}
+
+# docap::measure::Thresholds --
+#
+#	Voltages of the kit's thresholds.
+
+proc ::docap::measure::Thresholds {kit} {
+    set vdd [dict get $kit vdd]
+    set d [dict create]
+    foreach k {input_threshold_pct_rise input_threshold_pct_fall
+               output_threshold_pct_rise output_threshold_pct_fall
+               slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} {
+        dict set d $k [expr {[dict get $kit $k] / 100.0 * $vdd}]
+    }
+    return $d
+}
+
+# docap::measure::Deck --
+#
+#	A transient deck for a list of points of one cell.
+#
+# Arguments:
+#	kit	kit dict
+#	nl	netlist dict
+#	points	list of point dicts: id, pin (driven), dir (rise/fall), slew
+#		(library units), side (dict pin -> 0/1), out (measured output
+#		or ""), oedge (rise/fall/z_to_0 ...), load (library units),
+#		what (delay or charge)
+#	title	deck title
+#
+# Results:
+#	{deck-text list-of-keys}
+
+proc ::docap::measure::Deck {kit nl points title} {
+    variable tmaxdiv
+    variable tmaxabs
+    variable options
+    variable retries
+    set vdd [dict get $kit vdd]
+    set th [Thresholds $kit]
+    set ts [dict get $kit time_scale]
+    set cs [dict get $kit cap_scale]
+    set derate [dict get $kit slew_derate_from_library]
+    set ins [dict get $nl inputs]
+    set outs [dict get $nl outputs]
+    set src {}
+    foreach p $ins { lappend src "VIN_$p $p 0 pwl(0 0 1 0)" }
+    set loads {}
+    foreach o $outs { lappend loads "CLOAD_$o $o 0 1e-18" }
+    # three-state disable: a weak pull to the rail opposite the driven
+    # level, switched in per point (RPULL_<out> to VPULLZ)
+    foreach o $outs { lappend loads "RZ_$o $o zpull_$o 1e12" "VZ_$o zpull_$o 0 0" }
+    set body {}
+    set keys {}
+    set t0 [expr {10e-12}]
+    foreach pt $points {
+        set id [dict get $pt id]
+        set pin [dict get $pt pin]
+        set dir [dict get $pt dir]
+        lassign [ramp $kit [dict get $pt slew] $dir $t0] pwl dur
+        foreach p $ins {
+            if {$p eq $pin} {
+                lappend body "alter @VIN_$p\[pwl\] = \[ $pwl \]"
+            } else {
+                set l [expr {[dict get $pt side $p] ? $vdd : 0.0}]
+                lappend body "alter @VIN_$p\[pwl\] = \[ 0 $l 1 $l \]"
+            }
+        }
+        set out [dict get $pt out]
+        foreach o $outs {
+            set c [expr {$o eq $out ? max([dict get $pt load]*$cs, 1e-18) : 1e-18}]
+            lappend body "alter CLOAD_$o = $c"
+            set rz 1e12; set vz 0.0
+            if {$o eq $out && [dict exists $pt rpull]} {
+                set rz [dict get $pt rpull]; set vz [dict get $pt vpull]
+            }
+            lappend body "alter RZ_$o = $rz" "alter VZ_$o = $vz"
+        }
+        set cin [expr {$dir eq "rise" ? "rise=1" : "fall=1"}]
+        set vin [dict get $th input_threshold_pct_$dir]
+        set tend [expr {$t0 + $dur}]
+        # first guess of the output's settling time: 0.3 ns plus twice the
+        # load through 10 kohm; the loop extends it when a crossing is late
+        set est [expr {0.3e-9 + 2.0 * 10e3 * [dict get $pt load] * $cs}]
+        set tstop [expr {$tend + $est}]
+        set tmax [expr {max(0.2e-12, min($dur / $tmaxdiv, $tmaxabs))}]
+        set meas {}
+        set names {}
+        switch -- [dict get $pt what] {
+            charge {
+                # charge drawn from the source over the input ramp, and
+                # over the whole run (the ramp plus the settling)
+                lappend meas "meas tran qr integ i(VIN_$pin) from=$t0 to=$tend"
+                lappend meas "meas tran qa integ i(VIN_$pin) from=$t0 to=\$&tstop"
+                set names {qr qa}
+                if {$out ne ""} {
+                    set oe [dict get $pt oedge]
+                    set vo [dict get $th output_threshold_pct_$oe]
+                    lappend meas "meas tran d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe}=LAST"
+                    lappend names d
+                }
+            }
+            delay {
+                set oe [dict get $pt oedge]
+                switch -glob -- $oe {
+                    rise - fall {
+                        set vo [dict get $th output_threshold_pct_$oe]
+                        set lo [dict get $th slew_lower_threshold_pct_$oe]
+                        set hi [dict get $th slew_upper_threshold_pct_$oe]
+                        lappend meas "meas tran d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe}=LAST"
+                        if {$oe eq "rise"} {
+                            lappend meas "meas tran s trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST"
+                        } else {
+                            lappend meas "meas tran s trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"
+                        }
+                        set names {d s}
+                    }
+                    z_to_1 - z_to_0 {
+                        # from high impedance (held at the opposite rail by
+                        # the pull) to driven: 50 % crossing, 20-80 slew
+                        set oe2 [expr {$oe eq "z_to_1" ? "rise" : "fall"}]
+                        set vo [dict get $th output_threshold_pct_$oe2]
+                        set lo [dict get $th slew_lower_threshold_pct_$oe2]
+                        set hi [dict get $th slew_upper_threshold_pct_$oe2]
+                        lappend meas "meas tran d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe2}=LAST"
+                        if {$oe2 eq "rise"} {
+                            lappend meas "meas tran s trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST"
+                        } else {
+                            lappend meas "meas tran s trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"
+                        }
+                        set names {d s}
+                    }
+                    1_to_z - 0_to_z {
+                        # from driven to high impedance, the pull toward
+                        # the opposite rail: delay to a 10 % move of the
+                        # output (Liberty's convention for disable), slew
+                        # not defined (the pull sets it): the table holds
+                        # the time from the 10 % to the 20 % move
+                        set oe2 [expr {$oe eq "1_to_z" ? "fall" : "rise"}]
+                        set v10 [expr {$oe eq "1_to_z" ? 0.9*$vdd : 0.1*$vdd}]
+                        set v20 [expr {$oe eq "1_to_z" ? 0.8*$vdd : 0.2*$vdd}]
+                        lappend meas "meas tran d trig v($pin) val=$vin $cin targ v($out) val=$v10 ${oe2}=LAST"
+                        lappend meas "meas tran s trig v($out) val=$v10 ${oe2}=LAST targ v($out) val=$v20 ${oe2}=LAST"
+                        set names {d s}
+                    }
+                    default { return -code error "docap: unknown output edge \"$oe\"" }
+                }
+            }
+        }
+        set init {}
+        # a sentinel no measure can give: a failed measure leaves it
+        foreach n $names { lappend init "let $n = -1e30" }
+        set cond [join [lmap n $names {expr {"$n < -1e29"}}] " or "]
+        lappend body "* point $id" \
+            "let tstop = $tstop" "let tmax = $tmax" "let tries = 0" {*}$init \
+            "while ($cond) and (tries < $retries)" \
+            "tran \$&tmax \$&tstop 0 \$&tmax" \
+            {*}$meas \
+            "let tstop = tstop * 4" "let tries = tries + 1" "end" \
+            "echo \"DOCAP $id[join [lmap n $names {string cat " \$&" $n}] {}]\"" \
+            "destroy all"
+        lappend keys $id
+    }
+    set map [::docap::deck::head $kit $nl $title]
+    dict set map HEAD [::docap::deck::fill head $map]
+    dict set map INPUTS [join $src \n]
+    dict set map LOADS [join $loads \n]
+    dict set map RETRIES $retries
+    dict set map OPTIONS $options
+    dict set map BODY [join $body \n]
+    return [list [::docap::deck::fill tran $map] $keys]
+}
+
+# docap::measure::runpoints --
+#
+#	Run points of cells through the pool, grouped into decks by cell and
+#	driven pin (split into chunks of at most `chunk` points).
+#
+# Arguments:
+#	kit	kit dict
+#	points	list of point dicts with a cell key added
+#	label	progress label
+#
+# Results:
+#	dict id -> list of measured values (seconds, coulombs). A failed
+#	measure is an error naming the deck.
+
+proc ::docap::measure::runpoints {kit points label} {
+    variable chunk
+    set groups [dict create]
+    foreach pt $points {
+        dict lappend groups [list [dict get $pt cell] [dict get $pt pin]] $pt
+    }
+    set decks {}; set keysets {}
+    dict for {g pts} $groups {
+        lassign $g cell pin
+        set nl [::docap::netlist::get $kit $cell]
+        set nchunks [expr {([llength $pts] + $chunk - 1) / $chunk}]
+        set per [expr {([llength $pts] + $nchunks - 1) / $nchunks}]
+        for {set i 0} {$i < [llength $pts]} {incr i $per} {
+            lassign [Deck $kit $nl [lrange $pts $i [expr {$i+$per-1}]] "$cell pin $pin"] text keys
+            lappend decks $text
+            lappend keysets $keys
+        }
+    }
+    set res [::docap::ngspice::run $decks $label]
+    set out [dict create]
+    foreach r $res keys $keysets {
+        dict for {k v} [::docap::ngspice::values $r $keys] {
+            if {$k in $keys} { dict set out $k $v }
+        }
+    }
+    return $out
+}
+
+# docap::measure::Sensitising --
+#
+#	Side-input vectors of a pin: those for which a toggle of the pin moves
+#	some output (with the output and edge for a rising pin), and those for
+#	which it moves none (held).
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name
+#	pin	input pin
+#
+# Results:
+#	dict: switching (list of {side out oedge-of-rising-input}), held
+#	(list of side dicts)
+
+proc ::docap::measure::Sensitising {kit cell pin} {
+    set tt [::docap::arcs::truth $kit $cell]
+    set ins [dict get $tt inputs]
+    set n [llength $ins]
+    set i [lsearch -exact $ins $pin]
+    if {$i < 0} {
+        return -code error "docap: \"$pin\" is not an input of $cell (inputs: [join $ins {, }])"
+    }
+    set m [expr {1 << ($n-1-$i)}]
+    set sw {}; set held {}
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        if {$v & $m} continue
+        set side [dict create]
+        for {set j 0} {$j < $n} {incr j} {
+            if {$j != $i} { dict set side [lindex $ins $j] [expr {($v >> ($n-1-$j)) & 1}] }
+        }
+        set moved ""
+        foreach o [dict get $tt outputs] {
+            set a [lindex [dict get $tt table $o] $v]
+            set b [lindex [dict get $tt table $o] [expr {$v | $m}]]
+            if {$a ne $b && $a ne "Z" && $b ne "Z"} {
+                set moved [list $side $o [expr {$b eq "1" ? "rise" : "fall"}]]
+                break
+            }
+        }
+        if {$moved eq ""} {
+            # an enable pin moves its output between Z and a level: that
+            # is switching too (no output delay is measured on it)
+            foreach o [dict get $tt outputs] {
+                if {[lindex [dict get $tt table $o] $v] ne [lindex [dict get $tt table $o] [expr {$v | $m}]]} {
+                    set moved [list $side "" ""]
+                }
+            }
+        }
+        if {$moved ne ""} { lappend sw $moved } else { lappend held $side }
+    }
+    return [dict create switching $sw held $held]
+}
+
+# docap::measure::pincap --
+#
+#	Input-pin capacitance by simulation: the pin is driven by the kit's
+#	ramp; the charge drawn from the source over the ramp, divided by the
+#	swing, is the capacitance. Run with the outputs held (a side vector for
+#	which the pin moves no output) and switching (a sensitising vector,
+#	the output loaded), rise and fall apart.
+#
+# Arguments:
+#	kit	kit dict
+#	cells	list of {cell pin} pairs
+#	slew	input slew (library units)
+#	load	load on the switching output (library units)
+#	window	ramp (integrate over the input ramp) or full (ramp and settling)
+#
+# Results:
+#	dict {cell pin} -> {rise {held C switching C miller C} fall {...}} in
+#	library capacitance units; held and miller are absent when every
+#	side vector makes the output move (an inverter). Each value is the
+#	mean over the vectors of that kind; the per-vector values are kept
+#	under vectors.
+
+proc ::docap::measure::pincap {kit pins slew load {window ramp}} {
+    set points {}
+    set meta [dict create]
+    set k 0
+    foreach cp $pins {
+        lassign $cp cell pin
+        set s [Sensitising $kit $cell $pin]
+        foreach dir {rise fall} {
+            foreach x [dict get $s switching] {
+                lassign $x side out oe
+                if {$dir eq "fall"} { set oe [expr {$oe eq "rise" ? "fall" : "rise"}] }
+                set id c[incr k]
+                lappend points [dict create id $id cell $cell pin $pin dir $dir slew $slew \
+                    side $side out $out oedge $oe load $load what charge]
+                dict lappend meta [list $cell $pin $dir switching] $id
+            }
+            foreach side [dict get $s held] {
+                set id c[incr k]
+                lappend points [dict create id $id cell $cell pin $pin dir $dir slew $slew \
+                    side $side out "" load $load what charge]
+                dict lappend meta [list $cell $pin $dir held] $id
+            }
+        }
+    }
+    set vals [runpoints $kit $points "pin capacitance"]
+    set vdd [dict get $kit vdd]
+    set cs [dict get $kit cap_scale]
+    set res [dict create]
+    dict for {key ids} $meta {
+        lassign $key cell pin dir kind
+        set cs_ {}
+        foreach id $ids {
+            lassign [dict get $vals $id] qr qa
+            set q [expr {$window eq "ramp" ? $qr : $qa}]
+            # i(V) is positive into the source's + node: a rising ramp
+            # delivers charge (negative current)
+            set c [expr {($dir eq "rise" ? -$q : $q) / $vdd / $cs}]
+            lappend cs_ $c
+        }
+        set mean [expr {[tcl::mathop::+ {*}$cs_] / [llength $cs_]}]
+        dict set res [list $cell $pin] $dir $kind $mean
+        dict set res [list $cell $pin] $dir vectors $kind $cs_
+    }
+    dict for {cp d} $res {
+        foreach dir {rise fall} {
+            if {[dict exists $d $dir held] && [dict exists $d $dir switching]} {
+                dict set res $cp $dir miller [expr {[dict get $d $dir switching] - [dict get $d $dir held]}]
+            }
+        }
+    }
+    return $res
+}
+
+# docap::measure::arctables --
+#
+#	NLDM tables of arcs on a grid of input slews and output loads.
+#
+# Arguments:
+#	kit	kit dict
+#	jobs	list of dicts: cell, arc (from docap::arcs::arcs), slews,
+#		loads (library units)
+#
+# Results:
+#	A list, one per job, of dicts: per vector index, tables keyed by the
+#	Liberty table name (cell_rise, cell_fall, rise_transition,
+#	fall_transition), each a list of rows (one per slew) in library time
+#	units.
+
+proc ::docap::measure::arctables {kit jobs} {
+    set points {}
+    set meta {}
+    set k 0
+    set jn 0
+    set vdd [dict get $kit vdd]
+    foreach job $jobs {
+        set cell [dict get $job cell]
+        set arc [dict get $job arc]
+        set pin [dict get $arc related_pin]
+        set out [dict get $arc pin]
+        set type [dict get $arc timing_type]
+        set vi 0
+        foreach side [dict get $arc vectors] edge [dict get $arc edges] {
+            # the input edges of this arc and the output edge of each
+            set pairs {}
+            switch -- $type {
+                combinational {
+                    set inv [expr {$edge eq "rise" ? "fall" : "rise"}]
+                    lappend pairs rise $edge fall $inv
+                }
+                three_state_enable {
+                    # edges are those of the enabling input edge
+                    set idir [expr {[dict get $arc timing_sense] eq "negative_unate" ? "fall" : "rise"}]
+                    lappend pairs $idir $edge
+                }
+                three_state_disable {
+                    set idir [expr {[dict get $arc timing_sense] eq "positive_unate" ? "rise" : "fall"}]
+                    lappend pairs $idir $edge
+                }
+            }
+            foreach {idir oe} $pairs {
+                set ri 0
+                foreach s [dict get $job slews] {
+                    set ci 0
+                    foreach c [dict get $job loads] {
+                        set id a[incr k]
+                        set pt [dict create id $id cell $cell pin $pin dir $idir slew $s \
+                            side $side out $out oedge $oe load $c what delay]
+                        if {[string match *_to_z $oe] || [string match z_to_* $oe]} {
+                            # the pull holds a floating output at the rail
+                            # opposite its driven level
+                            set lvl [expr {[string match *1* $oe] ? 0.0 : $vdd}]
+                            dict set pt rpull [ZPull]
+                            dict set pt vpull $lvl
+                        }
+                        lappend points $pt
+                        lappend meta [list $jn $vi $oe $ri $ci $id]
+                        incr ci
+                    }
+                    incr ri
+                }
+            }
+            incr vi
+        }
+        incr jn
+    }
+    set vals [runpoints $kit $points "delay tables"]
+    set ts [dict get $kit time_scale]
+    set derate [dict get $kit slew_derate_from_library]
+    set res [lrepeat [llength $jobs] {}]
+    set tabs [dict create]
+    foreach m $meta {
+        lassign $m jn vi oe ri ci id
+        lassign [dict get $vals $id] d s
+        switch -glob -- $oe {
+            rise - z_to_1 - 0_to_z { set dn cell_rise; set tn rise_transition }
+            default { set dn cell_fall; set tn fall_transition }
+        }
+        dict set tabs $jn $vi $dn $ri $ci [expr {$d / $ts}]
+        dict set tabs $jn $vi $tn $ri $ci [expr {$s / $ts / $derate}]
+    }
+    set out {}
+    for {set jn 0} {$jn < [llength $jobs]} {incr jn} {
+        set per [dict create]
+        dict for {vi t} [dict get $tabs $jn] {
+            dict for {name rows} $t {
+                set tab {}
+                dict for {ri row} $rows { lappend tab [dict values $row] }
+                dict set per $vi $name $tab
+            }
+        }
+        lappend out $per
+    }
+    return $out
+}
+
+# docap::measure::ZPull --
+#
+#	The resistor that holds a floating output at a rail in three-state
+#	runs: 100 kohm. 10 kohm was too strong: ebufn_2 enabled high sat at
+#	1.03 V against it (measured), below the 90 % threshold of the
+#	disable measure; at 100 kohm the driven level stays within a few
+#	tens of mV of the rail.
+
+proc ::docap::measure::ZPull {} {
+    return 100e3
+}

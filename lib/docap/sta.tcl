@@ -1,0 +1,86 @@
+# sta.tcl --
+#
+#	OpenSTA and Yosys as readers of what docap writes: every Liberty must
+#	read with no error and no warning, and map a small design.
+
+namespace eval ::docap::sta {
+    namespace export check_liberty yosys_map run_sta
+}
+
+# docap::sta::run_sta --
+#
+#	Run an OpenSTA script and fail on any Warning or Error line.
+#
+# Arguments:
+#	script	Tcl text for sta
+#	what	what is read, for messages
+#
+# Results:
+#	sta's output.
+
+proc ::docap::sta::run_sta {script what} {
+    if {[auto_execok sta] eq ""} {
+        return -code error "docap: OpenSTA (sta) not found on PATH"
+    }
+    set f [file tempfile tmp docap_sta.tcl]
+    puts $f $script; close $f
+    set rc [catch {exec sta -no_init -exit $tmp 2>@1} out]
+    file delete $tmp
+    set bad [regexp -all -inline -line {^.*(?:Warning|Error|error).*$} $out]
+    if {$rc || [llength $bad]} {
+        return -code error "docap: OpenSTA on $what: [join [lrange $bad 0 5] {; }][expr {$rc && ![llength $bad] ? [string range $out end-300 end] : ""}]"
+    }
+    return $out
+}
+
+# docap::sta::check_liberty --
+#
+#	OpenSTA reads a Liberty file with no error and no warning.
+#
+# Arguments:
+#	path	the Liberty file
+#
+# Results:
+#	None; an error quoting sta's lines otherwise.
+
+proc ::docap::sta::check_liberty {path} {
+    set s [::docap::deck::fill_file sta_read.tcl [dict create LIB [file normalize $path]]]
+    set out [run_sta $s $path]
+    if {[string first DOCAP-STA-READ-OK $out] < 0} {
+        return -code error "docap: OpenSTA did not finish reading $path: $out"
+    }
+}
+
+# docap::sta::yosys_map --
+#
+#	Yosys maps tests/cases/adder4.v with the library alone.
+#
+# Arguments:
+#	path	the Liberty file
+#
+# Results:
+#	The number of cells in the mapped design; an error if Yosys fails,
+#	warns, or leaves unmapped logic.
+
+proc ::docap::sta::yosys_map {path {design ""} {top adder4}} {
+    if {[auto_execok yosys] eq ""} {
+        return -code error "docap: yosys not found on PATH"
+    }
+    if {$design eq ""} { set design [file join $::docap::home tests cases adder4.v] }
+    set dir [file join $::docap::home out yosys]
+    file mkdir $dir
+    set out [file join $dir [file rootname [file tail $path]]_$top.v]
+    set s [::docap::deck::fill_file yosys_map.ys [dict create DESIGN $design LIB [file normalize $path] TOP $top OUT $out]]
+    set ys [file join $dir [file rootname [file tail $path]].ys]
+    ::docap::util::write_atomic $ys $s
+    set rc [catch {exec env TMPDIR=/tmp yosys -q -s $ys 2>@1} log]
+    set warns [regexp -all -inline -line {^.*(?:Warning|ERROR).*$} $log]
+    if {$rc || [llength $warns]} {
+        return -code error "docap: yosys mapping with $path: [join [lrange [concat $warns [list $log]] 0 5] {; }]"
+    }
+    set f [open $out]; set v [read $f]; close $f
+    if {[regexp {\$_(AND|OR|XOR|NOT|MUX|NAND|NOR)_} $v]} {
+        return -code error "docap: yosys left unmapped gates in $out"
+    }
+    return [regexp -all {sky130_fd_sc_hd__\w+ } $v]
+}

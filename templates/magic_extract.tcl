@@ -1,0 +1,27 @@
+# docap: extract {{CELL}} with C-only parasitics (no resistance).
+# Magic runs with its working directory in docap's work folder; every path
+# written below is relative to it, so nothing lands next to the .mag file.
+if {[catch {
+    load {{MAG}}
+    if {[cellname list self] ne "{{CELL}}"} {
+        error "loaded cell is \"[cellname list self]\", expected {{CELL}}"
+    }
+    extract path .
+    extract do capacitance
+    extract do coupling
+    extract no resistance
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice scale off
+    ext2spice subcircuit top on
+    ext2spice -o {{OUT}}
+    if {![file exists {{OUT}}]} {
+        error "ext2spice wrote no {{OUT}}"
+    }
+} err]} {
+    puts "DOCAP-ERROR: $err"
+} else {
+    puts "DOCAP-OK"
+}
+quit -noprompt

@@ -1,0 +1,3 @@
+# OpenSTA: read a written Liberty (and, when given, a netlist, SPEF, SDF)
+read_liberty {{LIB}}
+puts "DOCAP-STA-READ-OK"
