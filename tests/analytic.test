@@ -230,4 +230,95 @@ test analytic-4.6 {bad method is an error naming it} -body {
     ::docap::analytic::delay $kit sky130_fd_sc_hd__fa_1 [fa_arc] 0.1e-9 0.01e-12 elmore
 } -returnCodes error -match glob -result {*"elmore"*}
 
+# --- views ------------------------------------------------------------
+
+# A spice-shaped view of one cell built by hand: the arcs and grids of the
+# kit, every table entry a placeholder 0.1 (the shape is what matters).
+proc fake_view {cell} {
+    set nl [::docap::netlist::get $::kit $cell]
+    set d [dict create area 1.0 inputs {} outputs {}]
+    foreach p [dict get $nl inputs] {
+        dict set d inputs $p {capacitance 0.001 rise_capacitance 0.001 fall_capacitance 0.001}
+    }
+    foreach o [dict get $nl outputs] {
+        dict set d outputs $o [dict merge [::docap::arcs::function $::kit $cell $o] {max_capacitance 1 timings {}}]
+    }
+    foreach a [::docap::arcs::arcs $::kit $cell] {
+        set g [::docap::kit::grid $::kit $cell [dict get $a pin] [dict get $a related_pin]]
+        set tabs {}
+        foreach tb {cell_rise cell_fall rise_transition fall_transition} {
+            dict set tabs $tb [lmap s [dict get $g slews] {lmap l [dict get $g loads] {expr {0.1}}}]
+        }
+        set od [dict get $d outputs [dict get $a pin]]
+        dict lappend od timings [dict create related_pin [dict get $a related_pin] \
+            timing_type [dict get $a timing_type] timing_sense [dict get $a timing_sense] \
+            index_1 [dict get $g slews] index_2 [dict get $g loads] tables $tabs vectors {}]
+        dict set d outputs [dict get $a pin] $od
+    }
+    return [dict create $cell $d]
+}
+
+proc same_shape_positive {a b} {
+    # every timing of b has the tables of a's, same row/column counts,
+    # positive finite entries
+    set ok {}
+    dict for {cell cd} $a {
+        dict for {o od} [dict get $cd outputs] {
+            foreach ta [dict get $od timings] tb [dict get $b $cell outputs $o timings] {
+                lappend ok [expr {[dict get $ta index_1] eq [dict get $tb index_1] && [dict get $ta index_2] eq [dict get $tb index_2]}]
+                foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                    set ra [dict get $ta tables $tab]; set rb [dict get $tb tables $tab]
+                    lappend ok [expr {[llength $ra] == [llength $rb]}]
+                    foreach x $ra y $rb {
+                        lappend ok [expr {[llength $x] == [llength $y]}]
+                        foreach v $y {
+                            lappend ok [expr {[string is double -strict $v] && $v > 0 && $v < 1e6}]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -unique $ok]
+}
+
+test analytic-5.1 {view sqlaw of clkinv_8: positive finite tables of the spice shape, recomputed} -body {
+    set d [fake_view sky130_fd_sc_hd__clkinv_8]
+    set v [::docap::analytic::view $kit sqlaw $d]
+    set t [lindex [dict get $v sky130_fd_sc_hd__clkinv_8 outputs Y timings] 0]
+    set row [lindex [dict get $t tables cell_rise] 0]
+    list [same_shape_positive $d $v] [expr {[lindex $row end] > [lindex $row 0]}] \
+        [expr {[lindex $row 0] != 0.1}] \
+        [expr {[dict get $v sky130_fd_sc_hd__clkinv_8 inputs A capacitance] != 0.001}]
+} -result {1 1 1 1}
+
+test analytic-5.2 {view overlap keeps the spice tables and replaces the pin caps} -body {
+    set d [fake_view sky130_fd_sc_hd__clkinv_8]
+    set v [::docap::analytic::view $kit overlap $d]
+    set p [dict get $v sky130_fd_sc_hd__clkinv_8 inputs A]
+    list [expr {[dict get $v sky130_fd_sc_hd__clkinv_8 outputs] eq [dict get $d sky130_fd_sc_hd__clkinv_8 outputs]}] \
+        [expr {[dict get $p capacitance] > 0 && [dict get $p capacitance] != 0.001}] \
+        [expr {[dict get $p capacitance] == ([dict get $p rise_capacitance] + [dict get $p fall_capacitance]) / 2.0}]
+} -result {1 1 1}
+
+test analytic-5.3 {view idsat of ebufn_2: the three-state arcs keep the spice tables} -body {
+    set d [fake_view sky130_fd_sc_hd__ebufn_2]
+    set v [::docap::analytic::view $kit idsat $d]
+    set kept {}
+    foreach ta [dict get $d sky130_fd_sc_hd__ebufn_2 outputs Z timings] tb [dict get $v sky130_fd_sc_hd__ebufn_2 outputs Z timings] {
+        lappend kept [dict get $tb timing_type] [expr {[dict get $ta tables] eq [dict get $tb tables]}]
+    }
+    list [same_shape_positive $d $v] $kept
+} -result {1 {combinational 0 three_state_disable 1 three_state_enable 1}}
+
+test analytic-5.4 {fitted_n is {n rms rel_rms}} -body {
+    lassign [::docap::analytic::fitted_n $kit] n rms rel
+    puts "    fitted n = [format %.4f $n], rms [format %.2f [expr {$rms*1e12}]] ps, rel_rms [format %.3f $rel]"
+    expr {$n > 0.5 && $n < 20 && $rms > 0 && $rel > 0}
+} -result 1
+
+test analytic-5.5 {delay takes SI units: library units are refused} -body {
+    ::docap::analytic::delay $kit sky130_fd_sc_hd__fa_1 [fa_arc] 0.1 0.01 sqlaw
+} -returnCodes error -match glob -result {*SI units*}
+
 cleanupTests

@@ -39,7 +39,7 @@ proc ::docap::arcs::truth {kit cell} {
     set r [lindex [::docap::ngspice::run [list [truthdeck $kit $cell]] "truth $cell"] 0]
     set keys {}
     for {set v 0} {$v < (1 << $n)} {incr v} { lappend keys t${v}_lo t${v}_hi }
-    set vals [::docap::ngspice::values $r $keys]
+    set vals [::docap::ngspice::values $r $keys [llength $outs]]
     set table [dict create]
     set lo [expr {0.1 * $vdd}]; set hi [expr {0.9 * $vdd}]
     set k 0

@@ -8,13 +8,18 @@
 
 namespace eval ::docap::measure {
     namespace export pincap arctables point
-    # maximum time step: the input ramp / tmaxdiv, at most tmaxabs.
-    # Measured on fa_1 CIN->COUT (slews 0.01/0.12/1.5 ns x loads
-    # 0.5/8.8/156 fF) against a 0.2 ps step: 100 and 5 ps are within
-    # 0.37 % on every delay and transition (2.8x faster); 50 and 10 ps
-    # gave 1.9 %, no absolute bound 11 % (large slews, small loads).
-    variable tmaxdiv 100
-    variable tmaxabs 5e-12
+    # maximum time step: the input ramp / tmaxdiv, within [tmaxmin,
+    # tmaxabs]. Measured against a 0.2 ps step (slews 0.01/0.05/0.28/1.5
+    # ns x loads 0.5/8.8/156 fF, worst error over delay and transition):
+    # 50 within 0.5-2 ps gave 0.40 % (fa_1 A->COUT), 0.07 % (mux2i_1),
+    # and with the early stop 0.25 % (ebufn_2 A->Z), 0.61 % (ebufn_2
+    # TE_B enable), 0.01 % (disable), 5x faster than the reference;
+    # 100 within 0.2-5 ps gave 2.1 % on fa_1 (its output edge
+    # under-resolved at large slews); no absolute bound gave 11 %.
+    # tests/spice.test checks xnor2_1 on every landing.
+    variable tmaxdiv 50
+    variable tmaxabs 2e-12
+    variable tmaxmin 0.5e-12
     # simulator options of transient decks
     variable options ""
     variable retries 3
@@ -91,11 +96,12 @@ proc ::docap::measure::Thresholds {kit} {
 #	title	deck title
 #
 # Results:
-#	{deck-text list-of-keys}
+#	{deck-text list-of-{key count}}
 
 proc ::docap::measure::Deck {kit nl points title} {
     variable tmaxdiv
     variable tmaxabs
+    variable tmaxmin
     variable options
     variable retries
     set vdd [dict get $kit vdd]
@@ -141,25 +147,27 @@ proc ::docap::measure::Deck {kit nl points title} {
         set cin [expr {$dir eq "rise" ? "rise=1" : "fall=1"}]
         set vin [dict get $th input_threshold_pct_$dir]
         set tend [expr {$t0 + $dur}]
-        # first guess of the output's settling time: 0.3 ns plus twice the
-        # load through 10 kohm; the loop extends it when a crossing is late
-        set est [expr {0.3e-9 + 2.0 * 10e3 * [dict get $pt load] * $cs}]
+        # a generous end time: a delay point stops as soon as its output
+        # has passed its last threshold (ngspice "stop when"), so tstop
+        # only bounds a run that never gets there; the loop extends it
+        # when a crossing is late
+        set est [expr {2e-9 + 4.0 * 20e3 * [dict get $pt load] * $cs}]
         set tstop [expr {$tend + $est}]
-        set tmax [expr {max(0.2e-12, min($dur / $tmaxdiv, $tmaxabs))}]
+        set tmax [expr {max($tmaxmin, min($dur / $tmaxdiv, $tmaxabs))}]
         set meas {}
         set names {}
         switch -- [dict get $pt what] {
             charge {
                 # charge drawn from the source over the input ramp, and
                 # over the whole run (the ramp plus the settling)
-                lappend meas "meas tran qr integ i(VIN_$pin) from=$t0 to=$tend"
-                lappend meas "meas tran qa integ i(VIN_$pin) from=$t0 to=\$&tstop"
-                set names {qr qa}
+                lappend meas "meas tran dcp_qr integ i(VIN_$pin) from=$t0 to=$tend"
+                lappend meas "meas tran dcp_qa integ i(VIN_$pin) from=$t0 to=\$&dcp_tstop"
+                set names {dcp_qr dcp_qa}
                 if {$out ne ""} {
                     set oe [dict get $pt oedge]
                     set vo [dict get $th output_threshold_pct_$oe]
-                    lappend meas "meas tran d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe}=LAST"
-                    lappend names d
+                    lappend meas "meas tran dcp_d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe}=LAST"
+                    lappend names dcp_d
                 }
             }
             delay {
@@ -169,13 +177,13 @@ proc ::docap::measure::Deck {kit nl points title} {
                         set vo [dict get $th output_threshold_pct_$oe]
                         set lo [dict get $th slew_lower_threshold_pct_$oe]
                         set hi [dict get $th slew_upper_threshold_pct_$oe]
-                        lappend meas "meas tran d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe}=LAST"
+                        lappend meas "meas tran dcp_d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe}=LAST"
                         if {$oe eq "rise"} {
-                            lappend meas "meas tran s trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST"
+                            lappend meas "meas tran dcp_s trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST"
                         } else {
-                            lappend meas "meas tran s trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"
+                            lappend meas "meas tran dcp_s trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"
                         }
-                        set names {d s}
+                        set names {dcp_d dcp_s}
                     }
                     z_to_1 - z_to_0 {
                         # from high impedance (held at the opposite rail by
@@ -184,13 +192,13 @@ proc ::docap::measure::Deck {kit nl points title} {
                         set vo [dict get $th output_threshold_pct_$oe2]
                         set lo [dict get $th slew_lower_threshold_pct_$oe2]
                         set hi [dict get $th slew_upper_threshold_pct_$oe2]
-                        lappend meas "meas tran d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe2}=LAST"
+                        lappend meas "meas tran dcp_d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe2}=LAST"
                         if {$oe2 eq "rise"} {
-                            lappend meas "meas tran s trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST"
+                            lappend meas "meas tran dcp_s trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST"
                         } else {
-                            lappend meas "meas tran s trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"
+                            lappend meas "meas tran dcp_s trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"
                         }
-                        set names {d s}
+                        set names {dcp_d dcp_s}
                     }
                     1_to_z - 0_to_z {
                         # from driven to high impedance, the pull toward
@@ -201,12 +209,23 @@ proc ::docap::measure::Deck {kit nl points title} {
                         set oe2 [expr {$oe eq "1_to_z" ? "fall" : "rise"}]
                         set v10 [expr {$oe eq "1_to_z" ? 0.9*$vdd : 0.1*$vdd}]
                         set v20 [expr {$oe eq "1_to_z" ? 0.8*$vdd : 0.2*$vdd}]
-                        lappend meas "meas tran d trig v($pin) val=$vin $cin targ v($out) val=$v10 ${oe2}=LAST"
-                        lappend meas "meas tran s trig v($out) val=$v10 ${oe2}=LAST targ v($out) val=$v20 ${oe2}=LAST"
-                        set names {d s}
+                        lappend meas "meas tran dcp_d trig v($pin) val=$vin $cin targ v($out) val=$v10 ${oe2}=LAST"
+                        lappend meas "meas tran dcp_s trig v($out) val=$v10 ${oe2}=LAST targ v($out) val=$v20 ${oe2}=LAST"
+                        set names {dcp_d dcp_s}
                     }
                     default { return -code error "docap: unknown output edge \"$oe\"" }
                 }
+            }
+        }
+        set stop {}
+        if {[dict get $pt what] eq "delay"} {
+            # stop once the output is past the last threshold measured: 95 %
+            # of its swing (10 % past the 10 %-move point for disable)
+            switch -glob -- [dict get $pt oedge] {
+                rise - z_to_1 { set stop "stop when v($out) > [expr {0.95*$vdd}]" }
+                fall - z_to_0 { set stop "stop when v($out) < [expr {0.05*$vdd}]" }
+                1_to_z { set stop "stop when v($out) < [expr {0.7*$vdd}]" }
+                0_to_z { set stop "stop when v($out) > [expr {0.3*$vdd}]" }
             }
         }
         set init {}
@@ -214,14 +233,15 @@ proc ::docap::measure::Deck {kit nl points title} {
         foreach n $names { lappend init "let $n = -1e30" }
         set cond [join [lmap n $names {expr {"$n < -1e29"}}] " or "]
         lappend body "* point $id" \
-            "let tstop = $tstop" "let tmax = $tmax" "let tries = 0" {*}$init \
-            "while ($cond) and (tries < $retries)" \
-            "tran \$&tmax \$&tstop 0 \$&tmax" \
+            "let dcp_tstop = $tstop" "let dcp_tmax = $tmax" "let dcp_tries = 0" {*}$init \
+            "delete all" {*}$stop \
+            "while ($cond) and (dcp_tries < $retries)" \
+            "tran \$&dcp_tmax \$&dcp_tstop 0 \$&dcp_tmax" \
             {*}$meas \
-            "let tstop = tstop * 4" "let tries = tries + 1" "end" \
+            "let dcp_tstop = dcp_tstop * 4" "let dcp_tries = dcp_tries + 1" "end" \
             "echo \"DOCAP $id[join [lmap n $names {string cat " \$&" $n}] {}]\"" \
             "destroy all"
-        lappend keys $id
+        lappend keys [list $id [llength $names]]
     }
     set map [::docap::deck::head $kit $nl $title]
     dict set map HEAD [::docap::deck::fill head $map]
@@ -268,8 +288,12 @@ proc ::docap::measure::runpoints {kit points label} {
     set res [::docap::ngspice::run $decks $label]
     set out [dict create]
     foreach r $res keys $keysets {
-        dict for {k v} [::docap::ngspice::values $r $keys] {
-            if {$k in $keys} { dict set out $k $v }
+        # each point echoes exactly as many values as it measures
+        set bycount [dict create]
+        foreach kc $keys { dict lappend bycount [lindex $kc 1] [lindex $kc 0] }
+        dict for {c ids} $bycount {
+            set vals [::docap::ngspice::values $r $ids $c]
+            foreach k $ids { dict set out $k [dict get $vals $k] }
         }
     }
     return $out

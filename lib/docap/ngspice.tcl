@@ -207,20 +207,21 @@ proc ::docap::ngspice::Fatal {text} {
 # Arguments:
 #	r	a result dict of run
 #	keys	the keys that must be there, each with a value
+#	count	how many values each key must have (0: any, at least one)
 #
 # Results:
 #	A dict key -> list of values. A key missing or with an empty value
 #	(a failed .measure) is an error carrying the deck path and the
 #	measure's own message from the log.
 
-proc ::docap::ngspice::values {r keys} {
+proc ::docap::ngspice::values {r keys {count 0}} {
     set d [dict create]
     foreach {- k v} [regexp -all -inline -line {^DOCAP (\S+)(.*)$} [dict get $r text]] {
         dict set d $k [string trim $v]
     }
     foreach k $keys {
         set v [expr {[dict exists $d $k] ? [dict get $d $k] : ""}]
-        set bad [expr {$v eq ""}]
+        set bad [expr {$v eq "" || ($count > 0 && [llength $v] != $count)}]
         foreach x $v { if {![string is double -strict $x]} { set bad 1 } }
         if {$bad} {
             set msgs [regexp -all -inline -line {^.*(?:[Ee]rror|failed).*$} [dict get $r text]]

@@ -1,0 +1,6 @@
+* A planted fault: an inverter whose pull-up is broken (the pfet's drain
+* goes to a dangling node), so Y floats when A is low.
+.subckt docap_broken_inv A VGND VNB VPB VPWR Y
+X0 broken A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

@@ -1,0 +1,113 @@
+# spice.test -- the spice view on a fixed sample of cells with fresh
+# ngspice runs: Liberty written, read by OpenSTA and Yosys, no copied
+# value, the gates against the kit's tables, step control, cache.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# The sample covers every arc kind: negative_unate (clkinv_8, nor3_4),
+# non_unate split in two (xnor2_1), three_state enable/disable and
+# positive_unate (ebufn_2); clkinv_8 + nor3_4 make Yosys's mapping complete.
+set sample {clkinv_8 nor3_4 xnor2_1 ebufn_2}
+set outdir [makeDirectory liberty]
+
+foreach nl {spice magic} {
+    kit_tt $nl
+    docap::cells $sample
+    set lib($nl) [docap::write_liberty -view spice -out $outdir]
+
+    test spice-1.$nl "$nl: the spice-view Liberty is written under our own name" -body {
+        list [file exists $lib($nl)] [string match docap_sky130_fd_sc_hd__tt_025C_1v80_spice* [file tail $lib($nl)]]
+    } -result {1 1}
+
+    test spice-2.$nl "$nl: OpenSTA reads it with no error and no warning" -body {
+        docap::sta::check_liberty $lib($nl)
+    } -result {}
+
+    test spice-3.$nl "$nl: Yosys maps a 4-bit adder with it alone" -body {
+        expr {[docap::sta::yosys_map $lib($nl)] > 0}
+    } -result 1
+
+    test spice-4.$nl "$nl: no table or capacitance equals the kit's to 4 significant digits" -body {
+        set ours [lindex [docap::liberty::parse [docap::liberty::readtext $lib($nl)]] 0]
+        set copies {}
+        foreach cell [docap::liberty::groups $ours cell] {
+            set name [lindex [dict get $cell name] 0]
+            set ref [docap::liberty::cellblock [dict get [docap::kit::current] liberty] $name]
+            foreach p [docap::liberty::groups $cell pin] {
+                set pn [lindex [dict get $p name] 0]
+                foreach rp [docap::liberty::groups $ref pin] {
+                    if {[lindex [dict get $rp name] 0] ne $pn} continue
+                    foreach a {capacitance rise_capacitance fall_capacitance} {
+                        set x [docap::liberty::attr $p $a ""]; set y [docap::liberty::attr $rp $a ""]
+                        if {$x ne "" && $y ne "" && [format %.4g $x] eq [format %.4g $y]} { lappend copies "$name/$pn/$a" }
+                    }
+                    foreach t [docap::liberty::groups $p timing] {
+                        foreach rt [docap::liberty::groups $rp timing] {
+                            foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                                foreach g [docap::liberty::groups $t $tab] {
+                                    foreach rg [docap::liberty::groups $rt $tab] {
+                                        set a [lmap x [concat {*}[docap::liberty::numbers [docap::liberty::attr $g values]]] {format %.4g $x}]
+                                        set b [lmap x [concat {*}[docap::liberty::numbers [docap::liberty::attr $rg values]]] {format %.4g $x}]
+                                        if {[llength $a] > 1 && $a eq $b} { lappend copies "$name/$pn/$tab" }
+                                    }
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        set copies
+    } -result {}
+
+    set bound [expr {$nl eq "spice" ? 0.25 : 0.10}]
+    test spice-5.$nl "$nl: median |error| against the kit within [expr {int($bound*100)}] % (capacitance and delay apart)" -body {
+        set r [docap::compare -libs [list $lib($nl)] -hist [file join $outdir hist_$nl] \
+            -report [file join $outdir compare_$nl.md] -gate [dict create cap $bound delay $bound]]
+        set s [lindex [dict values [dict get $r libs]] 0]
+        puts "  $nl: cap median [format %.1f%% [expr {100*[dict get $s classes cap median]}]], delay median [format %.1f%% [expr {100*[dict get $s classes delay median]}]], slew median [format %.1f%% [expr {100*[dict get $s classes slew median]}]]"
+        dict get $r pass
+    } -result 1
+
+    test spice-6.$nl "$nl: a second identical run launches no ngspice" -body {
+        set before [docap::ngspice::launches]
+        # a new characterisation from scratch in this process: clear the
+        # in-memory results, keep the disk cache
+        set docap::results [dict create]
+        set docap::arcs::cache [dict create]
+        docap::write_liberty -view spice -out $outdir
+        expr {[docap::ngspice::launches] - $before}
+    } -result 0
+}
+
+test spice-7.0 {step control: default step within 0.5 % of a 0.2 ps step} -body {
+    set k [kit_tt]
+    set cell sky130_fd_sc_hd__xnor2_1
+    set arc [lindex [docap::arcs::arcs $k $cell] 0]
+    dict set arc vectors [lrange [dict get $arc vectors] 0 0]
+    dict set arc edges [lrange [dict get $arc edges] 0 0]
+    set job [dict create cell $cell arc $arc slews {0.01 1.5} loads {0.0005 0.06}]
+    set def [dict get [lindex [docap::measure::arctables $k [list $job]] 0] 0]
+    lassign [list $docap::measure::tmaxdiv $docap::measure::tmaxabs $docap::measure::tmaxmin] a b c
+    set docap::measure::tmaxdiv 1e9; set docap::measure::tmaxabs 0.2e-12; set docap::measure::tmaxmin 0.2e-12
+    set ref [dict get [lindex [docap::measure::arctables $k [list $job]] 0] 0]
+    lassign [list $a $b $c] docap::measure::tmaxdiv docap::measure::tmaxabs docap::measure::tmaxmin
+    set e 0
+    foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+        foreach ra [dict get $def $tab] rb [dict get $ref $tab] {
+            foreach x $ra y $rb { set e [expr {max($e, abs($x-$y)/$y)}] }
+        }
+    }
+    puts "  worst step error [format %.3f%% [expr {100*$e}]]"
+    expr {$e <= 0.005}
+} -result 1
+
+test spice-8.0 {pincap mux2i_1 S: held, switching and Miller parts} -body {
+    kit_tt
+    set r [docap::pincap mux2i_1 S -edge rise -method spice]
+    set d [dict get $r spice rise]
+    list [expr {[dict get $d held] > 0}] [expr {[dict get $d switching] > 0}] \
+        [expr {abs([dict get $d miller] - ([dict get $d switching] - [dict get $d held])) < 1e-12}]
+} -result {1 1 1}
+
+removeDirectory liberty
+cleanupTests

@@ -1,0 +1,109 @@
+# docap
+
+Characterisation of sky130A standard cells with ngspice, in Tcl: input-pin
+capacitance, NLDM delay tables, logic functions and timing arcs derived from
+the transistor netlist, Liberty views that OpenSTA and Yosys read without a
+warning, and an account of how far the textbook closed forms (the papers in
+`../shared/seeds/`) drift from SPICE.
+
+Every number docap writes comes from its own ngspice runs. The kit's shipped
+Liberty is read for its header (units, thresholds, `normalized_driver_waveform`,
+nominal conditions) and the grids (`index_1`/`index_2`) of its tables, and
+its values serve only as the reference in `compare`.
+
+## Two commands on a fresh machine
+
+```sh
+./run main    # characterise the eight sample cells at tt, write the Liberty views, compare with the kit
+./run test    # the test suite; last line "N passed, N failed"
+```
+
+Each installs what is missing first (as root: `apt-get install tcllib
+tcllib-critcl gnuplot-nox`). ngspice 45, OpenSTA (`sta`), `yosys` and `magic`
+come with the machine image and the kit is expected under `$PDK_ROOT`
+(default `/opt/pdk`). CI (`.ci/run`) runs `./run test` with an empty cache.
+All named Debian packages were served; `tcllib-critcl` is added for the C
+sha256 (pure-Tcl sha256 is ~400x slower on a deck).
+
+`./run main` writes to `out/` (ignored by git): `out/lib/*.lib`, and
+`out/reports/` (comparison reports and histograms). The committed copies of
+the reports are under `reports/`, a small Liberty sample under `samples/`.
+
+## As a package
+
+```tcl
+# tclsh, from a checkout:  TCLLIBPATH=$PWD/lib tclsh   (or lappend auto_path $PWD/lib)
+package require docap
+docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice   ;# or -netlist magic
+docap::cells {fa_1 mux2i_1 ebufn_2}
+docap::pincap mux2i_1 S -edge rise -method {spice overlap junction}
+docap::delay fa_1 CIN COUT -method {spice sqlaw idsat}      ;# -slew -load, or -table 1
+docap::arcs ebufn_2 ; docap::function ebufn_2 Z
+docap::write_liberty -view spice -out out/lib               ;# also overlap junction sqlaw idsat
+docap::compare -libs [glob out/lib/*.lib] -hist out/hist -report out/compare.md
+```
+
+`bin/docap` is the command-line front: `bin/docap script.tcl`, or
+`bin/docap -netlist magic pincap mux2i_1 S -method spice`,
+`bin/docap delay fa_1 CIN COUT`, `bin/docap arcs xnor2_1`.
+
+Options of `docap::kit`: `-pdk -lib -corner` (tt, or a full corner such as
+`ss_n40C_1v60`; a process corner without a shipped Liberty needs `-temp` and
+`-vdd`), `-netlist spice|magic`, `-temp -vdd -pdk_root -jobs` (pool size,
+default `nproc`). Bad input (unknown pdk, lib, corner, cell, pin, method,
+netlist; a missing kit file; ngspice absent) is an error that names what was
+looked for; unknown cells list near names.
+
+## How it measures
+
+- **Engine** (`ngspice.tcl`): a pool of at most `nproc` `ngspice -b` processes
+  (Tcl `open |` + `fileevent`), each in its own folder under `out/cache/`
+  keyed by the sha256 of the full deck text; a deck that ran once is read
+  from the cache. `.spiceinit` sets `num_threads=1` and `ngbehavior=hsa`.
+  Models: `libs.tech/combined/sky130.lib.spice`. A failed run or a failed
+  `.measure` is an error carrying the deck path and ngspice's message.
+- **Decks** are templates under `templates/` (`head.sp`, `truth.sp`,
+  `tran.sp`, `modelcard.sp`, …) filled by `deck.tcl`. One ngspice load serves
+  many points: a `.control` block `alter`s the PWL ramp, the side inputs and
+  the load, reruns `tran`, measures and `destroy`s the plot; a crossing past
+  `tstop` reruns that point with `tstop` ×4 (at most 3 times), then fails.
+- **Arcs** (`arcs.tcl`): one DC deck per cell visits every input vector, with
+  each output pulled by 1 MΩ to 0 V and then to Vdd: a driven output stays at
+  its rail, a high-impedance one follows the pull. Functions are minimised by
+  Quine–McCluskey; unateness and every sensitising vector come from the truth
+  table; a node that floats for data-dependent vectors (a broken pull-up) is
+  an error naming the vector.
+- **Tables** (`measure.tcl`): the related pin is driven by the kit's
+  `normalized_driver_waveform`, delays at the header's 50 % thresholds,
+  transitions 20–80 % divided by `slew_derate_from_library`, on the kit's
+  grid for that pin. Every sensitising vector is simulated; the plain timing
+  group holds the entry-wise worst. Step control: maximum step = input ramp
+  / 50 within [0.5 ps, 2 ps]; measured within 0.61 % of a 0.2 ps step
+  (worst of fa_1, mux2i_1 and ebufn_2 arcs; see `measure.tcl`). A delay
+  point stops as soon as its output is past 95 % of its swing (`stop when`).
+- **Three-state**: `three_state_enable` from Z (held at the opposite rail by a
+  100 kΩ pull) to a driven level at 50 %; `three_state_disable` from a driven
+  level to Z under a 100 kΩ pull to the opposite rail, measured to a 10 %
+  move of the output (the Liberty convention); its transitions are written as
+  scalar 0 (a disabled output drives nothing).
+- **Pin capacitance**: the charge drawn from the driving source over the
+  input ramp, divided by the swing, rise and fall apart; once with the output
+  held (a side vector for which the pin moves no output) and once switching (a
+  sensitising vector, output loaded); the Miller part is their difference.
+  See `reports/pincap.md` for the measurement that chose the window and slew.
+- **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
+  as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
+  capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted
+  to our own runs. See `reports/analytic.md`.
+- **Magic** (`magic.tcl`): `-netlist magic` extracts the cell from the kit's
+  `mag/` view in batch (C-only parasitics, `ext2spice lvs`, `cthresh 0`,
+  `scale off`, `subcircuit top on`) in a cache folder of ours, checks the port
+  order and devices against the plain netlist, and never writes into the kit.
+
+## Layout
+
+`lib/docap/` one file per concern (kit, liberty, netlist, magic, deck,
+ngspice, arcs, measure, characterise, fit, analytic, compare, sta, commands),
+`templates/` deck, OpenSTA, Yosys and gnuplot templates, `scripts/` the main
+job and studies, `tests/` tcltest files (`all.tcl` exits non-zero on any
+failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.

@@ -1,0 +1,28 @@
+# Validation: unseen points and planted faults
+
+Every value here comes from our own ngspice runs: the written Liberty's
+tables, interpolated bilinearly (OpenSTA's 2-D table model), against
+transistor-level runs at points the tables never saw (geometric midpoints
+of every second grid interval in slew and load, and random points), each
+the worst over the arc's sensitising vectors as the plain timing group is.
+
+Reproduce:
+
+    {{COMMAND}}
+
+## Unseen points: {{VERDICT}} (gate: worst |error| <= {{GATE}})
+
+Worst |error| over {{NPOINTS}} compared values: delay {{WORST_DELAY}}, transition {{WORST_TRANSITION}}.
+
+{{BYTYPE}}
+
+Per arc:
+
+{{BYARC}}
+
+## Planted faults: {{CAUGHT}} caught
+
+Each fault is planted in a copy of the Liberty and caught by a value
+outside its tolerance (the same check on the unfaulted Liberty shown last).
+
+{{FAULTS}}
