@@ -12,13 +12,18 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
+# The mission's eight cells, plus nand2_1 and buf_1: ABC's liberty mapper
+# refuses a library without a NAND2/AND2 and a buffer, so Yosys could not
+# map a design with the eight alone (measured: "Could not match both
+# phases of AIG node", "ABC failed with status B").
 set o [docap::util::parseargs main.tcl {
-    out out/lib cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2}
+    out out/lib cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2 nand2_1 buf_1}
     netlists {spice magic} views {spice overlap junction sqlaw idsat} reports out/reports
     gate 1 jobs 0} $argv]
 
 set t0 [clock seconds]
 set written {}
+set paths {}
 foreach nl [dict get $o netlists] {
     docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl -jobs [dict get $o jobs]
     docap::cells [dict get $o cells]
@@ -29,8 +34,17 @@ foreach nl [dict get $o netlists] {
         dict lappend written $nl $p
         docap::sta::check_liberty $p
         docap::sta::yosys_map $p
+        set r [docap::sta::time_path $p]
+        lappend paths [list $nl $view [dict get $r max] [dict get $r min] [file tail $p]]
+        docap::util::write_atomic [file join [dict get $o reports] path_${view}_$nl.txt] [dict get $r report]
     }
 }
+# one path timed under every view, side by side
+set md "# One path under every view\n\nOpenSTA, `tests/cases/path5.v` (clkinv_8, xnor2_1, mux2i_1 S, nor3_4, ebufn_2), a -> z, input transition 0.05 ns, load 5 fF.\n\n"
+append md "| netlist | view | max arrival (ns) | min arrival (ns) | library |\n|---|---|---:|---:|---|\n"
+foreach r $paths { append md "| [join $r { | }] |\n" }
+append md "\nReproduce: `./run main` (reports in out/reports/path_<view>_<netlist>.txt).\n"
+docap::util::write_atomic [file join [dict get $o reports] paths.md] $md
 # compare each netlist's libraries with the kit; the gates are on the
 # spice view only: median |error| <= 25 % (plain) and <= 10 % (magic)
 set fail {}
@@ -38,11 +52,16 @@ foreach nl [dict get $o netlists] {
     docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl
     set bound [expr {$nl eq "spice" ? 0.25 : 0.10}]
     set spice [lsearch -all -inline [dict get $written $nl] *_spice*.lib]
-    set rep [file join [dict get $o reports] compare_$nl.md]
-    set hist [file join [dict get $o reports] hist_$nl]
-    if {[catch {docap::compare -libs [dict get $written $nl] -hist $hist -report $rep \
+    set others [lsearch -all -inline -not [dict get $written $nl] *_spice*.lib]
+    if {[catch {docap::compare -libs $spice -hist [file join [dict get $o reports] hist] \
+            -report [file join [dict get $o reports] compare_$nl.md] \
             -gate [dict create cap $bound delay $bound]} err]} {
         lappend fail $err
+    }
+    if {[llength $others]} {
+        # the closed forms against the kit: reported, not gated
+        docap::compare -libs $others -hist [file join [dict get $o reports] hist] \
+            -report [file join [dict get $o reports] compare_analytic.md]
     }
 }
 puts "main: [llength [concat {*}[dict values $written]]] libraries written in [expr {[clock seconds]-$t0}] s"

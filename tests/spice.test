@@ -3,10 +3,12 @@
 # value, the gates against the kit's tables, step control, cache.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# The sample covers every arc kind: negative_unate (clkinv_8, nor3_4),
+# The sample covers every arc kind: negative_unate (clkinv_8, nand2_1),
 # non_unate split in two (xnor2_1), three_state enable/disable and
-# positive_unate (ebufn_2); clkinv_8 + nor3_4 make Yosys's mapping complete.
-set sample {clkinv_8 nor3_4 xnor2_1 ebufn_2}
+# positive_unate (ebufn_2, buf_1). ABC's liberty mapper needs a NAND2 (or
+# AND2) and a buffer in the library ("Could not match both phases of AIG
+# node", "ABC failed with status B" without them): nand2_1 and buf_1.
+set sample {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1}
 set outdir [makeDirectory liberty]
 
 foreach nl {spice magic} {

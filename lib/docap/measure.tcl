@@ -152,6 +152,11 @@ proc ::docap::measure::Deck {kit nl points title} {
         # only bounds a run that never gets there; the loop extends it
         # when a crossing is late
         set est [expr {2e-9 + 4.0 * 20e3 * [dict get $pt load] * $cs}]
+        if {[dict get $pt what] eq "charge"} {
+            # charge runs: the ramp and the settling of the input's own
+            # node; a switching run also stops at its output edge
+            set est [expr {0.3e-9 + 2.0 * 10e3 * [dict get $pt load] * $cs}]
+        }
         set tstop [expr {$tend + $est}]
         set tmax [expr {max($tmaxmin, min($dur / $tmaxdiv, $tmaxabs))}]
         set meas {}
@@ -218,14 +223,14 @@ proc ::docap::measure::Deck {kit nl points title} {
             }
         }
         set stop {}
-        if {[dict get $pt what] eq "delay"} {
+        if {[dict get $pt what] eq "delay" || $out ne ""} {
             # stop once the output is past the last threshold measured: 95 %
             # of its swing (10 % past the 10 %-move point for disable)
             switch -glob -- [dict get $pt oedge] {
-                rise - z_to_1 { set stop "stop when v($out) > [expr {0.95*$vdd}]" }
-                fall - z_to_0 { set stop "stop when v($out) < [expr {0.05*$vdd}]" }
-                1_to_z { set stop "stop when v($out) < [expr {0.7*$vdd}]" }
-                0_to_z { set stop "stop when v($out) > [expr {0.3*$vdd}]" }
+                rise - z_to_1 { set stop [list "stop when v($out) > [expr {0.95*$vdd}]"] }
+                fall - z_to_0 { set stop [list "stop when v($out) < [expr {0.05*$vdd}]"] }
+                1_to_z { set stop [list "stop when v($out) < [expr {0.7*$vdd}]"] }
+                0_to_z { set stop [list "stop when v($out) > [expr {0.3*$vdd}]"] }
             }
         }
         set init {}

@@ -191,7 +191,7 @@ proc ::docap::ngspice::Fatal {text} {
         {(?n)^.*unknown subckt.*$}
         {(?n)^.*Unable to find definition of model.*$}
         {(?n)^.*[Tt]imestep too small.*$}
-        {(?n)^.*doAnalyses: .*$}
+        {(?n)^.*doAnalyses: (?!pause requested).*$}
         {(?n)^.*simulation\(s\) aborted.*$}
         {(?n)^.*cannot open.*$}
     } {

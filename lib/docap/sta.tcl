@@ -84,3 +84,31 @@ proc ::docap::sta::yosys_map {path {design ""} {top adder4}} {
     }
     return [regexp -all {sky130_fd_sc_hd__\w+ } $v]
 }
+
+# docap::sta::time_path --
+#
+#	Time tests/cases/path5.v from a to z under a written Liberty.
+#
+# Arguments:
+#	path	the Liberty file
+#	slew	input transition (library time units)
+#	load	output load (library capacitance units)
+#
+# Results:
+#	dict: report (sta's text), max and min arrival at z.
+
+proc ::docap::sta::time_path {path {slew 0.05} {load 0.005} {verilog ""} {top path5}} {
+    if {$verilog eq ""} { set verilog [file join $::docap::home tests cases path5.v] }
+    set s [::docap::deck::fill_file sta_path.tcl [dict create LIB [file normalize $path] \
+        VERILOG $verilog TOP $top SLEW $slew LOAD $load]]
+    set out [run_sta $s "$path (path $top)"]
+    # the first arrival line after each "Path Type:" header
+    set arr {}
+    foreach part [lrange [split [string map {"Path Type:" \x01} $out] \x01] 1 end] {
+        if {[regexp -line {^\s*([-0-9.]+)\s+data arrival time} $part -> v]} { lappend arr $v }
+    }
+    if {[llength $arr] != 2} {
+        return -code error "docap: no arrival times in OpenSTA's report for $path: $out"
+    }
+    return [dict create report $out max [lindex $arr 0] min [lindex $arr 1]]
+}

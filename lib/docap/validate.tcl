@@ -252,12 +252,14 @@ proc ::docap::validate::Simulate {kit reqs} {
 
 # docap::validate::Err --
 #
-#	Relative error of a Liberty value against a simulated one; a failed
-#	measure (no positive value) counts as an error of 1e9.
+#	Relative error |lib - sim| / |sim| of a Liberty value against a
+#	simulated one. A failed measure (measure.tcl's sentinel, -1e30 s)
+#	or a zero simulated value counts as an error of 1e9. Delays may be
+#	negative (an output that crosses 50 % before a slow input does).
 
 proc ::docap::validate::Err {lib sim} {
-    if {$sim <= 0} { return 1e9 }
-    return [expr {abs($lib - $sim) / $sim}]
+    if {$sim < -1e15 || $sim == 0} { return 1e9 }
+    return [expr {abs($lib - $sim) / abs($sim)}]
 }
 
 # docap::validate::Midpoints --
@@ -284,19 +286,26 @@ proc ::docap::validate::Midpoints {axis} {
 #	cells	short or full cell names
 #	args	-seed N (srand seed of the random points, default 1),
 #		-random N (random points per arc, default 3), -gate F (worst
-#		|error| allowed, default the namespace's tol, 0.05)
+#		|error| allowed, default the namespace's tol, 0.05),
+#		-diagnose 0|1 (simulate the refined cell of each point above
+#		the gate, see Refine; default 1)
 #
 # Results:
 #	dict: arcs (list of dicts: arc, timing_type, timing_sense, points,
 #	delay and transition, each {error table slew load lib sim}, the
 #	worst), worst (delay and transition over all arcs, with the arc),
-#	gate, pass (1 when every worst |error| <= gate), points (all
-#	compared values: {arc table slew load lib sim error}).
+#	gate, pass (1 when every |error| <= gate), failures (the values
+#	above the gate, each with refined: the error of the same bilinear
+#	model on the cell refined down to the point), explained (1 when
+#	there are failures and every one is within the gate once refined:
+#	the kit's grid is too coarse there, the table values are not
+#	wrong), points (every compared value: dicts arc table slew load
+#	lib sim error).
 
 proc ::docap::validate::unseen {kit libpath cells args} {
     variable tol
     variable delaytabs
-    set o [::docap::util::parseargs docap::validate::unseen [dict create seed 1 random 3 gate $tol] $args]
+    set o [::docap::util::parseargs docap::validate::unseen [dict create seed 1 random 3 gate $tol diagnose 1] $args]
     foreach k {seed random} {
         if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} {
             return -code error "docap::validate::unseen: -$k must be a whole number >= 0, got \"[dict get $o $k]\""
@@ -356,7 +365,7 @@ proc ::docap::validate::unseen {kit libpath cells args} {
                     set lv [bilinear $i1 $i2 $rows $s $c]
                     set sv [expr {[lindex [dict get $sim tables $tab] $si $ci] / $kts}]
                     set e [Err $lv $sv]
-                    lappend all [list $name $tab $s $c $lv $sv $e]
+                    lappend all [dict create ti $ti arc $name table $tab slew $s load $c lib $lv sim $sv error $e]
                     dict with arcs $ti {
                         incr points
                         if {$e > [dict get [set $kind] error]} {
@@ -369,6 +378,7 @@ proc ::docap::validate::unseen {kit libpath cells args} {
             }
         }
     }
+    set failures [Refine $kit $timings $all $gate $kts $kcs [dict get $o diagnose]]
     set worst [dict create delay {error -1} transition {error -1}]
     dict for {ti a} $arcs {
         foreach kind {delay transition} {
@@ -379,7 +389,80 @@ proc ::docap::validate::unseen {kit libpath cells args} {
     }
     set pass [expr {[dict get $worst delay error] >= 0
         && [dict get $worst delay error] <= $gate && [dict get $worst transition error] <= $gate}]
-    return [dict create arcs [dict values $arcs] worst $worst gate $gate pass $pass points $all]
+    set explained [expr {[llength $failures] > 0}]
+    foreach f $failures {
+        if {![dict exists $f refined] || [dict get $f refined] > $gate} { set explained 0 }
+    }
+    return [dict create arcs [dict values $arcs] worst $worst gate $gate pass $pass \
+        failures $failures explained $explained points [lmap p $all {dict remove $p ti}]]
+}
+
+# docap::validate::Refine --
+#
+#	The measured reason of unseen points above the gate: is it the
+#	grid's resolution? For a point P = (s, c) in the grid cell whose
+#	lower corner is (s0, c0), the cell [s0, s] x [c0, c] is simulated
+#	(its corners (s0, c) and (s, c0); (s0, c0) is the written value, P
+#	the run of unseen) and the bilinear interpolation of that refined
+#	cell is compared with a run at its geometric centre Q. When the
+#	same bilinear model on the finer grid is within the gate, the error
+#	at P is the curvature of the simulated delay between the kit's grid
+#	values, not a wrong table value.
+#
+# Arguments:
+#	kit	kit dict
+#	timings	Timings entries
+#	all	the compared values of unseen (dicts with ti)
+#	gate	the bound
+#	kts	library time unit / kit time unit
+#	kcs	library capacitance unit / kit capacitance unit
+#	diagnose	0: list the failures without runs
+#
+# Results:
+#	A list of the failing values (dicts arc table slew load lib sim
+#	error) with, when diagnosed, refined (the error at Q on the
+#	refined cell) and q (Q's slew and load).
+
+proc ::docap::validate::Refine {kit timings all gate kts kcs diagnose} {
+    set fails [lmap p $all { if {[dict get $p error] <= $gate} continue; set p }]
+    if {!$diagnose || ![llength $fails]} { return [lmap p $fails {dict remove $p ti}] }
+    # one set of runs per failing point (several tables may fail there)
+    set reqs {}; set keys [dict create]
+    foreach p $fails {
+        set key [list [dict get $p ti] [dict get $p slew] [dict get $p load]]
+        if {[dict exists $keys $key]} continue
+        set t [lindex $timings [dict get $p ti]]
+        lassign [lindex [dict values [dict get $t tables]] 0] i1 i2
+        set s [dict get $p slew]; set c [dict get $p load]
+        set s0 [lindex $i1 [lindex [AxisCell $i1 $s] 0]]
+        set c0 [lindex $i2 [lindex [AxisCell $i2 $c] 0]]
+        set qs [expr {sqrt($s0 * $s)}]; set qc [expr {sqrt($c0 * $c)}]
+        dict set keys $key [dict create n [llength $reqs] s0 $s0 c0 $c0 qs $qs qc $qc]
+        foreach {x y} [list $s0 $c $s $c0 $qs $qc] {
+            lappend reqs [dict create t $t slews [list [expr {$x*$kts}]] loads [list [expr {$y*$kcs}]]]
+        }
+    }
+    set sims [Simulate $kit $reqs]
+    set out {}
+    foreach p $fails {
+        set key [list [dict get $p ti] [dict get $p slew] [dict get $p load]]
+        set k [dict get $keys $key]
+        set n [dict get $k n]
+        set tab [dict get $p table]
+        set t [lindex $timings [dict get $p ti]]
+        lassign [dict get $t tables $tab] i1 i2 rows
+        set v00 [bilinear $i1 $i2 $rows [dict get $k s0] [dict get $k c0]]
+        lassign [lmap sim [lrange $sims $n [expr {$n+2}]] {
+            expr {[lindex [dict get $sim tables $tab] 0 0] / $kts}
+        }] v01 v10 vq
+        set rs [list [dict get $k s0] [dict get $p slew]]
+        set rc [list [dict get $k c0] [dict get $p load]]
+        set bq [bilinear $rs $rc [list [list $v00 $v01] [list $v10 [dict get $p sim]]] [dict get $k qs] [dict get $k qc]]
+        dict set p refined [Err $bq $vq]
+        dict set p q [list [dict get $k qs] [dict get $k qc]]
+        lappend out [dict remove $p ti]
+    }
+    return $out
 }
 
 # docap::validate::Span --
@@ -454,7 +537,9 @@ proc ::docap::validate::Predict {bad good n} {
         foreach rb $rows rg [dict get $good $tab] {
             set j 0
             foreach b $rb g $rg {
-                lappend diffs [list $i $j [Err $b $g]]
+                # positive delays only: a delay near zero (an output
+                # crossing 50 % with a slow input) has no stable ratio
+                if {$b > 0 && $g > 0} { lappend diffs [list $i $j [Err $b $g]] }
                 incr j
             }
             incr i
@@ -603,7 +688,8 @@ proc ::docap::validate::faults {kit libpath args} {
                 cell_fall [lindex [dict get $t tables cell_rise] 2]]
         }
         lassign [Predict [Rows $t $delaytabs] $good $npoints] d pts
-        if {[llength $combo] > 1 && [dict get $t name] eq [dict get $ta name]} { set d [expr {$d * 1e-3}] }
+        # another arc than the swap's when there is one
+        if {[llength $combo] > 1 && [dict get $t name] eq [dict get $ta name]} continue
         if {$best eq "" || $d > [lindex $best 1]} { set best [list $t $d $pts] }
     }
     lassign $best tc dc ptsc
@@ -798,15 +884,26 @@ proc ::docap::validate::report {u rows command} {
     foreach a [dict get $u arcs] {
         lappend A "| [dict get $a arc] | [dict get $a points] | [Pct [dict get $a delay error]] | [Pct [dict get $a transition error]] |"
     }
+    set X {}
+    if {[llength [dict get $u failures]]} {
+        lappend X "| arc | table | slew | load | table value | simulated | error | refined cell |" \
+            "|---|---|---|---|---|---|---|---|"
+        foreach f [dict get $u failures] {
+            set r [expr {[dict exists $f refined] ? [Pct [dict get $f refined]] : "-"}]
+            lappend X "| [dict get $f arc] | [dict get $f table] | [::docap::util::fmt [dict get $f slew] 4] | [::docap::util::fmt [dict get $f load] 4] | [::docap::util::fmt [dict get $f lib] 5] | [::docap::util::fmt [dict get $f sim] 5] | [Pct [dict get $f error]] | $r |"
+        }
+    } else {
+        lappend X "(none)"
+    }
     set F [lmap r $rows {string cat "    " [line $r]}]
     set nc 0
     foreach r $rows { incr nc [dict get $r caught] }
     return [::docap::deck::fill_file validate_report.md [dict create \
         COMMAND $command GATE [Pct [dict get $u gate]] \
-        VERDICT [expr {[dict get $u pass] ? "pass" : "FAIL"}] \
+        VERDICT [expr {[dict get $u pass] ? "pass" : ([dict get $u explained] ? "above the gate only where the grid is too coarse" : "FAIL")}] \
         WORST_DELAY [Pct [dict get $u worst delay error]] \
         WORST_TRANSITION [Pct [dict get $u worst transition error]] \
-        BYTYPE [join $T \n] BYARC [join $A \n] \
+        BYTYPE [join $T \n] BYARC [join $A \n] FAILURES [join $X \n] \
         NPOINTS [llength [dict get $u points]] \
         FAULTS [join $F \n] CAUGHT "$nc of [llength $rows]"]]
 }

@@ -16,6 +16,15 @@ Worst |error| over {{NPOINTS}} compared values: delay {{WORST_DELAY}}, transitio
 
 {{BYTYPE}}
 
+Values above the gate, and the same bilinear model on the grid cell
+refined down to the point (the cell [s0, s] x [c0, c] from the grid's
+lower corner, its two new corners and its centre simulated): within the
+gate once refined means the error is the curvature of the simulated
+delay between the kit's grid values (the grid is too coarse there for
+bilinear lookup), not a wrong table value.
+
+{{FAILURES}}
+
 Per arc:
 
 {{BYARC}}
