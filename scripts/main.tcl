@@ -61,7 +61,7 @@ foreach nl [dict get $o netlists] {
     if {[llength $others]} {
         # the closed forms against the kit: reported, not gated
         docap::compare -libs $others -hist [file join [dict get $o reports] hist] \
-            -report [file join [dict get $o reports] compare_analytic.md]
+            -report [file join [dict get $o reports] compare_analytic.md] -gate none
     }
 }
 puts "main: [llength [concat {*}[dict values $written]]] libraries written in [expr {[clock seconds]-$t0}] s"

@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # when both files run in one ./run test. Validation itself looks at
 # clkinv_8 (one negative_unate arc, large loads) and xnor2_1 (four arcs,
 # both senses) only: about 200 transient runs.
-set sample {clkinv_8 nor3_4 xnor2_1 ebufn_2}
+set sample {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1}
 set cells {clkinv_8 xnor2_1}
 set outdir [makeDirectory validate]
 set k [kit_tt]

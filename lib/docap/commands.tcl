@@ -276,13 +276,14 @@ proc ::docap::write_liberty {args} {
 #	Compare written libraries against the kit's shipped tables.
 #
 # Arguments:
-#	-ref shipped -libs {paths} -hist DIR -report FILE -gate {cap 0.25 delay 0.25}
+#	-ref shipped -libs {paths} -hist DIR -report FILE
+#	-gate {cap 0.25 delay 0.25} (the default) or none (report only)
 #
 # Results:
 #	The comparison dict; an error naming the worst arcs when a gate fails.
 
 proc ::docap::compare {args} {
-    set o [util::parseargs docap::compare {ref shipped libs "" hist out/hist report "" gate ""} $args]
+    set o [util::parseargs docap::compare {ref shipped libs "" hist out/hist report "" gate default} $args]
     if {[dict get $o ref] ne "shipped"} {
         return -code error "docap::compare: unknown reference \"[dict get $o ref]\", must be shipped"
     }
@@ -291,6 +292,10 @@ proc ::docap::compare {args} {
     if {![llength $libs]} { return -code error "docap::compare: no library given (-libs)" }
     set extra {}
     if {[dict get $o report] ne ""} { lappend extra -report [dict get $o report] }
-    if {[dict get $o gate] ne ""} { lappend extra -gate [dict get $o gate] }
+    # -gate default: median cap and delay within 25 %; -gate none: report only
+    switch -- [dict get $o gate] {
+        none { lappend extra -gate {} }
+    }
+    if {[dict get $o gate] ni {default none}} { lappend extra -gate [dict get $o gate] }
     return [compare::check [dict get $k liberty] $libs [dict get $o hist] {*}$extra]
 }

@@ -345,14 +345,24 @@ proc ::docap::compare::Histogram {dir lib cl errs} {
     if {[llength $pct] == 0} { return "" }
     set term [Terminal]
     if {$term eq "none"} { return "" }
-    set lo [tcl::mathfunc::min {*}$pct]
-    set hi [tcl::mathfunc::max {*}$pct]
+    # the plot spans at most +-100 %: entries beyond it (the kit's
+    # near-zero three-state disable delays give thousands of %) are
+    # counted in the outermost bins and named in the title
+    set out 0
+    set shown {}
+    foreach x $pct {
+        if {$x > 100.0} { incr out; set x 99.9 } elseif {$x < -100.0} { incr out; set x -99.9 }
+        lappend shown $x
+    }
+    ::docap::util::write_atomic $base.dat "# signed error (ours - kit)/kit in %, $lib $cl (clamped to +-100 %)\n[join $shown \n]\n"
+    set lo [tcl::mathfunc::min {*}$shown]
+    set hi [tcl::mathfunc::max {*}$shown]
     set xmin [expr {(floor($lo / $binwidth) - 1) * $binwidth}]
     set xmax [expr {(floor($hi / $binwidth) + 2) * $binwidth}]
     set f [open [file join $::docap::home templates hist.gp]]; set tpl [read $f]; close $f
     set q {s {string map {' ''} $s}}
     set gp [string map [list @TERMINAL@ $term @OUTPUT@ [apply $q $base.png] \
-        @DATA@ [apply $q $base.dat] @TITLE@ [apply $q "$lib: $cl"] \
+        @DATA@ [apply $q $base.dat] @TITLE@ [apply $q "$lib: $cl[expr {$out ? " ($out beyond +-100 % drawn at the ends)" : ""}]"] \
         @BINWIDTH@ $binwidth @XMIN@ $xmin @XMAX@ $xmax @N@ [llength $pct]] $tpl]
     ::docap::util::write_atomic $base.gp $gp
     file delete $base.png

@@ -285,20 +285,30 @@ proc ::docap::measure::runpoints {kit points label} {
         set nchunks [expr {([llength $pts] + $chunk - 1) / $chunk}]
         set per [expr {([llength $pts] + $nchunks - 1) / $nchunks}]
         for {set i 0} {$i < [llength $pts]} {incr i $per} {
-            lassign [Deck $kit $nl [lrange $pts $i [expr {$i+$per-1}]] "$cell pin $pin"] text keys
+            # ids local to the deck, so that its text (and cache key)
+            # depends on its own points only, not on what else runs
+            set local {}; set names {}; set j 0
+            foreach pt [lrange $pts $i [expr {$i+$per-1}]] {
+                lappend names p$j [dict get $pt id]
+                dict set pt id p$j
+                lappend local $pt
+                incr j
+            }
+            lassign [Deck $kit $nl $local "$cell pin $pin"] text keys
             lappend decks $text
-            lappend keysets $keys
+            lappend keysets [list $keys $names]
         }
     }
     set res [::docap::ngspice::run $decks $label]
     set out [dict create]
-    foreach r $res keys $keysets {
+    foreach r $res ks $keysets {
+        lassign $ks keys names
         # each point echoes exactly as many values as it measures
         set bycount [dict create]
         foreach kc $keys { dict lappend bycount [lindex $kc 1] [lindex $kc 0] }
         dict for {c ids} $bycount {
             set vals [::docap::ngspice::values $r $ids $c]
-            foreach k $ids { dict set out $k [dict get $vals $k] }
+            foreach k $ids { dict set out [dict get $names $k] [dict get $vals $k] }
         }
     }
     return $out

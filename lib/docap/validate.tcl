@@ -17,7 +17,7 @@
 #	converted.
 
 namespace eval ::docap::validate {
-    namespace export unseen faults bilinear report
+    namespace export unseen faults bilinear report line
     # gate on |interpolated - simulated| / simulated at unseen points, and
     # the tolerance of the table checks of the faults
     variable tol 0.05
@@ -624,9 +624,11 @@ proc ::docap::validate::TableCheck {t pts sims kts tabs} {
 #		the Liberty), -print 0|1 (the fault lines on stdout, default 1)
 #
 # Results:
-#	A list of dicts, one per fault: fault, arc, value, ref, error,
-#	tolerance, caught (0/1), clean (the error of the same check on the
-#	unfaulted Liberty), copy (the faulty file).
+#	A list of dicts, one per fault (swap, capunit, sense): fault, arc
+#	(where, with the point), value (the faulty Liberty's), ref (the
+#	simulated), error, tolerance, caught (1 when the error is above the
+#	tolerance and the same check on the unfaulted Liberty is within it),
+#	clean (that check's error), copy (the faulty file).
 
 proc ::docap::validate::faults {kit libpath args} {
     variable tol
@@ -723,9 +725,15 @@ proc ::docap::validate::faults {kit libpath args} {
         incr k $n
         set where [format "%s %s at slew %s load %s" [dict get $tbad name] [dict get $w table] \
             [::docap::util::fmt [dict get $w slew] 4] [::docap::util::fmt [dict get $w load] 4]]
+        if {$name eq "sense"} {
+            append where " (written [dict get $tbad timing_sense], characterised [dict get $tgood timing_sense])"
+        } else {
+            append where " (cell_rise and cell_fall swapped)"
+        }
         if {![dict get $w realised]} { append where " (no input vector realises the written sense)" }
         lappend rows [dict create fault $name arc $where value [dict get $w lib] ref [dict get $w sim] \
-            error [dict get $w error] tolerance $tol caught [expr {[dict get $w error] > $tol}] \
+            error [dict get $w error] tolerance $tol \
+            caught [expr {[dict get $w error] > $tol && [dict get $clean error] <= $tol}] \
             clean [dict get $clean error] copy $copy]
     }
 
@@ -734,6 +742,9 @@ proc ::docap::validate::faults {kit libpath args} {
         return -code error "docap::validate::faults: no capacitive_load_unit in $libpath"
     }
     set u [string tolower [string range $text {*}$ui]]
+    if {$u ni {pf ff}} {
+        return -code error "docap::validate::faults: capacitive_load_unit \"$u\" in $libpath, must be pf or ff"
+    }
     set nu [dict get {pf ff ff pf} $u]
     set copy [file join [dict get $o dir] ${base}_capunit.lib]
     ::docap::util::write_atomic $copy [string replace $text {*}$ui $nu]
@@ -766,7 +777,8 @@ proc ::docap::validate::faults {kit libpath args} {
     lappend rows [dict create fault capunit \
         arc "[dict get $wb pin] capacitance (capacitive_load_unit $u written as $nu), farads" \
         value [dict get $wb lib] ref [dict get $wb sim] error [dict get $wb error] \
-        tolerance $captol caught [expr {[dict get $wb error] > $captol}] clean $wc copy $copy]
+        tolerance $captol caught [expr {[dict get $wb error] > $captol && $wc <= $captol}] \
+        clean $wc copy $copy]
     set rows [list [lindex $rows 0] [lindex $rows 2] [lindex $rows 1]]
     if {[dict get $o print]} {
         foreach r $rows { puts [line $r] }
@@ -783,7 +795,7 @@ proc ::docap::validate::faults {kit libpath args} {
 #
 # Results:
 #	"fault <name>: <arc> value <v> vs <ref> tolerance <t> -> caught"
-#	(or "-> NOT caught"), with the error and the clean Liberty's error.
+#	(or "-> NOT caught"), with the error and the unfaulted Liberty's error.
 
 proc ::docap::validate::line {r} {
     format "fault %s: %s value %s vs %s tolerance %s -> %s (error %s; unfaulted %s)" \
