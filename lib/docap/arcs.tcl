@@ -346,10 +346,6 @@ proc ::docap::arcs::arcs {kit cell} {
                     set key [list three_state_disable negative_unate]
                     set edge ${a}_to_z
                 }
-                if {$a eq "Z" && $b ne "Z" || $a ne "Z" && $b eq "Z"} {
-                    # the sense of a three-state arc is that of the enable
-                    # pin; the edge per vector says which way it goes
-                }
                 dict lappend groups $key [list $side $edge]
             }
             dict for {key lst} $groups {

@@ -362,7 +362,7 @@ proc ::docap::compare::Histogram {dir lib cl errs} {
     set f [open [file join $::docap::home templates hist.gp]]; set tpl [read $f]; close $f
     set q {s {string map {' ''} $s}}
     set gp [string map [list @TERMINAL@ $term @OUTPUT@ [apply $q $base.png] \
-        @DATA@ [apply $q $base.dat] @TITLE@ [apply $q "$lib: $cl[expr {$out ? " ($out beyond +-100 % drawn at the ends)" : ""}]"] \
+        @DATA@ [apply $q $base.dat] @TITLE@ [apply $q "$lib: $cl[expr {$out ? " ($out outside +-100 %)" : ""}]"] \
         @BINWIDTH@ $binwidth @XMIN@ $xmin @XMAX@ $xmax @N@ [llength $pct]] $tpl]
     ::docap::util::write_atomic $base.gp $gp
     file delete $base.png

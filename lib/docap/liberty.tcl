@@ -190,17 +190,33 @@ proc ::docap::liberty::cellblock {path cell} {
     if {$i < 0} {
         return -code error "liberty: no cell \"$cell\" in $path"
     }
-    set open [string first "\{" $t $i]
+    set j [closebrace $t $i]
+    return [lindex [parse [string range $t $i $j]] 0]
+}
+
+# docap::liberty::closebrace --
+#
+#	Index of the brace closing the first group opened at or after i.
+#
+# Arguments:
+#	text	Liberty text
+#	i	where to start
+#
+# Results:
+#	The index; an error on unbalanced braces.
+
+proc ::docap::liberty::closebrace {text i} {
+    set open [string first "\{" $text $i]
     set depth 0
-    set n [string length $t]
+    set n [string length $text]
     for {set j $open} {$j < $n} {incr j} {
-        set c [string index $t $j]
+        set c [string index $text $j]
         if {$c eq "\{"} { incr depth } elseif {$c eq "\}"} {
             incr depth -1
-            if {$depth == 0} break
+            if {$depth == 0} { return $j }
         }
     }
-    return [lindex [parse [string range $t $i $j]] 0]
+    return -code error "liberty: unbalanced braces after offset $i"
 }
 
 # docap::liberty::header --

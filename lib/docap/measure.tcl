@@ -178,22 +178,11 @@ proc ::docap::measure::Deck {kit nl points title} {
             delay {
                 set oe [dict get $pt oedge]
                 switch -glob -- $oe {
-                    rise - fall {
-                        set vo [dict get $th output_threshold_pct_$oe]
-                        set lo [dict get $th slew_lower_threshold_pct_$oe]
-                        set hi [dict get $th slew_upper_threshold_pct_$oe]
-                        lappend meas "meas tran dcp_d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe}=LAST"
-                        if {$oe eq "rise"} {
-                            lappend meas "meas tran dcp_s trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST"
-                        } else {
-                            lappend meas "meas tran dcp_s trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"
-                        }
-                        set names {dcp_d dcp_s}
-                    }
-                    z_to_1 - z_to_0 {
-                        # from high impedance (held at the opposite rail by
-                        # the pull) to driven: 50 % crossing, 20-80 slew
-                        set oe2 [expr {$oe eq "z_to_1" ? "rise" : "fall"}]
+                    rise - fall - z_to_1 - z_to_0 {
+                        # a driven edge, or from high impedance (held at
+                        # the opposite rail by the pull) to driven: 50 %
+                        # crossing, slew between the header's thresholds
+                        set oe2 [dict get {rise rise fall fall z_to_1 rise z_to_0 fall} $oe]
                         set vo [dict get $th output_threshold_pct_$oe2]
                         set lo [dict get $th slew_lower_threshold_pct_$oe2]
                         set hi [dict get $th slew_upper_threshold_pct_$oe2]

@@ -492,17 +492,7 @@ proc ::docap::validate::Span {text cell pin n} {
 #	Index of the brace closing the first group opened at or after i.
 
 proc ::docap::validate::Close {text i} {
-    set open [string first "\{" $text $i]
-    set depth 0
-    set n [string length $text]
-    for {set j $open} {$j < $n} {incr j} {
-        set c [string index $text $j]
-        if {$c eq "\{"} { incr depth } elseif {$c eq "\}"} {
-            incr depth -1
-            if {$depth == 0} { return $j }
-        }
-    }
-    return -code error "docap::validate: unbalanced braces in the Liberty text"
+    return [::docap::liberty::closebrace $text $i]
 }
 
 # docap::validate::MapSpan --
