@@ -69,7 +69,7 @@ test validate-3.1 {the faulty copies still parse: the faults are values, not syn
     set n 0
     foreach f [glob -directory [file join $outdir faults] *.lib] {
         set g [lindex [docap::liberty::parse [docap::liberty::readtext $f]] 0]
-        if {[llength [docap::liberty::groups $g cell]] == 4} { incr n }
+        if {[llength [docap::liberty::groups $g cell]] == [llength $sample]} { incr n }
     }
     set n
 } -result 3

@@ -12,7 +12,8 @@ namespace eval ::docap::ngspice {
     variable queue {}
     variable results
     variable cachedir ""
-    variable tranTimes {}
+    # CPU seconds and peak resident set (kB) of the runs this process made
+    variable usage [dict create procs 0 cpu 0.0 maxrss 0]
 }
 
 # docap::ngspice::cachedir --
@@ -146,7 +147,13 @@ proc ::docap::ngspice::Start {bin job} {
     variable launches
     variable running
     lassign $job i dir deck log done
-    set cmd [list sh -c {cd "$1" && exec "$2" -b deck.sp >ngspice.log 2>&1} docap $dir $bin]
+    # /usr/bin/time, where present, records the run's CPU seconds and peak
+    # memory beside the log (not part of the deck, so not of its key)
+    if {[file executable /usr/bin/time]} {
+        set cmd [list sh -c {cd "$1" && exec /usr/bin/time -f "%U %S %M" -o cputime "$2" -b deck.sp >ngspice.log 2>&1} docap $dir $bin]
+    } else {
+        set cmd [list sh -c {cd "$1" && exec "$2" -b deck.sp >ngspice.log 2>&1} docap $dir $bin]
+    }
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
     incr launches
@@ -169,6 +176,15 @@ proc ::docap::ngspice::Done {chan job} {
     set text ""
     if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
     set fatal [Fatal $text]
+    variable usage
+    if {[file exists [file join $dir cputime]]} {
+        set f [open [file join $dir cputime]]; set line [lindex [split [string trim [read $f]] \n] end]; close $f
+        if {[scan $line "%f %f %d" u sy rss] == 3} {
+            dict incr usage procs
+            dict set usage cpu [expr {[dict get $usage cpu] + $u + $sy}]
+            dict set usage maxrss [expr {max([dict get $usage maxrss], $rss)}]
+        }
+    }
     if {$rc || $fatal ne ""} {
         if {$fatal eq ""} { set fatal [string trim [join [lrange [split [string trim $text] \n] end-5 end] \n]] }
         set results($i) [list fail "ngspice failed on $deck: $fatal"]

@@ -107,3 +107,49 @@ ngspice, arcs, measure, characterise, fit, analytic, compare, sta, commands),
 `templates/` deck, OpenSTA, Yosys and gnuplot templates, `scripts/` the main
 job and studies, `tests/` tcltest files (`all.tcl` exits non-zero on any
 failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
+
+## What the mission run measured (tt, sky130_fd_sc_hd)
+
+From `./run main` (eight mission cells plus nand2_1 and buf_1, which ABC's
+liberty mapper needs: without a NAND2 and a buffer Yosys cannot map any design
+with the library) on this 8-core machine: 7 min 40 s with an empty cache on 6
+cores for both netlists, 7 s warm. Reports: `reports/`.
+
+| against the kit's tables | capacitance median abs error | delay median | slew median | gate |
+|---|---:|---:|---:|---|
+| `-netlist spice` (kit SPICE, no parasitics) | 23.9 % | 16.7 % | 13.8 % | 25 %: pass |
+| `-netlist magic` (Magic extraction, C parasitics) | 3.6 % | 6.8 % | 7.8 % | 10 %: pass |
+
+- The plain netlists carry no wiring capacitance and `ad=as=pd=ps=0`: pin
+  capacitances sit 17–34 % low whatever the measurement (`reports/pincap.md`),
+  delays 15 % fast on average. With Magic netlists the kit is reproduced within
+  a few per cent, which says the kit was characterised on extracted netlists.
+- Pin capacitance: charge over the input ramp only, at the grid's middle slew
+  (0.1225 ns), switching runs: 4.0 % median against the kit with Magic
+  netlists, the best of twelve variants measured (`reports/pincap.md`).
+- `three_state_disable` is the one arc kind far from the kit (hundreds of %):
+  the kit's disable delays do not depend on the load and go negative at large
+  slews, so they are not a move of the output under a pull; ours are (100 kΩ,
+  10 % move). The convention differs; the number is ours and is kept. It
+  moves no median past its gate.
+- Unseen points (`reports/validate.md`): bilinear lookup of our tables against
+  direct runs between the grid points is within 5 % except 9 of 240 values
+  (worst 7.4 % delay, 8.3 % transition, clkinv_8 and xnor2_1 negative arcs);
+  at each of them a finer grid cell, simulated, brings the lookup back within
+  5 % (1.1–4.2 %), so the excess is the kit's grid being coarse where the
+  curves bend, not the tables. The report carries these measurements.
+- The closed forms against SPICE (`reports/analytic.md`): fitted n = 3.648 for
+  the idsat form; the sqlaw and idsat views miss our spice view by 50 % and 45 %
+  median on delay; the paper's worked example gives 1.2587 ns (paper 1.26 ns),
+  our r_o = 100 kΩ result 1.141 ns against the paper's 1.4 ns.
+
+## Tests and CI
+
+`./run test` runs `tests/all.tcl`: every `tests/*.test` in its own
+interpreter, a closing line `N passed, N failed`, non-zero exit on any
+failure. `.ci/run` runs it with an empty cache, so every ngspice run is fresh
+(a fixed sample: clkinv_8, nand2_1, xnor2_1, ebufn_2, buf_1 on both netlists,
+covering negative, positive, non-unate and three-state arcs). Measured on this
+machine restricted to 2 cores (`taskset -c 0,1`): 7 min 36 s, 110 tests.
+`bench/bench.tcl` measures the full characterisation against the CPU time of
+its transients (`reports/bench.md`).
