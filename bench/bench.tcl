@@ -32,7 +32,7 @@ proc reset {} { set docap::ngspice::usage [dict create procs 0 cpu 0.0 maxrss 0]
 set loads {}
 foreach i {1 2 3} {
     set nl [docap::netlist::get $k [lindex $cells 0]]
-    set text "[docap::deck::fill head [docap::deck::head $k $nl "bench load $i"]]\n.control\necho done\n.endc\n.end\n"
+    set text "[docap::deck::fill head [docap::deck::head $k $nl "bench load $i"]]\n.control\nop\necho done\n.endc\n.end\n"
     reset
     docap::ngspice::run [list $text] load
     lappend loads [dict get [usage] cpu]
@@ -71,6 +71,7 @@ set job [dict create cell $cell arc $arc slews [dict get $g slews] loads [dict g
 # (arctables runs both input edges: 98 points)
 set docap::ngspice::cachedir $cache-base1
 file delete -force $cache-base1 $cache-base2
+set chunk0 $docap::measure::chunk
 set docap::measure::chunk 1000
 reset
 set tb [clock milliseconds]
@@ -84,7 +85,7 @@ set tb [clock milliseconds]
 docap::measure::arctables $k [list $job]
 set single_wall [expr {([clock milliseconds]-$tb)/1000.0}]
 set us [usage]
-set docap::measure::chunk 100
+set docap::measure::chunk $chunk0
 set nb 98
 
 # 3. warm rerun: a new characterisation from the same cache
@@ -115,7 +116,7 @@ append md "| baseline fa_1 CIN->COUT, $nb points, one process per point: wall / 
 append md "| same points, one process: wall / CPU | [format %.1f $batched_wall] s / [format %.1f [dict get $ub cpu]] s |\n"
 append md "| **CPU per point, one-per-point / batched** (target >= 8) | **[format %.1f [expr {[dict get $us cpu] / [dict get $ub cpu]}]]** |\n"
 append md "| warm-cache rerun: wall (target <= 5 s), ngspice started | [format %.1f $warm] s, $warmprocs |\n\n"
-append md "Model load is paid once per deck: one deck per (cell, pin), split into chunks of at most $docap::measure::chunk points so the pool stays busy; never once per point.\n\n"
+append md "Model load is paid once per deck: one deck per (cell, pin), split into chunks of at most $docap::measure::chunk points (pin-capacitance points share the pin's decks) so the pool stays busy; never once per point.\n\n"
 append md "Reproduce: `tclsh bench/bench.tcl` (empty cache under out/bench).\n"
 docap::util::write_atomic [dict get $o out] $md
 puts $md

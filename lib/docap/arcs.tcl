@@ -123,16 +123,19 @@ proc ::docap::arcs::VectorText {ins v} {
 
 # docap::arcs::Support --
 #
-#	Inputs a column depends on (with Z as its own level).
+#	Inputs a column depends on: with Z as its own level, or (driven 1)
+#	over driven levels only, Z being a don't-care.
 
-proc ::docap::arcs::Support {ins col} {
+proc ::docap::arcs::Support {ins col {driven 0}} {
     set n [llength $ins]
     set sup {}
     for {set i 0} {$i < $n} {incr i} {
         set m [expr {1 << ($n-1-$i)}]
         for {set v 0} {$v < (1 << $n)} {incr v} {
             if {$v & $m} continue
-            if {[lindex $col $v] ne [lindex $col [expr {$v | $m}]]} { lappend sup [lindex $ins $i]; break }
+            set a [lindex $col $v]; set b [lindex $col [expr {$v | $m}]]
+            if {$driven && ($a eq "Z" || $b eq "Z")} continue
+            if {$a ne $b} { lappend sup [lindex $ins $i]; break }
         }
     }
     return $sup
@@ -154,21 +157,13 @@ proc ::docap::arcs::Check {cell res} {
             }
             continue
         }
-        set zcol {}; set dcol {}
+        set zcol {}
         foreach x $col { lappend zcol [expr {$x eq "Z"}] }
         set zsup [Support $ins $zcol]
         # the data function over driven vectors, Z as don't-care: an input
         # it depends on must not also decide Z.
         set n [llength $ins]
-        set dsup {}
-        for {set i 0} {$i < $n} {incr i} {
-            set m [expr {1 << ($n-1-$i)}]
-            for {set v 0} {$v < (1 << $n)} {incr v} {
-                if {$v & $m} continue
-                set a [lindex $col $v]; set b [lindex $col [expr {$v | $m}]]
-                if {$a ne "Z" && $b ne "Z" && $a ne $b} { lappend dsup [lindex $ins $i]; break }
-            }
-        }
+        set dsup [Support $ins $col 1]
         set both {}
         foreach p $zsup { if {$p in $dsup} { lappend both $p } }
         if {[llength $both] || [llength $dsup] == 0} {

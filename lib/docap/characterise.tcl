@@ -70,8 +70,13 @@ proc ::docap::characterise::cells {kit cells} {
     }
     set slew [lindex [dict get $capgrid slews] $capslew_index]
     set load [lindex [dict get $capgrid loads] $capload_index]
-    set caps [::docap::measure::pincap $kit $cappins $slew $load $capwindow]
-    set tabs [::docap::measure::arctables $kit $jobs]
+    # pin-capacitance and delay points of a pin share its decks (one
+    # model load), all in one pool round
+    lassign [::docap::measure::PincapPoints $kit $cappins $slew $load] cpoints cmeta
+    lassign [::docap::measure::TablePoints $kit $jobs] tpoints tmeta
+    set vals [::docap::measure::runpoints $kit [concat $cpoints $tpoints] "characterisation"]
+    set caps [::docap::measure::PincapResult $kit $cmeta $vals $capwindow]
+    set tabs [::docap::measure::TableResult $kit $jobs $tmeta $vals]
     set res [dict create]
     foreach cell $cells {
         set nl [::docap::netlist::get $kit $cell]

@@ -24,8 +24,10 @@ namespace eval ::docap::measure {
     variable options ""
     variable retries 3
     # transient points per deck: a pin's points share one deck unless
-    # there are more than this, so the pool keeps every core busy
-    variable chunk 100
+    # there are more than this. Measured on the eight mission cells (8
+    # cores, bench/bench.tcl): at 100, 95 processes spent 41 % of the CPU
+    # loading models (3.2 s each) and wall was 2.1x tran CPU / cores
+    variable chunk 200
 }
 
 # docap::measure::ramp --
@@ -288,6 +290,12 @@ proc ::docap::measure::runpoints {kit points label} {
             lappend keysets [list $keys $names]
         }
     }
+    # the largest decks first, so the pool does not end on a long one
+    set order [lsort -integer -decreasing -index 1 [lmap t $decks ks $keysets {list $t [llength [lindex $ks 0]]}]]
+    set byText [dict create]
+    foreach t $decks ks $keysets { dict set byText $t $ks }
+    set decks [lmap x $order {lindex $x 0}]
+    set keysets [lmap t $decks {dict get $byText $t}]
     set res [::docap::ngspice::run $decks $label]
     set out [dict create]
     foreach r $res ks $keysets {
@@ -380,6 +388,18 @@ proc ::docap::measure::Sensitising {kit cell pin} {
 #	under vectors.
 
 proc ::docap::measure::pincap {kit pins slew load {window ramp}} {
+    lassign [PincapPoints $kit $pins $slew $load] points meta
+    return [PincapResult $kit $meta [runpoints $kit $points "pin capacitance"] $window]
+}
+
+# docap::measure::PincapPoints --
+#
+#	The charge points of pincap and how they map to its result.
+#
+# Results:
+#	{points meta}
+
+proc ::docap::measure::PincapPoints {kit pins slew load} {
     set points {}
     set meta [dict create]
     set k 0
@@ -403,7 +423,14 @@ proc ::docap::measure::pincap {kit pins slew load {window ramp}} {
             }
         }
     }
-    set vals [runpoints $kit $points "pin capacitance"]
+    return [list $points $meta]
+}
+
+# docap::measure::PincapResult --
+#
+#	Capacitances from the measured charges of PincapPoints.
+
+proc ::docap::measure::PincapResult {kit meta vals window} {
     set vdd [dict get $kit vdd]
     set cs [dict get $kit cap_scale]
     set res [dict create]
@@ -448,6 +475,18 @@ proc ::docap::measure::pincap {kit pins slew load {window ramp}} {
 #	units.
 
 proc ::docap::measure::arctables {kit jobs} {
+    lassign [TablePoints $kit $jobs] points meta
+    return [TableResult $kit $jobs $meta [runpoints $kit $points "delay tables"]]
+}
+
+# docap::measure::TablePoints --
+#
+#	The delay points of arctables and how they map to its tables.
+#
+# Results:
+#	{points meta}
+
+proc ::docap::measure::TablePoints {kit jobs} {
     set points {}
     set meta {}
     set k 0
@@ -504,7 +543,14 @@ proc ::docap::measure::arctables {kit jobs} {
         }
         incr jn
     }
-    set vals [runpoints $kit $points "delay tables"]
+    return [list $points $meta]
+}
+
+# docap::measure::TableResult --
+#
+#	Tables from the measured values of TablePoints.
+
+proc ::docap::measure::TableResult {kit jobs meta vals} {
     set ts [dict get $kit time_scale]
     set derate [dict get $kit slew_derate_from_library]
     set res [lrepeat [llength $jobs] {}]
