@@ -112,8 +112,9 @@ failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
 
 From `./run main` (eight mission cells plus nand2_1 and buf_1, which ABC's
 liberty mapper needs: without a NAND2 and a buffer Yosys cannot map any design
-with the library) on this 8-core machine: 7 min 40 s with an empty cache on 6
-cores for both netlists, 7 s warm. Reports: `reports/`.
+with the library) on this 8-core machine: 4 min 17 s with an empty cache for
+both netlists (every view written, read by OpenSTA, mapped by Yosys, compared),
+7 s warm. Reports: `reports/`.
 
 | against the kit's tables | capacitance median abs error | delay median | slew median | gate |
 |---|---:|---:|---:|---|
@@ -149,7 +150,8 @@ cores for both netlists, 7 s warm. Reports: `reports/`.
 interpreter, a closing line `N passed, N failed`, non-zero exit on any
 failure. `.ci/run` runs it with an empty cache, so every ngspice run is fresh
 (a fixed sample: clkinv_8, nand2_1, xnor2_1, ebufn_2, buf_1 on both netlists,
-covering negative, positive, non-unate and three-state arcs). Measured on this
-machine restricted to 2 cores (`taskset -c 0,1`): 7 min 36 s, 110 tests.
+covering negative, positive, non-unate and three-state arcs). Measured from a
+fresh clone on this machine restricted to 2 cores (`taskset -c 0,1 bash
+.ci/run`): 4 min 48 s, 110 passed, 0 failed.
 `bench/bench.tcl` measures the full characterisation against the CPU time of
 its transients (`reports/bench.md`).
