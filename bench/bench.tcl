@@ -69,22 +69,19 @@ dict set arc edges [lrange [dict get $arc edges] 0 0]
 set g [docap::kit::grid $k $cell COUT CIN]
 set job [dict create cell $cell arc $arc slews [dict get $g slews] loads [dict get $g loads]]
 # (arctables runs both input edges: 98 points)
-set docap::ngspice::cachedir $cache-base1
-file delete -force $cache-base1 $cache-base2
+# run the job with a given deck size in a fresh cache: {wall usage}
+proc timed {job dir chunk} {
+    set docap::ngspice::cachedir $dir
+    file delete -force $dir
+    set docap::measure::chunk $chunk
+    reset
+    set t [clock milliseconds]
+    docap::measure::arctables $::k [list $job]
+    return [list [expr {([clock milliseconds]-$t)/1000.0}] [usage]]
+}
 set chunk0 $docap::measure::chunk
-set docap::measure::chunk 1000
-reset
-set tb [clock milliseconds]
-docap::measure::arctables $k [list $job]
-set batched_wall [expr {([clock milliseconds]-$tb)/1000.0}]
-set ub [usage]
-set docap::ngspice::cachedir $cache-base2
-set docap::measure::chunk 1
-reset
-set tb [clock milliseconds]
-docap::measure::arctables $k [list $job]
-set single_wall [expr {([clock milliseconds]-$tb)/1000.0}]
-set us [usage]
+lassign [timed $job $cache-base1 1000] batched_wall ub
+lassign [timed $job $cache-base2 1] single_wall us
 set docap::measure::chunk $chunk0
 set nb 98
 

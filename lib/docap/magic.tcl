@@ -29,12 +29,7 @@ namespace eval ::docap::magic {
 #	The path; an error when there is none.
 
 proc ::docap::magic::binary {} {
-    set b [expr {[info exists ::env(DOCAP_MAGIC)] && $::env(DOCAP_MAGIC) ne "" ? $::env(DOCAP_MAGIC) : "magic"}]
-    set p [auto_execok $b]
-    if {$p eq ""} {
-        return -code error "docap: Magic not found (looked for \"$b\" on PATH); install magic 8.3 or use -netlist spice"
-    }
-    return [lindex $p 0]
+    return [::docap::util::tool DOCAP_MAGIC magic {install magic 8.3 or use -netlist spice}]
 }
 
 # docap::magic::Template --

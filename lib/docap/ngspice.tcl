@@ -57,12 +57,7 @@ proc ::docap::ngspice::maxjobs {} {
 #	The ngspice executable; an error when there is none.
 
 proc ::docap::ngspice::binary {} {
-    set b [expr {[info exists ::env(DOCAP_NGSPICE)] && $::env(DOCAP_NGSPICE) ne "" ? $::env(DOCAP_NGSPICE) : "ngspice"}]
-    set p [auto_execok $b]
-    if {$p eq ""} {
-        return -code error "docap: ngspice not found (looked for \"$b\" on PATH); install ngspice 45"
-    }
-    return [lindex $p 0]
+    return [::docap::util::tool DOCAP_NGSPICE ngspice {install ngspice 45}]
 }
 
 # docap::ngspice::run --

@@ -4,7 +4,7 @@
 #	atomic file writes, progress messages and near-name suggestions.
 
 namespace eval ::docap::util {
-    namespace export parseargs write_atomic progress nearnames fmt
+    namespace export parseargs write_atomic progress nearnames fmt tool
 }
 
 # docap::util::parseargs --
@@ -144,4 +144,25 @@ proc ::docap::util::Distance {a b} {
 
 proc ::docap::util::fmt {x {digits 6}} {
     return [format %.${digits}g $x]
+}
+
+# docap::util::tool --
+#
+#	An external program, overridable by an environment variable.
+#
+# Arguments:
+#	envvar	variable naming another binary (DOCAP_NGSPICE, DOCAP_MAGIC)
+#	name	default program name
+#	hint	what to do when it is missing
+#
+# Results:
+#	The program's path; an error naming what was looked for.
+
+proc ::docap::util::tool {envvar name hint} {
+    set b [expr {[info exists ::env($envvar)] && $::env($envvar) ne "" ? $::env($envvar) : $name}]
+    set p [auto_execok $b]
+    if {$p eq ""} {
+        return -code error "docap: $name not found (looked for \"$b\" on PATH); $hint"
+    }
+    return [lindex $p 0]
 }
