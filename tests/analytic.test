@@ -162,6 +162,13 @@ test analytic-3.2 {dropping the Miller doubling lowers the switching cap} -body 
         [expr {[dict get $b rise miller] == 0.0}]
 } -result {1 1}
 
+test analytic-3.6 {planted fault: dropping Miller on the pin where overlap is the largest share moves its switching cap beyond the spice comparison's 10 % gate} -body {
+    set cells [lmap c {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2} {string cat sky130_fd_sc_hd__ $c}]
+    set r [::docap::validate::MillerFault $kit $cells]
+    puts "    [::docap::validate::line $r]"
+    list [lindex [split [dict get $r arc] { }] 0] [dict get $r caught] [expr {[dict get $r error] > [dict get $r tolerance]}]
+} -result {a2bb2o_1/A2_N 1 1}
+
 test analytic-3.3 {plain netlists: the note says ad/as/pd/ps are zero} -body {
     set j [::docap::analytic::pincap $kit sky130_fd_sc_hd__mux2i_1 S junction]
     string match *ad=as=pd=ps=0* [dict get $j note]

@@ -63,7 +63,7 @@ test validate-3.0 {planted faults: each caught by a value outside its tolerance,
         lappend out [dict get $r fault] [dict get $r caught] [expr {[dict get $r clean] <= [dict get $r tolerance]}]
     }
     set out
-} -result {swap 1 1 capunit 1 1 sense 1 1}
+} -result {swap 1 1 capunit 1 1 sense 1 1 length 1 1 miller 1 1}
 
 test validate-3.1 {the faulty copies still parse: the faults are values, not syntax} -body {
     set n 0
