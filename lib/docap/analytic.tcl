@@ -1104,20 +1104,54 @@ proc ::docap::analytic::Model {kit cell arc vectors load miller} {
                 set C [dict get [NodeCap $mc $nl $node $vi $vf $miller] total]
                 if {$node eq $out} { set C [expr {$C + $load}] }
                 set ib 0.0; set ii 0.0; set ro 0.0
+                set fingers {}
                 foreach d [dict get $s path] {
-                    set ib [expr {$ib + 1.0 / [dict get $mc devices $d beta]}]
-                    set ii [expr {$ii + 1.0 / [dict get $ids $d idsat]}]
-                    set ro [expr {$ro + 1.0 / [dict get $ids $d gds]}]
+                    # the fingers in parallel with a path device conduct
+                    # with it: their beta, Idsat and gds add
+                    set b 0.0; set i 0.0; set g 0.0
+                    set par [Parallel $mc $d]
+                    foreach p $par {
+                        set b [expr {$b + [dict get $mc devices $p beta]}]
+                        set i [expr {$i + [dict get $ids $p idsat]}]
+                        set g [expr {$g + [dict get $ids $p gds]}]
+                    }
+                    lappend fingers [llength $par]
+                    set ib [expr {$ib + 1.0 / $b}]
+                    set ii [expr {$ii + 1.0 / $i}]
+                    set ro [expr {$ro + 1.0 / $g}]
                 }
                 set vt [expr {abs([dict get $mc vectors $vf vth [dict get $s switch]])}]
                 lappend sts [dict merge $s [dict create C $C beta [expr {1.0/$ib}] VT $vt \
-                    idsat [expr {1.0/$ii}] ro $ro]]
+                    idsat [expr {1.0/$ii}] ro $ro fingers $fingers]]
             }
             dict set res $oedge [dict create vi $vi vf $vf side $side stages $sts]
             break
         }
     }
     return $res
+}
+
+# docap::analytic::Parallel --
+#
+#	The devices of a cell in parallel with one device: same gate, same
+#	type and the same two diffusion nodes (the device itself included).
+#
+# Arguments:
+#	mc	a modelcards dict
+#	name	device name
+#
+# Results:
+#	list of device names.
+
+proc ::docap::analytic::Parallel {mc name} {
+    set d [dict get $mc devices $name]
+    set ends [lsort [list [dict get $d d] [dict get $d s]]]
+    set out {}
+    dict for {n x} [dict get $mc devices] {
+        if {[dict get $x g] eq [dict get $d g] && [dict get $x type] eq [dict get $d type]
+            && [lsort [list [dict get $x d] [dict get $x s]]] eq $ends} { lappend out $n }
+    }
+    return $out
 }
 
 # docap::analytic::delay --
@@ -1133,7 +1167,8 @@ proc ::docap::analytic::Model {kit cell arc vectors load miller} {
 #	  sqlaw:    Kurnaz eq. (12) mapped to a gate stage: the stage output
 #	            swing follows the normalised response tanh^2(x), x =
 #	            sqrt(I*beta)*t/C, of eq. (10). beta = 1/2*u0*Cox*Weff/Leff
-#	            from the model cards (series path: 1/beta = sum 1/beta_i),
+#	            from the model cards (series path: 1/beta = sum 1/beta_i;
+#	            fingers in parallel with a path device add their beta),
 #	            VT = |vth| of the switching device at the final vector, and
 #	            the drive current I = beta*(Vdd-VT)^2, the square-law
 #	            saturation current at full gate drive; so the delay is
