@@ -148,7 +148,10 @@ proc ::docap::compare::check {args} {
 # Results:
 #	A dict: library (its name), entries (list of {type cell arc index
 #	err}, err a fraction), skips (dict reason -> count: grid, missing,
-#	zero).
+#	zero), conditional (dict: matched, missing: the values of our
+#	timing groups with a `when`, compared with the kit's group of the
+#	same related_pin, sense, type and `when`, or counted under missing
+#	when the kit has none).
 
 proc ::docap::compare::collect {refpath path} {
     set f [open $path]; set text [read $f]; close $f
@@ -164,6 +167,7 @@ proc ::docap::compare::collect {refpath path} {
     if {$name eq ""} { set name [file rootname [file tail $path]] }
     set entries {}
     set skips [dict create grid 0 missing 0 zero 0]
+    set cond [dict create matched 0 missing 0]
     foreach cell [::docap::liberty::groups $libg cell] {
         set cn [lindex [dict get $cell name] 0]
         set kc [RefCell $refpath $cn]
@@ -206,9 +210,13 @@ proc ::docap::compare::collect {refpath path} {
                     foreach og [::docap::liberty::groups $t $tab] {
                         set orows [Rows $og]
                         set n [llength [concat {*}$orows]]
+                        set w [lindex $key 3]
                         if {![dict exists $ktim $key]} {
-                            dict incr skips missing $n; continue
+                            dict incr skips missing $n
+                            if {$w ne ""} { dict incr cond missing $n }
+                            continue
                         }
+                        if {$w ne ""} { dict incr cond matched $n }
                         set kg [lindex [::docap::liberty::groups [dict get $ktim $key] $tab] 0]
                         if {$kg eq ""} { dict incr skips missing $n; continue }
                         set krows [Rows $kg]
@@ -234,7 +242,7 @@ proc ::docap::compare::collect {refpath path} {
             }
         }
     }
-    return [dict create library $name entries $entries skips $skips]
+    return [dict create library $name entries $entries skips $skips conditional $cond]
 }
 
 # docap::compare::stats --
@@ -320,7 +328,7 @@ proc ::docap::compare::LibStats {c} {
         }
     }
     return [dict create classes $cs cells $cells skips [dict get $c skips] \
-        library [dict get $c library]]
+        conditional [dict get $c conditional] library [dict get $c library]]
 }
 
 # docap::compare::Histogram --
@@ -418,6 +426,10 @@ proc ::docap::compare::Report {refpath r gate} {
         lappend L "## $lib" "" "File: `[dict get $s path]`" ""
         set sk [dict get $s skips]
         lappend L "Skipped entries: [dict get $sk grid] (different grid), [dict get $sk missing] (not in the kit), [dict get $sk zero] (kit value 0)." ""
+        set cd [dict get $s conditional]
+        if {[dict get $cd matched] || [dict get $cd missing]} {
+            lappend L "Conditional timing groups (\`when\`): [dict get $cd matched] values matched with the kit's group of the same \`when\`, [dict get $cd missing] skipped (the kit has no such group; counted under not in the kit)." ""
+        }
         lappend L "| class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |" \
             "|---|---:|---:|---:|---:|---:|---|---|---|"
         foreach cl $classorder {

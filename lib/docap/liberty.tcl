@@ -8,7 +8,7 @@
 #	values for an output.
 
 namespace eval ::docap::liberty {
-    namespace export parse cellblock header attr groups find write
+    namespace export parse cellblock header attr groups find write when sdf_cond
     variable textcache [dict create]
 }
 
@@ -345,34 +345,29 @@ proc ::docap::liberty::write {kit view data path} {
                 lappend L "            three_state : \"[dict get $od three_state]\";"
             }
             lappend L "            max_capacitance : [$F [dict get $od max_capacitance]];"
+            # sensitising vectors per related pin over all its groups
+            # (an xnor2's positive and negative groups have one each)
+            set nvec [dict create]
+            foreach t [dict get $od timings] {
+                if {[dict exists $t vectors]} {
+                    dict incr nvec [dict get $t related_pin] [llength [dict get $t vectors]]
+                }
+            }
             foreach t [dict get $od timings] {
                 set tn [dict get $templates [list [dict get $t index_1] [dict get $t index_2]]]
-                lappend L "            timing () \{" \
-                    "                related_pin : \"[dict get $t related_pin]\";" \
-                    "                timing_sense : \"[dict get $t timing_sense]\";" \
-                    "                timing_type : \"[dict get $t timing_type]\";"
-                set names {cell_rise cell_fall rise_transition fall_transition}
-                if {[dict get $t timing_type] eq "three_state_disable"} {
-                    # cell_rise/cell_fall: the time to a 10 % move under
-                    # the pull. A disabled output drives nothing, so it has
-                    # no transition of its own: zero by definition, as
-                    # scalar tables (readers require the group).
-                    set names {cell_rise cell_fall}
-                    foreach tab {rise_transition fall_transition} {
-                        lappend L "                $tab (\"scalar\") \{" \
-                            "                    values (\"0\");" "                \}"
+                # the plain group: the entry-wise worst over the
+                # sensitising vectors, the bound for a tool without case
+                # analysis
+                lappend L {*}[TimingGroup $t [dict get $t tables] $tn {}]
+                # a pin pair whose timing depends on the side inputs
+                # (several vectors in all): one group per vector with its
+                # own tables under when/sdf_cond, in the group of its
+                # sense and type
+                if {[dict exists $t vectors] && [dict get $nvec [dict get $t related_pin]] > 1} {
+                    foreach v [dict get $t vectors] {
+                        lappend L {*}[TimingGroup $t [dict get $v tables] $tn [dict get $v side]]
                     }
                 }
-                foreach tab $names {
-                    if {![dict exists $t tables $tab]} continue
-                    lappend L "                $tab (\"$tn\") \{" \
-                        "                    index_1 (\"[Row [dict get $t index_1]]\");" \
-                        "                    index_2 (\"[Row [dict get $t index_2]]\");"
-                    set rows {}
-                    foreach r [dict get $t tables $tab] { lappend rows "\"[Row $r]\"" }
-                    lappend L "                    values ([join $rows ", \\\n                        "]);" "                \}"
-                }
-                lappend L "            \}"
             }
             lappend L "        \}"
         }
@@ -381,6 +376,104 @@ proc ::docap::liberty::write {kit view data path} {
     lappend L "\}"
     ::docap::util::write_atomic $path "[join $L \n]\n"
     return $path
+}
+
+# docap::liberty::TimingGroup --
+#
+#	The lines of one timing group.
+#
+# Arguments:
+#	t	a timing (related_pin timing_type timing_sense index_1 index_2)
+#	tables	name -> rows: the tables to write (the worst over the
+#		vectors, or one vector's own)
+#	tn	the lu_table_template's name
+#	side	the side-input vector (dict pin -> 0/1) of a conditional
+#		group, or empty for the plain group
+#
+# Results:
+#	A list of lines.
+
+proc ::docap::liberty::TimingGroup {t tables tn side} {
+    set L {}
+    lappend L "            timing () \{" \
+        "                related_pin : \"[dict get $t related_pin]\";" \
+        "                timing_sense : \"[dict get $t timing_sense]\";" \
+        "                timing_type : \"[dict get $t timing_type]\";"
+    if {[dict size $side]} {
+        lappend L "                when : \"[when $side]\";" \
+            "                sdf_cond : \"[sdf_cond $side]\";"
+    }
+    set names {cell_rise cell_fall rise_transition fall_transition}
+    if {[dict get $t timing_type] eq "three_state_disable"} {
+        # cell_rise/cell_fall: the time to a 10 % move under the pull. A
+        # disabled output drives nothing, so it has no transition of its
+        # own: zero by definition, as scalar tables (readers require the
+        # group): both in the plain group, in a conditional one those of
+        # the output edges it has.
+        set names {cell_rise cell_fall}
+        foreach {cn tab} {cell_rise rise_transition cell_fall fall_transition} {
+            if {[dict size $side] && ![dict exists $tables $cn]} continue
+            lappend L "                $tab (\"scalar\") \{" \
+                "                    values (\"0\");" "                \}"
+        }
+    }
+    foreach tab $names {
+        if {![dict exists $tables $tab]} continue
+        lappend L "                $tab (\"$tn\") \{" \
+            "                    index_1 (\"[Row [dict get $t index_1]]\");" \
+            "                    index_2 (\"[Row [dict get $t index_2]]\");"
+        set rows {}
+        foreach r [dict get $tables $tab] { lappend rows "\"[Row $r]\"" }
+        lappend L "                    values ([join $rows ", \\\n                        "]);" "                \}"
+    }
+    lappend L "            \}"
+    return $L
+}
+
+# docap::liberty::when --
+#
+#	A side-input vector as a Liberty boolean ("&" between the pins in
+#	the vector's order, "!" before a pin at 0).
+#
+# Arguments:
+#	side	dict pin -> 0/1
+#
+# Results:
+#	e.g. A0&!A1
+
+proc ::docap::liberty::when {side} {
+    set terms {}
+    dict for {p v} $side {
+        CondLevel $p $v
+        lappend terms [expr {$v ? $p : "!$p"}]
+    }
+    return [join $terms &]
+}
+
+# docap::liberty::sdf_cond --
+#
+#	A side-input vector as an SDF condition, in the form of the kit's
+#	own Liberty files (sky130_fd_io): "X==1'b1 & Y==1'b0".
+#
+# Arguments:
+#	side	dict pin -> 0/1
+#
+# Results:
+#	e.g. A0==1'b1 & A1==1'b0
+
+proc ::docap::liberty::sdf_cond {side} {
+    set terms {}
+    dict for {p v} $side {
+        CondLevel $p $v
+        lappend terms "$p==1'b$v"
+    }
+    return [join $terms " & "]
+}
+
+proc ::docap::liberty::CondLevel {p v} {
+    if {$v ni {0 1}} {
+        return -code error "liberty: the level of $p in a condition must be 0 or 1, got \"$v\""
+    }
 }
 
 proc ::docap::liberty::Row {r} {
