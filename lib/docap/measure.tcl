@@ -23,11 +23,19 @@ namespace eval ::docap::measure {
     # simulator options of transient decks
     variable options ""
     variable retries 3
-    # transient points per deck: a pin's points share one deck unless
-    # there are more than this. Measured on the eight mission cells (8
-    # cores, bench/bench.tcl): at 100, 95 processes spent 41 % of the CPU
-    # loading models (3.2 s each) and wall was 2.1x tran CPU / cores
+    # transient points per deck at most (1: one process per point)
     variable chunk 200
+    # estimated cost of a deck (Cost units, about CPU seconds): a pin's
+    # points are split into decks of about this cost, see runpoints. With
+    # the reduced models a process loads in about 0.2 s: at 5 s a deck
+    # the eight mission cells make 145 decks, loads are ~4 % of the
+    # CPU, and the pool's last deck is short (bench/bench.tcl). Before,
+    # one deck per pin of up to 200 points left fa_1's nine 32 s decks
+    # at the end of the run.
+    variable deckcost 5.0
+    # CPU seconds per device and time step, for Cost: measured over the
+    # decks of the eight mission cells, 0.7e-5 to 1.3e-5 (clkinv_8 0.3e-5)
+    variable stepcost 1.0e-5
 }
 
 # docap::measure::ramp --
@@ -252,7 +260,11 @@ proc ::docap::measure::Deck {kit nl points title} {
 # docap::measure::runpoints --
 #
 #	Run points of cells through the pool, grouped into decks by cell and
-#	driven pin (split into chunks of at most `chunk` points).
+#	driven pin. A pin whose points cost (estimated by Cost) more than
+#	`deckcost` is split into that many decks of about equal cost (and of
+#	at most `chunk` points); the decks run costliest first. The split
+#	depends on the pin's own points only, not on -jobs or on what else
+#	runs, so a deck's text (its cache key) does not either.
 #
 # Arguments:
 #	kit	kit dict
@@ -265,37 +277,52 @@ proc ::docap::measure::Deck {kit nl points title} {
 
 proc ::docap::measure::runpoints {kit points label} {
     variable chunk
+    variable deckcost
     set groups [dict create]
     foreach pt $points {
         dict lappend groups [list [dict get $pt cell] [dict get $pt pin]] $pt
     }
-    set decks {}; set keysets {}
+    set decks {}; set keysets {}; set costs {}
     dict for {g pts} $groups {
         lassign $g cell pin
         set nl [::docap::netlist::get $kit $cell]
-        set nchunks [expr {([llength $pts] + $chunk - 1) / $chunk}]
-        set per [expr {([llength $pts] + $nchunks - 1) / $nchunks}]
-        for {set i 0} {$i < [llength $pts]} {incr i $per} {
+        set cs [lmap pt $pts {Cost $kit $nl $pt}]
+        set total [::tcl::mathop::+ 0.0 {*}$cs]
+        set n [expr {max(int(ceil($total / $deckcost)), ($chunk > 0 ? ([llength $pts] + $chunk - 1) / $chunk : 1), 1)}]
+        # contiguous runs of points, cutting where the running cost passes
+        # each k/n of the total (and at `chunk` points)
+        set pieces {}; set cur {}; set acc 0.0; set k 1
+        foreach pt $pts c $cs {
+            if {[llength $cur] && ($acc + $c/2.0 > $k * $total / $n || [llength $cur] >= $chunk)} {
+                lappend pieces $cur; set cur {}; incr k
+            }
+            lappend cur [list $pt $c]
+            set acc [expr {$acc + $c}]
+        }
+        if {[llength $cur]} { lappend pieces $cur }
+        foreach piece $pieces {
             # ids local to the deck, so that its text (and cache key)
             # depends on its own points only, not on what else runs
-            set local {}; set names {}; set j 0
-            foreach pt [lrange $pts $i [expr {$i+$per-1}]] {
+            set local {}; set names {}; set j 0; set dc 0.0
+            foreach pc $piece {
+                lassign $pc pt c
                 lappend names p$j [dict get $pt id]
                 dict set pt id p$j
                 lappend local $pt
+                set dc [expr {$dc + $c}]
                 incr j
             }
             lassign [Deck $kit $nl $local "$cell pin $pin"] text keys
             lappend decks $text
             lappend keysets [list $keys $names]
+            lappend costs $dc
         }
     }
-    # the largest decks first, so the pool does not end on a long one
-    set order [lsort -integer -decreasing -index 1 [lmap t $decks ks $keysets {list $t [llength [lindex $ks 0]]}]]
-    set byText [dict create]
-    foreach t $decks ks $keysets { dict set byText $t $ks }
-    set decks [lmap x $order {lindex $x 0}]
-    set keysets [lmap t $decks {dict get $byText $t}]
+    # the costliest decks first, so that the pool does not end on a long one
+    set i -1
+    set order [lsort -real -decreasing -index 1 [lmap c $costs {list [incr i] $c}]]
+    set decks [lmap x $order {lindex $decks [lindex $x 0]}]
+    set keysets [lmap x $order {lindex $keysets [lindex $x 0]}]
     set res [::docap::ngspice::run $decks $label]
     set out [dict create]
     foreach r $res ks $keysets {
@@ -309,6 +336,33 @@ proc ::docap::measure::runpoints {kit points label} {
         }
     }
     return $out
+}
+
+# docap::measure::Cost --
+#
+#	Estimated CPU seconds of one point's transient: devices of the cell
+#	times time steps (the simulated time over the maximum step, as Deck
+#	sets them). For scheduling only: no result depends on it.
+#
+# Arguments:
+#	kit	kit dict
+#	nl	netlist dict of the point's cell
+#	pt	a point dict
+#
+# Results:
+#	A positive number.
+
+proc ::docap::measure::Cost {kit nl pt} {
+    variable tmaxdiv
+    variable tmaxabs
+    variable tmaxmin
+    variable stepcost
+    set dur [lindex [ramp $kit [dict get $pt slew] [dict get $pt dir] 0.0] 1]
+    set tmax [expr {max($tmaxmin, min($dur / $tmaxdiv, $tmaxabs))}]
+    set c [expr {[dict get $pt load] * [dict get $kit cap_scale]}]
+    set tsim [expr {$dur + 0.1e-9 + 5e3 * $c}]
+    set dev [expr {[llength [dict get $nl devices]] + 0.1 * [llength [dict get $nl caps]]}]
+    return [expr {$stepcost * $dev * $tsim / $tmax}]
 }
 
 # docap::measure::Sensitising --

@@ -143,11 +143,15 @@ proc ::docap::ngspice::Start {bin job} {
     variable running
     lassign $job i dir deck log done
     # /usr/bin/time, where present, records the run's CPU seconds and peak
-    # memory beside the log (not part of the deck, so not of its key)
+    # memory beside the log (not part of the deck, so not of its key).
+    # The shell stays (no exec) and holds the pipe until ngspice ends: a
+    # pipe closed at the start (ngspice's output redirected) would signal
+    # end of file at once, and the blocking close in Done would then stall
+    # the pool until that run ended.
     if {[file executable /usr/bin/time]} {
-        set cmd [list sh -c {cd "$1" && exec /usr/bin/time -f "%U %S %M" -o cputime "$2" -b deck.sp >ngspice.log 2>&1} docap $dir $bin]
+        set cmd [list sh -c {cd "$1" || exit 1; /usr/bin/time -f "%U %S %M" -o cputime "$2" -b deck.sp >ngspice.log 2>&1; exit $?} docap $dir $bin]
     } else {
-        set cmd [list sh -c {cd "$1" && exec "$2" -b deck.sp >ngspice.log 2>&1} docap $dir $bin]
+        set cmd [list sh -c {cd "$1" || exit 1; "$2" -b deck.sp >ngspice.log 2>&1; exit $?} docap $dir $bin]
     }
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0

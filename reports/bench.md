@@ -1,27 +1,50 @@
 # Benchmark: full tt characterisation against its physical limit
 
-Machine: 6 cores seen, pool of 6 ngspice processes; cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2 (plain netlists, every arc and sensitising vector, full 7x7 grids, pin capacitances).
+Machine: 8 cores seen, pool of 6 ngspice processes; cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2 (plain netlists, every arc and sensitising vector, full 7x7 grids, pin capacitances).
 
 | figure | value |
 |---|---:|
-| wall time, empty cache | 135.9 s |
-| ngspice processes | 50 |
+| wall time, empty cache | 106.7 s |
+| ngspice processes | 153 |
 | transient analyses (delay and charge points) | 6586 |
 | DC operating points (truth tables) | 164 |
-| CPU of all ngspice processes | 598.1 s |
-| model load CPU per process (median of 3) | 3.50 s |
-| sum of tran CPU (processes minus loads) | 423.1 s |
-| physical limit: tran CPU / cores | 70.5 s |
-| **wall / limit** (target <= 1.3) | **1.93** |
-| peak memory of one ngspice (max RSS) | 96 MB |
-| peak memory of the pool (jobs x max RSS; grows linearly with -jobs) | 574 MB |
-| baseline fa_1 CIN->COUT, 98 points, one process per point: wall / CPU | 117.0 s / 486.3 s |
-| same points, one process: wall / CPU | 18.0 s / 18.0 s |
-| **CPU per point, one-per-point / batched** (target >= 8) | **27.1** |
-| warm-cache rerun: wall (target <= 5 s), ngspice started | 1.6 s, 0 |
+| CPU of all ngspice processes | 618.6 s |
+| model load CPU per process (median of 3), reduced models / kit library | 0.16 s / 3.83 s |
+| sum of tran CPU (processes minus loads) | 594.1 s |
+| physical limit: tran CPU / cores | 99.0 s |
+| **wall / limit** (target <= 1.3) | **1.08** |
+| peak memory of one ngspice (max RSS) | 57 MB |
+| peak memory of the pool (jobs x max RSS; grows linearly with -jobs) | 342 MB |
+| baseline fa_1 CIN->COUT, 98 points, one process per point loading the kit's library (as peers do): wall / CPU | 94.0 s / 542.9 s |
+| same, one process per point, reduced models: wall / CPU | 6.7 s / 37.6 s |
+| same points, one process, reduced models: wall / CPU | 12.2 s / 12.1 s |
+| **CPU per point, one-per-point (kit library) / batched** (target >= 8) | **44.8** |
+| CPU per point, one-per-point (reduced models) / batched | 3.1 |
+| warm-cache rerun: wall (target <= 5 s), ngspice started | 1.9 s, 0 |
 
-Model load is paid once per deck: one deck per (cell, pin), split into chunks of at most 200 points (pin-capacitance points share the pin's decks) so the pool stays busy; never once per point.
+Model load is paid once per deck, never once per point: a pin's points (pin-capacitance and delay points share them) are split into decks of about 5.0 s estimated CPU (at most 200 points), run costliest first. Decks load the kit's reduced models (docap::deck::models).
 
-Reproduce: `tclsh bench/bench.tcl` (empty cache under out/bench).
+Reproduce: `tclsh bench/bench.tcl -jobs 6` (empty cache under out/bench).
 
-Measured with `taskset -c 2-7 tclsh bench/bench.tcl -jobs 6` while CI ran on the other two cores. The wall/limit target (1.3) is **not met**: with 50 decks the model loads take 29 % of the CPU and the pool ends on a few long decks (the largest pins of o311ai_2 and fa_1); an 8-core run gave 2.11 at 100 points a deck (95 processes) and 2.25 at 400 (36 processes). The per-point and warm-cache targets are met.
+Measured with `tclsh bench/bench.tcl -jobs 6` on the 8-core machine while other sessions ran ngspice and tests (load average 4.2 at the start, 5.7 at the end): CPU seconds are inflated by the sharing and vary by about 20 % between runs (the same deck took 4.5 and 5.6 s), so figures are compared within one run or between runs made back to back.
+
+## Before and after (issue 8)
+
+| `-jobs 6`, back to back, same load | before (commit 0acf287) | after |
+|---|---:|---:|
+| wall time, empty cache | 218.0 s | 106.7 s |
+| ngspice processes | 50 | 153 |
+| CPU of all ngspice processes | 980.8 s | 618.6 s |
+| model load CPU per process | 6.25 s | 0.16 s (kit library in the same run: 3.83 s) |
+| **wall / limit** | **1.96** | **1.08** |
+| peak memory of one ngspice | 95 MB | 57 MB |
+| CPU per point, one-per-point (kit library) / batched | 31.5 | 44.8 |
+| warm rerun | 1.4 s | 1.9 s |
+
+The "before" column is the previous code (`git archive 0acf287`, its own bench script) run just before the "after" one. Three changes, each measured:
+
+1. **Models.** ngspice reads the includes of every section of a `.lib` file it is given, not only the selected one: the kit's `sky130.lib.spice` cost 4.5-6.4 s CPU a process with no device instantiated, the tt section alone in a file of its own 0.2-0.4 s. `docap::deck::models` (deck.tcl) now writes, from the kit's files, the model section with its includes inlined and only the subcircuits and models the netlist's devices reach (all bins), to `<cache>/models/<sha256 of the text>.lib`; decks load that. The file name is in the deck text, so a change of any model text changes every deck's cache key. A load with an instantiated cell: kit library 5.3-6.2 s, section only 0.30 s, reduced 0.17 s; the measured values are identical (tests/perf.test compares the kit library and the reduced models on the spice.test sample and on the Magic netlist of clkinv_8: 241 and 23 values, all identical to the last digit printed).
+2. **Pool.** The ngspice launcher `exec`ed into `/usr/bin/time` with the output redirected, closing the pipe the pool watches at the start of each run: the pool saw an end of file at once and its blocking `close` then waited for that run to end, starting nothing meanwhile. With the shell kept until ngspice ends, the pool's slots were busy 96 % of the wall time (82 % before): same 153 decks, `-jobs 6`, 180.7 s wall before this fix, 133.1 s after (calibration runs under load average 5-7). tests/perf.test checks that short runs start while a long one runs (20 of 20 now, 1 of 20 with the old launcher).
+3. **Scheduling.** A pin's points are split into decks of about 5 s estimated CPU (devices x time steps, `measure::Cost`, calibrated on these decks: 0.7-1.3e-5 s per device-step, clkinv_8 0.3e-5), run costliest first; the split depends on the pin's points only (not on `-jobs`), so the cache keys do not change with `-jobs`. Before, fa_1's nine decks of 200 points took 31-36 s CPU each and ended the run.
+
+The one-process-per-point baseline loads the kit's library as peers do; with the reduced models a process per point costs 3.1x the batched CPU.
