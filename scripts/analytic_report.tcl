@@ -46,6 +46,33 @@ dict for {m d} $r {
     }
 }
 append md "(ns, slew 0.1225 ns, load 8.85 fF)\n```\n\n"
+# the junction method: what it adds on this library, and the other reading
+append md "## junction against overlap\n\n"
+set mission {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2}
+set ndiff 0; set npins 0; set drows {}
+foreach c $mission {
+    set full [docap::kit::fullname $k $c]
+    foreach p [dict get [docap::netlist::get $k $full] inputs] {
+        incr npins
+        set j [docap::analytic::pincap $k $full $p junction]
+        if {[dict get $j junction] != 0} { incr ndiff }
+        if {$c in {mux2i_1 fa_1}} {
+            set d [docap::analytic::pincap $k $full $p junction -drains 1]
+            lappend drows [format "| %s/%s | %.3f | %.3f |" $c $p [expr {[dict get $j rise switching]*1e15}] [expr {[dict get $d rise switching]*1e15}]]
+        }
+    }
+}
+append md "Decision: **junction = overlap + the drain-bulk junctions of diffusions on the pin's own node**, at the operating biases (eq. 19), from the netlist's ad/as/pd/ps (zero on the plain netlists, so only BSIM4's gate-edge sidewall term cjswg*W is left; Magic gives the drawn values). "
+append md "On the hd library no input pin touches a diffusion: $ndiff of $npins input pins of the eight mission cells have one, so junction equals overlap there, on both netlists. "
+append md "The other reading, the junctions of the diffusion nodes the pin's transistors drive (`-drains 1`), loads those nodes and not the pin; it is available for study, not the default:\n\n"
+append md "| pin | junction (fF, switching, rise) | with -drains 1 (fF) |\n|---|---:|---:|\n[join $drows \n]\n\n"
+# the planted Miller fault
+set r [docap::validate::MillerFault $k [lmap c $mission {docap::kit::fullname $k $c}]]
+append md "## Planted fault: the Miller doubling dropped\n\n"
+append md "On the pin of the eight mission cells where overlap is the largest share of the overlap method's capacitance: [dict get $r arc]. "
+append md [format "Unfaulted %.4f fF, Miller dropped %.4f fF: it moves %.1f %%, beyond the %.0f %% capacitance gate of the spice comparison on the Magic netlist: **%s** (tests/analytic.test analytic-3.6). " \
+    [expr {[dict get $r ref]*1e15}] [expr {[dict get $r value]*1e15}] [expr {100*[dict get $r error]}] [expr {100*[dict get $r tolerance]}] [expr {[dict get $r caught] ? "caught" : "NOT caught"}]]
+append md "Against the plain netlist's 25 % gate it would not be caught: that gate is wide because the plain netlist lacks the wiring capacitance the kit's tables include (its median capacitance error against the kit is 23.9 %, the Magic netlist's 3.6 %), and the overlap model lacks it too, so the tighter gate is the one that applies to a device term.\n\n"
 # histograms against our spice view and against the kit
 set spice [file join [dict get $o lib] [docap::liberty::libname $k spice].lib]
 set views {}
@@ -57,7 +84,7 @@ dict for {name s} [dict get $r libs] {
     set c [dict get $s classes]
     append md "| $name | [format %.1f%% [expr {100*[dict get $c cap median]}]] | [format %.1f%% [expr {100*[dict get $c delay median]}]] | [format %.1f%% [expr {100*[dict get $c slew median]}]] | [join [lmap p [dict values [dict get $s pngs]] {file tail $p}] {, }] |\n"
 }
-append md "\nThe overlap and junction views keep the spice view's timing tables (their delay error is 0 by construction); sqlaw and idsat keep the spice view's three-state tables. Neither delay form depends on the input slew (both are step-input models).\n\n"
+append md "\nThe overlap and junction views keep the spice view's timing tables (their delay error is 0 by construction); sqlaw and idsat keep the spice view's three-state tables. Neither delay form depends on the input slew (both are step-input models). Both count the fingers in parallel with each device of the conducting path (clkinv_8 has 8 per side); the square-law equivalent circuit played back in ngspice against the cell is in reports/playback.md.\n\n"
 append md "## Each analytic view against the kit\n\n"
 set r [docap::compare::run [dict get $k liberty] $views [dict get $o hist]_kit -gate {}]
 append md "| view | cap median | delay median | slew median |\n|---|---:|---:|---:|\n"
