@@ -85,6 +85,7 @@ dict for {name s} [dict get $r libs] {
     append md "| $name | [format %.1f%% [expr {100*[dict get $c cap median]}]] | [format %.1f%% [expr {100*[dict get $c delay median]}]] | [format %.1f%% [expr {100*[dict get $c slew median]}]] | [join [lmap p [dict values [dict get $s pngs]] {file tail $p}] {, }] |\n"
 }
 append md "\nThe overlap and junction views keep the spice view's timing tables (their delay error is 0 by construction); sqlaw and idsat keep the spice view's three-state tables. Neither delay form depends on the input slew (both are step-input models). Both count the fingers in parallel with each device of the conducting path (clkinv_8 has 8 per side); the square-law equivalent circuit played back in ngspice against the cell is in reports/playback.md.\n\n"
+append md "Committed histograms of delay against our spice view: \[sqlaw\](hist/[docap::liberty::libname $k sqlaw]_delay.png), \[idsat\](hist/[docap::liberty::libname $k idsat]_delay.png) (the spike at 0 is the three-state tables both keep; the others are written to the folder given by -hist).\n\n"
 append md "## Each analytic view against the kit\n\n"
 set r [docap::compare::run [dict get $k liberty] $views [dict get $o hist]_kit -gate {}]
 append md "| view | cap median | delay median | slew median |\n|---|---:|---:|---:|\n"

@@ -8,7 +8,7 @@ binwidth = @BINWIDTH@
 bin(x) = binwidth * floor(x / binwidth) + binwidth / 2.0
 set xrange [@XMIN@:@XMAX@]
 set yrange [0:*]
-set xlabel 'signed error (ours - kit)/kit [%], bins of @BINWIDTH@ %' noenhanced
+set xlabel 'signed error (ours - @REF@)/@REF@ [%], bins of @BINWIDTH@ %' noenhanced
 set ylabel 'entries'
 set style fill solid 0.6 border -1
 set boxwidth binwidth * 0.9

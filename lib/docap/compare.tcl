@@ -65,6 +65,9 @@ proc ::docap::compare::run {refpath libpaths histdir args} {
     if {![file readable $refpath]} {
         return -code error "docap::compare: cannot read reference Liberty \"$refpath\""
     }
+    # the reference as histograms name it: "kit" for a shipped Liberty,
+    # else the reference file's name
+    set reflabel [expr {[string match docap_* [file tail $refpath]] ? [regsub {^docap_} [file rootname [file tail $refpath]] ""] : "kit"}]
     if {[llength $libpaths] == 0} {
         return -code error "docap::compare: no Liberty files to compare"
     }
@@ -87,7 +90,7 @@ proc ::docap::compare::run {refpath libpaths histdir args} {
                 if {[dict get $classes [lindex $e 0]] ne $cl} continue
                 lindex $e 4
             }]
-            dict set pngs $cl [Histogram $histdir $name $cl $errs]
+            dict set pngs $cl [Histogram $histdir $name $cl $errs $reflabel]
         }
         dict set s pngs $pngs
         dict for {cl bound} $gate {
@@ -331,6 +334,20 @@ proc ::docap::compare::LibStats {c} {
         conditional [dict get $c conditional] library [dict get $c library]]
 }
 
+# docap::compare::Short --
+#
+#	A histogram title's name: the library, and against a reference of
+#	ours both without their common prefix ("sqlaw against spice").
+
+proc ::docap::compare::Short {lib ref} {
+    if {$ref eq "kit"} { return $lib }
+    set n 0
+    set a [regsub {^docap_} $lib ""]
+    while {$n < [string length $a] && [string index $a $n] eq [string index $ref $n]} { incr n }
+    set n [expr {[string last _ [string range $a 0 [expr {$n-1}]]] + 1}]
+    return "[string range $a $n end] against [string range $ref $n end]"
+}
+
 # docap::compare::Histogram --
 #
 #	Write the signed errors (in %) of one class to a data file and draw
@@ -345,11 +362,11 @@ proc ::docap::compare::LibStats {c} {
 # Results:
 #	The PNG path, or "" when there is nothing to draw or no gnuplot.
 
-proc ::docap::compare::Histogram {dir lib cl errs} {
+proc ::docap::compare::Histogram {dir lib cl errs {ref kit}} {
     variable binwidth
     set base [file join $dir [regsub -all {[^A-Za-z0-9_.-]} $lib _]_$cl]
     set pct [lmap e $errs {format %.6f [expr {100.0 * $e}]}]
-    ::docap::util::write_atomic $base.dat "# signed error (ours - kit)/kit in %, $lib $cl\n[join $pct \n]\n"
+    ::docap::util::write_atomic $base.dat "# signed error (ours - $ref)/$ref in %, $lib $cl\n[join $pct \n]\n"
     if {[llength $pct] == 0} { return "" }
     set term [Terminal]
     if {$term eq "none"} { return "" }
@@ -362,7 +379,7 @@ proc ::docap::compare::Histogram {dir lib cl errs} {
         if {$x > 100.0} { incr out; set x 99.9 } elseif {$x < -100.0} { incr out; set x -99.9 }
         lappend shown $x
     }
-    ::docap::util::write_atomic $base.dat "# signed error (ours - kit)/kit in %, $lib $cl (clamped to +-100 %)\n[join $shown \n]\n"
+    ::docap::util::write_atomic $base.dat "# signed error (ours - $ref)/$ref in %, $lib $cl (clamped to +-100 %)\n[join $shown \n]\n"
     set lo [tcl::mathfunc::min {*}$shown]
     set hi [tcl::mathfunc::max {*}$shown]
     set xmin [expr {(floor($lo / $binwidth) - 1) * $binwidth}]
@@ -370,8 +387,8 @@ proc ::docap::compare::Histogram {dir lib cl errs} {
     set f [open [file join $::docap::home templates hist.gp]]; set tpl [read $f]; close $f
     set q {s {string map {' ''} $s}}
     set gp [string map [list @TERMINAL@ $term @OUTPUT@ [apply $q $base.png] \
-        @DATA@ [apply $q $base.dat] @TITLE@ [apply $q "$lib: $cl[expr {$out ? " ($out outside +-100 %)" : ""}]"] \
-        @BINWIDTH@ $binwidth @XMIN@ $xmin @XMAX@ $xmax @N@ [llength $pct]] $tpl]
+        @DATA@ [apply $q $base.dat] @TITLE@ [apply $q "[Short $lib $ref]: $cl[expr {$out ? " ($out outside +-100 %)" : ""}]"] \
+        @REF@ [expr {$ref eq "kit" ? "kit" : "ref"}] @BINWIDTH@ $binwidth @XMIN@ $xmin @XMAX@ $xmax @N@ [llength $pct]] $tpl]
     ::docap::util::write_atomic $base.gp $gp
     file delete $base.png
     if {[catch {exec gnuplot $base.gp 2>@1} err] || ![file exists $base.png]} {

@@ -33,16 +33,35 @@ idsat          0.1112      0.167     0.0849     0.0384
 (ns, slew 0.1225 ns, load 8.85 fF)
 ```
 
+## junction against overlap
+
+Decision: **junction = overlap + the drain-bulk junctions of diffusions on the pin's own node**, at the operating biases (eq. 19), from the netlist's ad/as/pd/ps (zero on the plain netlists, so only BSIM4's gate-edge sidewall term cjswg*W is left; Magic gives the drawn values). On the hd library no input pin touches a diffusion: 0 of 23 input pins of the eight mission cells have one, so junction equals overlap there, on both netlists. The other reading, the junctions of the diffusion nodes the pin's transistors drive (`-drains 1`), loads those nodes and not the pin; it is available for study, not the default:
+
+| pin | junction (fF, switching, rise) | with -drains 1 (fF) |
+|---|---:|---:|
+| mux2i_1/A0 | 2.068 | 3.428 |
+| mux2i_1/A1 | 2.068 | 3.428 |
+| mux2i_1/S | 4.080 | 4.952 |
+| fa_1/A | 3.764 | 5.868 |
+| fa_1/B | 3.775 | 6.548 |
+| fa_1/CIN | 2.883 | 5.068 |
+
+## Planted fault: the Miller doubling dropped
+
+On the pin of the eight mission cells where overlap is the largest share of the overlap method's capacitance: a2bb2o_1/A2_N switching capacitance, overlap method (overlap 38.9 % of it), farads; unfaulted overlap vs fresh spice 6.14%. Unfaulted 1.0520 fF, Miller dropped 0.9155 fF: it moves 13.0 %, beyond the 10 % capacitance gate of the spice comparison on the Magic netlist: **caught** (tests/analytic.test analytic-3.6). Against the plain netlist's 25 % gate it would not be caught: that gate is wide because the plain netlist lacks the wiring capacitance the kit's tables include (its median capacitance error against the kit is 23.9 %, the Magic netlist's 3.6 %), and the overlap model lacks it too, so the tighter gate is the one that applies to a device term.
+
 ## Each analytic view against our spice view
 
 | view | cap median | delay median | slew median | histograms |
 |---|---:|---:|---:|---|
 | docap_sky130_fd_sc_hd__tt_025C_1v80_overlap | 10.7% | 0.0% | 0.0% | docap_sky130_fd_sc_hd__tt_025C_1v80_overlap_cap.png, docap_sky130_fd_sc_hd__tt_025C_1v80_overlap_delay.png, docap_sky130_fd_sc_hd__tt_025C_1v80_overlap_slew.png |
 | docap_sky130_fd_sc_hd__tt_025C_1v80_junction | 10.7% | 0.0% | 0.0% | docap_sky130_fd_sc_hd__tt_025C_1v80_junction_cap.png, docap_sky130_fd_sc_hd__tt_025C_1v80_junction_delay.png, docap_sky130_fd_sc_hd__tt_025C_1v80_junction_slew.png |
-| docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw | 10.7% | 49.9% | 77.4% | docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw_cap.png, docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw_delay.png, docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw_slew.png |
-| docap_sky130_fd_sc_hd__tt_025C_1v80_idsat | 10.7% | 45.4% | 31.8% | docap_sky130_fd_sc_hd__tt_025C_1v80_idsat_cap.png, docap_sky130_fd_sc_hd__tt_025C_1v80_idsat_delay.png, docap_sky130_fd_sc_hd__tt_025C_1v80_idsat_slew.png |
+| docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw | 10.7% | 48.3% | 73.0% | docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw_cap.png, docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw_delay.png, docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw_slew.png |
+| docap_sky130_fd_sc_hd__tt_025C_1v80_idsat | 10.7% | 44.1% | 22.0% | docap_sky130_fd_sc_hd__tt_025C_1v80_idsat_cap.png, docap_sky130_fd_sc_hd__tt_025C_1v80_idsat_delay.png, docap_sky130_fd_sc_hd__tt_025C_1v80_idsat_slew.png |
 
-The overlap and junction views keep the spice view's timing tables (their delay error is 0 by construction); sqlaw and idsat keep the spice view's three-state tables. Neither delay form depends on the input slew (both are step-input models).
+The overlap and junction views keep the spice view's timing tables (their delay error is 0 by construction); sqlaw and idsat keep the spice view's three-state tables. Neither delay form depends on the input slew (both are step-input models). Both count the fingers in parallel with each device of the conducting path (clkinv_8 has 8 per side); the square-law equivalent circuit played back in ngspice against the cell is in reports/playback.md.
+
+Committed histograms of delay against our spice view: [sqlaw](hist/docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw_delay.png), [idsat](hist/docap_sky130_fd_sc_hd__tt_025C_1v80_idsat_delay.png) (the spike at 0 is the three-state tables both keep; the others are written to the folder given by -hist).
 
 ## Each analytic view against the kit
 
@@ -50,7 +69,7 @@ The overlap and junction views keep the spice view's timing tables (their delay 
 |---|---:|---:|---:|
 | docap_sky130_fd_sc_hd__tt_025C_1v80_overlap | 14.0% | 16.7% | 13.7% |
 | docap_sky130_fd_sc_hd__tt_025C_1v80_junction | 14.0% | 16.7% | 13.7% |
-| docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw | 14.0% | 55.3% | 75.3% |
-| docap_sky130_fd_sc_hd__tt_025C_1v80_idsat | 14.0% | 57.4% | 38.9% |
+| docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw | 14.0% | 57.1% | 72.1% |
+| docap_sky130_fd_sc_hd__tt_025C_1v80_idsat | 14.0% | 59.5% | 36.1% |
 
 Reproduce: `./run main && tclsh scripts/analytic_report.tcl`.
