@@ -72,7 +72,7 @@ append md "(`templates/playback.sp`, one `templates/playback_stage.sp` per stage
 append md "(`docap::analytic::delay ... sqlaw`: C the node's junction/overlap/gate capacitance plus the load on the output stage; beta and VT of the "
 append md "conducting path from the kit's model cards via ngspice), output voltage Vdd*i/I (rising stage) or Vdd*(1-i/I) (falling), "
 append md "driven by the same source as the transistor-level cell in the same deck (`docap::measure::ramp`, the kit's normalized driver waveform; "
-append md "`step` is a 0.1 ps linear step). Delays from the input at the kit's input threshold to the output at its output threshold (50 %/50 %).\n\n"
+append md "`step` is a 0.01 ps linear step). Delays from the input at the kit's input threshold to the output at its output threshold (50 %/50 %).\n\n"
 append md "- **gate** coupling: every stage's i_in is the square-law current of its switching device at its gate voltage, beta*max(g-VT,0)^2 (the related pin, then the previous stage's output): the equivalent circuit driven as the cell is.\n"
 append md "- **step** coupling: the first stage as above, each later stage gets its full I = beta*(Vdd-VT)^2 once the previous stage crosses its threshold: at a step input this is the model's sum of stage delays.\n"
 append md "- **step vs closed**: step playback against the closed form at the same load. At `step` it checks that the circuit implements the model's equation; "
@@ -87,7 +87,7 @@ append md "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n"
 foreach row $rows { append md "| [join $row { | }] |\n" }
 append md "\n## Stages of the model\n\nThe model follows one conducting path per stage; `fingers` counts the devices of the cell with the same gate, type and drain/source nodes as each path device, which the model counts once.\n\n"
 foreach n $notes { append md "- $n\n" }
-append md "\nWhere a stage has several fingers the model's beta is that of one finger, so its drive is low by about that factor and its delay long (the fingers above). That is the model as `analytic.tcl` defines it; the playback reproduces it, it does not correct it.\n\n"
+append md "\nThe model adds the beta of the fingers in parallel with each path device (`docap::analytic::Parallel`); the single path it follows per stage is still the model's own simplification.\n\n"
 append md "Run: [format %.0f $wall] s wall on this machine (8 cores, shared; each arc's model-card and DC decks in turn, then all playback decks, one per arc and slew, in the pool, `-netlist [dict get $o netlist]`).\n\n"
 append md "Reproduce: `tclsh scripts/playback.tcl` (writes `reports/playback.md`; `-out` elsewhere).\n"
 docap::util::write_atomic [dict get $o out] $md

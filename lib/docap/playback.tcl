@@ -32,7 +32,7 @@
 #
 #	The delays are measured like the cell's, from the related pin at the
 #	kit's input threshold to the output at the kit's output threshold.
-#	A "step" point (slew step) drives the pin by a 0.1 ps linear step:
+#	A "step" point (slew step) drives the pin by a 0.01 ps linear step:
 #	there the step playback must reproduce the closed form
 #	(docap::analytic::delay ... sqlaw), a check that the circuit
 #	implements the same equation.
@@ -40,7 +40,7 @@
 namespace eval ::docap::playback {
     namespace export arc run batch parallel
     # the linear step standing for a step input, s
-    variable steptime 1e-13
+    variable steptime 1e-14
     # maximum time step: the ramp / tmaxdiv within [tmaxmin, tmaxabs]
     # (docap::measure's rule)
     variable tmaxdiv 50
@@ -85,7 +85,7 @@ proc ::docap::playback::arc {kit cell pin out {sense ""}} {
 #	pin out	related pin, output pin
 #	args	-sense positive_unate|negative_unate|"" (which arc, default the
 #		first), -vector k (sensitising vector of the arc, default 0),
-#		-slews list (library time units; "step" for the 0.1 ps step),
+#		-slews list (library time units; "step" for the 0.01 ps step),
 #		-loads list (library capacitance units)
 #
 # Results:

@@ -852,7 +852,7 @@ proc ::docap::validate::LengthFault {kit lib combo kts dir base} {
     }
     if {!$done} { return -code error "docap::validate::faults: device [dict get $dev name] not found in $cell" }
     set short [dict get $t short]
-    set copy [file join $dir ${base}_length_$short.spice]
+    set copy [file normalize [file join $dir ${base}_length_$short.spice]]
     ::docap::util::write_atomic $copy "* docap planted fault: L of [dict get $dev name] doubled\n.subckt $cell [join [dict get $nl ports]]\n[join $lines \n]\n.ends\n"
     set fk $kit
     dict set fk cell_spice $copy

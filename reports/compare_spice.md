@@ -8,7 +8,9 @@ Gates (max median |err|): cap 25.00%, delay 25.00%. Result: **PASS**
 
 File: `out/lib/docap_sky130_fd_sc_hd__tt_025C_1v80_spice.lib`
 
-Skipped entries: 0 (different grid), 0 (not in the kit), 2 (kit value 0).
+Skipped entries: 0 (different grid), 10880 (not in the kit), 2 (kit value 0).
+
+Conditional timing groups (`when`): 0 values matched with the kit's group of the same `when`, 10880 skipped (the kit has no such group; counted under not in the kit).
 
 | class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |
 |---|---:|---:|---:|---:|---:|---|---|---|

@@ -20,11 +20,11 @@ Reproduce: `tclsh scripts/path_chain.tcl -report reports/path_chain.md` (test: `
 | launch a | end z | OpenSTA path | side inputs | OpenSTA (ns) | SPICE (ns) | error |
 |---|---|---|---|---:|---:|---:|
 | rise | rise | max | b=0 c=0 d=1 e=0 f=0 te_b=0 | 0.4671 | 0.4795 | -2.59% |
-| rise | rise | min | b=1 c=1 d=0 e=0 f=0 te_b=0 | 0.4409 | 0.4526 | -2.59% |
+| rise | rise | min | b=1 c=1 d=0 e=0 f=0 te_b=0 | 0.4409 | 0.4526 | -2.60% |
 | rise | fall | max | b=0 c=1 d=0 e=0 f=0 te_b=0 | 0.5341 | 0.5386 | -0.83% |
 | rise | fall | min | b=1 c=0 d=1 e=0 f=0 te_b=0 | 0.4530 | 0.4732 | -4.27% |
 | fall | rise | max | b=1 c=0 d=1 e=0 f=0 te_b=0 | 0.4320 | 0.4219 | +2.38% |
-| fall | rise | min | b=1 c=0 d=1 e=0 f=0 te_b=0 | 0.4089 | 0.4219 | -3.08% |
+| fall | rise | min | b=1 c=0 d=1 e=0 f=0 te_b=0 | 0.4089 | 0.4219 | -3.09% |
 | fall | fall | max | b=1 c=1 d=0 e=0 f=0 te_b=0 | 0.4989 | 0.4917 | +1.46% |
 | fall | fall | min | b=0 c=0 d=1 e=0 f=0 te_b=0 | 0.4218 | 0.4435 | -4.89% |
 
@@ -33,11 +33,11 @@ Reproduce: `tclsh scripts/path_chain.tcl -report reports/path_chain.md` (test: `
 | launch a | end z | OpenSTA path | side inputs | OpenSTA (ns) | SPICE (ns) | error |
 |---|---|---|---|---:|---:|---:|
 | rise | rise | max | b=0 c=0 d=1 e=0 f=0 te_b=0 | 0.5630 | 0.5775 | -2.50% |
-| rise | rise | min | b=1 c=1 d=0 e=0 f=0 te_b=0 | 0.5126 | 0.5247 | -2.30% |
+| rise | rise | min | b=1 c=1 d=0 e=0 f=0 te_b=0 | 0.5124 | 0.5247 | -2.33% |
 | rise | fall | max | b=0 c=1 d=0 e=0 f=0 te_b=0 | 0.6234 | 0.6283 | -0.79% |
 | rise | fall | min | b=1 c=0 d=1 e=0 f=0 te_b=0 | 0.5219 | 0.5448 | -4.20% |
 | fall | rise | max | b=1 c=0 d=1 e=0 f=0 te_b=0 | 0.5121 | 0.4981 | +2.81% |
-| fall | rise | min | b=0 c=1 d=0 e=0 f=0 te_b=0 | 0.4806 | 0.4941 | -2.73% |
+| fall | rise | min | b=0 c=1 d=0 e=0 f=0 te_b=0 | 0.4804 | 0.4941 | -2.77% |
 | fall | fall | max | b=1 c=1 d=0 e=0 f=0 te_b=0 | 0.5724 | 0.5647 | +1.37% |
 | fall | fall | min | b=0 c=0 d=1 e=0 f=0 te_b=0 | 0.4899 | 0.5142 | -4.73% |
 
@@ -110,8 +110,8 @@ timing groups between the same pins (positive and negative unate) and read back 
 annotates both groups, the last one winning, so half the non-unate arcs take the other arc's
 delay. docap's writer puts the input edge in every IOPATH (`(posedge A)`, `(negedge A)`), which
 keeps the four delays of a non-unate pin pair, and writes the three-state disable arcs that
-write_sdf leaves out: read back, 15 of 15 cell arcs are annotated from docap's file,
-13 of 15 from OpenSTA's.
+write_sdf leaves out: read back, 29 of 29 cell arcs are annotated from docap's file,
+25 of 29 from OpenSTA's.
 
 ## Step
 
@@ -120,5 +120,5 @@ delays (wire cap 0 fF) move by at most 0.007%.
 
 ## Cost
 
-One chain deck (8 paths, one model load) took 11.5 s and 11.8 s of ngspice CPU
+One chain deck (8 paths, one model load) took 12.1 s and 13.5 s of ngspice CPU
 (wire cap 0 and 2.0 fF); the OpenSTA runs (SPEF, 3 for the SDF) well under a second each.

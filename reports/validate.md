@@ -48,7 +48,7 @@ Per arc:
 | xnor2_1 B->Y combinational negative_unate | 48 | 5.10% | 2.86% |
 | xnor2_1 B->Y combinational positive_unate | 48 | 2.96% | 1.25% |
 
-## Planted faults: 3 of 3 caught
+## Planted faults: 5 of 5 caught
 
 Each fault is planted in a copy of the Liberty and caught by a value
 outside its tolerance (the same check on the unfaulted Liberty shown last).
@@ -56,3 +56,5 @@ outside its tolerance (the same check on the unfaulted Liberty shown last).
     fault swap: xnor2_1 B->Y combinational negative_unate cell_fall at slew 1.5 load 0.001138 (cell_rise and cell_fall swapped) value 0.42228 vs 0.022589 tolerance 5.00% -> caught (error 1769.43%; unfaulted 0.00%)
     fault capunit: clkinv_8/A capacitance (capacitive_load_unit pf written as ff), farads value 1.5894e-17 vs 1.7304e-14 tolerance 25.00% -> caught (error 99.91%; unfaulted 8.15%)
     fault sense: xnor2_1 B->Y combinational negative_unate cell_fall at slew 1.5 load 0.001138 (written negative_unate, characterised positive_unate) value 0.38232 vs 0.022589 tolerance 5.00% -> caught (error 1592.51%; unfaulted 0.00%)
+    fault length: xnor2_1 B->Y combinational negative_unate cell_rise at slew 0.01 load 0.06959 (L of X1, sky130_fd_pr__pfet_01v8_hvt, doubled to 0.3 um in docap_sky130_fd_sc_hd__tt_025C_1v80_spice_length_xnor2_1.spice) value 1.1053 vs 1.7866 tolerance 5.00% -> caught (error 38.13%; unfaulted 0.00%)
+    fault miller: a2bb2o_1/A2_N switching capacitance, overlap method (overlap 38.9 % of it), farads; unfaulted overlap vs fresh spice 6.14% value 9.1548e-16 vs 1.052e-15 tolerance 10.00% -> caught (error 12.98%; unfaulted 0.00%)
