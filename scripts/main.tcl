@@ -40,7 +40,7 @@ foreach nl [dict get $o netlists] {
     }
 }
 # one path timed under every view, side by side
-set md "# One path under every view\n\nOpenSTA, `tests/cases/path5.v` (clkinv_8, xnor2_1, mux2i_1 S, nor3_4, ebufn_2), a -> z, input transition 0.05 ns, load 5 fF.\n\n"
+set md "# One path under every view\n\nOpenSTA, `tests/cases/path5s.v` (clkinv_8, xnor2_1 A, mux2i_1 S, nor3_4 A, ebufn_2 A; the same path checked against one transistor-level netlist in `reports/path_chain.md`), a -> z, input transition 0.05 ns, load 5 fF.\n\n"
 append md "| netlist | view | max arrival (ns) | min arrival (ns) | library |\n|---|---|---:|---:|---|\n"
 foreach r $paths { append md "| [join $r { | }] |\n" }
 append md "\nReproduce: `./run main` (reports in out/reports/path_<view>_<netlist>.txt).\n"

@@ -7,12 +7,22 @@
 #
 #	tclsh scripts/validate.tcl ?-lib PATH? ?-cells {clkinv_8 xnor2_1}?
 #	?-report out/reports/validate.md? ?-seed 1? ?-random 3?
-#	?-netlist spice? ?-jobs N?
+#	?-netlist spice? ?-jobs N? ?-grid kit|dense? ?-midpoints alternate|all?
+#	?-faults 1|0?
 #
 #	Without -lib: out/lib's spice view when it holds every cell asked
 #	for (./run main writes it), else the cells are characterised and
-#	written under out/validate/lib. Exits 1 when a fault is not caught or
-#	an unseen point is above the gate for another reason than the grid's
+#	written under out/validate/lib. With -grid dense (and no -lib) the
+#	cells are characterised on docap::kit::dense's grid (the geometric
+#	midpoint of every interval of the kit's grid added) and written
+#	under out/validate/dense/lib; the unseen points are then between the
+#	dense grid's values. -midpoints all: the midpoint of every interval
+#	rather than every second one. -faults 0 (the default with -grid
+#	dense): the planted faults are not run; they check the detection,
+#	not the grid, and the Miller fault picks its pin among the
+#	Liberty's cells (on clkinv_8 and xnor2_1 alone it picks xnor2_1/A,
+#	whose overlap share is too small for the fault to move it by 10 %).
+#	Exits 1 when a fault is not caught or an unseen point is above the gate for another reason than the grid's
 #	resolution (see docap::validate::Refine).
 
 set here [file dirname [file normalize [info script]]]
@@ -21,12 +31,20 @@ package require docap
 
 set o [docap::util::parseargs validate.tcl {
     lib "" cells {clkinv_8 xnor2_1} report out/reports/validate.md
-    seed 1 random 3 netlist spice jobs 0} $argv]
+    seed 1 random 3 netlist spice jobs 0 grid kit midpoints alternate faults ""} $argv]
+if {[dict get $o faults] eq ""} { dict set o faults [expr {[dict get $o grid] eq "kit"}] }
+if {[dict get $o grid] ni {kit dense}} {
+    puts stderr "validate.tcl: unknown -grid \"[dict get $o grid]\", must be kit or dense"
+    exit 2
+}
 set t0 [clock seconds]
 set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist [dict get $o netlist] -jobs [dict get $o jobs]]
 set cells [dict get $o cells]
 set lib [dict get $o lib]
-if {$lib eq ""} {
+if {$lib eq "" && [dict get $o grid] eq "dense"} {
+    docap::cells $cells
+    set lib [docap::write_liberty -view spice -grid dense -out [file join out validate dense lib]]
+} elseif {$lib eq ""} {
     set cand [file join out lib [docap::liberty::libname $k spice].lib]
     set have 0
     if {[file readable $cand]} {
@@ -43,10 +61,17 @@ if {$lib eq ""} {
         set lib [docap::write_liberty -view spice -out [file join out validate lib]]
     }
 }
-set u [docap::validate::unseen $k $lib $cells -seed [dict get $o seed] -random [dict get $o random]]
-set rows [docap::validate::faults $k $lib -cells $cells -dir [file join out validate faults]]
-set cmd "tclsh scripts/validate.tcl -lib $lib -cells [list $cells] -seed [dict get $o seed] -random [dict get $o random] -netlist [dict get $o netlist]"
+set u [docap::validate::unseen $k $lib $cells -seed [dict get $o seed] -random [dict get $o random] \
+    -midpoints [dict get $o midpoints]]
+set rows {}
+if {[dict get $o faults]} {
+    set rows [docap::validate::faults $k $lib -cells $cells -dir [file join out validate [expr {[dict get $o grid] eq "dense" ? "dense/faults" : "faults"}]]]
+}
+set cmd "tclsh scripts/validate.tcl -lib $lib -cells [list $cells] -seed [dict get $o seed] -random [dict get $o random] -netlist [dict get $o netlist][expr {[dict get $o grid] eq "dense" ? " -grid dense" : ""}] -midpoints [dict get $o midpoints] -faults [dict get $o faults]"
 set md [docap::validate::report $u $rows $cmd]
+if {![dict get $o faults]} {
+    set md [regsub {## Planted faults.*$} $md "## Planted faults: not run (-faults 0)\n"]
+}
 docap::util::write_atomic [dict get $o report] $md
 foreach kind {delay transition} {
     set w [dict get $u worst $kind]

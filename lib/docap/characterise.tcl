@@ -7,8 +7,9 @@
 namespace eval ::docap::characterise {
     namespace export cells area
     # input slew and switching load of the pin-capacitance runs, as a
-    # fraction of the kit's grid (index into the sorted grid): the
-    # middle point. See reports/pincap.md for the measurement behind it.
+    # fraction of the kit's grid (index into the sorted grid of the kit,
+    # also with -grid dense): the middle point. See reports/pincap.md
+    # for the measurement behind it.
     variable capslew_index 3
     variable capload_index 3
     # the pin capacitance written to Liberty: held or switching runs,
@@ -39,6 +40,8 @@ proc ::docap::characterise::area {kit cell} {
 # Arguments:
 #	kit	kit dict
 #	cells	full cell names
+#	grid	kit (the kit's index_1/index_2) or dense (docap::kit::dense:
+#		the geometric midpoint of every interval added)
 #
 # Results:
 #	dict cell -> dict: area, inputs (pin -> {capacitance rise_capacitance
@@ -48,11 +51,14 @@ proc ::docap::characterise::area {kit cell} {
 #	worst over the sensitising vectors) and vectors (list of {side
 #	tables}).
 
-proc ::docap::characterise::cells {kit cells} {
+proc ::docap::characterise::cells {kit cells {grid kit}} {
     variable capslew_index
     variable capload_index
     variable capkind
     variable capwindow
+    if {$grid ni {kit dense}} {
+        return -code error "docap::characterise: unknown grid \"$grid\", must be kit or dense"
+    }
     # truth tables of all cells in one pool round
     Truths $kit $cells
     set jobs {}; set jobref {}
@@ -62,9 +68,11 @@ proc ::docap::characterise::cells {kit cells} {
         set nl [::docap::netlist::get $kit $cell]
         foreach a [::docap::arcs::arcs $kit $cell] {
             set g [::docap::kit::grid $kit $cell [dict get $a pin] [dict get $a related_pin]]
+            # the pin-capacitance point is on the kit's own grid
+            if {$capgrid eq ""} { set capgrid $g }
+            if {$grid eq "dense"} { set g [::docap::kit::dense $g] }
             lappend jobs [dict create cell $cell arc $a slews [dict get $g slews] loads [dict get $g loads]]
             lappend jobref [list $cell $a $g]
-            if {$capgrid eq ""} { set capgrid $g }
         }
         foreach p [dict get $nl inputs] { lappend cappins [list $cell $p] }
     }

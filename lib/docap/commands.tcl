@@ -230,17 +230,25 @@ proc ::docap::delay {cell from to args} {
 #
 #	Characterise the selected cells (or those given) for the spice view;
 #	results are kept for write_liberty.
+#
+# Arguments:
+#	?-cells {...}? ?-grid kit|dense? (dense: docap::kit::dense, the
+#	geometric midpoint of every interval of the kit's grid added)
 
 proc ::docap::characterise {args} {
     variable selected
     variable results
-    set o [util::parseargs docap::characterise [dict create cells $selected] $args]
+    set o [util::parseargs docap::characterise [dict create cells $selected grid kit] $args]
+    set grid [dict get $o grid]
+    if {$grid ni {kit dense}} {
+        return -code error "docap::characterise: unknown grid \"$grid\", must be kit or dense"
+    }
     set k [kit::current]
     set cells [lmap c [dict get $o cells] {kit::fullname $k $c}]
     if {![llength $cells]} { return -code error "docap::characterise: no cells selected; call docap::cells" }
-    set key [list [dict get $k netlist] [dict get $k opcond] $cells]
+    set key [list [dict get $k netlist] [dict get $k opcond] $cells $grid]
     if {![dict exists $results $key]} {
-        dict set results $key [characterise::cells $k $cells]
+        dict set results $key [characterise::cells $k $cells $grid]
     }
     return [dict get $results $key]
 }
@@ -251,17 +259,19 @@ proc ::docap::characterise {args} {
 #
 # Arguments:
 #	-view spice|overlap|junction|sqlaw|idsat -out DIR ?-cells {...}?
+#	?-grid kit|dense? (the grid of the characterisation, see
+#	docap::characterise)
 #
 # Results:
 #	The path written.
 
 proc ::docap::write_liberty {args} {
     variable selected
-    set o [util::parseargs docap::write_liberty [dict create view spice out out/lib cells $selected] $args]
+    set o [util::parseargs docap::write_liberty [dict create view spice out out/lib cells $selected grid kit] $args]
     set view [dict get $o view]
     CheckMethods docap::write_liberty $view {spice overlap junction sqlaw idsat}
     set k [kit::current]
-    set data [characterise -cells [dict get $o cells]]
+    set data [characterise -cells [dict get $o cells] -grid [dict get $o grid]]
     if {$view ne "spice"} {
         set data [analytic::view $k $view $data]
     }

@@ -223,9 +223,21 @@ proc ::docap::compare::collect {refpath path} {
                         set kg [lindex [::docap::liberty::groups [dict get $ktim $key] $tab] 0]
                         if {$kg eq ""} { dict incr skips missing $n; continue }
                         set krows [Rows $kg]
-                        if {![SameGrid $og $kg] || [Shape $orows] ne [Shape $krows]} {
+                        # our grid equal to the kit's, or a superset of
+                        # it (-grid dense): the kit's points only
+                        set extra 0
+                        if {![SameGrid $og $kg]} {
+                            set gm [GridMap $og $kg]
+                            if {$gm eq ""} { dict incr skips grid $n; continue }
+                            lassign $gm mi mj i1
+                            if {[llength $orows] != [llength $i1]} { dict incr skips grid $n; continue }
+                            set orows [lmap ii $mi {set r [lindex $orows $ii]; lmap jj $mj {lindex $r $jj}}]
+                            set extra [expr {$n - [llength [concat {*}$orows]]}]
+                        }
+                        if {[Shape $orows] ne [Shape $krows]} {
                             dict incr skips grid $n; continue
                         }
+                        dict incr skips grid $extra
                         set i 0
                         foreach orow $orows krow $krows {
                             set j 0
@@ -554,6 +566,43 @@ proc ::docap::compare::SameGrid {a b} {
         }
     }
     return 1
+}
+
+# docap::compare::GridMap --
+#
+#	Where the kit's index values are in ours: each kit value of
+#	index_1 and index_2 must be one of ours (within gridtol); ours may
+#	have more (docap::kit::dense).
+#
+# Arguments:
+#	a	our table group
+#	b	the kit's table group
+#
+# Results:
+#	{rows cols i1} (positions in our index_1 and index_2 of the kit's
+#	values, and our index_1), or "" when a kit value is not in ours.
+
+proc ::docap::compare::GridMap {a b} {
+    variable gridtol
+    set out {}
+    foreach k {index_1 index_2} {
+        set x [::docap::liberty::numbers [::docap::liberty::attr $a $k {}]]
+        set y [::docap::liberty::numbers [::docap::liberty::attr $b $k {}]]
+        if {![llength $x] || ![llength $y]} { return "" }
+        set pos {}
+        foreach v $y {
+            set p -1
+            set i 0
+            foreach u $x {
+                if {abs($u - $v) <= $gridtol * max(abs($u), abs($v), 1e-12)} { set p $i; break }
+                incr i
+            }
+            if {$p < 0} { return "" }
+            lappend pos $p
+        }
+        lappend out $pos
+    }
+    return [list {*}$out [::docap::liberty::numbers [::docap::liberty::attr $a index_1 {}]]]
 }
 
 # docap::compare::RelErr --

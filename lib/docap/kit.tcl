@@ -6,7 +6,7 @@
 #	shipped tables are read for their grids only.
 
 namespace eval ::docap::kit {
-    namespace export open current cellnames fullname grid
+    namespace export open current cellnames fullname grid dense
     variable current {}
     variable cellnames_cache [dict create]
 }
@@ -311,4 +311,34 @@ proc ::docap::kit::grid {kit cell pin {related ""}} {
         return -code error "docap::kit: no timing table for $cell/$pin related to \"$related\" in [dict get $kit liberty]"
     }
     return -code error "docap::kit: no pin \"$pin\" of $cell in [dict get $kit liberty]"
+}
+
+# docap::kit::dense --
+#
+#	A denser grid: the geometric midpoint sqrt(a*b) of every interval
+#	of both axes inserted between the kit's own values, which stay in
+#	the grid (compare matches tables at equal index values). The new
+#	values are rounded to the 6 significant digits the Liberty writer
+#	prints, so the written index is the value simulated.
+#
+# Arguments:
+#	g	a grid dict of docap::kit::grid (slews, loads)
+#
+# Results:
+#	A grid dict of the same form, 2n-1 values per axis of n.
+
+proc ::docap::kit::dense {g} {
+    set out [dict create]
+    foreach axis {slews loads} {
+        set v [dict get $g $axis]
+        set d [list [lindex $v 0]]
+        foreach a [lrange $v 0 end-1] b [lrange $v 1 end] {
+            if {!($a > 0 && $b > $a)} {
+                return -code error "docap::kit::dense: the $axis axis must be positive and increasing, got \"$v\""
+            }
+            lappend d [expr {double([::docap::util::fmt [expr {sqrt($a * $b)}]])}] $b
+        }
+        dict set out $axis $d
+    }
+    return $out
 }

@@ -87,7 +87,9 @@ proc ::docap::sta::yosys_map {path {design ""} {top adder4}} {
 
 # docap::sta::time_path --
 #
-#	Time tests/cases/path5.v from a to z under a written Liberty.
+#	Time tests/cases/path5s.v (a path that side-input values sensitise
+#	end to end, unlike path5.v: see that file) from a to z under a
+#	written Liberty.
 #
 # Arguments:
 #	path	the Liberty file
@@ -97,8 +99,8 @@ proc ::docap::sta::yosys_map {path {design ""} {top adder4}} {
 # Results:
 #	dict: report (sta's text), max and min arrival at z.
 
-proc ::docap::sta::time_path {path {slew 0.05} {load 0.005} {verilog ""} {top path5}} {
-    if {$verilog eq ""} { set verilog [file join $::docap::home tests cases path5.v] }
+proc ::docap::sta::time_path {path {slew 0.05} {load 0.005} {verilog ""} {top path5s}} {
+    if {$verilog eq ""} { set verilog [file join $::docap::home tests cases path5s.v] }
     set s [::docap::deck::fill_file sta_path.tcl [dict create LIB [file normalize $path] \
         VERILOG $verilog TOP $top SLEW $slew LOAD $load]]
     set out [run_sta $s "$path (path $top)"]

@@ -268,14 +268,28 @@ proc ::docap::validate::Err {lib sim} {
 # docap::validate::Midpoints --
 #
 #	Geometric midpoints sqrt(a*b) of every second interval of an axis
-#	(the 1st, 3rd, 5th ...).
+#	(the 1st, 3rd, 5th ...), or of every interval with step 1.
 
-proc ::docap::validate::Midpoints {axis} {
+proc ::docap::validate::Midpoints {axis {step 2}} {
     set out {}
-    for {set i 0} {$i < [llength $axis] - 1} {incr i 2} {
+    for {set i 0} {$i < [llength $axis] - 1} {incr i $step} {
         lappend out [expr {sqrt([lindex $axis $i] * [lindex $axis [expr {$i+1}]])}]
     }
     return $out
+}
+
+# docap::validate::Choice --
+#
+#	An option value that must be one of a list.
+#
+# Results:
+#	The value; an error naming it otherwise.
+
+proc ::docap::validate::Choice {cmd key value allowed} {
+    if {$value ni $allowed} {
+        return -code error "$cmd: -$key must be one of [join $allowed {, }], got \"$value\""
+    }
+    return $value
 }
 
 # docap::validate::unseen --
@@ -291,7 +305,9 @@ proc ::docap::validate::Midpoints {axis} {
 #		-random N (random points per arc, default 3), -gate F (worst
 #		|error| allowed, default the namespace's tol, 0.05),
 #		-diagnose 0|1 (simulate the refined cell of each point above
-#		the gate, see Refine; default 1)
+#		the gate, see Refine; default 1), -midpoints alternate|all
+#		(midpoints of every second interval, the default, or of every
+#		interval)
 #
 # Results:
 #	dict: arcs (list of dicts: arc, timing_type, timing_sense, points,
@@ -308,7 +324,8 @@ proc ::docap::validate::Midpoints {axis} {
 proc ::docap::validate::unseen {kit libpath cells args} {
     variable tol
     variable delaytabs
-    set o [::docap::util::parseargs docap::validate::unseen [dict create seed 1 random 3 gate $tol diagnose 1] $args]
+    set o [::docap::util::parseargs docap::validate::unseen [dict create seed 1 random 3 gate $tol diagnose 1 midpoints alternate] $args]
+    set step [dict get {alternate 2 all 1} [Choice docap::validate::unseen midpoints [dict get $o midpoints] {alternate all}]]
     foreach k {seed random} {
         if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} {
             return -code error "docap::validate::unseen: -$k must be a whole number >= 0, got \"[dict get $o $k]\""
@@ -333,7 +350,7 @@ proc ::docap::validate::unseen {kit libpath cells args} {
         if {![dict size [dict get $t tables]]} { incr ti; continue }
         lassign [lindex [dict values [dict get $t tables]] 0] i1 i2
         set pts {}
-        set ms [Midpoints $i1]; set mc [Midpoints $i2]
+        set ms [Midpoints $i1 $step]; set mc [Midpoints $i2 $step]
         lappend reqs [dict create t $t slews [lmap s $ms {expr {$s*$kts}}] loads [lmap c $mc {expr {$c*$kcs}}]]
         lappend owners [list $ti $ms $mc]
         for {set k 0} {$k < [dict get $o random]} {incr k} {

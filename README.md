@@ -60,8 +60,16 @@ looked for; unknown cells list near names.
   (Tcl `open |` + `fileevent`), each in its own folder under `out/cache/`
   keyed by the sha256 of the full deck text; a deck that ran once is read
   from the cache. `.spiceinit` sets `num_threads=1` and `ngbehavior=hsa`.
-  Models: `libs.tech/combined/sky130.lib.spice`. A failed run or a failed
-  `.measure` is an error carrying the deck path and ngspice's message.
+  Models: the kit's `sky130.lib.spice` section for the corner, its includes
+  inlined and reduced to the subcircuits and models the netlist uses (all
+  bins kept), written under the cache by its sha256 (`deck::models`):
+  ngspice reads every section's includes of the full library, 3.8–6 s CPU a
+  process, against 0.16 s. `tests/perf.test` checks that both give the same
+  values. A failed run or a failed `.measure` is an error carrying the deck
+  path and ngspice's message.
+- **Scheduling**: a pin's points (capacitance and delay share them) are split
+  into decks of about 5 s estimated CPU, costliest first; the pool keeps every
+  slot busy (`reports/bench.md`).
 - **Decks** are templates under `templates/` (`head.sp`, `truth.sp`,
   `tran.sp`, `modelcard.sp`, …) filled by `deck.tcl`. One ngspice load serves
   many points: a `.control` block `alter`s the PWL ramp, the side inputs and
@@ -77,7 +85,9 @@ looked for; unknown cells list near names.
   `normalized_driver_waveform`, delays at the header's 50 % thresholds,
   transitions 20–80 % divided by `slew_derate_from_library`, on the kit's
   grid for that pin. Every sensitising vector is simulated; the plain timing
-  group holds the entry-wise worst. Step control: maximum step = input ramp
+  group holds the entry-wise worst, and where a pin pair has more than one
+  vector each gets a conditional group of its own (`when : "!B"`,
+  `sdf_cond : "B==1'b0"`) beside it. Step control: maximum step = input ramp
   / 50 within [0.5 ps, 2 ps]; measured within 0.61 % of a 0.2 ps step
   (worst of fa_1, mux2i_1 and ebufn_2 arcs; see `measure.tcl`). A delay
   point stops as soon as its output is past 95 % of its swing (`stop when`).
@@ -94,7 +104,11 @@ looked for; unknown cells list near names.
 - **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
   as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
   capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted
-  to our own runs. See `reports/analytic.md`.
+  to our own runs; fingers in parallel with a path device add their beta.
+  `junction` = overlap + junctions of diffusions on the pin's own node (none
+  on hd input pins, so it equals overlap there; `-drains 1` gives the other
+  reading). See `reports/analytic.md`; the square-law circuit is also played
+  back in ngspice against the cell (`reports/playback.md`).
 - **Magic** (`magic.tcl`): `-netlist magic` extracts the cell from the kit's
   `mag/` view in batch (C-only parasitics, `ext2spice lvs`, `cthresh 0`,
   `scale off`, `subcircuit top on`) in a cache folder of ours, checks the port
@@ -103,7 +117,8 @@ looked for; unknown cells list near names.
 ## Layout
 
 `lib/docap/` one file per concern (kit, liberty, netlist, magic, deck,
-ngspice, arcs, measure, characterise, fit, analytic, compare, sta, commands),
+ngspice, arcs, measure, characterise, fit, analytic, compare, sta, validate,
+path, playback, commands),
 `templates/` deck, OpenSTA, Yosys and gnuplot templates, `scripts/` the main
 job and studies, `tests/` tcltest files (`all.tcl` exits non-zero on any
 failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
