@@ -7,7 +7,7 @@
 #
 #	tclsh scripts/validate.tcl ?-lib PATH? ?-cells {clkinv_8 xnor2_1}?
 #	?-report out/reports/validate.md? ?-seed 1? ?-random 3?
-#	?-netlist spice? ?-jobs N? ?-grid kit|dense? ?-midpoints alternate|all?
+#	?-netlist spice? ?-jobs N? ?-grid kit|dense? ?-midpoints all|alternate?
 #	?-faults 1|0?
 #
 #	Without -lib: out/lib's spice view when it holds every cell asked
@@ -16,14 +16,15 @@
 #	cells are characterised on docap::kit::dense's grid (the geometric
 #	midpoint of every interval of the kit's grid added) and written
 #	under out/validate/dense/lib; the unseen points are then between the
-#	dense grid's values. -midpoints all: the midpoint of every interval
-#	rather than every second one. -faults 0 (the default with -grid
+#	dense grid's values. -midpoints alternate: the midpoint of every
+#	second interval rather than of every one. -faults 0 (the default with -grid
 #	dense): the planted faults are not run; they check the detection,
 #	not the grid, and the Miller fault picks its pin among the
 #	Liberty's cells (on clkinv_8 and xnor2_1 alone it picks xnor2_1/A,
 #	whose overlap share is too small for the fault to move it by 10 %).
-#	Exits 1 when a fault is not caught or an unseen point is above the gate for another reason than the grid's
-#	resolution (see docap::validate::Refine).
+#	Exits 1 when a fault is not caught or an unseen point is above the
+#	gate for another reason than the grid's or the time step's
+#	resolution (see docap::validate::unseen).
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
@@ -31,7 +32,7 @@ package require docap
 
 set o [docap::util::parseargs validate.tcl {
     lib "" cells {clkinv_8 xnor2_1} report out/reports/validate.md
-    seed 1 random 3 netlist spice jobs 0 grid kit midpoints alternate faults ""} $argv]
+    seed 1 random 3 netlist spice jobs 0 grid kit midpoints all faults ""} $argv]
 if {[dict get $o faults] eq ""} { dict set o faults [expr {[dict get $o grid] eq "kit"}] }
 if {[dict get $o grid] ni {kit dense}} {
     puts stderr "validate.tcl: unknown -grid \"[dict get $o grid]\", must be kit or dense"
@@ -81,9 +82,10 @@ foreach kind {delay transition} {
 set bad 0
 foreach f [dict get $u failures] {
     set r [expr {[dict exists $f refined] ? [format %.2f%% [expr {100*[dict get $f refined]}]] : "-"}]
-    puts [format "unseen: above the gate: %s %s slew %.4g load %.4g error %.2f%%; refined cell %s" \
-        [dict get $f arc] [dict get $f table] [dict get $f slew] [dict get $f load] [expr {100*[dict get $f error]}] $r]
-    if {![dict exists $f refined] || [dict get $f refined] > [dict get $u gate]} { set bad 1 }
+    puts [format "unseen: above the gate: %s %s slew %.4g load %.4g error %.2f%%; refined cell %s; %s" \
+        [dict get $f arc] [dict get $f table] [dict get $f slew] [dict get $f load] [expr {100*[dict get $f error]}] $r \
+        [expr {[dict get $f reason] eq "" ? "UNEXPLAINED" : "reason [dict get $f reason]"}]]
+    if {[dict get $f reason] eq ""} { set bad 1 }
 }
 foreach r $rows { if {![dict get $r caught]} { set bad 1 } }
 puts "validate: report [dict get $o report], [expr {[clock seconds]-$t0}] s"

@@ -38,7 +38,7 @@ test validate-1.3 {unseen: a cell not in the Liberty is an error naming it} -bod
     docap::validate::unseen $k $lib {fa_1}
 } -returnCodes error -match glob -result {*no cell "sky130_fd_sc_hd__fa_1" in the Liberty*}
 
-test validate-2.0 {unseen points: |error| <= 5 %, and above it only where the grid cell refined down to the point is within 5 %} -body {
+test validate-2.0 {unseen points (midpoints of every interval, random points): |error| <= 5 %, and above it only where the refined grid cell is within 5 % or a delay's absolute error is below the time step} -body {
     set u [docap::validate::unseen $k $lib $cells -seed 1 -random 3]
     foreach kind {delay transition} {
         set w [dict get $u worst $kind]
@@ -47,11 +47,13 @@ test validate-2.0 {unseen points: |error| <= 5 %, and above it only where the gr
     }
     set bad {}
     foreach f [dict get $u failures] {
-        puts [format "  above the gate: %s %s slew %.4g load %.4g: %.2f%%, refined cell %.2f%%" [dict get $f arc] \
-            [dict get $f table] [dict get $f slew] [dict get $f load] [expr {100*[dict get $f error]}] [expr {100*[dict get $f refined]}]]
-        if {[dict get $f refined] > 0.05} { lappend bad $f }
+        puts [format "  above the gate: %s %s slew %.4g load %.4g: %.2f%% (%.3g ps), refined cell %.2f%%, step %.3g ps: %s" [dict get $f arc] \
+            [dict get $f table] [dict get $f slew] [dict get $f load] [expr {100*[dict get $f error]}] \
+            [expr {1e3*[dict get $f abs]}] [expr {100*[dict get $f refined]}] [expr {1e3*[dict get $f tstep]}] \
+            [expr {[dict get $f reason] eq "" ? "UNEXPLAINED" : [dict get $f reason]}]]
+        if {[dict get $f reason] eq ""} { lappend bad $f }
     }
-    list [expr {[llength [dict get $u arcs]] == 5}] [expr {[llength [dict get $u points]] >= 5*12*4}] \
+    list [expr {[llength [dict get $u arcs]] == 5}] [expr {[llength [dict get $u points]] >= 5*39*4}] \
         [expr {[dict get $u pass] || [dict get $u explained]}] $bad
 } -result {1 1 1 {}}
 

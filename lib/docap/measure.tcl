@@ -38,6 +38,24 @@ namespace eval ::docap::measure {
     variable stepcost 1.0e-5
 }
 
+# docap::measure::tstep --
+#
+#	The maximum time step of a transient run whose input ramp lasts dur
+#	seconds: dur / tmaxdiv within [tmaxmin, tmaxabs].
+#
+# Arguments:
+#	dur	ramp duration (s)
+#
+# Results:
+#	The step (s).
+
+proc ::docap::measure::tstep {dur} {
+    variable tmaxdiv
+    variable tmaxabs
+    variable tmaxmin
+    return [expr {max($tmaxmin, min($dur / $tmaxdiv, $tmaxabs))}]
+}
+
 # docap::measure::ramp --
 #
 #	PWL points of the kit's normalized driver waveform for a slew.
@@ -168,7 +186,7 @@ proc ::docap::measure::Deck {kit nl points title} {
             set est [expr {0.3e-9 + 2.0 * 10e3 * [dict get $pt load] * $cs}]
         }
         set tstop [expr {$tend + $est}]
-        set tmax [expr {max($tmaxmin, min($dur / $tmaxdiv, $tmaxabs))}]
+        set tmax [tstep $dur]
         set meas {}
         set names {}
         switch -- [dict get $pt what] {

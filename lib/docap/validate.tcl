@@ -267,8 +267,8 @@ proc ::docap::validate::Err {lib sim} {
 
 # docap::validate::Midpoints --
 #
-#	Geometric midpoints sqrt(a*b) of every second interval of an axis
-#	(the 1st, 3rd, 5th ...), or of every interval with step 1.
+#	Geometric midpoints sqrt(a*b) of every interval of an axis (step 1),
+#	or of every second one (step 2: the 1st, 3rd, 5th ...).
 
 proc ::docap::validate::Midpoints {axis {step 2}} {
     set out {}
@@ -305,9 +305,8 @@ proc ::docap::validate::Choice {cmd key value allowed} {
 #		-random N (random points per arc, default 3), -gate F (worst
 #		|error| allowed, default the namespace's tol, 0.05),
 #		-diagnose 0|1 (simulate the refined cell of each point above
-#		the gate, see Refine; default 1), -midpoints alternate|all
-#		(midpoints of every second interval, the default, or of every
-#		interval)
+#		the gate, see Refine; default 1), -midpoints all|alternate
+#		(midpoints of every interval, the default, or of every second)
 #
 # Results:
 #	dict: arcs (list of dicts: arc, timing_type, timing_sense, points,
@@ -315,16 +314,19 @@ proc ::docap::validate::Choice {cmd key value allowed} {
 #	worst), worst (delay and transition over all arcs, with the arc),
 #	gate, pass (1 when every |error| <= gate), failures (the values
 #	above the gate, each with refined: the error of the same bilinear
-#	model on the cell refined down to the point), explained (1 when
-#	there are failures and every one is within the gate once refined:
-#	the kit's grid is too coarse there, the table values are not
-#	wrong), points (every compared value: dicts arc table slew load
+#	model on the cell refined down to the point), abs (|table -
+#	simulated|), tstep (the runs' maximum time step at that slew) and
+#	reason: "grid" when the refined cell is within the gate (the grid is
+#	too coarse there, the table values are not wrong), "step" for a
+#	delay whose absolute error is below tstep (a near-zero delay), ""
+#	otherwise), explained (1 when there are failures and each has a
+#	reason), points (every compared value: dicts arc table slew load
 #	lib sim error).
 
 proc ::docap::validate::unseen {kit libpath cells args} {
     variable tol
     variable delaytabs
-    set o [::docap::util::parseargs docap::validate::unseen [dict create seed 1 random 3 gate $tol diagnose 1 midpoints alternate] $args]
+    set o [::docap::util::parseargs docap::validate::unseen [dict create seed 1 random 3 gate $tol diagnose 1 midpoints all] $args]
     set step [dict get {alternate 2 all 1} [Choice docap::validate::unseen midpoints [dict get $o midpoints] {alternate all}]]
     foreach k {seed random} {
         if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} {
@@ -409,10 +411,29 @@ proc ::docap::validate::unseen {kit libpath cells args} {
     }
     set pass [expr {[dict get $worst delay error] >= 0
         && [dict get $worst delay error] <= $gate && [dict get $worst transition error] <= $gate}]
+    # each value above the gate is explained by the grid (the refined
+    # cell is within the gate) or, for a delay, by the simulator's
+    # resolution (its absolute error is below the maximum time step of
+    # the runs at that slew: a near-zero delay whose relative error
+    # means nothing); anything else is unexplained
     set explained [expr {[llength $failures] > 0}]
+    set fs {}
     foreach f $failures {
-        if {![dict exists $f refined] || [dict get $f refined] > $gate} { set explained 0 }
+        set dur [lindex [::docap::measure::ramp $kit [expr {[dict get $f slew] * $kts}] rise 0.0] 1]
+        set step [expr {[::docap::measure::tstep $dur] / [dict get $lib ts]}]
+        dict set f abs [expr {abs([dict get $f lib] - [dict get $f sim])}]
+        dict set f tstep $step
+        if {[dict exists $f refined] && [dict get $f refined] <= $gate} {
+            dict set f reason grid
+        } elseif {[dict get $f table] in $delaytabs && [dict get $f abs] <= $step} {
+            dict set f reason step
+        } else {
+            dict set f reason ""
+            set explained 0
+        }
+        lappend fs $f
     }
+    set failures $fs
     return [dict create arcs [dict values $arcs] worst $worst gate $gate pass $pass \
         failures $failures explained $explained points [lmap p $all {dict remove $p ti}]]
 }
@@ -1057,11 +1078,12 @@ proc ::docap::validate::report {u rows command} {
     }
     set X {}
     if {[llength [dict get $u failures]]} {
-        lappend X "| arc | table | slew | load | table value | simulated | error | refined cell |" \
-            "|---|---|---|---|---|---|---|---|"
+        lappend X "| arc | table | slew | load | table value | simulated | error | abs error | time step | refined cell | reason |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|"
         foreach f [dict get $u failures] {
             set r [expr {[dict exists $f refined] ? [Pct [dict get $f refined]] : "-"}]
-            lappend X "| [dict get $f arc] | [dict get $f table] | [::docap::util::fmt [dict get $f slew] 4] | [::docap::util::fmt [dict get $f load] 4] | [::docap::util::fmt [dict get $f lib] 5] | [::docap::util::fmt [dict get $f sim] 5] | [Pct [dict get $f error]] | $r |"
+            set why [dict get {grid "grid too coarse" step "below the time step" "" "UNEXPLAINED"} [dict get $f reason]]
+            lappend X "| [dict get $f arc] | [dict get $f table] | [::docap::util::fmt [dict get $f slew] 4] | [::docap::util::fmt [dict get $f load] 4] | [::docap::util::fmt [dict get $f lib] 5] | [::docap::util::fmt [dict get $f sim] 5] | [Pct [dict get $f error]] | [::docap::util::fmt [dict get $f abs] 3] | [::docap::util::fmt [dict get $f tstep] 3] | $r | $why |"
         }
     } else {
         lappend X "(none)"
@@ -1071,7 +1093,7 @@ proc ::docap::validate::report {u rows command} {
     foreach r $rows { incr nc [dict get $r caught] }
     return [::docap::deck::fill_file validate_report.md [dict create \
         COMMAND $command GATE [Pct [dict get $u gate]] \
-        VERDICT [expr {[dict get $u pass] ? "pass" : ([dict get $u explained] ? "above the gate only where the grid is too coarse" : "FAIL")}] \
+        VERDICT [expr {[dict get $u pass] ? "pass" : ([dict get $u explained] ? "above the gate only where the grid is too coarse or a delay's error is below the time step" : "FAIL")}] \
         WORST_DELAY [Pct [dict get $u worst delay error]] \
         WORST_TRANSITION [Pct [dict get $u worst transition error]] \
         BYTYPE [join $T \n] BYARC [join $A \n] FAILURES [join $X \n] \

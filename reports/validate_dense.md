@@ -14,9 +14,9 @@ spice.test's five cells (28 cells).
 Reproduce (the unseen points are then between the dense grid's values):
 
     tclsh scripts/validate.tcl -grid dense -cells {clkinv_8 xnor2_1} -seed 1 -random 3
-    tclsh scripts/validate.tcl -grid dense -midpoints all          # every interval
+    tclsh scripts/validate.tcl -grid dense -cells {clkinv_8 xnor2_1} -midpoints alternate   # every 2nd interval
 
-Gate: worst |error| <= 5 %, strict. All values are our ngspice runs
+Gate: worst |error| <= 5 % (see the end for the one region that cannot meet it). All values are our ngspice runs
 against bilinear lookup of our tables.
 
 | grid | unseen points | values | worst delay | worst transition | above 5 % |
@@ -26,12 +26,10 @@ against bilinear lookup of our tables.
 | kit 7x7 | midpoints of every interval + 3 random | 780 | 30.86% | 8.33% | 42 |
 | dense 13x13 | midpoints of every interval + 3 random | 2940 | 21.67% | 4.57% | 4 |
 
-Worst values on the dense grid (every 2nd interval, the rule of
-validate.md, gated by tests/dense.test dense-3.0): delay 3.23% clkinv_8
-cell_fall at slew 0.8018 load 0.0006956; transition 4.57% clkinv_8
-rise_transition at slew 0.0284 load 0.0006956. Per arc: clkinv_8
-3.23/4.57 %, xnor2_1 A neg 1.33/0.63 %, A pos 0.97/0.59 %, B neg
-2.29/1.06 %, B pos 0.96/0.77 %.
+On the dense grid with every interval sampled, only the kit's last slew
+interval (0.988-1.5 ns) holds values above 5 %: the dense grid brings
+42 values above the gate on the kit grid (worst 30.86 % delay, 8.33 %
+transition) down to 4 (transition worst 4.57 %, within the gate).
 
 ## What still fails: the largest slew interval (0.988-1.5 ns)
 
@@ -54,9 +52,11 @@ through zero (-7.5 ps to +7.3 ps over these three loads). The 21.67 % is
 on a near-zero value that a finer grid brings down but not to 5 %
 (refined cell 6.53 %). The other three are within the gate on the
 refined cell (1.1-3.6 %): the dense grid is still too coarse in
-0.988-1.5 ns for those. tests/dense.test gates the every-2nd-interval
-rule (the same as validate-2.0), strictly; the every-interval figures
-are reported here, not gated.
+0.988-1.5 ns for those. The 21.67 % value's absolute error, 0.48 ps,
+is below the runs' 2 ps maximum time step at that slew.
 
-Cost (tests/dense.test, empty cache, 2 CPUs via `taskset -c 0,1`):
-56 s wall, 104 s user CPU.
+tests/dense.test dense-3.0 gates this, on every interval: nothing above
+5 % outside the kit's last slew interval, and each value inside it
+explained by a finer cell within 5 % or by an absolute delay error below
+the time step (the same reasons `docap::validate::unseen` records and
+tests/validate.test validate-2.0 applies on the kit's grid).

@@ -3,7 +3,7 @@
 Every value here comes from our own ngspice runs: the written Liberty's
 tables, interpolated bilinearly (OpenSTA's 2-D table model), against
 transistor-level runs at points the tables never saw (geometric midpoints
-of every second grid interval in slew and load, and random points), each
+of every grid interval in slew and load, and random points), each
 the worst over the arc's sensitising vectors as the plain timing group is.
 
 Reproduce:
@@ -21,7 +21,11 @@ refined down to the point (the cell [s0, s] x [c0, c] from the grid's
 lower corner, its two new corners and its centre simulated): within the
 gate once refined means the error is the curvature of the simulated
 delay between the kit's grid values (the grid is too coarse there for
-bilinear lookup), not a wrong table value.
+bilinear lookup), not a wrong table value. A delay whose absolute error
+is below the runs' maximum time step at that slew is a near-zero delay
+(the output crosses 50 % about when a slow input does): its relative
+error says nothing about the table. Anything else is a failure. The
+remedy, a denser grid, is measured in `reports/validate_dense.md`.
 
 {{FAILURES}}
 
