@@ -5,7 +5,7 @@
 #	transistor-level runs between the grid values, gate 5 %) and planted
 #	faults (each must be caught). Writes a short Markdown report.
 #
-#	tclsh scripts/validate.tcl ?-lib PATH? ?-cells {clkinv_8 xnor2_1}?
+#	tclsh scripts/validate.tcl ?-lib PATH? ?-cells {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1}?
 #	?-report out/reports/validate.md? ?-seed 1? ?-random 3?
 #	?-netlist spice? ?-jobs N? ?-grid kit|dense? ?-midpoints all|alternate?
 #	?-faults 1|0?
@@ -31,7 +31,7 @@ lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
 set o [docap::util::parseargs validate.tcl {
-    lib "" cells {clkinv_8 xnor2_1} report out/reports/validate.md
+    lib "" cells {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1} report out/reports/validate.md
     seed 1 random 3 netlist spice jobs 0 grid kit midpoints all faults ""} $argv]
 if {[dict get $o faults] eq ""} { dict set o faults [expr {[dict get $o grid] eq "kit"}] }
 if {[dict get $o grid] ni {kit dense}} {

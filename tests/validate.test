@@ -6,9 +6,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # The Liberty is written for spice.test's sample (same cells, same order):
 # its decks are then those spice.test ran, read from the shared test cache
-# when both files run in one ./run test. Validation itself looks at
+# when both files run in one ./run test. Unseen points cover every arc
+# of the sample (11 arcs, every arc type); the table faults look at
 # clkinv_8 (one negative_unate arc, large loads) and xnor2_1 (four arcs,
-# both senses) only: about 200 transient runs.
+# both senses).
 set sample {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1}
 set cells {clkinv_8 xnor2_1}
 set outdir [makeDirectory validate]
@@ -38,8 +39,8 @@ test validate-1.3 {unseen: a cell not in the Liberty is an error naming it} -bod
     docap::validate::unseen $k $lib {fa_1}
 } -returnCodes error -match glob -result {*no cell "sky130_fd_sc_hd__fa_1" in the Liberty*}
 
-test validate-2.0 {unseen points (midpoints of every interval, random points): |error| <= 5 %, and above it only where the refined grid cell is within 5 % or a delay's absolute error is below the time step} -body {
-    set u [docap::validate::unseen $k $lib $cells -seed 1 -random 3]
+test validate-2.0 {unseen points on every arc of the sample (midpoints of every interval, random points): |error| <= 5 %, and above it only where the refined grid cell is within 5 % or a delay's absolute error is below the time step} -body {
+    set u [docap::validate::unseen $k $lib $sample -seed 1 -random 3]
     foreach kind {delay transition} {
         set w [dict get $u worst $kind]
         puts [format "  worst %s |error| %.2f%% (%s %s, slew %.4g, load %.4g)" $kind \
@@ -53,7 +54,9 @@ test validate-2.0 {unseen points (midpoints of every interval, random points): |
             [expr {[dict get $f reason] eq "" ? "UNEXPLAINED" : [dict get $f reason]}]]
         if {[dict get $f reason] eq ""} { lappend bad $f }
     }
-    list [expr {[llength [dict get $u arcs]] == 5}] [expr {[llength [dict get $u points]] >= 5*39*4}] \
+    # every arc type: negative, positive, both senses of a binate pin,
+    # three_state_enable and three_state_disable (no transition tables)
+    list [expr {[llength [dict get $u arcs]] == 11}] [expr {[llength [dict get $u points]] >= 10*39*4 + 39*2}] \
         [expr {[dict get $u pass] || [dict get $u explained]}] $bad
 } -result {1 1 1 {}}
 

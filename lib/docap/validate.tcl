@@ -1066,6 +1066,11 @@ proc ::docap::validate::report {u rows command} {
         set cells {}
         foreach kind {delay transition} {
             set w [dict get $d $kind]
+            if {[dict get $w error] < 0} {
+                # no such table (three_state_disable: no transitions)
+                lappend cells - -
+                continue
+            }
             lappend cells [Pct [dict get $w error]] [format "%s %s, slew %s, load %s" [dict get $w arc] \
                 [dict get $w table] [::docap::util::fmt [dict get $w slew] 4] [::docap::util::fmt [dict get $w load] 4]]
         }
@@ -1074,7 +1079,8 @@ proc ::docap::validate::report {u rows command} {
     set A {}
     lappend A "| arc | points | delay | transition |" "|---|---|---|---|"
     foreach a [dict get $u arcs] {
-        lappend A "| [dict get $a arc] | [dict get $a points] | [Pct [dict get $a delay error]] | [Pct [dict get $a transition error]] |"
+        lappend A "| [dict get $a arc] | [dict get $a points] | [join [lmap kind {delay transition} {
+            expr {[dict get $a $kind error] < 0 ? "-" : [Pct [dict get $a $kind error]]}}] { | }] |"
     }
     set X {}
     if {[llength [dict get $u failures]]} {
