@@ -81,6 +81,18 @@ foreach nl {spice magic} {
     } -result 0
 }
 
+# The analytic views of the same sample (plain netlists): every Liberty
+# docap writes is read by OpenSTA with no warning and maps with Yosys.
+kit_tt spice
+docap::cells $sample
+foreach view {overlap junction sqlaw idsat} {
+    test spice-9.$view "$view view: written, read by OpenSTA with no error and no warning, maps with Yosys" -body {
+        set p [docap::write_liberty -view $view -out $outdir]
+        docap::sta::check_liberty $p
+        list [string match *_$view.lib $p] [expr {[docap::sta::yosys_map $p] > 0}]
+    } -result {1 1}
+}
+
 test spice-7.0 {step control: default step within 0.5 % of a 0.2 ps step} -body {
     set k [kit_tt]
     set cell sky130_fd_sc_hd__xnor2_1

@@ -1,34 +1,34 @@
 # Benchmark: full tt characterisation against its physical limit
 
-Machine: 8 cores seen, pool of 6 ngspice processes; cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2 (plain netlists, every arc and sensitising vector, full 7x7 grids, pin capacitances).
+Machine: 8 cores seen, pool of 8 ngspice processes; cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2 (plain netlists, every arc and sensitising vector, full 7x7 grids, pin capacitances).
 
 | figure | value |
 |---|---:|
-| wall time, empty cache | 106.7 s |
+| wall time, empty cache | 82.2 s |
 | ngspice processes | 153 |
 | transient analyses (delay and charge points) | 6586 |
 | DC operating points (truth tables) | 164 |
-| CPU of all ngspice processes | 618.6 s |
-| model load CPU per process (median of 3), reduced models / kit library | 0.16 s / 3.83 s |
-| sum of tran CPU (processes minus loads) | 594.1 s |
-| physical limit: tran CPU / cores | 99.0 s |
-| **wall / limit** (target <= 1.3) | **1.08** |
+| CPU of all ngspice processes | 603.1 s |
+| model load CPU per process (median of 3), reduced models / kit library | 0.16 s / 3.65 s |
+| sum of tran CPU (processes minus loads) | 578.7 s |
+| physical limit: tran CPU / cores | 72.3 s |
+| **wall / limit** (target <= 1.3) | **1.14** |
 | peak memory of one ngspice (max RSS) | 57 MB |
-| peak memory of the pool (jobs x max RSS; grows linearly with -jobs) | 342 MB |
-| baseline fa_1 CIN->COUT, 98 points, one process per point loading the kit's library (as peers do): wall / CPU | 94.0 s / 542.9 s |
-| same, one process per point, reduced models: wall / CPU | 6.7 s / 37.6 s |
-| same points, one process, reduced models: wall / CPU | 12.2 s / 12.1 s |
-| **CPU per point, one-per-point (kit library) / batched** (target >= 8) | **44.8** |
-| CPU per point, one-per-point (reduced models) / batched | 3.1 |
-| warm-cache rerun: wall (target <= 5 s), ngspice started | 1.9 s, 0 |
+| peak memory of the pool (jobs x max RSS; grows linearly with -jobs) | 456 MB |
+| baseline fa_1 CIN->COUT, 98 points, one process per point loading the kit's library (as peers do): wall / CPU | 72.4 s / 552.4 s |
+| same, one process per point, reduced models: wall / CPU | 4.6 s / 34.4 s |
+| same points, one process, reduced models: wall / CPU | 15.9 s / 15.9 s |
+| **CPU per point, one-per-point (kit library) / batched** (target >= 8) | **34.7** |
+| CPU per point, one-per-point (reduced models) / batched | 2.2 |
+| warm-cache rerun: wall (target <= 5 s), ngspice started | 1.7 s, 0 |
 
 Model load is paid once per deck, never once per point: a pin's points (pin-capacitance and delay points share them) are split into decks of about 5.0 s estimated CPU (at most 200 points), run costliest first. Decks load the kit's reduced models (docap::deck::models).
 
-Reproduce: `tclsh bench/bench.tcl -jobs 6` (empty cache under out/bench).
+Reproduce: `tclsh bench/bench.tcl` (empty cache under out/bench).
 
-Measured with `tclsh bench/bench.tcl -jobs 6` on the 8-core machine while other sessions ran ngspice and tests (load average 4.2 at the start, 5.7 at the end): CPU seconds are inflated by the sharing and vary by about 20 % between runs (the same deck took 4.5 and 5.6 s), so figures are compared within one run or between runs made back to back.
+Measured with `tclsh bench/bench.tcl` (all 8 cores, pool of 8) on this machine with no other session running; a 13 s test run (27 s CPU) overlapped its first minute. wall / limit 1.14, against 1.08 in the `-jobs 6` run below, which shared the machine with other work; both meet the 1.3 target (the difference between the two was not investigated).
 
-## Before and after (issue 8)
+## Before and after (issue 8), an earlier run under load
 
 | `-jobs 6`, back to back, same load | before (commit 0acf287) | after |
 |---|---:|---:|
