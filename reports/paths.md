@@ -1,6 +1,6 @@
 # One path under every view
 
-OpenSTA, `tests/cases/path5.v` (clkinv_8, xnor2_1, mux2i_1 S, nor3_4, ebufn_2), a -> z, input transition 0.05 ns, load 5 fF.
+OpenSTA, `tests/cases/path5s.v` (clkinv_8, xnor2_1 A, mux2i_1 S, nor3_4 A, ebufn_2 A; the same path checked against one transistor-level netlist in `reports/path_chain.md`), a -> z, input transition 0.05 ns, load 5 fF.
 
 | netlist | view | max arrival (ns) | min arrival (ns) | library |
 |---|---|---:|---:|---|
