@@ -40,6 +40,7 @@ docap::pincap mux2i_1 S -edge rise -method {spice overlap junction}
 docap::delay fa_1 CIN COUT -method {spice sqlaw idsat}      ;# -slew -load, or -table 1
 docap::arcs ebufn_2 ; docap::function ebufn_2 Z
 docap::write_liberty -view spice -out out/lib               ;# also overlap junction sqlaw idsat
+docap::write_liberty -view spice -grid dense -out out/dense ;# the kit's grid plus every interval's midpoint
 docap::compare -libs [glob out/lib/*.lib] -hist out/hist -report out/compare.md
 ```
 
@@ -127,9 +128,9 @@ failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
 
 From `./run main` (eight mission cells plus nand2_1 and buf_1, which ABC's
 liberty mapper needs: without a NAND2 and a buffer Yosys cannot map any design
-with the library) on this 8-core machine: 4 min 17 s with an empty cache for
-both netlists (every view written, read by OpenSTA, mapped by Yosys, compared),
-7 s warm. Reports: `reports/`.
+with the library): 4 min 12 s with an empty cache for both netlists on 6 of
+this machine's 8 cores (`taskset -c 2-7`; every view written, read by
+OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
 
 | against the kit's tables | capacitance median abs error | delay median | slew median | gate |
 |---|---:|---:|---:|---|
@@ -140,24 +141,37 @@ both netlists (every view written, read by OpenSTA, mapped by Yosys, compared),
   capacitances sit 17–34 % low whatever the measurement (`reports/pincap.md`),
   delays 15 % fast on average. With Magic netlists the kit is reproduced within
   a few per cent, which says the kit was characterised on extracted netlists.
+  The plain netlist passes its 25 % capacitance gate by 1.1 points only.
 - Pin capacitance: charge over the input ramp only, at the grid's middle slew
   (0.1225 ns), switching runs: 4.0 % median against the kit with Magic
   netlists, the best of twelve variants measured (`reports/pincap.md`).
 - `three_state_disable` is the one arc kind far from the kit (hundreds of %):
   the kit's disable delays do not depend on the load and go negative at large
   slews, so they are not a move of the output under a pull; ours are (100 kΩ,
-  10 % move). The convention differs; the number is ours and is kept. It
-  moves no median past its gate.
-- Unseen points (`reports/validate.md`): bilinear lookup of our tables against
-  direct runs between the grid points is within 5 % except 9 of 240 values
-  (worst 7.4 % delay, 8.3 % transition, clkinv_8 and xnor2_1 negative arcs);
-  at each of them a finer grid cell, simulated, brings the lookup back within
-  5 % (1.1–4.2 %), so the excess is the kit's grid being coarse where the
-  curves bend, not the tables. The report carries these measurements.
+  10 % move). The convention differs; the number is ours and is kept.
+- **Against our own transistor-level runs** (`reports/validation.md`):
+  - a five-cell path (clkinv_8, xnor2_1, mux2i_1 S, nor3_4, ebufn_2) simulated
+    as one netlist against OpenSTA under our Liberty: worst 4.89 % on the path
+    delay (`reports/path_chain.md`); SDF written and read back exactly;
+  - unseen points (midpoints of every grid interval, 1638 values, 11 arcs of
+    every type): 65 values above 5 % on the kit's 7×7 grid (worst 30.9 %),
+    each within 5 % on a refined cell; on a denser grid (`-grid dense`,
+    13×13, kit values kept) only the last slew interval keeps 4 values above
+    5 % (`reports/validate.md`, `reports/validate_dense.md`);
+  - five planted faults (tables swapped, unit ×1000, wrong sense, one
+    transistor's L doubled, Miller dropped), each caught by a value outside
+    its tolerance.
 - The closed forms against SPICE (`reports/analytic.md`): fitted n = 3.648 for
-  the idsat form; the sqlaw and idsat views miss our spice view by 50 % and 45 %
+  the idsat form; the sqlaw and idsat views miss our spice view by 48 % and 44 %
   median on delay; the paper's worked example gives 1.2587 ns (paper 1.26 ns),
-  our r_o = 100 kΩ result 1.141 ns against the paper's 1.4 ns.
+  our r_o = 100 kΩ result 1.141 ns against the paper's 1.4 ns; the printed
+  parts of eq. 17 sum to 273.970 fF, not 274.223 fF. The square-law circuit
+  played back in ngspice gives the closed form within 0.65 % at a step, and
+  misses the cell by 70 % median (`reports/playback.md`).
+- Speed (`reports/bench.md`, `tclsh bench/bench.tcl`): the eight cells, every
+  arc and vector on full grids, 6586 transients in 82 s on 8 cores, 1.14 × the
+  transients' own CPU / cores; 35× less CPU per point than a process per
+  point; a warm rerun 1.7 s.
 
 ## Tests and CI
 
@@ -165,8 +179,7 @@ both netlists (every view written, read by OpenSTA, mapped by Yosys, compared),
 interpreter, a closing line `N passed, N failed`, non-zero exit on any
 failure. `.ci/run` runs it with an empty cache, so every ngspice run is fresh
 (a fixed sample: clkinv_8, nand2_1, xnor2_1, ebufn_2, buf_1 on both netlists,
-covering negative, positive, non-unate and three-state arcs). Measured from a
-fresh clone on this machine restricted to 2 cores (`taskset -c 0,1 bash
-.ci/run`): 4 min 48 s, 110 passed, 0 failed.
-`bench/bench.tcl` measures the full characterisation against the CPU time of
-its transients (`reports/bench.md`).
+covering negative, positive, non-unate and three-state arcs, plus the path's
+five cells). Measured from a fresh clone on this machine restricted to 2
+cores (`taskset -c 0,1 bash .ci/run`): 5 min 44 s, 155 passed, 0 failed.
+What each check covers: `reports/validation.md`.
