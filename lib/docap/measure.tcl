@@ -38,6 +38,35 @@ namespace eval ::docap::measure {
     variable stepcost 1.0e-5
 }
 
+# docap::measure::edgemeas --
+#
+#	The .measure lines of a delay and a transition: the delay from the
+#	input's threshold crossing to the output's last crossing of its
+#	threshold, the transition between the header's slew thresholds of
+#	that last edge.
+#
+# Arguments:
+#	th	thresholds (Thresholds)
+#	in vin cin	input vector, its threshold (%), "rise=1" or "fall=1"
+#	out edge	output vector, its edge (rise or fall)
+#	d s	names of the delay and transition measures
+#
+# Results:
+#	list of two meas lines.
+
+proc ::docap::measure::edgemeas {th in vin cin out edge d s} {
+    set vo [dict get $th output_threshold_pct_$edge]
+    set lo [dict get $th slew_lower_threshold_pct_$edge]
+    set hi [dict get $th slew_upper_threshold_pct_$edge]
+    set m [list "meas tran $d trig $in val=$vin $cin targ $out val=$vo $edge=LAST"]
+    if {$edge eq "rise"} {
+        lappend m "meas tran $s trig $out val=$lo rise=LAST targ $out val=$hi rise=LAST"
+    } else {
+        lappend m "meas tran $s trig $out val=$hi fall=LAST targ $out val=$lo fall=LAST"
+    }
+    return $m
+}
+
 # docap::measure::tstep --
 #
 #	The maximum time step of a transient run whose input ramp lasts dur
@@ -211,15 +240,7 @@ proc ::docap::measure::Deck {kit nl points title} {
                         # the opposite rail by the pull) to driven: 50 %
                         # crossing, slew between the header's thresholds
                         set oe2 [dict get {rise rise fall fall z_to_1 rise z_to_0 fall} $oe]
-                        set vo [dict get $th output_threshold_pct_$oe2]
-                        set lo [dict get $th slew_lower_threshold_pct_$oe2]
-                        set hi [dict get $th slew_upper_threshold_pct_$oe2]
-                        lappend meas "meas tran dcp_d trig v($pin) val=$vin $cin targ v($out) val=$vo ${oe2}=LAST"
-                        if {$oe2 eq "rise"} {
-                            lappend meas "meas tran dcp_s trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST"
-                        } else {
-                            lappend meas "meas tran dcp_s trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"
-                        }
+                        lappend meas {*}[edgemeas $th "v($pin)" $vin $cin "v($out)" $oe2 dcp_d dcp_s]
                         set names {dcp_d dcp_s}
                     }
                     1_to_z - 0_to_z {

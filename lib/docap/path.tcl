@@ -412,15 +412,7 @@ proc ::docap::path::chain {kit d paths load wirecap slew} {
         set vin [dict get $th input_threshold_pct_$dir]
         set meas {}; set names {}; set k 0
         dict for {n e} $seq {
-            set vo [dict get $th output_threshold_pct_$e]
-            set lo [dict get $th slew_lower_threshold_pct_$e]
-            set hi [dict get $th slew_upper_threshold_pct_$e]
-            lappend meas "meas tran dcp_d$k trig v(w_$launch) val=$vin $cin targ v(w_$n) val=$vo $e=LAST"
-            if {$e eq "rise"} {
-                lappend meas "meas tran dcp_s$k trig v(w_$n) val=$lo rise=LAST targ v(w_$n) val=$hi rise=LAST"
-            } else {
-                lappend meas "meas tran dcp_s$k trig v(w_$n) val=$hi fall=LAST targ v(w_$n) val=$lo fall=LAST"
-            }
+            lappend meas {*}[::docap::measure::edgemeas $th "v(w_$launch)" $vin $cin "v(w_$n)" $e dcp_d$k dcp_s$k]
             lappend meas "meas tran dcp_i$k find v(w_$n) at=$t0"
             lappend meas "let dcp_f$k = v(w_$n)\[length(v(w_$n))-1\]"
             lappend names dcp_d$k dcp_s$k dcp_i$k dcp_f$k
