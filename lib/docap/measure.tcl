@@ -156,9 +156,6 @@ proc ::docap::measure::Thresholds {kit} {
 #	{deck-text list-of-{key count}}
 
 proc ::docap::measure::Deck {kit nl points title} {
-    variable tmaxdiv
-    variable tmaxabs
-    variable tmaxmin
     variable options
     variable retries
     set vdd [dict get $kit vdd]
@@ -392,12 +389,9 @@ proc ::docap::measure::runpoints {kit points label} {
 #	A positive number.
 
 proc ::docap::measure::Cost {kit nl pt} {
-    variable tmaxdiv
-    variable tmaxabs
-    variable tmaxmin
     variable stepcost
     set dur [lindex [ramp $kit [dict get $pt slew] [dict get $pt dir] 0.0] 1]
-    set tmax [expr {max($tmaxmin, min($dur / $tmaxdiv, $tmaxabs))}]
+    set tmax [tstep $dur]
     set c [expr {[dict get $pt load] * [dict get $kit cap_scale]}]
     set tsim [expr {$dur + 0.1e-9 + 5e3 * $c}]
     set dev [expr {[llength [dict get $nl devices]] + 0.1 * [llength [dict get $nl caps]]}]
