@@ -181,5 +181,5 @@ failure. `.ci/run` runs it with an empty cache, so every ngspice run is fresh
 (a fixed sample: clkinv_8, nand2_1, xnor2_1, ebufn_2, buf_1 on both netlists,
 covering negative, positive, non-unate and three-state arcs, plus the path's
 five cells). Measured from a fresh clone on this machine restricted to 2
-cores (`taskset -c 0,1 bash .ci/run`): 4 min 59 s and 5 min 44 s in two runs, 155 passed, 0 failed.
+cores (`taskset -c 0,1 bash .ci/run`): 4 min 59 s to 5 min 47 s in three runs, 155 passed, 0 failed each.
 What each check covers: `reports/validation.md`.
