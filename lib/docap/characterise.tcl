@@ -63,24 +63,35 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
     Truths $kit $cells
     set jobs {}; set jobref {}
     set cappins {}
-    set capgrid {}
+    set cappoint [dict create]
     foreach cell $cells {
         set nl [::docap::netlist::get $kit $cell]
+        # each pin's capacitance point is on the kit's grid of an arc of
+        # its own cell (the first arc the pin drives, else the cell's
+        # first arc): a cell's result does not depend on what else runs
+        set first ""; set own [dict create]
         foreach a [::docap::arcs::arcs $kit $cell] {
             set g [::docap::kit::grid $kit $cell [dict get $a pin] [dict get $a related_pin]]
-            # the pin-capacitance point is on the kit's own grid
-            if {$capgrid eq ""} { set capgrid $g }
+            if {$first eq ""} { set first $g }
+            if {![dict exists $own [dict get $a related_pin]]} { dict set own [dict get $a related_pin] $g }
             if {$grid eq "dense"} { set g [::docap::kit::dense $g] }
             lappend jobs [dict create cell $cell arc $a slews [dict get $g slews] loads [dict get $g loads]]
             lappend jobref [list $cell $a $g]
         }
-        foreach p [dict get $nl inputs] { lappend cappins [list $cell $p] }
+        foreach p [dict get $nl inputs] {
+            set g [expr {[dict exists $own $p] ? [dict get $own $p] : $first}]
+            if {$g eq ""} {
+                return -code error "docap: $cell has no timing arc, so no grid for the capacitance of $p"
+            }
+            set slew [lindex [dict get $g slews] $capslew_index]
+            set load [lindex [dict get $g loads] $capload_index]
+            lappend cappins [list $cell $p $slew $load]
+            dict set cappoint [list $cell $p] [list $slew $load]
+        }
     }
-    set slew [lindex [dict get $capgrid slews] $capslew_index]
-    set load [lindex [dict get $capgrid loads] $capload_index]
     # pin-capacitance and delay points of a pin share its decks (one
     # model load), all in one pool round
-    lassign [::docap::measure::PincapPoints $kit $cappins $slew $load] cpoints cmeta
+    lassign [::docap::measure::PincapPoints $kit $cappins] cpoints cmeta
     lassign [::docap::measure::TablePoints $kit $jobs] tpoints tmeta
     set vals [::docap::measure::runpoints $kit [concat $cpoints $tpoints] "characterisation"]
     set caps [::docap::measure::PincapResult $kit $cmeta $vals $capwindow]
@@ -92,6 +103,7 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
         dict set res $cell inputs {}
         foreach p [dict get $nl inputs] {
             set c [dict get $caps [list $cell $p]]
+            lassign [dict get $cappoint [list $cell $p]] slew load
             set r [PinCap $c rise $capkind]
             set f [PinCap $c fall $capkind]
             dict set res $cell inputs $p [dict create capacitance [expr {($r+$f)/2.0}] \

@@ -475,7 +475,7 @@ proc ::docap::measure::Sensitising {kit cell pin} {
 #	under vectors.
 
 proc ::docap::measure::pincap {kit pins slew load {window ramp}} {
-    lassign [PincapPoints $kit $pins $slew $load] points meta
+    lassign [PincapPoints $kit [lmap cp $pins {list {*}$cp $slew $load}]] points meta
     return [PincapResult $kit $meta [runpoints $kit $points "pin capacitance"] $window]
 }
 
@@ -483,15 +483,19 @@ proc ::docap::measure::pincap {kit pins slew load {window ramp}} {
 #
 #	The charge points of pincap and how they map to its result.
 #
+# Arguments:
+#	kit	kit dict
+#	pins	list of {cell pin slew load}: each pin at its own point
+#
 # Results:
 #	{points meta}
 
-proc ::docap::measure::PincapPoints {kit pins slew load} {
+proc ::docap::measure::PincapPoints {kit pins} {
     set points {}
     set meta [dict create]
     set k 0
     foreach cp $pins {
-        lassign $cp cell pin
+        lassign $cp cell pin slew load
         set s [Sensitising $kit $cell $pin]
         foreach dir {rise fall} {
             foreach x [dict get $s switching] {
