@@ -4,7 +4,7 @@
 #	parsed once, then a thin call goes into the work.
 
 namespace eval ::docap {
-    namespace export kit cells pincap delay write_liberty compare arcs function characterise
+    namespace export kit cells pincap delay write_liberty compare arcs function characterise bodybias
     variable selected {}
     variable results [dict create]
 }
@@ -224,6 +224,49 @@ proc ::docap::delay {cell from to args} {
         }
     }
     return $res
+}
+
+# docap::bodybias --
+#
+#	Body-bias sweep of an arc: ngspice delay, device vth and Idsat, and
+#	the idsat form's prediction at each bias (docap::bodybias::sweep).
+#
+# Arguments:
+#	cell pin out -vnb {VNB-VGND ...} ?-vpb {VPB-VPWR ...}? ?-slew S?
+#	?-load L? ?-vector k? ?-outside 0|1? ?-print 0|1?
+#
+# Results:
+#	The sweep dict; printed as a table unless -print 0.
+
+proc ::docap::bodybias {cell pin out args} {
+    # -print is this command's; the rest go to the sweep, which parses them
+    set print 1; set rest {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        if {[lindex $args $i] eq "-print" && $i + 1 < [llength $args]} {
+            set print [lindex $args [incr i]]
+        } else {
+            lappend rest [lindex $args $i]
+        }
+    }
+    if {![string is boolean -strict $print]} {
+        return -code error "docap::bodybias: -print must be 0 or 1, got \"$print\""
+    }
+    set k [kit::current]
+    set r [bodybias::sweep $k [kit::fullname $k $cell] $pin $out {*}$rest]
+    if {$print} {
+        set ts [dict get $k time_scale]
+        puts [format "%-7s %-7s %8s %8s %11s %9s %9s %9s %9s %7s %7s  %s" VNB VPB vthn dvthn Idsatn_A tr_spice tf_spice tr_form tf_form ratio r_form \
+            "($pin->$out, delays in [dict get $k time_unit], slew [dict get $r slew], load [dict get $r load], n [format %.3f [dict get $r n]])"]
+        foreach p [dict get $r points] {
+            puts [format "%-7.3f %-7.3f %8.4f %+8.4f %11.4e %9.5f %9.5f %9.5f %9.5f %7.4f %7.4f  %s" \
+                [dict get $p vnb] [expr {[dict get $k vdd] + [dict get $p vpb]}] [dict get $p vthn] [dict get $p dvthn] \
+                [dict get $p idsat fall] {*}[lmap x [list [dict get $p delay rise] [dict get $p delay fall] \
+                [dict get $p form rise] [dict get $p form fall]] {expr {$x / $ts}}] \
+                [dict get $p ratio] [dict get $p ratio_form] \
+                [expr {[dict get $p outside] ne "" ? "OUTSIDE: [dict get $p outside]" : ""}]]
+        }
+    }
+    return $r
 }
 
 # docap::characterise --
