@@ -30,8 +30,11 @@ proc ::docap::arcs::truth {kit cell} {
     variable cache
     variable rpull
     set nl [::docap::netlist::get $kit $cell]
-    set key [list [dict get $kit netlist] $cell [dict get $nl file]]
+    # the corner's section, temperature and supply too: the truth runs of
+    # one corner are never replayed for another
+    set key [list [dict get $kit netlist] $cell [dict get $nl file] [dict get $kit model_section] [dict get $kit temp] [dict get $kit vdd]]
     if {[dict exists $cache $key]} { return [dict get $cache $key] }
+    ::docap::topology::check $kit $cell
     set ins [dict get $nl inputs]
     set outs [dict get $nl outputs]
     set n [llength $ins]
@@ -77,6 +80,7 @@ proc ::docap::arcs::truth {kit cell} {
 
 proc ::docap::arcs::truthdeck {kit cell} {
     variable rpull
+    ::docap::topology::check $kit $cell
     set nl [::docap::netlist::get $kit $cell]
     set ins [dict get $nl inputs]
     set outs [dict get $nl outputs]
@@ -357,43 +361,52 @@ proc ::docap::arcs::arcs {kit cell} {
 
 # docap::arcs::Merge3 --
 #
-#	Three-state arcs: for an enable pin that is active low (TE_B), a
-#	rising input disables, and the Liberty sense of the enable arc is
-#	negative_unate. The per-vector edges of a rising input are kept; the
-#	sense is stated for the arc's own direction.
+#	Three-state arcs for both edges of an enable pin. The arcs found
+#	from a rising input are: three_state_enable (active-high enable,
+#	such as einvp's TE: a rising edge enables) or three_state_disable
+#	(active-low, TE_B: a rising edge disables). The opposite edge makes
+#	the other arc, added here with the per-vector output edges turned
+#	round. Liberty's sense of an enable pin is the sense of the edge
+#	that makes the arc: for an active-high enable, enable positive_unate
+#	and disable negative_unate; for an active-low one, enable
+#	negative_unate and disable positive_unate (measure::TablePoints
+#	drives the rising input for a positive_unate disable or enable and
+#	the falling one otherwise).
 
 proc ::docap::arcs::Merge3 {arcs} {
     set out {}
     foreach a $arcs {
-        set type [dict get $a timing_type]
-        if {$type eq "three_state_enable"} {
-            # enabled by a rising input: positive_unate
-            dict set a timing_sense positive_unate
-        } elseif {$type eq "three_state_disable"} {
-            # disabled by a rising input (active-low enable): the enable
-            # is the falling edge, so the enable arc is negative_unate and
-            # the disable arc positive_unate as Liberty writes them.
-            dict set a timing_sense positive_unate
+        switch -- [dict get $a timing_type] {
+            three_state_enable { dict set a timing_sense positive_unate }
+            three_state_disable { dict set a timing_sense positive_unate }
         }
         lappend out $a
     }
-    # An active-low enable pin: a rising edge disables and a falling edge
-    # enables. Add the enable arc, measured on the falling edge.
     set extra {}
     foreach a $out {
-        if {[dict get $a timing_type] ne "three_state_disable"} continue
+        set type [dict get $a timing_type]
+        if {$type eq "combinational"} continue
+        set other [expr {$type eq "three_state_enable" ? "three_state_disable" : "three_state_enable"}]
         set has 0
         foreach b $out {
-            if {[dict get $b timing_type] eq "three_state_enable" &&
+            if {[dict get $b timing_type] eq $other &&
                 [dict get $b related_pin] eq [dict get $a related_pin] &&
                 [dict get $b pin] eq [dict get $a pin]} { set has 1 }
         }
         if {$has} continue
         set e $a
-        dict set e timing_type three_state_enable
+        dict set e timing_type $other
         dict set e timing_sense negative_unate
         set ed {}
-        foreach x [dict get $a edges] { regexp {^(.)_to_z$} $x -> lvl; lappend ed z_to_$lvl }
+        foreach x [dict get $a edges] {
+            if {[regexp {^(.)_to_z$} $x -> lvl]} {
+                lappend ed z_to_$lvl
+            } elseif {[regexp {^z_to_(.)$} $x -> lvl]} {
+                lappend ed ${lvl}_to_z
+            } else {
+                return -code error "docap: three-state arc [dict get $a related_pin] -> [dict get $a pin] has output edge \"$x\""
+            }
+        }
         dict set e edges $ed
         lappend extra $e
     }

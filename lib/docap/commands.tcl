@@ -38,12 +38,16 @@ proc ::docap::kit {args} {
 #	names	list of names (fa_1 or sky130_fd_sc_hd__fa_1)
 #
 # Results:
-#	The full names; an error listing near names for an unknown one.
+#	The full names; an error listing near names for an unknown one, and
+#	an error for a cell docap cannot characterise (physical-only or
+#	sequential, docap::topology::check).
 
 proc ::docap::cells {names} {
     variable selected
     set k [kit::current]
-    set selected [lmap n $names {kit::fullname $k $n}]
+    set full [lmap n $names {kit::fullname $k $n}]
+    foreach c $full { topology::check $k $c }
+    set selected $full
     return $selected
 }
 
@@ -289,6 +293,7 @@ proc ::docap::characterise {args} {
     set k [kit::current]
     set cells [lmap c [dict get $o cells] {kit::fullname $k $c}]
     if {![llength $cells]} { return -code error "docap::characterise: no cells selected; call docap::cells" }
+    foreach c $cells { topology::check $k $c }
     set key [list [dict get $k netlist] [dict get $k opcond] $cells $grid]
     if {![dict exists $results $key]} {
         dict set results $key [characterise::cells $k $cells $grid]
