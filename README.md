@@ -81,7 +81,21 @@ looked for; unknown cells list near names.
   its rail, a high-impedance one follows the pull. Functions are minimised by
   Quine–McCluskey; unateness and every sensitising vector come from the truth
   table; a node that floats for data-dependent vectors (a broken pull-up) is
-  an error naming the vector.
+  an error naming the vector. A three-state enable pin gets both arcs,
+  `three_state_enable` and `three_state_disable`, with the sense of its
+  polarity (einvp's TE: positive/negative_unate; TE_B: the reverse).
+- **Cells refused** (`topology.tcl`, checked by `docap::cells`,
+  `characterise` and `arcs`): a cell with no signal pins (tap, decap, fill)
+  is `physical-only cell (no signal pins): not simulated`. A cell with a
+  feedback loop in its transistor graph (channel-connected components, one
+  driving another's gate, strongly connected) is simulated with one node of
+  each loop held by `.ic` at 0 V and at Vdd then released, at every input
+  vector; an output that ends at different rails keeps its previous value:
+  `sequential cell (output holds state): not supported yet`, naming the
+  vector. xor3/xnor3/fah have loops that forget and are characterised
+  (`tests/cells.test`); of the 434 hd cells whose netlist parses, every one
+  with an `ff` or `latch` group in the kit's Liberty has a loop, and the
+  clock gates (dlclkp, sdlclkp) are refused as holding state too.
 - **Tables** (`measure.tcl`): the related pin is driven by the kit's
   `normalized_driver_waveform`, delays at the header's 50 % thresholds,
   transitions 20–80 % divided by `slew_derate_from_library`, on the kit's
