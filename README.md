@@ -93,9 +93,8 @@ looked for; unknown cells list near names.
   vector; an output that ends at different rails keeps its previous value:
   `sequential cell (output holds state): not supported yet`, naming the
   vector. xor3/xnor3/fah have loops that forget and are characterised
-  (`tests/cells.test`); of the 434 hd cells whose netlist parses, every one
-  with an `ff` or `latch` group in the kit's Liberty has a loop, and the
-  clock gates (dlclkp, sdlclkp) are refused as holding state too.
+  (`tests/cells.test`); latches, flip-flops and the clock gates (dlclkp,
+  sdlclkp) are refused.
 - **Tables** (`measure.tcl`): the related pin is driven by the kit's
   `normalized_driver_waveform`, delays at the header's 50 % thresholds,
   transitions 20–80 % divided by `slew_derate_from_library`, on the kit's
