@@ -7,7 +7,7 @@
 #	the level of input i in netlist order.
 
 namespace eval ::docap::arcs {
-    namespace export truth function arcs minimise
+    namespace export truth function arcs minimise alters
     variable cache [dict create]
     # a pull of 1 Mohm: leakage of off devices (< 1 nA) moves a driven
     # node by less than 1 mV; a floating node follows the pull.
@@ -96,10 +96,7 @@ proc ::docap::arcs::truthdeck {kit cell} {
     set echo {}
     for {set k 0} {$k < [llength $outs]} {incr k} { append echo " \$&docap_o$k" }
     for {set v 0} {$v < (1 << $n)} {incr v} {
-        for {set i 0} {$i < $n} {incr i} {
-            set bit [expr {($v >> ($n-1-$i)) & 1}]
-            lappend body "alter VIN_[lindex $ins $i] = [expr {$bit ? $vdd : 0.0}]"
-        }
+        lappend body {*}[alters $ins $v $vdd]
         foreach pv [list 0.0 $vdd] tag {lo hi} {
             lappend body "alter VPULL = $pv" "op" {*}$lets "echo \"DOCAP t${v}_$tag$echo\""
         }
@@ -110,6 +107,28 @@ proc ::docap::arcs::truthdeck {kit cell} {
     dict set map PULLS [join $pulls \n]
     dict set map BODY [join $body \n]
     return [::docap::deck::fill truth $map]
+}
+
+# docap::arcs::alters --
+#
+#	The control lines that set the input sources VIN_<pin> to a vector.
+#
+# Arguments:
+#	ins	input pins (bit n-1-i is ins[i])
+#	v	vector index
+#	vdd	the high level
+#
+# Results:
+#	A list of "alter" lines.
+
+proc ::docap::arcs::alters {ins v vdd} {
+    set n [llength $ins]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set bit [expr {($v >> ($n-1-$i)) & 1}]
+        lappend out "alter VIN_[lindex $ins $i] = [expr {$bit ? $vdd : 0.0}]"
+    }
+    return $out
 }
 
 # docap::arcs::VectorText --

@@ -275,10 +275,7 @@ proc ::docap::topology::holddeck {kit cell loops level} {
     }
     set body {}
     for {set v 0} {$v < (1 << $n)} {incr v} {
-        for {set i 0} {$i < $n} {incr i} {
-            set bit [expr {($v >> ($n-1-$i)) & 1}]
-            lappend body "alter VIN_[lindex $ins $i] = [expr {$bit ? $vdd : 0.0}]"
-        }
+        lappend body {*}[::docap::arcs::alters $ins $v $vdd]
         lappend body "tran [expr {$settle / 200.0}] $settle" {*}$lets \
             "echo \"DOCAP h$v$echo\"" "destroy all"
     }
