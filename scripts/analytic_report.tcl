@@ -23,10 +23,13 @@ append md "## Kurnaz et al., worked example\n\n"
 append md "| quantity | ours | paper |\n|---|---:|---:|\n"
 append md "| arctanh(1/sqrt 2) | [format %.4f [dict get $ex const]] | 0.8814 |\n"
 append md "| tau_PLH, C = 274.223 fF, beta = 737.389 uA/V2, I = 50 uA | [format %.4f [expr {[dict get $ex tplh]*1e9}]] ns | 1.26 ns |\n"
-append md "| tau_PLH with r_o = 100 kohm (eqs. 13-16) | [format %.4f [expr {[dict get $ex tplh_ro]*1e9}]] ns | 1.4 ns |\n"
+set rc [dict get $ex ro_criteria]
+append md "| tau_PLH with r_o = 100 kohm, eq. 15/16 as coded: transistor current with the leak through r_o, beta(v-VT)^2 + v/r_o, reaches I/2 | [format %.4f [expr {[dict get $rc output]*1e9}]] ns | 1.4 ns |\n"
+append md "| the same, square-law current beta(v-VT)^2 at half its final value | [format %.4f [expr {[dict get $rc sqlaw_final]*1e9}]] ns | 1.4 ns |\n"
+append md "| the same, square-law current beta(v-VT)^2 at I/2 | [format %.4f [expr {[dict get $rc sqlaw_I]*1e9}]] ns | 1.4 ns |\n"
 append md "| C of eq. 17: 3x64.22 + 14.11 + 7x9.6 fF | [format %.3f [expr {[dict get $cs sum]*1e15}]] fF | [format %.3f [expr {[dict get $cs stated]*1e15}]] fF (stated) |\n\n"
 append md "The printed components sum to [format %.3f [expr {[dict get $cs sum]*1e15}]] fF, [format %.3f [expr {[dict get $cs gap]*1e15}]] fF short of the stated total. "
-append md "Our r_o result solves eq. 13 in real form with the condition of eq. 16 (capacitor current I/2); the printed eq. 15 (ArcTan of imaginary arguments) does not reproduce 1.4 ns under either reading we tried; we report, not gate, the difference.\n\n"
+append md "The r_o rows solve eq. 13 (C dv/dt = I - beta(v-VT)^2 - v/r_o, v(0) = VT) in real form; they differ only in what \"half\" means. Eq. 15/16 as printed and coded counts the leak through r_o as output current and gives [format %.3f [expr {[dict get $rc output]*1e9}]] ns; the paper's 1.4 ns lies between the two square-law-current criteria ([format %.3f [expr {[dict get $rc sqlaw_final]*1e9}]] and [format %.3f [expr {[dict get $rc sqlaw_I]*1e9}]] ns) and matches none of the three. Each closed form agrees with an RK4 solution of eq. 13 to 1e-3 (`tests/analytic.test`, analytic-1.4 and 1.5).\n\n"
 # fitted n
 lassign [docap::analytic::fitted_n $k] n rms rel
 append md "## idsat: n fitted to our own runs\n\ntpd = CL*Vdd/n*(1/Idsatn + 1/Idsatp), least squares over our transient delays of inv_1 at every grid load: **n = [format %.3f $n]** (rms residual [format %.2f [expr {$rms*1e12}]] ps, relative rms [format %.1f [expr {100*$rel}]] %); the paper's n = 3.7 is only compared.\n\n"

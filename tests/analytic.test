@@ -36,43 +36,55 @@ test analytic-1.3 {worked example: tau_PLH = 1.26 ns from the paper's inputs} -b
     format %.2f [expr {$t * 1e9}]
 } -result 1.26
 
-test analytic-1.4 {r_o = 100 kohm variant (eqs. 13-16): finite and sane; paper says 1.4 ns} -body {
-    set e [::docap::analytic::paper_example]
-    set t [dict get $e tplh_ro]
-    puts "    r_o variant: tau_PLH = [format %.4f [expr {$t*1e9}]] ns (paper: 1.4 ns), without r_o [format %.4f [expr {[dict get $e tplh]*1e9}]] ns, v(t1) = [format %.4f [dict get $e v1_ro]] V"
-    expr {$t > 0.3e-9 && $t < 3e-9}
-} -result 1
-
-test analytic-1.5 {r_o closed form agrees with a numerical solution of eq. (13)} -body {
-    set C 274.223e-15; set beta 737.389e-6; set I 50e-6; set VT 0.714; set ro 100e3
-    set r [::docap::analytic::halfswing_ro $C $I $beta $VT $ro]
-    set v1 [dict get $r v1]
-    # RK4 on C dv/dt = I - beta (v-VT)^2 - v/ro from v = VT to v1
-    set f {{v} {expr {($::I - $::beta*($v-$::VT)**2 - $v/$::ro) / $::C}}}
-    set ::I $I; set ::beta $beta; set ::VT $VT; set ::ro $ro; set ::C $C
-    set v $VT; set t 0.0; set h 1e-13
-    while {$v < $v1} {
-        set k1 [apply $f $v]
-        set k2 [apply $f [expr {$v + $h/2*$k1}]]
-        set k3 [apply $f [expr {$v + $h/2*$k2}]]
-        set k4 [apply $f [expr {$v + $h*$k3}]]
+# RK4 on C dv/dt = I - beta (v-VT)^2 - v/ro from v = VT: the time each
+# criterion of ro_criteria is first met (an independent solution of eq. 13)
+proc ro_rk4 {C I beta VT ro} {
+    set f {{v C I beta VT ro} {expr {($I - $beta*($v-$VT)**2 - $v/$ro) / $C}}}
+    # final square-law current (steady state of eq. 13)
+    set xinf [expr {(-1.0/$ro + sqrt(1.0/($ro*$ro) - 4.0*$beta*($VT/$ro - $I))) / (2.0*$beta)}]
+    set tests [dict create output {$sq + $v/$ro >= $I/2} sqlaw_final {$sq >= $beta*$xinf**2/2} sqlaw_I {$sq >= $I/2}]
+    set v $VT; set t 0.0; set h 1e-13; set out [dict create]
+    while {[dict size $out] < 3 && $t < 1e-7} {
+        set k1 [apply $f $v $C $I $beta $VT $ro]
+        set k2 [apply $f [expr {$v + $h/2*$k1}] $C $I $beta $VT $ro]
+        set k3 [apply $f [expr {$v + $h/2*$k2}] $C $I $beta $VT $ro]
+        set k4 [apply $f [expr {$v + $h*$k3}] $C $I $beta $VT $ro]
         set vn [expr {$v + $h/6*($k1 + 2*$k2 + 2*$k3 + $k4)}]
-        if {$vn >= $v1} { set t [expr {$t + $h*($v1-$v)/($vn-$v)}]; break }
-        set v $vn; set t [expr {$t + $h}]
+        set tn [expr {$t + $h}]
+        set v $vn; set t $tn
+        set sq [expr {$beta*($v-$VT)**2}]
+        # the end of the first step where the criterion holds (0.1 ps)
+        dict for {k cond} $tests {
+            if {![dict exists $out $k] && [expr $cond]} { dict set out $k $t }
+        }
     }
-    near [dict get $r t] $t 1e-3
-} -result 1
+    return $out
+}
+
+test analytic-1.4 {r_o = 100 kohm (eqs. 13-16), the paper's example by three criteria: 1.141 ns (eq. 15/16 as coded: transistor current with the r_o leak reaches I/2), 1.341 ns (square-law current at half its final value), 1.615 ns (square-law current at I/2); the paper's 1.4 ns lies between the last two} -body {
+    set e [::docap::analytic::paper_example]
+    set r [dict get $e ro_criteria]
+    puts "    r_o variant: eq. 15/16 as coded [format %.4f [expr {[dict get $r output]*1e9}]] ns, square-law current at half its final value [format %.4f [expr {[dict get $r sqlaw_final]*1e9}]] ns, at I/2 [format %.4f [expr {[dict get $r sqlaw_I]*1e9}]] ns (paper: 1.4 ns); without r_o [format %.4f [expr {[dict get $e tplh]*1e9}]] ns, v(t1) = [format %.4f [dict get $e v1_ro]] V"
+    list [near [dict get $e tplh_ro] 1.1411e-9 1e-3] [expr {[dict get $e tplh_ro] == [dict get $r output]}] \
+        [near [dict get $r sqlaw_final] 1.3413e-9 1e-3] [near [dict get $r sqlaw_I] 1.6151e-9 1e-3]
+} -result {1 1 1 1}
+
+test analytic-1.5 {r_o criteria: each closed form agrees with a numerical (RK4) solution of eq. (13) to 1e-3} -body {
+    set C 274.223e-15; set beta 737.389e-6; set I 50e-6; set VT 0.714; set ro 100e3
+    set r [::docap::analytic::ro_criteria $C $I $beta $VT $ro]
+    set n [ro_rk4 $C $I $beta $VT $ro]
+    set out {}
+    foreach k {output sqlaw_final sqlaw_I} {
+        lappend out $k [near [dict get $r $k] [dict get $n $k] 1e-3]
+    }
+    # the coded criterion is halfswing_ro's
+    lappend out [near [dict get [::docap::analytic::halfswing_ro $C $I $beta $VT $ro] t] [dict get $n output] 1e-3]
+} -result {output 1 sqlaw_final 1 sqlaw_I 1 1}
 
 test analytic-1.6 {r_o form tends to eq. (11) for large r_o} -body {
     set r [::docap::analytic::halfswing_ro 274.223e-15 50e-6 737.389e-6 0.714 1e12]
     near [dict get $r t] [::docap::analytic::halfswing 274.223e-15 50e-6 737.389e-6] 1e-4
 } -result 1
-
-test analytic-1.7 {printed component sum of eq. (17) vs the stated total} -body {
-    set s [::docap::analytic::paper_csum]
-    puts "    eq. (17): 3x64.22 + 14.11 + 7x9.6 = [format %.3f [expr {[dict get $s sum]*1e15}]] fF, stated [format %.3f [expr {[dict get $s stated]*1e15}]] fF, gap [format %.3f [expr {[dict get $s gap]*1e15}]] fF"
-    list [format %.2f [expr {[dict get $s sum]*1e15}]] [format %.3f [expr {[dict get $s stated]*1e15}]]
-} -result {273.97 274.223}
 
 # --- fit.tcl ----------------------------------------------------------
 

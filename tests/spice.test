@@ -115,13 +115,19 @@ test spice-7.0 {step control: default step within 0.5 % of a 0.2 ps step} -body 
     expr {$e <= 0.005}
 } -result 1
 
-test spice-8.0 {pincap mux2i_1 S: held, switching and Miller parts} -body {
+# The held capacitance (side inputs such that the pin moves no output) is
+# checked against an independent value: the closed form of the overlap
+# method from the model cards ngspice evaluates (gate plus overlaps; an
+# input pin of the hd library has no diffusion), not against the
+# transient's own switching - held difference.
+test spice-8.0 {pincap mux2i_1 S: held capacitance from the transient charge within 5 % of the model-card closed form} -body {
     kit_tt
-    set r [docap::pincap mux2i_1 S -edge rise -method spice]
-    set d [dict get $r spice rise]
-    list [expr {[dict get $d held] > 0}] [expr {[dict get $d switching] > 0}] \
-        [expr {abs([dict get $d miller] - ([dict get $d switching] - [dict get $d held])) < 1e-12}]
-} -result {1 1 1}
+    set r [docap::pincap mux2i_1 S -edge rise -method {spice overlap} -print 0]
+    set s [dict get $r spice rise held]; set o [dict get $r overlap rise held]
+    set e [expr {abs($o - $s) / $s}]
+    puts "  mux2i_1 S held: spice [format %.4f [expr {$s*1e3}]] fF, overlap closed form [format %.4f [expr {$o*1e3}]] fF, [format %.2f [expr {100*$e}]] %"
+    docap::gaps::judge spice-8.0:held-vs-closed-form [expr {$e <= 0.05}] [format "%.2f %%" [expr {100*$e}]]
+} -result met
 
 removeDirectory liberty
 cleanupTests

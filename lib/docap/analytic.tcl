@@ -29,7 +29,7 @@
 
 namespace eval ::docap::analytic {
     namespace export modelcards pincap delay idsat calibrate spicedelay view fitted_n \
-        halfswing halfswing_ro paper_example paper_csum stages nodecap
+        halfswing halfswing_ro ro_criteria paper_example paper_csum stages nodecap
     # permittivity of vacuum, F/m (a physical constant, not a model
     # parameter)
     variable eps0 8.8541878128e-12
@@ -124,8 +124,50 @@ proc ::docap::analytic::halfswing_ro {C I beta VT ro {f 0.5}} {
         return [dict create t 0.0 v1 $VT D $D]
     }
     set x [expr {(-1.0/$ro + sqrt(1.0/($ro*$ro) - 4.0*$beta*$c0)) / (2.0*$beta)}]
-    set t [expr {2.0*$C*$ro/$sD * ([Atanh [expr {(1.0 + 2.0*$ro*$beta*$x)/$sD}]] - [Atanh [expr {1.0/$sD}]])}]
-    return [dict create t $t v1 [expr {$VT + $x}] D $D]
+    return [dict create t [RoTime $C $beta $ro $D $x] v1 [expr {$VT + $x}] D $D]
+}
+
+# docap::analytic::RoTime --
+#
+#	Time for the node of eq. (13) to rise from VT to VT + x (x below its
+#	final value): the real form of eq. (15) given D.
+
+proc ::docap::analytic::RoTime {C beta ro D x} {
+    set sD [expr {sqrt($D)}]
+    return [expr {2.0*$C*$ro/$sD * ([Atanh [expr {(1.0 + 2.0*$ro*$beta*$x)/$sD}]] - [Atanh [expr {1.0/$sD}]])}]
+}
+
+# docap::analytic::ro_criteria --
+#
+#	The half-swing time of the r_o variant (eq. 13, v(0) = VT) by three
+#	criteria, each a different reading of "the output current reaches
+#	half" (the paper states 1.4 ns for its example and does not say which):
+#	  output	the transistor current counted with the leak through
+#			r_o, beta*(v-VT)^2 + v/ro, reaches I/2: eqs. (15)-(16)
+#			as coded in halfswing_ro
+#	  sqlaw_final	the square-law current beta*(v-VT)^2 reaches half of
+#			its final value (the node's steady state, where
+#			beta*x^2 + (VT+x)/ro = I)
+#	  sqlaw_I	the square-law current reaches I/2
+#
+# Arguments:
+#	C I beta VT ro	as in halfswing_ro, SI units
+#
+# Results:
+#	dict: output, sqlaw_final, sqlaw_I (s each), xinf (the final v - VT).
+
+proc ::docap::analytic::ro_criteria {C I beta VT ro} {
+    set r [halfswing_ro $C $I $beta $VT $ro]
+    set D [dict get $r D]
+    # final: beta x^2 + x/ro + VT/ro - I = 0
+    set xinf [expr {(-1.0/$ro + sqrt(1.0/($ro*$ro) - 4.0*$beta*($VT/$ro - $I))) / (2.0*$beta)}]
+    set xf [expr {$xinf / sqrt(2.0)}]
+    set xi [expr {sqrt($I / (2.0*$beta))}]
+    if {$xi >= $xinf} {
+        return -code error "docap::analytic::ro_criteria: the square-law current never reaches I/2 (final [expr {$beta*$xinf*$xinf}] A, I = $I A)"
+    }
+    return [dict create output [dict get $r t] sqlaw_final [RoTime $C $beta $ro $D $xf] \
+        sqlaw_I [RoTime $C $beta $ro $D $xi] xinf $xinf]
 }
 
 # docap::analytic::paper_example --
@@ -136,13 +178,15 @@ proc ::docap::analytic::halfswing_ro {C I beta VT ro {f 0.5}} {
 #
 # Results:
 #	dict: tplh (eq. 12, s; paper 1.26 ns), tplh_ro (eqs. 15-16, s; paper
-#	1.4 ns), v1_ro, const (arctanh(1/sqrt 2)).
+#	1.4 ns), v1_ro, const (arctanh(1/sqrt 2)), ro_criteria (see
+#	ro_criteria: 1.141, 1.341 and 1.615 ns, which bracket the paper's 1.4).
 
 proc ::docap::analytic::paper_example {} {
     set C 274.223e-15; set beta 737.389e-6; set I 50e-6; set VT 0.714; set ro 100e3
     set r [halfswing_ro $C $I $beta $VT $ro]
     return [dict create tplh [halfswing $C $I $beta] tplh_ro [dict get $r t] \
-        v1_ro [dict get $r v1] const [Atanh [expr {1.0/sqrt(2.0)}]]]
+        v1_ro [dict get $r v1] const [Atanh [expr {1.0/sqrt(2.0)}]] \
+        ro_criteria [ro_criteria $C $I $beta $VT $ro]]
 }
 
 # docap::analytic::paper_csum --
