@@ -16,7 +16,12 @@ if {[info commands ::docap::compare::run] eq ""} {
     source [file join $repo lib docap compare.tcl]
 }
 
-testConstraint kit [file exists /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib]
+# the kit as docap finds it ($PDK_ROOT, default /opt/pdk): a kit that
+# cannot be opened skips these tests, which tests/all.tcl counts as a
+# failure unless GAPS.md lists the skip
+set kiterr ""
+testConstraint kit [expr {![catch {::docap::kit::open {pdk sky130A lib sky130_fd_sc_hd corner tt netlist spice pdk_root "" temp "" vdd ""}} kiterr]}]
+if {![testConstraint kit]} { puts "compare.test: no kit: $kiterr" }
 testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 
 set ::env(DOCAP_QUIET) 1
