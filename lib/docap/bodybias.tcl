@@ -88,7 +88,8 @@ proc ::docap::bodybias::outside {vnb vpb} {
 # Results:
 #	dict: cell pin out slew load (library units) n (fitted) fit (dict of
 #	fitted_n) validity vbm {n V p V} form0 (docap::analytic::delay idsat
-#	at zero bias) points: list, one per bias {vnb vpb}, the zero point
+#	at zero bias) switch {rise dev fall dev} (switching device of each
+#	edge's output stage) points: list, one per bias {vnb vpb}, the zero point
 #	first, of dicts:
 #	  vnb vpb outside (text, "" inside)
 #	  delay {rise s fall s} transition {rise s fall s} tpd (mean, s)
@@ -96,7 +97,7 @@ proc ::docap::bodybias::outside {vnb vpb} {
 #	  vthn vthp (|vth| of the switching device of the fall / rise output
 #	  stage) dvthn dvthp (against the zero point)
 #	  idsat {rise A fall A} (path current of the output stage, as the form
-#	  composes it) lone {geometry-index {id A vth V gds S}}
+#	  composes it) lone {geometry-index {type model id A vth V gds S}}
 #	  form {rise s fall s} tpd_form, ratio (tpd/tpd0), ratio_form,
 #	  error (tpd_form - tpd)/tpd
 #	  deck (transient deck), dcdeck.
@@ -194,7 +195,8 @@ proc ::docap::bodybias::sweep {kit cell pin out args} {
         lappend out_ $p
     }
     return [dict create cell $cell pin $pin out $out slew $slew load $load n $n fit $fit \
-        validity [validity] vbm $vbm form0 $form0 points $out_]
+        validity [validity] vbm $vbm form0 $form0 points $out_ \
+        switch [dict create rise [Switch $model rise] fall [Switch $model fall]]]
 }
 
 # docap::bodybias::Supplies --
@@ -411,7 +413,7 @@ proc ::docap::bodybias::DcDeck {kit cell mc geo vnb vpb} {
 #	Values of a saturation-current deck.
 #
 # Results:
-#	dict: k -> {id vth gds} per geometry index, vbm {type V}.
+#	dict: k -> {type model id vth gds} per geometry index, vbm {type V}.
 
 proc ::docap::bodybias::Dc {geo r} {
     set keys {}
@@ -424,7 +426,7 @@ proc ::docap::bodybias::Dc {geo r} {
         if {$id <= 0 || $gd <= 0} {
             return -code error "docap::bodybias: device [lindex $g 0] w=[lindex $g 1] l=[lindex $g 2] gave Idsat $id A, gds $gd S in deck [dict get $r deck]"
         }
-        dict set res $k [dict create id $id vth $vt gds $gd]
+        dict set res $k [dict create type [lindex $g 3] model [lindex $g 0] id $id vth $vt gds $gd]
         incr k
     }
     set vbm [dict create]
