@@ -46,7 +46,9 @@ foreach r $paths { append md "| [join $r { | }] |\n" }
 append md "\nReproduce: `./run main` (reports in out/reports/path_<view>_<netlist>.txt).\n"
 docap::util::write_atomic [file join [dict get $o reports] paths.md] $md
 # compare each netlist's libraries with the kit; the gates are on the
-# spice view only: median |error| <= 25 % (plain) and <= 10 % (magic)
+# spice view only: median |error| of capacitance, delay and transition
+# <= 25 % (plain) and <= 10 % (magic), each tied to GAPS.md
+# (median/mission/<netlist>/<class>)
 set fail {}
 foreach nl [dict get $o netlists] {
     docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl
@@ -55,7 +57,7 @@ foreach nl [dict get $o netlists] {
     set others [lsearch -all -inline -not [dict get $written $nl] *_spice*.lib]
     if {[catch {docap::compare -libs $spice -hist [file join [dict get $o reports] hist] \
             -report [file join [dict get $o reports] compare_$nl.md] \
-            -gate [dict create cap $bound delay $bound]} err]} {
+            -gate [dict create cap $bound delay $bound slew $bound] -gaps median/mission/$nl} err]} {
         lappend fail $err
     }
     if {[llength $others]} {

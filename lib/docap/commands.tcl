@@ -335,13 +335,14 @@ proc ::docap::write_liberty {args} {
 #
 # Arguments:
 #	-ref shipped -libs {paths} -hist DIR -report FILE
-#	-gate {cap 0.25 delay 0.25} (the default) or none (report only)
+#	-gate {cap 0.25 delay 0.25 slew 0.25} (the default) or none (report only)
+#	-gaps ID (each gated class tied to GAPS.md, see docap::compare::run)
 #
 # Results:
 #	The comparison dict; an error naming the worst arcs when a gate fails.
 
 proc ::docap::compare {args} {
-    set o [util::parseargs docap::compare {ref shipped libs "" hist out/hist report "" gate default} $args]
+    set o [util::parseargs docap::compare {ref shipped libs "" hist out/hist report "" gate default gaps ""} $args]
     if {[dict get $o ref] ne "shipped"} {
         return -code error "docap::compare: unknown reference \"[dict get $o ref]\", must be shipped"
     }
@@ -350,7 +351,8 @@ proc ::docap::compare {args} {
     if {![llength $libs]} { return -code error "docap::compare: no library given (-libs)" }
     set extra {}
     if {[dict get $o report] ne ""} { lappend extra -report [dict get $o report] }
-    # -gate default: median cap and delay within 25 %; -gate none: report only
+    if {[dict get $o gaps] ne ""} { lappend extra -gaps [dict get $o gaps] }
+    # -gate default: median cap, delay and slew within 25 %; -gate none: report only
     switch -- [dict get $o gate] {
         none { lappend extra -gate {} }
     }

@@ -39,17 +39,22 @@ namespace eval ::docap::compare {
 #	libpaths	list of written Liberty files
 #	histdir	folder for the histogram data, scripts and PNGs
 #	args	-gate dict class -> max median |err| (a fraction, default
-#		{cap 0.25 delay 0.25}; slew may be gated too but is not by
-#		default), -report path for the Markdown report
+#		{cap 0.25 delay 0.25 slew 0.25}), -report path for the
+#		Markdown report, -gaps ID (tie each gated class to GAPS.md:
+#		the figure ID/class, or ID/library/class when several files
+#		are compared, is judged by docap::gaps::judge; a miss the list
+#		holds is not a failure, a miss it lacks or a row whose figure
+#		is met is)
 #
 # Results:
 #	A dict: libs (library name -> statistics, see LibStats), pass (0/1),
-#	failures (list of messages), report (the Markdown text).
+#	failures (list of messages), listed (the misses GAPS.md holds, as
+#	messages), report (the Markdown text).
 
 proc ::docap::compare::run {refpath libpaths histdir args} {
     variable classes
     set opts [::docap::util::parseargs docap::compare::run \
-        {gate {cap 0.25 delay 0.25} report ""} $args]
+        {gate {cap 0.25 delay 0.25 slew 0.25} report "" gaps ""} $args]
     set gate [dict get $opts gate]
     if {[catch {dict size $gate}]} {
         return -code error "docap::compare: bad -gate \"$gate\", must be a dict class -> bound"
@@ -74,6 +79,7 @@ proc ::docap::compare::run {refpath libpaths histdir args} {
     file mkdir $histdir
     set libs [dict create]
     set failures {}
+    set listed {}
     foreach path $libpaths {
         set c [collect $refpath $path]
         set name [dict get $c library]
@@ -96,22 +102,33 @@ proc ::docap::compare::run {refpath libpaths histdir args} {
         dict for {cl bound} $gate {
             set cs [dict get $s classes $cl]
             if {[dict get $cs count] == 0} {
-                lappend failures "$name: $cl: no values compared (gate [Pct $bound])"
-                continue
-            }
-            set med [dict get $cs median]
-            if {$med > $bound} {
+                set msg "$name: $cl: no values compared (gate [Pct $bound])"
+                set met 0
+            } else {
+                set med [dict get $cs median]
+                set met [expr {$med <= $bound}]
                 set worst [lmap a [dict get $cs worst_arcs] {
                     format "%s (median %s, %d entries)" [dict get $a arc] \
                         [Pct [dict get $a median]] [dict get $a count]
                 }]
-                lappend failures "$name: $cl median |err| [Pct $med] exceeds bound [Pct $bound]; worst arcs: [join $worst {; }]"
+                set msg "$name: $cl median |err| [Pct $med] exceeds bound [Pct $bound]; worst arcs: [join $worst {; }]"
+            }
+            if {[dict get $opts gaps] ne ""} {
+                set id [expr {[llength $libpaths] > 1 ? "[dict get $opts gaps]/$name/$cl" : "[dict get $opts gaps]/$cl"}]
+                set m [expr {$met ? "median [Pct $med] <= [Pct $bound]" : $msg}]
+                if {[catch {::docap::gaps::judge $id $met $m} v]} {
+                    lappend failures $v
+                } elseif {$v eq "listed"} {
+                    lappend listed "$msg (GAPS.md: $id)"
+                }
+            } elseif {!$met} {
+                lappend failures $msg
             }
         }
         dict set libs $name $s
     }
     set result [dict create libs $libs pass [expr {[llength $failures] == 0}] \
-        failures $failures]
+        failures $failures listed $listed]
     set md [Report $refpath $result $gate]
     dict set result report $md
     if {[dict get $opts report] ne ""} {
@@ -450,7 +467,8 @@ proc ::docap::compare::Report {refpath r gate} {
     lappend L "Gates (max median |err|): [join [lmap {c b} $gate {format "%s %s" $c [Pct $b]}] {, }].\
         Result: **[expr {[dict get $r pass] ? "PASS" : "FAIL"}]**" ""
     foreach m [dict get $r failures] { lappend L "- FAIL: $m" }
-    if {[llength [dict get $r failures]]} { lappend L "" }
+    foreach m [dict get $r listed] { lappend L "- not met, listed in GAPS.md: $m" }
+    if {[llength [dict get $r failures]] || [llength [dict get $r listed]]} { lappend L "" }
     dict for {lib s} [dict get $r libs] {
         lappend L "## $lib" "" "File: `[dict get $s path]`" ""
         set sk [dict get $s skips]
