@@ -55,6 +55,23 @@ proc pointat {r vnb vpb} {
     error "no point at VNB $vnb, VPB $vpb"
 }
 
+# the sweep table of one well: n (VNB, the pull-down, tphl) or p (VPB,
+# the pull-up, tplh)
+proc sweeptable {r w} {
+    lassign [expr {$w eq "n" ? {vnb vpb fall VNB-VGND %.2f tphl Vth} : {vpb vnb rise VPB-VPWR %+.2f tplh abs(Vth)}}] \
+        key other e bias bfmt edge vname
+    set md "| $bias (V) | $vname (V) | dVth (V) | Idsat (mA) | $edge ngspice (ps) | tpd ngspice (ps) | $edge form (ps) | tpd form (ps) | error of form | tpd/tpd0 ngspice | tpd/tpd0 form |\n"
+    append md "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n"
+    foreach p [dict get $r points] {
+        if {[dict get $p $other] != 0} continue
+        append md [format "| $bfmt | %.4f | %+.4f | %.4f | %s | %s | %s | %s | %s %% | %.4f | %.4f |\n" \
+            [dict get $p $key] [dict get $p vth$w] [dict get $p dvth$w] [expr {[dict get $p idsat $e]*1e3}] \
+            [ps [dict get $p delay $e]] [ps [dict get $p tpd]] [ps [dict get $p form $e]] [ps [dict get $p tpd_form]] \
+            [pct [dict get $p error]] [dict get $p ratio] [dict get $p ratio_form]]
+    }
+    return $md
+}
+
 set r0 [dict get $res [lindex $cells 0]]
 set val [dict get $r0 validity]
 set md "# Body bias: Ryeo's threshold-shift claim against ngspice\n\n"
@@ -89,15 +106,7 @@ foreach c $cells {
     set sw [dict get $r switch fall]
     append md "### $c A->Y\n\n"
     append md "slew [dict get $r slew] ns, load [dict get $r load] pF; Vth of $sw (the switching NMOS of the pull-down); Idsat of the pull-down path.\n\n"
-    append md "| VNB-VGND (V) | Vth (V) | dVth (V) | Idsat (mA) | tphl ngspice (ps) | tpd ngspice (ps) | tphl form (ps) | tpd form (ps) | error of form | tpd/tpd0 ngspice | tpd/tpd0 form |\n"
-    append md "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n"
-    foreach p [dict get $r points] {
-        if {[dict get $p vpb] != 0} continue
-        append md [format "| %.2f | %.4f | %+.4f | %.4f | %s | %s | %s | %s | %s %% | %.4f | %.4f |\n" \
-            [dict get $p vnb] [dict get $p vthn] [dict get $p dvthn] [expr {[dict get $p idsat fall]*1e3}] \
-            [ps [dict get $p delay fall]] [ps [dict get $p tpd]] [ps [dict get $p form fall]] [ps [dict get $p tpd_form]] \
-            [pct [dict get $p error]] [dict get $p ratio] [dict get $p ratio_form]]
-    }
+    append md [sweeptable $r n]
     set z [dict get $zero $c]
     set e0r [expr {([dict get $p0 delay rise] / $ts - [dict get $z cell_rise]) / [dict get $z cell_rise]}]
     set e0f [expr {([dict get $p0 delay fall] / $ts - [dict get $z cell_fall]) / [dict get $z cell_fall]}]
@@ -108,7 +117,7 @@ foreach c $cells {
         set p1 [pointat $r -1.8 0.0]
         append md "nand2_1 has two NMOS in series (X3 gate A at the output, X2 gate B at VGND); their Vth at the final vector, 0 V and -1.8 V: "
         append md [join [lmap d {X3 X2} {format "%s %.4f / %.4f V" $d [dict get $p0 vth fall $d] [dict get $p1 vth fall $d]}] ", "]
-        append md " (both sources sit near VGND once the output is low; during the edge the stacked X3's source rises, which the DC Vth does not show and the delay does).\n\n"
+        append md " (both sources sit near VGND once the output is low; during the edge the stacked X3's source rises, which this DC Vth does not capture).\n\n"
     }
     set p1 [pointat $r -1.8 0.0]
     lappend summary [list $c [dict get $p1 dvthn] [dict get $p1 ratio] [dict get $p1 ratio_form] \
@@ -122,15 +131,7 @@ append md "VNB on VGND; Vth of the switching PMOS of the pull-up, Idsat of the p
 foreach c $cells {
     set r [dict get $res $c]
     append md "### $c A->Y, VPB\n\n"
-    append md "| VPB-VPWR (V) | abs(Vth) (V) | dVth (V) | Idsat (mA) | tplh ngspice (ps) | tpd ngspice (ps) | tplh form (ps) | tpd form (ps) | error of form | tpd/tpd0 ngspice | tpd/tpd0 form |\n"
-    append md "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n"
-    foreach p [dict get $r points] {
-        if {[dict get $p vnb] != 0} continue
-        append md [format "| %+.2f | %.4f | %+.4f | %.4f | %s | %s | %s | %s | %s %% | %.4f | %.4f |\n" \
-            [dict get $p vpb] [dict get $p vthp] [dict get $p dvthp] [expr {[dict get $p idsat rise]*1e3}] \
-            [ps [dict get $p delay rise]] [ps [dict get $p tpd]] [ps [dict get $p form rise]] [ps [dict get $p tpd_form]] \
-            [pct [dict get $p error]] [dict get $p ratio] [dict get $p ratio_form]]
-    }
+    append md [sweeptable $r p]
     append md "\n"
 }
 

@@ -65,7 +65,7 @@ slew 0.122474 ns, load 0.00912787 pF; Vth of X3 (the switching NMOS of the pull-
 
 Bias 0 against the spice view at the same point (`docap::delay nand2_1 A Y -method spice -slew 0.122474 -load 0.00912787`): cell_rise 0.0000%, cell_fall 0.0000%. tplh moves from 136.45 ps to 136.35 ps at -1.8 V (the pull-up devices do not see VNB).
 
-nand2_1 has two NMOS in series (X3 gate A at the output, X2 gate B at VGND); their Vth at the final vector, 0 V and -1.8 V: X3 0.7660 / 0.9617 V, X2 0.7660 / 0.9617 V (both sources sit near VGND once the output is low; during the edge the stacked X3's source rises, which the DC Vth does not show and the delay does).
+nand2_1 has two NMOS in series (X3 gate A at the output, X2 gate B at VGND); their Vth at the final vector, 0 V and -1.8 V: X3 0.7660 / 0.9617 V, X2 0.7660 / 0.9617 V (both sources sit near VGND once the output is low; during the edge the stacked X3's source rises, which this DC Vth does not capture).
 
 ## PMOS bulk (VPB) sweep
 
