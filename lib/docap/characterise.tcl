@@ -40,8 +40,10 @@ proc ::docap::characterise::area {kit cell} {
 # Arguments:
 #	kit	kit dict
 #	cells	full cell names
-#	grid	kit (the kit's index_1/index_2) or dense (docap::kit::dense:
-#		the geometric midpoint of every interval added)
+#	grid	kit (the kit's index_1/index_2), dense (docap::kit::dense:
+#		the geometric midpoint of every interval added) or auto
+#		(docap::grid::auto: the kit's grid refined until fresh runs at
+#		the centre of every cell meet the lookup within 5 %)
 #
 # Results:
 #	dict cell -> dict: area, inputs (pin -> {capacitance rise_capacitance
@@ -56,9 +58,10 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
     variable capload_index
     variable capkind
     variable capwindow
-    if {$grid ni {kit dense}} {
-        return -code error "docap::characterise: unknown grid \"$grid\", must be kit or dense"
+    if {$grid ni {kit dense auto}} {
+        return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense or auto"
     }
+    if {$grid eq "auto"} { return [::docap::grid::auto $kit [cells $kit $cells kit]] }
     # truth tables of all cells in one pool round
     Truths $kit $cells
     set jobs {}; set jobref {}

@@ -26,6 +26,20 @@ proc ::docap::kit {args} {
     if {![string is integer -strict [dict get $o jobs]] || [dict get $o jobs] < 0} {
         return -code error "docap::kit: -jobs must be a whole number, got \"[dict get $o jobs]\""
     }
+    foreach {key what} {temp "a temperature in degrees C" vdd "a supply voltage in volts"} {
+        set v [dict get $o $key]
+        if {$v ne "" && ![string is double -strict $v]} {
+            return -code error "docap::kit: -$key must be $what, got \"$v\""
+        }
+    }
+    set v [dict get $o vdd]
+    if {$v ne "" && ($v <= 0 || $v > 5)} {
+        return -code error "docap::kit: -vdd must be a supply voltage above 0 V and at most 5 V, got \"$v\""
+    }
+    set v [dict get $o temp]
+    if {$v ne "" && ($v < -273.15 || $v > 400)} {
+        return -code error "docap::kit: -temp must be a temperature from -273.15 to 400 degrees C, got \"$v\""
+    }
     set ngspice::jobs [dict get $o jobs]
     return [kit::open $o]
 }
@@ -279,16 +293,18 @@ proc ::docap::bodybias {cell pin out args} {
 #	results are kept for write_liberty.
 #
 # Arguments:
-#	?-cells {...}? ?-grid kit|dense? (dense: docap::kit::dense, the
-#	geometric midpoint of every interval of the kit's grid added)
+#	?-cells {...}? ?-grid kit|dense|auto? (dense: docap::kit::dense, the
+#	geometric midpoint of every interval of the kit's grid added; auto:
+#	docap::grid::auto, the kit's grid refined where fresh runs at a
+#	cell's centre miss its lookup by more than 5 %)
 
 proc ::docap::characterise {args} {
     variable selected
     variable results
     set o [util::parseargs docap::characterise [dict create cells $selected grid kit] $args]
     set grid [dict get $o grid]
-    if {$grid ni {kit dense}} {
-        return -code error "docap::characterise: unknown grid \"$grid\", must be kit or dense"
+    if {$grid ni {kit dense auto}} {
+        return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense or auto"
     }
     set k [kit::current]
     set cells [lmap c [dict get $o cells] {kit::fullname $k $c}]
@@ -309,16 +325,36 @@ proc ::docap::characterise {args} {
 #	-view spice|overlap|junction|sqlaw|idsat -out DIR ?-cells {...}?
 #	?-grid kit|dense? (the grid of the characterisation, see
 #	docap::characterise)
+#	?-corners {...}? several corners at once (all, shipped, extra or a
+#	list of names, see docap::corners::resolve), the current kit's pdk,
+#	lib and netlist, one pool for all; spice view only
 #
 # Results:
-#	The path written.
+#	The path written; with -corners a dict corner -> path.
 
 proc ::docap::write_liberty {args} {
     variable selected
-    set o [util::parseargs docap::write_liberty [dict create view spice out out/lib cells $selected grid kit] $args]
+    set o [util::parseargs docap::write_liberty [dict create view spice out out/lib cells $selected grid kit corners ""] $args]
     set view [dict get $o view]
-    CheckMethods docap::write_liberty $view {spice overlap junction sqlaw idsat}
+    set views {spice overlap junction sqlaw idsat}
+    if {[llength $view] != 1 || $view ni $views} {
+        return -code error "docap::write_liberty: unknown view \"$view\", must be one of [join $views {, }]"
+    }
     set k [kit::current]
+    # the output folder must take a file before any simulation starts
+    CheckWritable docap::write_liberty [dict get $o out]
+    if {[dict get $o corners] ne ""} {
+        if {$view ne "spice"} {
+            return -code error "docap::write_liberty: -corners writes the spice view only, got -view $view"
+        }
+        if {[dict get $o grid] ni {kit dense}} {
+            return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit or dense"
+        }
+        set cells [lmap c [dict get $o cells] {kit::fullname $k $c}]
+        if {![llength $cells]} { return -code error "docap::write_liberty: no cells selected; call docap::cells" }
+        set base [dict filter $k key pdk lib netlist pdk_root]
+        return [corners::write $base [corners::resolve $k [dict get $o corners]] $cells [dict get $o out] [dict get $o grid]]
+    }
     set data [characterise -cells [dict get $o cells] -grid [dict get $o grid]]
     if {$view ne "spice"} {
         set data [analytic::view $k $view $data]
@@ -327,6 +363,21 @@ proc ::docap::write_liberty {args} {
     liberty::write $k $view $data $path
     util::progress "wrote $path"
     return $path
+}
+
+# docap::CheckWritable --
+#
+#	An error naming the folder when a file cannot be written there.
+
+proc ::docap::CheckWritable {cmd dir} {
+    if {[catch {file mkdir $dir} err]} {
+        return -code error "$cmd: cannot create the output folder \"$dir\": $err"
+    }
+    set probe [file join $dir .docap-probe[pid]]
+    if {[catch {close [open $probe w]} err]} {
+        return -code error "$cmd: cannot write into the output folder \"$dir\": $err"
+    }
+    file delete -force $probe
 }
 
 # docap::compare --
@@ -347,6 +398,9 @@ proc ::docap::compare {args} {
         return -code error "docap::compare: unknown reference \"[dict get $o ref]\", must be shipped"
     }
     set k [kit::current]
+    if {[dict get $k liberty_corner] eq ""} {
+        return -code error "docap::compare: corner [dict get $k opcond] has no shipped Liberty, so no tables to compare with (its header is [dict get $k header_corner]'s)"
+    }
     set libs [dict get $o libs]
     if {![llength $libs]} { return -code error "docap::compare: no library given (-libs)" }
     set extra {}

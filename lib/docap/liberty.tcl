@@ -273,7 +273,8 @@ proc ::docap::liberty::write {kit view data path} {
     set name [libname $kit $view]
     set L {}
     lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
-        "   netlist [dict get $kit netlist], models [dict get $kit model_lib] section [dict get $kit model_section]. */" \
+        "   netlist [dict get $kit netlist], models [dict get $kit model_lib] section [dict get $kit model_section]," \
+        "   corner [dict get $kit opcond] ([dict get $kit temp] C, [dict get $kit vdd] V). [HeaderNote $kit] */" \
         "library (\"$name\") \{"
     lappend L "    technology (\"cmos\");" "    delay_model : \"table_lookup\";" \
         "    time_unit : \"[dict get $kit time_unit]\";" \
@@ -304,14 +305,15 @@ proc ::docap::liberty::write {kit view data path} {
     foreach {vn vv} {VPWR 1 VGND 0 VPB 1 VNB 0} {
         lappend L "    voltage_map (\"$vn\", [$F [expr {$vv * $vdd}]]);"
     }
-    # table templates, one per grid
+    # table templates, one per grid, named by the grid itself (a cell's
+    # group does not depend on which other cells are in the library)
     set templates [dict create]
     dict for {cell d} $data {
         dict for {o od} [dict get $d outputs] {
             foreach t [dict get $od timings] {
                 set g [list [dict get $t index_1] [dict get $t index_2]]
                 if {![dict exists $templates $g]} {
-                    dict set templates $g docap_del_[llength [dict get $t index_1]]x[llength [dict get $t index_2]]_[dict size $templates]
+                    dict set templates $g docap_del_[llength [dict get $t index_1]]x[llength [dict get $t index_2]]_[string range [sha2::sha256 -hex $g] 0 7]
                 }
             }
         }
@@ -376,6 +378,26 @@ proc ::docap::liberty::write {kit view data path} {
     lappend L "\}"
     ::docap::util::write_atomic $path "[join $L \n]\n"
     return $path
+}
+
+# docap::liberty::HeaderNote --
+#
+#	Where a written library's header, thresholds, grids and driver
+#	waveform come from: the corner's own shipped Liberty, or for a
+#	corner with none the nearest shipped corner's (docap::kit::nearest).
+#
+# Arguments:
+#	kit	kit dict
+#
+# Results:
+#	A sentence for the file's comment.
+
+proc ::docap::liberty::HeaderNote {kit} {
+    set src [file tail [dict get $kit liberty]]
+    if {[dict exists $kit liberty_corner] && [dict get $kit liberty_corner] eq ""} {
+        return "No shipped Liberty for this corner: header, thresholds, grids and driver waveform from the nearest shipped corner [dict get $kit header_corner] ($src)."
+    }
+    return "Header, thresholds, grids and driver waveform from $src."
 }
 
 # docap::liberty::TimingGroup --

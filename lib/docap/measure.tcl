@@ -260,13 +260,18 @@ proc ::docap::measure::Deck {kit nl points title} {
         set stop {}
         if {[dict get $pt what] eq "delay" || $out ne ""} {
             # stop once the output is past the last threshold measured: 95 %
-            # of its swing (10 % past the 10 %-move point for disable)
+            # of its swing (10 % past the 10 %-move point for disable),
+            # and the input past 95 % of its own: an output that moves
+            # before the input crosses its threshold (a negative delay at
+            # a slow ramp) must not stop the run before the trigger
             switch -glob -- [dict get $pt oedge] {
-                rise - z_to_1 { set stop [list "stop when v($out) > [expr {0.95*$vdd}]"] }
-                fall - z_to_0 { set stop [list "stop when v($out) < [expr {0.05*$vdd}]"] }
-                1_to_z { set stop [list "stop when v($out) < [expr {0.7*$vdd}]"] }
-                0_to_z { set stop [list "stop when v($out) > [expr {0.3*$vdd}]"] }
+                rise - z_to_1 { set sw "v($out) > [expr {0.95*$vdd}]" }
+                fall - z_to_0 { set sw "v($out) < [expr {0.05*$vdd}]" }
+                1_to_z { set sw "v($out) < [expr {0.7*$vdd}]" }
+                0_to_z { set sw "v($out) > [expr {0.3*$vdd}]" }
             }
+            set iw [expr {$dir eq "rise" ? "v($pin) > [expr {0.95*$vdd}]" : "v($pin) < [expr {0.05*$vdd}]"}]
+            set stop [list "stop when $sw when $iw"]
         }
         set init {}
         # a sentinel no measure can give: a failed measure leaves it
@@ -276,12 +281,15 @@ proc ::docap::measure::Deck {kit nl points title} {
             "let dcp_tstop = $tstop" "let dcp_tmax = $tmax" "let dcp_tries = 0" {*}$init \
             "delete all" {*}$stop \
             "while ($cond) and (dcp_tries < $retries)" \
+            "let dcp_tlast = dcp_tstop" \
             "tran \$&dcp_tmax \$&dcp_tstop 0 \$&dcp_tmax" \
             {*}$meas \
             "let dcp_tstop = dcp_tstop * 4" "let dcp_tries = dcp_tries + 1" "end" \
-            "echo \"DOCAP $id[join [lmap n $names {string cat " \$&" $n}] {}]\"" \
+            "echo \"DOCAP $id[join [lmap n $names {string cat " \$&" $n}] {}] \$&dcp_tlast\"" \
             "destroy all"
-        lappend keys [list $id [llength $names]]
+        # the values, then the last tstop tried (a delay beyond the window
+        # that was simulated is not a measurement)
+        lappend keys [list $id [expr {[llength $names] + 1}]]
     }
     set map [::docap::deck::head $kit $nl $title]
     dict set map HEAD [::docap::deck::fill head $map]
@@ -315,8 +323,10 @@ proc ::docap::measure::runpoints {kit points label} {
     variable chunk
     variable deckcost
     set groups [dict create]
+    set points_by_id [dict create]
     foreach pt $points {
         dict lappend groups [list [dict get $pt cell] [dict get $pt pin]] $pt
+        dict set points_by_id [dict get $pt id] $pt
     }
     set decks {}; set keysets {}; set costs {}
     dict for {g pts} $groups {
@@ -367,11 +377,64 @@ proc ::docap::measure::runpoints {kit points label} {
         set bycount [dict create]
         foreach kc $keys { dict lappend bycount [lindex $kc 1] [lindex $kc 0] }
         dict for {c ids} $bycount {
-            set vals [::docap::ngspice::values $r $ids $c]
-            foreach k $ids { dict set out [dict get $names $k] [dict get $vals $k] }
+            if {[catch {::docap::ngspice::values $r $ids $c} vals]} {
+                # name the point: cell, pin, edge, slew and load
+                if {[regexp {of point (p\d+) } $vals -> k]} {
+                    set pt [dict get $points_by_id [dict get $names $k]]
+                    append vals " \[[dict get $pt cell] [dict get $pt pin] [dict get $pt dir], slew [dict get $pt slew], load [dict get $pt load][expr {[dict get $pt out] ne "" ? ", output [dict get $pt out] [dict get $pt oedge]" : ""}]\]"
+                }
+                return -code error $vals
+            }
+            foreach k $ids {
+                set v [dict get $vals $k]
+                Plausible [dict get $r deck] $k [dict get $points_by_id [dict get $names $k]] $v
+                dict set out [dict get $names $k] [lrange $v 0 end-1]
+            }
         }
     }
     return $out
+}
+
+# docap::measure::Plausible --
+#
+#	A measured point must be physically possible: a delay within the
+#	simulated window, a transition above zero, a charge of the sign the
+#	input edge gives it. Anything else is an error naming the deck, the
+#	point and the measure.
+#
+# Arguments:
+#	deck	the deck path
+#	local	the point's id in the deck (p0, p1 ...)
+#	pt	the point dict
+#	v	the echoed values, the last tstop last
+
+proc ::docap::measure::Plausible {deck local pt v} {
+    set tstop [lindex $v end]
+    set where "point $local ([dict get $pt cell] [dict get $pt pin] [dict get $pt dir], slew [dict get $pt slew], load [dict get $pt load]"
+    append where [expr {[dict get $pt out] ne "" ? ", output [dict get $pt out] [dict get $pt oedge])" : ")"}]
+    switch -- [dict get $pt what] {
+        delay {
+            lassign $v d s
+            if {abs($d) >= $tstop} {
+                return -code error "docap: measure dcp_d in deck $deck, $where: delay [format %.4g $d] s beyond the simulated window ([format %.4g $tstop] s)"
+            }
+            if {$s <= 0} {
+                return -code error "docap: measure dcp_s in deck $deck, $where: transition [format %.4g $s] s is not positive"
+            }
+        }
+        charge {
+            lassign $v qr qa
+            # i(V) is positive into the source: a rising ramp delivers
+            # charge (negative), a falling one takes it back
+            set sign [expr {[dict get $pt dir] eq "rise" ? -1 : 1}]
+            if {$sign * $qr <= 0} {
+                return -code error "docap: measure dcp_qr in deck $deck, $where: charge [format %.4g $qr] C gives a capacitance that is not positive"
+            }
+            if {[llength $v] > 3 && abs([lindex $v 2]) >= $tstop} {
+                return -code error "docap: measure dcp_d in deck $deck, $where: delay [format %.4g [lindex $v 2]] s beyond the simulated window"
+            }
+        }
+    }
 }
 
 # docap::measure::Cost --

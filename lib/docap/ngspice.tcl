@@ -14,6 +14,14 @@ namespace eval ::docap::ngspice {
     variable cachedir ""
     # CPU seconds and peak resident set (kB) of the runs this process made
     variable usage [dict create procs 0 cpu 0.0 maxrss 0]
+    # the line every deck echoes last: a log without it is not done
+    variable endmark DOCAP_END
+    variable version ""
+    variable filehash [dict create]
+    variable guard ""
+    variable serial 0
+    variable pids [dict create]
+    variable trapped 0
 }
 
 # docap::ngspice::cachedir --
@@ -64,20 +72,33 @@ proc ::docap::ngspice::binary {} {
 #
 #	Run decks through the pool (or take them from the cache).
 #
+#	Every deck gets `echo "DOCAP_END"` as the last line of its control
+#	block: a log is usable only when it holds that marker, so a run that
+#	crashed, was killed or wrote a truncated log (disk full) never counts
+#	as done, and neither does a cached log truncated later. The cache key
+#	is the sha256 of the deck text with each included file's path
+#	replaced by the sha256 of its content, the cache folder's own path
+#	replaced by a token, and ngspice's version: a moved or copied cache
+#	is reused, a changed model or netlist is not. A run works in a
+#	scratch folder of its own (run.<pid>.<n>) and moves its log into
+#	place by rename, so two docap processes on one cache never see each
+#	other's half-written files.
+#
 # Arguments:
 #	decks	list of deck texts
 #	label	what the decks are, for progress messages
 #
 # Results:
 #	A list, one per deck, of dicts: deck (path), log (path), text (the
-#	log's text), cached (0/1). A run whose ngspice exits non-zero or
-#	reports a fatal error raises an error naming the deck and ngspice's
-#	message.
+#	log's text), cached (0/1). A run whose ngspice fails (exit status,
+#	signal, fatal message, no end marker after one retry) raises an
+#	error naming the deck and the cause.
 
 proc ::docap::ngspice::run {decks {label decks}} {
     variable queue
     variable results
     variable running
+    variable endmark
     set root [cachedir]
     file mkdir $root
     array unset results
@@ -85,22 +106,23 @@ proc ::docap::ngspice::run {decks {label decks}} {
     set out {}
     set i 0
     foreach text $decks {
-        set h [sha2::sha256 -hex $text]
+        set text [Marked $text]
+        set h [Key $text $root]
         set dir [file join $root [string range $h 0 1] $h]
-        set deck [file join $dir deck.sp]
         set log [file join $dir ngspice.log]
         set done [file join $dir done]
-        lappend out [list $deck $log $done]
-        if {![file exists $done]} {
+        set cached [Usable $dir]
+        lappend out [list [file join $dir deck.sp] $log $cached]
+        if {!$cached} {
             file mkdir $dir
-            ::docap::util::write_atomic $deck $text
-            ::docap::util::write_atomic [file join $dir .spiceinit] [::docap::deck::template spiceinit]
-            lappend queue [list $i $dir $deck $log $done]
+            Sweep $dir
+            lappend queue [list $i $dir $text 0]
         }
         incr i
     }
     set total [llength $queue]
     if {$total > 0} {
+        Traps
         set bin [binary]
         set t0 [clock milliseconds]
         set ndone 0
@@ -113,10 +135,13 @@ proc ::docap::ngspice::run {decks {label decks}} {
             }
             vwait ::docap::ngspice::running
             foreach k [array names results] {
-                lassign $results($k) status msg
+                lassign $results($k) status msg job
                 unset results($k)
-                incr ndone
-                if {$status ne "ok"} { lappend failed $msg }
+                switch -- $status {
+                    ok { incr ndone }
+                    retry { lappend queue $job }
+                    default { incr ndone; lappend failed $msg }
+                }
             }
             ::docap::util::progress [format "%s: %d/%d ngspice runs done, %.1f s" \
                 $label $ndone $total [expr {([clock milliseconds]-$t0)/1000.0}]]
@@ -127,71 +152,309 @@ proc ::docap::ngspice::run {decks {label decks}} {
     }
     set res {}
     foreach o $out {
-        lassign $o deck log done
-        set f [open $log]; set t [read $f]; close $f
-        lappend res [dict create deck $deck log $log text $t]
+        lassign $o deck log cached
+        set t [Read $log]
+        if {[string first $endmark $t] < 0} {
+            return -code error "docap: the log of $deck lost its end marker after the run (was the cache changed by another process?)"
+        }
+        lappend res [dict create deck $deck log $log text $t cached $cached]
     }
     return $res
 }
 
+# docap::ngspice::Marked --
+#
+#	The deck with the end marker echoed last in its control block.
+
+proc ::docap::ngspice::Marked {text} {
+    variable endmark
+    set i [string last "\n.endc" $text]
+    if {$i >= 0} {
+        return "[string range $text 0 $i]echo \"$endmark\"[string range $text $i end]"
+    }
+    # no control block: one that echoes the marker, before .end
+    set j [string last "\n.end" $text]
+    if {$j < 0} { set j [string length $text] }
+    return "[string range $text 0 $j].control\necho \"$endmark\"\n.endc[string range $text $j end]"
+}
+
+# docap::ngspice::Key --
+#
+#	The cache key of a deck: sha256 of its text with included files'
+#	paths replaced by their contents' sha256, the cache folder replaced
+#	by a token, and ngspice's version.
+
+proc ::docap::ngspice::Key {text root} {
+    set keytext ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(\s*\.(?:include|inc|lib)\s+)"([^"]+)"(.*)$} $line -> a path b]} {
+            set line "$a\"sha256:[FileHash $path]\"$b"
+        }
+        append keytext $line \n
+    }
+    set keytext [string map [list $root @DOCAP_CACHE@] $keytext]
+    append keytext "* ngspice: [Version]\n"
+    return [sha2::sha256 -hex $keytext]
+}
+
+# docap::ngspice::FileHash --
+#
+#	sha256 of a file's content, memoised by path, size and mtime.
+
+proc ::docap::ngspice::FileHash {path} {
+    variable filehash
+    if {![file readable $path]} {
+        return -code error "docap: a deck includes \"$path\", which cannot be read"
+    }
+    set k [list $path [file size $path] [file mtime $path]]
+    if {![dict exists $filehash $k]} {
+        dict set filehash $k [sha2::sha256 -hex -filename $path]
+    }
+    return [dict get $filehash $k]
+}
+
+# docap::ngspice::Version --
+#
+#	ngspice's version line, part of every cache key. Read once per
+#	binary (path, size, mtime) and kept under the cache, so that a warm
+#	rerun starts no ngspice at all.
+
+proc ::docap::ngspice::Version {} {
+    variable version
+    if {$version ne ""} { return $version }
+    set bin [binary]
+    set id [list [file normalize $bin] [file size $bin] [file mtime $bin]]
+    set memo [file join [cachedir] ngspice-version [sha2::sha256 -hex $id]]
+    if {[file exists $memo]} {
+        set version [string trim [Read $memo]]
+    }
+    if {$version eq ""} {
+        if {[catch {exec $bin --version 2>@1} v]} {
+            return -code error "docap: ngspice ($bin) does not run: $v"
+        }
+        if {![regexp {ngspice-[0-9A-Za-z.+-]+} $v version]} {
+            return -code error "docap: \"$bin --version\" gave no ngspice version: [string range $v 0 200]"
+        }
+        ::docap::util::write_atomic $memo $version\n
+    }
+    return $version
+}
+
+# docap::ngspice::Read --
+#
+#	A file's text ("" when it cannot be read).
+
+proc ::docap::ngspice::Read {path} {
+    if {[catch {open $path} f]} { return "" }
+    set t [read $f]; close $f
+    return $t
+}
+
+# docap::ngspice::Usable --
+#
+#	Whether a cache folder holds a finished run: its done file and a log
+#	that ends with the end marker. A folder with a done file and a log
+#	without it (truncated, emptied) is cleared for a fresh run.
+
+proc ::docap::ngspice::Usable {dir} {
+    variable endmark
+    set done [file join $dir done]
+    if {![file exists $done]} { return 0 }
+    set t [Read [file join $dir ngspice.log]]
+    if {[string first $endmark $t] >= 0 && [Fatal $t] eq ""} { return 1 }
+    file delete -force $done [file join $dir ngspice.log]
+    return 0
+}
+
+# docap::ngspice::Sweep --
+#
+#	Remove scratch folders of runs whose docap process is gone (a run
+#	killed mid-way).
+
+proc ::docap::ngspice::Sweep {dir} {
+    foreach s [glob -nocomplain -directory $dir -type d run.*] {
+        if {[regexp {^run\.(\d+)\.} [file tail $s] -> p] && ![Alive $p]} {
+            file delete -force $s
+        }
+    }
+}
+
+# docap::ngspice::Alive --
+#
+#	Whether a process id names a live process.
+
+proc ::docap::ngspice::Alive {p} {
+    return [expr {$p == [pid] || [file exists /proc/$p]}]
+}
+
 # docap::ngspice::Start --
 #
-#	Launch one ngspice in the deck's folder (where its .spiceinit is).
+#	Launch one ngspice in a scratch folder of the deck's cache folder
+#	(with its .spiceinit). Each process of the chain (shell, time,
+#	ngspice) is started under setpriv --pdeathsig, so that it ends
+#	when its parent does: a docap process killed by any signal leaves
+#	no ngspice running.
 
 proc ::docap::ngspice::Start {bin job} {
     variable launches
     variable running
-    lassign $job i dir deck log done
+    variable serial
+    variable pids
+    lassign $job i dir text tries
+    set scratch [file join $dir run.[pid].[incr serial]]
+    file mkdir $scratch
+    ::docap::util::write_atomic [file join $scratch deck.sp] $text
+    ::docap::util::write_atomic [file join $scratch .spiceinit] [::docap::deck::template spiceinit]
     # /usr/bin/time, where present, records the run's CPU seconds and peak
     # memory beside the log (not part of the deck, so not of its key).
     # The shell stays (no exec) and holds the pipe until ngspice ends: a
     # pipe closed at the start (ngspice's output redirected) would signal
     # end of file at once, and the blocking close in Done would then stall
     # the pool until that run ended.
-    if {[file executable /usr/bin/time]} {
-        set cmd [list sh -c {cd "$1" || exit 1; /usr/bin/time -f "%U %S %M" -o cputime "$2" -b deck.sp >ngspice.log 2>&1; exit $?} docap $dir $bin]
-    } else {
-        set cmd [list sh -c {cd "$1" || exit 1; "$2" -b deck.sp >ngspice.log 2>&1; exit $?} docap $dir $bin]
-    }
+    set guard [Guard]
+    set timer [expr {[file executable /usr/bin/time] ? [list {*}$guard /usr/bin/time -f "%U %S %M" -o cputime] : {}}]
+    set script {cd "$1" || exit 1; shift; "$@" -b deck.sp >ngspice.log 2>&1; exit $?}
+    set cmd [list {*}$guard sh -c $script docap $scratch {*}$timer {*}$guard $bin]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
+    dict set pids $chan [pid $chan]
     incr launches
     incr running
-    fileevent $chan readable [list ::docap::ngspice::Done $chan $job]
+    fileevent $chan readable [list ::docap::ngspice::Done $chan [list $i $dir $text $tries $scratch]]
+}
+
+# docap::ngspice::Guard --
+#
+#	The command prefix that ends a process with its parent (setpriv
+#	--pdeathsig), or nothing where setpriv is missing.
+
+proc ::docap::ngspice::Guard {} {
+    variable guard
+    if {$guard eq ""} {
+        set p [auto_execok setpriv]
+        set guard [expr {$p ne "" ? [list [lindex $p 0] --pdeathsig KILL] : "none"}]
+    }
+    return [expr {$guard eq "none" ? {} : $guard}]
+}
+
+# docap::ngspice::Traps --
+#
+#	On SIGINT or SIGTERM end the ngspice processes this process started
+#	(by their process ids), remove their scratch folders and exit (TclX's
+#	signal trap; without TclX the parent-death guard of Start still ends
+#	them).
+
+proc ::docap::ngspice::Traps {} {
+    variable trapped
+    if {$trapped} return
+    set trapped 1
+    if {[catch {package require Tclx}]} return
+    signal trap {SIGINT SIGTERM} {::docap::ngspice::Interrupted %S}
+}
+
+proc ::docap::ngspice::Interrupted {sig} {
+    variable pids
+    dict for {chan ps} $pids {
+        foreach p $ps { catch {kill KILL $p} }
+    }
+    foreach s [glob -nocomplain -directory [cachedir] -type d */*/run.[pid].*] {
+        catch {file delete -force $s}
+    }
+    ::docap::util::cleanup
+    puts stderr "docap: $sig: ended [dict size $pids] ngspice run(s) and removed their files"
+    exit [expr {$sig eq "SIGINT" ? 130 : 143}]
 }
 
 # docap::ngspice::Done --
 #
-#	An ngspice process ended: check it and record the outcome.
+#	An ngspice process ended: check it, move its log into the cache and
+#	record the outcome (ok, retry once, or fail with the cause).
 
 proc ::docap::ngspice::Done {chan job} {
     variable running
     variable results
+    variable usage
+    variable pids
+    variable endmark
     read $chan
     if {![eof $chan]} return
-    lassign $job i dir deck log done
+    lassign $job i dir text tries scratch
     fconfigure $chan -blocking 1
-    set rc [catch {close $chan} err]
-    set text ""
-    if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
-    set fatal [Fatal $text]
-    variable usage
-    if {[file exists [file join $dir cputime]]} {
-        set f [open [file join $dir cputime]]; set line [lindex [split [string trim [read $f]] \n] end]; close $f
+    set rc [catch {close $chan} err opts]
+    dict unset pids $chan
+    set deck [file join $dir deck.sp]
+    set log [file join $scratch ngspice.log]
+    set t [Read $log]
+    set cpu [file join $scratch cputime]
+    if {[file exists $cpu]} {
+        set line [lindex [split [string trim [Read $cpu]] \n] end]
         if {[scan $line "%f %f %d" u sy rss] == 3} {
             dict incr usage procs
             dict set usage cpu [expr {[dict get $usage cpu] + $u + $sy}]
             dict set usage maxrss [expr {max([dict get $usage maxrss], $rss)}]
         }
     }
-    if {$rc || $fatal ne ""} {
-        if {$fatal eq ""} { set fatal [string trim [join [lrange [split [string trim $text] \n] end-5 end] \n]] }
-        set results($i) [list fail "ngspice failed on $deck: $fatal"]
-    } else {
-        close [open $done w]
-        set results($i) [list ok ""]
+    set fatal [Fatal $t]
+    set cause ""
+    if {$fatal ne ""} {
+        set cause $fatal
+    } elseif {[string first $endmark $t] < 0} {
+        set cause [Cause $rc $opts $t $dir]
+    } elseif {$rc} {
+        set cause "ngspice exited with an error: [string trim $err]"
     }
+    set res [list ok "" {}]
+    if {$cause eq ""} {
+        # into place by rename: a reader sees the whole log or none
+        if {[catch {
+            file rename -force $log [file join $dir ngspice.log]
+            if {[file exists $cpu]} { file rename -force $cpu [file join $dir cputime] }
+            file rename -force [file join $scratch deck.sp] $deck
+            ::docap::util::write_atomic [file join $dir done] ""
+        } e]} {
+            set res [list fail "docap: cannot store the run of $deck: $e"]
+        }
+    } elseif {$fatal eq "" && $tries == 0} {
+        # an unfinished run (crash, kill, disk full) is tried once more
+        ::docap::util::progress "ngspice run of $deck did not finish ($cause): running it again"
+        set res [list retry "" [list $i $dir $text 1]]
+    } else {
+        ::docap::util::write_atomic $deck $text
+        file rename -force $log [file join $dir ngspice.failed.log]
+        set res [list fail "ngspice failed on $deck: $cause (log: [file join $dir ngspice.failed.log])"]
+    }
+    file delete -force $scratch
+    set results($i) $res
     incr running -1
+}
+
+# docap::ngspice::Cause --
+#
+#	Why a run ended without its end marker: the signal or exit status,
+#	an empty log, a full disk under the cache.
+
+proc ::docap::ngspice::Cause {rc opts text dir} {
+    set what {}
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDKILLED { lappend what "ngspice was killed by [lindex $code 2]" }
+            CHILDSTATUS {
+                set st [lindex $code 2]
+                lappend what [expr {$st > 128 ? "ngspice ended by signal [expr {$st - 128}] (exit status $st)" : "ngspice exited with status $st"}]
+            }
+            default { lappend what "ngspice failed: [dict get $opts -errorinfo]" }
+        }
+    }
+    if {[string trim $text] eq ""} {
+        lappend what "its log is empty"
+    } else {
+        lappend what "its log ends before the end marker: [string trim [join [lrange [split [string trim $text] \n] end-2 end] { / }]]"
+    }
+    if {![catch {exec df -Pk $dir} df] && [scan [lindex [split $df \n] end] "%s %d %d %d" - - - avail] == 4 && $avail < 10240} {
+        lappend what "the disk under the cache is full ($avail kB free)"
+    }
+    return [join $what "; "]
 }
 
 # docap::ngspice::Fatal --
@@ -213,6 +476,26 @@ proc ::docap::ngspice::Fatal {text} {
         if {[regexp $re $text m]} { return [string trim $m] }
     }
     return ""
+}
+
+# docap::ngspice::Segment --
+#
+#	The part of a log that belongs to one echoed key: from the line after
+#	the previous DOCAP line to this key's line (the whole log when the
+#	key was never echoed).
+
+proc ::docap::ngspice::Segment {text key} {
+    set lines [split $text \n]
+    set from 0
+    set i 0
+    foreach l $lines {
+        if {[string match "DOCAP $key *" $l] || $l eq "DOCAP $key"} {
+            return [join [lrange $lines $from $i] \n]
+        }
+        if {[string match "DOCAP *" $l]} { set from [expr {$i + 1}] }
+        incr i
+    }
+    return $text
 }
 
 # docap::ngspice::values --
@@ -237,12 +520,22 @@ proc ::docap::ngspice::values {r keys {count 0}} {
     foreach k $keys {
         set v [expr {[dict exists $d $k] ? [dict get $d $k] : ""}]
         set bad [expr {$v eq "" || ($count > 0 && [llength $v] != $count)}]
-        foreach x $v { if {![string is double -strict $x]} { set bad 1 } }
+        foreach x $v {
+            # a number ngspice measured: finite and not the -1e30
+            # sentinel a deck presets (a failed measure leaves it)
+            if {![string is double -strict $x] || $x != $x || abs($x) >= 1e29} { set bad 1 }
+        }
         if {$bad} {
-            set msgs [regexp -all -inline -line {^.*(?:[Ee]rror|failed).*$} [dict get $r text]]
-            set msg [string trim [join [lrange $msgs 0 3] "; "]]
-            if {$msg eq ""} { set msg "no value echoed" }
-            return -code error "docap: measure $k failed in deck [dict get $r deck]: $msg"
+            # ngspice's own words for this point: the failure lines
+            # between the previous echoed point and this one's
+            set seg [Segment [dict get $r text] $k]
+            set msgs [regexp -all -inline -line {^.*(?:[Ee]rror|failed).*$} $seg]
+            set name $k
+            if {[regexp {meas\w*\s+\w+\s+(\S+)[^\n]*failed} $seg -> m]} { set name $m }
+            set msg [string trim [join [lsort -unique [lmap m $msgs {string trim $m}]] "; "]]
+            set why [expr {$v eq "" ? "no value echoed" : "value \"$v\" is not a measured number (the -1e30 placeholder of a failed measure, or not finite)"}]
+            if {$msg ne ""} { append why ": $msg" }
+            return -code error "docap: measure $name of point $k failed in deck [dict get $r deck]: $why"
         }
     }
     return $d

@@ -4,7 +4,9 @@
 #	atomic file writes, progress messages and near-name suggestions.
 
 namespace eval ::docap::util {
-    namespace export parseargs write_atomic progress nearnames fmt tool
+    namespace export parseargs write_atomic progress nearnames fmt tool cleanup
+    # temporary files being written (write_atomic): removed by cleanup
+    variable temps [dict create]
 }
 
 # docap::util::parseargs --
@@ -56,16 +58,41 @@ proc ::docap::util::parseargs {cmd defaults arglist {flags {}}} {
 #	The path.
 
 proc ::docap::util::write_atomic {path text} {
+    variable temps
     file mkdir [file dirname $path]
+    # temporary files of this name left by a process that is gone (killed
+    # while writing) are removed
+    foreach old [glob -nocomplain -- [string map {* \\* ? \\? [ \\[ \\ \\\\} $path].tmp*] {
+        if {[regexp {\.tmp(\d+)$} $old -> p] && $p != [pid] && ![file exists /proc/$p]} {
+            catch {file delete -force $old}
+        }
+    }
     set tmp $path.tmp[pid]
-    set f [open $tmp w]
-    if {[catch {puts -nonewline $f $text; close $f} err]} {
+    dict set temps $tmp 1
+    if {[catch {
+        set f [open $tmp w]
+        puts -nonewline $f $text
+        close $f
+    } err]} {
         catch {close $f}
         file delete -force $tmp
+        dict unset temps $tmp
         return -code error "cannot write $path: $err"
     }
     file rename -force $tmp $path
+    dict unset temps $tmp
     return $path
+}
+
+# docap::util::cleanup --
+#
+#	Remove the temporary files this process is writing (called on an
+#	interrupt, before exit).
+
+proc ::docap::util::cleanup {} {
+    variable temps
+    foreach t [dict keys $temps] { catch {file delete -force $t} }
+    set temps [dict create]
 }
 
 # docap::util::progress --

@@ -1,0 +1,225 @@
+# engine.test -- planted faults in the ngspice engine and its cache: each
+# must end as a clear error naming the deck and the cause with no Liberty
+# written, or as a correct result; a rerun without the fault succeeds
+# from the same cache. A wrapper ngspice (tests/cases/fault_ngspice.sh)
+# plants the faults.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set wrapper [file join $::repo tests cases fault_ngspice.sh]
+set real [lindex [auto_execok ngspice] 0]
+set ::env(DOCAP_REAL_NGSPICE) $real
+set k [kit_tt]
+set cell sky130_fd_sc_hd__inv_1
+docap::cells inv_1
+
+# a fresh cache of this file's own, and the planted wrapper by name
+proc fresh {name} {
+    set d [file join [makeDirectory engine] $name]
+    file delete -force $d
+    set docap::ngspice::cachedir $d
+    return $d
+}
+proc planted {fault body} {
+    set ::env(DOCAP_NGSPICE) $::wrapper
+    set ::env(DOCAP_FAULT) $fault
+    set rc [catch {uplevel 1 $body} res]
+    set ::env(DOCAP_NGSPICE) ""
+    set ::env(DOCAP_FAULT) ""
+    return [list $rc $res]
+}
+# one delay point of inv_1 A->Y: cell_fall at slew 1.5 ns, load 0.5 fF,
+# where the output falls before the input crosses its threshold
+proc onepoint {} {
+    set r [docap::delay inv_1 A Y -slew 1.5 -load 0.0005 -print 0]
+    return [dict get $r spice [lindex [dict keys [dict get $r spice]] 0]]
+}
+# processes of runs under a cache folder: the shells that name it and the
+# planted ngspice they run
+proc running {d} {
+    set n 0
+    foreach pat [list "$d/" "fault_ngspice.sh -b deck.sp"] {
+        if {![catch {exec pgrep -f -- $pat} ps]} { incr n [llength $ps] }
+    }
+    return $n
+}
+proc launched {body} {
+    set b [docap::ngspice::launches]
+    uplevel 1 $body
+    return [expr {[docap::ngspice::launches] - $b}]
+}
+
+test engine-2.0 {a negative delay at a slow ramp is measured, not a placeholder (the stop waits for the input)} -body {
+    fresh neg
+    set v [onepoint]
+    set f [dict get $v cell_fall]
+    list [expr {$f < 0 && $f > -0.5}] [expr {[dict get $v fall_transition] > 0}]
+} -result {1 1}
+
+test engine-2.1 {an unreachable measure target is an error naming the deck and the measure; no Liberty is written} -body {
+    fresh unreach
+    set out [makeDirectory engine_lib]
+    file delete -force {*}[glob -nocomplain -directory $out *]
+    lassign [planted unreachable {docap::write_liberty -view spice -out $out}] rc msg
+    list $rc [regexp {measure dcp_d of point p\d+ failed in deck \S+/deck\.sp} $msg] [regexp {placeholder|failed!|out of interval} $msg] \
+        [glob -nocomplain -directory $out *]
+} -result {1 1 1 {}}
+
+test engine-2.2 {garbage with exit status 0 is not cached: one retry, then an error naming the cause; a rerun without the fault succeeds} -body {
+    set d [fresh garbage]
+    lassign [planted garbage {onepoint}] rc msg
+    set done [glob -nocomplain -directory $d */*/done]
+    set ok [onepoint]
+    list $rc [regexp {ngspice failed on \S+deck\.sp: its log ends before the end marker} $msg] $done \
+        [expr {[dict get $ok cell_fall] < 0}]
+} -result {1 1 {} 1}
+
+test engine-2.3 {an empty log with exit status 0 is an error naming the cause} -body {
+    fresh empty
+    lassign [planted empty {onepoint}] rc msg
+    list $rc [regexp {ngspice failed on \S+deck\.sp: its log is empty} $msg]
+} -result {1 1}
+
+test engine-2.4 {a run killed mid-way is retried once and then gives the right value} -body {
+    fresh crash
+    set ref [onepoint]
+    fresh crash2
+    set ::env(DOCAP_FAULT_ONCE) [file join [makeDirectory engine] crash.once]
+    file delete -force $::env(DOCAP_FAULT_ONCE)
+    lassign [planted crash {onepoint}] rc v
+    unset ::env(DOCAP_FAULT_ONCE)
+    list $rc [expr {$v eq $ref}]
+} -result {0 1}
+
+test engine-2.5 {a run killed every time is an error naming the signal} -body {
+    fresh crash3
+    lassign [planted crash {onepoint}] rc msg
+    list $rc [regexp {ngspice failed on \S+deck\.sp: ngspice (was killed by SIGKILL|ended by signal 9)} $msg]
+} -result {1 1}
+
+test engine-2.6 {a truncated cached log whose last number parses is run again, not read} -body {
+    set d [fresh trunc]
+    set ref [onepoint]
+    set logs [glob -directory $d */*/ngspice.log]
+    foreach l $logs {
+        set f [open $l]; set t [read $f]; close $f
+        # cut after the first DOCAP value line, mid-number
+        set i [string first "\nDOCAP p0" $t]
+        set f [open $l w]; puts -nonewline $f [string range $t 0 [expr {$i + 20}]]; close $f
+    }
+    set n [launched {set v [onepoint]}]
+    list [expr {$n == [llength $logs]}] [expr {$v eq $ref}]
+} -result {1 1}
+
+test engine-2.7 {a moved cache is reused whole: keys do not hold the cache's path} -body {
+    set d [fresh move1]
+    set ref [onepoint]
+    set d2 [file join [file dirname $d] move2]
+    file delete -force $d2
+    file rename $d $d2
+    set docap::ngspice::cachedir $d2
+    # the kit's netlist cache of this process holds nothing cache-bound;
+    # the reduced models live under the cache and are found by content
+    set n [launched {set v [onepoint]}]
+    list $n [expr {$v eq $ref}]
+} -result {0 1}
+
+test engine-2.8 {two docap processes on one cache and one cell both succeed with identical Liberty} -body {
+    set d [fresh twin]
+    set outs {}
+    set script [makeFile {
+        lappend auto_path [lindex $argv 0]
+        package require docap
+        set ::env(DOCAP_QUIET) 1
+        set docap::ngspice::cachedir [lindex $argv 1]
+        docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice -jobs 2
+        docap::cells inv_1
+        puts [docap::write_liberty -view spice -out [lindex $argv 2]]
+    } twin.tcl]
+    set chans {}
+    foreach i {1 2} {
+        set o [file join [makeDirectory engine] twin_out$i]
+        file delete -force $o
+        lappend outs $o
+        lappend chans [open |[list [info nameofexecutable] $script [file join $::repo lib] $d $o 2>@1] r]
+    }
+    set rcs {}; set paths {}
+    foreach c $chans {
+        set t [read $c]
+        lappend rcs [catch {close $c} err]
+        lappend paths [string trim $t]
+    }
+    set texts [lmap p $paths {
+        if {![file exists $p]} { string cat "missing: $p" } else { set f [open $p]; set t [read $f]; close $f; set t }
+    }]
+    list $rcs [expr {[lindex $texts 0] eq [lindex $texts 1]}] [string match *cell* [lindex $texts 0]]
+} -result {{0 0} 1 1}
+
+test engine-2.9 {SIGTERM mid-run: docap ends its ngspice processes and leaves no temporary file; a rerun succeeds} -constraints unix -body {
+    set d [fresh term]
+    set script [makeFile {
+        lappend auto_path [lindex $argv 0]
+        package require docap
+        set ::env(DOCAP_QUIET) 1
+        set docap::ngspice::cachedir [lindex $argv 1]
+        docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice -jobs 2
+        docap::cells inv_1
+        puts [docap::write_liberty -view spice -out [lindex $argv 2]]
+    } term.tcl]
+    set o [file join [makeDirectory engine] term_out]
+    file delete -force $o
+    set ::env(DOCAP_NGSPICE) $wrapper
+    set ::env(DOCAP_FAULT) slow
+    set c [open |[list [info nameofexecutable] $script [file join $::repo lib] $d $o 2>@1] r]
+    set ::env(DOCAP_NGSPICE) ""; set ::env(DOCAP_FAULT) ""
+    set p [pid $c]
+    # wait until its ngspice wrappers run
+    for {set i 0} {$i < 100} {incr i} {
+        after 100
+        if {[running $d] >= 2} break
+    }
+    set before [running $d]
+    exec kill -TERM $p
+    catch {close $c}
+    after 500
+    set after [running $d]
+    set left [concat [glob -nocomplain -directory $d */*/run.*] [glob -nocomplain -directory $o *.tmp*]]
+    # a rerun from the same cache succeeds
+    set n [launched {set v [onepoint]}]
+    list [expr {$before >= 2}] $after $left [expr {[dict get $v cell_fall] < 0}]
+} -result {1 0 {} 1}
+
+test engine-2.10 {a temporary Liberty left by a killed process is removed by the next write} -body {
+    fresh tmpclean
+    set out [makeDirectory engine_tmp]
+    set path [file join $out [docap::liberty::libname $k spice].lib]
+    # a process id that is not running
+    set dead 4194303
+    set stale $path.tmp$dead
+    set f [open $stale w]; puts $f "half a library"; close $f
+    docap::write_liberty -view spice -out $out
+    list [file exists $stale] [file exists $path]
+} -result {0 1}
+
+test engine-3.0 {a cell's Liberty group is byte-identical characterised alone or with others} -body {
+    fresh alone
+    set o1 [makeDirectory engine_alone]
+    set o2 [makeDirectory engine_with]
+    docap::cells inv_1
+    set p1 [docap::write_liberty -view spice -out $o1]
+    docap::cells {nand2_1 inv_1 clkinv_8}
+    set p2 [docap::write_liberty -view spice -out $o2]
+    docap::cells inv_1
+    expr {[docap::liberty::cellblock $p1 $cell] eq [docap::liberty::cellblock $p2 $cell]}
+} -result 1
+
+test engine-4.0 {bad option values are errors naming them; an unwritable -out fails before any run} -body {
+    set r {}
+    lappend r [catch {docap::kit -temp abc} e] $e
+    lappend r [catch {docap::kit -vdd -1} e] $e
+    set n [launched {lappend r [catch {docap::write_liberty -view spice -out /proc/docap-no} e] $e}]
+    lappend r $n [catch {docap::write_liberty -view foo} e] $e
+    kit_tt
+    set r
+} -match glob -result {1 {*-temp must be a temperature*"abc"*} 1 {*-vdd must be a supply voltage*"-1"*} 1 {*cannot create the output folder "/proc/docap-no"*} 0 1 {*unknown view "foo", must be one of spice, *}}
+
+cleanupTests
