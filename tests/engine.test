@@ -222,4 +222,17 @@ test engine-4.0 {bad option values are errors naming them; an unwritable -out fa
     set r
 } -match glob -result {1 {*-temp must be a temperature*"abc"*} 1 {*-vdd must be a supply voltage*"-1"*} 1 {*cannot create the output folder "/proc/docap-no"*} 0 1 {*unknown view "foo", must be one of spice, *}}
 
+test engine-5.0 {GAPS.md: a miss without a row and a met figure with a row are errors; ./run release refuses while a row stands} -body {
+    set g [makeFile "| id | requirement | measured | command | reason |\n|---|---|---|---|---|\n| demo-1 | x <= 5 % | 7 % | none | planted |\n" gaps_demo.md]
+    set old [expr {[info exists ::env(DOCAP_GAPS)] ? $::env(DOCAP_GAPS) : ""}]
+    set ::env(DOCAP_GAPS) $g
+    set r {}
+    lappend r [docap::gaps::judge demo-1 0 7%] [docap::gaps::judge demo-2 1 3%]
+    lappend r [catch {docap::gaps::judge demo-1 1 3%} e] [string match {*is met*still lists*} $e]
+    lappend r [catch {docap::gaps::judge demo-2 0 9%} e] [string match {*not met*no row*} $e]
+    lappend r [catch {exec bash [file join $::repo run] release docap-test-tag 2>@1} e] [string match {*release refused*1 unmet*demo-1*} $e]
+    set ::env(DOCAP_GAPS) $old
+    set r
+} -result {listed met 1 1 1 1 1 1}
+
 cleanupTests
