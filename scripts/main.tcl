@@ -7,6 +7,8 @@
 #
 #	tclsh scripts/main.tcl ?-out DIR? ?-cells {...}? ?-netlists {spice magic}?
 #	?-views {spice overlap junction sqlaw idsat}? ?-reports DIR?
+#	?-corners all|shipped|extra|{names}? (every corner at once: the
+#	spice view per corner, scripts/corners.tcl, instead of tt)
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
@@ -19,7 +21,17 @@ package require docap
 set o [docap::util::parseargs main.tcl {
     out out/lib cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2 nand2_1 buf_1}
     netlists {spice magic} views {spice overlap junction sqlaw idsat} reports out/reports
-    gate 1 jobs 0} $argv]
+    gate 1 jobs 0 corners ""} $argv]
+if {[dict get $o corners] ne ""} {
+    # several corners: scripts/corners.tcl with this job's options
+    set given $argv
+    set argv {}
+    foreach k {corners cells netlists reports gate jobs} { lappend argv -$k [dict get $o $k] }
+    # -out when given (corners.tcl's own default keeps tt's out/lib apart)
+    if {[lsearch -exact $given -out] >= 0} { lappend argv -out [dict get $o out] }
+    source [file join $here corners.tcl]
+    exit
+}
 
 set t0 [clock seconds]
 set written {}

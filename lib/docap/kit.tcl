@@ -6,7 +6,7 @@
 #	shipped tables are read for their grids only.
 
 namespace eval ::docap::kit {
-    namespace export open current cellnames fullname grid dense
+    namespace export open current cellnames fullname grid dense shipped nearest
     variable current {}
     variable cellnames_cache [dict create]
 }
@@ -54,22 +54,34 @@ proc ::docap::kit::open {opts} {
     if {![file exists $cellspice]} {
         return -code error "docap::kit: cell netlist not found: $cellspice"
     }
-    # The corner: a full Liberty corner name (tt_025C_1v80) or a process
-    # corner (tt, ss, ff, sf, fs) with the nominal conditions given by
-    # -temp/-vdd or, for tt, the kit's nominal Liberty.
-    set libs [glob -nocomplain -tails -directory [file join $libdir lib] ${lib}__*.lib]
-    set names {}
-    foreach l $libs {
-        regexp "^${lib}__(.*)\\.lib\$" $l -> c
-        if {![string match *ccsnoise* $c]} { lappend names $c }
-    }
+    # The corner: a full Liberty corner name (tt_025C_1v80), shipped or
+    # not (tt_n40C_1v80: process section, temperature and supply from the
+    # name), or a process corner (tt, ss, ff, sf, fs) with the conditions
+    # given by -temp/-vdd or, for tt, the kit's nominal Liberty.
+    set names [shipped $libdir $lib]
     set temp [dict get $opts temp]
     set vdd [dict get $opts vdd]
+    foreach {k v} [list temp $temp vdd $vdd] {
+        if {$v ne "" && ![string is double -strict $v]} {
+            return -code error "docap::kit: -$k must be a number, got \"$v\""
+        }
+    }
     set section ""
     set libname ""
-    if {$corner in $names} {
-        set libname $corner
-        set section [string range $corner 0 1]
+    lassign [CornerConditions $corner] ct cv
+    if {$ct ne ""} {
+        # a full name: -temp/-vdd may only repeat what it says
+        foreach {k v n} [list temp $temp $ct vdd $vdd $cv] {
+            if {$v ne "" && abs($v - $n) > 1e-9} {
+                return -code error "docap::kit: -$k $v contradicts corner \"$corner\" ($k $n); give the process corner ([string range $corner 0 1]) with -temp and -vdd instead"
+            }
+        }
+        set section [lindex [split $corner _] 0]
+        if {$section ni {tt ss ff sf fs}} {
+            return -code error "docap::kit: unknown process section \"$section\" in corner \"$corner\", must be one of tt ss ff sf fs"
+        }
+        set temp $ct; set vdd $cv
+        if {$corner in $names} { set libname $corner }
     } elseif {$corner in {tt ss ff sf fs}} {
         set section $corner
         set cands {}
@@ -91,11 +103,12 @@ proc ::docap::kit::open {opts} {
             return -code error "docap::kit: no shipped Liberty for corner \"$corner\" of $lib (looked for [file join $libdir lib ${lib}__${corner}_*.lib]); give -temp and -vdd explicitly"
         }
     } else {
-        return -code error "docap::kit: unknown corner \"$corner\", must be one of tt ss ff sf fs or [join [lsort $names] {, }]"
+        return -code error "docap::kit: unknown corner \"$corner\", must be one of tt ss ff sf fs, a full name such as tt_n40C_1v80, or [join [lsort $names] {, }]"
     }
-    # Header of the shipped Liberty: the one of the corner, or the nominal
-    # one for grids and thresholds when the corner has none.
-    set hdrlib [expr {$libname ne "" ? $libname : "tt_025C_1v80"}]
+    # Header of the shipped Liberty: the corner's own, or for a corner
+    # with none the nearest shipped one (docap::kit::nearest), whose
+    # thresholds, grids and driver waveform are then used
+    set hdrlib [expr {$libname ne "" ? $libname : [nearest $names $section $temp $vdd]}]
     set libpath [file join $libdir lib ${lib}__$hdrlib.lib]
     if {![file exists $libpath]} {
         return -code error "docap::kit: shipped Liberty not found: $libpath"
@@ -103,20 +116,79 @@ proc ::docap::kit::open {opts} {
     set kit [dict create pdk $pdk lib $lib corner $corner netlist $netlist \
         pdk_root $root pdkdir $pdkdir libdir $libdir \
         model_lib $modlib model_section $section cell_spice $cellspice \
-        liberty $libpath liberty_corner $libname \
+        liberty $libpath liberty_corner $libname header_corner $hdrlib \
         mag_dir [file join $libdir mag] \
         magicrc [file join $pdkdir libs.tech magic $pdk.magicrc]]
     set kit [dict merge $kit [ReadHeader $libpath]]
     if {$libname ne ""} {
+        # a shipped corner: its name, its header's nominal conditions and
+        # its operating_conditions must agree
         lassign [CornerConditions $libname] ct cv
-        if {$temp eq ""} { set temp [dict get $kit nom_temperature] }
-        if {$vdd eq ""} { set vdd [dict get $kit nom_voltage] }
+        if {abs([dict get $kit nom_temperature] - $ct) > 1e-9 || abs([dict get $kit nom_voltage] - $cv) > 1e-9} {
+            return -code error "docap::kit: $libpath says nom_temperature [dict get $kit nom_temperature], nom_voltage [dict get $kit nom_voltage], its name $ct C, $cv V"
+        }
+        if {$temp eq ""} { set temp $ct }
+        if {$vdd eq ""} { set vdd $cv }
     }
     dict set kit temp [expr {double($temp)}]
     dict set kit vdd [expr {double($vdd)}]
     dict set kit opcond [OpcondName $section $temp $vdd]
     set current $kit
     return $kit
+}
+
+# docap::kit::shipped --
+#
+#	The corners of a library that ship a Liberty file (the ccsnoise
+#	variants left out: the same corners with noise data).
+#
+# Arguments:
+#	libdir	the library's folder (libs.ref/<lib>)
+#	lib	the library's name
+#
+# Results:
+#	A sorted list of corner names such as ss_n40C_1v60.
+
+proc ::docap::kit::shipped {libdir lib} {
+    set names {}
+    foreach l [glob -nocomplain -tails -directory [file join $libdir lib] ${lib}__*.lib] {
+        if {[regexp "^[string map {. \\.} $lib]__(.*)\\.lib\$" $l -> c] && ![string match *ccsnoise* $c]} {
+            lappend names $c
+        }
+    }
+    return [lsort $names]
+}
+
+# docap::kit::nearest --
+#
+#	The shipped corner whose header and grids serve a corner that has
+#	no Liberty of its own: the same process section if it ships one,
+#	then the nearest supply, then the nearest temperature (the grids
+#	follow the supply: the slow corners' slews are longer).
+#
+# Arguments:
+#	names	shipped corner names (docap::kit::shipped)
+#	section	process section (tt, ss, ...)
+#	temp	temperature (C)
+#	vdd	supply (V)
+#
+# Results:
+#	A corner name; an error when none ships.
+
+proc ::docap::kit::nearest {names section temp vdd} {
+    if {![llength $names]} {
+        return -code error "docap::kit: no shipped Liberty to take a header from"
+    }
+    set same [lsearch -all -inline -glob $names ${section}_*]
+    if {![llength $same]} { set same $names }
+    set scored {}
+    foreach c $same {
+        lassign [CornerConditions $c] ct cv
+        lappend scored [list $c [expr {round(abs($cv - $vdd) * 1000)}] [expr {abs($ct - $temp)}]]
+    }
+    # lsort is a merge sort (stable): supply first, then temperature, then name
+    set scored [lsort -real -index 2 [lsort -index 0 $scored]]
+    return [lindex [lsort -integer -index 1 $scored] 0 0]
 }
 
 # docap::kit::OpcondName --
@@ -145,7 +217,7 @@ proc ::docap::kit::OpcondName {section temp vdd} {
 #	{temp vdd}
 
 proc ::docap::kit::CornerConditions {name} {
-    if {![regexp {^[a-z]+_(n?)(\d+)C_(\d+)v(\d+)} $name -> neg t vi vf]} {
+    if {![regexp {^[a-z]+_(n?)(\d+)C_(\d+)v(\d+)$} $name -> neg t vi vf]} {
         return {{} {}}
     }
     set t [scan $t %d]
