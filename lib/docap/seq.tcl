@@ -1,0 +1,433 @@
+# seq.tcl --
+#
+#	The function of a sequential cell (flip-flop, latch, clock gate) from
+#	our own transient simulation, never from the cell's name or the
+#	shipped Liberty. One deck per cell walks the inputs: one pin toggles
+#	per step, each vector is reached by each pin from both output states,
+#	and the outputs are sampled at the end of every step. From the
+#	samples:
+#
+#	- a vector is "forced" to 0 or 1 when every arrival at it gives that
+#	  level whatever the level before (async set/clear, a transparent
+#	  latch), else it holds history;
+#	- an arrival that changes the output at a vector that is not forced
+#	  is an edge event: its pin is the clock, its direction the active
+#	  edge (a flip-flop); no edge event: level-sensitive (a latch);
+#	- a pin whose level forces a constant over every vector not yet
+#	  explained is an async clear (0) or preset (1), in order of
+#	  dominance; both active: clear_preset_var1/2 from the samples;
+#	- an async "clear" on the clock pin itself: a clock gate (the output
+#	  is the clock gated by a latch transparent while the clock is low);
+#	- next_state from the edge events over the other pins and IQ (a
+#	  function of the state, as in an enable flop), minimised by
+#	  docap::arcs::minimise; a latch's enable is the pin whose level
+#	  makes every vector forced, its data_in the forced levels.
+
+namespace eval ::docap::seq {
+    namespace export is function walkdeck infer
+    variable cache [dict create]
+    # walk step and edge (s): a step is several clock-to-output delays of
+    # the slowest cell at the small load; the edge is fast and clean
+    variable step 1.5e-9
+    variable edge 40e-12
+    variable load 2e-15
+}
+
+# docap::seq::is --
+#
+#	Whether a cell holds state, by docap::topology's own detection
+#	(the cell's refusal names it "sequential cell").
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	1 for a sequential cell, 0 otherwise (physical-only cells are 0).
+
+proc ::docap::seq::is {kit cell} {
+    if {[catch {::docap::topology::check $kit $cell} err]} {
+        return [string match "*sequential cell*" $err]
+    }
+    return 0
+}
+
+# docap::seq::Walk --
+#
+#	The pin toggled at each step of the walk: deterministic, the pin
+#	least used from the current vector first, ties by a fixed LCG.
+#
+# Arguments:
+#	n	number of inputs
+#	len	number of steps
+#
+# Results:
+#	A list of pin indices.
+
+proc ::docap::seq::Walk {n len} {
+    set seed 12345
+    set used [dict create]
+    set v 0
+    set out {}
+    for {set k 0} {$k < $len} {incr k} {
+        set best {}; set bn 1e9
+        for {set i 0} {$i < $n} {incr i} {
+            set c [expr {[dict exists $used $v,$i] ? [dict get $used $v,$i] : 0}]
+            if {$c < $bn} { set bn $c; set best [list $i] } elseif {$c == $bn} { lappend best $i }
+        }
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        set i [lindex $best [expr {($seed >> 16) % [llength $best]}]]
+        dict incr used $v,$i
+        lappend out $i
+        set v [expr {$v ^ (1 << ($n-1-$i))}]
+    }
+    return $out
+}
+
+# docap::seq::walkdeck --
+#
+#	The walk deck of a cell.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	{deck-text toggles}: toggles is the pin index toggled at each step
+#	1..len (step 0 settles at the all-zero vector).
+
+proc ::docap::seq::walkdeck {kit cell} {
+    variable step
+    variable edge
+    variable load
+    set nl [::docap::netlist::get $kit $cell]
+    set ins [dict get $nl inputs]
+    set outs [dict get $nl outputs]
+    set n [llength $ins]
+    set vdd [dict get $kit vdd]
+    set len [expr {max(64, 12 * $n * (1 << $n))}]
+    set tog [Walk $n $len]
+    # PWL of each pin: its level changes at the start of the steps that
+    # toggle it
+    set lvl [lrepeat $n 0]
+    set pwl [lrepeat $n [list 0 0]]
+    set k 1
+    foreach i $tog {
+        set t [expr {$k * $step}]
+        set l [lindex $lvl $i]
+        set nlv [expr {1 - $l}]
+        lset lvl $i $nlv
+        set p [lindex $pwl $i]
+        lappend p [format %.6g $t] [expr {$l * $vdd}] [format %.6g [expr {$t + $edge}]] [expr {$nlv * $vdd}]
+        lset pwl $i $p
+        incr k
+    }
+    set src {}
+    foreach p $ins w $pwl { lappend src "VIN_$p $p 0 pwl($w)" }
+    set loads {}
+    foreach o $outs { lappend loads "CLOAD_$o $o 0 $load" }
+    set body {}
+    for {set k 0} {$k <= $len} {incr k} {
+        set t [format %.6g [expr {($k + 1) * $step - 0.1 * $step}]]
+        set e "echo \"DOCAP s$k"
+        set j 0
+        foreach o $outs {
+            lappend body "meas tran dw${j}_$k find v($o) at=$t"
+            append e " \$&dw${j}_$k"
+            incr j
+        }
+        lappend body "$e\""
+    }
+    set map [::docap::deck::head $kit $nl "transient walk of $cell"]
+    dict set map HEAD [::docap::deck::fill head $map]
+    dict set map INPUTS [join $src \n]
+    dict set map LOADS [join $loads \n]
+    dict set map STEP $step
+    dict set map EDGE $edge
+    dict set map TMAX 20e-12
+    dict set map TSTOP [format %.6g [expr {($len + 1) * $step}]]
+    dict set map BODY [join $body \n]
+    return [list [::docap::deck::fill seq_walk $map] $tog]
+}
+
+# docap::seq::function --
+#
+#	The sequential function of a cell from its walk.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	dict (see infer) plus inputs and outputs.
+
+proc ::docap::seq::function {kit cell} {
+    variable cache
+    set nl [::docap::netlist::get $kit $cell]
+    set key [list [dict get $kit netlist] $cell [dict get $nl file] [dict get $kit model_section] [dict get $kit temp] [dict get $kit vdd]]
+    if {[dict exists $cache $key]} { return [dict get $cache $key] }
+    set ins [dict get $nl inputs]
+    set outs [dict get $nl outputs]
+    lassign [walkdeck $kit $cell] text tog
+    set r [lindex [::docap::ngspice::run [list $text] "walk $cell"] 0]
+    set keys {}
+    for {set k 0} {$k <= [llength $tog]} {incr k} { lappend keys s$k }
+    set vals [::docap::ngspice::values $r $keys [llength $outs]]
+    set vdd [dict get $kit vdd]
+    set samples {}
+    # the first 2n steps settle a state the operating point may have left
+    # between the rails (a latch closed at t=0); they are not read
+    set skip [expr {2 * [llength $ins]}]
+    for {set k 0} {$k <= [llength $tog]} {incr k} {
+        set row {}
+        foreach o $outs x [dict get $vals s$k] {
+            if {$x < 0.1 * $vdd} { lappend row 0 } elseif {$x > 0.9 * $vdd} { lappend row 1 } elseif {$k <= $skip} {
+                lappend row -
+            } else {
+                return -code error "docap: $cell output $o at [format %.3f $x] V, neither rail, at step $k of the walk in deck [dict get $r deck]"
+            }
+        }
+        lappend samples $row
+    }
+    set res [infer $cell $ins $outs $tog $samples]
+    dict set res inputs $ins
+    dict set res outputs $outs
+    dict set cache $key $res
+    return $res
+}
+
+# docap::seq::infer --
+#
+#	Read a walk's samples as a flip-flop, a latch or a clock gate.
+#
+# Arguments:
+#	cell	cell name (for messages)
+#	ins outs	input and output pins in netlist order
+#	tog	pin index toggled at steps 1..len (the vector starts at 0)
+#	samples	per step 0..len, the list of output levels (0/1)
+#
+# Results:
+#	dict: kind (ff, latch, clock_gate), clock (pin), edge (rise/fall:
+#	the active edge of a flip-flop, the opening edge of a latch), and
+#	the Liberty strings clocked_on next_state (ff), enable data_in
+#	(latch, clock gate), clear preset clear_preset_var1/2 ("" when
+#	absent), async (list of {pin level value}), data (pins of
+#	next_state/data_in), functions (output -> IQ, IQ_N or, for the
+#	clock gate, its gated clock).
+
+proc ::docap::seq::infer {cell ins outs tog samples} {
+    set n [llength $ins]
+    # observations: {a pin b qa qb row-after}, q is the first output
+    set obs {}
+    set v 0
+    set k 1
+    foreach i $tog {
+        set b [expr {$v ^ (1 << ($n-1-$i))}]
+        if {$k > 2 * $n} {
+            lappend obs [list $v $i $b [lindex $samples [expr {$k-1}] 0] [lindex $samples $k 0] [lindex $samples $k]]
+        }
+        set v $b
+        incr k
+    }
+    # forced level of each vector: F(b) 0/1, - (history), ? (not known)
+    set at [dict create]
+    foreach o $obs {
+        lassign $o a i b qa qb
+        dict lappend at $b [list $qa $qb]
+    }
+    set F [dict create]
+    for {set b 0} {$b < (1 << $n)} {incr b} {
+        if {![dict exists $at $b]} { dict set F $b ?; continue }
+        set qbs [lsort -unique [lmap x [dict get $at $b] {lindex $x 1}]]
+        set qas [lsort -unique [lmap x [dict get $at $b] {lindex $x 0}]]
+        if {[llength $qbs] == 2} { dict set F $b - } elseif {[llength $qas] == 2} {
+            dict set F $b [lindex $qbs 0]
+        } else { dict set F $b ? }
+    }
+    # async pins by dominance: a pin level that forces one value over all
+    # vectors not yet explained
+    set async {}; set explained [dict create]
+    set more 1
+    while {$more} {
+        set more 0
+        for {set i 0} {$i < $n && !$more} {incr i} {
+            foreach l {0 1} {
+                set vals {}; set cnt 0
+                for {set b 0} {$b < (1 << $n)} {incr b} {
+                    if {(($b >> ($n-1-$i)) & 1) != $l || [dict exists $explained $b]} continue
+                    lappend vals [dict get $F $b]; incr cnt
+                }
+                # a vector reached from one level only ("?") does not
+                # contradict; at least one forced vector must support it
+                set u [lsort -unique [lsearch -all -inline -not -exact $vals ?]]
+                if {$cnt && [llength $u] == 1 && $u in {0 1}} {
+                    lappend async [list [lindex $ins $i] $l $u]
+                    for {set b 0} {$b < (1 << $n)} {incr b} {
+                        if {(($b >> ($n-1-$i)) & 1) == $l} { dict set explained $b 1 }
+                    }
+                    set more 1
+                    break
+                }
+            }
+        }
+    }
+    # edge events: the output changes at a vector that is not forced
+    set edges [dict create]
+    foreach o $obs {
+        lassign $o a i b qa qb
+        if {$qa != $qb && [dict get $F $b] eq "-"} {
+            dict set edges [list $i [expr {($b >> ($n-1-$i)) & 1}]] 1
+        }
+    }
+    set res [dict create kind "" clock "" edge "" clocked_on "" next_state "" enable "" data_in "" \
+        clear "" preset "" clear_preset_var1 "" clear_preset_var2 "" async {} data {} functions {}]
+    set names [lmap p $ins {set p}]
+    if {[dict size $edges]} {
+        if {[dict size $edges] != 1} {
+            return -code error "docap: $cell: the output changes at held vectors on more than one pin edge ([join [lmap e [dict keys $edges] {string cat [lindex $ins [lindex $e 0]] [expr {[lindex $e 1] ? " rise" : " fall"}]}] {, }]): not a single-clock flip-flop"
+        }
+        lassign [lindex [dict keys $edges] 0] ci cl
+        set clk [lindex $ins $ci]
+        # next state at the active edge over the other pins and IQ
+        set vars [concat [lreplace $names $ci $ci] IQ]
+        set tab [dict create]
+        foreach o $obs {
+            lassign $o a i b qa qb
+            if {$i != $ci || (($b >> ($n-1-$ci)) & 1) != $cl || [dict exists $explained $b]} continue
+            set m 0
+            for {set j 0} {$j < $n} {incr j} {
+                if {$j == $ci} continue
+                set m [expr {($m << 1) | (($b >> ($n-1-$j)) & 1)}]
+            }
+            set m [expr {($m << 1) | $qa}]
+            if {[dict exists $tab $m] && [dict get $tab $m] != $qb} {
+                return -code error "docap: $cell: the state after the $clk edge differs between two runs of one vector: not a flip-flop"
+            }
+            dict set tab $m $qb
+        }
+        set ones {}; set dc {}
+        for {set m 0} {$m < (1 << $n)} {incr m} {
+            if {![dict exists $tab $m]} { lappend dc $m } elseif {[dict get $tab $m]} { lappend ones $m }
+        }
+        set ns [::docap::arcs::minimise $vars $ones $dc]
+        set gate ""
+        foreach x $async { if {[lindex $x 0] eq $clk} { set gate $x } }
+        if {$gate ne ""} {
+            # the clock's own level forces the output: a clock gate, its
+            # latch transparent while the clock is at that level
+            dict set res kind clock_gate
+            dict set res enable [expr {[lindex $gate 1] ? $clk : "!$clk"}]
+            dict set res data_in [Strip $ns]
+            dict set res async {}
+        } else {
+            dict set res kind ff
+            dict set res clocked_on [expr {$cl ? $clk : "!$clk"}]
+            dict set res next_state [Strip $ns]
+            dict set res async $async
+        }
+        dict set res clock $clk
+        dict set res edge [expr {$cl ? "rise" : "fall"}]
+    } else {
+        # a latch: the enable pin's level makes every vector forced
+        set found ""
+        for {set g 0} {$g < $n && $found eq ""} {incr g} {
+            foreach l {0 1} {
+                set ok 1; set seen 0
+                for {set b 0} {$b < (1 << $n)} {incr b} {
+                    if {[dict exists $explained $b]} continue
+                    set f [dict get $F $b]
+                    set on [expr {(($b >> ($n-1-$g)) & 1) == $l}]
+                    if {$on && $f ni {0 1 ?}} { set ok 0 }
+                    if {!$on && $f ni {- ?}} { set ok 0 }
+                    if {$on && $f in {0 1}} { incr seen }
+                }
+                if {$ok && $seen} { set found [list $g $l]; break }
+            }
+        }
+        if {$found eq ""} {
+            return -code error "docap: $cell: no clock edge and no enable level explain the walk: not a flip-flop, latch or clock gate"
+        }
+        lassign $found g l
+        set vars [lreplace $names $g $g]
+        set ones {}; set dc {}
+        for {set b 0} {$b < (1 << $n)} {incr b} {
+            if {(($b >> ($n-1-$g)) & 1) != $l} continue
+            set m 0
+            for {set j 0} {$j < $n} {incr j} {
+                if {$j != $g} { set m [expr {($m << 1) | (($b >> ($n-1-$j)) & 1)}] }
+            }
+            set f [dict get $F $b]
+            if {[dict exists $explained $b] || $f eq "?"} { lappend dc $m } elseif {$f} { lappend ones $m }
+        }
+        dict set res kind latch
+        dict set res clock [lindex $ins $g]
+        dict set res edge [expr {$l ? "rise" : "fall"}]
+        dict set res enable [expr {$l ? [lindex $ins $g] : "![lindex $ins $g]"}]
+        dict set res data_in [Strip [::docap::arcs::minimise $vars $ones $dc]]
+        dict set res async $async
+    }
+    # clear and preset; both active: the outputs' levels there
+    set cl {}; set pr {}
+    foreach x [dict get $res async] {
+        lassign $x p l val
+        set t [expr {$l ? $p : "!$p"}]
+        if {$val} { lappend pr $t } else { lappend cl $t }
+    }
+    if {[llength $cl] > 1 || [llength $pr] > 1} {
+        return -code error "docap: $cell: more than one async clear or preset pin ([join [concat $cl $pr] {, }])"
+    }
+    dict set res clear [join $cl]
+    dict set res preset [join $pr]
+    # functions of the outputs: IQ or IQ_N (Q_N's level at vectors with
+    # both async pins active gives clear_preset_var2)
+    set both {}
+    if {[llength $cl] && [llength $pr]} {
+        for {set b 0} {$b < (1 << $n)} {incr b} {
+            set act 0
+            foreach x [dict get $res async] {
+                set i [lsearch -exact $ins [lindex $x 0]]
+                if {(($b >> ($n-1-$i)) & 1) == [lindex $x 1]} { incr act }
+            }
+            if {$act == 2} { lappend both $b }
+        }
+    }
+    set fns [dict create]
+    set bothrow ""
+    set j 0
+    foreach o $outs {
+        set rel ""
+        foreach ob $obs {
+            lassign $ob a i b qa qb row
+            if {$b in $both} { set bothrow $row; continue }
+            set r [expr {[lindex $row $j] == $qb ? "IQ" : "IQ_N"}]
+            if {$rel eq ""} { set rel $r } elseif {$rel ne $r} {
+                return -code error "docap: $cell: output $o is neither the state nor its complement"
+            }
+        }
+        if {[dict get $res kind] eq "clock_gate"} { set rel "[dict get $res clock]&IQ" }
+        dict set fns $o $rel
+        incr j
+    }
+    dict set res functions $fns
+    if {[llength $both]} {
+        if {$bothrow eq ""} {
+            return -code error "docap: $cell: the walk never reached clear and preset active together"
+        }
+        set hl [lmap x $bothrow {expr {$x ? "H" : "L"}}]
+        dict set res clear_preset_var1 [lindex $hl 0]
+        dict set res clear_preset_var2 [expr {[llength $hl] > 1 ? [lindex $hl 1] : ([lindex $hl 0] eq "H" ? "L" : "H")}]
+    }
+    # data pins: the support of next_state or data_in
+    set expr [expr {[dict get $res kind] eq "ff" ? [dict get $res next_state] : [dict get $res data_in]}]
+    dict set res data [lmap p $ins {expr {[regexp "\\m$p\\M" $expr] ? $p : [continue]}}]
+    return $res
+}
+
+# docap::seq::Strip --
+#
+#	A one-term expression without its parentheses: (D) -> D.
+
+proc ::docap::seq::Strip {e} {
+    if {[regexp {^\(([^()]*)\)$} $e -> in]} { return $in }
+    return $e
+}
