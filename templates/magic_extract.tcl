@@ -1,8 +1,11 @@
 # docap: extract {{CELL}} with C-only parasitics (no resistance).
 # Magic runs with its working directory in docap's work folder; every path
 # written below is relative to it, so nothing lands next to the .mag file.
+# The cell is loaded from its .mag file, or for a library without mag/
+# views read from the GDS with every label made a port
+# (docap::magic::LoadLines fills the first lines of the catch).
 if {[catch {
-    load {{MAG}}
+    {{LOAD}}
     if {[cellname list self] ne "{{CELL}}"} {
         error "loaded cell is \"[cellname list self]\", expected {{CELL}}"
     }

@@ -24,6 +24,8 @@ namespace eval ::docap::characterise {
 
 proc ::docap::characterise::area {kit cell} {
     set lef [file join [dict get $kit libdir] lef [dict get $kit lib].lef]
+    # the LEF docap::kit::views found (hdll ships lef/<lib>_merged.lef)
+    if {[dict exists $kit lef] && [dict get $kit lef] ne ""} { set lef [dict get $kit lef] }
     set t [::docap::liberty::readtext $lef]
     set i [string first "MACRO $cell\n" $t]
     if {$i < 0} { return -code error "docap: no MACRO $cell in $lef" }

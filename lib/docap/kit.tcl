@@ -41,19 +41,14 @@ proc ::docap::kit::open {opts} {
         set have [lsort [glob -nocomplain -tails -directory $root -type d *]]
         return -code error "docap::kit: unknown pdk \"$pdk\": no folder $pdkdir (have: [join $have {, }])"
     }
-    set libdir [file join $pdkdir libs.ref $lib]
-    if {![file isdirectory $libdir]} {
-        set have [lsort [glob -nocomplain -tails -directory [file join $pdkdir libs.ref] -type d *]]
-        return -code error "docap::kit: unknown lib \"$lib\": no folder $libdir (have: [join $have {, }])"
-    }
     set modlib [file join $pdkdir libs.tech combined sky130.lib.spice]
     if {![file exists $modlib]} {
         return -code error "docap::kit: model library not found: $modlib"
     }
-    set cellspice [file join $libdir spice $lib.spice]
-    if {![file exists $cellspice]} {
-        return -code error "docap::kit: cell netlist not found: $cellspice"
-    }
+    # the library inside libs.ref or beside the pdk, its views (kit_hdll.tcl)
+    set views [views $root $pdkdir $lib]
+    set libdir [dict get $views libdir]
+    set cellspice [dict get $views cell_spice]
     # The corner: a full Liberty corner name (tt_025C_1v80), shipped or
     # not (tt_n40C_1v80: process section, temperature and supply from the
     # name), or a process corner (tt, ss, ff, sf, fs) with the conditions
@@ -109,7 +104,7 @@ proc ::docap::kit::open {opts} {
     # with none the nearest shipped one (docap::kit::nearest), whose
     # thresholds, grids and driver waveform are then used
     set hdrlib [expr {$libname ne "" ? $libname : [nearest $names $section $temp $vdd]}]
-    set libpath [file join $libdir lib ${lib}__$hdrlib.lib]
+    set libpath [libertyfile $libdir $lib $hdrlib]
     if {![file exists $libpath]} {
         return -code error "docap::kit: shipped Liberty not found: $libpath"
     }
@@ -117,7 +112,10 @@ proc ::docap::kit::open {opts} {
         pdk_root $root pdkdir $pdkdir libdir $libdir \
         model_lib $modlib model_section $section cell_spice $cellspice \
         liberty $libpath liberty_corner $libname header_corner $hdrlib \
-        mag_dir [file join $libdir mag] \
+        mag_dir [dict get $views mag_dir] gds [dict get $views gds] \
+        lef [dict get $views lef] verilog [dict get $views verilog] \
+        netlist_source [dict get $views netlist_source] \
+        views [dict filter $views key found missing] \
         magicrc [file join $pdkdir libs.tech magic $pdk.magicrc]]
     set kit [dict merge $kit [ReadHeader $libpath]]
     if {$libname ne ""} {
@@ -151,8 +149,10 @@ proc ::docap::kit::open {opts} {
 
 proc ::docap::kit::shipped {libdir lib} {
     set names {}
-    foreach l [glob -nocomplain -tails -directory [file join $libdir lib] ${lib}__*.lib] {
-        if {[regexp "^[string map {. \\.} $lib]__(.*)\\.lib\$" $l -> c] && ![string match *ccsnoise* $c]} {
+    set d [libertydir $libdir $lib]
+    if {$d eq ""} { return {} }
+    foreach l [glob -nocomplain -tails -directory $d ${lib}__*.lib ${lib}__*.lib.gz] {
+        if {[regexp "^[string map {. \\.} $lib]__(.*)\\.lib(\\.gz)?\$" $l -> c] && ![string match *ccsnoise* $c]} {
             lappend names $c
         }
     }
@@ -269,7 +269,12 @@ proc ::docap::kit::ReadHeader {path} {
             times [::docap::liberty::numbers [::docap::liberty::attr $g values]]]
     }
     if {$wf eq ""} {
-        return -code error "docap::kit: shipped Liberty $path has no normalized_driver_waveform"
+        # none (sky130_fd_sc_hdll): the linear ramp of the header's own
+        # slew thresholds and derate (kit_hdll.tcl), or an error
+        set wf [rampwaveform $d $path]
+        dict set d driver_waveform_source ramp
+    } else {
+        dict set d driver_waveform_source shipped
     }
     dict set d driver_waveform $wf
     set vm {}

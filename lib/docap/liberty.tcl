@@ -151,7 +151,8 @@ proc ::docap::liberty::numbers {v} {
 
 # docap::liberty::readtext --
 #
-#	Read a Liberty file once per process.
+#	Read a Liberty file (plain, or gzipped when its name ends in .gz)
+#	once per process.
 #
 # Arguments:
 #	path	the file
@@ -165,7 +166,18 @@ proc ::docap::liberty::readtext {path} {
         if {![file readable $path]} {
             return -code error "liberty: cannot read \"$path\""
         }
-        set f [open $path]; set t [read $f]; close $f
+        set f [open $path]
+        if {[string match *.gz $path]} {
+            # a gzipped Liberty (sky130_fd_sc_hdll's nldm/*.lib.gz)
+            fconfigure $f -translation binary
+            zlib push gunzip $f
+            fconfigure $f -translation auto -encoding utf-8
+        }
+        if {[catch {read $f} t]} {
+            close $f
+            return -code error "liberty: cannot read \"$path\": $t"
+        }
+        close $f
         dict set textcache $path $t
     }
     return [dict get $textcache $path]

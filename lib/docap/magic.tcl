@@ -1,7 +1,9 @@
 # magic.tcl --
 #
-#	Cell netlists extracted by Magic from the kit's mag/ layout views, with
-#	parasitic capacitors and no resistors (-netlist magic). Magic runs in
+#	Cell netlists extracted by Magic from the kit's mag/ layout views, or
+#	for a library that ships none (sky130_fd_sc_hdll) from its GDS with
+#	the cell's labels made ports, with parasitic capacitors and no
+#	resistors (-netlist magic), the same extraction settings either way. Magic runs in
 #	batch in a work folder of docap's cache, keyed by the sha256 of the
 #	Magic script and the .mag file, so an extraction is done once. Nothing
 #	is written into the kit: Magic's working directory is the work folder
@@ -16,6 +18,8 @@ namespace eval ::docap::magic {
     namespace export extract binary
     variable scale 1e-6
     variable template ""
+    # sha256 of GDS files: path -> {mtime size hash}
+    variable gdshash [dict create]
 }
 
 # docap::magic::binary --
@@ -59,7 +63,7 @@ proc ::docap::magic::Template {} {
 #	The Magic script that extracts one cell.
 #
 # Arguments:
-#	mag	the .mag file
+#	mag	the .mag file, or {gds PATH} for a cell read from a GDS
 #	cell	full cell name
 #	out	the SPICE file Magic writes, relative to its working directory
 #
@@ -67,11 +71,50 @@ proc ::docap::magic::Template {} {
 #	The script text; an error if a placeholder is left unfilled.
 
 proc ::docap::magic::script {mag cell out} {
-    set text [string map [list "{{MAG}}" $mag "{{CELL}}" $cell "{{OUT}}" $out] [Template]]
+    set text [string map [list "{{LOAD}}" [LoadLines $mag $cell] "{{CELL}}" $cell "{{OUT}}" $out] [Template]]
     if {[regexp {\{\{([A-Z_0-9]+)\}\}} $text -> left]} {
         return -code error "docap: template magic_extract.tcl: placeholder {{$left}} not filled"
     }
     return $text
+}
+
+# docap::magic::LoadLines --
+#
+#	The lines of the Magic script that load the cell: "load" of its .mag
+#	file, or the GDS read (read-only: Magic keeps the GDS geometry), a
+#	check that the GDS holds the cell, its load, and every label of the
+#	cell made a port (the hdll GDS marks some pins, A of nand2_1 for one,
+#	by a text label only). Rewrite then checks that the ports are exactly
+#	the kit netlist's.
+#
+# Arguments:
+#	mag	the .mag file, or {gds PATH}
+#	cell	full cell name
+#
+# Results:
+#	The text for {{LOAD}}.
+
+proc ::docap::magic::LoadLines {mag cell} {
+    if {[llength $mag] == 2 && [lindex $mag 0] eq "gds"} {
+        set g [lindex $mag 1]
+        return [join [list "gds readonly true" "gds read $g" \
+            "if \{\[lsearch -exact \[cellname list allcells\] $cell\] < 0\} \{ error \"no cell $cell in $g\" \}" \
+            "load $cell" "select top cell" "port makeall"] "\n    "]
+    }
+    return "load $mag"
+}
+
+# docap::magic::GdsHash --
+#
+#	The sha256 of a GDS file, computed once per file version.
+
+proc ::docap::magic::GdsHash {path} {
+    variable gdshash
+    set stamp [list [file mtime $path] [file size $path]]
+    if {![dict exists $gdshash $path] || [lrange [dict get $gdshash $path] 0 1] ne $stamp} {
+        dict set gdshash $path [list {*}$stamp [sha2::sha256 -hex -filename $path]]
+    }
+    return [lindex [dict get $gdshash $path] 2]
 }
 
 # docap::magic::extract --
@@ -80,7 +123,8 @@ proc ::docap::magic::script {mag cell out} {
 #	take the extraction from the cache.
 #
 # Arguments:
-#	kit	a kit dict (mag_dir, magicrc, cell_spice, pdk_root)
+#	kit	a kit dict (mag_dir, gds, magicrc, cell_spice, pdk_root): the
+#		cell's .mag in mag_dir, else the kit's GDS when it has one
 #	cell	full cell name
 #
 # Results:
@@ -92,7 +136,8 @@ proc ::docap::magic::script {mag cell out} {
 proc ::docap::magic::extract {kit cell} {
     variable scale
     set mag [file join [dict get $kit mag_dir] $cell.mag]
-    if {![file readable $mag]} {
+    set gds [expr {[dict exists $kit gds] ? [dict get $kit gds] : ""}]
+    if {![file readable $mag] && ($gds eq "" || [file isdirectory [dict get $kit mag_dir]])} {
         return -code error "docap: no layout for cell \"$cell\": $mag not found"
     }
     set rc [dict get $kit magicrc]
@@ -100,9 +145,18 @@ proc ::docap::magic::extract {kit cell} {
         return -code error "docap: Magic startup file not found: $rc"
     }
     set raw $cell.magic.spice
-    set text [script $mag $cell $raw]
-    set f [open $mag rb]; set magtext [read $f]; close $f
-    set key [sha2::sha256 -hex $text$magtext]
+    if {[file readable $mag]} {
+        set text [script $mag $cell $raw]
+        set f [open $mag rb]; set magtext [read $f]; close $f
+        set key [sha2::sha256 -hex $text$magtext]
+    } else {
+        # no mag/ view: the cell from the kit's GDS
+        if {![file readable $gds]} {
+            return -code error "docap: no layout for cell \"$cell\": no $mag and the GDS $gds is not readable"
+        }
+        set text [script [list gds $gds] $cell $raw]
+        set key [sha2::sha256 -hex "$text\ngds sha256 [GdsHash $gds]"]
+    }
     set root [file join [::docap::ngspice::cachedir] magic]
     set dir [file join $root $key]
     set out [file join $dir $cell.spice]
