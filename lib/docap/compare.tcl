@@ -217,12 +217,6 @@ proc ::docap::compare::collect {refpath path} {
                     lappend entries [list $k $cn $cn/$pn/$k "" $e]
                 }
             }
-            # kit timing groups by key
-            set ktim [dict create]
-            foreach t [::docap::liberty::groups $kp timing] {
-                set key [TimingKey $t]
-                if {![dict exists $ktim $key]} { dict set ktim $key $t }
-            }
             foreach t [::docap::liberty::groups $pin timing] {
                 set key [TimingKey $t]
                 set arc [ArcName $cn $pn $key]
@@ -231,14 +225,15 @@ proc ::docap::compare::collect {refpath path} {
                         set orows [Rows $og]
                         set n [llength [concat {*}$orows]]
                         set w [lindex $key 3]
-                        if {![dict exists $ktim $key]} {
+                        # the kit's table for ours (compare_when.tcl:
+                        # state-dependent and edge-split kit groups)
+                        set kg [RefTable $kp $key $tab]
+                        if {$kg eq ""} {
                             dict incr skips missing $n
                             if {$w ne ""} { dict incr cond missing $n }
                             continue
                         }
                         if {$w ne ""} { dict incr cond matched $n }
-                        set kg [lindex [::docap::liberty::groups [dict get $ktim $key] $tab] 0]
-                        if {$kg eq ""} { dict incr skips missing $n; continue }
                         set krows [Rows $kg]
                         # our grid equal to the kit's, or a superset of
                         # it (-grid dense): the kit's points only
