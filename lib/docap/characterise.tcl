@@ -69,6 +69,7 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
     set jobs {}; set jobref {}
     set cappins {}
     set cappoint [dict create]
+    set pwrpins {}; set pwrslews [dict create]
     foreach cell $cells {
         set nl [::docap::netlist::get $kit $cell]
         # each pin's capacitance point is on the kit's grid of an arc of
@@ -92,13 +93,17 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
             set load [lindex [dict get $g loads] $capload_index]
             lappend cappins [list $cell $p $slew $load]
             dict set cappoint [list $cell $p] [list $slew $load]
+            # input-pin energy on the slews of the same grid (power.tcl)
+            lappend pwrpins [list $cell $p [dict get $g slews]]
+            dict set pwrslews [list $cell $p] [dict get $g slews]
         }
     }
     # pin-capacitance and delay points of a pin share its decks (one
     # model load), all in one pool round
     lassign [::docap::measure::PincapPoints $kit $cappins] cpoints cmeta
     lassign [::docap::measure::TablePoints $kit $jobs] tpoints tmeta
-    set vals [::docap::measure::runpoints $kit [concat $cpoints $tpoints] "characterisation"]
+    lassign [::docap::power::InputPoints $kit $pwrpins] ppoints pmeta
+    set vals [::docap::measure::runpoints $kit [concat $cpoints $tpoints $ppoints] "characterisation"]
     set caps [::docap::measure::PincapResult $kit $cmeta $vals $capwindow]
     set tabs [::docap::measure::TableResult $kit $jobs $tmeta $vals]
     set res [dict create]
@@ -139,6 +144,11 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
         }
         dict set res $cell outputs $o $d
     }
+    # the power view: internal energies of the same runs, input-pin
+    # energies, leakage, limits (docap::power)
+    set res [::docap::power::attach $kit $res $jobref \
+        [::docap::power::arcenergy $kit $jobs $tmeta $vals] \
+        [::docap::power::inputenergy $kit $pmeta $vals] $pwrslews]
     return $res
 }
 

@@ -283,10 +283,13 @@ proc ::docap::liberty::libname {kit view} {
 proc ::docap::liberty::write {kit view data path} {
     set F ::docap::util::fmt
     set name [libname $kit $view]
+    # the power view is measured by ngspice: the closed-form views have none
+    if {$view ne "spice"} { set data [::docap::power::strip $data] }
     set L {}
     lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
         "   netlist [dict get $kit netlist], models [dict get $kit model_lib] section [dict get $kit model_section]," \
-        "   corner [dict get $kit opcond] ([dict get $kit temp] C, [dict get $kit vdd] V). [HeaderNote $kit] */" \
+        "   corner [dict get $kit opcond] ([dict get $kit temp] C, [dict get $kit vdd] V). [HeaderNote $kit]" \
+        "   [expr {[Powered $data] ? [::docap::power::liberty::note $kit] : {No power view.}}] */" \
         "library (\"$name\") \{"
     lappend L "    technology (\"cmos\");" "    delay_model : \"table_lookup\";" \
         "    time_unit : \"[dict get $kit time_unit]\";" \
@@ -317,6 +320,14 @@ proc ::docap::liberty::write {kit view data path} {
     foreach {vn vv} {VPWR 1 VGND 0 VPB 1 VNB 0} {
         lappend L "    voltage_map (\"$vn\", [$F [expr {$vv * $vdd}]]);"
     }
+    # the power view (docap::power): max_transition default and the
+    # power table templates of the shipped header
+    set pnames {}
+    if {[Powered $data]} {
+        lappend L "    default_max_transition : [$F [dict get $kit default_max_transition]];"
+        lassign [::docap::power::liberty::templates $kit $data] pl pnames
+        lappend L {*}$pl
+    }
     # table templates, one per grid, named by the grid itself (a cell's
     # group does not depend on which other cells are in the library)
     set templates [dict create]
@@ -339,17 +350,14 @@ proc ::docap::liberty::write {kit view data path} {
     }
     dict for {cell d} $data {
         lappend L "    cell (\"$cell\") \{" "        area : [$F [dict get $d area]];"
-        foreach {pg type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
-            lappend L "        pg_pin (\"$pg\") \{" "            pg_type : \"$type\";" \
-                "            voltage_name : \"$pg\";" "        \}"
-        }
+        lappend L {*}[::docap::power::liberty::cell $d] {*}[::docap::power::liberty::pgpins]
         dict for {p pd} [dict get $d inputs] {
             lappend L "        pin (\"$p\") \{" "            direction : \"input\";" \
                 "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
             foreach k {capacitance rise_capacitance fall_capacitance} {
                 lappend L "            $k : [$F [dict get $pd $k]];"
             }
-            lappend L "        \}"
+            lappend L {*}[::docap::power::liberty::pin $pd input $pnames] "        \}"
         }
         dict for {o od} [dict get $d outputs] {
             lappend L "        pin (\"$o\") \{" "            direction : \"output\";" \
@@ -359,6 +367,7 @@ proc ::docap::liberty::write {kit view data path} {
                 lappend L "            three_state : \"[dict get $od three_state]\";"
             }
             lappend L "            max_capacitance : [$F [dict get $od max_capacitance]];"
+            lappend L {*}[::docap::power::liberty::pin $od output $pnames]
             # sensitising vectors per related pin over all its groups
             # (an xnor2's positive and negative groups have one each)
             set nvec [dict create]
@@ -390,6 +399,17 @@ proc ::docap::liberty::write {kit view data path} {
     lappend L "\}"
     ::docap::util::write_atomic $path "[join $L \n]\n"
     return $path
+}
+
+# docap::liberty::Powered --
+#
+#	Whether a characterisation carries the power view (docap::power).
+
+proc ::docap::liberty::Powered {data} {
+    dict for {cell d} $data {
+        if {![dict exists $d leakage]} { return 0 }
+    }
+    return [expr {[dict size $data] > 0}]
 }
 
 # docap::liberty::HeaderNote --

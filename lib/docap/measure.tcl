@@ -36,6 +36,16 @@ namespace eval ::docap::measure {
     # CPU seconds per device and time step, for Cost: measured over the
     # decks of the eight mission cells, 0.7e-5 to 1.3e-5 (clkinv_8 0.3e-5)
     variable stepcost 1.0e-5
+    # energy window of a delay point (see power.tcl): a driven output edge
+    # stops once the output is within `settle` of its final rail and the
+    # input ramp has ended, so that the supply energy of the event is
+    # integrated to where the current has settled (issue 14; the error
+    # of this window against a long one is measured by
+    # docap::power::windowstudy, reports/power.md). "long" in `window`
+    # runs every point to its full tstop without an early stop (the
+    # reference of that study).
+    variable settle 0.002
+    variable window settle
 }
 
 # docap::measure::edgemeas --
@@ -158,6 +168,11 @@ proc ::docap::measure::Thresholds {kit} {
 proc ::docap::measure::Deck {kit nl points title} {
     variable options
     variable retries
+    variable settle
+    variable window
+    # the supplies at Vdd whose energy is integrated (docap::deck::head
+    # names them V<pin>): VPWR and the n-well VPB
+    set vsup [::docap::power::supplies $nl]
     set vdd [dict get $kit vdd]
     set th [Thresholds $kit]
     set ts [dict get $kit time_scale]
@@ -221,7 +236,10 @@ proc ::docap::measure::Deck {kit nl points title} {
                 # over the whole run (the ramp plus the settling)
                 lappend meas "meas tran dcp_qr integ i(VIN_$pin) from=$t0 to=$tend"
                 lappend meas "meas tran dcp_qa integ i(VIN_$pin) from=$t0 to=\$&dcp_tstop"
-                set names {dcp_qr dcp_qa}
+                # the charge through the supply over the run (energy:
+                # times Vdd), docap::power
+                lappend meas "let dcp_is = [join [lmap v $vsup {string cat i($v)}] +]" "meas tran dcp_e integ dcp_is"
+                set names {dcp_qr dcp_qa dcp_e}
                 if {$out ne ""} {
                     set oe [dict get $pt oedge]
                     set vo [dict get $th output_threshold_pct_$oe]
@@ -255,6 +273,24 @@ proc ::docap::measure::Deck {kit nl points title} {
                     }
                     default { return -code error "docap: unknown output edge \"$oe\"" }
                 }
+                # the supply's charge over the whole run (docap::power);
+                # a pull to 0 V draws from the driven-high output: its
+                # energy v(out)*i(pull) while the output is driven (enable:
+                # from the output's 50 % crossing on; disable: until its
+                # 10 % move) is measured to be taken out
+                lappend meas "let dcp_is = [join [lmap v $vsup {string cat i($v)}] +]" "meas tran dcp_e integ dcp_is"
+                lappend names dcp_e
+                if {[dict exists $pt rpull] && [dict get $pt vpull] == 0.0} {
+                    lappend meas "let dcp_pz = v($out)*i(VZ_$out)"
+                    if {$oe eq "z_to_1"} {
+                        lappend meas "meas tran dcp_tx when v($out)=[expr {0.5*$vdd}] rise=LAST" \
+                            "meas tran dcp_ez integ dcp_pz from=\$&dcp_tx"
+                    } else {
+                        lappend meas "meas tran dcp_tx when v($out)=[expr {0.9*$vdd}] fall=LAST" \
+                            "meas tran dcp_ez integ dcp_pz from=0 to=\$&dcp_tx"
+                    }
+                    lappend names dcp_ez
+                }
             }
         }
         set stop {}
@@ -264,6 +300,13 @@ proc ::docap::measure::Deck {kit nl points title} {
             # and the input past 95 % of its own: an output that moves
             # before the input crosses its threshold (a negative delay at
             # a slow ramp) must not stop the run before the trigger
+            # A driven edge of a delay point runs on until the output is
+            # within `settle` of its rail and the input ramp is over: the
+            # energy window (docap::power)
+            set f 0.95; set fi 0.95
+            if {[dict get $pt what] eq "delay" && [dict get $pt oedge] in {rise fall}} {
+                set f [expr {1.0 - $settle}]; set fi [expr {1.0 - $settle}]
+            }
             switch -glob -- [dict get $pt oedge] {
                 rise - z_to_1 { set sw "v($out) > [expr {0.95*$vdd}]" }
                 fall - z_to_0 { set sw "v($out) < [expr {0.05*$vdd}]" }
@@ -272,6 +315,7 @@ proc ::docap::measure::Deck {kit nl points title} {
             }
             set iw [expr {$dir eq "rise" ? "v($pin) > [expr {0.95*$vdd}]" : "v($pin) < [expr {0.05*$vdd}]"}]
             set stop [list "stop when $sw when $iw"]
+            if {$window eq "long"} { set stop {} }
         }
         set init {}
         # a sentinel no measure can give: a failed measure leaves it
@@ -430,8 +474,9 @@ proc ::docap::measure::Plausible {deck local pt v} {
             if {$sign * $qr <= 0} {
                 return -code error "docap: measure dcp_qr in deck $deck, $where: charge [format %.4g $qr] C gives a capacitance that is not positive"
             }
-            if {[llength $v] > 3 && abs([lindex $v 2]) >= $tstop} {
-                return -code error "docap: measure dcp_d in deck $deck, $where: delay [format %.4g [lindex $v 2]] s beyond the simulated window"
+            # qr qa e ?d? tstop
+            if {[llength $v] > 4 && abs([lindex $v 3]) >= $tstop} {
+                return -code error "docap: measure dcp_d in deck $deck, $where: delay [format %.4g [lindex $v 3]] s beyond the simulated window"
             }
         }
     }
