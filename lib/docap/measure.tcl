@@ -308,12 +308,12 @@ proc ::docap::measure::Deck {kit nl points title} {
                 set f [expr {1.0 - $settle}]; set fi [expr {1.0 - $settle}]
             }
             switch -glob -- [dict get $pt oedge] {
-                rise - z_to_1 { set sw "v($out) > [expr {0.95*$vdd}]" }
-                fall - z_to_0 { set sw "v($out) < [expr {0.05*$vdd}]" }
+                rise - z_to_1 { set sw "v($out) > [expr {$f*$vdd}]" }
+                fall - z_to_0 { set sw "v($out) < [expr {(1.0-$f)*$vdd}]" }
                 1_to_z { set sw "v($out) < [expr {0.7*$vdd}]" }
                 0_to_z { set sw "v($out) > [expr {0.3*$vdd}]" }
             }
-            set iw [expr {$dir eq "rise" ? "v($pin) > [expr {0.95*$vdd}]" : "v($pin) < [expr {0.05*$vdd}]"}]
+            set iw [expr {$dir eq "rise" ? "v($pin) > [expr {$fi*$vdd}]" : "v($pin) < [expr {(1.0-$fi)*$vdd}]"}]
             set stop [list "stop when $sw when $iw"]
             if {$window eq "long"} { set stop {} }
         }
