@@ -82,7 +82,7 @@ proc ::docap::sta::yosys_map {path {design ""} {top adder4}} {
     if {[regexp {\$_(AND|OR|XOR|NOT|MUX|NAND|NOR)_} $v]} {
         return -code error "docap: yosys left unmapped gates in $out"
     }
-    return [regexp -all {sky130_fd_sc_hd__\w+ } $v]
+    return [regexp -all {sky130_fd_sc_[a-z]+__\w+ } $v]
 }
 
 # docap::sta::time_path --
