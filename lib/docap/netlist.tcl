@@ -29,10 +29,6 @@ proc ::docap::netlist::get {kit cell} {
     set key [list [dict get $kit netlist] [dict get $kit cell_spice] $cell]
     if {[dict exists $cache $key]} { return [dict get $cache $key] }
     set plain [parse [dict get $kit cell_spice] $cell]
-    if {[regexp -line {^\* docap-untranslated: (.*)$} [dict get $plain text] -> what]} {
-        # a CDL cell with an element docap::cdl does not translate
-        return -code error "docap: cell $cell of [dict get $kit lib] holds an element docap cannot translate from the CDL: \"$what\""
-    }
     if {[dict get $kit netlist] eq "magic"} {
         set n [::docap::magic::extract $kit $cell]
         if {[dict get $n ports] ne [dict get $plain ports]} {
@@ -119,6 +115,10 @@ proc ::docap::netlist::parse {path cell {scale 1e-6}} {
                 lappend caps [list [lindex $w 0] [lindex $w 1] [lindex $w 2] [Value [lindex $w 3]]]
             }
         }
+    }
+    if {[regexp -line {^\* docap-untranslated: (.*)$} [join $body \n] -> what]} {
+        # a CDL cell with an element docap::cdl does not translate
+        return -code error "docap: cell $cell in $path holds an element docap cannot translate from the CDL: \"$what\""
     }
     # Inputs drive gates only; outputs are the other signal ports.
     set gates {}
