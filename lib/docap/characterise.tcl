@@ -63,6 +63,16 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
     if {$grid ni {kit dense auto}} {
         return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense or auto"
     }
+    # sequential cells: docap::seq (seq_run.tcl), on the kit's grid
+    set seqc {}; set comb {}
+    foreach c $cells {
+        if {[::docap::seq::is $kit $c]} { lappend seqc $c } else { lappend comb $c }
+    }
+    if {[llength $seqc]} {
+        set parts [::docap::seq::char::cells $kit $seqc]
+        if {[llength $comb]} { set parts [dict merge $parts [cells $kit $comb $grid]] }
+        return [dict merge [dict create] {*}[lmap c $cells {list $c [dict get $parts $c]}]]
+    }
     if {$grid eq "auto"} { return [::docap::grid::auto $kit [cells $kit $cells kit]] }
     # truth tables of all cells in one pool round
     Truths $kit $cells

@@ -60,7 +60,8 @@ proc ::docap::cells {names} {
     variable selected
     set k [kit::current]
     set full [lmap n $names {kit::fullname $k $n}]
-    foreach c $full { topology::check $k $c }
+    # a sequential cell goes to docap::seq (seq_run.tcl), not refused
+    foreach c $full { if {![seq::is $k $c]} { topology::check $k $c } }
     set selected $full
     return $selected
 }
@@ -309,7 +310,7 @@ proc ::docap::characterise {args} {
     set k [kit::current]
     set cells [lmap c [dict get $o cells] {kit::fullname $k $c}]
     if {![llength $cells]} { return -code error "docap::characterise: no cells selected; call docap::cells" }
-    foreach c $cells { topology::check $k $c }
+    foreach c $cells { if {![seq::is $k $c]} { topology::check $k $c } }
     set key [list [dict get $k netlist] [dict get $k opcond] $cells $grid]
     if {![dict exists $results $key]} {
         dict set results $key [characterise::cells $k $cells $grid]

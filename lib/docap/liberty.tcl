@@ -348,8 +348,11 @@ proc ::docap::liberty::write {kit view data path} {
             "        variable_2 : \"total_output_net_capacitance\";" \
             "        index_1 (\"[Row $i1]\");" "        index_2 (\"[Row $i2]\");" "    \}"
     }
+    # constraint templates of sequential cells (seq_liberty.tcl)
+    lappend L {*}[::docap::seq::liberty::templates $data]
     dict for {cell d} $data {
         lappend L "    cell (\"$cell\") \{" "        area : [$F [dict get $d area]];"
+        lappend L {*}[::docap::seq::liberty::celllines $d]
         lappend L {*}[::docap::power::liberty::cell $d] {*}[::docap::power::liberty::pgpins]
         dict for {p pd} [dict get $d inputs] {
             lappend L "        pin (\"$p\") \{" "            direction : \"input\";" \
@@ -357,12 +360,14 @@ proc ::docap::liberty::write {kit view data path} {
             foreach k {capacitance rise_capacitance fall_capacitance} {
                 lappend L "            $k : [$F [dict get $pd $k]];"
             }
+            lappend L {*}[::docap::seq::liberty::pinlines $d $p]
             lappend L {*}[::docap::power::liberty::pin $pd input $pnames] "        \}"
         }
         dict for {o od} [dict get $d outputs] {
             lappend L "        pin (\"$o\") \{" "            direction : \"output\";" \
                 "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
                 "            function : \"[dict get $od function]\";"
+            lappend L {*}[::docap::seq::liberty::outlines $d $o]
             if {[dict get $od three_state] ne ""} {
                 lappend L "            three_state : \"[dict get $od three_state]\";"
             }

@@ -1,0 +1,409 @@
+# seq_char.tcl --
+#
+#	Arcs and tables of sequential cells from the function docap::seq
+#	found, on the kit's grid of each arc (index values only):
+#
+#	- output arcs: clock to each output (rising_edge/falling_edge, a
+#	  latch's opening edge; a clock gate's CLK->GCLK combinational), a
+#	  latch's data to output (combinational while transparent), async
+#	  pins to outputs (clear when the output falls, preset when it
+#	  rises), on the kit's 7x7 grid (related slew x output load);
+#	- constraints on the kit's 3x3 grid (related-pin slew x
+#	  constrained-pin slew): setup/hold of data pins at the capturing
+#	  edge (a latch's closing edge), recovery/removal of async pins,
+#	  min_pulse_width of the clock (a flip-flop's both pulses, a latch's
+#	  open pulse, a clock gate's low pulse) and of async pins (the
+#	  active pulse) over the related slew. rise_constraint is the
+#	  constrained pin rising (for min_pulse_width, a high pulse).
+#
+#	Each point first loads a known state by a clock pulse (or a latch's
+#	open pulse) with fast edges (the smallest slew of the kit's driver
+#	waveform), then makes its measured edges. A constraint is the
+#	smallest skew that passes, found by bisection to
+#	docap::seq::deck::resolution (0.5 ps) in one ngspice process; the
+#	criterion is the kit's violation_delay_degrade_pct (10 % push-out of
+#	the clock-to-output delay against the pass end of the bracket) where
+#	the output must move, or a glitch bound (10 % of Vdd) where it must
+#	stay (removal, a latch's hold, a clock gate kept off). Constraint
+#	points carry the smallest load of the output's grid. A pulse is never
+#	narrower than its own two full ramps (the kit's driver waveform): where
+#	that narrowest pulse passes, it is the min_pulse_width.
+
+namespace eval ::docap::seq::char {
+    namespace export arcs cells
+    # the bisection brackets (s): pass end, fail end of the skew, by
+    # kind of constraint (setup and recovery: the constrained edge that
+    # much before the clock; hold and removal: after it); a pulse's
+    # bracket is its full-ramp width to that plus xpass
+    variable xpass 1.5e-9
+    variable xfail -0.8e-9
+    variable brackets {setup {1.5e-9 -0.8e-9} recovery {1.5e-9 -0.8e-9} hold {1.0e-9 -1.0e-9} removal {1.0e-9 -1.0e-9}}
+    # settling after the last edge (s) before tend, plus the output's
+    # RC at the load (4 x 5 kohm x C) for delay points
+    variable settle 1.0e-9
+}
+
+# docap::seq::char::Eval --
+#
+#	Value of a Liberty expression under an assignment (dict name -> 0/1).
+
+proc ::docap::seq::char::Eval {expr assign} {
+    set e [string map {& " && " | " || " ! " !" * " && " + " || "} $expr]
+    set names [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [dict keys $assign]]
+    foreach k $names { set e [regsub -all "\\m$k\\M" $e [dict get $assign $k]] }
+    return [expr $e]
+}
+
+# docap::seq::char::Degrade --
+#
+#	The kit's constraint criterion: violation_delay_degrade_pct of the
+#	cell's timing groups (read as a threshold, like the header's).
+
+proc ::docap::seq::char::Degrade {kit cell} {
+    set c [::docap::liberty::cellblock [dict get $kit liberty] $cell]
+    foreach p [::docap::liberty::groups $c pin] {
+        foreach t [::docap::liberty::groups $p timing] {
+            set v [::docap::liberty::attr $t violation_delay_degrade_pct ""]
+            if {$v ne ""} { return [expr {double($v)}] }
+        }
+    }
+    return -code error "docap: $cell has no violation_delay_degrade_pct in [dict get $kit liberty]: no constraint criterion"
+}
+
+# docap::seq::char::CGrid --
+#
+#	The kit's grid of a constraint: {index_1 index_2} (index_2 empty for
+#	min_pulse_width), of this pin, related pin and type, else of the
+#	cell's first constraint of that template size.
+
+proc ::docap::seq::char::CGrid {kit cell pin related type} {
+    set c [::docap::liberty::cellblock [dict get $kit liberty] $cell]
+    set first [dict create]
+    foreach p [::docap::liberty::groups $c pin] {
+        foreach t [::docap::liberty::groups $p timing] {
+            foreach tab {rise_constraint fall_constraint} {
+                foreach g [::docap::liberty::groups $t $tab] {
+                    set i1 [::docap::liberty::numbers [::docap::liberty::attr $g index_1]]
+                    set i2 [::docap::liberty::attr $g index_2 ""]
+                    if {$i2 ne ""} { set i2 [::docap::liberty::numbers $i2] }
+                    set ty [::docap::liberty::attr $t timing_type]
+                    set mp [expr {$ty eq "min_pulse_width"}]
+                    if {![dict exists $first $mp]} { dict set first $mp [list $i1 $i2] }
+                    if {[lindex [dict get $p name] 0] eq $pin && [::docap::liberty::attr $t related_pin] eq $related && $ty eq $type} {
+                        return [list $i1 $i2]
+                    }
+                }
+            }
+        }
+    }
+    set mp [expr {$type eq "min_pulse_width"}]
+    if {[dict exists $first $mp]} { return [dict get $first $mp] }
+    return -code error "docap: no constraint grid for $cell $pin ($type, related $related) in [dict get $kit liberty]"
+}
+
+# docap::seq::char::Choose --
+#
+#	The first assignment of the "other" pins and IQ for which a test
+#	holds.
+#
+# Arguments:
+#	names	pins to assign (IQ may be among them)
+#	test	a command prefix called with the assignment dict
+#
+# Results:
+#	The assignment dict, or an error.
+
+proc ::docap::seq::char::Choose {names test what} {
+    set n [llength $names]
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set a [dict create]
+        set i 0
+        foreach p $names { dict set a $p [expr {($m >> ($n-1-$i)) & 1}]; incr i }
+        if {[{*}$test $a]} { return $a }
+    }
+    return -code error "docap: no input vector $what"
+}
+
+# Scenario: dict pin -> {init edges level}; edges added in time order.
+
+proc ::docap::seq::char::Sc {levels} {
+    set s [dict create]
+    dict for {p l} $levels { dict set s $p [list $l {} $l] }
+    return $s
+}
+
+proc ::docap::seq::char::Set {sv pin t level {slew ""} {coef 0}} {
+    upvar 1 $sv s
+    variable fast
+    lassign [dict get $s $pin] init edges cur
+    if {$cur == $level && $coef == 0} return
+    if {$slew eq ""} { set slew $fast }
+    lappend edges [::docap::seq::deck::edge $t $slew $level $coef]
+    dict set s $pin [list $init $edges $level]
+}
+
+proc ::docap::seq::char::Pins {s} {
+    set out [dict create]
+    dict for {p v} $s { dict set out $p [lrange $v 0 1] }
+    return $out
+}
+
+# docap::seq::char::Load --
+#
+#	Edges that load state q (IQ) from time t: data by the function,
+#	then a clock pulse (a latch's open pulse). Returns the time after.
+
+proc ::docap::seq::char::Load {sv f q t} {
+    upvar 1 $sv s
+    set clk [dict get $f clock]
+    set others [dict get $f others]
+    set kind [dict get $f kind]
+    set expr [expr {$kind eq "ff" ? [dict get $f next_state] : [dict get $f data_in]}]
+    set a [Choose [concat $others IQ] [list apply {{e q a} {expr {[Eval $e $a] == $q && [dict get $a IQ] != $q}} ::docap::seq::char} $expr $q] "that loads $q"]
+    foreach p $others { Set s $p $t [dict get $a $p] }
+    set on [dict get $f on]
+    Set s $clk [expr {$t + 0.1e-9}] $on
+    Set s $clk [expr {$t + 0.45e-9}] [expr {1 - $on}]
+    return [expr {$t + 0.65e-9}]
+}
+
+# docap::seq::char::Prepare --
+#
+#	The cell's function with what points need: others (inputs that are
+#	neither clock nor async), on (the clock's active level: the level
+#	after a flip-flop's active edge, a latch's open level), inactive
+#	async levels, each output's sense to IQ.
+
+proc ::docap::seq::char::Prepare {kit cell} {
+    set f [::docap::seq::function $kit $cell]
+    set clk [dict get $f clock]
+    set apins [lmap x [dict get $f async] {lindex $x 0}]
+    set others {}
+    foreach p [dict get $f inputs] { if {$p ne $clk && $p ni $apins} { lappend others $p } }
+    dict set f others $others
+    dict set f on [expr {[dict get $f edge] eq "rise" ? 1 : 0}]
+    if {[dict get $f kind] eq "clock_gate"} {
+        # the latch is open while the clock is off; "loading" is not used
+        dict set f on [expr {[dict get $f enable] eq [dict get $f clock] ? 1 : 0}]
+    }
+    set lv [dict create]
+    foreach p [dict get $f inputs] { dict set lv $p 0 }
+    foreach x [dict get $f async] { dict set lv [lindex $x 0] [expr {1 - [lindex $x 1]}] }
+    dict set lv $clk [expr {1 - [dict get $f on]}]
+    if {[dict get $f kind] eq "clock_gate"} { dict set lv $clk 0 }
+    dict set f idle $lv
+    dict set f pct [Degrade $kit $cell]
+    return $f
+}
+
+# docap::seq::char::OutLevel --
+#
+#	The level of output o for state q.
+
+proc ::docap::seq::char::OutLevel {f o q} {
+    return [expr {[dict get $f functions $o] eq "IQ_N" ? 1 - $q : $q}]
+}
+
+# docap::seq::char::Vec --
+#
+#	Choose the other pins and IQ for a condition over the function's
+#	data expression (next_state, data_in).
+#
+# Arguments:
+#	f	the function (Prepare)
+#	cond	an expr over $a (the assignment) and [{*}$ev {pin level ...}]
+#		(the expression under the assignment with pins overridden)
+#	what	for the error message
+#
+# Results:
+#	The assignment dict.
+
+proc ::docap::seq::char::Vec {f cond what} {
+    set expr [expr {[dict get $f kind] eq "ff" ? [dict get $f next_state] : [dict get $f data_in]}]
+    return [Choose [concat [dict get $f others] IQ] [list ::docap::seq::char::VecTest $expr $cond] $what]
+}
+
+proc ::docap::seq::char::VecTest {e cond a} {
+    set ev [list ::docap::seq::char::EvalWith $e $a]
+    return [expr $cond]
+}
+
+proc ::docap::seq::char::EvalWith {e a x} {
+    return [Eval $e [dict merge $a $x]]
+}
+
+# docap::seq::char::Points --
+#
+#	Every point of a sequential cell.
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name
+#	f	the cell's function (Prepare)
+#
+# Results:
+#	{points meta}: meta is a list of {id where ri ci} with where =
+#	{out|in pin related type sense table}.
+
+proc ::docap::seq::char::Points {kit cell f} {
+    variable xpass
+    variable xfail
+    variable settle
+    variable fast
+    set fast [lindex [dict get $kit driver_waveform slews] 0]
+    set cs [dict get $kit cap_scale]
+    set kind [dict get $f kind]
+    set clk [dict get $f clock]
+    set on [dict get $f on]
+    set off [expr {1 - $on}]
+    set outs [dict get $f outputs]
+    set o1 [lindex $outs 0]
+    set idle [dict get $f idle]
+    set pct [dict get $f pct]
+    set pts {}; set meta {}
+    set k 0
+    # --- output arcs on the 7x7 grid
+    set arcs {}
+    foreach o $outs {
+        if {$kind eq "clock_gate"} {
+            lappend arcs [list $o $clk combinational positive_unate clk]
+            continue
+        }
+        lappend arcs [list $o $clk [expr {$on ? "rising_edge" : "falling_edge"}] non_unate clk]
+        foreach x [dict get $f async] {
+            lassign $x a al av
+            set ol [OutLevel $f $o $av]
+            set sense [expr {($al == $ol) ? "positive_unate" : "negative_unate"}]
+            lappend arcs [list $o $a [expr {$ol ? "preset" : "clear"}] $sense async $x]
+        }
+        if {$kind eq "latch"} {
+            foreach p [dict get $f data] {
+                lappend arcs [list $o $p combinational data data $p]
+            }
+        }
+    }
+    foreach arc $arcs {
+        lassign $arc o rel type sense how extra
+        set g [::docap::kit::grid $kit $cell $o $rel]
+        set slews [dict get $g slews]; set loads [dict get $g loads]
+        foreach oe {rise fall} {
+            set q1 [expr {[OutLevel $f $o 1] == ($oe eq "rise") ? 1 : 0}]
+            set q0 [expr {1 - $q1}]
+            set dsense $sense
+            switch -- $how {
+                async {
+                    # only the edge the async pin makes
+                    if {[OutLevel $f $o [lindex $extra 2]] != ($oe eq "rise")} continue
+                }
+                data {
+                    # the data edge that moves the output this way
+                    set p $extra
+                    set a [Vec $f "\[{*}\$ev {$p 1}\] != \[{*}\$ev {$p 0}\] && \[dict get \$a IQ\] == $q0" "sensitising $p"]
+                    set d [expr {[Eval [dict get $f data_in] [dict merge $a [list $p 1]]] == $q1 ? 1 : 0}]
+                    set dsense [expr {$d == ($oe eq "rise") ? "positive_unate" : "negative_unate"}]
+                }
+            }
+            set ri 0
+            foreach s $slews {
+                set ci 0
+                foreach c $loads {
+                    set sc [Sc $idle]
+                    set dur [::docap::seq::deck::Dur $kit $s]
+                    switch -- $how {
+                        clk {
+                            if {$kind eq "clock_gate"} {
+                                Set sc [lindex [dict get $f data] 0] 0.2e-9 1
+                                set t 0.5e-9
+                                if {$oe eq "fall"} { Set sc $clk 0.5e-9 1; set t 1.0e-9 }
+                                set tc [expr {$t + $dur}]
+                                Set sc $clk $tc [expr {$oe eq "rise" ? 1 : 0}] $s
+                            } else {
+                                set t [Load sc $f $q0 0.2e-9]
+                                set a [Vec $f "\[{*}\$ev {}\] == $q1 && \[dict get \$a IQ\] == $q0" "that loads $q1"]
+                                foreach p [dict get $f others] { Set sc $p $t [dict get $a $p] }
+                                set tc [expr {$t + 0.3e-9 + $dur}]
+                                Set sc $clk $tc $on $s
+                            }
+                        }
+                        async {
+                            lassign $extra a al av
+                            set t [Load sc $f [expr {1 - $av}] 0.2e-9]
+                            set tc [expr {$t + 0.3e-9 + $dur}]
+                            Set sc $a $tc $al $s
+                        }
+                        data {
+                            set t [Load sc $f $q0 0.2e-9]
+                            foreach p [dict get $f others] { Set sc $p $t [expr {$p eq $extra ? 1 - $d : [dict get $a $p]}] }
+                            Set sc $clk [expr {$t + 0.2e-9}] $on
+                            set tc [expr {$t + 0.6e-9 + $dur}]
+                            Set sc $extra $tc $d $s
+                        }
+                    }
+                    set id s[incr k]
+                    lappend pts [dict create id $id kind delay pins [Pins $sc] out $o load $c oedge $oe \
+                        tref [list $tc 0] tend [expr {$tc + $dur + $settle + 4 * 5e3 * $c * $cs}]]
+                    lappend meta [list $id [list out $o $rel $type $dsense] $oe $ri $ci $slews $loads]
+                    incr ci
+                }
+                incr ri
+            }
+        }
+    }
+    # --- constraints (3x3: related slew x constrained slew)
+    set cload [lindex [dict get [::docap::kit::grid $kit $cell $o1 $clk] loads] 0]
+    set cons {}
+    set capedge [expr {$kind eq "latch" ? $off : $on}]
+    set etype [expr {$capedge ? "rising" : "falling"}]
+    foreach p [dict get $f data] {
+        lappend cons [list $p setup_$etype setup] [list $p hold_$etype hold]
+    }
+    foreach x [dict get $f async] {
+        lappend cons [list [lindex $x 0] recovery_$etype recovery $x] [list [lindex $x 0] removal_$etype removal $x]
+    }
+    foreach c $cons {
+        lassign $c p type how x
+        lassign [CGrid $kit $cell $p $clk $type] i1 i2
+        foreach d {1 0} {
+            if {$how in {recovery removal} && $d != 1 - [lindex $x 1]} continue
+            set tab [expr {$d ? "rise_constraint" : "fall_constraint"}]
+            set ri 0
+            foreach sc_ $i1 {
+                set ci 0
+                foreach sd $i2 {
+                    set pt [Constraint $kit $f $how $p $d $sc_ $sd $x]
+                    set id s[incr k]
+                    dict set pt id $id; dict set pt kind bisect; dict set pt out $o1
+                    dict set pt load $cload; dict set pt pct $pct
+                    lappend pts $pt
+                    lappend meta [list $id [list in $p $clk $type ""] $tab $ri $ci $i1 $i2]
+                    incr ci
+                }
+                incr ri
+            }
+        }
+    }
+    # --- min_pulse_width: {pin level-of-the-pulse}
+    set mp {}
+    switch -- $kind {
+        ff { lappend mp [list $clk $on] [list $clk $off] }
+        latch { lappend mp [list $clk $on] }
+        clock_gate { lappend mp [list $clk 0] }
+    }
+    foreach x [dict get $f async] { lappend mp [list [lindex $x 0] [lindex $x 1] $x] }
+    foreach m $mp {
+        lassign $m p lvl x
+        lassign [CGrid $kit $cell $p $p min_pulse_width] i1
+        set tab [expr {$lvl ? "rise_constraint" : "fall_constraint"}]
+        set ci 0
+        foreach s $i1 {
+            set pt [Pulse $kit $f $p $lvl $s $x]
+            set id s[incr k]
+            dict set pt id $id; dict set pt kind bisect; dict set pt out $o1
+            dict set pt load $cload; dict set pt pct $pct; dict set pt floor 1
+            lappend pts $pt
+            lappend meta [list $id [list in $p $p min_pulse_width ""] $tab 0 $ci $i1 {}]
+            incr ci
+        }
+    }
+    return [list $pts $meta]
+}

@@ -1,0 +1,155 @@
+# seq_run.tcl --
+#
+#	The spice view of sequential cells: every point of every cell
+#	(seq_char.tcl) run through one pool round, assembled into the dict
+#	docap::characterise::cells returns (area, inputs, outputs with
+#	timings), with the function (seq) and, per input pin, its
+#	constraint groups and whether it is a clock.
+#
+#	Pin capacitance of a sequential cell: the charge the pin's source
+#	delivers over its ramp at the middle slew of its cell's output grid
+#	(the combinational cells' choice, see reports/pincap.md), with the
+#	outputs held: the state is loaded first and the data set equal to
+#	it, so no edge moves an output.
+
+namespace eval ::docap::seq::char {}
+
+# docap::seq::char::Charges --
+#
+#	Pin-capacitance points of a cell: each input toggled both ways with
+#	the outputs held.
+
+proc ::docap::seq::char::Charges {kit cell f} {
+    variable fast
+    set fast [lindex [dict get $kit driver_waveform slews] 0]
+    set clk [dict get $f clock]
+    set o1 [lindex [dict get $f outputs] 0]
+    set g [::docap::kit::grid $kit $cell $o1 $clk]
+    set sl [lindex [dict get $g slews] $::docap::characterise::capslew_index]
+    set dur [::docap::seq::deck::Dur $kit $sl]
+    set pts {}; set meta {}
+    set k 0
+    foreach p [dict get $f inputs] {
+        set s [Sc [dict get $f idle]]
+        set q 0
+        foreach x [dict get $f async] {
+            if {[lindex $x 0] eq $p} { set q [lindex $x 2] }
+        }
+        set t 0.5e-9
+        if {[dict get $f kind] ne "clock_gate"} {
+            set t [Load s $f $q 0.2e-9]
+            set a [Vec $f "\[{*}\$ev {}\] == $q && \[dict get \$a IQ\] == $q" "that holds $q"]
+            foreach o [dict get $f others] { Set s $o $t [dict get $a $o] }
+            set t [expr {$t + 0.3e-9}]
+        }
+        set l0 [lindex [dict get $s $p] 2]
+        set t1 [expr {$t + $dur}]
+        set t2 [expr {$t1 + 1.0e-9 + $dur}]
+        Set s $p $t1 [expr {1 - $l0}] $sl
+        Set s $p $t2 $l0 $sl
+        foreach tt [list $t1 $t2] lv [list [expr {1 - $l0}] $l0] {
+            set id c[incr k]
+            lappend pts [dict create id $id kind charge pins [Pins $s] pin $p out $o1 load 0 \
+                window [list [expr {$tt - $dur / 2.0}] [expr {$tt + $dur / 2.0}]] tend [expr {$t2 + $dur + 0.5e-9}]]
+            lappend meta [list $id $p [expr {$lv ? "rise" : "fall"}]]
+        }
+    }
+    return [list $pts $meta]
+}
+
+# docap::seq::char::cells --
+#
+#	Characterise sequential cells.
+#
+# Arguments:
+#	kit	kit dict
+#	cells	full cell names (each must be sequential)
+#
+# Results:
+#	dict cell -> characterisation as docap::characterise::cells, plus
+#	seq (the function) and per input: clock (0/1) and constraints (a
+#	list of timings with rise_constraint/fall_constraint tables).
+
+proc ::docap::seq::char::cells {kit cells} {
+    set ts [dict get $kit time_scale]
+    set cs [dict get $kit cap_scale]
+    set vdd [dict get $kit vdd]
+    set derate [dict get $kit slew_derate_from_library]
+    set all [dict create]; set metas [dict create]; set fs [dict create]
+    foreach cell $cells {
+        set f [Prepare $kit $cell]
+        dict set fs $cell $f
+        lassign [Points $kit $cell $f] pts meta
+        lassign [Charges $kit $cell $f] cpts cmeta
+        dict set all $cell [concat $pts $cpts]
+        dict set metas $cell [list $meta $cmeta]
+    }
+    set vals [::docap::seq::deck::run $kit $all "sequential cells"]
+    set res [dict create]
+    foreach cell $cells {
+        set f [dict get $fs $cell]
+        lassign [dict get $metas $cell] meta cmeta
+        set v [dict get $vals $cell]
+        set d [dict create area [::docap::characterise::area $kit $cell] seq $f inputs {} outputs {}]
+        set caps [dict create]
+        foreach m $cmeta {
+            lassign $m id p dir
+            set q [lindex [dict get $v $id] 0]
+            set c [expr {($dir eq "rise" ? -$q : $q) / $vdd / $cs}]
+            if {$c <= 0} {
+                return -code error "docap: $cell pin $p: the $dir charge [format %.4g $q] C gives a capacitance that is not positive"
+            }
+            dict set caps $p $dir $c
+        }
+        foreach p [dict get $f inputs] {
+            set r [dict get $caps $p rise]; set fa [dict get $caps $p fall]
+            dict set d inputs $p [dict create capacitance [expr {($r + $fa) / 2.0}] rise_capacitance $r \
+                fall_capacitance $fa clock [expr {$p eq [dict get $f clock]}] constraints {}]
+        }
+        foreach o [dict get $f outputs] {
+            dict set d outputs $o [dict create function [dict get $f functions $o] three_state "" max_capacitance "" timings {}]
+        }
+        # tables: key -> table name -> rows
+        set tabs [dict create]; set grids [dict create]
+        foreach m $meta {
+            lassign $m id where oe ri ci i1 i2
+            set val [dict get $v $id]
+            if {[lindex $where 0] eq "out"} {
+                lassign $val dl tr
+                set dn [expr {$oe eq "rise" ? "cell_rise" : "cell_fall"}]
+                set tn [expr {$oe eq "rise" ? "rise_transition" : "fall_transition"}]
+                dict set tabs $where $dn $ri $ci [expr {$dl / $ts}]
+                dict set tabs $where $tn $ri $ci [expr {$tr / $ts / $derate}]
+            } else {
+                dict set tabs $where $oe $ri $ci [expr {[lindex $val 0] / $ts}]
+            }
+            dict set grids $where [list $i1 $i2]
+        }
+        dict for {where t} $tabs {
+            lassign $where side pin rel type sense
+            lassign [dict get $grids $where] i1 i2
+            set tables [dict create]
+            dict for {name rows} $t {
+                dict set tables $name [lmap {ri row} $rows {dict values $row}]
+            }
+            if {$side eq "out"} {
+                set tm [dict create related_pin $rel timing_type $type timing_sense $sense index_1 $i1 index_2 $i2 tables $tables]
+                set od [dict get $d outputs $pin]
+                dict lappend od timings $tm
+                set mc [lindex $i2 end]
+                if {[dict get $od max_capacitance] eq "" || $mc < [dict get $od max_capacitance]} { dict set od max_capacitance $mc }
+                dict set d outputs $pin $od
+            } else {
+                if {$type eq "min_pulse_width"} {
+                    dict for {name rows} $tables { dict set tables $name [lindex $rows 0] }
+                }
+                set tm [dict create related_pin $rel timing_type $type index_1 $i1 index_2 $i2 tables $tables]
+                set id [dict get $d inputs $pin]
+                dict lappend id constraints $tm
+                dict set d inputs $pin $id
+            }
+        }
+        dict set res $cell $d
+    }
+    return $res
+}
