@@ -13,6 +13,8 @@
 
 namespace eval ::docap::kit {
     namespace export views libertyfile libertydir describe
+    # the library folders whose views were announced (once per process)
+    variable announced {}
 }
 
 # docap::kit::views --
@@ -86,6 +88,12 @@ proc ::docap::kit::views {root pdkdir lib} {
     }
     set v [file join $libdir verilog $lib.v]
     if {[file exists $v]} { lappend found [list verilog $v] } else { lappend missing [list verilog $v]; set v "" }
+    variable announced
+    if {[llength $missing] && $libdir ni $announced} {
+        # say once which views this library has and which it lacks
+        lappend announced $libdir
+        ::docap::util::progress "$lib at $libdir: found [join [lmap f $found {lindex $f 0}] {, }]; missing [join [lmap m $missing {lindex $m 0}] {, }] (docap::kit::describe names the paths)"
+    }
     return [dict create libdir $libdir cell_spice $cellspice netlist_source $src \
         liberty_dir $libd mag_dir $mag gds $gds lef $lef verilog $v \
         found $found missing $missing]
