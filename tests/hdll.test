@@ -156,6 +156,14 @@ test hdll-2.5 {the same comparison tells inv_1 of hdll (pfet L 0.18) from hd's (
     expr {$d > 0.01}
 } -result 1
 
+test hdll-2.6 {kept, the CDL's sa/sb/sd (-lod 1) move clkinvlp_2's curve off hd's} -constraints hdll -body {
+    set k [kit_hdll]
+    dict set k cell_spice [docap::cdl::translate [lindex [dict get $k netlist_source] 1] -lod 1 -dir [file join $tmp lod]]
+    set d [maxdiff [dcvout $k sky130_fd_sc_hdll__clkinvlp_2] [dcvout [kit_tt] sky130_fd_sc_hd__clkinvlp_2]]
+    puts "  clkinvlp_2 hdll (CDL, sa/sb/sd kept) against hd: max |dVout| [format %.3g $d] V"
+    expr {$d > 1e-3}
+} -result 1
+
 # -- the GDS -------------------------------------------------------------
 
 test hdll-3.0 {nand2_1 from the GDS: ports from its labels (A is a label only), devices as the CDL} -constraints {hdll magic} -setup {

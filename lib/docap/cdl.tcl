@@ -13,9 +13,9 @@
 #	model's 0, as in the kit's hd plain netlists (the CDL's area=0.063
 #	perim=1.14 are one placeholder for every device, not its diffusions).
 #	The CDL's sa/sb/sd (length of diffusion) are dropped by default, as
-#	the hd plain netlists and Magic's extraction carry none: with them an
-#	nfet 0.65/0.15 draws 5.9 % less saturation current (reports/hdll.md);
-#	-lod 1 keeps them.
+#	the hd plain netlists and Magic's extraction carry none (kept, they
+#	move the DC transfer curve of clkinvlp_2 off hd's: tests/hdll.test
+#	hdll-2.6); -lod 1 keeps them.
 #
 #	The file is written once in docap's cache, keyed by the sha256 of the
 #	CDL text and of this translator's settings; the kit is never written.
