@@ -31,7 +31,7 @@ namespace eval ::docap::compare::power {
 proc ::docap::compare::power::collect {refpath path} {
     set A ::docap::liberty::attr
     set lib [lindex [::docap::liberty::parse [::docap::liberty::readtext $path]] 0]
-    set out {}; set in {}; set leak {}; set cleak {}; set skips 0
+    set out {}; set in {}; set leak {}; set cleak {}; set skips 0; set moved {}
     foreach c [::docap::liberty::groups $lib cell] {
         set cell [lindex [dict get $c name] 0]
         set k [::docap::compare::RefCell $refpath $cell]
@@ -71,11 +71,73 @@ proc ::docap::compare::power::collect {refpath path} {
                     set es [Entries $a $b "$where $tab"]
                     if {$es eq ""} { incr skips; continue }
                     if {$dir eq "output"} { lappend out {*}$es } else { lappend in {*}$es }
+                    # the kit's convention, for the report: the related
+                    # input's held energy (its groups' mean) moved out of
+                    # the output's table
+                    if {$dir eq "output"} {
+                        set m [Moved $c $p [lindex $key 0] $tab $a]
+                        if {$m ne ""} {
+                            set es [Entries $m $b "$where $tab"]
+                            if {$es ne ""} { lappend moved {*}$es }
+                        }
+                    }
                 }
             }
         }
     }
-    return [dict create library [lindex [dict get $lib name] 0] out $out in $in leak $leak cell_leak $cleak skips $skips]
+    return [dict create library [lindex [dict get $lib name] 0] out $out in $in leak $leak cell_leak $cleak skips $skips moved $moved]
+}
+
+# docap::compare::power::Moved --
+#
+#	An output power table of ours with the related input's held energy
+#	taken out, row by row (the input edge that gives this output edge:
+#	the timing sense; a non-unate pin, or one with no held vector, gives
+#	"").
+#
+# Arguments:
+#	c	our cell group
+#	p	our output pin group
+#	rel	the related pin
+#	tab	rise_power or fall_power
+#	a	our table group
+#
+# Results:
+#	A table group like a, or "".
+
+proc ::docap::compare::power::Moved {c p rel tab a} {
+    set A ::docap::liberty::attr
+    set senses [lsort -unique [lmap t [::docap::liberty::groups $p timing] {
+        expr {[$A $t related_pin ""] eq $rel && [$A $t timing_type combinational] eq "combinational" ? [$A $t timing_sense] : ""}
+    }]]
+    set senses [lsearch -all -inline -not $senses ""]
+    if {[llength $senses] != 1 || [lindex $senses 0] ni {positive_unate negative_unate}} { return "" }
+    set oedge [expr {$tab eq "rise_power" ? "rise" : "fall"}]
+    set iedge [expr {[lindex $senses 0] eq "positive_unate" ? $oedge : ($oedge eq "rise" ? "fall" : "rise")}]
+    set ip ""
+    foreach q [::docap::liberty::groups $c pin] { if {[lindex [dict get $q name] 0] eq $rel} { set ip $q } }
+    if {$ip eq ""} { return "" }
+    set rows {}
+    foreach g [::docap::liberty::groups $ip internal_power] {
+        set t [lindex [::docap::liberty::groups $g ${iedge}_power] 0]
+        if {$t ne ""} { lappend rows [lindex [::docap::compare::Rows $t] 0] }
+    }
+    if {![llength $rows]} { return "" }
+    set n [llength $rows]
+    set mean [lindex $rows 0]
+    foreach r [lrange $rows 1 end] { set mean [lmap x $mean y $r {expr {$x + $y}}] }
+    set mean [lmap x $mean {expr {$x / $n}}]
+    set ra [::docap::compare::Rows $a]
+    if {[llength $mean] != [llength $ra]} { return "" }
+    set vals [lmap r $ra e $mean {lmap x $r {expr {$x - $e}}}]
+    set attrs [dict get $a attrs]
+    set na {}
+    foreach {k v} $attrs {
+        if {$k eq "values"} { set v [lmap r $vals {join $r ", "}] }
+        lappend na $k $v
+    }
+    dict set a attrs $na
+    return $a
 }
 
 # docap::compare::power::Cond --
@@ -164,7 +226,7 @@ proc ::docap::compare::power::run {refpath libs histdir args} {
     dict for {label path} $libs {
         set c [collect $refpath $path]
         set r [dict create library [dict get $c library] skips [dict get $c skips]]
-        foreach cl {out in} {
+        foreach cl {out in moved} {
             set es [dict get $c $cl]
             dict set r $cl [::docap::compare::stats [lmap e $es {lindex $e 1}] [lmap e $es {lindex $e 0}]]
             dict set r ${cl}_errs [lmap e $es {lindex $e 1}]

@@ -226,6 +226,8 @@ proc ::docap::measure::Deck {kit nl points title} {
             # node; a switching run also stops at its output edge
             set est [expr {0.3e-9 + 2.0 * 10e3 * [dict get $pt load] * $cs}]
         }
+        # the long window of the energy study: four times as long, no stop
+        if {$window eq "long"} { set est [expr {4.0 * $est}] }
         set tstop [expr {$tend + $est}]
         set tmax [tstep $dur]
         set meas {}

@@ -21,7 +21,9 @@ namespace eval ::docap::power::leakage {
     # default abstol (1 pA) and gmin (1e-12 S across every junction)
     # are of that size. Measured on the mission cells (reports/power.md):
     # these settings against gmin 1e-18, abstol 1e-21.
-    variable options "gmin=1e-15 abstol=1e-18 reltol=1e-6"
+    # abstol 1e-18 made clkinv_8's A=0 point fail to converge (gmin and
+    # source stepping failed, 51 nA read), hence 1e-16.
+    variable options "gmin=1e-15 abstol=1e-16 reltol=1e-5"
 }
 
 # docap::power::leakage::deck --
@@ -115,6 +117,10 @@ proc ::docap::power::leakage::states {kit cells} {
     foreach r $res info $infos {
         lassign $info cell ins sup keys
         set n [llength $ins]
+        # an operating point ngspice could not find is not a measurement
+        if {[regexp -line {^.*(?:source stepping failed|aborted|singular matrix).*$} [dict get $r text] bad]} {
+            return -code error "docap: leakage of $cell: ngspice found no operating point in deck [dict get $r deck]: [string trim $bad]"
+        }
         set vals [::docap::ngspice::values $r [concat {*}[dict values $keys]] [llength $sup]]
         set l {}
         dict for {v ks} $keys {

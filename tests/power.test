@@ -1,0 +1,179 @@
+# power.test -- the power view and the limits (issue 14) on the sample of
+# liberty.test (same cells, same decks, shared cache): internal power on
+# every output and held input, leakage per state, max_transition,
+# max_capacitance confirmed by a fresh run, the three-state output's
+# capacitance, pg_pin groups; OpenSTA reads it silently, report_power
+# gives non-zero internal and leakage power, report_check_types checks
+# real limits; output internal power against the kit (25 % median,
+# plain netlists); the energy window against a long one; the five-cell
+# path's power against ngspice (10 %); a planted fault (the load's
+# energy not subtracted) caught by a value. Gated figures are tied to
+# GAPS.md with docap::gaps::judge.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set outdir [makeDirectory power]
+set k [kit_tt]
+set sample {clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1}
+docap::cells $sample
+set data [docap::characterise]
+set lib [docap::write_liberty -view spice -out $outdir]
+set libg [lindex [docap::liberty::parse [docap::liberty::readtext $lib]] 0]
+set ref [dict get $k liberty]
+proc cellg {c} {
+    foreach g [docap::liberty::groups $::libg cell] {
+        if {[lindex [dict get $g name] 0] eq "sky130_fd_sc_hd__$c"} { return $g }
+    }
+    error "no cell $c"
+}
+proc ping {g p} {
+    foreach q [docap::liberty::groups $g pin] { if {[lindex [dict get $q name] 0] eq $p} { return $q } }
+    error "no pin $p"
+}
+
+test power-1.1 {OpenSTA reads the power view with no warning} -body {
+    docap::sta::check_liberty $lib
+} -result {}
+
+test power-1.2 {leakage_power for every input state, cell_leakage_power their mean, all positive} -body {
+    set bad {}
+    foreach c $sample {
+        set g [cellg $c]
+        set n [llength [dict get [docap::netlist::get $k sky130_fd_sc_hd__$c] inputs]]
+        set vs [lmap x [docap::liberty::groups $g leakage_power] {docap::liberty::attr $x value}]
+        set ws [lsort -unique [lmap x [docap::liberty::groups $g leakage_power] {docap::liberty::attr $x when}]]
+        set mean [expr {[tcl::mathop::+ {*}$vs] / [llength $vs]}]
+        set cl [docap::liberty::attr $g cell_leakage_power]
+        if {[llength $vs] != (1 << $n) || [llength $ws] != (1 << $n)} { lappend bad "$c: [llength $vs] states" }
+        if {abs($cl - $mean) > 1e-5 * $mean} { lappend bad "$c: cell_leakage_power $cl, mean $mean" }
+        foreach v $vs { if {!($v > 0)} { lappend bad "$c: leakage $v" } }
+    }
+    set bad
+} -result {}
+
+test power-1.3 {internal_power on every output for every related pin of its timing, max_transition on every pin, pg_pins with bias pins} -body {
+    set bad {}
+    foreach c $sample {
+        set g [cellg $c]
+        foreach p [docap::liberty::groups $g pin] {
+            set pn [lindex [dict get $p name] 0]
+            if {[docap::liberty::attr $p max_transition ""] != [dict get $k default_max_transition]} { lappend bad "$c/$pn max_transition" }
+            if {[docap::liberty::attr $p related_power_pin ""] ne "VPWR" || [docap::liberty::attr $p related_ground_pin ""] ne "VGND"} { lappend bad "$c/$pn related pins" }
+            if {[docap::liberty::attr $p direction] ne "output"} continue
+            set rel [lsort -unique [lmap t [docap::liberty::groups $p timing] {docap::liberty::attr $t related_pin}]]
+            set prel [lsort -unique [lmap t [docap::liberty::groups $p internal_power] {docap::liberty::attr $t related_pin}]]
+            if {$rel ne $prel} { lappend bad "$c/$pn internal_power for {$prel}, timing for {$rel}" }
+            foreach ip [docap::liberty::groups $p internal_power] {
+                if {![llength [docap::liberty::groups $ip rise_power]] && ![llength [docap::liberty::groups $ip fall_power]]} { lappend bad "$c/$pn empty group" }
+            }
+        }
+        set pg [lmap x [docap::liberty::groups $g pg_pin] {list [lindex [dict get $x name] 0] [docap::liberty::attr $x pg_type] [docap::liberty::attr $x related_bias_pin ""]}]
+        if {$pg ne {{VPWR primary_power VPB} {VGND primary_ground VNB} {VPB nwell {}} {VNB pwell {}}}} { lappend bad "$c pg_pins $pg" }
+    }
+    set bad
+} -result {}
+
+test power-1.4 {input internal power under when on held vectors only: nand2_1 A when !B, none on an inverter} -body {
+    set a [ping [cellg nand2_1] A]
+    set i [ping [cellg clkinv_8] A]
+    list [lmap x [docap::liberty::groups $a internal_power] {docap::liberty::attr $x when}] \
+        [llength [docap::liberty::groups $i internal_power]]
+} -result {!B 0}
+
+test power-1.5 {ebufn_2 Z: its own capacitance when disabled, within 10 % of the enabled input A's order (0.5-5 fF)} -body {
+    set c [docap::liberty::attr [ping [cellg ebufn_2] Z] capacitance]
+    puts "  ebufn_2 Z capacitance (disabled): $c pF"
+    expr {$c > 0.0005 && $c < 0.005}
+} -result 1
+
+test power-2.1 {max_capacitance: our worst transition reaches max_transition there, a fresh run within 2 % (GAPS power/maxcap)} -body {
+    set worst 0.0; set where ""
+    dict for {cell d} $data {
+        dict for {o od} [dict get $d outputs] {
+            if {![dict exists $od maxcap]} continue
+            set m [dict get $od maxcap]
+            if {![dict get $m reached]} continue
+            if {abs([dict get $m err]) > abs($worst)} { set worst [dict get $m err]; set where $cell/$o }
+        }
+    }
+    puts "  max_capacitance: worst fresh-run error [format %.3f%% [expr {100*$worst}]] ($where)"
+    docap::gaps::judge power/maxcap [expr {abs($worst) <= 0.02}] "[format %.3f%% [expr {100*$worst}]] at $where"
+} -match regexp -result {^(met|listed)$}
+
+test power-2.2 {max_capacitance below the grid's last load where our tables pass max_transition (the issue's buf/nor3 outputs)} -body {
+    set n 0
+    dict for {cell d} $data {
+        dict for {o od} [dict get $d outputs] {
+            if {[dict exists $od maxcap] && [dict get $od maxcap reached]} { incr n }
+        }
+    }
+    expr {$n > 0}
+} -result 1
+
+set pathres ""
+test power-3.1 {path5s: report_power gives internal, switching and leakage power; total within 10 % of ngspice (GAPS power/path)} -body {
+    set ::pathres [docap::power::path::check -liberty $lib]
+    set s [dict create internal 0 switching 0 leakage 0]
+    dict for {n x} [dict get $::pathres dynamic] {
+        if {$n eq "total"} continue
+        foreach c {internal switching leakage} { dict set s $c [expr {[dict get $s $c] + [dict get $x $c]}] }
+    }
+    foreach key {dynamic static0 static1} {
+        set t [dict get $::pathres $key total]
+        puts "  path power $key: OpenSTA [dict get $t sta] W, ngspice [dict get $t spice] W, [format %.2f%% [expr {100*[dict get $t err]}]]"
+    }
+    set v [docap::gaps::judge power/path [expr {[dict get $::pathres worst] <= 0.10}] "worst [format %.2f%% [expr {100*[dict get $::pathres worst]}]]"]
+    list [expr {[dict get $s internal] > 0}] [expr {[dict get $s switching] > 0}] [expr {[dict get $s leakage] > 0}] $v
+} -match regexp -result {^1 1 1 (met|listed)$}
+
+test power-3.2 {report_check_types checks real limits: a 0.2 pF load and 2 ns inputs violate both} -body {
+    set s [docap::deck::fill_file sta_read.tcl [dict create LIB [file normalize $lib]]]
+    append s "\nread_verilog [file join $::repo tests cases path5s.v]\nlink_design path5s\nset_load 0.2 \[get_ports z\]\nset_input_transition 2.0 \[all_inputs\]\nreport_check_types -max_slew -max_capacitance -violators\n"
+    set out [docap::sta::run_sta $s $lib]
+    list [regexp {max slew} $out] [regexp {max capacitance} $out] [regexp {VIOLATED} $out]
+} -result {1 1 1}
+
+test power-4.1 {output internal power against the kit: median |err| <= 25 % on plain netlists (GAPS power/sample/spice)} -body {
+    set r [docap::compare::power::run $ref [dict create spice $lib] "" -gate {spice 0.25} -gaps power/sample]
+    set s [dict get $r spice]
+    puts "  internal power vs kit: output median [format %.2f%% [expr {100*[dict get $s out median]}]] ([dict get $s out count]), input median [format %.2f%% [expr {100*[dict get $s in median]}]], leakage ratio median [format %.3f [dict get $s leak median]]"
+    dict get $s verdict
+} -match regexp -result {^(met|listed)$}
+
+test power-4.2 {planted fault: the load's energy not subtracted is caught by the compare's median} -body {
+    rename ::docap::power::arcenergy ::docap::power::arcenergy_ok
+    proc ::docap::power::arcenergy {kit jobs meta vals} {
+        set res [::docap::power::arcenergy_ok $kit $jobs $meta $vals]
+        set vdd [dict get $kit vdd]
+        set f [expr {0.5 * [dict get $kit cap_scale] * $vdd * $vdd / [::docap::power::escale $kit]}]
+        set out {}
+        foreach job $jobs per $res {
+            dict for {vi tabs} $per {
+                dict for {n rows} $tabs {
+                    dict set per $vi $n [lmap r $rows {lmap x $r l [dict get $job loads] {expr {$x + $f * $l}}}]
+                }
+            }
+            lappend out $per
+        }
+        return $out
+    }
+    try {
+        set bad [docap::characterise::cells $k [lmap c $sample {docap::kit::fullname $k $c}]]
+    } finally {
+        rename ::docap::power::arcenergy {}
+        rename ::docap::power::arcenergy_ok ::docap::power::arcenergy
+    }
+    set badlib [docap::liberty::write $k spice $bad [file join $outdir fault.lib]]
+    set r [docap::compare::power::run $ref [dict create fault $badlib] ""]
+    set m [dict get $r fault out median]
+    puts "  planted fault: median [format %.1f%% [expr {100*$m}]]"
+    expr {$m > 0.25}
+} -result 1
+
+test power-5.1 {energy window against a long one on nand2_1 and ebufn_2: within 1 % of the event's energy (GAPS power/window)} -body {
+    set ws [docap::power::window::study $k [lmap c {nand2_1 ebufn_2} {docap::kit::fullname $k $c}] {0 6}]
+    lassign [dict get $ws worst_out] where e
+    puts "  window: worst [format %.3f%% [expr {100*$e}]] at $where; inputs [format %.3f%% [expr {100*[lindex [dict get $ws worst_in] 1]}]]"
+    docap::gaps::judge power/window [expr {abs($e) <= 0.01}] "[format %.3f%% [expr {100*$e}]] at $where"
+} -match regexp -result {^(met|listed)$}
+
+cleanupTests
