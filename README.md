@@ -16,6 +16,7 @@ its values serve only as the reference in `compare`.
 ```sh
 ./run main    # characterise the eight sample cells at tt, write the Liberty views, compare with the kit
 ./run test    # the test suite; last line "N passed, N failed"
+./run main -corners all   # the same cells at every PVT corner (reports/corners.md)
 ```
 
 Each installs what is missing first (as root: `apt-get install tcllib
@@ -41,6 +42,7 @@ docap::delay fa_1 CIN COUT -method {spice sqlaw idsat}      ;# -slew -load, or -
 docap::arcs ebufn_2 ; docap::function ebufn_2 Z
 docap::write_liberty -view spice -out out/lib               ;# also overlap junction sqlaw idsat
 docap::write_liberty -view spice -grid dense -out out/dense ;# the kit's grid plus every interval's midpoint
+docap::write_liberty -corners all -out out/corners        ;# every PVT corner, one pool; dict corner -> path
 docap::compare -libs [glob out/lib/*.lib] -hist out/hist -report out/compare.md
 ```
 
@@ -54,6 +56,30 @@ Options of `docap::kit`: `-pdk -lib -corner` (tt, or a full corner such as
 default `nproc`). Bad input (unknown pdk, lib, corner, cell, pin, method,
 netlist; a missing kit file; ngspice absent) is an error that names what was
 looked for; unknown cells list near names.
+
+**Corners** (`corners.tcl`). A full corner name, shipped or not, gives the
+model library's section (`tt`, `ss`, `ff`, ...) and the temperature and
+supply of the name (`-temp`/`-vdd` that contradict it are an error). A
+shipped corner takes the header, thresholds, grids and
+`normalized_driver_waveform` of its own Liberty; one without (such as
+`tt_n40C_1v80`, `tt_125C_1v80`, or `-corner tt -temp 0 -vdd 1.7`) those of
+the nearest shipped corner of its section (nearest supply, then
+temperature), said in the written file's comment, and `docap::compare`
+refuses it (no tables of its own). `docap::write_liberty -corners {...}`
+(`all` = the sixteen shipped corners of sky130_fd_sc_hd plus tt at -40 °C
+and 125 °C; `shipped`; `extra`; or names) characterises every corner in
+coroutines whose decks go to one ngspice pool together, and writes one
+Liberty per corner (`docap_sky130_fd_sc_hd__ss_n40C_1v60_spice_magic.lib`)
+with its `operating_conditions` and `nom_*`. `./run main -corners all`
+(scripts/corners.tcl) does it for the mission cells on both netlists, has
+OpenSTA and Yosys read each file, compares each shipped corner with its own
+tables (medians gated 25 % plain / 10 % Magic, tied to GAPS.md as
+`median/corner/<corner>/<netlist>/<class>`), reports derating against
+tt_025C_1v80 and the temperature dependence, times `tests/cases/path5s.v`
+at every corner in one OpenSTA run (`define_corners`,
+`templates/sta_corners.tcl`) beside the kit's own Liberty files, and
+simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
+(`reports/corners.md`).
 
 ## How it measures
 
@@ -104,7 +130,10 @@ looked for; unknown cells list near names.
   `sdf_cond : "B==1'b0"`) beside it. Step control: maximum step = input ramp
   / 50 within [0.5 ps, 2 ps]; measured within 0.61 % of a 0.2 ps step
   (worst of fa_1, mux2i_1 and ebufn_2 arcs; see `measure.tcl`). A delay
-  point stops as soon as its output is past 95 % of its swing (`stop when`).
+  point with a driven output edge stops once its output is within 0.2 % of
+  its rail and its input ramp is over (`stop when`; the energy window of the
+  power view, below); three-state points stop past 95 % of the swing (30 %
+  move for disable).
 - **Three-state**: `three_state_enable` from Z (held at the opposite rail by a
   100 kΩ pull) to a driven level at 50 %; `three_state_disable` from a driven
   level to Z under a 100 kΩ pull to the opposite rail, measured to a 10 %
@@ -115,6 +144,29 @@ looked for; unknown cells list near names.
   held (a side vector for which the pin moves no output) and once switching (a
   sensitising vector, output loaded); the Miller part is their difference.
   See `reports/pincap.md` for the measurement that chose the window and slew.
+- **Power** (`power*.tcl`, `reports/power.md`): every delay and charge run
+  also integrates the current of the supplies at Vdd (VPWR and the n-well
+  VPB). `internal_power` of an output arc = that energy over the whole run
+  minus 1/2 C_load Vdd^2 (the switching energy OpenSTA adds for the output
+  net; fall_power is therefore about -1/2 C Vdd^2 at large loads, as in the
+  kit); three-state points also lose the energy of their 100 kΩ pull while
+  the output is driven. Per related pin, a plain group (the mean over the
+  side vectors: OpenSTA weighs one pin's groups alike) and, where a pin pair
+  has several vectors, one group per vector under `when`. Input pins: the
+  supply energy of an edge that moves no output, one group per such (held)
+  vector under `when`, nothing subtracted (OpenSTA weighs it by the vector's
+  probability, so no edge is counted twice). Units: energy in
+  capacitive_load_unit x voltage_unit^2 (1 pJ), leakage in the header's
+  `leakage_power_unit` (1 nW). Leakage per input state: Vdd x DC supply
+  current from operating points (`templates/leakage.sp`, gmin 1e-15,
+  abstol 1e-16; a non-converged point is an error), a disabled three-state
+  output held at 0 V and at Vdd in turn (mean kept); `cell_leakage_power` is
+  the mean over the states, the kit's convention. `max_transition` on every
+  pin is the header's `default_max_transition`; `max_capacitance` is the
+  load where our own worst output transition (over arcs, vectors and slews)
+  reaches it, interpolated in our tables and confirmed by a fresh run. A
+  three-state output's `capacitance` is measured as an input's, driving the
+  disabled output. The closed-form views carry no power view.
 - **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
   as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
   capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted
