@@ -42,6 +42,8 @@ proc scanlib {path} {
         regexp {related_pin\s*:\s*"([^"]+)"} $line -> rel
         regexp {timing_type\s*:\s*"?([a-z_]+)"?} $line -> type
         regexp {^\s*([a-z_]+)\s*\(\s*"?[A-Za-z0-9_]*"?\s*\)\s*\{} $line -> group
+        # Boolean strings hold no measured value (sdf_cond "B==1'b0")
+        if {[regexp {^\s*(when|sdf_cond|function|three_state)\s*:} $line]} continue
         # every number not part of a name, and nan/inf words
         set nums [regexp -all -inline {(?:^|[^\w.])[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?(?![\w.])} $line]
         foreach w [regexp -all -inline -nocase {\m(?:nan|inf|infinity)\M} $line] { lappend nums $w }
