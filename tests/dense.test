@@ -4,7 +4,7 @@
 # the 5 % gate on the kit's grid (reports/validate.md): clkinv_8 and
 # xnor2_1 characterised with -grid dense, read by OpenSTA, compared with
 # the kit at the kit's points, and validated at unseen points with the
-# gate applied strictly (no refined-cell escape). About 3.4x the runs of
+# gate applied strictly (each figure met or a row of GAPS.md). About 3.4x the runs of
 # the kit's grid for these two cells; see reports/validate_dense.md.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -23,7 +23,7 @@ test dense-1.1 {kit::dense: an axis that does not increase is an error naming it
 
 test dense-1.2 {characterise: an unknown grid is an error naming it} -body {
     docap::characterise -cells $cells -grid fine
-} -returnCodes error -match glob -result {*unknown grid "fine", must be kit or dense*}
+} -returnCodes error -match glob -result {*unknown grid "fine", must be kit, dense or auto*}
 
 docap::cells $cells
 set lib [docap::write_liberty -view spice -grid dense -out $outdir]
@@ -54,20 +54,23 @@ test dense-2.1 {the written tables carry the dense grid: 2n-1 values, the kit's 
     set bad
 } -result {}
 
-test dense-2.2 {the pin capacitance is measured at the kit grid's middle slew and load (of the first arc), as on the kit's grid} -body {
+test dense-2.2 {the pin capacitance is measured at the middle slew and load of the kit's grid of the pin's own first arc (else the cell's first arc), as on the kit's grid} -body {
     set d [docap::characterise -cells $cells -grid dense]
-    set c0 [lindex [dict keys $d] 0]
-    set a0 [lindex [docap::arcs::arcs $k $c0] 0]
-    set g [docap::kit::grid $k $c0 [dict get $a0 pin] [dict get $a0 related_pin]]
-    set out {}
+    set bad {}; set n 0
     dict for {cell cd} $d {
+        set arcs [docap::arcs::arcs $k $cell]
         dict for {p pd} [dict get $cd inputs] {
-            lappend out [list [dict get $pd slew] [dict get $pd load]]
+            set a [lindex $arcs 0]
+            foreach x $arcs { if {[dict get $x related_pin] eq $p} { set a $x; break } }
+            set g [docap::kit::grid $k $cell [dict get $a pin] [dict get $a related_pin]]
+            set want [list [lindex [dict get $g slews] $docap::characterise::capslew_index] \
+                [lindex [dict get $g loads] $docap::characterise::capload_index]]
+            if {[list [dict get $pd slew] [dict get $pd load]] ne $want} { lappend bad "$cell/$p" }
+            incr n
         }
     }
-    list [lsort -unique $out] [list [list [lindex [dict get $g slews] $docap::characterise::capslew_index] \
-        [lindex [dict get $g loads] $docap::characterise::capload_index]]]
-} -result {{{0.122474 0.0262825}} {{0.122474 0.0262825}}}
+    list $n $bad
+} -result {3 {}}
 
 test dense-2.3 {compare matches the dense tables with the kit's at the kit's points} -body {
     set r [docap::compare::collect [dict get $k liberty] $lib]
@@ -78,25 +81,13 @@ test dense-2.3 {compare matches the dense tables with the kit's at the kit's poi
     set n
 } -result 245
 
-test dense-3.0 {unseen points between the dense grid's values (every interval): within 5 % except in the kit's last slew interval, and each value there explained by a finer cell or the time step} -body {
+test dense-3.0 {unseen points between the dense grid's values (midpoints of every interval, 3 random points): each arc's worst |error| <= 5 % on delay and transition, or a row of GAPS.md stating the measured count} -body {
     set u [docap::validate::unseen $k $lib $cells -seed 1 -random 3]
-    foreach kind {delay transition} {
-        set w [dict get $u worst $kind]
-        puts [format "  worst %s |error| %.2f%% (%s %s, slew %.4g, load %.4g)" $kind \
-            [expr {100*[dict get $w error]}] [dict get $w arc] [dict get $w table] [dict get $w slew] [dict get $w load]]
+    set figs [docap::validate::figures $u unseen/dense]
+    foreach f $figs {
+        puts "  [dict get $f id]: [expr {[dict get $f met] ? "met" : "NOT met"}], [dict get $f measured]"
     }
-    # the kit's last slew interval, of the first arc's grid
-    set a0 [lindex [docap::arcs::arcs $k [docap::kit::fullname $k [lindex $cells 0]]] 0]
-    set ks [dict get [docap::kit::grid $k [docap::kit::fullname $k [lindex $cells 0]] [dict get $a0 pin] [dict get $a0 related_pin]] slews]
-    set bad {}
-    foreach f [dict get $u failures] {
-        puts [format "  above the gate: %s %s slew %.4g load %.4g: %.2f%% (%.3g ps), refined cell %.2f%%, step %.3g ps: %s" [dict get $f arc] \
-            [dict get $f table] [dict get $f slew] [dict get $f load] [expr {100*[dict get $f error]}] \
-            [expr {1e3*[dict get $f abs]}] [expr {100*[dict get $f refined]}] [expr {1e3*[dict get $f tstep]}] \
-            [expr {[dict get $f reason] eq "" ? "UNEXPLAINED" : [dict get $f reason]}]]
-        if {[dict get $f reason] eq "" || [dict get $f slew] <= [lindex $ks end-1]} { lappend bad $f }
-    }
-    list [llength [dict get $u arcs]] [expr {[llength [dict get $u points]] >= 5*147*4}] $bad
+    list [llength [dict get $u arcs]] [expr {[llength [dict get $u points]] >= 5*147*4}] [docap::validate::tie $figs]
 } -result {5 1 {}}
 
 removeDirectory dense

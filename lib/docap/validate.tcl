@@ -17,10 +17,13 @@
 #	converted.
 
 namespace eval ::docap::validate {
-    namespace export unseen faults bilinear report line
+    namespace export unseen faults bilinear report line figures tie
     # gate on |interpolated - simulated| / simulated at unseen points, and
     # the tolerance of the table checks of the faults
     variable tol 0.05
+    # how far (percentage points) a listed miss's summed excess over the
+    # gate may be from the one its GAPS.md row states (see tie)
+    variable exceslim 0.5
     # tolerance of the input-capacitance check: the bound of compare's
     # capacitance gate for the plain netlist (docap::compare::run, 25 %)
     variable captol 0.25
@@ -340,4 +343,78 @@ proc ::docap::validate::PinCaps {kit pins} {
 
 proc ::docap::validate::Pct {x} {
     return [format %.2f%% [expr {100.0 * $x}]]
+}
+
+# docap::validate::figures --
+#
+#	The gated figures of an unseen result: for each arc and kind (delay,
+#	transition) that has a table, worst |error| <= the gate on every
+#	compared value.
+#
+# Arguments:
+#	u	result of unseen
+#	prefix	the first part of the ids (e.g. unseen/kit)
+#
+# Results:
+#	A list of dicts: id (prefix/cell/related->pin/type/sense/kind), met,
+#	measured (the worst value, where, "N of M values above G" and the
+#	summed excess of those values over G, in percentage points), above,
+#	n, excess (a fraction).
+
+proc ::docap::validate::figures {u prefix} {
+    set out {}
+    set g [dict get $u gate]
+    foreach a [dict get $u arcs] {
+        foreach kind {delay transition} {
+            set w [dict get $a $kind]
+            if {[dict get $w n] == 0} continue
+            set id "$prefix/[string map {{ } /} [dict get $a arc]]/$kind"
+            set m [format "worst %s (%s, slew %s, load %s: table %s, simulated %s); %d of %d values above %s, summed excess %.2f pp" \
+                [Pct [dict get $w error]] [dict get $w table] [::docap::util::fmt [dict get $w slew] 4] \
+                [::docap::util::fmt [dict get $w load] 4] [::docap::util::fmt [dict get $w lib] 4] \
+                [::docap::util::fmt [dict get $w sim] 4] [dict get $w above] [dict get $w n] [Pct $g] \
+                [expr {100.0 * [dict get $w excess]}]]
+            lappend out [dict create id $id met [expr {[dict get $w above] == 0}] measured $m \
+                above [dict get $w above] n [dict get $w n] excess [dict get $w excess]]
+        }
+    }
+    return $out
+}
+
+# docap::validate::tie --
+#
+#	Tie figures to GAPS.md with docap::gaps::judge. A listed miss must
+#	also state what is measured: its row's measured column holds "N of
+#	M values above" with N and M as measured now, and "summed excess X
+#	pp" within exceslim percentage points of the measured sum. A fault
+#	that adds misses to an arc already listed, or worsens values that
+#	already missed, changes them and is caught; a row that no longer
+#	holds must be brought up to date with the measurement.
+#
+# Arguments:
+#	figs	figures (dicts id met measured above n)
+#
+# Results:
+#	A list of messages, one per disagreement (empty when the list and
+#	the measurements agree).
+
+proc ::docap::validate::tie {figs} {
+    variable exceslim
+    set bad {}
+    set rows [::docap::gaps::rows]
+    foreach f $figs {
+        set id [dict get $f id]
+        if {[catch {::docap::gaps::judge $id [dict get $f met] [dict get $f measured]} v]} {
+            lappend bad $v
+            continue
+        }
+        if {$v ne "listed"} continue
+        set row [dict get $rows $id measured]
+        if {![regexp {(\d+) of (\d+) values above.*summed excess ([0-9.]+) pp} $row -> na nn ex]
+                || $na != [dict get $f above] || $nn != [dict get $f n]
+                || abs($ex - 100.0*[dict get $f excess]) > $exceslim} {
+            lappend bad "docap::gaps: figure \"$id\" measured \"[dict get $f measured]\", GAPS.md states \"$row\": the counts or the excess differ"
+        }
+    }
+    return $bad
 }

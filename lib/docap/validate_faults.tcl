@@ -2,7 +2,8 @@
 #
 #	Planted table faults in copies of a written Liberty (cell_rise and
 #	cell_fall swapped, the capacitance unit off by 1000, a wrong
-#	timing_sense), each judged against fresh runs.
+#	timing_sense, one table entry scaled), each judged against fresh
+#	runs.
 
 # docap::validate::Span --
 #
@@ -139,15 +140,18 @@ proc ::docap::validate::TableCheck {t pts sims kts tabs} {
 #		ff, or ff as pf) with the values kept; caught by the input
 #		capacitance against a fresh docap::measure::pincap in farads
 #		(tolerance captol, 25 %).
-#	sense	timing_sense of one arc swapped (positive/negative); caught
-#		by the written cell_rise and cell_fall against the delay
-#		simulated from the input edge the written sense implies
-#		(tolerance tol).
+#	sense, sense_close
+#		timing_sense swapped (positive/negative) on the unate arc
+#		whose cell_rise and cell_fall differ most, and on the one
+#		where they are closest; caught by the direction of the output
+#		edge in ngspice against the one the written sense implies
+#		(SenseFaults, tolerance sensetol).
 #	length	one transistor's L doubled in a copy of the cell netlist,
 #		the arc re-characterised (LengthFault, tolerance tol).
 #	miller	the Miller doubling dropped from the overlap model on the
-#		pin where overlap is the largest share (MillerFault,
-#		tolerance millertol).
+#		pin where overlap is the largest share, judged against fresh
+#		SPICE and the view's own error spread (MillerFault, tolerance
+#		millertol).
 #	Each check is also run on the unfaulted Liberty, which must pass.
 #
 # Arguments:
@@ -155,11 +159,12 @@ proc ::docap::validate::TableCheck {t pts sims kts tabs} {
 #	libpath	a Liberty file docap wrote
 #	args	-cells {...} (default every cell of the Liberty), -dir DIR
 #		(where the faulty copies go, default validate_faults beside
-#		the Liberty), -print 0|1 (the fault lines on stdout, default 1)
+#		the Liberty), -print 0|1 (the fault lines on stdout, default
+#		1)
 #
 # Results:
-#	A list of dicts, one per fault (swap, capunit, sense, length,
-#	miller): fault, arc
+#	A list of dicts, one per fault (swap, capunit, sense, sense_close,
+#	length, miller): fault, arc
 #	(where, with the point), value (the faulty Liberty's), ref (the
 #	simulated), error, tolerance, caught (1 when the error is above the
 #	tolerance and the same check on the unfaulted Liberty is within it),
@@ -206,39 +211,10 @@ proc ::docap::validate::faults {kit libpath args} {
     set ta_bad [Find [Timings $kit [Library $copy] [list [dict get $ta cell]]] $ta]
     set swapjob [list swap $ta $ta_bad $ptsa $copy]
 
-    # (c) sense: the arc (other than the swap's when there is one) where
-    # the wrong sense departs most from the data
-    set best ""
-    foreach t $combo {
-        set other [string map {positive_unate negative_unate negative_unate positive_unate} [dict get $t timing_sense]]
-        set good ""
-        foreach u $combo {
-            if {[dict get $u related_pin] eq [dict get $t related_pin] && [dict get $u pin] eq [dict get $t pin]
-                && [dict get $u cell] eq [dict get $t cell] && [dict get $u timing_sense] eq $other} {
-                set good [Rows $u $delaytabs]
-            }
-        }
-        if {$good eq ""} {
-            # no group of the other sense: the simulation drives the
-            # opposite input edge, the output moves as the real sense says
-            set good [dict create cell_rise [lindex [dict get $t tables cell_fall] 2] \
-                cell_fall [lindex [dict get $t tables cell_rise] 2]]
-        }
-        lassign [Predict [Rows $t $delaytabs] $good $npoints] d pts
-        # another arc than the swap's when there is one
-        if {[llength $combo] > 1 && [dict get $t name] eq [dict get $ta name]} continue
-        if {$best eq "" || $d > [lindex $best 1]} { set best [list $t $d $pts] }
-    }
-    lassign $best tc dc ptsc
-    set copy [file join [dict get $o dir] ${base}_sense.lib]
-    ::docap::util::write_atomic $copy [MapSpan $text $tc {positive_unate negative_unate negative_unate positive_unate}]
-    set tc_bad [Find [Timings $kit [Library $copy] [list [dict get $tc cell]]] $tc]
-    set sensejob [list sense $tc $tc_bad $ptsc $copy]
-
-    # transistor-level runs of both table faults, clean and faulty, in
-    # one pool round
+    # transistor-level runs of the swap, clean and faulty, in one pool
+    # round
     set reqs {}
-    foreach job [list $swapjob $sensejob] {
+    foreach job [list $swapjob] {
         lassign $job name tgood tbad pts
         foreach t [list $tgood $tbad] {
             foreach ij $pts {
@@ -251,7 +227,7 @@ proc ::docap::validate::faults {kit libpath args} {
     }
     set sims [Simulate $kit $reqs]
     set k 0
-    foreach job [list $swapjob $sensejob] {
+    foreach job [list $swapjob] {
         lassign $job name tgood tbad pts copy
         set n [llength $pts]
         set clean [TableCheck $tgood $pts [lrange $sims $k [expr {$k+$n-1}]] $kts $delaytabs]
@@ -260,12 +236,7 @@ proc ::docap::validate::faults {kit libpath args} {
         incr k $n
         set where [format "%s %s at slew %s load %s" [dict get $tbad name] [dict get $w table] \
             [::docap::util::fmt [dict get $w slew] 4] [::docap::util::fmt [dict get $w load] 4]]
-        if {$name eq "sense"} {
-            append where " (written [dict get $tbad timing_sense], characterised [dict get $tgood timing_sense])"
-        } else {
-            append where " (cell_rise and cell_fall swapped)"
-        }
-        if {![dict get $w realised]} { append where " (no input vector realises the written sense)" }
+        append where " (cell_rise and cell_fall swapped)"
         lappend rows [dict create fault $name arc $where value [dict get $w lib] ref [dict get $w sim] \
             error [dict get $w error] tolerance $tol \
             caught [expr {[dict get $w error] > $tol && [dict get $clean error] <= $tol}] \
@@ -314,7 +285,10 @@ proc ::docap::validate::faults {kit libpath args} {
         value [dict get $wb lib] ref [dict get $wb sim] error [dict get $wb error] \
         tolerance $captol caught [expr {[dict get $wb error] > $captol && $wc <= $captol}] \
         clean $wc copy $copy]
-    set rows [list [lindex $rows 0] [lindex $rows 2] [lindex $rows 1]]
+    # (c) sense: judged by the direction of the output edge, on the
+    # unate arc whose rise and fall delays differ most and on the one
+    # where they are closest
+    lappend rows {*}[SenseFaults $kit $text $combo [dict get $o dir] $base]
     # (d) length: one transistor's L doubled in a copy of the netlist,
     # the arc re-characterised
     lappend rows [LengthFault $kit $lib $combo $kts [dict get $o dir] $base]
@@ -343,4 +317,54 @@ proc ::docap::validate::line {r} {
         [::docap::util::fmt [dict get $r ref] 5] [Pct [dict get $r tolerance]] \
         [expr {[dict get $r caught] ? "caught" : "NOT caught"}] \
         [Pct [dict get $r error]] [Pct [dict get $r clean]]
+}
+
+# docap::validate::scale_entry --
+#
+#	Plant a table fault: one entry of one table of a timing group
+#	multiplied by a factor, in a copy of a Liberty file.
+#
+# Arguments:
+#	kit	kit dict
+#	libpath	the Liberty file
+#	cell	short or full cell name
+#	pin related	the output pin and the related pin of the timing group
+#		(the first plain group of that pair)
+#	table	cell_rise, cell_fall, rise_transition or fall_transition
+#	slew load	the entry's index_1 and index_2 values (library units)
+#	factor	the factor
+#	copy	the faulty file written
+#
+# Results:
+#	dict: copy, before, after (the entry's values).
+
+proc ::docap::validate::scale_entry {kit libpath cell pin related table slew load factor copy} {
+    set lib [Library $libpath]
+    set text [dict get $lib text]
+    set t ""
+    foreach u [Timings $kit $lib [list $cell]] {
+        if {[dict get $u pin] eq $pin && [dict get $u related_pin] eq $related} { set t $u; break }
+    }
+    if {$t eq ""} { return -code error "docap::validate::scale_entry: no plain timing group $related->$pin in $cell" }
+    if {![dict exists $t tables $table]} { return -code error "docap::validate::scale_entry: no $table in [dict get $t name]" }
+    lassign [dict get $t tables $table] i1 i2 rows
+    set i [lsearch -exact [lmap x $i1 {expr {abs($x - $slew) <= 1e-6*abs($slew)}}] 1]
+    set j [lsearch -exact [lmap x $i2 {expr {abs($x - $load) <= 1e-6*abs($load)}}] 1]
+    if {$i < 0 || $j < 0} {
+        return -code error "docap::validate::scale_entry: slew $slew, load $load is not a grid point of [dict get $t name] $table (index_1 $i1, index_2 $i2)"
+    }
+    lassign [Span $text [dict get $t cell] $pin [dict get $t index]] a b
+    if {![regexp -indices -start $a "\\m$table\\s*\\(" $text g] || [lindex $g 0] > $b} {
+        return -code error "docap::validate::scale_entry: no $table group in [dict get $t name]"
+    }
+    set gend [Close $text [lindex $g 0]]
+    if {![regexp -indices -start [lindex $g 0] {values\s*\(([^;]*)\)\s*;} $text -> vi] || [lindex $vi 1] > $gend} {
+        return -code error "docap::validate::scale_entry: no values in $table of [dict get $t name]"
+    }
+    set before [lindex $rows $i $j]
+    set after [expr {$before * $factor}]
+    lset rows $i $j [format %.6g $after]
+    set vals [join [lmap r $rows {string cat \" [join $r ", "] \"}] ", \\\n                        "]
+    ::docap::util::write_atomic $copy [string replace $text {*}$vi $vals]
+    return [dict create copy $copy before $before after $after]
 }

@@ -97,26 +97,34 @@ proc ::docap::validate::LengthFault {kit lib combo kts dir base} {
 # docap::validate::MillerFault --
 #
 #	Planted model fault: the Miller factors dropped (every overlap
-#	counted once) in the overlap method, on the input pin of the
-#	Liberty's cells where overlap is the largest share of the overlap
-#	method's capacitance. The value is the faulty switching capacitance,
-#	the reference the unfaulted one; the tolerance is millertol, the
-#	capacitance gate of the spice comparison on the Magic netlist (the
+#	counted once) in the overlap method, on the input pin of the cells
+#	where overlap is the largest share of the overlap method's
+#	capacitance. Judged against SPICE, not against the model itself:
+#	the value is the faulty capacitance as the overlap view writes it
+#	(mean of rise and fall switching), the reference the fresh SPICE
+#	switching capacitance of the pin as the spice view writes it. It is
+#	caught when its |error| against SPICE is beyond millertol (the
+#	capacitance gate of the spice comparison on the Magic netlist; the
 #	plain netlist's 25 % gate covers the wiring capacitance that netlist
-#	lacks, which the overlap model lacks as well).
+#	lacks, which the overlap model lacks as well) and beyond the view's
+#	own error spread (the largest |error| of the unfaulted overlap view
+#	against SPICE over every input pin of the cells): a fault no larger
+#	than the view's usual error is not caught.
 #
 # Arguments:
 #	kit	kit dict
 #	cells	full cell names
 #
 # Results:
-#	A fault row (see faults); clean is the unfaulted overlap value's
-#	error against the fresh spice-view switching capacitance of the pin
-#	(rise and fall mean), reported, and caught needs only the move.
+#	A fault row (see faults) with clean (the unfaulted overlap value's
+#	|error| against SPICE on the same pin), spread (the unfaulted
+#	view's largest |error| over the pins, and where), move (faulty -
+#	unfaulted, F) and spice (the SPICE value, F).
 
 proc ::docap::validate::MillerFault {kit cells} {
     variable millertol
     set best ""
+    set pins {}; set views [dict create]
     foreach c $cells {
         foreach p [dict get [::docap::netlist::get $kit $c] inputs] {
             set r [::docap::analytic::pincap $kit $c $p overlap]
@@ -126,17 +134,41 @@ proc ::docap::validate::MillerFault {kit cells} {
                 set tot [expr {$tot + [dict get $d total]}]
             }
             set share [expr {$tot > 0 ? $ov / $tot : 0.0}]
-            if {$best eq "" || $share > [lindex $best 2]} { set best [list $c $p $share $r] }
+            if {$best eq "" || $share > [lindex $best 2]} { set best [list $c $p $share] }
+            lappend pins [list $c $p]
+            dict set views [list $c $p] [ViewCap $r]
         }
     }
-    lassign $best c p share r
-    set good [dict get $r rise switching]
-    set bad [dict get [::docap::analytic::pincap $kit $c $p overlap -miller 0] rise switching]
-    set e [Err $bad $good]
-    set sim [dict get [PinCaps $kit [list [list $c $p]]] [list $c $p]]
+    lassign $best c p share
+    set good [dict get $views [list $c $p]]
+    set bad [ViewCap [::docap::analytic::pincap $kit $c $p overlap -miller 0]]
+    set sims [PinCaps $kit $pins]
+    set sim [dict get $sims [list $c $p]]
+    # the unfaulted view's spread against SPICE
+    set spread -1; set at ""
+    foreach cp $pins {
+        set e [Err [dict get $views $cp] [dict get $sims $cp]]
+        if {$e > $spread} { set spread $e; set at [join [list [regsub "^[dict get $kit lib]__" [lindex $cp 0] ""] [lindex $cp 1]] /] }
+    }
+    set e [Err $bad $sim]
+    set e0 [Err $good $sim]
     set short [regsub "^[dict get $kit lib]__" $c ""]
-    set where [format "%s/%s switching capacitance, overlap method (overlap %.1f %% of it), farads; unfaulted overlap vs fresh spice %s" \
-        $short $p [expr {100*$share}] [Pct [Err $good $sim]]]
-    return [dict create fault miller arc $where value $bad ref $good error $e tolerance $millertol \
-        caught [expr {$e > $millertol}] clean 0.0 copy "" spice $sim]
+    set move [expr {$bad - $good}]
+    set where [format "%s/%s capacitance, overlap view (overlap %.1f %% of it), farads, against fresh SPICE switching %s fF: unfaulted %s fF (%+.2f %%), Miller dropped %s fF (%+.2f %%), a move of %+.3f fF (%+.2f %% of SPICE); the view's own spread over %d pins: %s (%s)" \
+        $short $p [expr {100*$share}] [::docap::util::fmt [expr {$sim*1e15}] 4] \
+        [::docap::util::fmt [expr {$good*1e15}] 4] [expr {100*($good-$sim)/$sim}] \
+        [::docap::util::fmt [expr {$bad*1e15}] 4] [expr {100*($bad-$sim)/$sim}] \
+        [expr {$move*1e15}] [expr {100*$move/$sim}] [llength $pins] [Pct $spread] $at]
+    return [dict create fault miller arc $where value $bad ref $sim error $e tolerance $millertol \
+        caught [expr {$e > $millertol && $e > $spread && $e0 <= $millertol}] clean $e0 copy "" \
+        spice $sim spread $spread move $move pin $short/$p]
+}
+
+# docap::validate::ViewCap --
+#
+#	The capacitance an analytic view writes for a pin: the mean of its
+#	rise and fall switching values (F).
+
+proc ::docap::validate::ViewCap {r} {
+    return [expr {([dict get $r rise switching] + [dict get $r fall switching]) / 2.0}]
 }

@@ -7,38 +7,40 @@
 # docap::validate::unseen --
 #
 #	Compare the written tables with transistor-level runs at points
-#	the tables never saw.
+#	the tables never saw. The gate is the worst relative |error| on
+#	every compared value, delay and transition alike; nothing is
+#	excused: a value above it is a failure, and a failure the project
+#	accepts for now is a row of GAPS.md (see figures and tie).
 #
 # Arguments:
 #	kit	kit dict (the kit the Liberty was written for)
 #	libpath	a Liberty file docap wrote
 #	cells	short or full cell names
-#	args	-seed N (srand seed of the random points, default 1),
+#	args	-seed N (seed of the random points, default 1; each arc's
+#		points come from the seed and the arc's name alone),
 #		-random N (random points per arc, default 3), -gate F (worst
 #		|error| allowed, default the namespace's tol, 0.05),
 #		-diagnose 0|1 (simulate the refined cell of each point above
-#		the gate, see Refine; default 1), -midpoints all|alternate
-#		(midpoints of every interval, the default, or of every second)
+#		the gate, see Refine: a diagnostic for the report, never a
+#		pass; default 0), -midpoints all|alternate (midpoints of every
+#		interval, the default, or of every second)
 #
 # Results:
 #	dict: arcs (list of dicts: arc, timing_type, timing_sense, points,
-#	delay and transition, each {error table slew load lib sim}, the
-#	worst), worst (delay and transition over all arcs, with the arc),
-#	gate, pass (1 when every |error| <= gate), failures (the values
-#	above the gate, each with refined: the error of the same bilinear
-#	model on the cell refined down to the point), abs (|table -
-#	simulated|), tstep (the runs' maximum time step at that slew) and
-#	reason: "grid" when the refined cell is within the gate (the grid is
-#	too coarse there, the table values are not wrong), "step" for a
-#	delay whose absolute error is below tstep (a near-zero delay), ""
-#	otherwise), explained (1 when there are failures and each has a
-#	reason), points (every compared value: dicts arc table slew load
-#	lib sim error).
+#	size (the tables' index_1 x index_2 counts), delay and transition,
+#	each {error table slew load lib sim above n excess}: the worst
+#	value, the count of values above the gate and of values compared,
+#	the sum of the errors' excess over the gate), worst (delay and transition over all arcs, with the
+#	arc), gate, pass (1 when every |error| <= gate), failures (the
+#	values above the gate, each with abs, |table - simulated|, and with
+#	-diagnose 1 refined: the error of the same bilinear model on the
+#	cell refined down to the point), points (every compared value:
+#	dicts arc table slew load lib sim error).
 
 proc ::docap::validate::unseen {kit libpath cells args} {
     variable tol
     variable delaytabs
-    set o [::docap::util::parseargs docap::validate::unseen [dict create seed 1 random 3 gate $tol diagnose 1 midpoints all] $args]
+    set o [::docap::util::parseargs docap::validate::unseen [dict create seed 1 random 3 gate $tol diagnose 0 midpoints all] $args]
     set step [dict get {alternate 2 all 1} [Choice docap::validate::unseen midpoints [dict get $o midpoints] {alternate all}]]
     foreach k {seed random} {
         if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} {
@@ -57,7 +59,6 @@ proc ::docap::validate::unseen {kit libpath cells args} {
     if {![llength $timings]} {
         return -code error "docap::validate::unseen: no timing group in cells [join $cells {, }] of $libpath"
     }
-    expr {srand([dict get $o seed])}
     set reqs {}; set owners {}
     set ti 0
     foreach t $timings {
@@ -67,6 +68,11 @@ proc ::docap::validate::unseen {kit libpath cells args} {
         set ms [Midpoints $i1 $step]; set mc [Midpoints $i2 $step]
         lappend reqs [dict create t $t slews [lmap s $ms {expr {$s*$kts}}] loads [lmap c $mc {expr {$c*$kcs}}]]
         lappend owners [list $ti $ms $mc]
+        # each arc's random points from its own seed (the seed and the
+        # arc's name): they do not depend on which other cells are checked
+        set h [dict get $o seed]
+        foreach ch [split [dict get $t name] ""] { set h [expr {($h * 31 + [scan $ch %c]) % 2147483647}] }
+        expr {srand($h)}
         for {set k 0} {$k < [dict get $o random]} {incr k} {
             # uniform in log slew and log load, strictly inside the grid
             set s [expr {exp(log([lindex $i1 0]) + rand()*(log([lindex $i1 end]) - log([lindex $i1 0])))}]
@@ -84,9 +90,10 @@ proc ::docap::validate::unseen {kit libpath cells args} {
         set t [lindex $timings $ti]
         set name [dict get $t name]
         if {![dict exists $arcs $ti]} {
+            lassign [lindex [dict values [dict get $t tables]] 0] ti1 ti2
             dict set arcs $ti [dict create arc $name timing_type [dict get $t timing_type] \
-                timing_sense [dict get $t timing_sense] points 0 \
-                delay {error -1} transition {error -1}]
+                timing_sense [dict get $t timing_sense] points 0 size "[llength $ti1]x[llength $ti2]" \
+                delay {error -1 above 0 n 0 excess 0.0} transition {error -1 above 0 n 0 excess 0.0}]
         }
         dict for {tab spec} [dict get $t tables] {
             lassign $spec i1 i2 rows
@@ -102,9 +109,16 @@ proc ::docap::validate::unseen {kit libpath cells args} {
                     lappend all [dict create ti $ti arc $name table $tab slew $s load $c lib $lv sim $sv error $e]
                     dict with arcs $ti {
                         incr points
-                        if {$e > [dict get [set $kind] error]} {
-                            set $kind [dict create error $e table $tab slew $s load $c lib $lv sim $sv]
+                        set w [set $kind]
+                        dict incr w n
+                        if {$e > $gate} {
+                            dict incr w above
+                            dict set w excess [expr {[dict get $w excess] + $e - $gate}]
                         }
+                        if {$e > [dict get $w error]} {
+                            set w [dict merge $w [dict create error $e table $tab slew $s load $c lib $lv sim $sv]]
+                        }
+                        set $kind $w
                     }
                     incr ci
                 }
@@ -112,7 +126,11 @@ proc ::docap::validate::unseen {kit libpath cells args} {
             }
         }
     }
-    set failures [Refine $kit $timings $all $gate $kts $kcs [dict get $o diagnose]]
+    set failures {}
+    foreach f [Refine $kit $timings $all $gate $kts $kcs [dict get $o diagnose]] {
+        dict set f abs [expr {abs([dict get $f lib] - [dict get $f sim])}]
+        lappend failures $f
+    }
     set worst [dict create delay {error -1} transition {error -1}]
     dict for {ti a} $arcs {
         foreach kind {delay transition} {
@@ -123,37 +141,15 @@ proc ::docap::validate::unseen {kit libpath cells args} {
     }
     set pass [expr {[dict get $worst delay error] >= 0
         && [dict get $worst delay error] <= $gate && [dict get $worst transition error] <= $gate}]
-    # each value above the gate is explained by the grid (the refined
-    # cell is within the gate) or, for a delay, by the simulator's
-    # resolution (its absolute error is below the maximum time step of
-    # the runs at that slew: a near-zero delay whose relative error
-    # means nothing); anything else is unexplained
-    set explained [expr {[llength $failures] > 0}]
-    set fs {}
-    foreach f $failures {
-        set dur [lindex [::docap::measure::ramp $kit [expr {[dict get $f slew] * $kts}] rise 0.0] 1]
-        set step [expr {[::docap::measure::tstep $dur] / [dict get $lib ts]}]
-        dict set f abs [expr {abs([dict get $f lib] - [dict get $f sim])}]
-        dict set f tstep $step
-        if {[dict exists $f refined] && [dict get $f refined] <= $gate} {
-            dict set f reason grid
-        } elseif {[dict get $f table] in $delaytabs && [dict get $f abs] <= $step} {
-            dict set f reason step
-        } else {
-            dict set f reason ""
-            set explained 0
-        }
-        lappend fs $f
-    }
-    set failures $fs
     return [dict create arcs [dict values $arcs] worst $worst gate $gate pass $pass \
-        failures $failures explained $explained points [lmap p $all {dict remove $p ti}]]
+        failures $failures points [lmap p $all {dict remove $p ti}]]
 }
 
 # docap::validate::Refine --
 #
-#	The measured reason of unseen points above the gate: is it the
-#	grid's resolution? For a point P = (s, c) in the grid cell whose
+#	A diagnostic of unseen points above the gate, for the report and
+#	the reason column of GAPS.md (never a pass): is it the grid's
+#	resolution? For a point P = (s, c) in the grid cell whose
 #	lower corner is (s0, c0), the cell [s0, s] x [c0, c] is simulated
 #	(its corners (s0, c) and (s, c0); (s0, c0) is the written value, P
 #	the run of unseen) and the bilinear interpolation of that refined

@@ -12,3 +12,18 @@ figure is now met fails. No release is cut while the list holds a row
 | median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % | `tclsh tests/all.tcl -file corners.test` | as for the delay: fall_transition signed median -10.1 %, rise_transition +4.8 % (the model's ss NMOS is faster than the kit's tables) |
 | median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 25.5 % | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ff section is slower than the kit's ff_n40C_1v95 tables, most on output-rising arcs (PMOS pull-up): signed median cell_rise +26.9 %, cell_fall +15.5 %; capacitance within 1.6 % |
 | median/corner-sample/ff_n40C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 19.6 % | `tclsh tests/all.tcl -file corners.test` | as for the delay: rise_transition signed median +30.3 %, fall_transition +8.6 % |
+| unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.86% (cell_fall, slew 0.988, load 0.0009677: table 0.00361, simulated 0.005221); 18 of 78 values above 5.00%, summed excess 63.45 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
+| unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 8.33% (fall_transition, slew 0.01518, load 0.0009677: table 0.005416, simulated 0.005); 16 of 78 values above 5.00%, summed excess 17.87 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
+| unseen/kit/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 A->Y combinational negative_unate delay | worst 18.50% (cell_fall, slew 0.988, load 0.0008113: table 0.01596, simulated 0.01958); 10 of 78 values above 5.00%, summed excess 27.24 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.19-0.99 ns, absolute errors 2.6-30.4 ps): the same bilinear model on the grid cell refined to each missed point is within 3.35 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17, reports/validate_auto.md) |
+| unseen/kit/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 B->Y combinational negative_unate delay | worst 11.35% (cell_fall, slew 0.988, load 0.0008113: table 0.02996, simulated 0.0338); 8 of 78 values above 5.00%, summed excess 15.62 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 2.4-17.6 ps): the same bilinear model on the grid cell refined to each missed point is within 2.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12, reports/validate_auto.md) |
+| unseen/kit/xnor2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 A->Y combinational negative_unate delay | worst 5.86% (cell_fall, slew 0.988, load 0.0007544: table 0.07805, simulated 0.08291); 4 of 78 values above 5.00%, summed excess 1.84 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.99 ns, absolute errors 4.9-11.7 ps): the same bilinear model on the grid cell refined to each missed point is within 1.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.97 %, 8x7, reports/validate_auto.md) |
+| unseen/kit/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 B->Y combinational negative_unate delay | worst 11.43% (cell_fall, slew 0.988, load 0.0007544: table 0.03177, simulated 0.03587); 5 of 78 values above 5.00%, summed excess 12.77 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 2.8-12.3 ps): the same bilinear model on the grid cell refined to each missed point is within 2.29 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.76 %, 10x12, reports/validate_auto.md) |
+| unseen/kit/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 23.40% (cell_fall, slew 0.4286, load 0.004867: table 0.005045, simulated 0.004088); 4 of 78 values above 5.00%, summed excess 29.72 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 0.65-1.9 ps): the same bilinear model on the grid cell refined to each missed point is within 3.39 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8, reports/validate_auto.md) |
+| unseen/kit/buf_1/A->X/combinational/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, buf_1 A->X combinational positive_unate delay | worst 5.29% (cell_rise, slew 0.988, load 0.0007947: table 0.08104, simulated 0.08557); 1 of 78 values above 5.00%, summed excess 0.29 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.99 ns, absolute errors 4.5 ps): the same bilinear model on the grid cell refined to each missed point is within 1.18 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.39 %, 8x7, reports/validate_auto.md) |
+| unseen/dense/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), clkinv_8 A->Y combinational negative_unate delay | worst 21.67% (cell_fall, slew 1.217, load 0.001346: table -0.00268, simulated -0.002203); 3 of 294 values above 5.00%, summed excess 21.03 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.40-0.65 ps); the refined cell gives 6.53 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17) |
+| unseen/dense/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 A->Y combinational negative_unate delay | worst 59.14% (cell_fall, slew 1.217, load 0.0006369: table -0.002384, simulated -0.001498); 2 of 294 values above 5.00%, summed excess 56.23 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89-1.15 ps); the refined cell gives 7.75 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17) |
+| unseen/dense/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 B->Y combinational negative_unate delay | worst 6.20% (cell_fall, slew 1.217, load 0.0006369: table 0.01343, simulated 0.01431); 1 of 294 values above 5.00%, summed excess 1.20 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89 ps); the refined cell gives 1.16 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12) |
+| unseen/dense/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), xnor2_1 B->Y combinational negative_unate delay | worst 6.08% (cell_fall, slew 1.217, load 0.0006142: table 0.01577, simulated 0.01679); 1 of 294 values above 5.00%, summed excess 1.08 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 1.0 ps); the refined cell gives 1.13 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.76 %, 10x12) |
+| unseen/dense/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.12% (cell_fall, slew 1.217, load 0.02797: table -0.005906, simulated -0.005268); 1 of 294 values above 5.00%, summed excess 7.12 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.64 ps); the refined cell gives 19.93 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8) |
+| fault/miller/mission | the Miller doubling dropped on the pin of the mission cells where overlap is the largest share moves the overlap view beyond 10 % of fresh SPICE switching capacitance and beyond the view's own error spread | a2bb2o_1/A2_N against SPICE 0.9911 fF: unfaulted 1.052 fF (+6.14 %), Miller dropped 0.9155 fF (-7.63 %): a move of -0.137 fF (-13.78 % of SPICE); the view's own spread over 23 pins 21.48 % (mux2i_1/A1) | `tclsh tests/analytic.test -match analytic-3.6` | the move (13.8 % of SPICE) is larger than the tolerance, but the unfaulted overlap view sits 6.1 % above SPICE, so the faulty value lands 7.6 % below it, inside 10 %; and the view's own error reaches 21.5 % on other pins: by capacitance against SPICE this fault cannot be told from the model's error |
+| fault/miller/sample | as fault/miller/mission, on the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | ebufn_2/A against SPICE 1.244 fF: unfaulted 1.312 fF (+5.48 %), Miller dropped 1.158 fF (-6.90 %): a move of -0.154 fF (-12.37 % of SPICE); the view's own spread over 8 pins 16.95 % (nand2_1/A) | `tclsh tests/all.tcl -file validate.test` (validate-3.0) | as fault/miller/mission: the unfaulted view is 5.5 % high, the faulty one 6.9 % low, and the view's own error reaches 17 % |

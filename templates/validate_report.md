@@ -16,22 +16,19 @@ Worst |error| over {{NPOINTS}} compared values: delay {{WORST_DELAY}}, transitio
 
 {{BYTYPE}}
 
-Values above the gate, and the same bilinear model on the grid cell
-refined down to the point (the cell [s0, s] x [c0, c] from the grid's
-lower corner, its two new corners and its centre simulated): within the
-gate once refined means the error is the curvature of the simulated
-delay between the kit's grid values (the grid is too coarse there for
-bilinear lookup), not a wrong table value. A delay whose absolute error
-is below the runs' maximum time step at that slew is a near-zero delay
-(the output crosses 50 % about when a slow input does): its relative
-error says nothing about the table. Anything else is a failure. The
-remedy, a denser grid, is measured in `reports/validate_dense.md`.
-
-{{FAILURES}}
-
-Per arc:
+Per arc, with each figure's standing in GAPS.md (a figure not met is a
+row there; nothing is excused):
 
 {{BYARC}}
+
+Values above the gate. The last column is a diagnostic only, never a
+pass: the same bilinear model on the grid cell refined down to the point
+(the cell [s0, s] x [c0, c] from the grid's lower corner, its two new
+corners and its centre simulated). Within the gate once refined says
+the error is the curvature of the simulated curve between the grid's
+values, which a finer grid removes (`-grid dense`, `-grid auto`).
+
+{{FAILURES}}
 
 ## Planted faults: {{CAUGHT}} caught
 
