@@ -191,6 +191,35 @@ test compare-4.4 {bad gates are refused by name} -constraints kit -body {
         [catch {::docap::compare::run $ref [list $same] $tmp -gate {delay x}} m2] $m2
 } -result {1 {docap::compare: unknown gate class "power", must be cap, delay or slew} 1 {docap::compare: bad gate bound "x" for delay, must be a number >= 0 (a fraction: 0.25 is 25 %)}}
 
+# -gaps: each gated median judged against a list of unmet figures
+proc gapsfile {path ids} {
+    set f [open $path w]
+    puts $f "| id | requirement | measured | command | reason |\n|---|---|---|---|---|"
+    foreach id $ids { puts $f "| $id | r | m | c | x |" }
+    close $f
+    return $path
+}
+
+test compare-4.5 {-gaps: a miss the list holds is reported, not failed; a miss it lacks and a listed figure now met both fail} -constraints kit -body {
+    set env(DOCAP_GAPS) [gapsfile [file join $tmp gaps1.md] {t/delay t/slew}]
+    # docap_all: delay median 10 % (gate 5 %: a listed miss), slew 0 %
+    # (met, but listed), cap 0 % (met, not listed)
+    set r [::docap::compare::run $ref [list $all] [file join $tmp h4] -gate {cap 0.01 delay 0.05 slew 0.05} -gaps t]
+    set out [list [dict get $r pass] [llength [dict get $r listed]]]
+    foreach m [dict get $r failures] { lappend out [regexp -inline {"t/[a-z]+" is (?:met|not met)} $m] }
+    set env(DOCAP_GAPS) [gapsfile [file join $tmp gaps2.md] {}]
+    set r [::docap::compare::run $ref [list $all] [file join $tmp h4] -gate {cap 0.01 delay 0.05} -gaps t]
+    foreach m [dict get $r failures] { lappend out [regexp -inline {"t/[a-z]+" is (?:met|not met)} $m] }
+    set out
+} -cleanup {
+    unset env(DOCAP_GAPS)
+} -result {0 1 {{"t/slew" is met}} {{"t/delay" is not met}}}
+
+test compare-4.6 {the default gates cover capacitance, delay and transition} -constraints kit -body {
+    set r [::docap::compare::run $ref [list $one] [file join $tmp h4]]
+    lsort [regexp -all -inline {(?:cap|delay|slew) 25.00%} [dict get $r report]]
+} -result {{cap 25.00%} {delay 25.00%} {slew 25.00%}}
+
 test compare-5.1 {a table on another grid is skipped and counted} -constraints kit -body {
     set t [::docap::liberty::readtext $same]
     # move the first load of xnor2_1's first delay table

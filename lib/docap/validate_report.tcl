@@ -97,8 +97,7 @@ proc ::docap::validate::report {u rows command {prefix unseen/kit}} {
 #	grid and the table sizes.
 #
 # Arguments:
-#	results	dict grid -> dict u (an unseen result), seconds (the
-#		characterisation's wall time)
+#	results	dict grid -> dict u (an unseen result)
 #	command	the command line that reproduces it
 #
 # Results:
@@ -153,6 +152,6 @@ proc ::docap::validate::gridsummary {results command} {
         }
         lappend L "| $name | [join $cells { | }] |"
     }
-    lappend L "" "Characterisation wall time: [join [lmap g $grids {format "%s %d s" $g [dict get $results $g seconds]}] {, }] (cached runs count as none)." ""
+    lappend L ""
     return [join $L \n]
 }
