@@ -72,10 +72,10 @@ append md "| pin | junction (fF, switching, rise) | with -drains 1 (fF) |\n|---|
 # the planted Miller fault
 set r [docap::validate::MillerFault $k [lmap c $mission {docap::kit::fullname $k $c}]]
 append md "## Planted fault: the Miller doubling dropped\n\n"
-append md "On the pin of the eight mission cells where overlap is the largest share of the overlap method's capacitance: [dict get $r arc]. "
-append md [format "Unfaulted %.4f fF, Miller dropped %.4f fF: it moves %.1f %%, beyond the %.0f %% capacitance gate of the spice comparison on the Magic netlist: **%s** (tests/analytic.test analytic-3.6). " \
-    [expr {[dict get $r ref]*1e15}] [expr {[dict get $r value]*1e15}] [expr {100*[dict get $r error]}] [expr {100*[dict get $r tolerance]}] [expr {[dict get $r caught] ? "caught" : "NOT caught"}]]
-append md "Against the plain netlist's 25 % gate it would not be caught: that gate is wide because the plain netlist lacks the wiring capacitance the kit's tables include (its median capacitance error against the kit is 23.9 %, the Magic netlist's 3.6 %), and the overlap model lacks it too, so the tighter gate is the one that applies to a device term.\n\n"
+append md "Judged against SPICE, not against the model: on the pin of the eight mission cells where overlap is the largest share of the overlap method's capacitance, [dict get $r arc]. "
+append md [format "Caught needs the faulty value beyond %.0f %% of fresh SPICE (the capacitance gate of the spice comparison on the Magic netlist) and beyond the view's own spread: **%s** (|error| %.2f %%; tests/analytic.test analytic-3.6). " \
+    [expr {100*[dict get $r tolerance]}] [expr {[dict get $r caught] ? "caught" : "NOT caught, a row of GAPS.md (fault/miller/mission)"}] [expr {100*[dict get $r error]}]]
+append md "The fault moves the pin by more than the tolerance, but the unfaulted view already sits above SPICE, so the faulty value lands on the other side of it, within the tolerance; and the view's error on other pins is larger than the move: by capacitance against SPICE this fault is not separable from the model's own error.\n\n"
 # histograms against our spice view and against the kit
 set spice [file join [dict get $o lib] [docap::liberty::libname $k spice].lib]
 set views {}

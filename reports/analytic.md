@@ -8,10 +8,12 @@ All figures from `tclsh scripts/analytic_report.tcl` after `./run main` (tt, pla
 |---|---:|---:|
 | arctanh(1/sqrt 2) | 0.8814 | 0.8814 |
 | tau_PLH, C = 274.223 fF, beta = 737.389 uA/V2, I = 50 uA | 1.2587 ns | 1.26 ns |
-| tau_PLH with r_o = 100 kohm (eqs. 13-16) | 1.1411 ns | 1.4 ns |
+| tau_PLH with r_o = 100 kohm, eq. 15/16 as coded: transistor current with the leak through r_o, beta(v-VT)^2 + v/r_o, reaches I/2 | 1.1411 ns | 1.4 ns |
+| the same, square-law current beta(v-VT)^2 at half its final value | 1.3413 ns | 1.4 ns |
+| the same, square-law current beta(v-VT)^2 at I/2 | 1.6151 ns | 1.4 ns |
 | C of eq. 17: 3x64.22 + 14.11 + 7x9.6 fF | 273.970 fF | 274.223 fF (stated) |
 
-The printed components sum to 273.970 fF, 0.253 fF short of the stated total. Our r_o result solves eq. 13 in real form with the condition of eq. 16 (capacitor current I/2); the printed eq. 15 (ArcTan of imaginary arguments) does not reproduce 1.4 ns under either reading we tried; we report, not gate, the difference.
+The printed components sum to 273.970 fF, 0.253 fF short of the stated total. The r_o rows solve eq. 13 (C dv/dt = I - beta(v-VT)^2 - v/r_o, v(0) = VT) in real form; they differ only in what "half" means. Eq. 15/16 as printed and coded counts the leak through r_o as output current and gives 1.141 ns; the paper's 1.4 ns lies between the two square-law-current criteria (1.341 and 1.615 ns) and matches none of the three. Each closed form agrees with an RK4 solution of eq. 13 to 1e-3 (`tests/analytic.test`, analytic-1.4 and 1.5).
 
 ## idsat: n fitted to our own runs
 
@@ -48,7 +50,7 @@ Decision: **junction = overlap + the drain-bulk junctions of diffusions on the p
 
 ## Planted fault: the Miller doubling dropped
 
-On the pin of the eight mission cells where overlap is the largest share of the overlap method's capacitance: a2bb2o_1/A2_N switching capacitance, overlap method (overlap 38.9 % of it), farads; unfaulted overlap vs fresh spice 6.14%. Unfaulted 1.0520 fF, Miller dropped 0.9155 fF: it moves 13.0 %, beyond the 10 % capacitance gate of the spice comparison on the Magic netlist: **caught** (tests/analytic.test analytic-3.6). Against the plain netlist's 25 % gate it would not be caught: that gate is wide because the plain netlist lacks the wiring capacitance the kit's tables include (its median capacitance error against the kit is 23.9 %, the Magic netlist's 3.6 %), and the overlap model lacks it too, so the tighter gate is the one that applies to a device term.
+Judged against SPICE, not against the model: on the pin of the eight mission cells where overlap is the largest share of the overlap method's capacitance, a2bb2o_1/A2_N capacitance, overlap view (overlap 38.9 % of it), farads, against fresh SPICE switching 0.9911 fF: unfaulted 1.052 fF (+6.14 %), Miller dropped 0.9155 fF (-7.63 %), a move of -0.137 fF (-13.78 % of SPICE); the view's own spread over 23 pins: 21.48% (mux2i_1/A1). Caught needs the faulty value beyond 10 % of fresh SPICE (the capacitance gate of the spice comparison on the Magic netlist) and beyond the view's own spread: **NOT caught, a row of GAPS.md (fault/miller/mission)** (|error| 7.63 %; tests/analytic.test analytic-3.6). The fault moves the pin by more than the tolerance, but the unfaulted view already sits above SPICE, so the faulty value lands on the other side of it, within the tolerance; and the view's error on other pins is larger than the move: by capacitance against SPICE this fault is not separable from the model's own error.
 
 ## Each analytic view against our spice view
 
