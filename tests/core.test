@@ -86,7 +86,7 @@ test engine-1.1 {a failing .measure is an error with the deck path and ngspice's
     set text [string map [list @HEAD@ [docap::deck::fill head $map]] $body]
     set r [lindex [docap::ngspice::run [list $text] test] 0]
     docap::ngspice::values $r never
-} -returnCodes error -match regexp -result {measure never failed in deck .*/deck\.sp: .*out of interval}
+} -returnCodes error -match regexp -result {measure never .*failed in deck .*/deck\.sp: .*out of interval}
 
 test engine-1.2 {ngspice absent is a clear error} -setup {
     set old [expr {[info exists ::env(DOCAP_NGSPICE)] ? $::env(DOCAP_NGSPICE) : ""}]

@@ -182,7 +182,7 @@ test perf-4.0 {points are split into decks of about deckcost, the split independ
 
 # a stand-in for ngspice: sleeps as long as its deck says and notes when
 # it started and ended in $PERF_LOG
-set fakebin [makeFile "#!/bin/sh\nn=\$(sed -n 's/^\\* name //p' \"\$2\")\necho \"start \$n \$(date +%s.%N)\" >>\"\$PERF_LOG\"\nsleep \$(sed -n 's/^\\* sleep //p' \"\$2\")\necho \"end \$n \$(date +%s.%N)\" >>\"\$PERF_LOG\"\n" fake-ngspice]
+set fakebin [makeFile "#!/bin/sh\nn=\$(sed -n 's/^\\* name //p' \"\$2\")\necho \"start \$n \$(date +%s.%N)\" >>\"\$PERF_LOG\"\nsleep \$(sed -n 's/^\\* sleep //p' \"\$2\")\necho \"end \$n \$(date +%s.%N)\" >>\"\$PERF_LOG\"\necho DOCAP_END\n" fake-ngspice]
 file attributes $fakebin -permissions 0755
 
 test perf-5.0 {the pool starts new runs while a long one runs} -setup {

@@ -195,6 +195,19 @@ proc ::docap::liberty::readtext {path} {
 #	The cell group, or an error when the file has no such cell.
 
 proc ::docap::liberty::cellblock {path cell} {
+    variable blockcache
+    if {![info exists blockcache]} { set blockcache [dict create] }
+    set key [list $path $cell]
+    if {[dict exists $blockcache $key]} { return [dict get $blockcache $key] }
+    dict set blockcache $key [CellBlock $path $cell]
+    return [dict get $blockcache $key]
+}
+
+# docap::liberty::CellBlock --
+#
+#	The parsed cell group (cellblock's work, memoised there).
+
+proc ::docap::liberty::CellBlock {path cell} {
     set t [readtext $path]
     set i [string first "cell (\"$cell\")" $t]
     if {$i < 0} { set i [string first "cell(\"$cell\")" $t] }

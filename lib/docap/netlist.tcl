@@ -41,6 +41,48 @@ proc ::docap::netlist::get {kit cell} {
     return $n
 }
 
+# docap::netlist::Lines --
+#
+#	A SPICE file's lines with continuations joined, read once per file
+#	(size and mtime) in a process: the kit's netlist holds every cell.
+
+proc ::docap::netlist::Lines {path} {
+    variable lines
+    if {![info exists lines]} { set lines [dict create] }
+    set key [list $path [file size $path] [file mtime $path]]
+    if {![dict exists $lines $key]} {
+        set f [open $path]; set t [read $f]; close $f
+        regsub -all {\n\+} $t { } t
+        dict set lines $key [split $t \n]
+    }
+    return [dict get $lines $key]
+}
+
+# docap::netlist::Start --
+#
+#	The line index of a subcircuit's .subckt line in a file, -1 when
+#	there is none (an index of every subcircuit, built once per file).
+
+proc ::docap::netlist::Start {path cell} {
+    variable starts
+    if {![info exists starts]} { set starts [dict create] }
+    set key [list $path [file size $path] [file mtime $path]]
+    if {![dict exists $starts $key]} {
+        set idx [dict create]
+        set i 0
+        foreach l [Lines $path] {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} {
+                set name [string tolower $name]
+                if {![dict exists $idx $name]} { dict set idx $name $i }
+            }
+            incr i
+        }
+        dict set starts $key $idx
+    }
+    set name [string tolower $cell]
+    return [expr {[dict exists $starts $key $name] ? [dict get $starts $key $name] : -1}]
+}
+
 # docap::netlist::parse --
 #
 #	Parse one subcircuit of a SPICE file.
@@ -59,15 +101,8 @@ proc ::docap::netlist::parse {path cell {scale 1e-6}} {
     if {![file readable $path]} {
         return -code error "docap: netlist file not found: $path"
     }
-    set f [open $path]; set t [read $f]; close $f
-    regsub -all {\n\+} $t { } t
-    set lines [split $t \n]
-    set start -1
-    set i 0
-    foreach l $lines {
-        if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $cell]\\s" "$l "]} { set start $i; break }
-        incr i
-    }
+    set lines [Lines $path]
+    set start [Start $path $cell]
     if {$start < 0} {
         return -code error "docap: no subckt \"$cell\" in $path"
     }

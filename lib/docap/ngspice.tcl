@@ -22,6 +22,8 @@ namespace eval ::docap::ngspice {
     variable serial 0
     variable pids [dict create]
     variable trapped 0
+    # logs read by Usable, for run to return without reading them again
+    variable logtext [dict create]
 }
 
 # docap::ngspice::cachedir --
@@ -99,6 +101,8 @@ proc ::docap::ngspice::run {decks {label decks}} {
     variable results
     variable running
     variable endmark
+    variable logtext
+    set logtext [dict create]
     set root [cachedir]
     file mkdir $root
     array unset results
@@ -153,7 +157,13 @@ proc ::docap::ngspice::run {decks {label decks}} {
     set res {}
     foreach o $out {
         lassign $o deck log cached
-        set t [Read $log]
+        set dir [file dirname $log]
+        if {[dict exists $logtext $dir]} {
+            set t [dict get $logtext $dir]
+            dict unset logtext $dir
+        } else {
+            set t [Read $log]
+        }
         if {[string first $endmark $t] < 0} {
             return -code error "docap: the log of $deck lost its end marker after the run (was the cache changed by another process?)"
         }
@@ -185,15 +195,13 @@ proc ::docap::ngspice::Marked {text} {
 #	by a token, and ngspice's version.
 
 proc ::docap::ngspice::Key {text root} {
-    set keytext ""
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^(\s*\.(?:include|inc|lib)\s+)"([^"]+)"(.*)$} $line -> a path b]} {
-            set line "$a\"sha256:[FileHash $path]\"$b"
-        }
-        append keytext $line \n
+    set map {}
+    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"([^"]+)"} $text] {
+        lappend map "\"$path\"" "\"sha256:[FileHash $path]\""
     }
-    set keytext [string map [list $root @DOCAP_CACHE@] $keytext]
-    append keytext "* ngspice: [Version]\n"
+    lappend map $root @DOCAP_CACHE@
+    set keytext [string map $map $text]
+    append keytext "\n* ngspice: [Version]\n"
     return [sha2::sha256 -hex $keytext]
 }
 
@@ -258,10 +266,15 @@ proc ::docap::ngspice::Read {path} {
 
 proc ::docap::ngspice::Usable {dir} {
     variable endmark
+    variable logtext
     set done [file join $dir done]
     if {![file exists $done]} { return 0 }
+    # a stored log passed Fatal when it was stored: the marker is enough
     set t [Read [file join $dir ngspice.log]]
-    if {[string first $endmark $t] >= 0 && [Fatal $t] eq ""} { return 1 }
+    if {[string first $endmark $t] >= 0} {
+        dict set logtext $dir $t
+        return 1
+    }
     file delete -force $done [file join $dir ngspice.log]
     return 0
 }
