@@ -78,6 +78,23 @@ foreach nl [dict get $o netlists] {
             -report [file join [dict get $o reports] compare_analytic.md] -gate none
     }
 }
+# the power view of the spice views against the kit: median |err| of
+# output and of input internal power <= 25 % (plain) and <= 10 %
+# (magic), tied to GAPS.md (power/internal/<netlist>/output|input); the
+# full study is
+# `tclsh scripts/power.tcl` (reports/power.md)
+set plibs [dict create]
+foreach nl [dict get $o netlists] {
+    dict set plibs $nl [lindex [lsearch -all -inline [dict get $written $nl] *_spice*.lib] 0]
+}
+if {[catch {
+    set pr [docap::compare::power::run [dict get [docap::kit::current] liberty] $plibs \
+        [file join [dict get $o reports] hist] -gate [dict filter {spice 0.25 magic 0.10} key {*}[dict keys $plibs]] \
+        -gaps power/internal]
+    dict for {nl r} $pr {
+        puts "main: $nl internal power median: output [format %.2f%% [expr {100*[dict get $r out median]}]] ([dict get $r out_verdict]), input [format %.2f%% [expr {100*[dict get $r in median]}]] ([dict get $r in_verdict])"
+    }
+} err]} { lappend fail $err }
 puts "main: [llength [concat {*}[dict values $written]]] libraries written in [expr {[clock seconds]-$t0}] s"
 if {[llength $fail]} {
     puts stderr [join $fail \n]

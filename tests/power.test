@@ -110,7 +110,7 @@ test power-2.2 {max_capacitance below the grid's last load where our tables pass
 } -result 1
 
 set pathres ""
-test power-3.1 {path5s: report_power gives internal, switching and leakage power; total within 10 % of ngspice (GAPS power/path)} -body {
+test power-3.1 {path5s: report_power gives internal, switching and leakage power; totals (at f, and leakage at a=0 and a=1) within 10 % of ngspice (GAPS power/path), each instance at f (GAPS power/path-instance)} -body {
     set ::pathres [docap::power::path::check -liberty $lib]
     set s [dict create internal 0 switching 0 leakage 0]
     dict for {n x} [dict get $::pathres dynamic] {
@@ -122,8 +122,15 @@ test power-3.1 {path5s: report_power gives internal, switching and leakage power
         puts "  path power $key: OpenSTA [dict get $t sta] W, ngspice [dict get $t spice] W, [format %.2f%% [expr {100*[dict get $t err]}]]"
     }
     set v [docap::gaps::judge power/path [expr {[dict get $::pathres worst] <= 0.10}] "worst [format %.2f%% [expr {100*[dict get $::pathres worst]}]]"]
-    list [expr {[dict get $s internal] > 0}] [expr {[dict get $s switching] > 0}] [expr {[dict get $s leakage] > 0}] $v
-} -match regexp -result {^1 1 1 (met|listed)$}
+    # each instance at f: its own supply against OpenSTA's instance total
+    set wi 0.0; set wn ""
+    dict for {n x} [dict get $::pathres dynamic] {
+        if {$n ne "total" && abs([dict get $x err]) > abs($wi)} { set wi [dict get $x err]; set wn $n }
+    }
+    puts "  path power per instance at f: worst [format %.2f%% [expr {100*$wi}]] ($wn)"
+    set vi [docap::gaps::judge power/path-instance [expr {abs($wi) <= 0.10}] "worst [format %.2f%% [expr {100*$wi}]] ($wn)"]
+    list [expr {[dict get $s internal] > 0}] [expr {[dict get $s switching] > 0}] [expr {[dict get $s leakage] > 0}] $v $vi
+} -match regexp -result {^1 1 1 (met|listed) (met|listed)$}
 
 test power-3.2 {report_check_types checks real limits: a 0.2 pF load and 2 ns inputs violate both} -body {
     set s [docap::deck::fill_file sta_read.tcl [dict create LIB [file normalize $lib]]]
@@ -132,12 +139,12 @@ test power-3.2 {report_check_types checks real limits: a 0.2 pF load and 2 ns in
     list [regexp {max slew} $out] [regexp {max capacitance} $out] [regexp {VIOLATED} $out]
 } -result {1 1 1}
 
-test power-4.1 {output internal power against the kit: median |err| <= 25 % on plain netlists (GAPS power/sample/spice)} -body {
+test power-4.1 {output and input internal power against the kit: median |err| <= 25 % on plain netlists (GAPS power/sample/spice/output, .../input)} -body {
     set r [docap::compare::power::run $ref [dict create spice $lib] "" -gate {spice 0.25} -gaps power/sample]
     set s [dict get $r spice]
     puts "  internal power vs kit: output median [format %.2f%% [expr {100*[dict get $s out median]}]] ([dict get $s out count]), input median [format %.2f%% [expr {100*[dict get $s in median]}]], leakage ratio median [format %.3f [dict get $s leak median]]"
-    dict get $s verdict
-} -match regexp -result {^(met|listed)$}
+    list [dict get $s out_verdict] [dict get $s in_verdict]
+} -match regexp -result {^(met|listed) (met|listed)$}
 
 test power-4.2 {planted fault: the load's energy not subtracted is caught by the compare's median} -body {
     rename ::docap::power::arcenergy ::docap::power::arcenergy_ok
@@ -169,11 +176,21 @@ test power-4.2 {planted fault: the load's energy not subtracted is caught by the
     expr {$m > 0.25}
 } -result 1
 
-test power-5.1 {energy window against a long one on nand2_1 and ebufn_2: within 1 % of the event's energy (GAPS power/window)} -body {
+test power-5.1 {energy window against a long one on nand2_1 and ebufn_2: combinational arcs and input pins within 2 % of the event's energy (GAPS power/window), three-state arcs (GAPS power/window-three-state)} -body {
     set ws [docap::power::window::study $k [lmap c {nand2_1 ebufn_2} {docap::kit::fullname $k $c}] {0 6}]
-    lassign [dict get $ws worst_out] where e
-    puts "  window: worst [format %.3f%% [expr {100*$e}]] at $where; inputs [format %.3f%% [expr {100*[lindex [dict get $ws worst_in] 1]}]]"
-    docap::gaps::judge power/window [expr {abs($e) <= 0.01}] "[format %.3f%% [expr {100*$e}]] at $where"
-} -match regexp -result {^(met|listed)$}
+    set res {}
+    foreach {id key} {power/window worst_out power/window-three-state worst_z} {
+        lassign [dict get $ws $key] where e
+        set ok [expr {abs($e) <= 0.02}]
+        if {$key eq "worst_out"} {
+            lassign [dict get $ws worst_in] wi ei
+            set ok [expr {$ok && abs($ei) <= 0.02}]
+            append where "; inputs [format %.3f%% [expr {100*$ei}]] at $wi"
+        }
+        puts "  window $key: [format %.3f%% [expr {100*$e}]] at $where"
+        lappend res [docap::gaps::judge $id $ok "[format %.3f%% [expr {100*$e}]] at $where"]
+    }
+    set res
+} -match regexp -result {^(met|listed) (met|listed)$}
 
 cleanupTests

@@ -53,7 +53,10 @@ proc ::docap::characterise::area {kit cell} {
 #	max_capacitance timings}), where a timing is a dict related_pin
 #	timing_type timing_sense index_1 index_2 tables (name -> rows, the
 #	worst over the sensitising vectors) and vectors (list of {side
-#	tables}).
+#	tables}). docap::power::attach adds the power view: leakage,
+#	cell_leakage_power per cell; internal_power and max_transition per
+#	pin; max_capacitance from our own tables (maxcap: how it was found);
+#	a three-state output's capacitance.
 
 proc ::docap::characterise::cells {kit cells {grid kit}} {
     variable capslew_index

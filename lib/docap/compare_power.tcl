@@ -210,15 +210,19 @@ proc ::docap::compare::power::Pos {x v} {
 #	refpath	the kit's Liberty
 #	libs	dict label -> our Liberty path
 #	histdir	folder for histograms ("" for none)
-#	args	-gate dict label -> bound on the median |err| of output
-#		internal power (fraction); -gaps ID: each gated figure
-#		ID/<label> is judged by docap::gaps::judge
+#	args	-gate dict label -> bound on the median |err| of output and
+#		of input internal power (fraction); -gaps ID: each gated
+#		figure ID/<label>/output and ID/<label>/input is judged by
+#		docap::gaps::judge
 #
 # Results:
 #	dict label -> {out in leak cell_leak (statistics of
 #	docap::compare::stats; leak and cell_leak of the ratio ours/kit:
-#	median, min, max), ratios (cell -> cell_leakage ratio), gate, met,
-#	verdict (met/listed/""), png, skips}.
+#	median, min, max), moved (output tables with the related input's
+#	held energy taken out: the kit's convention, for the report),
+#	ratios (cell -> cell_leakage ratio), gate, met (both classes),
+#	out_met, in_met, out_verdict, in_verdict, verdict (met, or listed
+#	when a class is a listed miss), png, skips}.
 
 proc ::docap::compare::power::run {refpath libs histdir args} {
     set o [::docap::util::parseargs docap::compare::power::run {gate {} gaps ""} $args]
@@ -243,15 +247,24 @@ proc ::docap::compare::power::run {refpath libs histdir args} {
             dict set r png [::docap::compare::Histogram $histdir [dict get $c library] internal_power [dict get $r out_errs]]
         }
         dict set r verdict ""
+        dict set r met 1
         if {[dict exists [dict get $o gate] $label]} {
             set b [dict get $o gate $label]
-            set med [dict get $r out median]
             dict set r gate $b
-            dict set r met [expr {$med <= $b}]
-            if {[dict get $o gaps] ne ""} {
-                dict set r verdict [::docap::gaps::judge [dict get $o gaps]/$label [dict get $r met] \
-                    "median |err| of output internal power [::docap::compare::Pct $med] (bound [::docap::compare::Pct $b])"]
+            set vs {}
+            foreach cl {out in} what {output input} {
+                set med [dict get $r $cl median]
+                set met [expr {$med <= $b}]
+                dict set r ${cl}_met $met
+                if {!$met} { dict set r met 0 }
+                if {[dict get $o gaps] ne ""} {
+                    set v [::docap::gaps::judge [dict get $o gaps]/$label/$what $met \
+                        "median |err| of $what internal power [::docap::compare::Pct $med] (bound [::docap::compare::Pct $b])"]
+                    dict set r ${cl}_verdict $v
+                    lappend vs $v
+                }
             }
+            if {[llength $vs]} { dict set r verdict [expr {"listed" in $vs ? "listed" : "met"}] }
         }
         dict set res $label $r
     }

@@ -45,6 +45,7 @@ namespace eval ::docap::measure {
     # runs every point to its full tstop without an early stop (the
     # reference of that study).
     variable settle 0.002
+    variable zsettle 0.5e-9
     variable window settle
 }
 
@@ -169,6 +170,7 @@ proc ::docap::measure::Deck {kit nl points title} {
     variable options
     variable retries
     variable settle
+    variable zsettle
     variable window
     # the supplies at Vdd whose energy is integrated (docap::deck::head
     # names them V<pin>): VPWR and the n-well VPB
@@ -276,14 +278,15 @@ proc ::docap::measure::Deck {kit nl points title} {
                     default { return -code error "docap: unknown output edge \"$oe\"" }
                 }
                 # the supply's charge over the whole run (docap::power);
-                # a pull to 0 V draws from the driven-high output: its
-                # energy v(out)*i(pull) while the output is driven (enable:
-                # from the output's 50 % crossing on; disable: until its
-                # 10 % move) is measured to be taken out
+                # a pull to 0 V draws from the driven-high output, its
+                # current through the pull-up from the supply: Vdd*i(pull)
+                # while the output is driven (enable: from the output's
+                # 50 % crossing on; disable: until its 10 % move) is
+                # measured to be taken out
                 lappend meas "let dcp_is = [join [lmap v $vsup {string cat i($v)}] +]" "meas tran dcp_e integ dcp_is"
                 lappend names dcp_e
                 if {[dict exists $pt rpull] && [dict get $pt vpull] == 0.0} {
-                    lappend meas "let dcp_pz = v($out)*i(VZ_$out)"
+                    lappend meas "let dcp_pz = $vdd*i(VZ_$out)"
                     if {$oe eq "z_to_1"} {
                         lappend meas "meas tran dcp_tx when v($out)=[expr {0.5*$vdd}] rise=LAST" \
                             "meas tran dcp_ez integ dcp_pz from=\$&dcp_tx"
@@ -317,6 +320,12 @@ proc ::docap::measure::Deck {kit nl points title} {
             }
             set iw [expr {$dir eq "rise" ? "v($pin) > [expr {$fi*$vdd}]" : "v($pin) < [expr {(1.0-$fi)*$vdd}]"}]
             set stop [list "stop when $sw when $iw"]
+            # a three-state point runs at least `zsettle` past its ramp:
+            # its output stops short of the rail (the pull), so the
+            # settling of the cell's own nodes sets the energy window
+            if {[dict get $pt what] eq "delay" && [dict get $pt oedge] ni {rise fall}} {
+                set stop [list "stop when $sw when $iw when time > [expr {$tend + $zsettle}]"]
+            }
             if {$window eq "long"} { set stop {} }
         }
         set init {}

@@ -13,7 +13,8 @@
 #	    falling output the supply gives almost nothing, so fall_power is
 #	    about -1/2 C Vdd^2 at large loads, as in the kit). A three-state
 #	    point whose pull (100 kohm to 0 V) draws from the driven output
-#	    has that energy, the integral of v(out) i(pull), taken out too.
+#	    has the supply's share of it, Vdd times the pull's charge while the
+#	    output is driven, taken out too.
 #	  - Window: a driven output edge runs until the output is within
 #	    measure::settle (0.2 %) of its rail and the input ramp is over;
 #	    three-state points stop as the delay runs do (95 % of the swing,

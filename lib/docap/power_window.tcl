@@ -25,8 +25,9 @@ namespace eval ::docap::power::window {
 #	dict: out (list of {where err diff}: output internal energy,
 #	err = (ours - long) / (|long| + 1/2 C Vdd^2), the energy OpenSTA
 #	books for the event, diff in library energy units), in (list of
-#	{where err diff}, err = (ours - long) / |long|), worst_out, worst_in
-#	(largest |err|, with where).
+#	{where err diff}, err = (ours - long) / |long|), worst_out (over the
+#	combinational arcs), worst_z (three-state arcs), worst_in (largest
+#	|err|, with where).
 
 proc ::docap::power::window::study {kit cells {idx {0 3 6}}} {
     set jobs {}; set pins {}
@@ -90,7 +91,9 @@ proc ::docap::power::window::study {kit cells {idx {0 3 6}}} {
             }
         }
     }
-    return [dict create out $out in $in worst_out [Worst $out] worst_in [Worst $in]]
+    set comb [lsearch -all -inline -not -glob $out {*three_state*}]
+    set z [lsearch -all -inline -glob $out {*three_state*}]
+    return [dict create out $out in $in worst_out [Worst $comb] worst_z [Worst $z] worst_in [Worst $in]]
 }
 
 proc ::docap::power::window::Worst {l} {
