@@ -200,7 +200,9 @@ proc gapsfile {path ids} {
     return $path
 }
 
-test compare-4.5 {-gaps: a miss the list holds is reported, not failed; a miss it lacks and a listed figure now met both fail} -constraints kit -body {
+test compare-4.5 {-gaps: a miss the list holds is reported, not failed; a miss it lacks and a listed figure now met both fail} -constraints kit -setup {
+    set oldgaps [array get env DOCAP_GAPS]
+} -body {
     set env(DOCAP_GAPS) [gapsfile [file join $tmp gaps1.md] {t/delay t/slew}]
     # docap_all: delay median 10 % (gate 5 %: a listed miss), slew 0 %
     # (met, but listed), cap 0 % (met, not listed)
@@ -212,7 +214,8 @@ test compare-4.5 {-gaps: a miss the list holds is reported, not failed; a miss i
     foreach m [dict get $r failures] { lappend out [regexp -inline {"t/[a-z]+" is (?:met|not met)} $m] }
     set out
 } -cleanup {
-    unset env(DOCAP_GAPS)
+    unset -nocomplain env(DOCAP_GAPS)
+    array set env $oldgaps
 } -result {0 1 {{"t/slew" is met}} {{"t/delay" is not met}}}
 
 test compare-4.6 {the default gates cover capacitance, delay and transition} -constraints kit -body {

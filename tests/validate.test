@@ -45,6 +45,7 @@ test validate-1.3 {unseen: a cell not in the Liberty is an error naming it} -bod
 } -returnCodes error -match glob -result {*no cell "sky130_fd_sc_hd__fa_1" in the Liberty*}
 
 test validate-1.4 {tie: a miss without a row, and a listed miss whose count or excess differs from its row, are reported; a listed miss that matches is not} -setup {
+    set oldgaps [array get env DOCAP_GAPS]
     set g [file join $outdir gaps.md]
     set f [open $g w]
     puts $f "| id | requirement | measured | command | reason |\n|---|---|---|---|---|\n| t/b | r | worst 9 %; 2 of 10 values above 5 %, summed excess 5.00 pp | c | x |"
@@ -56,7 +57,8 @@ test validate-1.4 {tie: a miss without a row, and a listed miss whose count or e
         [dict create id t/b met 0 measured m above 2 n 10 excess 0.06] [dict create id t/b met 0 measured m above 2 n 10 excess 0.0502]]
     lmap m [docap::validate::tie $figs] { lindex [regexp -inline {"t/."} $m] 0 }
 } -cleanup {
-    unset env(DOCAP_GAPS)
+    unset -nocomplain env(DOCAP_GAPS)
+    array set env $oldgaps
 } -result {{"t/a"} {"t/b"} {"t/b"}}
 
 # The kit's grid: every figure (arc x delay/transition) met or listed in
