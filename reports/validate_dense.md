@@ -1,62 +1,59 @@
-# Validation on the dense grid (issue 7 item 3: the remedy tried)
+# Validation: unseen points and planted faults
 
-`-grid dense` (`docap::characterise`, `docap::write_liberty`;
-`docap::kit::dense`) characterises on the kit's grid with the geometric
-midpoint of every interval of index_1 (slew) and index_2 (load) added:
-13x13 instead of 7x7 (3.45x the points). The kit's values stay in the
-grid: `docap::compare` matches the kit's 7x7 points inside the 13x13
-tables (245 cell_rise values for clkinv_8 and xnor2_1, as on the kit
-grid; identical statistics). The pin capacitance is still measured at the
-kit grid's middle point (slew 0.122474, load 0.0262825). OpenSTA reads
-the Liberty with no warning; Yosys maps adder4 with the dense Liberty of
-spice.test's five cells (28 cells).
+Every value here comes from our own ngspice runs: the written Liberty's
+tables, interpolated bilinearly (OpenSTA's 2-D table model), against
+transistor-level runs at points the tables never saw (geometric midpoints
+of every grid interval in slew and load, and random points), each
+the worst over the arc's sensitising vectors as the plain timing group is.
 
-Reproduce (the unseen points are then between the dense grid's values):
+Reproduce:
 
-    tclsh scripts/validate.tcl -grid dense -cells {clkinv_8 xnor2_1} -seed 1 -random 3
-    tclsh scripts/validate.tcl -grid dense -cells {clkinv_8 xnor2_1} -midpoints alternate   # every 2nd interval
+    tclsh scripts/validate.tcl -cells {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1} -grid dense -seed 1 -random 3 -netlist spice -midpoints all -faults 1 -diagnose 1
 
-Gate: worst |error| <= 5 % (see the end for the one region that cannot meet it). All values are our ngspice runs
-against bilinear lookup of our tables.
+## Unseen points: FAIL, 8 values above the gate (gate: worst |error| <= 5.00%)
 
-| grid | unseen points | values | worst delay | worst transition | above 5 % |
+Worst |error| over 6174 compared values: delay 59.14%, transition 4.57%.
+
+| arc type | arcs | worst delay error | at | worst transition error | at |
 |---|---|---|---|---|---|
-| kit 7x7 | midpoints of every 2nd interval + 3 random | 240 | 7.39% | 8.33% | 9 |
-| dense 13x13 | midpoints of every 2nd interval + 3 random | 780 | **3.23%** | **4.57%** | 0 |
-| kit 7x7 | midpoints of every interval + 3 random | 780 | 30.86% | 8.33% | 42 |
-| dense 13x13 | midpoints of every interval + 3 random | 2940 | 21.67% | 4.57% | 4 |
+| combinational negative_unate | 5 | 59.14% | nand2_1 A->Y combinational negative_unate cell_fall, slew 1.217, load 0.0006369 | 4.57% | clkinv_8 A->Y combinational negative_unate rise_transition, slew 0.0284, load 0.0006956 |
+| combinational positive_unate | 4 | 1.60% | buf_1 A->X combinational positive_unate cell_rise, slew 1.217, load 0.0006304 | 0.81% | xnor2_1 B->Y combinational positive_unate fall_transition, slew 0.0994, load 0.0006142 |
+| three_state_disable positive_unate | 1 | 12.12% | ebufn_2 TE_B->Z three_state_disable positive_unate cell_fall, slew 1.217, load 0.02797 | - | - |
+| three_state_enable negative_unate | 1 | 0.77% | ebufn_2 TE_B->Z three_state_enable negative_unate cell_rise, slew 1.217, load 0.01288 | 0.73% | ebufn_2 TE_B->Z three_state_enable negative_unate rise_transition, slew 0.8018, load 0.02797 |
 
-On the dense grid with every interval sampled, only the kit's last slew
-interval (0.988-1.5 ns) holds values above 5 %: the dense grid brings
-42 values above the gate on the kit grid (worst 30.86 % delay, 8.33 %
-transition) down to 4 (transition worst 4.57 %, within the gate).
+Per arc, with each figure's standing in GAPS.md (a figure not met is a
+row there; nothing is excused):
 
-## What still fails: the largest slew interval (0.988-1.5 ns)
+| arc | table size | values | delay worst | above | transition worst | above | GAPS.md |
+|---|---|---|---|---|---|---|---|
+| clkinv_8 A->Y combinational negative_unate | 13x13 | 588 | 21.67% | 3 of 294 | 4.57% | 0 of 294 | delay not met, listed; transition met |
+| nand2_1 A->Y combinational negative_unate | 13x13 | 588 | 59.14% | 2 of 294 | 1.55% | 0 of 294 | delay not met, listed; transition met |
+| nand2_1 B->Y combinational negative_unate | 13x13 | 588 | 6.20% | 1 of 294 | 1.14% | 0 of 294 | delay not met, listed; transition met |
+| xnor2_1 A->Y combinational negative_unate | 13x13 | 588 | 1.78% | 0 of 294 | 0.83% | 0 of 294 | delay met; transition met |
+| xnor2_1 A->Y combinational positive_unate | 13x13 | 588 | 1.15% | 0 of 294 | 0.60% | 0 of 294 | delay met; transition met |
+| xnor2_1 B->Y combinational negative_unate | 13x13 | 588 | 6.08% | 1 of 294 | 1.06% | 0 of 294 | delay not met, listed; transition met |
+| xnor2_1 B->Y combinational positive_unate | 13x13 | 588 | 1.20% | 0 of 294 | 0.81% | 0 of 294 | delay met; transition met |
+| ebufn_2 A->Z combinational positive_unate | 13x13 | 588 | 0.82% | 0 of 294 | 0.57% | 0 of 294 | delay met; transition met |
+| ebufn_2 TE_B->Z three_state_disable positive_unate | 13x13 | 294 | 12.12% | 1 of 294 | - | - | delay not met, listed |
+| ebufn_2 TE_B->Z three_state_enable negative_unate | 13x13 | 588 | 0.77% | 0 of 294 | 0.73% | 0 of 294 | delay met; transition met |
+| buf_1 A->X combinational positive_unate | 13x13 | 588 | 1.60% | 0 of 294 | 0.79% | 0 of 294 | delay met; transition met |
 
-Every-2nd-interval midpoints on the dense grid fall in the lower half of
-each kit interval. With every interval sampled (`-midpoints all`), four
-values remain above the gate, all at slew 1.217 (the midpoint of
-0.988-1.5), cell_fall:
+Values above the gate. The last column is a diagnostic only, never a
+pass: the same bilinear model on the grid cell refined down to the point
+(the cell [s0, s] x [c0, c] from the grid's lower corner, its two new
+corners and its centre simulated). Within the gate once refined says
+the error is the curvature of the simulated curve between the grid's
+values, which a finer grid removes (`-grid dense`, `-grid auto`).
 
-| arc | load | table | simulated | error | refined cell |
-|---|---|---|---|---|---|
-| clkinv_8 A->Y | 0.0006956 | -0.0078682 | -0.0074675 | 5.37% | 3.63% |
-| clkinv_8 A->Y | 0.001346 | -0.0026799 | -0.0022026 | 21.67% | 6.53% |
-| clkinv_8 A->Y | 0.002606 | 0.0066231 | 0.0072771 | 8.99% | 1.52% |
-| xnor2_1 B->Y neg | 0.0006142 | 0.015769 | 0.016789 | 6.08% | 1.13% |
+| arc | table | slew | load | table value | simulated | error | abs error | refined cell (diagnostic) |
+|---|---|---|---|---|---|---|---|---|
+| clkinv_8 A->Y combinational negative_unate | cell_fall | 1.217 | 0.0006956 | -0.0078682 | -0.0074675 | 5.37% | 0.000401 | 3.63% |
+| clkinv_8 A->Y combinational negative_unate | cell_fall | 1.217 | 0.001346 | -0.0026799 | -0.0022026 | 21.67% | 0.000477 | 6.53% |
+| clkinv_8 A->Y combinational negative_unate | cell_fall | 1.217 | 0.002606 | 0.0066231 | 0.0072771 | 8.99% | 0.000654 | 1.52% |
+| nand2_1 A->Y combinational negative_unate | cell_fall | 1.217 | 0.0006369 | -0.0023842 | -0.0014982 | 59.14% | 0.000886 | 7.75% |
+| nand2_1 A->Y combinational negative_unate | cell_fall | 1.217 | 0.001034 | 0.015089 | 0.016242 | 7.09% | 0.00115 | 1.44% |
+| nand2_1 B->Y combinational negative_unate | cell_fall | 1.217 | 0.0006369 | 0.013427 | 0.014314 | 6.20% | 0.000887 | 1.16% |
+| xnor2_1 B->Y combinational negative_unate | cell_fall | 1.217 | 0.0006142 | 0.015769 | 0.016789 | 6.08% | 0.00102 | 1.13% |
+| ebufn_2 TE_B->Z three_state_disable positive_unate | cell_fall | 1.217 | 0.02797 | -0.005906 | -0.0052677 | 12.12% | 0.000638 | 19.93% |
 
-Measured reason: at a 1.2 ns input ramp into clkinv_8's small loads,
-the output crosses 50 % about when the input does, so the delay goes
-through zero (-7.5 ps to +7.3 ps over these three loads). The 21.67 % is
-0.48 ps on a 2.2 ps delay (0.04 % of the input slew), a relative error
-on a near-zero value that a finer grid brings down but not to 5 %
-(refined cell 6.53 %). The other three are within the gate on the
-refined cell (1.1-3.6 %): the dense grid is still too coarse in
-0.988-1.5 ns for those. The 21.67 % value's absolute error, 0.48 ps,
-is below the runs' 2 ps maximum time step at that slew.
-
-tests/dense.test dense-3.0 gates this, on every interval: nothing above
-5 % outside the kit's last slew interval, and each value inside it
-explained by a finer cell within 5 % or by an absolute delay error below
-the time step (the same reasons `docap::validate::unseen` records and
-tests/validate.test validate-2.0 applies on the kit's grid).
+## Planted faults: not run here (kit grid, -faults 1)
