@@ -42,6 +42,7 @@ docap::delay fa_1 CIN COUT -method {spice sqlaw idsat}      ;# -slew -load, or -
 docap::arcs ebufn_2 ; docap::function ebufn_2 Z
 docap::write_liberty -view spice -out out/lib               ;# also overlap junction sqlaw idsat
 docap::write_liberty -view spice -grid dense -out out/dense ;# the kit's grid plus every interval's midpoint
+docap::write_liberty -view spice -grid auto -out out/auto   ;# refined until fresh runs at every cell centre meet 5 %
 docap::write_liberty -corners all -out out/corners        ;# every PVT corner, one pool; dict corner -> path
 docap::compare -libs [glob out/lib/*.lib] -hist out/hist -report out/compare.md
 ```
@@ -157,8 +158,8 @@ simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
 ## Layout
 
 `lib/docap/` one file per concern (kit, liberty, netlist, magic, deck,
-ngspice, arcs, measure, characterise, fit, analytic, compare, sta, validate,
-path, playback, commands),
+ngspice, arcs, measure, characterise, grid, fit, analytic and analytic_*,
+compare, sta, validate and validate_*, path, playback, commands),
 `templates/` deck, OpenSTA, Yosys and gnuplot templates, `scripts/` the main
 job and studies, `tests/` tcltest files (`all.tcl` exits non-zero on any
 failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
@@ -192,18 +193,22 @@ OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
   - a five-cell path (clkinv_8, xnor2_1, mux2i_1 S, nor3_4, ebufn_2) simulated
     as one netlist against OpenSTA under our Liberty: worst 4.89 % on the path
     delay (`reports/path_chain.md`); SDF written and read back exactly;
-  - unseen points (midpoints of every grid interval, 1638 values, 11 arcs of
-    every type): 65 values above 5 % on the kit's 7×7 grid (worst 30.9 %),
-    each within 5 % on a refined cell; on a denser grid (`-grid dense`,
-    13×13, kit values kept) only the last slew interval keeps 4 values above
-    5 % (`reports/validate.md`, `reports/validate_dense.md`);
-  - five planted faults (tables swapped, unit ×1000, wrong sense, one
-    transistor's L doubled, Miller dropped), each caught by a value outside
-    its tolerance.
+  - unseen points (midpoints of every grid interval and random points, 11
+    arcs of every type, gate 5 % on every value, misses are rows of
+    `GAPS.md`): on the kit's 7×7 grid 66 of 1638 values above 5 % (worst
+    30.9 %, 8 of 21 figures); `-grid dense` (13×13) still misses 5 delay
+    figures in the last slew interval; `-grid auto` meets 5 % on every arc
+    (worst 4.97 %, 7×7 to 17×17; `reports/validate_grids.md`);
+  - planted faults judged against SPICE: tables swapped, unit ×1000, wrong
+    sense (also where rise and fall are close), one transistor's L doubled
+    and a table entry ×0.7 are caught; the Miller fault is not (a row of
+    `GAPS.md`, `reports/validation.md`).
 - The closed forms against SPICE (`reports/analytic.md`): fitted n = 3.648 for
   the idsat form; the sqlaw and idsat views miss our spice view by 48 % and 44 %
   median on delay; the paper's worked example gives 1.2587 ns (paper 1.26 ns),
-  our r_o = 100 kΩ result 1.141 ns against the paper's 1.4 ns; the printed
+  our r_o = 100 kΩ result 1.141 ns as eq. 15/16 is written (1.341 and
+  1.615 ns by the two square-law-current criteria) against the paper's
+  1.4 ns; the printed
   parts of eq. 17 sum to 273.970 fF, not 274.223 fF. The square-law circuit
   played back in ngspice gives the closed form within 0.65 % at a step, and
   misses the cell by 70 % median (`reports/playback.md`).
