@@ -41,6 +41,9 @@ namespace eval ::docap::seq::char {
     # settling after the last edge (s) before tend, plus the output's
     # RC at the load (4 x 5 kohm x C) for delay points
     variable settle 1.0e-9
+    # the output load of constraint points: this index of the output's
+    # grid (0: the smallest load)
+    variable cload_index 0
 }
 
 # docap::seq::char::Eval --
@@ -309,33 +312,36 @@ proc ::docap::seq::char::Points {kit cell f} {
                 foreach c $loads {
                     set sc [Sc $idle]
                     set dur [::docap::seq::deck::Dur $kit $s]
+                    # the state loaded before the measured edge must have
+                    # settled at this load: 4 x 5 kohm x C more
+                    set wait [expr {4 * 5e3 * $c * $cs}]
                     switch -- $how {
                         clk {
                             if {$kind eq "clock_gate"} {
                                 Set sc [lindex [dict get $f data] 0] 0.2e-9 1
                                 set t 0.5e-9
-                                if {$oe eq "fall"} { Set sc $clk 0.5e-9 1; set t 1.0e-9 }
+                                if {$oe eq "fall"} { Set sc $clk 0.5e-9 1; set t [expr {1.0e-9 + $wait}] }
                                 set tc [expr {$t + $dur}]
                                 Set sc $clk $tc [expr {$oe eq "rise" ? 1 : 0}] $s
                             } else {
                                 set t [Load sc $f $q0 0.2e-9]
                                 set a [Vec $f "\[{*}\$ev {}\] == $q1 && \[dict get \$a IQ\] == $q0" "that loads $q1"]
                                 foreach p [dict get $f others] { Set sc $p $t [dict get $a $p] }
-                                set tc [expr {$t + 0.3e-9 + $dur}]
+                                set tc [expr {$t + 0.3e-9 + $wait + $dur}]
                                 Set sc $clk $tc $on $s
                             }
                         }
                         async {
                             lassign $extra a al av
                             set t [Load sc $f [expr {1 - $av}] 0.2e-9]
-                            set tc [expr {$t + 0.3e-9 + $dur}]
+                            set tc [expr {$t + 0.3e-9 + $wait + $dur}]
                             Set sc $a $tc $al $s
                         }
                         data {
                             set t [Load sc $f $q0 0.2e-9]
                             foreach p [dict get $f others] { Set sc $p $t [expr {$p eq $extra ? 1 - $d : [dict get $a $p]}] }
                             Set sc $clk [expr {$t + 0.2e-9}] $on
-                            set tc [expr {$t + 0.6e-9 + $dur}]
+                            set tc [expr {$t + 0.6e-9 + $wait + $dur}]
                             Set sc $extra $tc $d $s
                         }
                     }
@@ -350,7 +356,8 @@ proc ::docap::seq::char::Points {kit cell f} {
         }
     }
     # --- constraints (3x3: related slew x constrained slew)
-    set cload [lindex [dict get [::docap::kit::grid $kit $cell $o1 $clk] loads] 0]
+    variable cload_index
+    set cload [lindex [dict get [::docap::kit::grid $kit $cell $o1 $clk] loads] $cload_index]
     set cons {}
     set capedge [expr {$kind eq "latch" ? $off : $on}]
     set etype [expr {$capedge ? "rising" : "falling"}]

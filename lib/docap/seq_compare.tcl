@@ -111,8 +111,9 @@ proc ::docap::seq::compare::pairs {kitlib ourlib cells} {
 #	by	class, or cell (class and cell)
 #
 # Results:
-#	dict key -> {n median_pct worst_pct median_ps worst_ps worst_at}:
-#	per cent of the kit's magnitude, absolute in ps.
+#	dict key -> {n median_pct worst_pct median_ps worst_ps worst_at
+#	signed_median_pct signed_median_ps}: per cent of the kit's
+#	magnitude, absolute in ps; signed: ours minus the kit's.
 
 proc ::docap::seq::compare::summary {pairs ts {by class}} {
     set acc [dict create]
@@ -123,16 +124,21 @@ proc ::docap::seq::compare::summary {pairs ts {by class}} {
     }
     set out [dict create]
     dict for {key ps} $acc {
-        set pct {}; set abs {}; set worst ""; set wv -1
+        set pct {}; set abs {}; set worst ""; set wv -1; set sps {}; set spct {}
         foreach p $ps {
             set a [dict get $p ours]; set b [dict get $p kit]
             set d [expr {abs($a - $b) * $ts / 1e-12}]
             lappend abs $d
-            if {abs($b) > 0} { lappend pct [expr {100.0 * abs($a - $b) / abs($b)}] }
+            lappend sps [expr {($a - $b) * $ts / 1e-12}]
+            if {abs($b) > 0} {
+                lappend pct [expr {100.0 * abs($a - $b) / abs($b)}]
+                lappend spct [expr {100.0 * ($a - $b) / abs($b)}]
+            }
             if {$d > $wv} { set wv $d; set worst $p }
         }
         dict set out $key [dict create n [llength $ps] median_pct [Median $pct] worst_pct [tcl::mathfunc::max {*}$pct] \
-            median_ps [Median $abs] worst_ps $wv worst_at [dict remove $worst class]]
+            median_ps [Median $abs] worst_ps $wv worst_at [dict remove $worst class] \
+            signed_median_ps [Median $sps] signed_median_pct [Median $spct]]
     }
     return $out
 }
@@ -158,19 +164,20 @@ proc ::docap::seq::compare::Median {l} {
 
 proc ::docap::seq::compare::report {pairs ts} {
     set L {}
-    lappend L "| class | points | median abs error | worst abs error | median % | worst % | worst at |" "|---|---:|---:|---:|---:|---:|---|"
+    lappend L "| class | points | median abs error | worst abs error | median % | worst % | signed median | worst at |" "|---|---:|---:|---:|---:|---:|---:|---|"
     dict for {cls s} [summary $pairs $ts class] {
         set w [dict get $s worst_at]
-        lappend L [format "| %s | %d | %.1f ps | %.1f ps | %.1f %% | %.1f %% | %s %s/%s %s %s \[%d,%d\]: ours %.4f, kit %.4f |" $cls [dict get $s n] \
+        lappend L [format "| %s | %d | %.1f ps | %.1f ps | %.1f %% | %.1f %% | %+.1f ps (%+.1f %%) | %s %s/%s %s %s \[%d,%d\]: ours %.4f, kit %.4f |" $cls [dict get $s n] \
             [dict get $s median_ps] [dict get $s worst_ps] [dict get $s median_pct] [dict get $s worst_pct] \
+            [dict get $s signed_median_ps] [dict get $s signed_median_pct] \
             [regsub {^sky130_fd_sc_hd__} [dict get $w cell] ""] [dict get $w pin] [dict get $w related] [dict get $w type] [dict get $w table] \
             [dict get $w i] [dict get $w j] [dict get $w ours] [dict get $w kit]]
     }
-    lappend L "" "| class | cell | points | median abs | worst abs | median % |" "|---|---|---:|---:|---:|---:|"
+    lappend L "" "| class | cell | points | median abs | worst abs | median % | signed median |" "|---|---|---:|---:|---:|---:|---:|"
     foreach {key s} [lsort -stride 2 -index 0 [summary $pairs $ts cell]] {
         lassign $key cls cell
-        lappend L [format "| %s | %s | %d | %.1f ps | %.1f ps | %.1f %% |" $cls [regsub {^sky130_fd_sc_hd__} $cell ""] \
-            [dict get $s n] [dict get $s median_ps] [dict get $s worst_ps] [dict get $s median_pct]]
+        lappend L [format "| %s | %s | %d | %.1f ps | %.1f ps | %.1f %% | %+.1f ps |" $cls [regsub {^sky130_fd_sc_hd__} $cell ""] \
+            [dict get $s n] [dict get $s median_ps] [dict get $s worst_ps] [dict get $s median_pct] [dict get $s signed_median_ps]]
     }
     return [join $L \n]
 }

@@ -65,8 +65,12 @@ proc ::docap::seq::char::Constraint {kit f how p d sc sd x} {
         set cap [expr {$how eq "setup" ? $d : $nd}]
         if {$kind eq "latch"} {
             set a [Vec $f "\[{*}\$ev {$p 1}\] != \[{*}\$ev {$p 0}\] && \[dict get \$a IQ\] == \[{*}\$ev {$p $nd}\]" "sensitising $p"]
-        } else {
-            set a [Vec $f "\[{*}\$ev {$p 1}\] != \[{*}\$ev {$p 0}\] && \[dict get \$a IQ\] != \[{*}\$ev {$p $cap}\]" "sensitising $p"]
+        } elseif {[catch {Vec $f "\[{*}\$ev {$p 1}\] != \[{*}\$ev {$p 0}\] && \[dict get \$a IQ\] != \[{*}\$ev {$p $cap}\]" "sensitising $p"} a]} {
+            # no vector where the captured value moves the output (an
+            # enable falling keeps IQ): the output must stay, and a
+            # violation moves it (glitch criterion)
+            set a [Vec $f "\[{*}\$ev {$p 1}\] != \[{*}\$ev {$p 0}\] && \[dict get \$a IQ\] == \[{*}\$ev {$p $cap}\]" "sensitising $p"]
+            set stay 1
         }
         set q0 [dict get $a IQ]
         set q1 [EvalWith [expr {$kind eq "ff" ? [dict get $f next_state] : [dict get $f data_in]}] $a [list $p $cap]]
@@ -88,7 +92,7 @@ proc ::docap::seq::char::Constraint {kit f how p d sc sd x} {
             Set s $p $tc $d $sd 1
         }
         Set s $clk $tc $edge $sc
-        if {$kind eq "latch" && $how eq "hold"} {
+        if {($kind eq "latch" && $how eq "hold") || [info exists stay]} {
             dict set pt crit glitch; dict set pt level [OutLevel $f $o1 $q1]; dict set pt from $t
             dict set pt tref [list $tc 0]
         } else {

@@ -27,14 +27,18 @@ namespace eval ::docap::seq::deck {
     # points per deck: a constraint point is ~15 transients
     variable perdeck_bisect 6
     variable perdeck_delay 25
-    # the maximum time step: measure::tstep of the fastest measured ramp,
-    # but not below tmaxfloor (a constraint run lasts several ns). Not a
-    # round number: a tstop that lies a whole number of maximum steps
-    # after a PWL corner fails with "timestep too small" at tstop
-    # (measured on dfxtp_1: 12 of 12 such tstops failed, 0 of 8 others),
-    # and the deck's times are printed on a 10 fs grid, so a round step
-    # would meet that in about one run of 200
-    variable tmaxfloor 1.99937e-12
+    # the maximum time step. Delay points: measure::tstep of the
+    # measured ramp (the slowest of the point: precondition edges are the
+    # fastest; the combinational tables' rule) times tmaxodd; constraint
+    # points: tmaxbisect. Measured on dfxtp_1 (4 clock-to-Q, 8 setup/hold,
+    # 3 pulse points): 5 ps against 2 ps changed no constraint by more
+    # than its 0.5 ps resolution and delays by 0.02 %, 30x faster; 10 ps
+    # moved transitions by 4 %. Not round numbers: a tstop a whole number
+    # of maximum steps after a PWL corner fails with "timestep too small"
+    # at tstop (12 of 12 such tstops failed on dfxtp_1, 0 of 8 others),
+    # and the deck's times are printed on a 10 fs grid
+    variable tmaxbisect 4.99937e-12
+    variable tmaxodd 0.999685
 }
 
 # docap::seq::deck::edge --
@@ -147,7 +151,8 @@ proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
 proc ::docap::seq::deck::deck {kit nl points title} {
     variable resolution
     variable glitch
-    variable tmaxfloor
+    variable tmaxbisect
+    variable tmaxodd
     set vdd [dict get $kit vdd]
     set th [::docap::measure::Thresholds $kit]
     set cs [dict get $kit cap_scale]
@@ -159,12 +164,19 @@ proc ::docap::seq::deck::deck {kit nl points title} {
     foreach pt $points {
         set id [dict get $pt id]
         set kind [dict get $pt kind]
-        set xs [expr {$kind eq "bisect" ? [list [dict get $pt xpass] [dict get $pt xfail]] : {0}}]
+        set xs [switch -- $kind {
+            bisect { list [dict get $pt xpass] [dict get $pt xfail] }
+            probe { list [dict get $pt xpass] {*}[dict get $pt xs] }
+            default { list 0 }
+        }]
         set fixed {}; set moving {}
-        set minslew 1e9
+        set minslew 1e9; set maxslew 0
         dict for {p spec} [dict get $pt pins] {
             lassign $spec init edges
-            foreach e $edges { set minslew [expr {min($minslew, [lindex $e 1])}] }
+            foreach e $edges {
+                set minslew [expr {min($minslew, [lindex $e 1])}]
+                set maxslew [expr {max($maxslew, [lindex $e 1])}]
+            }
             set pts [pwl $kit $init $edges]
             CheckPwl $id $p $pts $xs
             if {[llength [lsearch -all -inline -not -index 1 $pts 0]]} {
@@ -187,14 +199,14 @@ proc ::docap::seq::deck::deck {kit nl points title} {
         foreach o $outs {
             lappend fixed "alter CLOAD_$o = [expr {$o eq $out ? max([dict get $pt load] * $cs, 1e-18) : 1e-18}]"
         }
-        set tmax [expr {max([::docap::measure::tstep [Dur $kit $minslew]], $tmaxfloor)}]
+        set tmax [expr {$kind in {bisect probe} ? $tmaxbisect : [::docap::measure::tstep [Dur $kit $maxslew]] * $tmaxodd}]
         # tstop on a 0.1 ns multiple plus half a maximum step
         set tend [format %.6g [expr {ceil([dict get $pt tend] / 1e-10) * 1e-10 + 0.5 * $tmax}]]
         set tfin [format %.6g [expr {$tend - 5e-12}]]
         lassign [expr {[dict exists $pt tref] ? [dict get $pt tref] : {0 0}}] rb rc
         set tref "let dcs_tref = [format %.8g $rb] + ($rc) * dcs_x"
         set run [list {*}$moving $tref "tran $tmax $tend 0 $tmax"]
-        if {$kind eq "delay" || ($kind eq "bisect" && [dict get $pt crit] eq "delay")} {
+        if {$kind eq "delay" || ($kind in {bisect probe} && [dict get $pt crit] eq "delay")} {
             set oe [dict get $pt oedge]
             set vo [dict get $th output_threshold_pct_$oe]
             lappend run "let dcs_t = -1e30" "let dcs_f = -1e30" \
@@ -246,6 +258,24 @@ proc ::docap::seq::deck::deck {kit nl points title} {
         if {[dict get $pt crit] ne "delay"} { lappend ok "let dcs_d = 0" }
         set keep [list "set dcs_oks = \$&dcs_ok" "set dcs_ds = \$&dcs_d" "destroy all" \
             "let dcs_ok = \$dcs_oks" "let dcs_d = \$dcs_ds"]
+        if {$kind eq "probe"} {
+            # pass (1) or fail (0) at given skews, after the reference run
+            # at the pass end of the bracket
+            lappend body "* point $id: probe, [dict get $pt crit] criterion" {*}$fixed \
+                "let dcs_lim = 1" "let dcs_x = [format %.6g [dict get $pt xpass]]" {*}$run {*}$ok {*}$keep
+            if {[dict get $pt crit] eq "delay"} {
+                lappend body "let dcs_lim = dcs_d * [expr {1.0 + [dict get $pt pct] / 100.0}]"
+            }
+            set echo {}; set j 0
+            foreach x [dict get $pt xs] {
+                lappend body "let dcs_x = [format %.8g $x]" {*}$run {*}$ok {*}$keep "let dcs_o$j = dcs_ok"
+                append echo " \$&dcs_o$j"
+                incr j
+            }
+            lappend body "echo \"DOCAP $id$echo\""
+            lappend keys [list $id $j]
+            continue
+        }
         set xp [format %.6g [dict get $pt xpass]]
         set xf [format %.6g [dict get $pt xfail]]
         lappend body "* point $id: bisection, [dict get $pt crit] criterion" {*}$fixed \
@@ -267,8 +297,14 @@ proc ::docap::seq::deck::deck {kit nl points title} {
             "echo \"DOCAP $id \$&dcs_hi \$&dcs_lo \$&dcs_ref \$&dcs_n\""
         lappend keys [list $id 4]
     }
-    set map [::docap::deck::head $kit $nl $title]
-    dict set map HEAD [::docap::deck::fill head $map]
+    # a netlist dict with a head of its own (a design of several cells,
+    # seq_reg.tcl) gives its models, includes and instances itself
+    if {[dict exists $nl head]} {
+        set map [dict create HEAD [dict get $nl head]]
+    } else {
+        set map [::docap::deck::head $kit $nl $title]
+        dict set map HEAD [::docap::deck::fill head $map]
+    }
     dict set map INPUTS [join $src \n]
     dict set map LOADS [join $loads \n]
     dict set map BODY [join $body \n]
@@ -301,6 +337,7 @@ proc ::docap::seq::deck::run {kit all label} {
         foreach pt $points { dict lappend groups [dict get $pt kind] $pt }
         dict for {kind pts} $groups {
             set per [expr {$kind eq "bisect" ? $perdeck_bisect : $perdeck_delay}]
+            if {$kind eq "probe"} { set per [expr {3 * $perdeck_bisect}] }
             for {set i 0} {$i < [llength $pts]} {incr i $per} {
                 lassign [deck $kit $nl [lrange $pts $i [expr {$i + $per - 1}]] "$cell $kind points"] text keys
                 lappend decks $text

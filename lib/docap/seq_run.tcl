@@ -153,3 +153,73 @@ proc ::docap::seq::char::cells {kit cells} {
     }
     return $res
 }
+
+# docap::seq::char::probe --
+#
+#	Check written constraint values against fresh simulation: each
+#	value v of setup, hold, recovery and removal tables is simulated at
+#	v + delta (must pass the criterion) and v - delta (must fail), in
+#	plain runs at those skews (not a bisection).
+#
+# Arguments:
+#	kit	kit dict
+#	data	dict cell -> characterisation (as written)
+#	delta	the margin (s)
+#
+# Results:
+#	A list of dicts: cell pin related type table i j value (library
+#	units), pass (at v + delta), fail (at v - delta; 1 when it fails as
+#	it must). A table whose value is right gives pass 1 fail 1.
+
+proc ::docap::seq::char::probe {kit data delta} {
+    variable brackets
+    set ts [dict get $kit time_scale]
+    set all [dict create]; set meta [dict create]
+    set k 0
+    dict for {cell d} $data {
+        if {![dict exists $d seq]} continue
+        set f [Prepare $kit $cell]
+        set pts {}
+        dict for {p pd} [dict get $d inputs] {
+            foreach c [dict get $pd constraints] {
+                set type [dict get $c timing_type]
+                set how [lindex [split $type _] 0]
+                if {$how ni {setup hold recovery removal}} continue
+                set x ""
+                foreach a [dict get $f async] { if {[lindex $a 0] eq $p} { set x $a } }
+                dict for {tab rows} [dict get $c tables] {
+                    set dlev [expr {$tab eq "rise_constraint" ? 1 : 0}]
+                    set i 0
+                    foreach sc [dict get $c index_1] row $rows {
+                        set j 0
+                        foreach sd [dict get $c index_2] v $row {
+                            set pt [Constraint $kit $f $how $p $dlev $sc $sd $x]
+                            set vs [expr {$v * $ts}]
+                            set id q[incr k]
+                            dict set pt id $id; dict set pt kind probe; dict set pt out [lindex [dict get $f outputs] 0]
+                            dict set pt load [lindex [dict get [::docap::kit::grid $kit $cell [lindex [dict get $f outputs] 0] [dict get $f clock]] loads] 0]
+                            dict set pt pct [dict get $f pct]
+                            # within the bracket the stimulus was built for
+                            set lo [dict get $pt xfail]; set hi [dict get $pt xpass]
+                            dict set pt xs [list [expr {min($hi, $vs + $delta)}] [expr {max($lo, $vs - $delta)}]]
+                            lappend pts $pt
+                            dict set meta $id [dict create cell $cell pin $p related [dict get $c related_pin] type $type table $tab i $i j $j value $v]
+                            incr j
+                        }
+                        incr i
+                    }
+                }
+            }
+        }
+        dict set all $cell $pts
+    }
+    set vals [::docap::seq::deck::run $kit $all "constraint probes"]
+    set out {}
+    dict for {cell byid} $vals {
+        dict for {id v} $byid {
+            lassign $v okp okm
+            lappend out [dict merge [dict get $meta $id] [dict create pass [expr {round($okp)}] fail [expr {1 - round($okm)}]]]
+        }
+    }
+    return $out
+}

@@ -1,0 +1,80 @@
+# sequential.tcl -- the sequential cells of issue 15: characterise them
+# (function from a transient walk, clock-to-output and constraint tables
+# by our own runs), write one Liberty with the path's combinational cells,
+# compare with the kit per arc class, probe the constraints against fresh
+# runs, time a register-to-register path in ngspice and OpenSTA, map a
+# counter with Yosys, and write reports/sequential.md.
+#
+#   DOCAP_JOBS=2 tclsh scripts/sequential.tcl ?-netlist magic? ?-cells {...}? ?-out out/seq? ?-report reports/sequential.md?
+
+set repo [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $repo lib]
+package require docap
+
+set o [docap::util::parseargs sequential.tcl [dict create netlist magic \
+    cells {dfxtp_1 dfrtp_1 dlxtp_1 dfstp_2 dfbbp_1 dfxbp_1 edfxtp_1 sdfxtp_1 dlxbn_1 dlclkp_1} \
+    comb {clkinv_8 xnor2_1 mux2i_1 nor3_4 nand2_1 buf_1} out out/seq report reports/sequential.md] $argv]
+set t0 [clock milliseconds]
+set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist [dict get $o netlist]]
+set seqc [lmap c [dict get $o cells] {docap::kit::fullname $k $c}]
+set all [concat $seqc [lmap c [dict get $o comb] {docap::kit::fullname $k $c}]]
+docap::cells $all
+set lib [docap::write_liberty -view spice -out [dict get $o out]]
+set data [docap::characterise -cells $all]
+set ts [dict get $k time_scale]
+set L {}
+proc line {args} { lappend ::L {*}$args }
+
+# functions
+line "# Sequential cells (issue 15)" "" \
+    "Every number below is from our own ngspice runs (tt, [dict get $k netlist] netlists); the kit's" \
+    "Liberty is read for its grids, thresholds, driver waveform and constraint criterion" \
+    "(violation_delay_degrade_pct), and as the reference of the comparison." \
+    "" "Reproduce: `DOCAP_JOBS=2 tclsh scripts/sequential.tcl -netlist [dict get $k netlist]`" \
+    "" "## Function from the transient walk" "" \
+    "| cell | kind | clock | next_state / data_in | clear | preset | both | outputs |" "|---|---|---|---|---|---|---|---|"
+foreach c $seqc {
+    set f [dict get $data $c seq]
+    set ck [expr {[dict get $f kind] eq "ff" ? [dict get $f clocked_on] : "enable [dict get $f enable]"}]
+    set ns [expr {[dict get $f kind] eq "ff" ? [dict get $f next_state] : [dict get $f data_in]}]
+    line "| [regsub {^.*__} $c {}] | [dict get $f kind] | $ck | $ns | [dict get $f clear] | [dict get $f preset] | [dict get $f clear_preset_var1][dict get $f clear_preset_var2] | [join [lmap {p fn} [dict get $f functions] {string cat $p=$fn}] {, }] |"
+}
+
+# comparison with the kit
+set pairs [docap::seq::compare::pairs [dict get $k liberty] $lib $seqc]
+line "" "## Against the kit's tables" "" \
+    "Delays and transitions in % of the kit's value; constraints (which cross zero) in ps as well." "" \
+    [docap::seq::compare::report $pairs $ts]
+set sum [docap::seq::compare::summary $pairs $ts class]
+
+# constraint probes: each written value re-simulated at +-5 ps
+set pr [docap::seq::char::probe $k [dict filter $data key {*}$seqc] 5e-12]
+set bad [lmap p $pr {expr {[dict get $p pass] && [dict get $p fail] ? [continue] : $p}}]
+line "" "## Constraint values against fresh runs" "" \
+    "Each setup, hold, recovery and removal value simulated again at the value + 5 ps (must pass" \
+    "the criterion) and - 5 ps (must fail): [llength $pr] values, [llength $bad] not confirmed." ""
+foreach p [lrange $bad 0 9] {
+    line "- [regsub {^.*__} [dict get $p cell] {}] [dict get $p pin] [dict get $p type] [dict get $p table] \[[dict get $p i],[dict get $p j]\] = [dict get $p value]: pass at +5 ps [dict get $p pass], fails at -5 ps [dict get $p fail]"
+}
+
+# register to register
+if {"sky130_fd_sc_hd__dfxtp_1" in $seqc} {
+    set rr [docap::seq::reg::reg2reg $k $lib]
+    line "" "## Register to register" "" \
+        "tests/cases/reg2reg.v (dfxtp_1 -> clkinv_8 -> xnor2_1 -> mux2i_1 -> nor3_4 -> dfxtp_1), clock slew" \
+        "$docap::seq::reg::slew ns: the shortest period at which the capturing flop still takes the launched" \
+        "value within the kit's 10 % clock-to-Q push-out, by bisection in ngspice, against OpenSTA's" \
+        "minimum period (10 ns minus the setup slack) under our Liberty:" "" \
+        [format "| ngspice | OpenSTA | error |\n|---:|---:|---:|\n| %.1f ps | %.1f ps | %+.2f %% |" \
+            [expr {[dict get $rr spice] / 1e-12}] [expr {[dict get $rr sta] / 1e-12}] [dict get $rr error]]
+}
+
+# Yosys and OpenSTA
+set ct [docap::seq::reg::counter $lib]
+line "" "## Yosys and OpenSTA" "" \
+    "tests/cases/counter4.v mapped by Yosys (dfflibmap and abc) with [file tail $lib] alone:" \
+    "[join [lmap {c n} [dict get $ct cells] {string cat "$n x [regsub {^.*__} $c {}]"}] {, }]; OpenSTA timed it with no warning."
+line "" "Run time: [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s with DOCAP_JOBS=[docap::ngspice::maxjobs]."
+docap::util::write_atomic [dict get $o report] "[join $L \n]\n"
+puts "wrote [dict get $o report]"
+foreach {cls s} $sum { puts [format "%-22s n=%3d median %.1f ps (%.2f %%) worst %.1f ps" $cls [dict get $s n] [dict get $s median_ps] [dict get $s median_pct] [dict get $s worst_ps]] }
