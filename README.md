@@ -120,8 +120,17 @@ simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
   vector; an output that ends at different rails keeps its previous value:
   `sequential cell (output holds state): not supported yet`, naming the
   vector. xor3/xnor3/fah have loops that forget and are characterised
-  (`tests/cells.test`); latches, flip-flops and the clock gates (dlclkp,
-  sdlclkp) are refused.
+  (`tests/cells.test`); latches, flip-flops and clock gates are routed to
+  the sequential characterisation instead (below).
+- **Sequential cells** (`seq*.tcl`, `reports/sequential.md`): the function
+  from a transient walk (one pin toggled per step, outputs sampled): the
+  clock and its edge, latch enable, async clear/preset and what both do,
+  next_state over the pins and IQ, a clock gate; written as `ff`/`latch`
+  groups (`clock_gating_integrated_cell` for dlclkp). Clock-to-Q, latch
+  D->Q and clear/preset tables on the kit's 7x7 grids; setup, hold,
+  recovery, removal and min_pulse_width on its 3x3 constraint grids, each
+  the smallest skew within the kit's `violation_delay_degrade_pct` (10 %
+  clock-to-Q push-out), by bisection to 0.5 ps inside one ngspice process.
 - **Tables** (`measure.tcl`): the related pin is driven by the kit's
   `normalized_driver_waveform`, delays at the header's 50 % thresholds,
   transitions 20–80 % divided by `slew_derate_from_library`, on the kit's
