@@ -22,22 +22,21 @@ foreach netlist {spice magic} {
         } -result equal
     }
 
-    test cells-3.$netlist.0 "dlxtp_1 ($netlist): refused as sequential" -body {
-        docap::cells {inv_1 dlxtp_1}
-    } -returnCodes error -match glob \
-        -result {docap: dlxtp_1: sequential cell (output holds state): not supported yet (Q is * as before at *GATE=0*}
+    test cells-3.$netlist.0 "dlxtp_1 ($netlist): detected as sequential, routed to docap::seq, not refused" -body {
+        list [docap::cells {inv_1 dlxtp_1}] [catch {docap::topology::check $k [docap::kit::fullname $k dlxtp_1]} e] $e
+    } -match glob -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1} 1 {docap: dlxtp_1: sequential cell (output holds state): not supported yet (Q is * as before at *GATE=0*}}
 
-    test cells-3.$netlist.1 "dfxtp_1 ($netlist): refused as sequential, also by docap::arcs" -body {
-        list [catch {docap::cells dfxtp_1} e1] $e1 [catch {docap::arcs dfxtp_1} e2] [expr {$e1 eq $e2}]
-    } -match glob -result {1 {docap: dfxtp_1: sequential cell (output holds state): not supported yet*} 1 1}
+    test cells-3.$netlist.1 "dfxtp_1 ($netlist): combinational arcs of a sequential cell are refused by docap::arcs" -body {
+        list [catch {docap::arcs dfxtp_1} e2] $e2
+    } -match glob -result {1 {docap: dfxtp_1: sequential cell (output holds state): not supported yet*}}
 
     test cells-3.$netlist.2 "tapvpwrvgnd_1 and decap_4 ($netlist): physical-only" -body {
         lmap c {tapvpwrvgnd_1 decap_4} {catch {docap::cells $c} e; set e}
     } -result {{docap: tapvpwrvgnd_1: physical-only cell (no signal pins): not simulated} {docap: decap_4: physical-only cell (no signal pins): not simulated}}
 
-    test cells-3.$netlist.3 "characterise refuses a sequential cell given with -cells" -body {
-        docap::characterise -cells {dlxtp_1}
-    } -returnCodes error -match glob -result {docap: dlxtp_1: sequential cell*}
+    test cells-3.$netlist.3 "characterise sends a sequential cell to docap::seq, a combinational one not" -body {
+        lmap c {dlxtp_1 inv_1} {docap::seq::is $k [docap::kit::fullname $k $c]}
+    } -result {1 0}
 }
 
 test cells-4.0 {a feedback loop alone is not state: xor3_1 has one and forgets it} -body {

@@ -189,7 +189,11 @@ proc ::docap::seq::function {kit cell} {
         }
         lappend samples $row
     }
-    set res [infer $cell $ins $outs $tog $samples]
+    # a walk docap cannot read keeps the topology's refusal, with why
+    if {[catch {infer $cell $ins $outs $tog $samples} res]} {
+        set short [regsub "^[dict get $kit lib]__" $cell ""]
+        return -code error "docap: $short: sequential cell (output holds state): not supported yet ([regsub {^docap: [^:]*: } $res {}])"
+    }
     dict set res inputs $ins
     dict set res outputs $outs
     dict set cache $key $res
