@@ -108,4 +108,15 @@ test util-1.0 {atomic write: a failed write leaves nothing, a good one no temp f
     list $bad [lsort [glob -tails -directory $d *]]
 } -cleanup { removeDirectory atomic } -result {1 {f ok.lib}}
 
+test loader-1.0 {every module file under lib/docap is loaded, and every loaded file exists} -body {
+    set dir [file join $::repo lib docap]
+    set files [lmap f [glob -directory $dir *.tcl] {file rootname [file tail $f]}]
+    set files [lsort [lsearch -all -inline -not -regexp $files {^(docap|pkgIndex)$}]]
+    set f [open [file join $dir docap.tcl]]; set t [read $f]; close $f
+    regexp {foreach ::docap::_f \{([^\}]*)\}} $t -> listed
+    set listed [lsort $listed]
+    list [expr {[llength $files] > 20}] [lmap x $files {if {$x in $listed} continue; set x}] \
+        [lmap x $listed {if {$x in $files} continue; set x}]
+} -result {1 {} {}}
+
 cleanupTests
