@@ -24,6 +24,9 @@ namespace eval ::docap::ngspice {
     variable trapped 0
     # logs read by Usable, for run to return without reading them again
     variable logtext [dict create]
+    # a command called after each finished deck instead of the progress
+    # line: {*}$onprogress label ndone total elapsed_s deck_text
+    variable onprogress ""
 }
 
 # docap::ngspice::cachedir --
@@ -102,6 +105,7 @@ proc ::docap::ngspice::run {decks {label decks}} {
     variable running
     variable endmark
     variable logtext
+    variable onprogress
     set logtext [dict create]
     set root [cachedir]
     file mkdir $root
@@ -138,17 +142,22 @@ proc ::docap::ngspice::run {decks {label decks}} {
                 Start $bin $job
             }
             vwait ::docap::ngspice::running
+            set donejobs {}
             foreach k [array names results] {
                 lassign $results($k) status msg job
                 unset results($k)
                 switch -- $status {
-                    ok { incr ndone }
+                    ok { incr ndone; lappend donejobs $job }
                     retry { lappend queue $job }
                     default { incr ndone; lappend failed $msg }
                 }
             }
-            ::docap::util::progress [format "%s: %d/%d ngspice runs done, %.1f s" \
-                $label $ndone $total [expr {([clock milliseconds]-$t0)/1000.0}]]
+            if {$onprogress ne ""} {
+                {*}$onprogress $label $ndone $total [expr {([clock milliseconds]-$t0)/1000.0}] [lmap j $donejobs {lindex $j 2}]
+            } else {
+                ::docap::util::progress [format "%s: %d/%d ngspice runs done, %.1f s" \
+                    $label $ndone $total [expr {([clock milliseconds]-$t0)/1000.0}]]
+            }
         }
         if {[llength $failed]} {
             return -code error [join $failed \n]
