@@ -4,7 +4,7 @@
 #	atomic file writes, progress messages and near-name suggestions.
 
 namespace eval ::docap::util {
-    namespace export parseargs write_atomic progress nearnames fmt tool cleanup
+    namespace export parseargs write_atomic progress progress_line tty nearnames fmt tool cleanup
     # temporary files being written (write_atomic): removed by cleanup
     variable temps [dict create]
 }
@@ -109,6 +109,41 @@ proc ::docap::util::progress {msg} {
     if {[info exists ::env(DOCAP_QUIET)] && $::env(DOCAP_QUIET) ne ""} return
     puts stderr "docap: $msg"
     flush stderr
+}
+
+# docap::util::progress_line --
+#
+#	A progress line that updates in place (carriage return, cleared to
+#	the end) when stderr is a terminal, and is a line of its own
+#	otherwise (a log, a pipe). Quiet under DOCAP_QUIET like progress.
+#
+# Arguments:
+#	msg	the message
+#	final	1 to end the updating line (a newline on a terminal)
+#
+# Results:
+#	None.
+
+proc ::docap::util::progress_line {msg {final 0}} {
+    if {[info exists ::env(DOCAP_QUIET)] && $::env(DOCAP_QUIET) ne ""} return
+    if {[tty]} {
+        puts -nonewline stderr "\rdocap: $msg\033\[K[expr {$final ? "\n" : ""}]"
+    } else {
+        puts stderr "docap: $msg"
+    }
+    flush stderr
+}
+
+# docap::util::tty --
+#
+#	Whether stderr is a terminal (asked once).
+
+proc ::docap::util::tty {} {
+    variable tty
+    if {![info exists tty]} {
+        set tty [expr {![catch {exec test -t 2 2>@stderr}]}]
+    }
+    return $tty
 }
 
 # docap::util::nearnames --
