@@ -49,15 +49,22 @@ proc ::docap::kit {args} {
 #	Select cells by short or full name.
 #
 # Arguments:
-#	names	list of names (fa_1 or sky130_fd_sc_hd__fa_1)
+#	names	list of names (fa_1 or sky130_fd_sc_hd__fa_1), or "all":
+#		every cell of the library classified and characterised in
+#		one pooled run (docap::library::cells; args -only
+#		classify|all, -save DIR)
 #
 # Results:
 #	The full names; an error listing near names for an unknown one, and
 #	an error for a cell docap cannot characterise (physical-only or
-#	sequential, docap::topology::check).
+#	sequential, docap::topology::check). With "all": dict cell -> class,
+#	reason and data (docap::library::run); the characterised cells are
+#	selected.
 
-proc ::docap::cells {names} {
+proc ::docap::cells {names args} {
     variable selected
+    if {$names eq "all"} { return [library::cells {*}$args] }
+    if {[llength $args]} { return -code error "docap::cells: options are for \"all\" only, got \"$args\"" }
     set k [kit::current]
     set full [lmap n $names {kit::fullname $k $n}]
     # a sequential cell goes to docap::seq (seq_run.tcl), not refused

@@ -297,7 +297,7 @@ proc ::docap::ngspice::Done {chan job} {
     } elseif {$rc} {
         set cause "ngspice exited with an error: [string trim $err]"
     }
-    set res [list ok "" {}]
+    set res [list ok "" [list $i $dir $text $tries]]
     if {$cause eq ""} {
         # into place by rename: a reader sees the whole log or none
         if {[catch {

@@ -1,0 +1,44 @@
+# library.tcl --
+#
+#	The whole library at one corner (issue 17): every cell of the kit's
+#	netlist classified and characterised in one pooled run
+#	(docap::library::run), each cell's result saved as soon as its batch
+#	ends, then the Liberty of every characterised, physical-only and
+#	constant cell, the comparison with the kit and the report
+#	(docap::library::report).
+#
+#	tclsh scripts/library.tcl ?-netlist magic|spice? ?-corner tt?
+#	?-cells all|{names}? ?-out DIR? ?-report FILE? ?-csv FILE?
+#	?-steps {run write report}? ?-jobs N?
+#	(also run by `./run library`)
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require docap
+
+set o [docap::util::parseargs library.tcl {netlist magic corner tt cells all out out/library
+    report "" csv "" steps {run write report} jobs 0} $argv]
+docap::kit -netlist [dict get $o netlist] -corner [dict get $o corner] -jobs [dict get $o jobs]
+set k [docap::kit::current]
+set dir [file join [dict get $o out] [dict get $o netlist]_[dict get $k opcond]]
+set cells [expr {[dict get $o cells] eq "all" ? [docap::library::all $k] : [lmap c [dict get $o cells] {docap::kit::fullname $k $c}]}]
+set resfile [file join $dir results.dict]
+if {"run" in [dict get $o steps]} {
+    set t0 [clock milliseconds]
+    set res [docap::library::run $k $cells -save [file join $dir cells]]
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    file mkdir $dir
+    docap::util::write_atomic $resfile "[list wall $wall jobs [docap::ngspice::maxjobs] usage $docap::ngspice::usage results $res]\n"
+    docap::util::progress "library: [llength $cells] cells in [format %.0f $wall] s; results in $resfile"
+}
+set f [open $resfile]; set saved [read $f]; close $f
+if {"write" in [dict get $o steps]} {
+    set lib [docap::library::write $k [dict get $saved results] $dir]
+    docap::util::progress "wrote $lib"
+}
+if {"report" in [dict get $o steps]} {
+    set rep [expr {[dict get $o report] ne "" ? [dict get $o report] : [file join $dir library.md]}]
+    set csv [expr {[dict get $o csv] ne "" ? [dict get $o csv] : [file join $dir library.csv]}]
+    docap::library::report $k $saved $dir $rep $csv
+    docap::util::progress "wrote $rep and $csv"
+}
