@@ -209,6 +209,12 @@ proc ::docap::library::run {kit cells args} {
         }
     }
     catch {::docap::ngspice::run $decks "truth tables"}
+    # physical-only and constant cells: the diode's capacitance, a tie
+    # cell's levels (library_extra.tcl)
+    dict for {c r} $res {
+        if {[dict get $r class] ni {physical constant}} continue
+        if {[catch {Extra $kit $c $r} d]} { Refuse res $c $d } else { dict set res $c extra $d }
+    }
     set ok {}
     foreach c $comb {
         if {[catch {::docap::arcs::arcs $kit $c} err]} { Refuse res $c $err } else { lappend ok $c }
