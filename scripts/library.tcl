@@ -17,7 +17,7 @@ lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
 set o [docap::util::parseargs library.tcl {netlist magic corner tt cells all out out/library
-    report "" csv "" steps {run write report} jobs 0} $argv]
+    report "" csv "" notes reports/library_notes.md steps {run write report} jobs 0} $argv]
 docap::kit -netlist [dict get $o netlist] -corner [dict get $o corner] -jobs [dict get $o jobs]
 set k [docap::kit::current]
 set dir [file join [dict get $o out] [dict get $o netlist]_[dict get $k opcond]]
@@ -39,6 +39,8 @@ if {"write" in [dict get $o steps]} {
 if {"report" in [dict get $o steps]} {
     set rep [expr {[dict get $o report] ne "" ? [dict get $o report] : [file join $dir library.md]}]
     set csv [expr {[dict get $o csv] ne "" ? [dict get $o csv] : [file join $dir library.csv]}]
-    docap::library::report $k $saved $dir $rep $csv
+    set notes ""
+    if {[file exists [dict get $o notes]]} { set f [open [dict get $o notes]]; set notes [read $f]; close $f }
+    docap::library::report $k $saved $dir $rep $csv $notes
     docap::util::progress "wrote $rep and $csv"
 }

@@ -1,0 +1,233 @@
+# library_report.tcl --
+#
+#	The report of a whole-library run: the written Liberty compared with
+#	the kit's tables (docap::compare::collect), per cell and per family
+#	(cells, characterised, cap/delay/slew median and p90 of |error|, the
+#	worst arc), the worst arcs of the library, the refusals by reason,
+#	and a CSV with one row a cell.
+
+namespace eval ::docap::library {
+    namespace export report percell
+    variable families {
+        "inverters/buffers" "clock cells" "NAND/NOR/AND/OR" "AOI/OAI" "XOR/XNOR" MUX adders
+        majority tristate "delay cells" isolation sequential physical-only constant refused other
+    }
+}
+
+# docap::library::percell --
+#
+#	Per-cell figures of a written Liberty against the kit.
+#
+# Arguments:
+#	kit	a kit dict
+#	path	the Liberty written by docap::library::write
+#
+# Results:
+#	dict: cells (cell -> class -> list of signed errors), arcs (arc ->
+#	list of signed errors), cellarcs (cell -> list of arcs).
+
+proc ::docap::library::percell {kit path} {
+    set c [::docap::compare::collect [dict get $kit liberty] $path]
+    set cells [dict create]; set arcs [dict create]; set cellarcs [dict create]
+    foreach e [dict get $c entries] {
+        lassign $e type cell arc idx err
+        set cl [dict get $::docap::compare::classes $type]
+        dict lappend cells $cell $cl $err
+        if {$cl ne "cap"} {
+            if {![dict exists $arcs $arc]} { dict lappend cellarcs $cell $arc }
+            dict lappend arcs $arc $err
+        }
+    }
+    # a cell's list per class (dict lappend above keeps class -> flat pairs)
+    set out [dict create]
+    dict for {cell pairs} $cells {
+        set d [dict create]
+        foreach {cl e} $pairs { dict lappend d $cl $e }
+        dict set out $cell $d
+    }
+    return [dict create cells $out arcs $arcs cellarcs $cellarcs skips [dict get $c skips]]
+}
+
+proc ::docap::library::Med {errs} {
+    if {![llength $errs]} { return "" }
+    return [dict get [::docap::compare::stats $errs] median]
+}
+
+proc ::docap::library::P90 {errs} {
+    if {![llength $errs]} { return "" }
+    return [dict get [::docap::compare::stats $errs] p90]
+}
+
+proc ::docap::library::Pct {x} {
+    if {$x eq ""} { return - }
+    return [format %.1f [expr {100.0 * $x}]]
+}
+
+# docap::library::report --
+#
+#	Write the Markdown report and the CSV of a whole-library run.
+#
+# Arguments:
+#	kit	a kit dict
+#	saved	dict wall, jobs, usage, results (scripts/library.tcl)
+#	dir	the run's folder (the Liberty is there)
+#	md	Markdown path
+#	csv	CSV path
+#	notes	Markdown appended as the findings (may be empty)
+#
+# Results:
+#	dict: cells (cell -> dict family class reason cap delay slew (median
+#	|err|) worst (arc) worstmed), families (family -> figures).
+
+proc ::docap::library::report {kit saved dir md csv {notes ""}} {
+    variable families
+    set res [dict get $saved results]
+    set lib [file join $dir [::docap::liberty::libname $kit spice].lib]
+    set pc [percell $kit $lib]
+    set lname [dict get $kit lib]
+    set rows [dict create]
+    set fam [dict create]
+    dict for {c r} $res {
+        set short [regsub "^${lname}__" $c ""]
+        set class [dict get $r class]
+        set done [expr {[dict exists $r data] || ([dict exists $r extra] || $class in {physical constant}) && $class ne "refused"}]
+        set f [family $short $class]
+        if {$class eq "combinational" && ![dict exists $r data]} { set f refused }
+        set row [dict create cell $short family $f class $class reason [dict get $r reason] \
+            characterised [expr {[dict exists $r data] ? 1 : 0}] seconds [expr {[dict exists $r seconds] ? [dict get $r seconds] : ""}] \
+            area "" arcs 0 cap "" delay "" slew "" worst "" worstmed ""]
+        if {[dict exists $r data]} { dict set row area [dict get $r data area] }
+        set errs [expr {[dict exists $pc cells $c] ? [dict get $pc cells $c] : {}}]
+        foreach cl {cap delay slew} {
+            if {[dict exists $errs $cl]} { dict set row $cl [Med [dict get $errs $cl]] }
+        }
+        if {[dict exists $pc cellarcs $c]} {
+            set arcs [dict get $pc cellarcs $c]
+            dict set row arcs [llength $arcs]
+            set wm -1
+            foreach a $arcs {
+                set m [Med [dict get $pc arcs $a]]
+                if {$m > $wm} { set wm $m; dict set row worst $a; dict set row worstmed $m }
+            }
+        }
+        dict set rows $c $row
+        dict lappend fam $f $c
+    }
+    # per family
+    set L {}
+    lappend L "# The whole $lname library at [dict get $kit opcond], [dict get $kit netlist] netlist" ""
+    lappend L "Every cell of the kit's netlist ([dict size $res]) in exactly one class (lib/docap/library.tcl): characterised (combinational or sequential), physical-only (written with area and pins, no timing), constant (function from a DC run) or refused with the capability that is missing; a cell whose characterisation failed is refused with its measured error and nothing of it is written. Errors are |ours - kit| / kit over every table entry of the cell (and every pin capacitance), `when` groups included; median and p90 pooled over the family's entries." ""
+    lappend L "Run: [format %.0f [dict get $saved wall]] s wall, pool of [dict get $saved jobs], [dict get $saved usage procs] ngspice processes, [format %.0f [dict get $saved usage cpu]] s ngspice CPU (reports/bench.md). Reproduce: `./run library -netlist [dict get $kit netlist]` (scripts/library.tcl)." ""
+    lappend L "| family | cells | characterised | cap median | cap p90 | delay median | delay p90 | slew median | slew p90 | worst cell, arc (median) |" \
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"
+    set figs [dict create]
+    foreach f [concat $families [lsort [dict keys $fam]]] {
+        if {![dict exists $fam $f] || [dict exists $figs $f]} continue
+        set cs [dict get $fam $f]
+        set nchar 0
+        set pool [dict create cap {} delay {} slew {}]
+        set worst ""; set wm -1
+        foreach c $cs {
+            set row [dict get $rows $c]
+            if {[dict get $row characterised] || ([dict get $row class] in {physical constant} && [dict get $row family] ne "refused")} { incr nchar }
+            if {[dict exists $pc cells $c]} {
+                dict for {cl es} [dict get $pc cells $c] { dict lappend pool $cl {*}$es }
+            }
+            if {[dict get $row worstmed] ne "" && [dict get $row worstmed] > $wm} {
+                set wm [dict get $row worstmed]; set worst "[dict get $row worst] ([Pct $wm] %)"
+            }
+        }
+        set fg [dict create cells [llength $cs] characterised $nchar]
+        set line "| $f | [llength $cs] | $nchar |"
+        foreach cl {cap delay slew} {
+            set es [dict get $pool $cl]
+            dict set fg $cl [Med $es]
+            append line " [Pct [Med $es]] | [Pct [P90 $es]] |"
+        }
+        append line " [expr {$worst eq "" ? "-" : $worst}] |"
+        lappend L $line
+        dict set figs $f $fg
+    }
+    # every entry of the library
+    set pool [dict create cap {} delay {} slew {}]
+    dict for {c es} [dict get $pc cells] { dict for {cl e} $es { dict lappend pool $cl {*}$e } }
+    set line "| **all** | [dict size $res] | [llength [lmap {c r} $rows {expr {[dict get $r family] ni {refused} ? 1 : [continue]}}]] |"
+    foreach cl {cap delay slew} { append line " [Pct [Med [dict get $pool $cl]]] | [Pct [P90 [dict get $pool $cl]]] |" }
+    lappend L "$line" ""
+    # cells over 10 % (the Magic per-cell bound)
+    set over {}
+    dict for {c row} $rows {
+        foreach cl {cap delay slew} {
+            set v [dict get $row $cl]
+            if {$v ne "" && $v > 0.10} { lappend over [list [dict get $row cell] $cl $v] }
+        }
+    }
+    lappend L "## Cells whose median misses 10 %" ""
+    if {![llength $over]} {
+        lappend L "None." ""
+    } else {
+        lappend L "[llength [lsort -unique [lmap x $over {lindex $x 0}]]] cells, [llength $over] figures:" "" "| cell | class | median |" "|---|---|---:|"
+        foreach x [lsort -real -decreasing -index 2 $over] { lappend L "| [lindex $x 0] | [lindex $x 1] | [Pct [lindex $x 2]] % |" }
+        lappend L ""
+    }
+    # the worst 20 arcs of the library (median |err| over an arc's tables)
+    set al {}
+    dict for {a es} [dict get $pc arcs] {
+        set s [::docap::compare::stats $es]
+        lappend al [list $a [dict get $s median] [dict get $s mean] [dict get $s worst]]
+    }
+    lappend L "## The worst 20 arcs" "" "| arc and table | median | mean (signed) | worst entry |" "|---|---:|---:|---:|"
+    foreach x [lrange [lsort -real -decreasing -index 1 $al] 0 19] {
+        lassign $x a m mean w
+        lappend L "| $a | [Pct $m] % | [format %+.1f [expr {100 * $mean}]] % | [format %+.1f [expr {100 * $w}]] % |"
+    }
+    lappend L ""
+    # refusals and classes
+    set reasons [dict create]
+    dict for {c row} $rows {
+        if {[dict get $row family] eq "refused"} {
+            set why [dict get $row reason]
+            regsub {^characterisation failed: (.{0,160}).*$} $why {characterisation failed: \1} why
+            dict lappend reasons $why [dict get $row cell]
+        }
+    }
+    lappend L "## Refused cells" ""
+    if {![dict size $reasons]} { lappend L "None." "" } else {
+        lappend L "| reason | cells |" "|---|---|"
+        dict for {why cs} $reasons { lappend L "| [string map {| /} $why] | [llength $cs]: [join $cs {, }] |" }
+        lappend L ""
+    }
+    set byclass [dict create]
+    dict for {c row} $rows { dict lappend byclass [dict get $row class] [dict get $row cell] }
+    lappend L "## Physical-only and constant cells" "" "| cell | class | written |" "|---|---|---|"
+    dict for {c r} $res {
+        if {[dict get $r class] ni {physical constant}} continue
+        set d [expr {[dict exists $r extra] ? [dict get $r extra] : [Extra $kit $c $r]}]
+        set pins {}
+        dict for {p pd} [dict get $d pins] {
+            if {[dict get $pd direction] eq "input"} {
+                set kc [::docap::liberty::attr [lindex [lmap g [::docap::liberty::groups [::docap::liberty::cellblock [dict get $kit liberty] $c] pin] {expr {[lindex [dict get $g name] 0] eq $p ? $g : [continue]}}] 0] capacitance ""]
+                lappend pins "$p capacitance [format %.6f [expr {([dict get $pd rise] + [dict get $pd fall]) / 2.0}]] (kit [expr {$kc eq "" ? "-" : $kc}])"
+            } else {
+                lappend pins "$p function \"[dict get $pd function]\""
+            }
+        }
+        lappend L "| [regsub "^${lname}__" $c ""] | [dict get $r class] | area [::docap::util::fmt [dict get $d area]][expr {[llength $pins] ? "; [join $pins {; }]" : ""}] |"
+    }
+    lappend L ""
+    if {$notes ne ""} { lappend L $notes }
+    ::docap::util::write_atomic $md "[join $L \n]\n"
+    # the CSV: one row a cell
+    set C [list "cell,family,class,characterised,area,arcs,cap_median_pct,delay_median_pct,slew_median_pct,worst_arc,worst_arc_median_pct,seconds,reason"]
+    dict for {c row} $rows {
+        set v {}
+        foreach k {cell family class characterised area arcs} { lappend v [dict get $row $k] }
+        foreach k {cap delay slew} { lappend v [expr {[dict get $row $k] eq "" ? "" : [Pct [dict get $row $k]]}] }
+        lappend v [dict get $row worst] [expr {[dict get $row worstmed] eq "" ? "" : [Pct [dict get $row worstmed]]}] \
+            [expr {[dict get $row seconds] eq "" ? "" : [format %.1f [dict get $row seconds]]}] \
+            "\"[string map {\" '} [string range [dict get $row reason] 0 200]]\""
+        lappend C [join $v ,]
+    }
+    ::docap::util::write_atomic $csv "[join $C \n]\n"
+    return [dict create cells $rows families $figs]
+}
