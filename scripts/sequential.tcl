@@ -5,7 +5,10 @@
 # runs, time a register-to-register path in ngspice and OpenSTA, map a
 # counter with Yosys, and write reports/sequential.md.
 #
-#   DOCAP_JOBS=2 tclsh scripts/sequential.tcl ?-netlist magic? ?-cells {...}? ?-out out/seq? ?-report reports/sequential.md?
+#   DOCAP_JOBS=2 tclsh scripts/sequential.tcl ?-netlist magic? ?-cells {...}? ?-out out/seq?
+#       ?-report reports/sequential.md? ?-probe 1? ?-reg 1?
+#   (-probe 0: no probing of the constraints; -reg 0: no register-to-register
+#   run and no Yosys/OpenSTA counter)
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $repo lib]
@@ -13,7 +16,8 @@ package require docap
 
 set o [docap::util::parseargs sequential.tcl [dict create netlist magic \
     cells {dfxtp_1 dfrtp_1 dlxtp_1 dfstp_2 dfbbp_1 dfxbp_1 edfxtp_1 sdfxtp_1 dlxbn_1 dlclkp_1} \
-    comb {clkinv_8 xnor2_1 mux2i_1 nor3_4 nand2_1 buf_1} out out/seq report reports/sequential.md] $argv]
+    comb {clkinv_8 xnor2_1 mux2i_1 nor3_4 nand2_1 buf_1} out out/seq report reports/sequential.md \
+    probe 1 reg 1] $argv]
 set t0 [clock milliseconds]
 set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist [dict get $o netlist]]
 set seqc [lmap c [dict get $o cells] {docap::kit::fullname $k $c}]
@@ -48,6 +52,7 @@ line "" "## Against the kit's tables" "" \
 set sum [docap::seq::compare::summary $pairs $ts class]
 
 # constraint probes: each written value re-simulated at +-5 ps
+if {[dict get $o probe]} {
 set pr [docap::seq::char::probe $k [dict filter $data key {*}$seqc] 5e-12]
 set bad [lmap p $pr {expr {[dict get $p pass] && [dict get $p fail] ? [continue] : $p}}]
 line "" "## Constraint values against fresh runs" "" \
@@ -57,8 +62,10 @@ foreach p [lrange $bad 0 9] {
     line "- [regsub {^.*__} [dict get $p cell] {}] [dict get $p pin] [dict get $p type] [dict get $p table] \[[dict get $p i],[dict get $p j]\] = [dict get $p value]: pass at +5 ps [dict get $p pass], fails at -5 ps [dict get $p fail]"
 }
 
+}
+
 # register to register
-if {"sky130_fd_sc_hd__dfxtp_1" in $seqc} {
+if {[dict get $o reg] && "sky130_fd_sc_hd__dfxtp_1" in $seqc} {
     set rr [docap::seq::reg::reg2reg $k $lib]
     line "" "## Register to register" "" \
         "tests/cases/reg2reg.v (dfxtp_1 -> clkinv_8 -> xnor2_1 -> mux2i_1 -> nor3_4 -> dfxtp_1), clock slew" \
@@ -70,10 +77,14 @@ if {"sky130_fd_sc_hd__dfxtp_1" in $seqc} {
 }
 
 # Yosys and OpenSTA
+if {[dict get $o reg]} {
 set ct [docap::seq::reg::counter $lib]
 line "" "## Yosys and OpenSTA" "" \
     "tests/cases/counter4.v mapped by Yosys (dfflibmap and abc) with [file tail $lib] alone:" \
     "[join [lmap {c n} [dict get $ct cells] {string cat "$n x [regsub {^.*__} $c {}]"}] {, }]; OpenSTA timed it with no warning."
+}
+docap::sta::check_liberty $lib
+line "" "OpenSTA reads [file tail $lib] with no warning."
 line "" "Run time: [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s with DOCAP_JOBS=[docap::ngspice::maxjobs]."
 docap::util::write_atomic [dict get $o report] "[join $L \n]\n"
 puts "wrote [dict get $o report]"

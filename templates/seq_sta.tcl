@@ -5,7 +5,7 @@ read_verilog {{VERILOG}}
 link_design {{TOP}}
 create_clock -name clk -period 10 [get_ports {{CLOCK}}]
 set_input_transition {{SLEW}} [all_inputs]
-set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports {{CLOCK}}]]
+set_input_delay 0 -clock clk [get_ports {{{INPUTS}}}]
 set_output_delay 0 -clock clk [all_outputs]
 set_load {{LOAD}} [all_outputs]
 {{EXTRA}}

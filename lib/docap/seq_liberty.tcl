@@ -56,6 +56,25 @@ proc ::docap::seq::liberty::templates {data} {
     return $L
 }
 
+# docap::seq::liberty::headernote --
+#
+#	The constraint criterion and resolution, for the file's comment
+#	("" without sequential cells).
+
+proc ::docap::seq::liberty::headernote {data} {
+    set pct ""
+    dict for {cell d} $data {
+        if {[dict exists $d seq pct]} { set pct [dict get $d seq pct] }
+    }
+    if {$pct eq ""} { return "" }
+    set g [::docap::util::fmt [expr {100 * $::docap::seq::deck::glitch}]]
+    set r [::docap::util::fmt [expr {$::docap::seq::deck::resolution / 1e-12}]]
+    return "\n   Sequential constraints: the smallest skew at which the output still ends right\
+        within [::docap::util::fmt $pct] % clock-to-output push-out\n   (the kit's violation_delay_degrade_pct),\
+        or within a glitch of $g % of Vdd where it must hold, found by bisection\n   in ngspice to $r ps;\
+        min_pulse_width is at least the pulse's two full ramps."
+}
+
 # docap::seq::liberty::celllines --
 #
 #	The cell-level group of a sequential cell.

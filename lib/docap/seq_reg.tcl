@@ -105,6 +105,7 @@ proc ::docap::seq::reg::reg2reg {kit lib} {
     dict for {p l} $sides { lappend extra "set_case_analysis $l \[get_ports $p\]" }
     set s [::docap::deck::fill_file seq_sta.tcl [dict create LIB [file normalize $lib] \
         VERILOG [dict get $d file] TOP reg2reg CLOCK clk SLEW $slew LOAD 0.001 \
+        INPUTS [lsearch -all -inline -not -exact [dict get $d inputs] clk] \
         FROM ff1/CLK TO ff2/D EXTRA [join $extra \n]]]
     set out [::docap::sta::run_sta $s "$lib (reg2reg)"]
     if {![regexp -line {^\s*([-0-9.]+)\s+slack} $out -> slack]} {
@@ -143,7 +144,8 @@ proc ::docap::seq::reg::counter {lib} {
     set cells [dict create]
     foreach {- c} [regexp -all -inline {(sky130_fd_sc_hd__\w+) } $v] { dict incr cells $c }
     set s [::docap::deck::fill_file seq_sta.tcl [dict create LIB [file normalize $lib] \
-        VERILOG $out TOP counter4 CLOCK clk SLEW 0.0531329 LOAD 0.001 FROM "*/CLK" TO "*/D" EXTRA ""]]
+        VERILOG $out TOP counter4 CLOCK clk SLEW 0.0531329 LOAD 0.001 FROM "*/CLK" TO "*/D" \
+        INPUTS {rst_n en} EXTRA ""]]
     set sta [::docap::sta::run_sta $s "$lib (counter4)"]
     return [dict create cells $cells sta $sta netlist $out]
 }
