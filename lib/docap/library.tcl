@@ -24,7 +24,7 @@
 #	one bad cell never stops the others.
 
 namespace eval ::docap::library {
-    namespace export classify all run family
+    namespace export classify all run family capability
     # supplies other than VPWR/VGND/VPB/VNB, and what a cell with one
     # needs that docap lacks
     variable extrasupply {
@@ -112,6 +112,9 @@ proc ::docap::library::classify {kit cell} {
     set ports [lrange [regexp -all -inline {\S+} [lindex [Subckt $kit $cell] 0]] 2 end]
     set ports [lsearch -all -inline -not -glob $ports *=*]
     set signal [lmap p $ports {expr {$p in $pg ? [continue] : $p}}]
+    if {![llength $signal]} {
+        return [dict create class physical pins {} reason "no signal pins (tap, fill, decap): area and supplies only"]
+    }
     foreach {s why} $extrasupply {
         if {$s in $ports} { return [dict create class refused reason $why pins $signal] }
     }
@@ -334,6 +337,30 @@ proc ::docap::library::Line {} {
 proc ::docap::library::Hms {s} {
     set s [expr {int($s)}]
     return [format %d:%02d:%02d [expr {$s / 3600}] [expr {$s / 60 % 60}] [expr {$s % 60}]]
+}
+
+# docap::library::capability --
+#
+#	The missing capability a refusal names, as a short key (the id of
+#	its GAPS.md row, library/refused/<key>).
+#
+# Arguments:
+#	reason	the refusal's reason
+#
+# Results:
+#	level-shifter, keep-alive, macro, no-output, failed or other.
+
+proc ::docap::library::capability {reason} {
+    foreach {pat key} {
+        "*level shifters not supported*" level-shifter
+        "*keep-alive supply*" keep-alive
+        "*hierarchical macros not supported*" macro
+        "*drives no output pin*" no-output
+        "characterisation failed:*" failed
+    } {
+        if {[string match $pat $reason]} { return $key }
+    }
+    return other
 }
 
 # docap::library::family --
