@@ -4,8 +4,9 @@
 #	mission sample on both netlists, write the spice view, have OpenSTA
 #	read it (docap::sta::check_liberty: no warning, no error), and scan
 #	every number of the Liberty for a placeholder (|value| >= 1e29) or a
-#	non-finite value; then check that the four cells docap cannot
-#	characterise yet are refused with their messages. Prints one line per
+#	non-finite value; then check that docap::arcs refuses the
+#	combinational arcs of the four cells that hold state or have no
+#	signal pin, with their messages. Prints one line per
 #	finding and a summary; exits 1 when anything is wrong.
 #
 #	tclsh scripts/sixteen.tcl ?-out out/sixteen? ?-netlists {spice magic}?
@@ -34,6 +35,8 @@ set o [docap::util::parseargs sixteen.tcl {
 
 proc scanlib {path} {
     set f [open $path]; set text [read $f]; close $f
+    # comments hold no measured value ("1/2 C Vdd^2")
+    regsub -all {/\*.*?\*/} $text "" text
     set bad {}
     set cell ""; set pin ""; set rel ""; set type ""; set group ""
     foreach line [split $text \n] {
@@ -81,12 +84,20 @@ foreach nl [dict get $o netlists] {
     foreach b $bad { puts "FAIL $nl value [lindex $b 1] at [lindex $b 0]" }
     incr problems [llength $bad]
     puts "$nl: [llength $bad] placeholder or non-finite values"
+    # docap::arcs refuses both kinds (combinational arcs of a cell that
+    # holds state, or of one with no signal pin); since issue 15,
+    # docap::cells takes a sequential cell for docap::seq
     foreach c [dict get $o refused] {
-        if {[catch {docap::cells [list $c]} e]} {
-            puts "$nl: $c refused: $e"
+        if {[catch {docap::arcs $c} e]} {
+            puts "$nl: $c refused by docap::arcs: $e"
         } else {
-            puts "FAIL $nl: $c accepted"
+            puts "FAIL $nl: docap::arcs $c accepted"
             incr problems
+        }
+        if {[catch {docap::cells [list $c]} e]} {
+            puts "$nl: $c refused by docap::cells: $e"
+        } else {
+            puts "$nl: $c selected by docap::cells (sequential: [docap::seq::is [docap::kit::current] [docap::kit::fullname [docap::kit::current] $c]])"
         }
     }
 }
