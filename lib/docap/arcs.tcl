@@ -7,7 +7,7 @@
 #	the level of input i in netlist order.
 
 namespace eval ::docap::arcs {
-    namespace export truth function arcs minimise alters
+    namespace export truth function arcs minimise alters dcdeck
     variable cache [dict create]
     # a pull of 1 Mohm: leakage of off devices (< 1 nA) moves a driven
     # node by less than 1 mV; a floating node follows the pull.
@@ -101,12 +101,28 @@ proc ::docap::arcs::truthdeck {kit cell} {
             lappend body "alter VPULL = $pv" "op" {*}$lets "echo \"DOCAP t${v}_$tag$echo\""
         }
     }
-    set map [::docap::deck::head $kit $nl "truth table of $cell"]
-    dict set map HEAD [::docap::deck::fill head $map]
-    dict set map INPUTS [join $src \n]
-    dict set map PULLS [join $pulls \n]
-    dict set map BODY [join $body \n]
-    return [::docap::deck::fill truth $map]
+    return [dcdeck $kit $nl "truth table of $cell" truth \
+        [dict create INPUTS [join $src \n] PULLS [join $pulls \n] BODY [join $body \n]]]
+}
+
+# docap::arcs::dcdeck --
+#
+#	A deck of a cell from a template that starts with {{HEAD}}.
+#
+# Arguments:
+#	kit	a kit dict
+#	nl	the cell's netlist dict
+#	title	the deck's title line
+#	name	template name
+#	map	the template's own placeholders
+#
+# Results:
+#	The deck text.
+
+proc ::docap::arcs::dcdeck {kit nl title name map} {
+    set head [::docap::deck::head $kit $nl $title]
+    dict set map HEAD [::docap::deck::fill head $head]
+    return [::docap::deck::fill $name [dict merge $head $map]]
 }
 
 # docap::arcs::alters --

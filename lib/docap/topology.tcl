@@ -279,10 +279,6 @@ proc ::docap::topology::holddeck {kit cell loops level} {
         lappend body "tran [expr {$settle / 200.0}] $settle" {*}$lets \
             "echo \"DOCAP h$v$echo\"" "destroy all"
     }
-    set map [::docap::deck::head $kit $nl "state check of $cell, loops start at $level V"]
-    dict set map HEAD [::docap::deck::fill head $map]
-    dict set map INPUTS [join $src \n]
-    dict set map IC [join $ic \n]
-    dict set map BODY [join $body \n]
-    return [::docap::deck::fill hold $map]
+    return [::docap::arcs::dcdeck $kit $nl "state check of $cell, loops start at $level V" hold \
+        [dict create INPUTS [join $src \n] IC [join $ic \n] BODY [join $body \n]]]
 }
