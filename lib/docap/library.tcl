@@ -33,7 +33,10 @@ namespace eval ::docap::library {
         VPWRIN   "a second input supply (VPWRIN): level shifters not supported"
     }
     # cells per batch of one pool round (combinational, sequential)
-    variable batch {combinational 24 sequential 6}
+    variable batch {combinational 12 sequential 6}
+    # cells run first (the misses issue 17 names), then the families in
+    # turn, so that a run stopped early has covered every family
+    variable first {einvp_1 einvn_1 einvn_0 inv_16 clkbuf_16 mux4_1 inv_1 ebufn_1 einvp_8 einvn_8}
     variable progress [dict create]
 }
 
@@ -222,7 +225,8 @@ proc ::docap::library::run {kit cells args} {
     foreach c $comb {
         if {[catch {::docap::arcs::arcs $kit $c} err]} { Refuse res $c $err } else { lappend ok $c }
     }
-    set comb $ok
+    set comb [Order $kit $ok]
+    set seq [Order $kit $seq]
     set progress [dict create t0 $t0 total [llength $cells] done 0 runs 0 trans 0 cell ""]
     dict for {c r} $res {
         if {[dict get $r class] ni {combinational sequential}} { dict incr progress done }
@@ -241,6 +245,34 @@ proc ::docap::library::run {kit cells args} {
     }
     ::docap::util::progress_line [Line] 1
     return $res
+}
+
+# docap::library::Order --
+#
+#	The order of the run: the cells of `first`, then one cell of each
+#	family in turn (family by name: scheduling only, nothing measured
+#	depends on the order).
+
+proc ::docap::library::Order {kit cells} {
+    variable first
+    set out {}
+    set by [dict create]
+    foreach c $cells {
+        set s [Short $kit $c]
+        if {$s in $first} continue
+        dict lappend by [family $s combinational] $c
+    }
+    foreach s $first {
+        set c [dict get $kit lib]__$s
+        if {$c in $cells} { lappend out $c }
+    }
+    while {[dict size $by]} {
+        dict for {f cs} $by {
+            lappend out [lindex $cs 0]
+            if {[llength $cs] > 1} { dict set by $f [lrange $cs 1 end] } else { dict unset by $f }
+        }
+    }
+    return $out
 }
 
 # docap::library::Batch --
