@@ -319,6 +319,14 @@ proc ::docap::measure::Deck {kit nl points title} {
                 0_to_z { set sw "v($out) > [expr {0.3*$vdd}]" }
             }
             set iw [expr {$dir eq "rise" ? "v($pin) > [expr {$fi*$vdd}]" : "v($pin) < [expr {(1.0-$fi)*$vdd}]"}]
+            # every other driven output within `settle` of its final rail
+            # too (an edge that moves several outputs, fa_1's A moving
+            # SUM and COUT: the event's energy is the cell's)
+            if {[dict get $pt what] eq "delay"} {
+                foreach {o lvl} [OtherFinals $kit $nl $pt] {
+                    append iw [expr {$lvl ? " when v($o) > [expr {(1.0 - $settle)*$vdd}]" : " when v($o) < [expr {$settle*$vdd}]"}]
+                }
+            }
             set stop [list "stop when $sw when $iw"]
             # a three-state point runs at least `zsettle` past its ramp:
             # its output stops short of the rail (the pull), so the
@@ -354,6 +362,40 @@ proc ::docap::measure::Deck {kit nl points title} {
     dict set map OPTIONS $options
     dict set map BODY [join $body \n]
     return [list [::docap::deck::fill tran $map] $keys]
+}
+
+# docap::measure::OtherFinals --
+#
+#	The final levels of a cell's driven outputs other than a delay
+#	point's own, from the truth table at the point's final input vector.
+#
+# Arguments:
+#	kit	kit dict
+#	nl	netlist dict
+#	pt	a delay point
+#
+# Results:
+#	A flat list output level (0/1); outputs at Z are left out.
+
+proc ::docap::measure::OtherFinals {kit nl pt} {
+    set outs [dict get $nl outputs]
+    if {[llength $outs] < 2} { return {} }
+    set tt [::docap::arcs::truth $kit [dict get $nl cell]]
+    set ins [dict get $tt inputs]
+    set n [llength $ins]
+    set v 0
+    for {set i 0} {$i < $n} {incr i} {
+        set p [lindex $ins $i]
+        set b [expr {$p eq [dict get $pt pin] ? ([dict get $pt dir] eq "rise") : [dict get $pt side $p]}]
+        if {$b} { set v [expr {$v | (1 << ($n-1-$i))}] }
+    }
+    set l {}
+    foreach o [dict get $tt outputs] {
+        if {$o eq [dict get $pt out]} continue
+        set b [lindex [dict get $tt table $o] $v]
+        if {$b in {0 1}} { lappend l $o $b }
+    }
+    return $l
 }
 
 # docap::measure::runpoints --

@@ -15,6 +15,10 @@
 #	    point whose pull (100 kohm to 0 V) draws from the driven output
 #	    has the supply's share of it, Vdd times the pull's charge while the
 #	    output is driven, taken out too.
+#	  - An input edge that moves several outputs (fa_1's A moving SUM
+#	    and COUT): each output's table holds an equal share of the
+#	    internal energy, so that OpenSTA, which adds the internal power
+#	    of every output, counts the event once.
 #	  - Window: a driven output edge runs until the output is within
 #	    measure::settle (0.2 %) of its rail and the input ramp is over;
 #	    three-state points stop as the delay runs do (95 % of the swing,
@@ -201,13 +205,21 @@ proc ::docap::power::arcenergy {kit jobs meta vals} {
     set cs [dict get $kit cap_scale]
     set es [escale $kit]
     set tabs [dict create]
+    set shares [dict create]
     foreach m $meta {
         lassign $m jn vi oe ri ci id
         set v [dict get $vals $id]
-        set load [lindex [dict get [lindex $jobs $jn] loads] $ci]
+        set job [lindex $jobs $jn]
+        set load [lindex [dict get $job loads] $ci]
+        if {![dict exists $shares $jn $vi]} {
+            dict set shares $jn $vi [Moving $kit [dict get $job cell] [dict get $job arc related_pin] \
+                [lindex [dict get $job arc vectors] $vi]]
+        }
         set e [expr {-$vdd * [lindex $v 2]}]
         if {[llength $v] > 3} { set e [expr {$e - [lindex $v 3]}] }
-        set e [expr {($e - 0.5 * $load * $cs * $vdd * $vdd) / $es}]
+        # an edge that moves k outputs: each output's table holds 1/k of
+        # the cell's internal energy (OpenSTA adds every output's)
+        set e [expr {($e - 0.5 * $load * $cs * $vdd * $vdd) / [dict get $shares $jn $vi] / $es}]
         set n [expr {$oe in {rise z_to_1 0_to_z} ? "rise_power" : "fall_power"}]
         dict set tabs $jn $vi $n $ri $ci $e
     }
@@ -224,6 +236,38 @@ proc ::docap::power::arcenergy {kit jobs meta vals} {
         lappend out $per
     }
     return $out
+}
+
+# docap::power::Moving --
+#
+#	How many outputs an edge of a pin moves at a side vector (from the
+#	truth table; a move to or from Z counts): the share of the edge's
+#	internal energy each output's table holds is 1/that.
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name
+#	pin	the toggling input
+#	side	dict of the other inputs' levels
+#
+# Results:
+#	An integer >= 1.
+
+proc ::docap::power::Moving {kit cell pin side} {
+    set tt [::docap::arcs::truth $kit $cell]
+    set ins [dict get $tt inputs]
+    set n [llength $ins]
+    set v0 0
+    for {set i 0} {$i < $n} {incr i} {
+        set p [lindex $ins $i]
+        if {$p ne $pin && [dict get $side $p]} { set v0 [expr {$v0 | (1 << ($n-1-$i))}] }
+    }
+    set v1 [expr {$v0 | (1 << ($n-1-[lsearch -exact $ins $pin]))}]
+    set k 0
+    foreach o [dict get $tt outputs] {
+        if {[lindex [dict get $tt table $o] $v0] ne [lindex [dict get $tt table $o] $v1]} { incr k }
+    }
+    return [expr {max($k, 1)}]
 }
 
 # docap::power::merge --

@@ -25,7 +25,8 @@ namespace eval ::docap::power::window {
 #	dict: out (list of {where err diff}: output internal energy,
 #	err = (ours - long) / (|long| + 1/2 C Vdd^2), the energy OpenSTA
 #	books for the event, diff in library energy units), in (list of
-#	{where err diff}, err = (ours - long) / |long|), worst_out (over the
+#	{where err diff}, err = (ours - long) / (|long| + 1/2 C_in Vdd^2),
+#	the input's own switching energy as scale), worst_out (over the
 #	combinational arcs), worst_z (three-state arcs), worst_in (largest
 #	|err|, with where).
 
@@ -55,6 +56,13 @@ proc ::docap::power::window::study {kit cells {idx {0 3 6}}} {
             set vals [::docap::measure::runpoints $kit [concat $tp $ip] "energy window ($w)"]
             dict set r $w out [::docap::power::arcenergy $kit $jobs $tm $vals]
             dict set r $w in [::docap::power::inputenergy $kit $im $vals]
+            # the input's own charge over its ramp (C_in Vdd) per pin
+            set q [dict create]
+            foreach m $im {
+                lassign $m cell pin - - - - id
+                dict lappend q [list $cell $pin] [expr {abs([lindex [dict get $vals $id] 0])}]
+            }
+            dict set r $w q $q
         }
     } finally {
         set ::docap::measure::window $saved
@@ -81,12 +89,16 @@ proc ::docap::power::window::study {kit cells {idx {0 3 6}}} {
         }
     }
     set in {}
+    set es [::docap::power::escale $kit]
     dict for {cp vecs} [dict get $r settle in] {
+        # the input edge's own energy scale: 1/2 C_in Vdd^2
+        set qs [dict get $r settle q $cp]
+        set sw [expr {0.5 * $vdd * [::tcl::mathop::+ {*}$qs] / [llength $qs] / $es}]
         foreach v $vecs lv [dict get $r long in $cp] {
             foreach name {rise_power fall_power} {
                 foreach x [dict get $v $name] y [dict get $lv $name] {
                     lappend in [list "[join $cp /] when [::docap::liberty::when [dict get $v side]] $name" \
-                        [expr {abs($y) > 0 ? ($x - $y) / abs($y) : 0.0}] [expr {$x - $y}]]
+                        [expr {($x - $y) / (abs($y) + $sw)}] [expr {$x - $y}]]
                 }
             }
         }

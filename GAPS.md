@@ -30,3 +30,8 @@ figure is now met fails. No release is cut while the list holds a row
 | seq-clk2q-median | clock-to-Q median abs error <= 2 % against the kit's tables, Magic netlists, tt (CI: dfrtp_1 and dlxtp_1, rising_edge cell_rise/cell_fall) | 5.13 % (196 values) | `tclsh tests/all.tcl -file sequential.test` (seq-3.0); `tclsh scripts/sequential.tcl` for all ten cells (reports/sequential.md) | our runs are slower on both output edges by a near-constant amount: signed median cell_rise +21.4 ps (+6.6 %), cell_fall +16.3 ps (+3.7 %), rise_transition +14.8 % (+24 % at the largest load), fall_transition -1.5 %; the async clear arc (RESET_B->Q, pull-down only) is within 0.2 %. The output stage has the kit netlist's sizes (pfet_01v8_hvt w=1, nfet w=0.65); the same pull-up bias shows in the combinational Magic cells (nand2_1 cell_rise +17.5 %, reports/compare_magic.md): the models ngspice runs are slower on pull-ups than the ones behind the kit's tables |
 | seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 67.3 ps (dfrtp_1 D setup_rising fall_constraint, CLK 1.5 ns, D 1.5 ns: ours 0.4758 ns, kit 0.4085 ns); median abs 21.5 ps, signed median +13.7 ps | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
 | seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 88.1 ps (dlxtp_1 D hold_falling rise_constraint, GATE 1.5 ns, D 1.5 ns: ours -0.0283 ns, kit -0.1164 ns); median abs 15.5 ps, signed median +0.8 ps | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
+| library/refused/level-shifter | every cell of sky130_fd_sc_hd characterised or written (issue 17): the level shifters | 7 cells refused: lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 | `tclsh tests/all.tcl -file library.test` (library-1.3); `./run library` (reports/library.md) | a second, low input supply (LOWLVPWR or VPWRIN) beside VPWR: docap's decks have one supply, its Liberty one voltage_map pair and no level_shifter attributes |
+| library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
+| library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |
+| library/refused/no-output | as library/refused/level-shifter: lpflow_bleeder_1 | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | its input SHORT gates a stack of nfets from VPWR to VGND and drives no output pin: no timing arc; what it is for (bleeding a gated supply) is a power-domain capability docap lacks |
+| library/diode_2/cap | the antenna diode's pin capacitance within 25 % of the kit (plain netlist) | 40.6 % (0.000522 pF, kit 0.000878) | `tclsh tests/all.tcl -file library.test` (library-1.4) | the plain netlist holds the junction alone; the Magic extraction adds 0.44 fF of wiring to DIODE (0.18 fF to VNB, 0.11 to VGND, 0.11 to VPWR, 0.05 to VPB) and measures 0.000965 pF (+9.9 %, `./run library -netlist magic`). Both read the diode's geometry converted from the kit's picometre units (docap::library::DiodeNetlist): as written, ngspice measures 0.43 mF |
