@@ -131,7 +131,13 @@ proc ::docap::library::pincap {kit cell pin} {
 
 proc ::docap::library::DiodeNetlist {kit cell} {
     set out {}
-    foreach l [Subckt $kit $cell] {
+    set lines [Subckt $kit $cell]
+    set from [dict get $kit cell_spice]
+    if {[dict get $kit netlist] eq "magic"} {
+        set lines [MagicLines $kit $cell]
+        set from "Magic's extraction of [dict get $kit mag_dir]/$cell.mag"
+    }
+    foreach l $lines {
         if {[string match -nocase X* $l] && [string match *diode* $l]} {
             foreach {k f} {area 1e-12 perim 1e-6} {
                 if {[regexp "\\m$k=(\\S+)" $l -> v]} {
@@ -141,12 +147,44 @@ proc ::docap::library::DiodeNetlist {kit cell} {
         }
         lappend out $l
     }
-    set text "* $cell from [dict get $kit cell_spice], diode geometry in um (docap::library::DiodeNetlist)\n[join $out \n]\n"
+    set text "* $cell from $from, diode geometry in um (docap::library::DiodeNetlist)\n[join $out \n]\n"
     set dir [file join [::docap::ngspice::cachedir] library]
     file mkdir $dir
     set p [file join $dir [sha2::sha256 -hex $text].spice]
     if {![file exists $p]} { ::docap::util::write_atomic $p $text }
     return $p
+}
+
+# docap::library::MagicLines --
+#
+#	The subckt of a cell as Magic extracts it (devices and parasitic
+#	capacitors) with docap::magic's own script, for a cell docap::magic
+#	cannot take (a port no transistor touches). Kept under the cache by
+#	the sha256 of the script and the layout.
+
+proc ::docap::library::MagicLines {kit cell} {
+    set mag [file join [dict get $kit mag_dir] $cell.mag]
+    set raw $cell.magic.spice
+    set text [::docap::magic::script $mag $cell $raw]
+    set f [open $mag rb]; set key [sha2::sha256 -hex "$text[read $f]"]; close $f
+    set dir [file join [::docap::ngspice::cachedir] library magic-$key]
+    set p [file join $dir $raw]
+    if {![file exists $p]} {
+        set tmp $dir.tmp[pid]
+        file delete -force $tmp; file mkdir $tmp
+        ::docap::magic::Run $kit $cell $tmp $text $raw
+        file rename -force $tmp $dir
+    }
+    set f [open $p]; set t [read $f]; close $f
+    regsub -all {\n\+} $t { } t
+    set out {}; set on 0
+    foreach l [split $t \n] {
+        if {[regexp {^\.subckt\s} $l]} { set on 1 }
+        if {$on} { lappend out $l }
+        if {[regexp -nocase {^\.ends} $l]} break
+    }
+    if {![llength $out]} { return -code error "docap: no subckt in Magic's extraction of $cell ($p)" }
+    return $out
 }
 
 # docap::library::Extra --
