@@ -9,7 +9,8 @@
 #
 #	tclsh scripts/library.tcl ?-netlist magic|spice? ?-corner tt?
 #	?-cells all|{names}? ?-out DIR? ?-report FILE? ?-csv FILE?
-#	?-steps {run write report}? ?-jobs N?
+#	?-steps {run write report}? (also bench: the cost section of
+#	-bench FILE, measured after a run) ?-jobs N?
 #	(also run by `./run library`)
 
 set here [file dirname [file normalize [info script]]]
@@ -17,7 +18,7 @@ lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
 set o [docap::util::parseargs library.tcl {netlist magic corner tt cells all out out/library
-    report "" csv "" notes reports/library_notes.md steps {run write report} jobs 0} $argv]
+    report "" csv "" notes reports/library_notes.md bench reports/bench.md steps {run write report} jobs 0} $argv]
 docap::kit -netlist [dict get $o netlist] -corner [dict get $o corner] -jobs [dict get $o jobs]
 set k [docap::kit::current]
 set dir [file join [dict get $o out] [dict get $o netlist]_[dict get $k opcond]]
@@ -43,4 +44,8 @@ if {"report" in [dict get $o steps]} {
     if {[file exists [dict get $o notes]]} { set f [open [dict get $o notes]]; set notes [read $f]; close $f }
     docap::library::report $k $saved $dir $rep $csv $notes
     docap::util::progress "wrote $rep and $csv"
+}
+if {"bench" in [dict get $o steps]} {
+    docap::library::bench $k $saved $cells [dict get $o bench]
+    docap::util::progress "wrote the library section of [dict get $o bench]"
 }

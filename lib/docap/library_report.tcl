@@ -231,3 +231,116 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     ::docap::util::write_atomic $csv "[join $C \n]\n"
     return [dict create cells $rows families $figs]
 }
+
+# docap::library::costs --
+#
+#	What the cells' runs cost, read from the cache: every run whose deck
+#	names a cell (its title line) is that cell's, with its CPU (the
+#	cputime file /usr/bin/time wrote) and its transient points (the
+#	"DOCAP p<n>" lines of its log). A cell's cost does not depend on the
+#	run that made it (an interrupted run's decks count once).
+#
+# Arguments:
+#	kit	a kit dict
+#	cells	full cell names
+#
+# Results:
+#	dict cell -> dict cpu (s), runs, points; "" cells have none.
+
+proc ::docap::library::costs {kit cells} {
+    set want [dict create]
+    foreach c $cells { dict set want $c [dict create cpu 0.0 runs 0 points 0] }
+    set lib [dict get $kit lib]
+    foreach deck [glob -nocomplain -directory [::docap::ngspice::cachedir] */*/deck.sp] {
+        set f [open $deck]; set title [gets $f]; close $f
+        if {![regexp "(${lib}__\\w+)" $title -> c] || ![dict exists $want $c]} continue
+        set dir [file dirname $deck]
+        if {![file exists [file join $dir cputime]]} continue
+        set f [open [file join $dir cputime]]; set t [read $f]; close $f
+        if {[scan $t "%f %f" u s] != 2} continue
+        set f [open [file join $dir ngspice.log]]; set log [read $f]; close $f
+        dict with want $c {
+            set cpu [expr {$cpu + $u + $s}]
+            incr runs
+            incr points [regexp -all -line {^DOCAP p\d+ } $log]
+        }
+    }
+    return $want
+}
+
+# docap::library::bench --
+#
+#	The cost section of reports/bench.md for a whole-library run: wall
+#	time, CPU of the transients alone (all ngspice CPU minus runs x the
+#	model-load CPU, measured as bench/bench.tcl does), wall / (transient
+#	CPU / pool), points per second, model-load share, a warm rerun (its
+#	ngspice starts) and the projection to 16 corners x 2 netlists.
+#	Replaces the section if the file has one.
+#
+# Arguments:
+#	kit	a kit dict
+#	saved	dict wall, jobs, usage, results (scripts/library.tcl)
+#	cells	the run's cells
+#	path	the bench report
+
+proc ::docap::library::bench {kit saved cells path} {
+    set res [dict get $saved results]
+    set done [lmap c $cells {expr {[dict exists $res $c data] ? $c : [continue]}}]
+    # model load of a deck: the models and one cell, no analysis (median of 3)
+    set loads {}
+    set nl [::docap::netlist::get $kit [lindex $done 0]]
+    foreach i {1 2 3} {
+        set text "[::docap::deck::fill head [::docap::deck::head $kit $nl "library bench load $i [clock milliseconds]"]]\n.control\nop\necho done\n.endc\n.end\n"
+        set u0 [dict get $::docap::ngspice::usage cpu]
+        ::docap::ngspice::run [list $text] load
+        lappend loads [expr {[dict get $::docap::ngspice::usage cpu] - $u0}]
+    }
+    set load [lindex [lsort -real $loads] 1]
+    set cost [costs $kit $done]
+    set cpu 0.0; set runs 0; set pts 0
+    dict for {c d} $cost {
+        set cpu [expr {$cpu + [dict get $d cpu]}]; incr runs [dict get $d runs]; incr pts [dict get $d points]
+    }
+    set tran [expr {$cpu - $runs * $load}]
+    set jobs [dict get $saved jobs]
+    set wall [dict get $saved wall]
+    # warm rerun of the same cells: every deck from the cache
+    set l0 [::docap::ngspice::launches]
+    set t0 [clock milliseconds]
+    run $kit $cells
+    set warm [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set starts [expr {[::docap::ngspice::launches] - $l0}]
+    set ncomb [llength [lmap {c r} $res {expr {[dict get $r class] in {combinational sequential} || [string match "characterisation failed*" [dict get $r reason]] ? $c : [continue]}}]]
+    set percell [expr {$cpu / max(1, [llength $done])}]
+    set cores [exec nproc]
+    set load1 [lindex [exec cat /proc/loadavg] 0]
+    set L {}
+    lappend L "## The whole library ([dict get $kit netlist] netlist, [dict get $kit opcond])" ""
+    lappend L "Measured with `DOCAP_JOBS=$jobs nice -n 10 ./run library -netlist [dict get $kit netlist]` (scripts/library.tcl; costs by `-steps bench`) on this machine shared with other sessions (load average [format %.1f $load1] of $cores cores when the section was written). Costs are read from the cache: each run whose deck names a cell counts for that cell, so a run stopped and restarted counts each deck once." ""
+    lappend L "| figure | value |" "|---|---:|"
+    lappend L "| cells characterised (of [llength $cells]; needing transients: $ncomb) | [llength $done] |" \
+        "| wall time of the run (pool of $jobs) | [format %.0f $wall] s |" \
+        "| ngspice runs of the characterised cells | $runs |" \
+        "| transient points | $pts |" \
+        "| CPU of those runs | [format %.0f $cpu] s |" \
+        "| model load CPU per run (median of 3) | [format %.2f $load] s |" \
+        "| **CPU of the transients alone** (runs minus loads) | **[format %.0f $tran] s** |" \
+        "| model-load share | [format %.1f [expr {100.0 * $runs * $load / max($cpu, 1e-9)}]] % |" \
+        "| **wall / (transient CPU / $jobs)** (target <= 1.2) | **[format %.2f [expr {$wall / max($tran / $jobs, 1e-9)}]]** |" \
+        "| points per second of wall | [format %.1f [expr {$pts / max($wall, 1e-9)}]] |" \
+        "| points per CPU second | [format %.1f [expr {$pts / max($cpu, 1e-9)}]] |" \
+        "| CPU per characterised cell (mean) | [format %.1f $percell] s |" \
+        "| warm rerun of the same cells: wall, ngspice started | [format %.1f $warm] s, $starts |" ""
+    set corner [expr {$percell * $ncomb}]
+    lappend L "Projection (CPU per characterised cell x the $ncomb cells that need transients, the cells not yet run taken at the mean of those that were): one corner [format %.1f [expr {$corner / 3600.0}]] CPU-hours; 16 corners x 2 netlists [format %.0f [expr {32 * $corner / 3600.0}]] CPU-hours, [format %.1f [expr {32 * $corner / $cores / 3600.0}]] hours on this machine's $cores cores alone at a ratio of 1 (the plain netlist has no parasitic capacitors and costs less per point; taken equal here)." ""
+    set old ""
+    if {[file exists $path]} { set f [open $path]; set old [read $f]; close $f }
+    set head "## The whole library ([dict get $kit netlist] netlist, [dict get $kit opcond])"
+    set i [string first $head $old]
+    if {$i >= 0} {
+        set j [string first "\n## " $old [expr {$i + 1}]]
+        set rest [expr {$j >= 0 ? [string range $old $j+1 end] : ""}]
+        set old "[string range $old 0 [expr {$i - 1}]]$rest"
+    }
+    ::docap::util::write_atomic $path "[string trimright $old]\n\n[join $L \n]\n"
+}
