@@ -9,7 +9,8 @@
 #
 #	tclsh scripts/library.tcl ?-netlist magic|spice? ?-corner tt?
 #	?-cells all|{names}? ?-out DIR? ?-report FILE? ?-csv FILE?
-#	?-steps {run write report}? (also bench: the cost section of
+#	?-steps {run write report}? (also collect: the results of a run
+#	stopped early, from its saved cells, -wall its wall time; bench: the cost section of
 #	-bench FILE, measured after a run) ?-jobs N?
 #	(also run by `./run library`)
 
@@ -18,7 +19,7 @@ lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
 set o [docap::util::parseargs library.tcl {netlist magic corner tt cells all out out/library
-    report "" csv "" notes reports/library_notes.md bench reports/bench.md steps {run write report} jobs 0} $argv]
+    report "" csv "" notes reports/library_notes.md bench reports/bench.md wall 0 steps {run write report} jobs 0} $argv]
 docap::kit -netlist [dict get $o netlist] -corner [dict get $o corner] -jobs [dict get $o jobs]
 set k [docap::kit::current]
 set dir [file join [dict get $o out] [dict get $o netlist]_[dict get $k opcond]]
@@ -31,6 +32,21 @@ if {"run" in [dict get $o steps]} {
     file mkdir $dir
     docap::util::write_atomic $resfile "[list wall $wall jobs [docap::ngspice::maxjobs] usage $docap::ngspice::usage results $res]\n"
     docap::util::progress "library: [llength $cells] cells in [format %.0f $wall] s; results in $resfile"
+}
+if {"collect" in [dict get $o steps]} {
+    # a run stopped before its end: the cells it saved, the others
+    # classified (DC and topology runs, cached) and marked unfinished
+    set res [docap::library::run $k $cells -only classify]
+    foreach c $cells {
+        set p [file join $dir cells [regsub "^[dict get $k lib]__" $c ""].dict]
+        if {[file exists $p]} {
+            set f [open $p]; dict set res $c [read $f]; close $f
+        } elseif {[dict get $res $c class] in {combinational sequential}} {
+            dict set res $c unfinished 1
+        }
+    }
+    file mkdir $dir
+    docap::util::write_atomic $resfile "[list wall [dict get $o wall] jobs [docap::ngspice::maxjobs] usage {procs - cpu 0} results $res]\n"
 }
 set f [open $resfile]; set saved [read $f]; close $f
 if {"write" in [dict get $o steps]} {

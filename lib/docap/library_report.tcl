@@ -10,7 +10,7 @@ namespace eval ::docap::library {
     namespace export report percell
     variable families {
         "inverters/buffers" "clock cells" "NAND/NOR/AND/OR" "AOI/OAI" "XOR/XNOR" MUX adders
-        majority tristate "delay cells" isolation sequential physical-only constant refused other
+        majority tristate "delay cells" isolation sequential physical-only constant refused unfinished other
     }
 }
 
@@ -92,7 +92,10 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
         set class [dict get $r class]
         set done [expr {[dict exists $r data] || ([dict exists $r extra] || $class in {physical constant}) && $class ne "refused"}]
         set f [family $short $class]
-        if {$class eq "combinational" && ![dict exists $r data]} { set f refused }
+        if {[dict exists $r unfinished]} {
+            set f unfinished
+            dict set r reason "not characterised: the run was stopped before this cell's batch (GAPS.md library/unfinished)"
+        } elseif {$class in {combinational sequential} && ![dict exists $r data]} { set f refused }
         set row [dict create cell $short family $f class $class reason [dict get $r reason] \
             characterised [expr {[dict exists $r data] ? 1 : 0}] seconds [expr {[dict exists $r seconds] ? [dict get $r seconds] : ""}] \
             area "" arcs 0 cap "" delay "" slew "" worst "" worstmed ""]
@@ -117,7 +120,8 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     set L {}
     lappend L "# The whole $lname library at [dict get $kit opcond], [dict get $kit netlist] netlist" ""
     lappend L "Every cell of the kit's netlist ([dict size $res]) in exactly one class (lib/docap/library.tcl): characterised (combinational or sequential), physical-only (written with area and pins, no timing), constant (function from a DC run) or refused with the capability that is missing; a cell whose characterisation failed is refused with its measured error and nothing of it is written. Errors are |ours - kit| / kit over every table entry of the cell (and every pin capacitance), `when` groups included; median and p90 pooled over the family's entries." ""
-    lappend L "Run: [format %.0f [dict get $saved wall]] s wall, pool of [dict get $saved jobs], [dict get $saved usage procs] ngspice processes, [format %.0f [dict get $saved usage cpu]] s ngspice CPU (reports/bench.md). Reproduce: `./run library -netlist [dict get $kit netlist]` (scripts/library.tcl)." ""
+    set procs [dict get $saved usage procs]
+    lappend L "Run: [format %.0f [dict get $saved wall]] s wall, pool of [dict get $saved jobs][expr {$procs eq "-" ? ", stopped before its end (the saved cells collected)" : ", $procs ngspice processes, [format %.0f [dict get $saved usage cpu]] s ngspice CPU"}]; costs in reports/bench.md. Reproduce: `./run library -netlist [dict get $kit netlist]` (scripts/library.tcl)." ""
     lappend L "| family | cells | characterised | cap median | cap p90 | delay median | delay p90 | slew median | slew p90 | worst cell, arc (median) |" \
         "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"
     set figs [dict create]
@@ -151,7 +155,7 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     # every entry of the library
     set pool [dict create cap {} delay {} slew {}]
     dict for {c es} [dict get $pc cells] { dict for {cl e} $es { dict lappend pool $cl {*}$e } }
-    set line "| **all** | [dict size $res] | [llength [lmap {c r} $rows {expr {[dict get $r family] ni {refused} ? 1 : [continue]}}]] |"
+    set line "| **all** | [dict size $res] | [llength [lmap {c r} $rows {expr {[dict get $r family] ni {refused unfinished} ? 1 : [continue]}}]] |"
     foreach cl {cap delay slew} { append line " [Pct [Med [dict get $pool $cl]]] | [Pct [P90 [dict get $pool $cl]]] |" }
     lappend L "$line" ""
     # cells over 10 % (the Magic per-cell bound)
