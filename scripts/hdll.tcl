@@ -40,6 +40,7 @@ foreach c {fa_1 o311ai_2} {
 
 # characterise, read back, compare
 set libs [dict create]
+set unwritten {}
 set fail {}
 set gates {}
 set sta {}
@@ -49,7 +50,21 @@ foreach lib {sky130_fd_sc_hdll sky130_fd_sc_hd} {
             set k [docap::kit -lib $lib -corner $corner -netlist $nl -jobs [dict get $o jobs]]
             docap::cells $cells
             set dir [file join $out lib $lib $nl]
-            set p [docap::write_liberty -view spice -out $dir]
+            # a corner docap cannot write is an unmet figure (GAPS.md row
+            # hdll/<corner>/<netlist>/written), the other corners go on
+            set wrote [expr {![catch {docap::write_liberty -view spice -out $dir} p]}]
+            if {$lib eq "sky130_fd_sc_hdll"} {
+                set why [expr {$wrote ? "" : [lindex [split $p \n] 0]}]
+                if {[catch {docap::gaps::judge hdll/$corner/$nl/written $wrote \
+                        [expr {$wrote ? "written" : "not written: $why"}]} err]} {
+                    lappend fail $err
+                }
+                if {!$wrote} { lappend unwritten [list $corner $nl $why] }
+            }
+            if {!$wrote} {
+                if {$lib ne "sky130_fd_sc_hdll"} { lappend unwritten [list $corner $nl "hd: [lindex [split $p \n] 0]"] }
+                continue
+            }
             dict set libs $lib $corner $nl [dict create ours $p kit [dict get $k liberty] kitdict $k]
             if {$lib ne "sky130_fd_sc_hdll"} continue
             docap::sta::check_liberty $p
@@ -67,7 +82,7 @@ foreach lib {sky130_fd_sc_hdll sky130_fd_sc_hd} {
             foreach cls {cap delay slew} {
                 set m [expr {[dict get $st classes $cls median] * 100}]
                 lappend gates [list $corner $nl $cls [format %.1f $m] [expr {$bound * 100}] \
-                    [expr {$m <= $bound * 100 ? "met" : "listed in GAPS.md"}]]
+                    [expr {$m <= $bound * 100 ? "met" : [docap::gaps::has hdll/$corner/$nl/$cls] ? "missed, listed in GAPS.md" : "MISSED, not in GAPS.md"}]]
             }
         }
     }
@@ -77,6 +92,7 @@ foreach lib {sky130_fd_sc_hdll sky130_fd_sc_hd} {
 set paths {}
 foreach corner [dict get $o corners] {
     foreach nl [dict get $o netlists] {
+        if {![dict exists $libs sky130_fd_sc_hd $corner $nl] || ![dict exists $libs sky130_fd_sc_hdll $corner $nl]} continue
         set row [list $corner $nl]
         foreach lib {sky130_fd_sc_hd sky130_fd_sc_hdll} v {path5s.v path5s_hdll.v} top {path5s path5s_hdll} {
             set p [dict get $libs $lib $corner $nl ours]
@@ -106,13 +122,15 @@ proc pairs {libs corner nl arcs cells} {
     return $out
 }
 
-set k [dict get $libs sky130_fd_sc_hdll [lindex [dict get $o corners] 0] [lindex [dict get $o netlists] 0] kitdict]
-set units [list [dict get $k time_unit] [lindex [dict get $k cap_unit] 1]]
+set k [docap::kit -lib sky130_fd_sc_hdll -corner [lindex [dict get $o corners] 0]]
+set units [list [regsub {^1(?=[a-z])} [dict get $k time_unit] ""] [lindex [dict get $k cap_unit] 1]]
 set md "# sky130_fd_sc_hdll beside its hd twins\n\n"
 append md "Reproduce: `tclsh scripts/hdll.tcl` ([expr {[clock seconds] - $t0}] s for this run, \
 pool [docap::ngspice::maxjobs]). Every value of ours is an ngspice run of docap; the kits'\
  Liberty values are the reference only. hdll's views on this machine:\n\n"
-foreach l [split [docap::kit::describe $k] \n] { append md "- $l\n" }
+foreach l [split [docap::kit::describe $k] \n] {
+    append md "- [string map [list [docap::ngspice::cachedir] <cache>] $l]\n"
+}
 append md "
 hdll ships no `normalized_driver_waveform` (its header names `driver_model : snps_predriver`):
 the input is the linear ramp of its own header (20–80 % thresholds, `slew_derate_from_library`
@@ -145,11 +163,23 @@ foreach s $sta { append md "| [join $s { | }] |\n" }
 append md "\n## The five-cell path under hd and hdll\n\nOpenSTA, a → z of `tests/cases/path5s.v` (hd) and `tests/cases/path5s_hdll.v` (the same five cells of hdll: all have twins, none substituted), input transition 0.05 ns, load 5 fF, under our Liberty of each library.\n\n"
 append md "| corner | netlist | hd max (ns) | hd min (ns) | hdll max (ns) | hdll min (ns) | hdll/hd max |\n|---|---|---:|---:|---:|---:|---:|\n"
 foreach r $paths { append md "| [join $r { | }] |\n" }
+if {[llength $unwritten]} {
+    append md "\n## Not written\n\n| corner | netlist | docap's error (first line) |\n|---|---|---|\n"
+    foreach u $unwritten {
+        append md "| [string map [list [docap::ngspice::cachedir] <cache>] [join $u { | }]] |\n"
+    }
+}
 foreach corner [dict get $o corners] {
     foreach nl [dict get $o netlists] {
+        if {![dict exists $libs sky130_fd_sc_hd $corner $nl] || ![dict exists $libs sky130_fd_sc_hdll $corner $nl]} continue
         append md "\n## Twins at $corner, [expr {$nl eq "spice" ? "plain netlists" : "Magic netlists"}]\n\n"
-        append md "Ratios are hdll/hd. Delay and transition ratios: median over the three reference points of the rise and fall tables. Points: smallest, middle and largest index of each library's own grid for the arc (the grids of the two kits differ; each point is named in the detail tables).\n\n"
-        append md [docap::twins::report [pairs $libs $corner $nl $arcs $cells] $units]
+        append md "Ratios are hdll/hd. Delay and transition ratios: median over the three reference points of the rise and fall tables. Points: smallest, middle and largest index of each library's own grid for the arc (the grids of the two kits differ; each point is named in the detail tables, given for the first corner only).\n\n"
+        set rep [docap::twins::report [pairs $libs $corner $nl $arcs $cells] $units]
+        if {$corner ne [lindex [dict get $o corners] 0]} {
+            # the summary table only
+            set rep [string range $rep 0 [string first "\n### " $rep]]
+        }
+        append md $rep
     }
 }
 file mkdir [file dirname [dict get $o report]]

@@ -35,3 +35,7 @@ figure is now met fails. No release is cut while the list holds a row
 | library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |
 | library/refused/no-output | as library/refused/level-shifter: lpflow_bleeder_1 | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | its input SHORT gates a stack of nfets from VPWR to VGND and drives no output pin: no timing arc; what it is for (bleeding a gated supply) is a power-domain capability docap lacks |
 | library/diode_2/cap | the antenna diode's pin capacitance within 25 % of the kit (plain netlist) | 40.6 % (0.000522 pF, kit 0.000878) | `tclsh tests/all.tcl -file library.test` (library-1.4) | the plain netlist holds the junction alone; the Magic extraction adds 0.44 fF of wiring to DIODE (0.18 fF to VNB, 0.11 to VGND, 0.11 to VPWR, 0.05 to VPB) and measures 0.000965 pF (+9.9 %, `./run library -netlist magic`). Both read the diode's geometry converted from the kit's picometre units (docap::library::DiodeNetlist): as written, ngspice measures 0.43 mF |
+| hdll/ss_n40C_1v44/spice/written | the hdll twins (issue 18) written at ss_n40C_1v44 on the plain netlist (CDL) | not written: ngspice "Timestep too small; time = 6.26e-09, timestep = 2.5e-24: trouble with node vin_<pin>#branch" in every cell's decks | `tclsh scripts/hdll.tcl` (reports/hdll.md, Not written) | the 5 ns grid slew of hdll makes the input ramp end at 1e-11 + 1.25 x 5 ns = 6.26e-9 s, a multiple of the deck's 2 ps step (measure.tcl Deck: `tran tmax tstop 0 tmax`); at -40 C, 1.44 V ngspice's breakpoint control fails there (the retry with tstop x4 then measures, but the run is a failure). Moving that ramp end by 0.1 ps removes it (one deck, by hand); the fix belongs in the engine's Deck, under rework by the lead. tt and ff (same ramp) run |
+| hdll/ss_n40C_1v44/magic/written | as hdll/ss_n40C_1v44/spice/written, Magic netlists from the GDS | not written: the same ngspice failure at 6.26e-09 s | `tclsh scripts/hdll.tcl` (reports/hdll.md, Not written) | as hdll/ss_n40C_1v44/spice/written |
+| hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.8 % (mean signed +43 %; ebufn_2 three_state_disable 367-391 %, as for hd; ebufn_2 A->Z cell_fall 29.8 %, a2bb2o_1 and buf_1 cells 17-28 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
+| hdll/ff_100C_1v95/magic/slew | as hdll/ff_100C_1v95/magic/delay, transitions | 10.9 % (mean signed +9.8 %; rise transitions of ebufn_2 A, buf_1 A, nand2_1 B 26-29 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | as hdll/ff_100C_1v95/magic/delay |
