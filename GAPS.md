@@ -27,14 +27,21 @@ figure is now met fails. No release is cut while the list holds a row
 | unseen/dense/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.12% (cell_fall, slew 1.217, load 0.02797: table -0.005906, simulated -0.005268); 1 of 294 values above 5.00%, summed excess 7.12 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.64 ps); the refined cell gives 19.93 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8) |
 | fault/miller/mission | the Miller doubling dropped on the pin of the mission cells where overlap is the largest share moves the overlap view beyond 10 % of fresh SPICE switching capacitance and beyond the view's own error spread | a2bb2o_1/A2_N against SPICE 0.9911 fF: unfaulted 1.052 fF (+6.14 %), Miller dropped 0.9155 fF (-7.63 %): a move of -0.137 fF (-13.78 % of SPICE); the view's own spread over 23 pins 21.48 % (mux2i_1/A1) | `tclsh tests/analytic.test -match analytic-3.6` | the move (13.8 % of SPICE) is larger than the tolerance, but the unfaulted overlap view sits 6.1 % above SPICE, so the faulty value lands 7.6 % below it, inside 10 %; and the view's own error reaches 21.5 % on other pins: by capacitance against SPICE this fault cannot be told from the model's error |
 | fault/miller/sample | as fault/miller/mission, on the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | ebufn_2/A against SPICE 1.244 fF: unfaulted 1.312 fF (+5.48 %), Miller dropped 1.158 fF (-6.90 %): a move of -0.154 fF (-12.37 % of SPICE); the view's own spread over 8 pins 16.95 % (nand2_1/A) | `tclsh tests/all.tcl -file validate.test` (validate-3.0) | as fault/miller/mission: the unfaulted view is 5.5 % high, the faulty one 6.9 % low, and the view's own error reaches 17 % |
+| power/internal/spice/output | median abs error of output internal_power against the kit <= 25 % (plain netlists, mission cells) | 27.14 % (7938 entries; input pins 21.45 %, met) | `tclsh scripts/power.tcl` (reports/power.md) | a convention, not a measurement error: the kit moves an input's own energy (its held-vector energy, on its input pin, counted on every edge) out of the output tables; ours keep the whole event's supply energy in the output table and put input-pin energy under `when` on held vectors only (no edge counted twice by OpenSTA). Entries near the zero crossing of fall_power inflate relative errors. fa_1 (two outputs per edge, our equal share) is 42-60 %; the whole-event convention is the one the five-cell path check validates (design total within 5.91 % of ngspice) |
+| power/internal/magic/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists, mission cells) | 30.41 % (7938 entries) | `tclsh scripts/power.tcl` (reports/power.md) | as power/internal/spice/output: with the related input's held energy moved out of our tables (the kit's convention, reported, not written) the median is 9.45 % |
+| power/internal/magic/input | median abs error of input-pin internal_power against the kit <= 10 % (Magic netlists, mission cells) | 10.03 % (1414 entries) | `tclsh scripts/power.tcl` (reports/power.md) | our groups are per held vector under `when`, compared with the kit's one unconditional group where it has no matching condition; values of a few fJ |
 | seq-clk2q-median | clock-to-Q median abs error <= 2 % against the kit's tables, Magic netlists, tt (CI: dfrtp_1 and dlxtp_1, rising_edge cell_rise/cell_fall) | 5.13 % (196 values) | `tclsh tests/all.tcl -file sequential.test` (seq-3.0); `tclsh scripts/sequential.tcl` for all ten cells (reports/sequential.md) | our runs are slower on both output edges by a near-constant amount: signed median cell_rise +21.4 ps (+6.6 %), cell_fall +16.3 ps (+3.7 %), rise_transition +14.8 % (+24 % at the largest load), fall_transition -1.5 %; the async clear arc (RESET_B->Q, pull-down only) is within 0.2 %. The output stage has the kit netlist's sizes (pfet_01v8_hvt w=1, nfet w=0.65); the same pull-up bias shows in the combinational Magic cells (nand2_1 cell_rise +17.5 %, reports/compare_magic.md): the models ngspice runs are slower on pull-ups than the ones behind the kit's tables |
 | seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 67.3 ps (dfrtp_1 D setup_rising fall_constraint, CLK 1.5 ns, D 1.5 ns: ours 0.4758 ns, kit 0.4085 ns); median abs 21.5 ps, signed median +13.7 ps | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
 | seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 88.1 ps (dlxtp_1 D hold_falling rise_constraint, GATE 1.5 ns, D 1.5 ns: ours -0.0283 ns, kit -0.1164 ns); median abs 15.5 ps, signed median +0.8 ps | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
+| power/path-instance | each instance's power on path5s at 100 MHz: OpenSTA report_power under our Liberty within 10 % of the instance's own supplies in one ngspice netlist | worst 24.36 % (u5 ebufn_2; u2 xnor2_1 12.60 %; u1, u3, u4 within 1.8 %; the design total 5.91 %) | `tclsh tests/all.tcl -file power.test` (power-3.1); `tclsh scripts/power.tcl` | u5: OpenSTA adds the three-state output's own `capacitance` (2.7 fF, measured disabled, as the kit writes it) to the net's load, for the switching power and the internal-power lookup, while the enabled output's node is already inside our measured energy; u2: OpenSTA weighs every internal_power group of a related pin alike for a pin in the output function (`when` is not read), so xnor2_1 A gets the mean of its B=0 and B=1 energies (5.33 and 8.96 fJ) where the path holds B=0 |
 | library/refused/level-shifter | every cell of sky130_fd_sc_hd characterised or written (issue 17): the level shifters | 7 cells refused: lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 | `tclsh tests/all.tcl -file library.test` (library-1.3); `./run library` (reports/library.md) | a second, low input supply (LOWLVPWR or VPWRIN) beside VPWR: docap's decks have one supply, its Liberty one voltage_map pair and no level_shifter attributes |
 | library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
 | library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |
 | library/refused/no-output | as library/refused/level-shifter: lpflow_bleeder_1 | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | its input SHORT gates a stack of nfets from VPWR to VGND and drives no output pin: no timing arc; what it is for (bleeding a gated supply) is a power-domain capability docap lacks |
 | library/diode_2/cap | the antenna diode's pin capacitance within 25 % of the kit (plain netlist) | 40.6 % (0.000522 pF, kit 0.000878) | `tclsh tests/all.tcl -file library.test` (library-1.4) | the plain netlist holds the junction alone; the Magic extraction adds 0.44 fF of wiring to DIODE (0.18 fF to VNB, 0.11 to VGND, 0.11 to VPWR, 0.05 to VPB) and measures 0.000965 pF (+9.9 %, `./run library -netlist magic`). Both read the diode's geometry converted from the kit's picometre units (docap::library::DiodeNetlist): as written, ngspice measures 0.43 mF |
+| power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
+| power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
+| power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
 | hdll/ss_n40C_1v44/spice/written | the hdll twins (issue 18) written at ss_n40C_1v44 on the plain netlist (CDL) | not written: ngspice "Timestep too small; time = 6.26e-09, timestep = 2.5e-24: trouble with node vin_<pin>#branch" in every cell's decks | `tclsh scripts/hdll.tcl` (reports/hdll.md, Not written) | the 5 ns grid slew of hdll makes the input ramp end at 1e-11 + 1.25 x 5 ns = 6.26e-9 s, a multiple of the deck's 2 ps step (measure.tcl Deck: `tran tmax tstop 0 tmax`); at -40 C, 1.44 V ngspice's breakpoint control fails there (the retry with tstop x4 then measures, but the run is a failure). Moving that ramp end by 0.1 ps removes it (one deck, by hand); the fix belongs in the engine's Deck, under rework by the lead. tt and ff (same ramp) run |
 | hdll/ss_n40C_1v44/magic/written | as hdll/ss_n40C_1v44/spice/written, Magic netlists from the GDS | not written: the same ngspice failure at 6.26e-09 s | `tclsh scripts/hdll.tcl` (reports/hdll.md, Not written) | as hdll/ss_n40C_1v44/spice/written |
 | hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.8 % (mean signed +43 %; ebufn_2 three_state_disable 367-391 %, as for hd; ebufn_2 A->Z cell_fall 29.8 %, a2bb2o_1 and buf_1 cells 17-28 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |

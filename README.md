@@ -140,7 +140,11 @@ simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
   `sdf_cond : "B==1'b0"`) beside it. Step control: maximum step = input ramp
   / 50 within [0.5 ps, 2 ps]; measured within 0.61 % of a 0.2 ps step
   (worst of fa_1, mux2i_1 and ebufn_2 arcs; see `measure.tcl`). A delay
-  point stops as soon as its output is past 95 % of its swing (`stop when`).
+  point with a driven output edge stops once its output (and every other
+  driven output of the cell) is within 0.2 % of its rail and its input ramp
+  is over (`stop when`; the energy window of the power view, below);
+  three-state points stop past 95 % of the swing (30 % move for disable),
+  not before 0.5 ns past the ramp.
 - **Three-state**: `three_state_enable` from Z (held at the opposite rail by a
   100 kΩ pull) to a driven level at 50 %; `three_state_disable` from a driven
   level to Z under a 100 kΩ pull to the opposite rail, measured to a 10 %
@@ -151,6 +155,31 @@ simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
   held (a side vector for which the pin moves no output) and once switching (a
   sensitising vector, output loaded); the Miller part is their difference.
   See `reports/pincap.md` for the measurement that chose the window and slew.
+- **Power** (`power*.tcl`, `reports/power.md`): every delay and charge run
+  also integrates the current of the supplies at Vdd (VPWR and the n-well
+  VPB). `internal_power` of an output arc = that energy over the whole run
+  minus 1/2 C_load Vdd^2 (the switching energy OpenSTA adds for the output
+  net; fall_power is therefore about -1/2 C Vdd^2 at large loads, as in the
+  kit); three-state points also lose the energy of their 100 kΩ pull while
+  the output is driven. Per related pin, a plain group (the mean over the
+  side vectors: OpenSTA weighs one pin's groups alike) and, where a pin pair
+  has several vectors, one group per vector under `when`; an edge that
+  moves k outputs (fa_1's A) gives each output's table 1/k of the energy
+  (OpenSTA adds every output's). Input pins: the
+  supply energy of an edge that moves no output, one group per such (held)
+  vector under `when`, nothing subtracted (OpenSTA weighs it by the vector's
+  probability, so no edge is counted twice). Units: energy in
+  capacitive_load_unit x voltage_unit^2 (1 pJ), leakage in the header's
+  `leakage_power_unit` (1 nW). Leakage per input state: Vdd x DC supply
+  current from operating points (`templates/leakage.sp`, gmin 1e-15,
+  abstol 1e-16; a non-converged point is an error), a disabled three-state
+  output held at 0 V and at Vdd in turn (mean kept); `cell_leakage_power` is
+  the mean over the states, the kit's convention. `max_transition` on every
+  pin is the header's `default_max_transition`; `max_capacitance` is the
+  load where our own worst output transition (over arcs, vectors and slews)
+  reaches it, interpolated in our tables and confirmed by a fresh run. A
+  three-state output's `capacitance` is measured as an input's, driving the
+  disabled output. The closed-form views carry no power view.
 - **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
   as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
   capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted
