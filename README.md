@@ -17,6 +17,7 @@ its values serve only as the reference in `compare`.
 ./run main    # characterise the eight sample cells at tt, write the Liberty views, compare with the kit
 ./run test    # the test suite; last line "N passed, N failed"
 ./run main -corners all   # the same cells at every PVT corner (reports/corners.md)
+./run library -netlist magic   # every cell of the library at tt (reports/library.md)
 ```
 
 Each installs what is missing first (as root: `apt-get install tcllib
@@ -122,6 +123,24 @@ simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
   vector. xor3/xnor3/fah have loops that forget and are characterised
   (`tests/cells.test`); latches, flip-flops and clock gates are routed to
   the sequential characterisation instead (below).
+- **The whole library** (`library*.tcl`, `./run library`, `docap::cells
+  all`): every cell of the kit's netlist ends in one class, decided from
+  its netlist and our runs: characterised (combinational, or sequential
+  through `docap::seq`); physical-only (no signal pin, or a pin wired to a
+  diode only: area and pg_pins written, the antenna diode's capacitance
+  measured by a charge run with its geometry converted from the kit's
+  picometre units); constant (conb_1: `function : "1"`/`"0"` from DC runs);
+  or refused with the missing capability (a second supply: level shifters,
+  keep-alive cells; a macro of cells; an input that drives no output), each
+  a row in GAPS.md. A cell whose characterisation fails is refused with its
+  error and nothing of it written; the rest go on (a batch that fails runs
+  again cell by cell from the cache). Cells run in pooled batches, the
+  issue's misses first then one cell of each family in turn; each cell's
+  result is saved when its batch ends (`-steps collect` reports a run
+  stopped early). Progress: one updating line on a terminal (cells done,
+  ngspice runs, transients, elapsed, remaining), a line per cell otherwise.
+  `reports/library.md` / `.csv`: per family and per cell against the kit;
+  costs in `reports/bench.md`.
 - **Sequential cells** (`seq*.tcl`, `reports/sequential.md`): the function
   from a transient walk (one pin toggled per step, outputs sampled): the
   clock and its edge, latch enable, async clear/preset and what both do,
