@@ -84,6 +84,7 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     set res [dict get $saved results]
     set lib [file join $dir [::docap::liberty::libname $kit spice].lib]
     set pc [percell $kit $lib]
+    set drv [drive $kit $lib]
     set lname [dict get $kit lib]
     set rows [dict create]
     set fam [dict create]
@@ -111,6 +112,19 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
             foreach a $arcs {
                 set m [Med [dict get $pc arcs $a]]
                 if {$m > $wm} { set wm $m; dict set row worst $a; dict set row worstmed $m }
+            }
+        }
+        foreach tab {rise_transition fall_transition} k {drise dfall} {
+            dict set row $k ""; dict set row ${k}x ""
+            if {![dict exists $drv $c]} continue
+            set rs {}; set xo {}; set xk {}
+            foreach d [dict get $drv $c] {
+                if {[dict get $d table] ne $tab} continue
+                lappend rs [dict get $d ratio]; lappend xo [lindex [dict get $d ours] 1]; lappend xk [lindex [dict get $d kit] 1]
+            }
+            if {[llength $rs]} {
+                dict set row $k [::docap::compare::Median [lsort -real $rs]]
+                dict set row ${k}x [list [::docap::compare::Median [lsort -real $xo]] [::docap::compare::Median [lsort -real $xk]]]
             }
         }
         dict set rows $c $row
@@ -170,8 +184,18 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     if {![llength $over]} {
         lappend L "None." ""
     } else {
-        lappend L "[llength [lsort -unique [lmap x $over {lindex $x 0}]]] cells, [llength $over] figures:" "" "| cell | class | median |" "|---|---|---:|"
-        foreach x [lsort -real -decreasing -index 2 $over] { lappend L "| [lindex $x 0] | [lindex $x 1] | [Pct [lindex $x 2]] % |" }
+        lappend L "[llength [lsort -unique [lmap x $over {lindex $x 0}]]] cells, [llength $over] figures. Drive: the slope of output transition against load (four largest loads, fourth slew), ours over the kit's, median over the cell's arcs (above 1: our path is weaker); self-load: where that line reaches zero transition, ours / the kit's, in fF (minus the output node's own capacitance as the line sees it)." "" \
+            "| cell | class | median | drive rise | drive fall | self-load rise ours / kit | self-load fall ours / kit |" "|---|---|---:|---:|---:|---:|---:|"
+        foreach x [lsort -real -decreasing -index 2 $over] {
+            set row [dict get $rows [dict get $kit lib]__[lindex $x 0]]
+            set cols {}
+            foreach k {drise dfall} { lappend cols [expr {[dict get $row $k] eq "" ? "-" : [format %.2f [dict get $row $k]]}] }
+            foreach k {drisex dfallx} {
+                set v [dict get $row $k]
+                lappend cols [expr {$v eq "" ? "-" : [format "%.2f / %.2f" [expr {[lindex $v 0] * 1000}] [expr {[lindex $v 1] * 1000}]]}]
+            }
+            lappend L "| [lindex $x 0] | [lindex $x 1] | [Pct [lindex $x 2]] % | [join $cols { | }] |"
+        }
         lappend L ""
     }
     # the worst 20 arcs of the library (median |err| over an arc's tables)
@@ -222,12 +246,14 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     if {$notes ne ""} { lappend L $notes }
     ::docap::util::write_atomic $md "[join $L \n]\n"
     # the CSV: one row a cell
-    set C [list "cell,family,class,characterised,area,arcs,cap_median_pct,delay_median_pct,slew_median_pct,worst_arc,worst_arc_median_pct,seconds,reason"]
+    set C [list "cell,family,class,characterised,area,arcs,cap_median_pct,delay_median_pct,slew_median_pct,worst_arc,worst_arc_median_pct,drive_rise_ratio,drive_fall_ratio,seconds,reason"]
     dict for {c row} $rows {
         set v {}
         foreach k {cell family class characterised area arcs} { lappend v [dict get $row $k] }
         foreach k {cap delay slew} { lappend v [expr {[dict get $row $k] eq "" ? "" : [Pct [dict get $row $k]]}] }
         lappend v [dict get $row worst] [expr {[dict get $row worstmed] eq "" ? "" : [Pct [dict get $row worstmed]]}] \
+            [expr {[dict get $row drise] eq "" ? "" : [format %.3f [dict get $row drise]]}] \
+            [expr {[dict get $row dfall] eq "" ? "" : [format %.3f [dict get $row dfall]]}] \
             [expr {[dict get $row seconds] eq "" ? "" : [format %.1f [dict get $row seconds]]}] \
             "\"[string map {\" '} [string range [dict get $row reason] 0 200]]\""
         lappend C [join $v ,]
@@ -347,4 +373,79 @@ proc ::docap::library::bench {kit saved cells path} {
         set old "[string range $old 0 [expr {$i - 1}]]$rest"
     }
     ::docap::util::write_atomic $path "[string trimright $old]\n\n[join $L \n]\n"
+}
+
+# docap::library::drive --
+#
+#	Drive and self-load of each output transition table, ours against
+#	the kit's: a line t = a + b C fitted over the four largest loads at
+#	the fourth input slew. b is the output's drive (ns/pF), -a/b the
+#	load at which the line reaches zero (minus the output node's own
+#	capacitance). A miss that follows b is a stronger or weaker
+#	transistor path; one that follows -a/b, a different node
+#	capacitance.
+#
+# Arguments:
+#	kit	a kit dict
+#	path	our Liberty
+#
+# Results:
+#	dict cell -> list of dicts: arc, table, ratio (our b / the kit's),
+#	ours, kit (each {b x0}, x0 = -a/b in pF).
+
+proc ::docap::library::drive {kit path} {
+    set ref [dict get $kit liberty]
+    set f [open $path]; set top [::docap::liberty::parse [read $f]]; close $f
+    set out [dict create]
+    foreach lg $top {
+        if {[dict get $lg type] ne "library"} continue
+        foreach cg [::docap::liberty::groups $lg cell] {
+            set cn [lindex [dict get $cg name] 0]
+            set kc [::docap::compare::RefCell $ref $cn]
+            if {$kc eq ""} continue
+            set kpins [dict create]
+            foreach p [::docap::liberty::groups $kc pin] { dict set kpins [lindex [dict get $p name] 0] $p }
+            foreach pin [::docap::liberty::groups $cg pin] {
+                set pn [lindex [dict get $pin name] 0]
+                if {![dict exists $kpins $pn]} continue
+                foreach t [::docap::liberty::groups $pin timing] {
+                    set key [::docap::compare::TimingKey $t]
+                    if {[lindex $key 2] ne "combinational" || [lindex $key 3] ne ""} continue
+                    foreach tab {rise_transition fall_transition} {
+                        set og [lindex [::docap::liberty::groups $t $tab] 0]
+                        set kg [::docap::compare::RefTable [dict get $kpins $pn] $key $tab]
+                        if {$og eq "" || $kg eq "" || ![::docap::compare::SameGrid $og $kg]} continue
+                        set loads [::docap::liberty::numbers [::docap::liberty::attr $og index_2]]
+                        set o [Line $loads [lindex [::docap::compare::Rows $og] 3]]
+                        set k [Line $loads [lindex [::docap::compare::Rows $kg] 3]]
+                        if {$o eq "" || $k eq ""} continue
+                        dict lappend out $cn [dict create arc [::docap::compare::ArcName $cn $pn $key] table $tab \
+                            ratio [expr {[lindex $o 0] / [lindex $k 0]}] ours $o kit $k]
+                    }
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# docap::library::Line --
+#
+#	{slope x0} of a least-squares line over the four largest loads of a
+#	table row, x0 = -intercept/slope; "" for a row too short.
+
+proc ::docap::library::Line {xs ys} {
+    if {[llength $xs] < 4 || [llength $ys] != [llength $xs]} { return "" }
+    set xs [lrange $xs end-3 end]; set ys [lrange $ys end-3 end]
+    set n 4; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set d [expr {$n * $sxx - $sx * $sx}]
+    if {$d == 0} { return "" }
+    set b [expr {($n * $sxy - $sx * $sy) / $d}]
+    set a [expr {($sy - $b * $sx) / $n}]
+    if {$b <= 0} { return "" }
+    return [list $b [expr {-$a / $b}]]
 }
