@@ -9,7 +9,8 @@
 #
 #	tclsh scripts/library.tcl ?-netlist magic|spice? ?-corner tt?
 #	?-cells all|{names}? ?-out DIR? ?-report FILE? ?-csv FILE?
-#	?-steps {run write report}? (also collect: the results of a run
+#	?-steps {run write report}? (also tools: OpenSTA and Yosys on the
+#	written Liberty, alu16 mapped; collect: the results of a run
 #	stopped early, from its saved cells, -wall its wall time; bench: the cost section of
 #	-bench FILE, measured after a run) ?-jobs N?
 #	(also run by `./run library`)
@@ -53,11 +54,27 @@ if {"write" in [dict get $o steps]} {
     set lib [docap::library::write $k [dict get $saved results] $dir]
     docap::util::progress "wrote $lib"
 }
+if {"tools" in [dict get $o steps]} {
+    # OpenSTA and Yosys read the whole Liberty; Yosys maps alu16 with it alone
+    set lib [file join $dir [docap::liberty::libname $k spice].lib]
+    set T {}
+    if {[catch {docap::sta::check_liberty $lib} err]} { lappend T "- OpenSTA: FAILED: $err" } else { lappend T "- OpenSTA `read_liberty` of the whole file: no error, no warning (docap::sta::check_liberty)." }
+    if {[catch {docap::sta::yosys_map $lib [file join $docap::home tests cases alu16.v] alu16} n]} {
+        lappend T "- Yosys: FAILED: $n"
+    } else {
+        set f [open [file join $docap::home out yosys [file rootname [file tail $lib]]_alu16.v]]; set v [read $f]; close $f
+        set kinds [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $v]]
+        lappend T "- Yosys maps tests/cases/alu16.v (16-bit add, subtract, compare, bitwise, result mux) with this Liberty alone: $n cells of [llength $kinds] kinds, no warning, no unmapped gate (docap::sta::yosys_map)."
+    }
+    docap::util::write_atomic [file join $dir tools.md] "## OpenSTA and Yosys\n\n[join $T \n]\n"
+    docap::util::progress [join $T \n]
+}
 if {"report" in [dict get $o steps]} {
     set rep [expr {[dict get $o report] ne "" ? [dict get $o report] : [file join $dir library.md]}]
     set csv [expr {[dict get $o csv] ne "" ? [dict get $o csv] : [file join $dir library.csv]}]
     set notes ""
-    if {[file exists [dict get $o notes]]} { set f [open [dict get $o notes]]; set notes [read $f]; close $f }
+    if {[file exists [file join $dir tools.md]]} { set f [open [file join $dir tools.md]]; append notes [read $f]\n; close $f }
+    if {[file exists [dict get $o notes]]} { set f [open [dict get $o notes]]; append notes [read $f]; close $f }
     docap::library::report $k $saved $dir $rep $csv $notes
     docap::util::progress "wrote $rep and $csv"
 }
