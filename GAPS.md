@@ -46,3 +46,5 @@ figure is now met fails. No release is cut while the list holds a row
 | hdll/ss_n40C_1v44/magic/written | as hdll/ss_n40C_1v44/spice/written, Magic netlists from the GDS | not written: the same ngspice failure at 6.26e-09 s | `tclsh scripts/hdll.tcl` (reports/hdll.md, Not written) | as hdll/ss_n40C_1v44/spice/written |
 | hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.8 % (mean signed +43 %; ebufn_2 three_state_disable 367-391 %, as for hd; ebufn_2 A->Z cell_fall 29.8 %, a2bb2o_1 and buf_1 cells 17-28 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
 | hdll/ff_100C_1v95/magic/slew | as hdll/ff_100C_1v95/magic/delay, transitions | 10.9 % (mean signed +9.8 %; rise transitions of ebufn_2 A, buf_1 A, nand2_1 B 26-29 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | as hdll/ff_100C_1v95/magic/delay |
+| power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |
+| power/window | the energy window within 2 % of a long window on the CI sample (nand2_1, ebufn_2, slews and loads 0 and 6 of the grid), combinational arcs and input pins, relative to the event's energy as OpenSTA books it | combinational -2.39 % (nand2_1 B->Y rise_power at slew 0.01 ns, load 0.0005 pF); input pins -1.41 % (ebufn_2 A when TE_B rise) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window/mission: after the output has settled to 0.2 % the cell's internal (stack) node still moves charge through the supply; sub-fJ at the smallest load |

@@ -246,6 +246,16 @@ OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
   the kit's disable delays do not depend on the load and go negative at large
   slews, so they are not a move of the output under a pull; ours are (100 kΩ,
   10 % move). The convention differs; the number is ours and is kept.
+- **Power** (`tclsh scripts/power.tcl`, `reports/power.md`): output
+  internal power against the kit 27.1 % median (plain) and 30.4 % (Magic),
+  input pins 21.5 % and 10.0 %: not met (GAPS.md). The kit moves an input's
+  own energy out of the output tables; with that moved out of ours (not
+  written, reported) Magic gives 9.5 %. Leakage per cell 0.62-2.4 x the
+  kit's. The five-cell path at 100 MHz: OpenSTA's `report_power` under our
+  Liberty within 5.9 % of ngspice in total, leakage within 0.01 %; per
+  instance up to 24 % (GAPS.md: ebufn_2's output capacitance added to the
+  load by OpenSTA, xnor2_1's `when` groups averaged). max_capacitance from
+  our tables, confirmed by fresh runs within 1.3 %.
 - **Against our own transistor-level runs** (`reports/validation.md`):
   - a five-cell path (clkinv_8, xnor2_1, mux2i_1 S, nor3_4, ebufn_2) simulated
     as one netlist against OpenSTA under our Liberty: worst 4.89 % on the path
@@ -283,4 +293,8 @@ failure. `.ci/run` runs it with an empty cache, so every ngspice run is fresh
 covering negative, positive, non-unate and three-state arcs, plus the path's
 five cells). Measured from a fresh clone on this machine restricted to 2
 cores (`taskset -c 0,1 bash .ci/run`): 4 min 59 s to 5 min 47 s in three runs, 155 passed, 0 failed each.
-What each check covers: `reports/validation.md`.
+What each check covers: `reports/validation.md`. `tests/power.test` checks
+the power view and the limits on the sample of `liberty.test` (shared decks):
+120 s with an empty cache after `liberty.test` (DOCAP_JOBS=2, on a loaded
+machine), with a planted fault (the load's energy not subtracted: median
+92 % against the kit, caught above 25 %).
