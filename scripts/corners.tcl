@@ -40,14 +40,18 @@ proc fx {x} { if {$x eq ""} { return - }; return [format %.3f $x] }
 # 1. characterise and write, one pool per netlist
 set t0 [clock seconds]
 set libs [dict create]
+set failed [dict create]
 set times [dict create]
 foreach nl [dict get $o netlists] {
     set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl -jobs [dict get $o jobs]]
     set names [docap::corners::resolve $k [dict get $o corners]]
-    docap::cells [dict get $o cells]
+    set full [docap::cells [dict get $o cells]]
     set t1 [clock milliseconds]
     set cpu0 [dict get $docap::ngspice::usage cpu]
-    dict set libs $nl [docap::write_liberty -corners $names -out [file join [dict get $o out] $nl]]
+    # a corner that fails is reported and left out; the others go on
+    dict set libs $nl [docap::corners::write [dict filter $k key pdk lib netlist pdk_root] $names \
+        $full [file join [dict get $o out] $nl] kit 1]
+    dict for {c e} [docap::corners::failures] { dict set failed $nl $c $e }
     dict set times $nl [list [expr {([clock milliseconds] - $t1) / 1000.0}] \
         [expr {[dict get $docap::ngspice::usage cpu] - $cpu0}]]
 }
@@ -163,6 +167,12 @@ dict for {nl tc} $times {
     lappend L "- $nl netlists: [llength [dict keys [dict get $libs $nl]]] corners characterised in one pool, [format %.0f [lindex $tc 0]] s wall, [format %.0f [lindex $tc 1]] s ngspice CPU."
 }
 lappend L "- Every library read by OpenSTA with no warning and mapped by Yosys (tests/cases/adder4.v): [dict size [dict merge {*}[dict values $readers]]] corners × [dict size $readers] netlists." ""
+if {[dict size $failed]} {
+    lappend L "" "**Corners not written** (characterisation failed; reported, not gated):" ""
+    dict for {nl byc} $failed {
+        dict for {c e} $byc { lappend L "- $c, $nl netlists: [string map {\n { }} [string range $e 0 400]]" }
+    }
+}
 lappend L "## Against each corner's own shipped tables" "" \
     "Median and 90th percentile of |error| (%), (ours - kit) / kit; gate on every median: 25 % plain, 10 % Magic." ""
 lappend L "| corner | netlist | cap median | cap p90 | delay median | delay p90 | slew median | slew p90 | gate |" \
@@ -246,6 +256,9 @@ lappend L "## Gated figures (tied to GAPS.md)" "" "| id | met | judged | median 
 foreach j $judged { lappend L "| [join $j { | }] |" }
 docap::util::write_atomic $report "[join $L \n]\n"
 puts "corners: [llength [concat {*}[lmap d [dict values $libs] {dict values $d}]]] libraries written, report $report, $wall s"
+dict for {nl byc} $failed {
+    dict for {c e} $byc { lappend unlisted "corner $c ($nl) not written: [string range $e 0 300]" }
+}
 if {[llength $unlisted]} {
     puts stderr [join $unlisted \n]
     if {[dict get $o gate]} { exit 1 }

@@ -17,11 +17,13 @@
 #	corner reads another's.
 
 namespace eval ::docap::corners {
-    namespace export resolve kits characterise write ledger derate tempdep sta
+    namespace export resolve kits characterise write ledger failures derate tempdep sta
     # corners without a shipped Liberty that "all" adds (tt at 1.80 V)
     variable extra {tt_n40C_1v80 tt_125C_1v80}
     # corner -> list of {sha256-of-deck-text log-path} that corner read
     variable ledger [dict create]
+    # corner -> error message of the corners the last run could not do
+    variable failures [dict create]
     variable serial 0
 }
 
@@ -99,16 +101,21 @@ proc ::docap::corners::kits {base names} {
 #	grid	kit or dense (docap::characterise::cells)
 #
 # Results:
-#	dict corner -> characterisation (docap::characterise::cells). The
-#	ledger (docap::corners::ledger) holds each corner's decks.
+#	dict corner -> characterisation (docap::characterise::cells) of
+#	every corner that finished. A corner whose characterisation fails
+#	(a failed run or measure) ends there and the others go on: its
+#	error is in docap::corners::failures. The ledger
+#	(docap::corners::ledger) holds each corner's decks.
 
 proc ::docap::corners::characterise {kits cells {grid kit}} {
     variable ledger
+    variable failures
     variable serial
     if {[info commands ::docap::ngspice::CornersPool] ne ""} {
         return -code error "docap::corners::characterise: already running (not reentrant)"
     }
     set ledger [dict create]
+    set failures [dict create]
     set res [dict create]
     set pending [dict create]
     set live {}
@@ -162,7 +169,10 @@ proc ::docap::corners::characterise {kits cells {grid kit}} {
 #	The body of one corner's coroutine.
 
 proc ::docap::corners::Job {kit cells grid} {
-    return [list done [::docap::characterise::cells $kit $cells $grid]]
+    if {[catch {::docap::characterise::cells $kit $cells $grid} r]} {
+        return [list failed $r]
+    }
+    return [list done $r]
 }
 
 # docap::corners::Interposed --
@@ -188,6 +198,11 @@ proc ::docap::corners::Step {co corner y pendingVar resVar} {
     switch -- [lindex $y 0] {
         run { dict set pending $co [list $corner [lindex $y 1] [lindex $y 2]] }
         done { dict set res $corner [lindex $y 1] }
+        failed {
+            variable failures
+            dict set failures $corner [lindex $y 1]
+            ::docap::util::progress "corner $corner failed: [lindex $y 1]"
+        }
         default { return -code error "docap::corners: corner $corner gave \"[string range $y 0 80]\"" }
     }
 }
@@ -204,6 +219,18 @@ proc ::docap::corners::ledger {} {
     return $ledger
 }
 
+# docap::corners::failures --
+#
+#	The corners the last multi-corner run could not characterise.
+#
+# Results:
+#	dict corner -> error message.
+
+proc ::docap::corners::failures {} {
+    variable failures
+    return $failures
+}
+
 # docap::corners::write --
 #
 #	Characterise cells at several corners (one pool) and write one
@@ -215,12 +242,15 @@ proc ::docap::corners::ledger {} {
 #	cells	full cell names
 #	out	folder
 #	grid	kit or dense
+#	keepgoing	0: an error naming every corner that failed (after
+#		the others are written); 1: those corners are left out of
+#		the result (docap::corners::failures says why)
 #
 # Results:
 #	dict corner -> path written. Each corner's result is also kept
 #	where docap::characterise keeps it (docap::results).
 
-proc ::docap::corners::write {base names cells out {grid kit}} {
+proc ::docap::corners::write {base names cells out {grid kit} {keepgoing 0}} {
     set kits [kits $base $names]
     set todo [dict create]
     dict for {c k} $kits {
@@ -233,11 +263,17 @@ proc ::docap::corners::write {base names cells out {grid kit}} {
     }
     set paths [dict create]
     dict for {c k} $kits {
+        if {[dict exists [failures] $c]} continue
         set data [dict get $::docap::results [list [dict get $k netlist] [dict get $k opcond] $cells $grid]]
         set path [file join $out [::docap::liberty::libname $k spice].lib]
         ::docap::liberty::write $k spice $data $path
         ::docap::util::progress "wrote $path"
         dict set paths $c $path
+    }
+    if {!$keepgoing && [dict size [failures]]} {
+        set msg {}
+        dict for {c e} [failures] { lappend msg "$c: $e" }
+        return -code error "docap: [dict size [failures]] of [llength $names] corners failed (the others are written to $out):\n[join $msg \n]"
     }
     return $paths
 }
