@@ -235,4 +235,9 @@ test engine-5.0 {GAPS.md: a miss without a row and a met figure with a row are e
     set r
 } -result {listed met 1 1 1 1 1 1}
 
+test engine-6.0 {a note from ngspice's stderr inside an echoed line does not split its values; a short line is still an error} -body {
+    set r [dict create deck /x/deck.sp text "DOCAP p0 Note: Starting dynamic gmin stepping\nWarning: gmin step\n 1.5e-12 2.5e-12\nDOCAP p1 3e-12\n"]
+    list [dict get [docap::ngspice::values $r {p0} 2] p0] [catch {docap::ngspice::values $r {p1} 2} e] [string match {*measure p1 of point p1 failed*} $e]
+} -result {{1.5e-12 2.5e-12} 1 1}
+
 cleanupTests

@@ -408,7 +408,11 @@ proc ::docap::ngspice::Segment {text key} {
 
 proc ::docap::ngspice::values {r keys {count 0}} {
     set d [dict create]
-    foreach {- k v} [regexp -all -inline -line {^DOCAP (\S+)(.*)$} [dict get $r text]] {
+    # ngspice's notes and warnings go to stderr, which shares the log and
+    # can land inside an echoed line ("DOCAP l26 Note: Starting dynamic
+    # gmin stepping", the values on a later line): take them out first
+    set text [regsub -all {(?:Note|Warning): [^\n]*\n} [dict get $r text] {}]
+    foreach {- k v} [regexp -all -inline -line {^DOCAP (\S+)(.*)$} $text] {
         dict set d $k [string trim $v]
     }
     foreach k $keys {
