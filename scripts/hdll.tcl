@@ -122,6 +122,28 @@ proc pairs {libs corner nl arcs cells} {
     return $out
 }
 
+# what hdll buys and costs, in a few lines: the first corner written on
+# both libraries, Magic netlists if written
+proc Glance {libs paths corners netlists arcs cells} {
+    foreach c $corners {
+        foreach nl [lsort $netlists] {
+            if {![dict exists $libs sky130_fd_sc_hd $c $nl] || ![dict exists $libs sky130_fd_sc_hdll $c $nl]} continue
+            set ps [pairs $libs $c $nl $arcs $cells]
+            set area [lmap p $ps {expr {[lindex $p 4] / [lindex $p 3]}}]
+            set co {}; set ck {}
+            foreach p $ps {
+                lassign [dict get [lindex $p 5] cap] a0 a1; lassign [dict get [lindex $p 6] cap] b0 b1
+                lappend co [expr {$b0 / $a0}]; lappend ck [expr {$b1 / $a1}]
+            }
+            set f {xs {format "%.2f-%.2f" [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]}}
+            set pr ""
+            foreach r $paths { if {[lindex $r 0] eq $c && [lindex $r 1] eq $nl} { set pr [lindex $r end] } }
+            return "## At a glance\n\nAt $c, [expr {$nl eq "magic" ? "Magic" : "plain"}] netlists, the [llength $ps] twins: hdll cells take [apply $f $area] x the area of their hd twins (LEF); their input pins [apply $f $co] x the capacitance by our runs, [apply $f $ck] x by the kits' tables; the five-cell path (same input slew and load, OpenSTA under our Liberty) is [expr {$pr eq "" ? "not timed" : "$pr x as slow"}] under hdll. The delay and transition ratios below are taken at each library's own grid points (hdll's largest load is smaller than hd's on most arcs), ours against the kits' at the same points.\n\n"
+        }
+    }
+    return ""
+}
+
 set k [docap::kit -lib sky130_fd_sc_hdll -corner [lindex [dict get $o corners] 0]]
 set units [list [regsub {^1(?=[a-z])} [dict get $k time_unit] ""] [lindex [dict get $k cap_unit] 1]]
 set md "# sky130_fd_sc_hdll beside its hd twins\n\n"
@@ -144,6 +166,7 @@ instances), nf=1, no sa/sb/sd (as the hd plain netlists and Magic's extraction),
 (`lib/docap/cdl.tcl`). Magic: the cell read from the GDS, its labels made ports, extracted with
 hd's settings and checked against the CDL (ports, devices).
 
+[Glance $libs $paths [dict get $o corners] [dict get $o netlists] $arcs $cells]
 ## Mission cells without a twin
 
 "
