@@ -231,6 +231,7 @@ proc ::docap::library::run {kit cells args} {
     dict for {c r} $res {
         if {[dict get $r class] ni {combinational sequential}} { dict incr progress done }
     }
+    dict set progress done0 [dict get $progress done]
     set ::docap::ngspice::onprogress ::docap::library::Progress
     try {
         foreach {kind list} [list combinational $comb sequential $seq] {
@@ -361,7 +362,9 @@ proc ::docap::library::Line {} {
     variable progress
     set el [expr {([clock milliseconds] - [dict get $progress t0]) / 1000.0}]
     set d [dict get $progress done]; set n [dict get $progress total]
-    set eta [expr {$d > 0 ? $el / $d * ($n - $d) : 0}]
+    # the remaining time from the cells that needed transients so far
+    set d0 [expr {[dict exists $progress done0] ? [dict get $progress done0] : 0}]
+    set eta [expr {$d > $d0 ? $el / ($d - $d0) * ($n - $d) : 0}]
     return [format "library: %d/%d cells, %d ngspice runs, %d transients, %s elapsed, ~%s left (%s)" \
         $d $n [dict get $progress runs] [dict get $progress trans] [Hms $el] [Hms $eta] [dict get $progress cell]]
 }
