@@ -194,6 +194,8 @@ proc ::docap::library::run {kit cells args} {
     variable batch
     variable progress
     set o [::docap::util::parseargs docap::library::run {only all save ""} $args]
+    variable savedir [dict get $o save]
+    variable savekit $kit
     set t0 [clock milliseconds]
     set progress [dict create]
     Prefetch $kit $cells
@@ -336,6 +338,13 @@ proc ::docap::library::Refuse {resVar c err} {
     dict set res $c class refused
     dict set res $c reason "characterisation failed: $msg"
     dict unset res $c data
+    # saved as a characterised cell is: a run stopped later keeps it
+    variable savedir
+    variable savekit
+    if {[info exists savedir] && $savedir ne ""} {
+        file mkdir $savedir
+        ::docap::util::write_atomic [file join $savedir [Short $savekit $c].dict] [dict get $res $c]\n
+    }
     if {[dict exists $progress done]} { dict incr progress done }
 }
 
