@@ -416,8 +416,8 @@ proc ::docap::library::drive {kit path} {
                         set kg [::docap::compare::RefTable [dict get $kpins $pn] $key $tab]
                         if {$og eq "" || $kg eq "" || ![::docap::compare::SameGrid $og $kg]} continue
                         set loads [::docap::liberty::numbers [::docap::liberty::attr $og index_2]]
-                        set o [Line $loads [lindex [::docap::compare::Rows $og] 3]]
-                        set k [Line $loads [lindex [::docap::compare::Rows $kg] 3]]
+                        set o [Fit $loads [lindex [::docap::compare::Rows $og] 3]]
+                        set k [Fit $loads [lindex [::docap::compare::Rows $kg] 3]]
                         if {$o eq "" || $k eq ""} continue
                         dict lappend out $cn [dict create arc [::docap::compare::ArcName $cn $pn $key] table $tab \
                             ratio [expr {[lindex $o 0] / [lindex $k 0]}] ours $o kit $k]
@@ -429,12 +429,12 @@ proc ::docap::library::drive {kit path} {
     return $out
 }
 
-# docap::library::Line --
+# docap::library::Fit --
 #
 #	{slope x0} of a least-squares line over the four largest loads of a
 #	table row, x0 = -intercept/slope; "" for a row too short.
 
-proc ::docap::library::Line {xs ys} {
+proc ::docap::library::Fit {xs ys} {
     if {[llength $xs] < 4 || [llength $ys] != [llength $xs]} { return "" }
     set xs [lrange $xs end-3 end]; set ys [lrange $ys end-3 end]
     set n 4; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
