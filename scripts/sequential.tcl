@@ -35,6 +35,20 @@ line "# Sequential cells (issue 15)" "" \
     "Liberty is read for its grids, thresholds, driver waveform and constraint criterion" \
     "(violation_delay_degrade_pct), and as the reference of the comparison." \
     "" "Reproduce: `DOCAP_JOBS=2 tclsh scripts/sequential.tcl -netlist [dict get $k netlist]`" \
+    "" "## Method" "" \
+    "- Function: one transient deck per cell toggles one input per 1.5 ns step, each vector reached by" \
+    "  each pin from both output states, outputs sampled at the end of every step (docap::seq::infer)." \
+    "- Arcs on the kit's grids: clock-to-output, latch data-to-output and clear/preset on its 7x7" \
+    "  grids (related slew x load), constraints on its 3x3 grids (related slew x constrained slew)," \
+    "  min_pulse_width over the related slew. A point first loads a known state with fast edges." \
+    "- Constraint: the smallest skew at which the output still ends right within the kit's" \
+    "  violation_delay_degrade_pct ([dict get [dict get $data [lindex $seqc 0]] seq pct] %) of clock-to-output push-out against a run at the" \
+    "  pass end of the bracket, or (where the output must hold: removal, a latch's hold) with no" \
+    "  glitch above 10 % of Vdd; bisection to 0.5 ps inside one ngspice process (about 15" \
+    "  transients a value), at the smallest load of the output's grid." \
+    "- min_pulse_width: the pulse is never narrower than its own two full ramps (the kit's driver" \
+    "  waveform); where that pulse passes, it is the value (as the kit's own 0.8333 ns at 0.5 ns)," \
+    "  so only the smallest slew's value is a measured limit." \
     "" "## Function from the transient walk" "" \
     "| cell | kind | clock | next_state / data_in | clear | preset | both | outputs |" "|---|---|---|---|---|---|---|---|"
 foreach c $seqc {

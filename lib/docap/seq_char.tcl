@@ -165,9 +165,11 @@ proc ::docap::seq::char::Load {sv f q t} {
     set a [Choose [concat $others IQ] [list apply {{e q a} {expr {[Eval $e $a] == $q && [dict get $a IQ] != $q}} ::docap::seq::char} $expr $q] "that loads $q"]
     foreach p $others { Set s $p $t [dict get $a $p] }
     set on [dict get $f on]
-    Set s $clk [expr {$t + 0.1e-9}] $on
-    Set s $clk [expr {$t + 0.45e-9}] [expr {1 - $on}]
-    return [expr {$t + 0.65e-9}]
+    # the data 0.5 ns before the clock: twice the largest setup of the
+    # kit's tables at fast edges (edfxtp_1, sdfxtp_1: 0.24-0.26 ns)
+    Set s $clk [expr {$t + 0.5e-9}] $on
+    Set s $clk [expr {$t + 0.85e-9}] [expr {1 - $on}]
+    return [expr {$t + 1.05e-9}]
 }
 
 # docap::seq::char::Prepare --
@@ -327,7 +329,7 @@ proc ::docap::seq::char::Points {kit cell f} {
                                 set t [Load sc $f $q0 0.2e-9]
                                 set a [Vec $f "\[{*}\$ev {}\] == $q1 && \[dict get \$a IQ\] == $q0" "that loads $q1"]
                                 foreach p [dict get $f others] { Set sc $p $t [dict get $a $p] }
-                                set tc [expr {$t + 0.3e-9 + $wait + $dur}]
+                                set tc [expr {$t + 0.5e-9 + $wait + $dur}]
                                 Set sc $clk $tc $on $s
                             }
                         }

@@ -184,7 +184,7 @@ proc ::docap::seq::char::Pulse {kit f p lvl sl x} {
         if {$lvl == $on} {
             # the active (open) pulse: data ready, the pulse captures
             foreach o [dict get $f others] { Set s $o $t [dict get $a $o] }
-            set t1 [expr {$t + 0.3e-9 + $dur}]
+            set t1 [expr {$t + 0.5e-9 + $dur}]
             set tref [list $t1 0]
         } else {
             # the inactive pulse of a flip-flop: the master must take the
