@@ -267,12 +267,25 @@ proc ::docap::measure::Deck {kit nl points title} {
                         # the opposite rail: delay to a 10 % move of the
                         # output (Liberty's convention for disable), slew
                         # not defined (the pull sets it): the table holds
-                        # the time from the 10 % to the 20 % move
+                        # the time from the 10 % to the 20 % move. A weak
+                        # driver that the pull holds short of the 10 %
+                        # point (einvn_0 enabled high: 1.56 V, under the
+                        # 90 % point 1.62 V, measured) never crosses it:
+                        # its moves are counted from the level it is
+                        # driven to before the edge (dcp_z0). An output
+                        # driven past the 10 % point keeps the rail-based
+                        # points, as before.
                         set oe2 [expr {$oe eq "1_to_z" ? "fall" : "rise"}]
-                        set v10 [expr {$oe eq "1_to_z" ? 0.9*$vdd : 0.1*$vdd}]
-                        set v20 [expr {$oe eq "1_to_z" ? 0.8*$vdd : 0.2*$vdd}]
-                        lappend meas "meas tran dcp_d trig v($pin) val=$vin $cin targ v($out) val=$v10 ${oe2}=LAST"
-                        lappend meas "meas tran dcp_s trig v($out) val=$v10 ${oe2}=LAST targ v($out) val=$v20 ${oe2}=LAST"
+                        set sg [expr {$oe eq "1_to_z" ? "-" : "+"}]
+                        set r10 [expr {$oe eq "1_to_z" ? 0.9*$vdd : 0.1*$vdd}]
+                        set past [expr {$oe eq "1_to_z" ? "dcp_z0 gt $r10" : "dcp_z0 lt $r10"}]
+                        lappend meas "meas tran dcp_z0 find v($out) at=$t0" "let dcp_past = $past"
+                        foreach {v f} {dcp_v10 0.1 dcp_v20 0.2} {
+                            set r [expr {$oe eq "1_to_z" ? (1.0-$f)*$vdd : $f*$vdd}]
+                            lappend meas "let $v = dcp_past * $r + (1 - dcp_past) * (dcp_z0 $sg [expr {$f*$vdd}])"
+                        }
+                        lappend meas "meas tran dcp_d trig v($pin) val=$vin $cin targ v($out) val=\$&dcp_v10 ${oe2}=LAST"
+                        lappend meas "meas tran dcp_s trig v($out) val=\$&dcp_v10 ${oe2}=LAST targ v($out) val=\$&dcp_v20 ${oe2}=LAST"
                         set names {dcp_d dcp_s}
                     }
                     default { return -code error "docap: unknown output edge \"$oe\"" }
@@ -291,14 +304,14 @@ proc ::docap::measure::Deck {kit nl points title} {
                         lappend meas "meas tran dcp_tx when v($out)=[expr {0.5*$vdd}] rise=LAST" \
                             "meas tran dcp_ez integ dcp_pz from=\$&dcp_tx"
                     } else {
-                        lappend meas "meas tran dcp_tx when v($out)=[expr {0.9*$vdd}] fall=LAST" \
+                        lappend meas "meas tran dcp_tx when v($out)=\$&dcp_v10 fall=LAST" \
                             "meas tran dcp_ez integ dcp_pz from=0 to=\$&dcp_tx"
                     }
                     lappend names dcp_ez
                 }
             }
         }
-        set stop {}
+        set stop {}; set pre {}
         if {[dict get $pt what] eq "delay" || $out ne ""} {
             # stop once the output is past the last threshold measured: 95 %
             # of its swing (10 % past the 10 %-move point for disable),
@@ -315,8 +328,19 @@ proc ::docap::measure::Deck {kit nl points title} {
             switch -glob -- [dict get $pt oedge] {
                 rise - z_to_1 { set sw "v($out) > [expr {$f*$vdd}]" }
                 fall - z_to_0 { set sw "v($out) < [expr {(1.0-$f)*$vdd}]" }
-                1_to_z { set sw "v($out) < [expr {0.7*$vdd}]" }
-                0_to_z { set sw "v($out) > [expr {0.3*$vdd}]" }
+                1_to_z - 0_to_z {
+                    # 10 % past the 10 %-move point: from the rail, or
+                    # from the driven level (an operating point before
+                    # the run) where a weak driver sits short of the rail
+                    # (see the disable measure above)
+                    set up [expr {[dict get $pt oedge] eq "1_to_z"}]
+                    set r10 [expr {$up ? 0.9*$vdd : 0.1*$vdd}]
+                    set r30 [expr {$up ? 0.7*$vdd : 0.3*$vdd}]
+                    set pre [list "op" "let dcp_sp = v($out) [expr {$up ? "gt" : "lt"}] $r10" \
+                        "let dcp_sv = dcp_sp * $r30 + (1 - dcp_sp) * (v($out) [expr {$up ? "-" : "+"}] [expr {0.3*$vdd}])" \
+                        "set dcp_svs = \"\$&dcp_sv\"" "setplot const" "destroy all"]
+                    set sw "v($out) [expr {$up ? "<" : ">"}] \$dcp_svs"
+                }
             }
             set iw [expr {$dir eq "rise" ? "v($pin) > [expr {$fi*$vdd}]" : "v($pin) < [expr {(1.0-$fi)*$vdd}]"}]
             # every other driven output within `settle` of its final rail
@@ -334,7 +358,7 @@ proc ::docap::measure::Deck {kit nl points title} {
             if {[dict get $pt what] eq "delay" && [dict get $pt oedge] ni {rise fall}} {
                 set stop [list "stop when $sw when $iw when time > [expr {$tend + $zsettle}]"]
             }
-            if {$window eq "long"} { set stop {} }
+            if {$window eq "long"} { set stop {}; set pre {} }
         }
         set init {}
         # a sentinel no measure can give: a failed measure leaves it
@@ -342,7 +366,7 @@ proc ::docap::measure::Deck {kit nl points title} {
         set cond [join [lmap n $names {expr {"$n < -1e29"}}] " or "]
         lappend body "* point $id" \
             "let dcp_tstop = $tstop" "let dcp_tmax = $tmax" "let dcp_tries = 0" {*}$init \
-            "delete all" {*}$stop \
+            {*}$pre "delete all" {*}$stop \
             "while ($cond) and (dcp_tries < $retries)" \
             "let dcp_tlast = dcp_tstop" \
             "tran \$&dcp_tmax \$&dcp_tstop 0 \$&dcp_tmax" \
