@@ -10,7 +10,8 @@
 #	tclsh scripts/library.tcl ?-netlist magic|spice? ?-corner tt?
 #	?-cells all|{names}? ?-out DIR? ?-report FILE? ?-csv FILE?
 #	?-steps {run write report}? (also tools: OpenSTA and Yosys on the
-#	written Liberty, alu16 mapped; collect: the results of a run
+#	written Liberty, alu16 mapped; gate: the figures tied to GAPS.md;
+#	collect: the results of a run
 #	stopped early, from its saved cells, -wall its wall time; bench: the cost section of
 #	-bench FILE, measured after a run) ?-jobs N?
 #	(also run by `./run library`)
@@ -81,4 +82,42 @@ if {"report" in [dict get $o steps]} {
 if {"bench" in [dict get $o steps]} {
     docap::library::bench $k $saved $cells [dict get $o bench]
     docap::util::progress "wrote the library section of [dict get $o bench]"
+}
+if {"gate" in [dict get $o steps]} {
+    # the figures tied to GAPS.md: each refused capability (one row with
+    # its cells), the cells not reached, and the 10 % Magic median (25 %
+    # plain) per cell for the three-state cells and the drives of 8 and
+    # above (issue 17)
+    set rep [expr {[dict get $o report] ne "" ? [dict get $o report] : [file join $dir library.md]}]
+    set csvp [expr {[dict get $o csv] ne "" ? [dict get $o csv] : [file join $dir library.csv]}]
+    set f [open $resfile]; set saved [read $f]; close $f
+    set res [dict get $saved results]
+    set net [dict get $o netlist]
+    set bound [expr {$net eq "magic" ? 0.10 : 0.25}]
+    set errs {}
+    set by [dict create]; set unf {}
+    dict for {c r} $res {
+        set short [regsub "^[dict get $k lib]__" $c ""]
+        if {[dict exists $r unfinished]} { lappend unf $short; continue }
+        if {[dict get $r class] eq "refused"} { dict lappend by [docap::library::capability [dict get $r reason]] $short }
+    }
+    dict for {cap cs} $by {
+        if {[catch {docap::gaps::judge library/refused/$cap 0 "[llength $cs] cells: [join $cs {, }]"} m]} { lappend errs $m } else { puts "library/refused/$cap: $m" }
+    }
+    if {[catch {docap::gaps::judge library/unfinished/$net [expr {![llength $unf]}] "[llength $unf] of [dict size $res] cells not characterised"} m]} { lappend errs $m } else { puts "library/unfinished/$net: $m" }
+    # per-cell medians from the CSV the report wrote
+    set f [open $csvp]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
+    foreach l $lines {
+        set v [split $l ,]
+        lassign $v cell fam class ch area arcs cap delay slew
+        if {!$ch} continue
+        if {$fam ne "tristate" && !([regexp {_(\d+)$} $cell -> d] && $d >= 8)} continue
+        set miss {}
+        foreach n {cap delay slew} x [list $cap $delay $slew] {
+            if {$x ne "" && $x > 100.0 * $bound} { lappend miss "$n $x %" }
+        }
+        set meas [expr {[llength $miss] ? [join $miss {, }] : "cap $cap %, delay $delay %, slew $slew %"}]
+        if {[catch {docap::gaps::judge library/$net/cell/$cell [expr {![llength $miss]}] $meas} m]} { lappend errs $m } else { puts "library/$net/cell/$cell: $m ($meas)" }
+    }
+    if {[llength $errs]} { puts stderr [join $errs \n]; exit 1 }
 }

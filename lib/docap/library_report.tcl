@@ -251,7 +251,7 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
         set v {}
         foreach k {cell family class characterised area arcs} { lappend v [dict get $row $k] }
         foreach k {cap delay slew} { lappend v [expr {[dict get $row $k] eq "" ? "" : [Pct [dict get $row $k]]}] }
-        lappend v [dict get $row worst] [expr {[dict get $row worstmed] eq "" ? "" : [Pct [dict get $row worstmed]]}] \
+        lappend v "\"[dict get $row worst]\"" [expr {[dict get $row worstmed] eq "" ? "" : [Pct [dict get $row worstmed]]}] \
             [expr {[dict get $row drise] eq "" ? "" : [format %.3f [dict get $row drise]]}] \
             [expr {[dict get $row dfall] eq "" ? "" : [format %.3f [dict get $row dfall]]}] \
             [expr {[dict get $row seconds] eq "" ? "" : [format %.1f [dict get $row seconds]]}] \
