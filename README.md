@@ -284,6 +284,60 @@ OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
   transients' own CPU / cores; 35× less CPU per point than a process per
   point; a warm rerun 1.7 s.
 
+## sky130_fd_sc_hdll beside its hd twins
+
+`docap::kit -lib sky130_fd_sc_hdll` finds the library inside the pdk's
+`libs.ref` or beside the pdk under `$PDK_ROOT` (`kit_hdll.tcl`) and says once
+which views it found and which are missing (`docap::kit::describe` names the
+paths). On this machine hdll ships a CDL (no SPICE), a GDS (no `mag/`), a
+merged LEF, Verilog and gzipped Liberty for three corners (tt_025C_1v80,
+ss_n40C_1v44, ff_100C_1v95), read through `zlib` by `liberty::readtext`.
+
+- **Plain netlist** (`cdl.tcl`): each CDL `M` device becomes an instance of
+  the kit's model subcircuit (`nfet_01v8` → `sky130_fd_pr__nfet_01v8` …) with
+  its W and L under `.option scale=1e-6`, one instance per unit of `m`,
+  `nf=1`; ad/as/pd/ps 0 and no sa/sb/sd, as in hd's plain netlists (kept,
+  sa/sb/sd move a curve: `tests/hdll.test` hdll-2.6). Written once in the
+  cache; a cell with a resistor or diode (conb_1, diode_2/4/6/8,
+  probe_p_8, probec_p_8) is refused, naming the element. The translated clkinvlp_2 gives hd clkinvlp_2's DC
+  transfer curve within 1e-7 V (181 points, the only inverter pair with the
+  same devices: every other hdll pfet is L 0.18 where hd's is 0.15).
+- **Magic** (`magic.tcl`): a cell without a `.mag` is read from the GDS
+  (read-only), its labels made ports (nand2_1's A is a text label only),
+  extracted with hd's settings and checked against the CDL (ports, devices).
+- **Driver waveform**: hdll's Liberty has none (`driver_model :
+  snps_predriver`); the input is the linear ramp of its own header (20–80 %,
+  `slew_derate_from_library` 0.75: rail to rail in 1.25 × the table slew;
+  built the same way from hd's header it is hd's shipped waveform,
+  hdll-1.4).
+- **Kit tables**: hdll writes only state-dependent timing groups and splits
+  three-state types by edge; `compare_when.tcl` matches our plain group with
+  the entry-wise worst of the kit's groups (ours is the worst over the
+  sensitising vectors), our `when` groups with the kit's same condition.
+
+`tclsh scripts/hdll.tcl` characterises the twins (a2bb2o_1 mux2i_1 ebufn_2
+nor3_4 xnor2_1 clkinv_8 nand2_1 buf_1; fa_1 and o311ai_2 have none) at the
+three corners on both netlists, reads each with OpenSTA and Yosys, gates it
+against the hdll kit as hd is gated, times the five-cell path under both
+libraries and writes `reports/hdll.md` (12 min with the ngspice results of
+an earlier run cached, pool 2; about an hour from an empty cache on this
+shared machine).
+
+| hdll against its kit (median abs error) | capacitance | delay | transition | gate |
+|---|---:|---:|---:|---|
+| tt_025C_1v80, plain (CDL) | 19.1 % | 14.5 % | 14.2 % | 25 %: met |
+| tt_025C_1v80, Magic (GDS) | 3.4 % | 8.1 % | 5.7 % | 10 %: met |
+| ff_100C_1v95, plain | 15.5 % | 9.6 % | 12.3 % | 25 %: met |
+| ff_100C_1v95, Magic | 4.1 % | 16.8 % | 10.9 % | 10 %: delay and transition missed (GAPS.md) |
+| ss_n40C_1v44, both | — | — | — | not written: ngspice fails at the 5 ns ramp's end (GAPS.md) |
+
+At tt on Magic netlists the hdll twins take 1.08–1.33 × the area of the hd
+cells, their pins 1.01–1.08 × the capacitance (the kits: 1.01–1.02 ×), and
+the five-cell path is 1.164 × as slow (1.147–1.169 × over tt/ff and both
+netlists). `tests/hdll.test` (CI) characterises nand2_1 and xnor2_1 from the
+CDL and from the GDS with fresh runs and gates them (160 s from an empty
+cache, pool 2, on the loaded machine).
+
 ## Tests and CI
 
 `./run test` runs `tests/all.tcl`: every `tests/*.test` in its own
