@@ -1,8 +1,9 @@
 # library_rc.tcl --
 #
 #	What the Magic netlist's missing wiring resistance does to a cell:
-#	the cell extracted by Magic with resistance (templates/
-#	magic_extract_rc.tcl, extresist) against docap's C-only extraction,
+#	the cell extracted by Magic with resistance (docap's own script,
+#	templates/magic_extract.tcl, with extresist) against its C-only
+#	extraction,
 #	one arc's four tables at one input slew of the kit's grid and its
 #	four largest loads, beside the kit's values (the reference only).
 #	The whole-library report's explanation of the large-drive misses
@@ -32,8 +33,11 @@ if {$arc eq ""} { return -code error "library_rc: no arc [dict get $o from] -> [
 # the RC extraction, in a work folder under the cache
 set mag [file join [dict get $k mag_dir] $cell.mag]
 set raw $cell.rc.spice
-set text [string map [list "{{LOAD}}" [docap::magic::LoadLines $mag $cell] "{{CELL}}" $cell "{{OUT}}" $raw] \
-    [docap::deck::fill_file magic_extract_rc.tcl {}]]
+# docap's own extraction script (templates/magic_extract.tcl) with
+# resistance: Magic's extresist between the extraction and ext2spice
+set text [string map [list "extract no resistance" "extract do resistance" \
+    "extract all" "extract all\n    ext2sim labels on\n    ext2sim\n    extresist tolerance 10\n    extresist all" \
+    "ext2spice -o" "ext2spice extresist on\n    ext2spice -o"] [docap::magic::script $mag $cell $raw]]
 set f [open $mag rb]; set key [sha2::sha256 -hex "$text[read $f]"]; close $f
 set dir [file join [docap::ngspice::cachedir] library rc-$key]
 if {![file exists [file join $dir $raw]]} {
