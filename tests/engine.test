@@ -240,4 +240,17 @@ test engine-6.0 {a note from ngspice's stderr inside an echoed line does not spl
     list [dict get [docap::ngspice::values $r {p0} 2] p0] [catch {docap::ngspice::values $r {p1} 2} e] [string match {*measure p1 of point p1 failed*} $e]
 } -result {{1.5e-12 2.5e-12} 1 1}
 
+test engine-7.0 {a transient ngspice aborts (Timestep too small at the ramp's end, hdll ss_n40C_1v44 nand2_1, largest slew and load) is run again on another step and measured} -body {
+    fresh abort
+    set hk [docap::kit -lib sky130_fd_sc_hdll -corner ss_n40C_1v44]
+    set g [docap::kit::grid $hk sky130_fd_sc_hdll__nand2_1 Y A]
+    set r [docap::delay nand2_1 A Y -slew [lindex [dict get $g slews] end] -load [lindex [dict get $g loads] end] -print 0]
+    set v [dict get $r spice [lindex [dict keys [dict get $r spice]] 0]]
+    set logs [lmap f [glob -directory $docap::ngspice::cachedir */*/ngspice.log] {set x [open $f]; set t [read $x]; close $x; set t}]
+    kit_tt
+    docap::cells inv_1
+    list [expr {[dict get $v cell_fall] > 0}] [expr {[regexp -all {DOCAP_ABORTED} [join $logs]] > 0}] \
+        [expr {[regexp -all {Timestep too small} [join $logs]] > 0}]
+} -result {1 1 1}
+
 cleanupTests

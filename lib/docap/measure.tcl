@@ -363,6 +363,7 @@ proc ::docap::measure::Deck {kit nl points title} {
         set init {}
         # a sentinel no measure can give: a failed measure leaves it
         foreach n $names { lappend init "let $n = -1e30" }
+        set guard [Aborted $stop $names]
         set cond [join [lmap n $names {expr {"$n < -1e29"}}] " or "]
         lappend body "* point $id" \
             "let dcp_tstop = $tstop" "let dcp_tmax = $tmax" "let dcp_tries = 0" {*}$init \
@@ -370,7 +371,7 @@ proc ::docap::measure::Deck {kit nl points title} {
             "while ($cond) and (dcp_tries < $retries)" \
             "let dcp_tlast = dcp_tstop" \
             "tran \$&dcp_tmax \$&dcp_tstop 0 \$&dcp_tmax" \
-            {*}$meas \
+            {*}$meas {*}$guard \
             "let dcp_tstop = dcp_tstop * 4" "let dcp_tries = dcp_tries + 1" "end" \
             "echo \"DOCAP $id[join [lmap n $names {string cat " \$&" $n}] {}] \$&dcp_tlast\"" \
             "destroy all"
@@ -514,6 +515,46 @@ proc ::docap::measure::runpoints {kit points label} {
         }
     }
     return $out
+}
+
+# docap::measure::Aborted --
+#
+#	Control lines, after a point's measures, that find a run ngspice
+#	aborted ("Timestep too small"): it ended before tstop with its stop
+#	condition unmet. Such a run's measures are discarded (set back to the
+#	-1e30 sentinel) and the point runs again with a 10 % smaller maximum
+#	step, which moves the time points off the breakpoint where the
+#	solver gave up (measured: hdll ss_n40C_1v44, the 5 ns ramp's end at
+#	6.26 ns on the 2 ps step lattice). A point whose every try aborts
+#	fails as any failed measure does, with ngspice's message.
+#
+# Arguments:
+#	stop	the point's stop lines ("stop when A op B when ..."), or {}
+#	names	the point's measure names
+#
+# Results:
+#	A list of control lines.
+
+proc ::docap::measure::Aborted {stop names} {
+    set l [list "let dcp_n = length(time) - 1" "let dcp_tend = time\[dcp_n\]" "let dcp_ab = 0" \
+        "if dcp_tend < dcp_tlast * 0.999" "let dcp_ab = 1" "end"]
+    if {[llength $stop]} {
+        set conds {}
+        set k 0
+        foreach {- lhs op rhs} [regexp -all -inline {when\s+(\S+)\s+([<>])\s+(\S+)} [lindex $stop 0]] {
+            if {$lhs eq "time"} {
+                lappend conds "(dcp_tend $op $rhs)"
+            } else {
+                lappend l "let dcp_c$k = $lhs\[dcp_n\]"
+                lappend conds "(dcp_c$k $op $rhs)"
+                incr k
+            }
+        }
+        lappend l "if [join $conds { and }]" "let dcp_ab = 0" "end"
+    }
+    lappend l "if dcp_ab > 0" {*}[lmap n $names {string cat "let $n = -1e30"}] \
+        "let dcp_tmax = dcp_tmax * 0.9" "echo \"DOCAP_ABORTED run of this point cut short: tried again\"" "end"
+    return $l
 }
 
 # docap::measure::Plausible --

@@ -357,6 +357,15 @@ proc ::docap::ngspice::Cause {rc opts text dir} {
 #	(a netlist error, a failed analysis), else "".
 
 proc ::docap::ngspice::Fatal {text} {
+    # a deck that guards its transients (measure::Aborted) echoes
+    # DOCAP_ABORTED for each run ngspice cut short and runs that point
+    # again: when every abort was so caught, the abort is not fatal (a
+    # point that never ran through fails by its measures)
+    set aborts [regexp -all -line {simulation\(s\) aborted} $text]
+    set caught [regexp -all -line {^DOCAP_ABORTED } $text]
+    if {$aborts > 0 && $caught >= $aborts} {
+        set text [regsub -all -line {^.*(?:[Tt]imestep too small|doAnalyses: (?!pause requested)|simulation\(s\) aborted).*$} $text {}]
+    }
     foreach re {
         {(?n)^.*[Ee]rror on line.*$}
         {(?n)^.*Could not find.*$}
