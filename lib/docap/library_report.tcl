@@ -334,10 +334,11 @@ proc ::docap::library::bench {kit saved cells path} {
     set tran [expr {$cpu - $runs * $load}]
     set jobs [dict get $saved jobs]
     set wall [dict get $saved wall]
-    # warm rerun of the same cells: every deck from the cache
+    # warm rerun of the cells the run finished: every deck from the cache
+    set fin [lmap c $cells {expr {[dict exists $res $c unfinished] ? [continue] : $c}}]
     set l0 [::docap::ngspice::launches]
     set t0 [clock milliseconds]
-    run $kit $cells
+    run $kit $fin
     set warm [expr {([clock milliseconds] - $t0) / 1000.0}]
     set starts [expr {[::docap::ngspice::launches] - $l0}]
     set ncomb [llength [lmap {c r} $res {expr {[dict get $r class] in {combinational sequential} || [string match "characterisation failed*" [dict get $r reason]] ? $c : [continue]}}]]
@@ -360,7 +361,7 @@ proc ::docap::library::bench {kit saved cells path} {
         "| points per second of wall | [format %.1f [expr {$pts / max($wall, 1e-9)}]] |" \
         "| points per CPU second | [format %.1f [expr {$pts / max($cpu, 1e-9)}]] |" \
         "| CPU per characterised cell (mean) | [format %.1f $percell] s |" \
-        "| warm rerun of the same cells: wall, ngspice started | [format %.1f $warm] s, $starts |" ""
+        "| warm rerun of the [llength $fin] cells the run finished: wall, ngspice started | [format %.1f $warm] s, $starts |" ""
     set corner [expr {$percell * $ncomb}]
     lappend L "Projection (CPU per characterised cell x the $ncomb cells that need transients, the cells not yet run taken at the mean of those that were): one corner [format %.1f [expr {$corner / 3600.0}]] CPU-hours; 16 corners x 2 netlists [format %.0f [expr {32 * $corner / 3600.0}]] CPU-hours, [format %.1f [expr {32 * $corner / $cores / 3600.0}]] hours on this machine's $cores cores alone at a ratio of 1 (the plain netlist has no parasitic capacitors and costs less per point; taken equal here)." ""
     set old ""
