@@ -335,7 +335,9 @@ proc ::docap::library::bench {kit saved cells path} {
     set jobs [dict get $saved jobs]
     set wall [dict get $saved wall]
     # warm rerun of the cells the run finished: every deck from the cache
-    set fin [lmap c $cells {expr {[dict exists $res $c unfinished] ? [continue] : $c}}]
+    # (a failed run is never cached: the cells refused by a failure
+    # would start their failing decks again, so they are left out)
+    set fin [lmap c $cells {expr {[dict exists $res $c unfinished] || [string match "characterisation failed*" [dict get $res $c reason]] ? [continue] : $c}}]
     set l0 [::docap::ngspice::launches]
     set t0 [clock milliseconds]
     run $kit $fin
