@@ -297,7 +297,9 @@ proc ::docap::liberty::write {kit view data path} {
     set F ::docap::util::fmt
     set name [libname $kit $view]
     # the power view is measured by ngspice: the closed-form views have none
-    if {$view ne "spice"} { set data [::docap::power::strip $data] }
+    # (and a library whose cells are not all powered, such as sequential
+    # cells beside combinational ones, has none either)
+    if {$view ne "spice" || ![Powered $data]} { set data [::docap::power::strip $data] }
     set L {}
     lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
         "   netlist [dict get $kit netlist], models [dict get $kit model_lib] section [dict get $kit model_section]," \
