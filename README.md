@@ -167,7 +167,9 @@ simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
 - **Three-state**: `three_state_enable` from Z (held at the opposite rail by a
   100 kΩ pull) to a driven level at 50 %; `three_state_disable` from a driven
   level to Z under a 100 kΩ pull to the opposite rail, measured to a 10 %
-  move of the output (the Liberty convention); its transitions are written as
+  move of the output (the Liberty convention; counted from the driven level
+  where a weak driver sits short of the 10 % point against the pull, as
+  einvn_0 does at 1.56 V); its transitions are written as
   scalar 0 (a disabled output drives nothing).
 - **Pin capacitance**: the charge drawn from the driving source over the
   input ramp, divided by the swing, rise and fall apart; once with the output
