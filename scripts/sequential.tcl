@@ -64,6 +64,9 @@ line "" "## Against the kit's tables" "" \
     "Delays and transitions in % of the kit's value; constraints (which cross zero) in ps as well." "" \
     [docap::seq::compare::report $pairs $ts]
 set sum [docap::seq::compare::summary $pairs $ts class]
+if {[llength $docap::seq::compare::missing]} {
+    line "" "Tables of the kit that docap does not make (not compared): [join $docap::seq::compare::missing {; }]."
+}
 
 # constraint probes: each written value re-simulated at +-5 ps
 if {[dict get $o probe]} {

@@ -68,9 +68,11 @@ proc ::docap::seq::compare::Groups {c} {
 # Results:
 #	A list of dicts: class cell pin related type table i j ours kit
 #	(library time units). A table of ours whose grid differs from the
-#	kit's, or a kit table we lack, is an error naming it.
+#	kit's is an error naming it; a kit table we lack is listed in the
+#	namespace variable missing.
 
 proc ::docap::seq::compare::pairs {kitlib ourlib cells} {
+    variable missing {}
     set out {}
     foreach cell $cells {
         set k [Groups [::docap::liberty::cellblock $kitlib $cell]]
@@ -80,7 +82,9 @@ proc ::docap::seq::compare::pairs {kitlib ourlib cells} {
             set cls [Class $type $tab]
             if {$cls eq ""} continue
             if {![dict exists $o $key]} {
-                return -code error "docap: $cell has no $tab of $pin related to $rel ($type) in $ourlib; the kit has one"
+                # an arc of the kit's we do not make: listed, not compared
+                lappend missing "[regsub {^[^_]*_[^_]*_[^_]*_[^_]*__} $cell {}] $pin/$rel $type $tab"
+                continue
             }
             lassign $kv ki1 ki2 kval
             lassign [dict get $o $key] oi1 oi2 oval
