@@ -297,9 +297,17 @@ proc ::docap::liberty::write {kit view data path} {
     set F ::docap::util::fmt
     set name [libname $kit $view]
     # the power view is measured by ngspice: the closed-form views have none
-    # (and a library whose cells are not all powered, such as sequential
-    # cells beside combinational ones, has none either)
-    if {$view ne "spice" || ![Powered $data]} { set data [::docap::power::strip $data] }
+    if {$view ne "spice"} {
+        set data [::docap::power::strip $data]
+    } else {
+        # a cell with no power view yet (a sequential cell) is written
+        # without power; the other cells keep theirs
+        dict for {cell d} $data {
+            if {![dict exists $d leakage]} {
+                dict set data $cell [dict get [::docap::power::strip [dict create $cell $d]] $cell]
+            }
+        }
+    }
     set L {}
     lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
         "   netlist [dict get $kit netlist], models [dict get $kit model_lib] section [dict get $kit model_section]," \
@@ -423,13 +431,14 @@ proc ::docap::liberty::write {kit view data path} {
 
 # docap::liberty::Powered --
 #
-#	Whether a characterisation carries the power view (docap::power).
+#	Whether any cell of a characterisation carries the power view
+#	(docap::power): the library then declares its power templates.
 
 proc ::docap::liberty::Powered {data} {
     dict for {cell d} $data {
-        if {![dict exists $d leakage]} { return 0 }
+        if {[dict exists $d leakage]} { return 1 }
     }
-    return [expr {[dict size $data] > 0}]
+    return 0
 }
 
 # docap::liberty::HeaderNote --
