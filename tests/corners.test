@@ -170,5 +170,15 @@ test corners-8.0 {a second run of both corners launches no ngspice (each corner'
     expr {[docap::ngspice::launches] - $before}
 } -result 0
 
+test corners-9.0 {a corner that fails ends alone: the others finish, the failure is named, the pool is restored} -body {
+    set ka [docap::kit -corner $slow -netlist spice]
+    # a section the model library does not have: this corner's decks fail
+    set kb [dict replace $ka model_section xx opcond xx_n40C_1v60]
+    set r [docap::corners::characterise [dict create $slow $ka bad $kb] [list sky130_fd_sc_hd__inv_1]]
+    list [dict keys $r] [dict keys [docap::corners::failures]] \
+        [expr {[dict exists $r $slow sky130_fd_sc_hd__inv_1 outputs Y]}] \
+        [info commands ::docap::ngspice::CornersPool] [llength [info commands ::docap::ngspice::run]]
+} -result [list $slow bad 1 {} 1]
+
 removeDirectory corners
 cleanupTests
