@@ -55,6 +55,7 @@ foreach c $seqc {
     set f [dict get $data $c seq]
     set ck [expr {[dict get $f kind] eq "ff" ? [dict get $f clocked_on] : "enable [dict get $f enable]"}]
     set ns [expr {[dict get $f kind] eq "ff" ? [dict get $f next_state] : [dict get $f data_in]}]
+    set ns [string map {| \\|} $ns]
     line "| [regsub {^.*__} $c {}] | [dict get $f kind] | $ck | $ns | [dict get $f clear] | [dict get $f preset] | [dict get $f clear_preset_var1][dict get $f clear_preset_var2] | [join [lmap {p fn} [dict get $f functions] {string cat $p=$fn}] {, }] |"
 }
 
@@ -102,7 +103,7 @@ line "" "## Yosys and OpenSTA" "" \
 }
 docap::sta::check_liberty $lib
 line "" "OpenSTA reads [file tail $lib] with no warning."
-line "" "Run time: [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s with DOCAP_JOBS=[docap::ngspice::maxjobs]."
+line "" "Run time: [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s with DOCAP_JOBS=[docap::ngspice::maxjobs], [docap::ngspice::launches] ngspice runs ([expr {[docap::ngspice::launches] ? "not all from the cache" : "all from the cache"}])."
 docap::util::write_atomic [dict get $o report] "[join $L \n]\n"
 puts "wrote [dict get $o report]"
 foreach {cls s} $sum { puts [format "%-22s n=%3d median %.1f ps (%.2f %%) worst %.1f ps" $cls [dict get $s n] [dict get $s median_ps] [dict get $s median_pct] [dict get $s worst_ps]] }

@@ -361,7 +361,10 @@ proc ::docap::seq::char::Points {kit cell f} {
     variable cload_index
     set cload [lindex [dict get [::docap::kit::grid $kit $cell $o1 $clk] loads] $cload_index]
     set cons {}
+    # the edge that captures: a flip-flop's active edge, a latch's
+    # closing edge, a clock gate's clock edge that closes its latch
     set capedge [expr {$kind eq "latch" ? $off : $on}]
+    if {$kind eq "clock_gate"} { set capedge [expr {[dict get $f edge] eq "rise" ? 1 : 0}] }
     set etype [expr {$capedge ? "rising" : "falling"}]
     foreach p [dict get $f data] {
         lappend cons [list $p setup_$etype setup] [list $p hold_$etype hold]
