@@ -94,10 +94,9 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
         set done [expr {[dict exists $r data] || ([dict exists $r extra] || $class in {physical constant}) && $class ne "refused"}]
         set f [family $short $class]
         if {[dict exists $r unfinished]} {
-            set f unfinished
             dict set r reason "not characterised: the run was stopped before this cell's batch (GAPS.md library/unfinished)"
         } elseif {$class in {combinational sequential} && ![dict exists $r data]} { set f refused }
-        set row [dict create cell $short family $f class $class reason [dict get $r reason] \
+        set row [dict create cell $short family $f class $class reason [dict get $r reason] unfinished [dict exists $r unfinished] \
             characterised [expr {[dict exists $r data] ? 1 : 0}] seconds [expr {[dict exists $r seconds] ? [dict get $r seconds] : ""}] \
             area "" arcs 0 cap "" delay "" slew "" worst "" worstmed ""]
         if {[dict exists $r data]} { dict set row area [dict get $r data area] }
@@ -136,8 +135,8 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     lappend L "Every cell of the kit's netlist ([dict size $res]) in exactly one class (lib/docap/library.tcl): characterised (combinational or sequential), physical-only (written with area and pins, no timing), constant (function from a DC run) or refused with the capability that is missing; a cell whose characterisation failed is refused with its measured error and nothing of it is written. Errors are |ours - kit| / kit over every table entry of the cell (and every pin capacitance), `when` groups included; median and p90 pooled over the family's entries." ""
     set procs [dict get $saved usage procs]
     lappend L "Run: [format %.0f [dict get $saved wall]] s wall, pool of [dict get $saved jobs][expr {$procs eq "-" ? ", stopped before its end (the saved cells collected)" : ", $procs ngspice processes, [format %.0f [dict get $saved usage cpu]] s ngspice CPU"}]; costs in reports/bench.md. Reproduce: `./run library -netlist [dict get $kit netlist]` (scripts/library.tcl)." ""
-    lappend L "| family | cells | characterised | cap median | cap p90 | delay median | delay p90 | slew median | slew p90 | worst cell, arc (median) |" \
-        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"
+    lappend L "| family | cells | characterised | not reached | cap median | cap p90 | delay median | delay p90 | slew median | slew p90 | worst cell, arc (median) |" \
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"
     set figs [dict create]
     foreach f [concat $families [lsort [dict keys $fam]]] {
         if {![dict exists $fam $f] || [dict exists $figs $f]} continue
@@ -155,8 +154,9 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
                 set wm [dict get $row worstmed]; set worst "[dict get $row worst] ([Pct $wm] %)"
             }
         }
-        set fg [dict create cells [llength $cs] characterised $nchar]
-        set line "| $f | [llength $cs] | $nchar |"
+        set nun [llength [lmap c $cs {expr {[dict get $rows $c unfinished] ? 1 : [continue]}}]]
+        set fg [dict create cells [llength $cs] characterised $nchar unfinished $nun]
+        set line "| $f | [llength $cs] | $nchar | $nun |"
         foreach cl {cap delay slew} {
             set es [dict get $pool $cl]
             dict set fg $cl [Med $es]
@@ -169,7 +169,7 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     # every entry of the library
     set pool [dict create cap {} delay {} slew {}]
     dict for {c es} [dict get $pc cells] { dict for {cl e} $es { dict lappend pool $cl {*}$e } }
-    set line "| **all** | [dict size $res] | [llength [lmap {c r} $rows {expr {[dict get $r family] ni {refused unfinished} ? 1 : [continue]}}]] |"
+    set line "| **all** | [dict size $res] | [llength [lmap {c r} $rows {expr {[dict get $r family] ni {refused} && ![dict get $r unfinished] ? 1 : [continue]}}]] | [llength [lmap {c r} $rows {expr {[dict get $r unfinished] ? 1 : [continue]}}]] |"
     foreach cl {cap delay slew} { append line " [Pct [Med [dict get $pool $cl]]] | [Pct [P90 [dict get $pool $cl]]] |" }
     lappend L "$line" ""
     # cells over 10 % (the Magic per-cell bound)
