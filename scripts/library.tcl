@@ -21,7 +21,7 @@ lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
 set o [docap::util::parseargs library.tcl {netlist magic corner tt cells all out out/library
-    report "" csv "" notes reports/library_notes.md bench reports/bench.md wall 0 steps {run write report} jobs 0} $argv]
+    report "" csv "" notes reports/library_notes.md bench reports/bench.md warmskip {} wall 0 steps {run write report} jobs 0} $argv]
 docap::kit -netlist [dict get $o netlist] -corner [dict get $o corner] -jobs [dict get $o jobs]
 set k [docap::kit::current]
 set dir [file join [dict get $o out] [dict get $o netlist]_[dict get $k opcond]]
@@ -80,7 +80,7 @@ if {"report" in [dict get $o steps]} {
     docap::util::progress "wrote $rep and $csv"
 }
 if {"bench" in [dict get $o steps]} {
-    docap::library::bench $k $saved $cells [dict get $o bench]
+    docap::library::bench $k $saved $cells [dict get $o bench] [dict get $o warmskip]
     docap::util::progress "wrote the library section of [dict get $o bench]"
 }
 if {"gate" in [dict get $o steps]} {

@@ -312,8 +312,9 @@ proc ::docap::library::costs {kit cells} {
 #	saved	dict wall, jobs, usage, results (scripts/library.tcl)
 #	cells	the run's cells
 #	path	the bench report
+#	skip	short names left out of the warm rerun (decks changed since)
 
-proc ::docap::library::bench {kit saved cells path} {
+proc ::docap::library::bench {kit saved cells path {skip {}}} {
     set res [dict get $saved results]
     set done [lmap c $cells {expr {[dict exists $res $c data] ? $c : [continue]}}]
     # model load of a deck: the models and one cell, no analysis (median of 3)
@@ -337,7 +338,8 @@ proc ::docap::library::bench {kit saved cells path} {
     # warm rerun of the cells the run finished: every deck from the cache
     # (a failed run is never cached: the cells refused by a failure
     # would start their failing decks again, so they are left out)
-    set fin [lmap c $cells {expr {[dict exists $res $c unfinished] || [string match "characterisation failed*" [dict get $res $c reason]] ? [continue] : $c}}]
+    # (and the cells given in skip, whose decks changed since they ran)
+    set fin [lmap c $cells {expr {[dict exists $res $c unfinished] || [string match "characterisation failed*" [dict get $res $c reason]] || [Short $kit $c] in $skip ? [continue] : $c}}]
     set l0 [::docap::ngspice::launches]
     set t0 [clock milliseconds]
     run $kit $fin
