@@ -48,3 +48,19 @@ figure is now met fails. No release is cut while the list holds a row
 | hdll/ff_100C_1v95/magic/slew | as hdll/ff_100C_1v95/magic/delay, transitions | 10.9 % (mean signed +9.8 %; rise transitions of ebufn_2 A, buf_1 A, nand2_1 B 26-29 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | as hdll/ff_100C_1v95/magic/delay |
 | power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |
 | power/window | the energy window within 2 % of a long window on the CI sample (nand2_1, ebufn_2, slews and loads 0 and 6 of the grid), combinational arcs and input pins, relative to the event's energy as OpenSTA books it | combinational -2.39 % (nand2_1 B->Y rise_power at slew 0.01 ns, load 0.0005 pF); input pins -1.41 % (ebufn_2 A when TE_B rise) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window/mission: after the output has settled to 0.2 % the cell's internal (stack) node still moves charge through the supply; sub-fJ at the smallest load |
+| library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| library/magic/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 16.7 %, slew 32.2 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| library/magic/cell/clkbuf_16 | clkbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.1 %, slew 18.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| library/magic/cell/ebufn_1 | ebufn_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.7 %, slew 40.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
+| library/magic/cell/ebufn_2 | ebufn_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.5 %, slew 18.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
+| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.3 %, slew 14.4 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
+| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.0 %, slew 21.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1); at this drive also the wiring resistance the Magic netlist leaves out (einvp_8 A->Z with it: largest-load errors from -22..-34 % to -16..-22 %, `tclsh scripts/library_rc.tcl -cell einvp_8 -to Z`) |
+| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 35.6 %, slew 39.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
+| library/magic/cell/einvn_1 | einvn_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 31.4 %, slew 40.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
+| library/magic/cell/einvn_2 | einvn_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 29.3 %, slew 21.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
+| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.9 %, slew 13.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
+| library/magic/cell/einvp_1 | einvp_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 25.7 %, slew 36.8 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
+| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.1 %, slew 20.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1); at this drive also the wiring resistance the Magic netlist leaves out (einvp_8 A->Z with it: largest-load errors from -22..-34 % to -16..-22 %, `tclsh scripts/library_rc.tcl -cell einvp_8 -to Z`) |
+| library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: einvn_8 (Magic netlist) | `./run library -netlist magic` (scripts/library.tcl -steps gate) | the leakage run's first operating point (TE_B=0, A=0: Z driven high, the output held through 1e15 ohm, `.option gmin=1e-15 abstol=1e-16 reltol=1e-5`) does not converge: "source stepping failed" (power_leak.tcl); the cell's tables ran; nothing of it is written |
+| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 336 of 437 cells not reached: 267 combinational, all 69 sequential (101 finished: 60 characterised or refused by a run, 20 physical-only, 1 constant, 20 refused by capability) | `./run library -netlist magic` | the run had 2 h 6 min of wall time on a machine shared by six sessions (load average 14-18 on 8 cores, the run at nice 10 with a pool of 4) and got about 1.3 cores: 101 cells in that time; the remaining cells are estimated in reports/bench.md; the plain netlist was not run |
