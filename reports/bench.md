@@ -48,3 +48,27 @@ The "before" column is the previous code (`git archive 0acf287`, its own bench s
 3. **Scheduling.** A pin's points are split into decks of about 5 s estimated CPU (devices x time steps, `measure::Cost`, calibrated on these decks: 0.7-1.3e-5 s per device-step, clkinv_8 0.3e-5), run costliest first; the split depends on the pin's points only (not on `-jobs`), so the cache keys do not change with `-jobs`. Before, fa_1's nine decks of 200 points took 31-36 s CPU each and ended the run.
 
 The one-process-per-point baseline loads the kit's library as peers do; with the reduced models a process per point costs 3.1x the batched CPU.
+
+## The whole library (magic netlist, tt_025C_1v80)
+
+Measured with `DOCAP_JOBS=4 nice -n 10 ./run library -netlist magic` (scripts/library.tcl; costs by `-steps bench`) on this machine shared with other sessions (load average 11.1 of 8 cores when the section was written). Costs are read from the cache: each run whose deck names a cell counts for that cell, so a run stopped and restarted counts each deck once.
+
+| figure | value |
+|---|---:|
+| cells characterised (of 437; needing transients: 396) | 59 |
+| wall time of the run (pool of 4) | 7588 s |
+| ngspice runs of the characterised cells | 2121 |
+| transient points | 47679 |
+| CPU of those runs | 11955 s |
+| model load CPU per run (median of 3) | 0.17 s |
+| **CPU of the transients alone** (runs minus loads) | **11594 s** |
+| model-load share | 3.0 % |
+| **wall / (transient CPU / 4)** (target <= 1.2) | **2.62** |
+| points per second of wall | 6.0 |
+| points per CPU second | 4.0 |
+| CPU per characterised cell (mean) | 202.6 s |
+| warm rerun of the 99 cells the run finished: wall, ngspice started | 18.1 s, 0 |
+
+Projection (CPU per characterised cell x the 396 cells that need transients, the cells not yet run taken at the mean of those that were): one corner 22.3 CPU-hours; 16 corners x 2 netlists 713 CPU-hours, 89.2 hours on this machine's 8 cores alone at a ratio of 1 (the plain netlist has no parasitic capacitors and costs less per point; taken equal here).
+
+Reading these figures: the run was shared with five other sessions (load average 14-18 on 8 cores for most of it, the run at nice 10): its pool of 4 got about 1.5 cores on average (11955 s of ngspice CPU in 7588 s), hence the ratio 2.62, which measures the machine's load rather than the scheduler (the same pool scheduling gave 1.14 alone on the machine, above). The wall time adds four runs of one command (the first stopped to change the run order, the second to save refusals, the third stopped by a name clash after 40 s, the fourth stopped at the deadline); the cache made every restart resume where the last one stopped. The warm rerun used the code the run was made with (commit c7615ca; einvn_0, characterised after the disable fix 02f8dc3, left out); it started no ngspice. The mean CPU per cell is pulled up by the cells the run took first (mux4_1 alone about 2500 s, 8 sensitising vectors per arc, 16 arcs), and sequential cells cost more (700-1500 s each for dfxtp_1, dlxtp_1, dfrtp_1 in /tmp/cache-seq, Magic), so the projection is an order of magnitude, not a plan: on this machine, alone, one corner of the whole library is about 3 hours of wall time at the measured CPU, and 16 corners x 2 netlists about 90 hours (4 days); the plain netlist and the fast corners cost less per point. The library was not run on 2 cores, nor against one process per point (bench/bench.tcl's figures above stand for the latter).
