@@ -210,6 +210,16 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
         lappend L "| $a | [Pct $m] % | [format %+.1f [expr {100 * $mean}]] % | [format %+.1f [expr {100 * $w}]] % |"
     }
     lappend L ""
+    # the same without the disable arcs (a convention, reports notes)
+    lappend L "## The worst 20 arcs other than three_state_disable" "" "| arc and table | median | mean (signed) | worst entry |" "|---|---:|---:|---:|"
+    set n 0
+    foreach x [lsort -real -decreasing -index 1 $al] {
+        lassign $x a m mean w
+        if {[string match *three_state_disable* $a]} continue
+        lappend L "| $a | [Pct $m] % | [format %+.1f [expr {100 * $mean}]] % | [format %+.1f [expr {100 * $w}]] % |"
+        if {[incr n] >= 20} break
+    }
+    lappend L ""
     # refusals and classes
     set reasons [dict create]
     dict for {c row} $rows {

@@ -96,6 +96,31 @@ Run: 7588 s wall, pool of 4, stopped before its end (the saved cells collected);
 | sky130_fd_sc_hd__einvn_0/Z/TE_B(positive_unate,three_state_disable)/cell_rise | 118.6 % | +180.0 % | +973.7 % |
 | sky130_fd_sc_hd__einvn_0/Z/TE_B(negative_unate,three_state_enable)/rise_transition | 99.7 % | +115.4 % | +211.2 % |
 
+## The worst 20 arcs other than three_state_disable
+
+| arc and table | median | mean (signed) | worst entry |
+|---|---:|---:|---:|
+| sky130_fd_sc_hd__einvn_0/Z/TE_B(negative_unate,three_state_enable)/rise_transition | 99.7 % | +115.4 % | +211.2 % |
+| sky130_fd_sc_hd__einvp_1/Z/TE(positive_unate,three_state_enable)/rise_transition | 74.1 % | +84.6 % | +154.8 % |
+| sky130_fd_sc_hd__ebufn_1/Z/TE_B(negative_unate,three_state_enable)/rise_transition | 59.3 % | +72.5 % | +148.7 % |
+| sky130_fd_sc_hd__einvn_1/Z/TE_B(negative_unate,three_state_enable)/rise_transition | 56.2 % | +69.3 % | +139.2 % |
+| sky130_fd_sc_hd__einvn_1/Z/TE_B(negative_unate,three_state_enable)/fall_transition | 42.9 % | +47.5 % | +102.0 % |
+| sky130_fd_sc_hd__einvn_0/Z/TE_B(negative_unate,three_state_enable)/fall_transition | 38.3 % | +42.2 % | +91.9 % |
+| sky130_fd_sc_hd__einvn_0/Z/TE_B(negative_unate,three_state_enable)/cell_rise | 38.1 % | +41.9 % | +76.6 % |
+| sky130_fd_sc_hd__ebufn_1/Z/A(positive_unate)/rise_transition | 37.0 % | +42.9 % | +96.9 % |
+| sky130_fd_sc_hd__ebufn_1/Z/TE_B(negative_unate,three_state_enable)/fall_transition | 36.3 % | +40.0 % | +85.6 % |
+| sky130_fd_sc_hd__buf_16/X/A(positive_unate)/rise_transition | 33.5 % | -27.0 % | -34.7 % |
+| sky130_fd_sc_hd__einvn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition | 30.9 % | +35.7 % | +92.5 % |
+| sky130_fd_sc_hd__einvn_0/Z/A(negative_unate)/rise_transition | 30.1 % | +40.5 % | +107.8 % |
+| sky130_fd_sc_hd__ebufn_1/Z/TE_B(negative_unate,three_state_enable)/cell_rise | 29.9 % | +33.4 % | +67.7 % |
+| sky130_fd_sc_hd__inv_1/Y/A(negative_unate)/rise_transition | 29.6 % | +22.0 % | +38.9 % |
+| sky130_fd_sc_hd__einvn_0/Z/A(negative_unate)/cell_rise | 29.2 % | +35.1 % | +81.5 % |
+| sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition | 28.7 % | +32.2 % | +87.7 % |
+| sky130_fd_sc_hd__einvp_1/Z/A(negative_unate)/cell_rise | 28.0 % | +31.8 % | +79.8 % |
+| sky130_fd_sc_hd__xnor2_4/Y/B(positive_unate)/fall_transition | 27.8 % | -26.4 % | -32.4 % |
+| sky130_fd_sc_hd__einvp_1/Z/TE(positive_unate,three_state_enable)/fall_transition | 27.7 % | +34.7 % | +100.3 % |
+| sky130_fd_sc_hd__einvn_1/Z/A(negative_unate)/cell_rise | 27.4 % | +31.1 % | +81.6 % |
+
 ## Refused cells
 
 | reason | cells |
