@@ -152,6 +152,25 @@ OpenSTA reads docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic.lib with no warnin
 
 Run time: 11 s with DOCAP_JOBS=3, 0 ngspice runs (all from the cache).
 
+
+## The kit's plain SPICE netlists (`-netlist spice`)
+
+The same ten cells from the kit's netlists without parasitics (`DOCAP_JOBS=2 tclsh scripts/sequential.tcl -netlist spice -probe 0 -reg 0 -out out/seq_spice`, about 65 min cold beside the Magic job): every function equal to the kit's, the Liberty read by OpenSTA with no warning, counter4 mapped by Yosys (5 x clkinv_8, 1 x nand2_1, 4 x xnor2_1, 2 x nor3_4, 4 x dfrtp_1). Without wiring capacitance the cells run fast, as the combinational ones do (README):
+
+| class | points | median abs error | worst abs error | median % | worst % | signed median | worst at |
+|---|---:|---:|---:|---:|---:|---:|---|
+| min_pulse_width | 63 | 0.0 ps | 313.1 ps | 0.0 % | 83.0 % | +0.0 ps (+0.0 %) | edfxtp_1 CLK/CLK min_pulse_width rise_constraint [0,0]: ours 0.0643, kit 0.3774 |
+| setup | 234 | 49.2 ps | 303.0 ps | 26.6 % | 2208.5 % | -15.6 ps (-9.0 %) | edfxtp_1 DE/CLK setup_rising fall_constraint [0,2]: ours 0.4202, kit 0.7232 |
+| hold | 234 | 45.6 ps | 187.7 ps | 30.1 % | 3053.2 % | +7.0 ps (+4.5 %) | edfxtp_1 DE/CLK hold_rising rise_constraint [0,2]: ours -0.1958, kit -0.3835 |
+| clk2q | 1176 | 132.5 ps | 344.3 ps | 30.3 % | 53.7 % | -132.5 ps (-30.3 %) | dfbbp_1 Q_N/CLK rising_edge cell_fall [6,6]: ours 0.8901, kit 1.2345 |
+| clk2q_transition | 1176 | 10.1 ps | 348.5 ps | 15.3 % | 39.6 % | -7.1 ps (-9.4 %) | dfrtp_1 Q/CLK rising_edge rise_transition [0,6]: ours 1.8419, kit 1.4934 |
+| async | 294 | 99.2 ps | 295.0 ps | 20.7 % | 40.1 % | -99.2 ps (-20.7 %) | dfbbp_1 Q_N/SET_B clear cell_fall [6,6]: ours 1.2728, kit 1.5677 |
+| async_transition | 294 | 13.9 ps | 277.5 ps | 17.6 % | 42.6 % | -8.9 ps (-14.7 %) | dfbbp_1 Q/SET_B preset rise_transition [5,6]: ours 1.7739, kit 1.4964 |
+| recovery | 36 | 129.4 ps | 352.7 ps | 63.0 % | 1087.2 % | +129.4 ps (+63.0 %) | dfrtp_1 RESET_B/CLK recovery_rising rise_constraint [2,2]: ours 0.1765, kit -0.1762 |
+| removal | 36 | 122.1 ps | 346.7 ps | 52.9 % | 1402.6 % | -122.1 ps (-52.9 %) | dfrtp_1 RESET_B/CLK removal_rising rise_constraint [2,2]: ours 0.5903, kit 0.9371 |
+| data2q | 392 | 73.1 ps | 208.8 ps | 19.5 % | 40.8 % | -71.6 ps (-19.5 %) | dlxbn_1 Q_N/D combinational cell_fall [6,6]: ours 0.8417, kit 1.0505 |
+| data2q_transition | 392 | 9.6 ps | 277.2 ps | 13.1 % | 39.1 % | -6.8 ps (-9.4 %) | dlxbn_1 Q_N/D combinational rise_transition [5,6]: ours 1.7739, kit 1.4967 |
+
 ## Notes
 
 - Cold run of the command above (empty cache, this shared 8-core machine at a load of 12-14):
