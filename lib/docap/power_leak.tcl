@@ -121,7 +121,7 @@ proc ::docap::power::leakage::states {kit cells} {
         if {[regexp -line {^.*(?:source stepping failed|aborted|singular matrix).*$} [dict get $r text] bad]} {
             return -code error "docap: leakage of $cell: ngspice found no operating point in deck [dict get $r deck]: [string trim $bad]"
         }
-        set vals [::docap::ngspice::values [Unsplit $r] [concat {*}[dict values $keys]] [llength $sup]]
+        set vals [::docap::ngspice::values $r [concat {*}[dict values $keys]] [llength $sup]]
         set l {}
         dict for {v ks} $keys {
             set side [dict create]
@@ -143,24 +143,6 @@ proc ::docap::power::leakage::states {kit cells} {
         dict set out $cell $l
     }
     return $out
-}
-
-# docap::power::leakage::Unsplit --
-#
-#	A run's log with ngspice's own note and warning lines taken out: its
-#	stderr can land inside an echoed line (measured at ss_n40C_1v60,
-#	o311ai_2: "DOCAP l26 Note: Starting dynamic gmin stepping", the
-#	values on the line after the notes).
-#
-# Arguments:
-#	r	a result dict of docap::ngspice::run
-#
-# Results:
-#	The dict with its text cleaned.
-
-proc ::docap::power::leakage::Unsplit {r} {
-    dict set r text [regsub -all {(?:Note|Warning): [^\n]*\n} [dict get $r text] {}]
-    return $r
 }
 
 # docap::power::leakage::attach --

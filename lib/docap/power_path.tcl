@@ -150,7 +150,7 @@ proc ::docap::power::path::check {args} {
     set n [llength $insts]
     set keys {}
     for {set k 0} {$k < $n} {incr k} { lappend keys e$k s0_$k s1_$k }
-    set vals [::docap::ngspice::values [::docap::power::leakage::Unsplit $r] $keys]
+    set vals [::docap::ngspice::values $r $keys]
     set sp [dict create]; set s0 [dict create]; set s1 [dict create]
     set per [lrepeat [expr {$periods - 1}] 0.0]
     set k 0
