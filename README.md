@@ -20,12 +20,16 @@ its values serve only as the reference in `compare`.
 ./run library -netlist magic   # every cell of the library at tt (reports/library.md)
 ```
 
-Each installs what is missing first (as root: `apt-get install tcllib
-tcllib-critcl gnuplot-nox`). ngspice 45, OpenSTA (`sta`), `yosys` and `magic`
+Each installs what is missing first (as root, `apt-get install
+--no-install-recommends tcllib tcllib-critcl tclx8.4 gnuplot-nox time`, each
+check run as a script file and repeated after the install). ngspice 45, OpenSTA (`sta`), `yosys` and `magic`
 come with the machine image and the kit is expected under `$PDK_ROOT`
 (default `/opt/pdk`). CI (`.ci/run`) runs `./run test` with an empty cache.
 All named Debian packages were served; `tcllib-critcl` is added for the C
-sha256 (pure-Tcl sha256 is ~400x slower on a deck).
+sha256 (pure-Tcl sha256 is ~400x slower on a deck), `tclx8.4` (TclX) for
+the signal trap that ends docap's ngspice runs on SIGINT/SIGTERM.
+`./run release TAG` tags a release, and refuses while `GAPS.md` lists an
+unmet figure.
 
 `./run main` writes to `out/` (ignored by git): `out/lib/*.lib`, and
 `out/reports/` (comparison reports and histograms). The committed copies of
@@ -85,17 +89,35 @@ simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
 
 ## How it measures
 
-- **Engine** (`ngspice.tcl`): a pool of at most `nproc` `ngspice -b` processes
-  (Tcl `open |` + `fileevent`), each in its own folder under `out/cache/`
-  keyed by the sha256 of the full deck text; a deck that ran once is read
-  from the cache. `.spiceinit` sets `num_threads=1` and `ngbehavior=hsa`.
-  Models: the kit's `sky130.lib.spice` section for the corner, its includes
-  inlined and reduced to the subcircuits and models the netlist uses (all
-  bins kept), written under the cache by its sha256 (`deck::models`):
-  ngspice reads every section's includes of the full library, 3.8–6 s CPU a
-  process, against 0.16 s. `tests/perf.test` checks that both give the same
-  values. A failed run or a failed `.measure` is an error carrying the deck
-  path and ngspice's message.
+- **Engine** (`ngspice.tcl`, `cache.tcl`): a pool of at most `nproc`
+  `ngspice -b` processes (Tcl `open |` + `fileevent`); `.spiceinit` sets
+  `num_threads=1` and `ngbehavior=hsa`. Every deck echoes `DOCAP_END` last:
+  a log without it (a crash, a kill, a full disk, an empty or truncated
+  log, garbage with exit status 0) is never cached; the run is tried once
+  more, then fails with an error naming the deck and the cause. A value is
+  accepted only when ngspice echoed a finite number that is not the
+  `-1e30` sentinel a failed `.measure` leaves, and only when it is
+  physically possible (a delay within the simulated window, a transition
+  above zero, a charge of the input edge's sign); otherwise the error names
+  the measure, the point (cell, pin, edge, slew, load) and the deck. A
+  transient ngspice aborts ("Timestep too small") is caught in the deck
+  (ended before `tstop`, stop condition unmet) and run again on a 10 %
+  smaller step. Cache: `out/cache/` (or `$DOCAP_CACHE`), keyed by the
+  sha256 of the deck text with each included file's path replaced by the
+  hash of its content and the cache's own path by a token, plus ngspice's
+  version: a moved or copied cache is reused whole. Each run works in a
+  scratch folder and moves its log into place by rename, so two docap
+  processes can share one cache. Every process of a run is started under
+  `setpriv --pdeathsig`, and SIGINT/SIGTERM end docap's ngspice by pid and
+  remove its temporary files; a later write removes temporary files of
+  processes that are gone (`tests/engine.test` plants each fault with a
+  wrapper ngspice). Models: the kit's `sky130.lib.spice` section for the
+  corner, its includes inlined and reduced to the subcircuits and models
+  the netlist uses (all bins kept), written under the cache by its sha256
+  (`deck::models`, found again through an index checked against every
+  flattened file): ngspice reads every section's includes of the full
+  library, 3.8–6 s CPU a process, against 0.16 s. `tests/perf.test` checks
+  that both give the same values.
 - **Scheduling**: a pin's points (capacitance and delay share them) are split
   into decks of about 5 s estimated CPU, costliest first; the pool keeps every
   slot busy (`reports/bench.md`).
