@@ -42,8 +42,8 @@ figure is now met fails. No release is cut while the list holds a row
 | power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
-| hdll/ss_n40C_1v44/spice/written | the hdll twins (issue 18) written at ss_n40C_1v44 on the plain netlist (CDL) | not written: ngspice "Timestep too small; time = 6.26e-09, timestep = 2.5e-24: trouble with node vin_<pin>#branch" in every cell's decks | `tclsh scripts/hdll.tcl` (reports/hdll.md, Not written) | the 5 ns grid slew of hdll makes the input ramp end at 1e-11 + 1.25 x 5 ns = 6.26e-9 s, a multiple of the deck's 2 ps step (measure.tcl Deck: `tran tmax tstop 0 tmax`); at -40 C, 1.44 V ngspice's breakpoint control fails there (the retry with tstop x4 then measures, but the run is a failure). Moving that ramp end by 0.1 ps removes it (one deck, by hand); the fix belongs in the engine's Deck, under rework by the lead. tt and ff (same ramp) run |
-| hdll/ss_n40C_1v44/magic/written | as hdll/ss_n40C_1v44/spice/written, Magic netlists from the GDS | not written: the same ngspice failure at 6.26e-09 s | `tclsh scripts/hdll.tcl` (reports/hdll.md, Not written) | as hdll/ss_n40C_1v44/spice/written |
+| hdll/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the hdll kit's ss_n40C_1v44 tables, plain netlists (CDL), the hdll twins | 25.2 % (cap 21.2 %, delay 23.8 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs of the median: ebufn_2 TE_B->Z three_state_enable rise_transition 91.8 % (the enable transition under the 100 kohm pull that holds Z, the three-state convention of docap), mux2i_1 S->Y fall_transition 29 %; measured after the aborted-transient guard let this corner be written |
+| hdll/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the hdll kit's ss_n40C_1v44 tables, Magic netlists from the GDS | 17.2 % (cap 3.3 %, delay 9.7 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs: ebufn_2 TE_B->Z three_state_enable rise_transition 113.3 %, ebufn_2 A->Z rise_transition 31.6 %, mux2i_1 S->Y fall_transition 29.3 %; the same output-rise bias as hd at ss_n40C_1v60 (row median/corner-sample/ss_n40C_1v60/magic/slew) |
 | hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.8 % (mean signed +43 %; ebufn_2 three_state_disable 367-391 %, as for hd; ebufn_2 A->Z cell_fall 29.8 %, a2bb2o_1 and buf_1 cells 17-28 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
 | hdll/ff_100C_1v95/magic/slew | as hdll/ff_100C_1v95/magic/delay, transitions | 10.9 % (mean signed +9.8 %; rise transitions of ebufn_2 A, buf_1 A, nand2_1 B 26-29 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | as hdll/ff_100C_1v95/magic/delay |
 | power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |

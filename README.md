@@ -353,11 +353,12 @@ shared machine).
 | tt_025C_1v80, Magic (GDS) | 3.4 % | 8.1 % | 5.7 % | 10 %: met |
 | ff_100C_1v95, plain | 15.5 % | 9.6 % | 12.3 % | 25 %: met |
 | ff_100C_1v95, Magic | 4.1 % | 16.8 % | 10.9 % | 10 %: delay and transition missed (GAPS.md) |
-| ss_n40C_1v44, both | — | — | — | not written: ngspice fails at the 5 ns ramp's end (GAPS.md) |
+| ss_n40C_1v44, plain | 21.2 % | 23.8 % | 25.2 % | 25 %: transition missed (GAPS.md) |
+| ss_n40C_1v44, Magic | 3.3 % | 9.7 % | 17.2 % | 10 %: transition missed (GAPS.md) |
 
 At tt on Magic netlists the hdll twins take 1.08–1.33 × the area of the hd
 cells, their pins 1.01–1.08 × the capacitance (the kits: 1.01–1.02 ×), and
-the five-cell path is 1.164 × as slow (1.147–1.169 × over tt/ff and both
+the five-cell path is 1.164 × as slow (1.147–1.216 × over the three corners and both
 netlists). `tests/hdll.test` (CI) characterises nand2_1 and xnor2_1 from the
 CDL and from the GDS with fresh runs and gates them (160 s from an empty
 cache, pool 2, on the loaded machine).

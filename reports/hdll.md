@@ -1,6 +1,6 @@
 # sky130_fd_sc_hdll beside its hd twins
 
-Reproduce: `tclsh scripts/hdll.tcl` (731 s for this run,  pool 2). Every value of ours is an ngspice run of docap; the kits' Liberty values are the reference only. hdll's views on this machine:
+Reproduce: `tclsh scripts/hdll.tcl` (3386 s for this run,  pool 8). Every value of ours is an ngspice run of docap; the kits' Liberty values are the reference only. hdll's views on this machine:
 
 - found netlist: /opt/pdk/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl (translated: <cache>/cdl/5063d8273c4f7039/sky130_fd_sc_hdll.spice)
 - found liberty: /opt/pdk/sky130_fd_sc_hdll/nldm
@@ -42,6 +42,12 @@ At tt_025C_1v80, Magic netlists, the 8 twins: hdll cells take 1.08-1.33 x the ar
 | tt_025C_1v80 | magic | cap | 3.4 % | 10.0 % | met |
 | tt_025C_1v80 | magic | delay | 8.1 % | 10.0 % | met |
 | tt_025C_1v80 | magic | slew | 5.7 % | 10.0 % | met |
+| ss_n40C_1v44 | spice | cap | 21.2 % | 25.0 % | met |
+| ss_n40C_1v44 | spice | delay | 23.8 % | 25.0 % | met |
+| ss_n40C_1v44 | spice | slew | 25.2 % | 25.0 % | missed, listed in GAPS.md |
+| ss_n40C_1v44 | magic | cap | 3.3 % | 10.0 % | met |
+| ss_n40C_1v44 | magic | delay | 9.7 % | 10.0 % | met |
+| ss_n40C_1v44 | magic | slew | 17.2 % | 10.0 % | missed, listed in GAPS.md |
 | ff_100C_1v95 | spice | cap | 15.5 % | 25.0 % | met |
 | ff_100C_1v95 | spice | delay | 9.6 % | 25.0 % | met |
 | ff_100C_1v95 | spice | slew | 12.3 % | 25.0 % | met |
@@ -57,6 +63,8 @@ Every hdll Liberty written above read by OpenSTA with no warning and mapped by Y
 |---|---|---|---|---:|
 | tt_025C_1v80 | spice | docap_sky130_fd_sc_hdll__tt_025C_1v80_spice.lib | read | 28 |
 | tt_025C_1v80 | magic | docap_sky130_fd_sc_hdll__tt_025C_1v80_spice_magic.lib | read | 28 |
+| ss_n40C_1v44 | spice | docap_sky130_fd_sc_hdll__ss_n40C_1v44_spice.lib | read | 28 |
+| ss_n40C_1v44 | magic | docap_sky130_fd_sc_hdll__ss_n40C_1v44_spice_magic.lib | read | 28 |
 | ff_100C_1v95 | spice | docap_sky130_fd_sc_hdll__ff_100C_1v95_spice.lib | read | 28 |
 | ff_100C_1v95 | magic | docap_sky130_fd_sc_hdll__ff_100C_1v95_spice_magic.lib | read | 28 |
 
@@ -68,15 +76,10 @@ OpenSTA, a → z of `tests/cases/path5s.v` (hd) and `tests/cases/path5s_hdll.v` 
 |---|---|---:|---:|---:|---:|---:|
 | tt_025C_1v80 | spice | 0.5441 | 0.4316 | 0.6361 | 0.4830 | 1.169 |
 | tt_025C_1v80 | magic | 0.7316 | 0.5665 | 0.8519 | 0.6478 | 1.164 |
+| ss_n40C_1v44 | spice | 1.5945 | 1.0599 | 1.9370 | 1.2043 | 1.215 |
+| ss_n40C_1v44 | magic | 2.1947 | 1.5094 | 2.6684 | 1.7444 | 1.216 |
 | ff_100C_1v95 | spice | 0.4078 | 0.3275 | 0.4677 | 0.3720 | 1.147 |
 | ff_100C_1v95 | magic | 0.5351 | 0.4246 | 0.6157 | 0.4826 | 1.151 |
-
-## Not written
-
-| corner | netlist | docap's error (first line) |
-|---|---|---|
-| ss_n40C_1v44 | spice | ngspice failed on <cache>/e3/e3f379d55772f262e85f4c1803a7b357c3f5ee1c5b924c9e4434d56d42eb32c7/deck.sp: doAnalyses: TRAN:  Timestep too small; time = 6.26e-09, timestep = 2.5e-24: trouble with node "vin_c#branch" (log: <cache>/e3/e3f379d55772f262e85f4c1803a7b357c3f5ee1c5b924c9e4434d56d42eb32c7/ngspice.failed.log) |
-| ss_n40C_1v44 | magic | ngspice failed on <cache>/e3/e30641f1081f16c6cac8a85e071e76b3b891df1d64136c125c37df388bf872d0/deck.sp: doAnalyses: TRAN:  Timestep too small; time = 6.26e-09, timestep = 2.5e-24: trouble with node "vin_c#branch" (log: <cache>/e3/e30641f1081f16c6cac8a85e071e76b3b891df1d64136c125c37df388bf872d0/ngspice.failed.log) |
 
 ## Twins at tt_025C_1v80, plain netlists
 
@@ -429,6 +432,40 @@ Area (LEF): hd 3.754 µm², hdll 5.005 µm² (hdll/hd 1.333).
 | fall_transition (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.01644 | 0.01489 | 0.02332 | 0.02166 | 1.419 | 1.455 |
 | fall_transition (ns), middle | 0.1225, 0.008063 | 0.1225, 0.006655 | 0.05613 | 0.05538 | 0.06685 | 0.06588 | 1.191 | 1.190 |
 | fall_transition (ns), largest | 1.5, 0.13 | 1.5, 0.08859 | 0.7243 | 0.7279 | 0.6631 | 0.6686 | 0.916 | 0.919 |
+
+## Twins at ss_n40C_1v44, plain netlists
+
+Ratios are hdll/hd. Delay and transition ratios: median over the three reference points of the rise and fall tables. Points: smallest, middle and largest index of each library's own grid for the arc (the grids of the two kits differ; each point is named in the detail tables, given for the first corner only).
+
+| twin | arc | area hd / hdll (µm²) | area ratio | cap ratio ours | cap ratio kits | delay ratio ours (median of 6) | delay ratio kits | transition ratio ours | transition ratio kits |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.055 | 1.012 | 0.981 | 0.959 | 1.273 | 1.247 |
+| mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.059 | 1.014 | 0.911 | 0.88 | 1.265 | 1.215 |
+| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.034 | 1.023 | 1.071 | 0.973 | 1.431 | 1.261 |
+| nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.070 | 1.021 | 0.873 | 0.876 | 1.25 | 1.188 |
+| xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.065 | 1.025 | 0.904 | 0.882 | 1.257 | 1.214 |
+| clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.077 | 1.021 | 0.841 | 0.834 | 1.252 | 1.178 |
+| nand2_1 | A→Y (negative_unate) | 3.754 / 5.005 | 1.333 | 1.065 | 1.012 | 0.879 | 0.847 | 1.238 | 1.19 |
+| buf_1 | A→X (positive_unate) | 3.754 / 5.005 | 1.333 | 1.049 | 1.011 | 0.973 | 0.957 | 1.246 | 1.241 |
+
+
+
+## Twins at ss_n40C_1v44, Magic netlists
+
+Ratios are hdll/hd. Delay and transition ratios: median over the three reference points of the rise and fall tables. Points: smallest, middle and largest index of each library's own grid for the arc (the grids of the two kits differ; each point is named in the detail tables, given for the first corner only).
+
+| twin | arc | area hd / hdll (µm²) | area ratio | cap ratio ours | cap ratio kits | delay ratio ours (median of 6) | delay ratio kits | transition ratio ours | transition ratio kits |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.025 | 1.012 | 0.986 | 0.959 | 1.29 | 1.247 |
+| mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.050 | 1.014 | 0.914 | 0.88 | 1.264 | 1.215 |
+| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.019 | 1.023 | 1.102 | 0.973 | 1.477 | 1.261 |
+| nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.074 | 1.021 | 0.897 | 0.876 | 1.271 | 1.188 |
+| xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.068 | 1.025 | 0.923 | 0.882 | 1.283 | 1.214 |
+| clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.078 | 1.021 | 0.853 | 0.834 | 1.285 | 1.178 |
+| nand2_1 | A→Y (negative_unate) | 3.754 / 5.005 | 1.333 | 1.063 | 1.012 | 0.892 | 0.847 | 1.264 | 1.19 |
+| buf_1 | A→X (positive_unate) | 3.754 / 5.005 | 1.333 | 1.027 | 1.011 | 1.011 | 0.957 | 1.295 | 1.241 |
+
+
 
 ## Twins at ff_100C_1v95, plain netlists
 
