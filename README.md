@@ -249,20 +249,22 @@ failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
 
 From `./run main` (eight mission cells plus nand2_1 and buf_1, which ABC's
 liberty mapper needs: without a NAND2 and a buffer Yosys cannot map any design
-with the library): 4 min 12 s with an empty cache for both netlists on 6 of
-this machine's 8 cores (`taskset -c 2-7`; every view written, read by
-OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
+with the library): 16 min with an empty cache for both netlists, a pool of 4
+on this machine while six other characterisations shared its 8 cores (4 min
+12 s on 6 quiet cores before the power view was added; every view written,
+read by OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
 
 | against the kit's tables | capacitance median abs error | delay median | slew median | gate |
 |---|---:|---:|---:|---|
-| `-netlist spice` (kit SPICE, no parasitics) | 23.9 % | 16.7 % | 13.8 % | 25 %: pass |
-| `-netlist magic` (Magic extraction, C parasitics) | 3.6 % | 6.8 % | 7.8 % | 10 %: pass |
+| `-netlist spice` (kit SPICE, no parasitics) | 22.5 % | 16.7 % | 13.8 % | 25 %: pass |
+| `-netlist magic` (Magic extraction, C parasitics) | 3.0 % | 6.8 % | 7.8 % | 10 %: pass |
 
 - The plain netlists carry no wiring capacitance and `ad=as=pd=ps=0`: pin
   capacitances sit 17–34 % low whatever the measurement (`reports/pincap.md`),
   delays 15 % fast on average. With Magic netlists the kit is reproduced within
   a few per cent, which says the kit was characterised on extracted netlists.
-  The plain netlist passes its 25 % capacitance gate by 1.1 points only.
+  The plain netlist passes its 25 % capacitance gate by 2.5 points only
+  (each pin now measured at its own arc's grid point, not the first cell's).
 - Pin capacitance: charge over the input ramp only, at the grid's middle slew
   (0.1225 ns), switching runs: 4.0 % median against the kit with Magic
   netlists, the best of twelve variants measured (`reports/pincap.md`).

@@ -2,7 +2,7 @@
 
 Reference: `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` (reference only). Error: signed relative (ours − kit)/kit; entries compared only at equal index_1/index_2.
 
-Gates (max median |err|): cap 10.00%, delay 10.00%. Result: **PASS**
+Gates (max median |err|): cap 10.00%, delay 10.00%, slew 10.00%. Result: **PASS**
 
 ## docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic
 
@@ -14,19 +14,19 @@ Conditional timing groups (`when`): 0 values matched with the kit's group of the
 
 | class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |
 |---|---:|---:|---:|---:|---:|---|---|---|
-| cap | 78 | 3.63% | -1.43% | 7.04% | 13.24% | `sky130_fd_sc_hd__clkinv_8/A/fall_capacitance` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_cap.png` |
+| cap | 78 | 3.00% | -1.03% | 6.57% | -9.91% | `sky130_fd_sc_hd__nand2_1/A/rise_capacitance` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_cap.png` |
 | delay | 3528 | 6.80% | 4.53% | 14.89% | -32677.55% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_delay.png` |
-| slew | 3430 | 7.84% | 4.58% | 16.24% | 87.72% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition[2,0]` | — | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_slew.png` |
+| slew | 3430 | 7.84% | 4.58% | 16.24% | 87.72% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition[2,0]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_slew.png` |
 
 Worst cap arcs (by median |err|):
 
 | arc | entries | median abs | mean signed |
 |---|---:|---:|---:|
-| `sky130_fd_sc_hd__clkinv_8/A/fall_capacitance` | 1 | 13.24% | 13.24% |
-| `sky130_fd_sc_hd__nand2_1/A/rise_capacitance` | 1 | 9.78% | -9.78% |
-| `sky130_fd_sc_hd__mux2i_1/A0/rise_capacitance` | 1 | 8.81% | -8.81% |
-| `sky130_fd_sc_hd__mux2i_1/A0/capacitance` | 1 | 8.40% | -8.40% |
-| `sky130_fd_sc_hd__o311ai_2/A3/fall_capacitance` | 1 | 8.24% | -8.24% |
+| `sky130_fd_sc_hd__nand2_1/A/rise_capacitance` | 1 | 9.91% | -9.91% |
+| `sky130_fd_sc_hd__clkinv_8/A/fall_capacitance` | 1 | 8.05% | 8.05% |
+| `sky130_fd_sc_hd__o311ai_2/A3/fall_capacitance` | 1 | 8.04% | -8.04% |
+| `sky130_fd_sc_hd__nand2_1/A/capacitance` | 1 | 8.00% | -8.00% |
+| `sky130_fd_sc_hd__mux2i_1/A0/fall_capacitance` | 1 | 7.29% | -7.29% |
 
 Worst delay arcs (by median |err|):
 
@@ -53,13 +53,13 @@ Median |err| per cell and table type:
 | cell | capacitance | rise_capacitance | fall_capacitance | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | sky130_fd_sc_hd__a2bb2o_1 | 1.76% | 3.55% | 2.07% | 10.28% | 9.50% | 11.86% | 5.23% |
-| sky130_fd_sc_hd__buf_1 | 0.64% | 1.72% | 0.54% | 11.71% | 9.64% | 15.91% | 1.60% |
-| sky130_fd_sc_hd__clkinv_8 | 2.41% | 7.04% | 13.24% | 9.24% | 8.19% | 9.49% | 8.34% |
-| sky130_fd_sc_hd__ebufn_2 | 0.71% | 3.86% | 2.97% | 15.65% | 18.58% | 17.57% | 18.94% |
+| sky130_fd_sc_hd__buf_1 | 0.63% | 1.71% | 0.54% | 11.71% | 9.64% | 15.91% | 1.60% |
+| sky130_fd_sc_hd__clkinv_8 | 4.10% | 0.66% | 8.05% | 9.24% | 8.19% | 9.49% | 8.34% |
+| sky130_fd_sc_hd__ebufn_2 | 0.71% | 3.87% | 2.98% | 15.65% | 18.58% | 17.57% | 18.94% |
 | sky130_fd_sc_hd__fa_1 | 3.44% | 3.14% | 4.10% | 11.07% | 4.73% | 10.83% | 7.15% |
-| sky130_fd_sc_hd__mux2i_1 | 4.22% | 3.98% | 4.44% | 7.00% | 5.28% | 8.84% | 4.75% |
-| sky130_fd_sc_hd__nand2_1 | 6.54% | 7.75% | 5.23% | 17.90% | 4.99% | 19.71% | 6.84% |
-| sky130_fd_sc_hd__nor3_4 | 1.32% | 1.66% | 1.49% | 9.33% | 5.71% | 9.72% | 9.54% |
-| sky130_fd_sc_hd__o311ai_2 | 3.48% | 4.07% | 1.75% | 1.94% | 9.52% | 1.47% | 12.19% |
-| sky130_fd_sc_hd__xnor2_1 | 3.26% | 4.66% | 1.77% | 1.68% | 1.09% | 2.43% | 2.33% |
+| sky130_fd_sc_hd__mux2i_1 | 2.65% | 1.66% | 3.69% | 7.00% | 5.28% | 8.84% | 4.75% |
+| sky130_fd_sc_hd__nand2_1 | 6.62% | 7.84% | 5.30% | 17.90% | 4.99% | 19.71% | 6.84% |
+| sky130_fd_sc_hd__nor3_4 | 0.76% | 0.48% | 1.49% | 9.33% | 5.71% | 9.72% | 9.54% |
+| sky130_fd_sc_hd__o311ai_2 | 2.25% | 3.81% | 1.03% | 1.94% | 9.52% | 1.47% | 12.19% |
+| sky130_fd_sc_hd__xnor2_1 | 3.15% | 4.53% | 1.68% | 1.68% | 1.09% | 2.43% | 2.33% |
 

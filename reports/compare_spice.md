@@ -2,7 +2,7 @@
 
 Reference: `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` (reference only). Error: signed relative (ours − kit)/kit; entries compared only at equal index_1/index_2.
 
-Gates (max median |err|): cap 25.00%, delay 25.00%. Result: **PASS**
+Gates (max median |err|): cap 25.00%, delay 25.00%, slew 25.00%. Result: **PASS**
 
 ## docap_sky130_fd_sc_hd__tt_025C_1v80_spice
 
@@ -14,9 +14,9 @@ Conditional timing groups (`when`): 0 values matched with the kit's group of the
 
 | class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |
 |---|---:|---:|---:|---:|---:|---|---|---|
-| cap | 78 | 23.88% | -25.40% | 41.45% | -44.26% | `sky130_fd_sc_hd__fa_1/CIN/fall_capacitance` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_cap.png` |
+| cap | 78 | 22.50% | -24.58% | 41.45% | -44.26% | `sky130_fd_sc_hd__fa_1/CIN/fall_capacitance` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_cap.png` |
 | delay | 3528 | 16.74% | -14.90% | 30.60% | -32591.03% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_delay.png` |
-| slew | 3430 | 13.75% | -11.94% | 31.73% | 53.76% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition[2,0]` | — | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_slew.png` |
+| slew | 3430 | 13.75% | -11.94% | 31.73% | 53.76% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition[2,0]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_slew.png` |
 
 Worst cap arcs (by median |err|):
 
@@ -53,13 +53,13 @@ Median |err| per cell and table type:
 | cell | capacitance | rise_capacitance | fall_capacitance | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | sky130_fd_sc_hd__a2bb2o_1 | 32.36% | 30.68% | 34.24% | 14.73% | 18.40% | 10.53% | 17.20% |
-| sky130_fd_sc_hd__buf_1 | 23.80% | 25.29% | 22.17% | 13.70% | 8.06% | 14.15% | 10.81% |
-| sky130_fd_sc_hd__clkinv_8 | 21.36% | 27.60% | 14.21% | 17.03% | 18.10% | 18.79% | 17.76% |
-| sky130_fd_sc_hd__ebufn_2 | 27.20% | 28.87% | 25.19% | 9.72% | 10.09% | 9.99% | 4.53% |
+| sky130_fd_sc_hd__buf_1 | 23.81% | 25.29% | 22.20% | 13.70% | 8.06% | 14.15% | 10.81% |
+| sky130_fd_sc_hd__clkinv_8 | 14.38% | 17.72% | 10.56% | 17.03% | 18.10% | 18.79% | 17.76% |
+| sky130_fd_sc_hd__ebufn_2 | 27.20% | 28.86% | 25.19% | 9.72% | 10.09% | 9.99% | 4.53% |
 | sky130_fd_sc_hd__fa_1 | 43.00% | 41.78% | 42.48% | 17.35% | 23.69% | 9.99% | 17.49% |
-| sky130_fd_sc_hd__mux2i_1 | 24.30% | 23.96% | 24.67% | 6.48% | 12.47% | 5.16% | 10.15% |
-| sky130_fd_sc_hd__nand2_1 | 22.25% | 23.17% | 21.26% | 9.99% | 5.34% | 12.11% | 5.19% |
-| sky130_fd_sc_hd__nor3_4 | 19.00% | 19.64% | 18.27% | 21.23% | 15.59% | 22.03% | 19.14% |
-| sky130_fd_sc_hd__o311ai_2 | 17.98% | 18.90% | 17.49% | 15.77% | 23.95% | 16.69% | 21.95% |
-| sky130_fd_sc_hd__xnor2_1 | 22.32% | 23.83% | 20.73% | 14.07% | 14.49% | 10.58% | 9.35% |
+| sky130_fd_sc_hd__mux2i_1 | 22.87% | 21.87% | 23.98% | 6.48% | 12.47% | 5.16% | 10.15% |
+| sky130_fd_sc_hd__nand2_1 | 22.32% | 23.26% | 21.32% | 9.99% | 5.34% | 12.11% | 5.19% |
+| sky130_fd_sc_hd__nor3_4 | 14.87% | 15.70% | 18.23% | 21.23% | 15.59% | 22.03% | 19.14% |
+| sky130_fd_sc_hd__o311ai_2 | 17.34% | 17.93% | 16.72% | 15.77% | 23.95% | 16.69% | 21.95% |
+| sky130_fd_sc_hd__xnor2_1 | 22.29% | 23.69% | 20.80% | 14.07% | 14.49% | 10.58% | 9.35% |
 
