@@ -40,6 +40,8 @@ proc fx {x} { if {$x eq ""} { return - }; return [format %.3f $x] }
 # 1. characterise and write, one pool per netlist
 set t0 [clock seconds]
 set libs [dict create]
+set judged {}
+set unlisted {}
 set failed [dict create]
 set times [dict create]
 foreach nl [dict get $o netlists] {
@@ -58,6 +60,19 @@ foreach nl [dict get $o netlists] {
 set kit0 [docap::kit -corner tt]
 set shipped [docap::kit::shipped [dict get $kit0 libdir] [dict get $kit0 lib]]
 
+# every corner asked for is written, or GAPS.md says why not
+# (written/corner/<corner>/<netlist>)
+foreach nl [dict keys $libs] {
+    foreach c $names {
+        set met [dict exists $libs $nl $c]
+        set why [expr {$met ? "written" : [string range [dict get $failed $nl $c] 0 300]}]
+        if {[catch {docap::gaps::judge written/corner/$c/$nl $met $why} v]} {
+            lappend unlisted $v; set v UNLISTED
+        }
+        if {!$met} { lappend judged [list written/corner/$c/$nl 0 $v -] }
+    }
+}
+
 # 2. every file read by OpenSTA and mapped by Yosys, silently
 set readers [dict create]
 dict for {nl byc} $libs {
@@ -70,8 +85,6 @@ dict for {nl byc} $libs {
 # 3. each shipped corner against its own tables, every median gated and
 # tied to GAPS.md (median/corner/<corner>/<netlist>/<class>)
 set stats [dict create]
-set judged {}
-set unlisted {}
 dict for {nl byc} $libs {
     set b [dict get $bounds $nl]
     dict for {c p} $byc {
@@ -86,7 +99,7 @@ dict for {nl byc} $libs {
         foreach cl {cap delay slew} {
             set med [dict get $s classes $cl median]
             set met [expr {[dict get $s classes $cl count] > 0 && $med <= $b}]
-            lappend judged [list median/corner/$c/$nl/$cl $met [expr {$met ? "met" : "missed"}] [pct $med]]
+            lappend judged [list median/corner/$c/$nl/$cl $met [expr {$met ? "met" : ([docap::gaps::has median/corner/$c/$nl/$cl] ? "listed" : "UNLISTED")}] [pct $med]]
         }
     }
 }
@@ -166,12 +179,13 @@ lappend L "Reproduce: \`./run main -corners all\` (or \`tclsh scripts/corners.tc
 dict for {nl tc} $times {
     lappend L "- $nl netlists: [llength [dict keys [dict get $libs $nl]]] corners characterised in one pool, [format %.0f [lindex $tc 0]] s wall, [format %.0f [lindex $tc 1]] s ngspice CPU."
 }
-lappend L "- Every library read by OpenSTA with no warning and mapped by Yosys (tests/cases/adder4.v): [dict size [dict merge {*}[dict values $readers]]] corners × [dict size $readers] netlists." ""
+lappend L "- Every library written read by OpenSTA with no warning and mapped by Yosys (tests/cases/adder4.v): [join [lmap nl [dict keys $readers] {string cat [dict size [dict get $readers $nl]] " $nl"}] {, }]." ""
 if {[dict size $failed]} {
-    lappend L "" "**Corners not written** (characterisation failed; reported, not gated):" ""
+    lappend L "" "**Corners not written** (characterisation failed; each a GAPS.md row `written/corner/<corner>/<netlist>`):" ""
     dict for {nl byc} $failed {
         dict for {c e} $byc { lappend L "- $c, $nl netlists: [string map {\n { }} [string range $e 0 400]]" }
     }
+    lappend L ""
 }
 lappend L "## Against each corner's own shipped tables" "" \
     "Median and 90th percentile of |error| (%), (ours - kit) / kit; gate on every median: 25 % plain, 10 % Magic." ""
@@ -199,7 +213,7 @@ if {[dict size $derate]} {
         set kinds [lsort -unique [concat {*}[lmap d [dict values $byc] {dict keys $d}]]]
         lappend L "### $nl netlists" "" "| corner | [join $kinds { | }] |" "|---|[string repeat ---:| [llength $kinds]]"
         dict for {c d} $byc {
-            lappend L "| $c[expr {$c in $shipped ? "" : " (no shipped table)"}] | [join [lmap kd $kinds {expr {[dict exists $d $kd] ? [fx [dict get $d $kd median]] : "-"}}] { | }] |"
+            lappend L "| $c[expr {$c in $shipped ? "" : " (no shipped table)"}] | [join [lmap kd $kinds {fx [expr {[dict exists $d $kd] ? [dict get $d $kd median] : ""}]}] { | }] |"
         }
         lappend L ""
     }
@@ -230,7 +244,7 @@ if {[dict size $sta]} {
         foreach s $cols {
             if {[dict exists $sta $s $c max]} {
                 set v [dict get $sta $s $c max]
-                set r [expr {[dict exists $sta $s $ref max] ? [fx [expr {$v / [dict get $sta $s $ref max]}]] : "-"}]
+                set r [fx [expr {[dict exists $sta $s $ref max] ? $v / [dict get $sta $s $ref max] : ""}]]
                 append row " $v | $r |"
             } else { append row " - | - |" }
         }
@@ -248,7 +262,7 @@ if {[dict size $chain]} {
     }
     dict for {c d} $chain {
         set m [tcl::mathfunc::max {*}[lmap p [dict get $d paths] {dict get $p spice}]]
-        lappend L "| $c | [pct [dict get $d worst rise]] % | [pct [dict get $d worst fall]] % | [expr {[dict get $d edges] ? "yes" : "no"}] | [format %.4f $m] | [expr {$refmax ne "" ? [fx [expr {$m / $refmax}]] : "-"}] |"
+        lappend L "| $c | [pct [dict get $d worst rise]] % | [pct [dict get $d worst fall]] % | [expr {[dict get $d edges] ? "yes" : "no"}] | [format %.4f $m] | [fx [expr {$refmax ne "" ? $m / $refmax : ""}]] |"
     }
     lappend L ""
 }
@@ -256,9 +270,6 @@ lappend L "## Gated figures (tied to GAPS.md)" "" "| id | met | judged | median 
 foreach j $judged { lappend L "| [join $j { | }] |" }
 docap::util::write_atomic $report "[join $L \n]\n"
 puts "corners: [llength [concat {*}[lmap d [dict values $libs] {dict values $d}]]] libraries written, report $report, $wall s"
-dict for {nl byc} $failed {
-    dict for {c e} $byc { lappend unlisted "corner $c ($nl) not written: [string range $e 0 300]" }
-}
 if {[llength $unlisted]} {
     puts stderr [join $unlisted \n]
     if {[dict get $o gate]} { exit 1 }

@@ -64,3 +64,6 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: einvn_8 (Magic netlist) | `./run library -netlist magic` (scripts/library.tcl -steps gate) | the leakage run's first operating point (TE_B=0, A=0: Z driven high, the output held through 1e15 ohm, `.option gmin=1e-15 abstol=1e-16 reltol=1e-5`) does not converge: "source stepping failed" (power_leak.tcl); the cell's tables ran; nothing of it is written |
 | library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 336 of 437 cells not reached: 267 combinational, all 69 sequential (101 finished: 60 characterised or refused by a run, 20 physical-only, 1 constant, 20 refused by capability) | `./run library -netlist magic` | the run had 2 h 6 min of wall time on a machine shared by six sessions (load average 14-18 on 8 cores, the run at nice 10 with a pool of 4) and got about 1.3 cores: 101 cells in that time; the remaining cells are estimated in reports/bench.md; the plain netlist was not run |
+| median/corner/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells | 11.1 % | `tclsh scripts/corners.tcl -corners "tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95 tt_n40C_1v80 tt_100C_1v80 tt_125C_1v80"` | ngspice with the model library's ss section is faster than the kit's ss_n40C_1v60 tables on output-falling arcs (NMOS pull-down): signed median cell_fall -15.0 %, fall_transition -12.5 %, cell_rise -4.3 % (at tt the same cells give +2.9 % / +0.1 % / +6.7 %); capacitance -1.8 %, and tt_100C_1v80 (tt section, 100 C) meets 6.1 %: the temperature and netlist are not the cause, the ss section is less slow than the kit's ss tables (path5s: our ss/tt delay ratio 1.88 Magic, the kit's 2.30) |
+| written/corner/ff_n40C_1v95/magic | every corner asked for is written | not written | `tclsh scripts/corners.tcl -corners "tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95 tt_n40C_1v80 tt_100C_1v80 tt_125C_1v80"` | the power view's leakage DC run of mux2i_1 (Magic netlist, -40 C, 1.95 V) finds no operating point ("source stepping failed"); characterise::cells writes no corner without its power view, so this corner's finished timing runs are not written |
+| written/corner/tt_n40C_1v80/magic | every corner asked for is written | not written | `tclsh scripts/corners.tcl -corners "tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95 tt_n40C_1v80 tt_100C_1v80 tt_125C_1v80"` | the power view's leakage DC run of a2bb2o_1 (Magic netlist, -40 C, 1.80 V) finds no operating point ("source stepping failed"); the corner is not written |
