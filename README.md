@@ -85,7 +85,20 @@ tt_025C_1v80 and the temperature dependence, times `tests/cases/path5s.v`
 at every corner in one OpenSTA run (`define_corners`,
 `templates/sta_corners.tcl`) beside the kit's own Liberty files, and
 simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
-(`reports/corners.md`).
+(`reports/corners.md`). Measured on six corners so far (the eighteen on
+both netlists take several hours on the shared machine): tt_100C_1v80
+meets the Magic gate (cap 3.0 %, delay 6.1 %, slew 6.9 %); ss_n40C_1v60 on
+Magic misses delay by 1.1 points (11.1 %: the model's ss NMOS is faster
+than the kit's ss tables, cell_fall -15.0 % signed) and the ff corner's
+rising arcs are ~27 % slower than the kit's (CI sample): the model
+library's ss/ff sections are less extreme than the kit's tables (path5s
+ss/tt 1.86 plain, 1.88 Magic, kit 2.30; ff/tt 0.74, kit 0.63). OpenSTA
+against the ngspice chain: worst 9.5 % (ss), 9.1 % (ff). Delays fall with
+temperature at tt 1.80 V (-40 to 125 °C: 1.00, 0.95, 0.91, 0.90 plain):
+temperature inversion. Two Magic corners are not written (leakage DC runs
+without an operating point, GAPS.md). `tests/corners.test` (ss_n40C_1v60
+and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
+187 s wall, 345 s CPU with two ngspice processes.
 
 ## How it measures
 
