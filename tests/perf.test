@@ -135,10 +135,10 @@ test perf-3.0 {reduction on a small kit: section only, includes inlined, unused 
 test perf-3.1 {a change of a model file the section includes changes the file name, so the decks' cache keys} -body {
     set kit [dict create model_lib [file join $fk lib.spice] model_section tt]
     set p1 [docap::deck::models $kit [file join $fk cell.spice]]
-    set docap::deck::modeltexts [dict create]
+    set docap::deck::modeltexts [dict create]; set docap::deck::modelhits [dict create]
     set p2 [docap::deck::models $kit [file join $fk cell.spice]]
     fakekit_write sub/dev.spice "* devices, changed\n.subckt used d g s b w=1 l=1\nM1 d g s b mused l=l w=w\n.model mused nmos level=1 vto=0.4\n.ends used\n"
-    set docap::deck::modeltexts [dict create]
+    set docap::deck::modeltexts [dict create]; set docap::deck::modelhits [dict create]
     set p3 [docap::deck::models $kit [file join $fk cell.spice]]
     list [expr {$p1 eq $p2}] [expr {$p1 ne $p3}]
 } -result {1 1}

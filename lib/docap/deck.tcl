@@ -18,6 +18,8 @@ namespace eval ::docap::deck {
     # the version of Flatten and Reduce: part of the key of the index of
     # generated files under the cache (change it when either changes)
     variable reducer 1
+    # generated files found through the index: key -> path
+    variable modelhits [dict create]
     # generated model files: key -> {name text}
     variable modeltexts [dict create]
 }
@@ -131,6 +133,7 @@ proc ::docap::deck::fill_file {name map} {
 proc ::docap::deck::models {kit netlist} {
     variable models
     variable modeltexts
+    variable modelhits
     variable reducer
     set lib [dict get $kit model_lib]
     set section [dict get $kit model_section]
@@ -153,6 +156,7 @@ proc ::docap::deck::models {kit netlist} {
     set ikey [list $models $section [::docap::ngspice::FileHash $lib] $reducer]
     if {$models eq "reduced"} { lappend ikey [::docap::ngspice::FileHash $netlist] }
     set index [file join [::docap::ngspice::cachedir] models index [sha2::sha256 -hex $ikey]]
+    if {[dict exists $modelhits $key]} { return [dict get $modelhits $key] }
     if {![dict exists $modeltexts $key] && [file exists $index]} {
         # the index holds the file's name and every file flattened into
         # it with its size and mtime: a changed include misses
@@ -163,7 +167,11 @@ proc ::docap::deck::models {kit netlist} {
             lassign $f fp fs fm
             if {![file exists $fp] || [file size $fp] != $fs || [file mtime $fp] != $fm} { set same 0; break }
         }
-        if {$same} { return $path }
+        if {$same} {
+            # found: this process asks the index no more
+            dict set modelhits $key $path
+            return $path
+        }
     }
     if {![dict exists $modeltexts $key]} {
         variable flattened {}
