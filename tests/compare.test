@@ -282,6 +282,12 @@ test compare-7.1 {docap::liberty::write output matches the kit to its 6 digits} 
             dict set d outputs $pn [dict create function [::docap::liberty::attr $p function] \
                 three_state [::docap::liberty::attr $p three_state ""] \
                 max_capacitance [::docap::liberty::attr $p max_capacitance] timings $ts]
+            # a three-state output's own capacitance: its load index
+            # includes it (docap::zload), and compare aligns on it
+            if {[::docap::liberty::attr $p three_state ""] ne ""} {
+                set c [::docap::liberty::attr $p capacitance]
+                foreach k {capacitance rise_capacitance fall_capacitance} { dict set d outputs $pn $k $c }
+            }
         }
         dict set data $cn $d
     }

@@ -93,6 +93,8 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
             set g [::docap::kit::grid $kit $cell [dict get $a pin] [dict get $a related_pin]]
             if {$first eq ""} { set first $g }
             if {![dict exists $own [dict get $a related_pin]]} { dict set own [dict get $a related_pin] $g }
+            # a three-state output's load axis holds its own capacitance
+            set g [::docap::zload::grid $kit $cell [dict get $a pin] [dict get $a related_pin]]
             if {$grid eq "dense"} { set g [::docap::kit::dense $g] }
             lappend jobs [dict create cell $cell arc $a slews [dict get $g slews] loads [dict get $g loads]]
             lappend jobref [list $cell $a $g]
@@ -136,6 +138,12 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
         foreach o [dict get $nl outputs] {
             set fn [::docap::arcs::function $kit $cell $o]
             dict set res $cell outputs $o [dict merge $fn [dict create max_capacitance "" timings {}]]
+            # a three-state output's own capacitance: its tables' load
+            # index includes it (docap::zload)
+            if {[dict get $fn three_state] ne ""} {
+                ::docap::zload::offsets $kit [list [dict create cell $cell arc [dict create pin $o]]]
+                dict set res $cell outputs $o [dict merge [dict get $res $cell outputs $o] [::docap::zload::pin $kit $cell $o]]
+            }
         }
     }
     foreach jr $jobref t $tabs {

@@ -204,7 +204,8 @@ proc ::docap::delay {cell from to args} {
     if {![llength $arcs]} {
         return -code error "docap::delay: no arc from \"$from\" to \"$to\" in $full"
     }
-    set g [GridOf $k $full $to $from]
+    # a three-state output's load axis holds its own capacitance
+    set g [zload::grid $k $full $to $from]
     set slews [dict get $g slews]; set loads [dict get $g loads]
     if {![dict get $o table]} {
         set slews [list [expr {[dict get $o slew] ne "" ? [dict get $o slew] : [lindex $slews 3]}]]

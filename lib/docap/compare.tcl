@@ -235,6 +235,7 @@ proc ::docap::compare::collect {refpath path} {
                         }
                         if {$w ne ""} { dict incr cond matched $n }
                         set krows [Rows $kg]
+                        lassign [Aligned $og $kg $pin $kp] og kg
                         # our grid equal to the kit's, or a superset of
                         # it (-grid dense): the kit's points only
                         set extra 0
@@ -579,6 +580,66 @@ proc ::docap::compare::SameGrid {a b} {
         }
     }
     return 1
+}
+
+# docap::compare::Aligned --
+#
+#	A timing table of ours and the kit's brought to the same load axis.
+#	On a three-state output the load index is the net's capacitance
+#	with the output pin's own (docap::zload): each library's index_2
+#	less its own pin `capacitance` is the external load, and the two
+#	tables are compared at equal external load, which is what a timing
+#	tool gives the same net under either library. Other pins: as they
+#	are.
+#
+# Arguments:
+#	og kg	our table group and the kit's
+#	op kp	our pin group and the kit's
+#
+# Results:
+#	{og kg}, index_2 of each shifted on a three-state pin.
+
+proc ::docap::compare::Aligned {og kg op kp} {
+    if {[::docap::liberty::attr $op three_state ""] eq ""} { return [list $og $kg] }
+    set out {}; set axes {}
+    foreach g [list $og $kg] p [list $op $kp] {
+        set c [::docap::liberty::attr $p capacitance ""]
+        if {![string is double -strict $c]} {
+            return -code error "docap::compare: three-state pin [lindex [dict get $p name] 0] has no capacitance to align its load index"
+        }
+        set ix [lmap v [::docap::liberty::numbers [::docap::liberty::attr $g index_2 {}]] {expr {$v - $c}}]
+        set as {}
+        foreach {k v} [dict get $g attrs] {
+            if {$k eq "index_2"} { set v [list [join [lmap x $ix {format %.7g $x}] ", "]] }
+            lappend as $k $v
+        }
+        dict set g attrs $as
+        lappend out $g
+        lappend axes $ix
+    }
+    # the kit's index is its external load plus its capacitance, each
+    # printed to 7 digits: the two external axes agree to that rounding
+    # (ebufn_2: 0.0032537 - 0.002754 = 0.0004997 for 0.0005). Axes that
+    # agree within 1e-3 of each value are the same external loads and
+    # take ours; others stay apart (counted as a different grid).
+    lassign $axes oa ka
+    if {[llength $oa] == [llength $ka]} {
+        set same 1
+        foreach u $oa v $ka {
+            if {abs($u - $v) > 1e-3 * max(abs($u), abs($v))} { set same 0; break }
+        }
+        if {$same} {
+            set kg [lindex $out 1]
+            set as {}
+            foreach {k v} [dict get $kg attrs] {
+                if {$k eq "index_2"} { set v [::docap::liberty::attr [lindex $out 0] index_2] }
+                lappend as $k $v
+            }
+            dict set kg attrs $as
+            lset out 1 $kg
+        }
+    }
+    return $out
 }
 
 # docap::compare::GridMap --

@@ -429,6 +429,7 @@ proc ::docap::library::drive {kit path} {
                     foreach tab {rise_transition fall_transition} {
                         set og [lindex [::docap::liberty::groups $t $tab] 0]
                         set kg [::docap::compare::RefTable [dict get $kpins $pn] $key $tab]
+                        if {$og ne "" && $kg ne ""} { lassign [::docap::compare::Aligned $og $kg $pin [dict get $kpins $pn]] og kg }
                         if {$og eq "" || $kg eq "" || ![::docap::compare::SameGrid $og $kg]} continue
                         set loads [::docap::liberty::numbers [::docap::liberty::attr $og index_2]]
                         set o [Fit $loads [lindex [::docap::compare::Rows $og] 3]]

@@ -809,6 +809,8 @@ proc ::docap::measure::TablePoints {kit jobs} {
     set k 0
     set jn 0
     set vdd [dict get $kit vdd]
+    # a three-state output's load index includes its own capacitance
+    ::docap::zload::offsets $kit $jobs
     foreach job $jobs {
         set cell [dict get $job cell]
         set arc [dict get $job arc]
@@ -841,7 +843,8 @@ proc ::docap::measure::TablePoints {kit jobs} {
                     foreach c [dict get $job loads] {
                         set id a[incr k]
                         set pt [dict create id $id cell $cell pin $pin dir $idir slew $s \
-                            side $side out $out oedge $oe load $c what delay]
+                            side $side out $out oedge $oe what delay \
+                            load [::docap::zload::external $kit $cell $out $c]]
                         if {[string match *_to_z $oe] || [string match z_to_* $oe]} {
                             # the pull holds a floating output at the rail
                             # opposite its driven level

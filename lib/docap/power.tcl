@@ -210,7 +210,7 @@ proc ::docap::power::arcenergy {kit jobs meta vals} {
         lassign $m jn vi oe ri ci id
         set v [dict get $vals $id]
         set job [lindex $jobs $jn]
-        set load [lindex [dict get $job loads] $ci]
+        set load [::docap::zload::external $kit [dict get $job cell] [dict get $job arc pin] [lindex [dict get $job loads] $ci]]
         if {![dict exists $shares $jn $vi]} {
             dict set shares $jn $vi [Moving $kit [dict get $job cell] [dict get $job arc related_pin] \
                 [lindex [dict get $job arc vectors] $vi]]
@@ -347,6 +347,17 @@ proc ::docap::power::merge {timings} {
 #	index_1 tables}), max_transition; per output internal_power (merge's
 #	list), max_transition, max_capacitance, maxcap (how it was found).
 
+# docap::power::PowerLoads --
+#
+#	The load index of an output's internal_power tables: the external
+#	load the point ran at. On a three-state output this is the timing
+#	index less the pin's own capacitance (docap::zload), as the kit
+#	writes its power tables; elsewhere the timing index.
+
+proc ::docap::power::PowerLoads {kit cell o loads} {
+    lmap c $loads { format %.6g [::docap::zload::external $kit $cell $o $c] }
+}
+
 proc ::docap::power::attach {kit res jobref energies inputs slews} {
     set mt [dict get $kit default_max_transition]
     # outputs: per cell and pin, the arcs' energies
@@ -354,7 +365,7 @@ proc ::docap::power::attach {kit res jobref energies inputs slews} {
     foreach jr $jobref en $energies {
         lassign $jr cell a g
         dict lappend per [list $cell [dict get $a pin]] \
-            [list [dict get $a related_pin] [dict get $g slews] [dict get $g loads] [dict get $a vectors] $en]
+            [list [dict get $a related_pin] [dict get $g slews] [PowerLoads $kit $cell [dict get $a pin] [dict get $g loads]] [dict get $a vectors] $en]
     }
     dict for {cell d} $res {
         dict for {o od} [dict get $d outputs] {
@@ -401,7 +412,12 @@ proc ::docap::power::strip {data} {
         }
         dict for {o od} [dict get $d outputs] {
             set had [dict exists $od maxcap]
-            set od [dict remove $od internal_power max_transition capacitance rise_capacitance fall_capacitance maxcap]
+            set od [dict remove $od internal_power max_transition maxcap]
+            # a three-state output keeps its own capacitance: its
+            # tables' load index includes it (docap::zload)
+            if {![dict exists $od three_state] || [dict get $od three_state] eq ""} {
+                set od [dict remove $od capacitance rise_capacitance fall_capacitance]
+            }
             if {$had} {
                 set mc ""
                 foreach t [dict get $od timings] {

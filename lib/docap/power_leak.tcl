@@ -24,6 +24,16 @@ namespace eval ::docap::power::leakage {
     # abstol 1e-18 made clkinv_8's A=0 point fail to converge (gmin and
     # source stepping failed, 51 nA read), hence 1e-16.
     variable options "gmin=1e-15 abstol=1e-16 reltol=1e-5"
+    # gmin puts a conductance across every junction, so a supply current
+    # is I0 + k*gmin; each state is solved at the two gmins below and
+    # extrapolated to gmin = 0. At gmin 1e-15 the Magic netlist of
+    # a2bb2o_1 at tt -40 C (B1&B2) and mux2i_1 at ff -40 C found no
+    # operating point (ngspice's transient fallback then read 60 nA
+    # for 2.3 pA); at 1e-13 and 1e-14 both converge. Measured on
+    # a2bb2o_1's 16 states at tt -40 C: the current is linear in gmin
+    # (VGND 2.4284, 2.26644, 2.25045 pA at 1e-13, 1e-14, 1e-15), the
+    # extrapolation 2.2484 pA, the 1e-15 run's own gmin share 0.002 pA.
+    variable gmins {1e-13 1e-14}
 }
 
 # docap::power::leakage::deck --
@@ -41,6 +51,7 @@ namespace eval ::docap::power::leakage {
 
 proc ::docap::power::leakage::deck {kit cell} {
     variable options
+    variable gmins
     set nl [::docap::netlist::get $kit $cell]
     set tt [::docap::arcs::truth $kit $cell]
     set ins [dict get $tt inputs]
@@ -69,15 +80,17 @@ proc ::docap::power::leakage::deck {kit cell} {
                 lappend body "alter VZO_$o = [expr {$b ? $vdd : 0.0}]" "alter RZO_$o = $r"
             }
             set key l${v}[expr {$zl eq "-" ? "" : "_z$zl"}]
-            lappend body "op"
-            set echo "DOCAP $key"
-            set k 0
-            foreach vs $sup {
-                lappend body "let dcp_i$k = i($vs)"
-                append echo " \$&dcp_i$k"
-                incr k
+            foreach g $gmins gk {a b} {
+                lappend body "option gmin=$g" "op"
+                set echo "DOCAP $key$gk"
+                set k 0
+                foreach vs $sup {
+                    lappend body "let dcp_i$k = i($vs)"
+                    append echo " \$&dcp_i$k"
+                    incr k
+                }
+                lappend body "echo \"$echo\"" "destroy all"
             }
-            lappend body "echo \"$echo\"" "destroy all"
             dict lappend keys $v $key
         }
     }
@@ -121,7 +134,7 @@ proc ::docap::power::leakage::states {kit cells} {
         if {[regexp -line {^.*(?:source stepping failed|aborted|singular matrix).*$} [dict get $r text] bad]} {
             return -code error "docap: leakage of $cell: ngspice found no operating point in deck [dict get $r deck]: [string trim $bad]"
         }
-        set vals [::docap::ngspice::values $r [concat {*}[dict values $keys]] [llength $sup]]
+        set vals [::docap::ngspice::values $r [concat {*}[lmap k [concat {*}[dict values $keys]] {list ${k}a ${k}b}]] [llength $sup]]
         set l {}
         dict for {v ks} $keys {
             set side [dict create]
@@ -131,7 +144,7 @@ proc ::docap::power::leakage::states {kit cells} {
             # its two levels
             set p 0.0; set b 0.0
             foreach k $ks {
-                set is [dict get $vals $k]
+                set is [extrapolate [dict get $vals ${k}a] [dict get $vals ${k}b]]
                 set p [expr {$p - $vdd * [::tcl::mathop::+ {*}$is] / $ps / [llength $ks]}]
                 set b [expr {$b - $vdd * [lindex $is end] / $ps / [llength $ks]}]
             }
@@ -143,6 +156,24 @@ proc ::docap::power::leakage::states {kit cells} {
         dict set out $cell $l
     }
     return $out
+}
+
+# docap::power::leakage::extrapolate --
+#
+#	Supply currents at gmin = 0 from the same state solved at the two
+#	gmins of the deck (linear in gmin).
+#
+# Arguments:
+#	ia	currents at the first gmin
+#	ib	currents at the second
+#
+# Results:
+#	The currents extrapolated to gmin = 0.
+
+proc ::docap::power::leakage::extrapolate {ia ib} {
+    variable gmins
+    lassign $gmins ga gb
+    lmap a $ia b $ib { expr {$b - ($a - $b) * $gb / ($ga - $gb)} }
 }
 
 # docap::power::leakage::attach --
@@ -171,9 +202,8 @@ proc ::docap::power::leakage::attach {kit res} {
     foreach cell $cells {
         dict for {o od} [dict get $res $cell outputs] {
             if {[dict get $od three_state] eq ""} continue
-            # the point of the inputs' capacitance: the first input's
-            set p0 [lindex [dict keys [dict get $res $cell inputs]] 0]
-            lappend zs [list $cell $o [dict get $res $cell inputs $p0 slew]]
+            # at the slew of the runs that set its tables' load offset
+            lappend zs [list $cell $o [::docap::zload::slew $kit $cell $o]]
         }
     }
     if {[llength $zs]} {

@@ -36,7 +36,7 @@ proc ::docap::power::window::study {kit cells {idx {0 3 6}}} {
         set nl [::docap::netlist::get $kit $cell]
         set own [dict create]
         foreach a [::docap::arcs::arcs $kit $cell] {
-            set g [::docap::kit::grid $kit $cell [dict get $a pin] [dict get $a related_pin]]
+            set g [::docap::zload::grid $kit $cell [dict get $a pin] [dict get $a related_pin]]
             set sl [lmap i $idx {lindex [dict get $g slews] $i}]
             set lo [lmap i $idx {lindex [dict get $g loads] $i}]
             lappend jobs [dict create cell $cell arc $a slews $sl loads $lo]

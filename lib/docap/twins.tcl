@@ -56,6 +56,7 @@ proc ::docap::twins::arc {ours ref cell related} {
             foreach tab $tables {
                 set og [lindex [::docap::liberty::groups $t $tab] 0]
                 set kg [::docap::compare::RefTable [dict get $kpins $pn] $key $tab]
+                if {$og ne "" && $kg ne ""} { lassign [::docap::compare::Aligned $og $kg $p [dict get $kpins $pn]] og kg }
                 if {$og eq "" || $kg eq "" || ![::docap::compare::SameGrid $og $kg]} {
                     return -code error "docap::twins: $cell $pn/$related $tab: no table on the same grid in $ours and $ref"
                 }
