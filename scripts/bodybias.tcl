@@ -80,7 +80,7 @@ append md "Ryeo (seeds/001, Table 2) claims that a substrate reverse bias raises
 append md "tpd = CL*Vdd/n*(1/Idsatn + 1/Idsatp) predicts it: 0.80 ns at 0 V to 1.01 ns at 3 V, a ratio of [format %.3f $ryeo3], "
 append md "in a 0.3 um process at Vdd = 3.3 V. Here the well supplies of sky130_fd_sc_hd cells are moved off their rails "
 append md "(VNB below VGND for the NMOS, VPB above VPWR for the PMOS, each swept with the other on its rail) and, at each bias, "
-append md "`docap::bodybias` (lib/docap/bodybias.tcl) measures with ngspice:\n\n"
+append md "`docap::bodybias` (lib/docap/models/bodybias.tcl) measures with ngspice:\n\n"
 append md "- the delay of the arc, rise and fall, as the tables measure it (the kit's driver waveform, its thresholds, the same step and stop), "
 append md "at the kit grid's 4th slew and load of the arc (as `docap::delay`); tpd = (tplh + tphl)/2 as in eq. 3;\n"
 append md "- Vth: BSIM4's `@m...\[vth\]` of the switching device of the output stage, at the operating point of the vector the edge ends in;\n"

@@ -159,11 +159,11 @@ the input is the linear ramp of its own header (20–80 % thresholds, `slew_dera
 0.75: rail to rail in 1.25 × the table slew; hd's shipped waveform is the same construction with
 derate 1). The hdll kit writes only state-dependent timing groups (`when`): our plain group (the
 worst over the sensitising vectors) is compared with the entry-wise worst of the kit's groups of
-the same pin, sense and type (`lib/docap/compare_when.tcl`).
+the same pin, sense and type (`lib/docap/checks/compare_when.tcl`).
 
 Plain netlist: the CDL's M devices as the kit's model subcircuits, W/L/m kept (m expanded into
 instances), nf=1, no sa/sb/sd (as the hd plain netlists and Magic's extraction), ad/as/pd/ps 0
-(`lib/docap/cdl.tcl`). Magic: the cell read from the GDS, its labels made ports, extracted with
+(`lib/docap/kit/cdl.tcl`). Magic: the cell read from the GDS, its labels made ports, extracted with
 hd's settings and checked against the CDL (ports, devices).
 
 [Glance $libs $paths [dict get $o corners] [dict get $o netlists] $arcs $cells]

@@ -16,7 +16,7 @@ namespace import tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] {*}$argv
 # the list of unmet figures, read with docap's own reader
 namespace eval ::docap { variable home [file dirname [testsDirectory]] }
-source [file join $::docap::home lib docap gaps.tcl]
+source [file join $::docap::home lib docap checks gaps.tcl]
 # the children report each skip and pass by name; pass lines are shown
 # only when asked for
 set asked [configure -verbose]

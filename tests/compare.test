@@ -13,7 +13,9 @@ set repo [file dirname [file dirname [file normalize [info script]]]]
 set auto_path [linsert $auto_path 0 [file join $repo lib]]
 package require docap
 if {[info commands ::docap::compare::run] eq ""} {
-    source [file join $repo lib docap compare.tcl]
+    foreach f {compare compare_report compare_tables} {
+        source [file join $repo lib docap checks $f.tcl]
+    }
 }
 
 # the kit as docap finds it ($PDK_ROOT, default /opt/pdk): a kit that

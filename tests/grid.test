@@ -1,4 +1,4 @@
-# grid.test -- the adaptive grid (-grid auto, lib/docap/grid.tcl): the
+# grid.test -- the adaptive grid (-grid auto, lib/docap/char/grid.tcl): the
 # kit's grid of each arc refined where fresh runs at a cell's centre miss
 # the bilinear lookup by more than 5 %, on spice.test's sample (every arc
 # type), then validated at unseen points (midpoints of every interval of

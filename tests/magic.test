@@ -10,7 +10,7 @@ set repo [file dirname [file dirname [file normalize [info script]]]]
 set auto_path [linsert $auto_path 0 [file join $repo lib]]
 package require docap
 if {[info commands ::docap::magic::extract] eq ""} {
-    source [file join $repo lib docap magic.tcl]
+    source [file join $repo lib docap kit magic.tcl]
 }
 
 testConstraint magic [expr {[auto_execok magic] ne "" && [auto_execok ngspice] ne ""

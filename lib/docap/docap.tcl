@@ -4,10 +4,14 @@
 #	capacitance, NLDM delay tables, logic function and arcs, Liberty views
 #	and comparison against the kit's shipped tables.
 #
-#	The package is one file per concern (kit, netlist, deck, ngspice,
-#	measure, arcs, fit, liberty, compare, sta); this file loads them and
-#	holds the user-level commands that parse keyed arguments once and call
-#	into the work.
+#	The package is one file per concern, grouped by stage: kit/ (kit,
+#	netlists, topology), engine/ (decks, ngspice pool, cache,
+#	measurements), char/ (arcs, characterisation, power, sequential
+#	cells, grids, corners, the whole library), models/ (Liberty reader
+#	and writers, analytic models, fits), checks/ (compare, validation,
+#	paths, STA, gaps). util.tcl and commands.tcl (the user-level commands
+#	that parse keyed arguments once and call into the work) stay here;
+#	this file loads them all, in the order below.
 
 package require Tcl 8.6
 package require sha256
@@ -19,7 +23,24 @@ namespace eval ::docap {
     namespace export kit cells pincap delay write_liberty compare arcs function
 }
 
-foreach ::docap::_f {util gaps liberty liberty_write kit kit_hdll cdl netlist magic deck ngspice cache arcs topology zload measure measure_run measure_points characterise power power_leak power_limits power_liberty power_window power_path seq seq_deck seq_char seq_cons seq_run seq_liberty seq_compare seq_reg fit analytic analytic_cards analytic_cap analytic_runs analytic_delay analytic_view compare compare_report compare_tables compare_when compare_power twins sta commands validate validate_unseen validate_faults validate_sense validate_model validate_report grid path path_chain path_check playback corners bodybias library library_extra library_report} {
+foreach ::docap::_f {
+    util checks/gaps models/liberty models/liberty_write kit/kit
+    kit/kit_hdll kit/cdl kit/netlist kit/magic engine/deck engine/ngspice
+    engine/cache char/arcs kit/topology char/zload engine/measure
+    engine/measure_run engine/measure_points char/characterise char/power
+    char/power_leak char/power_limits models/power_liberty
+    char/power_window checks/power_path char/seq char/seq_deck
+    char/seq_char char/seq_cons char/seq_run models/seq_liberty
+    checks/seq_compare checks/seq_reg models/fit models/analytic
+    models/analytic_cards models/analytic_cap models/analytic_runs
+    models/analytic_delay models/analytic_view checks/compare
+    checks/compare_report checks/compare_tables checks/compare_when
+    checks/compare_power checks/twins checks/sta commands checks/validate
+    checks/validate_unseen checks/validate_faults checks/validate_sense
+    checks/validate_model checks/validate_report char/grid checks/path
+    checks/path_chain checks/path_check models/playback char/corners
+    models/bodybias char/library char/library_extra checks/library_report
+} {
     set ::docap::_p [file join $::docap::libdir $::docap::_f.tcl]
     # a missing file is an error: a loader that skips one hides it
     source $::docap::_p

@@ -251,9 +251,16 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
 
 ## Layout
 
-`lib/docap/` one file per concern (kit, liberty, netlist, magic, deck,
-ngspice, arcs, measure, characterise, grid, fit, analytic and analytic_*,
-compare, sta, validate and validate_*, path, playback, commands),
+`lib/docap/` one file per concern, no file above about 500 lines, grouped by
+stage: `docap.tcl` (the loader), `util.tcl` and `commands.tcl` (the
+user-level commands) at the top; `kit/` (kit, kit_hdll, cdl, netlist, magic,
+topology); `engine/` (deck, ngspice, cache, measure, measure_run,
+measure_points); `char/` (arcs, zload, characterise, power and power_*, seq
+and seq_deck/char/cons/run, grid, corners, library, library_extra);
+`models/` (liberty and liberty_write, power_liberty, seq_liberty, fit,
+analytic and analytic_*, playback, bodybias); `checks/` (gaps, compare and
+compare_*, seq_compare, seq_reg, twins, sta, validate and validate_*, path,
+path_chain, path_check, power_path, library_report).
 `templates/` deck, OpenSTA, Yosys and gnuplot templates, `scripts/` the main
 job and studies, `tests/` tcltest files (`all.tcl` exits non-zero on any
 failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
