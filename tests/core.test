@@ -108,9 +108,16 @@ test util-1.0 {atomic write: a failed write leaves nothing, a good one no temp f
     list $bad [lsort [glob -tails -directory $d *]]
 } -cleanup { removeDirectory atomic } -result {1 {f ok.lib}}
 
-test loader-1.0 {every module file under lib/docap is loaded, and every loaded file exists} -body {
+test loader-1.0 {every module file under lib/docap and its stage folders is loaded, and every loaded file exists} -body {
     set dir [file join $::repo lib docap]
-    set files [lmap f [glob -directory $dir *.tcl] {file rootname [file tail $f]}]
+    # paths relative to lib/docap, without .tcl: util, engine/measure, ...
+    # (two levels down too, so that a file nested deeper is reported)
+    set files {}
+    foreach pat {*.tcl */*.tcl */*/*.tcl} {
+        foreach f [glob -nocomplain -directory $dir $pat] {
+            lappend files [file rootname [string range $f [string length $dir/] end]]
+        }
+    }
     set files [lsort [lsearch -all -inline -not -regexp $files {^(docap|pkgIndex)$}]]
     set f [open [file join $dir docap.tcl]]; set t [read $f]; close $f
     regexp {foreach ::docap::_f \{([^\}]*)\}} $t -> listed
