@@ -25,13 +25,14 @@ test grid-2.0 {OpenSTA reads the -grid auto Liberty with no error and no warning
     docap::sta::check_liberty $lib
 } -result {}
 
-test grid-2.1 {each arc's refined grid holds the kit's values; every arc's centres met 5 % in the refinement} -body {
+test grid-2.1 {each arc's refined grid holds the values of its kit-grid run; every arc's centres met 5 % in the refinement} -body {
     set d [docap::characterise -cells $sample -grid auto]
     set bad {}
     dict for {cell cd} $d {
         dict for {o od} [dict get $cd outputs] {
             foreach t [dict get $od timings] {
-                set g [docap::GridOf $k $cell $o [dict get $t related_pin]]
+                # the grid the kit run used (a three-state output: docap::zload)
+                set g [docap::zload::grid $k $cell $o [dict get $t related_pin]]
                 foreach {ax ix} {slews index_1 loads index_2} {
                     foreach v [dict get $g $ax] {
                         if {$v ni [dict get $t $ix]} { lappend bad "$cell [dict get $t related_pin] $ix lacks $v" }

@@ -108,26 +108,26 @@ proc ::docap::compare::Aligned {og kg op kp} {
     }
     # the kit's index is its external load plus its capacitance, each
     # printed to 7 digits: the two external axes agree to that rounding
-    # (ebufn_2: 0.0032537 - 0.002754 = 0.0004997 for 0.0005). Axes that
-    # agree within 1e-3 of each value are the same external loads and
-    # take ours; others stay apart (counted as a different grid).
+    # (ebufn_2: 0.0032537 - 0.002754 = 0.0004997 for 0.0005). A kit
+    # value within 1e-3 of one of ours is that external load and takes
+    # our value (ours may hold more values: -grid dense, auto); others
+    # stay apart (counted as a different grid).
     lassign $axes oa ka
-    if {[llength $oa] == [llength $ka]} {
-        set same 1
-        foreach u $oa v $ka {
-            if {abs($u - $v) > 1e-3 * max(abs($u), abs($v))} { set same 0; break }
+    set kx {}
+    foreach v $ka {
+        foreach u $oa {
+            if {abs($u - $v) <= 1e-3 * max(abs($u), abs($v))} { set v $u; break }
         }
-        if {$same} {
-            set kg [lindex $out 1]
-            set as {}
-            foreach {k v} [dict get $kg attrs] {
-                if {$k eq "index_2"} { set v [::docap::liberty::attr [lindex $out 0] index_2] }
-                lappend as $k $v
-            }
-            dict set kg attrs $as
-            lset out 1 $kg
-        }
+        lappend kx $v
     }
+    set kg [lindex $out 1]
+    set as {}
+    foreach {k v} [dict get $kg attrs] {
+        if {$k eq "index_2"} { set v [list [join [lmap x $kx {format %.7g $x}] ", "]] }
+        lappend as $k $v
+    }
+    dict set kg attrs $as
+    lset out 1 $kg
     return $out
 }
 

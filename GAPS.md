@@ -8,17 +8,16 @@ figure is now met fails. No release is cut while the list holds a row
 
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
-| median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 12.6 % | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ss section is faster than the kit's ss_n40C_1v60 tables on output-falling arcs (NMOS pull-down): signed median cell_fall -12.7 %, fall_transition -10.1 %, output-rising +5.2 %; capacitance within 3.1 %, so the extracted netlist is not the cause (three_state_disable, a convention, left aside) |
-| median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % | `tclsh tests/all.tcl -file corners.test` | as for the delay: fall_transition signed median -10.1 %, rise_transition +4.8 % (the model's ss NMOS is faster than the kit's tables) |
-| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 25.5 % | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ff section is slower than the kit's ff_n40C_1v95 tables, most on output-rising arcs (PMOS pull-up): signed median cell_rise +26.9 %, cell_fall +15.5 %; capacitance within 1.6 % |
-| median/corner-sample/ff_n40C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 19.6 % | `tclsh tests/all.tcl -file corners.test` | as for the delay: rise_transition signed median +30.3 %, fall_transition +8.6 % |
+| median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 13.1 % (three-state loads at equal external load, docap::zload; was 12.6 % before) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ss section is faster than the kit's ss_n40C_1v60 tables on output-falling arcs (NMOS pull-down): signed median cell_fall -12.7 %, fall_transition -10.1 %, output-rising +5.2 %; capacitance within 3.1 %, so the extracted netlist is not the cause (three_state_disable, a convention, left aside) |
+| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 20.5 % (25.5 % before three-state loads were taken at equal external load, docap::zload) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ff section is slower than the kit's ff_n40C_1v95 tables, most on output-rising arcs (PMOS pull-up): signed median cell_rise +26.9 %, cell_fall +15.5 %; capacitance within 1.6 % |
+| median/corner-sample/ff_n40C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 13.0 % (19.6 % before docap::zload) | `tclsh tests/all.tcl -file corners.test` | as for the delay: rise_transition signed median +30.3 %, fall_transition +8.6 % |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.86% (cell_fall, slew 0.988, load 0.0009677: table 0.00361, simulated 0.005221); 18 of 78 values above 5.00%, summed excess 63.45 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 8.33% (fall_transition, slew 0.01518, load 0.0009677: table 0.005416, simulated 0.005); 16 of 78 values above 5.00%, summed excess 17.87 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 A->Y combinational negative_unate delay | worst 18.50% (cell_fall, slew 0.988, load 0.0008113: table 0.01596, simulated 0.01958); 10 of 78 values above 5.00%, summed excess 27.24 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.19-0.99 ns, absolute errors 2.6-30.4 ps): the same bilinear model on the grid cell refined to each missed point is within 3.35 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17, reports/validate_auto.md) |
 | unseen/kit/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 B->Y combinational negative_unate delay | worst 11.35% (cell_fall, slew 0.988, load 0.0008113: table 0.02996, simulated 0.0338); 8 of 78 values above 5.00%, summed excess 15.62 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 2.4-17.6 ps): the same bilinear model on the grid cell refined to each missed point is within 2.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12, reports/validate_auto.md) |
 | unseen/kit/xnor2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 A->Y combinational negative_unate delay | worst 5.86% (cell_fall, slew 0.988, load 0.0007544: table 0.07805, simulated 0.08291); 4 of 78 values above 5.00%, summed excess 1.84 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.99 ns, absolute errors 4.9-11.7 ps): the same bilinear model on the grid cell refined to each missed point is within 1.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.97 %, 8x7, reports/validate_auto.md) |
 | unseen/kit/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 B->Y combinational negative_unate delay | worst 11.43% (cell_fall, slew 0.988, load 0.0007544: table 0.03177, simulated 0.03587); 5 of 78 values above 5.00%, summed excess 12.77 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 2.8-12.3 ps): the same bilinear model on the grid cell refined to each missed point is within 2.29 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.76 %, 10x12, reports/validate_auto.md) |
-| unseen/kit/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 23.40% (cell_fall, slew 0.4286, load 0.004867: table 0.005045, simulated 0.004088); 4 of 78 values above 5.00%, summed excess 29.72 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 0.65-1.9 ps): the same bilinear model on the grid cell refined to each missed point is within 3.39 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8, reports/validate_auto.md) |
+| unseen/kit/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.73% (cell_fall, slew 0.4286, load 0.007879: table 0.006963, simulated 0.006177); 2 of 78 values above 5.00%, summed excess 10.07 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured before three-state loads were taken at equal external load, docap::zload: misses at slews 0.43-0.99 ns, absolute errors 0.65-1.9 ps): the same bilinear model on the grid cell refined to each missed point is within 3.39 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8, reports/validate_auto.md) |
 | unseen/kit/buf_1/A->X/combinational/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, buf_1 A->X combinational positive_unate delay | worst 5.29% (cell_rise, slew 0.988, load 0.0007947: table 0.08104, simulated 0.08557); 1 of 78 values above 5.00%, summed excess 0.29 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.99 ns, absolute errors 4.5 ps): the same bilinear model on the grid cell refined to each missed point is within 1.18 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.39 %, 8x7, reports/validate_auto.md) |
 | unseen/dense/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), clkinv_8 A->Y combinational negative_unate delay | worst 21.67% (cell_fall, slew 1.217, load 0.001346: table -0.00268, simulated -0.002203); 3 of 294 values above 5.00%, summed excess 21.03 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.40-0.65 ps); the refined cell gives 6.53 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17) |
 | unseen/dense/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 A->Y combinational negative_unate delay | worst 59.14% (cell_fall, slew 1.217, load 0.0006369: table -0.002384, simulated -0.001498); 2 of 294 values above 5.00%, summed excess 56.23 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89-1.15 ps); the refined cell gives 7.75 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17) |
@@ -43,7 +42,7 @@ figure is now met fails. No release is cut while the list holds a row
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
 | hdll/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the hdll kit's ss_n40C_1v44 tables, plain netlists (CDL), the hdll twins | 25.2 % (cap 21.2 %, delay 23.8 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs of the median: ebufn_2 TE_B->Z three_state_enable rise_transition 91.8 % (the enable transition under the 100 kohm pull that holds Z, the three-state convention of docap), mux2i_1 S->Y fall_transition 29 %; measured after the aborted-transient guard let this corner be written |
-| hdll/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the hdll kit's ss_n40C_1v44 tables, Magic netlists from the GDS | 17.2 % (cap 3.3 %, delay 9.7 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs: ebufn_2 TE_B->Z three_state_enable rise_transition 113.3 %, ebufn_2 A->Z rise_transition 31.6 %, mux2i_1 S->Y fall_transition 29.3 %; the same output-rise bias as hd at ss_n40C_1v60 (row median/corner-sample/ss_n40C_1v60/magic/slew) |
+| hdll/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the hdll kit's ss_n40C_1v44 tables, Magic netlists from the GDS | 17.2 % (cap 3.3 %, delay 9.7 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs: ebufn_2 TE_B->Z three_state_enable rise_transition 113.3 %, ebufn_2 A->Z rise_transition 31.6 %, mux2i_1 S->Y fall_transition 29.3 %; hd's CI sample at ss_n40C_1v60 meets its 10 % transition gate since three-state loads are taken at equal external load (docap::zload); this row predates that change |
 | hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.8 % (mean signed +43 %; ebufn_2 three_state_disable 367-391 %, as for hd; ebufn_2 A->Z cell_fall 29.8 %, a2bb2o_1 and buf_1 cells 17-28 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
 | hdll/ff_100C_1v95/magic/slew | as hdll/ff_100C_1v95/magic/delay, transitions | 10.9 % (mean signed +9.8 %; rise transitions of ebufn_2 A, buf_1 A, nand2_1 B 26-29 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | as hdll/ff_100C_1v95/magic/delay |
 | power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |

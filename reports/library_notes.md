@@ -18,15 +18,29 @@ disable 2 = one per edge), so the worst-of-vectors rule adds nothing.
   ns at every load of that row; cell_fall 0.0957 ns): it is the driver's
   own turn-off time. (`tclsh scripts/library.tcl -steps report`; the kit's
   rows read from its Liberty.)
-- *The output node's own capacitance* (enable and A->Z transitions,
-  +40-75 % at the smallest loads, +10-15 % at the largest): the slopes
-  match (drive rise 1.08-1.12, fall 1.04-1.11) but our lines reach zero
-  transition at -1.9 to -2.3 fF (rise, Magic), the kit's at -0.01 to
-  -0.04 fF: the kit's einv tables carry almost no capacitance of the
-  output node itself. On the plain netlist einvp_1's is -0.83 fF: the
-  extraction adds about 1 fF of wiring and junction on Z, which is why
-  the Magic netlist misses by more than the plain one (einvp_1 delay 25.7 %
-  Magic, 15.7 % plain).
+- *The load index of a three-state output (found and fixed this
+  session, docap::zload).* The kit's tables of its thirteen ebufn/einvn/
+  einvp cells, and no other cell's, index the load as the external load
+  plus the output pin's own `capacitance`: ebufn_2's timing index_2
+  starts at 0.0032537 pF, its power index_2 at 0.0005, its Z pin's
+  capacitance is 0.002754 (the same offset on every one of the thirteen,
+  and on hdll's twelve). A timing tool adds every pin's capacitance on
+  the net, the driving three-state pin's included, so this is the
+  consistent reading. docap used to simulate the index as the external
+  load, 1.9-9.8 fF too much: our self-loads came out -1.9 to -2.3 fF
+  against the kit's -0.01 to -0.04 (einv delay 22-36 %, slew 20-40 %).
+  Now a three-state output's load axis is the kit's external loads plus
+  our measured disabled-output capacitance C_Z (written as the pin's
+  capacitance in every view), points run at the external load, and
+  compare matches the two libraries at equal external load. On the
+  Magic netlists, median delay / slew before and after (`tclsh
+  scripts/library.tcl -netlist magic`, cells of this run): ebufn_1
+  22.7/40.5 % -> 10.6/8.7 %, ebufn_2 17.5/18.9 -> 9.9/4.9, einvn_0
+  35.6/39.6 -> 15.2/14.9, einvn_1 31.4/40.1 -> 11.1/16.1, einvp_1
+  25.7/36.8 -> 9.8/11.1; einvp_8 22.1/20.1 -> 24.8/22.7 (its offset had
+  hidden part of the large-drive bias of 2). Our C_Z is larger than the
+  kit's on the Magic netlists (einvp_1 2.70 fF, kit 1.93; plain 1.38):
+  the extraction puts wiring and junction on Z.
 - *Wiring resistance* (einvp_8): the C-only extraction is 22-34 % fast at
   the largest load; with Magic's resistance extraction 16-22 % (see 2).
 - *An engine fault the whole run found*: einvn_0 enabled high sits at
