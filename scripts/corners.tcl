@@ -50,12 +50,18 @@ foreach nl [dict get $o netlists] {
     set full [docap::cells [dict get $o cells]]
     set t1 [clock milliseconds]
     set cpu0 [dict get $docap::ngspice::usage cpu]
+    set cc0 [dict get $docap::ngspice::usage cachedcpu]
+    set pr0 [dict get $docap::ngspice::usage procs]
+    set cr0 [dict get $docap::ngspice::usage cached]
     # a corner that fails is reported and left out; the others go on
     dict set libs $nl [docap::corners::write [dict filter $k key pdk lib netlist pdk_root] $names \
         $full [file join [dict get $o out] $nl] kit 1]
     dict for {c e} [docap::corners::failures] { dict set failed $nl $c $e }
     dict set times $nl [list [expr {([clock milliseconds] - $t1) / 1000.0}] \
-        [expr {[dict get $docap::ngspice::usage cpu] - $cpu0}]]
+        [expr {[dict get $docap::ngspice::usage cpu] - $cpu0}] \
+        [expr {[dict get $docap::ngspice::usage cachedcpu] - $cc0}] \
+        [expr {[dict get $docap::ngspice::usage procs] - $pr0}] \
+        [expr {[dict get $docap::ngspice::usage cached] - $cr0}]]
 }
 set kit0 [docap::kit -corner tt]
 set shipped [docap::kit::shipped [dict get $kit0 libdir] [dict get $kit0 lib]]
@@ -177,7 +183,8 @@ lappend L "Cells: [join [dict get $o cells] {, }]. Each corner characterised fro
 lappend L "Reproduce: \`./run main -corners all\` (or \`tclsh scripts/corners.tcl\`); wall time of this run [expr {$wall / 60}] min [expr {$wall % 60}] s" \
     "([dict get $o corners] corners, pool of [docap::ngspice::maxjobs])." ""
 dict for {nl tc} $times {
-    lappend L "- $nl netlists: [llength [dict keys [dict get $libs $nl]]] corners characterised in one pool, [format %.0f [lindex $tc 0]] s wall, [format %.0f [lindex $tc 1]] s ngspice CPU."
+    lassign $tc tw tcpu tcc tpr tcr
+    lappend L "- $nl netlists: [llength [dict keys [dict get $libs $nl]]] corners characterised in one pool, [format %.0f $tw] s wall; $tpr ngspice runs in this run ([format %.0f $tcpu] s CPU), $tcr results taken from the cache, whose runs had cost [format %.0f $tcc] s CPU (a cold run's ngspice CPU: [format %.0f [expr {$tcpu + $tcc}]] s)."
 }
 lappend L "- Every library written read by OpenSTA with no warning and mapped by Yosys (tests/cases/adder4.v): [join [lmap nl [dict keys $readers] {string cat [dict size [dict get $readers $nl]] " $nl"}] {, }]." ""
 if {[dict size $failed]} {

@@ -13,7 +13,11 @@ namespace eval ::docap::ngspice {
     variable results
     variable cachedir ""
     # CPU seconds and peak resident set (kB) of the runs this process made
-    variable usage [dict create procs 0 cpu 0.0 maxrss 0]
+    # procs, cpu, maxrss: the ngspice processes this process started;
+    # cached, cachedcpu: the results taken from the cache and the CPU
+    # their runs had cost (from each run's cputime), so that a warm
+    # rerun tells what its results cost
+    variable usage [dict create procs 0 cpu 0.0 maxrss 0 cached 0 cachedcpu 0.0]
     # the line every deck echoes last: a log without it is not done
     variable endmark DOCAP_END
     variable version ""
@@ -73,6 +77,21 @@ proc ::docap::ngspice::binary {} {
     return [::docap::util::tool DOCAP_NGSPICE ngspice {install ngspice 45}]
 }
 
+# docap::ngspice::Reused --
+#
+#	Count a result taken from the cache, with the CPU its run cost.
+
+proc ::docap::ngspice::Reused {dir} {
+    variable usage
+    dict incr usage cached
+    set f [file join $dir cputime]
+    if {![file exists $f]} return
+    set line [lindex [split [string trim [Read $f]] \n] end]
+    if {[scan $line "%f %f %d" u sy rss] == 3} {
+        dict set usage cachedcpu [expr {[dict get $usage cachedcpu] + $u + $sy}]
+    }
+}
+
 # docap::ngspice::run --
 #
 #	Run decks through the pool (or take them from the cache).
@@ -121,6 +140,7 @@ proc ::docap::ngspice::run {decks {label decks}} {
         set done [file join $dir done]
         set cached [Usable $dir]
         lappend out [list [file join $dir deck.sp] $log $cached]
+        if {$cached} { Reused $dir }
         if {!$cached} {
             file mkdir $dir
             Sweep $dir

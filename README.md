@@ -205,7 +205,18 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   move of the output (the Liberty convention; counted from the driven level
   where a weak driver sits short of the 10 % point against the pull, as
   einvn_0 does at 1.56 V); its transitions are written as
-  scalar 0 (a disabled output drives nothing).
+  scalar 0 (a disabled output drives nothing). **Load index**: a timing
+  tool adds every pin's `capacitance` on a net, the driving three-state
+  pin's included, and the kit's three-state tables follow that (their
+  load index is the external load plus the Z pin's capacitance: ebufn_2
+  0.0005 + 0.002754 = 0.0032537 pF). docap does the same with its own
+  numbers (`char/zload.tcl`): the load axis of a three-state output is the
+  kit's external loads (its power tables' index) plus our measured
+  disabled-output capacitance C_Z, each point runs at the external load,
+  C_Z is written as the pin's `capacitance` in every view, and `compare`
+  matches ours and the kit's at equal external load. Before, the index was
+  simulated as the external load: einv/ebufn delays 15-36 % and
+  transitions up to 40 % high (reports/library_notes.md).
 - **Pin capacitance**: the charge drawn from the driving source over the
   input ramp, divided by the swing, rise and fall apart; once with the output
   held (a side vector for which the pin moves no output) and once switching (a
@@ -227,8 +238,10 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   probability, so no edge is counted twice). Units: energy in
   capacitive_load_unit x voltage_unit^2 (1 pJ), leakage in the header's
   `leakage_power_unit` (1 nW). Leakage per input state: Vdd x DC supply
-  current from operating points (`templates/leakage.sp`, gmin 1e-15,
-  abstol 1e-16; a non-converged point is an error), a disabled three-state
+  current from operating points (`templates/leakage.sp`, abstol 1e-16;
+  every state solved at gmin 1e-13 and 1e-14 and extrapolated to gmin 0,
+  the current being linear in gmin: at 1e-15 some Magic netlists at -40 C
+  found no operating point; a non-converged point is an error), a disabled three-state
   output held at 0 V and at Vdd in turn (mean kept); `cell_leakage_power` is
   the mean over the states, the kit's convention. `max_transition` on every
   pin is the header's `default_max_transition`; `max_capacitance` is the
