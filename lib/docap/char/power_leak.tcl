@@ -33,7 +33,13 @@ namespace eval ::docap::power::leakage {
     # a2bb2o_1's 16 states at tt -40 C: the current is linear in gmin
     # (VGND 2.4284, 2.26644, 2.25045 pA at 1e-13, 1e-14, 1e-15), the
     # extrapolation 2.2484 pA, the 1e-15 run's own gmin share 0.002 pA.
+    # A deck where some state still finds no operating point is run
+    # again at the second pair (fa_1, a2bb2o_1, nor3_4 Magic at ff -40 C
+    # 1.56-1.76 V: converged there; the current stays linear, fa_1 !A&!B&
+    # !CIN VGND 1.42286, 1.00187 pA at 1e-13, 1e-14 and 5.63517 at 1e-12:
+    # both pairs extrapolate to 0.9551 pA).
     variable gmins {1e-13 1e-14}
+    variable fallback {1e-12 1e-13}
 }
 
 # docap::power::leakage::deck --
@@ -49,9 +55,9 @@ namespace eval ::docap::power::leakage {
 #	{deck-text ins} with ins the input pins (bit n-1-i of a vector is
 #	ins[i]).
 
-proc ::docap::power::leakage::deck {kit cell} {
+proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
     variable options
-    variable gmins
+    if {$gmins eq ""} { set gmins $::docap::power::leakage::gmins }
     set nl [::docap::netlist::get $kit $cell]
     set tt [::docap::arcs::truth $kit $cell]
     set ins [dict get $tt inputs]
@@ -124,15 +130,29 @@ proc ::docap::power::leakage::states {kit cells} {
         lappend decks $text; lappend infos [list $cell $ins $sup $keys]
     }
     set res [::docap::ngspice::run $decks "leakage"]
+    # decks with a state that found no operating point: once more at the
+    # fallback pair of gmins
+    variable fallback
+    set again {}; set idx {}
+    set pairs [lrepeat [llength $cells] $::docap::power::leakage::gmins]
+    foreach r $res cell $cells {
+        if {[NoOp $r] ne ""} { lappend again [lindex [deck $kit $cell $fallback] 0]; lappend idx [lsearch -exact $cells $cell] }
+    }
+    if {[llength $again]} {
+        foreach r [::docap::ngspice::run $again "leakage, fallback gmins"] i $idx {
+            lset res $i $r
+            lset pairs $i $fallback
+        }
+    }
     set vdd [dict get $kit vdd]
     set ps [::docap::power::pscale $kit]
     set out [dict create]
-    foreach r $res info $infos {
+    foreach r $res info $infos pair $pairs {
         lassign $info cell ins sup keys
         set n [llength $ins]
         # an operating point ngspice could not find is not a measurement
-        if {[regexp -line {^.*(?:source stepping failed|aborted|singular matrix).*$} [dict get $r text] bad]} {
-            return -code error "docap: leakage of $cell: ngspice found no operating point in deck [dict get $r deck]: [string trim $bad]"
+        if {[set bad [NoOp $r]] ne ""} {
+            return -code error "docap: leakage of $cell: ngspice found no operating point in deck [dict get $r deck] (gmins $pair): $bad"
         }
         set vals [::docap::ngspice::values $r [concat {*}[lmap k [concat {*}[dict values $keys]] {list ${k}a ${k}b}]] [llength $sup]]
         set l {}
@@ -144,7 +164,7 @@ proc ::docap::power::leakage::states {kit cells} {
             # its two levels
             set p 0.0; set b 0.0
             foreach k $ks {
-                set is [extrapolate [dict get $vals ${k}a] [dict get $vals ${k}b]]
+                set is [extrapolate [dict get $vals ${k}a] [dict get $vals ${k}b] $pair]
                 set p [expr {$p - $vdd * [::tcl::mathop::+ {*}$is] / $ps / [llength $ks]}]
                 set b [expr {$b - $vdd * [lindex $is end] / $ps / [llength $ks]}]
             }
@@ -158,6 +178,18 @@ proc ::docap::power::leakage::states {kit cells} {
     return $out
 }
 
+# docap::power::leakage::NoOp --
+#
+#	The line of a DC run's log that says an operating point was not
+#	found, or "".
+
+proc ::docap::power::leakage::NoOp {r} {
+    if {[regexp -line {^.*(?:source stepping failed|aborted|singular matrix).*$} [dict get $r text] bad]} {
+        return [string trim $bad]
+    }
+    return ""
+}
+
 # docap::power::leakage::extrapolate --
 #
 #	Supply currents at gmin = 0 from the same state solved at the two
@@ -166,13 +198,14 @@ proc ::docap::power::leakage::states {kit cells} {
 # Arguments:
 #	ia	currents at the first gmin
 #	ib	currents at the second
+#	pair	the two gmins (default: the deck's first pair)
 #
 # Results:
 #	The currents extrapolated to gmin = 0.
 
-proc ::docap::power::leakage::extrapolate {ia ib} {
-    variable gmins
-    lassign $gmins ga gb
+proc ::docap::power::leakage::extrapolate {ia ib {pair ""}} {
+    if {$pair eq ""} { set pair $::docap::power::leakage::gmins }
+    lassign $pair ga gb
     lmap a $ia b $ib { expr {$b - ($a - $b) * $gb / ($ga - $gb)} }
 }
 
