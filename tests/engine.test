@@ -90,6 +90,19 @@ test engine-2.4 {a run killed mid-way is retried once and then gives the right v
     list $rc [expr {$v eq $ref}]
 } -result {0 1}
 
+test engine-2.4b {a run whose abort guard could not read the end of a transient is not cached: retried once, right value; every time, an error naming the cause} -body {
+    fresh firststep
+    set ref [onepoint]
+    fresh firststep2
+    set ::env(DOCAP_FAULT_ONCE) [file join [makeDirectory engine] firststep.once]
+    file delete -force $::env(DOCAP_FAULT_ONCE)
+    lassign [planted firststep {onepoint}] rc v
+    unset ::env(DOCAP_FAULT_ONCE)
+    set d [fresh firststep3]
+    lassign [planted firststep {onepoint}] rc2 msg
+    list $rc [expr {$v eq $ref}] $rc2 [regexp {a transient stopped at its first step} $msg] [glob -nocomplain -directory $d */*/done]
+} -result {0 1 1 1 {}}
+
 test engine-2.5 {a run killed every time is an error naming the signal} -body {
     fresh crash3
     lassign [planted crash {onepoint}] rc msg

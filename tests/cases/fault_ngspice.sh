@@ -17,5 +17,9 @@ case "${DOCAP_FAULT:-}" in
   empty)    exit 0 ;;
   crash)    "$real" "$@" | head -c 300; kill -9 $$ ;;
   slow)     sleep 30; exec "$real" "$@" ;;
+  firststep)
+    # a whole log that also holds the failure of a point's abort guard
+    # (a transient stopped at its first step leaves time a scalar)
+    "$real" "$@"; echo 'Error: Can'"'"'t evaluate "time[dcp_n]"' ;;
   *)        exec "$real" "$@" ;;
 esac

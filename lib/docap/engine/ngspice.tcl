@@ -314,6 +314,13 @@ proc ::docap::ngspice::Done {chan job} {
         set cause $fatal
     } elseif {[string first $endmark $t] < 0} {
         set cause [Cause $rc $opts $t $dir]
+    } elseif {[regexp {(?n)^Error: Can't evaluate "time\[dcp_n\]".*$} $t m]} {
+        # a transient that stopped at its first step leaves time a
+        # scalar, so the point's abort guard (measure::Aborted) cannot
+        # read its end and its integrals read 0: not a measurement. Seen
+        # once in about 20000 runs (o311ai_2 at ff_n40C_1v65, "pause
+        # requested" at t = 0; the same deck run again was whole)
+        set cause "a transient stopped at its first step (its abort guard failed: [string trim $m])"
     } elseif {$rc} {
         set cause "ngspice exited with an error: [string trim $err]"
     }
