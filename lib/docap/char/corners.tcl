@@ -139,9 +139,25 @@ proc ::docap::corners::characterise {kits cells {grid kit}} {
                 lappend labels $c
             }
             set n [dict size $pending]
-            set out [::docap::ngspice::CornersPool $all "[expr {$n > 1 ? "$n corners" : [lindex $labels 0]}]: [lindex [dict values $pending] 0 2]"]
             set cur $pending
             set pending [dict create]
+            if {[catch {::docap::ngspice::CornersPool $all "[expr {$n > 1 ? "$n corners" : [lindex $labels 0]}]: [lindex [dict values $cur] 0 2]"} out]} {
+                # a deck that failed fails its own corner only: each
+                # corner's decks again on their own (the others' runs
+                # are in the cache), the error handed to the corner
+                dict for {co p} $cur {
+                    lassign $p c decks label
+                    if {[catch {::docap::ngspice::CornersPool $decks "$c: $label"} slice]} {
+                        Step $co $c [$co [list error $slice]] pending res
+                        continue
+                    }
+                    foreach t $decks r $slice {
+                        dict lappend ledger $c [list [sha2::sha256 -hex $t] [dict get $r log]]
+                    }
+                    Step $co $c [$co [list ok $slice]] pending res
+                }
+                continue
+            }
             set off 0
             dict for {co p} $cur {
                 lassign $p c decks
@@ -151,7 +167,7 @@ proc ::docap::corners::characterise {kits cells {grid kit}} {
                 foreach t $decks r $slice {
                     dict lappend ledger $c [list [sha2::sha256 -hex $t] [dict get $r log]]
                 }
-                Step $co $c [$co $slice] pending res
+                Step $co $c [$co [list ok $slice]] pending res
             }
         }
     } finally {
@@ -186,7 +202,9 @@ proc ::docap::corners::Interposed {decks label} {
     if {![string match ::docap::corners::co* $co]} {
         tailcall ::docap::ngspice::CornersPool $decks $label
     }
-    return [yield [list run $decks $label]]
+    lassign [yield [list run $decks $label]] status val
+    if {$status eq "error"} { return -code error $val }
+    return $val
 }
 
 # docap::corners::Step --

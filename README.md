@@ -85,18 +85,25 @@ tt_025C_1v80 and the temperature dependence, times `tests/cases/path5s.v`
 at every corner in one OpenSTA run (`define_corners`,
 `templates/sta_corners.tcl`) beside the kit's own Liberty files, and
 simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
-(`reports/corners.md`). Measured on six corners so far (the eighteen on
-both netlists take several hours on the shared machine): tt_100C_1v80
-meets the Magic gate (cap 3.0 %, delay 6.1 %, slew 6.9 %); ss_n40C_1v60 on
-Magic misses delay by 1.1 points (11.1 %: the model's ss NMOS is faster
-than the kit's ss tables, cell_fall -15.0 % signed) and the ff corner's
-rising arcs are ~27 % slower than the kit's (CI sample): the model
-library's ss/ff sections are less extreme than the kit's tables (path5s
-ss/tt 1.86 plain, 1.88 Magic, kit 2.30; ff/tt 0.74, kit 0.63). OpenSTA
-against the ngspice chain: worst 9.5 % (ss), 9.1 % (ff). Delays fall with
-temperature at tt 1.80 V (-40 to 125 °C: 1.00, 0.95, 0.91, 0.90 plain):
-temperature inversion. Two Magic corners are not written (leakage DC runs
-without an operating point, GAPS.md). `tests/corners.test` (ss_n40C_1v60
+(`reports/corners.md`). All eighteen corners on both netlists (this
+session's run, 20.2 CPU-hours of ngspice for a cold run: 32975 s plain,
+39843 s Magic): 16 plain and 13 Magic libraries written, each read by
+OpenSTA with no warning and mapped by Yosys. tt_025C_1v80 and tt_100C_1v80
+meet the Magic gate (delay 6.7 % and 6.1 %, slew 7.2 % and 6.4 %, cap
+3.0 %); every ss and ff corner misses it on delay (ss 11.3-14.0 %, ff
+19.6-22.9 %) with capacitance within 4.5 %: the model library's ss/ff
+sections are less extreme than the kit's tables (path5s ss/tt 1.87 plain,
+1.89 Magic, kit 2.30; ff/tt 0.74 and 0.73, kit 0.63), and the plain
+netlists miss their 25 % at the ss corners (25.5-28.5 %). OpenSTA under
+our corner libraries against the ngspice chain of the same path: worst
+4.5 % (ss_n40C_1v60), 5.1 % (ff_n40C_1v95), 4.9 % (tt). Delays fall with
+temperature at tt 1.80 V (temperature inversion). Not written (GAPS.md
+rows `written/corner/...`): four Magic corners whose leakage in one
+state is below what the models resolve (the supplies deliver -1.5e-16 to
+-4.5e-16 W after extrapolation to gmin 0), ss_n40C_1v28 on both netlists
+(ebufn_2's enabled output never reaches 80 % against the 100 kohm pull)
+and ff_n40C_1v65 plain (ngspice pauses one transient at its first step in
+the pool). `tests/corners.test` (ss_n40C_1v60
 and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
 187 s wall, 345 s CPU with two ngspice processes.
 

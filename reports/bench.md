@@ -90,3 +90,31 @@ Reproduce: characterise once with `DOCAP_CACHE=/tmp/c`, then time
 `docap::cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8
 o311ai_2 nand2_1 buf_1}`, `docap::write_liberty -view spice -out DIR`, and
 prints `docap::ngspice::launches`.
+
+## Every corner of the mission cells (issue 16)
+
+The ten cells of `./run main` at the eighteen corners (sixteen shipped,
+tt at -40 C and 125 C) on both netlists, `./run main -corners all`
+(scripts/corners.tcl). The run was made in parts on a machine shared with
+the test suite and CI, so its wall time is not a measurement of the
+scheduler; the CPU is: every result a run takes from the cache carries
+the CPU its ngspice run cost (`docap::ngspice::usage`: cached, cachedcpu),
+so the final warm run tells what a cold run costs.
+
+| figure | plain netlists | Magic netlists |
+|---|---:|---:|
+| ngspice runs a cold run makes | 5856 | 7773 |
+| ngspice CPU of a cold run | 32975 s | 39843 s |
+| per corner (mean over 18) | 1832 s | 2214 s |
+| libraries written | 16 | 13 |
+| physical limit on 8 cores (CPU / 8) | 4122 s | 4980 s |
+| the last part of the run: pool of 4, wall | 7300 s for 4243 runs | 7514 s for 4464 runs |
+| warm rerun of all 36 (both netlists, path in ngspice at three corners included) | 227 s wall, 0 characterisation runs |
+
+Both netlists together: 72818 s of ngspice CPU, 20.2 CPU-hours; on this
+machine's 8 cores alone at the 1.14 wall/limit ratio measured above, about
+2.9 hours; on 2 cores about 11.5 hours. The cost per point is the same as
+at tt (the decks are the same, only models, temperature and supply
+differ); slow corners cost more per point (longer transients), ff less.
+Reproduce: `DOCAP_CACHE=DIR ./run main -corners all` twice, the second
+run's report (reports/corners.md, first lines) gives the cold CPU.
