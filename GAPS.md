@@ -41,10 +41,8 @@ figure is now met fails. No release is cut while the list holds a row
 | power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
-| hdll/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the hdll kit's ss_n40C_1v44 tables, plain netlists (CDL), the hdll twins | 25.2 % (cap 21.2 %, delay 23.8 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs of the median: ebufn_2 TE_B->Z three_state_enable rise_transition 91.8 % (the enable transition under the 100 kohm pull that holds Z, the three-state convention of docap), mux2i_1 S->Y fall_transition 29 %; measured after the aborted-transient guard let this corner be written |
-| hdll/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the hdll kit's ss_n40C_1v44 tables, Magic netlists from the GDS | 17.2 % (cap 3.3 %, delay 9.7 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs: ebufn_2 TE_B->Z three_state_enable rise_transition 113.3 %, ebufn_2 A->Z rise_transition 31.6 %, mux2i_1 S->Y fall_transition 29.3 %; hd's CI sample at ss_n40C_1v60 meets its 10 % transition gate since three-state loads are taken at equal external load (docap::zload); this row predates that change |
-| hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.8 % (mean signed +43 %; ebufn_2 three_state_disable 367-391 %, as for hd; ebufn_2 A->Z cell_fall 29.8 %, a2bb2o_1 and buf_1 cells 17-28 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
-| hdll/ff_100C_1v95/magic/slew | as hdll/ff_100C_1v95/magic/delay, transitions | 10.9 % (mean signed +9.8 %; rise transitions of ebufn_2 A, buf_1 A, nand2_1 B 26-29 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | as hdll/ff_100C_1v95/magic/delay |
+| hdll/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the hdll kit's ss_n40C_1v44 tables, plain netlists (CDL), the hdll twins | 25.6 % (cap 21.2 %, delay 23.8 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs of the median: ebufn_2 TE_B->Z three_state_enable rise_transition 91.8 % (the enable transition under the 100 kohm pull that holds Z, the three-state convention of docap), mux2i_1 S->Y fall_transition 29 %; measured after the aborted-transient guard let this corner be written |
+| hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.5 % (measured before docap::zload: 16.8 %, mean signed +43 %; ebufn_2 three_state_disable 367-391 %, as for hd; ebufn_2 A->Z cell_fall 29.8 %, a2bb2o_1 and buf_1 cells 17-28 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
 | power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |
 | power/window | the energy window within 2 % of a long window on the CI sample (nand2_1, ebufn_2, slews and loads 0 and 6 of the grid), combinational arcs and input pins, relative to the event's energy as OpenSTA books it | combinational -2.39 % (nand2_1 B->Y rise_power at slew 0.01 ns, load 0.0005 pF); input pins -1.41 % (ebufn_2 A when TE_B rise) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window/mission: after the output has settled to 0.2 % the cell's internal (stack) node still moves charge through the supply; sub-fJ at the smallest load |
 | library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
@@ -100,3 +98,4 @@ figure is now met fails. No release is cut while the list holds a row
 | written/corner/ss_n40C_1v76/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__nor3_4 at !A&!B&!C in deck /tmp/cache-corners-full/da/da868cc4990815079a39dc63d2d3607154075cd721d995ff682029d83f9eb140/deck.sp: the supplies deliver -1.502e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default); the kit's value for such a state is about 1e3 times larger (clkinv_8 !A at ss_n40C_1v40: 4.07e-4 nW) |
 | median/corner/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells | 11.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay) |
 | written/corner/tt_n40C_1v80/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__o311ai_2 at !A1&!A2&!A3&!B1&!C1 in deck .../2cb2f659.../deck.sp: the supplies deliver -2.31e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default) |
+| hdll/ss_n40C_1v44/magic/written | the hdll twins written at ss_n40C_1v44 on the Magic netlists | not written: docap: leakage of sky130_fd_sc_hdll__clkinv_8 at !A: the supplies deliver -3.791e-16 W, not a positive power (hd's clkinv_8 alike: -4.459e-16 W) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | a leakage state below what the models resolve, as for hd's rows written/corner/ss_n40C_1v40/magic and ss_n40C_1v44: each state is now extrapolated to gmin 0 (docap::power::leakage), and the n-well source then absorbs about 0.2 fA while VPWR delivers about 0; the slew row this replaces (17.2 %) was measured with the gmin-1e-15 leakage of the previous session |

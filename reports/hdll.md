@@ -1,6 +1,6 @@
 # sky130_fd_sc_hdll beside its hd twins
 
-Reproduce: `tclsh scripts/hdll.tcl` (3386 s for this run,  pool 8). Every value of ours is an ngspice run of docap; the kits' Liberty values are the reference only. hdll's views on this machine:
+Reproduce: `tclsh scripts/hdll.tcl` (25 s for this run,  pool 2). Every value of ours is an ngspice run of docap; the kits' Liberty values are the reference only. hdll's views on this machine:
 
 - found netlist: /opt/pdk/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl (translated: <cache>/cdl/5063d8273c4f7039/sky130_fd_sc_hdll.spice)
 - found liberty: /opt/pdk/sky130_fd_sc_hdll/nldm
@@ -15,16 +15,16 @@ the input is the linear ramp of its own header (20–80 % thresholds, `slew_dera
 0.75: rail to rail in 1.25 × the table slew; hd's shipped waveform is the same construction with
 derate 1). The hdll kit writes only state-dependent timing groups (`when`): our plain group (the
 worst over the sensitising vectors) is compared with the entry-wise worst of the kit's groups of
-the same pin, sense and type (`lib/docap/compare_when.tcl`).
+the same pin, sense and type (`lib/docap/checks/compare_when.tcl`).
 
 Plain netlist: the CDL's M devices as the kit's model subcircuits, W/L/m kept (m expanded into
 instances), nf=1, no sa/sb/sd (as the hd plain netlists and Magic's extraction), ad/as/pd/ps 0
-(`lib/docap/cdl.tcl`). Magic: the cell read from the GDS, its labels made ports, extracted with
+(`lib/docap/kit/cdl.tcl`). Magic: the cell read from the GDS, its labels made ports, extracted with
 hd's settings and checked against the CDL (ports, devices).
 
 ## At a glance
 
-At tt_025C_1v80, Magic netlists, the 8 twins: hdll cells take 1.08-1.33 x the area of their hd twins (LEF); their input pins 1.01-1.08 x the capacitance by our runs, 1.01-1.02 x by the kits' tables; the five-cell path (same input slew and load, OpenSTA under our Liberty) is 1.164 x as slow under hdll. The delay and transition ratios below are taken at each library's own grid points (hdll's largest load is smaller than hd's on most arcs), ours against the kits' at the same points.
+At tt_025C_1v80, Magic netlists, the 8 twins: hdll cells take 1.08-1.33 x the area of their hd twins (LEF); their input pins 1.01-1.08 x the capacitance by our runs, 1.01-1.02 x by the kits' tables; the five-cell path (same input slew and load, OpenSTA under our Liberty) is 1.166 x as slow under hdll. The delay and transition ratios below are taken at each library's own grid points (hdll's largest load is smaller than hd's on most arcs), ours against the kits' at the same points.
 
 
 ## Mission cells without a twin
@@ -37,23 +37,20 @@ At tt_025C_1v80, Magic netlists, the 8 twins: hdll cells take 1.08-1.33 x the ar
 | corner | netlist | class | median | gate | result |
 |---|---|---|---:|---:|---|
 | tt_025C_1v80 | spice | cap | 19.1 % | 25.0 % | met |
-| tt_025C_1v80 | spice | delay | 14.5 % | 25.0 % | met |
-| tt_025C_1v80 | spice | slew | 14.2 % | 25.0 % | met |
+| tt_025C_1v80 | spice | delay | 15.0 % | 25.0 % | met |
+| tt_025C_1v80 | spice | slew | 14.3 % | 25.0 % | met |
 | tt_025C_1v80 | magic | cap | 3.4 % | 10.0 % | met |
-| tt_025C_1v80 | magic | delay | 8.1 % | 10.0 % | met |
-| tt_025C_1v80 | magic | slew | 5.7 % | 10.0 % | met |
+| tt_025C_1v80 | magic | delay | 7.7 % | 10.0 % | met |
+| tt_025C_1v80 | magic | slew | 5.2 % | 10.0 % | met |
 | ss_n40C_1v44 | spice | cap | 21.2 % | 25.0 % | met |
 | ss_n40C_1v44 | spice | delay | 23.8 % | 25.0 % | met |
-| ss_n40C_1v44 | spice | slew | 25.2 % | 25.0 % | missed, listed in GAPS.md |
-| ss_n40C_1v44 | magic | cap | 3.3 % | 10.0 % | met |
-| ss_n40C_1v44 | magic | delay | 9.7 % | 10.0 % | met |
-| ss_n40C_1v44 | magic | slew | 17.2 % | 10.0 % | missed, listed in GAPS.md |
+| ss_n40C_1v44 | spice | slew | 25.6 % | 25.0 % | missed, listed in GAPS.md |
 | ff_100C_1v95 | spice | cap | 15.5 % | 25.0 % | met |
-| ff_100C_1v95 | spice | delay | 9.6 % | 25.0 % | met |
-| ff_100C_1v95 | spice | slew | 12.3 % | 25.0 % | met |
+| ff_100C_1v95 | spice | delay | 9.5 % | 25.0 % | met |
+| ff_100C_1v95 | spice | slew | 12.1 % | 25.0 % | met |
 | ff_100C_1v95 | magic | cap | 4.1 % | 10.0 % | met |
-| ff_100C_1v95 | magic | delay | 16.8 % | 10.0 % | missed, listed in GAPS.md |
-| ff_100C_1v95 | magic | slew | 10.9 % | 10.0 % | missed, listed in GAPS.md |
+| ff_100C_1v95 | magic | delay | 16.5 % | 10.0 % | missed, listed in GAPS.md |
+| ff_100C_1v95 | magic | slew | 9.8 % | 10.0 % | met |
 
 ## OpenSTA and Yosys
 
@@ -64,7 +61,6 @@ Every hdll Liberty written above read by OpenSTA with no warning and mapped by Y
 | tt_025C_1v80 | spice | docap_sky130_fd_sc_hdll__tt_025C_1v80_spice.lib | read | 28 |
 | tt_025C_1v80 | magic | docap_sky130_fd_sc_hdll__tt_025C_1v80_spice_magic.lib | read | 28 |
 | ss_n40C_1v44 | spice | docap_sky130_fd_sc_hdll__ss_n40C_1v44_spice.lib | read | 28 |
-| ss_n40C_1v44 | magic | docap_sky130_fd_sc_hdll__ss_n40C_1v44_spice_magic.lib | read | 28 |
 | ff_100C_1v95 | spice | docap_sky130_fd_sc_hdll__ff_100C_1v95_spice.lib | read | 28 |
 | ff_100C_1v95 | magic | docap_sky130_fd_sc_hdll__ff_100C_1v95_spice_magic.lib | read | 28 |
 
@@ -74,12 +70,18 @@ OpenSTA, a → z of `tests/cases/path5s.v` (hd) and `tests/cases/path5s_hdll.v` 
 
 | corner | netlist | hd max (ns) | hd min (ns) | hdll max (ns) | hdll min (ns) | hdll/hd max |
 |---|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | spice | 0.5441 | 0.4316 | 0.6361 | 0.4830 | 1.169 |
-| tt_025C_1v80 | magic | 0.7316 | 0.5665 | 0.8519 | 0.6478 | 1.164 |
-| ss_n40C_1v44 | spice | 1.5945 | 1.0599 | 1.9370 | 1.2043 | 1.215 |
-| ss_n40C_1v44 | magic | 2.1947 | 1.5094 | 2.6684 | 1.7444 | 1.216 |
-| ff_100C_1v95 | spice | 0.4078 | 0.3275 | 0.4677 | 0.3720 | 1.147 |
-| ff_100C_1v95 | magic | 0.5351 | 0.4246 | 0.6157 | 0.4826 | 1.151 |
+| tt_025C_1v80 | spice | 0.5341 | 0.4091 | 0.6256 | 0.4569 | 1.171 |
+| tt_025C_1v80 | magic | 0.7144 | 0.5493 | 0.8333 | 0.6150 | 1.166 |
+| ss_n40C_1v44 | spice | 1.5797 | 0.9959 | 1.9210 | 1.1312 | 1.216 |
+| ff_100C_1v95 | spice | 0.3986 | 0.3178 | 0.4577 | 0.3593 | 1.148 |
+| ff_100C_1v95 | magic | 0.5200 | 0.4095 | 0.5989 | 0.4658 | 1.152 |
+
+## Not written
+
+| corner | netlist | docap's error (first line) |
+|---|---|---|
+| ss_n40C_1v44 | magic | docap: leakage of sky130_fd_sc_hdll__clkinv_8 at !A in deck <cache>/e6/e6d2472a573745ded23c9cdc6ba4f566efa4ec8b4bdce127e8a73a40adb65460/deck.sp: the supplies deliver -3.791e-16 W, not a positive power |
+| ss_n40C_1v44 | magic | hd: docap: leakage of sky130_fd_sc_hd__clkinv_8 at !A in deck <cache>/15/150cfef319323fc81df175f9f109cabab9fe26b48f9dd587bcd24920a56a6ebf/deck.sp: the supplies deliver -4.459e-16 W, not a positive power |
 
 ## Twins at tt_025C_1v80, plain netlists
 
@@ -89,7 +91,7 @@ Ratios are hdll/hd. Delay and transition ratios: median over the three reference
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.047 | 1.009 | 1.029 | 1.032 | 1.231 | 1.28 |
 | mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.062 | 1.015 | 0.911 | 0.911 | 1.197 | 1.224 |
-| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.040 | 1.017 | 1.013 | 0.967 | 1.316 | 1.274 |
+| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.040 | 1.017 | 0.992 | 0.967 | 1.263 | 1.274 |
 | nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.077 | 1.016 | 0.893 | 0.916 | 1.205 | 1.248 |
 | xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.077 | 1.022 | 0.911 | 0.921 | 1.196 | 1.239 |
 | clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.079 | 1.022 | 0.866 | 0.875 | 1.029 | 1.083 |
@@ -144,18 +146,18 @@ Area (LEF): hd 11.26 µm², hdll 12.51 µm² (hdll/hd 1.111).
 | quantity | point: hd (slew ns, load pf) | point: hdll | hd ours | hd kit | hdll ours | hdll kit | hdll/hd ours | hdll/hd kit |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | A capacitance (pf) | — | — | 0.001244 | 0.001818 | 0.001294 | 0.001848 | 1.040 | 1.017 |
-| cell_rise (ns), smallest | 0.01, 0.003254 | 0.01, 0.003463 | 0.08436 | 0.08775 | 0.09638 | 0.0954 | 1.142 | 1.087 |
-| cell_rise (ns), middle | 0.1225, 0.01067 | 0.1225, 0.009488 | 0.1828 | 0.1976 | 0.1833 | 0.1886 | 1.002 | 0.955 |
-| cell_rise (ns), largest | 1.5, 0.1282 | 1.5, 0.08812 | 1.201 | 1.369 | 0.9913 | 1.087 | 0.825 | 0.794 |
-| cell_fall (ns), smallest | 0.01, 0.003254 | 0.01, 0.003463 | 0.09744 | 0.1023 | 0.1158 | 0.1157 | 1.188 | 1.131 |
-| cell_fall (ns), middle | 0.1225, 0.01067 | 0.1225, 0.009488 | 0.1741 | 0.1852 | 0.1781 | 0.1815 | 1.023 | 0.980 |
-| cell_fall (ns), largest | 1.5, 0.1282 | 1.5, 0.08812 | 0.8836 | 0.9108 | 0.7892 | 0.7788 | 0.893 | 0.855 |
-| rise_transition (ns), smallest | 0.01, 0.003254 | 0.01, 0.003463 | 0.0537 | 0.0385 | 0.08353 | 0.05842 | 1.556 | 1.517 |
-| rise_transition (ns), middle | 0.1225, 0.01067 | 0.1225, 0.009488 | 0.134 | 0.1267 | 0.1806 | 0.1626 | 1.348 | 1.283 |
-| rise_transition (ns), largest | 1.5, 0.1282 | 1.5, 0.08812 | 1.397 | 1.495 | 1.436 | 1.491 | 1.028 | 0.998 |
-| fall_transition (ns), smallest | 0.01, 0.003254 | 0.01, 0.003463 | 0.02669 | 0.02321 | 0.03935 | 0.03526 | 1.474 | 1.519 |
-| fall_transition (ns), middle | 0.1225, 0.01067 | 0.1225, 0.009488 | 0.05186 | 0.05196 | 0.06653 | 0.06572 | 1.283 | 1.265 |
-| fall_transition (ns), largest | 1.5, 0.1282 | 1.5, 0.08812 | 0.4711 | 0.4974 | 0.4381 | 0.4611 | 0.930 | 0.927 |
+| cell_rise (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.05858 | 0.08775 | 0.0647 | 0.0954 | 1.105 | 1.087 |
+| cell_rise (ns), middle | 0.1225, 0.00792 | 0.1225, 0.006525 | 0.1603 | 0.1976 | 0.1553 | 0.1886 | 0.969 | 0.955 |
+| cell_rise (ns), largest | 1.5, 0.1254 | 1.5, 0.08515 | 1.179 | 1.369 | 0.9647 | 1.087 | 0.818 | 0.794 |
+| cell_fall (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.08247 | 0.1023 | 0.09859 | 0.1157 | 1.195 | 1.131 |
+| cell_fall (ns), middle | 0.1225, 0.00792 | 0.1225, 0.006525 | 0.1652 | 0.1852 | 0.1676 | 0.1815 | 1.015 | 0.980 |
+| cell_fall (ns), largest | 1.5, 0.1254 | 1.5, 0.08515 | 0.8762 | 0.9108 | 0.7812 | 0.7788 | 0.892 | 0.855 |
+| rise_transition (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.02393 | 0.0385 | 0.03558 | 0.05842 | 1.487 | 1.517 |
+| rise_transition (ns), middle | 0.1225, 0.00792 | 0.1225, 0.006525 | 0.1043 | 0.1267 | 0.133 | 0.1626 | 1.276 | 1.283 |
+| rise_transition (ns), largest | 1.5, 0.1254 | 1.5, 0.08515 | 1.367 | 1.495 | 1.389 | 1.491 | 1.016 | 0.998 |
+| fall_transition (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.0166 | 0.02321 | 0.02472 | 0.03526 | 1.489 | 1.519 |
+| fall_transition (ns), middle | 0.1225, 0.00792 | 0.1225, 0.006525 | 0.04264 | 0.05196 | 0.05328 | 0.06572 | 1.250 | 1.265 |
+| fall_transition (ns), largest | 1.5, 0.1254 | 1.5, 0.08515 | 0.4613 | 0.4974 | 0.4242 | 0.4611 | 0.920 | 0.927 |
 
 ### nor3_4: A → Y (negative_unate)
 
@@ -265,7 +267,7 @@ Ratios are hdll/hd. Delay and transition ratios: median over the three reference
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.036 | 1.009 | 1.038 | 1.032 | 1.257 | 1.28 |
 | mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.053 | 1.015 | 0.922 | 0.911 | 1.221 | 1.224 |
-| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.011 | 1.017 | 1.029 | 0.967 | 1.351 | 1.274 |
+| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.011 | 1.017 | 1.013 | 0.967 | 1.311 | 1.274 |
 | nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.082 | 1.016 | 0.911 | 0.916 | 1.238 | 1.248 |
 | xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.077 | 1.022 | 0.933 | 0.921 | 1.235 | 1.239 |
 | clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.076 | 1.022 | 0.879 | 0.875 | 1.051 | 1.083 |
@@ -320,18 +322,18 @@ Area (LEF): hd 11.26 µm², hdll 12.51 µm² (hdll/hd 1.111).
 | quantity | point: hd (slew ns, load pf) | point: hdll | hd ours | hd kit | hdll ours | hdll kit | hdll/hd ours | hdll/hd kit |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | A capacitance (pf) | — | — | 0.001832 | 0.001818 | 0.001852 | 0.001848 | 1.011 | 1.017 |
-| cell_rise (ns), smallest | 0.01, 0.003254 | 0.01, 0.003463 | 0.1086 | 0.08775 | 0.1246 | 0.0954 | 1.148 | 1.087 |
-| cell_rise (ns), middle | 0.1225, 0.01067 | 0.1225, 0.009488 | 0.2101 | 0.1976 | 0.2125 | 0.1886 | 1.011 | 0.955 |
-| cell_rise (ns), largest | 1.5, 0.1282 | 1.5, 0.08812 | 1.276 | 1.369 | 1.063 | 1.087 | 0.833 | 0.794 |
-| cell_fall (ns), smallest | 0.01, 0.003254 | 0.01, 0.003463 | 0.1309 | 0.1023 | 0.1554 | 0.1157 | 1.188 | 1.131 |
-| cell_fall (ns), middle | 0.1225, 0.01067 | 0.1225, 0.009488 | 0.2089 | 0.1852 | 0.2188 | 0.1815 | 1.048 | 0.980 |
-| cell_fall (ns), largest | 1.5, 0.1282 | 1.5, 0.08812 | 0.9749 | 0.9108 | 0.8719 | 0.7788 | 0.894 | 0.855 |
-| rise_transition (ns), smallest | 0.01, 0.003254 | 0.01, 0.003463 | 0.06608 | 0.0385 | 0.104 | 0.05842 | 1.574 | 1.517 |
-| rise_transition (ns), middle | 0.1225, 0.01067 | 0.1225, 0.009488 | 0.1464 | 0.1267 | 0.2013 | 0.1626 | 1.375 | 1.283 |
-| rise_transition (ns), largest | 1.5, 0.1282 | 1.5, 0.08812 | 1.409 | 1.495 | 1.457 | 1.491 | 1.034 | 0.998 |
-| fall_transition (ns), smallest | 0.01, 0.003254 | 0.01, 0.003463 | 0.03637 | 0.02321 | 0.05438 | 0.03526 | 1.495 | 1.519 |
-| fall_transition (ns), middle | 0.1225, 0.01067 | 0.1225, 0.009488 | 0.06179 | 0.05196 | 0.08198 | 0.06572 | 1.327 | 1.265 |
-| fall_transition (ns), largest | 1.5, 0.1282 | 1.5, 0.08812 | 0.4785 | 0.4974 | 0.4499 | 0.4611 | 0.940 | 0.927 |
+| cell_rise (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.084 | 0.08775 | 0.09456 | 0.0954 | 1.126 | 1.087 |
+| cell_rise (ns), middle | 0.1225, 0.007919 | 0.1225, 0.006525 | 0.1875 | 0.1976 | 0.1845 | 0.1886 | 0.984 | 0.955 |
+| cell_rise (ns), largest | 1.5, 0.1254 | 1.5, 0.08515 | 1.254 | 1.369 | 1.036 | 1.087 | 0.826 | 0.794 |
+| cell_fall (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.1159 | 0.1023 | 0.1385 | 0.1157 | 1.195 | 1.131 |
+| cell_fall (ns), middle | 0.1225, 0.007919 | 0.1225, 0.006525 | 0.1993 | 0.1852 | 0.2075 | 0.1815 | 1.041 | 0.980 |
+| cell_fall (ns), largest | 1.5, 0.1254 | 1.5, 0.08515 | 0.9676 | 0.9108 | 0.8639 | 0.7788 | 0.893 | 0.855 |
+| rise_transition (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.03634 | 0.0385 | 0.05603 | 0.05842 | 1.542 | 1.517 |
+| rise_transition (ns), middle | 0.1225, 0.007919 | 0.1225, 0.006525 | 0.1166 | 0.1267 | 0.1535 | 0.1626 | 1.316 | 1.283 |
+| rise_transition (ns), largest | 1.5, 0.1254 | 1.5, 0.08515 | 1.38 | 1.495 | 1.41 | 1.491 | 1.022 | 0.998 |
+| fall_transition (ns), smallest | 0.01, 0.0005 | 0.01, 0.0005 | 0.02607 | 0.02321 | 0.03957 | 0.03526 | 1.518 | 1.519 |
+| fall_transition (ns), middle | 0.1225, 0.007919 | 0.1225, 0.006525 | 0.05254 | 0.05196 | 0.06863 | 0.06572 | 1.306 | 1.265 |
+| fall_transition (ns), largest | 1.5, 0.1254 | 1.5, 0.08515 | 0.4688 | 0.4974 | 0.4362 | 0.4611 | 0.931 | 0.927 |
 
 ### nor3_4: A → Y (negative_unate)
 
@@ -441,29 +443,12 @@ Ratios are hdll/hd. Delay and transition ratios: median over the three reference
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.055 | 1.012 | 0.981 | 0.959 | 1.273 | 1.247 |
 | mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.059 | 1.014 | 0.911 | 0.88 | 1.265 | 1.215 |
-| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.034 | 1.023 | 1.071 | 0.973 | 1.431 | 1.261 |
+| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.034 | 1.023 | 1.051 | 0.973 | 1.399 | 1.261 |
 | nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.070 | 1.021 | 0.873 | 0.876 | 1.25 | 1.188 |
 | xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.065 | 1.025 | 0.904 | 0.882 | 1.257 | 1.214 |
 | clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.077 | 1.021 | 0.841 | 0.834 | 1.252 | 1.178 |
 | nand2_1 | A→Y (negative_unate) | 3.754 / 5.005 | 1.333 | 1.065 | 1.012 | 0.879 | 0.847 | 1.238 | 1.19 |
 | buf_1 | A→X (positive_unate) | 3.754 / 5.005 | 1.333 | 1.049 | 1.011 | 0.973 | 0.957 | 1.246 | 1.241 |
-
-
-
-## Twins at ss_n40C_1v44, Magic netlists
-
-Ratios are hdll/hd. Delay and transition ratios: median over the three reference points of the rise and fall tables. Points: smallest, middle and largest index of each library's own grid for the arc (the grids of the two kits differ; each point is named in the detail tables, given for the first corner only).
-
-| twin | arc | area hd / hdll (µm²) | area ratio | cap ratio ours | cap ratio kits | delay ratio ours (median of 6) | delay ratio kits | transition ratio ours | transition ratio kits |
-|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.025 | 1.012 | 0.986 | 0.959 | 1.29 | 1.247 |
-| mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.050 | 1.014 | 0.914 | 0.88 | 1.264 | 1.215 |
-| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.019 | 1.023 | 1.102 | 0.973 | 1.477 | 1.261 |
-| nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.074 | 1.021 | 0.897 | 0.876 | 1.271 | 1.188 |
-| xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.068 | 1.025 | 0.923 | 0.882 | 1.283 | 1.214 |
-| clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.078 | 1.021 | 0.853 | 0.834 | 1.285 | 1.178 |
-| nand2_1 | A→Y (negative_unate) | 3.754 / 5.005 | 1.333 | 1.063 | 1.012 | 0.892 | 0.847 | 1.264 | 1.19 |
-| buf_1 | A→X (positive_unate) | 3.754 / 5.005 | 1.333 | 1.027 | 1.011 | 1.011 | 0.957 | 1.295 | 1.241 |
 
 
 
@@ -475,7 +460,7 @@ Ratios are hdll/hd. Delay and transition ratios: median over the three reference
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.038 | 1.014 | 1.028 | 1.127 | 1.175 | 1.399 |
 | mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.067 | 1.021 | 0.909 | 0.929 | 1.167 | 1.206 |
-| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.047 | 1.020 | 1.01 | 0.976 | 1.302 | 1.269 |
+| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.047 | 1.020 | 0.991 | 0.976 | 1.248 | 1.269 |
 | nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.063 | 1.021 | 0.912 | 0.934 | 1.221 | 1.239 |
 | xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.074 | 1.026 | 0.912 | 0.936 | 1.173 | 1.233 |
 | clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.113 | 1.030 | 0.904 | 0.941 | 1.038 | 1.134 |
@@ -492,7 +477,7 @@ Ratios are hdll/hd. Delay and transition ratios: median over the three reference
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.037 | 1.014 | 1.041 | 1.127 | 1.198 | 1.399 |
 | mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.052 | 1.021 | 0.921 | 0.929 | 1.197 | 1.206 |
-| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.016 | 1.020 | 1.018 | 0.976 | 1.336 | 1.269 |
+| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.016 | 1.020 | 1.001 | 0.976 | 1.294 | 1.269 |
 | nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.088 | 1.021 | 0.927 | 0.934 | 1.265 | 1.239 |
 | xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.077 | 1.026 | 0.931 | 0.936 | 1.21 | 1.233 |
 | clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.098 | 1.030 | 0.934 | 0.941 | 1.054 | 1.134 |
