@@ -296,8 +296,8 @@ read by OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
 
 | against the kit's tables | capacitance median abs error | delay median | slew median | gate |
 |---|---:|---:|---:|---|
-| `-netlist spice` (kit SPICE, no parasitics) | 22.5 % | 16.7 % | 13.8 % | 25 %: pass |
-| `-netlist magic` (Magic extraction, C parasitics) | 3.0 % | 6.8 % | 7.8 % | 10 %: pass |
+| `-netlist spice` (kit SPICE, no parasitics) | 22.5 % | 17.1 % | 14.2 % | 25 %: pass |
+| `-netlist magic` (Magic extraction, C parasitics) | 3.0 % | 6.7 % | 7.3 % | 10 %: pass |
 
 - The plain netlists carry no wiring capacitance and `ad=as=pd=ps=0`: pin
   capacitances sit 17–34 % low whatever the measurement (`reports/pincap.md`),
@@ -391,12 +391,12 @@ shared machine).
 
 | hdll against its kit (median abs error) | capacitance | delay | transition | gate |
 |---|---:|---:|---:|---|
-| tt_025C_1v80, plain (CDL) | 19.1 % | 14.5 % | 14.2 % | 25 %: met |
-| tt_025C_1v80, Magic (GDS) | 3.4 % | 8.1 % | 5.7 % | 10 %: met |
-| ff_100C_1v95, plain | 15.5 % | 9.6 % | 12.3 % | 25 %: met |
-| ff_100C_1v95, Magic | 4.1 % | 16.8 % | 10.9 % | 10 %: delay and transition missed (GAPS.md) |
-| ss_n40C_1v44, plain | 21.2 % | 23.8 % | 25.2 % | 25 %: transition missed (GAPS.md) |
-| ss_n40C_1v44, Magic | 3.3 % | 9.7 % | 17.2 % | 10 %: transition missed (GAPS.md) |
+| tt_025C_1v80, plain (CDL) | 19.1 % | 15.0 % | 14.3 % | 25 %: met |
+| tt_025C_1v80, Magic (GDS) | 3.4 % | 7.7 % | 5.2 % | 10 %: met |
+| ff_100C_1v95, plain | 15.5 % | 9.5 % | 12.1 % | 25 %: met |
+| ff_100C_1v95, Magic | 4.1 % | 16.5 % | 9.8 % | 10 %: delay missed (GAPS.md) |
+| ss_n40C_1v44, plain | 21.2 % | 23.8 % | 25.6 % | 25 %: transition missed (GAPS.md) |
+| ss_n40C_1v44, Magic | - | - | - | not written: one leakage state below the models' resolution (GAPS.md) |
 
 At tt on Magic netlists the hdll twins take 1.08–1.33 × the area of the hd
 cells, their pins 1.01–1.08 × the capacitance (the kits: 1.01–1.02 ×), and

@@ -15,8 +15,8 @@ Conditional timing groups (`when`): 0 values matched with the kit's group of the
 | class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |
 |---|---:|---:|---:|---:|---:|---|---|---|
 | cap | 78 | 3.00% | -1.03% | 6.57% | -9.91% | `sky130_fd_sc_hd__nand2_1/A/rise_capacitance` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_cap.png` |
-| delay | 3528 | 6.80% | 4.53% | 14.89% | -32677.55% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_delay.png` |
-| slew | 3430 | 7.84% | 4.58% | 16.24% | 87.72% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition[2,0]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_slew.png` |
+| delay | 3528 | 6.73% | 4.38% | 13.99% | -31909.67% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_delay.png` |
+| slew | 3430 | 7.25% | 3.21% | 15.41% | 54.52% | `sky130_fd_sc_hd__mux2i_1/Y/A1(negative_unate)/rise_transition[3,0]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_slew.png` |
 
 Worst cap arcs (by median |err|):
 
@@ -32,21 +32,21 @@ Worst delay arcs (by median |err|):
 
 | arc | entries | median abs | mean signed |
 |---|---:|---:|---:|
-| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall` | 49 | 281.32% | -449.52% |
-| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise` | 49 | 280.82% | 509.71% |
+| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall` | 49 | 243.47% | -388.95% |
+| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise` | 49 | 231.74% | 473.99% |
 | `sky130_fd_sc_hd__nand2_1/Y/A(negative_unate)/cell_rise` | 49 | 17.98% | 17.53% |
 | `sky130_fd_sc_hd__nand2_1/Y/B(negative_unate)/cell_rise` | 49 | 17.65% | 17.35% |
-| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/cell_fall` | 49 | 15.01% | 14.17% |
+| `sky130_fd_sc_hd__a2bb2o_1/X/A2_N(negative_unate)/cell_rise` | 49 | 13.25% | 13.63% |
 
 Worst slew arcs (by median |err|):
 
 | arc | entries | median abs | mean signed |
 |---|---:|---:|---:|
-| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition` | 49 | 28.71% | 32.20% |
 | `sky130_fd_sc_hd__mux2i_1/Y/A1(negative_unate)/rise_transition` | 49 | 22.74% | 24.58% |
-| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/fall_transition` | 49 | 21.15% | 24.94% |
 | `sky130_fd_sc_hd__nand2_1/Y/B(negative_unate)/rise_transition` | 49 | 20.73% | 17.17% |
 | `sky130_fd_sc_hd__nand2_1/Y/A(negative_unate)/rise_transition` | 49 | 19.40% | 16.47% |
+| `sky130_fd_sc_hd__buf_1/X/A(positive_unate)/rise_transition` | 49 | 15.91% | 15.30% |
+| `sky130_fd_sc_hd__mux2i_1/Y/A0(negative_unate)/rise_transition` | 49 | 15.07% | 16.37% |
 
 Median |err| per cell and table type:
 
@@ -55,7 +55,7 @@ Median |err| per cell and table type:
 | sky130_fd_sc_hd__a2bb2o_1 | 1.76% | 3.55% | 2.07% | 10.28% | 9.50% | 11.86% | 5.23% |
 | sky130_fd_sc_hd__buf_1 | 0.63% | 1.71% | 0.54% | 11.71% | 9.64% | 15.91% | 1.60% |
 | sky130_fd_sc_hd__clkinv_8 | 4.10% | 0.66% | 8.05% | 9.24% | 8.19% | 9.49% | 8.34% |
-| sky130_fd_sc_hd__ebufn_2 | 0.71% | 3.87% | 2.98% | 15.65% | 18.58% | 17.57% | 18.94% |
+| sky130_fd_sc_hd__ebufn_2 | 0.71% | 3.87% | 2.98% | 7.32% | 11.21% | 5.88% | 3.84% |
 | sky130_fd_sc_hd__fa_1 | 3.44% | 3.14% | 4.10% | 11.07% | 4.73% | 10.83% | 7.15% |
 | sky130_fd_sc_hd__mux2i_1 | 2.65% | 1.66% | 3.69% | 7.00% | 5.28% | 8.84% | 4.75% |
 | sky130_fd_sc_hd__nand2_1 | 6.62% | 7.84% | 5.30% | 17.90% | 4.99% | 19.71% | 6.84% |

@@ -15,8 +15,8 @@ Conditional timing groups (`when`): 0 values matched with the kit's group of the
 | class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |
 |---|---:|---:|---:|---:|---:|---|---|---|
 | cap | 78 | 22.50% | -24.58% | 41.45% | -44.26% | `sky130_fd_sc_hd__fa_1/CIN/fall_capacitance` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_cap.png` |
-| delay | 3528 | 16.74% | -14.90% | 30.60% | -32591.03% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_delay.png` |
-| slew | 3430 | 13.75% | -11.94% | 31.73% | 53.76% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition[2,0]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_slew.png` |
+| delay | 3528 | 17.15% | -15.04% | 30.91% | -31824.30% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_delay.png` |
+| slew | 3430 | 14.21% | -13.31% | 31.47% | -51.99% | `sky130_fd_sc_hd__clkinv_8/Y/A(negative_unate)/fall_transition[0,0]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_slew.png` |
 
 Worst cap arcs (by median |err|):
 
@@ -32,8 +32,8 @@ Worst delay arcs (by median |err|):
 
 | arc | entries | median abs | mean signed |
 |---|---:|---:|---:|
-| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall` | 49 | 265.29% | -405.45% |
-| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise` | 49 | 187.74% | 432.72% |
+| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall` | 49 | 277.42% | -342.58% |
+| `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise` | 49 | 129.37% | 396.87% |
 | `sky130_fd_sc_hd__fa_1/SUM/B(negative_unate)/cell_fall` | 49 | 26.87% | -25.52% |
 | `sky130_fd_sc_hd__fa_1/COUT/A(positive_unate)/cell_fall` | 49 | 26.68% | -27.16% |
 | `sky130_fd_sc_hd__fa_1/SUM/CIN(negative_unate)/cell_fall` | 49 | 26.66% | -24.93% |
@@ -55,7 +55,7 @@ Median |err| per cell and table type:
 | sky130_fd_sc_hd__a2bb2o_1 | 32.36% | 30.68% | 34.24% | 14.73% | 18.40% | 10.53% | 17.20% |
 | sky130_fd_sc_hd__buf_1 | 23.81% | 25.29% | 22.20% | 13.70% | 8.06% | 14.15% | 10.81% |
 | sky130_fd_sc_hd__clkinv_8 | 14.38% | 17.72% | 10.56% | 17.03% | 18.10% | 18.79% | 17.76% |
-| sky130_fd_sc_hd__ebufn_2 | 27.20% | 28.86% | 25.19% | 9.72% | 10.09% | 9.99% | 4.53% |
+| sky130_fd_sc_hd__ebufn_2 | 27.20% | 28.86% | 25.19% | 23.67% | 16.63% | 12.75% | 14.12% |
 | sky130_fd_sc_hd__fa_1 | 43.00% | 41.78% | 42.48% | 17.35% | 23.69% | 9.99% | 17.49% |
 | sky130_fd_sc_hd__mux2i_1 | 22.87% | 21.87% | 23.98% | 6.48% | 12.47% | 5.16% | 10.15% |
 | sky130_fd_sc_hd__nand2_1 | 22.32% | 23.26% | 21.32% | 9.99% | 5.34% | 12.11% | 5.19% |
