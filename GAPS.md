@@ -48,19 +48,17 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/magic/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 16.7 %, slew 32.2 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/magic/cell/clkbuf_16 | clkbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.1 %, slew 18.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/ebufn_1 | ebufn_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.7 %, slew 40.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
-| library/magic/cell/ebufn_2 | ebufn_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.5 %, slew 18.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
-| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.3 %, slew 14.4 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
-| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.0 %, slew 21.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1); at this drive also the wiring resistance the Magic netlist leaves out (einvp_8 A->Z with it: largest-load errors from -22..-34 % to -16..-22 %, `tclsh scripts/library_rc.tcl -cell einvp_8 -to Z`) |
-| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 35.6 %, slew 39.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
-| library/magic/cell/einvn_1 | einvn_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 31.4 %, slew 40.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
-| library/magic/cell/einvn_2 | einvn_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 29.3 %, slew 21.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
-| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.9 %, slew 13.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
-| library/magic/cell/einvp_1 | einvp_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 25.7 %, slew 36.8 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1) |
-| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.1 %, slew 20.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | three-state cell: three_state_disable is a convention (ours: 10 % move under the 100 kohm pull, grows with the load; the kit's: load-independent turn-off time), and the kit's einv/ebufn tables carry almost none of the output node's own capacitance (our transition lines reach zero at -1.9 to -2.3 fF, the kit's at -0.01 to -0.04 fF; drive slopes within 4-12 %); no sensitisation effect (one vector per edge) (reports/library.md, notes 1); at this drive also the wiring resistance the Magic netlist leaves out (einvp_8 A->Z with it: largest-load errors from -22..-34 % to -16..-22 %, `tclsh scripts/library_rc.tcl -cell einvp_8 -to Z`) |
+| library/magic/cell/ebufn_1 | ebufn_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.6 %, slew 12.2 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 21.1 %, slew 25.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.2 %, slew 14.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_1 | einvn_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.1 %, slew 16.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.3 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_1 | einvp_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 22.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
 | library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: einvn_8 (Magic netlist) | `./run library -netlist magic` (scripts/library.tcl -steps gate) | the leakage run's first operating point (TE_B=0, A=0: Z driven high, the output held through 1e15 ohm, `.option gmin=1e-15 abstol=1e-16 reltol=1e-5`) does not converge: "source stepping failed" (power_leak.tcl); the cell's tables ran; nothing of it is written |
-| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 336 of 437 cells not reached: 267 combinational, all 69 sequential (101 finished: 60 characterised or refused by a run, 20 physical-only, 1 constant, 20 refused by capability) | `./run library -netlist magic` | the run had 2 h 6 min of wall time on a machine shared by six sessions (load average 14-18 on 8 cores, the run at nice 10 with a pool of 4) and got about 1.3 cores: 101 cells in that time; the remaining cells are estimated in reports/bench.md; the plain netlist was not run |
+| library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 2 cells: probe_p_8, probec_p_8 (Magic netlist) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | their leakage DC runs find no operating point at gmin 1e-13/1e-14 nor at the fallback 1e-12/1e-13 (docap::power::leakage); the cells' tables ran; nothing of them is written (einvn_8, refused so in the last session, converges with the gmin pairs and is characterised) |
+| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 240 of 437 cells not reached: 171 combinational (AOI/OAI 110, NAND/NOR/AND/OR 61), all 69 sequential (197 finished: 175 characterised, 20 physical-only, 1 constant, plus the refused) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped at the session's end: this session gave it 4600 s with a pool of 4 beside the corner runs and CI; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
 | median/corner/ff_100C_1v65/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 22.88 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 239.67%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 233.71%, 49 entries); o311ai_2/Y/B1(negative_unate)/cell_fall (median 79.32%, 49 entries) |
 | median/corner/ff_100C_1v65/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 17.28 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: o311ai_2/Y/C1(negative_unate)/rise_transition (median 46.62%, 49 entries); nand2_1/Y/B(negative_unate)/rise_transition (median 45.72%, 49 entries); nand2_1/Y/A(negative_unate)/rise_transition (median 44.14%, 49 entries); o311ai_2/Y/ |
 | median/corner/ff_100C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells | 21.59 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 330.90%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 320.77%, 49 entries); o311ai_2/Y/B1(negative_unate)/cell_fall (median 73.18%, 49 entries) |
@@ -99,3 +97,15 @@ figure is now met fails. No release is cut while the list holds a row
 | median/corner/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells | 11.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay) |
 | written/corner/tt_n40C_1v80/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__o311ai_2 at !A1&!A2&!A3&!B1&!C1 in deck .../2cb2f659.../deck.sp: the supplies deliver -2.31e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default) |
 | hdll/ss_n40C_1v44/magic/written | the hdll twins written at ss_n40C_1v44 on the Magic netlists | not written: docap: leakage of sky130_fd_sc_hdll__clkinv_8 at !A: the supplies deliver -3.791e-16 W, not a positive power (hd's clkinv_8 alike: -4.459e-16 W) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | a leakage state below what the models resolve, as for hd's rows written/corner/ss_n40C_1v40/magic and ss_n40C_1v44: each state is now extrapolated to gmin 0 (docap::power::leakage), and the n-well source then absorbs about 0.2 fA while VPWR delivers about 0; the slew row this replaces (17.2 %) was measured with the gmin-1e-15 leakage of the previous session |
+| library/magic/cell/buf_8 | buf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 12.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.9 %, slew 34.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/bufbuf_8 | bufbuf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 15.8 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.6 %, slew 32.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/bufinv_8 | bufinv_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 14.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | cap 11.1 %, delay 21.1 %, slew 21.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.1 %, slew 21.2 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/inv_12 | inv_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 44.4 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 %, slew 18.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/nand2_8 | nand2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.6 %, slew 15.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
