@@ -101,10 +101,15 @@ if {"gate" in [dict get $o steps]} {
         if {[dict exists $r unfinished]} { lappend unf $short; continue }
         if {[dict get $r class] eq "refused"} { dict lappend by [docap::library::capability [dict get $r reason]] $short }
     }
+    # the refusals and the cells not reached are figures of the whole
+    # library: a run of named cells judges its cells' rows only
+    if {[dict get $o cells] ne "all"} { set by {} }
     dict for {cap cs} $by {
         if {[catch {docap::gaps::judge library/refused/$cap 0 "[llength $cs] cells: [join $cs {, }]"} m]} { lappend errs $m } else { puts "library/refused/$cap: $m" }
     }
-    if {[catch {docap::gaps::judge library/unfinished/$net [expr {![llength $unf]}] "[llength $unf] of [dict size $res] cells not characterised"} m]} { lappend errs $m } else { puts "library/unfinished/$net: $m" }
+    if {[dict get $o cells] eq "all"} {
+        if {[catch {docap::gaps::judge library/unfinished/$net [expr {![llength $unf]}] "[llength $unf] of [dict size $res] cells not characterised"} m]} { lappend errs $m } else { puts "library/unfinished/$net: $m" }
+    }
     # per-cell medians from the CSV the report wrote
     set f [open $csvp]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
     foreach l $lines {

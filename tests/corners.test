@@ -180,5 +180,17 @@ test corners-9.0 {a corner that fails ends alone: the others finish, the failure
         [info commands ::docap::ngspice::CornersPool] [llength [info commands ::docap::ngspice::run]]
 } -result [list $slow bad 1 {} 1]
 
+test corners-10.0 {ss_n40C_1v28, the slowest corner: ebufn_2's enable measured at the largest slew, its rising output through 80 % (with the 100 kohm pull kept through the edge it sat below 80 %: a -1e30 placeholder and the corner refused)} -body {
+    docap::kit -corner ss_n40C_1v28 -netlist spice
+    set d [dict get [docap::delay ebufn_2 TE_B Z -slew 1.5 -print 0] spice {three_state_enable negative_unate}]
+    puts "  ebufn_2 TE_B->Z enable at ss_n40C_1v28, slew 1.5 ns: $d"
+    set bad {}
+    foreach t {cell_rise rise_transition cell_fall fall_transition} {
+        set v [dict get $d $t]
+        if {!($v > 0 && $v < 10)} { lappend bad "$t $v" }
+    }
+    set bad
+} -result {}
+
 removeDirectory corners
 cleanupTests

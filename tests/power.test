@@ -193,4 +193,38 @@ test power-5.1 {energy window against a long one on nand2_1 and ebufn_2: combina
     set res
 } -match regexp -result {^(met|listed) (met|listed)$}
 
+# Leakage read at the 0 V sources (docap::power::leakage): at a cold slow
+# corner the supplies' own currents carry the rounding of the pfets'
+# body resistors at Vdd (-2.7e-16 W read for clkinv_8 !A, which refused
+# the corner); the ground side is stable across the gmin pairs
+set kc [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner ss_n40C_1v40 -netlist magic]
+set cinv [docap::kit::fullname $kc clkinv_8]
+
+test power-6.1 {leakage at ss_n40C_1v40 (Magic): clkinv_8 positive in both states, the deck's gmin pair and the fallback pair within 1 % of each other} -body {
+    set a [dict get [docap::power::leakage::states $kc [list $cinv]] $cinv]
+    lassign [docap::power::leakage::deck $kc $cinv $docap::power::leakage::fallback] text ins srcs keys
+    set r [lindex [docap::ngspice::run [list $text] "leakage, fallback pair"] 0]
+    set b [docap::power::leakage::Judge $kc $r [list $cinv $ins $srcs $keys 2]]
+    set bad {}
+    foreach x $a y $b {
+        set va [dict get $x value]; set vb [dict get $y value]
+        puts "  clkinv_8 [docap::liberty::when [dict get $x side]]: [format %.4g $va] / [format %.4g $vb] nW"
+        if {!($va > 0) || abs($va - $vb) > 0.01 * $va} { lappend bad "[dict get $x side]: $va $vb" }
+    }
+    set bad
+} -result {}
+
+test power-6.2 {planted fault: a leakage run whose ground current is lost (VGND's column zeroed) does not balance and is an error naming the deck} -body {
+    lassign [docap::power::leakage::deck $kc $cinv] text ins srcs keys
+    set r [lindex [docap::ngspice::run [list $text] "leakage"] 0]
+    set g [lsearch -exact $srcs VVGND]
+    set lines {}
+    foreach line [split [dict get $r text] \n] {
+        if {[regexp {^DOCAP l} $line]} { set line [lreplace $line [expr {$g + 2}] [expr {$g + 2}] 0] }
+        lappend lines $line
+    }
+    dict set r text [join $lines \n]
+    list [catch {docap::power::leakage::Judge $kc $r [list $cinv $ins $srcs $keys 2]} msg] [regexp {does not balance} $msg] [regexp {in deck \S+deck\.sp} $msg]
+} -result {1 1 1}
+
 cleanupTests

@@ -5,9 +5,21 @@
 #	capacitance of a disabled three-state output measured as an input's
 #	(templates/outcap.sp).
 #
-#	Leakage of a state: Vdd times the DC current drawn from the supplies
-#	at Vdd, VPWR and the n-well VPB (those whose charge the internal
-#	energies integrate); the VPB part is kept apart for the report.
+#	Leakage of a state: the power the supplies at Vdd (VPWR and the
+#	n-well VPB) deliver, read where the solver resolves it: at the
+#	sources at 0 V. By Kirchhoff's current law over the whole circuit
+#	the current the supplies deliver is the current the ground, the
+#	p-well and the input and output sources take, and the power is Vdd
+#	times that current less what the sources at Vdd other than the
+#	supplies deliver (an output held at Vdd). Read at the supplies
+#	themselves it carries the rounding of the models' body-resistor
+#	networks at Vdd (rbodymod = 1, nodes at 1.4-1.95 V): 2e-16 to
+#	4e-16 A that move with gmin and abstol and break the current law by
+#	as much, measured on clkinv_8 at ss_n40C_1v40 (Magic; A = 0: VPB
+#	+2.1e-16 .. +3.9e-16 A over gmin 0 .. 1e-13 and abstol 1e-16 ..
+#	1e-22, VGND 1.1481e-18 A at every setting). There the supplies read
+#	-2.7e-16 W for a state whose ground takes 1.1e-18 A. The supply side
+#	is kept as a check: the two sides must agree within `balance`.
 #	Outputs are held at their level (a disabled output: the mean of
 #	the state at 0 V and at Vdd).
 #	cell_leakage_power: the mean over every state of the truth table,
@@ -38,8 +50,24 @@ namespace eval ::docap::power::leakage {
     # 1.56-1.76 V: converged there; the current stays linear, fa_1 !A&!B&
     # !CIN VGND 1.42286, 1.00187 pA at 1e-13, 1e-14 and 5.63517 at 1e-12:
     # both pairs extrapolate to 0.9551 pA).
+    # The extrapolation is done inside ngspice, in double precision:
+    # the gmin share of the well currents (1e-12 A at gmin 1e-13) is a
+    # million times a cold corner's leakage, beyond the six digits
+    # ngspice echoes.
     variable gmins {1e-13 1e-14}
     variable fallback {1e-12 1e-13}
+    # The supplies' own currents are kept as a check: they must agree
+    # with the 0 V side within `balance` (A, plus a fraction of the
+    # leakage), or the operating point is not a measurement (a
+    # transient fallback, a node left floating: tens of nA). They cannot
+    # be held closer: their current crosses the pfets' body resistors
+    # (tens of ohm), where the solver's voltage tolerance is current.
+    # Measured: a2bb2o_1 at ff_n40C_1v95 (Magic) !A1_N&A2_N&!B1&!B2
+    # read 1.025e-11 A at the supplies, 9.605e-12 A at VGND (6.6 %);
+    # solved afresh at each gmin both sides give 9.605e-12 A, and VGND
+    # reads 9.60494e-12 A at vntol 1e-6, 1e-9 and 1e-12 while the
+    # supplies' reading moves with it.
+    variable balance {1e-15 0.1}
 }
 
 # docap::power::leakage::deck --
@@ -52,8 +80,10 @@ namespace eval ::docap::power::leakage {
 #	cell	full cell name
 #
 # Results:
-#	{deck-text ins} with ins the input pins (bit n-1-i of a vector is
-#	ins[i]).
+#	{deck-text ins srcs keys}: ins the input pins (bit n-1-i of a
+#	vector is ins[i]), srcs the deck's sources in the order each state
+#	echoes their currents (extrapolated to gmin 0; the supplies first),
+#	keys vector -> the keys of its states.
 
 proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
     variable options
@@ -64,14 +94,21 @@ proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
     set outs [dict get $tt outputs]
     set vdd [dict get $kit vdd]
     set src [lmap p $ins {string cat "VIN_$p $p 0 0"}]
-    # a disabled output is held through 1 ohm, in turn at 0 V and at Vdd
+    # a disabled output is held through 1 kohm, in turn at 0 V and at Vdd
     # (a floating node's DC level is ill-posed: with gmin 1e-18 the
     # operating point of ebufn_2 A&TE_B did not converge, tens of nA in
-    # the wells); a driven one sees 1e15 ohm to its own level (held
+    # the wells; through 1 ohm the current of the hold at Vdd is
+    # rounded to 2.2e-16 A, ebufn_2 at ss_n40C_1v40, and 1 kohm moves the
+    # node by pV at its pA); a driven one sees 1e15 ohm to its own level (held
     # firmly it would take the leakage from its driver: measured, nand2_1
     # !A&!B then drew nothing from VPWR)
     foreach o $outs { lappend src "RZO_$o $o zo_$o 1" "VZO_$o zo_$o 0 0" }
     set sup [::docap::power::supplies $nl]
+    # every source of the deck: the supplies at Vdd, then the ground and
+    # p-well, the inputs and the output holds
+    set gnd [lmap p [concat [dict get $nl power] [dict get $nl ground] [dict get $nl wells]] {
+        if {"V$p" in $sup} continue; string cat V$p }]
+    set srcs [concat $sup $gnd [lmap p $ins {string cat VIN_$p}] [lmap o $outs {string cat VZO_$o}]]
     set body {}; set keys {}
     for {set v 0} {$v < (1 << [llength $ins])} {incr v} {
         set zs {}
@@ -82,21 +119,24 @@ proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
             foreach o $outs {
                 set b [lindex [dict get $tt table $o] $v]
                 set r 1e15
-                if {$b eq "Z"} { set b $zl; set r 1 }
+                if {$b eq "Z"} { set b $zl; set r 1e3 }
                 lappend body "alter VZO_$o = [expr {$b ? $vdd : 0.0}]" "alter RZO_$o = $r"
             }
             set key l${v}[expr {$zl eq "-" ? "" : "_z$zl"}]
-            foreach g $gmins gk {a b} {
-                lappend body "option gmin=$g" "op"
-                set echo "DOCAP $key$gk"
-                set k 0
-                foreach vs $sup {
-                    lappend body "let dcp_i$k = i($vs)"
-                    append echo " \$&dcp_i$k"
-                    incr k
-                }
-                lappend body "echo \"$echo\"" "destroy all"
+            # both gmins, the second plot extrapolating from the first
+            lassign $gmins ga gb
+            lappend body "option gmin=$ga" "op"
+            set k 0
+            foreach vs $srcs { lappend body "let dcp_a$k = i($vs)"; incr k }
+            lappend body "set dcp_pa = \$curplot" "option gmin=$gb" "op"
+            set echo "DOCAP $key"
+            set k 0
+            foreach vs $srcs {
+                lappend body "let dcp_i$k = i($vs) - (\{\$dcp_pa\}.dcp_a$k - i($vs)) * $gb / ($ga - $gb)"
+                append echo " \$&dcp_i$k"
+                incr k
             }
+            lappend body "echo \"$echo\"" "destroy all"
             dict lappend keys $v $key
         }
     }
@@ -105,7 +145,7 @@ proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
     dict set map INPUTS [join $src \n]
     dict set map OPTIONS $options
     dict set map BODY [join $body \n]
-    return [list [::docap::deck::fill leakage $map] $ins $sup $keys]
+    return [list [::docap::deck::fill leakage $map] $ins $srcs $keys]
 }
 
 # docap::power::leakage::states --
@@ -118,64 +158,92 @@ proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
 #	cells	full cell names
 #
 # Results:
-#	dict cell -> list of dicts {side value nwell}: value the leakage
-#	(leakage_power_unit), nwell the VPB part of it (same unit). A state
-#	whose supplies deliver no positive power is an error naming the
-#	deck.
+#	dict cell -> list of dicts {side value}: value the leakage
+#	(leakage_power_unit). A state whose supplies deliver no positive
+#	power, or whose two sides disagree beyond `balance`, is an error
+#	naming the deck.
 
 proc ::docap::power::leakage::states {kit cells} {
+    variable fallback
     set decks {}; set infos {}
     foreach cell $cells {
-        lassign [deck $kit $cell] text ins sup keys
-        lappend decks $text; lappend infos [list $cell $ins $sup $keys]
+        lassign [deck $kit $cell] text ins srcs keys
+        set nsup [llength [::docap::power::supplies [::docap::netlist::get $kit $cell]]]
+        lappend decks $text; lappend infos [list $cell $ins $srcs $keys $nsup]
     }
     set res [::docap::ngspice::run $decks "leakage"]
-    # decks with a state that found no operating point: once more at the
-    # fallback pair of gmins
-    variable fallback
+    # a deck with a state that found no operating point, or one that does
+    # not balance: once more at the fallback pair of gmins
     set again {}; set idx {}
-    set pairs [lrepeat [llength $cells] $::docap::power::leakage::gmins]
-    foreach r $res cell $cells {
-        if {[NoOp $r] ne ""} { lappend again [lindex [deck $kit $cell $fallback] 0]; lappend idx [lsearch -exact $cells $cell] }
+    set i 0
+    foreach r $res info $infos {
+        if {[catch {Judge $kit $r $info}]} {
+            lappend again [lindex [deck $kit [lindex $info 0] $fallback] 0]; lappend idx $i
+        }
+        incr i
     }
     if {[llength $again]} {
         foreach r [::docap::ngspice::run $again "leakage, fallback gmins"] i $idx {
             lset res $i $r
-            lset pairs $i $fallback
         }
     }
-    set vdd [dict get $kit vdd]
-    set ps [::docap::power::pscale $kit]
     set out [dict create]
-    foreach r $res info $infos pair $pairs {
-        lassign $info cell ins sup keys
-        set n [llength $ins]
-        # an operating point ngspice could not find is not a measurement
-        if {[set bad [NoOp $r]] ne ""} {
-            return -code error "docap: leakage of $cell: ngspice found no operating point in deck [dict get $r deck] (gmins $pair): $bad"
-        }
-        set vals [::docap::ngspice::values $r [concat {*}[lmap k [concat {*}[dict values $keys]] {list ${k}a ${k}b}]] [llength $sup]]
-        set l {}
-        dict for {v ks} $keys {
-            set side [dict create]
-            for {set i 0} {$i < $n} {incr i} { dict set side [lindex $ins $i] [expr {($v >> ($n-1-$i)) & 1}] }
-            # i(V) is positive into the source: a supply that delivers
-            # gives a negative current. A disabled output: the mean of
-            # its two levels
-            set p 0.0; set b 0.0
-            foreach k $ks {
-                set is [extrapolate [dict get $vals ${k}a] [dict get $vals ${k}b] $pair]
-                set p [expr {$p - $vdd * [::tcl::mathop::+ {*}$is] / $ps / [llength $ks]}]
-                set b [expr {$b - $vdd * [lindex $is end] / $ps / [llength $ks]}]
-            }
-            if {!($p > 0)} {
-                return -code error "docap: leakage of $cell at [::docap::liberty::when $side] in deck [dict get $r deck]: the supplies deliver [format %.4g [expr {$p * $ps}]] W, not a positive power"
-            }
-            lappend l [dict create side $side value $p nwell $b]
-        }
-        dict set out $cell $l
+    foreach r $res info $infos {
+        dict set out [lindex $info 0] [Judge $kit $r $info]
     }
     return $out
+}
+
+# docap::power::leakage::Judge --
+#
+#	The states of one leakage run.
+#
+# Arguments:
+#	kit	kit dict
+#	r	the run (docap::ngspice::run)
+#	info	{cell ins srcs keys nsup} of its deck
+#
+# Results:
+#	List of dicts {side value}, or an error naming the deck: no
+#	operating point, a state that does not balance, or no positive
+#	power.
+
+proc ::docap::power::leakage::Judge {kit r info} {
+    variable balance
+    lassign $balance babs brel
+    lassign $info cell ins srcs keys nsup
+    set vdd [dict get $kit vdd]
+    set ps [::docap::power::pscale $kit]
+    set n [llength $ins]
+    # an operating point ngspice could not find is not a measurement
+    if {[set bad [NoOp $r]] ne ""} {
+        return -code error "docap: leakage of $cell: ngspice found no operating point in deck [dict get $r deck]: $bad"
+    }
+    set vals [::docap::ngspice::values $r [concat {*}[dict values $keys]] [llength $srcs]]
+    set l {}
+    dict for {v ks} $keys {
+        set side [dict create]
+        for {set i 0} {$i < $n} {incr i} { dict set side [lindex $ins $i] [expr {($v >> ($n-1-$i)) & 1}] }
+        # i(V) is positive into the source's + node: what the 0 V
+        # sources and the input and output sources take is what the
+        # supplies deliver. A disabled output: the mean of its two
+        # levels
+        set p 0.0
+        foreach k $ks {
+            set is [dict get $vals $k]
+            set take [::tcl::mathop::+ 0.0 {*}[lrange $is $nsup end]]
+            set give [expr {-1.0 * [::tcl::mathop::+ 0.0 {*}[lrange $is 0 $nsup-1]]}]
+            if {abs($give - $take) > $babs + $brel * abs($take)} {
+                return -code error "docap: leakage of $cell at [::docap::liberty::when $side] in deck [dict get $r deck]: the supplies deliver [format %.4g $give] A and the other sources take [format %.4g $take] A: the operating point does not balance"
+            }
+            set p [expr {$p + $vdd * $take / $ps / [llength $ks]}]
+        }
+        if {!($p > 0)} {
+            return -code error "docap: leakage of $cell at [::docap::liberty::when $side] in deck [dict get $r deck]: the supplies deliver [format %.4g [expr {$p * $ps}]] W, not a positive power"
+        }
+        lappend l [dict create side $side value $p]
+    }
+    return $l
 }
 
 # docap::power::leakage::NoOp --
@@ -188,25 +256,6 @@ proc ::docap::power::leakage::NoOp {r} {
         return [string trim $bad]
     }
     return ""
-}
-
-# docap::power::leakage::extrapolate --
-#
-#	Supply currents at gmin = 0 from the same state solved at the two
-#	gmins of the deck (linear in gmin).
-#
-# Arguments:
-#	ia	currents at the first gmin
-#	ib	currents at the second
-#	pair	the two gmins (default: the deck's first pair)
-#
-# Results:
-#	The currents extrapolated to gmin = 0.
-
-proc ::docap::power::leakage::extrapolate {ia ib {pair ""}} {
-    if {$pair eq ""} { set pair $::docap::power::leakage::gmins }
-    lassign $pair ga gb
-    lmap a $ia b $ib { expr {$b - ($a - $b) * $gb / ($ga - $gb)} }
 }
 
 # docap::power::leakage::attach --

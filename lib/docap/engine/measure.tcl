@@ -190,9 +190,14 @@ proc ::docap::measure::Deck {kit nl points title} {
     foreach p $ins { lappend src "VIN_$p $p 0 pwl(0 0 1 0)" }
     set loads {}
     foreach o $outs { lappend loads "CLOAD_$o $o 0 1e-18" }
-    # three-state disable: a weak pull to the rail opposite the driven
-    # level, switched in per point (RPULL_<out> to VPULLZ)
-    foreach o $outs { lappend loads "RZ_$o $o zpull_$o 1e12" "VZ_$o zpull_$o 0 0" }
+    # three-state points: a weak pull to the rail opposite the driven
+    # level, switched in per point (BZ_<out> to VZ_<out>)
+    # The pull is a conductance set by a source (VGZ, siemens as volts),
+    # so that an enable point can release it as its input edge starts
+    foreach o $outs {
+        lappend loads "BZ_$o $o zpull_$o I = v($o, zpull_$o) * v(gz_$o)" "VZ_$o zpull_$o 0 0" \
+            "VGZ_$o gz_$o 0 pwl(0 0 1 0)"
+    }
     set body {}
     set keys {}
     set t0 [expr {10e-12}]
@@ -213,11 +218,21 @@ proc ::docap::measure::Deck {kit nl points title} {
         foreach o $outs {
             set c [expr {$o eq $out ? max([dict get $pt load]*$cs, 1e-18) : 1e-18}]
             lappend body "alter CLOAD_$o = $c"
-            set rz 1e12; set vz 0.0
+            set gz "0 0 1 0"; set vz 0.0
             if {$o eq $out && [dict exists $pt rpull]} {
-                set rz [dict get $pt rpull]; set vz [dict get $pt vpull]
+                set g [expr {1.0 / [dict get $pt rpull]}]; set vz [dict get $pt vpull]
+                set gz "0 $g 1 $g"
+                # an enable point: held until its input edge starts,
+                # then released, the output left to its driver and load
+                # (with the pull kept, ss_n40C_1v28's ebufn_2 sat below
+                # the 80 % threshold; at tt the five small three-state
+                # cells' enable transitions were 8-37 % off the kit,
+                # released 1-15 %: reports/three_state.md)
+                if {[string match z_to_* [dict get $pt oedge]]} {
+                    set gz "0 $g $t0 $g [expr {$t0 + 1e-12}] 0 1 0"
+                }
             }
-            lappend body "alter RZ_$o = $rz" "alter VZ_$o = $vz"
+            lappend body "alter @VGZ_$o\[pwl\] = \[ $gz \]" "alter VZ_$o = $vz"
         }
         set cin [expr {$dir eq "rise" ? "rise=1" : "fall=1"}]
         set vin [dict get $th input_threshold_pct_$dir]

@@ -287,7 +287,8 @@ proc ::docap::measure::TableResult {kit jobs meta vals} {
 #	runs: 100 kohm. 10 kohm was too strong: ebufn_2 enabled high sat at
 #	1.03 V against it (measured), below the 90 % threshold of the
 #	disable measure; at 100 kohm the driven level stays within a few
-#	tens of mV of the rail.
+#	tens of mV of the rail. An enable point releases it as its input
+#	edge starts (docap::measure, the deck's VGZ source).
 
 proc ::docap::measure::ZPull {} {
     return 100e3

@@ -8,9 +8,9 @@ figure is now met fails. No release is cut while the list holds a row
 
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
-| median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 13.1 % (three-state loads at equal external load, docap::zload; was 12.6 % before) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ss section is faster than the kit's ss_n40C_1v60 tables on output-falling arcs (NMOS pull-down): signed median cell_fall -12.7 %, fall_transition -10.1 %, output-rising +5.2 %; capacitance within 3.1 %, so the extracted netlist is not the cause (three_state_disable, a convention, left aside) |
-| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 20.5 % (25.5 % before three-state loads were taken at equal external load, docap::zload) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ff section is slower than the kit's ff_n40C_1v95 tables, most on output-rising arcs (PMOS pull-up): signed median cell_rise +26.9 %, cell_fall +15.5 %; capacitance within 1.6 % |
-| median/corner-sample/ff_n40C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 13.0 % (19.6 % before docap::zload) | `tclsh tests/all.tcl -file corners.test` | as for the delay: rise_transition signed median +30.3 %, fall_transition +8.6 % |
+| median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 13.7 % (13.1 % while the three-state enable kept its 100 kohm pull through the edge; 12.6 % before docap::zload) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ss section is faster than the kit's ss_n40C_1v60 tables on output-falling arcs (NMOS pull-down): signed median cell_fall -12.7 %, fall_transition -10.1 %, output-rising +5.2 %; capacitance within 3.1 %, so the extracted netlist is not the cause (three_state_disable, a convention, left aside) |
+| median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.55 % (7.4 % while the enable kept its pull through the edge) | `tclsh tests/all.tcl -file corners.test` | the model library's ss section against the kit's ss tables, as for the delay: ebufn_2 A->Z rise_transition mean signed -17.6 %, buf_1 fall_transition -12.1 %, inv_1 rise_transition +14.9 %; ebufn_2's enable transitions, now measured as the output is left to its driver (the pull released at the enabling edge, docap::measure), follow its A->Z arc (-17.0 % rise, -15.1 % fall): the pull had slowed them toward the kit's ss numbers while it put them 8-37 % off the kit at tt (reports/three_state.md) |
+| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 20.1 % (20.5 % while the three-state enable kept its pull through the edge; 25.5 % before three-state loads were taken at equal external load, docap::zload) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ff section is slower than the kit's ff_n40C_1v95 tables, most on output-rising arcs (PMOS pull-up): signed median cell_rise +26.9 %, cell_fall +15.5 %; capacitance within 1.6 % |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.86% (cell_fall, slew 0.988, load 0.0009677: table 0.00361, simulated 0.005221); 18 of 78 values above 5.00%, summed excess 63.45 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 8.33% (fall_transition, slew 0.01518, load 0.0009677: table 0.005416, simulated 0.005); 16 of 78 values above 5.00%, summed excess 17.87 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 A->Y combinational negative_unate delay | worst 18.50% (cell_fall, slew 0.988, load 0.0008113: table 0.01596, simulated 0.01958); 10 of 78 values above 5.00%, summed excess 27.24 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.19-0.99 ns, absolute errors 2.6-30.4 ps): the same bilinear model on the grid cell refined to each missed point is within 3.35 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17, reports/validate_auto.md) |

@@ -207,7 +207,12 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   three-state points stop past 95 % of the swing (30 % move for disable),
   not before 0.5 ns past the ramp.
 - **Three-state**: `three_state_enable` from Z (held at the opposite rail by a
-  100 kΩ pull) to a driven level at 50 %; `three_state_disable` from a driven
+  100 kΩ pull until the enabling edge starts, then released: the output is
+  left to its driver and its load) to a driven level at 50 %, its
+  transition between the header's thresholds (with the pull kept through
+  the edge, ebufn_2 at ss_n40C_1v28 never reached 80 %, and the small
+  three-state cells' enable transitions sat 8-37 % off the kit's at tt;
+  released, 1-15 %: `reports/three_state.md`); `three_state_disable` from a driven
   level to Z under a 100 kΩ pull to the opposite rail, measured to a 10 %
   move of the output (the Liberty convention; counted from the driven level
   where a weak driver sits short of the 10 % point against the pull, as
@@ -244,12 +249,21 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   vector under `when`, nothing subtracted (OpenSTA weighs it by the vector's
   probability, so no edge is counted twice). Units: energy in
   capacitive_load_unit x voltage_unit^2 (1 pJ), leakage in the header's
-  `leakage_power_unit` (1 nW). Leakage per input state: Vdd x DC supply
-  current from operating points (`templates/leakage.sp`, abstol 1e-16;
-  every state solved at gmin 1e-13 and 1e-14 and extrapolated to gmin 0,
-  the current being linear in gmin: at 1e-15 some Magic netlists at -40 C
-  found no operating point; a non-converged point is an error), a disabled three-state
-  output held at 0 V and at Vdd in turn (mean kept); `cell_leakage_power` is
+  `leakage_power_unit` (1 nW). Leakage per input state: Vdd x the DC
+  current the supplies deliver, from operating points
+  (`templates/leakage.sp`, abstol 1e-16; every state solved at gmin 1e-13
+  and 1e-14 and extrapolated to gmin 0 inside ngspice, the current being
+  linear in gmin: at 1e-15 some Magic netlists at -40 C found no
+  operating point; a non-converged point is an error). The current is
+  read where the solver resolves it, at the sources at 0 V (ground,
+  p-well, inputs and output holds at 0 V, less what the holds at Vdd
+  deliver), which by Kirchhoff's law is what VPWR and VPB deliver; at the
+  supplies themselves it carries the rounding of the pfets' body
+  resistors at Vdd (2e-16 to 4e-16 A, which made cold slow corners read
+  a negative leakage and refused them). The supplies' reading is kept as
+  a check (within 1e-15 A + 10 %; a deck that misses it runs again at
+  gmin 1e-12 and 1e-13, then fails naming the deck). A disabled three-state
+  output is held at 0 V and at Vdd in turn through 1 kΩ (mean kept); `cell_leakage_power` is
   the mean over the states, the kit's convention. `max_transition` on every
   pin is the header's `default_max_transition`; `max_capacitance` is the
   load where our own worst output transition (over arcs, vectors and slews)
