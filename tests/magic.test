@@ -160,6 +160,27 @@ test magic-4.1 {a port set that differs is an error} -setup {
     file delete -force $d
 } -returnCodes error -result {docap: Magic extraction of c1 has ports {A Y VSUBS}, the kit's netlist {A Y}}
 
+test magic-4.2 {a node only zero-valued capacitors touch, and a resistor from a node to itself, are dropped; other zero capacitors stay} -setup {
+    set d [file join $tmp docap-magic-rw-[pid]]
+    file mkdir $d
+    set f [open [file join $d in.spice] w]
+    puts $f ".subckt c1 A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nR0 Y Y sky130_fd_pr__res_generic_m5 w=3.02 l=5m\nC0 pad Y 0\nC1 A pad 0 \$ **FLOATING\nC2 A Y 0\nC3 Y VGND 1f\n.ends"
+    close $f
+} -body {
+    ::docap::magic::Rewrite c1 [file join $d in.spice] [file join $d out.spice] {A Y VGND}
+    set f [open [file join $d out.spice]]; set t [read $f]; close $f
+    lsort [regexp -all -inline -line {^[XRC]\d+} $t]
+} -cleanup {
+    file delete -force $d
+} -result {C2 C3 X0}
+
+test magic-4.3 {probe_p_8: its leakage operating points balance once the metal-5 pad node and the self-looped resistor are dropped (both states positive; before, a singular matrix and 5.86 pA lost)} -constraints magic -body {
+    set k [docap::kit -corner tt -netlist magic]
+    set c [docap::kit::fullname $k probe_p_8]
+    set l [dict get [docap::power::leakage::states $k [list $c]] $c]
+    list [llength $l] [llength [lmap s $l { if {[dict get $s value] > 0} { set s } else continue }]]
+} -result {2 2}
+
 test magic-5.0 {a cell with no layout is an error naming it} -constraints magic -body {
     ::docap::magic::extract $kit sky130_fd_sc_hd__nosuch_1
 } -returnCodes error -match glob -result {docap: no layout for cell "sky130_fd_sc_hd__nosuch_1": *}

@@ -20,6 +20,9 @@ namespace eval ::docap::magic {
     variable template ""
     # sha256 of GDS files: path -> {mtime size hash}
     variable gdshash [dict create]
+    # the version of Rewrite, part of an extraction's key (a folder
+    # rewritten by an older Rewrite is not reused)
+    variable rewrite 2
 }
 
 # docap::magic::binary --
@@ -148,14 +151,14 @@ proc ::docap::magic::extract {kit cell} {
     if {[file readable $mag]} {
         set text [script $mag $cell $raw]
         set f [open $mag rb]; set magtext [read $f]; close $f
-        set key [sha2::sha256 -hex $text$magtext]
+        set key [sha2::sha256 -hex "$text$magtext\nrewrite $::docap::magic::rewrite"]
     } else {
         # no mag/ view: the cell from the kit's GDS
         if {![file readable $gds]} {
             return -code error "docap: no layout for cell \"$cell\": no $mag and the GDS $gds is not readable"
         }
         set text [script [list gds $gds] $cell $raw]
-        set key [sha2::sha256 -hex "$text\ngds sha256 [GdsHash $gds]"]
+        set key [sha2::sha256 -hex "$text\ngds sha256 [GdsHash $gds]\nrewrite $::docap::magic::rewrite"]
     }
     set root [file join [::docap::ngspice::cachedir] magic]
     set dir [file join $root $key]
@@ -272,6 +275,41 @@ proc ::docap::magic::Rewrite {cell in out ports} {
         return -code error "docap: Magic extraction of $cell has ports \{$mports\}, the kit's netlist \{$ports\}"
     }
     lset lines $i [join [concat [lrange $words 0 1] $ports $params]]
+    # a node that only zero-valued capacitors touch (the probe cells'
+    # metal-5 pad, m5_250_389# of probe_p_8) is no node: it carries no
+    # current, and left in it makes the DC matrix singular (the
+    # leakage runs of probe_p_8 and probec_p_8 found no operating point)
+    set elems [dict create]; set zero [dict create]
+    foreach l $lines {
+        # words before an inline comment ("$ **FLOATING")
+        set w [regexp -all -inline {\S+} [regsub {\s\$.*$} $l ""]]
+        if {![llength $w] || [string index [lindex $w 0] 0] in {* . +}} continue
+        set iscap [expr {[string toupper [string index [lindex $w 0] 0]] eq "C" && [llength $w] == 4 && [lindex $w 3] in {0 0f 0.0}}]
+        set nodes [expr {[string toupper [string index [lindex $w 0] 0]] eq "C" ? [lrange $w 1 2] : [lrange $w 1 end-1]}]
+        foreach n $nodes {
+            dict incr elems $n
+            if {$iscap} { dict incr zero $n }
+        }
+    }
+    set float [lmap n [dict keys $zero] {
+        if {[dict get $zero $n] != [dict get $elems $n] || $n in $ports} continue; set n }]
+    # and a resistor or capacitor whose two ends are one node (probe_p_8's
+    # "R0 X X sky130_fd_pr__res_generic_m5 w=3.02 l=5m") carries nothing;
+    # ngspice's model of that resistor let 5.86 pA out of the circuit
+    # (the operating point's currents did not sum to zero)
+    set kept {}; set loops {}
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} [regsub {\s\$.*$} $l ""]]
+        set kind [string toupper [string index [lindex $w 0] 0]]
+        if {$kind in {C R} && [llength $w] >= 4} {
+            if {[lindex $w 1] in $float || [lindex $w 2] in $float} continue
+            if {[lindex $w 1] eq [lindex $w 2]} { lappend loops [lindex $w 0]; continue }
+        }
+        lappend kept $l
+    }
+    set lines $kept
+    if {[llength $loops]} { set lines [linsert $lines $i "* docap: elements with both ends on one node dropped: $loops"] }
+    if {[llength $float]} { set lines [linsert $lines $i "* docap: capacitors of value 0 on nodes with nothing else dropped: $float"] }
     if {$mports ne $ports} {
         set lines [linsert $lines $i "* docap: ports reordered from Magic's order: $mports"]
     }
