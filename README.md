@@ -282,6 +282,13 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   `mag/` view in batch (C-only parasitics, `ext2spice lvs`, `cthresh 0`,
   `scale off`, `subcircuit top on`) in a cache folder of ours, checks the port
   order and devices against the plain netlist, and never writes into the kit.
+  Two kinds of element that carry no current are dropped from Magic's
+  netlist, with a comment in the file saying which. The first is a node
+  that only zero-valued capacitors touch (probe_p_8's metal-5 pad): left
+  in, it makes the DC matrix singular. The second is a resistor or
+  capacitor whose two ends are one node (probe_p_8's `R0 X X`): through
+  it, ngspice's `res_generic_m5` model let 5.86 pA out of the circuit.
+  No mission cell has either.
 
 ## Layout
 
