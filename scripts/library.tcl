@@ -93,7 +93,7 @@ if {"gate" in [dict get $o steps]} {
     set f [open $resfile]; set saved [read $f]; close $f
     set res [dict get $saved results]
     set net [dict get $o netlist]
-    set bound [expr {$net eq "magic" ? 0.10 : 0.25}]
+    set bound [expr {$net eq "spice" ? 0.25 : 0.10}]
     set errs {}
     set by [dict create]; set unf {}
     dict for {c r} $res {

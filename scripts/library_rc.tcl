@@ -34,10 +34,8 @@ if {$arc eq ""} { return -code error "library_rc: no arc [dict get $o from] -> [
 set mag [file join [dict get $k mag_dir] $cell.mag]
 set raw $cell.rc.spice
 # docap's own extraction script (templates/magic_extract.tcl) with
-# resistance: Magic's extresist between the extraction and ext2spice
-set text [string map [list "extract no resistance" "extract do resistance" \
-    "extract all" "extract all\n    ext2sim labels on\n    ext2sim\n    extresist tolerance 10\n    extresist all" \
-    "ext2spice -o" "ext2spice extresist on\n    ext2spice -o"] [docap::magic::script $mag $cell $raw]]
+# resistance, as -netlist magic_rc extracts it
+set text [docap::magic::script $mag $cell $raw 1]
 set f [open $mag rb]; set key [sha2::sha256 -hex "$text[read $f]"]; close $f
 set dir [file join [docap::ngspice::cachedir] library rc-$key]
 if {![file exists [file join $dir $raw]]} {

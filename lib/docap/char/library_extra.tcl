@@ -133,7 +133,8 @@ proc ::docap::library::DiodeNetlist {kit cell} {
     set out {}
     set lines [Subckt $kit $cell]
     set from [dict get $kit cell_spice]
-    if {[dict get $kit netlist] eq "magic"} {
+    if {[dict get $kit netlist] in {magic magic_rc}} {
+        # (C-only: a diode's pin has no wiring worth a resistor)
         set lines [MagicLines $kit $cell]
         set from "Magic's extraction of [dict get $kit mag_dir]/$cell.mag"
     }

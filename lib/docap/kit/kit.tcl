@@ -33,8 +33,8 @@ proc ::docap::kit::open {opts} {
     set lib [dict get $opts lib]
     set corner [dict get $opts corner]
     set netlist [dict get $opts netlist]
-    if {$netlist ni {spice magic}} {
-        return -code error "docap::kit: unknown netlist \"$netlist\", must be spice or magic"
+    if {$netlist ni {spice magic magic_rc}} {
+        return -code error "docap::kit: unknown netlist \"$netlist\", must be spice, magic or magic_rc"
     }
     set pdkdir [file join $root $pdk]
     if {![file isdirectory $pdkdir]} {

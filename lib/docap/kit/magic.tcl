@@ -69,12 +69,23 @@ proc ::docap::magic::Template {} {
 #	mag	the .mag file, or {gds PATH} for a cell read from a GDS
 #	cell	full cell name
 #	out	the SPICE file Magic writes, relative to its working directory
+#	rc	1: with wiring resistance (extresist), for -netlist magic_rc
 #
 # Results:
 #	The script text; an error if a placeholder is left unfilled.
 
-proc ::docap::magic::script {mag cell out} {
+proc ::docap::magic::script {mag cell out {rc 0}} {
     set text [string map [list "{{LOAD}}" [LoadLines $mag $cell] "{{CELL}}" $cell "{{OUT}}" $out] [Template]]
+    if {$rc} {
+        # with wiring resistance: Magic's extresist between the
+        # extraction and ext2spice (tolerance 10: a resistor is kept
+        # where the net's delay it models is above a tenth of the
+        # devices' own)
+        set text [string map [list "with C-only parasitics (no resistance)" "with parasitic capacitors and wiring resistance" \
+            "extract no resistance" "extract do resistance" \
+            "extract all" "extract all\n    ext2sim labels on\n    ext2sim\n    extresist tolerance 10\n    extresist all" \
+            "ext2spice -o" "ext2spice extresist on\n    ext2spice -o"] $text]
+    }
     if {[regexp {\{\{([A-Z_0-9]+)\}\}} $text -> left]} {
         return -code error "docap: template magic_extract.tcl: placeholder {{$left}} not filled"
     }
@@ -148,8 +159,9 @@ proc ::docap::magic::extract {kit cell} {
         return -code error "docap: Magic startup file not found: $rc"
     }
     set raw $cell.magic.spice
+    set rc [expr {[dict get $kit netlist] eq "magic_rc"}]
     if {[file readable $mag]} {
-        set text [script $mag $cell $raw]
+        set text [script $mag $cell $raw $rc]
         set f [open $mag rb]; set magtext [read $f]; close $f
         set key [sha2::sha256 -hex "$text$magtext\nrewrite $::docap::magic::rewrite"]
     } else {
@@ -157,7 +169,7 @@ proc ::docap::magic::extract {kit cell} {
         if {![file readable $gds]} {
             return -code error "docap: no layout for cell \"$cell\": no $mag and the GDS $gds is not readable"
         }
-        set text [script [list gds $gds] $cell $raw]
+        set text [script [list gds $gds] $cell $raw $rc]
         set key [sha2::sha256 -hex "$text\ngds sha256 [GdsHash $gds]\nrewrite $::docap::magic::rewrite"]
     }
     set root [file join [::docap::ngspice::cachedir] magic]
@@ -193,7 +205,7 @@ proc ::docap::magic::extract {kit cell} {
             }
         }
     }
-    set nl [::docap::netlist::parse $out $cell $scale]
+    set nl [::docap::netlist::parse $out $cell $scale $rc]
     Check $kit $cell $nl
     return $nl
 }

@@ -1,7 +1,8 @@
 # netlist.tcl --
 #
 #	Cell netlists: the kit's SPICE subcircuits (-netlist spice) or a Magic
-#	extraction with parasitic capacitors (-netlist magic, see magic.tcl).
+#	extraction with parasitic capacitors (-netlist magic, see magic.tcl),
+#	or with capacitors and wiring resistors (-netlist magic_rc).
 #	A parsed netlist is a dict: cell, file (the file a deck includes),
 #	ports (in order), inputs, outputs, power, ground, wells, devices (list
 #	of dicts: name d g s b model w l ad as pd ps, sizes in metres and
@@ -29,7 +30,7 @@ proc ::docap::netlist::get {kit cell} {
     set key [list [dict get $kit netlist] [dict get $kit cell_spice] $cell]
     if {[dict exists $cache $key]} { return [dict get $cache $key] }
     set plain [parse [dict get $kit cell_spice] $cell]
-    if {[dict get $kit netlist] eq "magic"} {
+    if {[dict get $kit netlist] in {magic magic_rc}} {
         set n [::docap::magic::extract $kit $cell]
         if {[dict get $n ports] ne [dict get $plain ports]} {
             return -code error "docap: Magic extraction of $cell has ports \{[dict get $n ports]\}, the kit's netlist \{[dict get $plain ports]\}"
@@ -92,11 +93,13 @@ proc ::docap::netlist::Start {path cell} {
 #	cell	subcircuit name
 #	scale	length scale of w/l/ad/... (the kit's netlists are written for
 #		.option scale=1e-6)
+#	merge	1: read devices and capacitors on the nets that the file's
+#		resistors join (an RC extraction)
 #
 # Results:
 #	A netlist dict.
 
-proc ::docap::netlist::parse {path cell {scale 1e-6}} {
+proc ::docap::netlist::parse {path cell {scale 1e-6} {merge 0}} {
     variable pgpins
     if {![file readable $path]} {
         return -code error "docap: netlist file not found: $path"
@@ -112,7 +115,7 @@ proc ::docap::netlist::parse {path cell {scale 1e-6}} {
         if {[string first = $w] >= 0} break
         lappend ports $w
     }
-    set devices {}; set caps {}; set body {}
+    set devices {}; set caps {}; set res {}; set body {}
     for {set i [expr {$start+1}]} {$i < [llength $lines]} {incr i} {
         set l [string trim [lindex $lines $i]]
         if {[regexp -nocase {^\.ends} $l]} break
@@ -149,7 +152,30 @@ proc ::docap::netlist::parse {path cell {scale 1e-6}} {
             C {
                 lappend caps [list [lindex $w 0] [lindex $w 1] [lindex $w 2] [Value [lindex $w 3]]]
             }
+            R {
+                lappend res [lrange $w 1 2]
+            }
         }
+    }
+    if {$merge && [llength $res]} {
+        # an RC extraction (-netlist magic_rc): the wiring resistors split
+        # each net into pieces (Y.t2, Y.n5, ...); the devices and
+        # capacitors are read on the nets the resistors join (each named
+        # by its port where it has one), so that pins, arcs and the
+        # topology are the cell's. The file keeps the resistors.
+        set up [dict create]
+        foreach p $ports { dict set up $p $p }
+        foreach r $res {
+            lassign $r a b
+            set ra [Root up $a]; set rb [Root up $b]
+            if {$ra eq $rb || ($ra in $ports && $rb in $ports)} continue
+            if {$rb in $ports} { dict set up $ra $rb } else { dict set up $rb $ra }
+        }
+        set devices [lmap d $devices {
+            foreach t {d g s b} { dict set d $t [Root up [dict get $d $t]] }
+            set d
+        }]
+        set caps [lmap c $caps { lreplace $c 1 2 [Root up [lindex $c 1]] [Root up [lindex $c 2]] }]
     }
     if {[regexp -line {^\* docap-untranslated: (.*)$} [join $body \n] -> what]} {
         # a CDL cell with an element docap::cdl does not translate
@@ -175,6 +201,21 @@ proc ::docap::netlist::parse {path cell {scale 1e-6}} {
     return [dict create cell $cell file $path scale $scale ports $ports inputs $inputs \
         outputs $outputs power $power ground $ground wells $wells \
         devices $devices caps $caps text [join $body \n]]
+}
+
+# docap::netlist::Root --
+#
+#	The net a node belongs to in a union-find dict (path halving).
+
+proc ::docap::netlist::Root {var n} {
+    upvar 1 $var up
+    if {![dict exists $up $n]} { dict set up $n $n; return $n }
+    while {[dict get $up $n] ne $n} {
+        set p [dict get $up [dict get $up $n]]
+        dict set up $n $p
+        set n $p
+    }
+    return $n
 }
 
 # docap::netlist::Value --

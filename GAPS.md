@@ -48,14 +48,11 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/magic/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 16.7 %, slew 32.2 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/magic/cell/clkbuf_16 | clkbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.1 %, slew 18.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/ebufn_1 | ebufn_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.6 %, slew 12.2 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 21.1 %, slew 25.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.2 %, slew 14.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_1 | einvn_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.1 %, slew 16.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.3 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_1 | einvp_1: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.1 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 22.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.8 %, slew 14.2 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 21.1 %, slew 26.0 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.4 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.5 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 24.5 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
 | library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 2 cells: probe_p_8, probec_p_8 (Magic netlist) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | their leakage DC runs find no operating point at gmin 1e-13/1e-14 nor at the fallback 1e-12/1e-13 (docap::power::leakage); the cells' tables ran; nothing of them is written (einvn_8, refused so in the last session, converges with the gmin pairs and is characterised) |
 | library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 240 of 437 cells not reached: 171 combinational (AOI/OAI 110, NAND/NOR/AND/OR 61), all 69 sequential (197 finished: 175 characterised, 20 physical-only, 1 constant, plus the refused) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped at the session's end: this session gave it 4600 s with a pool of 4 beside the corner runs and CI; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
@@ -103,8 +100,8 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.6 %, slew 32.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/bufinv_8 | bufinv_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 14.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | cap 11.1 %, delay 21.1 %, slew 21.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.1 %, slew 21.2 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the three-state load index is fixed (docap::zload: before, 15-40 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.2 %, slew 22.1 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.8 %, slew 12.1 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
 | library/magic/cell/inv_12 | inv_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 44.4 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 %, slew 18.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |

@@ -78,3 +78,28 @@ einvn_1 einvp_1, tt, Magic), at each commit.
     (GAPS.md `median/corner-sample/ss_n40C_1v60/magic/delay`). With the
     pull kept, it had slowed the enable edges toward the kit's ss
     numbers by accident.
+
+## The whole three-state family at tt (Magic), after
+
+`tclsh scripts/library.tcl -netlist magic -cells {ebufn_1 ebufn_2 ebufn_4 ebufn_8 einvn_0 einvn_1 einvn_2 einvn_4 einvn_8 einvp_1 einvp_2 einvp_4 einvp_8} -out out/tristate -steps {run write report gate}`.
+This is the whole-library machinery on the 13 cells. Every table entry is included, `when` groups as well. The per-cell medians are gated at 10 % and tied to GAPS.md (`library/magic/cell/<cell>`). `reports/library.md` has the same family before the fix: 13.2 % delay and 9.8 % slew medians, with ebufn_1, einvn_0, einvn_1 and einvp_1 missing.
+
+| cell | cap median | delay median | slew median | drive rise | drive fall | 10 % gate |
+|---|---:|---:|---:|---:|---:|---|
+| ebufn_1 | 1.9 | 7.5 | 5.5 | 1.085 | 1.058 | met |
+| ebufn_2 | 1.6 | 9.8 | 5.9 | 0.92 | 0.933 | met |
+| ebufn_4 | 4.3 | 13.8 | 14.2 | 0.808 | 0.828 | GAPS.md |
+| ebufn_8 | 1.9 | 21.1 | 26.0 | 0.702 | 0.638 | GAPS.md |
+| einvn_0 | 6.3 | 12.4 | 4.4 | 1.148 | 1.003 | GAPS.md |
+| einvn_1 | 8.4 | 9.1 | 8.8 | 1.086 | 1.103 | met |
+| einvn_2 | 5.7 | 7.5 | 3.9 | 0.968 | 0.942 | met |
+| einvn_4 | 3.6 | 11.5 | 9.1 | 0.91 | 0.847 | GAPS.md |
+| einvn_8 | 4.7 | 22.2 | 22.1 | 0.762 | 0.651 | GAPS.md |
+| einvp_1 | 9.9 | 8.3 | 5.3 | 1.118 | 1.033 | met |
+| einvp_2 | 3.9 | 10.0 | 1.8 | 1.005 | 0.875 | met |
+| einvp_4 | 3.2 | 12.8 | 12.1 | 0.877 | 0.806 | GAPS.md |
+| einvp_8 | 4.7 | 24.8 | 24.5 | 0.75 | 0.628 | GAPS.md |
+
+Family: cap 4.1 %, delay 12.3 % and slew 8.3 % medians (p90 10.5, 890.8 and 24.6 %). The delay p90 is the disable convention. The enable fix alone brings ebufn_1, einvn_1 and einvp_1 within 10 %, and einvn_0's slew from 14.9 % to 4.4 %.
+
+Drive is the slope of the output transition against load, ours over the kit's, as in reports/library.md. The _4 and _8 cells that still miss are driven harder than the kit's (drive 0.63-0.91): that is the wiring resistance the C-only extraction leaves out (`-netlist magic_rc`, README). einvn_0 (delay 12.4 %) is the opposite case, a weaker pull-up (drive rise 1.15). This is the small cells' bias that inv_1 shows too.
