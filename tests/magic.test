@@ -181,6 +181,47 @@ test magic-4.3 {probe_p_8: its leakage operating points balance once the metal-5
     list [llength $l] [llength [lmap s $l { if {[dict get $s value] > 0} { set s } else continue }]]
 } -result {2 2}
 
+# -netlist magic_rc: Magic's extraction with wiring resistance
+proc kitvalue {k cell from to tab si ci} {
+    set c [docap::liberty::cellblock [dict get $k liberty] $cell]
+    foreach p [docap::liberty::groups $c pin] {
+        if {[lindex [dict get $p name] 0] ne $to} continue
+        foreach t [docap::liberty::groups $p timing] {
+            if {[docap::liberty::attr $t related_pin ""] ne $from || [docap::liberty::attr $t when ""] ne ""} continue
+            set g [lindex [docap::liberty::groups $t $tab] 0]
+            return [lindex [docap::liberty::numbers [lindex [docap::liberty::attr $g values] $si]] $ci]
+        }
+    }
+    error "no $tab $from->$to in $cell"
+}
+
+test magic-6.0 {magic_rc: inv_16's file holds wiring resistors, its devices are the kit's, its pins A and Y, its Liberty named _magic_rc} -constraints magic -body {
+    set k [docap::kit -corner tt -netlist magic_rc]
+    set c [docap::kit::fullname $k inv_16]
+    set nl [docap::netlist::get $k $c]
+    set f [open [dict get $nl file]]; set nres [regexp -all -line {^R\d+ } [read $f]]; close $f
+    set plain [docap::netlist::parse [dict get $k cell_spice] $c]
+    list [expr {$nres > 100}] [expr {[sizes $nl] eq [sizes $plain]}] [dict get $nl inputs] [dict get $nl outputs] [docap::liberty::libname $k spice]
+} -result {1 1 A Y docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_rc}
+
+test magic-6.1 {magic_rc: inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, where the C-only extraction is more than 10 % fast} -constraints magic -body {
+    set res {}
+    foreach net {magic magic_rc} {
+        set k [docap::kit -corner tt -netlist $net]
+        set c [docap::kit::fullname $k inv_16]
+        set g [docap::kit::grid $k $c Y A]
+        set si 3; set ci [expr {[llength [dict get $g loads]] - 1}]
+        set d [lindex [dict get [docap::delay inv_16 A Y -slew [lindex [dict get $g slews] $si] -load [lindex [dict get $g loads] $ci] -print 0] spice] 1]
+        foreach tab {cell_rise cell_fall} {
+            set kv [kitvalue $k $c A Y $tab $si $ci]
+            set e [expr {([dict get $d $tab] - $kv) / $kv}]
+            puts "  inv_16 $net $tab: [format %.4f [dict get $d $tab]] ns, kit [format %.4f $kv] ([format %+.1f [expr {100*$e}]] %)"
+            lappend res $net $tab [expr {abs($e) <= 0.10}]
+        }
+    }
+    set res
+} -result {magic cell_rise 0 magic cell_fall 0 magic_rc cell_rise 1 magic_rc cell_fall 1}
+
 test magic-5.0 {a cell with no layout is an error naming it} -constraints magic -body {
     ::docap::magic::extract $kit sky130_fd_sc_hd__nosuch_1
 } -returnCodes error -match glob -result {docap: no layout for cell "sky130_fd_sc_hd__nosuch_1": *}

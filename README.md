@@ -40,7 +40,7 @@ the reports are under `reports/`, a small Liberty sample under `samples/`.
 ```tcl
 # tclsh, from a checkout:  TCLLIBPATH=$PWD/lib tclsh   (or lappend auto_path $PWD/lib)
 package require docap
-docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice   ;# or -netlist magic
+docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice   ;# or -netlist magic, magic_rc
 docap::cells {fa_1 mux2i_1 ebufn_2}
 docap::pincap mux2i_1 S -edge rise -method {spice overlap junction}
 docap::delay fa_1 CIN COUT -method {spice sqlaw idsat}      ;# -slew -load, or -table 1
@@ -289,6 +289,16 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   capacitor whose two ends are one node (probe_p_8's `R0 X X`): through
   it, ngspice's `res_generic_m5` model let 5.86 pA out of the circuit.
   No mission cell has either.
+- **Magic with wiring resistance** (`-netlist magic_rc`): the same
+  extraction with Magic's `extresist` (tolerance 10) between `extract` and
+  `ext2spice`. The resistors split each net into pieces (`Y.t2`,
+  `Y.n5`). docap reads the devices and capacitors on the nets that the
+  resistors join, so pins, arcs and topology are the cell's, and the deck
+  includes the file with its resistors. Liberty files are named
+  `..._magic_rc.lib`. inv_16 A->Y at the kit's fourth slew and largest
+  load: C-only −21.1 % / −20.4 % (rise/fall) against the kit, with
+  resistance −6.0 % / −4.2 % (`tests/magic.test` magic-6.1). For the
+  large drives see `reports/magic_rc.md`.
 
 ## Layout
 
