@@ -58,7 +58,7 @@ docap::compare -libs [glob out/lib/*.lib] -hist out/hist -report out/compare.md
 
 Options of `docap::kit`: `-pdk -lib -corner` (tt, or a full corner such as
 `ss_n40C_1v60`; a process corner without a shipped Liberty needs `-temp` and
-`-vdd`), `-netlist spice|magic`, `-temp -vdd -pdk_root -jobs` (pool size,
+`-vdd`), `-netlist spice|magic|magic_rc`, `-temp -vdd -pdk_root -jobs` (pool size,
 default `nproc`). Bad input (unknown pdk, lib, corner, cell, pin, method,
 netlist; a missing kit file; ngspice absent) is an error that names what was
 looked for; unknown cells list near names.
