@@ -260,7 +260,9 @@ proc ::docap::library::report {kit saved dir md csv {notes ""}} {
     dict for {c row} $rows {
         set v {}
         foreach k {cell family class characterised area arcs} { lappend v [dict get $row $k] }
-        foreach k {cap delay slew} { lappend v [expr {[dict get $row $k] eq "" ? "" : [Pct [dict get $row $k]]}] }
+        # three decimals: the gate (scripts/library.tcl) reads these, and
+        # a median of 10.04 % must not read as 10.0
+        foreach k {cap delay slew} { lappend v [expr {[dict get $row $k] eq "" ? "" : [format %.3f [expr {100.0 * [dict get $row $k]}]]}] }
         lappend v "\"[dict get $row worst]\"" [expr {[dict get $row worstmed] eq "" ? "" : [Pct [dict get $row worstmed]]}] \
             [expr {[dict get $row drise] eq "" ? "" : [format %.3f [dict get $row drise]]}] \
             [expr {[dict get $row dfall] eq "" ? "" : [format %.3f [dict get $row dfall]]}] \

@@ -102,6 +102,7 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | cap 11.1 %, delay 21.1 %, slew 21.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.2 %, slew 22.1 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
 | library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.8 %, slew 12.1 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_2 | einvp_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.049 % (cap 3.872 %, slew 1.787 %) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | found when the per-cell CSV the gate reads went from one decimal to three (it read 10.0 %, met). The three-state load index is fixed (docap::zload). The enable pull is released at the edge (reports/three_state.md). The drive is ours 1.005 rise, 0.875 fall against the kit, and the worst arc is the three_state_disable convention (TE->Z cell_rise, median 688 %). No further cause is measured |
 | library/magic/cell/inv_12 | inv_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 44.4 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 %, slew 18.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |

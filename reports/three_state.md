@@ -86,20 +86,20 @@ This is the whole-library machinery on the 13 cells. Every table entry is includ
 
 | cell | cap median | delay median | slew median | drive rise | drive fall | 10 % gate |
 |---|---:|---:|---:|---:|---:|---|
-| ebufn_1 | 1.9 | 7.5 | 5.5 | 1.085 | 1.058 | met |
-| ebufn_2 | 1.6 | 9.8 | 5.9 | 0.92 | 0.933 | met |
-| ebufn_4 | 4.3 | 13.8 | 14.2 | 0.808 | 0.828 | GAPS.md |
-| ebufn_8 | 1.9 | 21.1 | 26.0 | 0.702 | 0.638 | GAPS.md |
-| einvn_0 | 6.3 | 12.4 | 4.4 | 1.148 | 1.003 | GAPS.md |
-| einvn_1 | 8.4 | 9.1 | 8.8 | 1.086 | 1.103 | met |
-| einvn_2 | 5.7 | 7.5 | 3.9 | 0.968 | 0.942 | met |
-| einvn_4 | 3.6 | 11.5 | 9.1 | 0.91 | 0.847 | GAPS.md |
-| einvn_8 | 4.7 | 22.2 | 22.1 | 0.762 | 0.651 | GAPS.md |
-| einvp_1 | 9.9 | 8.3 | 5.3 | 1.118 | 1.033 | met |
-| einvp_2 | 3.9 | 10.0 | 1.8 | 1.005 | 0.875 | met |
-| einvp_4 | 3.2 | 12.8 | 12.1 | 0.877 | 0.806 | GAPS.md |
-| einvp_8 | 4.7 | 24.8 | 24.5 | 0.75 | 0.628 | GAPS.md |
+| ebufn_1 | 1.86 | 7.51 | 5.46 | 1.085 | 1.058 | met |
+| ebufn_2 | 1.57 | 9.77 | 5.92 | 0.92 | 0.933 | met |
+| ebufn_4 | 4.31 | 13.82 | 14.18 | 0.808 | 0.828 | GAPS.md |
+| ebufn_8 | 1.89 | 21.09 | 25.98 | 0.702 | 0.638 | GAPS.md |
+| einvn_0 | 6.32 | 12.40 | 4.43 | 1.148 | 1.003 | GAPS.md |
+| einvn_1 | 8.39 | 9.08 | 8.77 | 1.086 | 1.103 | met |
+| einvn_2 | 5.65 | 7.47 | 3.92 | 0.968 | 0.942 | met |
+| einvn_4 | 3.56 | 11.45 | 9.05 | 0.91 | 0.847 | GAPS.md |
+| einvn_8 | 4.69 | 22.18 | 22.10 | 0.762 | 0.651 | GAPS.md |
+| einvp_1 | 9.90 | 8.29 | 5.27 | 1.118 | 1.033 | met |
+| einvp_2 | 3.87 | 10.05 | 1.79 | 1.005 | 0.875 | GAPS.md |
+| einvp_4 | 3.24 | 12.78 | 12.06 | 0.877 | 0.806 | GAPS.md |
+| einvp_8 | 4.72 | 24.77 | 24.55 | 0.75 | 0.628 | GAPS.md |
 
-Family: cap 4.1 %, delay 12.3 % and slew 8.3 % medians (p90 10.5, 890.8 and 24.6 %). The delay p90 is the disable convention. The enable fix alone brings ebufn_1, einvn_1 and einvp_1 within 10 %, and einvn_0's slew from 14.9 % to 4.4 %.
+Family: cap 4.1 %, delay 12.3 % and slew 8.3 % medians (p90 10.5, 890.8 and 24.6 %). The delay p90 is the disable convention. The enable fix alone brings ebufn_1, einvn_1 and einvp_1 within 10 %, and einvn_0's slew from 14.9 % to 4.4 %. einvp_2 misses by 0.05 points (10.049 %). The gate used to read it as 10.0 % from a one-decimal CSV; the CSV now has three decimals.
 
 Drive is the slope of the output transition against load, ours over the kit's, as in reports/library.md. The _4 and _8 cells that still miss are driven harder than the kit's (drive 0.63-0.91): that is the wiring resistance the C-only extraction leaves out (`-netlist magic_rc`, README). einvn_0 (delay 12.4 %) is the opposite case, a weaker pull-up (drive rise 1.15). This is the small cells' bias that inv_1 shows too.
