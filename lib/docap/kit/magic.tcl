@@ -22,7 +22,7 @@ namespace eval ::docap::magic {
     variable gdshash [dict create]
     # the version of Rewrite, part of an extraction's key (a folder
     # rewritten by an older Rewrite is not reused)
-    variable rewrite 2
+    variable rewrite 3
 }
 
 # docap::magic::binary --
@@ -186,6 +186,12 @@ proc ::docap::magic::extract {kit cell} {
             Run $kit $cell $tmp $text $raw
             set plain [::docap::netlist::parse [dict get $kit cell_spice] $cell]
             Rewrite $cell [file join $tmp $raw] [file join $tmp $cell.spice] [dict get $plain ports]
+            if {$rc} {
+                # the resistors of extresist, the capacitors of the C-only
+                # extraction (see RcCaps)
+                set conly [extract [dict replace $kit netlist magic] $cell]
+                RcCaps [file join $tmp $cell.spice] [dict get $conly file]
+            }
             close [open [file join $tmp done] w]
         } err opts]} {
             # keep the failed run's files for inspection, out of the cache
@@ -326,6 +332,66 @@ proc ::docap::magic::Rewrite {cell in out ports} {
         set lines [linsert $lines $i "* docap: ports reordered from Magic's order: $mports"]
     }
     ::docap::util::write_atomic $out [join $lines \n]
+}
+
+# docap::magic::RcCaps --
+#
+#	The capacitors of an RC extraction replaced by those of the C-only
+#	extraction of the same cell. extresist moves every coupling
+#	capacitor to the substrate on both of its nets and ext2spice keeps
+#	the original coupling capacitor where a piece of the net keeps the
+#	net's name, so the RC file counts coupling twice (Magic issue 550):
+#	inv_16 reads 20.7 fF of parasitics against 9.6 fF C-only, and its
+#	input pin 7-13 % above the kit where the C-only extraction is within
+#	8 %. Each C-only capacitor is put on the node of the RC file that
+#	bears its net's name, else on the net's first piece (<net>.n0,
+#	<net>.t0, ... in sorted order); one whose net is not in the RC file
+#	at all is dropped and named in a comment.
+#
+# Arguments:
+#	path	the RC netlist (rewritten in place)
+#	conly	the C-only netlist of the cell
+#
+# Results:
+#	None.
+
+proc ::docap::magic::RcCaps {path conly} {
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set kept {}; set nodes [dict create]
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} [regsub {\s\$.*$} $l ""]]
+        set kind [string toupper [string index [lindex $w 0] 0]]
+        if {$kind eq "C"} continue
+        if {[string match -nocase .subckt* $l]} {
+            foreach n [lrange $w 2 end] { if {[string first = $n] < 0} { dict set nodes $n 1 } }
+        } elseif {$kind eq "R"} {
+            foreach n [lrange $w 1 2] { dict set nodes $n 1 }
+        } elseif {$kind in {X M}} {
+            foreach n [lrange $w 1 4] { dict set nodes $n 1 }
+        }
+        lappend kept $l
+    }
+    set f [open $conly]; set ct [read $f]; close $f
+    set caps {}; set lost {}
+    foreach l [split $ct \n] {
+        set w [regexp -all -inline {\S+} [regsub {\s\$.*$} $l ""]]
+        if {[string toupper [string index [lindex $w 0] 0]] ne "C" || [llength $w] < 4} continue
+        set ends {}
+        foreach n [lrange $w 1 2] {
+            if {![dict exists $nodes $n]} {
+                set pieces [lsort [lsearch -all -inline -glob [dict keys $nodes] [string map {* \\* ? \\? [ \\[ ] \\]} $n].*]]
+                set n [expr {[llength $pieces] ? [lindex $pieces 0] : ""}]
+            }
+            lappend ends $n
+        }
+        if {"" in $ends} { lappend lost [lindex $w 0]; continue }
+        lappend caps "[lindex $w 0] [lindex $ends 0] [lindex $ends 1] [lindex $w 3]"
+    }
+    set end [lsearch -regexp -nocase $kept {^\.ends}]
+    set note "* docap: capacitors of the C-only extraction ([llength $caps]) in place of the RC file's"
+    if {[llength $lost]} { append note "; dropped (net not in the RC file): $lost" }
+    set kept [linsert $kept $end $note {*}$caps]
+    ::docap::util::write_atomic $path [join $kept \n]
 }
 
 # docap::magic::Check --

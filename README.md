@@ -294,10 +294,15 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   `ext2spice`. The resistors split each net into pieces (`Y.t2`,
   `Y.n5`). docap reads the devices and capacitors on the nets that the
   resistors join, so pins, arcs and topology are the cell's, and the deck
-  includes the file with its resistors. Liberty files are named
-  `..._magic_rc.lib`. inv_16 A->Y at the kit's fourth slew and largest
-  load: C-only −21.1 % / −20.4 % (rise/fall) against the kit, with
-  resistance −6.0 % / −4.2 % (`tests/magic.test` magic-6.1). For the
+  includes the file with its resistors. The capacitors are the C-only
+  extraction's, each on the node that bears its net's name. The reason is
+  that extresist counts every coupling capacitor twice: it moves it to the
+  substrate on both nets and keeps the original (Magic issue 550).
+  Measured on inv_16: 20.7 fF of parasitics against 9.6 fF C-only, and
+  the input pin 7-13 % above the kit's, 21 % on clkinv_16. Liberty files
+  are named `..._magic_rc.lib`. inv_16 A->Y at the kit's fourth slew and
+  largest load against the kit, rise/fall: −21.1 % / −20.4 % C-only,
+  −6.2 % / −4.4 % with resistance (`tests/magic.test` magic-6.1). For the
   large drives see `reports/magic_rc.md`.
 
 ## Layout
