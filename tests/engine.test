@@ -103,6 +103,17 @@ test engine-2.4b {a run whose abort guard could not read the end of a transient 
     list $rc [expr {$v eq $ref}] $rc2 [regexp {a transient stopped at its first step} $msg] [glob -nocomplain -directory $d */*/done]
 } -result {0 1 1 1 {}}
 
+test engine-2.4c {the abort guard with real ngspice: a transient that stopped at its first step is aborted (values back to -1e30, tried again), not an unreadable scalar; a whole run passes} -body {
+    set res {}
+    foreach {cond expect} {"when time > -1" first "when time > 1e-9" whole} {
+        set deck "* guard\nV1 a 0 pwl(0 1 1n 1)\nR1 a 0 1k\n.control\nset noaskquit\nlet dcp_tlast = 2n\nlet dcp_tmax = 1p\nlet dcp_x = 5\ndelete all\nstop when v(a) > 0.5 $cond\ntran 1p 2n 0 1p\n[join [docap::measure::Aborted [list "stop when v(a) > 0.5 $cond"] dcp_x] \n]\necho \"DOCAP x \$&dcp_x \$&dcp_ab\"\necho DOCAP_END\n.endc\n.end\n"
+        set r [lindex [docap::ngspice::run [list $deck] "guard"] 0]
+        regexp -line {^DOCAP x (\S+) (\S+)$} [dict get $r text] -> x ab
+        lappend res $expect [expr {$x < -1e29 ? "sentinel" : $x}] $ab [regexp {Can't evaluate} [dict get $r text]]
+    }
+    set res
+} -result {first sentinel 1 0 whole 5 0 0}
+
 test engine-2.5 {a run killed every time is an error naming the signal} -body {
     fresh crash3
     lassign [planted crash {onepoint}] rc msg

@@ -108,7 +108,8 @@ proc ::docap::measure::runpoints {kit points label} {
 #	step, which moves the time points off the breakpoint where the
 #	solver gave up (measured: hdll ss_n40C_1v44, the 5 ns ramp's end at
 #	6.26 ns on the 2 ps step lattice). A point whose every try aborts
-#	fails as any failed measure does, with ngspice's message.
+#	fails as any failed measure does, with ngspice's message. A run that
+#	stopped at its first step is treated the same way.
 #
 # Arguments:
 #	stop	the point's stop lines ("stop when A op B when ..."), or {}
@@ -118,7 +119,13 @@ proc ::docap::measure::runpoints {kit points label} {
 #	A list of control lines.
 
 proc ::docap::measure::Aborted {stop names} {
-    set l [list "let dcp_n = length(time) - 1" "let dcp_tend = time\[dcp_n\]" "let dcp_ab = 0" \
+    # a run that holds a single time point stopped at its first step:
+    # aborted too (time is then a scalar that cannot be indexed). Seen on
+    # fa_1 A at ss_n40C_1v60, ss_n40C_1v35 and ff_n40C_1v65 (plain): the
+    # point p8 paused at t = 0 where its stop condition is false, ran
+    # whole in its deck's second try, and ran whole alone in a deck
+    set l [list "let dcp_n = length(time) - 1" "let dcp_ab = 1" "if dcp_n > 0" \
+        "let dcp_tend = time\[dcp_n\]" "let dcp_ab = 0" \
         "if dcp_tend < dcp_tlast * 0.999" "let dcp_ab = 1" "end"]
     if {[llength $stop]} {
         set conds {}
@@ -134,7 +141,7 @@ proc ::docap::measure::Aborted {stop names} {
         }
         lappend l "if [join $conds { and }]" "let dcp_ab = 0" "end"
     }
-    lappend l "if dcp_ab > 0" {*}[lmap n $names {string cat "let $n = -1e30"}] \
+    lappend l "end" "if dcp_ab > 0" {*}[lmap n $names {string cat "let $n = -1e30"}] \
         "let dcp_tmax = dcp_tmax * 0.9" "echo \"DOCAP_ABORTED run of this point cut short: tried again\"" "end"
     return $l
 }
