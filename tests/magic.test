@@ -222,19 +222,16 @@ test magic-6.1 {magic_rc: inv_16 A->Y at the kit's fourth slew and largest load 
     set res
 } -result {magic cell_rise 0 magic cell_fall 0 magic_rc cell_rise 1 magic_rc cell_fall 1}
 
-test magic-6.2 {magic_rc: einvn_8's leakage operating points converge (abstol above what its 0.11 ohm resistors resolve) and every state is within 1 % of the C-only extraction's} -constraints magic -body {
+test magic-6.2 {magic_rc: leakage from the C-only extraction's DC runs (nand2_8's 0.021 ohm wiring resistors leave pA unresolved), the same values as -netlist magic} -constraints magic -body {
     set v {}
     foreach net {magic magic_rc} {
         set k [docap::kit -corner tt -netlist $net]
-        set c [docap::kit::fullname $k einvn_8]
+        set c [docap::kit::fullname $k nand2_8]
         dict set v $net [lmap s [dict get [docap::power::leakage::states $k [list $c]] $c] {dict get $s value}]
+        dict set d $net [lindex [docap::power::leakage::deck $k $c] 0]
     }
-    set bad {}
-    foreach a [dict get $v magic] b [dict get $v magic_rc] {
-        if {!($b > 0) || abs($b - $a) > 0.01 * $a} { lappend bad "$a $b" }
-    }
-    list [llength [dict get $v magic_rc]] $bad
-} -result {4 {}}
+    list [llength [dict get $v magic_rc]] [expr {[dict get $v magic] eq [dict get $v magic_rc]}] [expr {[dict get $d magic] eq [dict get $d magic_rc]}]
+} -result {4 1 1}
 
 test magic-5.0 {a cell with no layout is an error naming it} -constraints magic -body {
     ::docap::magic::extract $kit sky130_fd_sc_hd__nosuch_1

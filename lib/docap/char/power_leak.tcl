@@ -88,6 +88,16 @@ namespace eval ::docap::power::leakage {
 proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
     variable options
     if {$gmins eq ""} { set gmins $::docap::power::leakage::gmins }
+    # -netlist magic_rc: the DC runs on the C-only extraction. Its wiring
+    # resistors drop nV at the cell's pA, and Newton cannot resolve pA
+    # through them: the current through R ohm between nodes near Vdd is
+    # rounded to Vdd x 2.2e-16 / R, 3.5e-15 A for einvn_8's 0.114 ohm and
+    # 1.9e-14 A for nand2_8's 0.021 ohm (at abstol 1e-16 neither found an
+    # operating point; at an abstol above that rounding nand2_8's
+    # supplies and ground disagreed by 11 %). Where they converged
+    # (einvn_8, einvp_4, inv_16) the two extractions' states agreed
+    # within 0.2 %.
+    if {[dict get $kit netlist] eq "magic_rc"} { set kit [dict replace $kit netlist magic] }
     set nl [::docap::netlist::get $kit $cell]
     set tt [::docap::arcs::truth $kit $cell]
     set ins [dict get $tt inputs]
@@ -143,44 +153,9 @@ proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
     set map [::docap::deck::head $kit $nl "leakage of $cell"]
     dict set map HEAD [::docap::deck::fill head $map]
     dict set map INPUTS [join $src \n]
-    dict set map OPTIONS [Options $nl $vdd]
+    dict set map OPTIONS $options
     dict set map BODY [join $body \n]
     return [list [::docap::deck::fill leakage $map] $ins $srcs $keys]
-}
-
-# docap::power::leakage::Options --
-#
-#	The DC runs' options for a netlist: `options`, with abstol raised
-#	above what the netlist's smallest resistor can resolve. A wiring
-#	resistor of R ohm between nodes near Vdd carries the rounding of
-#	their voltages, Vdd x 2.2e-16 / R; Newton's test on that current
-#	cannot pass below it. Measured on einvn_8 (-netlist magic_rc,
-#	smallest resistor 0.114 ohm): no operating point at abstol 1e-16
-#	(gmin and source stepping failed at both gmin pairs); at 1e-14
-#	every state converged. Ten times the rounding is taken. Netlists
-#	without resistors keep 1e-16.
-#
-# Arguments:
-#	nl	the parsed netlist
-#	vdd	the supply (V)
-#
-# Results:
-#	The .option text.
-
-proc ::docap::power::leakage::Options {nl vdd} {
-    variable options
-    set rmin ""
-    foreach l [split [dict get $nl text] \n] {
-        if {[string toupper [string index $l 0]] ne "R"} continue
-        set v [lindex [regexp -all -inline {\S+} $l] 3]
-        if {[catch {::docap::netlist::Value $v} r] || !($r > 0)} continue
-        if {$rmin eq "" || $r < $rmin} { set rmin $r }
-    }
-    if {$rmin eq ""} { return $options }
-    set floor [expr {10.0 * $vdd * 2.2e-16 / $rmin}]
-    regexp {abstol=(\S+)} $options -> abstol
-    if {$floor <= $abstol} { return $options }
-    return [regsub {abstol=\S+} $options "abstol=[format %.3g $floor]"]
 }
 
 # docap::power::leakage::states --
