@@ -107,3 +107,14 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 44.4 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 %, slew 18.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/nand2_8 | nand2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.6 %, slew 15.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic_rc/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.208 %, slew 14.32 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.854 rise, 0.818 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 17.551 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.851 rise, 0.814 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 15.303 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.859 rise, 0.824 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | cap 11.353 %, delay 12.975 %, slew 12.152 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.87 rise, 0.822 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further; its input capacitance misses on both extractions alike (11.1 % C-only, 11.4 % with resistance: the capacitors are the same, docap::magic::RcCaps) |
+| library/magic_rc/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.693 %, slew 27.43 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.613 rise, 0.73 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 11.495 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.844 rise, 0.992 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 13.372 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.945 rise, 0.973 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 15.12 %, slew 14.596 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.826 rise, 0.768 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.155 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
