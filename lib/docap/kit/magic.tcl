@@ -299,8 +299,7 @@ proc ::docap::magic::Rewrite {cell in out ports} {
     # leakage runs of probe_p_8 and probec_p_8 found no operating point)
     set elems [dict create]; set zero [dict create]
     foreach l $lines {
-        # words before an inline comment ("$ **FLOATING")
-        set w [regexp -all -inline {\S+} [regsub {\s\$.*$} $l ""]]
+        set w [Words $l]
         if {![llength $w] || [string index [lindex $w 0] 0] in {* . +}} continue
         set iscap [expr {[string toupper [string index [lindex $w 0] 0]] eq "C" && [llength $w] == 4 && [lindex $w 3] in {0 0f 0.0}}]
         set nodes [expr {[string toupper [string index [lindex $w 0] 0]] eq "C" ? [lrange $w 1 2] : [lrange $w 1 end-1]}]
@@ -317,7 +316,7 @@ proc ::docap::magic::Rewrite {cell in out ports} {
     # (the operating point's currents did not sum to zero)
     set kept {}; set loops {}
     foreach l $lines {
-        set w [regexp -all -inline {\S+} [regsub {\s\$.*$} $l ""]]
+        set w [Words $l]
         set kind [string toupper [string index [lindex $w 0] 0]]
         if {$kind in {C R} && [llength $w] >= 4} {
             if {[lindex $w 1] in $float || [lindex $w 2] in $float} continue
@@ -332,6 +331,14 @@ proc ::docap::magic::Rewrite {cell in out ports} {
         set lines [linsert $lines $i "* docap: ports reordered from Magic's order: $mports"]
     }
     ::docap::util::write_atomic $out [join $lines \n]
+}
+
+# docap::magic::Words --
+#
+#	The words of a netlist line before an inline comment ("$ **FLOATING").
+
+proc ::docap::magic::Words {line} {
+    return [regexp -all -inline {\S+} [regsub {\s\$.*$} $line ""]]
 }
 
 # docap::magic::RcCaps --
@@ -359,7 +366,7 @@ proc ::docap::magic::RcCaps {path conly} {
     set f [open $path]; set lines [split [read $f] \n]; close $f
     set kept {}; set nodes [dict create]
     foreach l $lines {
-        set w [regexp -all -inline {\S+} [regsub {\s\$.*$} $l ""]]
+        set w [Words $l]
         set kind [string toupper [string index [lindex $w 0] 0]]
         if {$kind eq "C"} continue
         if {[string match -nocase .subckt* $l]} {
@@ -374,7 +381,7 @@ proc ::docap::magic::RcCaps {path conly} {
     set f [open $conly]; set ct [read $f]; close $f
     set caps {}; set lost {}
     foreach l [split $ct \n] {
-        set w [regexp -all -inline {\S+} [regsub {\s\$.*$} $l ""]]
+        set w [Words $l]
         if {[string toupper [string index [lindex $w 0] 0]] ne "C" || [llength $w] < 4} continue
         set ends {}
         foreach n [lrange $w 1 2] {
