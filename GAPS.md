@@ -1,11 +1,9 @@
 # GAPS — the one list of unmet figures
-
 Every figure docap gates and has not yet met stands here as a row; CI
 (`.ci/run`) prints this list, and the tests tie it to the measurements
 both ways (`lib/docap/checks/gaps.tcl`): a miss without a row fails, a row whose
 figure is now met fails. No release is cut while the list holds a row
 (`./run release`).
-
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
 | median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 13.7 % (13.1 % while the three-state enable kept its 100 kohm pull through the edge; 12.6 % before docap::zload) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ss section is faster than the kit's ss_n40C_1v60 tables on output-falling arcs (NMOS pull-down): signed median cell_fall -12.7 %, fall_transition -10.1 %, output-rising +5.2 %; capacitance within 3.1 %, so the extracted netlist is not the cause (three_state_disable, a convention, left aside) |
@@ -41,8 +39,8 @@ figure is now met fails. No release is cut while the list holds a row
 | power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
-| hdll/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the hdll kit's ss_n40C_1v44 tables, plain netlists (CDL), the hdll twins | 25.6 % (cap 21.2 %, delay 23.8 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the largest arcs of the median: ebufn_2 TE_B->Z three_state_enable rise_transition 91.8 % (the enable transition under the 100 kohm pull that holds Z, the three-state convention of docap), mux2i_1 S->Y fall_transition 29 %; measured after the aborted-transient guard let this corner be written |
-| hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.5 % (measured before docap::zload: 16.8 %, mean signed +43 %; ebufn_2 three_state_disable 367-391 %, as for hd; ebufn_2 A->Z cell_fall 29.8 %, a2bb2o_1 and buf_1 cells 17-28 %) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
+| hdll/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the hdll kit's ss_n40C_1v44 tables, plain netlists (CDL), the hdll twins | 25.42 % (cap 21.2 %, delay 23.9 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the plain netlists (no wiring capacitance, ad=as=0) are fast at ss: mean signed transition error -18.4 %, the largest arcs a2bb2o_1 X fall_transition (-34 to -35 % signed, 36-37 % median); the enable transition that led the list before (ebufn_2 TE_B->Z rise_transition 91.8 %, under the 100 kohm pull kept through the edge) no longer does, the pull being released at the enabling edge (reports/three_state.md) |
+| hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.5 % (slew 9.4 %: met) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
 | power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |
 | power/window | the energy window within 2 % of a long window on the CI sample (nand2_1, ebufn_2, slews and loads 0 and 6 of the grid), combinational arcs and input pins, relative to the event's energy as OpenSTA books it | combinational -2.39 % (nand2_1 B->Y rise_power at slew 0.01 ns, load 0.0005 pF); input pins -1.41 % (ebufn_2 A when TE_B rise) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window/mission: after the output has settled to 0.2 % the cell's internal (stack) node still moves charge through the supply; sub-fJ at the smallest load |
 | library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
@@ -93,7 +91,6 @@ figure is now met fails. No release is cut while the list holds a row
 | written/corner/ss_n40C_1v76/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__nor3_4 at !A&!B&!C in deck /tmp/cache-corners-full/da/da868cc4990815079a39dc63d2d3607154075cd721d995ff682029d83f9eb140/deck.sp: the supplies deliver -1.502e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default); the kit's value for such a state is about 1e3 times larger (clkinv_8 !A at ss_n40C_1v40: 4.07e-4 nW) |
 | median/corner/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells | 11.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay) |
 | written/corner/tt_n40C_1v80/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__o311ai_2 at !A1&!A2&!A3&!B1&!C1 in deck .../2cb2f659.../deck.sp: the supplies deliver -2.31e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default) |
-| hdll/ss_n40C_1v44/magic/written | the hdll twins written at ss_n40C_1v44 on the Magic netlists | not written: docap: leakage of sky130_fd_sc_hdll__clkinv_8 at !A: the supplies deliver -3.791e-16 W, not a positive power (hd's clkinv_8 alike: -4.459e-16 W) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | a leakage state below what the models resolve, as for hd's rows written/corner/ss_n40C_1v40/magic and ss_n40C_1v44: each state is now extrapolated to gmin 0 (docap::power::leakage), and the n-well source then absorbs about 0.2 fA while VPWR delivers about 0; the slew row this replaces (17.2 %) was measured with the gmin-1e-15 leakage of the previous session |
 | library/magic/cell/buf_8 | buf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 12.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.9 %, slew 34.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/bufbuf_8 | bufbuf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 15.8 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
@@ -118,3 +115,4 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic_rc/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.155 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
 | library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
 | library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| hdll/ss_n40C_1v44/magic/slew | hdll twins at ss_n40C_1v44, Magic netlists (GDS): median abs transition error against the hdll kit within 10 % | 16.10 % (cap 3.3 %, delay 9.0 %: met; this corner was not written before, one leakage state below the models' resolution) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | mean signed -1.8 %: the misses go both ways. mux2i_1 Y fall_transition is fast (-21 % signed, 29 % median) and nand2_1 Y rise_transition slow (+22 to +24 %, 27-28 %). That is the ss model section against the hdll kit's ss tables, as for hd at ss (median/corner/*ss*/magic rows). Not measured further |

@@ -427,12 +427,12 @@ shared machine).
 
 | hdll against its kit (median abs error) | capacitance | delay | transition | gate |
 |---|---:|---:|---:|---|
-| tt_025C_1v80, plain (CDL) | 19.1 % | 15.0 % | 14.3 % | 25 %: met |
+| tt_025C_1v80, plain (CDL) | 19.1 % | 15.1 % | 14.5 % | 25 %: met |
 | tt_025C_1v80, Magic (GDS) | 3.4 % | 7.7 % | 5.2 % | 10 %: met |
-| ff_100C_1v95, plain | 15.5 % | 9.5 % | 12.1 % | 25 %: met |
-| ff_100C_1v95, Magic | 4.1 % | 16.5 % | 9.8 % | 10 %: delay missed (GAPS.md) |
-| ss_n40C_1v44, plain | 21.2 % | 23.8 % | 25.6 % | 25 %: transition missed (GAPS.md) |
-| ss_n40C_1v44, Magic | - | - | - | not written: one leakage state below the models' resolution (GAPS.md) |
+| ff_100C_1v95, plain | 15.5 % | 9.6 % | 12.2 % | 25 %: met |
+| ff_100C_1v95, Magic | 4.1 % | 16.5 % | 9.4 % | 10 %: delay missed (GAPS.md) |
+| ss_n40C_1v44, plain | 21.2 % | 23.9 % | 25.4 % | 25 %: transition missed (GAPS.md) |
+| ss_n40C_1v44, Magic | 3.3 % | 9.0 % | 16.1 % | 10 %: transition missed (GAPS.md); written since the leakage fix |
 
 At tt on Magic netlists the hdll twins take 1.08–1.33 × the area of the hd
 cells, their pins 1.01–1.08 × the capacitance (the kits: 1.01–1.02 ×), and

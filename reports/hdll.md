@@ -1,6 +1,6 @@
 # sky130_fd_sc_hdll beside its hd twins
 
-Reproduce: `tclsh scripts/hdll.tcl` (25 s for this run,  pool 2). Every value of ours is an ngspice run of docap; the kits' Liberty values are the reference only. hdll's views on this machine:
+Reproduce: `tclsh scripts/hdll.tcl` (1450 s for this run,  pool 3). Every value of ours is an ngspice run of docap; the kits' Liberty values are the reference only. hdll's views on this machine:
 
 - found netlist: /opt/pdk/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl (translated: <cache>/cdl/5063d8273c4f7039/sky130_fd_sc_hdll.spice)
 - found liberty: /opt/pdk/sky130_fd_sc_hdll/nldm
@@ -37,20 +37,23 @@ At tt_025C_1v80, Magic netlists, the 8 twins: hdll cells take 1.08-1.33 x the ar
 | corner | netlist | class | median | gate | result |
 |---|---|---|---:|---:|---|
 | tt_025C_1v80 | spice | cap | 19.1 % | 25.0 % | met |
-| tt_025C_1v80 | spice | delay | 15.0 % | 25.0 % | met |
-| tt_025C_1v80 | spice | slew | 14.3 % | 25.0 % | met |
+| tt_025C_1v80 | spice | delay | 15.1 % | 25.0 % | met |
+| tt_025C_1v80 | spice | slew | 14.5 % | 25.0 % | met |
 | tt_025C_1v80 | magic | cap | 3.4 % | 10.0 % | met |
 | tt_025C_1v80 | magic | delay | 7.7 % | 10.0 % | met |
 | tt_025C_1v80 | magic | slew | 5.2 % | 10.0 % | met |
 | ss_n40C_1v44 | spice | cap | 21.2 % | 25.0 % | met |
-| ss_n40C_1v44 | spice | delay | 23.8 % | 25.0 % | met |
-| ss_n40C_1v44 | spice | slew | 25.6 % | 25.0 % | missed, listed in GAPS.md |
+| ss_n40C_1v44 | spice | delay | 23.9 % | 25.0 % | met |
+| ss_n40C_1v44 | spice | slew | 25.4 % | 25.0 % | missed, listed in GAPS.md |
+| ss_n40C_1v44 | magic | cap | 3.3 % | 10.0 % | met |
+| ss_n40C_1v44 | magic | delay | 9.0 % | 10.0 % | met |
+| ss_n40C_1v44 | magic | slew | 16.1 % | 10.0 % | MISSED, not in GAPS.md |
 | ff_100C_1v95 | spice | cap | 15.5 % | 25.0 % | met |
-| ff_100C_1v95 | spice | delay | 9.5 % | 25.0 % | met |
-| ff_100C_1v95 | spice | slew | 12.1 % | 25.0 % | met |
+| ff_100C_1v95 | spice | delay | 9.6 % | 25.0 % | met |
+| ff_100C_1v95 | spice | slew | 12.2 % | 25.0 % | met |
 | ff_100C_1v95 | magic | cap | 4.1 % | 10.0 % | met |
 | ff_100C_1v95 | magic | delay | 16.5 % | 10.0 % | missed, listed in GAPS.md |
-| ff_100C_1v95 | magic | slew | 9.8 % | 10.0 % | met |
+| ff_100C_1v95 | magic | slew | 9.4 % | 10.0 % | met |
 
 ## OpenSTA and Yosys
 
@@ -61,6 +64,7 @@ Every hdll Liberty written above read by OpenSTA with no warning and mapped by Y
 | tt_025C_1v80 | spice | docap_sky130_fd_sc_hdll__tt_025C_1v80_spice.lib | read | 28 |
 | tt_025C_1v80 | magic | docap_sky130_fd_sc_hdll__tt_025C_1v80_spice_magic.lib | read | 28 |
 | ss_n40C_1v44 | spice | docap_sky130_fd_sc_hdll__ss_n40C_1v44_spice.lib | read | 28 |
+| ss_n40C_1v44 | magic | docap_sky130_fd_sc_hdll__ss_n40C_1v44_spice_magic.lib | read | 28 |
 | ff_100C_1v95 | spice | docap_sky130_fd_sc_hdll__ff_100C_1v95_spice.lib | read | 28 |
 | ff_100C_1v95 | magic | docap_sky130_fd_sc_hdll__ff_100C_1v95_spice_magic.lib | read | 28 |
 
@@ -73,15 +77,9 @@ OpenSTA, a → z of `tests/cases/path5s.v` (hd) and `tests/cases/path5s_hdll.v` 
 | tt_025C_1v80 | spice | 0.5341 | 0.4091 | 0.6256 | 0.4569 | 1.171 |
 | tt_025C_1v80 | magic | 0.7144 | 0.5493 | 0.8333 | 0.6150 | 1.166 |
 | ss_n40C_1v44 | spice | 1.5797 | 0.9959 | 1.9210 | 1.1312 | 1.216 |
+| ss_n40C_1v44 | magic | 2.1679 | 1.4017 | 2.6377 | 1.6140 | 1.217 |
 | ff_100C_1v95 | spice | 0.3986 | 0.3178 | 0.4577 | 0.3593 | 1.148 |
 | ff_100C_1v95 | magic | 0.5200 | 0.4095 | 0.5989 | 0.4658 | 1.152 |
-
-## Not written
-
-| corner | netlist | docap's error (first line) |
-|---|---|---|
-| ss_n40C_1v44 | magic | docap: leakage of sky130_fd_sc_hdll__clkinv_8 at !A in deck <cache>/e6/e6d2472a573745ded23c9cdc6ba4f566efa4ec8b4bdce127e8a73a40adb65460/deck.sp: the supplies deliver -3.791e-16 W, not a positive power |
-| ss_n40C_1v44 | magic | hd: docap: leakage of sky130_fd_sc_hd__clkinv_8 at !A in deck <cache>/15/150cfef319323fc81df175f9f109cabab9fe26b48f9dd587bcd24920a56a6ebf/deck.sp: the supplies deliver -4.459e-16 W, not a positive power |
 
 ## Twins at tt_025C_1v80, plain netlists
 
@@ -449,6 +447,23 @@ Ratios are hdll/hd. Delay and transition ratios: median over the three reference
 | clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.077 | 1.021 | 0.841 | 0.834 | 1.252 | 1.178 |
 | nand2_1 | A→Y (negative_unate) | 3.754 / 5.005 | 1.333 | 1.065 | 1.012 | 0.879 | 0.847 | 1.238 | 1.19 |
 | buf_1 | A→X (positive_unate) | 3.754 / 5.005 | 1.333 | 1.049 | 1.011 | 0.973 | 0.957 | 1.246 | 1.241 |
+
+
+
+## Twins at ss_n40C_1v44, Magic netlists
+
+Ratios are hdll/hd. Delay and transition ratios: median over the three reference points of the rise and fall tables. Points: smallest, middle and largest index of each library's own grid for the arc (the grids of the two kits differ; each point is named in the detail tables, given for the first corner only).
+
+| twin | arc | area hd / hdll (µm²) | area ratio | cap ratio ours | cap ratio kits | delay ratio ours (median of 6) | delay ratio kits | transition ratio ours | transition ratio kits |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| a2bb2o_1 | A1_N→X (negative_unate) | 10.01 / 11.26 | 1.125 | 1.025 | 1.012 | 0.986 | 0.959 | 1.29 | 1.247 |
+| mux2i_1 | S→Y (negative_unate) | 10.01 / 11.26 | 1.125 | 1.050 | 1.014 | 0.914 | 0.88 | 1.264 | 1.215 |
+| ebufn_2 | A→Z (positive_unate) | 11.26 / 12.51 | 1.111 | 1.019 | 1.023 | 1.085 | 0.973 | 1.455 | 1.261 |
+| nor3_4 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.074 | 1.021 | 0.897 | 0.876 | 1.271 | 1.188 |
+| xnor2_1 | A→Y (negative_unate) | 8.758 / 10.01 | 1.143 | 1.068 | 1.025 | 0.923 | 0.882 | 1.283 | 1.214 |
+| clkinv_8 | A→Y (negative_unate) | 16.27 / 17.52 | 1.077 | 1.078 | 1.021 | 0.853 | 0.834 | 1.285 | 1.178 |
+| nand2_1 | A→Y (negative_unate) | 3.754 / 5.005 | 1.333 | 1.063 | 1.012 | 0.892 | 0.847 | 1.264 | 1.19 |
+| buf_1 | A→X (positive_unate) | 3.754 / 5.005 | 1.333 | 1.027 | 1.011 | 1.011 | 0.957 | 1.295 | 1.241 |
 
 
 
