@@ -89,7 +89,7 @@ foreach nl [dict get $o netlists] {
 }
 if {[catch {
     set pr [docap::compare::power::run [dict get [docap::kit::current] liberty] $plibs \
-        [file join [dict get $o reports] hist] -gate [dict filter {spice 0.25 magic 0.10} key {*}[dict keys $plibs]] \
+        [file join [dict get $o reports] hist] -gate [dict map {nl p} $plibs {expr {$nl eq "spice" ? 0.25 : 0.10}}] \
         -gaps power/internal]
     dict for {nl r} $pr {
         puts "main: $nl internal power median: output [format %.2f%% [expr {100*[dict get $r out median]}]] ([dict get $r out_verdict]), input [format %.2f%% [expr {100*[dict get $r in median]}]] ([dict get $r in_verdict])"

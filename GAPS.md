@@ -54,43 +54,36 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 2 cells: probe_p_8, probec_p_8 (Magic netlist) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | their leakage DC runs find no operating point at gmin 1e-13/1e-14 nor at the fallback 1e-12/1e-13 (docap::power::leakage); the cells' tables ran; nothing of them is written (einvn_8, refused so in the last session, converges with the gmin pairs and is characterised) |
 | library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 240 of 437 cells not reached: 171 combinational (AOI/OAI 110, NAND/NOR/AND/OR 61), all 69 sequential (197 finished: 175 characterised, 20 physical-only, 1 constant, plus the refused) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped at the session's end: this session gave it 4600 s with a pool of 4 beside the corner runs and CI; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
-| median/corner/ff_100C_1v65/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 22.88 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 239.67%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 233.71%, 49 entries); o311ai_2/Y/B1(negative_unate)/cell_fall (median 79.32%, 49 entries) |
-| median/corner/ff_100C_1v65/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 17.28 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: o311ai_2/Y/C1(negative_unate)/rise_transition (median 46.62%, 49 entries); nand2_1/Y/B(negative_unate)/rise_transition (median 45.72%, 49 entries); nand2_1/Y/A(negative_unate)/rise_transition (median 44.14%, 49 entries); o311ai_2/Y/ |
-| median/corner/ff_100C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells | 21.59 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 330.90%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 320.77%, 49 entries); o311ai_2/Y/B1(negative_unate)/cell_fall (median 73.18%, 49 entries) |
-| median/corner/ff_100C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells | 14.59 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: o311ai_2/Y/C1(negative_unate)/rise_transition (median 51.85%, 49 entries); o311ai_2/Y/B1(negative_unate)/rise_transition (median 51.71%, 49 entries); nand2_1/Y/B(negative_unate)/rise_transition (median 44.01%, 49 entries); nand2_1/Y |
-| median/corner/ff_n40C_1v56/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v56 tables, Magic netlists, mission cells | 22.58 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 259.88%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 197.75%, 49 entries); a2bb2o_1/X/A2_N(negative_unate)/cell_fall (median 71.76%, 49 entrie |
-| median/corner/ff_n40C_1v56/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v56 tables, Magic netlists, mission cells | 14.90 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: fa_1/SUM/B(positive_unate)/fall_transition (median 46.53%, 49 entries); fa_1/SUM/A(positive_unate)/fall_transition (median 43.13%, 49 entries); nand2_1/Y/B(negative_unate)/rise_transition (median 40.97%, 49 entries); fa_1/SUM/CIN(po |
-| median/corner/ff_n40C_1v65/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v65 tables, Magic netlists, mission cells | 21.75 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 297.76%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 250.85%, 49 entries); a2bb2o_1/X/A2_N(negative_unate)/cell_fall (median 71.13%, 49 entrie |
-| median/corner/ff_n40C_1v65/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v65 tables, Magic netlists, mission cells | 14.30 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: fa_1/SUM/B(positive_unate)/fall_transition (median 42.92%, 49 entries); nand2_1/Y/B(negative_unate)/rise_transition (median 40.52%, 49 entries); nand2_1/Y/A(negative_unate)/rise_transition (median 38.94%, 49 entries); fa_1/SUM/A(pos |
-| median/corner/ff_n40C_1v76/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v76 tables, Magic netlists, mission cells | 20.88 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 432.97%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 366.25%, 49 entries); a2bb2o_1/X/A2_N(negative_unate)/cell_fall (median 69.73%, 49 entrie |
-| median/corner/ff_n40C_1v76/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v76 tables, Magic netlists, mission cells | 13.75 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: nand2_1/Y/B(negative_unate)/rise_transition (median 40.79%, 49 entries); nand2_1/Y/A(negative_unate)/rise_transition (median 39.26%, 49 entries); fa_1/SUM/B(positive_unate)/fall_transition (median 38.32%, 49 entries); fa_1/SUM/CIN(p |
-| median/corner/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists, mission cells | 19.64 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 623.05%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 527.90%, 49 entries); a2bb2o_1/X/A2_N(negative_unate)/cell_fall (median 66.21%, 49 entrie |
-| median/corner/ff_n40C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists, mission cells | 14.48 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives: the path5s delay ratio ff/tt is ours 0.74 (plain) and 0.73 (Magic) at ff_n40C_1v95, the kit's 0.63 (every ff corner alike, reports/corners.md); tt agrees (Magic 6.7 % delay); the plain netlists meet their 25 %; worst arcs: nand2_1/Y/B(negative_unate)/rise_transition (median 43.23%, 49 entries); nand2_1/Y/A(negative_unate)/rise_transition (median 41.33%, 49 entries); fa_1/SUM/B(positive_unate)/fall_transition (median 37.37%, 49 entries); o311ai_2/Y/C1( |
-| median/corner/ss_100C_1v40/magic/delay | median abs delay error <= 10 % against the kit's ss_100C_1v40 tables, Magic netlists, mission cells | 13.98 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 219.78%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 59.10%, 49 entries); o311ai_2/Y/C1(negative_unate)/cell_fall (median 33.85%, 49 entries); |
-| median/corner/ss_100C_1v40/magic/slew | median abs transition error <= 10 % against the kit's ss_100C_1v40 tables, Magic netlists, mission cells | 11.79 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: o311ai_2/Y/A1(negative_unate)/fall_transition (median 33.72%, 49 entries); o311ai_2/Y/B1(negative_unate)/fall_transition (median 33.68%, 49 entries); o311ai_2/Y/C1(negative_unate)/fall_transition (median 33.58%, 49 entries); mux2i_1 |
-| median/corner/ss_100C_1v40/spice/delay | median abs delay error <= 25 % against the kit's ss_100C_1v40 tables, plain netlists, mission cells | 28.50 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 229.08%, 49 entries); fa_1/COUT/A(positive_unate)/cell_fall (median 40.06%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 39.75%, 49 entries); s |
-| median/corner/ss_100C_1v40/spice/slew | median abs transition error <= 25 % against the kit's ss_100C_1v40 tables, plain netlists, mission cells | 26.48 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: fa_1/SUM/CIN(negative_unate)/fall_transition (median 39.14%, 49 entries); o311ai_2/Y/A1(negative_unate)/fall_transition (median 36.78%, 49 entries); o311ai_2/Y/B1(negative_unate)/fall_transition (median 36.71%, 49 entries); o311ai_2 |
-| median/corner/ss_100C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_100C_1v60 tables, Magic netlists, mission cells | 13.33 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 271.88%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 92.76%, 49 entries); o311ai_2/Y/C1(negative_unate)/cell_fall (median 31.56%, 49 entries); |
-| median/corner/ss_100C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_100C_1v60 tables, Magic netlists, mission cells | 10.35 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: o311ai_2/Y/B1(negative_unate)/fall_transition (median 31.29%, 49 entries); o311ai_2/Y/A1(negative_unate)/fall_transition (median 31.28%, 49 entries); o311ai_2/Y/C1(negative_unate)/fall_transition (median 31.22%, 49 entries); o311ai_ |
-| median/corner/ss_100C_1v60/spice/delay | median abs delay error <= 25 % against the kit's ss_100C_1v60 tables, plain netlists, mission cells | 28.40 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 265.69%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 58.19%, 49 entries); o311ai_2/Y/A1(negative_unate)/cell_fall (median 41.30%, 49 entries); |
-| median/corner/ss_n40C_1v35/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells | 13.19 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 72.60%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 64.06%, 49 entries); o311ai_2/Y/C1(negative_unate)/cell_fall (median 30.36%, 49 entries);  |
-| median/corner/ss_n40C_1v35/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells | 18.37 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition (median 85.49%, 49 entries); o311ai_2/Y/A1(negative_unate)/fall_transition (median 35.46%, 49 entries); o311ai_2/Y/B1(negative_unate)/fall_transition (median 35.44%, 49 entries); sky1 |
-| median/corner/ss_n40C_1v35/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v35 tables, plain netlists, mission cells | 25.59 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 79.73%, 49 entries); fa_1/COUT/A(positive_unate)/cell_fall (median 46.64%, 49 entries); fa_1/COUT/B(positive_unate)/cell_fall (median 43.36%, 49 entries); fa_1/SUM |
-| median/corner/ss_n40C_1v35/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v35 tables, plain netlists, mission cells | 27.06 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(negative_unate,three_state_enable)/rise_transition (median 76.38%, 49 entries); fa_1/SUM/CIN(negative_unate)/fall_transition (median 42.98%, 49 entries); fa_1/SUM/B(negative_unate)/fall_transition (median 40.47%, 49 entries); sky130_f |
-| median/corner/ss_n40C_1v40/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v40 tables, plain netlists, mission cells | 25.65 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 76.55%, 49 entries); fa_1/COUT/A(positive_unate)/cell_fall (median 43.98%, 49 entries); fa_1/SUM/B(negative_unate)/cell_fall (median 41.19%, 49 entries); fa_1/SUM/ |
-| median/corner/ss_n40C_1v40/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v40 tables, plain netlists, mission cells | 25.48 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: fa_1/SUM/CIN(negative_unate)/fall_transition (median 40.68%, 49 entries); o311ai_2/Y/A1(negative_unate)/fall_transition (median 38.50%, 49 entries); fa_1/SUM/A(positive_unate)/fall_transition (median 37.15%, 49 entries); fa_1/SUM/CI |
-| median/corner/ss_n40C_1v44/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v44 tables, plain netlists, mission cells | 26.97 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 92.78%, 49 entries); fa_1/COUT/A(positive_unate)/cell_fall (median 46.70%, 49 entries); fa_1/COUT/B(positive_unate)/cell_fall (median 43.15%, 49 entries); fa_1/SUM |
-| median/corner/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v44 tables, plain netlists, mission cells | 26.29 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: fa_1/SUM/A(positive_unate)/fall_transition (median 41.50%, 49 entries); fa_1/SUM/CIN(negative_unate)/fall_transition (median 41.12%, 49 entries); fa_1/COUT/A(positive_unate)/fall_transition (median 41.02%, 49 entries); fa_1/SUM/B(po |
-| median/corner/ss_n40C_1v60/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v60 tables, plain netlists, mission cells | 25.46 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 91.64%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 59.83%, 49 entries); fa_1/COUT/A(positive_unate)/cell_fall (median 40.35%, 49 entries); sk |
-| median/corner/ss_n40C_1v76/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v76 tables, plain netlists, mission cells | 27.75 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay); worst arcs: ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall (median 110.94%, 49 entries); ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_rise (median 79.60%, 49 entries); fa_1/COUT/A(positive_unate)/cell_fall (median 42.58%, 49 entries); s |
-| written/corner/ff_n40C_1v65/spice | every corner asked for is written | not written: ngspice failed on /tmp/cache-corners-full/ae/ae78f892f54c059c63cee8b2525841781750aa7f9b79f387c80b0e5cd30aca55/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /tmp/cache-corners-full/ae/ae78f892f54c059c63cee8b2525841781750aa7f9b79f387c | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | o311ai_2 A1's capacitance point p17 in this deck: ngspice pauses its transient at the first step ('doAnalyses: pause requested' at t = 0, after the previous point's stop condition) whenever the deck runs in docap's pool, twice in a row and in two runs; the same deck run by hand (ngspice -b) is whole. The engine refuses the run (engine-2.4b) and the corner alone fails; the cause is not found |
-| written/corner/ss_n40C_1v28/magic | every corner asked for is written | not written: docap: measure dcp_s of point p0 failed in deck /tmp/cache-corners-full/e5/e55c5a646ef011cf1d49e04ffcc1bfc0ed3b5676d42be6e28face8bd60eca449/deck.sp: value "4.14642E-10 -1E+30 -3.02028E-13 3.73976E-13 3.30667E-08" is not a measured number (the -1e30 placeholder of a failed measure, or not finite): Err | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | ebufn_2 TE_B three_state_enable at 1.28 V, ss, -40 C: the enabled driver against the 100 kohm pull never reaches the 80 % point within 33 ns (four windows), so the transition is not measured; a weaker pull (a change of every three-state enable deck) is the fix |
-| written/corner/ss_n40C_1v28/spice | every corner asked for is written | not written: docap: measure dcp_s of point p4 failed in deck /tmp/cache-corners-full/6d/6d0fec6b3dca7c5f30113d399789c4744bf98296a4a025cd2272002eb0779f76/deck.sp: value "2.68087E-10 -1E+30 -3.00711E-13 3.75892E-13 3.30667E-08" is not a measured number (the -1e30 placeholder of a failed measure, or not finite): Err | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | ebufn_2 TE_B three_state_enable at 1.28 V, ss, -40 C: the enabled driver against the 100 kohm pull never reaches the 80 % point within 33 ns (four windows), so the transition is not measured; a weaker pull (a change of every three-state enable deck) is the fix |
-| written/corner/ss_n40C_1v40/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__clkinv_8 at !A in deck /tmp/cache-corners-full/84/8457fcfefbe578a98d127bc39b3e31109665fe8d50d9d4e3e1edec213529974d/deck.sp: the supplies deliver -2.718e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default); the kit's value for such a state is about 1e3 times larger (clkinv_8 !A at ss_n40C_1v40: 4.07e-4 nW) |
-| written/corner/ss_n40C_1v44/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__clkinv_8 at !A in deck /tmp/cache-corners-full/15/150cfef319323fc81df175f9f109cabab9fe26b48f9dd587bcd24920a56a6ebf/deck.sp: the supplies deliver -4.459e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default); the kit's value for such a state is about 1e3 times larger (clkinv_8 !A at ss_n40C_1v40: 4.07e-4 nW) |
-| written/corner/ss_n40C_1v76/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__nor3_4 at !A&!B&!C in deck /tmp/cache-corners-full/da/da868cc4990815079a39dc63d2d3607154075cd721d995ff682029d83f9eb140/deck.sp: the supplies deliver -1.502e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default); the kit's value for such a state is about 1e3 times larger (clkinv_8 !A at ss_n40C_1v40: 4.07e-4 nW) |
-| median/corner/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells | 11.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives: the path5s delay ratio ss/tt is ours 1.87 (plain) and 1.89 (Magic) at ss_n40C_1v60, the kit's 2.30 (every ss corner alike, reports/corners.md, path table); tt agrees (Magic 6.7 % delay) |
-| written/corner/tt_n40C_1v80/magic | every corner asked for is written | not written: docap: leakage of sky130_fd_sc_hd__o311ai_2 at !A1&!A2&!A3&!B1&!C1 in deck .../2cb2f659.../deck.sp: the supplies deliver -2.31e-16 W, not a positive power | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | a leakage state below what the model resolves: the supplies at Vdd deliver a negative power of a few 1e-16 W (the n-well source absorbs about 0.2 fA, VPWR delivers about 0 after extrapolation to gmin 0; the same at abstol 1e-16 to 1e-19), so no leakage is measured for that state and the corner is not written (never a default) |
+| median/corner/ff_100C_1v65/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 22.8 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.968 (plain) against the kit's 0.795 at ff_100C_1v65; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_100C_1v65/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 17.2 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.968 (plain) against the kit's 0.795 at ff_100C_1v65; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_100C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells | 21.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.746 (plain) 0.728 (Magic) against the kit's 0.613 at ff_100C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_100C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells | 14.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.746 (plain) 0.728 (Magic) against the kit's 0.613 at ff_100C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_n40C_1v56/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v56 tables, Magic netlists, mission cells | 22.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 1.224 (plain) 1.210 (Magic) against the kit's 1.040 at ff_n40C_1v56; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_n40C_1v56/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v56 tables, Magic netlists, mission cells | 14.1 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 1.224 (plain) 1.210 (Magic) against the kit's 1.040 at ff_n40C_1v56; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_n40C_1v65/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v65 tables, Magic netlists, mission cells | 21.7 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_n40C_1v65/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v65 tables, Magic netlists, mission cells | 13.6 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_n40C_1v76/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v76 tables, Magic netlists, mission cells | 20.9 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.905 (plain) 0.894 (Magic) against the kit's 0.771 at ff_n40C_1v76; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_n40C_1v76/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v76 tables, Magic netlists, mission cells | 13.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.905 (plain) 0.894 (Magic) against the kit's 0.771 at ff_n40C_1v76; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists, mission cells | 19.6 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.740 (plain) 0.729 (Magic) against the kit's 0.628 at ff_n40C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ff_n40C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists, mission cells | 14.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.740 (plain) 0.729 (Magic) against the kit's 0.628 at ff_n40C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_100C_1v40/magic/delay | median abs delay error <= 10 % against the kit's ss_100C_1v40 tables, Magic netlists, mission cells | 14.1 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.176 (plain) 2.220 (Magic) against the kit's 2.720 at ss_100C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_100C_1v40/magic/slew | median abs transition error <= 10 % against the kit's ss_100C_1v40 tables, Magic netlists, mission cells | 12.0 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.176 (plain) 2.220 (Magic) against the kit's 2.720 at ss_100C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_100C_1v40/spice/delay | median abs delay error <= 25 % against the kit's ss_100C_1v40 tables, plain netlists, mission cells | 28.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.176 (plain) 2.220 (Magic) against the kit's 2.720 at ss_100C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_100C_1v40/spice/slew | median abs transition error <= 25 % against the kit's ss_100C_1v40 tables, plain netlists, mission cells | 26.9 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.176 (plain) 2.220 (Magic) against the kit's 2.720 at ss_100C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_100C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_100C_1v60 tables, Magic netlists, mission cells | 13.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 1.519 (plain) against the kit's 1.883 at ss_100C_1v60; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_100C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_100C_1v60 tables, Magic netlists, mission cells | 10.7 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 1.519 (plain) against the kit's 1.883 at ss_100C_1v60; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_100C_1v60/spice/delay | median abs delay error <= 25 % against the kit's ss_100C_1v60 tables, plain netlists, mission cells | 28.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 1.519 (plain) against the kit's 1.883 at ss_100C_1v60; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v35/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells | 13.2 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v35/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells | 17.9 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v35/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v35 tables, plain netlists, mission cells | 25.6 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v35/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v35 tables, plain netlists, mission cells | 27.0 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v40/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v40 tables, plain netlists, mission cells | 25.7 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v40/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v40 tables, plain netlists, mission cells | 25.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v44/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v44 tables, plain netlists, mission cells | 27.1 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.958 (plain) 3.035 (Magic) against the kit's 3.690 at ss_n40C_1v44; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v44 tables, plain netlists, mission cells | 26.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.958 (plain) 3.035 (Magic) against the kit's 3.690 at ss_n40C_1v44; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v60/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v60 tables, plain netlists, mission cells | 25.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v76/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v76 tables, plain netlists, mission cells | 27.8 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 1.381 (plain) 1.394 (Magic) against the kit's 1.661 at ss_n40C_1v76; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells | 11.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
 | library/magic/cell/buf_8 | buf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 12.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.9 %, slew 34.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/bufbuf_8 | bufbuf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 15.8 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
@@ -116,3 +109,15 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
 | library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
 | hdll/ss_n40C_1v44/magic/slew | hdll twins at ss_n40C_1v44, Magic netlists (GDS): median abs transition error against the hdll kit within 10 % | 16.10 % (cap 3.3 %, delay 9.0 %: met; this corner was not written before, one leakage state below the models' resolution) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | mean signed -1.8 %: the misses go both ways. mux2i_1 Y fall_transition is fast (-21 % signed, 29 % median) and nand2_1 Y rise_transition slow (+22 to +24 %, 27-28 %). That is the ss model section against the hdll kit's ss tables, as for hd at ss (median/corner/*ss*/magic rows). Not measured further |
+| median/mission/magic_rc/slew | median abs transition error <= 10 % against the kit's tables, Magic netlists with wiring resistance (-netlist magic_rc), mission cells, tt | 11.43 % (cap 3.16 %, delay 9.46 %: met) | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl; out/reports/compare_magic_rc.md) | with resistance the mission cells come out slower than the kit (mean signed delay +12.0 %, transition +13.4 %; C-only +4.3 % and +3.0 %). The worst arcs are the small cells' rise transitions: a2bb2o_1, mux2i_1 and nand2_1 at 29 %, slow pull-ups that C-only already shows (inv_1 drive rise 1.31, reports/library.md). The wiring resistance that brings the x8-x16 drives to the kit (reports/magic_rc.md) pushes the small cells past it. For timing, magic_rc suits the large drives and magic the small cells; no single netlist meets both |
+
+| median/corner/ss_n40C_1v28/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v28 tables, plain netlists, mission cells | 27.8 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 6.408 (plain) against the kit's 7.774 at ss_n40C_1v28; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v28/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v28 tables, plain netlists, mission cells | 32.0 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 6.408 (plain) against the kit's 7.774 at ss_n40C_1v28; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v44/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v44 tables, Magic netlists, mission cells | 12.7 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.958 (plain) 3.035 (Magic) against the kit's 3.690 at ss_n40C_1v44; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v44 tables, Magic netlists, mission cells | 12.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.958 (plain) 3.035 (Magic) against the kit's 3.690 at ss_n40C_1v44; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v28/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v28 tables, Magic netlists, mission cells | 14.2 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 6.408 (plain) against the kit's 7.774 at ss_n40C_1v28; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v28/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v28 tables, Magic netlists, mission cells | 19.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 6.408 (plain) against the kit's 7.774 at ss_n40C_1v28; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v40/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v40 tables, Magic netlists, mission cells | 12.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| median/corner/ss_n40C_1v40/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v40 tables, Magic netlists, mission cells | 14.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
+| power/internal/magic_rc/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 30.98 % | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/output (30.4 % C-only, the same capacitors): the kit moves an input's own energy out of its output tables, ours keep the whole event's supply energy there |
+| power/internal/magic_rc/input | median abs error of input-pin internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 10.09 % | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/input (10.03 % C-only): our groups are per held vector under `when`, compared with the kit's one unconditional group where it has no matching condition; values of a few fJ |

@@ -15,6 +15,7 @@ its values serve only as the reference in `compare`.
 
 ```sh
 ./run main    # characterise the eight sample cells at tt, write the Liberty views, compare with the kit
+./run main -netlists "spice magic magic_rc"   # the same with Magic's wiring resistance as a third netlist
 ./run test    # the test suite; last line "N passed, N failed"
 ./run main -corners all   # the same cells at every PVT corner (reports/corners.md)
 ./run library -netlist magic   # every cell of the library at tt (reports/library.md)
@@ -330,10 +331,17 @@ on this machine while six other characterisations shared its 8 cores (4 min
 12 s on 6 quiet cores before the power view was added; every view written,
 read by OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
 
+This session's run: `./run main -netlists {spice magic magic_rc}`, 1604 s
+on a pool of 3 beside two corner runs. The table below is that run.
+With wiring resistance the mission cells come out slower than the kit
+(delay mean signed +12 %, transition +13 %; C-only +4 %, +3 %), while the
+x8-x16 drives come closer to it (reports/magic_rc.md).
+
 | against the kit's tables | capacitance median abs error | delay median | slew median | gate |
 |---|---:|---:|---:|---|
-| `-netlist spice` (kit SPICE, no parasitics) | 22.5 % | 17.1 % | 14.2 % | 25 %: pass |
-| `-netlist magic` (Magic extraction, C parasitics) | 3.0 % | 6.7 % | 7.3 % | 10 %: pass |
+| `-netlist spice` (kit SPICE, no parasitics) | 22.5 % | 17.2 % | 14.4 % | 25 %: pass |
+| `-netlist magic` (Magic extraction, C parasitics) | 3.0 % | 6.8 % | 7.4 % | 10 %: pass |
+| `-netlist magic_rc` (Magic, C and wiring R) | 3.2 % | 9.5 % | 11.4 % | 10 %: transition missed (GAPS.md) |
 
 - The plain netlists carry no wiring capacitance and `ad=as=pd=ps=0`: pin
   capacitances sit 17–34 % low whatever the measurement (`reports/pincap.md`),

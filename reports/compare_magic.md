@@ -15,8 +15,8 @@ Conditional timing groups (`when`): 0 values matched with the kit's group of the
 | class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |
 |---|---:|---:|---:|---:|---:|---|---|---|
 | cap | 78 | 3.00% | -1.03% | 6.57% | -9.91% | `sky130_fd_sc_hd__nand2_1/A/rise_capacitance` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_cap.png` |
-| delay | 3528 | 6.73% | 4.38% | 13.99% | -31909.67% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_delay.png` |
-| slew | 3430 | 7.25% | 3.21% | 15.41% | 54.52% | `sky130_fd_sc_hd__mux2i_1/Y/A1(negative_unate)/rise_transition[3,0]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_slew.png` |
+| delay | 3528 | 6.77% | 4.33% | 13.97% | -31909.67% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_delay.png` |
+| slew | 3430 | 7.44% | 2.97% | 15.41% | 54.52% | `sky130_fd_sc_hd__mux2i_1/Y/A1(negative_unate)/rise_transition[3,0]` | 10.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_slew.png` |
 
 Worst cap arcs (by median |err|):
 
@@ -55,7 +55,7 @@ Median |err| per cell and table type:
 | sky130_fd_sc_hd__a2bb2o_1 | 1.76% | 3.55% | 2.07% | 10.28% | 9.50% | 11.86% | 5.23% |
 | sky130_fd_sc_hd__buf_1 | 0.63% | 1.71% | 0.54% | 11.71% | 9.64% | 15.91% | 1.60% |
 | sky130_fd_sc_hd__clkinv_8 | 4.10% | 0.66% | 8.05% | 9.24% | 8.19% | 9.49% | 8.34% |
-| sky130_fd_sc_hd__ebufn_2 | 0.71% | 3.87% | 2.98% | 7.32% | 11.21% | 5.88% | 3.84% |
+| sky130_fd_sc_hd__ebufn_2 | 0.71% | 3.87% | 2.98% | 8.33% | 11.16% | 7.73% | 4.38% |
 | sky130_fd_sc_hd__fa_1 | 3.44% | 3.14% | 4.10% | 11.07% | 4.73% | 10.83% | 7.15% |
 | sky130_fd_sc_hd__mux2i_1 | 2.65% | 1.66% | 3.69% | 7.00% | 5.28% | 8.84% | 4.75% |
 | sky130_fd_sc_hd__nand2_1 | 6.62% | 7.84% | 5.30% | 17.90% | 4.99% | 19.71% | 6.84% |

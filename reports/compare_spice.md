@@ -14,9 +14,9 @@ Conditional timing groups (`when`): 0 values matched with the kit's group of the
 
 | class | count | median abs | mean signed | p90 abs | worst | where | gate | histogram |
 |---|---:|---:|---:|---:|---:|---|---|---|
-| cap | 78 | 22.50% | -24.58% | 41.45% | -44.26% | `sky130_fd_sc_hd__fa_1/CIN/fall_capacitance` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_cap.png` |
-| delay | 3528 | 17.15% | -15.04% | 30.91% | -31824.30% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_delay.png` |
-| slew | 3430 | 14.21% | -13.31% | 31.47% | -51.99% | `sky130_fd_sc_hd__clkinv_8/Y/A(negative_unate)/fall_transition[0,0]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_slew.png` |
+| cap | 78 | 22.52% | -24.58% | 41.45% | -44.26% | `sky130_fd_sc_hd__fa_1/CIN/fall_capacitance` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_cap.png` |
+| delay | 3528 | 17.20% | -15.09% | 30.92% | -31824.30% | `sky130_fd_sc_hd__ebufn_2/Z/TE_B(positive_unate,three_state_disable)/cell_fall[5,6]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_delay.png` |
+| slew | 3430 | 14.36% | -13.54% | 31.58% | -51.99% | `sky130_fd_sc_hd__clkinv_8/Y/A(negative_unate)/fall_transition[0,0]` | 25.00% pass | `docap_sky130_fd_sc_hd__tt_025C_1v80_spice_slew.png` |
 
 Worst cap arcs (by median |err|):
 
@@ -55,7 +55,7 @@ Median |err| per cell and table type:
 | sky130_fd_sc_hd__a2bb2o_1 | 32.36% | 30.68% | 34.24% | 14.73% | 18.40% | 10.53% | 17.20% |
 | sky130_fd_sc_hd__buf_1 | 23.81% | 25.29% | 22.20% | 13.70% | 8.06% | 14.15% | 10.81% |
 | sky130_fd_sc_hd__clkinv_8 | 14.38% | 17.72% | 10.56% | 17.03% | 18.10% | 18.79% | 17.76% |
-| sky130_fd_sc_hd__ebufn_2 | 27.20% | 28.86% | 25.19% | 23.67% | 16.63% | 12.75% | 14.12% |
+| sky130_fd_sc_hd__ebufn_2 | 27.21% | 28.86% | 25.23% | 24.26% | 16.78% | 12.84% | 16.14% |
 | sky130_fd_sc_hd__fa_1 | 43.00% | 41.78% | 42.48% | 17.35% | 23.69% | 9.99% | 17.49% |
 | sky130_fd_sc_hd__mux2i_1 | 22.87% | 21.87% | 23.98% | 6.48% | 12.47% | 5.16% | 10.15% |
 | sky130_fd_sc_hd__nand2_1 | 22.32% | 23.26% | 21.32% | 9.99% | 5.34% | 12.11% | 5.19% |

@@ -10,5 +10,6 @@ OpenSTA, `tests/cases/path5s.v` (clkinv_8, xnor2_1 A, mux2i_1 S, nor3_4 A, ebufn
 | spice | sqlaw | 0.7428 | 0.4121 | docap_sky130_fd_sc_hd__tt_025C_1v80_sqlaw.lib |
 | spice | idsat | 0.3124 | 0.2484 | docap_sky130_fd_sc_hd__tt_025C_1v80_idsat.lib |
 | magic | spice | 0.7144 | 0.5493 | docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic.lib |
+| magic_rc | spice | 0.7641 | 0.5891 | docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_rc.lib |
 
 Reproduce: `./run main` (reports in out/reports/path_<view>_<netlist>.txt).
