@@ -86,25 +86,32 @@ tt_025C_1v80 and the temperature dependence, times `tests/cases/path5s.v`
 at every corner in one OpenSTA run (`define_corners`,
 `templates/sta_corners.tcl`) beside the kit's own Liberty files, and
 simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
-(`reports/corners.md`). All eighteen corners on both netlists (this
-session's run, 20.2 CPU-hours of ngspice for a cold run: 32975 s plain,
-39843 s Magic): 16 plain and 13 Magic libraries written, each read by
-OpenSTA with no warning and mapped by Yosys. tt_025C_1v80 and tt_100C_1v80
-meet the Magic gate (delay 6.7 % and 6.1 %, slew 7.2 % and 6.4 %, cap
-3.0 %); every ss and ff corner misses it on delay (ss 11.3-14.0 %, ff
-19.6-22.9 %) with capacitance within 4.5 %: the model library's ss/ff
-sections are less extreme than the kit's tables (path5s ss/tt 1.87 plain,
-1.89 Magic, kit 2.30; ff/tt 0.74 and 0.73, kit 0.63), and the plain
-netlists miss their 25 % at the ss corners (25.5-28.5 %). OpenSTA under
-our corner libraries against the ngspice chain of the same path: worst
-4.5 % (ss_n40C_1v60), 5.1 % (ff_n40C_1v95), 4.9 % (tt). Delays fall with
-temperature at tt 1.80 V (temperature inversion). Not written (GAPS.md
-rows `written/corner/...`): four Magic corners whose leakage in one
-state is below what the models resolve (the supplies deliver -1.5e-16 to
--4.5e-16 W after extrapolation to gmin 0), ss_n40C_1v28 on both netlists
-(ebufn_2's enabled output never reaches 80 % against the 100 kohm pull)
-and ff_n40C_1v65 plain (ngspice pauses one transient at its first step in
-the pool). `tests/corners.test` (ss_n40C_1v60
+(`reports/corners.md`). **All eighteen corners are written on both
+netlists, 36 libraries**, each read by OpenSTA with no warning and mapped
+by Yosys. This took three runs this session: the first wrote 15 plain and
+13 Magic corners (5641 and 7541 ngspice runs, 23083 s and 27762 s of CPU,
+pool 8 on a shared machine), and two runs after the first-step guard
+wrote the other eight pairs. Three fixes made this possible: leakage read
+at the 0 V sources (four Magic corners had read a negative power); the
+enable pull released at the edge (ss_n40C_1v28's ebufn_2 never reached
+80 % against it); and the abort guard catching a transient paused at its
+first step (eight pairs).
+
+tt_025C_1v80 and tt_100C_1v80 meet the Magic gate: delay 6.8 % and 6.1 %,
+slew 7.4 % and 6.6 %, capacitance 3.0 %. ss_n40C_1v76 meets it too
+(delay 10.0 %, slew 6.9 %). Every other ss corner misses on delay (Magic
+11.4-14.2 %) and most on transition (10.7-19.5 %). Every ff corner misses
+(delay 19.6-22.8 %, slew 13.3-17.2 %). Capacitance stays within 4.5 %
+everywhere. The cause is that the model library's ss and ff sections are
+less extreme than the kit's tables. For path5s, ss/tt at ss_n40C_1v60
+is 1.87 plain against the kit's 2.30; at ss_n40C_1v44 it is 2.96 plain
+and 3.04 Magic against 3.69; ff/tt at ff_n40C_1v95 is 0.74 and 0.73
+against 0.63. The
+plain netlists miss their 25 % at the ss corners (delay 25.5-28.5 %).
+OpenSTA under our corner libraries against the ngspice chain of the same
+path: worst 4.5 % at ss_n40C_1v60, 5.1 % at ff_n40C_1v95, 4.9 % at tt.
+Delays fall with temperature at tt 1.80 V (temperature inversion).
+`tests/corners.test` (ss_n40C_1v60
 and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
 187 s wall, 345 s CPU with two ngspice processes.
 

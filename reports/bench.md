@@ -91,6 +91,35 @@ Reproduce: characterise once with `DOCAP_CACHE=/tmp/c`, then time
 o311ai_2 nand2_1 buf_1}`, `docap::write_liberty -view spice -out DIR`, and
 prints `docap::ngspice::launches`.
 
+## Every corner, session 5 (cold, one machine shared by several runs)
+
+`./run main -corners all` from an empty cache, pool of 8, on this 8-core
+machine. It shared the machine with a three-state library run (pool 3),
+two large-drive RC runs (pool 3) and, for its last 40 minutes, a corner
+rerun (pool 4), at load 11-12. Counts are `docap::ngspice::usage` as the
+run's report prints them (reports/corners.md, first lines):
+
+| figure | plain netlists | Magic netlists |
+|---|---:|---:|
+| corners written by the run | 15 | 13 |
+| ngspice runs the run made | 5641 | 7541 |
+| CPU of those runs | 23083 s | 27762 s |
+| wall (characterisation, one pool per netlist) | 3608 s | 4150 s |
+| wall / (CPU / 8) | 1.25 | 1.20 |
+
+The whole run, both netlists, OpenSTA and Yosys on every library, the path
+at every corner and the ngspice chain: 130 min 8 s. The eight pairs the
+run could not write were characterised afterwards at HEAD. That took
+2642 s wall for 3 plain corners (pool 4) and 2255 s for 5 Magic corners
+(pool 5), both beside other runs. The report also prints "results taken
+from the cache, whose runs had cost" figures: 5298 results and 22621 s
+for plain, 7237 and 27519 s for Magic. No deck of these cells and
+corners was in the cache when the run started, so these are results the
+run read back from a cache it had filled itself; they are left out here.
+Where the second request comes from was not traced. CPU seconds on this shared machine run
+higher than on a quiet one: under SMT, two processes on one core each
+count their full time.
+
 ## Every corner of the mission cells (issue 16)
 
 The ten cells of `./run main` at the eighteen corners (sixteen shipped,
