@@ -66,7 +66,9 @@ namespace eval ::docap::power::leakage {
     # read 1.025e-11 A at the supplies, 9.605e-12 A at VGND (6.6 %);
     # solved afresh at each gmin both sides give 9.605e-12 A, and VGND
     # reads 9.60494e-12 A at vntol 1e-6, 1e-9 and 1e-12 while the
-    # supplies' reading moves with it.
+    # supplies' reading moves with it. Its state !A1_N&A2_N&B1&B2 read
+    # 11 % apart: that deck ran again at the fallback gmins, where every
+    # state balanced.
     variable balance {1e-15 0.1}
 }
 
