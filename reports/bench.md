@@ -91,6 +91,15 @@ Reproduce: characterise once with `DOCAP_CACHE=/tmp/c`, then time
 o311ai_2 nand2_1 buf_1}`, `docap::write_liberty -view spice -out DIR`, and
 prints `docap::ngspice::launches`.
 
+## The 171 combinational cells not reached before (session 5)
+
+`tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more`
+(reports/library_rest.md), pool of 8, on this 8-core machine with nothing
+else running after its first minutes. 171 cells (166 characterised) took
+3191 s wall and 23692 s of ngspice CPU in 8270 processes, 139 s per cell.
+wall / (CPU / 8) = 1.08, which meets the issue's 1.2. The CPU includes
+the model loads (0.17 s a run, about 6 % here).
+
 ## Every corner, session 5 (cold, one machine shared by several runs)
 
 `./run main -corners all` from an empty cache, pool of 8, on this 8-core
