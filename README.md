@@ -190,7 +190,12 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   stopped early). Progress: one updating line on a terminal (cells done,
   ngspice runs, transients, elapsed, remaining), a line per cell otherwise.
   `reports/library.md` / `.csv`: per family and per cell against the kit;
-  costs in `reports/bench.md`.
+  costs in `reports/bench.md`. Two runs made them: the whole-library run
+  (175 cells characterised before it stopped) and a run this session of
+  the 171 combinational cells it had not reached (`reports/library_rest.md`:
+  166 characterised; 5 o2111 cells failed on a non-convergence that
+  ngspice printed at a point's stop, listed). Together 341 of 437 cells
+  are characterised. The 69 sequential cells are not reached.
 - **Sequential cells** (`seq*.tcl`, `reports/sequential.md`): the function
   from a transient walk (one pin toggled per step, outputs sampled): the
   clock and its edge, latch enable, async clear/preset and what both do,
