@@ -5,48 +5,7 @@
 # plants the faults.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set wrapper [file join $::repo tests cases fault_ngspice.sh]
-set real [lindex [auto_execok ngspice] 0]
-set ::env(DOCAP_REAL_NGSPICE) $real
-set k [kit_tt]
-set cell sky130_fd_sc_hd__inv_1
-docap::cells inv_1
-
-# a fresh cache of this file's own, and the planted wrapper by name
-proc fresh {name} {
-    set d [file join [makeDirectory engine] $name]
-    file delete -force $d
-    set docap::ngspice::cachedir $d
-    return $d
-}
-proc planted {fault body} {
-    set ::env(DOCAP_NGSPICE) $::wrapper
-    set ::env(DOCAP_FAULT) $fault
-    set rc [catch {uplevel 1 $body} res]
-    set ::env(DOCAP_NGSPICE) ""
-    set ::env(DOCAP_FAULT) ""
-    return [list $rc $res]
-}
-# one delay point of inv_1 A->Y: cell_fall at slew 1.5 ns, load 0.5 fF,
-# where the output falls before the input crosses its threshold
-proc onepoint {} {
-    set r [docap::delay inv_1 A Y -slew 1.5 -load 0.0005 -print 0]
-    return [dict get $r spice [lindex [dict keys [dict get $r spice]] 0]]
-}
-# processes of runs under a cache folder: the shells that name it and the
-# planted ngspice they run
-proc running {d} {
-    set n 0
-    foreach pat [list "$d/" "fault_ngspice.sh -b deck.sp"] {
-        if {![catch {exec pgrep -f -- $pat} ps]} { incr n [llength $ps] }
-    }
-    return $n
-}
-proc launched {body} {
-    set b [docap::ngspice::launches]
-    uplevel 1 $body
-    return [expr {[docap::ngspice::launches] - $b}]
-}
+source [file join [file dirname [file normalize [info script]]] engine_common.tcl]
 
 test engine-2.0 {a negative delay at a slow ramp is measured, not a placeholder (the stop waits for the input)} -body {
     fresh neg

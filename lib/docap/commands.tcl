@@ -26,20 +26,9 @@ proc ::docap::kit {args} {
     if {![string is integer -strict [dict get $o jobs]] || [dict get $o jobs] < 0} {
         return -code error "docap::kit: -jobs must be a whole number, got \"[dict get $o jobs]\""
     }
-    foreach {key what} {temp "a temperature in degrees C" vdd "a supply voltage in volts"} {
-        set v [dict get $o $key]
-        if {$v ne "" && ![string is double -strict $v]} {
-            return -code error "docap::kit: -$key must be $what, got \"$v\""
-        }
-    }
-    set v [dict get $o vdd]
-    if {$v ne "" && ($v <= 0 || $v > 5)} {
-        return -code error "docap::kit: -vdd must be a supply voltage above 0 V and at most 5 V, got \"$v\""
-    }
-    set v [dict get $o temp]
-    if {$v ne "" && ($v < -273.15 || $v > 400)} {
-        return -code error "docap::kit: -temp must be a temperature from -273.15 to 400 degrees C, got \"$v\""
-    }
+    # a finite number in range (NaN and Inf are refused); a corner name's
+    # own conditions take the same check (docap::kit::open)
+    foreach key {temp vdd} { kit::CheckCondition docap::kit $key [dict get $o $key] }
     set ngspice::jobs [dict get $o jobs]
     return [kit::open $o]
 }
@@ -49,7 +38,8 @@ proc ::docap::kit {args} {
 #	Select cells by short or full name.
 #
 # Arguments:
-#	names	list of names (fa_1 or sky130_fd_sc_hd__fa_1), or "all":
+#	names	list of names (fa_1 or sky130_fd_sc_hd__fa_1; a cell named
+#		twice is selected once, in first-seen order), or "all":
 #		every cell of the library classified and characterised in
 #		one pooled run (docap::library::cells; args -only
 #		classify|all, -save DIR)
@@ -66,7 +56,8 @@ proc ::docap::cells {names args} {
     if {$names eq "all"} { return [library::cells {*}$args] }
     if {[llength $args]} { return -code error "docap::cells: options are for \"all\" only, got \"$args\"" }
     set k [kit::current]
-    set full [lmap n $names {kit::fullname $k $n}]
+    # a cell named twice (short and full name too) is selected once
+    set full [util::unique [lmap n $names {kit::fullname $k $n}]]
     # a sequential cell goes to docap::seq (seq_run.tcl), not refused
     foreach c $full { if {![seq::is $k $c]} { topology::check $k $c } }
     set selected $full
@@ -129,7 +120,11 @@ proc ::docap::GridOf {k cell out rel} {
 #
 # Results:
 #	dict method -> edge -> {held switching miller} in the kit's
-#	capacitance unit. Printed side by side unless -print 0.
+#	capacitance unit. Printed side by side unless -print 0. A
+#	sequential cell's pin (docap::seq::char::pincap): -method spice,
+#	held only (the outputs held, as write_liberty measures it), no
+#	-load. A bad -slew, -load, -window or -print is an error before
+#	any run.
 
 proc ::docap::pincap {cell pin args} {
     set o [util::parseargs docap::pincap {edge both method spice slew "" load "" window ramp print 1} $args]
@@ -139,19 +134,33 @@ proc ::docap::pincap {cell pin args} {
         return -code error "docap::pincap: unknown edge \"$edge\", must be rise, fall or both"
     }
     set k [kit::current]
+    CheckPoint docap::pincap $k $o
+    util::checkenum docap::pincap -window [dict get $o window] {ramp full}
+    util::checkbool docap::pincap -print [dict get $o print]
     set full [kit::fullname $k $cell]
     set nl [netlist::get $k $full]
     if {$pin ni [dict get $nl inputs]} {
         return -code error "docap::pincap: \"$pin\" is not an input of $full (inputs: [join [dict get $nl inputs] {, }])"
     }
     set edges [expr {$edge eq "both" ? {rise fall} : [list $edge]}]
-    set g [GridOf $k $full [lindex [dict get $nl outputs] 0] $pin]
-    set slew [dict get $o slew]; set load [dict get $o load]
-    if {$slew eq ""} { set slew [lindex [dict get $g slews] $characterise::capslew_index] }
-    if {$load eq ""} { set load [lindex [dict get $g loads] $characterise::capload_index] }
     set res [dict create]
+    set methods [dict get $o method]
+    if {[seq::is $k $full]} {
+        # a flip-flop's or latch's pin: the charge over the input ramp
+        # with the outputs held (load 0), as write_liberty measures it
+        SeqOnly docap::pincap $full $o {method spice window ramp load ""}
+        set c [seq::char::pincap $k $full $pin [dict get $o slew]]
+        set slew [dict get $c slew]; set load 0.0
+        foreach e $edges { dict set res spice $e [dict create held [dict get $c $e] switching "" miller ""] }
+        set methods {}
+    } else {
+        set g [GridOf $k $full [lindex [dict get $nl outputs] 0] $pin]
+        set slew [dict get $o slew]; set load [dict get $o load]
+        if {$slew eq ""} { set slew [lindex [dict get $g slews] $characterise::capslew_index] }
+        if {$load eq ""} { set load [lindex [dict get $g loads] $characterise::capload_index] }
+    }
     set cs [dict get $k cap_scale]
-    foreach m [dict get $o method] {
+    foreach m $methods {
         if {$m eq "spice"} {
             set c [dict get [measure::pincap $k [list [list $full $pin]] $slew $load [dict get $o window]] [list $full $pin]]
         } else {
@@ -190,30 +199,53 @@ proc ::docap::pincap {cell pin args} {
 #
 # Results:
 #	dict method -> "timing_type timing_sense" -> table name -> value (or,
-#	with -table 1, the whole grid as rows).
+#	with -table 1, the whole grid as rows). A sequential cell's output
+#	arcs (clock to output, async pin to output, a latch's data to
+#	output) are measured by docap::seq (-method spice); another pair is
+#	an error naming the cell's arcs (setup and hold are constraints,
+#	written by write_liberty).
 
 proc ::docap::delay {cell from to args} {
     set o [util::parseargs docap::delay {method spice slew "" load "" table 0 print 1} $args]
     CheckMethods docap::delay [dict get $o method] {spice sqlaw sqlaw_ro idsat}
     set k [kit::current]
+    CheckPoint docap::delay $k $o
+    util::checkbool docap::delay -table [dict get $o table]
+    util::checkbool docap::delay -print [dict get $o print]
     set full [kit::fullname $k $cell]
+    set seq [seq::is $k $full]
     set arcs {}
-    foreach a [arcs::arcs $k $full] {
-        if {[dict get $a related_pin] eq $from && [dict get $a pin] eq $to} { lappend arcs $a }
+    if {$seq} {
+        # a flip-flop's or latch's output arcs (clock to output): the
+        # runs of docap::seq; an error naming its arcs for another pair
+        SeqOnly docap::delay $full $o {method spice}
+        set g [seq::char::arcgrid $k $full $from $to]
+    } else {
+        foreach a [arcs::arcs $k $full] {
+            if {[dict get $a related_pin] eq $from && [dict get $a pin] eq $to} { lappend arcs $a }
+        }
+        if {![llength $arcs]} {
+            return -code error "docap::delay: no arc from \"$from\" to \"$to\" in $full"
+        }
+        # a three-state output's load axis holds its own capacitance
+        set g [zload::grid $k $full $to $from]
     }
-    if {![llength $arcs]} {
-        return -code error "docap::delay: no arc from \"$from\" to \"$to\" in $full"
-    }
-    # a three-state output's load axis holds its own capacitance
-    set g [zload::grid $k $full $to $from]
     set slews [dict get $g slews]; set loads [dict get $g loads]
     if {![dict get $o table]} {
         set slews [list [expr {[dict get $o slew] ne "" ? [dict get $o slew] : [lindex $slews 3]}]]
         set loads [list [expr {[dict get $o load] ne "" ? [dict get $o load] : [lindex $loads 3]}]]
     }
     set res [dict create]
+    if {$seq} {
+        dict for {key worst} [seq::char::delay $k $full $from $to $slews $loads] {
+            if {![dict get $o table]} {
+                dict for {tab rows} $worst { dict set worst $tab [lindex $rows 0 0] }
+            }
+            dict set res spice $key $worst
+        }
+    }
     set ts [dict get $k time_scale]
-    foreach m [dict get $o method] {
+    foreach m [expr {$seq ? {} : [dict get $o method]}] {
         foreach a $arcs {
             set key "[dict get $a timing_type] [dict get $a timing_sense]"
             if {$m eq "spice"} {
@@ -316,14 +348,46 @@ proc ::docap::characterise {args} {
         return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense or auto"
     }
     set k [kit::current]
-    set cells [lmap c [dict get $o cells] {kit::fullname $k $c}]
+    set cells [util::unique [lmap c [dict get $o cells] {kit::fullname $k $c}]]
     if {![llength $cells]} { return -code error "docap::characterise: no cells selected; call docap::cells" }
     foreach c $cells { if {![seq::is $k $c]} { topology::check $k $c } }
-    set key [list [dict get $k netlist] [dict get $k opcond] $cells $grid]
-    if {![dict exists $results $key]} {
-        dict set results $key [characterise::cells $k $cells $grid]
+    lassign [Characterised $k $cells $grid] data failed
+    if {[dict size $failed]} {
+        return -code error [FailedCells docap::characterise $failed [llength $cells] ""]
     }
-    return [dict get $results $key]
+    return $data
+}
+
+# docap::Characterised --
+#
+#	The characterisation of cells, taken from this process's stored
+#	results or made (docap::characterise::each: a cell that fails fails
+#	alone). Only a whole success is stored.
+#
+# Results:
+#	{data failed}: dict cell -> characterisation of the cells that
+#	succeeded, dict cell -> error of those that failed.
+
+proc ::docap::Characterised {k cells grid} {
+    variable results
+    set key [ResultKey $k $cells $grid]
+    if {[dict exists $results $key]} { return [list [dict get $results $key] {}] }
+    set r [characterise::each $k $cells $grid]
+    if {![dict size [dict get $r failed]]} { dict set results $key [dict get $r data] }
+    return [list [dict get $r data] [dict get $r failed]]
+}
+
+# docap::FailedCells --
+#
+#	The error of a call some of whose cells failed: each failed cell
+#	with its error (which names the pin, edge, slew, load and cause).
+
+proc ::docap::FailedCells {cmd failed total where} {
+    set msg "$cmd: [dict size $failed] of $total cell(s) failed[expr {$where ne "" ? " (the others are written to $where)" : ""}]:"
+    dict for {c e} $failed {
+        append msg "\n$c: [regsub {^docap: } $e {}]"
+    }
+    return $msg
 }
 
 # docap::write_liberty --
@@ -359,18 +423,33 @@ proc ::docap::write_liberty {args} {
         if {[dict get $o grid] ni {kit dense}} {
             return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit or dense"
         }
-        set cells [lmap c [dict get $o cells] {kit::fullname $k $c}]
+        set cells [util::unique [lmap c [dict get $o cells] {kit::fullname $k $c}]]
         if {![llength $cells]} { return -code error "docap::write_liberty: no cells selected; call docap::cells" }
         set base [dict filter $k key pdk lib netlist pdk_root]
         return [corners::write $base [corners::resolve $k [dict get $o corners]] $cells [dict get $o out] [dict get $o grid]]
     }
-    set data [characterise -cells [dict get $o cells] -grid [dict get $o grid]]
+    set path [file join [dict get $o out] [liberty::libname $k $view].lib]
+    CheckTarget docap::write_liberty $path
+    if {[dict get $o grid] ni {kit dense auto}} {
+        return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit, dense or auto"
+    }
+    set cells [util::unique [lmap c [dict get $o cells] {kit::fullname $k $c}]]
+    if {![llength $cells]} { return -code error "docap::write_liberty: no cells selected; call docap::cells" }
+    foreach c $cells { if {![seq::is $k $c]} { topology::check $k $c } }
+    # a cell that fails fails alone: the others are written, the file's
+    # header lists it, and the call ends in an error naming it
+    lassign [Characterised $k $cells [dict get $o grid]] data failed
+    if {![dict size $data]} {
+        return -code error [FailedCells docap::write_liberty $failed [llength $cells] ""]
+    }
     if {$view ne "spice"} {
         set data [analytic::view $k $view $data]
     }
-    set path [file join [dict get $o out] [liberty::libname $k $view].lib]
-    liberty::write $k $view $data $path
+    liberty::write $k $view $data $path $failed
     util::progress "wrote $path"
+    if {[dict size $failed]} {
+        return -code error [FailedCells docap::write_liberty $failed [llength $cells] $path]
+    }
     return $path
 }
 

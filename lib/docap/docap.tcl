@@ -25,8 +25,8 @@ namespace eval ::docap {
 
 foreach ::docap::_f {
     util checks/gaps models/liberty models/liberty_write kit/kit
-    kit/kit_hdll kit/cdl kit/netlist kit/magic engine/deck engine/ngspice
-    engine/cache char/arcs kit/topology char/zload engine/measure
+    kit/kit_state kit/kit_hdll kit/cdl kit/netlist kit/magic engine/deck engine/ngspice
+    engine/outcome engine/cache char/arcs kit/topology char/zload engine/measure
     engine/measure_run engine/measure_points char/characterise char/power
     char/power_leak char/power_limits models/power_liberty
     char/power_window checks/power_path char/seq char/seq_deck
@@ -35,10 +35,10 @@ foreach ::docap::_f {
     models/analytic_cards models/analytic_cap models/analytic_runs
     models/analytic_delay models/analytic_view checks/compare
     checks/compare_report checks/compare_tables checks/compare_when
-    checks/compare_power checks/twins checks/sta commands checks/validate
+    checks/compare_power checks/twins checks/sta commands commands_check checks/validate
     checks/validate_unseen checks/validate_faults checks/validate_sense
     checks/validate_model checks/validate_report char/grid checks/path
-    checks/path_chain checks/path_check models/playback char/corners
+    checks/path_chain checks/path_check models/playback char/corners char/corners_pool
     models/bodybias char/library char/library_extra checks/library_report
 } {
     set ::docap::_p [file join $::docap::libdir $::docap::_f.tcl]

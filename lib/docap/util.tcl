@@ -4,7 +4,8 @@
 #	atomic file writes, progress messages and near-name suggestions.
 
 namespace eval ::docap::util {
-    namespace export parseargs write_atomic progress progress_line tty nearnames fmt tool cleanup
+    namespace export parseargs write_atomic progress progress_line tty nearnames fmt tool cleanup \
+        number checknumber checkbool checkenum unique
     # temporary files being written (write_atomic): removed by cleanup
     variable temps [dict create]
 }
@@ -59,6 +60,10 @@ proc ::docap::util::parseargs {cmd defaults arglist {flags {}}} {
 
 proc ::docap::util::write_atomic {path text} {
     variable temps
+    # a folder of that name would take the file inside it (file rename)
+    if {[file isdirectory $path]} {
+        return -code error "cannot write $path: it is a folder"
+    }
     file mkdir [file dirname $path]
     # temporary files of this name left by a process that is gone (killed
     # while writing) are removed
@@ -227,4 +232,99 @@ proc ::docap::util::tool {envvar name hint} {
         return -code error "docap: $name not found (looked for \"$b\" on PATH); $hint"
     }
     return [lindex $p 0]
+}
+
+# docap::util::number --
+#
+#	Whether a value is a finite real number (string is double also
+#	takes NaN and Inf).
+#
+# Arguments:
+#	v	the value
+#
+# Results:
+#	1 or 0.
+
+proc ::docap::util::number {v} {
+    if {![string is double -strict $v] || [catch {expr {double($v)}} d]} { return 0 }
+    return [expr {![string match -nocase *inf* $d]}]
+}
+
+# docap::util::checknumber --
+#
+#	An error naming the option and the value unless it is a finite
+#	number within bounds.
+#
+# Arguments:
+#	cmd	command name, for the message
+#	opt	option name with its dash (-slew)
+#	v	the value
+#	what	what the option is ("an input slew in ns")
+#	lo	lower bound, "" for none
+#	hi	upper bound, "" for none
+#	lower	">" (above lo, the default) or ">=" (at least lo)
+#
+# Results:
+#	The value as a double.
+
+proc ::docap::util::checknumber {cmd opt v what {lo ""} {hi ""} {lower >}} {
+    set ok [number $v]
+    if {$ok && $lo ne ""} {
+        set ok [expr {$lower eq ">" ? $v > $lo : $v >= $lo}]
+    }
+    if {$ok && $hi ne ""} { set ok [expr {$v <= $hi}] }
+    if {!$ok} {
+        set range ""
+        if {$lo ne ""} { append range [expr {$lower eq ">" ? " above $lo" : " of at least $lo"}] }
+        if {$hi ne ""} { append range [expr {$range ne "" ? " and" : ""}] " at most $hi" }
+        return -code error "$cmd: $opt must be $what$range, got \"$v\""
+    }
+    return [expr {double($v)}]
+}
+
+# docap::util::checkbool --
+#
+#	An error naming the option and the value unless it is 0 or 1 (or
+#	another Tcl boolean).
+#
+# Results:
+#	0 or 1.
+
+proc ::docap::util::checkbool {cmd opt v} {
+    if {![string is boolean -strict $v]} {
+        return -code error "$cmd: $opt must be 0 or 1, got \"$v\""
+    }
+    return [expr {$v ? 1 : 0}]
+}
+
+# docap::util::checkenum --
+#
+#	An error naming the option and the value unless it is one of a
+#	list.
+#
+# Results:
+#	The value.
+
+proc ::docap::util::checkenum {cmd opt v allowed} {
+    if {[llength $v] != 1 || $v ni $allowed} {
+        set last [lindex $allowed end]
+        set head [join [lrange $allowed 0 end-1] {, }]
+        return -code error "$cmd: unknown $opt \"$v\", must be [expr {$head ne "" ? "$head or $last" : $last}]"
+    }
+    return $v
+}
+
+# docap::util::unique --
+#
+#	A list without repeats, in first-seen order.
+
+proc ::docap::util::unique {items} {
+    set out {}
+    set seen [dict create]
+    foreach i $items {
+        if {[dict exists $seen $i]} continue
+        dict set seen $i 1
+        lappend out $i
+    }
+    return $out
 }

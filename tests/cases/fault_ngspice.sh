@@ -9,6 +9,11 @@ if [ -n "${DOCAP_FAULT_ONCE:-}" ]; then
   if [ -e "$DOCAP_FAULT_ONCE" ]; then exec "$real" "$@"; fi
   : > "$DOCAP_FAULT_ONCE"
 fi
+# DOCAP_FAULT_CELL: the fault only in the decks of that cell (their title
+# line names it); the others run as they are
+if [ -n "${DOCAP_FAULT_CELL:-}" ] && ! head -1 "$2" | grep -qE -- "__${DOCAP_FAULT_CELL}( |$)"; then
+  exec "$real" "$@"
+fi
 case "${DOCAP_FAULT:-}" in
   unreachable)
     # every output threshold moved beyond the supply: no crossing exists
@@ -21,5 +26,21 @@ case "${DOCAP_FAULT:-}" in
     # a whole log that also holds the failure of a point's abort guard
     # (a transient stopped at its first step leaves time a scalar)
     "$real" "$@"; echo 'Error: Can'"'"'t evaluate "time[dcp_n]"' ;;
+  badvalue)
+    # a whole log whose first echoed value line is spoiled: DOCAP_FAULT_VALUE
+    # is the value put in its place (-1e30, nan, 1e+39), or "drop" to leave
+    # the line out
+    v=${DOCAP_FAULT_VALUE:--1e30}
+    if [ "$v" = drop ]; then
+      "$real" "$@" 2>&1 | sed -E '0,/^DOCAP [^ ]+ /{/^DOCAP [^ ]+ /d}'
+    else
+      "$real" "$@" 2>&1 | sed -E "0,/^DOCAP [^ ]+ /s/^(DOCAP [^ ]+) [^ ]+/\1 $v/"
+    fi ;;
+  spin)     while :; do :; done ;;
+  fill)
+    # the disk under the cache filled (DOCAP_FAULT_FILL: a file to grow
+    # until no space is left), then a crash: the retry meets a full disk
+    dd if=/dev/zero of="$DOCAP_FAULT_FILL" bs=65536 2>/dev/null
+    kill -9 $$ ;;
   *)        exec "$real" "$@" ;;
 esac

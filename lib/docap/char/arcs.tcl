@@ -32,7 +32,7 @@ proc ::docap::arcs::truth {kit cell} {
     set nl [::docap::netlist::get $kit $cell]
     # the corner's section, temperature and supply too: the truth runs of
     # one corner are never replayed for another
-    set key [list [dict get $kit netlist] $cell [dict get $nl file] [dict get $kit model_section] [dict get $kit temp] [dict get $kit vdd]]
+    set key [list {*}[::docap::kit::memokey $kit] $cell [dict get $nl file]]
     if {[dict exists $cache $key]} { return [dict get $cache $key] }
     ::docap::topology::check $kit $cell
     set ins [dict get $nl inputs]

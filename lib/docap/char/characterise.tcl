@@ -5,7 +5,7 @@
 #	The result is a plain dict the Liberty writer and compare read.
 
 namespace eval ::docap::characterise {
-    namespace export cells area
+    namespace export cells area each
     # input slew and switching load of the pin-capacitance runs, as a
     # fraction of the kit's grid (index into the sorted grid of the kit,
     # also with -grid dense): the middle point. See reports/pincap.md
@@ -171,6 +171,42 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
         [::docap::power::arcenergy $kit $jobs $tmeta $vals] \
         [::docap::power::inputenergy $kit $pmeta $vals] $pwrslews]
     return $res
+}
+
+# docap::characterise::each --
+#
+#	Characterise cells so that a cell that fails fails alone: all in
+#	one pool round, and on an error each cell on its own (the decks
+#	that ran are read from the cache, so only a failed cell's decks run
+#	again).
+#
+# Arguments:
+#	kit	kit dict
+#	cells	full cell names
+#	grid	as for cells
+#
+# Results:
+#	dict data (cell -> the cell's dict, as cells gives it, for the
+#	cells that succeeded, in the order given) and failed (cell -> the
+#	error of its characterisation, which names the pin, edge and cause).
+
+proc ::docap::characterise::each {kit cells {grid kit}} {
+    if {![catch {cells $kit $cells $grid} data]} {
+        return [dict create data $data failed {}]
+    }
+    if {[llength $cells] == 1} {
+        return [dict create data {} failed [dict create [lindex $cells 0] $data]]
+    }
+    set ok [dict create]; set failed [dict create]
+    foreach c $cells {
+        if {[catch {cells $kit [list $c] $grid} d]} {
+            dict set failed $c $d
+            ::docap::util::progress "$c failed: [lindex [split $d \n] 0]"
+        } else {
+            dict set ok $c [dict get $d $c]
+        }
+    }
+    return [dict create data $ok failed $failed]
 }
 
 # docap::characterise::PinCap --

@@ -194,6 +194,7 @@ proc ::docap::library::run {kit cells args} {
     variable batch
     variable progress
     set o [::docap::util::parseargs docap::library::run {only all save ""} $args]
+    ::docap::util::checkenum docap::cells -only [dict get $o only] {classify all}
     variable savedir [dict get $o save]
     variable savekit $kit
     set t0 [clock milliseconds]

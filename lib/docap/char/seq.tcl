@@ -164,7 +164,7 @@ proc ::docap::seq::walkdeck {kit cell} {
 proc ::docap::seq::function {kit cell} {
     variable cache
     set nl [::docap::netlist::get $kit $cell]
-    set key [list [dict get $kit netlist] $cell [dict get $nl file] [dict get $kit model_section] [dict get $kit temp] [dict get $kit vdd]]
+    set key [list {*}[::docap::kit::memokey $kit] $cell [dict get $nl file]]
     if {[dict exists $cache $key]} { return [dict get $cache $key] }
     set ins [dict get $nl inputs]
     set outs [dict get $nl outputs]

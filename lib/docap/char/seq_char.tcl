@@ -237,39 +237,22 @@ proc ::docap::seq::char::EvalWith {e a x} {
     return [Eval $e [dict merge $a $x]]
 }
 
-# docap::seq::char::Points --
+# docap::seq::char::OutArcs --
 #
-#	Every point of a sequential cell.
-#
-# Arguments:
-#	kit	kit dict
-#	cell	full cell name
-#	f	the cell's function (Prepare)
+#	The output arcs of a sequential cell from its function (Prepare):
+#	clock to each output, async pins to outputs, a latch's data to
+#	outputs.
 #
 # Results:
-#	{points meta}: meta is a list of {id where ri ci} with where =
-#	{out|in pin related type sense table}.
+#	A list of {out related timing_type sense how extra}, how being clk,
+#	async (extra: the async entry) or data (extra: the data pin).
 
-proc ::docap::seq::char::Points {kit cell f} {
-    variable xpass
-    variable xfail
-    variable settle
-    variable fast
-    set fast [lindex [dict get $kit driver_waveform slews] 0]
-    set cs [dict get $kit cap_scale]
+proc ::docap::seq::char::OutArcs {f} {
     set kind [dict get $f kind]
     set clk [dict get $f clock]
     set on [dict get $f on]
-    set off [expr {1 - $on}]
-    set outs [dict get $f outputs]
-    set o1 [lindex $outs 0]
-    set idle [dict get $f idle]
-    set pct [dict get $f pct]
-    set pts {}; set meta {}
-    set k 0
-    # --- output arcs on the 7x7 grid
     set arcs {}
-    foreach o $outs {
+    foreach o [dict get $f outputs] {
         if {$kind eq "clock_gate"} {
             lappend arcs [list $o $clk combinational positive_unate clk]
             continue
@@ -287,10 +270,49 @@ proc ::docap::seq::char::Points {kit cell f} {
             }
         }
     }
-    foreach arc $arcs {
+    return $arcs
+}
+
+# docap::seq::char::Points --
+#
+#	Every point of a sequential cell.
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name
+#	f	the cell's function (Prepare)
+#	only	"" (every point), or a dict out, rel, slews, loads: the
+#		points of the output arcs from rel to out alone, on those
+#		axes (docap::delay, seq_cmd.tcl)
+#
+# Results:
+#	{points meta}: meta is a list of {id where ri ci} with where =
+#	{out|in pin related type sense table}.
+
+proc ::docap::seq::char::Points {kit cell f {only ""}} {
+    variable xpass
+    variable xfail
+    variable settle
+    variable fast
+    set fast [lindex [dict get $kit driver_waveform slews] 0]
+    set cs [dict get $kit cap_scale]
+    set kind [dict get $f kind]
+    set clk [dict get $f clock]
+    set on [dict get $f on]
+    set off [expr {1 - $on}]
+    set outs [dict get $f outputs]
+    set o1 [lindex $outs 0]
+    set idle [dict get $f idle]
+    set pct [dict get $f pct]
+    set pts {}; set meta {}
+    set k 0
+    # --- output arcs on the 7x7 grid
+    foreach arc [OutArcs $f] {
         lassign $arc o rel type sense how extra
+        if {$only ne "" && ($o ne [dict get $only out] || $rel ne [dict get $only rel])} continue
         set g [::docap::kit::grid $kit $cell $o $rel]
         set slews [dict get $g slews]; set loads [dict get $g loads]
+        if {$only ne ""} { set slews [dict get $only slews]; set loads [dict get $only loads] }
         foreach oe {rise fall} {
             set q1 [expr {[OutLevel $f $o 1] == ($oe eq "rise") ? 1 : 0}]
             set q0 [expr {1 - $q1}]
@@ -357,6 +379,7 @@ proc ::docap::seq::char::Points {kit cell f} {
             }
         }
     }
+    if {$only ne ""} { return [list $pts $meta] }
     # --- constraints (3x3: related slew x constrained slew)
     variable cload_index
     set cload [lindex [dict get [::docap::kit::grid $kit $cell $o1 $clk] loads] $cload_index]

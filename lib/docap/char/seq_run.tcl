@@ -18,18 +18,26 @@ namespace eval ::docap::seq::char {}
 #
 #	Pin-capacitance points of a cell: each input toggled both ways with
 #	the outputs held.
+#
+# Arguments:
+#	kit, cell, f	kit dict, full cell name, function (Prepare)
+#	only	"" (every input at the middle slew of the cell's output
+#		grid) or a dict pin, slew: that pin alone at that slew
+#		(docap::pincap)
 
-proc ::docap::seq::char::Charges {kit cell f} {
+proc ::docap::seq::char::Charges {kit cell f {only ""}} {
     variable fast
     set fast [lindex [dict get $kit driver_waveform slews] 0]
     set clk [dict get $f clock]
     set o1 [lindex [dict get $f outputs] 0]
     set g [::docap::kit::grid $kit $cell $o1 $clk]
     set sl [lindex [dict get $g slews] $::docap::characterise::capslew_index]
+    if {$only ne ""} { set sl [dict get $only slew] }
     set dur [::docap::seq::deck::Dur $kit $sl]
     set pts {}; set meta {}
     set k 0
     foreach p [dict get $f inputs] {
+        if {$only ne "" && $p ne [dict get $only pin]} continue
         set s [Sc [dict get $f idle]]
         set q 0
         foreach x [dict get $f async] {
@@ -222,4 +230,126 @@ proc ::docap::seq::char::probe {kit data delta} {
         }
     }
     return $out
+}
+
+# docap::seq::char::capslew --
+#
+#	The input slew of a sequential cell's pin-capacitance runs: the
+#	middle slew of its first output's grid from the clock (Charges).
+
+proc ::docap::seq::char::capslew {kit cell f} {
+    set g [::docap::kit::grid $kit $cell [lindex [dict get $f outputs] 0] [dict get $f clock]]
+    return [lindex [dict get $g slews] $::docap::characterise::capslew_index]
+}
+
+# docap::seq::char::pincap --
+#
+#	The capacitance of a sequential cell's input pin as write_liberty
+#	measures it (Charges: the charge over the input ramp with the
+#	outputs held), at one slew; for docap::pincap.
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name (sequential)
+#	pin	an input pin
+#	slew	input slew (library time units), "" for Charges' own
+#
+# Results:
+#	dict rise|fall -> capacitance (library units), slew -> the slew; an
+#	error naming the cell's inputs when pin is none of them.
+
+proc ::docap::seq::char::pincap {kit cell pin slew} {
+    set f [Prepare $kit $cell]
+    if {$pin ni [dict get $f inputs]} {
+        return -code error "docap::pincap: \"$pin\" is not an input of $cell (inputs: [join [dict get $f inputs] {, }])"
+    }
+    if {$slew eq ""} { set slew [capslew $kit $cell $f] }
+    lassign [Charges $kit $cell $f [dict create pin $pin slew $slew]] pts meta
+    set short [regsub "^[dict get $kit lib]__" $cell ""]
+    set v [dict get [::docap::seq::deck::run $kit [dict create $cell $pts] "pin capacitance $short $pin"] $cell]
+    set res [dict create slew $slew]
+    foreach m $meta {
+        lassign $m id p dir
+        set q [lindex [dict get $v $id] 0]
+        dict set res $dir [expr {($dir eq "rise" ? -$q : $q) / [dict get $kit vdd] / [dict get $kit cap_scale]}]
+    }
+    return $res
+}
+
+# docap::seq::char::arcgrid --
+#
+#	The kit's grid of a sequential cell's output arc, or an error that
+#	names the arcs the cell has and, for a data pin, where its timing
+#	is (setup and hold constraints written by docap::write_liberty).
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name (sequential)
+#	from	related pin
+#	to	output pin
+#
+# Results:
+#	dict slews loads (docap::kit::grid).
+
+proc ::docap::seq::char::arcgrid {kit cell from to} {
+    set f [Prepare $kit $cell]
+    set have {}
+    foreach a [OutArcs $f] {
+        lassign $a o rel type
+        if {$o eq $to && $rel eq $from} { return [::docap::kit::grid $kit $cell $to $from] }
+        lappend have "$rel->$o ($type)"
+    }
+    set msg "docap::delay: no arc from \"$from\" to \"$to\" in $cell, a sequential cell: its arcs are [join $have {, }]"
+    if {$from in [dict get $f data]} {
+        append msg "; the setup and hold of $from to [dict get $f clock] are constraints, which docap::write_liberty writes"
+    }
+    return -code error $msg
+}
+
+# docap::seq::char::delay --
+#
+#	Delay and output transition of a sequential cell's output arc from
+#	one pin to another (clock to output, async pin to output, a
+#	latch's data to output), measured as write_liberty measures them
+#	(Points), on given axes; for docap::delay.
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name (sequential)
+#	from	related pin
+#	to	output pin
+#	slews	input slews (library time units)
+#	loads	output loads (library capacitance units)
+#
+# Results:
+#	dict "timing_type timing_sense" -> table name (cell_rise cell_fall
+#	rise_transition fall_transition) -> rows (one per slew).
+
+proc ::docap::seq::char::delay {kit cell from to slews loads} {
+    set f [Prepare $kit $cell]
+    lassign [Points $kit $cell $f [dict create out $to rel $from slews $slews loads $loads]] pts meta
+    if {![llength $pts]} {
+        return -code error "docap::delay: no arc from \"$from\" to \"$to\" in $cell"
+    }
+    set short [regsub "^[dict get $kit lib]__" $cell ""]
+    set v [dict get [::docap::seq::deck::run $kit [dict create $cell $pts] "delay $short $from->$to"] $cell]
+    set ts [dict get $kit time_scale]
+    set derate [dict get $kit slew_derate_from_library]
+    set tabs [dict create]
+    foreach m $meta {
+        lassign $m id where oe ri ci
+        lassign [dict get $v $id] dl tr
+        set key [join [lrange $where 3 4]]
+        set dn [expr {$oe eq "rise" ? "cell_rise" : "cell_fall"}]
+        set tn [expr {$oe eq "rise" ? "rise_transition" : "fall_transition"}]
+        dict set tabs $key $dn $ri $ci [expr {$dl / $ts}]
+        dict set tabs $key $tn $ri $ci [expr {$tr / $ts / $derate}]
+    }
+    set res [dict create]
+    dict for {key t} $tabs {
+        dict for {name rows} $t {
+            dict set res $key $name [lmap {ri row} $rows {dict values $row}]
+        }
+    }
+    return $res
 }

@@ -18,16 +18,17 @@
 
 namespace eval ::docap::zload {
     namespace export offsets offset
-    # {netlist opcond cell output} -> C_Z (library capacitance units)
+    # {kit memokey cell output} -> C_Z (library capacitance units)
     variable memo [dict create]
 }
 
 # docap::zload::Key --
 #
-#	The memo key of an output under a kit.
+#	The memo key of an output under a kit: its files, section, exact
+#	temperature and supply and Liberty (docap::kit::memokey).
 
 proc ::docap::zload::Key {kit cell o} {
-    list [dict get $kit netlist] [dict get $kit opcond] [dict get $kit corner] $cell $o
+    list {*}[::docap::kit::memokey $kit] $cell $o
 }
 
 # docap::zload::offsets --

@@ -66,7 +66,7 @@ proc ::docap::compare::run {refpath libpaths histdir args} {
         if {$c ni {cap delay slew}} {
             return -code error "docap::compare: unknown gate class \"$c\", must be cap, delay or slew"
         }
-        if {![string is double -strict $b] || $b < 0} {
+        if {![::docap::util::number $b] || $b < 0} {
             return -code error "docap::compare: bad gate bound \"$b\" for $c, must be a number >= 0 (a fraction: 0.25 is 25 %)"
         }
     }

@@ -63,7 +63,7 @@ proc ::docap::measure::runpoints {kit points label} {
                 incr j
             }
             lassign [Deck $kit $nl $local "$cell pin $pin"] text keys
-            lappend decks $text
+            lappend decks [Costed $text $dc]
             lappend keysets [list $keys $names]
             lappend costs $dc
         }
@@ -73,7 +73,9 @@ proc ::docap::measure::runpoints {kit points label} {
     set order [lsort -real -decreasing -index 1 [lmap c $costs {list [incr i] $c}]]
     set decks [lmap x $order {lindex $decks [lindex $x 0]}]
     set keysets [lmap x $order {lindex $keysets [lindex $x 0]}]
-    set res [::docap::ngspice::run $decks $label]
+    if {[catch {::docap::ngspice::run $decks $label} res]} {
+        return -code error [Failed $decks $keysets $points_by_id $res]
+    }
     set out [dict create]
     foreach r $res ks $keysets {
         lassign $ks keys names
@@ -91,12 +93,75 @@ proc ::docap::measure::runpoints {kit points label} {
             }
             foreach k $ids {
                 set v [dict get $vals $k]
-                Plausible [dict get $r deck] $k [dict get $points_by_id [dict get $names $k]] $v
+                if {[catch {Plausible [dict get $r deck] $k [dict get $points_by_id [dict get $names $k]] $v} err]} {
+                    # not physically possible: out of the cache too
+                    ::docap::ngspice::reject $r
+                    return -code error $err
+                }
                 dict set out [dict get $names $k] [lrange $v 0 end-1]
             }
         }
     }
     return $out
+}
+
+# docap::measure::Failed --
+#
+#	The pool's error for decks of points, each failed deck's line with
+#	the point it stopped in named: cell, pin, edge, slew and load (the
+#	first point its log does not echo).
+
+proc ::docap::measure::Failed {decks keysets points_by_id err} {
+    set bypath [dict create]
+    foreach text $decks ks $keysets {
+        dict set bypath [::docap::ngspice::deckpath $text] [list $text [lindex $ks 1]]
+    }
+    set out {}
+    foreach line [split $err \n] {
+        if {[regexp {^ngspice failed on (\S+): } $line -> path] && [dict exists $bypath $path]} {
+            lassign [dict get $bypath $path] text names
+            set log [::docap::ngspice::Read [file join [file dirname $path] ngspice.failed.log]]
+            set k [::docap::ngspice::failedat [::docap::ngspice::Marked $text] $log]
+            if {$k ne "" && [dict exists $names $k]} {
+                set line "[Where [dict get $points_by_id [dict get $names $k]]]: $line"
+            }
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# docap::measure::Where --
+#
+#	A point named for a reader: "cell pin edge, slew S, load L, output
+#	O edge".
+
+proc ::docap::measure::Where {pt} {
+    set w "[dict get $pt cell] [dict get $pt pin] [dict get $pt dir], slew [dict get $pt slew], load [dict get $pt load]"
+    if {[dict exists $pt out] && [dict get $pt out] ne ""} {
+        append w ", output [dict get $pt out] [dict get $pt oedge]"
+    }
+    return $w
+}
+
+# docap::measure::Costed --
+#
+#	A deck with its estimated CPU seconds stated after its title line
+#	("* docap cost: S s"), from which the pool sets the run's CPU-time
+#	limit (docap::ngspice::Budget).
+#
+# Arguments:
+#	text	the deck text
+#	cost	estimated CPU seconds (docap::measure::Cost summed)
+#
+# Results:
+#	The deck text.
+
+proc ::docap::measure::Costed {text cost} {
+    set i [string first \n $text]
+    set line "* docap cost: [format %.4g $cost] s (CPU estimated from its device-steps)"
+    if {$i < 0} { return "$text\n$line\n" }
+    return "[string range $text 0 $i]$line\n[string range $text [expr {$i + 1}] end]"
 }
 
 # docap::measure::Aborted --

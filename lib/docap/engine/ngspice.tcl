@@ -5,7 +5,7 @@
 #	deck that ran once is never run again: its log is read from the cache.
 
 namespace eval ::docap::ngspice {
-    namespace export run runone cachedir launches
+    namespace export run runone cachedir launches values reject disown deckpath failedat
     variable launches 0
     variable jobs 0
     variable running 0
@@ -31,6 +31,14 @@ namespace eval ::docap::ngspice {
     # a command called after each finished deck instead of the progress
     # line: {*}$onprogress label ndone total elapsed_s deck_text
     variable onprogress ""
+    # the CPU-time limit of a run (ulimit -t): cpumult times the deck's
+    # own estimate of its CPU seconds (a "* docap cost: S s" line, the
+    # device-steps of its transients, docap::measure::Cost), and never
+    # below cpufloor seconds (the floor is also the limit of a deck that
+    # states no estimate). A run that reaches it is stuck: an error
+    # naming the deck, not retried (Budget)
+    variable cpumult 50
+    variable cpufloor 600
 }
 
 # docap::ngspice::cachedir --
@@ -114,9 +122,15 @@ proc ::docap::ngspice::Reused {dir} {
 #
 # Results:
 #	A list, one per deck, of dicts: deck (path), log (path), text (the
-#	log's text), cached (0/1). A run whose ngspice fails (exit status,
-#	signal, fatal message, no end marker after one retry) raises an
-#	error naming the deck and the cause.
+#	log's text), cached (0/1), stored (0/1). A run whose ngspice fails
+#	(exit status, signal, fatal message, its CPU-time limit, no end
+#	marker after one retry) raises an error naming the deck and the
+#	cause, after the other runs of the call have ended. A run that
+#	finished but whose log lacks a value its deck echoes, or holds one
+#	that is not a measured number (docap::ngspice::Complete), is not
+#	stored: its result has stored 0, its log is ngspice.failed.log, and
+#	defect says what is wrong; docap::ngspice::values on it is the
+#	error that names the point.
 
 proc ::docap::ngspice::run {decks {label decks}} {
     variable queue
@@ -126,6 +140,7 @@ proc ::docap::ngspice::run {decks {label decks}} {
     variable logtext
     variable onprogress
     set logtext [dict create]
+    set incomplete [dict create]
     set root [cachedir]
     file mkdir $root
     array unset results
@@ -159,8 +174,14 @@ proc ::docap::ngspice::run {decks {label decks}} {
             while {[llength $queue] && $running < [maxjobs]} {
                 set job [lindex $queue 0]
                 set queue [lrange $queue 1 end]
-                Start $bin $job
+                # a run that cannot start (a full disk under the cache)
+                # fails alone; the pool goes on and ends
+                if {[catch {Start $bin $job} err]} {
+                    incr ndone
+                    lappend failed "docap: cannot start the run of [file join [lindex $job 1] deck.sp]: $err[Full [lindex $job 1]]"
+                }
             }
+            if {!$running} continue
             vwait ::docap::ngspice::running
             set donejobs {}
             foreach k [array names results] {
@@ -169,6 +190,7 @@ proc ::docap::ngspice::run {decks {label decks}} {
                 switch -- $status {
                     ok { incr ndone; lappend donejobs $job }
                     retry { lappend queue $job }
+                    incomplete { incr ndone; lappend donejobs $job; dict set incomplete [lindex $job 0] $msg }
                     default { incr ndone; lappend failed $msg }
                 }
             }
@@ -184,9 +206,20 @@ proc ::docap::ngspice::run {decks {label decks}} {
         }
     }
     set res {}
+    set i 0
     foreach o $out {
         lassign $o deck log cached
         set dir [file dirname $log]
+        if {[dict exists $incomplete $i]} {
+            # finished, but a value its deck echoes is missing or not
+            # measured: not stored; the caller's values names the point
+            set log [file join $dir ngspice.failed.log]
+            lappend res [dict create deck $deck log $log text [Read $log] cached 0 stored 0 \
+                defect [dict get $incomplete $i]]
+            incr i
+            continue
+        }
+        incr i
         if {[dict exists $logtext $dir]} {
             set t [dict get $logtext $dir]
             dict unset logtext $dir
@@ -196,7 +229,7 @@ proc ::docap::ngspice::run {decks {label decks}} {
         if {[string first $endmark $t] < 0} {
             return -code error "docap: the log of $deck lost its end marker after the run (was the cache changed by another process?)"
         }
-        lappend res [dict create deck $deck log $log text $t cached $cached]
+        lappend res [dict create deck $deck log $log text $t cached $cached stored 1]
     }
     return $res
 }
@@ -215,7 +248,7 @@ proc ::docap::ngspice::Start {bin job} {
     variable serial
     variable pids
     lassign $job i dir text tries
-    set scratch [file join $dir run.[pid].[incr serial]]
+    set scratch [file join $dir run.[Owner].[incr serial]]
     file mkdir $scratch
     ::docap::util::write_atomic [file join $scratch deck.sp] $text
     ::docap::util::write_atomic [file join $scratch .spiceinit] [::docap::deck::template spiceinit]
@@ -227,8 +260,10 @@ proc ::docap::ngspice::Start {bin job} {
     # the pool until that run ended.
     set guard [Guard]
     set timer [expr {[file executable /usr/bin/time] ? [list {*}$guard /usr/bin/time -f "%U %S %M" -o cputime] : {}}]
-    set script {cd "$1" || exit 1; shift; "$@" -b deck.sp >ngspice.log 2>&1; exit $?}
-    set cmd [list {*}$guard sh -c $script docap $scratch {*}$timer {*}$guard $bin]
+    # the CPU-time limit (ulimit -t) bounds a stuck run by what the deck
+    # is, not by the wall clock: ngspice gets SIGXCPU at the limit
+    set script {ulimit -c 0; ulimit -t "$1" || exit 1; shift; cd "$1" || exit 1; shift; "$@" -b deck.sp >ngspice.log 2>&1; exit $?}
+    set cmd [list {*}$guard sh -c $script docap [Budget $text] $scratch {*}$timer {*}$guard $bin]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
     dict set pids $chan [pid $chan]
@@ -268,144 +303,68 @@ proc ::docap::ngspice::Traps {} {
 
 proc ::docap::ngspice::Interrupted {sig} {
     variable pids
+    variable owner
+    # every process of each run's chain (shell, time, ngspice), the
+    # deepest first: not left to the parent-death guard's chain
     dict for {chan ps} $pids {
-        foreach p $ps { catch {kill KILL $p} }
+        foreach p $ps {
+            foreach q [lreverse [Tree $p]] { catch {kill KILL $q} }
+        }
     }
-    foreach s [glob -nocomplain -directory [cachedir] -type d */*/run.[pid].*] {
-        catch {file delete -force $s}
+    # then their folders; a folder a dying process still wrote into is
+    # removed on the next pass (at most three)
+    if {$owner ne ""} {
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set left [glob -nocomplain -directory [cachedir] -type d */*/run.$owner.*]
+            if {![llength $left]} break
+            foreach s $left { catch {file delete -force $s} }
+        }
     }
     ::docap::util::cleanup
     puts stderr "docap: $sig: ended [dict size $pids] ngspice run(s) and removed their files"
     exit [expr {$sig eq "SIGINT" ? 130 : 143}]
 }
 
+# docap::ngspice::Tree --
+#
+#	A process and its descendants (from /proc/PID/task/*/children),
+#	parents first.
+
+proc ::docap::ngspice::Tree {p} {
+    set out [list $p]
+    foreach f [glob -nocomplain /proc/$p/task/*/children] {
+        if {[catch {Read $f} t]} continue
+        foreach c [string trim $t] { lappend out {*}[Tree $c] }
+    }
+    return $out
+}
+
 # docap::ngspice::Done --
 #
 #	An ngspice process ended: check it, move its log into the cache and
-#	record the outcome (ok, retry once, or fail with the cause).
+#	record the outcome (ok, incomplete, retry once, or fail with the
+#	cause). Whatever goes wrong in here (a full disk while storing or
+#	keeping the failed log) is caught and fails the run, and the pool's
+#	count always goes down: a fileevent handler that raised would leave
+#	the pool waiting for ever.
 
 proc ::docap::ngspice::Done {chan job} {
     variable running
     variable results
-    variable usage
     variable pids
-    variable endmark
-    read $chan
-    if {![eof $chan]} return
+    if {[catch {read $chan}] == 0 && ![eof $chan]} return
     lassign $job i dir text tries scratch
-    fconfigure $chan -blocking 1
-    set rc [catch {close $chan} err opts]
-    dict unset pids $chan
     set deck [file join $dir deck.sp]
-    set log [file join $scratch ngspice.log]
-    set t [Read $log]
-    set cpu [file join $scratch cputime]
-    if {[file exists $cpu]} {
-        set line [lindex [split [string trim [Read $cpu]] \n] end]
-        if {[scan $line "%f %f %d" u sy rss] == 3} {
-            dict incr usage procs
-            dict set usage cpu [expr {[dict get $usage cpu] + $u + $sy}]
-            dict set usage maxrss [expr {max([dict get $usage maxrss], $rss)}]
-        }
+    try {
+        set res [Outcome $chan $job]
+    } on error {e} {
+        set res [list fail "docap: cannot store the run of $deck: $e[Full $dir]"]
+    } finally {
+        dict unset pids $chan
+        catch {file delete -force $scratch}
+        set results($i) $res
+        incr running -1
     }
-    set fatal [Fatal $t]
-    set cause ""
-    if {$fatal ne ""} {
-        set cause $fatal
-    } elseif {[string first $endmark $t] < 0} {
-        set cause [Cause $rc $opts $t $dir]
-    } elseif {[regexp {(?n)^Error: Can't evaluate "time\[dcp_n\]".*$} $t m]} {
-        # a transient that stopped at its first step leaves time a
-        # scalar, so the point's abort guard (measure::Aborted) cannot
-        # read its end and its integrals read 0: not a measurement. Seen
-        # once in about 20000 runs (o311ai_2 at ff_n40C_1v65, "pause
-        # requested" at t = 0; the same deck run again was whole)
-        set cause "a transient stopped at its first step (its abort guard failed: [string trim $m])"
-    } elseif {$rc} {
-        set cause "ngspice exited with an error: [string trim $err]"
-    }
-    set res [list ok "" [list $i $dir $text $tries]]
-    if {$cause eq ""} {
-        # into place by rename: a reader sees the whole log or none
-        if {[catch {
-            file rename -force $log [file join $dir ngspice.log]
-            if {[file exists $cpu]} { file rename -force $cpu [file join $dir cputime] }
-            file rename -force [file join $scratch deck.sp] $deck
-            ::docap::util::write_atomic [file join $dir done] ""
-        } e]} {
-            set res [list fail "docap: cannot store the run of $deck: $e"]
-        }
-    } elseif {$fatal eq "" && $tries == 0} {
-        # an unfinished run (crash, kill, disk full) is tried once more
-        ::docap::util::progress "ngspice run of $deck did not finish ($cause): running it again"
-        set res [list retry "" [list $i $dir $text 1]]
-    } else {
-        ::docap::util::write_atomic $deck $text
-        file rename -force $log [file join $dir ngspice.failed.log]
-        set res [list fail "ngspice failed on $deck: $cause (log: [file join $dir ngspice.failed.log])"]
-    }
-    file delete -force $scratch
-    set results($i) $res
-    incr running -1
-}
-
-# docap::ngspice::Cause --
-#
-#	Why a run ended without its end marker: the signal or exit status,
-#	an empty log, a full disk under the cache.
-
-proc ::docap::ngspice::Cause {rc opts text dir} {
-    set what {}
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDKILLED { lappend what "ngspice was killed by [lindex $code 2]" }
-            CHILDSTATUS {
-                set st [lindex $code 2]
-                lappend what [expr {$st > 128 ? "ngspice ended by signal [expr {$st - 128}] (exit status $st)" : "ngspice exited with status $st"}]
-            }
-            default { lappend what "ngspice failed: [dict get $opts -errorinfo]" }
-        }
-    }
-    if {[string trim $text] eq ""} {
-        lappend what "its log is empty"
-    } else {
-        lappend what "its log ends before the end marker: [string trim [join [lrange [split [string trim $text] \n] end-2 end] { / }]]"
-    }
-    if {![catch {exec df -Pk $dir} df] && [scan [lindex [split $df \n] end] "%s %d %d %d" - - - avail] == 4 && $avail < 10240} {
-        lappend what "the disk under the cache is full ($avail kB free)"
-    }
-    return [join $what "; "]
-}
-
-# docap::ngspice::Fatal --
-#
-#	ngspice's own message when a log shows a run that cannot be used
-#	(a netlist error, a failed analysis), else "".
-
-proc ::docap::ngspice::Fatal {text} {
-    # a deck that guards its transients (measure::Aborted) echoes
-    # DOCAP_ABORTED for each run ngspice cut short and runs that point
-    # again: when every abort was so caught, the abort is not fatal (a
-    # point that never ran through fails by its measures)
-    set aborts [regexp -all -line {simulation\(s\) aborted} $text]
-    set caught [regexp -all -line {^DOCAP_ABORTED } $text]
-    if {$aborts > 0 && $caught >= $aborts} {
-        set text [regsub -all -line {^.*(?:[Tt]imestep too small|doAnalyses: (?!pause requested)|simulation\(s\) aborted).*$} $text {}]
-    }
-    foreach re {
-        {(?n)^.*[Ee]rror on line.*$}
-        {(?n)^.*Could not find.*$}
-        {(?n)^.*unknown subckt.*$}
-        {(?n)^.*Unable to find definition of model.*$}
-        {(?n)^.*[Tt]imestep too small.*$}
-        {(?n)^.*doAnalyses: (?!pause requested).*$}
-        {(?n)^.*simulation\(s\) aborted.*$}
-        {(?n)^.*cannot open.*$}
-    } {
-        if {[regexp $re $text m]} { return [string trim $m] }
-    }
-    return ""
 }
 
 # docap::ngspice::Segment --
@@ -443,23 +402,17 @@ proc ::docap::ngspice::Segment {text key} {
 #	measure's own message from the log.
 
 proc ::docap::ngspice::values {r keys {count 0}} {
-    set d [dict create]
-    # ngspice's notes and warnings go to stderr, which shares the log and
-    # can land inside an echoed line ("DOCAP l26 Note: Starting dynamic
-    # gmin stepping", the values on a later line): take them out first
-    set text [regsub -all {(?:Note|Warning): [^\n]*\n} [dict get $r text] {}]
-    foreach {- k v} [regexp -all -inline -line {^DOCAP (\S+)(.*)$} $text] {
-        dict set d $k [string trim $v]
-    }
+    set d [Echoed [dict get $r text]]
     foreach k $keys {
         set v [expr {[dict exists $d $k] ? [dict get $d $k] : ""}]
         set bad [expr {$v eq "" || ($count > 0 && [llength $v] != $count)}]
         foreach x $v {
-            # a number ngspice measured: finite and not the -1e30
-            # sentinel a deck presets (a failed measure leaves it)
-            if {![string is double -strict $x] || $x != $x || abs($x) >= 1e29} { set bad 1 }
+            if {![Measured $x]} { set bad 1 }
         }
         if {$bad} {
+            # not a measurement: out of the cache (a stored log whose
+            # value is refused is run again next time)
+            reject $r
             # ngspice's own words for this point: the failure lines
             # between the previous echoed point and this one's
             set seg [Segment [dict get $r text] $k]
@@ -468,6 +421,9 @@ proc ::docap::ngspice::values {r keys {count 0}} {
             if {[regexp {meas\w*\s+\w+\s+(\S+)[^\n]*failed} $seg -> m]} { set name $m }
             set msg [string trim [join [lsort -unique [lmap m $msgs {string trim $m}]] "; "]]
             set why [expr {$v eq "" ? "no value echoed" : "value \"$v\" is not a measured number (the -1e30 placeholder of a failed measure, or not finite)"}]
+            if {$v ne "" && $count > 0 && [llength $v] != $count} {
+                set why "[llength $v] value(s) echoed, $count expected: \"$v\""
+            }
             if {$msg ne ""} { append why ": $msg" }
             return -code error "docap: measure $name of point $k failed in deck [dict get $r deck]: $why"
         }

@@ -6,7 +6,7 @@
 #	shipped tables are read for their grids only.
 
 namespace eval ::docap::kit {
-    namespace export open current cellnames fullname grid dense shipped nearest
+    namespace export open current cellnames fullname grid dense shipped nearest memokey
     variable current {}
     variable cellnames_cache [dict create]
 }
@@ -21,7 +21,9 @@ namespace eval ::docap::kit {
 # Results:
 #	The kit dict: pdk, lib, corner, netlist, pdk_root, model_lib,
 #	model_section, cell_spice, liberty, temp, vdd, units and thresholds,
-#	driver_waveform, mag_dir, magicrc.
+#	driver_waveform, mag_dir, magicrc, stamp (the content of its files,
+#	docap::kit::Track). Opening a kit of another root, pdk or library, or
+#	one whose files changed, drops the process memos (kit_state.tcl).
 
 proc ::docap::kit::open {opts} {
     variable current
@@ -56,15 +58,13 @@ proc ::docap::kit::open {opts} {
     set names [shipped $libdir $lib]
     set temp [dict get $opts temp]
     set vdd [dict get $opts vdd]
-    foreach {k v} [list temp $temp vdd $vdd] {
-        if {$v ne "" && ![string is double -strict $v]} {
-            return -code error "docap::kit: -$k must be a number, got \"$v\""
-        }
-    }
+    foreach {k v} [list temp $temp vdd $vdd] { CheckCondition docap::kit $k $v }
     set section ""
     set libname ""
     lassign [CornerConditions $corner] ct cv
     if {$ct ne ""} {
+        # the conditions a name carries take the options' range checks
+        CheckCorner docap::kit $corner
         # a full name: -temp/-vdd may only repeat what it says
         foreach {k v n} [list temp $temp $ct vdd $vdd $cv] {
             if {$v ne "" && abs($v - $n) > 1e-9} {
@@ -117,6 +117,10 @@ proc ::docap::kit::open {opts} {
         netlist_source [dict get $views netlist_source] \
         views [dict filter $views key found missing] \
         magicrc [file join $pdkdir libs.tech magic $pdk.magicrc]]
+    # the kit's files against the memos (before the header is read from
+    # the Liberty memo): their stamp is part of every memo key
+    # (docap::kit::memokey) and of the stored results (docap::ResultKey)
+    set stamp [Track $kit]
     set kit [dict merge $kit [ReadHeader $libpath]]
     if {$libname ne ""} {
         # a shipped corner: its name, its header's nominal conditions and
@@ -131,6 +135,7 @@ proc ::docap::kit::open {opts} {
     dict set kit temp [expr {double($temp)}]
     dict set kit vdd [expr {double($vdd)}]
     dict set kit opcond [OpcondName $section $temp $vdd]
+    dict set kit stamp $stamp
     set current $kit
     return $kit
 }

@@ -27,7 +27,9 @@ namespace eval ::docap::netlist {
 
 proc ::docap::netlist::get {kit cell} {
     variable cache
-    set key [list [dict get $kit netlist] [dict get $kit cell_spice] $cell]
+    # the kit's files and their content (docap::kit::memokey), not its
+    # conditions: a netlist is the same at every corner
+    set key [list {*}[::docap::kit::memokey $kit 0] $cell]
     if {[dict exists $cache $key]} { return [dict get $cache $key] }
     set plain [parse [dict get $kit cell_spice] $cell]
     if {[dict get $kit netlist] in {magic magic_rc}} {

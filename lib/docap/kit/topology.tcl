@@ -43,8 +43,7 @@ namespace eval ::docap::topology {
 proc ::docap::topology::check {kit cell} {
     variable cache
     set nl [::docap::netlist::get $kit $cell]
-    set key [list [dict get $kit netlist] [dict get $nl file] $cell \
-        [dict get $kit model_section] [dict get $kit temp] [dict get $kit vdd]]
+    set key [list {*}[::docap::kit::memokey $kit] [dict get $nl file] $cell]
     if {![dict exists $cache $key]} {
         dict set cache $key [Classify $kit $cell $nl]
     }

@@ -107,11 +107,12 @@ proc ::docap::bodybias::sweep {kit cell pin out args} {
         vpb {} slew "" load "" vector 0 outside 0} $args]
     foreach k {vnb vpb} {
         foreach v [dict get $o $k] {
-            if {![string is double -strict $v]} {
+            if {![::docap::util::number $v]} {
                 return -code error "docap::bodybias: -$k value \"$v\" is not a number"
             }
         }
     }
+    ::docap::util::checkbool docap::bodybias -outside [dict get $o outside]
     set arc ""
     foreach a [::docap::arcs::arcs $kit $cell] {
         if {[dict get $a related_pin] eq $pin && [dict get $a pin] eq $out} { set arc $a }
@@ -132,7 +133,7 @@ proc ::docap::bodybias::sweep {kit cell pin out args} {
     if {$slew eq ""} { set slew [lindex [dict get $g slews] 3] }
     if {$load eq ""} { set load [lindex [dict get $g loads] 3] }
     foreach {k v} [list slew $slew load $load] {
-        if {![string is double -strict $v] || $v <= 0} {
+        if {![::docap::util::number $v] || $v <= 0} {
             return -code error "docap::bodybias: -$k \"$v\" must be a positive number"
         }
     }

@@ -21,6 +21,21 @@ proc ::docap::liberty::libname {kit view} {
     return $n
 }
 
+# docap::liberty::FailedNote --
+#
+#	The header comment's list of cells not written because their
+#	characterisation failed, each with its cause ("" when none).
+
+proc ::docap::liberty::FailedNote {failed} {
+    if {![dict size $failed]} { return "" }
+    set t "\n   Not written, [dict size $failed] cell(s) whose characterisation failed:"
+    dict for {c why} $failed {
+        set why [string map {"*/" "* /" \n "; "} [regsub {^docap: } $why ""]]
+        append t "\n   - $c: $why"
+    }
+    return $t
+}
+
 # docap::liberty::write --
 #
 #	Write a Liberty library of characterised cells.
@@ -30,11 +45,13 @@ proc ::docap::liberty::libname {kit view} {
 #	view	the view's name
 #	data	dict cell -> characterisation (see docap::characterise::cells)
 #	path	the file to write (through a temporary file and a rename)
+#	failed	dict cell -> error: cells left out, listed in the header
+#		comment with their causes
 #
 # Results:
 #	The path.
 
-proc ::docap::liberty::write {kit view data path} {
+proc ::docap::liberty::write {kit view data path {failed {}}} {
     set F ::docap::util::fmt
     set name [libname $kit $view]
     # the power view is measured by ngspice: the closed-form views have none
@@ -53,7 +70,7 @@ proc ::docap::liberty::write {kit view data path} {
     lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
         "   netlist [dict get $kit netlist], models [dict get $kit model_lib] section [dict get $kit model_section]," \
         "   corner [dict get $kit opcond] ([dict get $kit temp] C, [dict get $kit vdd] V). [HeaderNote $kit][::docap::seq::liberty::headernote $data]" \
-        "   [expr {[Powered $data] ? [::docap::power::liberty::note $kit] : {No power view.}}] */" \
+        "   [expr {[Powered $data] ? [::docap::power::liberty::note $kit] : {No power view.}}][FailedNote $failed] */" \
         "library (\"$name\") \{"
     lappend L "    technology (\"cmos\");" "    delay_model : \"table_lookup\";" \
         "    time_unit : \"[dict get $kit time_unit]\";" \

@@ -122,24 +122,44 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   `num_threads=1` and `ngbehavior=hsa`. Every deck echoes `DOCAP_END` last:
   a log without it (a crash, a kill, a full disk, an empty or truncated
   log, garbage with exit status 0) is never cached; the run is tried once
-  more, then fails with an error naming the deck and the cause. A value is
-  accepted only when ngspice echoed a finite number that is not the
-  `-1e30` sentinel a failed `.measure` leaves, and only when it is
-  physically possible (a delay within the simulated window, a transition
-  above zero, a charge of the input edge's sign); otherwise the error names
-  the measure, the point (cell, pin, edge, slew, load) and the deck. A
-  transient ngspice aborts ("Timestep too small") is caught in the deck
-  (ended before `tstop`, stop condition unmet) and run again on a 10 %
-  smaller step. Cache: `out/cache/` (or `$DOCAP_CACHE`), keyed by the
-  sha256 of the deck text with each included file's path replaced by the
-  hash of its content and the cache's own path by a token, plus ngspice's
-  version: a moved or copied cache is reused whole. Each run works in a
-  scratch folder and moves its log into place by rename, so two docap
-  processes can share one cache. Every process of a run is started under
-  `setpriv --pdeathsig`, and SIGINT/SIGTERM end docap's ngspice by pid and
-  remove its temporary files; a later write removes temporary files of
-  processes that are gone (`tests/engine.test` plants each fault with a
-  wrapper ngspice). Models: the kit's `sky130.lib.spice` section for the
+  more, then fails with an error naming the deck and the cause. A log
+  with the marker is stored only when every value its deck echoes is in
+  it and is a finite number that is not the `-1e30` sentinel a failed
+  `.measure` leaves (`Complete`); a value a caller refuses later (not
+  physically possible: a delay beyond the simulated window, a transition
+  not above zero, a charge of the wrong sign) takes the run out of the
+  cache. Either way the error names the measure, the point (cell, pin,
+  edge, slew, load) and the deck, and a clean rerun simulates it again.
+  Each run has a CPU-time limit (`ulimit -t`): 50 times the deck's own
+  estimate of its CPU seconds (its transients' device-steps, a `* docap
+  cost:` line), at least 600 s; a stuck ngspice ends there and is an
+  error naming the deck. ngspice's own fatal errors (a `.subckt` without
+  `.ends`) are shown and not retried. A non-convergence message that
+  ngspice kept from an earlier point's gmin stepping and prints at a
+  later stop, where the run then ends as every pause does ("tran
+  simulation interrupted"), is read as the pause it is (o2111a_1 D1 on
+  the Magic netlist: the point's values equal the same point alone in a
+  deck, `tests/faults.test`); an analysis that really fails ends
+  "simulation(s) aborted" and stays an error. A transient ngspice aborts
+  ("Timestep too small") is caught in the deck (ended before `tstop`,
+  stop condition unmet) and run again on a 10 % smaller step. Cache:
+  `out/cache/` (or `$DOCAP_CACHE`), keyed by the sha256 of the deck text
+  with each included file's path replaced by the hash of its content and
+  the cache's own path by a token, plus the whole of `ngspice --version`
+  and the `.spiceinit` text: a moved or copied cache is reused whole. Each
+  run works in a scratch folder and moves its log into place by rename,
+  so two docap processes can share one cache; a scratch folder is swept
+  only when its owner's lock (`flock` on `owners/<token>` under the
+  cache, held for the owner's life) is free, so a live run of another PID
+  namespace keeps its folder. A full disk while storing or retrying is an
+  error naming the deck and the disk; the pool always ends. Every process
+  of a run is started under `setpriv --pdeathsig`, and SIGINT/SIGTERM end
+  each run's whole process tree and remove its scratch folder and
+  temporary files (`tests/engine.test` and `tests/faults.test` plant each
+  fault with a wrapper ngspice). One failing cell fails alone: the others
+  are written, the file's header lists the failed cell with its cause,
+  and the call ends in an error naming its pin, edge, slew and load.
+  Models: the kit's `sky130.lib.spice` section for the
   corner, its includes inlined and reduced to the subcircuits and models
   the netlist uses (all bins kept), written under the cache by its sha256
   (`deck::models`, found again through an index checked against every
