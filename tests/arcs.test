@@ -25,7 +25,7 @@ test arcs-3.1 {non-unate xnor2 input: one positive and one negative group} -body
 test arcs-4.0 {a broken pull-up: the output floats, a clear error naming the vector} -body {
     # tests/cases/broken_inv.spice: an inverter whose pfet drain is cut
     set nl [docap::netlist::parse [file join $::repo tests cases broken_inv.spice] docap_broken_inv]
-    dict set docap::netlist::cache [list spice [dict get $k cell_spice] docap_broken_inv] $nl
+    docap::netlist::put $k docap_broken_inv $nl
     docap::arcs::truth $k docap_broken_inv
 } -returnCodes error -match glob -result {*docap_broken_inv output Y floats at {A=0}*broken pull-up*}
 

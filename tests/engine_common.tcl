@@ -33,11 +33,15 @@ proc onepoint {} {
     return [dict get $r spice [lindex [dict keys [dict get $r spice]] 0]]
 }
 # processes of runs under a cache folder: the shells that name it and the
-# planted ngspice they run
+# planted ngspice they run (its working folder is the run's, under d;
+# another test's wrappers on the machine are not counted)
 proc running {d} {
     set n 0
-    foreach pat [list "$d/" "fault_ngspice.sh -b deck.sp"] {
-        if {![catch {exec pgrep -f -- $pat} ps]} { incr n [llength $ps] }
+    if {![catch {exec pgrep -f -- "$d/"} ps]} { incr n [llength $ps] }
+    if {![catch {exec pgrep -f -- "fault_ngspice.sh -b deck.sp"} ps]} {
+        foreach p $ps {
+            if {![catch {file readlink /proc/$p/cwd} cwd] && [string match "$d/*" $cwd]} { incr n }
+        }
     }
     return $n
 }

@@ -65,16 +65,21 @@ test faults-1.2 {the store-time check: a log missing one echoed key, one short o
         [docap::ngspice::Complete $deck "DOCAP p0 1 NaN\nDOCAP p1 3\n"]
 } -match glob -result {{} {point p1: no value echoed} {point p0: 1 value(s) echoed, the deck echoes 2} {point p0: value "NaN" is not a measured number*}}
 
-test faults-5.0 {a stuck ngspice (a wrapper that spins) ends at its CPU-time limit: an error naming the deck and the limit, not retried, nothing cached, nothing left running} -body {
+# the never-faulted point of onepoint, from a cache of its own
+fresh pointref
+set refpoint [onepoint]
+
+test faults-5.0 {a stuck ngspice (a wrapper that spins) ends at its CPU-time limit: an error naming the deck and the limit, not retried, nothing cached, nothing left running; a clean rerun gives the never-faulted value} -body {
     set d [fresh spin]
     set oldf $docap::ngspice::cpufloor; set oldm $docap::ngspice::cpumult
     # the limit of this one-point deck: 2 CPU seconds
     set docap::ngspice::cpufloor 2; set docap::ngspice::cpumult 1
     set n [launched {lassign [planted spin {onepoint}] rc msg}]
     set docap::ngspice::cpufloor $oldf; set docap::ngspice::cpumult $oldm
+    set left [list [stored $d] [running $d]]
     list $rc [regexp {ngspice failed on \S+/deck\.sp: its CPU time reached the limit of 2 s} $msg] \
-        [regexp {the deck of docap sky130_fd_sc_hd__inv_1 pin A} $msg] $n [stored $d] [running $d]
-} -result {1 1 1 1 0 0}
+        [regexp {the deck of docap sky130_fd_sc_hd__inv_1 pin A} $msg] $n {*}$left [expr {[onepoint] eq $::refpoint}]
+} -result {1 1 1 1 0 0 1}
 
 test faults-5.1 {the CPU-time limit of a deck: a large multiple of its own estimate, never below the floor; a deck that states none gets the floor} -body {
     set costed [docap::measure::Costed "* docap x\n.end\n" 30.0]
@@ -97,7 +102,7 @@ test faults-6.0 {the disk under the cache full during a retry: an error naming t
         set ::env(DOCAP_FAULT_FILL) ""
         set v [onepoint]
         list $rc [regexp {deck\.sp} $msg] [regexp {(?i)no space left on device|disk under \S+ is full} $msg] $idle [running $d] \
-            [expr {[dict get $v cell_fall] < 0}]
+            [expr {$v eq $::refpoint}]
     } finally {
         docap::ngspice::disown $d
         catch {exec umount $d}
@@ -111,6 +116,34 @@ test faults-10.0 {a netlist with a .subckt and no .ends: ngspice's own fatal mes
     list $rc $n [regexp {ngspice failed on \S+/deck\.sp: Error: Mismatch of \.subckt \.\.\. \.ends statements!} $msg] \
         [regexp {fatal error in ngspice} $msg]
 } -result {1 1 1 1}
+
+test faults-10.1 {a kit whose cell netlist has a .subckt with no .ends (inv_1's taken out): the write names the cell, ngspice's own message, one run, no retry} -body {
+    fresh brokenkit
+    set src [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set dir [file join [makeDirectory faults_kit] root]
+    file delete -force $dir
+    set ref [file join sky130A libs.ref]
+    set hd [file join $ref sky130_fd_sc_hd]
+    file mkdir [file join $dir $hd spice]
+    # every folder docap reads linked, the cell netlist copied and broken
+    file link -symbolic [file join $dir sky130A libs.tech] [file join $src sky130A libs.tech]
+    foreach d [glob -tails -directory [file join $src $ref] *] {
+        if {$d ne "sky130_fd_sc_hd"} { file link -symbolic [file join $dir $ref $d] [file join $src $ref $d] }
+    }
+    foreach d [glob -tails -directory [file join $src $hd] *] {
+        if {$d ne "spice"} { file link -symbolic [file join $dir $hd $d] [file join $src $hd $d] }
+    }
+    set t [readfile [file join $src $hd spice sky130_fd_sc_hd.spice]]
+    set i [string first ".subckt sky130_fd_sc_hd__inv_1 " $t]
+    set j [string first ".ends" $t $i]
+    set t [string replace $t $j [expr {$j + 4}] "* (its .ends taken out)"]
+    set f [open [file join $dir $hd spice sky130_fd_sc_hd.spice] w]; puts -nonewline $f $t; close $f
+    docap::kit -pdk_root $dir
+    set n [launched {set rc [catch {docap::cells inv_1; writelib brokenkit} msg]}]
+    kit_tt
+    docap::cells inv_1
+    list $rc $n [regexp {sky130_fd_sc_hd__inv_1: ngspice failed on \S+/deck\.sp: Error: Mismatch of \.subckt \.\.\. \.ends statements!.*Check line \.subckt sky130_fd_sc_hd__inv_1 } $msg]
+} -result {1 1 1}
 
 # a process that holds an owner's lock: a docap run of another PID
 # namespace, whose process id means nothing here
@@ -195,6 +228,9 @@ test faults-7.1 {a failed analysis is still fatal: a non-convergence with no sto
 } -result {{} {doAnalyses: Too many iterations without convergence} {doAnalyses: Too many iterations without convergence}}
 
 test faults-7.2 {one failing cell fails alone: the others are written, the call ends in an error naming the failed cell and where it failed (a measurement's pin, edge, slew and load; a truth table's deck) with the cause, and the file's header lists it} -body {
+    fresh bothref
+    set ::docap::results [dict create]
+    set both [readfile [docap::write_liberty -view spice -out [file join [makeDirectory faults_lib] bothref] -cells {inv_1 nand2_1}]]
     set res {}
     foreach {fault where re} {
         unreachable {nand2_1 pin B} {sky130_fd_sc_hd__nand2_1: measure \S+ of point \S+ failed in deck \S+: .*\[sky130_fd_sc_hd__nand2_1 B (rise|fall), slew [0-9.e-]+, load [0-9.e-]+}
@@ -215,8 +251,11 @@ test faults-7.2 {one failing cell fails alone: the others are written, the call 
             [expr {[string first sky130_fd_sc_hd__inv_1 $msg] < 0}] \
             [expr {$p ne "" && [docap::liberty::cellblock $p sky130_fd_sc_hd__inv_1] eq [docap::liberty::cellblock $::refpath sky130_fd_sc_hd__inv_1]}] \
             [regexp {cell \("?sky130_fd_sc_hd__nand2_1} $t] [regexp {Not written, 1 cell\(s\).*sky130_fd_sc_hd__nand2_1: } $head]
+        # a clean rerun on the same cache: the never-faulted file
+        set ::docap::results [dict create]
+        lappend res [expr {[readfile [docap::write_liberty -view spice -out $o -cells {inv_1 nand2_1}]] eq $both}]
     }
     set res
-} -result {unreachable 1 1 1 1 0 1 crash 1 1 1 1 0 1 crash 1 1 1 1 0 1}
+} -result {unreachable 1 1 1 1 0 1 1 crash 1 1 1 1 0 1 1 crash 1 1 1 1 0 1 1}
 
 cleanupTests

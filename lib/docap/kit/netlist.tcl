@@ -9,9 +9,25 @@
 #	square metres), caps (list of {name n1 n2 value}), text (the subckt).
 
 namespace eval ::docap::netlist {
-    namespace export get parse
+    namespace export get put parse
     variable cache [dict create]
     variable pgpins {VPWR VGND VPB VNB KAPWR VPWRIN LOWLVPWR VSS}
+}
+
+# docap::netlist::put --
+#
+#	Give a cell's netlist dict for a kit, where get finds it (a netlist
+#	that is not the kit's: a planted fault in a test).
+#
+# Arguments:
+#	kit	kit dict
+#	cell	the cell's name
+#	nl	its netlist dict (docap::netlist::parse)
+
+proc ::docap::netlist::put {kit cell nl} {
+    variable cache
+    dict set cache [list {*}[::docap::kit::memokey $kit 0] $cell] $nl
+    return $nl
 }
 
 # docap::netlist::get --

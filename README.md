@@ -45,6 +45,7 @@ docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice   ;# or -
 docap::cells {fa_1 mux2i_1 ebufn_2}
 docap::pincap mux2i_1 S -edge rise -method {spice overlap junction}
 docap::delay fa_1 CIN COUT -method {spice sqlaw idsat}      ;# -slew -load, or -table 1
+docap::delay dfxtp_1 CLK Q                                  ;# a flip-flop's clock-to-Q, docap::seq's runs
 docap::arcs ebufn_2 ; docap::function ebufn_2 Z
 docap::write_liberty -view spice -out out/lib               ;# also overlap junction sqlaw idsat
 docap::write_liberty -view spice -grid dense -out out/dense ;# the kit's grid plus every interval's midpoint
@@ -61,8 +62,17 @@ Options of `docap::kit`: `-pdk -lib -corner` (tt, or a full corner such as
 `ss_n40C_1v60`; a process corner without a shipped Liberty needs `-temp` and
 `-vdd`), `-netlist spice|magic|magic_rc`, `-temp -vdd -pdk_root -jobs` (pool size,
 default `nproc`). Bad input (unknown pdk, lib, corner, cell, pin, method,
-netlist; a missing kit file; ngspice absent) is an error that names what was
-looked for; unknown cells list near names.
+netlist; a missing kit file; ngspice absent; a temperature or supply out of
+range, NaN or Inf, given as an option or carried by a corner name such as
+`tt_025C_7v00`; a bad `-slew`, `-load`, `-window`, `-print`, `-table`; an
+`-out` whose Liberty name is a folder) is an error that names the option
+or what was looked for, before any run; unknown cells list near names, and
+a cell named twice is selected once. Opening another kit (another root,
+library, temperature or supply, or a kit file changed) drops what the
+process kept of the previous one: a reopened kit writes what a fresh
+process writes. `docap::delay` and `docap::pincap` on a flip-flop or latch
+measure through docap::seq (clock to output, async pins, a latch's D to
+Q); setup and hold are constraints, written by `write_liberty`.
 
 **Corners** (`corners.tcl`). A full corner name, shipped or not, gives the
 model library's section (`tt`, `ss`, `ff`, ...) and the temperature and
@@ -210,12 +220,14 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   stopped early). Progress: one updating line on a terminal (cells done,
   ngspice runs, transients, elapsed, remaining), a line per cell otherwise.
   `reports/library.md` / `.csv`: per family and per cell against the kit;
-  costs in `reports/bench.md`. Two runs made them: the whole-library run
-  (175 cells characterised before it stopped) and a run this session of
-  the 171 combinational cells it had not reached (`reports/library_rest.md`:
-  166 characterised; 5 o2111 cells failed on a non-convergence that
-  ngspice printed at a point's stop, listed). Together 341 of 437 cells
-  are characterised. The 69 sequential cells are not reached.
+  costs in `reports/bench.md`. Three runs made them: the whole-library run
+  (175 cells characterised before it stopped), a run of the 171
+  combinational cells it had not reached (`reports/library_rest.md`: 166
+  characterised, the five o2111 cells failed on a stale non-convergence
+  message), and those five again once the engine read that message as the
+  pause it is (`reports/library_o2111.md`: all five characterised, cap
+  3.3 %, delay 6.6 %, slew 8.4 % median). Together 346 of 437 cells are
+  characterised. The 69 sequential cells are not reached.
 - **Sequential cells** (`seq*.tcl`, `reports/sequential.md`): the function
   from a transient walk (one pin toggled per step, outputs sampled): the
   clock and its edge, latch enable, async clear/preset and what both do,
