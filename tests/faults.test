@@ -180,6 +180,19 @@ test faults-12.0 {the scratch sweep keeps a live run of another PID namespace (i
     list $kept [file isdirectory $run] [file isdirectory $old] [file exists [file join $d owners $tok]]
 } -result {1 0 0 0}
 
+test faults-12.1 {a temporary Liberty being written by a live process of another PID namespace (its lock held) is kept by another write of the same file; once its lock is gone it is removed} -body {
+    set dir [makeDirectory faults_tmp]
+    set path [file join $dir lib.lib]
+    set other $path.tmp4194303
+    set c [holder $other]
+    docap::util::write_atomic $path "one\n"
+    set kept [file exists $other]
+    puts $c bye; flush $c; close $c
+    docap::util::write_atomic $path "two\n"
+    list $kept [file exists $other] [readfile $path]
+} -result {1 0 {two
+}}
+
 test faults-13.0 {the cache key holds the simulator's whole version text and the .spiceinit: either changed, the key changes} -body {
     fresh keys
     set deck "* docap key\n.end\n"

@@ -68,25 +68,49 @@ proc ::docap::util::write_atomic {path text} {
     # temporary files of this name left by a process that is gone (killed
     # while writing) are removed
     foreach old [glob -nocomplain -- [string map {* \\* ? \\? [ \\[ \\ \\\\} $path].tmp*] {
-        if {[regexp {\.tmp(\d+)$} $old -> p] && $p != [pid] && ![file exists /proc/$p]} {
+        if {[regexp {\.tmp(\d+)$} $old -> p] && $p != [pid] && [Stale $old $p]} {
             catch {file delete -force $old}
         }
     }
     set tmp $path.tmp[pid]
     dict set temps $tmp 1
-    if {[catch {
-        set f [open $tmp w]
-        puts -nonewline $f $text
-        close $f
-    } err]} {
-        catch {close $f}
-        file delete -force $tmp
-        dict unset temps $tmp
-        return -code error "cannot write $path: $err"
+    # the writer holds a lock on its temporary file until it is renamed
+    # into place (Stale: another process, of any PID namespace, sees it
+    # held); a sweep that took it in the instant before the lock leaves
+    # the rename nothing to move: written again, once
+    for {set try 0} {$try < 2} {incr try} {
+        if {[catch {
+            set f [open $tmp w]
+            if {![catch {package require Tclx}]} { flock -write $f }
+            puts -nonewline $f $text
+            flush $f
+            file rename -force $tmp $path
+            close $f
+        } err]} {
+            catch {close $f}
+            if {$try == 0 && ![file exists $tmp] && [string match "*no such file*" [string tolower $err]]} continue
+            file delete -force $tmp
+            dict unset temps $tmp
+            return -code error "cannot write $path: $err"
+        }
+        break
     }
-    file rename -force $tmp $path
     dict unset temps $tmp
     return $path
+}
+
+# docap::util::Stale --
+#
+#	Whether a temporary file of another process is left over: its lock
+#	(held by a live writer until its rename) can be taken. Without TclX,
+#	its process id is not in /proc (this PID namespace only).
+
+proc ::docap::util::Stale {path p} {
+    if {[catch {package require Tclx}]} { return [expr {![file exists /proc/$p]}] }
+    if {[catch {open $path WRONLY} ch]} { return 0 }
+    set free [flock -write -nowait $ch]
+    close $ch
+    return $free
 }
 
 # docap::util::cleanup --

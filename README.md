@@ -161,7 +161,8 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   so two docap processes can share one cache; a scratch folder is swept
   only when its owner's lock (`flock` on `owners/<token>` under the
   cache, held for the owner's life) is free, so a live run of another PID
-  namespace keeps its folder. A full disk while storing or retrying is an
+  namespace keeps its folder (and likewise a temporary Liberty: a later
+  write removes one only when its writer's lock is free). A full disk while storing or retrying is an
   error naming the deck and the disk; the pool always ends. Every process
   of a run is started under `setpriv --pdeathsig`, and SIGINT/SIGTERM end
   each run's whole process tree and remove its scratch folder and
