@@ -501,8 +501,11 @@ interpreter, a closing line `N passed, N failed`, non-zero exit on any
 failure. `.ci/run` runs it with an empty cache, so every ngspice run is fresh
 (a fixed sample: clkinv_8, nand2_1, xnor2_1, ebufn_2, buf_1 on both netlists,
 covering negative, positive, non-unate and three-state arcs, plus the path's
-five cells). Measured from a fresh clone on this machine restricted to 2
-cores (`taskset -c 0,1 bash .ci/run`): 4 min 59 s to 5 min 47 s in three runs, 155 passed, 0 failed each.
+five cells; the planted engine faults of `tests/engine.test` and
+`tests/faults.test`; the input checks of `tests/inputs.test`). Measured
+from a fresh clone at commit d71cc7a, restricted to 2 cores (`taskset -c 0,1
+bash .ci/run`, an empty `HOME`), while `./run main` ran on the other six:
+1281 s, 380 passed, 0 failed.
 What each check covers: `reports/validation.md`. `tests/power.test` checks
 the power view and the limits on the sample of `liberty.test` (shared decks):
 120 s with an empty cache after `liberty.test` (DOCAP_JOBS=2, on a loaded
