@@ -14,7 +14,7 @@
 #	(docap::power::leakage::outcap), so that our tables and our pin
 #	capacitance agree the way the kit's do. Simulated with L outside,
 #	the einv and ebufn cells' delay and transition came out 15-40 %
-#	high on the Magic netlists (reports/library.md, session 3).
+#	high on the Magic netlists (reports/library.md, before this fix).
 
 namespace eval ::docap::zload {
     namespace export offsets offset

@@ -363,7 +363,7 @@ proc ::docap::library::bench {kit saved cells path {skip {}}} {
     set load1 [lindex [exec cat /proc/loadavg] 0]
     set L {}
     lappend L "## The whole library ([dict get $kit netlist] netlist, [dict get $kit opcond])" ""
-    lappend L "Measured with `DOCAP_JOBS=$jobs nice -n 10 ./run library -netlist [dict get $kit netlist]` (scripts/library.tcl; costs by `-steps bench`) on this machine shared with other sessions (load average [format %.1f $load1] of $cores cores when the section was written). Costs are read from the cache: each run whose deck names a cell counts for that cell, so a run stopped and restarted counts each deck once." ""
+    lappend L "Measured with `DOCAP_JOBS=$jobs nice -n 10 ./run library -netlist [dict get $kit netlist]` (scripts/library.tcl; costs by `-steps bench`) on this machine shared with other runs (load average [format %.1f $load1] of $cores cores when the section was written). Costs are read from the cache: each run whose deck names a cell counts for that cell, so a run stopped and restarted counts each deck once." ""
     lappend L "| figure | value |" "|---|---:|"
     lappend L "| cells characterised (of [llength $cells]; needing transients: $ncomb) | [llength $done] |" \
         "| wall time of the run (pool of $jobs) | [format %.0f $wall] s |" \

@@ -53,7 +53,7 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 24.5 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
 | library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: probec_p_8 (Magic netlist). The five o2111 cells (o2111a_1, o2111a_2, o2111ai_1, o2111ai_2, o2111ai_4) are characterised (cap 3.3 %, delay 6.6 %, slew 8.4 % median, reports/library_o2111.md) | `tclsh scripts/library.tcl -netlist magic -cells "probe_p_8 probec_p_8"`; the o2111 cells: reports/library_o2111.md; the whole library: `./run library -netlist magic` | probec_p_8's metal-5 shield (m5_212_112#) is a node that only capacitors touch, non-zero ones (0.0012-0.0074 fF): it has no DC path, so its leakage operating point is singular; a DC path for it (a resistor to ground of a stated value) would change the measurement, and was not added. The o2111 cells had failed on a stale message: ngspice kept a non-convergence from an earlier point's gmin stepping and printed it at a later stop, which then ended as every pause does; the engine reads it as a pause (the point's values equal the same point alone, tests/faults.test) |
-| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 69 of 437 cells not reached: all 69 sequential. The 171 combinational cells the whole-library run had not reached were run apart this session (reports/library_rest.md): 166 characterised, 5 failed (library/refused/failed) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md); `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more` (reports/library_rest.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped at the session's end: this session gave it 4600 s with a pool of 4 beside the corner runs and CI; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
+| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 69 of 437 cells not reached: all 69 sequential. The 171 combinational cells the whole-library run had not reached were run apart (reports/library_rest.md): 166 characterised, 5 failed (library/refused/failed) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md); `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more` (reports/library_rest.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped after 4600 s with a pool of 4, beside corner runs and a CI run; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
 | median/corner/ff_100C_1v65/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 22.8 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.968 (plain) against the kit's 0.795 at ff_100C_1v65; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
 | median/corner/ff_100C_1v65/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 17.2 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.968 (plain) against the kit's 0.795 at ff_100C_1v65; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
 | median/corner/ff_100C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells | 21.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.746 (plain) 0.728 (Magic) against the kit's 0.613 at ff_100C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
@@ -120,5 +120,5 @@ figure is now met fails. No release is cut while the list holds a row
 | median/corner/ss_n40C_1v40/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v40 tables, Magic netlists, mission cells | 14.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
 | power/internal/magic_rc/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 30.98 % | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/output (30.4 % C-only, the same capacitors): the kit moves an input's own energy out of its output tables, ours keep the whole event's supply energy there |
 | power/internal/magic_rc/input | median abs error of input-pin internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 10.09 % | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/input (10.03 % C-only): our groups are per held vector under `when`, compared with the kit's one unconditional group where it has no matching condition; values of a few fJ |
-| library/magic/cell/probe_p_8 | probe_p_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.757 % (cap 1.005 %, delay 6.466 %) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | a drive of 8 measured for the first time this session (it was refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
+| library/magic/cell/probe_p_8 | probe_p_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.757 % (cap 1.005 %, delay 6.466 %) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | a drive of 8, measured since Magic netlists drop a node only zero-valued capacitors touch (refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
 | library/magic/cell/nor2_8 | nor2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.043 %, slew 16.824 % | `tclsh scripts/library.tcl -netlist magic -cells {the 171 of reports/library_rest.md} -steps {run write report gate}` | a drive of 8: the C-only extraction leaves out wiring resistance, as for the other large drives (nand2_8 goes from 12.6/15.0 % to 5.9/3.2 % on -netlist magic_rc, reports/magic_rc.md). nor2_8 was not run on magic_rc |

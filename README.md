@@ -98,7 +98,7 @@ at every corner in one OpenSTA run (`define_corners`,
 simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
 (`reports/corners.md`). **All eighteen corners are written on both
 netlists, 36 libraries**, each read by OpenSTA with no warning and mapped
-by Yosys. This took three runs this session: the first wrote 15 plain and
+by Yosys. This took three runs: the first wrote 15 plain and
 13 Magic corners (5641 and 7541 ngspice runs, 23083 s and 27762 s of CPU,
 pool 8 on a shared machine), and two runs after the first-step guard
 wrote the other eight pairs. Three fixes made this possible: leakage read
@@ -376,7 +376,7 @@ on this machine while six other characterisations shared its 8 cores (4 min
 12 s on 6 quiet cores before the power view was added; every view written,
 read by OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
 
-This session's run: `./run main -netlists {spice magic magic_rc}`, 1604 s
+Run: `./run main -netlists {spice magic magic_rc}` at commit 7225cf4, 1604 s
 on a pool of 3 beside two corner runs. The table below is that run.
 With wiring resistance the mission cells come out slower than the kit
 (delay mean signed +12 %, transition +13 %; C-only +4 %, +3 %), while the

@@ -26,7 +26,7 @@ Model load is paid once per deck, never once per point: a pin's points (pin-capa
 
 Reproduce: `tclsh bench/bench.tcl` (empty cache under out/bench).
 
-Measured with `tclsh bench/bench.tcl` (all 8 cores, pool of 8) on this machine with no other session running; a 13 s test run (27 s CPU) overlapped its first minute. wall / limit 1.14, against 1.08 in the `-jobs 6` run below, which shared the machine with other work; both meet the 1.3 target (the difference between the two was not investigated).
+Measured with `tclsh bench/bench.tcl` (all 8 cores, pool of 8) on this machine with no other run on it; a 13 s test run (27 s CPU) overlapped its first minute. wall / limit 1.14, against 1.08 in the `-jobs 6` run below, which shared the machine with other work; both meet the 1.3 target (the difference between the two was not investigated).
 
 ## Before and after (issue 8), an earlier run under load
 
@@ -51,7 +51,7 @@ The one-process-per-point baseline loads the kit's library as peers do; with the
 
 ## The whole library (magic netlist, tt_025C_1v80)
 
-Measured with `DOCAP_JOBS=4 nice -n 10 ./run library -netlist magic` (scripts/library.tcl; costs by `-steps bench`) on this machine shared with other sessions (load average 11.1 of 8 cores when the section was written). Costs are read from the cache: each run whose deck names a cell counts for that cell, so a run stopped and restarted counts each deck once.
+Measured with `DOCAP_JOBS=4 nice -n 10 ./run library -netlist magic` (scripts/library.tcl; costs by `-steps bench`) on this machine shared with other runs (load average 11.1 of 8 cores when the section was written). Costs are read from the cache: each run whose deck names a cell counts for that cell, so a run stopped and restarted counts each deck once.
 
 | figure | value |
 |---|---:|
@@ -71,15 +71,15 @@ Measured with `DOCAP_JOBS=4 nice -n 10 ./run library -netlist magic` (scripts/li
 
 Projection (CPU per characterised cell x the 396 cells that need transients, the cells not yet run taken at the mean of those that were): one corner 22.3 CPU-hours; 16 corners x 2 netlists 713 CPU-hours, 89.2 hours on this machine's 8 cores alone at a ratio of 1 (the plain netlist has no parasitic capacitors and costs less per point; taken equal here).
 
-Reading these figures: the run was shared with five other sessions (load average 14-18 on 8 cores for most of it, the run at nice 10): its pool of 4 got about 1.5 cores on average (11955 s of ngspice CPU in 7588 s), hence the ratio 2.62, which measures the machine's load rather than the scheduler (the same pool scheduling gave 1.14 alone on the machine, above). The wall time adds four runs of one command (the first stopped to change the run order, the second to save refusals, the third stopped by a name clash after 40 s, the fourth stopped at the deadline); the cache made every restart resume where the last one stopped. The warm rerun used the code the run was made with (commit c7615ca; einvn_0, characterised after the disable fix 02f8dc3, left out); it started no ngspice. The mean CPU per cell is pulled up by the cells the run took first (mux4_1 alone 3510 s of the 11955 s: 8 arcs of 8 sensitising vectors each, 10564 points; inv_1 5 s), and sequential cells cost more (700-1500 s each for dfxtp_1, dlxtp_1, dfrtp_1 in /tmp/cache-seq, Magic), so the projection is an order of magnitude, not a plan: on this machine, alone, one corner of the whole library is about 3 hours of wall time at the measured CPU, and 16 corners x 2 netlists about 90 hours (4 days); the plain netlist and the fast corners cost less per point. The library was not run on 2 cores, nor against one process per point (bench/bench.tcl's figures above stand for the latter).
+Reading these figures: the run was shared with five other processes of its size (load average 14-18 on 8 cores for most of it, the run at nice 10): its pool of 4 got about 1.5 cores on average (11955 s of ngspice CPU in 7588 s), hence the ratio 2.62, which measures the machine's load rather than the scheduler (the same pool scheduling gave 1.14 alone on the machine, above). The wall time adds four runs of one command (the first stopped to change the run order, the second to save refusals, the third stopped by a name clash after 40 s, the fourth stopped at the deadline); the cache made every restart resume where the last one stopped. The warm rerun used the code the run was made with (commit c7615ca; einvn_0, characterised after the disable fix 02f8dc3, left out); it started no ngspice. The mean CPU per cell is pulled up by the cells the run took first (mux4_1 alone 3510 s of the 11955 s: 8 arcs of 8 sensitising vectors each, 10564 points; inv_1 5 s), and sequential cells cost more (700-1500 s each for dfxtp_1, dlxtp_1, dfrtp_1 in /tmp/cache-seq, Magic), so the projection is an order of magnitude, not a plan: on this machine, alone, one corner of the whole library is about 3 hours of wall time at the measured CPU, and 16 corners x 2 netlists about 90 hours (4 days); the plain netlist and the fast corners cost less per point. The library was not run on 2 cores, nor against one process per point (bench/bench.tcl's figures above stand for the latter).
 
-## Warm rerun of the mission session (issue 12)
+## Warm rerun of the mission cells (issue 12)
 
 The ten mission cells characterised and written (`docap::write_liberty
 -view spice`, power view included) on both netlists from a warm cache:
 4.26 s in Tcl, 4.37 s wall for the process, 0 ngspice starts, on this
-8-core machine while the test suite ran beside it (load 9.5). Before this
-session's changes the same rerun took 15.5 s (model files flattened and
+8-core machine while the test suite ran beside it (load 9.5). Before the
+changes of issue 12 the same rerun took 15.5 s (model files flattened and
 reduced again in every process, the kit's netlist scanned line by line per
 cell, the shipped Liberty's cell groups parsed per grid lookup); now the
 generated model files are found through an index under the cache, and
@@ -91,7 +91,7 @@ Reproduce: characterise once with `DOCAP_CACHE=/tmp/c`, then time
 o311ai_2 nand2_1 buf_1}`, `docap::write_liberty -view spice -out DIR`, and
 prints `docap::ngspice::launches`.
 
-## The 171 combinational cells not reached before (session 5)
+## The 171 combinational cells not reached before
 
 `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more`
 (reports/library_rest.md), pool of 8, on this 8-core machine with nothing
@@ -100,7 +100,7 @@ else running after its first minutes. 171 cells (166 characterised) took
 wall / (CPU / 8) = 1.08, which meets the issue's 1.2. The CPU includes
 the model loads (0.17 s a run, about 6 % here).
 
-## Every corner, session 5 (cold, one machine shared by several runs)
+## Every corner (cold, one machine shared by several runs)
 
 `./run main -corners all` from an empty cache, pool of 8, on this 8-core
 machine. It shared the machine with a three-state library run (pool 3),

@@ -1,6 +1,6 @@
 # Every corner: sky130_fd_sc_hd at its shipped PVT corners and beyond
 
-> **Three runs (session 5).** The first, `./run main -corners all` at commit 7bd0f40 (pool 8, 130 min on a machine shared with other docap runs), wrote 15 plain and 13 Magic corners. The eight corner/netlist pairs it could not write failed on one cause: a transient that paused at its first step (listed below). The abort guard now catches that (commit 67c4f1b, `docap::measure::Aborted`, tests/engine.test engine-2.4c), and those eight pairs were then characterised by `tclsh scripts/corners.tcl -corners {...} -netlists spice|magic` at HEAD (sections at the end). **All 16 + 2 corners are written on both netlists, 36 libraries, each read by OpenSTA with no warning and mapped by Yosys.** A single `./run main -corners all` at HEAD makes all 36 in one run, but that one run was not made here. The guard changes no value of a point that did not abort, so the first run's figures stand. GAPS.md rows `median/corner/...` follow all three runs.
+> **Three runs.** The first, `./run main -corners all` at commit 7bd0f40 (pool 8, 130 min on a machine shared with other docap runs), wrote 15 plain and 13 Magic corners. The eight corner/netlist pairs it could not write failed on one cause: a transient that paused at its first step (listed below). The abort guard now catches that (commit 67c4f1b, `docap::measure::Aborted`, tests/engine.test engine-2.4c), and those eight pairs were then characterised by `tclsh scripts/corners.tcl -corners {...} -netlists spice|magic` at HEAD (sections at the end). **All 16 + 2 corners are written on both netlists, 36 libraries, each read by OpenSTA with no warning and mapped by Yosys.** A single `./run main -corners all` at HEAD makes all 36 in one run, but that one run was not made here. The guard changes no value of a point that did not abort, so the first run's figures stand. GAPS.md rows `median/corner/...` follow all three runs.
 
 
 Cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2, nand2_1, buf_1. Each corner characterised from the model library's own
@@ -315,7 +315,7 @@ Worst |error| of OpenSTA under our corner library against the chain, over the fo
 | ss_n40C_1v60 | 4.1 % | 4.5 % | yes | 0.9961 | - |
 
 
-The ratio ss/tt of the path under our plain libraries is 0.9982 / 0.5341 = 1.87. The kit's is 1.6034 / 0.6967 = 2.30, the same figures as the previous session.
+The ratio ss/tt of the path under our plain libraries is 0.9982 / 0.5341 = 1.87. The kit's is 1.6034 / 0.6967 = 2.30, the same figures as the previous run of this report.
 
 ### Gated figures of these runs
 

@@ -1,7 +1,7 @@
 # The whole sky130_fd_sc_hd library at tt_025C_1v80, magic netlist
 
 
-> **Since this run (session 5).** The three-state family was run again after `three_state_enable` released its pull at the enabling edge. ebufn_1, einvn_1 and einvp_1 now meet 10 %, and the family's slew median is 8.3 % (`reports/three_state.md`). The large drives were run on `-netlist magic_rc` (wiring resistance): `reports/magic_rc.md`. The 171 combinational cells this run had not reached (NAND/NOR/AND/OR and AOI/OAI) were run apart: 166 characterised, 5 failed (`reports/library_rest.md`; by family, NAND/NOR/AND/OR cap 3.2 %, delay 5.7 %, slew 6.1 %; AOI/OAI 3.6, 4.9 and 6.2 %). With this run's 175, 341 of the 437 cells are characterised. Only the 69 sequential cells are not reached. The rows below are this run's: the whole library was not run again.
+> **Since this run.** The three-state family was run again after `three_state_enable` released its pull at the enabling edge. ebufn_1, einvn_1 and einvp_1 now meet 10 %, and the family's slew median is 8.3 % (`reports/three_state.md`). The large drives were run on `-netlist magic_rc` (wiring resistance): `reports/magic_rc.md`. The 171 combinational cells this run had not reached (NAND/NOR/AND/OR and AOI/OAI) were run apart: 166 characterised, 5 failed (`reports/library_rest.md`; by family, NAND/NOR/AND/OR cap 3.2 %, delay 5.7 %, slew 6.1 %; AOI/OAI 3.6, 4.9 and 6.2 %). With this run's 175, 341 of the 437 cells are characterised. Only the 69 sequential cells are not reached. The rows below are this run's: the whole library was not run again.
 
 Every cell of the kit's netlist (437) in exactly one class (lib/docap/char/library.tcl): characterised (combinational or sequential), physical-only (written with area and pins, no timing), constant (function from a DC run) or refused with the capability that is missing; a cell whose characterisation failed is refused with its measured error and nothing of it is written. Errors are |ours - kit| / kit over every table entry of the cell (and every pin capacitance), `when` groups included; median and p90 pooled over the family's entries.
 
@@ -222,8 +222,8 @@ disable 2 = one per edge), so the worst-of-vectors rule adds nothing.
   ns at every load of that row; cell_fall 0.0957 ns): it is the driver's
   own turn-off time. (`tclsh scripts/library.tcl -steps report`; the kit's
   rows read from its Liberty.)
-- *The load index of a three-state output (found and fixed this
-  session, docap::zload).* The kit's tables of its thirteen ebufn/einvn/
+- *The load index of a three-state output (found and fixed,
+  docap::zload).* The kit's tables of its thirteen ebufn/einvn/
   einvp cells, and no other cell's, index the load as the external load
   plus the output pin's own `capacitance`: ebufn_2's timing index_2
   starts at 0.0032537 pF, its power index_2 at 0.0005, its Z pin's

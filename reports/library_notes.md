@@ -18,8 +18,8 @@ disable 2 = one per edge), so the worst-of-vectors rule adds nothing.
   ns at every load of that row; cell_fall 0.0957 ns): it is the driver's
   own turn-off time. (`tclsh scripts/library.tcl -steps report`; the kit's
   rows read from its Liberty.)
-- *The load index of a three-state output (found and fixed this
-  session, docap::zload).* The kit's tables of its thirteen ebufn/einvn/
+- *The load index of a three-state output (found and fixed,
+  docap::zload).* The kit's tables of its thirteen ebufn/einvn/
   einvp cells, and no other cell's, index the load as the external load
   plus the output pin's own `capacitance`: ebufn_2's timing index_2
   starts at 0.0032537 pF, its power index_2 at 0.0005, its Z pin's

@@ -1,6 +1,6 @@
 # The whole sky130_fd_sc_hd library at tt_025C_1v80, magic netlist
 
-> The 171 combinational cells that the run of `reports/library.md` had not reached, run apart in session 5: `tclsh scripts/library.tcl -netlist magic -cells {...171...} -out out/more -steps {run write report gate}`. The wall time was 3191 s with a pool of 8, on this machine alone. The cell list is the `characterised = 0, class = combinational` rows of `reports/library.csv`.
+> The 171 combinational cells that the run of `reports/library.md` had not reached, run apart: `tclsh scripts/library.tcl -netlist magic -cells {...171...} -out out/more -steps {run write report gate}`. The wall time was 3191 s with a pool of 8, on this machine alone. The cell list is the `characterised = 0, class = combinational` rows of `reports/library.csv`.
 
 Every cell of the kit's netlist (171) in exactly one class (lib/docap/char/library.tcl): characterised (combinational or sequential), physical-only (written with area and pins, no timing), constant (function from a DC run) or refused with the capability that is missing; a cell whose characterisation failed is refused with its measured error and nothing of it is written. Errors are |ours - kit| / kit over every table entry of the cell (and every pin capacitance), `when` groups included; median and p90 pooled over the family's entries.
 
@@ -161,8 +161,8 @@ disable 2 = one per edge), so the worst-of-vectors rule adds nothing.
   ns at every load of that row; cell_fall 0.0957 ns): it is the driver's
   own turn-off time. (`tclsh scripts/library.tcl -steps report`; the kit's
   rows read from its Liberty.)
-- *The load index of a three-state output (found and fixed this
-  session, docap::zload).* The kit's tables of its thirteen ebufn/einvn/
+- *The load index of a three-state output (found and fixed,
+  docap::zload).* The kit's tables of its thirteen ebufn/einvn/
   einvp cells, and no other cell's, index the load as the external load
   plus the output pin's own `capacitance`: ebufn_2's timing index_2
   starts at 0.0032537 pF, its power index_2 at 0.0005, its Z pin's

@@ -4,7 +4,7 @@ The C-only Magic extraction (`-netlist magic`) leaves out wiring resistance. On 
 
 Reproduce: `tclsh scripts/library.tcl -netlist magic_rc -cells {inv_16 buf_16 clkbuf_16 buf_12 inv_12 buf_8 bufbuf_16 bufbuf_8 bufinv_16 bufinv_8 clkinv_16 lpflow_isobufsrc_16 lpflow_isobufsrc_8 nand2_8 ebufn_4 ebufn_8 einvn_4 einvn_8 einvp_4 einvp_8} -steps {run write report gate}`. This is the whole-library machinery on the twenty cells, every table entry included, `when` groups too. Medians of |ours − kit| / kit (%), tt_025C_1v80.
 
-The C-only figures come from two runs. The three-state cells are from this session's run after the enable fix (reports/three_state.md). The others are from the whole-library run of reports/library.md, whose combinational timing code is the one used here.
+The C-only figures come from two runs. The three-state cells are from the run after the enable fix (reports/three_state.md). The others are from the whole-library run of reports/library.md, whose combinational timing code is the one used here.
 
 | cell | C-only cap | C-only delay | C-only slew | RC cap | RC delay | RC slew | RC drive rise / fall | 10 % gate (RC) |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
