@@ -348,9 +348,7 @@ proc ::docap::characterise {args} {
         return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense or auto"
     }
     set k [kit::current]
-    set cells [util::unique [lmap c [dict get $o cells] {kit::fullname $k $c}]]
-    if {![llength $cells]} { return -code error "docap::characterise: no cells selected; call docap::cells" }
-    foreach c $cells { if {![seq::is $k $c]} { topology::check $k $c } }
+    set cells [Selection docap::characterise $k [dict get $o cells]]
     lassign [Characterised $k $cells $grid] data failed
     if {[dict size $failed]} {
         return -code error [FailedCells docap::characterise $failed [llength $cells] ""]
@@ -423,8 +421,7 @@ proc ::docap::write_liberty {args} {
         if {[dict get $o grid] ni {kit dense}} {
             return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit or dense"
         }
-        set cells [util::unique [lmap c [dict get $o cells] {kit::fullname $k $c}]]
-        if {![llength $cells]} { return -code error "docap::write_liberty: no cells selected; call docap::cells" }
+        set cells [Selection docap::write_liberty $k [dict get $o cells] 0]
         set base [dict filter $k key pdk lib netlist pdk_root]
         return [corners::write $base [corners::resolve $k [dict get $o corners]] $cells [dict get $o out] [dict get $o grid]]
     }
@@ -433,9 +430,7 @@ proc ::docap::write_liberty {args} {
     if {[dict get $o grid] ni {kit dense auto}} {
         return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit, dense or auto"
     }
-    set cells [util::unique [lmap c [dict get $o cells] {kit::fullname $k $c}]]
-    if {![llength $cells]} { return -code error "docap::write_liberty: no cells selected; call docap::cells" }
-    foreach c $cells { if {![seq::is $k $c]} { topology::check $k $c } }
+    set cells [Selection docap::write_liberty $k [dict get $o cells]]
     # a cell that fails fails alone: the others are written, the file's
     # header lists it, and the call ends in an error naming it
     lassign [Characterised $k $cells [dict get $o grid]] data failed

@@ -93,3 +93,27 @@ proc ::docap::CheckTarget {cmd path} {
         return -code error "$cmd: cannot write \"$path\": a folder of that name is in the way"
     }
 }
+
+# docap::Selection --
+#
+#	The cells a command works on: full names, each once in first-seen
+#	order, checked (a combinational cell docap cannot characterise is
+#	refused, docap::topology::check).
+#
+# Arguments:
+#	cmd	command name, for the message
+#	k	kit dict
+#	names	short or full names
+#	check	1 to check each cell's topology
+#
+# Results:
+#	The full names; an error when there are none.
+
+proc ::docap::Selection {cmd k names {check 1}} {
+    set cells [util::unique [lmap c $names {kit::fullname $k $c}]]
+    if {![llength $cells]} { return -code error "$cmd: no cells selected; call docap::cells" }
+    if {$check} {
+        foreach c $cells { if {![seq::is $k $c]} { topology::check $k $c } }
+    }
+    return $cells
+}

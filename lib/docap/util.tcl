@@ -5,7 +5,7 @@
 
 namespace eval ::docap::util {
     namespace export parseargs write_atomic progress progress_line tty nearnames fmt tool cleanup \
-        number checknumber checkbool checkenum unique
+        number checknumber checkbool checkenum unique locks unheld
     # temporary files being written (write_atomic): removed by cleanup
     variable temps [dict create]
 }
@@ -68,20 +68,20 @@ proc ::docap::util::write_atomic {path text} {
     # temporary files of this name left by a process that is gone (killed
     # while writing) are removed
     foreach old [glob -nocomplain -- [string map {* \\* ? \\? [ \\[ \\ \\\\} $path].tmp*] {
-        if {[regexp {\.tmp(\d+)$} $old -> p] && $p != [pid] && [Stale $old $p]} {
+        if {[regexp {\.tmp(\d+)$} $old -> p] && $p != [pid] && [unheld $old $p]} {
             catch {file delete -force $old}
         }
     }
     set tmp $path.tmp[pid]
     dict set temps $tmp 1
     # the writer holds a lock on its temporary file until it is renamed
-    # into place (Stale: another process, of any PID namespace, sees it
+    # into place (unheld: another process, of any PID namespace, sees it
     # held); a sweep that took it in the instant before the lock leaves
     # the rename nothing to move: written again, once
     for {set try 0} {$try < 2} {incr try} {
         if {[catch {
             set f [open $tmp w]
-            if {![catch {package require Tclx}]} { flock -write $f }
+            if {[locks]} { flock -write $f }
             puts -nonewline $f $text
             flush $f
             file rename -force $tmp $path
@@ -99,15 +99,33 @@ proc ::docap::util::write_atomic {path text} {
     return $path
 }
 
-# docap::util::Stale --
+# docap::util::locks --
 #
-#	Whether a temporary file of another process is left over: its lock
-#	(held by a live writer until its rename) can be taken. Without TclX,
-#	its process id is not in /proc (this PID namespace only).
+#	Whether record locks can be taken here (TclX's flock), asked once.
 
-proc ::docap::util::Stale {path p} {
-    if {[catch {package require Tclx}]} { return [expr {![file exists /proc/$p]}] }
-    if {[catch {open $path WRONLY} ch]} { return 0 }
+proc ::docap::util::locks {} {
+    variable locks
+    if {![info exists locks]} { set locks [expr {![catch {package require Tclx}]}] }
+    return $locks
+}
+
+# docap::util::unheld --
+#
+#	Whether no live process holds the lock on a file: its owner is
+#	gone (the kernel drops a record lock when the process ends, in any
+#	PID namespace), or the file is gone. Without TclX, the owner's
+#	process id is not in /proc (this PID namespace only).
+#
+# Arguments:
+#	path	the locked file
+#	p	its owner's process id, for the fallback
+#
+# Results:
+#	1 or 0.
+
+proc ::docap::util::unheld {path p} {
+    if {![locks]} { return [expr {![file exists /proc/$p]}] }
+    if {[catch {open $path WRONLY} ch]} { return 1 }
     set free [flock -write -nowait $ch]
     close $ch
     return $free

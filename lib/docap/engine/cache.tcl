@@ -80,11 +80,23 @@ proc ::docap::ngspice::deckpath {text} {
 
 proc ::docap::ngspice::failedat {deck log} {
     set got [Echoed $log]
-    foreach {- k} [regexp -all -inline -line {^\s*echo\s+"?DOCAP\s+(\S+)} $deck] {
-        set k [string trim $k \"]
+    foreach {k n} [Echoes $deck] {
         if {![dict exists $got $k]} { return $k }
     }
     return ""
+}
+
+# docap::ngspice::Echoes --
+#
+#	What a deck echoes, in its order: a list key, count of values (the
+#	$& it names), from its `echo "DOCAP key $&a ..."` lines.
+
+proc ::docap::ngspice::Echoes {deck} {
+    set out {}
+    foreach {- k rest} [regexp -all -inline -line {^\s*echo\s+"?DOCAP\s+(\S+)(.*)$} $deck] {
+        lappend out [string trim $k \"] [regexp -all {\$&} $rest]
+    }
+    return $out
 }
 
 # docap::ngspice::FileHash --
@@ -213,9 +225,7 @@ proc ::docap::ngspice::Measured {x} {
 
 proc ::docap::ngspice::Complete {deck log} {
     set got [Echoed $log]
-    foreach {- k rest} [regexp -all -inline -line {^\s*echo\s+"?DOCAP\s+(\S+)(.*)$} $deck] {
-        set k [string trim $k \"]
-        set n [regexp -all {\$&} $rest]
+    foreach {k n} [Echoes $deck] {
         if {![dict exists $got $k]} {
             return "point $k: no value echoed"
         }
@@ -270,7 +280,7 @@ proc ::docap::ngspice::Owner {} {
     if {$owner eq ""} { set owner [pid].[clock microseconds] }
     set root [cachedir]
     if {$ownerlock eq ""} { set ownerlock [dict create] }
-    if {![dict exists $ownerlock $root] && ![catch {package require Tclx}]} {
+    if {![dict exists $ownerlock $root] && [::docap::util::locks]} {
         set f [file join $root owners $owner]
         file mkdir [file dirname $f]
         set ch [open $f {WRONLY CREAT}]
@@ -321,16 +331,13 @@ proc ::docap::ngspice::Sweep {dir} {
 
 proc ::docap::ngspice::Alive {tok} {
     set f [file join [cachedir] owners $tok]
-    if {[catch {package require Tclx}]} {
-        return [file exists /proc/[lindex [split $tok .] 0]]
-    }
-    if {![file exists $f] || [catch {open $f WRONLY} ch]} { return 0 }
-    set got [flock -write -nowait $ch]
-    if {$got} {
+    if {![::docap::util::locks]} { return [file exists /proc/[lindex [split $tok .] 0]] }
+    if {![file exists $f]} { return 0 }
+    if {[::docap::util::unheld $f [lindex [split $tok .] 0]]} {
         # its owner is gone: the lock file goes too (no folder of this
         # token is made after its owner ended)
         catch {file delete -force $f}
+        return 0
     }
-    close $ch
-    return [expr {!$got}]
+    return 1
 }

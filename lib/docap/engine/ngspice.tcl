@@ -297,7 +297,7 @@ proc ::docap::ngspice::Traps {} {
     variable trapped
     if {$trapped} return
     set trapped 1
-    if {[catch {package require Tclx}]} return
+    if {![::docap::util::locks]} return
     signal trap {SIGINT SIGTERM} {::docap::ngspice::Interrupted %S}
 }
 
