@@ -64,35 +64,7 @@ proc ::docap::power::path::check {args} {
     # ngspice
     set T [expr {1.0 / $freq}]
     set kslew [expr {$slew * $ts / [dict get $kit time_scale]}]
-    set files {}; set scales {}; set sup {}; set lines {}; set loads {}; set insts {}
-    foreach inst [dict get $d instances] {
-        set name [dict get $inst name]
-        set cell [::docap::kit::fullname $kit [dict get $inst cell]]
-        set nl [::docap::netlist::get $kit $cell]
-        if {[dict get $nl file] ni $files} { lappend files [dict get $nl file] }
-        if {[dict get $nl scale] ni $scales} { lappend scales [dict get $nl scale] }
-        set atvdd [::docap::power::supplies $nl]
-        set nodes {}
-        foreach p [dict get $nl ports] {
-            if {"V$p" in $atvdd} {
-                lappend nodes ${p}_$name
-                lappend sup "V${p}_$name ${p}_$name 0 $vdd"
-            } elseif {$p in [concat [dict get $nl power] [dict get $nl ground] [dict get $nl wells]]} {
-                lappend nodes $p
-                if {"V$p $p 0 0.0" ni $sup} { lappend sup "V$p $p 0 0.0" }
-            } elseif {[dict exists $inst pins $p] && [dict get $inst pins $p] ne ""} {
-                lappend nodes w_[dict get $inst pins $p]
-            } else {
-                lappend nodes nc_${name}_$p
-                lappend loads "Cnc_${name}_$p nc_${name}_$p 0 1e-18"
-            }
-        }
-        lappend lines "X$name [join $nodes] $cell"
-        lappend insts [list $name [lmap v $atvdd {string cat $v _$name}]]
-    }
-    if {[llength $scales] != 1} {
-        return -code error "docap::power::path::check: the cells' netlists have different scales"
-    }
+    lassign [Instances $kit $d] files scale sup lines loads insts
     # the toggling input: a rising ramp at T/4 and a falling one at 3T/4
     # of every period
     set pwl {0 0}
@@ -142,7 +114,7 @@ proc ::docap::power::path::check {args} {
     set map [dict create TITLE "power of [dict get $d top] at [::docap::util::fmt $freq] Hz" \
         MODEL_LIB [::docap::deck::models $kit [lindex $files 0]] SECTION [dict get $kit model_section] \
         INCLUDES [join [lmap f $files {string cat ".include \"$f\""}] \n] \
-        TEMP [dict get $kit temp] SCALE [lindex $scales 0] SUPPLIES [join $sup \n] \
+        TEMP [dict get $kit temp] SCALE $scale SUPPLIES [join $sup \n] \
         DESIGN "[dict get $d top], [file tail [dict get $d file]]" INSTANCES [join $lines \n] \
         INPUTS [join $src \n] LOADS [join $loads \n] BODY [join $body \n]]
     set deck [::docap::deck::fill path_power $map]
@@ -193,6 +165,56 @@ proc ::docap::power::path::check {args} {
     }
     dict set res worst $worst
     return $res
+}
+
+# docap::power::path::Instances --
+#
+#	The instances of a design for a power deck: each instance on
+#	supplies of its own at Vdd (its VPWR and VPB sources, so that its
+#	power is measured apart), the rails at 0 V shared, its pins on nodes
+#	w_<net>, an open pin on a node of its own with 1 aF.
+#
+# Arguments:
+#	kit	kit dict
+#	d	design dict (docap::path::design)
+#
+# Results:
+#	{files scale supplies lines loads insts}: the netlist files to
+#	include, their common scale, the supply and instance lines, the
+#	open pins' loads, and per instance {name sources-at-Vdd}.
+
+proc ::docap::power::path::Instances {kit d} {
+    set vdd [dict get $kit vdd]
+    set files {}; set scales {}; set sup {}; set lines {}; set loads {}; set insts {}
+    foreach inst [dict get $d instances] {
+        set name [dict get $inst name]
+        set cell [::docap::kit::fullname $kit [dict get $inst cell]]
+        set nl [::docap::netlist::get $kit $cell]
+        if {[dict get $nl file] ni $files} { lappend files [dict get $nl file] }
+        if {[dict get $nl scale] ni $scales} { lappend scales [dict get $nl scale] }
+        set atvdd [::docap::power::supplies $nl]
+        set nodes {}
+        foreach p [dict get $nl ports] {
+            if {"V$p" in $atvdd} {
+                lappend nodes ${p}_$name
+                lappend sup "V${p}_$name ${p}_$name 0 $vdd"
+            } elseif {$p in [concat [dict get $nl power] [dict get $nl ground] [dict get $nl wells]]} {
+                lappend nodes $p
+                if {"V$p $p 0 0.0" ni $sup} { lappend sup "V$p $p 0 0.0" }
+            } elseif {[dict exists $inst pins $p] && [dict get $inst pins $p] ne ""} {
+                lappend nodes w_[dict get $inst pins $p]
+            } else {
+                lappend nodes nc_${name}_$p
+                lappend loads "Cnc_${name}_$p nc_${name}_$p 0 1e-18"
+            }
+        }
+        lappend lines "X$name [join $nodes] $cell"
+        lappend insts [list $name [lmap v $atvdd {string cat $v _$name}]]
+    }
+    if {[llength $scales] != 1} {
+        return -code error "docap::power: the cells' netlists of [dict get $d top] have different scales ([join $scales {, }])"
+    }
+    return [list $files [lindex $scales 0] $sup $lines $loads $insts]
 }
 
 # docap::power::path::Sta --

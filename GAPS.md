@@ -122,3 +122,9 @@ figure is now met fails. No release is cut while the list holds a row
 | power/internal/magic_rc/input | median abs error of input-pin internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 10.09 % | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/input (10.03 % C-only): our groups are per held vector under `when`, compared with the kit's one unconditional group where it has no matching condition; values of a few fJ |
 | library/magic/cell/probe_p_8 | probe_p_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.757 % (cap 1.005 %, delay 6.466 %) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | a drive of 8, measured since Magic netlists drop a node only zero-valued capacitors touch (refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
 | library/magic/cell/nor2_8 | nor2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.043 %, slew 16.824 % | `tclsh scripts/library.tcl -netlist magic -cells {the 171 of reports/library_rest.md} -steps {run write report gate}` | a drive of 8: the C-only extraction leaves out wiring resistance, as for the other large drives (nand2_8 goes from 12.6/15.0 % to 5.9/3.2 % on -netlist magic_rc, reports/magic_rc.md). nor2_8 was not run on magic_rc |
+| issue/25/models | `docap::kit -models` (discrete or continuous): the kit's discrete model library (libs.tech/ngspice/sky130.lib.spice) beside the continuous one, a part of every cache key (issue 25) | not built: every corner runs the continuous models (libs.tech/combined/sky130.lib.spice) | `issues show 25` | issue 25 is not built yet: reports/models.md (both sets, both netlists, eighteen corners, hdll twins, sequential sample), the default chosen by those numbers, and the CI fixture of the other set are missing |
+| issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |
+| issue/26/three-state-power-index | a three-state output's internal_power tables indexed as its timing tables and as OpenSTA looks them up (external + C_Z) (issue 26) | not met: the power tables are indexed by the external load (docap::power::PowerLoads), the timing tables by external + C_Z; an outside check measured a rising ebufn_2 event at 2.4 fF booked about 57 % high by OpenSTA | `issues show 26` | issue 26 is not built yet |
+| issue/26/three-state-disable-convention | three_state_disable measured as a 10 % move of the level the output was driven to, or the 10 %-of-rail convention justified by a measurement, written in the Liberty header (issue 26) | not decided: measured to 10 % of the rail (einvp_1 driven high under the 100 kohm pull sits at 1.651 V, so 10 % is 31 mV of real movement) | `issues show 26` | issue 26 is not built yet |
+| issue/27/gcd | the flow's gcd built on docap's library and signed off at tt, ss_n40C_1v60 and ff_n40C_1v95: every endpoint's max arrival within 5 % of the kit's at tt, 10 % at ss and ff; its critical path in ngspice within 5 % of OpenSTA (issue 27) | not built: `./run design gcd`, reports/gcd.md and the CI flow run of a small sequential design are missing | `issues show 27` | issue 27 is not built yet (it follows the whole library, issue 17) |
+| issue/28/readme | README a user's guide of at most about 150 lines, the rest in doc/ pages; every report headed by its command and commit; GAPS.md one short line a row, generated where it can be; progress with an estimate of the time left; `./run main` ending with a table of the medians (issue 28) | not built: README.md is 477 lines | `issues show 28` | issue 28 is not built yet |
