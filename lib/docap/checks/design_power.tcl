@@ -19,8 +19,10 @@
 
 namespace eval ::docap::power::design {
     namespace export check
-    # maximum time step of the transient (s)
-    variable tmax 2e-12
+    # maximum time step of the transient (s). Measured on counter4_hd
+    # (Magic, tt, 250 MHz, 16 periods): 1, 2 and 4 ps gave the design's
+    # energy and the flip-flops' within 0.002 %
+    variable tmax 4e-12
 }
 
 # docap::power::design::check --
