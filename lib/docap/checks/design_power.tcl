@@ -50,16 +50,15 @@ proc ::docap::power::design::check {args} {
         verilog [file join $::docap::home tests cases counter4_hd.v] top counter4_hd \
         clock clk reset rst_n levels {en 1} freq 250e6 periods 16 slew 0.05 load 0.005] $args]
     dict with o {}
+    set cmd docap::power::design::check
     if {![file readable $liberty]} {
-        return -code error "docap::power::design::check: no Liberty file \"$liberty\""
+        return -code error "$cmd: no Liberty file \"$liberty\""
     }
     foreach k {freq slew load} {
-        if {![string is double -strict [set $k]] || [set $k] <= 0} {
-            return -code error "docap::power::design::check: -$k must be a number > 0, got \"[set $k]\""
-        }
+        ::docap::util::checknumber $cmd -$k [set $k] "a number" 0
     }
     if {![string is integer -strict $periods] || $periods < 1} {
-        return -code error "docap::power::design::check: -periods must be an integer >= 1, got \"$periods\""
+        return -code error "$cmd: -periods must be an integer >= 1, got \"$periods\""
     }
     set kit [::docap::kit::current]
     set d [::docap::path::design $verilog $top]
@@ -114,13 +113,10 @@ proc ::docap::power::design::check {args} {
             "meas tran dcp_v$k integ v(w_$n) from=$t0 to=$t1" "echo \"DOCAP n$k \$&dcp_c \$&dcp_v$k\""
         incr k
     }
-    set map [dict create TITLE "power of [dict get $d top], clock [::docap::util::fmt $freq] Hz" \
-        MODEL_LIB [dict get $kit model_lib] SECTION [dict get $kit model_section] \
-        INCLUDES [join [lmap f $files {string cat ".include \"$f\""}] \n] \
-        TEMP [dict get $kit temp] SCALE $scale SUPPLIES [join $sup \n] \
-        DESIGN "[dict get $d top], [file tail [dict get $d file]]" INSTANCES [join $lines \n] \
-        INPUTS [join $src \n] LOADS [join $loads \n] BODY [join $body \n]]
-    set deck [::docap::deck::fill design_power $map]
+    # the kit's whole model library: the cells' netlists use different
+    # devices (dfrtp_1's Magic netlist a special nfet)
+    set deck [::docap::power::path::Deck $kit design_power "power of [dict get $d top], clock [::docap::util::fmt $freq] Hz" \
+        [dict get $kit model_lib] $d [list $files $scale $sup $lines] $src $loads $body]
     set r [lindex [::docap::ngspice::run [list $deck] "design power [dict get $d top]"] 0]
     set keys {}
     for {set k 0} {$k < [llength $insts]} {incr k} { lappend keys e$k }

@@ -111,13 +111,8 @@ proc ::docap::power::path::check {args} {
         }
         lappend body "destroy all"
     }
-    set map [dict create TITLE "power of [dict get $d top] at [::docap::util::fmt $freq] Hz" \
-        MODEL_LIB [::docap::deck::models $kit [lindex $files 0]] SECTION [dict get $kit model_section] \
-        INCLUDES [join [lmap f $files {string cat ".include \"$f\""}] \n] \
-        TEMP [dict get $kit temp] SCALE $scale SUPPLIES [join $sup \n] \
-        DESIGN "[dict get $d top], [file tail [dict get $d file]]" INSTANCES [join $lines \n] \
-        INPUTS [join $src \n] LOADS [join $loads \n] BODY [join $body \n]]
-    set deck [::docap::deck::fill path_power $map]
+    set deck [Deck $kit path_power "power of [dict get $d top] at [::docap::util::fmt $freq] Hz" \
+        [::docap::deck::models $kit [lindex $files 0]] $d [list $files $scale $sup $lines] $src $loads $body]
     set r [lindex [::docap::ngspice::run [list $deck] "path power [dict get $d top]"] 0]
     set n [llength $insts]
     set keys {}
@@ -215,6 +210,32 @@ proc ::docap::power::path::Instances {kit d} {
         return -code error "docap::power: the cells' netlists of [dict get $d top] have different scales ([join $scales {, }])"
     }
     return [list $files [lindex $scales 0] $sup $lines $loads $insts]
+}
+
+# docap::power::path::Deck --
+#
+#	A design's power deck from a template (path_power, design_power).
+#
+# Arguments:
+#	kit	kit dict
+#	template	the template's name under templates/
+#	title	the deck's title
+#	modellib	the model library file (the kit's, or a reduced one)
+#	d	design dict
+#	parts	{files scale supplies lines} of Instances
+#	src loads body	input sources, loads and control lines
+#
+# Results:
+#	The deck text.
+
+proc ::docap::power::path::Deck {kit template title modellib d parts src loads body} {
+    lassign $parts files scale sup lines
+    return [::docap::deck::fill $template [dict create TITLE $title \
+        MODEL_LIB $modellib SECTION [dict get $kit model_section] \
+        INCLUDES [join [lmap f $files {string cat ".include \"$f\""}] \n] \
+        TEMP [dict get $kit temp] SCALE $scale SUPPLIES [join $sup \n] \
+        DESIGN "[dict get $d top], [file tail [dict get $d file]]" INSTANCES [join $lines \n] \
+        INPUTS [join $src \n] LOADS [join $loads \n] BODY [join $body \n]]]
 }
 
 # docap::power::path::Sta --
