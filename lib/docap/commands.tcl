@@ -58,8 +58,9 @@ proc ::docap::cells {names args} {
     set k [kit::current]
     # a cell named twice (short and full name too) is selected once
     set full [util::unique [lmap n $names {kit::fullname $k $n}]]
-    # a sequential cell goes to docap::seq (seq_run.tcl), not refused
-    foreach c $full { if {![seq::is $k $c]} { topology::check $k $c } }
+    # a sequential cell goes to docap::seq (seq_run.tcl), a constant
+    # cell to its DC run (docap::library::constcell), not refused
+    foreach c $full { Check $k $c }
     set selected $full
     return $selected
 }

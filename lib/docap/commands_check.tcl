@@ -113,7 +113,25 @@ proc ::docap::Selection {cmd k names {check 1}} {
     set cells [util::unique [lmap c $names {kit::fullname $k $c}]]
     if {![llength $cells]} { return -code error "$cmd: no cells selected; call docap::cells" }
     if {$check} {
-        foreach c $cells { if {![seq::is $k $c]} { topology::check $k $c } }
+        foreach c $cells { Check $k $c }
     }
     return $cells
+}
+
+# docap::Check --
+#
+#	A cell docap can characterise: a constant (tie) cell
+#	(docap::library::isconstant), a sequential cell (docap::seq::is),
+#	or a combinational cell docap::topology::check takes.
+#
+# Arguments:
+#	k	kit dict
+#	c	full cell name
+#
+# Results:
+#	Empty; topology::check's error otherwise.
+
+proc ::docap::Check {k c} {
+    if {[library::isconstant $k $c] || [seq::is $k $c]} return
+    topology::check $k $c
 }

@@ -30,7 +30,7 @@ foreach ::docap::_f {
     engine/measure_run engine/measure_points char/characterise char/power
     char/power_leak char/power_limits models/power_liberty
     char/power_window checks/power_path char/seq char/seq_deck
-    char/seq_char char/seq_cons char/seq_run models/seq_liberty
+    char/seq_char char/seq_cons char/seq_nonseq char/seq_run models/seq_liberty
     checks/seq_compare checks/seq_reg models/fit models/analytic
     models/analytic_cards models/analytic_cap models/analytic_runs
     models/analytic_delay models/analytic_view checks/compare
@@ -40,6 +40,7 @@ foreach ::docap::_f {
     checks/validate_model checks/validate_report char/grid checks/path
     checks/path_chain checks/path_check models/playback char/corners char/corners_pool
     models/bodybias char/library char/library_extra checks/library_report
+    char/isolation
 } {
     set ::docap::_p [file join $::docap::libdir $::docap::_f.tcl]
     # a missing file is an error: a loader that skips one hides it

@@ -66,6 +66,17 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
     if {$grid ni {kit dense auto}} {
         return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense or auto"
     }
+    # constant (tie) cells: their levels from a DC run, no timing
+    # (docap::library::constcell), whatever the grid
+    set consts [dict create]; set rest {}
+    foreach c $cells {
+        if {[::docap::library::isconstant $kit $c]} { dict set consts $c [::docap::library::constcell $kit $c] } else { lappend rest $c }
+    }
+    if {[dict size $consts]} {
+        set parts $consts
+        if {[llength $rest]} { set parts [dict merge $parts [cells $kit $rest $grid]] }
+        return [dict merge [dict create] {*}[lmap c $cells {list $c [dict get $parts $c]}]]
+    }
     # sequential cells: docap::seq (seq_run.tcl), on the kit's grid
     set seqc {}; set comb {}
     foreach c $cells {
@@ -73,6 +84,11 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
     }
     if {[llength $seqc]} {
         set parts [::docap::seq::char::cells $kit $seqc]
+        # an isolation latch (docap::isolation, from the netlist's port
+        # names and the latch's function)
+        foreach c $seqc {
+            dict set parts $c isolation [::docap::isolation::of $kit $c [dict get $parts $c seq]]
+        }
         if {[llength $comb]} { set parts [dict merge $parts [cells $kit $comb $grid]] }
         return [dict merge [dict create] {*}[lmap c $cells {list $c [dict get $parts $c]}]]
     }
@@ -125,6 +141,9 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
     foreach cell $cells {
         set nl [::docap::netlist::get $kit $cell]
         dict set res $cell area [area $kit $cell]
+        # an isolation cell (docap::isolation: the netlist's port names
+        # and the truth table)
+        dict set res $cell isolation [::docap::isolation::of $kit $cell]
         dict set res $cell inputs {}
         foreach p [dict get $nl inputs] {
             set c [dict get $caps [list $cell $p]]

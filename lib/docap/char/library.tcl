@@ -156,6 +156,26 @@ proc ::docap::library::classify {kit cell} {
     return [dict create class combinational pins $signal reason ""]
 }
 
+# docap::library::isconstant --
+#
+#	Whether a cell is a constant (tie) cell, by classify's own rule: its
+#	netlist cannot be read as transistors on every port, and what is on
+#	its ports is resistors to the rails. The one test docap::cells,
+#	docap::characterise and the whole-library run share.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	1 or 0.
+
+proc ::docap::library::isconstant {kit cell} {
+    if {![catch {::docap::netlist::get $kit $cell}]} { return 0 }
+    if {[catch {classify $kit $cell} r]} { return 0 }
+    return [expr {[dict get $r class] eq "constant"}]
+}
+
 # docap::library::Prefetch --
 #
 #	Run the state checks of every cell with a feedback loop in one pool
@@ -218,11 +238,18 @@ proc ::docap::library::run {kit cells args} {
         }
     }
     catch {::docap::ngspice::run $decks "truth tables"}
-    # physical-only and constant cells: the diode's capacitance, a tie
-    # cell's levels (library_extra.tcl)
+    # physical-only cells: the diode's capacitance; constant cells: a tie
+    # cell's levels, its characterisation as docap::characterise gives
+    # it (library_extra.tcl)
     dict for {c r} $res {
-        if {[dict get $r class] ni {physical constant}} continue
-        if {[catch {Extra $kit $c $r} d]} { Refuse res $c $d } else { dict set res $c extra $d }
+        switch -- [dict get $r class] {
+            physical {
+                if {[catch {Extra $kit $c $r} d]} { Refuse res $c $d } else { dict set res $c extra $d }
+            }
+            constant {
+                if {[catch {constcell $kit $c} d]} { Refuse res $c $d } else { dict set res $c data $d }
+            }
+        }
     }
     set ok {}
     foreach c $comb {
@@ -306,7 +333,9 @@ proc ::docap::library::Batch {kit kind part resVar save} {
 }
 
 proc ::docap::library::Char {kit kind cells} {
-    if {$kind eq "sequential"} { return [::docap::seq::char::cells $kit $cells] }
+    # both kinds through docap::characterise::cells, which sends a
+    # sequential cell to docap::seq and adds what the selection path adds
+    # (an isolation latch's pins)
     return [::docap::characterise::cells $kit $cells kit]
 }
 

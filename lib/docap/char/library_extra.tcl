@@ -2,12 +2,14 @@
 #
 #	The cells of the whole library that have no timing: the constant
 #	levels of a tie cell and the capacitance of a pin wired to a diode
-#	only, both from our own ngspice runs on the kit's netlist, and the
-#	Liberty groups of physical-only and constant cells, added to the
-#	Liberty of the characterised cells (docap::library::write).
+#	only, both from our own ngspice runs on the kit's netlist. A
+#	constant cell's characterisation (constcell) is written by
+#	docap::liberty::write as every characterised cell is; the Liberty
+#	groups of physical-only cells are added to that file
+#	(docap::library::write).
 
 namespace eval ::docap::library {
-    namespace export write constant pincap
+    namespace export write constant constcell pincap
     # the ramp of the diode pin's charge runs (s): a junction's charge
     # does not depend on it; the run settles for `settle` after it
     variable pinramp 100e-12
@@ -73,6 +75,34 @@ proc ::docap::library::constant {kit cell pins} {
         }
     }
     return $out
+}
+
+# docap::library::constcell --
+#
+#	The characterisation of a constant (tie) cell, in the form
+#	docap::characterise::cells gives every cell and docap::liberty::write
+#	writes: area, no input, each output with its constant function "1"
+#	or "0" (constant: a DC run), no timing. docap::cells, the corners
+#	and the whole-library run all take it from here.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name (docap::library::isconstant)
+#
+# Results:
+#	dict area, constant 1, inputs {}, outputs (pin -> function
+#	three_state "" max_capacitance "" timings {}).
+
+proc ::docap::library::constcell {kit cell} {
+    set r [classify $kit $cell]
+    if {[dict get $r class] ne "constant"} {
+        return -code error "docap: $cell is not a constant cell ([dict get $r class]: [dict get $r reason])"
+    }
+    set d [dict create area [::docap::characterise::area $kit $cell] constant 1 inputs {} outputs {}]
+    dict for {p v} [constant $kit $cell [dict get $r pins]] {
+        dict set d outputs $p [dict create function $v three_state "" max_capacitance "" timings {}]
+    }
+    return $d
 }
 
 # docap::library::pincap --
@@ -197,8 +227,8 @@ proc ::docap::library::Extra {kit cell r} {
     set d [dict create area [::docap::characterise::area $kit $cell] pins [dict create]]
     switch -- [dict get $r class] {
         constant {
-            dict for {p v} [constant $kit $cell [dict get $r pins]] {
-                dict set d pins $p [dict create direction output function $v]
+            dict for {p od} [dict get [constcell $kit $cell] outputs] {
+                dict set d pins $p [dict create direction output function [dict get $od function]]
             }
         }
         physical {
@@ -213,10 +243,10 @@ proc ::docap::library::Extra {kit cell r} {
 
 # docap::library::write --
 #
-#	The Liberty of a whole-library run: the characterised cells by
-#	docap::liberty::write, then the physical-only and constant cells
-#	(area, pg_pins of their own supplies, their pins) before the
-#	library's closing brace.
+#	The Liberty of a whole-library run: the characterised and constant
+#	cells by docap::liberty::write, then the physical-only cells (area,
+#	pg_pins of their own supplies, their pins) before the library's
+#	closing brace.
 #
 # Arguments:
 #	kit	a kit dict
@@ -233,7 +263,11 @@ proc ::docap::library::write {kit res dir} {
     dict for {c r} $res {
         if {[dict exists $r data]} {
             dict set data $c [dict get $r data]
-        } elseif {[dict get $r class] in {physical constant}} {
+        } elseif {[dict get $r class] eq "constant"} {
+            # a constant cell is written as every characterised cell is
+            # (docap::liberty::write), from constcell
+            dict set data $c [constcell $kit $c]
+        } elseif {[dict get $r class] eq "physical"} {
             lappend extra $c [expr {[dict exists $r extra] ? [dict get $r extra] : [Extra $kit $c $r]}]
         }
     }

@@ -21,7 +21,9 @@
 #	- next_state from the edge events over the other pins and IQ (a
 #	  function of the state, as in an enable flop), minimised by
 #	  docap::arcs::minimise; a latch's enable is the pin whose level
-#	  makes every vector forced, its data_in the forced levels.
+#	  makes every vector forced, its data_in the forced levels;
+#	- a clock gate's test pin (TestPin): its latch data the OR of two
+#	  pins, the test one named by the netlist's port.
 
 namespace eval ::docap::seq {
     namespace export is function walkdeck infer
@@ -196,8 +198,41 @@ proc ::docap::seq::function {kit cell} {
     }
     dict set res inputs $ins
     dict set res outputs $outs
+    dict set res test [TestPin $res]
     dict set cache $key $res
     return $res
+}
+
+# docap::seq::TestPin --
+#
+#	The test pin of a clock gate whose latch takes the OR of two pins
+#	(sdlclkp: data_in GATE|SCE). The walk shows that both pins enter
+#	through the latch, before it: the test control is "precontrol"
+#	(a pin ORed after the latch would show in the output's function,
+#	not in data_in). Which of the two is the test pin the function
+#	cannot say, GATE|SCE being symmetric, and no device of the netlist
+#	does either (both drive one NOR of the latch's input); it is the
+#	name of the port on the netlist's .subckt line: SCE, the kit's scan
+#	enable (the scan flip-flops' SCE), or TE, a test enable (within a
+#	clock gate: the three-state cells' TE is no clock gate's pin).
+#
+# Arguments:
+#	f	the function (infer's dict with inputs)
+#
+# Results:
+#	The test pin, or "" (not a clock gate, not an OR of two pins, or no
+#	pin, or both, so named).
+
+proc ::docap::seq::TestPin {f} {
+    if {[dict get $f kind] ne "clock_gate" || [llength [dict get $f data]] != 2} { return "" }
+    lassign [dict get $f data] a b
+    foreach x {0 1} {
+        foreach y {0 1} {
+            if {[::docap::seq::char::Eval [dict get $f data_in] [dict create $a $x $b $y]] != ($x || $y)} { return "" }
+        }
+    }
+    set t [lsearch -all -inline -regexp [dict get $f data] {^(SCE|TE)$}]
+    return [expr {[llength $t] == 1 ? [lindex $t 0] : ""}]
 }
 
 # docap::seq::infer --

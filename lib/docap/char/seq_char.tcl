@@ -440,5 +440,7 @@ proc ::docap::seq::char::Points {kit cell f {only ""}} {
             incr ci
         }
     }
+    # non_seq_setup/non_seq_hold between a clear and a preset (seq_nonseq.tcl)
+    lassign [NonSeq $kit $cell $f $cload] npts nmeta; lappend pts {*}$npts; lappend meta {*}$nmeta
     return [list $pts $meta]
 }

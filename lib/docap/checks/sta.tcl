@@ -85,6 +85,33 @@ proc ::docap::sta::yosys_map {path {design ""} {top adder4}} {
     return [regexp -all {sky130_fd_sc_[a-z]+__\w+ } $v]
 }
 
+# docap::sta::constants --
+#
+#	Time tests/cases/tie2.v (a tie cell's HI and LO as side inputs of two
+#	nand2_1) under a written Liberty: whether OpenSTA reads the tie
+#	cell's outputs as constants.
+#
+# Arguments:
+#	path	the Liberty file (with conb_1 and nand2_1)
+#
+# Results:
+#	dict y1, y2 (1 when a path to that output is reported), logic (the
+#	logic values OpenSTA simulates on u1/B, u2/B, u2/Y) and disabled
+#	(report_disabled_edges' lines); an error quoting any warning (a
+#	black box is one).
+
+proc ::docap::sta::constants {path} {
+    set v [file join $::docap::home tests cases tie2.v]
+    set s [::docap::deck::fill_file sta_tie.tcl [dict create LIB [file normalize $path] VERILOG $v TOP tie2]]
+    set out [run_sta $s "$path (tie2)"]
+    if {![regexp {DOCAP-PATH-Y1(.*)DOCAP-PATH-Y2(.*)DOCAP-DISABLED(.*)DOCAP-LOGIC ([^\n]*)} $out -> p1 p2 dis logic]} {
+        return -code error "docap: OpenSTA did not finish timing tie2 with $path: $out"
+    }
+    set lines [lmap l [split [string trim $dis] \n] {string trim $l}]
+    return [dict create y1 [regexp {data arrival time} $p1] y2 [regexp {data arrival time} $p2] \
+        logic [string trim $logic] disabled $lines]
+}
+
 # docap::sta::time_path --
 #
 #	Time tests/cases/path5s.v (a path that side-input values sensitise

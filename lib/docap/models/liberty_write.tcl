@@ -133,6 +133,9 @@ proc ::docap::liberty::write {kit view data path {failed {}}} {
     lappend L {*}[::docap::seq::liberty::templates $data]
     dict for {cell d} $data {
         lappend L "    cell (\"$cell\") \{" "        area : [$F [dict get $d area]];"
+        # an isolation cell (docap::isolation): its enable and data pins
+        set iso [expr {[dict exists $d isolation] ? [dict get $d isolation] : ""}]
+        if {$iso ne ""} { lappend L "        is_isolation_cell : true;" }
         lappend L {*}[::docap::seq::liberty::celllines $d]
         lappend L {*}[::docap::power::liberty::cell $d] {*}[::docap::power::liberty::pgpins]
         dict for {p pd} [dict get $d inputs] {
@@ -141,6 +144,8 @@ proc ::docap::liberty::write {kit view data path {failed {}}} {
             foreach k {capacitance rise_capacitance fall_capacitance} {
                 lappend L "            $k : [$F [dict get $pd $k]];"
             }
+            if {$iso ne "" && $p eq [dict get $iso enable]} { lappend L "            isolation_cell_enable_pin : true;" }
+            if {$iso ne "" && $p in [dict get $iso data]} { lappend L "            isolation_cell_data_pin : true;" }
             lappend L {*}[::docap::seq::liberty::pinlines $d $p]
             lappend L {*}[::docap::power::liberty::pin $pd input $pnames] "        \}"
         }
@@ -152,7 +157,11 @@ proc ::docap::liberty::write {kit view data path {failed {}}} {
             if {[dict get $od three_state] ne ""} {
                 lappend L "            three_state : \"[dict get $od three_state]\";"
             }
-            lappend L "            max_capacitance : [$F [dict get $od max_capacitance]];"
+            # a constant output (a tie cell) has no timing table, so no
+            # load range of ours to bound
+            if {[dict get $od max_capacitance] ne ""} {
+                lappend L "            max_capacitance : [$F [dict get $od max_capacitance]];"
+            }
             lappend L {*}[::docap::power::liberty::pin $od output $pnames]
             # sensitising vectors per related pin over all its groups
             # (an xnor2's positive and negative groups have one each)

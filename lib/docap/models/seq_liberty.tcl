@@ -98,6 +98,8 @@ proc ::docap::seq::liberty::celllines {d} {
         latch - clock_gate {
             if {[dict get $f kind] eq "clock_gate"} {
                 set ty [expr {[dict get $f edge] eq "rise" ? "latch_posedge" : "latch_negedge"}]
+                # a test pin ORed before the latch (docap::seq::TestPin)
+                if {[Test $f] ne ""} { append ty _precontrol }
                 lappend L "        clock_gating_integrated_cell : \"$ty\";"
             }
             lappend L "        latch (\"IQ\", \"IQ_N\") \{" \
@@ -131,7 +133,11 @@ proc ::docap::seq::liberty::pinlines {d p} {
     lappend L "            clock : \"[expr {[dict get $pd clock] ? "true" : "false"}]\";"
     if {[dict get $f kind] eq "clock_gate"} {
         if {$p eq [dict get $f clock]} { lappend L "            clock_gate_clock_pin : \"true\";" }
-        if {$p in [dict get $f data]} { lappend L "            clock_gate_enable_pin : \"true\";" }
+        if {$p eq [Test $f]} {
+            lappend L "            clock_gate_test_pin : \"true\";"
+        } elseif {$p in [dict get $f data]} {
+            lappend L "            clock_gate_enable_pin : \"true\";"
+        }
     }
     foreach c [dict get $pd constraints] {
         set i1 [dict get $c index_1]; set i2 [dict get $c index_2]
@@ -155,6 +161,14 @@ proc ::docap::seq::liberty::pinlines {d p} {
         lappend L "            \}"
     }
     return $L
+}
+
+# docap::seq::liberty::Test --
+#
+#	A clock gate's test pin (docap::seq::TestPin), "" when none.
+
+proc ::docap::seq::liberty::Test {f} {
+    return [expr {[dict exists $f test] ? [dict get $f test] : ""}]
 }
 
 # docap::seq::liberty::outlines --
