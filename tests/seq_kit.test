@@ -12,7 +12,9 @@
 #   clock_gate_test_pin, GATE the enable, both with setup and hold;
 # - dfbbn_1's non_seq_setup_rising / non_seq_hold_rising between RESET_B
 #   and SET_B, against the kit (GAPS tie) and by fresh runs at the written
-#   value +/- 5 ps, with a planted fault (setup and hold swapped).
+#   value +/- 5 ps, with a planted fault (setup and hold swapped), and its
+#   secondary clear/preset tables (SET_B released while RESET_B holds)
+#   against an independent run.
 # The sequential cells run on a reduced grid (two related slews, one
 # constrained slew, two loads): the full grids are scripts/seq_kit.tcl
 # (reports/seq_kit.md).
@@ -168,5 +170,201 @@ test seq_kit-4.3 {Yosys maps a & b and a & !b with our Liberty as with the kit's
     }
     list [expr {[lindex $out 0] == [lindex $out 1]}] [expr {[lindex $out 0] > 0}]
 } -result {1 1}
+
+# --- sequential cells on a reduced grid (Magic netlists): the related
+# slews 1 and 4 of the kit's seven and the loads 1 and 4 for output arcs,
+# the pin capacitance at the 4th slew (as on the full grid); the first two
+# related and the first constrained slew of every constraint
+set km [kit_tt magic]
+rename ::docap::kit::grid ::docap::kit::grid_full
+proc ::docap::kit::grid {kit cell pin {related ""}} {
+    set g [::docap::kit::grid_full $kit $cell $pin $related]
+    return [dict create slews [lmap i {0 3} {lindex [dict get $g slews] $i}] loads [lmap i {0 3} {lindex [dict get $g loads] $i}]]
+}
+rename ::docap::seq::char::CGrid ::docap::seq::char::CGrid_full
+proc ::docap::seq::char::CGrid {kit cell pin related type} {
+    lassign [::docap::seq::char::CGrid_full $kit $cell $pin $related $type] i1 i2
+    return [list [lrange $i1 0 1] [lrange $i2 0 0]]
+}
+set capslew $::docap::characterise::capslew_index
+set ::docap::characterise::capslew_index 1
+try {
+    set scells {dfbbn_1 sdlclkp_1}
+    docap::cells $scells
+    set sdata [docap::characterise]
+    set slib [docap::write_liberty -view spice -out [file join $outdir seq]]
+} finally {
+    set ::docap::characterise::capslew_index $capslew
+    rename ::docap::kit::grid {}
+    rename ::docap::kit::grid_full ::docap::kit::grid
+    rename ::docap::seq::char::CGrid {}
+    rename ::docap::seq::char::CGrid_full ::docap::seq::char::CGrid
+}
+set ts [dict get $km time_scale]
+# a cell group's pins: name -> pin group
+proc pinsof {c} {
+    set out [dict create]
+    foreach p [docap::liberty::groups $c pin] { dict set out [lindex [dict get $p name] 0] $p }
+    return $out
+}
+# the constraint groups of a pin: {related type table ...} sorted
+proc constraints {p} {
+    set out {}
+    foreach t [docap::liberty::groups $p timing] {
+        set ty [docap::liberty::attr $t timing_type]
+        if {![string match *_rising $ty] && ![string match *_falling $ty]} continue
+        foreach tab {rise_constraint fall_constraint} {
+            if {[llength [docap::liberty::groups $t $tab]]} { lappend out [list [docap::liberty::attr $t related_pin] $ty $tab] }
+        }
+    }
+    return [lsort $out]
+}
+set kg [dict get $km liberty]
+
+test seq_kit-5.0 {dfbbn_1 and sdlclkp_1 with the new groups read in OpenSTA with no warning} -body {
+    docap::sta::check_liberty $slib
+} -result {}
+
+test seq_kit-5.1 {sdlclkp_1: precontrol, the clock gate pins and the constraints of GATE and SCE as the kit's} -body {
+    set full ${lib}__sdlclkp_1
+    set c [docap::liberty::cellblock $slib $full]
+    set pins [pinsof $c]
+    set kc [docap::liberty::cellblock $kg $full]
+    set kpins [pinsof $kc]
+    set diff {}
+    foreach p {CLK GATE SCE GCLK} {
+        foreach a {clock_gate_clock_pin clock_gate_enable_pin clock_gate_test_pin clock_gate_out_pin} {
+            set o [docap::liberty::attr [dict get $pins $p] $a ""]; set kv [docap::liberty::attr [dict get $kpins $p] $a ""]
+            if {$o ne $kv} { lappend diff "$p $a: ours $o, kit $kv" }
+        }
+        if {$p in {GATE SCE} && [constraints [dict get $pins $p]] ne [constraints [dict get $kpins $p]]} {
+            lappend diff "$p: ours [constraints [dict get $pins $p]], kit [constraints [dict get $kpins $p]]"
+        }
+    }
+    list [docap::liberty::attr $c clock_gating_integrated_cell] [docap::liberty::attr $kc clock_gating_integrated_cell] \
+        [constraints [dict get $pins SCE]] $diff
+} -result {latch_posedge_precontrol latch_posedge_precontrol {{CLK hold_rising fall_constraint} {CLK hold_rising rise_constraint} {CLK setup_rising fall_constraint} {CLK setup_rising rise_constraint}} {}}
+
+# non_seq tables: "pin related type table" -> rows, ours (written) and the
+# kit's at the same index values
+proc nonseq {path cell} {
+    set pins [pinsof [docap::liberty::cellblock $path $cell]]
+    set out [dict create]
+    dict for {pn p} $pins {
+        foreach t [docap::liberty::groups $p timing] {
+            set ty [docap::liberty::attr $t timing_type]
+            if {![string match non_seq_* $ty]} continue
+            foreach tab {rise_constraint fall_constraint} {
+                foreach x [docap::liberty::groups $t $tab] {
+                    dict set out [list $pn [docap::liberty::attr $t related_pin] $ty $tab] \
+                        [list [docap::liberty::numbers [docap::liberty::attr $x index_1]] [docap::liberty::numbers [docap::liberty::attr $x index_2]] \
+                        [lmap r [docap::liberty::attr $x values] {docap::liberty::numbers $r}]]
+                }
+            }
+        }
+    }
+    return $out
+}
+set full ${lib}__dfbbn_1
+set ours [nonseq $slib $full]
+set kits [nonseq $kg $full]
+
+test seq_kit-6.0 {dfbbn_1: non_seq_setup_rising and non_seq_hold_rising of RESET_B to SET_B and of SET_B to RESET_B, as the kit's groups} -body {
+    list [lsort [dict keys $ours]] [expr {[lsort [dict keys $ours]] eq [lsort [dict keys $kits]]}]
+} -result {{{RESET_B SET_B non_seq_hold_rising rise_constraint} {RESET_B SET_B non_seq_setup_rising rise_constraint} {SET_B RESET_B non_seq_hold_rising rise_constraint} {SET_B RESET_B non_seq_setup_rising rise_constraint}} 1}
+
+# the worst |ours - kit| (ps) over the entries at our index values
+proc worstdiff {ours kits} {
+    set w 0; set at ""
+    dict for {key t} $ours {
+        lassign $t i1 i2 rows
+        lassign [dict get $kits $key] k1 k2 krows
+        foreach a $i1 row $rows {
+            foreach b $i2 v $row {
+                set kv [lindex $krows [lsearch -real $k1 $a] [lsearch -real $k2 $b]]
+                set dv [expr {abs($v - $kv) * 1000.0}]
+                if {$dv > $w} { set w $dv; set at "$key at $a/$b: ours [format %.4f $v], kit $kv" }
+            }
+        }
+    }
+    return [list $w $at]
+}
+
+test seq_kit-6.1 {dfbbn_1 non_seq values within 10 ps of the kit at every point (GAPS seq-nonseq-worst)} -body {
+    lassign [worstdiff $ours $kits] w at
+    docap::gaps::judge seq-nonseq-worst [expr {$w <= 10.0}] "[format %.1f $w] ps ($at)"
+} -match regexp -result {^(met|listed)$}
+
+# setup and hold of one pin pair exchanged in a characterisation (and in
+# the tables read back)
+proc swapns {data cell pin} {
+    set d [dict get $data $cell inputs $pin]
+    set cs [dict get $d constraints]
+    set si [lsearch -glob [lmap c $cs {dict get $c timing_type}] non_seq_setup_*]
+    set hi [lsearch -glob [lmap c $cs {dict get $c timing_type}] non_seq_hold_*]
+    set s [lindex $cs $si]; set h [lindex $cs $hi]
+    set st [dict get $s tables]
+    dict set s tables [dict get $h tables]; dict set h tables $st
+    lset cs $si $s; lset cs $hi $h
+    dict set d constraints $cs
+    dict set data $cell inputs $pin $d
+    return $data
+}
+
+test seq_kit-6.2 {planted fault: setup and hold of RESET_B exchanged, the comparison with the kit misses by far} -body {
+    set sw $ours
+    foreach ty {setup hold} other {hold setup} {
+        dict set sw [list RESET_B SET_B non_seq_${ty}_rising rise_constraint] [dict get $ours [list RESET_B SET_B non_seq_${other}_rising rise_constraint]]
+    }
+    expr {[lindex [worstdiff $sw $kits] 0] > 10.0}
+} -result 1
+
+test seq_kit-6.3 {the written non_seq values of both pins are confirmed by fresh runs at +5 ps (pass) and -5 ps (fail), each table with its own stimulus} -body {
+    set pr [docap::seq::char::nonseqprobe $km [dict create $full [dict get $sdata $full]] 5e-12]
+    list [llength $pr] [lmap p $pr {expr {[dict get $p pass] && [dict get $p fail] ? [continue] : $p}}]
+} -result {8 {}}
+
+test seq_kit-6.4 {planted fault: setup and hold of RESET_B exchanged, caught by fresh runs} -body {
+    set pr [docap::seq::char::nonseqprobe $km [dict create $full [dict get [swapns $sdata $full RESET_B] $full]] 5e-12]
+    expr {[llength [lmap p $pr {expr {[dict get $p pass] && [dict get $p fail] ? [continue] : $p}}]] > 0}
+} -result 1
+
+# the clear/preset groups of an output: {related type sense tables}
+proc asyncgroups {path cell o} {
+    set out {}
+    foreach t [docap::liberty::groups [dict get [pinsof [docap::liberty::cellblock $path $cell]] $o] timing] {
+        set ty [docap::liberty::attr $t timing_type ""]
+        if {$ty ni {clear preset}} continue
+        lappend out [list [docap::liberty::attr $t related_pin] $ty [docap::liberty::attr $t timing_sense] [lsort [lmap g [dict get $t groups] {dict get $g type}]]]
+    }
+    return [lsort $out]
+}
+
+test seq_kit-7.0 {dfbbn_1: the secondary clear/preset tables (SET_B released while RESET_B holds) in the groups the kit has them} -body {
+    set diff {}
+    foreach o {Q Q_N} {
+        if {[asyncgroups $slib $full $o] ne [asyncgroups $kg $full $o]} { lappend diff "$o: ours [asyncgroups $slib $full $o], kit [asyncgroups $kg $full $o]" }
+    }
+    list [asyncgroups $slib $full Q] $diff
+} -result {{{RESET_B clear positive_unate {cell_fall fall_transition}} {SET_B preset negative_unate {cell_fall cell_rise fall_transition rise_transition}}} {}}
+
+test seq_kit-7.1 {the secondary SET_B->Q fall against an independent run: the reference delay of RESET_B's non_seq_hold bisection (its own deck) at SET_B 0.01 ns, within 1 %; the primary edge in its place misses} -body {
+    set f [docap::seq::char::Prepare $km $full]
+    lassign [docap::seq::char::NonSeqPins $f] x y
+    set o1 Q
+    set cload [lindex [dict get [docap::kit::grid $km $full Q CLK_N] loads] 0]
+    set pt [docap::seq::char::NonSeqPoint $km $f hold $x $y 0.01 0.01]
+    dict set pt id v1; dict set pt kind bisect; dict set pt out Q; dict set pt load $cload; dict set pt pct [dict get $f pct]
+    set ref [lindex [dict get [docap::seq::deck::run $km [dict create $full [list $pt]] "secondary check"] $full v1] 2]
+    set t [lsearch -inline -index 1 [lmap tm [dict get $sdata $full outputs Q timings] {list $tm [dict get $tm related_pin]}] SET_B]
+    set tm [lindex $t 0]
+    set ours [lindex [dict get $tm tables cell_fall] 0 0]
+    set err [expr {abs($ours * $ts - $ref) / $ref}]
+    puts "  secondary SET_B->Q cell_fall at 0.01 ns: table [format %.5g [expr {$ours * $ts}]] s, bisection reference [format %.5g $ref] s ([format %.3f [expr {100 * $err}]] %)"
+    # planted fault: the primary edge (SET_B falling, Q rising) in its place
+    set wrong [lindex [dict get $tm tables cell_rise] 0 0]
+    list [dict get $tm index_1] [expr {[lindex [dict get $tm index_2] 0] == $cload}] [expr {$err <= 0.01 ? "ok" : "[format %.2f [expr {100 * $err}]] %"}] \
+        [expr {abs($wrong * $ts - $ref) / $ref > 0.01}]
+} -result {{0.01 0.122474} 1 ok 1}
 
 cleanupTests

@@ -379,6 +379,8 @@ proc ::docap::seq::char::Points {kit cell f {only ""}} {
             }
         }
     }
+    # the secondary clear/preset tables of a cell with both async pins (seq_nonseq.tcl)
+    lassign [Secondary $kit $cell $f $only] npts nmeta; lappend pts {*}$npts; lappend meta {*}$nmeta
     if {$only ne ""} { return [list $pts $meta] }
     # --- constraints (3x3: related slew x constrained slew)
     variable cload_index

@@ -1,15 +1,23 @@
 # seq_nonseq.tcl --
 #
-#	Non-sequential constraints between the two async pins of a cell that
-#	has both a clear and a preset (dfbbn, dfbbp, sdfbbn, sdfbbp):
-#	non_seq_setup_<edge> and non_seq_hold_<edge>, where <edge> is the
-#	related pin's releasing edge and rise_constraint/fall_constraint the
-#	constrained pin's.
+#	What a cell that has both a clear and a preset (dfbbn, dfbbp,
+#	sdfbbn, sdfbbp) has beside its other arcs, from the two async pins
+#	active together (the state clear_preset_var1/2 there):
 #
-#	With both pins active the state is clear_preset_var1/2. Released one
-#	after the other, the pin released last decides the state: it is
-#	alone active for a while. For a constrained pin X and a related pin Y
-#	(their 50 % crossings t_X and t_Y):
+#	- the secondary clear/preset tables (Secondary): released while the
+#	  other pin stays active, an async pin lets the other act, and an
+#	  output whose level under the other alone differs from its level
+#	  under both moves. That edge is written in the released pin's own
+#	  clear/preset group beside its primary edge (dfbbn_1: SET_B->Q
+#	  preset has cell_rise from SET_B falling and cell_fall from SET_B
+#	  rising while RESET_B is low), on the kit's 7x7 grid of that arc;
+#	- non_seq_setup_<edge> and non_seq_hold_<edge> (NonSeq), where <edge>
+#	  is the related pin's releasing edge and rise_constraint/
+#	  fall_constraint the constrained pin's.
+#
+#	Released one after the other, the pin released last decides the
+#	state: it is alone active for a while. For a constrained pin X and a
+#	related pin Y (their 50 % crossings t_X and t_Y):
 #
 #	- non_seq_setup: the smallest s = t_Y - t_X (X released s before Y)
 #	  for which the output ends at Y's level (Y released last);
@@ -51,6 +59,75 @@ proc ::docap::seq::char::NonSeqPins {f} {
     }
     if {$c eq "" || $p eq "" || [dict get $f clear_preset_var1] eq ""} { return {} }
     return [list $c $p]
+}
+
+# docap::seq::char::BothLevel --
+#
+#	The level of output o with both async pins active.
+
+proc ::docap::seq::char::BothLevel {f o} {
+    set v [expr {[dict get $f functions $o] eq "IQ_N" ? [dict get $f clear_preset_var2] : [dict get $f clear_preset_var1]}]
+    return [expr {$v eq "H" ? 1 : 0}]
+}
+
+# docap::seq::char::Secondary --
+#
+#	The delay points of the secondary clear/preset tables (called from
+#	Points): both async pins active from the start, then Y released
+#	with X held, for every output whose level under X alone differs
+#	from its level under both, on the kit's grid of Y's arc to it.
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name
+#	f	the function (Prepare)
+#	only	"" (every such point) or Points' dict out rel slews loads
+#
+# Results:
+#	{points meta} in Points' form (meta: the where of Y's own group).
+
+proc ::docap::seq::char::Secondary {kit cell f only} {
+    variable settle
+    set pair [NonSeqPins $f]
+    if {![llength $pair]} { return [list {} {}] }
+    set cs [dict get $kit cap_scale]
+    set arcs [OutArcs $f]
+    set pts {}; set meta {}; set k 0
+    foreach {x y} [list {*}$pair [lindex $pair 1] [lindex $pair 0]] {
+        lassign $x xp xa xv
+        lassign $y yp ya yv
+        foreach o [dict get $f outputs] {
+            set both [BothLevel $f $o]
+            set to [OutLevel $f $o $xv]
+            if {$to == $both} continue
+            if {$only ne "" && ($o ne [dict get $only out] || $yp ne [dict get $only rel])} continue
+            set arc [lsearch -inline -exact -index 1 [lsearch -all -inline -exact -index 0 $arcs $o] $yp]
+            lassign $arc - - type sense
+            set g [::docap::kit::grid $kit $cell $o $yp]
+            set slews [dict get $g slews]; set loads [dict get $g loads]
+            if {$only ne ""} { set slews [dict get $only slews]; set loads [dict get $only loads] }
+            set oe [expr {$to ? "rise" : "fall"}]
+            set ri 0
+            foreach sl $slews {
+                set ci 0
+                foreach c $loads {
+                    set s [Sc [dict get $f idle]]
+                    dict set s $xp [list $xa {} $xa]
+                    dict set s $yp [list $ya {} $ya]
+                    set dur [::docap::seq::deck::Dur $kit $sl]
+                    set tc [expr {0.5e-9 + $dur}]
+                    Set s $yp $tc [expr {1 - $ya}] $sl
+                    set id d[incr k]
+                    lappend pts [dict create id $id kind delay pins [Pins $s] out $o load $c oedge $oe \
+                        tref [list $tc 0] tend [expr {$tc + $dur + $settle + 4 * 5e3 * $c * $cs}]]
+                    lappend meta [list $id [list out $o $yp $type $sense] $oe $ri $ci $slews $loads]
+                    incr ci
+                }
+                incr ri
+            }
+        }
+    }
+    return [list $pts $meta]
 }
 
 # docap::seq::char::NonSeqType --
@@ -109,8 +186,7 @@ proc ::docap::seq::char::NonSeqPoint {kit f how x y sy sx} {
     Set s $xp $ty [expr {1 - $xa}] $sx $coef
     # the level both active give the first output, and the level of the
     # pin released last
-    set both [expr {[dict get $f functions $o1] eq "IQ_N" ? [dict get $f clear_preset_var2] : [dict get $f clear_preset_var1]}]
-    set both [expr {$both eq "H" ? 1 : 0}]
+    set both [BothLevel $f $o1]
     set last [OutLevel $f $o1 [expr {$how eq "setup" ? $yv : $xv}]]
     set pt [dict create pins [Pins $s] xpass $xpass xfail $xfail]
     if {$last == $both} {
