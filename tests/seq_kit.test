@@ -15,9 +15,9 @@
 #   value +/- 5 ps, with a planted fault (setup and hold swapped), and its
 #   secondary clear/preset tables (SET_B released while RESET_B holds)
 #   against an independent run.
-# The sequential cells run on a reduced grid (two related slews, one
-# constrained slew, two loads): the full grids are scripts/seq_kit.tcl
-# (reports/seq_kit.md).
+# The sequential cells run on a reduced grid (two slews and two loads for
+# output arcs, one point per constraint table, two for non_seq): the full
+# grids are scripts/seq_kit.tcl (reports/seq_kit.md).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set outdir [makeDirectory seq_kit]
@@ -34,17 +34,23 @@ test seq_kit-1.0 {conb_1 through docap::cells and docap::characterise: constant 
         [lmap o {HI LO} {llength [dict get $d outputs $o timings]}]
 } -result {sky130_fd_sc_hd__conb_1 0 {1 0} {0 0}}
 
-test seq_kit-1.1 {conb_1 alone: write_liberty and write_liberty -corners read by OpenSTA with no warning} -body {
+test seq_kit-1.1 {conb_1 alone: write_liberty (spice and sqlaw views) and write_liberty -corners read by OpenSTA with no warning} -body {
     docap::cells {conb_1}
     set p [docap::write_liberty -view spice -out [file join $outdir conb]]
     docap::sta::check_liberty $p
+    # the analytic views carry it too (nothing to recompute)
+    docap::sta::check_liberty [docap::write_liberty -view sqlaw -out [file join $outdir conb]]
     set ps [docap::write_liberty -corners {ss_n40C_1v60} -out [file join $outdir conb_corners]]
     docap::sta::check_liberty [dict get $ps ss_n40C_1v60]
     set t [docap::liberty::readtext [dict get $ps ss_n40C_1v60]]
     list [regexp {pin \("HI"\) \{[^\}]*function : "1"} $t] [regexp {pin \("LO"\) \{[^\}]*function : "0"} $t]
 } -result {1 1}
 
-test seq_kit-1.2 {a combinational cell is not constant; a physical-only cell is still refused} -body {
+test seq_kit-1.2 {docap::function and docap::arcs of the tie cell; a pin that is not an output is an error naming the outputs} -body {
+    list [docap::function conb_1 HI] [docap::function conb_1 LO] [docap::arcs conb_1] [catch {docap::function conb_1 X} e] $e
+} -result {{function 1 three_state {}} {function 0 three_state {}} {} 1 {docap: "X" is not an output of sky130_fd_sc_hd__conb_1 (outputs: HI, LO)}}
+
+test seq_kit-1.3 {a combinational cell is not constant; a physical-only cell is still refused} -body {
     list [docap::library::isconstant $k ${lib}__nand2_1] [catch {docap::cells {decap_4}} e] $e
 } -result {0 1 {docap: decap_4: physical-only cell (no signal pins): not simulated}}
 
@@ -173,8 +179,9 @@ test seq_kit-4.3 {Yosys maps a & b and a & !b with our Liberty as with the kit's
 
 # --- sequential cells on a reduced grid (Magic netlists): the related
 # slews 1 and 4 of the kit's seven and the loads 1 and 4 for output arcs,
-# the pin capacitance at the 4th slew (as on the full grid); the first two
-# related and the first constrained slew of every constraint
+# the pin capacitance at the 4th slew (as on the full grid); the first
+# related and the first constrained slew of every constraint, the first
+# and last constrained slews of non_seq
 set km [kit_tt magic]
 rename ::docap::kit::grid ::docap::kit::grid_full
 proc ::docap::kit::grid {kit cell pin {related ""}} {
@@ -184,7 +191,8 @@ proc ::docap::kit::grid {kit cell pin {related ""}} {
 rename ::docap::seq::char::CGrid ::docap::seq::char::CGrid_full
 proc ::docap::seq::char::CGrid {kit cell pin related type} {
     lassign [::docap::seq::char::CGrid_full $kit $cell $pin $related $type] i1 i2
-    return [list [lrange $i1 0 1] [lrange $i2 0 0]]
+    set i2 [expr {[llength $i2] && [string match non_seq_* $type] ? [list [lindex $i2 0] [lindex $i2 end]] : [lrange $i2 0 0]}]
+    return [list [lrange $i1 0 0] $i2]
 }
 set capslew $::docap::characterise::capslew_index
 set ::docap::characterise::capslew_index 1
@@ -311,13 +319,14 @@ proc swapns {data cell pin} {
     return $data
 }
 
-test seq_kit-6.2 {planted fault: setup and hold of RESET_B exchanged, the comparison with the kit misses by far} -body {
+test seq_kit-6.2 {planted fault: setup and hold of RESET_B exchanged, the comparison with the kit misses by far more} -body {
     set sw $ours
     foreach ty {setup hold} other {hold setup} {
         dict set sw [list RESET_B SET_B non_seq_${ty}_rising rise_constraint] [dict get $ours [list RESET_B SET_B non_seq_${other}_rising rise_constraint]]
     }
-    expr {[lindex [worstdiff $sw $kits] 0] > 10.0}
-} -result 1
+    set w [lindex [worstdiff $sw $kits] 0]
+    list [expr {$w > 10.0}] [expr {$w > 2 * [lindex [worstdiff $ours $kits] 0]}]
+} -result {1 1}
 
 test seq_kit-6.3 {the written non_seq values of both pins are confirmed by fresh runs at +5 ps (pass) and -5 ps (fail), each table with its own stimulus} -body {
     set pr [docap::seq::char::nonseqprobe $km [dict create $full [dict get $sdata $full]] 5e-12]

@@ -67,11 +67,14 @@ proc ::docap::cells {names args} {
 
 # docap::arcs --
 #
-#	Timing arcs of a cell derived from its netlist.
+#	Timing arcs of a cell derived from its netlist (none for a tie
+#	cell).
 
 proc ::docap::arcs {cell} {
     set k [kit::current]
     set out {}
+    # a constant (tie) cell has no arc
+    if {[library::isconstant $k [kit::fullname $k $cell]]} { return {} }
     foreach a [arcs::arcs $k [kit::fullname $k $cell]] {
         lappend out [dict create related_pin [dict get $a related_pin] pin [dict get $a pin] \
             timing_type [dict get $a timing_type] timing_sense [dict get $a timing_sense] \
@@ -82,11 +85,15 @@ proc ::docap::arcs {cell} {
 
 # docap::function --
 #
-#	Liberty function (and three_state) of an output pin.
+#	Liberty function (and three_state) of an output pin (a tie cell's:
+#	"1" or "0").
 
 proc ::docap::function {cell pin} {
     set k [kit::current]
-    return [arcs::function $k [kit::fullname $k $cell] $pin]
+    set full [kit::fullname $k $cell]
+    # a constant (tie) cell: its level from a DC run
+    if {[library::isconstant $k $full]} { return [library::constfunction $k $full $pin] }
+    return [arcs::function $k $full $pin]
 }
 
 # docap::CheckMethods --

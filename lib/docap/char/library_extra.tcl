@@ -9,7 +9,7 @@
 #	(docap::library::write).
 
 namespace eval ::docap::library {
-    namespace export write constant constcell pincap
+    namespace export write constant constcell constfunction pincap
     # the ramp of the diode pin's charge runs (s): a junction's charge
     # does not depend on it; the run settles for `settle` after it
     variable pinramp 100e-12
@@ -103,6 +103,19 @@ proc ::docap::library::constcell {kit cell} {
         dict set d outputs $p [dict create function $v three_state "" max_capacitance "" timings {}]
     }
     return $d
+}
+
+# docap::library::constfunction --
+#
+#	docap::function of a constant cell's output: dict function ("1" or
+#	"0") three_state (""); an error naming the outputs for another pin.
+
+proc ::docap::library::constfunction {kit cell pin} {
+    set outs [dict get [constcell $kit $cell] outputs]
+    if {![dict exists $outs $pin]} {
+        return -code error "docap: \"$pin\" is not an output of $cell (outputs: [join [dict keys $outs] {, }])"
+    }
+    return [dict filter [dict get $outs $pin] key function three_state]
 }
 
 # docap::library::pincap --

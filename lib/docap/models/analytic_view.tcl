@@ -57,7 +57,8 @@ proc ::docap::analytic::view {kit view data} {
             dict set pins $p $pd
         }
         dict set cd inputs $pins
-        if {$view in {sqlaw idsat}} {
+        # a constant (tie) cell has no timing to recompute
+        if {$view in {sqlaw idsat} && ![dict exists $cd constant]} {
             set arcs [::docap::arcs::arcs $kit $cell]
             set outs [dict create]
             dict for {o od} [dict get $cd outputs] {

@@ -2,12 +2,13 @@
 #
 #	Liberty lines of sequential cells, called by docap::liberty::write:
 #	the ff / latch group (or a clock gate's clock_gating_integrated_cell
-#	with its latch), clock and clock-gate pin attributes, and the
-#	constraint timing groups (setup, hold, recovery, removal on
-#	3x3 templates of related_pin_transition x
-#	constrained_pin_transition; min_pulse_width on 1-D templates of
-#	related_pin_transition) with their templates. A cell without a seq
-#	key gives no lines.
+#	with its latch: _precontrol with a test pin, docap::seq::TestPin),
+#	clock and clock-gate pin attributes (clock_gate_test_pin), and the
+#	constraint timing groups (setup, hold, recovery, removal,
+#	non_seq_setup, non_seq_hold on 3x3 templates of
+#	related_pin_transition x constrained_pin_transition;
+#	min_pulse_width on 1-D templates of related_pin_transition) with
+#	their templates. A cell without a seq key gives no lines.
 
 namespace eval ::docap::seq::liberty {
     namespace export templates celllines pinlines outlines

@@ -238,6 +238,29 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   recovery, removal and min_pulse_width on its 3x3 constraint grids, each
   the smallest skew within the kit's `violation_delay_degrade_pct` (10 %
   clock-to-Q push-out), by bisection to 0.5 ps inside one ngspice process.
+- **What the kit marks beyond functions** (`reports/seq_kit.md`,
+  `tests/seq_kit.test`), each from the netlist and our runs: the tie cell
+  conb_1 goes through `docap::cells`, `characterise`, `write_liberty`
+  (every view) and `-corners` as through the whole-library run (one path,
+  `docap::library::constcell`: `function : "1"`/`"0"` from a DC run, no
+  timing), and OpenSTA times its outputs as constants
+  (`tests/cases/tie2.v`). Isolation cells (`char/isolation.tcl`): the
+  enable is the netlist's port SLEEP (active high) or SLEEP_B (active low)
+  -- lpflow_inputiso0p_1's devices are and2b_1's, so nothing else tells
+  them apart -- confirmed by the truth table (its active level forces
+  every output to one constant) or the latch's function
+  (lpflow_inputisolatch_1); written `is_isolation_cell`,
+  `isolation_cell_enable_pin`, `isolation_cell_data_pin`. Yosys's ABC does
+  not read them: with the kit's own Liberty as with ours it maps `a & !b`
+  onto lpflow_inputiso0p_1 (`abc -dont_use` keeps such cells out). A clock
+  gate whose latch takes the OR of two pins (sdlclkp: GATE|SCE) is
+  `latch_posedge_precontrol`, the pin named SCE (the kit's scan enable;
+  the function is symmetric) its `clock_gate_test_pin`. A cell with a
+  clear and a preset (dfbbn, dfbbp, sdfbbn, sdfbbp; `char/seq_nonseq.tcl`)
+  gets `non_seq_setup_rising`/`non_seq_hold_rising` between them (the pin
+  released last decides the state; the same criterion as the other
+  constraints) and its secondary clear/preset tables (one pin released
+  while the other holds: dfbbn_1 SET_B->Q `cell_fall`).
 - **Tables** (`measure.tcl`): the related pin is driven by the kit's
   `normalized_driver_waveform`, delays at the header's 50 % thresholds,
   transitions 20–80 % divided by `slew_derate_from_library`, on the kit's
