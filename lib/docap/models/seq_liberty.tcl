@@ -2,12 +2,13 @@
 #
 #	Liberty lines of sequential cells, called by docap::liberty::write:
 #	the ff / latch group (or a clock gate's clock_gating_integrated_cell
-#	with its latch), clock and clock-gate pin attributes, and the
-#	constraint timing groups (setup, hold, recovery, removal on
-#	3x3 templates of related_pin_transition x
-#	constrained_pin_transition; min_pulse_width on 1-D templates of
-#	related_pin_transition) with their templates. A cell without a seq
-#	key gives no lines.
+#	with its latch: _precontrol with a test pin, docap::seq::TestPin),
+#	clock and clock-gate pin attributes (clock_gate_test_pin), and the
+#	constraint timing groups (setup, hold, recovery, removal,
+#	non_seq_setup, non_seq_hold on 3x3 templates of
+#	related_pin_transition x constrained_pin_transition;
+#	min_pulse_width on 1-D templates of related_pin_transition) with
+#	their templates. A cell without a seq key gives no lines.
 
 namespace eval ::docap::seq::liberty {
     namespace export templates celllines pinlines outlines
@@ -98,6 +99,8 @@ proc ::docap::seq::liberty::celllines {d} {
         latch - clock_gate {
             if {[dict get $f kind] eq "clock_gate"} {
                 set ty [expr {[dict get $f edge] eq "rise" ? "latch_posedge" : "latch_negedge"}]
+                # a test pin ORed before the latch (docap::seq::TestPin)
+                if {[Test $f] ne ""} { append ty _precontrol }
                 lappend L "        clock_gating_integrated_cell : \"$ty\";"
             }
             lappend L "        latch (\"IQ\", \"IQ_N\") \{" \
@@ -131,7 +134,11 @@ proc ::docap::seq::liberty::pinlines {d p} {
     lappend L "            clock : \"[expr {[dict get $pd clock] ? "true" : "false"}]\";"
     if {[dict get $f kind] eq "clock_gate"} {
         if {$p eq [dict get $f clock]} { lappend L "            clock_gate_clock_pin : \"true\";" }
-        if {$p in [dict get $f data]} { lappend L "            clock_gate_enable_pin : \"true\";" }
+        if {$p eq [Test $f]} {
+            lappend L "            clock_gate_test_pin : \"true\";"
+        } elseif {$p in [dict get $f data]} {
+            lappend L "            clock_gate_enable_pin : \"true\";"
+        }
     }
     foreach c [dict get $pd constraints] {
         set i1 [dict get $c index_1]; set i2 [dict get $c index_2]
@@ -155,6 +162,14 @@ proc ::docap::seq::liberty::pinlines {d p} {
         lappend L "            \}"
     }
     return $L
+}
+
+# docap::seq::liberty::Test --
+#
+#	A clock gate's test pin (docap::seq::TestPin), "" when none.
+
+proc ::docap::seq::liberty::Test {f} {
+    return [expr {[dict exists $f test] ? [dict get $f test] : ""}]
 }
 
 # docap::seq::liberty::outlines --
