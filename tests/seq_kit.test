@@ -54,6 +54,73 @@ test seq_kit-1.3 {a combinational cell is not constant; a physical-only cell is 
     list [docap::library::isconstant $k ${lib}__nand2_1] [catch {docap::cells {decap_4}} e] $e
 } -result {0 1 {docap: decap_4: physical-only cell (no signal pins): not simulated}}
 
+# conb_1's leakage: docap::power::leakage's DC run (supplies at Vdd, read
+# at the 0 V side, gmin extrapolated) on a netlist with no junction.
+# The independent check: an operating point of its own deck, outputs
+# open, its own tolerances, power read at the supplies (W).
+proc tieop {k cell} {
+    set nl [docap::library::netlist $k $cell]
+    set head [docap::deck::fill head [docap::deck::head $k $nl "tie cell supply power, outputs open"]]
+    set deck "$head
+.option gmin=1e-12 abstol=1e-18 reltol=1e-6
+.control
+set noaskquit
+op
+let docap_p = -[dict get $k vdd] * (i(VVPWR) + i(VVPB))
+echo \"DOCAP p \$&docap_p\"
+.endc
+.end
+"
+    set r [lindex [docap::ngspice::run [list $deck] "tie cell supply power"] 0]
+    return [lindex [dict get [docap::ngspice::values $r p] p] 0]
+}
+# ours (leakage_power_unit) against the independent run (W): within 1 %,
+# or both within the leakage deck's floor (its abstol) times Vdd
+proc tieagree {k ours ref} {
+    set w [expr {$ours * [docap::power::pscale $k]}]
+    return [expr {abs($w - $ref) <= 0.01 * abs($ref) + [dict get $k vdd] * $docap::power::leakage::floor}]
+}
+
+test seq_kit-1.4 {conb_1's leakage on the plain and Magic netlists: cell_leakage_power written, no leakage_power group (the kit's form), OpenSTA silent; against the kit at tt (GAPS leakage/conb_1/<netlist>) and an independent operating point} -body {
+    set out {}
+    set kl [docap::liberty::cellblock [dict get $k liberty] ${lib}__conb_1]
+    set kv [docap::liberty::attr $kl cell_leakage_power]
+    foreach nl {spice magic} {
+        set kn [kit_tt $nl]
+        docap::cells {conb_1}
+        set p [docap::write_liberty -view spice -out [file join $outdir conb_leak_$nl]]
+        docap::sta::check_liberty $p
+        set g [docap::liberty::cellblock $p ${lib}__conb_1]
+        set ours [docap::liberty::attr $g cell_leakage_power]
+        set ref [tieop $kn ${lib}__conb_1]
+        set err [expr {($ours - $kv) / $kv}]
+        puts "  conb_1 $nl: cell_leakage_power $ours nW, independent [format %.3g $ref] W, kit $kv nW ([format %+.1f [expr {100 * $err}]] %; the kit's / Vdd^2 = [format %.6g [expr {$kv * 1e-9 / [dict get $kn vdd] ** 2}]] S)"
+        lappend out $nl [llength [docap::liberty::groups $g leakage_power]] [tieagree $kn $ours $ref] \
+            [docap::gaps::judge leakage/conb_1/$nl [expr {abs($err) <= 0.10}] "[format %+.1f [expr {100 * $err}]] % ($ours nW, kit $kv nW)"]
+    }
+    lappend out [llength [docap::liberty::groups $kl leakage_power]]
+} -cleanup {
+    kit_tt spice
+} -match regexp -result {^spice 0 1 (met|listed) magic 0 1 (met|listed) 0$}
+
+test seq_kit-1.5 {planted faults: a tie cell with a 1e12 ohm leak from VPWR to VGND (tests/cases/tie_leak.spice) leaks Vdd^2/R through the same path and agrees with the independent run, twice its value does not; a zero read on nand2_1 is an error} -body {
+    set kp [dict replace $k cell_spice [file join $::repo tests cases tie_leak.spice]]
+    set v [dict get [lindex [dict get [docap::power::leakage::states $kp docap_tie_leak] docap_tie_leak] 0] value]
+    set ref [tieop $kp docap_tie_leak]
+    set vr [expr {[dict get $k vdd] ** 2 / 1e12}]
+    # the zero of a netlist with no junction is not a cell's with
+    # transistors: nand2_1's run with every current zeroed is an error
+    set c ${lib}__nand2_1
+    lassign [docap::power::leakage::deck $k $c] text ins srcs keys
+    set r [lindex [docap::ngspice::run [list $text] "leakage"] 0]
+    dict set r text [join [lmap line [split [dict get $r text] \n] {
+        expr {[regexp {^DOCAP (l\S*)} $line -> key] ? "DOCAP $key [lrepeat [llength $srcs] 0]" : $line}
+    }] \n]
+    set zero [catch {docap::power::leakage::Judge $k $r [list $c $ins $srcs $keys 2]} msg]
+    list [docap::library::passive $kp docap_tie_leak] [expr {abs($v * 1e-9 - $vr) <= 0.01 * $vr}] \
+        [tieagree $kp $v $ref] [tieagree $kp [expr {2 * $v}] $ref] $zero [regexp {not a positive power} $msg]
+} -result {1 1 1 0 1 1}
+
 # --- isolation cells (truth tables: DC runs; the latch: its walk)
 
 # the kit's isolation attributes of a cell: {enable data} or ""
@@ -147,6 +214,25 @@ test seq_kit-4.2 {planted fault: without conb_1 in the library the tie cell is a
     catch {docap::sta::constants $p} e
     string match "*conb_1*" $e
 } -result 1
+
+test seq_kit-4.5 {OpenSTA's report_power on tests/cases/tie2.v gives conb_1 the leakage written (a planted 0.00324 nW in its place is reported as 3.24e-12 W)} -body {
+    set p $clib
+    set ours [docap::liberty::attr [docap::liberty::cellblock $p ${lib}__conb_1] cell_leakage_power]
+    set t [docap::liberty::readtext $p]
+    set i [string first "    cell (\"${lib}__conb_1\")" $t]
+    set j [docap::liberty::closebrace $t [string first "\{" $t $i]]
+    set c [regsub {cell_leakage_power : [^;]*;} [string range $t $i $j] {cell_leakage_power : 0.00324;}]
+    set q [file join $outdir conb_planted.lib]
+    docap::util::write_atomic $q "[string range $t 0 [expr {$i - 1}]]$c[string range $t [expr {$j + 1}] end]"
+    set d [dict create file [file join $::repo tests cases tie2.v] top tie2 instances {{name t}}]
+    set out {}
+    foreach lf [list $p $q] {
+        set r [docap::power::path::Sta $lf $d 0.05 0.005 {} {set_power_activity -input_ports [get_ports a] -density 0 -duty 0}]
+        lappend out [dict get $r instances t leakage]
+    }
+    puts "  report_power of t (conb_1): leakage [lindex $out 0] W (written $ours nW)"
+    list [expr {[lindex $out 0] == $ours * 1e-9}] [expr {abs([lindex $out 1] - 3.24e-12) <= 1e-16}]
+} -result {1 1}
 
 # the kit's Liberty with the same cells, for Yosys as the reference
 proc kitsubset {k cells path} {

@@ -9,7 +9,7 @@
 #	(docap::library::write).
 
 namespace eval ::docap::library {
-    namespace export write constant constcell constfunction pincap
+    namespace export write constant constcell constfunction levels netlist passive pincap
     # the ramp of the diode pin's charge runs (s): a junction's charge
     # does not depend on it; the run settles for `settle` after it
     variable pinramp 100e-12
@@ -82,8 +82,10 @@ proc ::docap::library::constant {kit cell pins} {
 #	The characterisation of a constant (tie) cell, in the form
 #	docap::characterise::cells gives every cell and docap::liberty::write
 #	writes: area, no input, each output with its constant function "1"
-#	or "0" (constant: a DC run), no timing. docap::cells, the corners
-#	and the whole-library run all take it from here.
+#	or "0" (constant: a DC run), no timing, and its leakage
+#	(docap::power::leakage, the one state of its levels).
+#	docap::cells, the corners and the whole-library run all take it
+#	from here.
 #
 # Arguments:
 #	kit	a kit dict
@@ -91,18 +93,89 @@ proc ::docap::library::constant {kit cell pins} {
 #
 # Results:
 #	dict area, constant 1, inputs {}, outputs (pin -> function
-#	three_state "" max_capacitance "" timings {}).
+#	three_state "" max_capacitance "" timings {}), leakage (one state,
+#	side {}) and cell_leakage_power.
 
 proc ::docap::library::constcell {kit cell} {
+    set d [dict create area [::docap::characterise::area $kit $cell] constant 1 inputs {} outputs {}]
+    dict for {p v} [levels $kit $cell] {
+        dict set d outputs $p [dict create function $v three_state "" max_capacitance "" timings {}]
+    }
+    # leakage as every cell's (docap::power::leakage: supplies at Vdd,
+    # read at the 0 V side, gmin extrapolated), the outputs at their
+    # levels: one state, no input
+    return [dict get [::docap::power::leakage::attach $kit [dict create $cell $d]] $cell]
+}
+
+# docap::library::levels --
+#
+#	The constant levels of a tie cell's outputs (constant), after
+#	checking that classify takes it as constant.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	dict pin -> 0 or 1; an error naming the cell's class for a cell
+#	that is not constant.
+
+proc ::docap::library::levels {kit cell} {
     set r [classify $kit $cell]
     if {[dict get $r class] ne "constant"} {
         return -code error "docap: $cell is not a constant cell ([dict get $r class]: [dict get $r reason])"
     }
-    set d [dict create area [::docap::characterise::area $kit $cell] constant 1 inputs {} outputs {}]
-    dict for {p v} [constant $kit $cell [dict get $r pins]] {
-        dict set d outputs $p [dict create function $v three_state "" max_capacitance "" timings {}]
+    return [constant $kit $cell [dict get $r pins]]
+}
+
+# docap::library::netlist --
+#
+#	A netlist dict (docap::deck::head's keys) of a cell that
+#	docap::netlist cannot parse, on the kit's netlist (-netlist spice) or
+#	Magic's extraction of its layout (magic, magic_rc: C-only), as
+#	DiodeNetlist writes it.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	dict cell file scale ports power ground wells.
+
+proc ::docap::library::netlist {kit cell} {
+    return [dict replace [Nl $kit $cell] file [DiodeNetlist $kit $cell]]
+}
+
+# docap::library::passive --
+#
+#	Whether the netlist a cell's DC runs include (netlist) holds no
+#	device with a junction: capacitors, resistors (R elements and the
+#	kit's res_* subckts) only, as the kit's and Magic's conb_1.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name (one docap::netlist cannot parse)
+#
+# Results:
+#	1 or 0.
+
+proc ::docap::library::passive {kit cell} {
+    set f [open [dict get [netlist $kit $cell] file]]; set t [read $f]; close $f
+    regsub -all {\n\+} $t { } t
+    set on 0
+    foreach l [split $t \n] {
+        set l [string trim $l]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} { set on [expr {$name eq $cell}]; continue }
+        if {[regexp -nocase {^\.ends} $l]} { set on 0; continue }
+        if {!$on || $l eq "" || [string match {[*.]*} $l]} continue
+        set w [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $l] *=*]
+        switch -glob -nocase -- [lindex $w 0] {
+            C* - R* {}
+            X* { if {![string match *res_* [lindex $w end]]} { return 0 } }
+            default { return 0 }
+        }
     }
-    return $d
+    return 1
 }
 
 # docap::library::constfunction --
@@ -111,11 +184,11 @@ proc ::docap::library::constcell {kit cell} {
 #	"0") three_state (""); an error naming the outputs for another pin.
 
 proc ::docap::library::constfunction {kit cell pin} {
-    set outs [dict get [constcell $kit $cell] outputs]
-    if {![dict exists $outs $pin]} {
-        return -code error "docap: \"$pin\" is not an output of $cell (outputs: [join [dict keys $outs] {, }])"
+    set lv [levels $kit $cell]
+    if {![dict exists $lv $pin]} {
+        return -code error "docap: \"$pin\" is not an output of $cell (outputs: [join [dict keys $lv] {, }])"
     }
-    return [dict filter [dict get $outs $pin] key function three_state]
+    return [dict create function [dict get $lv $pin] three_state ""]
 }
 
 # docap::library::pincap --
@@ -135,8 +208,7 @@ proc ::docap::library::constfunction {kit cell pin} {
 proc ::docap::library::pincap {kit cell pin} {
     variable pinramp
     variable settle
-    set nl [Nl $kit $cell]
-    dict set nl file [DiodeNetlist $kit $cell]
+    set nl [netlist $kit $cell]
     set vdd [dict get $kit vdd]
     set t0 10e-12
     set t1 [expr {$t0 + $pinramp}]
@@ -163,8 +235,9 @@ proc ::docap::library::pincap {kit cell pin} {
 
 # docap::library::DiodeNetlist --
 #
-#	The kit's subckt of a diode cell with its diodes' geometry in the
-#	units the deck's `.option scale=1e-6` expects. The kit (and Magic)
+#	The kit's subckt (or Magic's extraction) of a cell docap::netlist
+#	cannot parse (a diode cell, a tie cell), with its diodes' geometry
+#	in the units the deck's `.option scale=1e-6` expects. The kit (and Magic)
 #	write a diode's area and perimeter in picometre units (diode_2:
 #	area=4.347e+11, perim=2.64e+06 for a 0.87 x 0.5 um junction): read
 #	as written, ngspice scales them to 0.43 m^2 and the pin measures
@@ -240,8 +313,8 @@ proc ::docap::library::Extra {kit cell r} {
     set d [dict create area [::docap::characterise::area $kit $cell] pins [dict create]]
     switch -- [dict get $r class] {
         constant {
-            dict for {p od} [dict get [constcell $kit $cell] outputs] {
-                dict set d pins $p [dict create direction output function [dict get $od function]]
+            dict for {p v} [levels $kit $cell] {
+                dict set d pins $p [dict create direction output function $v]
             }
         }
         physical {

@@ -70,6 +70,16 @@ namespace eval ::docap::power::leakage {
     # 11 % apart: that deck ran again at the fallback gmins, where every
     # state balanced.
     variable balance {1e-15 0.1}
+    # A netlist with no junction (a tie cell's: resistors and
+    # capacitors only) has no DC path between the rails while its
+    # outputs sit at their levels: its sources read the rounding of the
+    # node voltages through its resistors, measured on conb_1 (both
+    # netlists, five corners): VPWR 0 or +-5.55e-17 A (ulp(Vdd) over
+    # its 4.5 ohm), the 0 V side 0 to 7.9e-31 A of either sign. Every
+    # source of such a state within the deck's abstol (`floor`, A) of
+    # zero is a leakage of 0; any source above it is read as every
+    # cell's state is.
+    variable floor 1e-16
 }
 
 # docap::power::leakage::deck --
@@ -100,8 +110,7 @@ proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
     # (einvn_8, einvp_4, inv_16) the two extractions' states agreed
     # within 0.2 %.
     if {[dict get $kit netlist] eq "magic_rc"} { set kit [dict replace $kit netlist magic] }
-    set nl [::docap::netlist::get $kit $cell]
-    set tt [::docap::arcs::truth $kit $cell]
+    lassign [Cell $kit $cell] nl tt
     set ins [dict get $tt inputs]
     set outs [dict get $tt outputs]
     set vdd [dict get $kit vdd]
@@ -160,6 +169,32 @@ proc ::docap::power::leakage::deck {kit cell {gmins ""}} {
     return [list [::docap::deck::fill leakage $map] $ins $srcs $keys]
 }
 
+# docap::power::leakage::Cell --
+#
+#	The netlist and truth table a cell's leakage deck is built from. A
+#	constant (tie) cell (docap::library::isconstant), whose ports no
+#	transistor touches: the kit's subckt or Magic's extraction of it
+#	(docap::library::netlist), no input and its outputs at the levels
+#	of its DC run (docap::library::levels), one state.
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name
+#
+# Results:
+#	{nl tt}: a netlist dict (docap::netlist::get's keys cell file
+#	scale ports power ground wells) and a truth table (inputs, outputs,
+#	table: output -> level per input vector).
+
+proc ::docap::power::leakage::Cell {kit cell} {
+    if {![::docap::library::isconstant $kit $cell]} {
+        return [list [::docap::netlist::get $kit $cell] [::docap::arcs::truth $kit $cell]]
+    }
+    set lv [::docap::library::levels $kit $cell]
+    return [list [::docap::library::netlist $kit $cell] \
+        [dict create inputs {} outputs [dict keys $lv] table [dict map {p v} $lv {list $v}]]]
+}
+
 # docap::power::leakage::states --
 #
 #	Leakage of every input state of cells, one DC deck per cell, all in
@@ -180,7 +215,7 @@ proc ::docap::power::leakage::states {kit cells} {
     set decks {}; set infos {}
     foreach cell $cells {
         lassign [deck $kit $cell] text ins srcs keys
-        set nsup [llength [::docap::power::supplies [::docap::netlist::get $kit $cell]]]
+        set nsup [llength [::docap::power::supplies [lindex [Cell $kit $cell] 0]]]
         lappend decks $text; lappend infos [list $cell $ins $srcs $keys $nsup]
     }
     set res [::docap::ngspice::run $decks "leakage"]
@@ -218,12 +253,16 @@ proc ::docap::power::leakage::states {kit cells} {
 # Results:
 #	List of dicts {side value}, or an error naming the deck: no
 #	operating point, a state that does not balance, or no positive
-#	power.
+#	power. A state of a netlist with no junction
+#	(docap::library::passive) whose every source reads within `floor`
+#	of zero has the value 0.
 
 proc ::docap::power::leakage::Judge {kit r info} {
     variable balance
+    variable floor
     lassign $balance babs brel
     lassign $info cell ins srcs keys nsup
+    set passive [expr {[::docap::library::isconstant $kit $cell] && [::docap::library::passive $kit $cell]}]
     set vdd [dict get $kit vdd]
     set ps [::docap::power::pscale $kit]
     set n [llength $ins]
@@ -241,8 +280,10 @@ proc ::docap::power::leakage::Judge {kit r info} {
         # supplies deliver. A disabled output: the mean of its two
         # levels
         set p 0.0
+        set none $passive
         foreach k $ks {
             set is [dict get $vals $k]
+            foreach i $is { if {abs($i) > $floor} { set none 0 } }
             set take [::tcl::mathop::+ 0.0 {*}[lrange $is $nsup end]]
             set give [expr {-1.0 * [::tcl::mathop::+ 0.0 {*}[lrange $is 0 $nsup-1]]}]
             if {abs($give - $take) > $babs + $brel * abs($take)} {
@@ -250,7 +291,9 @@ proc ::docap::power::leakage::Judge {kit r info} {
             }
             set p [expr {$p + $vdd * $take / $ps / [llength $ks]}]
         }
-        if {!($p > 0)} {
+        if {$none} {
+            set p 0.0
+        } elseif {!($p > 0)} {
             return -code error "docap: leakage of $cell at [::docap::liberty::when $side] in deck [dict get $r deck]: the supplies deliver [format %.4g [expr {$p * $ps}]] W, not a positive power"
         }
         lappend l [dict create side $side value $p]

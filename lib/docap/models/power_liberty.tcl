@@ -24,7 +24,7 @@ namespace eval ::docap::power::liberty {
 
 proc ::docap::power::liberty::note {kit} {
     set s [::docap::power::settlepct]
-    return "Power: internal_power is the energy per event drawn from the supplies at Vdd (VPWR and the n-well VPB), integrated from the start of each delay run until the output is within $s % of its rail, minus 1/2 C_load Vdd^2 (OpenSTA's switching energy of the output net); in library energy units (capacitive_load_unit x voltage_unit^2 = [::docap::util::fmt [expr {[::docap::power::escale $kit] * 1e12}]] pJ). Input pins: the supply energy of an input edge that moves no output, per held side vector (when). leakage_power: Vdd x DC supply current per input state, in leakage_power_unit ([dict get $kit leakage_power_unit]); cell_leakage_power: the mean over the states. max_capacitance: the load where our own worst output transition reaches max_transition, confirmed by a fresh run."
+    return "Power: internal_power is the energy per event drawn from the supplies at Vdd (VPWR and the n-well VPB), integrated from the start of each delay run until the output is within $s % of its rail, minus 1/2 C_load Vdd^2 (OpenSTA's switching energy of the output net); in library energy units (capacitive_load_unit x voltage_unit^2 = [::docap::util::fmt [expr {[::docap::power::escale $kit] * 1e12}]] pJ). Input pins: the supply energy of an input edge that moves no output, per held side vector (when). leakage_power: Vdd x DC supply current per input state, in leakage_power_unit ([dict get $kit leakage_power_unit]); cell_leakage_power: the mean over the states (a tie cell, whose netlist holds no junction: 0 when every source reads within [::docap::util::fmt $::docap::power::leakage::floor] A). max_capacitance: the load where our own worst output transition reaches max_transition, confirmed by a fresh run."
 }
 
 # docap::power::liberty::templates --
@@ -106,7 +106,7 @@ proc ::docap::power::liberty::Get {d key} {
 # docap::power::liberty::cell --
 #
 #	leakage_power groups (one per input state, with when) and
-#	cell_leakage_power of a cell.
+#	cell_leakage_power of a cell; a cell with no input only the latter.
 #
 # Arguments:
 #	d	the cell's characterisation
@@ -119,6 +119,9 @@ proc ::docap::power::liberty::cell {d} {
     set L {}
     if {![dict exists $d leakage]} { return $L }
     foreach s [dict get $d leakage] {
+        # a cell with no input (a tie cell) has one state and no when:
+        # cell_leakage_power only, the kit's form (its conb_1)
+        if {![dict size [dict get $s side]]} continue
         lappend L "        leakage_power () \{" \
             "            value : [$F [dict get $s value]];" \
             "            when : \"[::docap::liberty::when [dict get $s side]]\";" "        \}"

@@ -129,3 +129,5 @@ figure is now met fails. No release is cut while the list holds a row
 | issue/26/three-state-disable-convention | three_state_disable measured as a 10 % move of the level the output was driven to, or the 10 %-of-rail convention justified by a measurement, written in the Liberty header (issue 26) | not decided: measured to 10 % of the rail (einvp_1 driven high under the 100 kohm pull sits at 1.651 V, so 10 % is 31 mV of real movement) | `issues show 26` | issue 26 is not built yet |
 | issue/27/gcd | the flow's gcd built on docap's library and signed off at tt, ss_n40C_1v60 and ff_n40C_1v95: every endpoint's max arrival within 5 % of the kit's at tt, 10 % at ss and ff; its critical path in ngspice within 5 % of OpenSTA (issue 27) | not built: `./run design gcd`, reports/gcd.md and the CI flow run of a small sequential design are missing | `issues show 27` | issue 27 is not built yet (it follows the whole library, issue 17) |
 | issue/28/readme | README a user's guide of at most about 150 lines, the rest in doc/ pages; every report headed by its command and commit; GAPS.md one short line a row, generated where it can be; progress with an estimate of the time left; `./run main` ending with a table of the medians (issue 28) | not built: README.md is 477 lines | `issues show 28` | issue 28 is not built yet |
+| leakage/conb_1/spice | conb_1's cell_leakage_power within 10 % of the kit's at tt (plain netlist) | 0 nW against the kit's 0.0032400370 nW (-100.0 %); the independent operating point (outputs open, abstol 1e-18) reads 0 W | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-1.4) | the kit's netlist of conb_1 is two poly resistors (res_generic_po, HI-VPWR and LO-VGND, 4.5 ohm) and no junction: with the outputs at their levels every source of the DC run reads 0 A at gmin 1e-13 and 1e-14 (at ss_n40C_1v60, ss_100C_1v40, ff_n40C_1v95, ff_100C_1v65: within 5.6e-17 A, the rounding of Vdd through 4.5 ohm). The kit's value is Vdd^2 x 1e-12 S, the size of SPICE's default gmin, which docap's leakage extrapolates to 0: 1.0000000e-12 S exactly at all ten -40 C corners of the kit (1.28-1.95 V), 1.00001e-12 at tt, 1.15-1.21e-12 at 100 C; decap_3 and lpflow_decapkapwr_3 carry the same number. A 1e12 ohm resistor planted across the supply is measured at 0.00324 nW (seq_kit-1.5) |
+| leakage/conb_1/magic | conb_1's cell_leakage_power within 10 % of the kit's at tt (Magic netlist) | 0 nW against the kit's 0.0032400370 nW (-100.0 %); the independent operating point reads 0 W | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-1.4) | Magic's extraction of conb_1 holds the same two poly resistors and 15 capacitors (VPB-VNB 0.339 fF: the well junction is a capacitor, not a diode), no junction: every source reads 0 A, as on the plain netlist; the kit's value is Vdd^2 x 1e-12 S at every -40 C corner (leakage/conb_1/spice) |

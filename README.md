@@ -244,7 +244,12 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   (every view) and `-corners` as through the whole-library run (one path,
   `docap::library::constcell`: `function : "1"`/`"0"` from a DC run, no
   timing), and OpenSTA times its outputs as constants
-  (`tests/cases/tie2.v`). Isolation cells (`char/isolation.tcl`): the
+  (`tests/cases/tie2.v`). Its `cell_leakage_power` (no `leakage_power`
+  group, the kit's form) is docap::power::leakage's DC run with the
+  outputs at their levels: 0 on both netlists, which hold two poly
+  resistors and no junction (every source within 1e-16 A); the kit's
+  0.00324 nW is Vdd^2 x 1e-12 S at every -40 C corner
+  (GAPS `leakage/conb_1/*`). Isolation cells (`char/isolation.tcl`): the
   enable is the netlist's port SLEEP (active high) or SLEEP_B (active low)
   -- lpflow_inputiso0p_1's devices are and2b_1's, so nothing else tells
   them apart -- confirmed by the truth table (its active level forces
@@ -378,7 +383,8 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
 
 `lib/docap/` one file per concern, no file above about 500 lines, grouped by
 stage: `docap.tcl` (the loader), `util.tcl` and `commands.tcl` (the
-user-level commands) at the top; `kit/` (kit, kit_hdll, cdl, netlist, magic,
+user-level commands; `commands_measure.tcl` pincap, delay and bodybias,
+`commands_check.tcl` their checks of arguments) at the top; `kit/` (kit, kit_hdll, cdl, netlist, magic,
 topology); `engine/` (deck, ngspice, cache, measure, measure_run,
 measure_points); `char/` (arcs, zload, characterise, power and power_*, seq
 and seq_deck/char/cons/run, grid, corners, library, library_extra);
