@@ -3,7 +3,10 @@
 # (the kit's Liberty read here as the reference only):
 # - the tie cell conb_1 through docap::cells, characterise, write_liberty
 #   and -corners, its outputs the constants "1"/"0", timed as constants by
-#   OpenSTA (tests/cases/tie2.v);
+#   OpenSTA (tests/cases/tie2.v); its cell_leakage_power on both netlists
+#   against the kit (GAPS leakage/conb_1/*) and an independent operating
+#   point, a planted leak (tests/cases/tie_leak.spice) measured and x2
+#   caught, report_power on tie2.v;
 # - isolation cells: the enable and data pins from the netlist's port
 #   names and the truth table (a latch's function for the isolation
 #   latch), written as is_isolation_cell / isolation_cell_*_pin, read by
