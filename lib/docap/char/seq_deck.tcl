@@ -138,9 +138,11 @@ proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
 #	points	list of point dicts: id, pins (pin -> {init edges}), out,
 #		load (library units), tend (s), kind (delay, bisect or
 #		charge: pin and window {from to}, the charge its source
-#		delivers);
+#		delivers; energy: windows, a list of {from to}, the
+#		charge the supplies at Vdd deliver over each);
 #		delay: tref {base coef} (the reference input's 50 %
-#		time), oedge; bisect: crit (delay or glitch), xpass, xfail,
+#		time), oedge, ?ewin {from to}? (the supplies' charge over
+#		it, a third value); bisect: crit (delay or glitch), xpass, xfail,
 #		tref, oedge and final (delay criterion) or level and from
 #		(glitch criterion)
 #	title	deck title
@@ -214,6 +216,25 @@ proc ::docap::seq::deck::deck {kit nl points title} {
                 "meas tran dcs_f find v($out) at=$tfin" \
                 "let dcs_d = dcs_t - dcs_tref"
         }
+        # the supplies' charge over a window (docap::seq::power): an
+        # energy point's windows, a delay point's ewin
+        if {$kind eq "energy" || [dict exists $pt ewin]} {
+            set vsup [join [lmap vs [::docap::power::supplies $nl] {string cat i($vs)}] +]
+        }
+        if {$kind eq "energy"} {
+            set ms {}; set echo ""; set j 0
+            foreach w [dict get $pt windows] {
+                lassign $w f t
+                lappend ms "let dcs_e$j = -1e30" \
+                    "meas tran dcs_e$j integ dcs_is from=[format %.6g $f] to=[format %.6g $t]"
+                append echo " \$&dcs_e$j"
+                incr j
+            }
+            lappend body "* point $id: supply energy" "let dcs_x = 0" {*}$fixed {*}$run \
+                "let dcs_is = $vsup" {*}$ms "echo \"DOCAP $id$echo\"" "destroy all"
+            lappend keys [list $id $j]
+            continue
+        }
         if {$kind eq "charge"} {
             # the charge drawn from the pin's source over its ramp
             lassign [dict get $pt window] f t
@@ -228,13 +249,20 @@ proc ::docap::seq::deck::deck {kit nl points title} {
             set hi [dict get $th slew_upper_threshold_pct_$oe]
             set tr [expr {$oe eq "rise" ? "trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST" : "trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"}]
             set want [expr {$oe eq "rise" ? $vdd : 0.0}]
+            set em {}; set ee ""
+            if {[dict exists $pt ewin]} {
+                lassign [dict get $pt ewin] f t
+                set em [list "let dcs_is = $vsup" "let dcs_e = -1e30" \
+                    "meas tran dcs_e integ dcs_is from=[format %.6g $f] to=[format %.6g $t]"]
+                set ee " \$&dcs_e"
+            }
             lappend body "* point $id: delay" "let dcs_x = 0" {*}$fixed {*}$run "let dcs_s = -1e30" \
-                "meas tran dcs_s $tr" \
+                "meas tran dcs_s $tr" {*}$em \
                 "if (dcs_t < -1e29) or (abs(dcs_f - $want) > [expr {$glitch * $vdd}]) or (dcs_d <= 0)" \
                 "echo \"Error: point $id: output $out does not end its $oe edge after the reference edge\"" \
                 "let dcs_d = -1e30" "end" \
-                "echo \"DOCAP $id \$&dcs_d \$&dcs_s\"" "destroy all"
-            lappend keys [list $id 2]
+                "echo \"DOCAP $id \$&dcs_d \$&dcs_s$ee\"" "destroy all"
+            lappend keys [list $id [expr {[dict exists $pt ewin] ? 3 : 2}]]
             continue
         }
         # bisection: ok is computed after each run
@@ -322,8 +350,10 @@ proc ::docap::seq::deck::deck {kit nl points title} {
 #	label	progress label
 #
 # Results:
-#	dict cell -> id -> values: delay points {delay transition} (s),
-#	charge points {charge} (C), bisection points {x lo ref n}: the
+#	dict cell -> id -> values: delay points {delay transition} (s)
+#	and, with ewin, the supplies' charge (C), charge points {charge}
+#	(C), energy points the supplies' charge per window (C), bisection
+#	points {x lo ref n}: the
 #	smallest passing skew x (s), the last failing one, the reference
 #	delay and the number of transients.
 

@@ -89,8 +89,11 @@ proc ::docap::seq::char::cells {kit cells} {
         dict set fs $cell $f
         lassign [Points $kit $cell $f] pts meta
         lassign [Charges $kit $cell $f] cpts cmeta
-        dict set all $cell [concat $pts $cpts]
-        dict set metas $cell [list $meta $cmeta]
+        # the power view (seq_power.tcl): the delay points' supply
+        # energy, the input pins' held edges
+        lassign [::docap::seq::power::points $kit $cell $f] epts emeta
+        dict set all $cell [concat [::docap::seq::power::windows $kit $pts] $cpts $epts]
+        dict set metas $cell [list $meta $cmeta $emeta]
     }
     set vals [::docap::seq::deck::run $kit $all "sequential cells"]
     set res [dict create]
@@ -159,7 +162,7 @@ proc ::docap::seq::char::cells {kit cells} {
         }
         dict set res $cell $d
     }
-    return $res
+    return [::docap::seq::power::attach $kit $res $fs $metas $vals]
 }
 
 # docap::seq::char::probe --
