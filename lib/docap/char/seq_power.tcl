@@ -206,11 +206,14 @@ proc ::docap::seq::power::states {f} {
 #	f	the function
 #	p	the pin
 #	dir	rise or fall
+#	clev	the clock's level for a data pin ("": its idle level; the
+#		other, for a study of the kit's convention)
 #
 # Results:
 #	A list of states (before the edge).
 
-proc ::docap::seq::power::Held {f p dir} {
+proc ::docap::seq::power::Held {f p dir {clev ""}} {
+    if {$clev eq ""} { set clev [dict get $f idle [dict get $f clock]] }
     set from [expr {$dir eq "rise" ? 0 : 1}]
     set clk [dict get $f clock]
     set nexpr [expr {[dict get $f kind] eq "ff" ? [dict get $f next_state] : [dict get $f data_in]}]
@@ -227,7 +230,7 @@ proc ::docap::seq::power::Held {f p dir} {
         if {[outputs $f $n] ne [outputs $f $st]} continue
         if {$p eq $clk && ([dict get $n IQ] != [dict get $st IQ] || [Eval $nexpr $st] != [dict get $st IQ])} continue
         # a data, scan or enable pin: the clock at its idle level
-        if {$p ne $clk && !$async && [dict get $st $clk] != [dict get $f idle $clk]} continue
+        if {$p ne $clk && !$async && [dict get $st $clk] != $clev} continue
         lappend out $st
     }
     return $out

@@ -38,13 +38,14 @@ proc ::docap::seq::power::Slews {kit cell f p} {
 #	cell	full cell name
 #	f	the function (Prepare)
 #	only	"" (every pin on its grid) or a dict pin -> slews
+#	clev	the clock's level of the data pins' vectors ("": idle)
 #
 # Results:
 #	{points meta}: points of kind energy (seq_deck.tcl), meta a list of
 #	{id pin slew dirs state}: dirs the edge of each window, state the
 #	state before the first.
 
-proc ::docap::seq::power::points {kit cell f {only ""}} {
+proc ::docap::seq::power::points {kit cell f {only ""} {clev ""}} {
     variable settle
     set ::docap::seq::char::fast [lindex [dict get $kit driver_waveform slews] 0]
     set o1 [lindex [dict get $f outputs] 0]
@@ -52,8 +53,8 @@ proc ::docap::seq::power::points {kit cell f {only ""}} {
     foreach p [dict get $f inputs] {
         if {$only ne "" && ![dict exists $only $p]} continue
         set slews [expr {$only ne "" ? [dict get $only $p] : [Slews $kit $cell $f $p]}]
-        set rises [Held $f $p rise]
-        set falls [Held $f $p fall]
+        set rises [Held $f $p rise $clev]
+        set falls [Held $f $p fall $clev]
         if {![llength $rises] || ![llength $falls]} {
             return -code error "docap: $cell pin $p: no vector at which its [expr {[llength $rises] ? "falling" : "rising"}] edge moves no output"
         }

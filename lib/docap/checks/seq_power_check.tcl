@@ -220,7 +220,7 @@ proc ::docap::seq::power::check::predict {kit sim pw} {
                 if {$lv == [dict get $ob $q]} continue
                 set oe [expr {$lv ? "rise" : "fall"}]
                 set g ""
-                foreach gp [dict get $pw outputs $q] { if {[dict get $gp related_pin] eq $p} { set g $gp } }
+                foreach gp [dict get $pw outputs $q internal_power] { if {[dict get $gp related_pin] eq $p} { set g $gp } }
                 if {$g eq ""} {
                     return -code error "docap::seq::power::check: $q has no internal_power related to $p"
                 }

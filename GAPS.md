@@ -122,3 +122,5 @@ figure is now met fails. No release is cut while the list holds a row
 | power/internal/magic_rc/input | median abs error of input-pin internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 10.09 % | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/input (10.03 % C-only): our groups are per held vector under `when`, compared with the kit's one unconditional group where it has no matching condition; values of a few fJ |
 | library/magic/cell/probe_p_8 | probe_p_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.757 % (cap 1.005 %, delay 6.466 %) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | a drive of 8, measured since Magic netlists drop a node only zero-valued capacitors touch (refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
 | library/magic/cell/nor2_8 | nor2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.043 %, slew 16.824 % | `tclsh scripts/library.tcl -netlist magic -cells {the 171 of reports/library_rest.md} -steps {run write report gate}` | a drive of 8: the C-only extraction leaves out wiring resistance, as for the other large drives (nand2_8 goes from 12.6/15.0 % to 5.9/3.2 % on -netlist magic_rc, reports/magic_rc.md). nor2_8 was not run on magic_rc |
+| seq-power/data | data pins' internal_power: median abs error <= 10 % against the kit's tables, Magic netlists, tt (CI: dfxtp_1 D on 3 slews, dfrtp_1 D on 7) | 771.82 % median (20 entries); eight cells 211.12 % (reports/seq_power.md) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.data); `tclsh scripts/seq_power.tcl` (reports/seq_power.md) | a difference of convention, measured: our group is the data edge at the clock's idle level, where the master latch follows D (dfxtp_1 D 13.1/17.2 fJ rise/fall at 0.053 ns); the kit's flip-flop tables match the clock's active level, the master closed (ours there -0.54/5.35 fJ, the kit's -0.65/5.30 fJ; median 4.64 % on dfxtp_1, 3.74 % on dfrtp_1). The master's flip is energy the cell draws once per captured data toggle: an independent clock train (templates/seq_power_check.sp) is within -1.0 % (D at CLK low) and -2.7 % (D at CLK high) of our tables' sum, and -14.4 %/-16.0 % with the active-level group. The kit's clock gate follows our rule (dlclkp_1 GATE 1.78 % median at the open-latch level, 104 % at the other) |
+| seq-power/leakage | leakage_power per state: median abs error <= 10 % against the kit's, Magic netlists, tt (CI: dfxtp_1's 8 and dfrtp_1's 12 states) | 50.37 % median (20 states; cell_leakage_power 1.80 and 1.50 x the kit's); eight cells 62.07 % (reports/seq_power.md) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.leakage); `tclsh scripts/seq_power.tcl` (reports/seq_power.md) | the model library's leakage is not the kit's: combinational cells of the same library, by the combinational view's operating points, are 0.27 (inv_1) to 2.33 (buf_1) x the kit's cell_leakage_power (reports/seq_power.md; 0.62-2.39 on the mission cells, reports/power.md), and the kit ranks some states the other way (dfrtp_1 CLK&D&RESET_B: ours Q 0.0235 nW, !Q 0.0203 nW; the kit's 0.0060 and 0.0155). The method equals the operating points within 0.0003 % on combinational cells (seq_power-1.1) |

@@ -316,6 +316,45 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   reaches it, interpolated in our tables and confirmed by a fresh run. A
   three-state output's `capacitance` is measured as an input's, driving the
   disabled output. The closed-form views carry no power view.
+- **Power of sequential cells** (`seq_power*.tcl`, `seq_leak.tcl`,
+  `reports/seq_power.md`): the same units and supplies, in OpenSTA's sums
+  (an input pin's plain group x its toggle density; an output's group
+  related to P x the output's toggle density). Every input pin has one
+  plain `internal_power` group: the mean supply energy of its edge over the
+  vectors where it moves no output, on the slews of its grid. The clock's
+  vectors have next_state = IQ (D = Q, both Q levels). A data, scan or
+  enable pin's vectors have the clock at its idle level: a flip-flop's
+  master latch open, a latch closed, a clock gate's latch open. An async
+  pin's are its deassert and its assert where the output already holds
+  the value. An output's group related to P is the increment of the event
+  that moves it (clock edge, async assert, a latch's data or opening edge,
+  a clock gate's CLK). It is the event's supply energy on the timing
+  tables' own delay points, less P's plain energy of that edge at that
+  slew, less 1/2 C Vdd^2, shared by the outputs the event moves. A clock
+  edge that moves Q is then CLK's group plus Q's increment.
+  Why the idle level for data pins: dfxtp_1's D costs 13.0/17.2 fJ with
+  CLK low, where the master latch follows it, and -0.5/5.4 fJ with CLK
+  high, where the master flips only at CLK's next fall. The flip happens
+  once per captured data toggle, whichever level the data changed at.
+  An independent clock train (own deck, `templates/seq_power_check.sp`)
+  is off the tables' sum by -1.0 % (D at CLK low) and -2.7 % (D at CLK
+  high) with the idle level. With the mean over every vector it is off by
+  -7.7 % and -9.3 %; with CLK high alone (the level the kit's D tables
+  match) by -14.4 % and -16.0 %.
+  Leakage per reachable state: a bistable state cannot be set by an
+  operating point, so each is loaded by the cell's own inputs. The
+  transient then runs on to 1 s with a free step and Gear integration
+  (trapezoidal steps ring at uA). The sources are read at the end, at
+  gmin 1e-13 and 1e-14, and extrapolated to 0. On combinational cells this
+  equals the operating points within 0.0003 % (nand2_1, a2bb2o_1, fa_1,
+  tt); at 1 ms it was 0.43 % off, at 10 ms 0.018 %. The only larger
+  difference found is clkinv_8 !A at ss_n40C_1v40: 1.6e-18 W, 3.8 %, a
+  current below abstol, where the operating points' own two gmin pairs
+  differ by 0.55 %. `when` names the inputs and the stored state through
+  the outputs, the kit's form (dfxtp_1's 8, dfrtp_1's 12, dfbbn_1's 20
+  states with Q and Q_N, dlclkp_1's GCLK). max_transition and
+  max_capacitance are set as for combinational outputs, each confirmed by
+  a fresh run.
 - **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
   as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
   capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted
@@ -358,10 +397,12 @@ stage: `docap.tcl` (the loader), `util.tcl` and `commands.tcl` (the
 user-level commands) at the top; `kit/` (kit, kit_hdll, cdl, netlist, magic,
 topology); `engine/` (deck, ngspice, cache, measure, measure_run,
 measure_points); `char/` (arcs, zload, characterise, power and power_*, seq
-and seq_deck/char/cons/run, grid, corners, library, library_extra);
+and seq_deck/char/cons/run, seq_power and seq_power_tables/limits,
+seq_leak, grid, corners, library, library_extra);
 `models/` (liberty and liberty_write, power_liberty, seq_liberty, fit,
 analytic and analytic_*, playback, bodybias); `checks/` (gaps, compare and
-compare_*, seq_compare, seq_reg, twins, sta, validate and validate_*, path,
+compare_*, seq_compare, seq_reg, seq_power_check, seq_power_compare,
+twins, sta, validate and validate_*, path,
 path_chain, path_check, power_path, library_report).
 `templates/` deck, OpenSTA, Yosys and gnuplot templates, `scripts/` the main
 job and studies, `tests/` tcltest files (`all.tcl` exits non-zero on any
