@@ -411,8 +411,8 @@ proc ::docap::seq::power::note {data} {
         toggle density): each input pin has one plain internal_power group, the mean supply energy of its edge\
         over the vectors (other pins and the stored state) where that edge moves no output: the clock's with\
         next_state = IQ (D = Q), a data, scan or enable pin's with the clock at its idle level (a flip-flop's\
-        master latch open, a latch closed), an async pin's deassert and its assert where the output already\
-        holds its value. An output's group related to P is the increment of the event that moves it: the\
+        master latch open, a latch closed, a clock gate's latch open), an async pin's deassert and its assert\
+        where the output already holds its value. An output's group related to P is the increment of the event that moves it: the\
         event's supply energy on the timing tables' own delay points, less P's plain-group energy of that\
         edge at that slew (a clock edge that moves Q counts CLK's group plus Q's increment), less 1/2 C_load\
         Vdd^2, shared equally by the outputs the event moves. leakage_power per reachable state (inputs and\
