@@ -171,7 +171,10 @@ if {[llength [dict get $o write]]} {
         "OpenSTA [expr {$sta eq "" ? "reads it with no warning" : "warns: $sta"}]; Yosys [expr {[string trim $y] eq "" ? "reads it with no warning" : "says: $y"}]." ""
 }
 
-line "Run time: [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s, pool of [docap::ngspice::maxjobs]."
+set u $docap::ngspice::usage
+line "Run time: [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s wall, pool of [docap::ngspice::maxjobs];\
+    ngspice CPU [format %.0f [expr {[dict get $u cpu] + [dict get $u cachedcpu]}]] s ([dict get $u procs] runs made here,\
+    [dict get $u cached] taken from the cache with the CPU they cost when made)."
 file mkdir [file dirname [dict get $o report]]
 docap::util::write_atomic [dict get $o report] "[join $L \n]\n"
 puts "wrote [dict get $o report]"

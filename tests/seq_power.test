@@ -133,6 +133,16 @@ test seq_power-2.3 {dfrtp_1: leakage_power for its 12 reachable states (the kit'
         [expr {abs([dict get $m err]) <= 0.02}] [expr {abs([docap::liberty::attr [pin $cg Q] max_capacitance] - [dict get $m load]) <= 1e-5 * [dict get $m load]}]
 } -result {12 1 1 1 1}
 
+test seq_power-2.4 {planted fault: max_capacitance 10 % too large, the fresh run's transition is past max_transition by more than 2 %} -body {
+    set m [dict get $data $fr outputs Q maxcap]
+    set t [docap::seq::char::delay $k $fr CLK Q [list [dict get $m slew]] [list [expr {1.1 * [dict get $m load]}]]]
+    set tab [dict get $m table]
+    set x [lindex [dict get $t "rising_edge non_unate" $tab] 0 0]
+    set e [expr {($x - [dict get $k default_max_transition]) / [dict get $k default_max_transition]}]
+    puts "  at 1.1 x max_capacitance: [format %.4g $x] ns ([format %+.2f%% [expr {100*$e}]])"
+    expr {abs($e) > 0.02}
+} -result 1
+
 # --- the independent clock train (dfxtp_1, slew and load index 2 of the
 # CLK->Q grid; the tables on three slews and loads of the grids)
 set g [docap::kit::grid $k $fx Q CLK]
