@@ -107,14 +107,52 @@ set ealt [docap::seq::power::compare::entries $ref $alt]
 set salt [docap::seq::power::compare::summary $ealt]
 line "## Data pins: the master latch" "" \
     "A flip-flop's master latch follows its data while the clock is at its idle level, and an edge there costs the" \
-    "master's flip. The kit's data-pin tables match the other level (the master closed), where the flip comes only" \
-    "at the clock's next inactive edge; our groups hold the idle level (the independent trains below show why)." \
-    "The same pins at the clock's active level, against the kit (not written, not gated):" "" \
+    "master's flip; at the other level the master is closed and flips only at the clock's next inactive edge (when" \
+    "the data differs from Q). Our groups hold the idle level (the independent trains below show why). Which level" \
+    "the kit's tables fit: the same pins at the clock's active level against the kit (not written, not gated):" "" \
     "| cell | data pins, clock at its active level: median / worst | ours (idle level) |" "|---|---|---|"
 foreach c [dict keys $alt] {
     line "| [short $c] | [cellcol [dict get [cell_stats $ealt $c] data]] | [cellcol [dict get [cell_stats $es $c] data]] |"
 }
 line "| **all** | [cellcol [dict get $salt data]] | [cellcol [dict get $sum data]] |" ""
+
+# --- async pins vector by vector at the smallest slew
+set all [dict create]; set metas [dict create]
+foreach c $cells {
+    set f [dict get $pw $c seq]
+    set apins [lmap x [dict get $f async] {lindex $x 0}]
+    if {![llength $apins]} continue
+    set only [dict create]
+    foreach p $apins { dict set only $p [lrange [dict get [lindex [dict get $pw $c inputs $p internal_power] 0] index_1] 0 0] }
+    lassign [docap::seq::power::points $k $c [dict get $pw $c seq] $only] pts meta
+    dict set all $c $pts; dict set metas $c $meta
+}
+if {[dict size $all]} {
+    set vals [docap::seq::deck::run $k $all "async pins per vector"]
+    line "## Async pins vector by vector" "" \
+        "Each vector's energy (fJ) at the smallest slew; the group holds their mean. The kit's plain group at that slew." "" \
+        "| cell | pin | vector | rise | fall | kit rise | kit fall |" "|---|---|---|---:|---:|---:|---:|"
+    dict for {c meta} $metas {
+        set kp ""
+        foreach m $meta {
+            lassign $m id p sl dirs st
+            set kg [docap::seq::power::compare::Plain [docap::liberty::cellblock $ref $c] ""]
+            foreach q [docap::liberty::groups [docap::liberty::cellblock $ref $c] pin] {
+                if {[lindex [dict get $q name] 0] eq $p} { set kg [docap::seq::power::compare::Plain $q ""] }
+            }
+            set kv {}
+            foreach tab {rise_power fall_power} {
+                set t [docap::seq::power::compare::Table [lindex [docap::liberty::groups $kg $tab] 0]]
+                lappend kv [format %.2f [expr {1000 * [lindex $t 2 0 0]}]]
+            }
+            set e [dict create]
+            foreach d $dirs q [dict get $vals $c $id] { dict set e $d [format %.2f [expr {1000 * [docap::seq::power::Energy $k $q] / [docap::power::escale $k]}]] }
+            set vec [docap::liberty::when [dict merge [dict remove $st IQ] [docap::seq::power::outputs [dict get $pw $c seq] $st]]]
+            line "| [short $c] | $p | $vec | [expr {[dict exists $e rise] ? [dict get $e rise] : "-"}] | [expr {[dict exists $e fall] ? [dict get $e fall] : "-"}] | [lindex $kv 0] | [lindex $kv 1] |"
+        }
+    }
+    line ""
+}
 
 # --- the independent clock trains (dfxtp_1)
 set fx [docap::kit::fullname $k dfxtp_1]
