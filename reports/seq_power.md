@@ -3,7 +3,7 @@
 Every number of ours is from docap's own ngspice runs (magic netlists, tt_025C_1v80); the kit's
 Liberty is read as the reference of the comparison only.
 
-Reproduce: `DOCAP_JOBS=2 tclsh scripts/seq_power.tcl -netlist magic` (commit 75f28a3).
+Reproduce: `DOCAP_JOBS=2 tclsh scripts/seq_power.tcl -netlist magic` (commit f21d3ad).
 
 ## Convention
 
@@ -40,9 +40,9 @@ median 13.28 % of 294; outputs 4.32 % of 980.
 ## Data pins: the master latch
 
 A flip-flop's master latch follows its data while the clock is at its idle level, and an edge there costs the
-master's flip. The kit's data-pin tables match the other level (the master closed), where the flip comes only
-at the clock's next inactive edge; our groups hold the idle level (the independent trains below show why).
-The same pins at the clock's active level, against the kit (not written, not gated):
+master's flip; at the other level the master is closed and flips only at the clock's next inactive edge (when
+the data differs from Q). Our groups hold the idle level (the independent trains below show why). Which level
+the kit's tables fit: the same pins at the clock's active level against the kit (not written, not gated):
 
 | cell | data pins, clock at its active level: median / worst | ours (idle level) |
 |---|---|---|
@@ -54,6 +54,21 @@ The same pins at the clock's active level, against the kit (not written, not gat
 | dlclkp_1 | 104.22 % / -123.04 % (14) | 1.78 % / +4.06 % (14) |
 | sdfxtp_1 | 99.68 % / -25803.24 % (42) | 304.63 % / -74301.40 % (42) |
 | **all** | 40.16 % / -25803.24 % (140) | 211.12 % / +279950.65 % (154) |
+
+## Async pins vector by vector
+
+Each vector's energy (fJ) at the smallest slew; the group holds their mean. The kit's plain group at that slew.
+
+| cell | pin | vector | rise | fall | kit rise | kit fall |
+|---|---|---|---:|---:|---:|---:|
+| dfrtp_1 | RESET_B | !CLK&!D&!RESET_B&!Q | -5.85 | 5.87 | -5.45 | 4.80 |
+| dfrtp_1 | RESET_B | !CLK&D&!RESET_B&!Q | -5.99 | 6.01 | -5.45 | 4.80 |
+| dfrtp_1 | RESET_B | CLK&!D&!RESET_B&!Q | -4.98 | 5.01 | -5.45 | 4.80 |
+| dfrtp_1 | RESET_B | CLK&D&!RESET_B&!Q | -4.98 | 5.01 | -5.45 | 4.80 |
+| dfstp_1 | SET_B | !CLK&!D&!SET_B&Q | 1.34 | 10.68 | 1.22 | 5.13 |
+| dfstp_1 | SET_B | !CLK&D&!SET_B&Q | -4.85 | 4.86 | 1.22 | 5.13 |
+| dfstp_1 | SET_B | CLK&!D&!SET_B&Q | -5.36 | 5.4 | 1.22 | 5.13 |
+| dfstp_1 | SET_B | CLK&D&!SET_B&Q | -5.36 | 5.4 | 1.22 | 5.13 |
 
 ## An independent simulation
 
@@ -87,4 +102,4 @@ Sequential cells, cell_leakage_power ours/kit: dfxtp_1 1.8, dfxtp_4 2.23, edfxtp
 dlclkp_1 characterised whole (timing, constraints and power) and written by docap::write_liberty:
 OpenSTA reads it with no warning; Yosys reads it with no warning.
 
-Run time: 27 s wall, pool of 2; ngspice CPU 1411 s (0 runs made here, 126 taken from the cache with the CPU they cost when made).
+Run time: 25 s wall, pool of 2; ngspice CPU 1423 s (0 runs made here, 128 taken from the cache with the CPU they cost when made).
