@@ -354,7 +354,12 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   the outputs, the kit's form (dfxtp_1's 8, dfrtp_1's 12, dfbbn_1's 20
   states with Q and Q_N, dlclkp_1's GCLK). max_transition and
   max_capacitance are set as for combinational outputs, each confirmed by
-  a fresh run.
+  a fresh run. Against the kit (eight cells, Magic, tt): clock pins 3.9 %,
+  output increments 4.3 %, async pins 18.5 % (dfstp_1's SET_B) median;
+  data pins and leakage miss (GAPS.md seq-power/data, seq-power/leakage).
+  `tests/seq_power.test` (dfxtp_1 on three slews and loads, dfrtp_1
+  whole): 219 s wall on 2 cores with an empty cache; with
+  `sequential.test`, which shares dfrtp_1's runs, 394 s for both.
 - **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
   as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
   capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted
