@@ -30,7 +30,7 @@ foreach ::docap::_f {
     engine/measure_run engine/measure_points char/characterise char/power
     char/power_leak char/power_limits models/power_liberty
     char/power_window checks/power_path char/seq char/seq_deck
-    char/seq_char char/seq_cons char/seq_run models/seq_liberty
+    char/seq_time char/seq_char char/seq_out char/seq_cons char/seq_run char/seq_hist models/seq_liberty
     checks/seq_compare checks/seq_reg models/fit models/analytic
     models/analytic_cards models/analytic_cap models/analytic_runs
     models/analytic_delay models/analytic_view checks/compare

@@ -18,29 +18,30 @@
 #
 #	Each point first loads a known state by a clock pulse (or a latch's
 #	open pulse) with fast edges (the smallest slew of the kit's driver
-#	waveform), then makes its measured edges. A constraint is the
-#	smallest skew that passes, found by bisection to
-#	docap::seq::deck::resolution (0.5 ps) in one ngspice process; the
-#	criterion is the kit's violation_delay_degrade_pct (10 % push-out of
-#	the clock-to-output delay against the pass end of the bracket) where
-#	the output must move, or a glitch bound (10 % of Vdd) where it must
-#	stay (removal, a latch's hold, a clock gate kept off). Constraint
-#	points carry the smallest load of the output's grid. A pulse is never
-#	narrower than its own two full ramps (the kit's driver waveform): where
-#	that narrowest pulse passes, it is the min_pulse_width.
+#	waveform), then makes its measured edges; every wait is a multiple
+#	of the cell's clock-to-output delay at the kit's corner and every
+#	ramp is placed by its extent (seq_time.tcl), so that the same points
+#	are placed at every corner. A constraint is the smallest skew that
+#	passes, found by bisection to docap::seq::deck::resolution (0.5 ps)
+#	in one ngspice process between ends derived from the ramps
+#	(Bracket); the criterion is the kit's violation_delay_degrade_pct
+#	(10 % push-out of the clock-to-output delay against the pass end of
+#	the bracket) where the output must move, or a glitch bound (10 % of
+#	Vdd) where it must stay (removal, a latch's hold, a clock gate kept
+#	off). Constraint points carry the smallest load of the output's
+#	grid. A pulse is never narrower than its own two full ramps (the
+#	kit's driver waveform): where that narrowest pulse passes, it is the
+#	min_pulse_width.
+#
+#	Every history that matters is simulated and the worst is written
+#	(Keep): setup and hold over every sensitising side vector and, for
+#	flip-flops, after a long and a short clock phase before the
+#	capturing edge; recovery and removal from either state before the
+#	async assert; clear and preset arcs with the clock at either level
+#	and with the data set to the async value (seq_cons.tcl).
 
 namespace eval ::docap::seq::char {
     namespace export arcs cells
-    # the bisection brackets (s): pass end, fail end of the skew, by
-    # kind of constraint (setup and recovery: the constrained edge that
-    # much before the clock; hold and removal: after it); a pulse's
-    # bracket is its full-ramp width to that plus xpass
-    variable xpass 1.5e-9
-    variable xfail -0.8e-9
-    variable brackets {setup {1.5e-9 -0.8e-9} recovery {1.5e-9 -0.8e-9} hold {1.0e-9 -1.0e-9} removal {1.0e-9 -1.0e-9}}
-    # settling after the last edge (s) before tend, plus the output's
-    # RC at the load (4 x 5 kohm x C) for delay points
-    variable settle 1.0e-9
     # the output load of constraint points: this index of the output's
     # grid (0: the smallest load)
     variable cload_index 0
@@ -154,9 +155,13 @@ proc ::docap::seq::char::Pins {s} {
 # docap::seq::char::Load --
 #
 #	Edges that load state q (IQ) from time t: data by the function,
-#	then a clock pulse (a latch's open pulse). Returns the time after.
+#	load_setup x tq before a clock pulse (a latch's open pulse) of
+#	load_width x tq (seq_time.tcl). Returns the time load_after x tq
+#	after the pulse, or with keep 1 leaves the clock at its active
+#	level and returns the time the pulse would have ended (the state
+#	loaded, a flip-flop's master closed).
 
-proc ::docap::seq::char::Load {sv f q t} {
+proc ::docap::seq::char::Load {sv f q t {keep 0}} {
     upvar 1 $sv s
     set clk [dict get $f clock]
     set others [dict get $f others]
@@ -165,11 +170,12 @@ proc ::docap::seq::char::Load {sv f q t} {
     set a [Choose [concat $others IQ] [list apply {{e q a} {expr {[Eval $e $a] == $q && [dict get $a IQ] != $q}} ::docap::seq::char} $expr $q] "that loads $q"]
     foreach p $others { Set s $p $t [dict get $a $p] }
     set on [dict get $f on]
-    # the data 0.5 ns before the clock: twice the largest setup of the
-    # kit's tables at fast edges (edfxtp_1, sdfxtp_1: 0.24-0.26 ns)
-    Set s $clk [expr {$t + 0.5e-9}] $on
-    Set s $clk [expr {$t + 0.85e-9}] [expr {1 - $on}]
-    return [expr {$t + 1.05e-9}]
+    set ton [expr {$t + [T $f load_setup]}]
+    Set s $clk $ton $on
+    set toff [expr {$ton + [T $f load_width]}]
+    if {$keep} { return $toff }
+    Set s $clk $toff [expr {1 - $on}]
+    return [expr {$toff + [T $f load_after]}]
 }
 
 # docap::seq::char::Prepare --
@@ -198,6 +204,8 @@ proc ::docap::seq::char::Prepare {kit cell} {
     if {[dict get $f kind] eq "clock_gate"} { dict set lv $clk 0 }
     dict set f idle $lv
     dict set f pct [Degrade $kit $cell]
+    # the time base of every stimulus at this corner (seq_time.tcl)
+    dict set f tq [Timebase $kit $cell $f]
     return $f
 }
 
@@ -290,9 +298,6 @@ proc ::docap::seq::char::OutArcs {f} {
 #	{out|in pin related type sense table}.
 
 proc ::docap::seq::char::Points {kit cell f {only ""}} {
-    variable xpass
-    variable xfail
-    variable settle
     variable fast
     set fast [lindex [dict get $kit driver_waveform slews] 0]
     set cs [dict get $kit cap_scale]
@@ -302,11 +307,12 @@ proc ::docap::seq::char::Points {kit cell f {only ""}} {
     set off [expr {1 - $on}]
     set outs [dict get $f outputs]
     set o1 [lindex $outs 0]
-    set idle [dict get $f idle]
     set pct [dict get $f pct]
+    set settle [T $f settle]
     set pts {}; set meta {}
     set k 0
-    # --- output arcs on the 7x7 grid
+    # --- output arcs on the 7x7 grid, each entry from every history
+    # OutStims gives (seq_out.tcl)
     foreach arc [OutArcs $f] {
         lassign $arc o rel type sense how extra
         if {$only ne "" && ($o ne [dict get $only out] || $rel ne [dict get $only rel])} continue
@@ -334,45 +340,20 @@ proc ::docap::seq::char::Points {kit cell f {only ""}} {
             foreach s $slews {
                 set ci 0
                 foreach c $loads {
-                    set sc [Sc $idle]
                     set dur [::docap::seq::deck::Dur $kit $s]
                     # the state loaded before the measured edge must have
                     # settled at this load: 4 x 5 kohm x C more
                     set wait [expr {4 * 5e3 * $c * $cs}]
-                    switch -- $how {
-                        clk {
-                            if {$kind eq "clock_gate"} {
-                                Set sc [lindex [dict get $f data] 0] 0.2e-9 1
-                                set t 0.5e-9
-                                if {$oe eq "fall"} { Set sc $clk 0.5e-9 1; set t [expr {1.0e-9 + $wait}] }
-                                set tc [expr {$t + $dur}]
-                                Set sc $clk $tc [expr {$oe eq "rise" ? 1 : 0}] $s
-                            } else {
-                                set t [Load sc $f $q0 0.2e-9]
-                                set a [Vec $f "\[{*}\$ev {}\] == $q1 && \[dict get \$a IQ\] == $q0" "that loads $q1"]
-                                foreach p [dict get $f others] { Set sc $p $t [dict get $a $p] }
-                                set tc [expr {$t + 0.5e-9 + $wait + $dur}]
-                                Set sc $clk $tc $on $s
-                            }
-                        }
-                        async {
-                            lassign $extra a al av
-                            set t [Load sc $f [expr {1 - $av}] 0.2e-9]
-                            set tc [expr {$t + 0.3e-9 + $wait + $dur}]
-                            Set sc $a $tc $al $s
-                        }
-                        data {
-                            set t [Load sc $f $q0 0.2e-9]
-                            foreach p [dict get $f others] { Set sc $p $t [expr {$p eq $extra ? 1 - $d : [dict get $a $p]}] }
-                            Set sc $clk [expr {$t + 0.2e-9}] $on
-                            set tc [expr {$t + 0.6e-9 + $wait + $dur}]
-                            Set sc $extra $tc $d $s
-                        }
+                    set spec [dict create how $how extra $extra oe $oe q0 $q0 q1 $q1 slew $s dur $dur wait $wait]
+                    if {$how eq "data"} { dict set spec vec $a; dict set spec d $d }
+                    foreach st [OutStims $f $spec] {
+                        lassign $st sc tc hist
+                        set id s[incr k]
+                        lappend pts [dict create id $id kind delay pins [Pins $sc] out $o load $c oedge $oe \
+                            tref [list $tc 0] tend [expr {$tc + $dur + $settle + 4 * 5e3 * $c * $cs}] \
+                            label [Label $kit $cell $rel to $o $type $oe "($ri,$ci)" slew $s load $c, $hist] history $hist]
+                        lappend meta [list $id [list out $o $rel $type $dsense] $oe $ri $ci $slews $loads]
                     }
-                    set id s[incr k]
-                    lappend pts [dict create id $id kind delay pins [Pins $sc] out $o load $c oedge $oe \
-                        tref [list $tc 0] tend [expr {$tc + $dur + $settle + 4 * 5e3 * $c * $cs}]]
-                    lappend meta [list $id [list out $o $rel $type $dsense] $oe $ri $ci $slews $loads]
                     incr ci
                 }
                 incr ri
@@ -380,7 +361,8 @@ proc ::docap::seq::char::Points {kit cell f {only ""}} {
         }
     }
     if {$only ne ""} { return [list $pts $meta] }
-    # --- constraints (3x3: related slew x constrained slew)
+    # --- constraints (3x3: related slew x constrained slew), each entry
+    # from every history Constraints gives (seq_cons.tcl)
     variable cload_index
     set cload [lindex [dict get [::docap::kit::grid $kit $cell $o1 $clk] loads] $cload_index]
     set cons {}
@@ -405,12 +387,14 @@ proc ::docap::seq::char::Points {kit cell f {only ""}} {
             foreach sc_ $i1 {
                 set ci 0
                 foreach sd $i2 {
-                    set pt [Constraint $kit $f $how $p $d $sc_ $sd $x]
-                    set id s[incr k]
-                    dict set pt id $id; dict set pt kind bisect; dict set pt out $o1
-                    dict set pt load $cload; dict set pt pct $pct
-                    lappend pts $pt
-                    lappend meta [list $id [list in $p $clk $type ""] $tab $ri $ci $i1 $i2]
+                    foreach pt [Constraints $kit $f $how $p $d $sc_ $sd $x] {
+                        set id s[incr k]
+                        dict set pt id $id; dict set pt kind bisect; dict set pt out $o1
+                        dict set pt load $cload; dict set pt pct $pct
+                        dict set pt label [Label $kit $cell $p $type $tab "($ri,$ci)" $clk $sc_ $p $sd, [dict get $pt history]]
+                        lappend pts $pt
+                        lappend meta [list $id [list in $p $clk $type ""] $tab $ri $ci $i1 $i2]
+                    }
                     incr ci
                 }
                 incr ri
@@ -435,6 +419,7 @@ proc ::docap::seq::char::Points {kit cell f {only ""}} {
             set id s[incr k]
             dict set pt id $id; dict set pt kind bisect; dict set pt out $o1
             dict set pt load $cload; dict set pt pct $pct; dict set pt floor 1
+            dict set pt label [Label $kit $cell $p min_pulse_width $tab "(0,$ci)" $p $s]
             lappend pts $pt
             lappend meta [list $id [list in $p $p min_pulse_width ""] $tab 0 $ci $i1 {}]
             incr ci

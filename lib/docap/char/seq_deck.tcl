@@ -110,9 +110,21 @@ proc ::docap::seq::deck::Dur {kit slew} {
     return [lindex [::docap::measure::ramp $kit $slew rise 0.0] 1]
 }
 
+# docap::seq::deck::Name --
+#
+#	A point in messages: its id and, where it has one, its label (the
+#	cell, pin, constraint or arc, table, grid point and history).
+
+proc ::docap::seq::deck::Name {pt} {
+    set id [dict get $pt id]
+    if {[dict exists $pt label] && [dict get $pt label] ne ""} { return "$id ([dict get $pt label])" }
+    return $id
+}
+
 # docap::seq::deck::CheckPwl --
 #
-#	A PWL must have increasing times at every skew of the bracket.
+#	A PWL must have increasing times at every skew of the bracket: a
+#	point that cannot be placed is an error that names it.
 
 proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
     foreach x $xs {
@@ -121,7 +133,7 @@ proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
             lassign $p b c v
             set t [expr {$b + $c * $x}]
             if {$t <= $last || $t < 0} {
-                return -code error "docap: point $id: the PWL of $pin is not increasing in time at skew [format %.4g $x] s ([format %.4g $t] s after [format %.4g $last] s)"
+                return -code error "docap: point $id cannot be placed: the PWL of $pin is not increasing in time at skew [format %.4g $x] s ([format %.4g $t] s after [format %.4g $last] s)"
             }
             set last $t
         }
@@ -142,7 +154,8 @@ proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
 #		delay: tref {base coef} (the reference input's 50 %
 #		time), oedge; bisect: crit (delay or glitch), xpass, xfail,
 #		tref, oedge and final (delay criterion) or level and from
-#		(glitch criterion)
+#		(glitch criterion); any kind: label (what the point is, in
+#		messages), tmax (s: its own maximum step)
 #	title	deck title
 #
 # Results:
@@ -163,6 +176,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
     set body {}; set keys {}
     foreach pt $points {
         set id [dict get $pt id]
+        set name [Name $pt]
         set kind [dict get $pt kind]
         set xs [switch -- $kind {
             bisect { list [dict get $pt xpass] [dict get $pt xfail] }
@@ -178,7 +192,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
                 set maxslew [expr {max($maxslew, [lindex $e 1])}]
             }
             set pts [pwl $kit $init $edges]
-            CheckPwl $id $p $pts $xs
+            CheckPwl [Name $pt] $p $pts $xs
             if {[llength [lsearch -all -inline -not -index 1 $pts 0]]} {
                 set lets {}; set items {}; set k 0
                 foreach q $pts {
@@ -200,6 +214,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
             lappend fixed "alter CLOAD_$o = [expr {$o eq $out ? max([dict get $pt load] * $cs, 1e-18) : 1e-18}]"
         }
         set tmax [expr {$kind in {bisect probe} ? $tmaxbisect : [::docap::measure::tstep [Dur $kit $maxslew]] * $tmaxodd}]
+        if {[dict exists $pt tmax]} { set tmax [dict get $pt tmax] }
         # tstop on a 0.1 ns multiple plus half a maximum step
         set tend [format %.6g [expr {ceil([dict get $pt tend] / 1e-10) * 1e-10 + 0.5 * $tmax}]]
         set tfin [format %.6g [expr {$tend - 5e-12}]]
@@ -228,10 +243,10 @@ proc ::docap::seq::deck::deck {kit nl points title} {
             set hi [dict get $th slew_upper_threshold_pct_$oe]
             set tr [expr {$oe eq "rise" ? "trig v($out) val=$lo rise=LAST targ v($out) val=$hi rise=LAST" : "trig v($out) val=$hi fall=LAST targ v($out) val=$lo fall=LAST"}]
             set want [expr {$oe eq "rise" ? $vdd : 0.0}]
-            lappend body "* point $id: delay" "let dcs_x = 0" {*}$fixed {*}$run "let dcs_s = -1e30" \
+            lappend body "* point $name: delay" "let dcs_x = 0" {*}$fixed {*}$run "let dcs_s = -1e30" \
                 "meas tran dcs_s $tr" \
                 "if (dcs_t < -1e29) or (abs(dcs_f - $want) > [expr {$glitch * $vdd}]) or (dcs_d <= 0)" \
-                "echo \"Error: point $id: output $out does not end its $oe edge after the reference edge\"" \
+                "echo \"Error: point $name: output $out does not end its $oe edge after the reference edge\"" \
                 "let dcs_d = -1e30" "end" \
                 "echo \"DOCAP $id \$&dcs_d \$&dcs_s\"" "destroy all"
             lappend keys [list $id 2]
@@ -261,7 +276,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
         if {$kind eq "probe"} {
             # pass (1) or fail (0) at given skews, after the reference run
             # at the pass end of the bracket
-            lappend body "* point $id: probe, [dict get $pt crit] criterion" {*}$fixed \
+            lappend body "* point $name: probe, [dict get $pt crit] criterion" {*}$fixed \
                 "let dcs_lim = 1" "let dcs_x = [format %.6g [dict get $pt xpass]]" {*}$run {*}$ok {*}$keep
             if {[dict get $pt crit] eq "delay"} {
                 lappend body "let dcs_lim = dcs_d * [expr {1.0 + [dict get $pt pct] / 100.0}]"
@@ -278,15 +293,15 @@ proc ::docap::seq::deck::deck {kit nl points title} {
         }
         set xp [format %.6g [dict get $pt xpass]]
         set xf [format %.6g [dict get $pt xfail]]
-        lappend body "* point $id: bisection, [dict get $pt crit] criterion" {*}$fixed \
+        lappend body "* point $name: bisection, [dict get $pt crit] criterion" {*}$fixed \
             "let dcs_lim = 1" "let dcs_ref = 0" "let dcs_x = $xp" {*}$run {*}$ok {*}$keep \
-            "if dcs_ok = 0" "echo \"Error: point $id: the pass end of the bracket (x = $xp) fails\"" "end" \
+            "if dcs_ok = 0" "echo \"Error: point $name: the pass end of the bracket (x = $xp) fails\"" "end" \
             "let dcs_bad = 1 - dcs_ok"
         if {[dict get $pt crit] eq "delay"} {
             lappend body "let dcs_ref = dcs_d" "let dcs_lim = dcs_d * [expr {1.0 + [dict get $pt pct] / 100.0}]"
         }
         lappend body "let dcs_x = $xf" {*}$run {*}$ok {*}$keep \
-            {*}[expr {[dict exists $pt floor] && [dict get $pt floor] ? [list "if dcs_ok = 1" "let dcs_floor = 1" "else" "let dcs_floor = 0" "end"] : [list "if dcs_ok = 1" "echo \"Error: point $id: the fail end of the bracket (x = $xf) passes\"" "let dcs_bad = 1" "end" "let dcs_floor = 0"]}] \
+            {*}[expr {[dict exists $pt floor] && [dict get $pt floor] ? [list "if dcs_ok = 1" "let dcs_floor = 1" "else" "let dcs_floor = 0" "end"] : [list "if dcs_ok = 1" "echo \"Error: point $name: the fail end of the bracket (x = $xf) passes\"" "let dcs_bad = 1" "end" "let dcs_floor = 0"]}] \
             "let dcs_hi = $xp" "let dcs_lo = $xf" "let dcs_n = 2" \
             "if dcs_floor = 1" "let dcs_hi = $xf" "let dcs_lo = $xf - [expr {0.5 * $resolution}]" "end" \
             "while (abs(dcs_hi - dcs_lo) > $resolution) and (dcs_bad = 0)" \

@@ -122,14 +122,15 @@ proc ::docap::seq::char::cells {kit cells} {
         foreach m $meta {
             lassign $m id where oe ri ci i1 i2
             set val [dict get $v $id]
+            # an entry measured from several histories keeps the worst
             if {[lindex $where 0] eq "out"} {
                 lassign $val dl tr
                 set dn [expr {$oe eq "rise" ? "cell_rise" : "cell_fall"}]
                 set tn [expr {$oe eq "rise" ? "rise_transition" : "fall_transition"}]
-                dict set tabs $where $dn $ri $ci [expr {$dl / $ts}]
-                dict set tabs $where $tn $ri $ci [expr {$tr / $ts / $derate}]
+                Keep tabs [list $where $dn $ri $ci] [expr {$dl / $ts}]
+                Keep tabs [list $where $tn $ri $ci] [expr {$tr / $ts / $derate}]
             } else {
-                dict set tabs $where $oe $ri $ci [expr {[lindex $val 0] / $ts}]
+                Keep tabs [list $where $oe $ri $ci] [expr {[lindex $val 0] / $ts}]
             }
             dict set grids $where [list $i1 $i2]
         }
@@ -164,10 +165,12 @@ proc ::docap::seq::char::cells {kit cells} {
 
 # docap::seq::char::probe --
 #
-#	Check written constraint values against fresh simulation: each
-#	value v of setup, hold, recovery and removal tables is simulated at
-#	v + delta (must pass the criterion) and v - delta (must fail), in
-#	plain runs at those skews (not a bisection).
+#	Check written constraint values against fresh simulation, from every
+#	history: each value v of setup, hold, recovery and removal tables
+#	is simulated at v + delta and v - delta from each history the
+#	characterisation measures (Constraints), in plain runs at those
+#	skews (not a bisection). A right value passes from every history at
+#	v + delta and fails from at least one (the worst) at v - delta.
 #
 # Arguments:
 #	kit	kit dict
@@ -176,42 +179,26 @@ proc ::docap::seq::char::cells {kit cells} {
 #
 # Results:
 #	A list of dicts: cell pin related type table i j value (library
-#	units), pass (at v + delta), fail (at v - delta; 1 when it fails as
-#	it must). A table whose value is right gives pass 1 fail 1.
+#	units), pass (1 when every history passes at v + delta), fail (1
+#	when some history fails at v - delta), and histories: a list of
+#	{history pass fail} (fail 1: that history fails at v - delta). A
+#	table whose value is right gives pass 1 fail 1.
 
 proc ::docap::seq::char::probe {kit data delta} {
-    variable brackets
-    set ts [dict get $kit time_scale]
-    set all [dict create]; set meta [dict create]
-    set k 0
+    set specs {}
     dict for {cell d} $data {
         if {![dict exists $d seq]} continue
-        set f [Prepare $kit $cell]
-        set pts {}
         dict for {p pd} [dict get $d inputs] {
             foreach c [dict get $pd constraints] {
                 set type [dict get $c timing_type]
-                set how [lindex [split $type _] 0]
-                if {$how ni {setup hold recovery removal}} continue
-                set x ""
-                foreach a [dict get $f async] { if {[lindex $a 0] eq $p} { set x $a } }
+                if {[lindex [split $type _] 0] ni {setup hold recovery removal}} continue
                 dict for {tab rows} [dict get $c tables] {
-                    set dlev [expr {$tab eq "rise_constraint" ? 1 : 0}]
                     set i 0
                     foreach sc [dict get $c index_1] row $rows {
                         set j 0
                         foreach sd [dict get $c index_2] v $row {
-                            set pt [Constraint $kit $f $how $p $dlev $sc $sd $x]
-                            set vs [expr {$v * $ts}]
-                            set id q[incr k]
-                            dict set pt id $id; dict set pt kind probe; dict set pt out [lindex [dict get $f outputs] 0]
-                            dict set pt load [lindex [dict get [::docap::kit::grid $kit $cell [lindex [dict get $f outputs] 0] [dict get $f clock]] loads] 0]
-                            dict set pt pct [dict get $f pct]
-                            # within the bracket the stimulus was built for
-                            set lo [dict get $pt xfail]; set hi [dict get $pt xpass]
-                            dict set pt xs [list [expr {min($hi, $vs + $delta)}] [expr {max($lo, $vs - $delta)}]]
-                            lappend pts $pt
-                            dict set meta $id [dict create cell $cell pin $p related [dict get $c related_pin] type $type table $tab i $i j $j value $v]
+                            lappend specs [dict create cell $cell pin $p related [dict get $c related_pin] \
+                                type $type table $tab i $i j $j sc $sc sd $sd value $v]
                             incr j
                         }
                         incr i
@@ -219,15 +206,65 @@ proc ::docap::seq::char::probe {kit data delta} {
                 }
             }
         }
-        dict set all $cell $pts
+    }
+    return [ProbeRun $kit $specs $delta]
+}
+
+# docap::seq::char::ProbeRun --
+#
+#	The probe runs of constraint values (probe), every history of each.
+#
+# Arguments:
+#	kit	kit dict
+#	specs	a list of dicts: cell pin related type table i j, sc sd (the
+#		slews, library units) and value (library units)
+#	delta	the margin (s)
+#
+# Results:
+#	As probe: each spec with pass, fail and histories added.
+
+proc ::docap::seq::char::ProbeRun {kit specs delta} {
+    set ts [dict get $kit time_scale]
+    set all [dict create]; set hists [dict create]; set fs [dict create]
+    set k 0; set e 0
+    foreach m $specs {
+        dict with m {}
+        if {![dict exists $fs $cell]} { dict set fs $cell [Prepare $kit $cell] }
+        set f [dict get $fs $cell]
+        set o1 [lindex [dict get $f outputs] 0]
+        set load [lindex [dict get [::docap::kit::grid $kit $cell $o1 [dict get $f clock]] loads] 0]
+        set how [lindex [split $type _] 0]
+        set x ""
+        foreach a [dict get $f async] { if {[lindex $a 0] eq $pin} { set x $a } }
+        set dlev [expr {$table eq "rise_constraint" ? 1 : 0}]
+        set vs [expr {$value * $ts}]
+        incr e
+        foreach pt [Constraints $kit $f $how $pin $dlev $sc $sd $x] {
+            set id q[incr k]
+            dict set pt id $id; dict set pt kind probe; dict set pt out $o1
+            dict set pt load $load; dict set pt pct [dict get $f pct]
+            dict set pt label [Label $kit $cell $pin $type $table "($i,$j)" probe, [dict get $pt history]]
+            # within the bracket the stimulus was built for
+            set lo [dict get $pt xfail]; set hi [dict get $pt xpass]
+            dict set pt xs [list [expr {min($hi, $vs + $delta)}] [expr {max($lo, $vs - $delta)}]]
+            dict lappend all $cell $pt
+            dict lappend hists $e [list $cell $id [dict get $pt history]]
+        }
     }
     set vals [::docap::seq::deck::run $kit $all "constraint probes"]
     set out {}
-    dict for {cell byid} $vals {
-        dict for {id v} $byid {
-            lassign $v okp okm
-            lappend out [dict merge [dict get $meta $id] [dict create pass [expr {round($okp)}] fail [expr {1 - round($okm)}]]]
+    set e 0
+    foreach m $specs {
+        set pass 1; set fail 0; set hs {}
+        foreach h [dict get $hists [incr e]] {
+            lassign $h cell id hist
+            lassign [dict get $vals $cell $id] okp okm
+            set hp [expr {round($okp)}]; set hf [expr {1 - round($okm)}]
+            if {!$hp} { set pass 0 }
+            if {$hf} { set fail 1 }
+            lappend hs [list $hist $hp $hf]
         }
+        lappend out [dict merge [dict remove $m sc sd] [dict create pass $pass fail $fail histories $hs]]
     }
     return $out
 }
@@ -342,8 +379,8 @@ proc ::docap::seq::char::delay {kit cell from to slews loads} {
         set key [join [lrange $where 3 4]]
         set dn [expr {$oe eq "rise" ? "cell_rise" : "cell_fall"}]
         set tn [expr {$oe eq "rise" ? "rise_transition" : "fall_transition"}]
-        dict set tabs $key $dn $ri $ci [expr {$dl / $ts}]
-        dict set tabs $key $tn $ri $ci [expr {$tr / $ts / $derate}]
+        Keep tabs [list $key $dn $ri $ci] [expr {$dl / $ts}]
+        Keep tabs [list $key $tn $ri $ci] [expr {$tr / $ts / $derate}]
     }
     set res [dict create]
     dict for {key t} $tabs {
