@@ -191,11 +191,15 @@ proc ::docap::seq::char::DataCons {kit f how p d sc sd a stay phase} {
     } else {
         # the data set while the load pulse keeps the master closed; the
         # clock's inactive phase before the capturing edge is w wide
-        # (threshold to threshold, more than its two ramps)
+        # (threshold to threshold): short x tq, or the clock's and the
+        # data's full ramps where they are longer (a phase shorter than
+        # the data's own ramp gives the master no settled old value to
+        # hold: dfrtp_1's hold at CLK 0.01 ns, D 1.5 ns went from -188 to
+        # +274 ps against the kit's -187 ps with a 0.52 ns phase)
         set tv [Load s $f $q0 0.2e-9 1]
         foreach o [dict get $f others] { Set s $o $tv [expr {$o eq $p ? $nd : [dict get $a $o]}] }
         lassign [Ramp $kit $sc] dc bc ac
-        set w [expr {max([T $f short], $ac + $bc + 1e-12)}]
+        set w [expr {max([T $f short], $dc + [::docap::seq::deck::Dur $kit $sd] + 1e-12)}]
         set ready [expr {$tv + $gap}]
         set tc [expr {max([Place $kit $how $sc $sd $xpass $xfail $ready], $ready + $bc + $w)}]
         Set s $clk [expr {$tc - $w}] [expr {1 - $on}] $sc

@@ -238,6 +238,14 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   recovery, removal and min_pulse_width on its 3x3 constraint grids, each
   the smallest skew within the kit's `violation_delay_degrade_pct` (10 %
   clock-to-Q push-out), by bisection to 0.5 ps inside one ngspice process.
+  Every wait of a stimulus is a multiple of the cell's own clock-to-Q at
+  the corner and every bracket follows from the ramps of the kit's driver
+  waveform (`seq_time.tcl`), so the points are placed at every corner
+  (ss_n40C_1v60: slews to 5 ns). Each entry is the worst over the
+  histories that matter: every side vector and a short clock phase before
+  the capturing edge (setup, hold), IQ 0 and 1 before the async assert
+  (recovery, removal), the clock at either level at the async edge
+  (clear, preset) (`reports/seq_history.md`, `tests/seq_history.test`).
 - **Tables** (`measure.tcl`): the related pin is driven by the kit's
   `normalized_driver_waveform`, delays at the header's 50 % thresholds,
   transitions 20–80 % divided by `slew_derate_from_library`, on the kit's
