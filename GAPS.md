@@ -28,8 +28,8 @@ figure is now met fails. No release is cut while the list holds a row
 | power/internal/magic/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists, mission cells) | 30.41 % (7938 entries) | `tclsh scripts/power.tcl` (reports/power.md) | as power/internal/spice/output: with the related input's held energy moved out of our tables (the kit's convention, reported, not written) the median is 9.45 % |
 | power/internal/magic/input | median abs error of input-pin internal_power against the kit <= 10 % (Magic netlists, mission cells) | 10.03 % (1414 entries) | `tclsh scripts/power.tcl` (reports/power.md) | our groups are per held vector under `when`, compared with the kit's one unconditional group where it has no matching condition; values of a few fJ |
 | seq-clk2q-median | clock-to-Q median abs error <= 2 % against the kit's tables, Magic netlists, tt (CI: dfrtp_1 and dlxtp_1, rising_edge cell_rise/cell_fall) | 5.15 % (196 values) | `tclsh tests/all.tcl -file sequential.test` (seq-3.0); `tclsh scripts/sequential.tcl` for all ten cells (reports/sequential.md) | our runs are slower on both output edges by a near-constant amount: signed median cell_rise +21.5 ps (+6.6 %), cell_fall +16.3 ps (+3.7 %), rise_transition +14.8 % (+24 % at the largest load), fall_transition -1.5 %; the async clear arc (RESET_B->Q, pull-down only) is within 0.2 %. The output stage has the kit netlist's sizes (pfet_01v8_hvt w=1, nfet w=0.65); the same pull-up bias shows in the combinational Magic cells (nand2_1 cell_rise +17.5 %, reports/compare_magic.md): the models ngspice runs are slower on pull-ups than the ones behind the kit's tables |
-| seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 67.3 ps (dfrtp_1 D setup_rising fall_constraint, CLK 1.5 ns, D 1.5 ns: ours 0.4758 ns, kit 0.4085 ns); median abs 21.5 ps, signed median +13.7 ps | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
-| seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 88.1 ps (dlxtp_1 D hold_falling rise_constraint, GATE 1.5 ns, D 1.5 ns: ours -0.0283 ns, kit -0.1164 ns); median abs 15.5 ps, signed median +0.8 ps | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
+| seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 68.4 ps (dfrtp_1 D setup_rising fall_constraint, CLK 1.5 ns, D 1.5 ns: ours 0.4769 ns, kit 0.4085 ns); median abs 21.6 ps, signed median +14.4 ps (the worst over every history since issue 24: side vectors, a short clock phase; before, 67.3 ps, 21.5 ps, +13.7 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
+| seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 87.8 ps (dlxtp_1 D hold_falling rise_constraint, GATE 1.5 ns, D 1.5 ns: ours -0.0286 ns, kit -0.1164 ns); median abs 15.3 ps, signed median +1.4 ps (the worst over every history since issue 24; before, 88.1 ps, 15.5 ps, +0.8 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
 | power/path-instance | each instance's power on path5s at 100 MHz: OpenSTA report_power under our Liberty within 10 % of the instance's own supplies in one ngspice netlist | worst 24.36 % (u5 ebufn_2; u2 xnor2_1 12.60 %; u1, u3, u4 within 1.8 %; the design total 5.91 %) | `tclsh tests/all.tcl -file power.test` (power-3.1); `tclsh scripts/power.tcl` | u5: OpenSTA adds the three-state output's own `capacitance` (2.7 fF, measured disabled, as the kit writes it) to the net's load, for the switching power and the internal-power lookup, while the enabled output's node is already inside our measured energy; u2: OpenSTA weighs every internal_power group of a related pin alike for a pin in the output function (`when` is not read), so xnor2_1 A gets the mean of its B=0 and B=1 energies (5.33 and 8.96 fJ) where the path holds B=0 |
 | library/refused/level-shifter | every cell of sky130_fd_sc_hd characterised or written (issue 17): the level shifters | 7 cells refused: lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 | `tclsh tests/all.tcl -file library.test` (library-1.3); `./run library` (reports/library.md) | a second, low input supply (LOWLVPWR or VPWRIN) beside VPWR: docap's decks have one supply, its Liberty one voltage_map pair and no level_shifter attributes |
 | library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
