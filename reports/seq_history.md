@@ -71,7 +71,9 @@ Magic netlists. `DOCAP_JOBS=2 tclsh scripts/seq_place.tcl` (and
 | ff_n40C_1v95 | dfrtp_1 | 54 | 54 | 54 | 108 |
 | ff_n40C_1v95 | sdfxtp_1 | 108 | 108 | 108 | 432 |
 
-Before, every entry not placed stopped the whole run (`the PWL of CLK is not
+At tt_025C_1v80 the same five cells place 36, 36, 72, 54 and 108 of as
+many entries (72, 72, 216, 108 and 432 points). Before, every entry not
+placed stopped the whole run (`the PWL of CLK is not
 increasing in time at skew 1.5e-09 s`). All 72 constraint points of dfxtp_1
 (D setup_rising and hold_rising, every grid point, both clock phases) were
 simulated at both corners (`docap::seq::char::entries`, 369 s at ss, 150 s
