@@ -110,9 +110,21 @@ proc ::docap::seq::deck::Dur {kit slew} {
     return [lindex [::docap::measure::ramp $kit $slew rise 0.0] 1]
 }
 
+# docap::seq::deck::Name --
+#
+#	A point in messages: its id and, where it has one, its label (the
+#	cell, pin, constraint or arc, table, grid point and history).
+
+proc ::docap::seq::deck::Name {pt} {
+    set id [dict get $pt id]
+    if {[dict exists $pt label] && [dict get $pt label] ne ""} { return "$id ([dict get $pt label])" }
+    return $id
+}
+
 # docap::seq::deck::CheckPwl --
 #
-#	A PWL must have increasing times at every skew of the bracket.
+#	A PWL must have increasing times at every skew of the bracket: a
+#	point that cannot be placed is an error that names it.
 
 proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
     foreach x $xs {
@@ -121,7 +133,7 @@ proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
             lassign $p b c v
             set t [expr {$b + $c * $x}]
             if {$t <= $last || $t < 0} {
-                return -code error "docap: point $id: the PWL of $pin is not increasing in time at skew [format %.4g $x] s ([format %.4g $t] s after [format %.4g $last] s)"
+                return -code error "docap: point $id cannot be placed: the PWL of $pin is not increasing in time at skew [format %.4g $x] s ([format %.4g $t] s after [format %.4g $last] s)"
             }
             set last $t
         }
@@ -144,7 +156,8 @@ proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
 #		time), oedge, ?ewin {from to}? (the supplies' charge over
 #		it, a third value); bisect: crit (delay or glitch), xpass, xfail,
 #		tref, oedge and final (delay criterion) or level and from
-#		(glitch criterion)
+#		(glitch criterion); any kind: label (what the point is, in
+#		messages), tmax (s: its own maximum step)
 #	title	deck title
 #
 # Results:
@@ -165,6 +178,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
     set body {}; set keys {}
     foreach pt $points {
         set id [dict get $pt id]
+        set name [Name $pt]
         set kind [dict get $pt kind]
         set xs [switch -- $kind {
             bisect { list [dict get $pt xpass] [dict get $pt xfail] }
@@ -180,7 +194,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
                 set maxslew [expr {max($maxslew, [lindex $e 1])}]
             }
             set pts [pwl $kit $init $edges]
-            CheckPwl $id $p $pts $xs
+            CheckPwl [Name $pt] $p $pts $xs
             if {[llength [lsearch -all -inline -not -index 1 $pts 0]]} {
                 set lets {}; set items {}; set k 0
                 foreach q $pts {
@@ -202,6 +216,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
             lappend fixed "alter CLOAD_$o = [expr {$o eq $out ? max([dict get $pt load] * $cs, 1e-18) : 1e-18}]"
         }
         set tmax [expr {$kind in {bisect probe} ? $tmaxbisect : [::docap::measure::tstep [Dur $kit $maxslew]] * $tmaxodd}]
+        if {[dict exists $pt tmax]} { set tmax [dict get $pt tmax] }
         # tstop on a 0.1 ns multiple plus half a maximum step
         set tend [format %.6g [expr {ceil([dict get $pt tend] / 1e-10) * 1e-10 + 0.5 * $tmax}]]
         set tfin [format %.6g [expr {$tend - 5e-12}]]
@@ -230,7 +245,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
                 append echo " \$&dcs_e$j"
                 incr j
             }
-            lappend body "* point $id: supply energy" "let dcs_x = 0" {*}$fixed {*}$run \
+            lappend body "* point $name: supply energy" "let dcs_x = 0" {*}$fixed {*}$run \
                 "let dcs_is = $vsup" {*}$ms "echo \"DOCAP $id$echo\"" "destroy all"
             lappend keys [list $id $j]
             continue
@@ -238,7 +253,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
         if {$kind eq "charge"} {
             # the charge drawn from the pin's source over its ramp
             lassign [dict get $pt window] f t
-            lappend body "* point $id: charge" "let dcs_x = 0" {*}$fixed {*}$run "let dcs_q = -1e30" \
+            lappend body "* point $name: charge" "let dcs_x = 0" {*}$fixed {*}$run "let dcs_q = -1e30" \
                 "meas tran dcs_q integ i(VIN_[dict get $pt pin]) from=[format %.6g $f] to=[format %.6g $t]" \
                 "echo \"DOCAP $id \$&dcs_q\"" "destroy all"
             lappend keys [list $id 1]
@@ -256,10 +271,10 @@ proc ::docap::seq::deck::deck {kit nl points title} {
                     "meas tran dcs_e integ dcs_is from=[format %.6g $f] to=[format %.6g $t]"]
                 set ee " \$&dcs_e"
             }
-            lappend body "* point $id: delay" "let dcs_x = 0" {*}$fixed {*}$run "let dcs_s = -1e30" \
+            lappend body "* point $name: delay" "let dcs_x = 0" {*}$fixed {*}$run "let dcs_s = -1e30" \
                 "meas tran dcs_s $tr" {*}$em \
                 "if (dcs_t < -1e29) or (abs(dcs_f - $want) > [expr {$glitch * $vdd}]) or (dcs_d <= 0)" \
-                "echo \"Error: point $id: output $out does not end its $oe edge after the reference edge\"" \
+                "echo \"Error: point $name: output $out does not end its $oe edge after the reference edge\"" \
                 "let dcs_d = -1e30" "end" \
                 "echo \"DOCAP $id \$&dcs_d \$&dcs_s$ee\"" "destroy all"
             lappend keys [list $id [expr {[dict exists $pt ewin] ? 3 : 2}]]
@@ -289,7 +304,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
         if {$kind eq "probe"} {
             # pass (1) or fail (0) at given skews, after the reference run
             # at the pass end of the bracket
-            lappend body "* point $id: probe, [dict get $pt crit] criterion" {*}$fixed \
+            lappend body "* point $name: probe, [dict get $pt crit] criterion" {*}$fixed \
                 "let dcs_lim = 1" "let dcs_x = [format %.6g [dict get $pt xpass]]" {*}$run {*}$ok {*}$keep
             if {[dict get $pt crit] eq "delay"} {
                 lappend body "let dcs_lim = dcs_d * [expr {1.0 + [dict get $pt pct] / 100.0}]"
@@ -306,15 +321,15 @@ proc ::docap::seq::deck::deck {kit nl points title} {
         }
         set xp [format %.6g [dict get $pt xpass]]
         set xf [format %.6g [dict get $pt xfail]]
-        lappend body "* point $id: bisection, [dict get $pt crit] criterion" {*}$fixed \
+        lappend body "* point $name: bisection, [dict get $pt crit] criterion" {*}$fixed \
             "let dcs_lim = 1" "let dcs_ref = 0" "let dcs_x = $xp" {*}$run {*}$ok {*}$keep \
-            "if dcs_ok = 0" "echo \"Error: point $id: the pass end of the bracket (x = $xp) fails\"" "end" \
+            "if dcs_ok = 0" "echo \"Error: point $name: the pass end of the bracket (x = $xp) fails\"" "end" \
             "let dcs_bad = 1 - dcs_ok"
         if {[dict get $pt crit] eq "delay"} {
             lappend body "let dcs_ref = dcs_d" "let dcs_lim = dcs_d * [expr {1.0 + [dict get $pt pct] / 100.0}]"
         }
         lappend body "let dcs_x = $xf" {*}$run {*}$ok {*}$keep \
-            {*}[expr {[dict exists $pt floor] && [dict get $pt floor] ? [list "if dcs_ok = 1" "let dcs_floor = 1" "else" "let dcs_floor = 0" "end"] : [list "if dcs_ok = 1" "echo \"Error: point $id: the fail end of the bracket (x = $xf) passes\"" "let dcs_bad = 1" "end" "let dcs_floor = 0"]}] \
+            {*}[expr {[dict exists $pt floor] && [dict get $pt floor] ? [list "if dcs_ok = 1" "let dcs_floor = 1" "else" "let dcs_floor = 0" "end"] : [list "if dcs_ok = 1" "echo \"Error: point $name: the fail end of the bracket (x = $xf) passes\"" "let dcs_bad = 1" "end" "let dcs_floor = 0"]}] \
             "let dcs_hi = $xp" "let dcs_lo = $xf" "let dcs_n = 2" \
             "if dcs_floor = 1" "let dcs_hi = $xf" "let dcs_lo = $xf - [expr {0.5 * $resolution}]" "end" \
             "while (abs(dcs_hi - dcs_lo) > $resolution) and (dcs_bad = 0)" \

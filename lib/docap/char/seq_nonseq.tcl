@@ -87,7 +87,8 @@ proc ::docap::seq::char::BothLevel {f o} {
 #	{points meta} in Points' form (meta: the where of Y's own group).
 
 proc ::docap::seq::char::Secondary {kit cell f only} {
-    variable settle
+    # the settling after the last edge: the cell's time base (seq_time.tcl)
+    set settle [T $f settle]
     set pair [NonSeqPins $f]
     if {![llength $pair]} { return [list {} {}] }
     set cs [dict get $kit cap_scale]
@@ -166,7 +167,8 @@ proc ::docap::seq::char::NonSeqType {how x y} {
 
 proc ::docap::seq::char::NonSeqPoint {kit f how x y sy sx} {
     variable nonseq_bracket
-    variable settle
+    # the settling after the last edge: the cell's time base (seq_time.tcl)
+    set settle [T $f settle]
     lassign $nonseq_bracket xpass xfail
     lassign $x xp xa xv
     lassign $y yp ya yv

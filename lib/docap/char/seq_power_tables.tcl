@@ -237,6 +237,7 @@ proc ::docap::seq::power::outtables {kit cell f meta v ins} {
     # an event moves every output at once (Q and Q_N), a clock gate's one
     set moving [llength [dict get $f outputs]]
     set tabs [dict create]; set grids [dict create]
+    set sum [dict create]; set cnt [dict create]
     foreach m $meta {
         lassign $m id where oe ri ci slews loads
         if {[lindex $where 0] ne "out"} continue
@@ -249,7 +250,13 @@ proc ::docap::seq::power::outtables {kit cell f meta v ins} {
         set e [Energy $kit [lindex $val 2]]
         set p [Plain $ins $cell $rel [Dir $type $sense $oe] $sl]
         set x [expr {($e - $p - 0.5 * $c * $cs * $vdd * $vdd) / $moving / $es}]
-        dict set tabs [list $o $rel] ${oe}_power $ri $ci $x
+        # several histories of one entry (a clear or preset at either
+        # clock level): their mean, as a combinational arc's plain group
+        # is the mean over its vectors (OpenSTA weighs them alike)
+        set k [list [list $o $rel] ${oe}_power $ri $ci]
+        dict set sum {*}$k [expr {([dict exists $sum {*}$k] ? [dict get $sum {*}$k] : 0.0) + $x}]
+        dict set cnt {*}$k [expr {([dict exists $cnt {*}$k] ? [dict get $cnt {*}$k] : 0) + 1}]
+        dict set tabs {*}$k [expr {[dict get $sum {*}$k] / [dict get $cnt {*}$k]}]
         dict set grids [list $o $rel] [list $slews $loads]
     }
     set out [dict create]
