@@ -30,25 +30,41 @@ set L {}
 proc line {args} { lappend ::L {*}$args }
 
 # functions
-line "# Sequential cells (issue 15)" "" \
+set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
+line "# Sequential cells" "" \
     "Every number below is from our own ngspice runs (tt, [dict get $k netlist] netlists); the kit's" \
     "Liberty is read for its grids, thresholds, driver waveform and constraint criterion" \
     "(violation_delay_degrade_pct), and as the reference of the comparison." \
-    "" "Reproduce: `DOCAP_JOBS=2 tclsh scripts/sequential.tcl -netlist [dict get $k netlist]`" \
+    "" "Command: `DOCAP_JOBS=[docap::ngspice::maxjobs] tclsh scripts/sequential.tcl -netlist [dict get $k netlist]`; commit $commit." \
     "" "## Method" "" \
     "- Function: one transient deck per cell toggles one input per 1.5 ns step, each vector reached by" \
     "  each pin from both output states, outputs sampled at the end of every step (docap::seq::infer)." \
     "- Arcs on the kit's grids: clock-to-output, latch data-to-output and clear/preset on its 7x7" \
     "  grids (related slew x load), constraints on its 3x3 grids (related slew x constrained slew)," \
-    "  min_pulse_width over the related slew. A point first loads a known state with fast edges." \
+    "  min_pulse_width over the related slew; non_seq_setup/hold between a clear and a preset" \
+    "  (reports/seq_kit.md). A point first loads a known state by the cell's own inputs." \
+    "- Time base: every wait of a stimulus is a multiple of the cell's own clock-to-output delay at" \
+    "  the corner, every bisection bracket follows from the ramps of the kit's driver waveform, so" \
+    "  every point is placed at every corner; a point that cannot be placed is an error naming it" \
+    "  (reports/seq_history.md)." \
+    "- Histories: each entry is the worst over the histories that matter: every sensitising side" \
+    "  vector and a long and a short clock phase before the capturing edge (setup, hold), IQ 0 and 1" \
+    "  before the async assert, made in the transient (recovery, removal), the clock at either level" \
+    "  at the async edge (clear, preset)." \
     "- Constraint: the smallest skew at which the output still ends right within the kit's" \
     "  violation_delay_degrade_pct ([dict get [dict get $data [lindex $seqc 0]] seq pct] %) of clock-to-output push-out against a run at the" \
     "  pass end of the bracket, or (where the output must hold: removal, a latch's hold) with no" \
-    "  glitch above 10 % of Vdd; bisection to 0.5 ps inside one ngspice process (about 15" \
-    "  transients a value), at the smallest load of the output's grid." \
+    "  glitch above 10 % of Vdd; bisection to 0.5 ps inside one ngspice process, at the smallest" \
+    "  load of the output's grid." \
     "- min_pulse_width: the pulse is never narrower than its own two full ramps (the kit's driver" \
     "  waveform); where that pulse passes, it is the value (as the kit's own 0.8333 ns at 0.5 ns)," \
     "  so only the smallest slew's value is a measured limit." \
+    "- Power (reports/seq_power.md): plain internal_power on every input (its edges that move no" \
+    "  output), the output's increment per related pin on the timing tables' own delay points," \
+    "  leakage_power per reachable state (loaded by the inputs, held 1 s in a transient, gmin" \
+    "  extrapolated), max_transition and max_capacitance. A clocked design's power under this" \
+    "  Liberty against ngspice: reports/design_power.md. The flow's gcd flip-flops at three" \
+    "  corners: reports/seq_corners.md." \
     "" "## Function from the transient walk" "" \
     "| cell | kind | clock | next_state / data_in | clear | preset | both | outputs |" "|---|---|---|---|---|---|---|---|"
 foreach c $seqc {
