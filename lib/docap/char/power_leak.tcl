@@ -211,7 +211,6 @@ proc ::docap::power::leakage::Cell {kit cell} {
 #	naming the deck.
 
 proc ::docap::power::leakage::states {kit cells} {
-    variable fallback
     set decks {}; set infos {}
     foreach cell $cells {
         lassign [deck $kit $cell] text ins srcs keys
@@ -219,24 +218,48 @@ proc ::docap::power::leakage::states {kit cells} {
         lappend decks $text; lappend infos [list $cell $ins $srcs $keys $nsup]
     }
     set res [::docap::ngspice::run $decks "leakage"]
-    # a deck with a state that found no operating point, or one that does
-    # not balance: once more at the fallback pair of gmins
+    return [Judged $kit $res $infos [list ::docap::power::leakage::Judge $kit] \
+        [list apply {{kit info} {
+            lindex [::docap::power::leakage::deck $kit [lindex $info 0] $::docap::power::leakage::fallback] 0
+        }} $kit] "leakage, fallback gmins"]
+}
+
+# docap::power::leakage::Judged --
+#
+#	The states of leakage runs: a deck with a state that found no
+#	operating point, or one that does not balance, runs once more at
+#	the fallback pair of gmins and is judged again.
+#
+# Arguments:
+#	kit	kit dict
+#	res	the runs (docap::ngspice::run)
+#	infos	per run, the info its judge takes ({cell ...})
+#	judge	command prefix called with r info: the run's states or an
+#		error
+#	remake	command prefix called with info: the deck at the fallback
+#		gmins
+#	label	progress label of the second round
+#
+# Results:
+#	dict cell -> the judge's result.
+
+proc ::docap::power::leakage::Judged {kit res infos judge remake label} {
     set again {}; set idx {}
     set i 0
     foreach r $res info $infos {
-        if {[catch {Judge $kit $r $info}]} {
-            lappend again [lindex [deck $kit [lindex $info 0] $fallback] 0]; lappend idx $i
+        if {[catch {{*}$judge $r $info}]} {
+            lappend again [{*}$remake $info]; lappend idx $i
         }
         incr i
     }
     if {[llength $again]} {
-        foreach r [::docap::ngspice::run $again "leakage, fallback gmins"] i $idx {
+        foreach r [::docap::ngspice::run $again $label] i $idx {
             lset res $i $r
         }
     }
     set out [dict create]
     foreach r $res info $infos {
-        dict set out [lindex $info 0] [Judge $kit $r $info]
+        dict set out [lindex $info 0] [{*}$judge $r $info]
     }
     return $out
 }

@@ -118,14 +118,9 @@ proc ::docap::seq::char::CGrid {kit cell pin related type} {
 #	The assignment dict, or an error.
 
 proc ::docap::seq::char::Choose {names test what} {
-    set n [llength $names]
-    for {set m 0} {$m < (1 << $n)} {incr m} {
-        set a [dict create]
-        set i 0
-        foreach p $names { dict set a $p [expr {($m >> ($n-1-$i)) & 1}]; incr i }
-        if {[{*}$test $a]} { return $a }
-    }
-    return -code error "docap: no input vector $what"
+    set all [ChooseAll $names $test]
+    if {![llength $all]} { return -code error "docap: no input vector $what" }
+    return [lindex $all 0]
 }
 
 # Scenario: dict pin -> {init edges level}; edges added in time order.

@@ -145,6 +145,26 @@ proc ::docap::seq::char::Place {kit how sc sd xpass xfail ready} {
     return [expr {max($ready + $bc, $ready + $first + $bd)}]
 }
 
+# docap::seq::char::Finish --
+#
+#	A constraint point completed: its pins, end time and bracket.
+#
+# Arguments:
+#	pt	the partial point dict (criterion, tref)
+#	s	its scenario (Sc, Set)
+#	kit f how sc sd xpass xfail tc	as End
+#
+# Results:
+#	The point dict.
+
+proc ::docap::seq::char::Finish {pt s kit f how sc sd xpass xfail tc} {
+    dict set pt pins [Pins $s]
+    dict set pt tend [End $kit $f $how $sc $sd $xpass $xfail $tc]
+    dict set pt xpass $xpass
+    dict set pt xfail $xfail
+    return $pt
+}
+
 # docap::seq::char::End --
 #
 #	tend of a constraint point: the last ramp at either end of the
@@ -219,11 +239,7 @@ proc ::docap::seq::char::DataCons {kit f how p d sc sd a stay phase} {
         # a latch's setup: the delay from the data edge
         dict set pt tref [expr {$kind eq "latch" ? [list $tc -1] : [list $tc 0]}]
     }
-    dict set pt pins [Pins $s]
-    dict set pt tend [End $kit $f $how $sc $sd $xpass $xfail $tc]
-    dict set pt xpass $xpass
-    dict set pt xfail $xfail
-    return $pt
+    return [Finish $pt $s $kit $f $how $sc $sd $xpass $xfail $tc]
 }
 
 # docap::seq::char::AsyncCons --
@@ -259,11 +275,7 @@ proc ::docap::seq::char::AsyncCons {kit f how sc sd x a qb} {
     }
     Set s $clk $tc $on $sc
     dict set pt tref [list $tc 0]
-    dict set pt pins [Pins $s]
-    dict set pt tend [End $kit $f $how $sc $sd $xpass $xfail $tc]
-    dict set pt xpass $xpass
-    dict set pt xfail $xfail
-    return $pt
+    return [Finish $pt $s $kit $f $how $sc $sd $xpass $xfail $tc]
 }
 
 # docap::seq::char::GateCons --
@@ -294,11 +306,7 @@ proc ::docap::seq::char::GateCons {kit f how p d sc sd} {
         dict set pt crit delay; dict set pt final 1; dict set pt oedge rise
     }
     dict set pt tref [list $tc 0]
-    dict set pt pins [Pins $s]
-    dict set pt tend [End $kit $f $how $sc $sd $xpass $xfail $tc]
-    dict set pt xpass $xpass
-    dict set pt xfail $xfail
-    return $pt
+    return [Finish $pt $s $kit $f $how $sc $sd $xpass $xfail $tc]
 }
 
 # docap::seq::char::Pulse --

@@ -281,24 +281,10 @@ proc ::docap::seq::leak::states {kit fs} {
 #	fallback gmins.
 
 proc ::docap::seq::leak::Collect {kit res infos} {
-    set again {}; set idx {}
-    set i 0
-    foreach r $res info $infos {
-        if {[catch {judge $kit $r $info}]} {
+    return [::docap::power::leakage::Judged $kit $res $infos [list ::docap::seq::leak::judge $kit] \
+        [list apply {{kit info} {
             set cell [lindex $info 0]
-            lappend again [lindex [infos $kit [dict create $cell [Fn $kit $cell]] $::docap::power::leakage::fallback] 0 0]
-            lappend idx $i
-        }
-        incr i
-    }
-    if {[llength $again]} {
-        foreach r [::docap::ngspice::run $again "sequential leakage, fallback gmins"] i $idx {
-            lset res $i $r
-        }
-    }
-    set out [dict create]
-    foreach r $res info $infos {
-        dict set out [lindex $info 0] [judge $kit $r $info]
-    }
-    return $out
+            lindex [::docap::seq::leak::infos $kit [dict create $cell [::docap::seq::leak::Fn $kit $cell]] \
+                $::docap::power::leakage::fallback] 0 0
+        }} $kit] "sequential leakage, fallback gmins"]
 }

@@ -178,20 +178,10 @@ proc ::docap::seq::power::toggle {f st pin} {
 #	A list of state dicts (inputs in netlist order, then IQ).
 
 proc ::docap::seq::power::states {f} {
-    set ins [dict get $f inputs]
-    set n [llength $ins]
-    set out {}
-    for {set v 0} {$v < (1 << $n)} {incr v} {
-        set st [dict create]
-        set i 0
-        foreach p $ins { dict set st $p [expr {($v >> ($n-1-$i)) & 1}]; incr i }
-        foreach q {0 1} {
-            dict set st IQ $q
-            set fo [Forced $f $st]
-            if {$fo eq "" || $fo == $q} { lappend out $st }
-        }
-    }
-    return $out
+    return [::docap::seq::char::ChooseAll [concat [dict get $f inputs] IQ] [list apply {{f st} {
+        set fo [::docap::seq::power::Forced $f $st]
+        expr {$fo eq "" || $fo == [dict get $st IQ]}
+    }} $f]]
 }
 
 # docap::seq::power::Held --
