@@ -396,6 +396,12 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   `tests/seq_power.test` (dfxtp_1 on three slews and loads, dfrtp_1
   whole): 219 s wall on 2 cores with an empty cache; with
   `sequential.test`, which shares dfrtp_1's runs, 394 s for both.
+  A clocked design (`docap::power::design`, `tests/design_power.test`,
+  `reports/design_power.md`): tests/cases/counter4_hd.v (four dfrtp_1
+  and their next-state logic) as one ngspice netlist at 250 MHz against
+  OpenSTA's report_power with every net annotated with the activity that
+  run gave it: docap's Liberty +2.2 % for the design, +2.3 % for the
+  flip-flops; the kit's Liberty -10.8 % and -14.0 %.
 - **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
   as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
   capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted
@@ -439,13 +445,14 @@ user-level commands; `commands_measure.tcl` pincap, delay and bodybias,
 `commands_check.tcl` their checks of arguments) at the top; `kit/` (kit, kit_hdll, cdl, netlist, magic,
 topology); `engine/` (deck, ngspice, cache, measure, measure_run,
 measure_points); `char/` (arcs, zload, characterise, power and power_*, seq
-and seq_deck/char/cons/run, seq_power and seq_power_tables/limits,
-seq_leak, grid, corners, library, library_extra);
+and seq_deck/char/cons/out/hist/time/nonseq/run, seq_power and
+seq_power_tables/limits, seq_leak, grid, corners, library, library_extra,
+isolation);
 `models/` (liberty and liberty_write, power_liberty, seq_liberty, fit,
 analytic and analytic_*, playback, bodybias); `checks/` (gaps, compare and
 compare_*, seq_compare, seq_reg, seq_power_check, seq_power_compare,
 twins, sta, validate and validate_*, path,
-path_chain, path_check, power_path, library_report).
+path_chain, path_check, power_path, design_power, library_report).
 `templates/` deck, OpenSTA, Yosys and gnuplot templates, `scripts/` the main
 job and studies, `tests/` tcltest files (`all.tcl` exits non-zero on any
 failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
