@@ -200,7 +200,9 @@ proc ::docap::seq::char::Prepare {kit cell} {
     dict set f idle $lv
     dict set f pct [Degrade $kit $cell]
     # the time base of every stimulus at this corner (seq_time.tcl)
-    dict set f tq [Timebase $kit $cell $f]
+    lassign [Timebase $kit $cell $f] tq slope
+    dict set f tq $tq
+    dict set f slope $slope
     return $f
 }
 
@@ -337,15 +339,15 @@ proc ::docap::seq::char::Points {kit cell f {only ""}} {
                 foreach c $loads {
                     set dur [::docap::seq::deck::Dur $kit $s]
                     # the state loaded before the measured edge must have
-                    # settled at this load: 4 x 5 kohm x C more
-                    set wait [expr {4 * 5e3 * $c * $cs}]
+                    # settled at this load: 4 x Rdrive x C more
+                    set wait [expr {4 * [Rdrive $f] * $c * $cs}]
                     set spec [dict create how $how extra $extra oe $oe q0 $q0 q1 $q1 slew $s dur $dur wait $wait]
                     if {$how eq "data"} { dict set spec vec $a; dict set spec d $d }
                     foreach st [OutStims $f $spec] {
                         lassign $st sc tc hist
                         set id s[incr k]
                         lappend pts [dict create id $id kind delay pins [Pins $sc] out $o load $c oedge $oe \
-                            tref [list $tc 0] tend [expr {$tc + $dur + $settle + 4 * 5e3 * $c * $cs}] \
+                            tref [list $tc 0] tend [expr {$tc + $dur + $settle + $wait}] \
                             label [Label $kit $cell $rel to $o $type $oe "($ri,$ci)" slew $s load $c, $hist] history $hist]
                         lappend meta [list $id [list out $o $rel $type $dsense] $oe $ri $ci $slews $loads]
                     }

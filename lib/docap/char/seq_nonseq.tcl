@@ -120,7 +120,7 @@ proc ::docap::seq::char::Secondary {kit cell f only} {
                     Set s $yp $tc [expr {1 - $ya}] $sl
                     set id d[incr k]
                     lappend pts [dict create id $id kind delay pins [Pins $s] out $o load $c oedge $oe \
-                        tref [list $tc 0] tend [expr {$tc + $dur + $settle + 4 * 5e3 * $c * $cs}]]
+                        tref [list $tc 0] tend [expr {$tc + $dur + $settle + 4 * [Rdrive $f] * $c * $cs}]]
                     lappend meta [list $id [list out $o $yp $type $sense] $oe $ri $ci $slews $loads]
                     incr ci
                 }

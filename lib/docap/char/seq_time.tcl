@@ -35,6 +35,12 @@ namespace eval ::docap::seq::char {
     # the clock-to-output delay the time-base run itself assumes (s):
     # long enough for every corner of the kit
     variable tqguess 2.0e-9
+    # the least output resistance a loaded output's settling assumes
+    # (ohm; Rdrive)
+    variable rfloor 5e3
+    # the output resistance the time-base run itself assumes (ohm): more
+    # than any corner's (ss_n40C_1v60's dfxtp_1 Q: 13.8 kohm)
+    variable rguess 50e3
 }
 
 # docap::seq::char::T --
@@ -111,7 +117,10 @@ proc ::docap::seq::char::Bracket {kit f how sc sd} {
 #	The cell's clock-to-output delay at the kit's corner: the clock (a
 #	latch's opening edge, a clock gate's CLK) to the first output, the
 #	larger of its two edges, at the fastest slew and smallest load of
-#	the output's grid, from a run whose waits assume tqguess.
+#	the output's grid, from a run whose waits assume tqguess; and the
+#	output's delay per unit load at that corner (the same arc at the
+#	grid's largest load), which sets how long a loaded output takes to
+#	settle (Rdrive).
 #
 # Arguments:
 #	kit	kit dict
@@ -119,26 +128,53 @@ proc ::docap::seq::char::Bracket {kit f how sc sd} {
 #	f	the function (Prepare, without tq)
 #
 # Results:
-#	tq (s); an error naming the cell when the run gives no delay.
+#	{tq slope}: seconds, and seconds per farad (ohms); an error naming
+#	the cell when the run gives no delay.
 
 proc ::docap::seq::char::Timebase {kit cell f} {
     variable tqguess
+    variable rguess
     dict set f tq $tqguess
+    dict set f slope $rguess
     set o1 [lindex [dict get $f outputs] 0]
     set clk [dict get $f clock]
     set g [::docap::kit::grid $kit $cell $o1 $clk]
-    set only [dict create out $o1 rel $clk slews [lrange [dict get $g slews] 0 0] loads [lrange [dict get $g loads] 0 0]]
+    set loads [dict get $g loads]
+    set only [dict create out $o1 rel $clk slews [lrange [dict get $g slews] 0 0] \
+        loads [list [lindex $loads 0] [lindex $loads end]]]
     lassign [Points $kit $cell $f $only] pts meta
     # the time base needs no finer step than a constraint point's
     set pts [lmap pt $pts { dict set pt tmax $::docap::seq::deck::tmaxbisect }]
     set short [regsub "^[dict get $kit lib]__" $cell ""]
     set v [dict get [::docap::seq::deck::run $kit [dict create $cell $pts] "time base $short"] $cell]
-    set tq 0.0
-    foreach pt $pts { set tq [expr {max($tq, [lindex [dict get $v [dict get $pt id]] 0])}] }
+    set tq 0.0; set big 0.0
+    foreach pt $pts {
+        set d [lindex [dict get $v [dict get $pt id]] 0]
+        if {[dict get $pt load] == [lindex $loads 0]} { set tq [expr {max($tq, $d)}] } else { set big [expr {max($big, $d)}] }
+    }
     if {!($tq > 0 && $tq < $tqguess)} {
         return -code error "docap: $short: the clock-to-output delay of its time base ([format %.4g $tq] s) is not between 0 and [format %.4g $tqguess] s"
     }
-    return $tq
+    set dc [expr {([lindex $loads end] - [lindex $loads 0]) * [dict get $kit cap_scale]}]
+    set slope [expr {$dc > 0 ? max(0.0, ($big - $tq) / $dc) : 0.0}]
+    return [list $tq $slope]
+}
+
+# docap::seq::char::Rdrive --
+#
+#	The resistance that sets a loaded output's settling at the corner:
+#	the output's measured delay per unit load (Timebase), at least
+#	rfloor. A delay point waits 4 x Rdrive x C beyond its ramp and the
+#	settling time. Measured (Magic): dfxtp_1's Q takes 6.5 kohm (tt) and
+#	13.8 kohm (ss_n40C_1v60) per unit load; a fixed 5 kohm left Q short
+#	of its rail at ss at the grid's largest load (0.263 pF).
+#
+# Arguments:
+#	f	the function (Prepare), with slope
+
+proc ::docap::seq::char::Rdrive {f} {
+    variable rfloor
+    return [expr {max($rfloor, [dict exists $f slope] ? [dict get $f slope] : 0.0)}]
 }
 
 # docap::seq::char::Label --
