@@ -8,6 +8,8 @@
 set repo [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $repo lib]
 package require docap
+# the commit whose code this run loads
+set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
 
 set o [docap::util::parseargs design_power.tcl [dict create netlist magic freq 250e6 \
     out out/design_power report reports/design_power.md] $argv]
@@ -20,7 +22,6 @@ set res [dict create]
 foreach {name lib} [list docap $ours kit [dict get $k liberty]] {
     dict set res $name [docap::power::design::check -liberty $lib -freq [dict get $o freq]]
 }
-set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
 set uw {apply {{w} {format %.2f [expr {$w * 1e6}]}}}
 set pc {apply {{e} {format %+.1f [expr {100.0 * $e}]}}}
 set L [list "# A clocked design's power: docap's Liberty and the kit's against ngspice" "" \

@@ -17,11 +17,12 @@ set o [docap::util::parseargs seq_corners.tcl [dict create cells {dfxtp_1 dfxtp_
     corners {tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95} netlist magic out out/seq_corners \
     report reports/seq_corners.md] $argv]
 set t0 [clock milliseconds]
+# the commit whose code this run loads
+set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
 set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist [dict get $o netlist]]
 docap::cells [dict get $o cells]
 set libs [docap::write_liberty -corners [dict get $o corners] -out [dict get $o out]]
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
 set L {}
 proc line {args} { lappend ::L {*}$args }
 line "# The flow's gcd flip-flops and tie cell at three corners" "" \

@@ -19,6 +19,8 @@ set o [docap::util::parseargs sequential.tcl [dict create netlist magic \
     comb {clkinv_8 xnor2_1 mux2i_1 nor3_4 nand2_1 buf_1} out out/seq report reports/sequential.md \
     probe 1 reg 1] $argv]
 set t0 [clock milliseconds]
+# the commit whose code this run loads
+set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
 set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist [dict get $o netlist]]
 set seqc [lmap c [dict get $o cells] {docap::kit::fullname $k $c}]
 set all [concat $seqc [lmap c [dict get $o comb] {docap::kit::fullname $k $c}]]
@@ -30,7 +32,6 @@ set L {}
 proc line {args} { lappend ::L {*}$args }
 
 # functions
-set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
 line "# Sequential cells" "" \
     "Every number below is from our own ngspice runs (tt, [dict get $k netlist] netlists); the kit's" \
     "Liberty is read for its grids, thresholds, driver waveform and constraint criterion" \

@@ -140,6 +140,24 @@ proc ::docap::seq::deck::CheckPwl {id pin pts xs} {
     }
 }
 
+# docap::seq::deck::Transients --
+#
+#	How many transients a point runs: one for a delay, charge or energy
+#	point; a probe's reference and one per skew; a bisection's two ends
+#	and the halvings of its bracket down to resolution.
+
+proc ::docap::seq::deck::Transients {pt} {
+    variable resolution
+    switch -- [dict get $pt kind] {
+        bisect {
+            set w [expr {abs([dict get $pt xpass] - [dict get $pt xfail])}]
+            return [expr {2 + max(1, int(ceil(log(max($w, $resolution) / $resolution) / log(2))))}]
+        }
+        probe { return [expr {1 + [llength [dict get $pt xs]]}] }
+        default { return 1 }
+    }
+}
+
 # docap::seq::deck::deck --
 #
 #	The deck of a list of points of one cell.
@@ -176,6 +194,9 @@ proc ::docap::seq::deck::deck {kit nl points title} {
     set src [lmap p $ins {string cat "VIN_$p $p 0 pwl(0 0 1 0)"}]
     set loads [lmap o $outs {string cat "CLOAD_$o $o 0 1e-18"}]
     set body {}; set keys {}
+    # the deck's CPU estimate (its "* docap cost" line, from which the
+    # pool sets its CPU-time limit): device-steps of every transient
+    set steps 0.0
     foreach pt $points {
         set id [dict get $pt id]
         set name [Name $pt]
@@ -219,6 +240,7 @@ proc ::docap::seq::deck::deck {kit nl points title} {
         if {[dict exists $pt tmax]} { set tmax [dict get $pt tmax] }
         # tstop on a 0.1 ns multiple plus half a maximum step
         set tend [format %.6g [expr {ceil([dict get $pt tend] / 1e-10) * 1e-10 + 0.5 * $tmax}]]
+        set steps [expr {$steps + [Transients $pt] * $tend / $tmax}]
         set tfin [format %.6g [expr {$tend - 5e-12}]]
         lassign [expr {[dict exists $pt tref] ? [dict get $pt tref] : {0 0}}] rb rc
         set tref "let dcs_tref = [format %.8g $rb] + ($rc) * dcs_x"
@@ -351,7 +373,12 @@ proc ::docap::seq::deck::deck {kit nl points title} {
     dict set map INPUTS [join $src \n]
     dict set map LOADS [join $loads \n]
     dict set map BODY [join $body \n]
-    return [list [::docap::deck::fill seq_tran $map] $keys]
+    set text [::docap::deck::fill seq_tran $map]
+    if {[dict exists $nl devices]} {
+        set dev [expr {[llength [dict get $nl devices]] + 0.1 * [llength [dict get $nl caps]]}]
+        set text [::docap::measure::Costed $text [expr {$::docap::measure::stepcost * $dev * $steps}]]
+    }
+    return [list $text $keys]
 }
 
 # docap::seq::deck::run --
