@@ -3,14 +3,18 @@
 # the kit's Liberty (setup, hold, recovery, removal tables, every grid
 # point), the entries docap covers, and the points (one per history)
 # whose decks are built, no simulation (the walk and the time-base run
-# excepted). A point that cannot be placed is counted and its error
-# printed, not fatal, so that the same count can be made of an older
-# checkout (-lib).
+# excepted). A cell whose function the walk cannot read, or whose time
+# base or points cannot be made, and a point that cannot be placed are
+# counted and their error printed, not fatal, so that the same count can
+# be made of every cell and of an older checkout (-lib).
 #
 #   DOCAP_JOBS=2 tclsh scripts/seq_place.tcl ?-corners {ss_n40C_1v60 ff_n40C_1v95}?
-#       ?-cells {dfxtp_1 dfxtp_4 edfxtp_1 dfrtp_1 sdfxtp_1}? ?-netlist magic? ?-lib DIR?
+#       ?-cells {dfxtp_1 dfxtp_4 edfxtp_1 dfrtp_1 sdfxtp_1} | -cells sequential?
+#       ?-netlist magic? ?-lib DIR?
 #   prints a markdown table (corner, cell, kit entries, entries placed,
-#   points placed, points not placed)
+#   points placed, points not placed, the first error), then one line of
+#   counts per corner. -cells sequential: every cell of the library that
+#   holds state (docap::seq::is over the kit's netlist).
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
 set o [dict create corners {ss_n40C_1v60 ff_n40C_1v95} cells {dfxtp_1 dfxtp_4 edfxtp_1 dfrtp_1 sdfxtp_1} \
@@ -46,14 +50,54 @@ proc kitentries {k cell} {
     return [lsort -unique $out]
 }
 
-puts "| corner | cell | kit entries | entries placed | points placed | points not placed |"
-puts "|---|---|---:|---:|---:|---:|"
+# every sequential cell of the kit's netlist (short names)
+proc seqcells {k} {
+    set out {}
+    foreach c [docap::kit::cellnames $k] {
+        if {[catch {docap::seq::is $k $c} is] || !$is} continue
+        lappend out [regsub "^[dict get $k lib]__" $c ""]
+    }
+    return $out
+}
+
+# an error message in one table cell
+proc cellmsg {m} { string map {| \\| \n " "} [regsub {^docap: } $m ""] }
+
+puts "| corner | cell | kit entries | entries placed | points placed | points not placed | first error |"
+puts "|---|---|---:|---:|---:|---:|---|"
+set summary {}
 foreach corner [dict get $o corners] {
     set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $corner -netlist [dict get $o netlist]]
-    foreach c [dict get $o cells] {
+    set cells [dict get $o cells]
+    if {$cells eq "sequential"} { set cells [seqcells $k] }
+    set cnt [dict create cells [llength $cells] walk 0 made 0 bad 0 clean 0 kit 0 covered 0 points 0 notplaced 0]
+    foreach c $cells {
         set full [docap::kit::fullname $k $c]
-        set f [docap::seq::char::Prepare $k $full]
-        lassign [docap::seq::char::Points $k $full $f] pts meta
+        set kit [kitentries $k $full]
+        dict incr cnt kit [llength $kit]
+        # the function (the walk) and the time base (one run)
+        if {[catch {docap::seq::function $k $full} f]} {
+            dict incr cnt walk
+            puts "| $corner | $c | [llength $kit] | - | - | - | walk: [cellmsg $f] |"
+            puts stderr "  $c at $corner: $f"
+            flush stdout
+            continue
+        }
+        if {[catch {docap::seq::char::Prepare $k $full} f]} {
+            dict incr cnt made
+            puts "| $corner | $c | [llength $kit] | - | - | - | time base: [cellmsg $f] |"
+            puts stderr "  $c at $corner: $f"
+            flush stdout
+            continue
+        }
+        if {[catch {docap::seq::char::Points $k $full $f} r]} {
+            dict incr cnt made
+            puts "| $corner | $c | [llength $kit] | - | - | - | points: [cellmsg $r] |"
+            puts stderr "  $c at $corner: $r"
+            flush stdout
+            continue
+        }
+        lassign $r pts meta
         set nl [docap::netlist::get $k $full]
         set placed [dict create]; set n 0; set bad 0; set errs {}
         foreach pt $pts m $meta {
@@ -67,9 +111,23 @@ foreach corner [dict get $o corners] {
             incr n
             dict set placed [list [lindex $where 1] [lindex $where 3] $tab $ri $ci] 1
         }
-        set kit [kitentries $k $full]
         set covered [llength [lmap e $kit {expr {[dict exists $placed $e] ? $e : [continue]}}]]
-        puts "| $corner | $c | [llength $kit] | $covered | $n | $bad |"
+        dict incr cnt covered $covered
+        dict incr cnt points $n
+        dict incr cnt notplaced $bad
+        dict incr cnt [expr {$bad ? "bad" : "clean"}]
+        set first [expr {$bad ? [cellmsg [lindex $errs 0]] : ""}]
+        puts "| $corner | $c | [llength $kit] | $covered | $n | $bad | $first |"
+        flush stdout
         foreach e [lrange $errs 0 1] { puts stderr "  $c at $corner: $e" }
+    }
+    lappend summary $corner $cnt
+}
+puts ""
+dict for {corner cnt} $summary {
+    dict with cnt {
+        puts "$corner: $cells cells; walk not read $walk; time base or points not made $made;\
+            with points not placed $bad ($notplaced points); every point placed $clean;\
+            kit entries $kit, placed $covered; points placed $points"
     }
 }

@@ -3,7 +3,8 @@
 # placed at ss_n40C_1v60 (decks built) and two simulated, a planted
 # bracket fault named; and the three values an independent simulation
 # found optimistic, each checked from every history on Magic netlists at
-# tt, a few grid points each: dfrtp_1 removal_rising and sdfxtp_1
+# tt, a few grid points each: dfrtp_1 removal_rising, dlrtp_1
+# removal_falling (a latch's, against its closing edge) and sdfxtp_1
 # hold_rising by fresh runs at the written value +- 5 ps from every
 # history (docap::seq::char::probeentries), dfstp_1 SET_B->Q preset
 # against an independent deck with the clock at either level.
@@ -88,6 +89,40 @@ test hist-2.1 {dfrtp_1 removal_rising: the written value + 5 ps passes and - 5 p
 
 test hist-2.2 {planted fault: the removal 20 ps earlier is caught (fails at + 5 ps)} -body {
     probed [docap::seq::char::probeentries $k $fr [shifted $rem -0.020] 5e-12]
+} -result {{0,0 0 1 2} {2,2 0 1 2}}
+
+# a latch's recovery and removal are related to its closing edge
+# (recovery_falling/removal_falling of dlrtp_1, GATE active high): the
+# latch opened while RESET_B is asserted, then closed by the related
+# edge. Against the opening edge, the open latch passed D whatever the
+# release time, and removal failed at the pass end of its bracket.
+set fl [docap::kit::fullname $k dlrtp_1]
+
+test hist-2.3 {dlrtp_1 recovery and removal points: GATE opens while RESET_B is asserted and the related edge closes the latch (no point is placed against the opening edge)} -body {
+    set f [docap::seq::char::Prepare $k $fl]
+    lassign [docap::seq::char::Points $k $fl $f] pts meta
+    set seen {}
+    foreach pt $pts m $meta {
+        set type [lindex $m 1 3]
+        if {$type ni {recovery_falling removal_falling}} continue
+        lassign [dict get $pt pins GATE] init edges
+        lassign [dict get $pt pins RESET_B] rinit redges
+        # GATE's last edge closes it at the reference time, after an
+        # opening edge that comes after RESET_B's assert
+        set last [lindex $edges end]; set open [lindex $edges end-1]
+        dict set seen $type [expr {[lindex $last 2] == 0 && [lindex $last 0] == [lindex [dict get $pt tref] 0]
+            && [lindex $open 2] == 1 && [lindex $open 0] > [lindex $redges 0 0] && [lindex $redges 0 2] == 0}]
+    }
+    set seen
+} -result {recovery_falling 1 removal_falling 1}
+
+test hist-2.4 {dlrtp_1 removal_falling: the written value + 5 ps passes and - 5 ps fails, from IQ 0 and IQ 1 before the reset (fresh runs)} -body {
+    set rl [docap::seq::char::entries $k $fl [dict create pin RESET_B type removal_falling table rise_constraint points {{0 0} {2 2}}]]
+    probed [docap::seq::char::probeentries $k $fl $rl 5e-12]
+} -result {{0,0 1 1 2} {2,2 1 1 2}}
+
+test hist-2.5 {planted fault: dlrtp_1's removal 20 ps earlier is caught (fails at + 5 ps)} -body {
+    probed [docap::seq::char::probeentries $k $fl [shifted $rl -0.020] 5e-12]
 } -result {{0,0 0 1 2} {2,2 0 1 2}}
 
 set fs [docap::kit::fullname $k sdfxtp_1]

@@ -247,10 +247,20 @@ proc ::docap::seq::char::DataCons {kit f how p d sc sd a stay phase} {
 #	A recovery or removal point: state qb loaded, the side vector a
 #	that captures the other value set, the async pin asserted (the
 #	output at the async value), then released before (recovery) or
-#	after (removal) the clock edge.
+#	after (removal) the edge that captures: a flip-flop's active edge,
+#	a latch's closing edge. A latch is opened while the async pin is
+#	still asserted (the output held at the async value), so that at the
+#	release only the closing edge decides whether the open latch passes
+#	its data: against the opening edge, as before, the open latch
+#	passed the data whatever the release time, and dlrtp_1's removal
+#	failed at the pass end of its bracket (Q rose 0.2 ns after RESET_B's
+#	release 0.96 ns after GATE opened). A latch's recovery is the
+#	release's own delay to the output (as a latch's setup is the data's),
+#	pushed out by the degrade criterion as the release nears the close.
 
 proc ::docap::seq::char::AsyncCons {kit f how sc sd x a qb} {
     lassign $x ap al av
+    set kind [dict get $f kind]
     set clk [dict get $f clock]
     set on [dict get $f on]
     set o1 [lindex [dict get $f outputs] 0]
@@ -260,10 +270,18 @@ proc ::docap::seq::char::AsyncCons {kit f how sc sd x a qb} {
     set t [Load s $f $qb 0.2e-9]
     foreach o [dict get $f others] { Set s $o $t [dict get $a $o] }
     Set s $ap [expr {$t + $gap}] $al
+    set edge $on
+    set hist "history IQ=$qb before $ap asserts, [VecName $a IQ]"
+    if {$kind eq "latch"} {
+        # opened with the async pin asserted; the related edge closes it
+        Set s $clk [expr {$t + 2 * $gap}] $on
+        set edge [expr {1 - $on}]
+        append hist ", $clk opened while $ap is asserted"
+    }
     # the asserted state settled
     set ready [expr {$t + 3 * $gap}]
     set tc [Place $kit $how $sc $sd $xpass $xfail $ready]
-    set pt [dict create history "history IQ=$qb before $ap asserts, [VecName $a IQ]"]
+    set pt [dict create history $hist]
     if {$how eq "recovery"} {
         Set s $ap $tc [expr {1 - $al}] $sd -1
         dict set pt crit delay
@@ -273,8 +291,10 @@ proc ::docap::seq::char::AsyncCons {kit f how sc sd x a qb} {
         Set s $ap $tc [expr {1 - $al}] $sd 1
         dict set pt crit glitch; dict set pt level [OutLevel $f $o1 $av]; dict set pt from $ready
     }
-    Set s $clk $tc $on $sc
-    dict set pt tref [list $tc 0]
+    Set s $clk $tc $edge $sc
+    # a latch's recovery: the delay from the release (the open latch
+    # passes its data at the release, not at the closing edge)
+    dict set pt tref [expr {$kind eq "latch" && $how eq "recovery" ? [list $tc -1] : [list $tc 0]}]
     return [Finish $pt $s $kit $f $how $sc $sd $xpass $xfail $tc]
 }
 
