@@ -28,14 +28,15 @@ set auto_path [linsert $auto_path 0 [dict get $o lib]]
 package require docap
 set ::env(DOCAP_QUIET) 1
 
-# the kit's constraint entries of a cell: {pin type table i j}
+# the kit's constraint entries of a cell (setup, hold, recovery, removal,
+# non_seq setup and hold): {pin type table i j}
 proc kitentries {k cell} {
     set c [docap::liberty::cellblock [dict get $k liberty] $cell]
     set out {}
     foreach p [docap::liberty::groups $c pin] {
         foreach t [docap::liberty::groups $p timing] {
             set ty [docap::liberty::attr $t timing_type]
-            if {![regexp {^(setup|hold|recovery|removal)_} $ty]} continue
+            if {![regexp {^(non_seq_)?(setup|hold|recovery|removal)_} $ty]} continue
             foreach tab {rise_constraint fall_constraint} {
                 foreach g [docap::liberty::groups $t $tab] {
                     set n1 [llength [docap::liberty::numbers [docap::liberty::attr $g index_1]]]
@@ -50,12 +51,19 @@ proc kitentries {k cell} {
     return [lsort -unique $out]
 }
 
-# every sequential cell of the kit's netlist (short names)
+# every sequential cell of the kit's netlist (short names), by
+# docap::topology's own detection; a cell it cannot classify (its netlist
+# not read, its state check not run) is listed in ::unclassified with the
+# error, never dropped in silence
 proc seqcells {k} {
     set out {}
+    set ::unclassified {}
     foreach c [docap::kit::cellnames $k] {
-        if {[catch {docap::seq::is $k $c} is] || !$is} continue
-        lappend out [regsub "^[dict get $k lib]__" $c ""]
+        set short [regsub "^[dict get $k lib]__" $c ""]
+        if {![catch {docap::topology::check $k $c} err]} continue
+        if {[string match "*sequential cell*" $err]} { lappend out $short; continue }
+        if {[string match "*physical-only cell*" $err]} continue
+        lappend ::unclassified $short $err
     }
     return $out
 }
@@ -63,14 +71,15 @@ proc seqcells {k} {
 # an error message in one table cell
 proc cellmsg {m} { string map {| \\| \n " "} [regsub {^docap: } $m ""] }
 
-puts "| corner | cell | kit entries | entries placed | points placed | points not placed | first error |"
-puts "|---|---|---:|---:|---:|---:|---|"
+puts "| corner | cell | walk step (ns) | kit entries | entries placed | points placed | points not placed | first error |"
+puts "|---|---|---:|---:|---:|---:|---:|---|"
 set summary {}
 foreach corner [dict get $o corners] {
     set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $corner -netlist [dict get $o netlist]]
     set cells [dict get $o cells]
+    set ::unclassified {}
     if {$cells eq "sequential"} { set cells [seqcells $k] }
-    set cnt [dict create cells [llength $cells] walk 0 made 0 bad 0 clean 0 kit 0 covered 0 points 0 notplaced 0]
+    set cnt [dict create cells [llength $cells] unclassified [expr {[llength $::unclassified] / 2}] walk 0 made 0 bad 0 clean 0 kit 0 covered 0 points 0 notplaced 0]
     foreach c $cells {
         set full [docap::kit::fullname $k $c]
         set kit [kitentries $k $full]
@@ -78,38 +87,48 @@ foreach corner [dict get $o corners] {
         # the function (the walk) and the time base (one run)
         if {[catch {docap::seq::function $k $full} f]} {
             dict incr cnt walk
-            puts "| $corner | $c | [llength $kit] | - | - | - | walk: [cellmsg $f] |"
+            puts "| $corner | $c | - | [llength $kit] | - | - | - | walk: [cellmsg $f] |"
             puts stderr "  $c at $corner: $f"
             flush stdout
             continue
         }
+        set ws [format %.3g [expr {[docap::seq::walkstep $k $full] / 1e-9}]]
         if {[catch {docap::seq::char::Prepare $k $full} f]} {
             dict incr cnt made
-            puts "| $corner | $c | [llength $kit] | - | - | - | time base: [cellmsg $f] |"
+            puts "| $corner | $c | $ws | [llength $kit] | - | - | - | time base: [cellmsg $f] |"
             puts stderr "  $c at $corner: $f"
             flush stdout
             continue
         }
         if {[catch {docap::seq::char::Points $k $full $f} r]} {
             dict incr cnt made
-            puts "| $corner | $c | [llength $kit] | - | - | - | points: [cellmsg $r] |"
+            puts "| $corner | $c | $ws | [llength $kit] | - | - | - | points: [cellmsg $r] |"
             puts stderr "  $c at $corner: $r"
             flush stdout
             continue
         }
         lassign $r pts meta
         set nl [docap::netlist::get $k $full]
+        # a point may fill two entries (a non_seq pair): meta by id
+        set ms [dict create]
+        foreach m $meta { dict lappend ms [lindex $m 0] $m }
         set placed [dict create]; set n 0; set bad 0; set errs {}
-        foreach pt $pts m $meta {
-            lassign $m id where tab ri ci
-            if {[lindex $where 0] ne "in" || [lindex $where 3] eq "min_pulse_width"} continue
+        foreach pt $pts {
+            set wm [lmap m [dict get $ms [dict get $pt id]] {
+                lassign $m id where
+                expr {[lindex $where 0] ne "in" || [lindex $where 3] eq "min_pulse_width" ? [continue] : $m}
+            }]
+            if {![llength $wm]} continue
             if {[catch {docap::seq::deck::deck $k $nl [list $pt] placement} err]} {
                 incr bad
                 lappend errs $err
                 continue
             }
             incr n
-            dict set placed [list [lindex $where 1] [lindex $where 3] $tab $ri $ci] 1
+            foreach m $wm {
+                lassign $m id where tab ri ci
+                dict set placed [list [lindex $where 1] [lindex $where 3] $tab $ri $ci] 1
+            }
         }
         set covered [llength [lmap e $kit {expr {[dict exists $placed $e] ? $e : [continue]}}]]
         dict incr cnt covered $covered
@@ -117,16 +136,18 @@ foreach corner [dict get $o corners] {
         dict incr cnt notplaced $bad
         dict incr cnt [expr {$bad ? "bad" : "clean"}]
         set first [expr {$bad ? [cellmsg [lindex $errs 0]] : ""}]
-        puts "| $corner | $c | [llength $kit] | $covered | $n | $bad | $first |"
+        puts "| $corner | $c | $ws | [llength $kit] | $covered | $n | $bad | $first |"
         flush stdout
         foreach e [lrange $errs 0 1] { puts stderr "  $c at $corner: $e" }
     }
+    foreach {c err} $::unclassified { puts stderr "  $c at $corner: not classified: $err" }
+    dict set cnt unclassifiedcells [dict keys $::unclassified]
     lappend summary $corner $cnt
 }
 puts ""
 dict for {corner cnt} $summary {
     dict with cnt {
-        puts "$corner: $cells cells; walk not read $walk; time base or points not made $made;\
+        puts "$corner: $cells cells; cells not classified $unclassified ([join $unclassifiedcells {, }]); walk not read $walk; time base or points not made $made;\
             with points not placed $bad ($notplaced points); every point placed $clean;\
             kit entries $kit, placed $covered; points placed $points"
     }

@@ -26,11 +26,20 @@
 #	  pins, the test one named by the netlist's port.
 
 namespace eval ::docap::seq {
-    namespace export is function walkdeck infer
+    namespace export is function walkdeck walkstep infer
     variable cache [dict create]
+    # the walk step each function was read at: memo key -> s (walkstep)
+    variable steps [dict create]
     # walk step and edge (s): a step is several clock-to-output delays of
-    # the slowest cell at the small load; the edge is fast and clean
+    # the slowest cell at the small load; the edge is fast and clean. The
+    # step is the first one; a walk whose outputs still cross Vdd/2 later
+    # than settled x step into a step is run again with the step doubled,
+    # at most maxdouble times (function): at ss_n40C_1v60 sedfxbp_2's Q_N
+    # crossed 1.35 ns and dfsbp_2's Q 1.47 ns into 1.5 ns steps, sampled
+    # at 1.35 ns (Q_N read at 1.116 V; Q's change read as a CLK fall's)
     variable step 1.5e-9
+    variable settled 0.5
+    variable maxdouble 4
     variable edge 40e-12
     variable load 2e-15
 }
@@ -54,104 +63,6 @@ proc ::docap::seq::is {kit cell} {
     return 0
 }
 
-# docap::seq::Walk --
-#
-#	The pin toggled at each step of the walk: deterministic, the pin
-#	least used from the current vector first, ties by a fixed LCG.
-#
-# Arguments:
-#	n	number of inputs
-#	len	number of steps
-#
-# Results:
-#	A list of pin indices.
-
-proc ::docap::seq::Walk {n len} {
-    set seed 12345
-    set used [dict create]
-    set v 0
-    set out {}
-    for {set k 0} {$k < $len} {incr k} {
-        set best {}; set bn 1e9
-        for {set i 0} {$i < $n} {incr i} {
-            set c [expr {[dict exists $used $v,$i] ? [dict get $used $v,$i] : 0}]
-            if {$c < $bn} { set bn $c; set best [list $i] } elseif {$c == $bn} { lappend best $i }
-        }
-        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
-        set i [lindex $best [expr {($seed >> 16) % [llength $best]}]]
-        dict incr used $v,$i
-        lappend out $i
-        set v [expr {$v ^ (1 << ($n-1-$i))}]
-    }
-    return $out
-}
-
-# docap::seq::walkdeck --
-#
-#	The walk deck of a cell.
-#
-# Arguments:
-#	kit	a kit dict
-#	cell	full cell name
-#
-# Results:
-#	{deck-text toggles}: toggles is the pin index toggled at each step
-#	1..len (step 0 settles at the all-zero vector).
-
-proc ::docap::seq::walkdeck {kit cell} {
-    variable step
-    variable edge
-    variable load
-    set nl [::docap::netlist::get $kit $cell]
-    set ins [dict get $nl inputs]
-    set outs [dict get $nl outputs]
-    set n [llength $ins]
-    set vdd [dict get $kit vdd]
-    set len [expr {max(64, 12 * $n * (1 << $n))}]
-    set tog [Walk $n $len]
-    # PWL of each pin: its level changes at the start of the steps that
-    # toggle it
-    set lvl [lrepeat $n 0]
-    set pwl [lrepeat $n [list 0 0]]
-    set k 1
-    foreach i $tog {
-        set t [expr {$k * $step}]
-        set l [lindex $lvl $i]
-        set nlv [expr {1 - $l}]
-        lset lvl $i $nlv
-        set p [lindex $pwl $i]
-        lappend p [format %.6g $t] [expr {$l * $vdd}] [format %.6g [expr {$t + $edge}]] [expr {$nlv * $vdd}]
-        lset pwl $i $p
-        incr k
-    }
-    set src {}
-    foreach p $ins w $pwl { lappend src "VIN_$p $p 0 pwl($w)" }
-    set loads {}
-    foreach o $outs { lappend loads "CLOAD_$o $o 0 $load" }
-    set body {}
-    for {set k 0} {$k <= $len} {incr k} {
-        set t [format %.6g [expr {($k + 1) * $step - 0.1 * $step}]]
-        set e "echo \"DOCAP s$k"
-        set j 0
-        foreach o $outs {
-            lappend body "meas tran dw${j}_$k find v($o) at=$t"
-            append e " \$&dw${j}_$k"
-            incr j
-        }
-        lappend body "$e\""
-    }
-    set map [::docap::deck::head $kit $nl "transient walk of $cell"]
-    dict set map HEAD [::docap::deck::fill head $map]
-    dict set map INPUTS [join $src \n]
-    dict set map LOADS [join $loads \n]
-    dict set map STEP $step
-    dict set map EDGE $edge
-    dict set map TMAX 20e-12
-    dict set map TSTOP [format %.6g [expr {($len + 1) * $step}]]
-    dict set map BODY [join $body \n]
-    return [list [::docap::deck::fill seq_walk $map] $tog]
-}
-
 # docap::seq::function --
 #
 #	The sequential function of a cell from its walk.
@@ -170,8 +81,27 @@ proc ::docap::seq::function {kit cell} {
     if {[dict exists $cache $key]} { return [dict get $cache $key] }
     set ins [dict get $nl inputs]
     set outs [dict get $nl outputs]
-    lassign [walkdeck $kit $cell] text tog
-    set r [lindex [::docap::ngspice::run [list $text] "walk $cell"] 0]
+    # the walk at its step, doubled while an output crosses Vdd/2 later
+    # than settled x step into a step (a slow corner): its samples would
+    # miss the change or give it to the next step's pin
+    variable step
+    variable settled
+    variable maxdouble
+    set st $step
+    for {set i 0} {1} {incr i} {
+        lassign [walkdeck $kit $cell $st] text tog
+        set r [lindex [::docap::ngspice::run [list $text] "walk $cell"] 0]
+        set late [dict get [::docap::ngspice::values $r late [llength $outs]] late]
+        set lmax [::tcl::mathfunc::max {*}$late]
+        if {$lmax <= $settled * $st} break
+        if {$i >= $maxdouble} {
+            set short [regsub "^[dict get $kit lib]__" $cell ""]
+            return -code error "docap: $short: the walk's outputs do not settle: an output crosses Vdd/2 [format %.4g $lmax] s into a step of [format %.4g $st] s (more than [expr {$settled * 100}] %) after $maxdouble doublings of the step, in deck [dict get $r deck]"
+        }
+        set st [expr {2 * $st}]
+    }
+    variable steps
+    dict set steps $key $st
     set keys {}
     for {set k 0} {$k <= [llength $tog]} {incr k} { lappend keys s$k }
     set vals [::docap::ngspice::values $r $keys [llength $outs]]

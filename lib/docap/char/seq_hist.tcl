@@ -31,13 +31,18 @@ proc ::docap::seq::char::entries {kit cell sel} {
     set derate [dict get $kit slew_derate_from_library]
     set f [Prepare $kit $cell]
     lassign [Points $kit $cell $f] pts meta
-    set keep {}; set kmeta {}
-    foreach pt $pts m $meta {
+    # a point may fill two entries (a non_seq pair, seq_nonseq.tcl): meta
+    # is matched to its point by id, not by position
+    set byid [dict create]
+    foreach pt $pts { dict set byid [dict get $pt id] $pt }
+    set keep {}; set kmeta {}; set ids [dict create]
+    foreach m $meta {
         lassign $m id where tab ri ci
         set pin [expr {[lindex $where 0] eq "in" ? [lindex $where 1] : [lindex $where 2]}]
         if {[dict get $sel type] ne [lindex $where 3] || [dict get $sel pin] ne $pin || [dict get $sel table] ne $tab} continue
         if {[list $ri $ci] ni [dict get $sel points]} continue
-        lappend keep $pt; lappend kmeta $m
+        if {![dict exists $ids $id]} { lappend keep [dict get $byid $id]; dict set ids $id 1 }
+        lappend kmeta $m
     }
     set short [regsub "^[dict get $kit lib]__" $cell ""]
     if {![llength $keep]} {
@@ -45,8 +50,9 @@ proc ::docap::seq::char::entries {kit cell sel} {
     }
     set v [dict get [::docap::seq::deck::run $kit [dict create $cell $keep] "entries $short [dict get $sel pin] [dict get $sel type]"] $cell]
     set res [dict create]
-    foreach pt $keep m $kmeta {
+    foreach m $kmeta {
         lassign $m id where tab ri ci
+        set pt [dict get $byid $id]
         set val [dict get $v $id]
         if {[lindex $where 0] eq "out"} {
             set x [list [expr {[lindex $val 0] / $ts}] [expr {[lindex $val 1] / $ts / $derate}]]

@@ -232,7 +232,14 @@ proc ::docap::magic::extract {kit cell} {
 
 proc ::docap::magic::Run {kit cell dir text raw} {
     set bin [binary]
-    ::docap::util::write_atomic [file join $dir extract.tcl] $text
+    # Magic locks a .mag file it loads: a second Magic loading the cell
+    # meanwhile (another docap process, any other Magic on the machine)
+    # opened it read-only and read no cell ("loaded cell is \"\"", 15 of
+    # some 300 cells when two docap processes extracted the same library).
+    # The extraction only reads the layout: locking is disabled. Not part
+    # of the cache key (extract's text): the extraction does not depend
+    # on it.
+    ::docap::util::write_atomic [file join $dir extract.tcl] "catch {locking disable}\n$text"
     set log [file join $dir magic.log]
     # The kit's magicrc finds the technology through PDK_ROOT.
     set cmd [list env PDK_ROOT=[dict get $kit pdk_root] MAGTYPE=mag sh -c \
