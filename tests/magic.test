@@ -253,5 +253,41 @@ test magic-5.2 {a failed extraction leaves no cache entry} -constraints magic -b
     glob -nocomplain -directory [file join $cache magic] *.tmp*
 } -result {}
 
+test magic-5.3 {a Magic holding the cell's layout open (another docap process extracting it, any Magic on the machine) does not stop the extraction: Magic's file lock made it open the .mag read-only and read no cell ("loaded cell is \"\"")} -constraints magic -setup {
+    set cell sky130_fd_sc_hd__inv_2
+    set hold [file join $tmp docap-hold-[pid]]
+    file mkdir $hold
+    set f [open [file join $hold hold.tcl] w]
+    puts $f "load [file join [dict get $kit mag_dir] $cell.mag]\nputs DOCAP-HELD\nflush stdout\nafter 8000\nquit -noprompt"
+    close $f
+    set hpid [exec env PDK_ROOT=[dict get $kit pdk_root] MAGTYPE=mag [::docap::magic::binary] -dnull -noconsole \
+        -rcfile [dict get $kit magicrc] < [file join $hold hold.tcl] > [file join $hold hold.log] 2>@1 &]
+    for {set i 0} {$i < 300} {incr i} {
+        set f [open [file join $hold hold.log]]; set t [read $f]; close $f
+        if {[string match *DOCAP-HELD* $t]} break
+        after 100
+    }
+} -body {
+    # the layout is locked by the holding Magic while docap extracts it
+    # (/proc/locks: a lock on the .mag's inode)
+    file stat [file join [dict get $kit mag_dir] $cell.mag] ms
+    set f [open /proc/locks]; set locks [read $f]; close $f
+    set locked [regexp -line ":$ms(ino) " $locks]
+    set nl [::docap::magic::extract $kit $cell]
+    list $locked [lsort [dict get $nl ports]]
+} -cleanup {
+    # the holding Magic ends by itself (a child never reaped stays a
+    # zombie: its state Z counts as ended)
+    foreach p $hpid {
+        for {set i 0} {$i < 150} {incr i} {
+            if {[catch {open /proc/$p/stat} f]} break
+            set st [lindex [split [read $f]] 2]; close $f
+            if {$st eq "Z"} break
+            after 200
+        }
+    }
+    file delete -force $hold
+} -result {1 {A VGND VNB VPB VPWR Y}}
+
 file delete -force $cache
 cleanupTests

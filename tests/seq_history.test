@@ -1,7 +1,8 @@
 # seq_history.test -- sequential stimuli at every corner and from every
 # history (issue 24): every constraint point of dfxtp_1 and edfxtp_1
 # placed at ss_n40C_1v60 (decks built) and two simulated, a planted
-# bracket fault named; and the three values an independent simulation
+# bracket fault named; dfsbp_2's walk at ss_n40C_1v60 (its step doubled
+# where an output settles late); and the three values an independent simulation
 # found optimistic, each checked from every history on Magic netlists at
 # tt, a few grid points each: dfrtp_1 removal_rising, dlrtp_1
 # removal_falling (a latch's, against its closing edge) and sdfxtp_1
@@ -45,6 +46,29 @@ test hist-1.3 {dfxtp_1 D setup at ss_n40C_1v60 where the fixed bracket could not
     set ents [docap::seq::char::entries $kss $full [dict create pin D type setup_rising table rise_constraint points {{2 0} {0 2}}]]
     lmap e $ents { list [dict get $e i],[dict get $e j] [llength [dict get $e histories]] [expr {abs([dict get $e value]) < 10.0}] }
 } -result {{0,2 2 1} {2,0 2 1}}
+
+# the walk at ss_n40C_1v60: dfsbp_2's Q rises 1.47 ns after CLK, beyond
+# the walk's 1.5 ns step's sample (1.35 ns): read at that step, the change
+# was given to the next step's pin. The step is doubled while an output
+# crosses Vdd/2 later than half a step.
+test hist-1.6 {dfsbp_2's function at ss_n40C_1v60, read from a walk whose step was doubled to 3 ns (its Q settles 1.47 ns after CLK)} -body {
+    set full [docap::kit::fullname $kss dfsbp_2]
+    set f [docap::seq::function $kss $full]
+    list [dict get $f kind] [dict get $f clocked_on] [dict get $f next_state] [dict get $f preset] [dict get $f functions] \
+        [expr {[docap::seq::walkstep $kss $full] / 1e-9}]
+} -result {ff CLK D !SET_B {Q IQ Q_N IQ_N} 3.0}
+
+test hist-1.7 {planted fault: without the settling check the 1.5 ns walk of dfsbp_2 at ss_n40C_1v60 is misread (an output change given to a CLK fall)} -setup {
+    set savedc $docap::seq::cache
+    set docap::seq::cache [dict create]
+    set docap::seq::settled 2.0
+} -body {
+    catch {docap::seq::function $kss [docap::kit::fullname $kss dfsbp_2]} err
+    list [string match "*more than one pin edge (CLK rise, CLK fall)*" $err] [expr {[docap::seq::walkstep $kss [docap::kit::fullname $kss dfsbp_2]] / 1e-9}]
+} -cleanup {
+    set docap::seq::settled 0.5
+    set docap::seq::cache $savedc
+} -result {1 1.5}
 
 set k [kit_tt magic]
 

@@ -58,10 +58,10 @@ proc ::docap::seq::Walk {n len} {
 #	crosses Vdd/2, 0 when it never does.
 
 proc ::docap::seq::walkdeck {kit cell {st ""}} {
-    variable step
     variable edge
     variable load
-    if {$st ne ""} { set step $st }
+    # the step of this walk (a local: the namespace's step stays the first)
+    set step [expr {$st ne "" ? $st : $::docap::seq::step}]
     set nl [::docap::netlist::get $kit $cell]
     set ins [dict get $nl inputs]
     set outs [dict get $nl outputs]
@@ -104,14 +104,14 @@ proc ::docap::seq::walkdeck {kit cell {st ""}} {
     # are where the output's level (above or below Vdd/2) changes between
     # two time points, their phase the time less the step's start
     set skipt [format %.6g [expr {(2 * $n + 1) * $step}]]
-    set st [format %.6g $step]
+    set sf [format %.6g $step]
     lappend body "let dcw_n = length(time)" "let dcw_tt = time\[1,dcw_n-1\]"
     set e "echo \"DOCAP late"
     set j 0
     foreach o $outs {
         lappend body "let dcw_s$j = v($o) gt [expr {$vdd / 2.0}]" \
             "let dcw_c$j = abs(dcw_s$j\[1,dcw_n-1\] - dcw_s$j\[0,dcw_n-2\])" \
-            "let dcw_p$j = (dcw_tt - floor(dcw_tt / $st) * $st) * dcw_c$j * (dcw_tt gt $skipt)" \
+            "let dcw_p$j = (dcw_tt - floor(dcw_tt / $sf) * $sf) * dcw_c$j * (dcw_tt gt $skipt)" \
             "let dcw_l$j = vecmax(dcw_p$j)"
         append e " \$&dcw_l$j"
         incr j
