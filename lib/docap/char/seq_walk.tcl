@@ -123,7 +123,12 @@ proc ::docap::seq::walkdeck {kit cell {st ""}} {
     dict set map LOADS [join $loads \n]
     dict set map STEP $step
     dict set map EDGE $edge
+    # the maximum time step: 20 ps at the first step, in proportion to a
+    # doubled one (the walk reads levels; its edges are breakpoints), so
+    # that a doubled walk costs what the first one does per step
+    set r [expr {$step / $::docap::seq::step}]
     dict set map TMAX 20e-12
+    if {$r > 1.0} { dict set map TMAX [format %.6g [expr {20e-12 * $r}]] }
     dict set map TSTOP [format %.6g [expr {($len + 1) * $step}]]
     dict set map BODY [join $body \n]
     return [list [::docap::deck::fill seq_walk $map] $tog]

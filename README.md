@@ -230,7 +230,9 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   3.3 %, delay 6.6 %, slew 8.4 % median). Together 346 of 437 cells are
   characterised. The 69 sequential cells are not reached.
 - **Sequential cells** (`seq*.tcl`, `reports/sequential.md`): the function
-  from a transient walk (one pin toggled per step, outputs sampled): the
+  from a transient walk (one pin toggled per step, outputs sampled; the
+  1.5 ns step doubled while an output crosses Vdd/2 later than half a
+  step, as at ss_n40C_1v60, `seq_walk.tcl`): the
   clock and its edge, latch enable, async clear/preset and what both do,
   next_state over the pins and IQ, a clock gate; written as `ff`/`latch`
   groups (`clock_gating_integrated_cell` for dlclkp). Clock-to-Q, latch
@@ -246,6 +248,12 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   the capturing edge (setup, hold), IQ 0 and 1 before the async assert
   (recovery, removal), the clock at either level at the async edge
   (clear, preset) (`reports/seq_history.md`, `tests/seq_history.test`).
+  A latch's recovery and removal are taken against its closing edge, the
+  latch opened while the async pin is asserted. `scripts/seq_place.tcl
+  -cells sequential` places every constraint point of every sequential
+  cell at a corner, and `scripts/seq_ends.tcl` simulates both ends of
+  their brackets (`reports/seq_history.md`, "Every sequential cell of the
+  library").
 - **What the kit marks beyond functions** (`reports/seq_kit.md`,
   `tests/seq_kit.test`), each from the netlist and our runs: the tie cell
   conb_1 goes through `docap::cells`, `characterise`, `write_liberty`
