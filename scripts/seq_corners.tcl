@@ -65,12 +65,24 @@ dict for {corner pairs} $cmp {
             [dict get $s signed_median_ps] [dict get $s signed_median_pct]]
     }
 }
-if {[llength [info commands ::docap::seq::power::compare]]} {
-    line "" "## Power against the kit's tables, per corner" ""
-    dict for {corner lib} $libs {
-        set kc [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $corner -netlist [dict get $o netlist]]
-        line "### $corner" "" [docap::seq::power::compare [dict get $kc liberty] $lib $seqcells] ""
+# the power view against the kit's of each corner (docap::seq::power::compare:
+# median of |error| / the worst signed error, entries)
+line "" "## Power against the kit's tables, per corner" "" \
+    "Relative to the kit's value, median of |error| / worst signed error (entries); the classes of" \
+    "reports/seq_power.md (data pins and leakage miss at tt by convention and by model, GAPS.md" \
+    "seq-power/data and seq-power/leakage)." "" \
+    "| corner | clock pins | data pins | output increments | leakage states | cell_leakage_power |" "|---|---|---|---|---|---|"
+set short [lmap c $seqcells {regsub {^sky130_fd_sc_hd__} $c {}}]
+dict for {corner lib} $libs {
+    set kc [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $corner -netlist [dict get $o netlist]]
+    set data [docap::characterise -cells $short]
+    set sum [docap::seq::power::compare::summary [docap::seq::power::compare::entries [dict get $kc liberty] $data]]
+    set row "| $corner |"
+    foreach cl {clock data output leakage cell_leakage} {
+        set st [dict get $sum $cl]
+        append row [format " %.1f %% / %+.1f %% (%d) |" [expr {100.0 * [dict get $st median]}] [expr {100.0 * [dict get $st worst]}] [dict get $st count]]
     }
+    line $row
 }
 docap::util::write_atomic [dict get $o report] [join $L \n]\n
 puts "[dict get $o report] written"

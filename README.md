@@ -409,7 +409,12 @@ and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
   and their next-state logic) as one ngspice netlist at 250 MHz against
   OpenSTA's report_power with every net annotated with the activity that
   run gave it: docap's Liberty +2.2 % for the design, +2.3 % for the
-  flip-flops; the kit's Liberty -10.8 % and -14.0 %.
+  flip-flops; the kit's Liberty -10.8 % and -14.0 %. The flow's gcd
+  flip-flops (dfxtp_1, dfxtp_4, edfxtp_1) and conb_1 at tt_025C_1v80,
+  ss_n40C_1v60 and ff_n40C_1v95 (`scripts/seq_corners.tcl`,
+  `reports/seq_corners.md`): every cell written at every corner, each
+  file read by OpenSTA with no warning and by Yosys; clock-to-Q median
+  3.4 % (tt), 11.7 % (ss), 15.6 % (ff) against the kit's tables.
 - **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
   as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
   capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted
