@@ -19,14 +19,9 @@
 set repo [file dirname [file dirname [file normalize [info script]]]]
 set o [dict create corners {ss_n40C_1v60 ff_n40C_1v95} cells {dfxtp_1 dfxtp_4 edfxtp_1 dfrtp_1 sdfxtp_1} \
     netlist magic lib [file join $repo lib]]
-foreach {key v} $argv {
-    set key [string trimleft $key -]
-    if {![dict exists $o $key]} { puts stderr "seq_place.tcl: unknown option -$key (options: [join [dict keys $o] {, }])"; exit 2 }
-    dict set o $key $v
-}
-set auto_path [linsert $auto_path 0 [dict get $o lib]]
-package require docap
-set ::env(DOCAP_QUIET) 1
+# the options, then docap from -lib (scripts/seq_common.tcl)
+source [file join $repo scripts seq_common.tcl]
+set o [seqopts seq_place.tcl $o $argv]
 
 # the kit's constraint entries of a cell (setup, hold, recovery, removal,
 # non_seq setup and hold): {pin type table i j}
@@ -51,25 +46,6 @@ proc kitentries {k cell} {
     return [lsort -unique $out]
 }
 
-# every sequential cell of the kit's netlist (short names), by
-# docap::topology's own detection; a cell it cannot classify (its netlist
-# not read, its state check not run) is listed in ::unclassified with the
-# error, never dropped in silence
-proc seqcells {k} {
-    set out {}
-    set ::unclassified {}
-    foreach c [docap::kit::cellnames $k] {
-        set short [regsub "^[dict get $k lib]__" $c ""]
-        if {![catch {docap::topology::check $k $c} err]} continue
-        if {[string match "*sequential cell*" $err]} { lappend out $short; continue }
-        if {[string match "*physical-only cell*" $err]} continue
-        lappend ::unclassified $short $err
-    }
-    return $out
-}
-
-# an error message in one table cell
-proc cellmsg {m} { string map {| \\| \n " "} [regsub {^docap: } $m ""] }
 
 puts "| corner | cell | walk step (ns) | kit entries | entries placed | points placed | points not placed | first error |"
 puts "|---|---|---:|---:|---:|---:|---:|---|"
