@@ -247,7 +247,7 @@ test magic-5.1 {a Magic failure is an error naming the cell and Magic's message}
     ::docap::magic::extract $badkit $fa
 } -cleanup {
     file delete -force $bad
-} -returnCodes error -match glob -result {docap: Magic extraction of sky130_fd_sc_hd__fa_1 failed: ext2spice wrote no sky130_fd_sc_hd__fa_1.magic.spice (*nothing here to extract*}
+} -returnCodes error -match glob -result {docap: Magic extraction of sky130_fd_sc_hd__fa_1 failed: loaded cell is "*", expected sky130_fd_sc_hd__fa_1 (File sky130_fd_sc_hd__fa_1 contained format error) (log *}
 
 test magic-5.2 {a failed extraction leaves no cache entry} -constraints magic -body {
     glob -nocomplain -directory [file join $cache magic] *.tmp*
