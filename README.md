@@ -605,10 +605,15 @@ failure. `.ci/run` runs it with an empty cache, so every ngspice run is fresh
 (a fixed sample: clkinv_8, nand2_1, xnor2_1, ebufn_2, buf_1 on both netlists,
 covering negative, positive, non-unate and three-state arcs, plus the path's
 five cells; the planted engine faults of `tests/engine.test` and
-`tests/faults.test`; the input checks of `tests/inputs.test`). Measured
-from a fresh clone at commit d71cc7a, restricted to 2 cores (`taskset -c 0,1
-bash .ci/run`, an empty `HOME`), while `./run main` ran on the other six:
-1281 s, 380 passed, 0 failed.
+`tests/faults.test`; the input checks of `tests/inputs.test`; the
+sequential cells of `tests/sequential.test`, `seq_history.test`,
+`seq_power.test`, `seq_kit.test` and the clocked design of
+`design_power.test`). Measured from a fresh clone at commit 749409c,
+restricted to 2 cores (`taskset -c 0,1 bash .ci/run`, an empty `HOME`),
+with at most two other ngspice runs on the other six cores: 3165 s, 447
+passed, 0 failed (of which sequential.test 530 s, seq_history.test 346 s,
+seq_kit.test 365 s, design_power.test 594 s, the first to characterise
+dfrtp_1, whose runs the later files read from the cache).
 What each check covers: `reports/validation.md`. `tests/power.test` checks
 the power view and the limits on the sample of `liberty.test` (shared decks):
 120 s with an empty cache after `liberty.test` (DOCAP_JOBS=2, on a loaded

@@ -205,6 +205,13 @@ sdfxtp_1 432 (108).
   bracket ... fails`, glitch criterion), with the parent commit's engine as
   with this one: the latch's removal is measured against GATE's opening
   edge, after which the open latch passes D whatever the release time.
+  Fixed since (commit a99da11, `docap::seq::char::AsyncCons`): a latch's
+  recovery and removal are measured against its closing edge, GATE opened
+  while RESET_B is asserted. dlrtp_1 removal_falling at (0.01, 0.01) and
+  (1.5, 1.5): 0.0601 and 0.4223 ns (kit 0.0520, 0.3633), each passing at
+  + 5 ps and failing at - 5 ps from IQ 0 and 1 (tests/seq_history.test
+  hist-2.3 to 2.5); recovery_falling moved with it (at (0.01, 0.01)
+  -0.2119 -> -0.0418 ns, kit -0.0383).
 - The clock phase shorter than the short history (above).
 
 ## Reproduce
