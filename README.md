@@ -611,7 +611,7 @@ sequential cells of `tests/sequential.test`, `seq_history.test`,
 `design_power.test`). Measured from a fresh clone at commit 749409c,
 restricted to 2 cores (`taskset -c 0,1 bash .ci/run`, an empty `HOME`),
 with at most two other ngspice runs on the other six cores: 3165 s, 447
-passed, 0 failed (of which sequential.test 530 s, seq_history.test 346 s,
+passed, 0 failed (of which sequential.test 320 s, seq_history.test 346 s,
 seq_kit.test 365 s, design_power.test 594 s, the first to characterise
 dfrtp_1, whose runs the later files read from the cache).
 What each check covers: `reports/validation.md`. `tests/power.test` checks
