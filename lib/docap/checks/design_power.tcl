@@ -95,7 +95,9 @@ proc ::docap::power::design::check {args} {
     }
     dict for {p l} $levels { lappend src "VIN_$p w_$p 0 [expr {$l ? $vdd : 0.0}]" }
     foreach p [dict get $d outputs] { lappend loads "CLOAD_$p w_$p 0 [expr {$load * $cs}]" }
-    set nets [Nets $d]
+    # every net with its driver and loads (docap::path::Nets)
+    set drv [::docap::path::Nets $kit $d]
+    set nets [dict keys $drv]
     variable tmax
     set t0 [format %.6g $T]; set t1 [format %.6g $tstop]
     set body [list "tran $tmax $t1 0 $tmax" "let dcp_m = time ge $t0" "let dcp_n = length(time)"]
@@ -121,7 +123,9 @@ proc ::docap::power::design::check {args} {
     set keys {}
     for {set k 0} {$k < [llength $insts]} {incr k} { lappend keys e$k }
     set vals [::docap::ngspice::values $r $keys 1]
-    set nv [::docap::ngspice::values $r [lmap n $nets {string cat n[lsearch -exact $nets $n]}] 2]
+    set nkeys {}
+    for {set k 0} {$k < [llength $nets]} {incr k} { lappend nkeys n$k }
+    set nv [::docap::ngspice::values $r $nkeys 2]
     set win [expr {$tstop - $T}]
     set sp [dict create]
     set k 0
@@ -138,7 +142,6 @@ proc ::docap::power::design::check {args} {
         incr k
     }
     set ann {}
-    set pins [Pins $d]
     dict for {n a} $act {
         if {$n eq $clock} continue
         set dens [expr {[dict get $a count] / ($win / $ts)}]
@@ -146,8 +149,15 @@ proc ::docap::power::design::check {args} {
         if {$n in [dict get $d inputs]} {
             lappend ann "set_power_activity -input_ports \[get_ports $n\] -density $dens -duty $duty"
         }
-        if {[dict exists $pins $n]} {
-            lappend ann "set_power_activity -pins \[get_pins {[dict get $pins $n]}\] -density $dens -duty $duty"
+        # the net's instance pins, its driver's and its loads', as OpenSTA
+        # names them (inst/pin); the ports' own entries have no instance
+        set pins {}
+        foreach ip [concat [list [dict get $drv $n driver]] [dict get $drv $n loads]] {
+            lassign $ip inst pin
+            if {$inst ne ""} { lappend pins $inst/$pin }
+        }
+        if {[llength $pins]} {
+            lappend ann "set_power_activity -pins \[get_pins {$pins}\] -density $dens -duty $duty"
         }
     }
     set period [expr {$T / $ts}]
@@ -175,32 +185,4 @@ proc ::docap::power::design::check {args} {
     set e [expr {$fsp > 0 ? ($fsta - $fsp) / $fsp : 0.0}]
     dict set res sequential [dict create sta $fsta spice $fsp err $e internal $si switching $ss leakage $sl total $stot]
     return $res
-}
-
-# docap::power::design::Nets --
-#
-#	The nets of a design: its ports and every net an instance pin is on.
-
-proc ::docap::power::design::Nets {d} {
-    set nets [concat [dict get $d inputs] [dict get $d outputs]]
-    foreach x [dict get $d instances] {
-        dict for {p n} [dict get $x pins] {
-            if {$n ne "" && $n ni $nets} { lappend nets $n }
-        }
-    }
-    return $nets
-}
-
-# docap::power::design::Pins --
-#
-#	The instance pins on each net, as OpenSTA names them (inst/pin).
-
-proc ::docap::power::design::Pins {d} {
-    set pins [dict create]
-    foreach x [dict get $d instances] {
-        dict for {p n} [dict get $x pins] {
-            if {$n ne ""} { dict lappend pins $n [dict get $x name]/$p }
-        }
-    }
-    return $pins
 }
