@@ -52,6 +52,24 @@ test kit-2.5 {unknown netlist kind and option} -body {
     list [catch {docap::kit -netlist foo} a] $a [catch {docap::kit -bogus 1} b] $b
 } -match glob -result {1 {*unknown netlist "foo"*} 1 {*unknown option "-bogus"*}}
 
+test kit-2.6 {-models: an unknown set is an error naming it and the two sets} -body {
+    docap::kit -models fast
+} -returnCodes error -match glob -result {*unknown models "fast", must be continuous or discrete*}
+
+test kit-2.7 {-models: each set's library file, the default set when none is given, and the written header naming set, file and section} -setup {
+    set d [makeDirectory hdrmodels]
+} -body {
+    set out {}
+    foreach m {continuous discrete} {
+        set k [docap::kit -corner ss_n40C_1v60 -models $m]
+        set p [docap::liberty::write $k spice [dict create] [file join $d $m.lib]]
+        set f [open $p]; set t [read $f]; close $f
+        lappend out [dict get $k models] [file join {*}[lrange [file split [dict get $k model_lib]] end-2 end]] \
+            [string match "*models $m [dict get $k model_lib] section ss,*" $t]
+    }
+    lappend out [expr {[dict get [docap::kit -corner tt] models] eq [docap::kit::modelset]}]
+} -cleanup { kit_tt; removeDirectory hdrmodels } -result {continuous libs.tech/combined/sky130.lib.spice 1 discrete libs.tech/ngspice/sky130.lib.spice 1 1}
+
 test cells-1.0 {short names resolve, unknown names list near ones} -body {
     kit_tt
     list [docap::cells {fa_1 clkinv_8}] [catch {docap::cells {fa_9}} e] $e

@@ -5,7 +5,8 @@
 # corner under its own name and conditions, read by OpenSTA and Yosys,
 # gated against the corner's own shipped tables as tt is (median 25 %
 # plain / 10 % Magic, tied to GAPS.md), no result of one corner replayed
-# for the other, and OpenSTA timing a chain at both corners in one run.
+# for the other, OpenSTA timing a chain at both corners in one run, and
+# one fixed point of each model set (docap::kit -models).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # nand2_1 (negative unate) and buf_1 (positive unate), with inv_1 the
@@ -191,6 +192,38 @@ test corners-10.0 {ss_n40C_1v28, the slowest corner: ebufn_2's enable measured a
     }
     set bad
 } -result {}
+
+# One point of each model set at ss_n40C_1v60: nand2_1 A->Y on the plain
+# netlist at the kit's slew and load of index 3 (0.223607 ns, 0.0117027 pF),
+# measured by `docap::kit -corner ss_n40C_1v60 -models M` and
+# `docap::delay nand2_1 A Y -slew 0.223607 -load 0.0117027` (values in ns).
+# The two sets differ there by 7 % (cell_fall, cell_rise).
+set modelpoint {continuous {cell_fall 0.192087 cell_rise 0.32075} discrete {cell_fall 0.205442 cell_rise 0.34496}}
+proc modelpoint {m} {
+    docap::kit -corner ss_n40C_1v60 -netlist spice -models $m
+    set d [dict get [docap::delay nand2_1 A Y -slew 0.223607 -load 0.0117027 -print 0] spice {combinational negative_unate}]
+    kit_tt
+    return [dict filter $d key cell_fall cell_rise]
+}
+proc offpoint {d want} {
+    set bad {}
+    dict for {t v} $want {
+        set e [expr {abs([dict get $d $t] - $v) / $v}]
+        if {$e > 0.005} { lappend bad "$t [format %.2f [expr {100 * $e}]] %" }
+    }
+    return $bad
+}
+
+test corners-11.0 {each model set reproduces its fixed point at ss_n40C_1v60 within 0.5 % (the set that is not the default, and the default): a change of either model file is caught} -body {
+    set other [expr {[docap::kit::modelset] eq "continuous" ? "discrete" : "continuous"}]
+    list [offpoint [modelpoint $other] [dict get $modelpoint $other]] \
+        [offpoint [modelpoint [docap::kit::modelset]] [dict get $modelpoint [docap::kit::modelset]]]
+} -result {{} {}}
+
+test corners-11.1 {planted: the default set's value against the other set's fixed point misses by more than 0.5 % on both tables} -body {
+    set other [expr {[docap::kit::modelset] eq "continuous" ? "discrete" : "continuous"}]
+    llength [offpoint [modelpoint [docap::kit::modelset]] [dict get $modelpoint $other]]
+} -result 2
 
 removeDirectory corners
 cleanupTests

@@ -86,6 +86,33 @@ test perf-1.1 {magic netlist (clkinv_8): reduced models measure what the kit's l
     set r
 } -result {N equal}
 
+test perf-1.2 {the discrete model set (nand2_1): reduced models, with the parameters of other devices dropped, measure what the kit's discrete library measures} -body {
+    set k [docap::kit -corner tt -netlist spice -models discrete]
+    set cells [docap::cells {nand2_1}]
+    set red [sample_values $k $cells reduced]
+    set kit [sample_values $k $cells kit]
+    kit_tt spice
+    regsub {^\d+ } [same_values $red $kit] {N } r
+    set r
+} -result {N equal}
+
+test perf-1.3 {the discrete set's reduced file keeps only the parameters its devices use: it loads in a tenth of the time} -body {
+    set k [docap::kit -corner ss -netlist spice -models discrete -temp 25 -vdd 1.8]
+    set nl [docap::netlist::get $k sky130_fd_sc_hd__nand2_1]
+    set p [docap::deck::models $k [dict get $nl file]]
+    set f [open $p]; set t [read $f]; close $f
+    set kt ""
+    foreach inc {corners/ss.spice} {
+        set f [open [file join [file dirname [dict get $k model_lib]] $inc]]; append kt [read $f]; close $f
+    }
+    kit_tt spice
+    # every .model bin of the two devices is kept; of the .param lines,
+    # fewer than 100 (the section defines over 10,000 names)
+    list [regexp -all -line -nocase {^\.model\s+sky130_fd_pr__nfet_01v8__model\.\d+\s} $t] \
+        [regexp -all -line -nocase {^\.model\s+sky130_fd_pr__pfet_01v8_hvt__model\.\d+\s} $t] \
+        [expr {[regexp -all -line -nocase {^\.param} $t] < 100}]
+} -result {180 198 1}
+
 test perf-2.0 {the reduced file keeps the netlist's devices, all their bins, and drops the others} -body {
     set k [kit_tt spice]
     set nl [docap::netlist::get $k sky130_fd_sc_hd__clkinv_8]
@@ -118,19 +145,20 @@ file mkdir [file join $fk sub]
 proc fakekit_write {name text} {
     set f [open [file join $::fk $name] w]; puts -nonewline $f $text; close $f
 }
-fakekit_write lib.spice ".lib tt\n.param a=1\n.include sub/dev.spice\n.endl tt\n.lib ss\n.include sub/other.spice\n.endl ss\n"
-fakekit_write sub/dev.spice "* devices\n.subckt used d g s b w=1 l=1\nM1 d g s b mused l=l w=w\n.model mused nmos\n+ level=1\n.ends used\n.subckt unused d g s b\nM1 d g s b mun\n.model mun nmos level=1\n.ends unused\n.model toplev.1 nmos level=1\n+ vto=0.5\n.model toplev.2 nmos level=1\n.param b=2\n"
+fakekit_write lib.spice ".lib tt\n.param a=\{c*2\}\n.param c=1\n.param zeta=3 yota=4\n.include sub/dev.spice\n.endl tt\n.lib ss\n.include sub/other.spice\n.endl ss\n"
+fakekit_write sub/dev.spice "* devices\n.subckt used d g s b w=1 l=1\nM1 d g s b mused l=l w=\{w*a\}\n.model mused nmos\n+ level=1\n.ends used\n.subckt unused d g s b\nM1 d g s b mun\n.model mun nmos level=1\n.ends unused\n.model toplev.1 nmos level=1\n+ vto=0.5\n.model toplev.2 nmos level=1\n.param beta=2\n"
 fakekit_write sub/other.spice "* never read\n"
 fakekit_write cell.spice ".subckt inv a y vdd vss\nX1 y a vss vss used w=1 l=1\nM2 y a vdd vdd toplev w=1 l=1\n.ends inv\n"
 
-test perf-3.0 {reduction on a small kit: section only, includes inlined, unused subckt dropped} -body {
+test perf-3.0 {reduction on a small kit: section only, includes inlined, unused subckt and parameters dropped, a used parameter kept with those it uses} -body {
     set kit [dict create model_lib [file join $fk lib.spice] model_section tt]
     set p [docap::deck::models $kit [file join $fk cell.spice]]
     set f [open $p]; set t [read $f]; close $f
     list [string match "*.subckt used *" $t] [string match "*.subckt unused*" $t] \
         [regexp -all {\.model toplev\.\d} $t] [string match "*+ vto=0.5*" $t] \
-        [string match "*.param a=1*" $t] [string match "*.param b=2*" $t] [string match "*never read*" $t]
-} -result {1 0 2 1 1 1 0}
+        [string match "*.param a=\{c*2\}*" $t] [string match "*.param c=1*" $t] \
+        [string match "*.param zeta=3*" $t] [string match "*.param beta=2*" $t] [string match "*never read*" $t]
+} -result {1 0 2 1 1 1 0 0 0}
 
 test perf-3.1 {a change of a model file the section includes changes the file name, so the decks' cache keys} -body {
     set kit [dict create model_lib [file join $fk lib.spice] model_section tt]

@@ -18,14 +18,16 @@ namespace eval ::docap {
 #
 # Arguments:
 #	-pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice|magic
-#	-temp T -vdd V -pdk_root DIR -jobs N
+#	-temp T -vdd V -pdk_root DIR -jobs N -models continuous|discrete
+#	(the kit's model set, docap::kit::modelfile; default
+#	docap::kit::modelset)
 #
 # Results:
 #	The kit dict.
 
 proc ::docap::kit {args} {
     set o [util::parseargs docap::kit {pdk sky130A lib sky130_fd_sc_hd corner tt
-        netlist spice temp "" vdd "" pdk_root "" jobs 0} $args]
+        netlist spice temp "" vdd "" pdk_root "" jobs 0 models ""} $args]
     if {![string is integer -strict [dict get $o jobs]] || [dict get $o jobs] < 0} {
         return -code error "docap::kit: -jobs must be a whole number, got \"[dict get $o jobs]\""
     }
@@ -105,18 +107,19 @@ proc ::docap::function {cell pin} {
 #	results are kept for write_liberty.
 #
 # Arguments:
-#	?-cells {...}? ?-grid kit|dense|auto? (dense: docap::kit::dense, the
-#	geometric midpoint of every interval of the kit's grid added; auto:
-#	docap::grid::auto, the kit's grid refined where fresh runs at a
-#	cell's centre miss its lookup by more than 5 %)
+#	?-cells {...}? ?-grid kit|dense|auto|sample? (dense: docap::kit::dense,
+#	the geometric midpoint of every interval of the kit's grid added;
+#	auto: docap::grid::auto, the kit's grid refined where fresh runs at
+#	a cell's centre miss its lookup by more than 5 %; sample:
+#	docap::kit::sample, every other point of the kit's grid)
 
 proc ::docap::characterise {args} {
     variable selected
     variable results
     set o [util::parseargs docap::characterise [dict create cells $selected grid kit] $args]
     set grid [dict get $o grid]
-    if {$grid ni {kit dense auto}} {
-        return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense or auto"
+    if {$grid ni {kit dense auto sample}} {
+        return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense, auto or sample"
     }
     set k [kit::current]
     set cells [Selection docap::characterise $k [dict get $o cells]]
@@ -165,11 +168,11 @@ proc ::docap::FailedCells {cmd failed total where} {
 #
 # Arguments:
 #	-view spice|overlap|junction|sqlaw|idsat -out DIR ?-cells {...}?
-#	?-grid kit|dense? (the grid of the characterisation, see
-#	docap::characterise)
+#	?-grid kit|dense|auto|sample? (the grid of the characterisation, see
+#	docap::characterise; auto not with -corners)
 #	?-corners {...}? several corners at once (all, shipped, extra or a
 #	list of names, see docap::corners::resolve), the current kit's pdk,
-#	lib and netlist, one pool for all; spice view only
+#	lib, netlist and model set, one pool for all; spice view only
 #
 # Results:
 #	The path written; with -corners a dict corner -> path.
@@ -189,17 +192,17 @@ proc ::docap::write_liberty {args} {
         if {$view ne "spice"} {
             return -code error "docap::write_liberty: -corners writes the spice view only, got -view $view"
         }
-        if {[dict get $o grid] ni {kit dense}} {
-            return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit or dense"
+        if {[dict get $o grid] ni {kit dense sample}} {
+            return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit, dense or sample"
         }
         set cells [Selection docap::write_liberty $k [dict get $o cells] 0]
-        set base [dict filter $k key pdk lib netlist pdk_root]
+        set base [dict filter $k key pdk lib netlist pdk_root models]
         return [corners::write $base [corners::resolve $k [dict get $o corners]] $cells [dict get $o out] [dict get $o grid]]
     }
     set path [file join [dict get $o out] [liberty::libname $k $view].lib]
     CheckTarget docap::write_liberty $path
-    if {[dict get $o grid] ni {kit dense auto}} {
-        return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit, dense or auto"
+    if {[dict get $o grid] ni {kit dense auto sample}} {
+        return -code error "docap::write_liberty: unknown grid \"[dict get $o grid]\", must be kit, dense, auto or sample"
     }
     set cells [Selection docap::write_liberty $k [dict get $o cells]]
     # a cell that fails fails alone: the others are written, the file's

@@ -63,8 +63,8 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
     variable capload_index
     variable capkind
     variable capwindow
-    if {$grid ni {kit dense auto}} {
-        return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense or auto"
+    if {$grid ni {kit dense auto sample}} {
+        return -code error "docap::characterise: unknown grid \"$grid\", must be kit, dense, auto or sample"
     }
     # constant (tie) cells: their levels from a DC run, no timing
     # (docap::library::constcell), whatever the grid
@@ -112,6 +112,7 @@ proc ::docap::characterise::cells {kit cells {grid kit}} {
             # a three-state output's load axis holds its own capacitance
             set g [::docap::zload::grid $kit $cell [dict get $a pin] [dict get $a related_pin]]
             if {$grid eq "dense"} { set g [::docap::kit::dense $g] }
+            if {$grid eq "sample"} { set g [::docap::kit::sample $g] }
             lappend jobs [dict create cell $cell arc $a slews [dict get $g slews] loads [dict get $g loads]]
             lappend jobref [list $cell $a $g]
         }

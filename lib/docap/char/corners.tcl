@@ -68,7 +68,7 @@ proc ::docap::corners::resolve {kit spec} {
 #	One kit dict per corner, the other options as in a base kit.
 #
 # Arguments:
-#	base	kit options (pdk lib netlist pdk_root), as docap::kit::open
+#	base	kit options (pdk lib netlist pdk_root models), as docap::kit::open
 #	names	corner names
 #
 # Results:
@@ -102,11 +102,11 @@ proc ::docap::corners::kits {base names} {
 #	Liberty per corner.
 #
 # Arguments:
-#	base	kit options (pdk lib netlist pdk_root)
+#	base	kit options (pdk lib netlist pdk_root models)
 #	names	corner names
 #	cells	full cell names
 #	out	folder
-#	grid	kit or dense
+#	grid	kit, dense or sample
 #	keepgoing	0: an error naming every corner that failed (after
 #		the others are written); 1: those corners are left out of
 #		the result (docap::corners::failures says why)

@@ -239,16 +239,25 @@ proc ::docap::compare::collect {refpath path} {
                         if {$w ne ""} { dict incr cond matched $n }
                         set krows [Rows $kg]
                         lassign [Aligned $og $kg $pin $kp] og kg
-                        # our grid equal to the kit's, or a superset of
-                        # it (-grid dense): the kit's points only
+                        # our grid equal to the kit's, a superset of it
+                        # (-grid dense): the kit's points only, or a
+                        # subset of it (-grid sample): ours against the
+                        # kit's at the same points
                         set extra 0
                         if {![SameGrid $og $kg]} {
                             set gm [GridMap $og $kg]
-                            if {$gm eq ""} { dict incr skips grid $n; continue }
-                            lassign $gm mi mj i1
-                            if {[llength $orows] != [llength $i1]} { dict incr skips grid $n; continue }
-                            set orows [lmap ii $mi {set r [lindex $orows $ii]; lmap jj $mj {lindex $r $jj}}]
-                            set extra [expr {$n - [llength [concat {*}$orows]]}]
+                            if {$gm ne ""} {
+                                lassign $gm mi mj i1
+                                if {[llength $orows] != [llength $i1]} { dict incr skips grid $n; continue }
+                                set orows [lmap ii $mi {set r [lindex $orows $ii]; lmap jj $mj {lindex $r $jj}}]
+                                set extra [expr {$n - [llength [concat {*}$orows]]}]
+                            } else {
+                                set gm [GridMap $kg $og]
+                                if {$gm eq ""} { dict incr skips grid $n; continue }
+                                lassign $gm mi mj i1
+                                if {[llength $krows] != [llength $i1]} { dict incr skips grid $n; continue }
+                                set krows [lmap ii $mi {set r [lindex $krows $ii]; lmap jj $mj {lindex $r $jj}}]
+                            }
                         }
                         if {[Shape $orows] ne [Shape $krows]} {
                             dict incr skips grid $n; continue

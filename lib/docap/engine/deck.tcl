@@ -17,7 +17,7 @@ namespace eval ::docap::deck {
     variable models reduced
     # the version of Flatten and Reduce: part of the key of the index of
     # generated files under the cache (change it when either changes)
-    variable reducer 1
+    variable reducer 2
     # generated files found through the index: key -> path
     variable modelhits [dict create]
     # generated model files: key -> {name text}
@@ -262,7 +262,14 @@ proc ::docap::deck::Flatten {path section depth} {
 #
 #	Keep, of flattened model lines, every statement but the top-level
 #	subcircuits and models no device of a netlist reaches (all bins of a
-#	model are kept). Parameters, options and comments stay, in order.
+#	model are kept), and the top-level .param statements none of whose
+#	names the kept text or the netlist uses, directly or through another
+#	kept parameter. Options and comments stay, in order. Dropping an
+#	unused parameter changes no value (a name still missing would be
+#	ngspice's error, not a default); it is what makes the discrete
+#	model set load in 0.2 s, not 3 s: its corner files define some
+#	11,800 parameters of other devices, of which the two devices of a
+#	standard cell use 29 (reports/models.md).
 #
 # Arguments:
 #	lines	flattened lines
@@ -305,6 +312,7 @@ proc ::docap::deck::Reduce {lines netlist} {
                 regsub {\.[0-9]+$} $name {} name
                 set cur [list model $name [list $l]]
             }
+            .param { set cur [list param "" [list $l]] }
             default { set cur [list other "" [list $l]] }
         }
     }
@@ -316,7 +324,7 @@ proc ::docap::deck::Reduce {lines netlist} {
     set i 0
     foreach b $blocks {
         lassign $b kind name
-        if {$kind ne "other"} { dict lappend defined $name $i }
+        if {$kind in {subckt model}} { dict lappend defined $name $i }
         incr i
     }
     # names reached from the netlist's words and, through them, from the
@@ -324,7 +332,7 @@ proc ::docap::deck::Reduce {lines netlist} {
     set todo {}
     foreach t [Words $netlist] { if {[dict exists $defined $t]} { lappend todo $t } }
     foreach b $blocks {
-        if {[lindex $b 0] eq "other"} {
+        if {[lindex $b 0] in {other param}} {
             foreach t [Words [join [lindex $b 2] \n]] { if {[dict exists $defined $t]} { lappend todo $t } }
         }
     }
@@ -339,12 +347,76 @@ proc ::docap::deck::Reduce {lines netlist} {
             }
         }
     }
+    set keep [KeptParams $blocks $reached $netlist]
     set out {}
+    set i 0
     foreach b $blocks {
         lassign $b kind name ls
-        if {$kind eq "other" || [dict exists $reached $name]} { lappend out {*}$ls }
+        if {$kind eq "other" || [dict exists $reached $name] || ($kind eq "param" && [dict exists $keep $i])} {
+            lappend out {*}$ls
+        }
+        incr i
     }
     return [list $out [lsort [dict keys $reached]]]
+}
+
+# docap::deck::KeptParams --
+#
+#	The top-level .param statements that Reduce keeps: those that name
+#	a parameter the kept statements or the netlist use, then those that
+#	name one a kept .param uses, until none is added. A statement whose
+#	names cannot be read is kept.
+#
+# Arguments:
+#	blocks	Reduce's statements {kind name lines}
+#	reached	dict of the subcircuit and model names kept
+#	netlist	the netlist's text
+#
+# Results:
+#	A dict: index of each kept .param statement in blocks -> 1.
+
+proc ::docap::deck::KeptParams {blocks reached netlist} {
+    # the names each .param statement defines, and where each is defined
+    set defs [dict create]
+    set byname [dict create]
+    set used [dict create]
+    foreach t [Words $netlist] { dict set used $t 1 }
+    set i 0
+    foreach b $blocks {
+        lassign $b kind name ls
+        if {$kind eq "param"} {
+            set text [string tolower [join [lmap l $ls {expr {[string match {\**} [string trimleft $l]] ? "" : [string trimleft $l +]}}] " "]]
+            regsub {^\s*\.param} $text "" text
+            set names [lmap {- n} [regexp -all -inline {(?:^|[\s,])([a-z_][a-z0-9_]*)\s*=} $text] {set n}]
+            if {![llength $names]} {
+                foreach t [Words $text] { dict set used $t 1 }
+                dict set defs $i {}
+            } else {
+                dict set defs $i $names
+                foreach n $names { dict lappend byname $n $i }
+            }
+        } elseif {$kind eq "other" || [dict exists $reached $name]} {
+            foreach t [Words [join $ls \n]] { dict set used $t 1 }
+        }
+        incr i
+    }
+    set keep [dict create]
+    dict for {i names} $defs { if {![llength $names]} { dict set keep $i 1 } }
+    set todo [lmap n [dict keys $byname] {expr {[dict exists $used $n] ? $n : [continue]}}]
+    set done [dict create]
+    while {[llength $todo]} {
+        set todo [lassign $todo n]
+        if {[dict exists $done $n]} continue
+        dict set done $n 1
+        foreach i [dict get $byname $n] {
+            if {[dict exists $keep $i]} continue
+            dict set keep $i 1
+            foreach t [Words [join [lindex $blocks $i 2] \n]] {
+                if {[dict exists $byname $t] && ![dict exists $done $t]} { lappend todo $t }
+            }
+        }
+    }
+    return $keep
 }
 
 # docap::deck::Words --

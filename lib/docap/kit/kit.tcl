@@ -6,8 +6,19 @@
 #	shipped tables are read for their grids only.
 
 namespace eval ::docap::kit {
-    namespace export open current cellnames fullname grid dense shipped nearest memokey
+    namespace export open current cellnames fullname grid dense sample shipped nearest memokey \
+        modelset modelfile
     variable current {}
+    # the model sets of a sky130 pdk: the set's name -> its library file
+    # under libs.tech (both have the sections tt ss ff sf fs). continuous:
+    # one BSIM4 card a device whose corners move delvto and the length and
+    # width offsets; discrete: the micro-binned cards of each corner (toxe
+    # and each bin's fit move with it). The default is the set whose
+    # corners reproduce the kit's shipped tables (reports/models.md).
+    variable modelsets [dict create \
+        continuous [file join libs.tech combined sky130.lib.spice] \
+        discrete [file join libs.tech ngspice sky130.lib.spice]]
+    variable defaultmodels continuous
     variable cellnames_cache [dict create]
 }
 
@@ -16,10 +27,11 @@ namespace eval ::docap::kit {
 #	Resolve a kit and make it the current one.
 #
 # Arguments:
-#	opts	dict: pdk lib corner netlist pdk_root temp vdd
+#	opts	dict: pdk lib corner netlist pdk_root temp vdd, and models
+#		(the model set, docap::kit::modelset; the default when absent)
 #
 # Results:
-#	The kit dict: pdk, lib, corner, netlist, pdk_root, model_lib,
+#	The kit dict: pdk, lib, corner, netlist, pdk_root, models, model_lib,
 #	model_section, cell_spice, liberty, temp, vdd, units and thresholds,
 #	driver_waveform, mag_dir, magicrc, stamp (the content of its files,
 #	docap::kit::Track). Opening a kit of another root, pdk or library, or
@@ -43,10 +55,9 @@ proc ::docap::kit::open {opts} {
         set have [lsort [glob -nocomplain -tails -directory $root -type d *]]
         return -code error "docap::kit: unknown pdk \"$pdk\": no folder $pdkdir (have: [join $have {, }])"
     }
-    set modlib [file join $pdkdir libs.tech combined sky130.lib.spice]
-    if {![file exists $modlib]} {
-        return -code error "docap::kit: model library not found: $modlib"
-    }
+    set models [expr {[dict exists $opts models] ? [dict get $opts models] : ""}]
+    if {$models eq ""} { set models [modelset] }
+    set modlib [modelfile $pdkdir $models]
     # the library inside libs.ref or beside the pdk, its views (kit_hdll.tcl)
     set views [views $root $pdkdir $lib]
     set libdir [dict get $views libdir]
@@ -109,7 +120,7 @@ proc ::docap::kit::open {opts} {
         return -code error "docap::kit: shipped Liberty not found: $libpath"
     }
     set kit [dict create pdk $pdk lib $lib corner $corner netlist $netlist \
-        pdk_root $root pdkdir $pdkdir libdir $libdir \
+        pdk_root $root pdkdir $pdkdir libdir $libdir models $models \
         model_lib $modlib model_section $section cell_spice $cellspice \
         liberty $libpath liberty_corner $libname header_corner $hdrlib \
         mag_dir [dict get $views mag_dir] gds [dict get $views gds] \
@@ -138,6 +149,41 @@ proc ::docap::kit::open {opts} {
     dict set kit stamp $stamp
     set current $kit
     return $kit
+}
+
+# docap::kit::modelset --
+#
+#	The model set a kit opened without -models takes.
+#
+# Results:
+#	A set name (continuous or discrete).
+
+proc ::docap::kit::modelset {} {
+    variable defaultmodels
+    return $defaultmodels
+}
+
+# docap::kit::modelfile --
+#
+#	The model library file of a model set.
+#
+# Arguments:
+#	pdkdir	the pdk's folder ($PDK_ROOT/<pdk>)
+#	models	the set's name: continuous or discrete
+#
+# Results:
+#	The path; an error naming an unknown set or a missing file.
+
+proc ::docap::kit::modelfile {pdkdir models} {
+    variable modelsets
+    if {![dict exists $modelsets $models]} {
+        return -code error "docap::kit: unknown models \"$models\", must be [join [dict keys $modelsets] { or }]"
+    }
+    set path [file join $pdkdir [dict get $modelsets $models]]
+    if {![file exists $path]} {
+        return -code error "docap::kit: model library not found: $path (the $models set)"
+    }
+    return $path
 }
 
 # docap::kit::shipped --
@@ -421,6 +467,36 @@ proc ::docap::kit::dense {g} {
             lappend d [expr {double([::docap::util::fmt [expr {sqrt($a * $b)}]])}] $b
         }
         dict set out $axis $d
+    }
+    return $out
+}
+
+# docap::kit::sample --
+#
+#	A sparser grid on the kit's own points: every other value of both
+#	axes from the second (of 7 values the 2nd, 4th and 6th: 3x3). A
+#	quick look for studies over many corners and model sets
+#	(scripts/models.tcl), compared with the kit at those points
+#	(docap::compare::collect); the last load is not the kit's largest,
+#	so max_capacitance is that of the sample.
+#
+# Arguments:
+#	g	a grid dict of docap::kit::grid (slews, loads)
+#
+# Results:
+#	A grid dict of the same form; an error for an axis of fewer than 3
+#	values.
+
+proc ::docap::kit::sample {g} {
+    set out [dict create]
+    foreach axis {slews loads} {
+        set v [dict get $g $axis]
+        if {[llength $v] < 3} {
+            return -code error "docap::kit::sample: the $axis axis needs 3 values or more, got \"$v\""
+        }
+        set s {}
+        for {set i 1} {$i < [llength $v]} {incr i 2} { lappend s [lindex $v $i] }
+        dict set out $axis $s
     }
     return $out
 }

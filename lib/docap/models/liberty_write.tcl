@@ -68,7 +68,7 @@ proc ::docap::liberty::write {kit view data path {failed {}}} {
     }
     set L {}
     lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
-        "   netlist [dict get $kit netlist], models [dict get $kit model_lib] section [dict get $kit model_section]," \
+        "   netlist [dict get $kit netlist], models [expr {[dict exists $kit models] ? "[dict get $kit models] " : ""}][dict get $kit model_lib] section [dict get $kit model_section]," \
         "   corner [dict get $kit opcond] ([dict get $kit temp] C, [dict get $kit vdd] V). [HeaderNote $kit][::docap::seq::liberty::headernote $data]" \
         "   [expr {[Powered $data] ? [::docap::power::liberty::note $kit] : {No power view.}}][::docap::seq::power::note $data][FailedNote $failed] */" \
         "library (\"$name\") \{"
