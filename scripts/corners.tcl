@@ -14,6 +14,9 @@
 #	tclsh scripts/corners.tcl ?-corners all|shipped|extra|{names}?
 #	?-cells {...}? ?-netlists {spice magic}? ?-out DIR? ?-reports DIR?
 #	?-report FILE? ?-path 1? ?-gate 1? ?-jobs N?
+#	?-models continuous|discrete? (default: docap::kit::modelset)
+#	?-grid kit|sample? (sample: docap::kit::sample, every other point of
+#	the kit's grid, compared there)
 #	(also run by `./run main -corners all`)
 #
 #	Exits 1 when a gated figure is missed and GAPS.md has no row for it
@@ -25,7 +28,11 @@ package require docap
 
 set o [docap::util::parseargs corners.tcl {corners all
     cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2 nand2_1 buf_1}
-    netlists {spice magic} out out/corners/lib reports out/reports report "" path 1 gate 1 jobs 0} $argv]
+    netlists {spice magic} out out/corners/lib reports out/reports report "" path 1 gate 1 jobs 0
+    models "" grid kit} $argv]
+set models [expr {[dict get $o models] ne "" ? [dict get $o models] : [docap::kit::modelset]}]
+set grid [dict get $o grid]
+set commit [string trim [exec git -C [file dirname $here] rev-parse --short HEAD]]
 set reports [dict get $o reports]
 set report [expr {[dict get $o report] ne "" ? [dict get $o report] : [file join $reports corners.md]}]
 set hist [file join $reports hist_corners]
@@ -45,7 +52,7 @@ set unlisted {}
 set failed [dict create]
 set times [dict create]
 foreach nl [dict get $o netlists] {
-    set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl -jobs [dict get $o jobs]]
+    set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl -models $models -jobs [dict get $o jobs]]
     set names [docap::corners::resolve $k [dict get $o corners]]
     set full [docap::cells [dict get $o cells]]
     set t1 [clock milliseconds]
@@ -54,8 +61,8 @@ foreach nl [dict get $o netlists] {
     set pr0 [dict get $docap::ngspice::usage procs]
     set cr0 [dict get $docap::ngspice::usage cached]
     # a corner that fails is reported and left out; the others go on
-    dict set libs $nl [docap::corners::write [dict filter $k key pdk lib netlist pdk_root] $names \
-        $full [file join [dict get $o out] $nl] kit 1]
+    dict set libs $nl [docap::corners::write [dict filter $k key pdk lib netlist pdk_root models] $names \
+        $full [file join [dict get $o out] $nl] $grid 1]
     dict for {c e} [docap::corners::failures] { dict set failed $nl $c $e }
     dict set times $nl [list [expr {([clock milliseconds] - $t1) / 1000.0}] \
         [expr {[dict get $docap::ngspice::usage cpu] - $cpu0}] \
@@ -63,7 +70,7 @@ foreach nl [dict get $o netlists] {
         [expr {[dict get $docap::ngspice::usage procs] - $pr0}] \
         [expr {[dict get $docap::ngspice::usage cached] - $cr0}]]
 }
-set kit0 [docap::kit -corner tt]
+set kit0 [docap::kit -corner tt -models $models]
 set shipped [docap::kit::shipped [dict get $kit0 libdir] [dict get $kit0 lib]]
 
 # every corner asked for is written, or GAPS.md says why not
@@ -95,7 +102,7 @@ dict for {nl byc} $libs {
     set b [dict get $bounds $nl]
     dict for {c p} $byc {
         if {$c ni $shipped} continue
-        set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $c -netlist $nl]
+        set k [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $c -netlist $nl -models $models]
         set r [docap::compare::run [dict get $k liberty] [list $p] $hist \
             -report [file join $reports corners compare_${c}_$nl.md] \
             -gate [dict create cap $b delay $b slew $b] -gaps median/corner/$c/$nl]
@@ -147,10 +154,19 @@ if {$havepath} {
     }
     dict set sta kit [docap::corners::sta $kitlibs]
     if {[dict exists $libs spice]} {
+        # the chain against OpenSTA under the kit's grid: with -grid
+        # sample the path's cells are characterised on it at the path's
+        # corners (a 3x3 table would add its own interpolation error)
+        set chainlibs [dict get $libs spice]
+        if {$grid ne "kit"} {
+            set kp [docap::kit -corner tt -netlist spice -models $models -jobs [dict get $o jobs]]
+            set chainlibs [docap::corners::write [dict filter $kp key pdk lib netlist pdk_root models] \
+                [concat $pathcorners $ref] [docap::cells $pathcells] [file join [dict get $o out] pathlib] kit 1]
+        }
         foreach c [concat $pathcorners $ref] {
-            if {![dict exists $libs spice $c]} continue
-            docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $c -netlist spice
-            set r [docap::path::check -liberty [dict get $libs spice $c] -out [file join [dict get $o out] path_$c]]
+            if {![dict exists $chainlibs $c]} continue
+            docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $c -netlist spice -models $models
+            set r [docap::path::check -liberty [dict get $chainlibs $c] -out [file join [dict get $o out] path_$c]]
             set w [dict create rise 0.0 fall 0.0]; set edges 1
             foreach p [dict get $r paths] {
                 dict set w [dict get $p from] [expr {max([dict get $w [dict get $p from]], abs([dict get $p error]))}]
@@ -175,12 +191,13 @@ set wall [expr {[clock seconds] - $t0}]
 # 6. the report
 set L {}
 lappend L "# Every corner: sky130_fd_sc_hd at its shipped PVT corners and beyond" ""
-lappend L "Cells: [join [dict get $o cells] {, }]. Each corner characterised from the model library's own" \
+lappend L "Models: the $models set ([dict get $kit0 model_lib], reports/models.md); grid: [expr {$grid eq "sample" ? "the kit's at every other point (\`-grid sample\`: 9 of its 49 points a table), compared with the kit at those points" : "the kit's"}]." "" \
+    "Cells: [join [dict get $o cells] {, }]. Each corner characterised from the model library's own" \
     "section (tt, ss, ff) at the corner's temperature and supply, with the header, thresholds, grids and" \
     "\`normalized_driver_waveform\` of that corner's shipped Liberty; corners without one (tt_n40C_1v80," \
     "tt_125C_1v80) take them from the nearest shipped corner of their section (nearest supply, then" \
     "temperature: tt_025C_1v80 and tt_100C_1v80), said in each file's comment, and are compared with nothing." ""
-lappend L "Reproduce: \`./run main -corners all\` (or \`tclsh scripts/corners.tcl\`); wall time of this run [expr {$wall / 60}] min [expr {$wall % 60}] s" \
+lappend L "Reproduce: \`tclsh scripts/corners.tcl -models $models -grid $grid\` at commit $commit (\`./run main -corners all\` writes the kit's grid); wall time of this run [expr {$wall / 60}] min [expr {$wall % 60}] s" \
     "([dict get $o corners] corners, pool of [docap::ngspice::maxjobs])." ""
 dict for {nl tc} $times {
     lassign $tc tw tcpu tcc tpr tcr
@@ -261,6 +278,7 @@ if {[dict size $sta]} {
 }
 if {[dict size $chain]} {
     lappend L "## The same path in ngspice (one transistor-level netlist, plain netlists)" "" \
+        "[expr {$grid ne "kit" ? "OpenSTA with the path's five cells characterised on the kit's grid at these corners. " : ""}]" \
         "Worst |error| of OpenSTA under our corner library against the chain, over the four paths of each launch edge (gate 10 %)." ""
     lappend L "| corner | rising launch | falling launch | edges as reported | SPICE max path (ns) | SPICE / $ref |" "|---|---:|---:|---|---:|---:|"
     set refmax ""

@@ -12,6 +12,9 @@
 #
 #	tclsh scripts/hdll.tcl ?-out DIR? ?-report FILE? ?-corners {...}?
 #	?-netlists {spice magic}? ?-cells {...}? ?-jobs N? ?-gate 1?
+#	?-models continuous|discrete? (default docap::kit::modelset)
+#	?-grid kit|sample? (sample: every other point of the kit's grid,
+#	docap::kit::sample, compared with the kits there)
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
@@ -23,7 +26,10 @@ package require docap
 set arcs {a2bb2o_1 A1_N mux2i_1 S ebufn_2 A nor3_4 A xnor2_1 A clkinv_8 A nand2_1 A buf_1 A}
 set o [docap::util::parseargs hdll.tcl [dict create out out/hdll report reports/hdll.md \
     corners {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95} netlists {spice magic} \
-    cells [dict keys $arcs] jobs 0 gate 1] $argv]
+    cells [dict keys $arcs] jobs 0 gate 1 models "" grid kit] $argv]
+set models [expr {[dict get $o models] ne "" ? [dict get $o models] : [docap::kit::modelset]}]
+set grid [dict get $o grid]
+set commit [string trim [exec git -C [file dirname [file dirname [file normalize [info script]]]] rev-parse --short HEAD]]
 set out [dict get $o out]
 set cells [dict get $o cells]
 set t0 [clock seconds]
@@ -47,12 +53,12 @@ set sta {}
 foreach lib {sky130_fd_sc_hdll sky130_fd_sc_hd} {
     foreach corner [dict get $o corners] {
         foreach nl [dict get $o netlists] {
-            set k [docap::kit -lib $lib -corner $corner -netlist $nl -jobs [dict get $o jobs]]
+            set k [docap::kit -lib $lib -corner $corner -netlist $nl -models $models -jobs [dict get $o jobs]]
             docap::cells $cells
             set dir [file join $out lib $lib $nl]
             # a corner docap cannot write is an unmet figure (GAPS.md row
             # hdll/<corner>/<netlist>/written), the other corners go on
-            set wrote [expr {![catch {docap::write_liberty -view spice -out $dir} p]}]
+            set wrote [expr {![catch {docap::write_liberty -view spice -grid $grid -out $dir} p]}]
             if {$lib eq "sky130_fd_sc_hdll"} {
                 set why [expr {$wrote ? "" : [lindex [split $p \n] 0]}]
                 if {[catch {docap::gaps::judge hdll/$corner/$nl/written $wrote \
@@ -144,10 +150,11 @@ proc Glance {libs paths corners netlists arcs cells} {
     return ""
 }
 
-set k [docap::kit -lib sky130_fd_sc_hdll -corner [lindex [dict get $o corners] 0]]
+set k [docap::kit -lib sky130_fd_sc_hdll -corner [lindex [dict get $o corners] 0] -models $models]
 set units [list [regsub {^1(?=[a-z])} [dict get $k time_unit] ""] [lindex [dict get $k cap_unit] 1]]
 set md "# sky130_fd_sc_hdll beside its hd twins\n\n"
-append md "Reproduce: `tclsh scripts/hdll.tcl` ([expr {[clock seconds] - $t0}] s for this run, \
+append md "Models: the $models set ([dict get $k model_lib], reports/models.md); grid: [expr {$grid eq "sample" ? "the kits' at every other point (`-grid sample`: 9 of 49 points a table), compared with the kits there; the twins' reference points below are the sample's smallest, middle and largest" : "the kits'"}].\n\n"
+append md "Reproduce: `tclsh scripts/hdll.tcl -models $models -grid $grid` at commit $commit ([expr {[clock seconds] - $t0}] s for this run, \
 pool [docap::ngspice::maxjobs]). Every value of ours is an ngspice run of docap; the kits'\
  Liberty values are the reference only. hdll's views on this machine:\n\n"
 foreach l [split [docap::kit::describe $k] \n] {

@@ -33,7 +33,7 @@ proc line {args} { lappend ::L {*}$args }
 
 # functions
 line "# Sequential cells" "" \
-    "Every number below is from our own ngspice runs (tt, [dict get $k netlist] netlists); the kit's" \
+    "Every number below is from our own ngspice runs (tt, [dict get $k netlist] netlists, the [dict get $k models] model set); the kit's" \
     "Liberty is read for its grids, thresholds, driver waveform and constraint criterion" \
     "(violation_delay_degrade_pct), and as the reference of the comparison." \
     "" "Command: `DOCAP_JOBS=[docap::ngspice::maxjobs] tclsh scripts/sequential.tcl -netlist [dict get $k netlist]`; commit $commit." \

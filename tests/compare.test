@@ -237,6 +237,52 @@ test compare-5.1 {a table on another grid is skipped and counted} -constraints k
     list [dict get $c skips] [llength [dict get $c entries]]
 } -result {{grid 49 missing 0 zero 2} 1237}
 
+# a group tree with every timing table on the kit's grid cut to the
+# points of docap::kit::sample (index 1, 3, 5 of 7); shift 1 takes each
+# value from the next load instead (a misaligned subset)
+proc sampled {g {shift 0}} {
+    if {[dict get $g type] in {cell_rise cell_fall rise_transition fall_transition}} {
+        set a [dict get $g attrs]
+        set i1 [::docap::liberty::numbers [::docap::liberty::attr $g index_1 {}]]
+        set i2 [::docap::liberty::numbers [::docap::liberty::attr $g index_2 {}]]
+        if {[llength $i1] == 7 && [llength $i2] == 7} {
+            set rows {}
+            foreach r [dict get $a values] { lappend rows [lmap x [split $r ", "] {if {$x eq ""} continue; set x}] }
+            set s [dict create slews $i1 loads $i2]
+            set sm [::docap::kit::sample $s]
+            set na {}
+            foreach {k v} $a {
+                switch -- $k {
+                    index_1 { set v [list [join [dict get $sm slews] ", "]] }
+                    index_2 { set v [list [join [dict get $sm loads] ", "]] }
+                    values { set v [lmap i {1 3 5} {join [lmap j {1 3 5} {lindex $rows $i [expr {$j + $shift}]}] ", "}] }
+                }
+                lappend na $k $v
+            }
+            dict set g attrs $na
+        }
+    }
+    dict set g groups [lmap c [dict get $g groups] {sampled $c $shift}]
+    return $g
+}
+
+test compare-5.2 {a table on the sample grid (every other point of the kit's) is compared at the kit's points: the kit sampled against itself is zero everywhere, 9 points a table; a misaligned sample is not} -constraints kit -body {
+    set out {}
+    foreach shift {0 1} {
+        set t "library (\"docap_s$shift\") \{\n    delay_model : \"table_lookup\";\n"
+        foreach c $cells { append t [emit [sampled [::docap::liberty::cellblock $ref $c] $shift] "    "] }
+        append t "\}\n"
+        set p [file join $tmp sampled$shift.lib]
+        set f [open $p w]; puts -nonewline $f $t; close $f
+        set c [::docap::compare::collect $ref $p]
+        set es [lmap e [dict get $c entries] {if {![string match cell_* [lindex $e 0]]} continue; lindex $e 4}]
+        set tabs [llength [lsort -unique [lmap e [dict get $c entries] {if {![string match cell_* [lindex $e 0]]} continue; lindex $e 2}]]]
+        lappend out [dict get $c skips grid] [expr {[llength $es] == 9 * $tabs}] \
+            [expr {[tcl::mathfunc::max {*}[lmap e $es {expr {abs($e)}}]] < 1e-9}]
+    }
+    set out
+} -result {0 1 1 0 1 0}
+
 test compare-6.1 {histograms, data files and the report} -constraints {kit gnuplot} -body {
     set h [file join $tmp h6]
     set rp [file join $tmp report.md]

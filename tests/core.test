@@ -70,6 +70,11 @@ test kit-2.7 {-models: each set's library file, the default set when none is giv
     lappend out [expr {[dict get [docap::kit -corner tt] models] eq [docap::kit::modelset]}]
 } -cleanup { kit_tt; removeDirectory hdrmodels } -result {continuous libs.tech/combined/sky130.lib.spice 1 discrete libs.tech/ngspice/sky130.lib.spice 1 1}
 
+test kit-2.8 {docap::kit::sample: every other point from the second; an axis too short is an error naming it} -body {
+    list [docap::kit::sample {slews {1 2 3 4 5 6 7} loads {10 20 30 40 50 60 70}}] \
+        [catch {docap::kit::sample {slews {1 2} loads {1 2 3}}} e] $e
+} -result {{slews {2 4 6} loads {20 40 60}} 1 {docap::kit::sample: the slews axis needs 3 values or more, got "1 2"}}
+
 test cells-1.0 {short names resolve, unknown names list near ones} -body {
     kit_tt
     list [docap::cells {fa_1 clkinv_8}] [catch {docap::cells {fa_9}} e] $e

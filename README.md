@@ -50,6 +50,7 @@ docap::arcs ebufn_2 ; docap::function ebufn_2 Z
 docap::write_liberty -view spice -out out/lib               ;# also overlap junction sqlaw idsat
 docap::write_liberty -view spice -grid dense -out out/dense ;# the kit's grid plus every interval's midpoint
 docap::write_liberty -view spice -grid auto -out out/auto   ;# refined until fresh runs at every cell centre meet 5 %
+docap::write_liberty -view spice -grid sample -out out/s    ;# every other point of the kit's grid (3x3), a quick look
 docap::write_liberty -corners all -out out/corners        ;# every PVT corner, one pool; dict corner -> path
 docap::compare -libs [glob out/lib/*.lib] -hist out/hist -report out/compare.md
 ```
@@ -60,7 +61,8 @@ docap::compare -libs [glob out/lib/*.lib] -hist out/hist -report out/compare.md
 
 Options of `docap::kit`: `-pdk -lib -corner` (tt, or a full corner such as
 `ss_n40C_1v60`; a process corner without a shipped Liberty needs `-temp` and
-`-vdd`), `-netlist spice|magic|magic_rc`, `-temp -vdd -pdk_root -jobs` (pool size,
+`-vdd`), `-netlist spice|magic|magic_rc`, `-models continuous|discrete` (the
+kit's model set, see "Model sets" below), `-temp -vdd -pdk_root -jobs` (pool size,
 default `nproc`). Bad input (unknown pdk, lib, corner, cell, pin, method,
 netlist; a missing kit file; ngspice absent; a temperature or supply out of
 range, NaN or Inf, given as an option or carried by a corner name such as
