@@ -23,7 +23,7 @@ test dense-1.1 {kit::dense: an axis that does not increase is an error naming it
 
 test dense-1.2 {characterise: an unknown grid is an error naming it} -body {
     docap::characterise -cells $cells -grid fine
-} -returnCodes error -match glob -result {*unknown grid "fine", must be kit, dense or auto*}
+} -returnCodes error -match glob -result {*unknown grid "fine", must be kit, dense, auto or sample*}
 
 docap::cells $cells
 set lib [docap::write_liberty -view spice -grid dense -out $outdir]

@@ -18,7 +18,7 @@ namespace eval ::docap::kit {
     variable modelsets [dict create \
         continuous [file join libs.tech combined sky130.lib.spice] \
         discrete [file join libs.tech ngspice sky130.lib.spice]]
-    variable defaultmodels continuous
+    variable defaultmodels discrete
     variable cellnames_cache [dict create]
 }
 
