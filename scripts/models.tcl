@@ -17,7 +17,7 @@
 #
 #	tclsh scripts/models.tcl ?-sets {continuous discrete}?
 #	?-netlists {spice magic}? ?-corners all? ?-out out/models?
-#	?-report reports/models.md? ?-steps {mission hdll path seq report}?
+#	?-report reports/models.md? ?-steps {mission hdll path seq load report}?
 #	?-jobs N?
 
 set here [file dirname [file normalize [info script]]]
@@ -33,7 +33,7 @@ set o [docap::util::parseargs models.tcl [dict create sets {continuous discrete}
     hdllcorners {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95} \
     pathcorners {ss_n40C_1v60 tt_025C_1v80 ff_n40C_1v95} \
     seqcells {dfxtp_1 dfrtp_1 dlxtp_1} \
-    out out/models report reports/models.md steps {mission hdll path seq report} jobs 0] $argv]
+    out out/models report reports/models.md steps {mission hdll path seq load report} jobs 0] $argv]
 set out [dict get $o out]
 set datafile [file join $out models.data]
 set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
@@ -124,6 +124,36 @@ foreach set [dict get $o sets] {
     dict set D seq $set [docap::seq::compare::summary $pairs [dict get $k time_scale] class]
     lassign [usage] c1 p1
     dict set D cost seq $set [list [expr {[clock seconds] - $t0}] [expr {$c1 - $c0}] [expr {$p1 - $p0}] 1]
+    save
+}
+
+# 5. what loading each set costs ngspice: a deck of one nfet_01v8 and one
+# pfet_01v8_hvt at ss (an operating point), with the kit's library file
+# itself and with docap's reduced model text; the least of three runs
+if {"load" in [dict get $o steps]} {
+    set dir [file join $out load]
+    file mkdir $dir
+    foreach set [dict get $o sets] {
+        set k [docap::kit -corner ss_n40C_1v60 -netlist spice -models $set]
+        set nl [docap::netlist::get $k sky130_fd_sc_hd__inv_1]
+        foreach how {kit reduced} {
+            set lib [expr {$how eq "kit" ? [dict get $k model_lib] : [docap::deck::models $k [dict get $nl file]]}]
+            set deck [file join $dir $set-$how.sp]
+            docap::util::write_atomic $deck "* load\n.lib \"$lib\" ss\n.temp -40\nVd d 0 1.6\nVg g 0 1.2\nX1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX2 d g d d sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.control\nop\nprint v(d) i(Vd)\n.endc\n.end\n"
+            docap::util::write_atomic [file join $dir .spiceinit] [docap::deck::template spiceinit]
+            set best ""
+            foreach i {1 2 3} {
+                set t0 [clock microseconds]
+                set log [exec sh -c "cd [list $dir] && ngspice -b [list $deck] 2>&1"]
+                set t [expr {([clock microseconds] - $t0) / 1e6}]
+                if {![regexp {i\(vd\) = (\S+)} [string tolower $log] -> cur]} {
+                    error "models.tcl: $deck gave no current: [string range $log end-400 end]"
+                }
+                if {$best eq "" || $t < $best} { set best $t }
+            }
+            dict set D load $set $how [list $best $cur [file size $lib]]
+        }
+    }
     save
 }
 

@@ -217,6 +217,18 @@ proc models::report {D o commit} {
         } } } }
         lappend L ""
     }
+    if {[dict exists $D load]} {
+        lappend L "## What loading a set costs ngspice" "" \
+            "One \`nfet_01v8\` and one \`pfet_01v8_hvt\` at ss_n40C_1v60 (an operating point), \`ngspice -b\` with docap's \`.spiceinit\`; the least wall time of three runs. *kit*: the kit's library file itself (\`.lib FILE ss\`: every device of the section); *reduced*: docap's model text (docap::deck::models: the section's devices that inv_1 uses, all their bins, and the \`.param\` statements their text names). The current through the drain source shows both measure the same." ""
+        lappend L "| models | model text | load and solve (s) | file size (bytes) | I(Vd) (A) |" "|---|---|---:|---:|---:|"
+        dict for {s a} [dict get $D load] {
+            dict for {how v} $a {
+                lassign $v t cur size
+                lappend L "| $s | $how | [format %.2f $t] | [expr {$how eq "kit" ? "-" : $size}] | $cur |"
+            }
+        }
+        lappend L ""
+    }
     if {[dict exists $D cost]} {
         lappend L "## Cost" "" "| part | models | netlist | corners | wall (s) | ngspice CPU (s) | ngspice runs |" "|---|---|---|---:|---:|---:|---:|"
         dict for {part a} [dict get $D cost] {

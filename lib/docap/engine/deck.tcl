@@ -267,9 +267,9 @@ proc ::docap::deck::Flatten {path section depth} {
 #	kept parameter. Options and comments stay, in order. Dropping an
 #	unused parameter changes no value (a name still missing would be
 #	ngspice's error, not a default); it is what makes the discrete
-#	model set load in 0.2 s, not 3 s: its corner files define some
-#	11,800 parameters of other devices, of which the two devices of a
-#	standard cell use 29 (reports/models.md).
+#	model set load in 0.17 s, not 3.2 s: of its ss section's 381 .param
+#	statements (some 11,800 names, most of other devices) a standard
+#	cell's devices name 26 (README, Model sets).
 #
 # Arguments:
 #	lines	flattened lines

@@ -127,6 +127,43 @@ Delays fall with temperature at tt 1.80 V (temperature inversion).
 and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
 187 s wall, 345 s CPU with two ngspice processes.
 
+## Model sets
+
+The kit has two model libraries with the same sections (tt, ss, ff, sf,
+fs): `libs.tech/combined/sky130.lib.spice`, the *continuous* set (one BSIM4
+card a device; its corners move `delvto` and the length and width
+offsets only: the lines that would move oxide thickness, mobility and
+saturation velocity are commented out), and `libs.tech/ngspice/sky130.lib.spice`,
+the *discrete* set (micro-binned cards refitted per corner: 180 bins of
+`nfet_01v8`, 198 of `pfet_01v8_hvt`, `toxe` moving with the corner).
+`docap::kit -models continuous|discrete` chooses; the set is in the kit
+dict, in every memo and result key and, through the model file's hash, in
+every deck's cache key; the Liberty header names set, file and section.
+
+**The default is discrete**, chosen by `reports/models.md` (`tclsh
+scripts/models.tcl`: both sets, both netlists, the mission cells at every
+corner on the kit's grid at every other point): with Magic netlists the
+discrete set meets the 10 % delay median at 16 of the 16 shipped corners
+and the transition median at 10 (continuous: 3 and 4); its ff corners
+track the kit's ff/tt ratio within 3 % where the continuous ff is 12–18 %
+too slow, its ss corners within 2–8 % on falling arcs where the
+continuous ss is 15–23 % too fast. At tt both are close (Magic delay
+median 6.1 % discrete, 6.7 % continuous; transition 8.5 % and 7.6 %).
+What the discrete set leaves: the ss pull-up (`pfet_01v8_hvt`) is slow
+against the kit's ss tables, most at low supply (rise transition +12 % at
+ss_n40C_1v60, +32 % at ss_n40C_1v28 in the ratio view), and no model
+section, temperature or supply reading removes it at more than one corner
+(`reports/models_sspfet.md`); its falling transitions are 10–12 % fast at
+every corner, tt included. Both stand in `GAPS.md` with their numbers.
+Loading the discrete set's ss section costs ngspice 3.2 s a process as
+the kit ships it (its 381 `.param` statements define some 11,800 names,
+most of other devices); docap's reduced model text keeps the 26
+statements the kept devices' text names and loads in 0.17 s, measuring
+the same values
+(`tests/perf.test` perf-1.2, perf-1.3). Reports made before commit
+1eedac6 were measured with the continuous set, the only one then; each
+names its commit.
+
 ## How it measures
 
 - **Engine** (`ngspice.tcl`, `cache.tcl`): a pool of at most `nproc`
