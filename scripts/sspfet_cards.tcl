@@ -316,7 +316,8 @@ proc sspfet::binfacts {} {
         }
     }
     set failed [expr {[dict exists $D failed] ? [lsearch -all -inline -glob [dict keys [dict get $D failed]] {* wbin *}] : {}}]
-    lappend L "- The pfet width × 0.99999 (at ss only, and at ss and tt): $n readings, no median moves by more than [format %.2f [expr {100 * $dmax}]] points. [llength $failed] readings with × 0.999 or × 0.99 failed in docap's decks[expr {[llength $failed] ? " ([why [lindex $failed 0]])" : ""}]." ""
+    set moved [expr {100 * $dmax < 0.005 ? "by less than 0.01 points" : "by at most [format %.2f [expr {100 * $dmax}]] points"}]
+    lappend L "- The pfet width × 0.99999 (at ss only, and at ss and tt): $n readings, every median moves $moved. [llength $failed] readings with × 0.999 or × 0.99 failed in docap's decks[expr {[llength $failed] ? " ([why [lindex $failed 0]])" : ""}]." ""
     set steps {}
     if {[dict exists $D binedge]} {
         lappend L "A lone pfet_01v8_hvt in plain ngspice (default mode), Idsat in µA at each width and 0.1 % below, L 0.15 um:" "" \
@@ -334,7 +335,7 @@ proc sspfet::binfacts {} {
         lappend L ""
     }
     set mx [expr {[llength $steps] ? [format %.2f [tcl::mathfunc::max {*}$steps]] : "-"}]
-    return [list $L "- Bins: a lone pfet's Idsat steps by at most $mx % across a bin edge; the width × 0.99999 moves no median by more than [format %.2f [expr {100 * $dmax}]] points."]
+    return [list $L "- Bins: a lone pfet's Idsat steps by at most $mx % across a bin edge; the width × 0.99999 moves every median $moved."]
 }
 
 # sspfet::carddetail --

@@ -338,10 +338,10 @@ proc sspfet::report {command commit} {
         if {![dict exists $range [list $set cell_rise]]} continue
         lappend L "- $set set, over the [llength $ssc] ss corners: [join [lmap tab $tables { string cat "$tab [pct [tcl::mathfunc::min {*}[dict get $range [list $set $tab]]]]..[pct [tcl::mathfunc::max {*}[dict get $range [list $set $tab]]]] %" }] {, }]."
     }
-    foreach kind {sections temps vdds} what {"a model section (or the hybrid)" "a temperature" "a supply"} {
-        lappend L "- At [join $focus { and }], ok with $what: [expr {[dict exists $hits $kind] ? [join [dict get $hits $kind] {; }] : "none"}]."
-    }
-    lappend L "- On the ss pfet_01v8_hvt, every ss corner is ok [expr {$D0 ne "" ? "with delvto D = [join [dict get $fit dvt] {, }] V" : "with no delvto D tried"}], and [expr {[llength [dict get $fit mulu0]] ? "with mulu0 M = [join [dict get $fit mulu0] {, }]" : "with no mulu0 M tried"}]." \
+    lappend L "- At [join $focus { and }], ok with [join [lmap kind {sections temps vdds} what {"a model section (or the hybrid)" "a temperature" "a supply"} {
+        string cat "$what: " [expr {[dict exists $hits $kind] ? [join [dict get $hits $kind] {, }] : "none"}]
+    }] {; }]."
+    lappend L "- On the ss pfet_01v8_hvt: [expr {$D0 ne "" ? "every ss corner is ok with delvto D = [join [dict get $fit dvt] {, }] V" : "no delvto D tried makes every ss corner ok"}]; [expr {[llength [dict get $fit mulu0]] ? "every ss corner is ok with mulu0 M = [join [dict get $fit mulu0] {, }]" : "no mulu0 M tried makes every ss corner ok"}]." \
         $dsum $bsum ""
     return [join $L \n]
 }
