@@ -122,11 +122,15 @@ test analytic-2.1 {Cox of nfet_01v8 from toxe is positive and physical; nfet and
         [expr {[dict get $n beta] != [dict get $p beta]}] [file exists [dict get $mc deck]]
 } -result {1 1 1 1 1}
 
-test analytic-2.2 {pfet_01v8_hvt carries a per-instance delvto} -body {
-    set mc [::docap::analytic::modelcards $kit sky130_fd_sc_hd__mux2i_1]
-    set d [dict get $mc devices X0]
-    expr {[dict get $d inst delvto] != 0}
-} -result 1
+test analytic-2.2 {pfet_01v8_hvt carries a per-instance delvto in the continuous set, none in the discrete set (its corners refit each bin)} -body {
+    set out {}
+    foreach m {continuous discrete} {
+        set km [::docap::kit -corner tt -models $m]
+        set mc [::docap::analytic::modelcards $km sky130_fd_sc_hd__mux2i_1]
+        lappend out $m [expr {[dict get $mc devices X0 inst delvto] != 0}]
+    }
+    set out
+} -cleanup { set kit [::docap::kit::open {pdk sky130A lib sky130_fd_sc_hd corner tt netlist spice pdk_root "" temp "" vdd ""}] } -result {continuous 1 discrete 0}
 
 # At exactly zero junction bias BSIM4 (b4v5ld.c) adds the sidewall term
 # even when its perimeter P - W is negative (P = 0 in the kit netlists);
