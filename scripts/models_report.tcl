@@ -80,10 +80,10 @@ proc models::Table {D fam nl sets {withratio 1}} {
     variable bounds
     set b [dict get $bounds $nl]
     set L {}
-    set h "| corner | models | delay \\|err\\| | slew \\|err\\| | cap \\|err\\| | [join [lmap t $tabs {string cat $t " (signed)"}] { | }] |"
+    set h "| corner | models | delay \\|err\\| | slew \\|err\\| | cap \\|err\\| | [join $tabs { | }] |"
     set a "|---|---|---:|---:|---:|[string repeat ---:| [llength $tabs]]"
     if {$withratio} {
-        append h " [join [lmap t $tabs {string cat $t " / $ref, ours against the kit's"}] { | }] |"
+        append h " [join [lmap t $tabs {string cat "ratio " $t}] { | }] |"
         append a [string repeat ---:| [llength $tabs]]
     }
     lappend L $h $a
@@ -162,10 +162,23 @@ proc models::report {D o commit} {
         "- **discrete**: \`libs.tech/ngspice/sky130.lib.spice\`, the micro-binned cards of each corner (180 bins of \`nfet_01v8\`, 198 of \`pfet_01v8_hvt\`, each refitted per corner, \`toxe\` moving with it)." "" \
         "Both are loaded as docap loads any model library (docap::deck::models): the section, its includes inlined, reduced to the devices of the netlist with all their bins and to the parameters those use." \
         "Cells: the mission cells ([join [dict get $o cells] {, }]) at every corner of \`docap::corners::resolve all\`, both netlists; the kit's grid at every other point (\`-grid sample\`: slews and loads 2, 4 and 6 of 7, so 9 of 49 points a table, the same points for both sets); each shipped corner compared with its own tables at those points." \
-        "Errors are (ours − kit) / kit. *Signed* columns are the median signed error of each table; the ratio columns divide each point's error by the same point's error at $ref (same set, netlist, arc and grid position), so that what the netlist adds or lacks at every corner alike (the plain netlist has no wiring) cancels and only the corner's move is compared." \
+        "Errors are (ours − kit) / kit. The columns named for a table are the median signed error of that table; the *ratio* columns divide each point's error by the same point's error at $ref (same set, netlist, arc and grid position), so that what the netlist adds or lacks at every corner alike (the plain netlist has no wiring) cancels and only the corner's move is compared." \
         "A \`(miss)\` marks a median above the gate of corners.md (25 % plain, 10 % Magic) at the sample points." ""
     if {[dict exists $D mission]} {
         lappend L "## Summary: mission cells, every shipped corner" "" {*}[Summary $D mission $sets $nls] ""
+        # the sample's medians against the full grid's (continuous set,
+        # reports/corners.md at commit 749409c, the kit's whole grid)
+        set full {tt_025C_1v80 magic 6.8 ff_n40C_1v95 magic 19.6 ss_n40C_1v60 magic 11.4 tt_025C_1v80 spice 17.2 ss_n40C_1v44 spice 27.1}
+        set cmp {}
+        foreach {c nl f} $full {
+            if {![dict exists $D mission continuous $nl $c]} continue
+            set st [Stats [dict get $D mission continuous $nl $c] ""]
+            lappend cmp "$c $nl [Pct [dict get $st delay] 0] against $f"
+        }
+        if {[llength $cmp]} {
+            lappend L "The sample's delay medians track the whole grid's (continuous set; whole grid: reports/corners.md at commit 749409c): [join $cmp {; }] %." ""
+        }
+        lappend L "**Choice.** The discrete set is docap's default (\`docap::kit::modelset\`): on Magic netlists it meets the delay gate at every shipped corner and the transition gate at most, and it reproduces each corner's move from tt (the ratio columns) within a few per cent except the ss pull-up; the continuous set's ff corners are 12–18 % too slow and its ss corners 15–23 % too fast on falling arcs in that view. What the discrete set leaves is in GAPS.md: the ss pull-up at low supply (reports/models_sspfet.md) and falling transitions 10–12 % fast at every corner." ""
         foreach nl $nls {
             lappend L "## Mission cells, $nl netlists" "" {*}[Table $D mission $nl $sets] ""
         }

@@ -210,9 +210,11 @@ test faults-13.0 {the cache key holds the simulator's whole version text and the
     list [expr {$k1 ne $k0}] [expr {$k2 ne $k0}] [expr {$k3 eq $k0}] [string match *ngspice-45* $sim]
 } -result {1 1 1 1}
 
-test faults-7.0 {a non-convergence that ngspice kept from an earlier point and printed at a stop (o2111a_1 D1, Magic, tt) is a pause: the deck is measured, and its point equals the same point alone in a deck} -body {
+# the case was recorded with the continuous model set (the discrete set
+# converges at that point): the deck loads it
+test faults-7.0 {a non-convergence that ngspice kept from an earlier point and printed at a stop (o2111a_1 D1, Magic, tt, continuous models) is a pause: the deck is measured, and its point equals the same point alone in a deck} -body {
     fresh stale
-    set mk [kit_tt magic]
+    set mk [docap::kit -corner tt -netlist magic -models continuous]
     set cell sky130_fd_sc_hd__o2111a_1
     set nl [docap::netlist::get $mk $cell]
     set head [docap::deck::fill head [docap::deck::head $mk $nl "stale non-convergence"]]

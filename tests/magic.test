@@ -204,8 +204,9 @@ test magic-6.0 {magic_rc: inv_16's file holds wiring resistors, its devices are 
     list [expr {$nres > 100}] [expr {[sizes $nl] eq [sizes $plain]}] [dict get $nl inputs] [dict get $nl outputs] [docap::liberty::libname $k spice]
 } -result {1 1 A Y docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_rc}
 
-test magic-6.1 {magic_rc: inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, where the C-only extraction is more than 10 % fast} -constraints magic -body {
+test magic-6.1 {magic_rc: inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges (tied to GAPS.md as magic_rc/inv_16), where the C-only extraction is more than 10 % fast} -constraints magic -body {
     set res {}
+    set rc {}
     foreach net {magic magic_rc} {
         set k [docap::kit -corner tt -netlist $net]
         set c [docap::kit::fullname $k inv_16]
@@ -216,11 +217,16 @@ test magic-6.1 {magic_rc: inv_16 A->Y at the kit's fourth slew and largest load 
             set kv [kitvalue $k $c A Y $tab $si $ci]
             set e [expr {([dict get $d $tab] - $kv) / $kv}]
             puts "  inv_16 $net $tab: [format %.4f [dict get $d $tab]] ns, kit [format %.4f $kv] ([format %+.1f [expr {100*$e}]] %)"
-            lappend res $net $tab [expr {abs($e) <= 0.10}]
+            if {$net eq "magic"} {
+                lappend res $net $tab [expr {abs($e) <= 0.10}]
+            } else {
+                lappend rc $tab [format %+.1f%% [expr {100*$e}]] [expr {abs($e) <= 0.10}]
+            }
         }
     }
+    docap::gaps::judge magic_rc/inv_16 [expr {[lindex $rc 2] && [lindex $rc 5]}] "[lindex $rc 0] [lindex $rc 1], [lindex $rc 3] [lindex $rc 4]"
     set res
-} -result {magic cell_rise 0 magic cell_fall 0 magic_rc cell_rise 1 magic_rc cell_fall 1}
+} -result {magic cell_rise 0 magic cell_fall 0}
 
 test magic-6.2 {magic_rc: leakage from the C-only extraction's DC runs (nand2_8's 0.021 ohm wiring resistors leave pA unresolved), the same values as -netlist magic} -constraints magic -body {
     set v {}

@@ -6,9 +6,9 @@ figure is now met fails. No release is cut while the list holds a row
 (`./run release`).
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
-| median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 13.7 % (13.1 % while the three-state enable kept its 100 kohm pull through the edge; 12.6 % before docap::zload) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ss section is faster than the kit's ss_n40C_1v60 tables on output-falling arcs (NMOS pull-down): signed median cell_fall -12.7 %, fall_transition -10.1 %, output-rising +5.2 %; capacitance within 3.1 %, so the extracted netlist is not the cause (three_state_disable, a convention, left aside) |
-| median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.55 % (7.4 % while the enable kept its pull through the edge) | `tclsh tests/all.tcl -file corners.test` | the model library's ss section against the kit's ss tables, as for the delay: ebufn_2 A->Z rise_transition mean signed -17.6 %, buf_1 fall_transition -12.1 %, inv_1 rise_transition +14.9 %; ebufn_2's enable transitions, now measured as the output is left to its driver (the pull released at the enabling edge, docap::measure), follow its A->Z arc (-17.0 % rise, -15.1 % fall): the pull had slowed them toward the kit's ss numbers while it put them 8-37 % off the kit at tt (reports/three_state.md) |
-| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 20.1 % (20.5 % while the three-state enable kept its pull through the edge; 25.5 % before three-state loads were taken at equal external load, docap::zload) | `tclsh tests/all.tcl -file corners.test` | ngspice with the model library's ff section is slower than the kit's ff_n40C_1v95 tables, most on output-rising arcs (PMOS pull-up): signed median cell_rise +26.9 %, cell_fall +15.5 %; capacitance within 1.6 % |
+| median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 10.5 % with the discrete set (continuous set: 13.7 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | the discrete set's ss pull-up is slow against the kit's ss tables: signed median cell_rise +13.9 % (inv_1 +29.9 %, nand2_1 +15.6 %), cell_fall -5.0 %, and ebufn_2's three_state_disable (our 10 % move under the 100 kohm pull, +180..+360 %, a convention); the ss pfet residual is measured in reports/models_sspfet.md: no model section, no one temperature or supply removes it at more than one corner, a pfet threshold 45-50 mV smaller in magnitude would; the mission cells meet 10 % at this corner (6.6 %, reports/corners.md) |
+| median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % with the discrete set (continuous set: 11.55 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | signed median rise_transition +12.1 % (the ss pull-up as for the delay: inv_1 +27.1 %, nand2_1 +14-15 %, buf_1 +15.8 %), fall_transition -11.2 % (the discrete set's falling transitions are 10-12 % fast at every corner, tt included: reports/models.md); ebufn_2's enable fall_transition -13.9 % |
+| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 11.1 % with the discrete set (continuous set: 20.1 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | three cells of the sample: inv_1 cell_fall at the largest slews, where the delay is near zero and crosses it (mean signed -80 %), ebufn_2 A->Z cell_rise -17.1 % (the C-only extraction's large-drive bias, reports/magic_rc.md) and ebufn_2's three_state_disable (a convention, +3100 % where the kit's value is near zero); signed medians cell_rise +5.3 %, cell_fall -7.0 %; the corner's move is reproduced (mission cells: 9.2 % at this corner, ratio ff/tt ours against the kit's within 2 %, reports/models.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.86% (cell_fall, slew 0.988, load 0.0009677: table 0.00361, simulated 0.005221); 18 of 78 values above 5.00%, summed excess 63.45 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 8.33% (fall_transition, slew 0.01518, load 0.0009677: table 0.005416, simulated 0.005); 16 of 78 values above 5.00%, summed excess 17.87 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 A->Y combinational negative_unate delay | worst 18.50% (cell_fall, slew 0.988, load 0.0008113: table 0.01596, simulated 0.01958); 10 of 78 values above 5.00%, summed excess 27.24 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.19-0.99 ns, absolute errors 2.6-30.4 ps): the same bilinear model on the grid cell refined to each missed point is within 3.35 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17, reports/validate_auto.md) |
@@ -17,26 +17,25 @@ figure is now met fails. No release is cut while the list holds a row
 | unseen/kit/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 B->Y combinational negative_unate delay | worst 11.43% (cell_fall, slew 0.988, load 0.0007544: table 0.03177, simulated 0.03587); 5 of 78 values above 5.00%, summed excess 12.77 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 2.8-12.3 ps): the same bilinear model on the grid cell refined to each missed point is within 2.29 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.76 %, 10x12, reports/validate_auto.md) |
 | unseen/kit/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.73% (cell_fall, slew 0.4286, load 0.007879: table 0.006963, simulated 0.006177); 2 of 78 values above 5.00%, summed excess 10.07 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured before three-state loads were taken at equal external load, docap::zload: misses at slews 0.43-0.99 ns, absolute errors 0.65-1.9 ps): the same bilinear model on the grid cell refined to each missed point is within 3.39 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8, reports/validate_auto.md) |
 | unseen/kit/buf_1/A->X/combinational/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, buf_1 A->X combinational positive_unate delay | worst 5.29% (cell_rise, slew 0.988, load 0.0007947: table 0.08104, simulated 0.08557); 1 of 78 values above 5.00%, summed excess 0.29 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.99 ns, absolute errors 4.5 ps): the same bilinear model on the grid cell refined to each missed point is within 1.18 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.39 %, 8x7, reports/validate_auto.md) |
-| unseen/dense/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), clkinv_8 A->Y combinational negative_unate delay | worst 21.67% (cell_fall, slew 1.217, load 0.001346: table -0.00268, simulated -0.002203); 3 of 294 values above 5.00%, summed excess 21.03 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.40-0.65 ps); the refined cell gives 6.53 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17) |
+| unseen/dense/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), clkinv_8 A->Y combinational negative_unate delay | worst 22.72% (cell_fall, slew 1.217, load 0.001346: table -0.002511, simulated -0.002046); 3 of 294 values above 5.00%, summed excess 22.00 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.47 ps at the worst point, discrete set); measured with the continuous set: 21.67 %, 0.40-0.65 ps, the refined cell 6.53 % (diagnostic, reports/validate_dense.md), `-grid auto` meets 5 % on this arc (4.28 %, 17x17) |
 | unseen/dense/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 A->Y combinational negative_unate delay | worst 59.14% (cell_fall, slew 1.217, load 0.0006369: table -0.002384, simulated -0.001498); 2 of 294 values above 5.00%, summed excess 56.23 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89-1.15 ps); the refined cell gives 7.75 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17) |
 | unseen/dense/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 B->Y combinational negative_unate delay | worst 6.20% (cell_fall, slew 1.217, load 0.0006369: table 0.01343, simulated 0.01431); 1 of 294 values above 5.00%, summed excess 1.20 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89 ps); the refined cell gives 1.16 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12) |
-| unseen/dense/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), xnor2_1 B->Y combinational negative_unate delay | worst 6.08% (cell_fall, slew 1.217, load 0.0006142: table 0.01577, simulated 0.01679); 1 of 294 values above 5.00%, summed excess 1.08 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 1.0 ps); the refined cell gives 1.13 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.76 %, 10x12) |
+| unseen/dense/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), xnor2_1 B->Y combinational negative_unate delay | worst 37.55% (cell_fall, slew 1.217, load 0.0006142: table -0.003362, simulated -0.002445); 2 of 294 values above 5.00%, summed excess 38.30 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.92 ps at the worst point, discrete set; the table's value -3.4 ps, the run's -2.4 ps); measured with the continuous set: 6.08 %, 1.0 ps, the refined cell 1.13 % (diagnostic, reports/validate_dense.md), `-grid auto` meets 5 % on this arc (4.76 %, 10x12) |
 | unseen/dense/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.12% (cell_fall, slew 1.217, load 0.02797: table -0.005906, simulated -0.005268); 1 of 294 values above 5.00%, summed excess 7.12 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.64 ps); the refined cell gives 19.93 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8) |
 | fault/miller/mission | the Miller doubling dropped on the pin of the mission cells where overlap is the largest share moves the overlap view beyond 10 % of fresh SPICE switching capacitance and beyond the view's own error spread | a2bb2o_1/A2_N against SPICE 0.9911 fF: unfaulted 1.052 fF (+6.14 %), Miller dropped 0.9155 fF (-7.63 %): a move of -0.137 fF (-13.78 % of SPICE); the view's own spread over 23 pins 21.48 % (mux2i_1/A1) | `tclsh tests/analytic.test -match analytic-3.6` | the move (13.8 % of SPICE) is larger than the tolerance, but the unfaulted overlap view sits 6.1 % above SPICE, so the faulty value lands 7.6 % below it, inside 10 %; and the view's own error reaches 21.5 % on other pins: by capacitance against SPICE this fault cannot be told from the model's error |
 | fault/miller/sample | as fault/miller/mission, on the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | ebufn_2/A against SPICE 1.244 fF: unfaulted 1.312 fF (+5.48 %), Miller dropped 1.158 fF (-6.90 %): a move of -0.154 fF (-12.37 % of SPICE); the view's own spread over 8 pins 16.95 % (nand2_1/A) | `tclsh tests/all.tcl -file validate.test` (validate-3.0) | as fault/miller/mission: the unfaulted view is 5.5 % high, the faulty one 6.9 % low, and the view's own error reaches 17 % |
-| power/internal/spice/output | median abs error of output internal_power against the kit <= 25 % (plain netlists, mission cells) | 27.14 % (7938 entries; input pins 21.45 %, met) | `tclsh scripts/power.tcl` (reports/power.md) | a convention, not a measurement error: the kit moves an input's own energy (its held-vector energy, on its input pin, counted on every edge) out of the output tables; ours keep the whole event's supply energy in the output table and put input-pin energy under `when` on held vectors only (no edge counted twice by OpenSTA). Entries near the zero crossing of fall_power inflate relative errors. fa_1 (two outputs per edge, our equal share) is 42-60 %; the whole-event convention is the one the five-cell path check validates (design total within 5.91 % of ngspice) |
-| power/internal/magic/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists, mission cells) | 30.41 % (7938 entries) | `tclsh scripts/power.tcl` (reports/power.md) | as power/internal/spice/output: with the related input's held energy moved out of our tables (the kit's convention, reported, not written) the median is 9.45 % |
-| power/internal/magic/input | median abs error of input-pin internal_power against the kit <= 10 % (Magic netlists, mission cells) | 10.03 % (1414 entries) | `tclsh scripts/power.tcl` (reports/power.md) | our groups are per held vector under `when`, compared with the kit's one unconditional group where it has no matching condition; values of a few fJ |
+| power/internal/spice/output | median abs error of output internal_power against the kit <= 25 % (plain netlists, mission cells) | 27.09 % (8232 entries, the discrete set; input pins 12.02 %, met; continuous set: 27.14 %) | `tclsh scripts/power.tcl` (reports/power.md) | a convention, not a measurement error: the kit moves an input's own energy (its held-vector energy, on its input pin, counted on every edge) out of the output tables; ours keep the whole event's supply energy in the output table and put input-pin energy under `when` on held vectors only (no edge counted twice by OpenSTA). Entries near the zero crossing of fall_power inflate relative errors. fa_1 (two outputs per edge, our equal share) is 42-60 %; the whole-event convention is the one the five-cell path check validates (design total within 5.91 % of ngspice) |
+| power/internal/magic/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists, mission cells) | 31.90 % (8232 entries, the discrete set; continuous set: 30.41 %) | `tclsh scripts/power.tcl` (reports/power.md) | as power/internal/spice/output: with the related input's held energy moved out of our tables (the kit's convention, reported, not written) the median was 9.45 % (continuous set, reports/power.md) |
 | seq-clk2q-median | clock-to-Q median abs error <= 2 % against the kit's tables, Magic netlists, tt (CI: dfrtp_1 and dlxtp_1, rising_edge cell_rise/cell_fall) | 5.15 % (196 values) | `tclsh tests/all.tcl -file sequential.test` (seq-3.0); `tclsh scripts/sequential.tcl` for all ten cells (reports/sequential.md) | our runs are slower on both output edges by a near-constant amount: signed median cell_rise +21.5 ps (+6.6 %), cell_fall +16.3 ps (+3.7 %), rise_transition +14.8 % (+24 % at the largest load), fall_transition -1.5 %; the async clear arc (RESET_B->Q, pull-down only) is within 0.2 %. The output stage has the kit netlist's sizes (pfet_01v8_hvt w=1, nfet w=0.65); the same pull-up bias shows in the combinational Magic cells (nand2_1 cell_rise +17.5 %, reports/compare_magic.md): the models ngspice runs are slower on pull-ups than the ones behind the kit's tables |
 | seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 68.4 ps (dfrtp_1 D setup_rising fall_constraint, CLK 1.5 ns, D 1.5 ns: ours 0.4769 ns, kit 0.4085 ns); median abs 21.6 ps, signed median +14.4 ps (the worst over every history since issue 24: side vectors, a short clock phase; before, 67.3 ps, 21.5 ps, +13.7 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
 | seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 87.8 ps (dlxtp_1 D hold_falling rise_constraint, GATE 1.5 ns, D 1.5 ns: ours -0.0286 ns, kit -0.1164 ns); median abs 15.3 ps, signed median +1.4 ps (the worst over every history since issue 24; before, 88.1 ps, 15.5 ps, +0.8 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
 | seq-nonseq-worst | non_seq_setup_rising and non_seq_hold_rising within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfbbn_1 RESET_B/SET_B, related slew 0.01 ns, constrained 0.01 and 1.5 ns) | 108.6 ps (RESET_B non_seq_hold_rising, SET_B 0.01 ns, RESET_B 1.5 ns: ours 0.2952 ns, kit 0.1865 ns); at constrained slew 0.01 ns within 7.1 ps; full grids of dfbbn_1, dfbbp_1, sdfbbn_1 (108 entries): median 31.4 ps, worst 110.8 ps | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-6.1); `tclsh scripts/seq_kit.tcl` (reports/seq_kit.md) | at the slow constrained slew (RESET_B 1.5 ns), measured skew by skew (reports/seq_kit.md): hold: Q first ends at 0 between 0.16 and 0.19 ns, but its fall from SET_B is pushed out by RESET_B's slow release (266.6 ps at the kit's 0.187 ns, 222.9 ps at 0.30 ns, against 203.3 ps at the pass end), so docap's criterion (10 % push-out, as for every constraint) puts it at 0.295 ns where the kit's value is where Q first ends right; setup: Q never moves part way (lowest Q 1.779 V at -0.12 ns, 0.006 V at -0.15 ns), the flip lies 48-76 ps after the kit's -0.074 ns, so the criterion plays no part: ngspice on the Magic netlist switches later along RESET_B's slow ramp, the later bias at slow slews of seq-setup-worst; at constrained slew 0.01 ns both are within 7.1 ps, and every written value is confirmed by fresh runs at +-5 ps (108 of 108, seq_kit-6.3) |
 | power/path-instance | each instance's power on path5s at 100 MHz: OpenSTA report_power under our Liberty within 10 % of the instance's own supplies in one ngspice netlist | worst 24.36 % (u5 ebufn_2; u2 xnor2_1 12.60 %; u1, u3, u4 within 1.8 %; the design total 5.91 %) | `tclsh tests/all.tcl -file power.test` (power-3.1); `tclsh scripts/power.tcl` | u5: OpenSTA adds the three-state output's own `capacitance` (2.7 fF, measured disabled, as the kit writes it) to the net's load, for the switching power and the internal-power lookup, while the enabled output's node is already inside our measured energy; u2: OpenSTA weighs every internal_power group of a related pin alike for a pin in the output function (`when` is not read), so xnor2_1 A gets the mean of its B=0 and B=1 energies (5.33 and 8.96 fJ) where the path holds B=0 |
-| library/refused/level-shifter | every cell of sky130_fd_sc_hd characterised or written (issue 17): the level shifters | 7 cells refused: lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 | `tclsh tests/all.tcl -file library.test` (library-1.3); `./run library` (reports/library.md) | a second, low input supply (LOWLVPWR or VPWRIN) beside VPWR: docap's decks have one supply, its Liberty one voltage_map pair and no level_shifter attributes |
-| library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
-| library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |
-| library/refused/no-output | as library/refused/level-shifter: lpflow_bleeder_1 | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | its input SHORT gates a stack of nfets from VPWR to VGND and drives no output pin: no timing arc; what it is for (bleeding a gated supply) is a power-domain capability docap lacks |
-| library/diode_2/cap | the antenna diode's pin capacitance within 25 % of the kit (plain netlist) | 40.6 % (0.000522 pF, kit 0.000878) | `tclsh tests/all.tcl -file library.test` (library-1.4) | the plain netlist holds the junction alone; the Magic extraction adds 0.44 fF of wiring to DIODE (0.18 fF to VNB, 0.11 to VGND, 0.11 to VPWR, 0.05 to VPB) and measures 0.000965 pF (+9.9 %, `./run library -netlist magic`). Both read the diode's geometry converted from the kit's picometre units (docap::library::DiodeNetlist): as written, ngspice measures 0.43 mF |
+| library/refused/level-shifter | every cell of sky130_fd_sc_hd characterised or written (issue 17): the level shifters | 7 cells refused: lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.3); `./run library` (reports/library.md) | a second, low input supply (LOWLVPWR or VPWRIN) beside VPWR: docap's decks have one supply, its Liberty one voltage_map pair and no level_shifter attributes |
+| library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
+| library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |
+| library/refused/no-output | as library/refused/level-shifter: lpflow_bleeder_1 | 1 cell refused (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.3) | its input SHORT gates a stack of nfets from VPWR to VGND and drives no output pin: no timing arc; what it is for (bleeding a gated supply) is a power-domain capability docap lacks |
+| library/diode_2/cap | the antenna diode's pin capacitance within 25 % of the kit (plain netlist) | 40.6 % (0.000522 pF, kit 0.000878) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.4) | the plain netlist holds the junction alone; the Magic extraction adds 0.44 fF of wiring to DIODE (0.18 fF to VNB, 0.11 to VGND, 0.11 to VPWR, 0.05 to VPB) and measures 0.000965 pF (+9.9 %, `./run library -netlist magic`). Both read the diode's geometry converted from the kit's picometre units (docap::library::DiodeNetlist): as written, ngspice measures 0.43 mF |
 | power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
@@ -44,86 +43,54 @@ figure is now met fails. No release is cut while the list holds a row
 | hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.5 % (slew 9.4 %: met) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
 | power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |
 | power/window | the energy window within 2 % of a long window on the CI sample (nand2_1, ebufn_2, slews and loads 0 and 6 of the grid), combinational arcs and input pins, relative to the event's energy as OpenSTA books it | combinational -2.39 % (nand2_1 B->Y rise_power at slew 0.01 ns, load 0.0005 pF); input pins -1.41 % (ebufn_2 A when TE_B rise) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window/mission: after the output has settled to 0.2 % the cell's internal (stack) node still moves charge through the supply; sub-fJ at the smallest load |
-| library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 16.7 %, slew 32.2 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/clkbuf_16 | clkbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.1 %, slew 18.6 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.8 %, slew 14.2 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 21.1 %, slew 26.0 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.4 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.5 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 24.5 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: probec_p_8 (Magic netlist). The five o2111 cells (o2111a_1, o2111a_2, o2111ai_1, o2111ai_2, o2111ai_4) are characterised (cap 3.3 %, delay 6.6 %, slew 8.4 % median, reports/library_o2111.md) | `tclsh scripts/library.tcl -netlist magic -cells "probe_p_8 probec_p_8"`; the o2111 cells: reports/library_o2111.md; the whole library: `./run library -netlist magic` | probec_p_8's metal-5 shield (m5_212_112#) is a node that only capacitors touch, non-zero ones (0.0012-0.0074 fF): it has no DC path, so its leakage operating point is singular; a DC path for it (a resistor to ground of a stated value) would change the measurement, and was not added. The o2111 cells had failed on a stale message: ngspice kept a non-convergence from an earlier point's gmin stepping and printed it at a later stop, which then ended as every pause does; the engine reads it as a pause (the point's values equal the same point alone, tests/faults.test) |
-| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 69 of 437 cells not reached: all 69 sequential. The 171 combinational cells the whole-library run had not reached were run apart (reports/library_rest.md): 166 characterised, 5 failed (library/refused/failed) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md); `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more` (reports/library_rest.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped after 4600 s with a pool of 4, beside corner runs and a CI run; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
-| median/corner/ff_100C_1v65/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 22.8 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.968 (plain) against the kit's 0.795 at ff_100C_1v65; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_100C_1v65/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v65 tables, Magic netlists, mission cells | 17.2 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.968 (plain) against the kit's 0.795 at ff_100C_1v65; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_100C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells | 21.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.746 (plain) 0.728 (Magic) against the kit's 0.613 at ff_100C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_100C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells | 14.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.746 (plain) 0.728 (Magic) against the kit's 0.613 at ff_100C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_n40C_1v56/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v56 tables, Magic netlists, mission cells | 22.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 1.224 (plain) 1.210 (Magic) against the kit's 1.040 at ff_n40C_1v56; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_n40C_1v56/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v56 tables, Magic netlists, mission cells | 14.1 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 1.224 (plain) 1.210 (Magic) against the kit's 1.040 at ff_n40C_1v56; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_n40C_1v65/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v65 tables, Magic netlists, mission cells | 21.7 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_n40C_1v65/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v65 tables, Magic netlists, mission cells | 13.6 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_n40C_1v76/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v76 tables, Magic netlists, mission cells | 20.9 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.905 (plain) 0.894 (Magic) against the kit's 0.771 at ff_n40C_1v76; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_n40C_1v76/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v76 tables, Magic netlists, mission cells | 13.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.905 (plain) 0.894 (Magic) against the kit's 0.771 at ff_n40C_1v76; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists, mission cells | 19.6 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.740 (plain) 0.729 (Magic) against the kit's 0.628 at ff_n40C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ff_n40C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists, mission cells | 14.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ff tables are faster than the model library's ff section gives (path5s ff/tt ours 0.740 (plain) 0.729 (Magic) against the kit's 0.628 at ff_n40C_1v95; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_100C_1v40/magic/delay | median abs delay error <= 10 % against the kit's ss_100C_1v40 tables, Magic netlists, mission cells | 14.1 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.176 (plain) 2.220 (Magic) against the kit's 2.720 at ss_100C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_100C_1v40/magic/slew | median abs transition error <= 10 % against the kit's ss_100C_1v40 tables, Magic netlists, mission cells | 12.0 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.176 (plain) 2.220 (Magic) against the kit's 2.720 at ss_100C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_100C_1v40/spice/delay | median abs delay error <= 25 % against the kit's ss_100C_1v40 tables, plain netlists, mission cells | 28.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.176 (plain) 2.220 (Magic) against the kit's 2.720 at ss_100C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_100C_1v40/spice/slew | median abs transition error <= 25 % against the kit's ss_100C_1v40 tables, plain netlists, mission cells | 26.9 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.176 (plain) 2.220 (Magic) against the kit's 2.720 at ss_100C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_100C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_100C_1v60 tables, Magic netlists, mission cells | 13.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 1.519 (plain) against the kit's 1.883 at ss_100C_1v60; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_100C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_100C_1v60 tables, Magic netlists, mission cells | 10.7 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 1.519 (plain) against the kit's 1.883 at ss_100C_1v60; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_100C_1v60/spice/delay | median abs delay error <= 25 % against the kit's ss_100C_1v60 tables, plain netlists, mission cells | 28.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 1.519 (plain) against the kit's 1.883 at ss_100C_1v60; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v35/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells | 13.2 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v35/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells | 17.9 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v35/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v35 tables, plain netlists, mission cells | 25.6 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v35/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v35 tables, plain netlists, mission cells | 27.0 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v40/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v40 tables, plain netlists, mission cells | 25.7 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v40/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v40 tables, plain netlists, mission cells | 25.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v44/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v44 tables, plain netlists, mission cells | 27.1 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.958 (plain) 3.035 (Magic) against the kit's 3.690 at ss_n40C_1v44; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v44 tables, plain netlists, mission cells | 26.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.958 (plain) 3.035 (Magic) against the kit's 3.690 at ss_n40C_1v44; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v60/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v60 tables, plain netlists, mission cells | 25.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v76/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v76 tables, plain netlists, mission cells | 27.8 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 1.381 (plain) 1.394 (Magic) against the kit's 1.661 at ss_n40C_1v76; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells | 11.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path not timed at this corner; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| library/magic/cell/buf_8 | buf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 12.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.9 %, slew 34.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/bufbuf_8 | bufbuf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 15.8 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.6 %, slew 32.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/bufinv_8 | bufinv_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 14.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | cap 11.1 %, delay 21.1 %, slew 21.9 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.2 %, slew 22.1 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.8 %, slew 12.1 % | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_2 | einvp_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.049 % (cap 3.872 %, slew 1.787 %) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | found when the per-cell CSV the gate reads went from one decimal to three (it read 10.0 %, met). The three-state load index is fixed (docap::zload). The enable pull is released at the edge (reports/three_state.md). The drive is ours 1.005 rise, 0.875 fall against the kit, and the worst arc is the three_state_disable convention (TE->Z cell_rise, median 688 %). No further cause is measured |
-| library/magic/cell/inv_12 | inv_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 44.4 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 %, slew 18.5 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/nand2_8 | nand2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.6 %, slew 15.0 % | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic_rc/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.208 %, slew 14.32 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.854 rise, 0.818 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 17.551 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.851 rise, 0.814 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 15.303 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.859 rise, 0.824 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | cap 11.353 %, delay 12.975 %, slew 12.152 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.87 rise, 0.822 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further; its input capacitance misses on both extractions alike (11.1 % C-only, 11.4 % with resistance: the capacitors are the same, docap::magic::RcCaps) |
-| library/magic_rc/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.693 %, slew 27.43 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.613 rise, 0.73 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 11.495 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.844 rise, 0.992 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 13.372 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.945 rise, 0.973 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| library/magic_rc/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 15.12 %, slew 14.596 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.826 rise, 0.768 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| library/magic_rc/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.155 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| library/magic/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 16.7 %, slew 32.2 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| library/magic/cell/clkbuf_16 | clkbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.1 %, slew 18.6 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.8 %, slew 14.2 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 21.1 %, slew 26.0 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.4 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 24.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: probec_p_8 (Magic netlist). The five o2111 cells (o2111a_1, o2111a_2, o2111ai_1, o2111ai_2, o2111ai_4) are characterised (cap 3.3 %, delay 6.6 %, slew 8.4 % median, reports/library_o2111.md) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells "probe_p_8 probec_p_8"`; the o2111 cells: reports/library_o2111.md; the whole library: `./run library -netlist magic` | probec_p_8's metal-5 shield (m5_212_112#) is a node that only capacitors touch, non-zero ones (0.0012-0.0074 fF): it has no DC path, so its leakage operating point is singular; a DC path for it (a resistor to ground of a stated value) would change the measurement, and was not added. The o2111 cells had failed on a stale message: ngspice kept a non-convergence from an earlier point's gmin stepping and printed it at a later stop, which then ended as every pause does; the engine reads it as a pause (the point's values equal the same point alone, tests/faults.test) |
+| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 69 of 437 cells not reached: all 69 sequential. The 171 combinational cells the whole-library run had not reached were run apart (reports/library_rest.md): 166 characterised, 5 failed (library/refused/failed) (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md); `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more` (reports/library_rest.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped after 4600 s with a pool of 4, beside corner runs and a CI run; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
+| median/corner/ff_100C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 10.6 % (continuous set, full grid: 14.4 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition -9.4 %, fall_transition -11.7 % (reports/models.md): the discrete set's transitions are fast at this corner on both edges, its falling transitions 10-12 % fast at every corner, tt included (-12.2 %); the corner's move itself is reproduced (ratio ff/tt ours against the kit's: rise_transition -6.5 %, fall_transition -0.4 %; delay 9.6 %, met); five-cell path ff_100C_1v95/tt in OpenSTA 0.591 (Magic) against the kit's 0.613 |
+| median/corner/ss_n40C_1v35/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.9 % (continuous set, full grid: 17.9 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +15.8 %, fall_transition -8.7 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +28.0 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -8.7 % here, -12.2 % at tt) |
+| library/magic/cell/buf_8 | buf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 12.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.9 %, slew 34.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/bufbuf_8 | bufbuf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 15.8 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.6 %, slew 32.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/bufinv_8 | bufinv_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 14.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | cap 11.1 %, delay 21.1 %, slew 21.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.2 %, slew 22.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.8 %, slew 12.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_2 | einvp_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.049 % (cap 3.872 %, slew 1.787 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | found when the per-cell CSV the gate reads went from one decimal to three (it read 10.0 %, met). The three-state load index is fixed (docap::zload). The enable pull is released at the edge (reports/three_state.md). The drive is ours 1.005 rise, 0.875 fall against the kit, and the worst arc is the three_state_disable convention (TE->Z cell_rise, median 688 %). No further cause is measured |
+| library/magic/cell/inv_12 | inv_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 44.4 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 %, slew 18.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic/cell/nand2_8 | nand2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.6 %, slew 15.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| library/magic_rc/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.208 %, slew 14.32 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.854 rise, 0.818 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 17.551 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.851 rise, 0.814 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 15.303 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.859 rise, 0.824 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | cap 11.353 %, delay 12.975 %, slew 12.152 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.87 rise, 0.822 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further; its input capacitance misses on both extractions alike (11.1 % C-only, 11.4 % with resistance: the capacitors are the same, docap::magic::RcCaps) |
+| library/magic_rc/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.693 %, slew 27.43 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.613 rise, 0.73 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 11.495 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.844 rise, 0.992 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| library/magic_rc/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 13.372 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.945 rise, 0.973 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 15.12 %, slew 14.596 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.826 rise, 0.768 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.155 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
 | hdll/ss_n40C_1v44/magic/slew | hdll twins at ss_n40C_1v44, Magic netlists (GDS): median abs transition error against the hdll kit within 10 % | 16.10 % (cap 3.3 %, delay 9.0 %: met; this corner was not written before, one leakage state below the models' resolution) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | mean signed -1.8 %: the misses go both ways. mux2i_1 Y fall_transition is fast (-21 % signed, 29 % median) and nand2_1 Y rise_transition slow (+22 to +24 %, 27-28 %). That is the ss model section against the hdll kit's ss tables, as for hd at ss (median/corner/*ss*/magic rows). Not measured further |
-| median/mission/magic_rc/slew | median abs transition error <= 10 % against the kit's tables, Magic netlists with wiring resistance (-netlist magic_rc), mission cells, tt | 11.43 % (cap 3.16 %, delay 9.46 %: met) | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl; out/reports/compare_magic_rc.md) | with resistance the mission cells come out slower than the kit (mean signed delay +12.0 %, transition +13.4 %; C-only +4.3 % and +3.0 %). The worst arcs are the small cells' rise transitions: a2bb2o_1, mux2i_1 and nand2_1 at 29 %, slow pull-ups that C-only already shows (inv_1 drive rise 1.31, reports/library.md). The wiring resistance that brings the x8-x16 drives to the kit (reports/magic_rc.md) pushes the small cells past it. For timing, magic_rc suits the large drives and magic the small cells; no single netlist meets both |
-| median/corner/ss_n40C_1v28/spice/delay | median abs delay error <= 25 % against the kit's ss_n40C_1v28 tables, plain netlists, mission cells | 27.8 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 6.408 (plain) against the kit's 7.774 at ss_n40C_1v28; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v28/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v28 tables, plain netlists, mission cells | 32.0 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 6.408 (plain) against the kit's 7.774 at ss_n40C_1v28; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v44/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v44 tables, Magic netlists, mission cells | 12.7 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.958 (plain) 3.035 (Magic) against the kit's 3.690 at ss_n40C_1v44; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v44 tables, Magic netlists, mission cells | 12.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 2.958 (plain) 3.035 (Magic) against the kit's 3.690 at ss_n40C_1v44; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v28/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v28 tables, Magic netlists, mission cells | 14.2 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 6.408 (plain) against the kit's 7.774 at ss_n40C_1v28; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v28/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v28 tables, Magic netlists, mission cells | 19.5 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 6.408 (plain) against the kit's 7.774 at ss_n40C_1v28; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v40/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v40 tables, Magic netlists, mission cells | 12.4 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| median/corner/ss_n40C_1v40/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v40 tables, Magic netlists, mission cells | 14.3 % | `./run main -corners all` (scripts/corners.tcl; reports/corners.md) | the kit's ss tables are slower than the model library's ss section gives (path5s ss/tt ours 3.445 (plain) against the kit's 4.274 at ss_n40C_1v40; reports/corners.md, path table); tt agrees (Magic 6.8 % delay, 3.0 % capacitance) |
-| power/internal/magic_rc/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 30.98 % | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/output (30.4 % C-only, the same capacitors): the kit moves an input's own energy out of its output tables, ours keep the whole event's supply energy there |
-| power/internal/magic_rc/input | median abs error of input-pin internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 10.09 % | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/input (10.03 % C-only): our groups are per held vector under `when`, compared with the kit's one unconditional group where it has no matching condition; values of a few fJ |
-| library/magic/cell/probe_p_8 | probe_p_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.757 % (cap 1.005 %, delay 6.466 %) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | a drive of 8, measured since Magic netlists drop a node only zero-valued capacitors touch (refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
-| library/magic/cell/nor2_8 | nor2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.043 %, slew 16.824 % | `tclsh scripts/library.tcl -netlist magic -cells {the 171 of reports/library_rest.md} -steps {run write report gate}` | a drive of 8: the C-only extraction leaves out wiring resistance, as for the other large drives (nand2_8 goes from 12.6/15.0 % to 5.9/3.2 % on -netlist magic_rc, reports/magic_rc.md). nor2_8 was not run on magic_rc |
-| issue/25/models | `docap::kit -models` (discrete or continuous): the kit's discrete model library (libs.tech/ngspice/sky130.lib.spice) beside the continuous one, a part of every cache key (issue 25) | not built: every corner runs the continuous models (libs.tech/combined/sky130.lib.spice) | `issues show 25` | issue 25 is not built yet: reports/models.md (both sets, both netlists, eighteen corners, hdll twins, sequential sample), the default chosen by those numbers, and the CI fixture of the other set are missing |
+| median/corner/ss_n40C_1v28/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v28 tables, plain netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 26.1 % (continuous set, full grid: 32.0 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median fall_transition -27.6 %, rise_transition -3.9 % (reports/models.md): the plain netlist has no wiring capacitance (fall_transition -26.1 % at tt as well), and at ss_n40C_1v28 the discrete set's slow ss pull-up (rise_transition +25.4 % in the ratio view, reports/models_sspfet.md) leaves no margin; the ratio view of falling transitions is -1.6 % |
+| median/corner/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v44 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.4 % (continuous set, full grid: 12.4 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +9.5 %, fall_transition -10.2 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +19.2 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -10.2 % here, -12.2 % at tt) |
+| median/corner/ss_n40C_1v28/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v28 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 13.3 % (continuous set, full grid: 19.5 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +28.0 %, fall_transition -7.0 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +34.4 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -7.0 % here, -12.2 % at tt) |
+| median/corner/ss_n40C_1v40/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v40 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.5 % (continuous set, full grid: 14.3 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +13.3 %, fall_transition -9.7 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +23.7 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -9.7 % here, -12.2 % at tt) |
+| power/internal/magic_rc/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 32.83 % (the discrete set; continuous set: 30.98 %) | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/output (30.4 % C-only, the same capacitors): the kit moves an input's own energy out of its output tables, ours keep the whole event's supply energy there |
+| library/magic/cell/probe_p_8 | probe_p_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.757 % (cap 1.005 %, delay 6.466 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | a drive of 8, measured since Magic netlists drop a node only zero-valued capacitors touch (refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
+| library/magic/cell/nor2_8 | nor2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.043 %, slew 16.824 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 171 of reports/library_rest.md} -steps {run write report gate}` | a drive of 8: the C-only extraction leaves out wiring resistance, as for the other large drives (nand2_8 goes from 12.6/15.0 % to 5.9/3.2 % on -netlist magic_rc, reports/magic_rc.md). nor2_8 was not run on magic_rc |
+| median/corner/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 10.2 % (continuous set, full grid: 9.2 %, met) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +7.1 %, fall_transition -10.1 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +11.8 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -10.1 % here, -12.2 % at tt) |
+| magic_rc/inv_16 | inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, Magic netlist with wiring resistance (magic_rc), tt | cell_rise -13.0 %, cell_fall -13.1 % with the discrete set (continuous set: -6.2 %, -4.4 %, met) | `tclsh tests/all.tcl -file magic.test` (magic-6.1) | the discrete set's tt is faster than the continuous set's on this wide inverter by 8-11 % (C-only extraction: -28.6 %, -28.8 %; continuous -21.1 %, -20.4 %); the wiring resistance takes back 15.6-15.7 points, the rest is the C-only extraction's large-drive bias (drive ratio 0.61-1.05 with resistance, reports/magic_rc.md, continuous set) with the discrete tt's speed on top |
+| hdll/ci/magic/slew | median abs transition error <= 10 % against the hdll kit's tt tables, Magic netlists (CI sample nand2_1, xnor2_1) | 10.47 % with the discrete set (continuous set: met) | `tclsh tests/all.tcl -file hdll.test` (hdll-4.1.magic) | xnor2_1's fall_transition tables, median 19.0-19.3 % on every arc: the discrete set's falling transitions are fast at every corner (hdll, Magic, tt, the twins: fall_transition signed -13 %, reports/models.md; hd mission cells -12.2 %); capacitance and delay meet 10 % |
 | issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |
 | issue/26/three-state-power-index | a three-state output's internal_power tables indexed as its timing tables and as OpenSTA looks them up (external + C_Z) (issue 26) | not met: the power tables are indexed by the external load (docap::power::PowerLoads), the timing tables by external + C_Z; an outside check measured a rising ebufn_2 event at 2.4 fF booked about 57 % high by OpenSTA | `issues show 26` | issue 26 is not built yet |
 | issue/26/three-state-disable-convention | three_state_disable measured as a 10 % move of the level the output was driven to, or the 10 %-of-rail convention justified by a measurement, written in the Liberty header (issue 26) | not decided: measured to 10 % of the rail (einvp_1 driven high under the 100 kohm pull sits at 1.651 V, so 10 % is 31 mV of real movement) | `issues show 26` | issue 26 is not built yet |

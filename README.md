@@ -518,24 +518,29 @@ on this machine while six other characterisations shared its 8 cores (4 min
 12 s on 6 quiet cores before the power view was added; every view written,
 read by OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
 
-Run: `./run main -netlists {spice magic magic_rc}` at commit 7225cf4, 1604 s
-on a pool of 3 beside two corner runs. The table below is that run.
-With wiring resistance the mission cells come out slower than the kit
-(delay mean signed +12 %, transition +13 %; C-only +4 %, +3 %), while the
-x8-x16 drives come closer to it (reports/magic_rc.md).
+Run: `tclsh scripts/main.tcl -netlists {spice magic magic_rc}` at commit 1eedac6
+(the discrete model set), 1585 s on a pool of 4 beside two other runs. The
+table below is that run; the continuous set's figures (commit 7225cf4) in
+brackets. With wiring resistance the mission cells come out slower than
+with C only (delay mean signed +2.7 % against the kit, transition +2.3 %;
+C-only -5.2 %, -8.5 %), and the x8-x16 drives come closer to the kit
+(reports/magic_rc.md, continuous set).
 
 | against the kit's tables | capacitance median abs error | delay median | slew median | gate |
 |---|---:|---:|---:|---|
-| `-netlist spice` (kit SPICE, no parasitics) | 22.5 % | 17.2 % | 14.4 % | 25 %: pass |
-| `-netlist magic` (Magic extraction, C parasitics) | 3.0 % | 6.8 % | 7.4 % | 10 %: pass |
-| `-netlist magic_rc` (Magic, C and wiring R) | 3.2 % | 9.5 % | 11.4 % | 10 %: transition missed (GAPS.md) |
+| `-netlist spice` (kit SPICE, no parasitics) | 15.6 % (22.5) | 23.1 % (17.2) | 23.1 % (14.4) | 25 %: pass |
+| `-netlist magic` (Magic extraction, C parasitics) | 4.5 % (3.0) | 6.6 % (6.8) | 8.3 % (7.4) | 10 %: pass |
+| `-netlist magic_rc` (Magic, C and wiring R) | 4.1 % (3.2) | 6.2 % (9.5) | 6.9 % (11.4) | 10 %: pass |
 
 - The plain netlists carry no wiring capacitance and `ad=as=pd=ps=0`: pin
-  capacitances sit 17–34 % low whatever the measurement (`reports/pincap.md`),
-  delays 15 % fast on average. With Magic netlists the kit is reproduced within
+  capacitances sit 17–34 % low whatever the measurement (`reports/pincap.md`,
+  continuous set; 15.6 % median with the discrete set, whose pin
+  capacitances come out 5-7 % larger: mean signed -19.3 % against -24.6 %
+  plain, +4.4 % against -1.0 % Magic), delays 23 % fast on average (15 %
+  with the continuous set). With Magic netlists the kit is reproduced within
   a few per cent, which says the kit was characterised on extracted netlists.
-  The plain netlist passes its 25 % capacitance gate by 2.5 points only
-  (each pin now measured at its own arc's grid point, not the first cell's).
+  The plain netlist passes its 25 % delay and transition gates by 1.9 points
+  only.
 - Pin capacitance: charge over the input ramp only, at the grid's middle slew
   (0.1225 ns), switching runs: 4.0 % median against the kit with Magic
   netlists, the best of twelve variants measured (`reports/pincap.md`).

@@ -1,7 +1,6 @@
 # Every corner: sky130_fd_sc_hd at its shipped PVT corners and beyond
 
-> **Three runs.** The first, `./run main -corners all` at commit 7bd0f40 (pool 8, 130 min on a machine shared with other docap runs), wrote 15 plain and 13 Magic corners. The eight corner/netlist pairs it could not write failed on one cause: a transient that paused at its first step (listed below). The abort guard now catches that (commit 67c4f1b, `docap::measure::Aborted`, tests/engine.test engine-2.4c), and those eight pairs were then characterised by `tclsh scripts/corners.tcl -corners {...} -netlists spice|magic` at HEAD (sections at the end). **All 16 + 2 corners are written on both netlists, 36 libraries, each read by OpenSTA with no warning and mapped by Yosys.** A single `./run main -corners all` at HEAD makes all 36 in one run, but that one run was not made here. The guard changes no value of a point that did not abort, so the first run's figures stand. GAPS.md rows `median/corner/...` follow all three runs.
-
+Models: the discrete set (/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice, reports/models.md); grid: the kit's at every other point (`-grid sample`: 9 of its 49 points a table), compared with the kit at those points.
 
 Cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2, nand2_1, buf_1. Each corner characterised from the model library's own
 section (tt, ss, ff) at the corner's temperature and supply, with the header, thresholds, grids and
@@ -9,24 +8,12 @@ section (tt, ss, ff) at the corner's temperature and supply, with the header, th
 tt_125C_1v80) take them from the nearest shipped corner of their section (nearest supply, then
 temperature: tt_025C_1v80 and tt_100C_1v80), said in each file's comment, and are compared with nothing.
 
-Reproduce: `./run main -corners all` (or `tclsh scripts/corners.tcl`); wall time of this run 130 min 8 s
-(all corners, pool of 8).
+Reproduce: `tclsh scripts/corners.tcl -models discrete -grid sample` at commit edd9abf (`./run main -corners all` writes the kit's grid); wall time of this run 7 min 23 s
+(all corners, pool of 6).
 
-- spice netlists: 15 corners characterised in one pool, 3608 s wall; 5641 ngspice runs in this run (23083 s CPU), 5298 results taken from the cache, whose runs had cost 22621 s CPU (a cold run's ngspice CPU: 45704 s).
-- magic netlists: 13 corners characterised in one pool, 4150 s wall; 7541 ngspice runs in this run (27762 s CPU), 7237 results taken from the cache, whose runs had cost 27519 s CPU (a cold run's ngspice CPU: 55281 s).
-- Every library written read by OpenSTA with no warning and mapped by Yosys (tests/cases/adder4.v): 15 spice, 13 magic.
-
-
-**Corners the first run did not write** (all eight written by the runs at the end of this report):
-
-- ff_n40C_1v65, spice netlists: ngspice failed on /work/main/out/cache/84/84f8a422baddae26da8d48bfdb9f6c21e736c22885b701492b52c83a9135e200/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /work/main/out/cache/84/84f8a422baddae26da8d48bfdb9f6c21e736c22885b701492b52c83a9135e200/ngspice.failed.log)
-- ss_n40C_1v35, spice netlists: ngspice failed on /work/main/out/cache/2e/2ee2e0aa6d36d0e5683733b3f35da2374d35bb31ff144b3945d19dc2065f6231/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /work/main/out/cache/2e/2ee2e0aa6d36d0e5683733b3f35da2374d35bb31ff144b3945d19dc2065f6231/ngspice.failed.log)
-- ss_n40C_1v60, spice netlists: ngspice failed on /work/main/out/cache/be/be6816ef777871648ad47bea68802586434e855ffa61976a50be5e1d3fb0612d/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /work/main/out/cache/be/be6816ef777871648ad47bea68802586434e855ffa61976a50be5e1d3fb0612d/ngspice.failed.log)
-- ff_100C_1v65, magic netlists: ngspice failed on /work/main/out/cache/40/40013e0218eaff7c43fbf742b9a1910a11ab7a0fb68cbf26ed7087f608c6b8ef/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /work/main/out/cache/40/40013e0218eaff7c43fbf742b9a1910a11ab7a0fb68cbf26ed7087f608c6b8ef/ngspice.failed.log)
-- ss_100C_1v60, magic netlists: ngspice failed on /work/main/out/cache/3f/3ff911eb6ef8fa3567be530d8b2f572a4704c4831bdeb34f8c9ed8c576350cfd/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /work/main/out/cache/3f/3ff911eb6ef8fa3567be530d8b2f572a4704c4831bdeb34f8c9ed8c576350cfd/ngspice.failed.log)
-- ss_n40C_1v28, magic netlists: ngspice failed on /work/main/out/cache/cb/cb77da4b835e775c3f74acbb58274638445372b6bc1b97c4634b70da92e4e4f4/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /work/main/out/cache/cb/cb77da4b835e775c3f74acbb58274638445372b6bc1b97c4634b70da92e4e4f4/ngspice.failed.log)
-- ss_n40C_1v35, magic netlists: ngspice failed on /work/main/out/cache/48/48d0c02edf93e0cc37cf73a0f4b650dfa37fe27069f5b91ded0d4350f803c409/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /work/main/out/cache/48/48d0c02edf93e0cc37cf73a0f4b650dfa37fe27069f5b91ded0d4350f803c409/ngspice.failed.log)
-- ss_n40C_1v40, magic netlists: ngspice failed on /work/main/out/cache/b9/b9ab9fbebe7fe6e383988785bafa13f7dccbaebf9e0aaa5b12cdfe2a36761be0/deck.sp: a transient stopped at its first step (its abort guard failed: Error: Can't evaluate "time[dcp_n]") (log: /work/main/out/cache/b9/b9ab9fbebe7fe6e383988785bafa13f7dccbaebf9e0aaa5b12cdfe2a36761be0/ngspice.failed.log)
+- spice netlists: 18 corners characterised in one pool, 26 s wall; 0 ngspice runs in this run (0 s CPU), 2242 results taken from the cache, whose runs had cost 5824 s CPU (a cold run's ngspice CPU: 5824 s).
+- magic netlists: 18 corners characterised in one pool, 25 s wall; 0 ngspice runs in this run (0 s CPU), 2689 results taken from the cache, whose runs had cost 6862 s CPU (a cold run's ngspice CPU: 6862 s).
+- Every library written read by OpenSTA with no warning and mapped by Yosys (tests/cases/adder4.v): 18 spice, 18 magic.
 
 ## Against each corner's own shipped tables
 
@@ -34,30 +21,38 @@ Median and 90th percentile of |error| (%), (ours - kit) / kit; gate on every med
 
 | corner | netlist | cap median | cap p90 | delay median | delay p90 | slew median | slew p90 | gate |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| ff_100C_1v65 | spice | 19.3 | 40.9 | 12.7 | 34.1 | 11.8 | 30.4 | pass |
-| ff_100C_1v95 | spice | 18.5 | 40.1 | 13.5 | 37.7 | 12.9 | 31.6 | pass |
-| ff_100C_1v95 | magic | 2.2 | 4.6 | 21.5 | 66.2 | 14.4 | 35.8 | miss (GAPS.md) |
-| ff_n40C_1v56 | spice | 20.7 | 42.3 | 11.1 | 28.2 | 11.6 | 28.4 | pass |
-| ff_n40C_1v56 | magic | 2.3 | 5.0 | 22.5 | 62.5 | 14.1 | 35.1 | miss (GAPS.md) |
-| ff_n40C_1v65 | magic | 2.2 | 4.9 | 21.7 | 64.8 | 13.6 | 33.9 | miss (GAPS.md) |
-| ff_n40C_1v76 | spice | 19.5 | 41.3 | 11.6 | 30.8 | 11.9 | 27.3 | pass |
-| ff_n40C_1v76 | magic | 2.0 | 5.0 | 20.9 | 67.8 | 13.3 | 33.1 | miss (GAPS.md) |
-| ff_n40C_1v95 | spice | 18.9 | 41.1 | 12.5 | 34.8 | 12.8 | 28.4 | pass |
-| ff_n40C_1v95 | magic | 1.9 | 5.0 | 19.6 | 71.1 | 14.3 | 33.0 | miss (GAPS.md) |
-| ss_100C_1v40 | spice | 24.5 | 42.9 | 28.5 | 45.5 | 26.9 | 45.2 | miss (GAPS.md) |
-| ss_100C_1v40 | magic | 4.5 | 9.9 | 14.1 | 30.7 | 12.0 | 28.5 | miss (GAPS.md) |
-| ss_100C_1v60 | spice | 24.2 | 42.2 | 28.4 | 44.9 | 24.2 | 43.6 | miss (GAPS.md) |
-| ss_n40C_1v28 | spice | 23.7 | 44.5 | 27.8 | 48.8 | 32.0 | 49.0 | miss (GAPS.md) |
-| ss_n40C_1v40 | spice | 24.5 | 43.4 | 25.7 | 44.5 | 25.4 | 45.0 | miss (GAPS.md) |
-| ss_n40C_1v44 | spice | 24.3 | 43.5 | 27.1 | 45.1 | 26.5 | 45.8 | miss (GAPS.md) |
-| ss_n40C_1v44 | magic | 4.0 | 7.2 | 12.7 | 24.2 | 12.4 | 25.3 | miss (GAPS.md) |
-| ss_n40C_1v60 | magic | 4.3 | 8.0 | 11.4 | 24.7 | 9.2 | 22.8 | miss (GAPS.md) |
-| ss_n40C_1v76 | spice | 24.5 | 42.2 | 27.8 | 42.1 | 24.5 | 42.3 | miss (GAPS.md) |
-| ss_n40C_1v76 | magic | 4.3 | 8.1 | 10.0 | 23.8 | 6.9 | 20.5 | pass |
-| tt_025C_1v80 | spice | 22.5 | 41.5 | 17.2 | 30.9 | 14.4 | 31.6 | pass |
-| tt_025C_1v80 | magic | 3.0 | 6.6 | 6.8 | 14.0 | 7.4 | 15.4 | pass |
-| tt_100C_1v80 | spice | 21.8 | 41.2 | 18.1 | 31.4 | 14.7 | 32.1 | pass |
-| tt_100C_1v80 | magic | 3.0 | 6.5 | 6.1 | 12.9 | 6.6 | 13.7 | pass |
+| ff_100C_1v65 | spice | 15.5 | 38.0 | 20.3 | 35.1 | 20.3 | 36.2 | pass |
+| ff_100C_1v65 | magic | 4.7 | 7.2 | 9.3 | 26.1 | 9.7 | 23.1 | pass |
+| ff_100C_1v95 | spice | 15.0 | 37.2 | 21.6 | 40.3 | 21.0 | 36.4 | pass |
+| ff_100C_1v95 | magic | 4.5 | 8.0 | 9.6 | 28.8 | 10.6 | 24.7 | miss (GAPS.md) |
+| ff_n40C_1v56 | spice | 15.8 | 38.7 | 17.9 | 33.1 | 21.0 | 35.4 | pass |
+| ff_n40C_1v56 | magic | 5.1 | 8.6 | 8.3 | 24.3 | 8.4 | 22.2 | pass |
+| ff_n40C_1v65 | spice | 15.5 | 38.5 | 18.7 | 34.1 | 20.7 | 35.3 | pass |
+| ff_n40C_1v65 | magic | 4.8 | 8.2 | 8.7 | 26.2 | 8.8 | 22.6 | pass |
+| ff_n40C_1v76 | spice | 15.7 | 38.4 | 19.4 | 37.1 | 20.2 | 34.9 | pass |
+| ff_n40C_1v76 | magic | 4.5 | 8.0 | 8.9 | 27.1 | 9.2 | 23.5 | pass |
+| ff_n40C_1v95 | spice | 16.3 | 38.2 | 20.7 | 42.4 | 20.2 | 34.5 | pass |
+| ff_n40C_1v95 | magic | 4.1 | 8.1 | 9.2 | 31.1 | 9.4 | 24.7 | pass |
+| ss_100C_1v40 | spice | 17.1 | 40.9 | 16.8 | 31.4 | 18.0 | 33.6 | pass |
+| ss_100C_1v40 | magic | 4.7 | 7.8 | 7.0 | 14.4 | 9.9 | 16.4 | pass |
+| ss_100C_1v60 | spice | 16.6 | 40.2 | 19.2 | 32.1 | 18.9 | 34.9 | pass |
+| ss_100C_1v60 | magic | 4.8 | 8.7 | 6.1 | 14.3 | 6.5 | 17.1 | pass |
+| ss_n40C_1v28 | spice | 15.6 | 42.6 | 18.0 | 37.5 | 26.1 | 45.0 | miss (GAPS.md) |
+| ss_n40C_1v28 | magic | 6.8 | 10.5 | 9.9 | 29.3 | 13.3 | 50.5 | miss (GAPS.md) |
+| ss_n40C_1v35 | spice | 15.9 | 42.0 | 16.1 | 34.9 | 22.5 | 37.4 | pass |
+| ss_n40C_1v35 | magic | 7.1 | 11.7 | 8.2 | 23.1 | 12.9 | 36.5 | miss (GAPS.md) |
+| ss_n40C_1v40 | spice | 16.2 | 41.6 | 16.1 | 33.8 | 21.4 | 36.7 | pass |
+| ss_n40C_1v40 | magic | 6.9 | 10.1 | 7.8 | 21.0 | 12.5 | 30.2 | miss (GAPS.md) |
+| ss_n40C_1v44 | spice | 16.0 | 41.6 | 17.7 | 34.8 | 22.4 | 37.2 | pass |
+| ss_n40C_1v44 | magic | 6.2 | 10.9 | 7.5 | 19.7 | 12.4 | 25.9 | miss (GAPS.md) |
+| ss_n40C_1v60 | spice | 16.0 | 40.6 | 17.1 | 33.3 | 20.2 | 37.3 | pass |
+| ss_n40C_1v60 | magic | 6.2 | 8.6 | 6.6 | 15.5 | 10.2 | 19.5 | miss (GAPS.md) |
+| ss_n40C_1v76 | spice | 15.4 | 40.3 | 21.0 | 34.2 | 24.5 | 38.4 | pass |
+| ss_n40C_1v76 | magic | 5.7 | 8.9 | 5.7 | 15.6 | 8.2 | 19.6 | pass |
+| tt_025C_1v80 | spice | 15.6 | 38.7 | 23.2 | 35.1 | 23.4 | 37.5 | pass |
+| tt_025C_1v80 | magic | 4.5 | 7.6 | 6.1 | 18.1 | 8.5 | 21.7 | pass |
+| tt_100C_1v80 | spice | 15.9 | 38.4 | 23.7 | 34.9 | 23.0 | 37.3 | pass |
+| tt_100C_1v80 | magic | 4.3 | 7.3 | 6.3 | 18.2 | 8.8 | 21.2 | pass |
 
 Per corner reports: `out/reports/corners/compare_<corner>_<netlist>.md`; histograms: `out/reports/hist_corners/`.
 
@@ -70,39 +65,47 @@ Median ratio corner / tt_025C_1v80 per arc kind over the corner's grid points in
 
 | corner | combinational delay | combinational slew | pin cap | three_state_disable delay | three_state_enable delay | three_state_enable slew |
 |---|---:|---:|---:|---:|---:|---:|
-| ff_100C_1v65 | 0.934 | 1.052 | 1.048 | 0.966 | 0.899 | 1.044 |
-| ff_100C_1v95 | 0.726 | 0.890 | 1.091 | 0.962 | 0.718 | 0.878 |
-| ff_n40C_1v56 | 1.182 | 1.032 | 0.960 | 1.020 | 1.298 | 1.062 |
-| ff_n40C_1v76 | 0.874 | 0.922 | 1.003 | 0.981 | 0.982 | 0.975 |
-| ff_n40C_1v95 | 0.734 | 0.829 | 1.035 | 1.020 | 0.794 | 0.827 |
-| ss_100C_1v40 | 2.063 | 1.930 | 0.933 | 0.958 | 1.894 | 2.023 |
-| ss_100C_1v60 | 1.522 | 1.436 | 0.972 | 0.930 | 1.411 | 1.423 |
-| ss_n40C_1v28 | 4.461 | 4.263 | 0.810 | 1.388 | 4.599 | 3.779 |
-| ss_n40C_1v40 | 2.816 | 2.290 | 0.853 | 1.277 | 2.827 | 2.199 |
-| ss_n40C_1v44 | 2.468 | 2.067 | 0.861 | 1.005 | 2.495 | 2.041 |
-| ss_n40C_1v76 | 1.372 | 1.113 | 0.931 | 1.024 | 1.418 | 1.142 |
+| ff_100C_1v65 | 0.783 | 0.944 | 1.006 | 0.957 | 0.782 | 0.966 |
+| ff_100C_1v95 | 0.627 | 0.802 | 1.054 | 0.936 | 0.610 | 0.831 |
+| ff_n40C_1v56 | 1.024 | 0.958 | 0.930 | 1.002 | 1.181 | 0.973 |
+| ff_n40C_1v65 | 0.888 | 0.907 | 0.948 | 0.991 | 1.011 | 0.927 |
+| ff_n40C_1v76 | 0.774 | 0.853 | 0.968 | 0.963 | 0.885 | 0.852 |
+| ff_n40C_1v95 | 0.653 | 0.727 | 1.001 | 0.970 | 0.722 | 0.733 |
+| ss_100C_1v40 | 2.641 | 2.382 | 0.947 | 1.054 | 2.281 | 2.510 |
+| ss_100C_1v60 | 1.927 | 1.733 | 0.992 | 0.943 | 1.675 | 1.766 |
+| ss_n40C_1v28 | 6.155 | 5.230 | 0.826 | 1.442 | 5.820 | 6.426 |
+| ss_n40C_1v35 | 4.117 | 3.864 | 0.853 | 1.249 | 4.009 | 4.199 |
+| ss_n40C_1v40 | 3.477 | 3.109 | 0.870 | 1.244 | 3.355 | 3.421 |
+| ss_n40C_1v44 | 3.120 | 2.853 | 0.878 | 1.243 | 3.024 | 3.090 |
+| ss_n40C_1v60 | 2.091 | 1.776 | 0.926 | 1.038 | 2.034 | 1.970 |
+| ss_n40C_1v76 | 1.588 | 1.312 | 0.956 | 1.023 | 1.606 | 1.359 |
 | tt_025C_1v80 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| tt_100C_1v80 | 0.960 | 1.049 | 1.031 | 0.995 | 0.904 | 1.054 |
-| tt_n40C_1v80 (no shipped table) | 1.050 | 0.940 | 0.973 | 1.009 | 1.108 | 0.951 |
-| tt_125C_1v80 (no shipped table) | 0.950 | 1.067 | 1.041 | 0.994 | 0.877 | 1.077 |
+| tt_100C_1v80 | 0.970 | 1.060 | 1.027 | 0.991 | 0.911 | 1.073 |
+| tt_n40C_1v80 (no shipped table) | 1.042 | 0.938 | 0.976 | 1.006 | 1.089 | 0.935 |
+| tt_125C_1v80 (no shipped table) | 0.963 | 1.079 | 1.035 | 0.989 | 0.883 | 1.099 |
 
 ### magic netlists
 
 | corner | combinational delay | combinational slew | pin cap | three_state_disable delay | three_state_enable delay | three_state_enable slew |
 |---|---:|---:|---:|---:|---:|---:|
-| ff_100C_1v95 | 0.717 | 0.882 | 1.076 | 0.974 | 0.715 | 0.870 |
-| ff_n40C_1v56 | 1.167 | 1.034 | 0.966 | 1.012 | 1.292 | 1.088 |
-| ff_n40C_1v65 | 1.016 | 0.961 | 0.983 | 0.989 | 1.131 | 1.020 |
-| ff_n40C_1v76 | 0.862 | 0.907 | 1.004 | 0.975 | 0.980 | 0.978 |
-| ff_n40C_1v95 | 0.725 | 0.817 | 1.031 | 1.013 | 0.793 | 0.829 |
-| ss_100C_1v40 | 2.103 | 1.975 | 0.951 | 1.002 | 1.913 | 2.002 |
-| ss_n40C_1v44 | 2.546 | 2.250 | 0.888 | 1.018 | 2.621 | 2.219 |
-| ss_n40C_1v60 | 1.757 | 1.498 | 0.926 | 1.016 | 1.785 | 1.471 |
-| ss_n40C_1v76 | 1.378 | 1.153 | 0.944 | 1.027 | 1.422 | 1.163 |
+| ff_100C_1v65 | 0.784 | 0.922 | 1.010 | 0.976 | 0.782 | 0.944 |
+| ff_100C_1v95 | 0.617 | 0.780 | 1.050 | 0.955 | 0.603 | 0.828 |
+| ff_n40C_1v56 | 1.011 | 0.951 | 0.948 | 0.995 | 1.175 | 0.980 |
+| ff_n40C_1v65 | 0.875 | 0.898 | 0.967 | 0.985 | 1.012 | 0.936 |
+| ff_n40C_1v76 | 0.758 | 0.837 | 0.984 | 0.970 | 0.873 | 0.859 |
+| ff_n40C_1v95 | 0.640 | 0.714 | 1.009 | 1.001 | 0.725 | 0.700 |
+| ss_100C_1v40 | 2.729 | 2.453 | 0.955 | 1.073 | 2.305 | 2.525 |
+| ss_100C_1v60 | 1.995 | 1.803 | 0.989 | 0.916 | 1.680 | 1.797 |
+| ss_n40C_1v28 | 6.553 | 5.846 | 0.855 | 1.666 | 6.465 | 6.910 |
+| ss_n40C_1v35 | 4.180 | 4.174 | 0.881 | 1.297 | 4.310 | 4.434 |
+| ss_n40C_1v40 | 3.485 | 3.367 | 0.895 | 1.269 | 3.565 | 3.588 |
+| ss_n40C_1v44 | 3.173 | 2.980 | 0.900 | 1.334 | 3.196 | 3.238 |
+| ss_n40C_1v60 | 2.115 | 1.880 | 0.942 | 0.821 | 2.102 | 2.030 |
+| ss_n40C_1v76 | 1.599 | 1.354 | 0.957 | 1.030 | 1.579 | 1.384 |
 | tt_025C_1v80 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| tt_100C_1v80 | 0.959 | 1.047 | 1.025 | 0.997 | 0.906 | 1.045 |
-| tt_n40C_1v80 (no shipped table) | 1.047 | 0.947 | 0.980 | 1.005 | 1.103 | 0.962 |
-| tt_125C_1v80 (no shipped table) | 0.949 | 1.061 | 1.033 | 0.997 | 0.881 | 1.069 |
+| tt_100C_1v80 | 0.968 | 1.057 | 1.020 | 0.999 | 0.913 | 1.067 |
+| tt_n40C_1v80 (no shipped table) | 1.037 | 0.946 | 0.982 | 1.007 | 1.088 | 0.940 |
+| tt_125C_1v80 (no shipped table) | 0.961 | 1.075 | 1.027 | 0.999 | 0.885 | 1.091 |
 
 ## Temperature dependence
 
@@ -113,36 +116,61 @@ Median ratio against the coldest corner of each section and supply; "falling" is
 
 | section, supply | temperatures (C) | kind | ratios | trend |
 |---|---|---|---|---|
-| ff, 1.95 V | -40, 100 | combinational delay | 1.000, 0.994 | falling (inversion) |
-| ff, 1.95 V | -40, 100 | combinational slew | 1.000, 1.128 | rising |
-| ff, 1.95 V | -40, 100 | three_state_disable delay | 1.000, 1.047 | rising |
-| ff, 1.95 V | -40, 100 | three_state_enable delay | 1.000, 0.891 | falling (inversion) |
-| ff, 1.95 V | -40, 100 | three_state_enable slew | 1.000, 1.132 | rising |
-| ss, 1.40 V | -40, 100 | combinational delay | 1.000, 0.705 | falling (inversion) |
-| ss, 1.40 V | -40, 100 | combinational slew | 1.000, 0.955 | falling (inversion) |
-| ss, 1.40 V | -40, 100 | three_state_disable delay | 1.000, 0.697 | falling (inversion) |
-| ss, 1.40 V | -40, 100 | three_state_enable delay | 1.000, 0.599 | falling (inversion) |
-| ss, 1.40 V | -40, 100 | three_state_enable slew | 1.000, 0.983 | falling (inversion) |
-| tt, 1.80 V | -40, 25, 100, 125 | combinational delay | 1.000, 0.952, 0.913, 0.904 | falling (inversion) |
-| tt, 1.80 V | -40, 25, 100, 125 | combinational slew | 1.000, 1.063, 1.114, 1.132 | rising |
-| tt, 1.80 V | -40, 25, 100, 125 | three_state_disable delay | 1.000, 0.992, 0.980, 0.971 | falling (inversion) |
-| tt, 1.80 V | -40, 25, 100, 125 | three_state_enable delay | 1.000, 0.902, 0.815, 0.792 | falling (inversion) |
-| tt, 1.80 V | -40, 25, 100, 125 | three_state_enable slew | 1.000, 1.054, 1.103, 1.122 | rising |
+| ff, 1.65 V | -40, 100 | combinational delay | 1.000, 0.878 | falling (inversion) |
+| ff, 1.65 V | -40, 100 | combinational slew | 1.000, 1.067 | rising |
+| ff, 1.65 V | -40, 100 | three_state_disable delay | 1.000, 0.987 | falling (inversion) |
+| ff, 1.65 V | -40, 100 | three_state_enable delay | 1.000, 0.762 | falling (inversion) |
+| ff, 1.65 V | -40, 100 | three_state_enable slew | 1.000, 1.081 | rising |
+| ff, 1.95 V | -40, 100 | combinational delay | 1.000, 0.971 | falling (inversion) |
+| ff, 1.95 V | -40, 100 | combinational slew | 1.000, 1.084 | rising |
+| ff, 1.95 V | -40, 100 | three_state_disable delay | 1.000, 1.043 | rising |
+| ff, 1.95 V | -40, 100 | three_state_enable delay | 1.000, 0.855 | falling (inversion) |
+| ff, 1.95 V | -40, 100 | three_state_enable slew | 1.000, 1.111 | rising |
+| ss, 1.40 V | -40, 100 | combinational delay | 1.000, 0.732 | falling (inversion) |
+| ss, 1.40 V | -40, 100 | combinational slew | 1.000, 0.916 | falling (inversion) |
+| ss, 1.40 V | -40, 100 | three_state_disable delay | 1.000, 0.797 | falling (inversion) |
+| ss, 1.40 V | -40, 100 | three_state_enable delay | 1.000, 0.611 | falling (inversion) |
+| ss, 1.40 V | -40, 100 | three_state_enable slew | 1.000, 1.011 | rising |
+| ss, 1.60 V | -40, 100 | combinational delay | 1.000, 0.864 | falling (inversion) |
+| ss, 1.60 V | -40, 100 | combinational slew | 1.000, 1.099 | rising |
+| ss, 1.60 V | -40, 100 | three_state_disable delay | 1.000, 0.953 | falling (inversion) |
+| ss, 1.60 V | -40, 100 | three_state_enable delay | 1.000, 0.713 | falling (inversion) |
+| ss, 1.60 V | -40, 100 | three_state_enable slew | 1.000, 1.189 | rising |
+| tt, 1.80 V | -40, 25, 100, 125 | combinational delay | 1.000, 0.961, 0.934, 0.928 | falling (inversion) |
+| tt, 1.80 V | -40, 25, 100, 125 | combinational slew | 1.000, 1.066, 1.124, 1.142 | rising |
+| tt, 1.80 V | -40, 25, 100, 125 | three_state_disable delay | 1.000, 1.000, 0.983, 0.980 | mixed |
+| tt, 1.80 V | -40, 25, 100, 125 | three_state_enable delay | 1.000, 0.917, 0.835, 0.809 | falling (inversion) |
+| tt, 1.80 V | -40, 25, 100, 125 | three_state_enable slew | 1.000, 1.077, 1.141, 1.169 | rising |
 
 ### magic netlists
 
 | section, supply | temperatures (C) | kind | ratios | trend |
 |---|---|---|---|---|
-| ff, 1.95 V | -40, 100 | combinational delay | 1.000, 0.993 | falling (inversion) |
-| ff, 1.95 V | -40, 100 | combinational slew | 1.000, 1.120 | rising |
-| ff, 1.95 V | -40, 100 | three_state_disable delay | 1.000, 1.043 | rising |
-| ff, 1.95 V | -40, 100 | three_state_enable delay | 1.000, 0.895 | falling (inversion) |
-| ff, 1.95 V | -40, 100 | three_state_enable slew | 1.000, 1.109 | rising |
-| tt, 1.80 V | -40, 25, 100, 125 | combinational delay | 1.000, 0.955, 0.916, 0.904 | falling (inversion) |
-| tt, 1.80 V | -40, 25, 100, 125 | combinational slew | 1.000, 1.056, 1.103, 1.118 | rising |
-| tt, 1.80 V | -40, 25, 100, 125 | three_state_disable delay | 1.000, 0.995, 0.992, 0.992 | falling (inversion) |
-| tt, 1.80 V | -40, 25, 100, 125 | three_state_enable delay | 1.000, 0.908, 0.823, 0.797 | falling (inversion) |
-| tt, 1.80 V | -40, 25, 100, 125 | three_state_enable slew | 1.000, 1.038, 1.087, 1.111 | rising |
+| ff, 1.65 V | -40, 100 | combinational delay | 1.000, 0.876 | falling (inversion) |
+| ff, 1.65 V | -40, 100 | combinational slew | 1.000, 1.068 | rising |
+| ff, 1.65 V | -40, 100 | three_state_disable delay | 1.000, 0.991 | falling (inversion) |
+| ff, 1.65 V | -40, 100 | three_state_enable delay | 1.000, 0.764 | falling (inversion) |
+| ff, 1.65 V | -40, 100 | three_state_enable slew | 1.000, 1.059 | rising |
+| ff, 1.95 V | -40, 100 | combinational delay | 1.000, 0.963 | falling (inversion) |
+| ff, 1.95 V | -40, 100 | combinational slew | 1.000, 1.078 | rising |
+| ff, 1.95 V | -40, 100 | three_state_disable delay | 1.000, 1.071 | rising |
+| ff, 1.95 V | -40, 100 | three_state_enable delay | 1.000, 0.858 | falling (inversion) |
+| ff, 1.95 V | -40, 100 | three_state_enable slew | 1.000, 1.100 | rising |
+| ss, 1.40 V | -40, 100 | combinational delay | 1.000, 0.733 | falling (inversion) |
+| ss, 1.40 V | -40, 100 | combinational slew | 1.000, 0.858 | falling (inversion) |
+| ss, 1.40 V | -40, 100 | three_state_disable delay | 1.000, 0.834 | falling (inversion) |
+| ss, 1.40 V | -40, 100 | three_state_enable delay | 1.000, 0.644 | falling (inversion) |
+| ss, 1.40 V | -40, 100 | three_state_enable slew | 1.000, 0.973 | falling (inversion) |
+| ss, 1.60 V | -40, 100 | combinational delay | 1.000, 0.867 | falling (inversion) |
+| ss, 1.60 V | -40, 100 | combinational slew | 1.000, 1.074 | rising |
+| ss, 1.60 V | -40, 100 | three_state_disable delay | 1.000, 0.964 | falling (inversion) |
+| ss, 1.60 V | -40, 100 | three_state_enable delay | 1.000, 0.717 | falling (inversion) |
+| ss, 1.60 V | -40, 100 | three_state_enable slew | 1.000, 1.138 | rising |
+| tt, 1.80 V | -40, 25, 100, 125 | combinational delay | 1.000, 0.965, 0.935, 0.927 | falling (inversion) |
+| tt, 1.80 V | -40, 25, 100, 125 | combinational slew | 1.000, 1.057, 1.117, 1.139 | rising |
+| tt, 1.80 V | -40, 25, 100, 125 | three_state_disable delay | 1.000, 0.996, 0.993, 0.991 | falling (inversion) |
+| tt, 1.80 V | -40, 25, 100, 125 | three_state_enable delay | 1.000, 0.919, 0.839, 0.814 | falling (inversion) |
+| tt, 1.80 V | -40, 25, 100, 125 | three_state_enable slew | 1.000, 1.064, 1.150, 1.176 | rising |
 
 ## Path at every corner: OpenSTA, define_corners
 
@@ -151,203 +179,137 @@ libraries (templates/sta_corners.tcl), max arrival (ns) and its ratio to tt_025C
 
 | corner | spice max (ns) | spice / tt_025C_1v80 | magic max (ns) | magic / tt_025C_1v80 | kit max (ns) | kit / tt_025C_1v80 |
 |---|---:|---:|---:|---:|---:|---:|
-| ff_100C_1v65 | 0.5168 | 0.968 | - | - | 0.5539 | 0.795 |
-| ff_100C_1v95 | 0.3986 | 0.746 | 0.5200 | 0.728 | 0.4270 | 0.613 |
-| ff_n40C_1v56 | 0.6537 | 1.224 | 0.8647 | 1.210 | 0.7244 | 1.040 |
-| ff_n40C_1v76 | 0.4832 | 0.905 | 0.6389 | 0.894 | 0.5373 | 0.771 |
-| ff_n40C_1v95 | 0.3951 | 0.740 | 0.5208 | 0.729 | 0.4378 | 0.628 |
-| ss_100C_1v40 | 1.1623 | 2.176 | 1.5857 | 2.220 | 1.8949 | 2.720 |
-| ss_100C_1v60 | 0.8114 | 1.519 | - | - | 1.3122 | 1.883 |
-| ss_n40C_1v28 | 3.4223 | 6.408 | - | - | 5.4160 | 7.774 |
-| ss_n40C_1v40 | 1.8400 | 3.445 | - | - | 2.9778 | 4.274 |
-| ss_n40C_1v44 | 1.5797 | 2.958 | 2.1679 | 3.035 | 2.5711 | 3.690 |
-| ss_n40C_1v76 | 0.7376 | 1.381 | 0.9957 | 1.394 | 1.1569 | 1.661 |
-| tt_025C_1v80 | 0.5341 | 1.000 | 0.7144 | 1.000 | 0.6967 | 1.000 |
-| tt_100C_1v80 | 0.5159 | 0.966 | 0.6907 | 0.967 | 0.6773 | 0.972 |
-| tt_n40C_1v80 | 0.5594 | 1.047 | 0.7467 | 1.045 | - | - |
-| tt_125C_1v80 | 0.5131 | 0.961 | 0.6837 | 0.957 | - | - |
+| ff_100C_1v65 | 0.3842 | 0.781 | 0.5033 | 0.780 | 0.5539 | 0.795 |
+| ff_100C_1v95 | 0.2935 | 0.596 | 0.3814 | 0.591 | 0.4270 | 0.613 |
+| ff_n40C_1v56 | 0.5096 | 1.035 | 0.6689 | 1.037 | 0.7244 | 1.040 |
+| ff_n40C_1v65 | 0.4352 | 0.884 | 0.5719 | 0.887 | 0.6250 | 0.897 |
+| ff_n40C_1v76 | 0.3702 | 0.752 | 0.4876 | 0.756 | 0.5373 | 0.771 |
+| ff_n40C_1v95 | 0.2974 | 0.604 | 0.3909 | 0.606 | 0.4378 | 0.628 |
+| ss_100C_1v40 | 1.4244 | 2.894 | 1.8801 | 2.915 | 1.8949 | 2.720 |
+| ss_100C_1v60 | 0.9784 | 1.988 | 1.2861 | 1.994 | 1.3122 | 1.883 |
+| ss_n40C_1v28 | 4.2135 | 8.561 | 5.6526 | 8.765 | 5.4160 | 7.774 |
+| ss_n40C_1v35 | 2.8058 | 5.701 | 3.7886 | 5.875 | 3.6976 | 5.307 |
+| ss_n40C_1v40 | 2.2321 | 4.535 | 3.0128 | 4.672 | 2.9778 | 4.274 |
+| ss_n40C_1v44 | 1.9192 | 3.899 | 2.5837 | 4.006 | 2.5711 | 3.690 |
+| ss_n40C_1v60 | 1.1860 | 2.410 | 1.5694 | 2.434 | 1.6034 | 2.301 |
+| ss_n40C_1v76 | 0.8501 | 1.727 | 1.1342 | 1.759 | 1.1569 | 1.661 |
+| tt_025C_1v80 | 0.4922 | 1.000 | 0.6449 | 1.000 | 0.6967 | 1.000 |
+| tt_100C_1v80 | 0.4786 | 0.972 | 0.6274 | 0.973 | 0.6773 | 0.972 |
+| tt_n40C_1v80 | 0.5109 | 1.038 | 0.6699 | 1.039 | - | - |
+| tt_125C_1v80 | 0.4755 | 0.966 | 0.6235 | 0.967 | - | - |
 
 ## The same path in ngspice (one transistor-level netlist, plain netlists)
 
+OpenSTA with the path's five cells characterised on the kit's grid at these corners. 
 Worst |error| of OpenSTA under our corner library against the chain, over the four paths of each launch edge (gate 10 %).
 
 | corner | rising launch | falling launch | edges as reported | SPICE max path (ns) | SPICE / tt_025C_1v80 |
 |---|---:|---:|---|---:|---:|
-| ff_n40C_1v95 | 4.4 % | 5.1 % | yes | 0.4029 | 0.748 |
-| tt_025C_1v80 | 4.3 % | 4.9 % | yes | 0.5386 | 1.000 |
+| ss_n40C_1v60 | 4.4 % | 5.0 % | yes | 1.2078 | 2.386 |
+| ff_n40C_1v95 | 4.0 % | 4.6 % | yes | 0.3092 | 0.611 |
+| tt_025C_1v80 | 4.4 % | 5.0 % | yes | 0.5061 | 1.000 |
 
 ## Gated figures (tied to GAPS.md)
 
 | id | met | judged | median or worst (%) |
 |---|---|---|---:|
-| written/corner/ff_n40C_1v65/spice | 0 | listed | - |
-| written/corner/ss_n40C_1v35/spice | 0 | UNLISTED | - |
-| written/corner/ss_n40C_1v60/spice | 0 | UNLISTED | - |
-| written/corner/ff_100C_1v65/magic | 0 | UNLISTED | - |
-| written/corner/ss_100C_1v60/magic | 0 | UNLISTED | - |
-| written/corner/ss_n40C_1v28/magic | 0 | listed | - |
-| written/corner/ss_n40C_1v35/magic | 0 | UNLISTED | - |
-| written/corner/ss_n40C_1v40/magic | 0 | listed | - |
-| median/corner/ff_100C_1v65/spice/cap | 1 | met | 19.3 |
-| median/corner/ff_100C_1v65/spice/delay | 1 | met | 12.7 |
-| median/corner/ff_100C_1v65/spice/slew | 1 | met | 11.8 |
-| median/corner/ff_100C_1v95/spice/cap | 1 | met | 18.5 |
-| median/corner/ff_100C_1v95/spice/delay | 1 | met | 13.5 |
-| median/corner/ff_100C_1v95/spice/slew | 1 | met | 12.9 |
-| median/corner/ff_n40C_1v56/spice/cap | 1 | met | 20.7 |
-| median/corner/ff_n40C_1v56/spice/delay | 1 | met | 11.1 |
-| median/corner/ff_n40C_1v56/spice/slew | 1 | met | 11.6 |
-| median/corner/ff_n40C_1v76/spice/cap | 1 | met | 19.5 |
-| median/corner/ff_n40C_1v76/spice/delay | 1 | met | 11.6 |
-| median/corner/ff_n40C_1v76/spice/slew | 1 | met | 11.9 |
-| median/corner/ff_n40C_1v95/spice/cap | 1 | met | 18.9 |
-| median/corner/ff_n40C_1v95/spice/delay | 1 | met | 12.5 |
-| median/corner/ff_n40C_1v95/spice/slew | 1 | met | 12.8 |
-| median/corner/ss_100C_1v40/spice/cap | 1 | met | 24.5 |
-| median/corner/ss_100C_1v40/spice/delay | 0 | listed | 28.5 |
-| median/corner/ss_100C_1v40/spice/slew | 0 | listed | 26.9 |
-| median/corner/ss_100C_1v60/spice/cap | 1 | met | 24.2 |
-| median/corner/ss_100C_1v60/spice/delay | 0 | listed | 28.4 |
-| median/corner/ss_100C_1v60/spice/slew | 1 | met | 24.2 |
-| median/corner/ss_n40C_1v28/spice/cap | 1 | met | 23.7 |
-| median/corner/ss_n40C_1v28/spice/delay | 0 | UNLISTED | 27.8 |
-| median/corner/ss_n40C_1v28/spice/slew | 0 | UNLISTED | 32.0 |
-| median/corner/ss_n40C_1v40/spice/cap | 1 | met | 24.5 |
-| median/corner/ss_n40C_1v40/spice/delay | 0 | listed | 25.7 |
-| median/corner/ss_n40C_1v40/spice/slew | 0 | listed | 25.4 |
-| median/corner/ss_n40C_1v44/spice/cap | 1 | met | 24.3 |
-| median/corner/ss_n40C_1v44/spice/delay | 0 | listed | 27.1 |
-| median/corner/ss_n40C_1v44/spice/slew | 0 | listed | 26.5 |
-| median/corner/ss_n40C_1v76/spice/cap | 1 | met | 24.5 |
-| median/corner/ss_n40C_1v76/spice/delay | 0 | listed | 27.8 |
+| median/corner/ff_100C_1v65/spice/cap | 1 | met | 15.5 |
+| median/corner/ff_100C_1v65/spice/delay | 1 | met | 20.3 |
+| median/corner/ff_100C_1v65/spice/slew | 1 | met | 20.3 |
+| median/corner/ff_100C_1v95/spice/cap | 1 | met | 15.0 |
+| median/corner/ff_100C_1v95/spice/delay | 1 | met | 21.6 |
+| median/corner/ff_100C_1v95/spice/slew | 1 | met | 21.0 |
+| median/corner/ff_n40C_1v56/spice/cap | 1 | met | 15.8 |
+| median/corner/ff_n40C_1v56/spice/delay | 1 | met | 17.9 |
+| median/corner/ff_n40C_1v56/spice/slew | 1 | met | 21.0 |
+| median/corner/ff_n40C_1v65/spice/cap | 1 | met | 15.5 |
+| median/corner/ff_n40C_1v65/spice/delay | 1 | met | 18.7 |
+| median/corner/ff_n40C_1v65/spice/slew | 1 | met | 20.7 |
+| median/corner/ff_n40C_1v76/spice/cap | 1 | met | 15.7 |
+| median/corner/ff_n40C_1v76/spice/delay | 1 | met | 19.4 |
+| median/corner/ff_n40C_1v76/spice/slew | 1 | met | 20.2 |
+| median/corner/ff_n40C_1v95/spice/cap | 1 | met | 16.3 |
+| median/corner/ff_n40C_1v95/spice/delay | 1 | met | 20.7 |
+| median/corner/ff_n40C_1v95/spice/slew | 1 | met | 20.2 |
+| median/corner/ss_100C_1v40/spice/cap | 1 | met | 17.1 |
+| median/corner/ss_100C_1v40/spice/delay | 1 | met | 16.8 |
+| median/corner/ss_100C_1v40/spice/slew | 1 | met | 18.0 |
+| median/corner/ss_100C_1v60/spice/cap | 1 | met | 16.6 |
+| median/corner/ss_100C_1v60/spice/delay | 1 | met | 19.2 |
+| median/corner/ss_100C_1v60/spice/slew | 1 | met | 18.9 |
+| median/corner/ss_n40C_1v28/spice/cap | 1 | met | 15.6 |
+| median/corner/ss_n40C_1v28/spice/delay | 1 | met | 18.0 |
+| median/corner/ss_n40C_1v28/spice/slew | 0 | listed | 26.1 |
+| median/corner/ss_n40C_1v35/spice/cap | 1 | met | 15.9 |
+| median/corner/ss_n40C_1v35/spice/delay | 1 | met | 16.1 |
+| median/corner/ss_n40C_1v35/spice/slew | 1 | met | 22.5 |
+| median/corner/ss_n40C_1v40/spice/cap | 1 | met | 16.2 |
+| median/corner/ss_n40C_1v40/spice/delay | 1 | met | 16.1 |
+| median/corner/ss_n40C_1v40/spice/slew | 1 | met | 21.4 |
+| median/corner/ss_n40C_1v44/spice/cap | 1 | met | 16.0 |
+| median/corner/ss_n40C_1v44/spice/delay | 1 | met | 17.7 |
+| median/corner/ss_n40C_1v44/spice/slew | 1 | met | 22.4 |
+| median/corner/ss_n40C_1v60/spice/cap | 1 | met | 16.0 |
+| median/corner/ss_n40C_1v60/spice/delay | 1 | met | 17.1 |
+| median/corner/ss_n40C_1v60/spice/slew | 1 | met | 20.2 |
+| median/corner/ss_n40C_1v76/spice/cap | 1 | met | 15.4 |
+| median/corner/ss_n40C_1v76/spice/delay | 1 | met | 21.0 |
 | median/corner/ss_n40C_1v76/spice/slew | 1 | met | 24.5 |
-| median/corner/tt_025C_1v80/spice/cap | 1 | met | 22.5 |
-| median/corner/tt_025C_1v80/spice/delay | 1 | met | 17.2 |
-| median/corner/tt_025C_1v80/spice/slew | 1 | met | 14.4 |
-| median/corner/tt_100C_1v80/spice/cap | 1 | met | 21.8 |
-| median/corner/tt_100C_1v80/spice/delay | 1 | met | 18.1 |
-| median/corner/tt_100C_1v80/spice/slew | 1 | met | 14.7 |
-| median/corner/ff_100C_1v95/magic/cap | 1 | met | 2.2 |
-| median/corner/ff_100C_1v95/magic/delay | 0 | listed | 21.5 |
-| median/corner/ff_100C_1v95/magic/slew | 0 | listed | 14.4 |
-| median/corner/ff_n40C_1v56/magic/cap | 1 | met | 2.3 |
-| median/corner/ff_n40C_1v56/magic/delay | 0 | listed | 22.5 |
-| median/corner/ff_n40C_1v56/magic/slew | 0 | listed | 14.1 |
-| median/corner/ff_n40C_1v65/magic/cap | 1 | met | 2.2 |
-| median/corner/ff_n40C_1v65/magic/delay | 0 | listed | 21.7 |
-| median/corner/ff_n40C_1v65/magic/slew | 0 | listed | 13.6 |
-| median/corner/ff_n40C_1v76/magic/cap | 1 | met | 2.0 |
-| median/corner/ff_n40C_1v76/magic/delay | 0 | listed | 20.9 |
-| median/corner/ff_n40C_1v76/magic/slew | 0 | listed | 13.3 |
-| median/corner/ff_n40C_1v95/magic/cap | 1 | met | 1.9 |
-| median/corner/ff_n40C_1v95/magic/delay | 0 | listed | 19.6 |
-| median/corner/ff_n40C_1v95/magic/slew | 0 | listed | 14.3 |
-| median/corner/ss_100C_1v40/magic/cap | 1 | met | 4.5 |
-| median/corner/ss_100C_1v40/magic/delay | 0 | listed | 14.1 |
-| median/corner/ss_100C_1v40/magic/slew | 0 | listed | 12.0 |
-| median/corner/ss_n40C_1v44/magic/cap | 1 | met | 4.0 |
-| median/corner/ss_n40C_1v44/magic/delay | 0 | UNLISTED | 12.7 |
-| median/corner/ss_n40C_1v44/magic/slew | 0 | UNLISTED | 12.4 |
-| median/corner/ss_n40C_1v60/magic/cap | 1 | met | 4.3 |
-| median/corner/ss_n40C_1v60/magic/delay | 0 | listed | 11.4 |
-| median/corner/ss_n40C_1v60/magic/slew | 1 | met | 9.2 |
-| median/corner/ss_n40C_1v76/magic/cap | 1 | met | 4.3 |
-| median/corner/ss_n40C_1v76/magic/delay | 1 | met | 10.0 |
-| median/corner/ss_n40C_1v76/magic/slew | 1 | met | 6.9 |
-| median/corner/tt_025C_1v80/magic/cap | 1 | met | 3.0 |
-| median/corner/tt_025C_1v80/magic/delay | 1 | met | 6.8 |
-| median/corner/tt_025C_1v80/magic/slew | 1 | met | 7.4 |
-| median/corner/tt_100C_1v80/magic/cap | 1 | met | 3.0 |
-| median/corner/tt_100C_1v80/magic/delay | 1 | met | 6.1 |
-| median/corner/tt_100C_1v80/magic/slew | 1 | met | 6.6 |
-| path/corner/ff_n40C_1v95/rise | 1 | met | 4.4 |
-| path/corner/ff_n40C_1v95/fall | 1 | met | 5.1 |
-
-## The eight pairs written after the first-step guard
-
-`tclsh scripts/corners.tcl -corners {ff_n40C_1v65 ss_n40C_1v35 ss_n40C_1v60} -netlists spice -path 1` (2642 s wall, pool 4, beside the first run), and `tclsh scripts/corners.tcl -corners {ff_100C_1v65 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40} -netlists magic -path 0` (2255 s wall, pool 5, beside the hdll run). The libraries went to `out/corners_guard/lib`.
-
-### Plain netlists
-
-Median and 90th percentile of |error| (%), (ours - kit) / kit; gate on every median: 25 % plain, 10 % Magic.
-
-| corner | netlist | cap median | cap p90 | delay median | delay p90 | slew median | slew p90 | gate |
-|---|---|---:|---:|---:|---:|---:|---:|---|
-| ff_n40C_1v65 | spice | 20.1 | 41.7 | 11.4 | 29.4 | 11.7 | 27.8 | pass |
-| ss_n40C_1v35 | spice | 24.2 | 43.9 | 25.6 | 45.5 | 27.0 | 45.9 | miss (GAPS.md) |
-| ss_n40C_1v60 | spice | 24.6 | 42.4 | 25.5 | 43.3 | 22.6 | 42.9 | miss (GAPS.md) |
-
-Per corner reports: `out/reports/corners/compare_<corner>_<netlist>.md`; histograms: `out/reports/hist_corners/`.
-
-
-### Magic netlists
-
-Median and 90th percentile of |error| (%), (ours - kit) / kit; gate on every median: 25 % plain, 10 % Magic.
-
-| corner | netlist | cap median | cap p90 | delay median | delay p90 | slew median | slew p90 | gate |
-|---|---|---:|---:|---:|---:|---:|---:|---|
-| ff_100C_1v65 | magic | 2.7 | 5.0 | 22.8 | 66.6 | 17.2 | 39.0 | miss (GAPS.md) |
-| ss_100C_1v60 | magic | 4.3 | 9.1 | 13.5 | 28.6 | 10.7 | 24.7 | miss (GAPS.md) |
-| ss_n40C_1v28 | magic | 4.2 | 7.4 | 14.2 | 28.6 | 19.5 | 36.5 | miss (GAPS.md) |
-| ss_n40C_1v35 | magic | 3.9 | 7.2 | 13.2 | 25.5 | 17.9 | 27.9 | miss (GAPS.md) |
-| ss_n40C_1v40 | magic | 4.0 | 7.3 | 12.4 | 25.3 | 14.3 | 25.6 | miss (GAPS.md) |
-
-Per corner reports: `out/reports/corners/compare_<corner>_<netlist>.md`; histograms: `out/reports/hist_corners/`.
-
-
-### Path at ss_n40C_1v60 (plain), OpenSTA and the ngspice chain
-
-`tests/cases/path5s.v` a -> z, input transition 0.05 ns, load 5 fF; one OpenSTA run per set of
-libraries (templates/sta_corners.tcl), max arrival (ns) and its ratio to tt_025C_1v80.
-
-| corner | spice max (ns) | spice / tt_025C_1v80 | kit max (ns) | kit / tt_025C_1v80 |
-|---|---:|---:|---:|---:|
-| ff_n40C_1v65 | 0.5622 | - | 0.6250 | - |
-| ss_n40C_1v35 | 2.3007 | - | 3.6976 | - |
-| ss_n40C_1v60 | 0.9982 | - | 1.6034 | - |
-
-#### The same path in ngspice (one transistor-level netlist, plain netlists)
-
-Worst |error| of OpenSTA under our corner library against the chain, over the four paths of each launch edge (gate 10 %).
-
-| corner | rising launch | falling launch | edges as reported | SPICE max path (ns) | SPICE / tt_025C_1v80 |
-|---|---:|---:|---|---:|---:|
-| ss_n40C_1v60 | 4.1 % | 4.5 % | yes | 0.9961 | - |
-
-
-The ratio ss/tt of the path under our plain libraries is 0.9982 / 0.5341 = 1.87. The kit's is 1.6034 / 0.6967 = 2.30, the same figures as the previous run of this report.
-
-### Gated figures of these runs
-
-| id | met | judged | median or worst (%) |
-|---|---|---|---:|
-| median/corner/ff_n40C_1v65/spice/cap | 1 | met | 20.1 |
-| median/corner/ff_n40C_1v65/spice/delay | 1 | met | 11.4 |
-| median/corner/ff_n40C_1v65/spice/slew | 1 | met | 11.7 |
-| median/corner/ss_n40C_1v35/spice/cap | 1 | met | 24.2 |
-| median/corner/ss_n40C_1v35/spice/delay | 0 | listed | 25.6 |
-| median/corner/ss_n40C_1v35/spice/slew | 0 | listed | 27.0 |
-| median/corner/ss_n40C_1v60/spice/cap | 1 | met | 24.6 |
-| median/corner/ss_n40C_1v60/spice/delay | 0 | listed | 25.5 |
-| median/corner/ss_n40C_1v60/spice/slew | 1 | met | 22.6 |
-| path/corner/ss_n40C_1v60/rise | 1 | met | 4.1 |
-| path/corner/ss_n40C_1v60/fall | 1 | met | 4.5 |
-
-
-| id | met | judged | median or worst (%) |
-|---|---|---|---:|
-| median/corner/ff_100C_1v65/magic/cap | 1 | met | 2.7 |
-| median/corner/ff_100C_1v65/magic/delay | 0 | listed | 22.8 |
-| median/corner/ff_100C_1v65/magic/slew | 0 | listed | 17.2 |
-| median/corner/ss_100C_1v60/magic/cap | 1 | met | 4.3 |
-| median/corner/ss_100C_1v60/magic/delay | 0 | listed | 13.5 |
-| median/corner/ss_100C_1v60/magic/slew | 0 | listed | 10.7 |
-| median/corner/ss_n40C_1v28/magic/cap | 1 | met | 4.2 |
-| median/corner/ss_n40C_1v28/magic/delay | 0 | UNLISTED | 14.2 |
-| median/corner/ss_n40C_1v28/magic/slew | 0 | UNLISTED | 19.5 |
-| median/corner/ss_n40C_1v35/magic/cap | 1 | met | 3.9 |
-| median/corner/ss_n40C_1v35/magic/delay | 0 | listed | 13.2 |
-| median/corner/ss_n40C_1v35/magic/slew | 0 | listed | 17.9 |
-| median/corner/ss_n40C_1v40/magic/cap | 1 | met | 4.0 |
-| median/corner/ss_n40C_1v40/magic/delay | 0 | UNLISTED | 12.4 |
-| median/corner/ss_n40C_1v40/magic/slew | 0 | UNLISTED | 14.3 |
+| median/corner/tt_025C_1v80/spice/cap | 1 | met | 15.6 |
+| median/corner/tt_025C_1v80/spice/delay | 1 | met | 23.2 |
+| median/corner/tt_025C_1v80/spice/slew | 1 | met | 23.4 |
+| median/corner/tt_100C_1v80/spice/cap | 1 | met | 15.9 |
+| median/corner/tt_100C_1v80/spice/delay | 1 | met | 23.7 |
+| median/corner/tt_100C_1v80/spice/slew | 1 | met | 23.0 |
+| median/corner/ff_100C_1v65/magic/cap | 1 | met | 4.7 |
+| median/corner/ff_100C_1v65/magic/delay | 1 | met | 9.3 |
+| median/corner/ff_100C_1v65/magic/slew | 1 | met | 9.7 |
+| median/corner/ff_100C_1v95/magic/cap | 1 | met | 4.5 |
+| median/corner/ff_100C_1v95/magic/delay | 1 | met | 9.6 |
+| median/corner/ff_100C_1v95/magic/slew | 0 | listed | 10.6 |
+| median/corner/ff_n40C_1v56/magic/cap | 1 | met | 5.1 |
+| median/corner/ff_n40C_1v56/magic/delay | 1 | met | 8.3 |
+| median/corner/ff_n40C_1v56/magic/slew | 1 | met | 8.4 |
+| median/corner/ff_n40C_1v65/magic/cap | 1 | met | 4.8 |
+| median/corner/ff_n40C_1v65/magic/delay | 1 | met | 8.7 |
+| median/corner/ff_n40C_1v65/magic/slew | 1 | met | 8.8 |
+| median/corner/ff_n40C_1v76/magic/cap | 1 | met | 4.5 |
+| median/corner/ff_n40C_1v76/magic/delay | 1 | met | 8.9 |
+| median/corner/ff_n40C_1v76/magic/slew | 1 | met | 9.2 |
+| median/corner/ff_n40C_1v95/magic/cap | 1 | met | 4.1 |
+| median/corner/ff_n40C_1v95/magic/delay | 1 | met | 9.2 |
+| median/corner/ff_n40C_1v95/magic/slew | 1 | met | 9.4 |
+| median/corner/ss_100C_1v40/magic/cap | 1 | met | 4.7 |
+| median/corner/ss_100C_1v40/magic/delay | 1 | met | 7.0 |
+| median/corner/ss_100C_1v40/magic/slew | 1 | met | 9.9 |
+| median/corner/ss_100C_1v60/magic/cap | 1 | met | 4.8 |
+| median/corner/ss_100C_1v60/magic/delay | 1 | met | 6.1 |
+| median/corner/ss_100C_1v60/magic/slew | 1 | met | 6.5 |
+| median/corner/ss_n40C_1v28/magic/cap | 1 | met | 6.8 |
+| median/corner/ss_n40C_1v28/magic/delay | 1 | met | 9.9 |
+| median/corner/ss_n40C_1v28/magic/slew | 0 | listed | 13.3 |
+| median/corner/ss_n40C_1v35/magic/cap | 1 | met | 7.1 |
+| median/corner/ss_n40C_1v35/magic/delay | 1 | met | 8.2 |
+| median/corner/ss_n40C_1v35/magic/slew | 0 | listed | 12.9 |
+| median/corner/ss_n40C_1v40/magic/cap | 1 | met | 6.9 |
+| median/corner/ss_n40C_1v40/magic/delay | 1 | met | 7.8 |
+| median/corner/ss_n40C_1v40/magic/slew | 0 | listed | 12.5 |
+| median/corner/ss_n40C_1v44/magic/cap | 1 | met | 6.2 |
+| median/corner/ss_n40C_1v44/magic/delay | 1 | met | 7.5 |
+| median/corner/ss_n40C_1v44/magic/slew | 0 | listed | 12.4 |
+| median/corner/ss_n40C_1v60/magic/cap | 1 | met | 6.2 |
+| median/corner/ss_n40C_1v60/magic/delay | 1 | met | 6.6 |
+| median/corner/ss_n40C_1v60/magic/slew | 0 | UNLISTED | 10.2 |
+| median/corner/ss_n40C_1v76/magic/cap | 1 | met | 5.7 |
+| median/corner/ss_n40C_1v76/magic/delay | 1 | met | 5.7 |
+| median/corner/ss_n40C_1v76/magic/slew | 1 | met | 8.2 |
+| median/corner/tt_025C_1v80/magic/cap | 1 | met | 4.5 |
+| median/corner/tt_025C_1v80/magic/delay | 1 | met | 6.1 |
+| median/corner/tt_025C_1v80/magic/slew | 1 | met | 8.5 |
+| median/corner/tt_100C_1v80/magic/cap | 1 | met | 4.3 |
+| median/corner/tt_100C_1v80/magic/delay | 1 | met | 6.3 |
+| median/corner/tt_100C_1v80/magic/slew | 1 | met | 8.8 |
+| path/corner/ss_n40C_1v60/rise | 1 | met | 4.4 |
+| path/corner/ss_n40C_1v60/fall | 1 | met | 5.0 |
+| path/corner/ff_n40C_1v95/rise | 1 | met | 4.0 |
+| path/corner/ff_n40C_1v95/fall | 1 | met | 4.6 |

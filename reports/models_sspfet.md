@@ -2,7 +2,7 @@
 
 Measured: the ss-corner residual of inv_1 (A->Y), nand2_1 (A->Y) and buf_1 (A->X) on the plain netlists (`-netlist spice`) under the kit's two model sets (`docap::kit -models continuous|discrete`), every shipped ss corner; at ss_n40C_1v60 and ss_n40C_1v28 the readings that might remove it (model sections, temperature, supply, another section's pfet card); delvto and mulu0 on the ss pfet_01v8_hvt at every ss corner; the devices as ngspice evaluates them; the bins of the cells' widths.
 
-Command: `tclsh scripts/sspfet.tcl -out /work/runs/sspfet2 -jobs 2` (ngspice runs cached under $DOCAP_CACHE; `-steps report` writes the reports again from /work/runs/sspfet2/sspfet.data); commit d0276b1.
+Command: `tclsh scripts/sspfet.tcl -jobs 2` (ngspice runs cached under $DOCAP_CACHE; `-steps report` writes the reports again from its data file (out/sspfet/sspfet.data)); commit d0276b1.
 
 Points: the kit's grid at slew index 1, 3, 5 × load index 1, 3, 5 (0-based) of each corner's own Liberty. For each point dev = (ours / ours at tt_025C_1v80) / (kit / kit at tt_025C_1v80) − 1, ours in the same model set (the plain netlist's missing wiring cancels). An entry is the median over 27 points (3 cells × 9) in %; **ok**: cell_rise, rise_transition and cell_fall all within 5 %. Per-cell values, ours against the kit, the bin-below readings, the model cards and every device: `reports/models_sspfet_tables.md`.
 

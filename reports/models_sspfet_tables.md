@@ -1,6 +1,6 @@
 # The ss residual of the pull-up: detail tables
 
-The tables behind `reports/models_sspfet.md`. Command: `tclsh scripts/sspfet.tcl -out /work/runs/sspfet2 -jobs 2`; commit d0276b1.
+The tables behind `reports/models_sspfet.md`. Command: `tclsh scripts/sspfet.tcl -jobs 2`; commit d0276b1.
 
 ## 1. Per cell, discrete set (cell_rise / rise_transition / cell_fall / fall_transition, median of 9 points, %)
 
