@@ -41,7 +41,14 @@ set D [dict create]
 if {[file exists $datafile]} {
     set f [open $datafile]; set D [read $f]; close $f
 }
-proc save {} {
+# the commit whose code measured: kept with the values, named by the
+# report (a later -steps report names the same)
+proc save {{part ""}} {
+    if {$part eq "load"} {
+        dict set ::D load_commit $::commit
+    } else {
+        dict set ::D commit $::commit
+    }
     file mkdir [file dirname $::datafile]
     docap::util::write_atomic $::datafile $::D
 }
@@ -154,10 +161,10 @@ if {"load" in [dict get $o steps]} {
             dict set D load $set $how [list $best $cur [file size $lib]]
         }
     }
-    save
+    save load
 }
 
 if {"report" in [dict get $o steps]} {
-    docap::util::write_atomic [dict get $o report] [models::report $D $o $commit]
+    docap::util::write_atomic [dict get $o report] [models::report $D $o [expr {[dict exists $D commit] ? [dict get $D commit] : $commit}]]
     puts "models: report [dict get $o report]"
 }

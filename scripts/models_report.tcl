@@ -182,6 +182,7 @@ proc models::report {D o commit} {
         foreach nl $nls {
             lappend L "## Mission cells, $nl netlists" "" {*}[Table $D mission $nl $sets] ""
         }
+        lappend L "What the discrete set leaves at ss, the pull-up (\`pfet_01v8_hvt\`) slow against the kit's ss tables and more so at low supply, is measured per ss corner with the readings that might remove it (other model sections, temperature, supply, the pfet's threshold and mobility, the bins) in reports/models_sspfet.md (\`tclsh scripts/sspfet.tcl\`)." ""
     }
     if {[dict exists $D hdll]} {
         lappend L "## sky130_fd_sc_hdll, the twins at hdll's corners" "" \
@@ -232,7 +233,7 @@ proc models::report {D o commit} {
     }
     if {[dict exists $D load]} {
         lappend L "## What loading a set costs ngspice" "" \
-            "One \`nfet_01v8\` and one \`pfet_01v8_hvt\` at ss_n40C_1v60 (an operating point), \`ngspice -b\` with docap's \`.spiceinit\`; the least wall time of three runs. *kit*: the kit's library file itself (\`.lib FILE ss\`: every device of the section); *reduced*: docap's model text (docap::deck::models: the section's devices that inv_1 uses, all their bins, and the \`.param\` statements their text names). The current through the drain source shows both measure the same." ""
+            "Measured by \`tclsh scripts/models.tcl -steps load\` at commit [expr {[dict exists $D load_commit] ? [dict get $D load_commit] : $commit}]. One \`nfet_01v8\` and one \`pfet_01v8_hvt\` at ss_n40C_1v60 (an operating point), \`ngspice -b\` with docap's \`.spiceinit\`; the least wall time of three runs. *kit*: the kit's library file itself (\`.lib FILE ss\`: every device of the section); *reduced*: docap's model text (docap::deck::models: the section's devices that inv_1 uses, all their bins, and the \`.param\` statements their text names). The current through the drain source shows both measure the same." ""
         lappend L "| models | model text | load and solve (s) | file size (bytes) | I(Vd) (A) |" "|---|---|---:|---:|---:|"
         dict for {s a} [dict get $D load] {
             dict for {how v} $a {

@@ -27,9 +27,10 @@ namespace eval ::docap::twins {
 #
 # Results:
 #	A dict: pin (output), sense, cap {ours kit} (the related pin's
-#	capacitance), points (three {slew load} pairs, library units),
-#	tables (name -> list of three {ours kit}). An error naming what is
-#	missing (cell, pin, arc, table) in either file.
+#	capacitance), points (three {slew load} pairs, library units, of
+#	our grid: the kit's or every other point of it), tables (name ->
+#	list of three {ours kit}). An error naming what is missing (cell,
+#	pin, arc, table, or a grid that is neither) in either file.
 
 proc ::docap::twins::arc {ours ref cell related} {
     variable tables
@@ -57,12 +58,22 @@ proc ::docap::twins::arc {ours ref cell related} {
                 set og [lindex [::docap::liberty::groups $t $tab] 0]
                 set kg [::docap::compare::RefTable [dict get $kpins $pn] $key $tab]
                 if {$og ne "" && $kg ne ""} { lassign [::docap::compare::Aligned $og $kg $p [dict get $kpins $pn]] og kg }
-                if {$og eq "" || $kg eq "" || ![::docap::compare::SameGrid $og $kg]} {
+                # our grid the kit's, or a subset of it (-grid sample):
+                # the kit's values at our points
+                set gm ""
+                if {$og ne "" && $kg ne "" && ![::docap::compare::SameGrid $og $kg]} {
+                    set gm [::docap::compare::GridMap $kg $og]
+                }
+                if {$og eq "" || $kg eq "" || (![::docap::compare::SameGrid $og $kg] && $gm eq "")} {
                     return -code error "docap::twins: $cell $pn/$related $tab: no table on the same grid in $ours and $ref"
                 }
                 set s [::docap::liberty::numbers [::docap::liberty::attr $og index_1]]
                 set l [::docap::liberty::numbers [::docap::liberty::attr $og index_2]]
                 set or [::docap::compare::Rows $og]; set kr [::docap::compare::Rows $kg]
+                if {$gm ne ""} {
+                    lassign $gm mi mj
+                    set kr [lmap ii $mi {set r [lindex $kr $ii]; lmap jj $mj {lindex $r $jj}}]
+                }
                 set pts {}; set vals {}
                 foreach i [list 0 [expr {[llength $s] / 2}] [expr {[llength $s] - 1}]] \
                         j [list 0 [expr {[llength $l] / 2}] [expr {[llength $l] - 1}]] {

@@ -39,8 +39,6 @@ figure is now met fails. No release is cut while the list holds a row
 | power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
-| hdll/ss_n40C_1v44/spice/slew | median abs transition error <= 25 % against the hdll kit's ss_n40C_1v44 tables, plain netlists (CDL), the hdll twins | 25.42 % (cap 21.2 %, delay 23.9 %: met) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | the plain netlists (no wiring capacitance, ad=as=0) are fast at ss: mean signed transition error -18.4 %, the largest arcs a2bb2o_1 X fall_transition (-34 to -35 % signed, 36-37 % median); the enable transition that led the list before (ebufn_2 TE_B->Z rise_transition 91.8 %, under the 100 kohm pull kept through the edge) no longer does, the pull being released at the enabling edge (reports/three_state.md) |
-| hdll/ff_100C_1v95/magic/delay | hdll twins at ff_100C_1v95, Magic netlists: median abs delay error against the hdll kit within 10 % | 16.5 % (slew 9.4 %: met) | `tclsh scripts/hdll.tcl` (out/hdll/compare_ff_100C_1v95_magic.md) | not diagnosed further. The same netlists meet the gate at tt (8.1 %), the plain netlists meet theirs at ff (9.6 %): at ff our Magic-netlist delays run slower than hdll's tables. hd shows the same at ff (median/corner-sample/ff_n40C_1v95/magic/delay: the model library's ff section slower than the kit's ff tables), and the hdll/hd ratios of ours follow the kits' (reports/hdll.md) |
 | power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |
 | power/window | the energy window within 2 % of a long window on the CI sample (nand2_1, ebufn_2, slews and loads 0 and 6 of the grid), combinational arcs and input pins, relative to the event's energy as OpenSTA books it | combinational -2.39 % (nand2_1 B->Y rise_power at slew 0.01 ns, load 0.0005 pF); input pins -1.41 % (ebufn_2 A when TE_B rise) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window/mission: after the output has settled to 0.2 % the cell's internal (stack) node still moves charge through the supply; sub-fJ at the smallest load |
 | library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
@@ -80,7 +78,7 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic_rc/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.155 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
 | library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
 | library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| hdll/ss_n40C_1v44/magic/slew | hdll twins at ss_n40C_1v44, Magic netlists (GDS): median abs transition error against the hdll kit within 10 % | 16.10 % (cap 3.3 %, delay 9.0 %: met; this corner was not written before, one leakage state below the models' resolution) | `tclsh scripts/hdll.tcl` (reports/hdll.md) | mean signed -1.8 %: the misses go both ways. mux2i_1 Y fall_transition is fast (-21 % signed, 29 % median) and nand2_1 Y rise_transition slow (+22 to +24 %, 27-28 %). That is the ss model section against the hdll kit's ss tables, as for hd at ss (median/corner/*ss*/magic rows). Not measured further |
+| hdll/ss_n40C_1v44/magic/slew | hdll twins at ss_n40C_1v44, Magic netlists (GDS): median abs transition error against the hdll kit within 10 %, the discrete set (the kits' grids at every other point, 9 of 49 a table) | 12.3 % (cap 5.7 %, delay 7.9 %: met; continuous set, whole grid: 16.10 %) | `tclsh scripts/hdll.tcl -models discrete -grid sample` (reports/hdll.md; both sets: reports/models.md) | signed median rise_transition +11.6 %, fall_transition -12.3 % (reports/models.md, hdll section): the discrete set's ss pull-up slow against the kit's ss tables (ratio ss/tt ours against the kit's: rise_transition +14.4 %), as for hd at the ss corners (reports/models_sspfet.md), and its falling transitions fast at every corner (tt: -13.1 %) |
 | median/corner/ss_n40C_1v28/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v28 tables, plain netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 26.1 % (continuous set, full grid: 32.0 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median fall_transition -27.6 %, rise_transition -3.9 % (reports/models.md): the plain netlist has no wiring capacitance (fall_transition -26.1 % at tt as well), and at ss_n40C_1v28 the discrete set's slow ss pull-up (rise_transition +25.4 % in the ratio view, reports/models_sspfet.md) leaves no margin; the ratio view of falling transitions is -1.6 % |
 | median/corner/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v44 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.4 % (continuous set, full grid: 12.4 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +9.5 %, fall_transition -10.2 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +19.2 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -10.2 % here, -12.2 % at tt) |
 | median/corner/ss_n40C_1v28/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v28 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 13.3 % (continuous set, full grid: 19.5 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +28.0 %, fall_transition -7.0 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +34.4 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -7.0 % here, -12.2 % at tt) |

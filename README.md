@@ -100,28 +100,27 @@ at every corner in one OpenSTA run (`define_corners`,
 simulates the path in ngspice at ss_n40C_1v60, tt and ff_n40C_1v95
 (`reports/corners.md`). **All eighteen corners are written on both
 netlists, 36 libraries**, each read by OpenSTA with no warning and mapped
-by Yosys. This took three runs: the first wrote 15 plain and
-13 Magic corners (5641 and 7541 ngspice runs, 23083 s and 27762 s of CPU,
-pool 8 on a shared machine), and two runs after the first-step guard
-wrote the other eight pairs. Three fixes made this possible: leakage read
-at the 0 V sources (four Magic corners had read a negative power); the
-enable pull released at the edge (ss_n40C_1v28's ebufn_2 never reached
-80 % against it); and the abort guard catching a transient paused at its
-first step (eight pairs).
+by Yosys. The first whole run (continuous set, the kit's grid: 5641 and
+7541 ngspice runs, 23083 s and 27762 s of CPU, pool 8 on a shared
+machine) needed three fixes to write every pair: leakage read at the 0 V
+sources (four Magic corners had read a negative power); the enable pull
+released at the edge (ss_n40C_1v28's ebufn_2 never reached 80 % against
+it); and the abort guard catching a transient paused at its first step.
 
-tt_025C_1v80 and tt_100C_1v80 meet the Magic gate: delay 6.8 % and 6.1 %,
-slew 7.4 % and 6.6 %, capacitance 3.0 %. ss_n40C_1v76 meets it too
-(delay 10.0 %, slew 6.9 %). Every other ss corner misses on delay (Magic
-11.4-14.2 %) and most on transition (10.7-19.5 %). Every ff corner misses
-(delay 19.6-22.8 %, slew 13.3-17.2 %). Capacitance stays within 4.5 %
-everywhere. The cause is that the model library's ss and ff sections are
-less extreme than the kit's tables. For path5s, ss/tt at ss_n40C_1v60
-is 1.87 plain against the kit's 2.30; at ss_n40C_1v44 it is 2.96 plain
-and 3.04 Magic against 3.69; ff/tt at ff_n40C_1v95 is 0.74 and 0.73
-against 0.63. The
-plain netlists miss their 25 % at the ss corners (delay 25.5-28.5 %).
-OpenSTA under our corner libraries against the ngspice chain of the same
-path: worst 4.5 % at ss_n40C_1v60, 5.1 % at ff_n40C_1v95, 4.9 % at tt.
+With the discrete set, the default (`tclsh scripts/corners.tcl -models
+discrete -grid sample`: the kit's grid at every other point, 9 of 49
+points a table, whose medians track the whole grid's within 1 point,
+reports/models.md), every shipped corner meets the Magic delay gate
+(5.7-9.9 %) and all but six the transition gate (the ss corners at
+1.60 V and below, 10.2-13.3 %, where the ss pull-up is slow against the
+kit, reports/models_sspfet.md; ff_100C_1v95, 10.6 %); capacitance stays
+within 7.1 %. The plain netlists meet 25 % everywhere but ss_n40C_1v28's
+transition (26.1 %). For path5s in OpenSTA, ss/tt at ss_n40C_1v60 is
+2.43 (Magic) against the kit's 2.30, ff/tt at ff_n40C_1v95 0.606 against
+0.628 (continuous set: 1.87 plain, and 0.73 Magic against 0.63). OpenSTA
+under our corner libraries (the path's cells on the kit's grid) against
+the ngspice chain of the same path: worst 4.4 % at ss_n40C_1v60, 4.6 % at
+ff_n40C_1v95, 5.0 % at tt.
 Delays fall with temperature at tt 1.80 V (temperature inversion).
 `tests/corners.test` (ss_n40C_1v60
 and ff_n40C_1v95, nand2_1 buf_1 inv_1 ebufn_2, both netlists, fresh):
@@ -155,12 +154,14 @@ ss_n40C_1v60, +32 % at ss_n40C_1v28 in the ratio view), and no model
 section, temperature or supply reading removes it at more than one corner
 (`reports/models_sspfet.md`); its falling transitions are 10–12 % fast at
 every corner, tt included. Both stand in `GAPS.md` with their numbers.
-Loading the discrete set's ss section costs ngspice 3.2 s a process as
-the kit ships it (its 381 `.param` statements define some 11,800 names,
-most of other devices); docap's reduced model text keeps the 26
-statements the kept devices' text names and loads in 0.17 s, measuring
-the same values
-(`tests/perf.test` perf-1.2, perf-1.3). Reports made before commit
+The discrete set's ss section, reduced to a cell's devices with all their
+bins but every parameter kept (the reducer of commit 9147ba5), loaded in
+3.2 s a process: its 381 `.param` statements define some 11,800 names,
+most of other devices. docap's reduced text now keeps the 26 statements
+the kept devices' text names and loads in 0.17 s, measuring the same
+values (`tests/perf.test` perf-1.2, perf-1.3); the kit's library file
+itself takes tens of seconds (reports/models.md, "What loading a set
+costs"). Reports made before commit
 1eedac6 were measured with the continuous set, the only one then; each
 names its commit.
 
