@@ -68,8 +68,8 @@ proc same_values {a b} {
 set sample {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1}
 testConstraint magic [expr {[auto_execok magic] ne ""}]
 
-test perf-1.0 {spice netlists: reduced models measure what the kit's library measures (1e-6)} -body {
-    set k [kit_tt spice]
+test perf-1.0 {spice netlists, the continuous set: reduced models measure what the kit's library measures (1e-6)} -body {
+    set k [docap::kit -corner tt -netlist spice -models continuous]
     set cells [docap::cells $sample]
     set red [sample_values $k $cells reduced]
     set kit [sample_values $k $cells kit]
@@ -77,20 +77,30 @@ test perf-1.0 {spice netlists: reduced models measure what the kit's library mea
     set r
 } -result {N equal}
 
-test perf-1.1 {magic netlist (clkinv_8): reduced models measure what the kit's library measures} -constraints {
+test perf-1.1 {magic netlist (clkinv_8), the continuous set: reduced models measure what the kit's library measures} -constraints {
     magic
 } -body {
-    set k [kit_tt magic]
+    set k [docap::kit -corner tt -netlist magic -models continuous]
     set cells [docap::cells {clkinv_8}]
     regsub {^\d+ } [same_values [sample_values $k $cells reduced] [sample_values $k $cells kit]] {N } r
     set r
 } -result {N equal}
 
-test perf-1.2 {the discrete model set (nand2_1): reduced models, with the parameters of other devices dropped, measure what the kit's discrete library measures} -body {
-    set k [docap::kit -corner tt -netlist spice -models discrete]
-    set cells [docap::cells {nand2_1}]
-    set red [sample_values $k $cells reduced]
-    set kit [sample_values $k $cells kit]
+# the discrete set's library file loads every device of its section in
+# each process (tens of seconds): one deck of four points
+test perf-1.2 {the discrete model set at ss_n40C_1v60 (nand2_1 A->Y, the grid's corner points): reduced models, with the parameters of other devices dropped, measure what the kit's discrete library measures (1e-6)} -body {
+    set k [docap::kit -corner ss_n40C_1v60 -netlist spice -models discrete]
+    set cell [docap::kit::fullname $k nand2_1]
+    set a [lindex [docap::arcs::arcs $k $cell] 0]
+    dict set a vectors [lrange [dict get $a vectors] 0 0]
+    dict set a edges [lrange [dict get $a edges] 0 0]
+    set g [docap::kit::grid $k $cell [dict get $a pin] [dict get $a related_pin]]
+    set s [dict get $g slews]; set l [dict get $g loads]
+    set jobs [list [dict create cell $cell arc $a slews [list [lindex $s 0] [lindex $s end]] loads [list [lindex $l 0] [lindex $l end]]]]
+    set red [docap::measure::arctables $k $jobs]
+    set m0 $docap::deck::models
+    set docap::deck::models kit
+    try { set kit [docap::measure::arctables $k $jobs] } finally { set docap::deck::models $m0 }
     kit_tt spice
     regsub {^\d+ } [same_values $red $kit] {N } r
     set r
@@ -113,8 +123,8 @@ test perf-1.3 {the discrete set's reduced file keeps only the parameters its dev
         [expr {[regexp -all -line -nocase {^\.param} $t] < 100}]
 } -result {180 198 1}
 
-test perf-2.0 {the reduced file keeps the netlist's devices, all their bins, and drops the others} -body {
-    set k [kit_tt spice]
+test perf-2.0 {the reduced file keeps the netlist's devices, all their bins, and drops the others (the continuous set's files)} -body {
+    set k [docap::kit -corner tt -netlist spice -models continuous]
     set nl [docap::netlist::get $k sky130_fd_sc_hd__clkinv_8]
     set p [docap::deck::models $k [dict get $nl file]]
     set f [open $p]; set t [read $f]; close $f

@@ -51,20 +51,28 @@ test hist-1.3 {dfxtp_1 D setup at ss_n40C_1v60 where the fixed bracket could not
 # the walk's 1.5 ns step's sample (1.35 ns): read at that step, the change
 # was given to the next step's pin. The step is doubled while an output
 # crosses Vdd/2 later than half a step.
-test hist-1.6 {dfsbp_2's function at ss_n40C_1v60, read from a walk whose step was doubled to 3 ns (its Q settles 1.47 ns after CLK)} -body {
-    set full [docap::kit::fullname $kss dfsbp_2]
-    set f [docap::seq::function $kss $full]
-    list [dict get $f kind] [dict get $f clocked_on] [dict get $f next_state] [dict get $f preset] [dict get $f functions] \
-        [expr {[docap::seq::walkstep $kss $full] / 1e-9}]
-} -result {ff CLK D !SET_B {Q IQ Q_N IQ_N} 3.0}
+# the walk's step doubles until every output has settled: dfsbp_2 at
+# ss_n40C_1v60 takes 3 ns with the continuous set (Q settles 1.47 ns after
+# CLK), 6 ns with the discrete set (slower ss pull-up)
+set kssc [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner ss_n40C_1v60 -netlist magic -models continuous]
+test hist-1.6 {dfsbp_2's function at ss_n40C_1v60, read from a walk whose step was doubled: to 3 ns with the continuous set, to 6 ns with the discrete set} -body {
+    set out {}
+    foreach kx [list $kssc $kss] {
+        set full [docap::kit::fullname $kx dfsbp_2]
+        set f [docap::seq::function $kx $full]
+        lappend out [dict get $kx models] [dict get $f kind] [dict get $f clocked_on] [dict get $f next_state] [dict get $f preset] [dict get $f functions] \
+            [expr {[docap::seq::walkstep $kx $full] / 1e-9}]
+    }
+    set out
+} -result {continuous ff CLK D !SET_B {Q IQ Q_N IQ_N} 3.0 discrete ff CLK D !SET_B {Q IQ Q_N IQ_N} 6.0}
 
-test hist-1.7 {planted fault: without the settling check the 1.5 ns walk of dfsbp_2 at ss_n40C_1v60 is misread (an output change given to a CLK fall)} -setup {
+test hist-1.7 {planted fault: without the settling check the 1.5 ns walk of dfsbp_2 at ss_n40C_1v60 (continuous set) is misread (an output change given to a CLK fall)} -setup {
     set savedc $docap::seq::cache
     set docap::seq::cache [dict create]
     set docap::seq::settled 2.0
 } -body {
-    catch {docap::seq::function $kss [docap::kit::fullname $kss dfsbp_2]} err
-    list [string match "*more than one pin edge (CLK rise, CLK fall)*" $err] [expr {[docap::seq::walkstep $kss [docap::kit::fullname $kss dfsbp_2]] / 1e-9}]
+    catch {docap::seq::function $kssc [docap::kit::fullname $kssc dfsbp_2]} err
+    list [string match "*more than one pin edge (CLK rise, CLK fall)*" $err] [expr {[docap::seq::walkstep $kssc [docap::kit::fullname $kssc dfsbp_2]] / 1e-9}]
 } -cleanup {
     set docap::seq::settled 0.5
     set docap::seq::cache $savedc

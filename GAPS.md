@@ -39,7 +39,6 @@ figure is now met fails. No release is cut while the list holds a row
 | power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
-| power/sample/spice/input | median abs error of input-pin internal_power against the kit <= 25 % on the CI sample (clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1, plain netlists) | 25.47 % (output internal power 20.15 %, met) | `tclsh tests/all.tcl -file power.test` (power-4.1) | as power/internal/magic/input: our groups are per held vector under `when`, compared where the kit has one unconditional group; values of a few fJ, and the plain netlists have no wiring capacitance (their pin capacitances sit 17-34 % low) |
 | power/window | the energy window within 2 % of a long window on the CI sample (nand2_1, ebufn_2, slews and loads 0 and 6 of the grid), combinational arcs and input pins, relative to the event's energy as OpenSTA books it | combinational -2.39 % (nand2_1 B->Y rise_power at slew 0.01 ns, load 0.0005 pF); input pins -1.41 % (ebufn_2 A when TE_B rise) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window/mission: after the output has settled to 0.2 % the cell's internal (stack) node still moves charge through the supply; sub-fJ at the smallest load |
 | library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/magic/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 16.7 %, slew 32.2 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |

@@ -622,23 +622,24 @@ ss_n40C_1v44, ff_100C_1v95), read through `zlib` by `liberty::readtext`.
 nor3_4 xnor2_1 clkinv_8 nand2_1 buf_1; fa_1 and o311ai_2 have none) at the
 three corners on both netlists, reads each with OpenSTA and Yosys, gates it
 against the hdll kit as hd is gated, times the five-cell path under both
-libraries and writes `reports/hdll.md` (12 min with the ngspice results of
-an earlier run cached, pool 2; about an hour from an empty cache on this
-shared machine).
+libraries and writes `reports/hdll.md`. Run at commit 6770d0b with the
+discrete set on the kits' grids at every other point (`-models discrete
+-grid sample`, the runs of `scripts/models.tcl` cached); the continuous
+set's whole-grid figures (commit 7225cf4 and before) in brackets.
 
 | hdll against its kit (median abs error) | capacitance | delay | transition | gate |
 |---|---:|---:|---:|---|
-| tt_025C_1v80, plain (CDL) | 19.1 % | 15.1 % | 14.5 % | 25 %: met |
-| tt_025C_1v80, Magic (GDS) | 3.4 % | 7.7 % | 5.2 % | 10 %: met |
-| ff_100C_1v95, plain | 15.5 % | 9.6 % | 12.2 % | 25 %: met |
-| ff_100C_1v95, Magic | 4.1 % | 16.5 % | 9.4 % | 10 %: delay missed (GAPS.md) |
-| ss_n40C_1v44, plain | 21.2 % | 23.9 % | 25.4 % | 25 %: transition missed (GAPS.md) |
-| ss_n40C_1v44, Magic | 3.3 % | 9.0 % | 16.1 % | 10 %: transition missed (GAPS.md); written since the leakage fix |
+| tt_025C_1v80, plain (CDL) | 17.7 % (19.1) | 23.7 % (15.1) | 24.8 % (14.5) | 25 %: met |
+| tt_025C_1v80, Magic (GDS) | 4.1 % (3.4) | 5.1 % (7.7) | 8.1 % (5.2) | 10 %: met |
+| ff_100C_1v95, plain | 16.1 % (15.5) | 24.0 % (9.6) | 24.1 % (12.2) | 25 %: met |
+| ff_100C_1v95, Magic | 3.8 % (4.1) | 7.1 % (16.5) | 9.2 % (9.4) | 10 %: met |
+| ss_n40C_1v44, plain | 17.0 % (21.2) | 17.2 % (23.9) | 21.1 % (25.4) | 25 %: met |
+| ss_n40C_1v44, Magic | 5.7 % (3.3) | 7.9 % (9.0) | 12.3 % (16.1) | 10 %: transition missed (GAPS.md) |
 
 At tt on Magic netlists the hdll twins take 1.08–1.33 × the area of the hd
-cells, their pins 1.01–1.08 × the capacitance (the kits: 1.01–1.02 ×), and
-the five-cell path is 1.164 × as slow (1.147–1.216 × over the three corners and both
-netlists). `tests/hdll.test` (CI) characterises nand2_1 and xnor2_1 from the
+cells, their pins 0.99–1.04 × the capacitance (the kits: 1.01–1.02 ×), and
+the five-cell path is 1.126 × as slow under hdll (reports/hdll.md).
+`tests/hdll.test` (CI) characterises nand2_1 and xnor2_1 from the
 CDL and from the GDS with fresh runs and gates them (160 s from an empty
 cache, pool 2, on the loaded machine).
 

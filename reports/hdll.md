@@ -2,7 +2,7 @@
 
 Models: the discrete set (/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice, reports/models.md); grid: the kits' at every other point (`-grid sample`: 9 of 49 points a table), compared with the kits there; the twins' reference points below are the sample's smallest, middle and largest.
 
-Reproduce: `tclsh scripts/hdll.tcl -models discrete -grid sample` at commit eb942ad (20 s for this run,  pool 2). Every value of ours is an ngspice run of docap; the kits' Liberty values are the reference only. hdll's views on this machine:
+Reproduce: `tclsh scripts/hdll.tcl -models discrete -grid sample` at commit 6770d0b (22 s for this run,  pool 2). Every value of ours is an ngspice run of docap; the kits' Liberty values are the reference only. hdll's views on this machine:
 
 - found netlist: /opt/pdk/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl (translated: <cache>/cdl/5063d8273c4f7039/sky130_fd_sc_hdll.spice)
 - found liberty: /opt/pdk/sky130_fd_sc_hdll/nldm
