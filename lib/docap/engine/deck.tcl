@@ -336,17 +336,7 @@ proc ::docap::deck::Reduce {lines netlist} {
             foreach t [Words [join [lindex $b 2] \n]] { if {[dict exists $defined $t]} { lappend todo $t } }
         }
     }
-    set reached [dict create]
-    while {[llength $todo]} {
-        set todo [lassign $todo n]
-        if {[dict exists $reached $n]} continue
-        dict set reached $n 1
-        foreach i [dict get $defined $n] {
-            foreach t [Words [join [lindex $blocks $i 2] \n]] {
-                if {[dict exists $defined $t] && ![dict exists $reached $t]} { lappend todo $t }
-            }
-        }
-    }
+    set reached [Reach $todo $defined $blocks]
     set keep [KeptParams $blocks $reached $netlist]
     set out {}
     set i 0
@@ -403,20 +393,39 @@ proc ::docap::deck::KeptParams {blocks reached netlist} {
     set keep [dict create]
     dict for {i names} $defs { if {![llength $names]} { dict set keep $i 1 } }
     set todo [lmap n [dict keys $byname] {expr {[dict exists $used $n] ? $n : [continue]}}]
-    set done [dict create]
+    dict for {n -} [Reach $todo $byname $blocks] {
+        foreach i [dict get $byname $n] { dict set keep $i 1 }
+    }
+    return $keep
+}
+
+# docap::deck::Reach --
+#
+#	The names reached from some names through the statements that
+#	define them: each statement's words that name another defined
+#	statement.
+#
+# Arguments:
+#	todo	the names to start from
+#	index	dict name -> indices of the statements defining it
+#	blocks	the statements {kind name lines}
+#
+# Results:
+#	A dict of the names reached -> 1.
+
+proc ::docap::deck::Reach {todo index blocks} {
+    set reached [dict create]
     while {[llength $todo]} {
         set todo [lassign $todo n]
-        if {[dict exists $done $n]} continue
-        dict set done $n 1
-        foreach i [dict get $byname $n] {
-            if {[dict exists $keep $i]} continue
-            dict set keep $i 1
+        if {[dict exists $reached $n]} continue
+        dict set reached $n 1
+        foreach i [dict get $index $n] {
             foreach t [Words [join [lindex $blocks $i 2] \n]] {
-                if {[dict exists $byname $t] && ![dict exists $done $t]} { lappend todo $t }
+                if {[dict exists $index $t] && ![dict exists $reached $t]} { lappend todo $t }
             }
         }
     }
-    return $keep
+    return $reached
 }
 
 # docap::deck::Words --

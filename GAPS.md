@@ -31,11 +31,11 @@ figure is now met fails. No release is cut while the list holds a row
 | seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 87.8 ps (dlxtp_1 D hold_falling rise_constraint, GATE 1.5 ns, D 1.5 ns: ours -0.0286 ns, kit -0.1164 ns); median abs 15.3 ps, signed median +1.4 ps (the worst over every history since issue 24; before, 88.1 ps, 15.5 ps, +0.8 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
 | seq-nonseq-worst | non_seq_setup_rising and non_seq_hold_rising within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfbbn_1 RESET_B/SET_B, related slew 0.01 ns, constrained 0.01 and 1.5 ns) | 108.6 ps (RESET_B non_seq_hold_rising, SET_B 0.01 ns, RESET_B 1.5 ns: ours 0.2952 ns, kit 0.1865 ns); at constrained slew 0.01 ns within 7.1 ps; full grids of dfbbn_1, dfbbp_1, sdfbbn_1 (108 entries): median 31.4 ps, worst 110.8 ps | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-6.1); `tclsh scripts/seq_kit.tcl` (reports/seq_kit.md) | at the slow constrained slew (RESET_B 1.5 ns), measured skew by skew (reports/seq_kit.md): hold: Q first ends at 0 between 0.16 and 0.19 ns, but its fall from SET_B is pushed out by RESET_B's slow release (266.6 ps at the kit's 0.187 ns, 222.9 ps at 0.30 ns, against 203.3 ps at the pass end), so docap's criterion (10 % push-out, as for every constraint) puts it at 0.295 ns where the kit's value is where Q first ends right; setup: Q never moves part way (lowest Q 1.779 V at -0.12 ns, 0.006 V at -0.15 ns), the flip lies 48-76 ps after the kit's -0.074 ns, so the criterion plays no part: ngspice on the Magic netlist switches later along RESET_B's slow ramp, the later bias at slow slews of seq-setup-worst; at constrained slew 0.01 ns both are within 7.1 ps, and every written value is confirmed by fresh runs at +-5 ps (108 of 108, seq_kit-6.3) |
 | power/path-instance | each instance's power on path5s at 100 MHz: OpenSTA report_power under our Liberty within 10 % of the instance's own supplies in one ngspice netlist | worst 24.36 % (u5 ebufn_2; u2 xnor2_1 12.60 %; u1, u3, u4 within 1.8 %; the design total 5.91 %) | `tclsh tests/all.tcl -file power.test` (power-3.1); `tclsh scripts/power.tcl` | u5: OpenSTA adds the three-state output's own `capacitance` (2.7 fF, measured disabled, as the kit writes it) to the net's load, for the switching power and the internal-power lookup, while the enabled output's node is already inside our measured energy; u2: OpenSTA weighs every internal_power group of a related pin alike for a pin in the output function (`when` is not read), so xnor2_1 A gets the mean of its B=0 and B=1 energies (5.33 and 8.96 fJ) where the path holds B=0 |
-| library/refused/level-shifter | every cell of sky130_fd_sc_hd characterised or written (issue 17): the level shifters | 7 cells refused: lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.3); `./run library` (reports/library.md) | a second, low input supply (LOWLVPWR or VPWRIN) beside VPWR: docap's decks have one supply, its Liberty one voltage_map pair and no level_shifter attributes |
-| library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
-| library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |
-| library/refused/no-output | as library/refused/level-shifter: lpflow_bleeder_1 | 1 cell refused (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.3) | its input SHORT gates a stack of nfets from VPWR to VGND and drives no output pin: no timing arc; what it is for (bleeding a gated supply) is a power-domain capability docap lacks |
-| library/diode_2/cap | the antenna diode's pin capacitance within 25 % of the kit (plain netlist) | 40.6 % (0.000522 pF, kit 0.000878) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh tests/all.tcl -file library.test` (library-1.4) | the plain netlist holds the junction alone; the Magic extraction adds 0.44 fF of wiring to DIODE (0.18 fF to VNB, 0.11 to VGND, 0.11 to VPWR, 0.05 to VPB) and measures 0.000965 pF (+9.9 %, `./run library -netlist magic`). Both read the diode's geometry converted from the kit's picometre units (docap::library::DiodeNetlist): as written, ngspice measures 0.43 mF |
+| library/refused/level-shifter | every cell of sky130_fd_sc_hd characterised or written (issue 17): the level shifters | 7 cells refused: lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 | `tclsh tests/all.tcl -file library.test` (library-1.3); `./run library` (reports/library.md) | a second, low input supply (LOWLVPWR or VPWRIN) beside VPWR: docap's decks have one supply, its Liberty one voltage_map pair and no level_shifter attributes |
+| library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
+| library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |
+| library/refused/no-output | as library/refused/level-shifter: lpflow_bleeder_1 | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | its input SHORT gates a stack of nfets from VPWR to VGND and drives no output pin: no timing arc; what it is for (bleeding a gated supply) is a power-domain capability docap lacks |
+| library/diode_2/cap | the antenna diode's pin capacitance within 25 % of the kit (plain netlist) | 40.7 % (0.000521 pF, kit 0.000878; continuous set: 40.6 %) | `tclsh tests/all.tcl -file library.test` (library-1.4) | the plain netlist holds the junction alone; the Magic extraction adds 0.44 fF of wiring to DIODE (0.18 fF to VNB, 0.11 to VGND, 0.11 to VPWR, 0.05 to VPB) and measures 0.000965 pF (+9.9 %, `./run library -netlist magic`). Both read the diode's geometry converted from the kit's picometre units (docap::library::DiodeNetlist): as written, ngspice measures 0.43 mF |
 | power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
@@ -49,8 +49,8 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
 | library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 24.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
 | library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: probec_p_8 (Magic netlist). The five o2111 cells (o2111a_1, o2111a_2, o2111ai_1, o2111ai_2, o2111ai_4) are characterised (cap 3.3 %, delay 6.6 %, slew 8.4 % median, reports/library_o2111.md) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells "probe_p_8 probec_p_8"`; the o2111 cells: reports/library_o2111.md; the whole library: `./run library -netlist magic` | probec_p_8's metal-5 shield (m5_212_112#) is a node that only capacitors touch, non-zero ones (0.0012-0.0074 fF): it has no DC path, so its leakage operating point is singular; a DC path for it (a resistor to ground of a stated value) would change the measurement, and was not added. The o2111 cells had failed on a stale message: ngspice kept a non-convergence from an earlier point's gmin stepping and printed it at a later stop, which then ended as every pause does; the engine reads it as a pause (the point's values equal the same point alone, tests/faults.test) |
-| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 69 of 437 cells not reached: all 69 sequential. The 171 combinational cells the whole-library run had not reached were run apart (reports/library_rest.md): 166 characterised, 5 failed (library/refused/failed) (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md); `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more` (reports/library_rest.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped after 4600 s with a pool of 4, beside corner runs and a CI run; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
+| library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: probec_p_8 (Magic netlist). The five o2111 cells (o2111a_1, o2111a_2, o2111ai_1, o2111ai_2, o2111ai_4) are characterised (cap 3.3 %, delay 6.6 %, slew 8.4 % median, reports/library_o2111.md) | `tclsh scripts/library.tcl -netlist magic -cells "probe_p_8 probec_p_8"`; the o2111 cells: reports/library_o2111.md; the whole library: `./run library -netlist magic` | probec_p_8's metal-5 shield (m5_212_112#) is a node that only capacitors touch, non-zero ones (0.0012-0.0074 fF): it has no DC path, so its leakage operating point is singular; a DC path for it (a resistor to ground of a stated value) would change the measurement, and was not added. The o2111 cells had failed on a stale message: ngspice kept a non-convergence from an earlier point's gmin stepping and printed it at a later stop, which then ended as every pause does; the engine reads it as a pause (the point's values equal the same point alone, tests/faults.test) |
+| library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 69 of 437 cells not reached: all 69 sequential. The 171 combinational cells the whole-library run had not reached were run apart (reports/library_rest.md): 166 characterised, 5 failed (library/refused/failed) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md); `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more` (reports/library_rest.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped after 4600 s with a pool of 4, beside corner runs and a CI run; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
 | median/corner/ff_100C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 10.6 % (continuous set, full grid: 14.4 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition -9.4 %, fall_transition -11.7 % (reports/models.md): the discrete set's transitions are fast at this corner on both edges, its falling transitions 10-12 % fast at every corner, tt included (-12.2 %); the corner's move itself is reproduced (ratio ff/tt ours against the kit's: rise_transition -6.5 %, fall_transition -0.4 %; delay 9.6 %, met); five-cell path ff_100C_1v95/tt in OpenSTA 0.591 (Magic) against the kit's 0.613 |
 | median/corner/ss_n40C_1v35/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.9 % (continuous set, full grid: 17.9 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +15.8 %, fall_transition -8.7 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +28.0 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -8.7 % here, -12.2 % at tt) |
 | library/magic/cell/buf_8 | buf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 12.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
@@ -88,6 +88,7 @@ figure is now met fails. No release is cut while the list holds a row
 | median/corner/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 10.2 % (continuous set, full grid: 9.2 %, met) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +7.1 %, fall_transition -10.1 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +11.8 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -10.1 % here, -12.2 % at tt) |
 | magic_rc/inv_16 | inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, Magic netlist with wiring resistance (magic_rc), tt | cell_rise -13.0 %, cell_fall -13.1 % with the discrete set (continuous set: -6.2 %, -4.4 %, met) | `tclsh tests/all.tcl -file magic.test` (magic-6.1) | the discrete set's tt is faster than the continuous set's on this wide inverter by 8-11 % (C-only extraction: -28.6 %, -28.8 %; continuous -21.1 %, -20.4 %); the wiring resistance takes back 15.6-15.7 points, the rest is the C-only extraction's large-drive bias (drive ratio 0.61-1.05 with resistance, reports/magic_rc.md, continuous set) with the discrete tt's speed on top |
 | hdll/ci/magic/slew | median abs transition error <= 10 % against the hdll kit's tt tables, Magic netlists (CI sample nand2_1, xnor2_1) | 10.47 % with the discrete set (continuous set: met) | `tclsh tests/all.tcl -file hdll.test` (hdll-4.1.magic) | xnor2_1's fall_transition tables, median 19.0-19.3 % on every arc: the discrete set's falling transitions are fast at every corner (hdll, Magic, tt, the twins: fall_transition signed -13 %, reports/models.md; hd mission cells -12.2 %); capacitance and delay meet 10 % |
+| seq-power/leakage-state/CLK&D | dfxtp_1's leakage at CLK&D: the state with Q high lower than with Q low by more than 5 %, as the kit's (its two values differ by 12 %) | Q 0.017628 nW, !Q 0.017561 nW (+0.4 %) with the discrete set (continuous set: -11.7 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-1.3) | the two states differ in the levels the latches hold, so in which of their devices are off; with the discrete set their off-state currents come out equal within 0.4 %, where the continuous set and the kit put Q high 12 % lower; at !CLK&D the discrete set keeps the kit's order (-27.4 %, met). Not measured further (which devices' subthreshold currents the two sets weigh differently) |
 | issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |
 | issue/26/three-state-power-index | a three-state output's internal_power tables indexed as its timing tables and as OpenSTA looks them up (external + C_Z) (issue 26) | not met: the power tables are indexed by the external load (docap::power::PowerLoads), the timing tables by external + C_Z; an outside check measured a rising ebufn_2 event at 2.4 fF booked about 57 % high by OpenSTA | `issues show 26` | issue 26 is not built yet |
 | issue/26/three-state-disable-convention | three_state_disable measured as a 10 % move of the level the output was driven to, or the 10 %-of-rail convention justified by a measurement, written in the Liberty header (issue 26) | not decided: measured to 10 % of the rail (einvp_1 driven high under the 100 kohm pull sits at 1.651 V, so 10 % is 31 mV of real movement) | `issues show 26` | issue 26 is not built yet |
