@@ -9,14 +9,14 @@ figure is now met fails. No release is cut while the list holds a row
 | median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 10.5 % with the discrete set (continuous set: 13.7 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | the discrete set's ss pull-up is slow against the kit's ss tables: signed median cell_rise +13.9 % (inv_1 +29.9 %, nand2_1 +15.6 %), cell_fall -5.0 %, and ebufn_2's three_state_disable (our 10 % move under the 100 kohm pull, +180..+360 %, a convention); the ss pfet residual is measured in reports/models_sspfet.md: no model section, no one temperature or supply removes it at more than one corner, a pfet threshold 45-50 mV smaller in magnitude would; the mission cells meet 10 % at this corner (6.6 %, reports/corners.md) |
 | median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % with the discrete set (continuous set: 11.55 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | signed median rise_transition +12.1 % (the ss pull-up as for the delay: inv_1 +27.1 %, nand2_1 +14-15 %, buf_1 +15.8 %), fall_transition -11.2 % (the discrete set's falling transitions are 10-12 % fast at every corner, tt included: reports/models.md); ebufn_2's enable fall_transition -13.9 % |
 | median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 11.1 % with the discrete set (continuous set: 20.1 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | three cells of the sample: inv_1 cell_fall at the largest slews, where the delay is near zero and crosses it (mean signed -80 %), ebufn_2 A->Z cell_rise -17.1 % (the C-only extraction's large-drive bias, reports/magic_rc.md) and ebufn_2's three_state_disable (a convention, +3100 % where the kit's value is near zero); signed medians cell_rise +5.3 %, cell_fall -7.0 %; the corner's move is reproduced (mission cells: 9.2 % at this corner, ratio ff/tt ours against the kit's within 2 %, reports/models.md) |
-| unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.86% (cell_fall, slew 0.988, load 0.0009677: table 0.00361, simulated 0.005221); 18 of 78 values above 5.00%, summed excess 63.45 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
-| unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 8.33% (fall_transition, slew 0.01518, load 0.0009677: table 0.005416, simulated 0.005); 16 of 78 values above 5.00%, summed excess 17.87 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
-| unseen/kit/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 A->Y combinational negative_unate delay | worst 18.50% (cell_fall, slew 0.988, load 0.0008113: table 0.01596, simulated 0.01958); 10 of 78 values above 5.00%, summed excess 27.24 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.19-0.99 ns, absolute errors 2.6-30.4 ps): the same bilinear model on the grid cell refined to each missed point is within 3.35 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17, reports/validate_auto.md) |
-| unseen/kit/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 B->Y combinational negative_unate delay | worst 11.35% (cell_fall, slew 0.988, load 0.0008113: table 0.02996, simulated 0.0338); 8 of 78 values above 5.00%, summed excess 15.62 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 2.4-17.6 ps): the same bilinear model on the grid cell refined to each missed point is within 2.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12, reports/validate_auto.md) |
-| unseen/kit/xnor2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 A->Y combinational negative_unate delay | worst 5.86% (cell_fall, slew 0.988, load 0.0007544: table 0.07805, simulated 0.08291); 4 of 78 values above 5.00%, summed excess 1.84 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.99 ns, absolute errors 4.9-11.7 ps): the same bilinear model on the grid cell refined to each missed point is within 1.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.97 %, 8x7, reports/validate_auto.md) |
-| unseen/kit/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 B->Y combinational negative_unate delay | worst 11.43% (cell_fall, slew 0.988, load 0.0007544: table 0.03177, simulated 0.03587); 5 of 78 values above 5.00%, summed excess 12.77 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.43-0.99 ns, absolute errors 2.8-12.3 ps): the same bilinear model on the grid cell refined to each missed point is within 2.29 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.76 %, 10x12, reports/validate_auto.md) |
-| unseen/kit/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.73% (cell_fall, slew 0.4286, load 0.007879: table 0.006963, simulated 0.006177); 2 of 78 values above 5.00%, summed excess 10.07 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured before three-state loads were taken at equal external load, docap::zload: misses at slews 0.43-0.99 ns, absolute errors 0.65-1.9 ps): the same bilinear model on the grid cell refined to each missed point is within 3.39 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8, reports/validate_auto.md) |
-| unseen/kit/buf_1/A->X/combinational/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, buf_1 A->X combinational positive_unate delay | worst 5.29% (cell_rise, slew 0.988, load 0.0007947: table 0.08104, simulated 0.08557); 1 of 78 values above 5.00%, summed excess 0.29 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (misses at slews 0.99 ns, absolute errors 4.5 ps): the same bilinear model on the grid cell refined to each missed point is within 1.18 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.39 %, 8x7, reports/validate_auto.md) |
+| unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.15% (cell_fall, slew 0.988, load 0.0009677: table 0.003621, simulated 0.005183); 19 of 78 values above 5.00%, summed excess 64.00 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
+| unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 9.00% (rise_transition, slew 0.01518, load 0.0009677: table 0.005752, simulated 0.005278); 18 of 78 values above 5.00%, summed excess 24.21 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
+| unseen/kit/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 A->Y combinational negative_unate delay | worst 212.94% (cell_fall, slew 0.988, load 0.0008113: table -0.001763, simulated 0.001561); 11 of 78 values above 5.00%, summed excess 229.93 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.19-0.99 ns, absolute errors 2.6-30.4 ps): the same bilinear model on the grid cell refined to each missed point is within 3.35 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17, reports/validate_auto.md) |
+| unseen/kit/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 B->Y combinational negative_unate delay | worst 19.77% (cell_fall, slew 0.988, load 0.0008113: table 0.014, simulated 0.01745); 10 of 78 values above 5.00%, summed excess 29.71 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.43-0.99 ns, absolute errors 2.4-17.6 ps): the same bilinear model on the grid cell refined to each missed point is within 2.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12, reports/validate_auto.md) |
+| unseen/kit/xnor2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 A->Y combinational negative_unate delay | worst 6.85% (cell_fall, slew 0.988, load 0.0007544: table 0.06149, simulated 0.06601); 4 of 78 values above 5.00%, summed excess 4.29 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.99 ns, absolute errors 4.9-11.7 ps): the same bilinear model on the grid cell refined to each missed point is within 1.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.97 %, 8x7, reports/validate_auto.md) |
+| unseen/kit/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 B->Y combinational negative_unate delay | worst 19.81% (cell_fall, slew 0.988, load 0.0007544: table 0.01503, simulated 0.01875); 8 of 78 values above 5.00%, summed excess 26.56 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.43-0.99 ns, absolute errors 2.8-12.3 ps): the same bilinear model on the grid cell refined to each missed point is within 2.29 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.76 %, 10x12, reports/validate_auto.md) |
+| unseen/kit/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 20.45% (cell_fall, slew 0.4286, load 0.004914: table -0.002671, simulated -0.003358); 3 of 78 values above 5.00%, summed excess 18.10 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: measured before three-state loads were taken at equal external load, docap::zload: misses at slews 0.43-0.99 ns, absolute errors 0.65-1.9 ps): the same bilinear model on the grid cell refined to each missed point is within 3.39 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8, reports/validate_auto.md) |
+| unseen/kit/buf_1/A->X/combinational/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, buf_1 A->X combinational positive_unate delay | worst 6.72% (cell_rise, slew 0.988, load 0.0007947: table 0.06131, simulated 0.06573); 2 of 78 values above 5.00%, summed excess 2.68 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.99 ns, absolute errors 4.5 ps): the same bilinear model on the grid cell refined to each missed point is within 1.18 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.39 %, 8x7, reports/validate_auto.md) |
 | unseen/dense/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), clkinv_8 A->Y combinational negative_unate delay | worst 22.72% (cell_fall, slew 1.217, load 0.001346: table -0.002511, simulated -0.002046); 3 of 294 values above 5.00%, summed excess 22.00 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.47 ps at the worst point, discrete set); measured with the continuous set: 21.67 %, 0.40-0.65 ps, the refined cell 6.53 % (diagnostic, reports/validate_dense.md), `-grid auto` meets 5 % on this arc (4.28 %, 17x17) |
 | unseen/dense/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 A->Y combinational negative_unate delay | worst 59.14% (cell_fall, slew 1.217, load 0.0006369: table -0.002384, simulated -0.001498); 2 of 294 values above 5.00%, summed excess 56.23 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89-1.15 ps); the refined cell gives 7.75 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17) |
 | unseen/dense/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 B->Y combinational negative_unate delay | worst 6.20% (cell_fall, slew 1.217, load 0.0006369: table 0.01343, simulated 0.01431); 1 of 294 values above 5.00%, summed excess 1.20 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89 ps); the refined cell gives 1.16 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12) |
@@ -89,6 +89,8 @@ figure is now met fails. No release is cut while the list holds a row
 | magic_rc/inv_16 | inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, Magic netlist with wiring resistance (magic_rc), tt | cell_rise -13.0 %, cell_fall -13.1 % with the discrete set (continuous set: -6.2 %, -4.4 %, met) | `tclsh tests/all.tcl -file magic.test` (magic-6.1) | the discrete set's tt is faster than the continuous set's on this wide inverter by 8-11 % (C-only extraction: -28.6 %, -28.8 %; continuous -21.1 %, -20.4 %); the wiring resistance takes back 15.6-15.7 points, the rest is the C-only extraction's large-drive bias (drive ratio 0.61-1.05 with resistance, reports/magic_rc.md, continuous set) with the discrete tt's speed on top |
 | hdll/ci/magic/slew | median abs transition error <= 10 % against the hdll kit's tt tables, Magic netlists (CI sample nand2_1, xnor2_1) | 10.47 % with the discrete set (continuous set: met) | `tclsh tests/all.tcl -file hdll.test` (hdll-4.1.magic) | xnor2_1's fall_transition tables, median 19.0-19.3 % on every arc: the discrete set's falling transitions are fast at every corner (hdll, Magic, tt, the twins: fall_transition signed -13 %, reports/models.md; hd mission cells -12.2 %); capacitance and delay meet 10 % |
 | seq-power/leakage-state/CLK&D | dfxtp_1's leakage at CLK&D: the state with Q high lower than with Q low by more than 5 %, as the kit's (its two values differ by 12 %) | Q 0.017628 nW, !Q 0.017561 nW (+0.4 %) with the discrete set (continuous set: -11.7 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-1.3) | the two states differ in the levels the latches hold, so in which of their devices are off; with the discrete set their off-state currents come out equal within 0.4 %, where the continuous set and the kit put Q high 12 % lower; at !CLK&D the discrete set keeps the kit's order (-27.4 %, met). Not measured further (which devices' subthreshold currents the two sets weigh differently) |
+| median/sample/magic/slew | median abs transition error <= 10 % against the kit at tt, Magic netlists, the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | 10.98 % with the discrete set (continuous set: met) | `tclsh tests/all.tcl -file validate.test` (validate-4.magic) | worst arcs xnor2_1 fall_transition (median 19.0-19.2 % on its A and B arcs) and ebufn_2: the discrete set's falling transitions are 10-12 % fast at every corner, tt included (mission cells, Magic, tt: fall_transition signed -12.2 %, reports/models.md); the mission cells meet 10 % at tt (8.3 %, reports/compare_magic.md) |
+| seq-power/input | the sequential sample's input-pin internal_power against the kit: median abs error <= 10 % (Magic netlists, tt) | 11.49 % of 54 entries with the discrete set (continuous set: 7.71 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.input) | the energy an input's edges draw inside the cell, with the outputs held, moves with the model set by 4 points of median; the discrete set's device capacitances are larger (the mission cells' pin capacitance +5-7 % against the continuous set's, README) and its input-pin tables come out further from the kit's. Not measured further (per pin and edge, which internal nodes the two sets charge differently) |
 | issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |
 | issue/26/three-state-power-index | a three-state output's internal_power tables indexed as its timing tables and as OpenSTA looks them up (external + C_Z) (issue 26) | not met: the power tables are indexed by the external load (docap::power::PowerLoads), the timing tables by external + C_Z; an outside check measured a rising ebufn_2 event at 2.4 fF booked about 57 % high by OpenSTA | `issues show 26` | issue 26 is not built yet |
 | issue/26/three-state-disable-convention | three_state_disable measured as a 10 % move of the level the output was driven to, or the 10 %-of-rail convention justified by a measurement, written in the Liberty header (issue 26) | not decided: measured to 10 % of the rail (einvp_1 driven high under the 100 kohm pull sits at 1.651 V, so 10 % is 31 mV of real movement) | `issues show 26` | issue 26 is not built yet |
