@@ -8,7 +8,7 @@
 #	LEF, and `libertyfile` for a corner's shipped Liberty (plain or
 #	gzipped; docap::liberty::readtext reads both). A CDL netlist is
 #	translated to the kit's model subcircuits in docap's cache
-#	(docap::cdl::translate). Models come from the pdk's combined library
+#	(docap::cdl::translate). Models come from the pdk's model set
 #	either way.
 
 namespace eval ::docap::kit {
