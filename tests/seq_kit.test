@@ -389,6 +389,7 @@ proc worstdiff {ours kits} {
 
 test seq_kit-6.1 {dfbbn_1 non_seq values within 10 ps of the kit at every point (GAPS seq-nonseq-worst)} -body {
     lassign [worstdiff $ours $kits] w at
+    puts "  non_seq worst [format %.1f $w] ps ($at)"
     docap::gaps::judge seq-nonseq-worst [expr {$w <= 10.0}] "[format %.1f $w] ps ($at)"
 } -match regexp -result {^(met|listed)$}
 

@@ -94,12 +94,14 @@ set sum [docap::seq::compare::summary $pairs $ts class]
 
 test seq-3.0 {clock-to-Q median within 2 % of the kit (GAPS seq-clk2q-median)} -body {
     set m [dict get $sum clk2q median_pct]
+    puts "  clk2q median [format %.2f $m] % ([dict get $sum clk2q n] values)"
     docap::gaps::judge seq-clk2q-median [expr {$m <= 2.0}] [format "%.2f %%" $m]
 } -match regexp -result {^(met|listed)$}
 
 foreach cls {setup hold} {
     test seq-3.$cls "$cls within 10 ps of the kit at every point (GAPS seq-$cls-worst)" -body {
         set w [dict get $sum $cls worst_ps]
+        puts "  $cls worst [format %.1f $w] ps at [dict get $sum $cls worst_at]; median abs [format %.1f [dict get $sum $cls median_ps]] ps, signed median [format %+.1f [dict get $sum $cls signed_median_ps]] ps"
         docap::gaps::judge seq-$cls-worst [expr {$w <= 10.0}] [format "%.1f ps" $w]
     } -match regexp -result {^(met|listed)$}
 }
