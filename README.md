@@ -160,8 +160,8 @@ bins but every parameter kept (the reducer of commit 9147ba5), loaded in
 most of other devices. docap's reduced text now keeps the 26 statements
 the kept devices' text names and loads in 0.17 s, measuring the same
 values (`tests/perf.test` perf-1.2, perf-1.3); the kit's library file
-itself takes tens of seconds (reports/models.md, "What loading a set
-costs"). Reports made before commit
+itself, every device of the section, takes 24.4 s (continuous: 6.4 s,
+reduced 0.05 s; reports/models.md, "What loading a set costs"). Reports made before commit
 1eedac6 were measured with the continuous set, the only one then; each
 names its commit.
 
