@@ -144,9 +144,9 @@ scripts/models.tcl`: both sets, both netlists, the mission cells at every
 corner on the kit's grid at every other point): with Magic netlists the
 discrete set meets the 10 % delay median at 16 of the 16 shipped corners
 and the transition median at 10 (continuous: 3 and 4); its ff corners
-track the kit's ff/tt ratio within 3 % where the continuous ff is 12–18 %
-too slow, its ss corners within 2–8 % on falling arcs where the
-continuous ss is 15–23 % too fast. At tt both are close (Magic delay
+track the kit's ff/tt delay ratio within 3 % where the continuous ff is
+12–18 % too slow, its ss corners within 7 % on falling arcs where the
+continuous ss is 15–23 % too fast (Magic netlists). At tt both are close (Magic delay
 median 6.1 % discrete, 6.7 % continuous; transition 8.5 % and 7.6 %).
 What the discrete set leaves: the ss pull-up (`pfet_01v8_hvt`) is slow
 against the kit's ss tables, most at low supply (rise transition +12 % at
