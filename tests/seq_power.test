@@ -78,6 +78,31 @@ test seq_power-1.3 {dfxtp_1: the kit's eight states (when over CLK, D and Q), al
     set res
 } -match glob -result {1 8 * met}
 
+test seq_power-1.5 {a leakage deck whose transient stops on a timestep too small runs again with reltol 1e-4, alone; another failure stays an error; a deck without reltol is refused} -body {
+    set deck "* t\n.option gmin=1e-15 abstol=1e-16 reltol=1e-5 method=gear\n.end\n"
+    rename ::docap::ngspice::run ::docap::ngspice::run_ok
+    # the pool as ngspice would: a deck at reltol 1e-5 named stop fails
+    proc ::docap::ngspice::run {decks {label ""}} {
+        lappend ::seen [llength $decks]
+        foreach d $decks {
+            if {[string match "*stop*" $d] && [string match "*reltol=1e-5*" $d]} { error "ngspice failed on x: doAnalyses: TRAN:  Timestep too small; time = 7.55613e-10" }
+            if {[string match "*bad*" $d]} { error "ngspice failed on y: singular matrix" }
+        }
+        return [lmap d $decks {dict create text [expr {[string match *reltol=1e-4* $d] ? "relaxed" : "plain"}]}]
+    }
+    try {
+        set ::seen {}
+        set a [lmap r [docap::seq::leak::Runs [list "* other\n"] [list $deck "$deck* stop\n"] t] {dict get $r text}]
+        set b [catch {docap::seq::leak::Runs {} [list "$deck* bad\n"] t} eb]
+    } finally {
+        rename ::docap::ngspice::run {}
+        rename ::docap::ngspice::run_ok ::docap::ngspice::run
+    }
+    list $a $::seen $b [string match "*singular matrix*" $eb] \
+        [regexp -line {^\.option gmin=1e-15 abstol=1e-16 reltol=1e-4 method=gear$} [docap::seq::leak::Relaxed $deck]] \
+        [catch {docap::seq::leak::Relaxed "* t\n.end\n"}]
+} -result {{plain plain relaxed} {3 1 1 1 1 1 1} 1 1 1 1}
+
 test seq_power-1.4 {planted fault: a state loaded as its opposite (reach loads 1 - IQ) is an error naming the state} -body {
     rename ::docap::seq::power::reach ::docap::seq::power::reach_ok
     proc ::docap::seq::power::reach {sv f st t} {

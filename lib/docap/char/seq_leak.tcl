@@ -272,7 +272,59 @@ proc ::docap::seq::leak::Fn {kit cell} {
 
 proc ::docap::seq::leak::states {kit fs} {
     lassign [infos $kit $fs] decks infos
-    return [Collect $kit [::docap::ngspice::run $decks "sequential leakage"] $infos]
+    return [Collect $kit [Runs {} $decks "sequential leakage"] $infos]
+}
+
+# docap::seq::leak::Runs --
+#
+#	Leakage decks through the pool, with other decks alongside. A
+#	leakage deck whose transient stops on a timestep too small at an
+#	input edge of a state's load runs again with reltol 1e-4 (Relaxed):
+#	the value is read at tstop, every node at rest, where the step
+#	control no longer acts. Measured on dfxbp_1 (Magic, tt, the discrete
+#	set), whose CLK edge stopped the gmin 1e-13 transient of a state at
+#	reltol 1e-5: the state reads -2.366300e-12 A at reltol 1e-4 and
+#	-2.366298e-12 A with the edge slowed to 100 ps at reltol 1e-5, and a
+#	state that runs at both tolerances reads -1.709922e-12 A at each.
+#	Any other failure is the error it was.
+#
+# Arguments:
+#	others	decks to run alongside (their failures are errors)
+#	decks	leakage decks
+#	label	the pool's label
+#
+# Results:
+#	The runs of others, then those of decks.
+
+proc ::docap::seq::leak::Runs {others decks label} {
+    if {![catch {::docap::ngspice::run [concat $others $decks] $label} runs]} { return $runs }
+    # the decks that ran are in the cache: each again on its own
+    set out [expr {[llength $others] ? [::docap::ngspice::run $others $label] : {}}]
+    foreach d $decks {
+        if {[catch {::docap::ngspice::run [list $d] $label} r o]} {
+            if {![string match {*Timestep too small*} $r]} { return -options $o $r }
+            set r [::docap::ngspice::run [list [Relaxed $d]] "$label, reltol 1e-4"]
+        }
+        lappend out [lindex $r 0]
+    }
+    return $out
+}
+
+# docap::seq::leak::Relaxed --
+#
+#	A leakage deck with reltol 1e-4 on its .option line (Runs).
+#
+# Arguments:
+#	deck	the deck's text
+#
+# Results:
+#	The text; an error when the deck has no reltol option.
+
+proc ::docap::seq::leak::Relaxed {deck} {
+    if {![regsub -line {^(\.option .*\m)reltol=\S+} $deck {\1reltol=1e-4} out]} {
+        return -code error "docap::seq::leak: no reltol on the .option line of the leakage deck"
+    }
+    return $out
 }
 
 # docap::seq::leak::Collect --

@@ -65,7 +65,7 @@ proc ::docap::seq::power::limits::attach {kit res fs} {
         }
     }
     lassign [::docap::seq::leak::infos $kit [dict filter $fs script {c f} {expr {$c in $cells}}]] ldecks linfos
-    set runs [::docap::ngspice::run [concat $decks $ldecks] "sequential leakage and max_capacitance"]
+    set runs [::docap::seq::leak::Runs $decks $ldecks "sequential leakage and max_capacitance"]
     set leak [::docap::seq::leak::Collect $kit [lrange $runs [llength $decks] end] $linfos]
     foreach r [lrange $runs 0 [expr {[llength $decks] - 1}]] ci $cinfo {
         lassign $ci cell refs
