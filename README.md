@@ -454,7 +454,9 @@ names its commit.
   ss_n40C_1v60 and ff_n40C_1v95 (`scripts/seq_corners.tcl`,
   `reports/seq_corners.md`): every cell written at every corner, each
   file read by OpenSTA with no warning and by Yosys; clock-to-Q median
-  3.4 % (tt), 11.7 % (ss), 15.6 % (ff) against the kit's tables.
+  3.4 % (tt), 11.7 % (ss), 15.6 % (ff) against the kit's tables (the
+  continuous set, commit 9d95c27; with the discrete set the sequential
+  sample's clock-to-Q median is 2.9 % at tt, reports/models.md).
 - **Closed forms** (`analytic.tcl`, `fit.tcl`): model-card values per device
   as ngspice evaluates them (`show`/`showmod`), `overlap` and `junction`
   capacitance, `sqlaw` (with an r_o variant) and `idsat` delay with n fitted

@@ -1,10 +1,10 @@
 # Sequential cells
 
-Every number below is from our own ngspice runs (tt, magic netlists); the kit's
+Every number below is from our own ngspice runs (tt, magic netlists, the discrete model set); the kit's
 Liberty is read for its grids, thresholds, driver waveform and constraint criterion
 (violation_delay_degrade_pct), and as the reference of the comparison.
 
-Command: `DOCAP_JOBS=4 tclsh scripts/sequential.tcl -netlist magic`; commit 03fcc21.
+Command: `DOCAP_JOBS=6 tclsh scripts/sequential.tcl -netlist magic`; commit 5951b4d.
 
 ## Method
 
@@ -58,86 +58,86 @@ Delays and transitions in % of the kit's value; constraints (which cross zero) i
 
 | class | points | median abs error | worst abs error | median % | worst % | signed median | worst at |
 |---|---:|---:|---:|---:|---:|---:|---|
-| min_pulse_width | 63 | 0.0 ps | 217.8 ps | 0.0 % | 81.8 % | +0.0 ps (+0.0 %) | edfxtp_1 CLK/CLK min_pulse_width rise_constraint [0,0]: ours 0.1596, kit 0.3774 |
-| setup | 234 | 29.8 ps | 168.4 ps | 18.0 % | 1308.8 % | +27.1 ps (+15.6 %) | edfxtp_1 D/CLK setup_rising fall_constraint [2,2]: ours 0.6758, kit 0.5074 |
-| hold | 234 | 21.1 ps | 122.9 ps | 13.6 % | 1903.4 % | -5.2 ps (-4.2 %) | edfxtp_1 D/CLK hold_rising fall_constraint [2,2]: ours -0.5799, kit -0.4570 |
-| clk2q | 1176 | 21.9 ps | 299.0 ps | 4.8 % | 20.3 % | +20.4 ps (+4.7 %) | dlxbn_1 Q_N/GATE_N falling_edge cell_rise [6,6]: ours 2.0302, kit 1.7312 |
-| clk2q_transition | 1176 | 5.3 ps | 357.1 ps | 8.0 % | 24.1 % | +2.3 ps (+7.9 %) | dfrtp_1 Q/CLK rising_edge rise_transition [0,6]: ours 1.8506, kit 1.4934 |
-| async | 392 | 16.1 ps | 181.9 ps | 3.4 % | 13.2 % | +5.6 ps (+1.6 %) | dfbbp_1 Q/SET_B preset cell_rise [2,6]: ours 1.5684, kit 1.3865 |
-| async_transition | 392 | 5.7 ps | 286.2 ps | 6.8 % | 37.2 % | +1.3 ps (+3.3 %) | dfbbp_1 Q/SET_B preset rise_transition [5,6]: ours 1.7826, kit 1.4964 |
-| recovery | 36 | 26.0 ps | 95.2 ps | 17.0 % | 324.5 % | +19.2 ps (+11.5 %) | dfrtp_1 RESET_B/CLK recovery_rising rise_constraint [0,2]: ours 0.2643, kit 0.1690 |
-| removal | 36 | 12.4 ps | 45.5 ps | 4.9 % | 450.1 % | +3.2 ps (+1.1 %) | dfbbp_1 RESET_B/CLK removal_rising rise_constraint [0,2]: ours -0.2038, kit -0.2493 |
-| data2q | 392 | 16.3 ps | 267.8 ps | 5.0 % | 17.1 % | +15.8 ps (+5.0 %) | dlxbn_1 Q_N/D combinational cell_rise [6,6]: ours 1.9064, kit 1.6386 |
-| data2q_transition | 392 | 5.0 ps | 285.8 ps | 7.0 % | 20.1 % | +1.5 ps (+7.0 %) | dlxbn_1 Q_N/D combinational rise_transition [5,6]: ours 1.7825, kit 1.4967 |
+| min_pulse_width | 63 | 0.0 ps | 228.3 ps | 0.0 % | 63.6 % | +0.0 ps (+0.0 %) | edfxtp_1 CLK/CLK min_pulse_width rise_constraint [0,0]: ours 0.1491, kit 0.3774 |
+| setup | 234 | 22.8 ps | 153.1 ps | 14.2 % | 644.0 % | +18.0 ps (+11.2 %) | dlclkp_1 GATE/CLK setup_rising fall_constraint [2,2]: ours 0.4615, kit 0.3084 |
+| hold | 234 | 20.2 ps | 129.2 ps | 12.8 % | 2386.7 % | +2.4 ps (+2.7 %) | sdfxtp_1 D/CLK hold_rising fall_constraint [0,2]: ours -0.4777, kit -0.6069 |
+| clk2q | 1176 | 18.8 ps | 154.0 ps | 4.0 % | 12.3 % | -12.2 ps (-2.7 %) | dlxbn_1 Q_N/GATE_N falling_edge cell_rise [6,6]: ours 1.8853, kit 1.7312 |
+| clk2q_transition | 1176 | 3.9 ps | 162.9 ps | 6.1 % | 20.5 % | -1.6 ps (-4.5 %) | dfrtp_1 Q/CLK rising_edge fall_transition [5,6]: ours 0.6532, kit 0.8161 |
+| async | 392 | 20.2 ps | 224.9 ps | 5.1 % | 21.5 % | -17.6 ps (-5.0 %) | dfbbp_1 Q_N/SET_B clear cell_fall [6,6]: ours 1.3429, kit 1.5677 |
+| async_transition | 392 | 7.9 ps | 162.1 ps | 8.0 % | 25.8 % | -6.4 ps (-7.9 %) | dfrtp_1 Q/RESET_B clear fall_transition [5,6]: ours 0.6519, kit 0.8140 |
+| recovery | 36 | 26.7 ps | 146.1 ps | 18.6 % | 496.0 % | +22.6 ps (+14.3 %) | dfrtp_1 RESET_B/CLK recovery_rising rise_constraint [0,2]: ours 0.3152, kit 0.1690 |
+| removal | 36 | 13.1 ps | 63.6 ps | 5.7 % | 62.6 % | -5.3 ps (-2.0 %) | dfrtp_1 RESET_B/CLK removal_rising rise_constraint [2,0]: ours 0.4912, kit 0.5548 |
+| data2q | 392 | 12.8 ps | 128.3 ps | 3.5 % | 14.6 % | -7.9 ps (-2.7 %) | dlxbn_1 Q_N/D combinational cell_fall [6,6]: ours 0.9222, kit 1.0505 |
+| data2q_transition | 392 | 3.6 ps | 141.9 ps | 5.5 % | 18.8 % | -1.9 ps (-4.4 %) | dlxbn_1 Q_N/D combinational fall_transition [3,6]: ours 0.6283, kit 0.7701 |
 
 | class | cell | points | median abs | worst abs | median % | signed median |
 |---|---|---:|---:|---:|---:|---:|
-| async | dfbbp_1 | 294 | 16.4 ps | 181.9 ps | 3.5 % | +5.6 ps |
-| async | dfrtp_1 | 49 | 1.7 ps | 30.1 ps | 0.6 % | -1.1 ps |
-| async | dfstp_2 | 49 | 20.5 ps | 126.4 ps | 5.5 % | +20.5 ps |
-| async_transition | dfbbp_1 | 294 | 6.2 ps | 286.2 ps | 6.1 % | +1.1 ps |
-| async_transition | dfrtp_1 | 49 | 1.6 ps | 67.1 ps | 3.5 % | -0.5 ps |
-| async_transition | dfstp_2 | 49 | 7.7 ps | 143.8 ps | 10.8 % | +7.7 ps |
-| clk2q | dfbbp_1 | 196 | 22.9 ps | 242.4 ps | 3.4 % | +13.8 ps |
-| clk2q | dfrtp_1 | 98 | 22.9 ps | 271.1 ps | 6.3 % | +22.8 ps |
-| clk2q | dfstp_2 | 98 | 20.7 ps | 115.4 ps | 3.0 % | +18.5 ps |
-| clk2q | dfxbp_1 | 196 | 18.6 ps | 263.6 ps | 3.1 % | +9.9 ps |
-| clk2q | dfxtp_1 | 98 | 16.4 ps | 158.5 ps | 3.3 % | +13.0 ps |
-| clk2q | dlxbn_1 | 196 | 34.4 ps | 299.0 ps | 8.7 % | +34.4 ps |
-| clk2q | dlxtp_1 | 98 | 15.0 ps | 156.4 ps | 4.2 % | +13.9 ps |
-| clk2q | edfxtp_1 | 98 | 23.3 ps | 237.8 ps | 4.7 % | +23.3 ps |
-| clk2q | sdfxtp_1 | 98 | 14.9 ps | 158.3 ps | 3.0 % | +11.2 ps |
-| clk2q_transition | dfbbp_1 | 196 | 5.0 ps | 286.2 ps | 8.2 % | +3.2 ps |
-| clk2q_transition | dfrtp_1 | 98 | 7.7 ps | 357.1 ps | 12.4 % | +3.5 ps |
-| clk2q_transition | dfstp_2 | 98 | 2.2 ps | 150.5 ps | 6.3 % | +1.8 ps |
-| clk2q_transition | dfxbp_1 | 196 | 5.6 ps | 339.8 ps | 6.8 % | +1.5 ps |
-| clk2q_transition | dfxtp_1 | 98 | 5.3 ps | 223.2 ps | 8.6 % | +1.8 ps |
-| clk2q_transition | dlxbn_1 | 196 | 5.5 ps | 283.4 ps | 7.1 % | +1.6 ps |
-| clk2q_transition | dlxtp_1 | 98 | 5.1 ps | 203.9 ps | 8.5 % | +1.7 ps |
-| clk2q_transition | edfxtp_1 | 98 | 5.9 ps | 314.6 ps | 8.0 % | +5.3 ps |
-| clk2q_transition | sdfxtp_1 | 98 | 5.0 ps | 227.1 ps | 5.4 % | +1.1 ps |
-| data2q | dlclkp_1 | 98 | 2.1 ps | 93.0 ps | 1.7 % | +1.5 ps |
-| data2q | dlxbn_1 | 196 | 18.0 ps | 267.8 ps | 5.7 % | +17.9 ps |
-| data2q | dlxtp_1 | 98 | 18.3 ps | 164.3 ps | 6.4 % | +18.3 ps |
-| data2q_transition | dlclkp_1 | 98 | 4.7 ps | 127.3 ps | 5.6 % | +1.1 ps |
-| data2q_transition | dlxbn_1 | 196 | 5.6 ps | 285.8 ps | 7.0 % | +1.5 ps |
-| data2q_transition | dlxtp_1 | 98 | 5.0 ps | 206.4 ps | 8.7 % | +1.7 ps |
-| hold | dfbbp_1 | 18 | 22.6 ps | 72.5 ps | 13.0 % | -19.8 ps |
-| hold | dfrtp_1 | 18 | 12.0 ps | 35.4 ps | 7.3 % | -6.3 ps |
-| hold | dfstp_2 | 18 | 20.0 ps | 83.8 ps | 23.1 % | -14.4 ps |
-| hold | dfxbp_1 | 18 | 9.4 ps | 34.0 ps | 10.4 % | -4.0 ps |
-| hold | dfxtp_1 | 18 | 12.1 ps | 32.8 ps | 9.4 % | -1.6 ps |
-| hold | dlclkp_1 | 18 | 26.3 ps | 88.9 ps | 16.1 % | -18.9 ps |
-| hold | dlxbn_1 | 18 | 24.5 ps | 91.2 ps | 15.0 % | -24.5 ps |
-| hold | dlxtp_1 | 18 | 23.0 ps | 87.8 ps | 16.1 % | +15.3 ps |
-| hold | edfxtp_1 | 36 | 31.6 ps | 122.9 ps | 13.7 % | -9.1 ps |
-| hold | sdfxtp_1 | 54 | 24.9 ps | 103.5 ps | 14.3 % | +12.8 ps |
-| min_pulse_width | dfbbp_1 | 12 | 0.0 ps | 75.0 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | dfrtp_1 | 9 | 0.0 ps | 11.3 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | dfstp_2 | 9 | 0.0 ps | 19.9 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | dfxbp_1 | 6 | 0.0 ps | 10.8 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | dfxtp_1 | 6 | 0.0 ps | 10.7 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | dlclkp_1 | 3 | 0.0 ps | 98.4 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | dlxbn_1 | 3 | 0.0 ps | 117.4 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | dlxtp_1 | 3 | 0.0 ps | 0.3 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | edfxtp_1 | 6 | 0.0 ps | 217.8 ps | 0.0 % | +0.0 ps |
-| min_pulse_width | sdfxtp_1 | 6 | 0.0 ps | 21.5 ps | 0.0 % | +0.0 ps |
-| recovery | dfbbp_1 | 18 | 26.6 ps | 72.8 ps | 26.6 % | +19.2 ps |
-| recovery | dfrtp_1 | 9 | 55.2 ps | 95.2 ps | 15.1 % | +55.2 ps |
-| recovery | dfstp_2 | 9 | 10.8 ps | 15.4 ps | 3.5 % | -8.4 ps |
-| removal | dfbbp_1 | 18 | 12.9 ps | 45.5 ps | 13.4 % | +5.4 ps |
-| removal | dfrtp_1 | 9 | 14.6 ps | 41.7 ps | 2.1 % | -10.8 ps |
-| removal | dfstp_2 | 9 | 10.3 ps | 17.5 ps | 3.5 % | +8.3 ps |
-| setup | dfbbp_1 | 18 | 31.7 ps | 107.0 ps | 17.3 % | +31.7 ps |
-| setup | dfrtp_1 | 18 | 22.2 ps | 68.4 ps | 20.6 % | +22.2 ps |
-| setup | dfstp_2 | 18 | 27.1 ps | 110.7 ps | 26.6 % | +14.2 ps |
-| setup | dfxbp_1 | 18 | 21.8 ps | 72.8 ps | 16.8 % | +21.8 ps |
-| setup | dfxtp_1 | 18 | 24.2 ps | 71.9 ps | 17.7 % | +24.2 ps |
-| setup | dlclkp_1 | 18 | 81.9 ps | 162.6 ps | 41.4 % | +81.9 ps |
-| setup | dlxbn_1 | 18 | 22.2 ps | 83.6 ps | 12.4 % | +22.2 ps |
-| setup | dlxtp_1 | 18 | 19.4 ps | 62.1 ps | 13.4 % | -15.1 ps |
-| setup | edfxtp_1 | 36 | 55.1 ps | 168.4 ps | 17.6 % | +55.1 ps |
-| setup | sdfxtp_1 | 54 | 32.5 ps | 126.4 ps | 15.4 % | +32.5 ps |
+| async | dfbbp_1 | 294 | 24.7 ps | 224.9 ps | 5.5 % | -19.3 ps |
+| async | dfrtp_1 | 49 | 22.4 ps | 116.1 ps | 8.0 % | -22.4 ps |
+| async | dfstp_2 | 49 | 10.1 ps | 27.3 ps | 1.8 % | -10.1 ps |
+| async_transition | dfbbp_1 | 294 | 8.6 ps | 155.8 ps | 8.2 % | -7.2 ps |
+| async_transition | dfrtp_1 | 49 | 10.1 ps | 162.1 ps | 13.0 % | -10.1 ps |
+| async_transition | dfstp_2 | 49 | 2.0 ps | 52.2 ps | 3.0 % | -1.9 ps |
+| clk2q | dfbbp_1 | 196 | 27.0 ps | 144.6 ps | 5.3 % | -25.7 ps |
+| clk2q | dfrtp_1 | 98 | 11.9 ps | 128.5 ps | 2.6 % | -3.8 ps |
+| clk2q | dfstp_2 | 98 | 31.6 ps | 85.2 ps | 4.6 % | -31.6 ps |
+| clk2q | dfxbp_1 | 196 | 21.2 ps | 144.6 ps | 5.6 % | -19.0 ps |
+| clk2q | dfxtp_1 | 98 | 15.4 ps | 102.4 ps | 3.9 % | -15.4 ps |
+| clk2q | dlxbn_1 | 196 | 15.5 ps | 154.0 ps | 3.0 % | +6.7 ps |
+| clk2q | dlxtp_1 | 98 | 11.8 ps | 102.4 ps | 3.3 % | -11.8 ps |
+| clk2q | edfxtp_1 | 98 | 16.4 ps | 107.0 ps | 3.6 % | -11.5 ps |
+| clk2q | sdfxtp_1 | 98 | 17.3 ps | 104.8 ps | 4.0 % | -17.3 ps |
+| clk2q_transition | dfbbp_1 | 196 | 6.1 ps | 149.8 ps | 4.9 % | -2.8 ps |
+| clk2q_transition | dfrtp_1 | 98 | 7.7 ps | 162.9 ps | 8.8 % | +0.1 ps |
+| clk2q_transition | dfstp_2 | 98 | 3.7 ps | 104.9 ps | 5.2 % | -3.7 ps |
+| clk2q_transition | dfxbp_1 | 196 | 3.7 ps | 147.2 ps | 8.1 % | -1.8 ps |
+| clk2q_transition | dfxtp_1 | 98 | 3.5 ps | 129.1 ps | 4.0 % | -0.8 ps |
+| clk2q_transition | dlxbn_1 | 196 | 4.1 ps | 142.4 ps | 6.0 % | -1.5 ps |
+| clk2q_transition | dlxtp_1 | 98 | 1.5 ps | 127.0 ps | 4.0 % | -0.9 ps |
+| clk2q_transition | edfxtp_1 | 98 | 5.8 ps | 106.4 ps | 5.5 % | -1.1 ps |
+| clk2q_transition | sdfxtp_1 | 98 | 3.8 ps | 127.4 ps | 7.0 % | -1.5 ps |
+| data2q | dlclkp_1 | 98 | 8.6 ps | 92.0 ps | 3.5 % | -8.6 ps |
+| data2q | dlxbn_1 | 196 | 16.5 ps | 128.3 ps | 4.2 % | -10.2 ps |
+| data2q | dlxtp_1 | 98 | 9.7 ps | 76.4 ps | 2.6 % | -6.8 ps |
+| data2q_transition | dlclkp_1 | 98 | 5.3 ps | 127.0 ps | 4.5 % | -5.3 ps |
+| data2q_transition | dlxbn_1 | 196 | 3.8 ps | 141.9 ps | 6.0 % | -1.5 ps |
+| data2q_transition | dlxtp_1 | 98 | 1.4 ps | 126.8 ps | 3.6 % | -1.0 ps |
+| hold | dfbbp_1 | 18 | 17.5 ps | 59.8 ps | 10.2 % | -10.9 ps |
+| hold | dfrtp_1 | 18 | 10.2 ps | 49.9 ps | 9.4 % | -1.7 ps |
+| hold | dfstp_2 | 18 | 17.7 ps | 73.9 ps | 23.3 % | -11.1 ps |
+| hold | dfxbp_1 | 18 | 11.7 ps | 31.0 ps | 9.8 % | +0.3 ps |
+| hold | dfxtp_1 | 18 | 11.3 ps | 45.2 ps | 11.1 % | +6.3 ps |
+| hold | dlclkp_1 | 18 | 20.2 ps | 84.9 ps | 13.9 % | -11.8 ps |
+| hold | dlxbn_1 | 18 | 21.8 ps | 87.7 ps | 13.5 % | -14.8 ps |
+| hold | dlxtp_1 | 18 | 34.3 ps | 99.6 ps | 18.9 % | +23.8 ps |
+| hold | edfxtp_1 | 36 | 28.4 ps | 120.5 ps | 11.1 % | +5.4 ps |
+| hold | sdfxtp_1 | 54 | 27.7 ps | 129.2 ps | 16.3 % | +22.4 ps |
+| min_pulse_width | dfbbp_1 | 12 | 0.0 ps | 90.8 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | dfrtp_1 | 9 | 0.0 ps | 28.3 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | dfstp_2 | 9 | 0.0 ps | 41.9 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | dfxbp_1 | 6 | 0.0 ps | 27.3 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | dfxtp_1 | 6 | 0.0 ps | 27.4 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | dlclkp_1 | 3 | 0.0 ps | 78.0 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | dlxbn_1 | 3 | 0.0 ps | 91.2 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | dlxtp_1 | 3 | 0.0 ps | 13.6 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | edfxtp_1 | 6 | 0.0 ps | 228.3 ps | 0.0 % | +0.0 ps |
+| min_pulse_width | sdfxtp_1 | 6 | 0.0 ps | 40.4 ps | 0.0 % | +0.0 ps |
+| recovery | dfbbp_1 | 18 | 26.7 ps | 119.4 ps | 24.6 % | +22.4 ps |
+| recovery | dfrtp_1 | 9 | 70.5 ps | 146.1 ps | 23.9 % | +70.5 ps |
+| recovery | dfstp_2 | 9 | 3.5 ps | 20.7 ps | 3.5 % | +1.7 ps |
+| removal | dfbbp_1 | 18 | 9.0 ps | 43.9 ps | 10.4 % | -0.7 ps |
+| removal | dfrtp_1 | 9 | 33.1 ps | 63.6 ps | 4.4 % | -33.1 ps |
+| removal | dfstp_2 | 9 | 5.7 ps | 22.5 ps | 5.2 % | -1.7 ps |
+| setup | dfbbp_1 | 18 | 25.2 ps | 88.4 ps | 10.8 % | +21.6 ps |
+| setup | dfrtp_1 | 18 | 19.6 ps | 56.1 ps | 18.1 % | +19.6 ps |
+| setup | dfstp_2 | 18 | 24.2 ps | 99.8 ps | 20.2 % | +10.0 ps |
+| setup | dfxbp_1 | 18 | 16.3 ps | 60.0 ps | 14.1 % | +16.3 ps |
+| setup | dfxtp_1 | 18 | 18.1 ps | 59.1 ps | 15.2 % | +18.1 ps |
+| setup | dlclkp_1 | 18 | 69.3 ps | 153.1 ps | 34.3 % | +69.3 ps |
+| setup | dlxbn_1 | 18 | 18.4 ps | 80.4 ps | 11.2 % | +13.6 ps |
+| setup | dlxtp_1 | 18 | 24.5 ps | 63.9 ps | 17.2 % | -18.7 ps |
+| setup | edfxtp_1 | 36 | 35.4 ps | 140.0 ps | 11.1 % | +29.0 ps |
+| setup | sdfxtp_1 | 54 | 18.8 ps | 109.6 ps | 6.7 % | +17.7 ps |
 
 ## Constraint values against fresh runs
 
@@ -154,7 +154,7 @@ minimum period (10 ns minus the setup slack) under our Liberty:
 
 | ngspice | OpenSTA | error |
 |---:|---:|---:|
-| 1071.2 ps | 1072.4 ps | +0.12 % |
+| 996.0 ps | 995.1 ps | -0.09 % |
 
 ## Yosys and OpenSTA
 
@@ -163,4 +163,4 @@ tests/cases/counter4.v mapped by Yosys (dfflibmap and abc) with docap_sky130_fd_
 
 OpenSTA reads docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic.lib with no warning.
 
-Run time: 1792 s with DOCAP_JOBS=4, 348 ngspice runs (not all from the cache).
+Run time: 350 s with DOCAP_JOBS=6, 74 ngspice runs (not all from the cache).
