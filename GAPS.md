@@ -98,6 +98,6 @@ figure is now met fails. No release is cut while the list holds a row
 | issue/28/readme | README a user's guide of at most about 150 lines, the rest in doc/ pages; every report headed by its command and commit; GAPS.md one short line a row, generated where it can be; progress with an estimate of the time left; `./run main` ending with a table of the medians (issue 28) | not built: README.md is 477 lines | `issues show 28` | issue 28 is not built yet |
 | leakage/conb_1/spice | conb_1's cell_leakage_power within 10 % of the kit's at tt (plain netlist) | 0 nW against the kit's 0.0032400370 nW (-100.0 %); the independent operating point (outputs open, abstol 1e-18) reads 0 W | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-1.4) | the kit's netlist of conb_1 is two poly resistors (res_generic_po, HI-VPWR and LO-VGND, 4.5 ohm) and no junction: with the outputs at their levels every source of the DC run reads 0 A at gmin 1e-13 and 1e-14 (at ss_n40C_1v60, ss_100C_1v40, ff_n40C_1v95, ff_100C_1v65: within 5.6e-17 A, the rounding of Vdd through 4.5 ohm). The kit's value is Vdd^2 x 1e-12 S, the size of SPICE's default gmin, which docap's leakage extrapolates to 0: 1.0000000e-12 S exactly at all ten -40 C corners of the kit (1.28-1.95 V), 1.00001e-12 at tt, 1.15-1.21e-12 at 100 C; decap_3 and lpflow_decapkapwr_3 carry the same number. A 1e12 ohm resistor planted across the supply is measured at 0.00324 nW (seq_kit-1.5) |
 | leakage/conb_1/magic | conb_1's cell_leakage_power within 10 % of the kit's at tt (Magic netlist) | 0 nW against the kit's 0.0032400370 nW (-100.0 %); the independent operating point reads 0 W | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-1.4) | Magic's extraction of conb_1 holds the same two poly resistors and 15 capacitors (VPB-VNB 0.339 fF: the well junction is a capacitor, not a diode), no junction: every source reads 0 A, as on the plain netlist; the kit's value is Vdd^2 x 1e-12 S at every -40 C corner (leakage/conb_1/spice) |
-| seq-power/data | data pins' internal_power: median abs error <= 10 % against the kit's tables, Magic netlists, tt (CI: dfxtp_1 D on 3 slews, dfrtp_1 D on 7) | 771.82 % median (20 entries); eight cells 211.12 % (reports/seq_power.md) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.data); `tclsh scripts/seq_power.tcl` (reports/seq_power.md) | a difference of convention, measured: our group is the data edge at the clock's idle level, where the master latch follows D (dfxtp_1 D 13.1/17.2 fJ rise/fall at 0.053 ns); the kit's flip-flop tables match the clock's active level, the master closed (ours there -0.54/5.35 fJ, the kit's -0.65/5.30 fJ; median 4.64 % on dfxtp_1, 3.74 % on dfrtp_1). The master's flip is energy the cell draws once per captured data toggle: an independent clock train (templates/seq_power_check.sp) is within -1.0 % (D at CLK low) and -2.7 % (D at CLK high) of our tables' sum, and -14.4 %/-16.0 % with the active-level group. The kit's clock gate follows our rule (dlclkp_1 GATE 1.78 % median at the open-latch level, 104 % at the other) |
-| seq-power/leakage | leakage_power per state: median abs error <= 10 % against the kit's, Magic netlists, tt (CI: dfxtp_1's 8 and dfrtp_1's 12 states) | 50.37 % median (20 states; cell_leakage_power 1.80 and 1.50 x the kit's); eight cells 62.07 % (reports/seq_power.md) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.leakage); `tclsh scripts/seq_power.tcl` (reports/seq_power.md) | the model library's leakage is not the kit's: combinational cells of the same library, by the combinational view's operating points, are 0.27 (inv_1) to 2.33 (buf_1) x the kit's cell_leakage_power (reports/seq_power.md; 0.62-2.39 on the mission cells, reports/power.md), and the kit ranks some states the other way (dfrtp_1 CLK&D&RESET_B: ours Q 0.0235 nW, !Q 0.0203 nW; the kit's 0.0060 and 0.0155). The method equals the operating points within 0.0003 % on combinational cells (seq_power-1.1) |
+| seq-power/data | data pins' internal_power: median abs error <= 10 % against the kit's tables, Magic netlists, tt (CI: dfxtp_1 D on 3 slews, dfrtp_1 D on 7) | 788.06 % median (20 entries) with the discrete set (continuous set: 771.82 %); eight cells 211.12 % (reports/seq_power.md, continuous set) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.data); `tclsh scripts/seq_power.tcl` (reports/seq_power.md) | a difference of convention, measured: our group is the data edge at the clock's idle level, where the master latch follows D (dfxtp_1 D 13.1/17.2 fJ rise/fall at 0.053 ns); the kit's flip-flop tables match the clock's active level, the master closed (ours there -0.54/5.35 fJ, the kit's -0.65/5.30 fJ; median 4.64 % on dfxtp_1, 3.74 % on dfrtp_1). The master's flip is energy the cell draws once per captured data toggle: an independent clock train (templates/seq_power_check.sp) is within -1.0 % (D at CLK low) and -2.7 % (D at CLK high) of our tables' sum, and -14.4 %/-16.0 % with the active-level group. The kit's clock gate follows our rule (dlclkp_1 GATE 1.78 % median at the open-latch level, 104 % at the other) |
+| seq-power/leakage | leakage_power per state: median abs error <= 10 % against the kit's, Magic netlists, tt (CI: dfxtp_1's 8 and dfrtp_1's 12 states) | 37.97 % median (20 states) with the discrete set (continuous set: 50.37 %, cell_leakage_power 1.80 and 1.50 x the kit's); eight cells 62.07 % (reports/seq_power.md, continuous set) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.leakage); `tclsh scripts/seq_power.tcl` (reports/seq_power.md) | the model library's leakage is not the kit's: combinational cells of the same library, by the combinational view's operating points, are 0.27 (inv_1) to 2.33 (buf_1) x the kit's cell_leakage_power (reports/seq_power.md; 0.62-2.39 on the mission cells, reports/power.md), and the kit ranks some states the other way (dfrtp_1 CLK&D&RESET_B: ours Q 0.0235 nW, !Q 0.0203 nW; the kit's 0.0060 and 0.0155). The method equals the operating points within 0.0003 % on combinational cells (seq_power-1.1) |
 | seq-hold-short-phase | hold of a flip-flop from every clock phase the Liberty allows before the capturing edge, down to its own min_pulse_width (issue 24, every history) | not covered below 1.5 x the cell's clock-to-Q (or the clock's and data's full ramps where longer): sdfxtp_1 D hold_rising at the fastest slews (Magic, tt) is -54 ps after a 0.5 ns low phase, -20 ps after 0.35 ns, +100 ps after 0.25 ns, and at the written min_pulse_width of the low pulse (218 ps) the old value is not captured at all; latches and the clock gate have no short-phase history | `tclsh tests/all.tcl -file seq_history.test`; reports/seq_history.md (the sweep of the low phase) | a master latch open only briefly has not settled when it closes (its clocked feedback nodes still carry the previous value's charge) and holds the old value less firmly; the written hold covers phases of at least 1.5 tq (429 ps for sdfxtp_1), the written min_pulse_width (218 ps) allows shorter ones, so the two tables are not consistent for the shortest clocks |

@@ -292,8 +292,7 @@ names its commit.
   latch opened while the async pin is asserted. `scripts/seq_place.tcl
   -cells sequential` places every constraint point of every sequential
   cell at a corner, and `scripts/seq_ends.tcl` simulates both ends of
-  their brackets (`reports/seq_history.md`, "Every sequential cell of the
-  library").
+  their brackets (each prints its counts; no committed report holds them).
 - **What the kit marks beyond functions** (`reports/seq_kit.md`,
   `tests/seq_kit.test`), each from the netlist and our runs: the tie cell
   conb_1 goes through `docap::cells`, `characterise`, `write_liberty`
