@@ -655,12 +655,12 @@ five cells; the planted engine faults of `tests/engine.test` and
 `tests/faults.test`; the input checks of `tests/inputs.test`; the
 sequential cells of `tests/sequential.test`, `seq_history.test`,
 `seq_power.test`, `seq_kit.test` and the clocked design of
-`design_power.test`). Measured from a fresh clone at commit 749409c,
-restricted to 2 cores (`taskset -c 0,1 bash .ci/run`, an empty `HOME`),
-with at most two other ngspice runs on the other six cores: 3165 s, 447
-passed, 0 failed (of which sequential.test 320 s, seq_history.test 346 s,
-seq_kit.test 365 s, design_power.test 594 s, the first to characterise
-dfrtp_1, whose runs the later files read from the cache).
+`design_power.test`). Measured from a fresh clone at commit 8bb7208 (the
+discrete model set), restricted to 2 cores (`taskset -c 2,3 bash .ci/run`,
+an empty `HOME`), with another CI run on two of the other six cores: 2596 s,
+456 passed, 0 failed (of which design_power.test 593 s, seq_history.test
+254 s, seq_kit.test 212 s, sequential.test 164 s, perf.test 158 s,
+corners.test 126 s).
 What each check covers: `reports/validation.md`. `tests/power.test` checks
 the power view and the limits on the sample of `liberty.test` (shared decks):
 120 s with an empty cache after `liberty.test` (DOCAP_JOBS=2, on a loaded
