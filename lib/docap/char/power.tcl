@@ -11,7 +11,11 @@
 #	    t = 0 over the whole delay point) minus 1/2 C_load Vdd^2, the
 #	    energy OpenSTA adds for the output net as switching power (on a
 #	    falling output the supply gives almost nothing, so fall_power is
-#	    about -1/2 C Vdd^2 at large loads, as in the kit). A three-state
+#	    about -1/2 C Vdd^2 at large loads, as in the kit). C_load is the
+#	    table's load index: on a three-state output the external load
+#	    plus the pin's own capacitance (docap::zload), which is where
+#	    OpenSTA looks the table up and what it counts as the net's
+#	    switching capacitance (tests/power.test power-7). A three-state
 #	    point whose pull (100 kohm to 0 V) draws from the driven output
 #	    has the supply's share of it, Vdd times the pull's charge while the
 #	    output is driven, taken out too.
@@ -207,10 +211,15 @@ proc ::docap::power::arcenergy {kit jobs meta vals} {
     set tabs [dict create]
     set shares [dict create]
     foreach m $meta {
-        lassign $m jn vi oe ri ci id
+        lassign $m jn vi oe ri ci id kind
+        # a release point holds no energy (the pulled point of the same
+        # entry does)
+        if {$kind eq "release"} continue
         set v [dict get $vals $id]
         set job [lindex $jobs $jn]
-        set load [::docap::zload::external $kit [dict get $job cell] [dict get $job arc pin] [lindex [dict get $job loads] $ci]]
+        # the net's switching capacitance as OpenSTA sums it: the load
+        # index (a three-state output's own capacitance included)
+        set load [lindex [dict get $job loads] $ci]
         if {![dict exists $shares $jn $vi]} {
             dict set shares $jn $vi [Moving $kit [dict get $job cell] [dict get $job arc related_pin] \
                 [lindex [dict get $job arc vectors] $vi]]
@@ -349,13 +358,18 @@ proc ::docap::power::merge {timings} {
 
 # docap::power::PowerLoads --
 #
-#	The load index of an output's internal_power tables: the external
-#	load the point ran at. On a three-state output this is the timing
-#	index less the pin's own capacitance (docap::zload), as the kit
-#	writes its power tables; elsewhere the timing index.
+#	The load index of an output's internal_power tables: the timing
+#	tables' index, on a three-state output the external load plus the
+#	pin's own capacitance (docap::zload). OpenSTA looks both kinds of
+#	table up at the net's capacitance with every pin's `capacitance`,
+#	the driving three-state pin's included (tests/power.test power-7
+#	reads a table whose values equal its index). The kit indexes its
+#	three-state power tables by the external load alone;
+#	docap::compare::power compares ours with them at equal external
+#	load.
 
 proc ::docap::power::PowerLoads {kit cell o loads} {
-    lmap c $loads { format %.6g [::docap::zload::external $kit $cell $o $c] }
+    lmap c $loads { format %.6g $c }
 }
 
 proc ::docap::power::attach {kit res jobref energies inputs slews} {

@@ -68,6 +68,7 @@ proc ::docap::compare::power::collect {refpath path} {
                     set a [lindex [::docap::liberty::groups $g $tab] 0]
                     set b [lindex [::docap::liberty::groups [dict get $kg $key] $tab] 0]
                     if {$a eq "" || $b eq ""} { incr skips; continue }
+                    if {$dir eq "output"} { set a [External $a $p $b] }
                     set es [Entries $a $b "$where $tab"]
                     if {$es eq ""} { incr skips; continue }
                     if {$dir eq "output"} { lappend out {*}$es } else { lappend in {*}$es }
@@ -191,6 +192,48 @@ proc ::docap::compare::power::Entries {a b where} {
         }
     }
     return $out
+}
+
+# docap::compare::power::External --
+#
+#	An output power table of ours on the kit's load axis. On a
+#	three-state output our index_2 is the net's capacitance with the
+#	pin's own (docap::power::PowerLoads), the kit's the external load
+#	alone: ours less our pin `capacitance` is the external load, and a
+#	value within 1e-3 of one of the kit's is that load (both printed
+#	to 7 digits). Other outputs: as they are.
+#
+# Arguments:
+#	a	our table group
+#	p	our pin group
+#	b	the kit's table group
+#
+# Results:
+#	The table group, index_2 replaced on a three-state output.
+
+proc ::docap::compare::power::External {a p b} {
+    set A ::docap::liberty::attr
+    if {[$A $p three_state ""] eq "" || [$A $a index_2 ""] eq ""} { return $a }
+    set c [$A $p capacitance ""]
+    if {![string is double -strict $c]} {
+        return -code error "docap::compare::power: three-state pin [lindex [dict get $p name] 0] has no capacitance to align its power index"
+    }
+    set kx [::docap::liberty::numbers [$A $b index_2 ""]]
+    set ix {}
+    foreach v [::docap::liberty::numbers [$A $a index_2]] {
+        set u [expr {$v - $c}]
+        foreach k $kx {
+            if {abs($u - $k) <= 1e-3 * max(abs($u), abs($k))} { set u $k; break }
+        }
+        lappend ix [format %.7g $u]
+    }
+    set as {}
+    foreach {k v} [dict get $a attrs] {
+        if {$k eq "index_2"} { set v [list [join $ix ", "]] }
+        lappend as $k $v
+    }
+    dict set a attrs $as
+    return $a
 }
 
 proc ::docap::compare::power::Pos {x v} {

@@ -51,6 +51,28 @@ namespace eval ::docap::measure {
     variable settle 0.002
     variable zsettle 0.5e-9
     variable window settle
+    # three_state_disable (a "release" point): the output is held by a
+    # source zhold x Vdd away from its driven level toward the other
+    # rail (0.5: half the supply; 1: the other rail) through zholdg
+    # siemens (1 ohm: under 2 mV
+    # off the held level at the largest driver's current), and the delay
+    # runs from the input's threshold to the last time the current the
+    # driver pushes into that source falls past zrelease of its value
+    # before the edge. The held output carries no current into its load
+    # capacitor, so the reading does not depend on the load: the time
+    # the driver takes to let go, not the bench's R C. Chosen by
+    # measurement (studies/three_state_release/study.md): of the held
+    # levels 0.25-1 and fractions 0.05-0.15, half the supply and 7.5 %
+    # gave the smallest worst per-table median against the kit's
+    # disable tables of ebufn_1, ebufn_2, ebufn_8, einvp_1 and einvn_1
+    # (Magic, tt: 21.3 %, ebufn_8; ebufn_2 2.7 % and 3.0 %). Below
+    # about 10 % the current of a pull-up released first (ebufn, einvn)
+    # falls slowly, the node inside its stack emptying into the output,
+    # so that neighbouring fractions move those tables by several
+    # points (the study's table).
+    variable zhold 0.5
+    variable zholdg 1.0
+    variable zrelease 0.075
 }
 
 # docap::measure::edgemeas --
@@ -176,6 +198,9 @@ proc ::docap::measure::Deck {kit nl points title} {
     variable settle
     variable zsettle
     variable window
+    variable zhold
+    variable zholdg
+    variable zrelease
     # the supplies at Vdd whose energy is integrated (docap::deck::head
     # names them V<pin>): VPWR and the n-well VPB
     set vsup [::docap::power::supplies $nl]
@@ -219,7 +244,12 @@ proc ::docap::measure::Deck {kit nl points title} {
             set c [expr {$o eq $out ? max([dict get $pt load]*$cs, 1e-18) : 1e-18}]
             lappend body "alter CLOAD_$o = $c"
             set gz "0 0 1 0"; set vz 0.0
-            if {$o eq $out && [dict exists $pt rpull]} {
+            if {$o eq $out && [dict get $pt what] eq "release"} {
+                # a release point: the output held by a source (see
+                # zhold), so that the load capacitor carries no current
+                set gz "0 $zholdg 1 $zholdg"
+                set vz [expr {[dict get $pt oedge] eq "1_to_z" ? (1.0 - $zhold) * $vdd : $zhold * $vdd}]
+            } elseif {$o eq $out && [dict exists $pt rpull]} {
                 set g [expr {1.0 / [dict get $pt rpull]}]; set vz [dict get $pt vpull]
                 set gz "0 $g 1 $g"
                 # an enable point: held until its input edge starts,
@@ -249,11 +279,25 @@ proc ::docap::measure::Deck {kit nl points title} {
         }
         # the long window of the energy study: four times as long, no stop
         if {$window eq "long"} { set est [expr {4.0 * $est}] }
+        # a release point runs `zsettle` past its ramp, no early stop:
+        # its reading is the last fall of the held current
+        if {[dict get $pt what] eq "release"} { set est $zsettle }
         set tstop [expr {$tend + $est}]
         set tmax [tstep $dur]
         set meas {}
         set names {}
         switch -- [dict get $pt what] {
+            release {
+                # three_state_disable: from the input's threshold to the
+                # last fall of the current into the held output past
+                # zrelease of its value before the edge (dcp_i0, A,
+                # echoed to be checked: a driver that pushes nothing
+                # into the held output is not driving it)
+                lappend meas "meas tran dcp_i0 find i(VZ_$out) at=$t0" \
+                    "let dcp_ir = i(VZ_$out) / dcp_i0" \
+                    "meas tran dcp_d trig v($pin) val=$vin $cin targ dcp_ir val=$zrelease fall=LAST"
+                set names {dcp_d dcp_i0}
+            }
             charge {
                 # charge drawn from the source over the input ramp, and
                 # over the whole run (the ramp plus the settling)
@@ -331,7 +375,7 @@ proc ::docap::measure::Deck {kit nl points title} {
             }
         }
         set stop {}; set pre {}
-        if {[dict get $pt what] eq "delay" || $out ne ""} {
+        if {[dict get $pt what] ne "release" && ([dict get $pt what] eq "delay" || $out ne "")} {
             # stop once the output is past the last threshold measured: 95 %
             # of its swing (10 % past the 10 %-move point for disable),
             # and the input past 95 % of its own: an output that moves

@@ -173,7 +173,7 @@ proc ::docap::measure::PincapResult {kit meta vals window} {
 #	units.
 
 proc ::docap::measure::arctables {kit jobs} {
-    lassign [TablePoints $kit $jobs] points meta
+    lassign [TablePoints $kit $jobs 0] points meta
     return [TableResult $kit $jobs $meta [runpoints $kit $points "delay tables"]]
 }
 
@@ -181,10 +181,20 @@ proc ::docap::measure::arctables {kit jobs} {
 #
 #	The delay points of arctables and how they map to its tables.
 #
+# Arguments:
+#	kit	kit dict
+#	jobs	table jobs (cell, arc, slews, loads)
+#	energy	1: also the points whose energy the power view reads; a
+#		three_state_disable table's delay is a release point per
+#		slew (load-independent, written at every load) and its
+#		energy a pulled point per slew and load (docap::power)
+#
 # Results:
-#	{points meta}
+#	{points meta}; a meta entry {job vector oedge row column id ?kind?},
+#	kind "release" (delay only, one point for a whole row) or "energy"
+#	(energy only), none for a point that gives both.
 
-proc ::docap::measure::TablePoints {kit jobs} {
+proc ::docap::measure::TablePoints {kit jobs {energy 1}} {
     set points {}
     set meta {}
     set k 0
@@ -220,6 +230,18 @@ proc ::docap::measure::TablePoints {kit jobs} {
             foreach {idir oe} $pairs {
                 set ri 0
                 foreach s [dict get $job slews] {
+                    if {$type eq "three_state_disable"} {
+                        # the time the driver takes to let go: one run
+                        # per slew, its output held (docap::measure::zhold)
+                        set rid a[incr k]
+                        lappend points [dict create id $rid cell $cell pin $pin dir $idir slew $s \
+                            side $side out $out oedge $oe what release \
+                            load [::docap::zload::external $kit $cell $out [lindex [dict get $job loads] 0]]]
+                        for {set ci 0} {$ci < [llength [dict get $job loads]]} {incr ci} {
+                            lappend meta [list $jn $vi $oe $ri $ci $rid release]
+                        }
+                        if {!$energy} { incr ri; continue }
+                    }
                     set ci 0
                     foreach c [dict get $job loads] {
                         set id a[incr k]
@@ -234,7 +256,7 @@ proc ::docap::measure::TablePoints {kit jobs} {
                             dict set pt vpull $lvl
                         }
                         lappend points $pt
-                        lappend meta [list $jn $vi $oe $ri $ci $id]
+                        lappend meta [list $jn $vi $oe $ri $ci $id {*}[expr {$type eq "three_state_disable" ? "energy" : ""}]]
                         incr ci
                     }
                     incr ri
@@ -257,13 +279,17 @@ proc ::docap::measure::TableResult {kit jobs meta vals} {
     set res [lrepeat [llength $jobs] {}]
     set tabs [dict create]
     foreach m $meta {
-        lassign $m jn vi oe ri ci id
+        lassign $m jn vi oe ri ci id kind
+        if {$kind eq "energy"} continue
         lassign [dict get $vals $id] d s
         switch -glob -- $oe {
             rise - z_to_1 - 0_to_z { set dn cell_rise; set tn rise_transition }
             default { set dn cell_fall; set tn fall_transition }
         }
         dict set tabs $jn $vi $dn $ri $ci [expr {$d / $ts}]
+        # a disabled output drives nothing: no transition (written as
+        # scalar 0, docap::liberty)
+        if {$kind eq "release"} continue
         dict set tabs $jn $vi $tn $ri $ci [expr {$s / $ts / $derate}]
     }
     set out {}

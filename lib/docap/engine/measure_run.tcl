@@ -238,6 +238,18 @@ proc ::docap::measure::Plausible {deck local pt v} {
                 return -code error "docap: measure dcp_s in deck $deck, $where: transition [format %.4g $s] s is not positive"
             }
         }
+        release {
+            # a three-state disable: the enabled driver must push current
+            # into the held output (1 uA at least: the smallest hd driver,
+            # einvn_0, pushes tens of uA at half the supply)
+            lassign $v d i0
+            if {abs($d) >= $tstop} {
+                return -code error "docap: measure dcp_d in deck $deck, $where: release [format %.4g $d] s beyond the simulated window ([format %.4g $tstop] s)"
+            }
+            if {abs($i0) < 1e-6} {
+                return -code error "docap: measure dcp_i0 in deck $deck, $where: the driver pushes [format %.4g $i0] A into the held output before the edge: not driving it"
+            }
+        }
         charge {
             lassign $v qr qa
             # i(V) is positive into the source: a rising ramp delivers
@@ -274,6 +286,10 @@ proc ::docap::measure::Cost {kit nl pt} {
     set tmax [tstep $dur]
     set c [expr {[dict get $pt load] * [dict get $kit cap_scale]}]
     set tsim [expr {$dur + 0.1e-9 + 5e3 * $c}]
+    if {[dict get $pt what] eq "release"} {
+        variable zsettle
+        set tsim [expr {$dur + $zsettle}]
+    }
     set dev [expr {[llength [dict get $nl devices]] + 0.1 * [llength [dict get $nl caps]]}]
     return [expr {$stepcost * $dev * $tsim / $tmax}]
 }

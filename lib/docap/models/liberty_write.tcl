@@ -69,7 +69,7 @@ proc ::docap::liberty::write {kit view data path {failed {}}} {
     set L {}
     lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
         "   netlist [dict get $kit netlist], models [expr {[dict exists $kit models] ? "[dict get $kit models] " : ""}][dict get $kit model_lib] section [dict get $kit model_section]," \
-        "   corner [dict get $kit opcond] ([dict get $kit temp] C, [dict get $kit vdd] V). [HeaderNote $kit][::docap::seq::liberty::headernote $data]" \
+        "   corner [dict get $kit opcond] ([dict get $kit temp] C, [dict get $kit vdd] V). [HeaderNote $kit][ThreeStateNote $data][::docap::seq::liberty::headernote $data]" \
         "   [expr {[Powered $data] ? [::docap::power::liberty::note $kit] : {No power view.}}][::docap::seq::power::note $data][FailedNote $failed] */" \
         "library (\"$name\") \{"
     lappend L "    technology (\"cmos\");" "    delay_model : \"table_lookup\";" \
@@ -228,6 +228,28 @@ proc ::docap::liberty::HeaderNote {kit} {
     return "Header, thresholds, grids and driver waveform from $src."
 }
 
+# docap::liberty::ThreeStateNote --
+#
+#	The header's statement of the three-state conventions, when the
+#	library holds a three-state output ("" otherwise).
+#
+# Arguments:
+#	data	dict cell -> characterisation
+
+proc ::docap::liberty::ThreeStateNote {data} {
+    set any 0
+    dict for {cell d} $data {
+        dict for {o od} [dict get $d outputs] {
+            if {[dict exists $od three_state] && [dict get $od three_state] ne ""} { set any 1 }
+        }
+    }
+    if {!$any} { return "" }
+    set h [expr {100.0 * $::docap::measure::zhold}]
+    set f [expr {100.0 * $::docap::measure::zrelease}]
+    set r [::docap::util::fmt [expr {1.0 / $::docap::measure::zholdg}]]
+    return "\n   Three-state: three_state_disable cell_rise (0 to Z) and cell_fall (1 to Z) run from the enable input's threshold to the last fall of the current the driver pushes into its output, held [::docap::util::fmt $h] % of the supply away from its driven level through $r ohm, past [::docap::util::fmt $f] % of its value before the edge (the time the driver takes to let go; the held output carries no current into its load, so each row is one run written at every load; transitions scalar 0). three_state_enable from Z (held at the other rail by [::docap::util::fmt [expr {[::docap::measure::ZPull] / 1e3}]] kohm until the enabling edge starts) to the output threshold. A three-state output's load index, timing and internal_power alike, is the external load plus the pin's capacitance, the net's capacitance as OpenSTA sums it."
+}
+
 # docap::liberty::TimingGroup --
 #
 #	The lines of one timing group.
@@ -255,7 +277,8 @@ proc ::docap::liberty::TimingGroup {t tables tn side} {
     }
     set names {cell_rise cell_fall rise_transition fall_transition}
     if {[dict get $t timing_type] eq "three_state_disable"} {
-        # cell_rise/cell_fall: the time to a 10 % move under the pull. A
+        # cell_rise/cell_fall: the time the driver takes to let go
+        # (docap::measure, release points). A
         # disabled output drives nothing, so it has no transition of its
         # own: zero by definition, as scalar tables (readers require the
         # group): both in the plain group, in a conditional one those of
