@@ -136,14 +136,15 @@ foreach nl {spice magic} {
         } -result {}
     }
 
-    # three_state_disable is left out: its delay is the time to a 10 %
-    # move of the output under a 100 kOhm pull, set by the pull and the
-    # load, not by the corner (median ratio 0.98 plain, 0.99 Magic)
-    test corners-6.$nl "$nl: the slow corner is slower than the fast one by 20 % or more on every driven arc kind, pin capacitance within 20 %" -body {
+    # three_state_disable counts too: the time the driver takes to let
+    # go moves with the corner (until the release measurement it was a
+    # 10 % move under a 100 kOhm pull, set by the pull and the load: median
+    # ratio 0.98 plain, 0.99 Magic)
+    test corners-6.$nl "$nl: the slow corner is slower than the fast one by 20 % or more on every arc kind, the disable arcs included, pin capacitance within 20 %" -body {
         set d [docap::corners::derate [dict get $libs($nl) $slow] [dict get $libs($nl) $fast]]
         set out {}
         dict for {kd v} $d {
-            if {$kd eq "three_state_disable delay"} continue
+            puts "  $nl $kd: median ratio $slow/$fast [format %.3f [dict get $v median]]"
             if {$kd eq "pin cap"} {
                 lappend out [expr {abs([dict get $v median] - 1) < 0.2}]
             } else {

@@ -15,7 +15,7 @@
 #	    table's load index: on a three-state output the external load
 #	    plus the pin's own capacitance (docap::zload), which is where
 #	    OpenSTA looks the table up and what it counts as the net's
-#	    switching capacitance (tests/power.test power-7). A three-state
+#	    switching capacitance (tests/three_state.test ts-5). A three-state
 #	    point whose pull (100 kohm to 0 V) draws from the driven output
 #	    has the supply's share of it, Vdd times the pull's charge while the
 #	    output is driven, taken out too.
@@ -362,7 +362,7 @@ proc ::docap::power::merge {timings} {
 #	tables' index, on a three-state output the external load plus the
 #	pin's own capacitance (docap::zload). OpenSTA looks both kinds of
 #	table up at the net's capacitance with every pin's `capacitance`,
-#	the driving three-state pin's included (tests/power.test power-7
+#	the driving three-state pin's included (tests/three_state.test ts-5
 #	reads a table whose values equal its index). The kit indexes its
 #	three-state power tables by the external load alone;
 #	docap::compare::power compares ours with them at equal external

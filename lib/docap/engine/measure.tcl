@@ -54,8 +54,10 @@ namespace eval ::docap::measure {
     # three_state_disable (a "release" point): the output is held by a
     # source zhold x Vdd away from its driven level toward the other
     # rail (0.5: half the supply; 1: the other rail) through zholdg
-    # siemens (1 ohm: under 2 mV
-    # off the held level at the largest driver's current), and the delay
+    # siemens (0.01 ohm: 20 uV off the held level at the largest
+    # driver's current; through 1 ohm, 128 fF on the output moved
+    # ebufn_2's reading by 0.23 ps against 0.5 fF, through 0.01 ohm by
+    # under 0.05 ps, tests/three_state.test ts-1.load), and the delay
     # runs from the input's threshold to the last time the current the
     # driver pushes into that source falls past zrelease of its value
     # before the edge. The held output carries no current into its load
@@ -71,7 +73,7 @@ namespace eval ::docap::measure {
     # so that neighbouring fractions move those tables by several
     # points (the study's table).
     variable zhold 0.5
-    variable zholdg 1.0
+    variable zholdg 100.0
     variable zrelease 0.075
 }
 

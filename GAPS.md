@@ -6,6 +6,7 @@ figure is now met fails. No release is cut while the list holds a row
 (`./run release`).
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
+| three_state/disable/ebufn_2/spice/cell_rise | ebufn_2's three_state_disable cell_rise (0 to Z) against the kit's: median abs error <= 25 % (plain netlist, tt; the specification's limit) | 36.11 % (signed -36.1 %, 49 entries; cell_fall 14.6 %, met; Magic 2.7 % and 3.0 %, met) | `tclsh tests/all.tcl -file three_state.test` (ts-2.spice.cell_rise) | the release is early on the plain netlist, whose nodes carry their devices' capacitance only: 0 to Z is the pull-down stack turned off by the enable inverter (TE_B to a_214_47, X0/X2) driving the two stacked nfets' gates, and that node's wiring is what the Magic netlist adds (Magic meets: 2.7 %); the same cell's data and enable arcs are 20.6 % and 20.5 % fast on the plain netlist (delay medians, reports/three_state.md). Not measured further (the share of the wiring on a_214_47) |
 | median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 10.5 % with the discrete set (continuous set: 13.7 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | the discrete set's ss pull-up is slow against the kit's ss tables: signed median cell_rise +13.9 % (inv_1 +29.9 %, nand2_1 +15.6 %), cell_fall -5.0 %, and ebufn_2's three_state_disable (our 10 % move under the 100 kohm pull, +180..+360 %, a convention); the ss pfet residual is measured in reports/models_sspfet.md: no model section, no one temperature or supply removes it at more than one corner, a pfet threshold 45-50 mV smaller in magnitude would; the mission cells meet 10 % at this corner (6.6 %, reports/corners.md) |
 | median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % with the discrete set (continuous set: 11.55 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | signed median rise_transition +12.1 % (the ss pull-up as for the delay: inv_1 +27.1 %, nand2_1 +14-15 %, buf_1 +15.8 %), fall_transition -11.2 % (the discrete set's falling transitions are 10-12 % fast at every corner, tt included: reports/models.md); ebufn_2's enable fall_transition -13.9 % |
 | median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 11.1 % with the discrete set (continuous set: 20.1 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | three cells of the sample: inv_1 cell_fall at the largest slews, where the delay is near zero and crosses it (mean signed -80 %), ebufn_2 A->Z cell_rise -17.1 % (the C-only extraction's large-drive bias, reports/magic_rc.md) and ebufn_2's three_state_disable (a convention, +3100 % where the kit's value is near zero); signed medians cell_rise +5.3 %, cell_fall -7.0 %; the corner's move is reproduced (mission cells: 9.2 % at this corner, ratio ff/tt ours against the kit's within 2 %, reports/models.md) |
@@ -92,8 +93,6 @@ figure is now met fails. No release is cut while the list holds a row
 | median/sample/magic/slew | median abs transition error <= 10 % against the kit at tt, Magic netlists, the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | 10.98 % with the discrete set (continuous set: met) | `tclsh tests/all.tcl -file validate.test` (validate-4.magic) | worst arcs xnor2_1 fall_transition (median 19.0-19.2 % on its A and B arcs) and ebufn_2: the discrete set's falling transitions are 10-12 % fast at every corner, tt included (mission cells, Magic, tt: fall_transition signed -12.2 %, reports/models.md); the mission cells meet 10 % at tt (8.3 %, reports/compare_magic.md) |
 | seq-power/input | the sequential sample's input-pin internal_power against the kit: median abs error <= 10 % (Magic netlists, tt) | 11.49 % of 54 entries with the discrete set (continuous set: 7.71 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.input) | the energy an input's edges draw inside the cell, with the outputs held, moves with the model set by 4 points of median; the discrete set's device capacitances are larger (the mission cells' pin capacitance +5-7 % against the continuous set's, README) and its input-pin tables come out further from the kit's. Not measured further (per pin and edge, which internal nodes the two sets charge differently) |
 | issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |
-| issue/26/three-state-power-index | a three-state output's internal_power tables indexed as its timing tables and as OpenSTA looks them up (external + C_Z) (issue 26) | not met: the power tables are indexed by the external load (docap::power::PowerLoads), the timing tables by external + C_Z; an outside check measured a rising ebufn_2 event at 2.4 fF booked about 57 % high by OpenSTA | `issues show 26` | issue 26 is not built yet |
-| issue/26/three-state-disable-convention | three_state_disable measured as a 10 % move of the level the output was driven to, or the 10 %-of-rail convention justified by a measurement, written in the Liberty header (issue 26) | not decided: measured to 10 % of the rail (einvp_1 driven high under the 100 kohm pull sits at 1.651 V, so 10 % is 31 mV of real movement) | `issues show 26` | issue 26 is not built yet |
 | issue/27/gcd | the flow's gcd built on docap's library and signed off at tt, ss_n40C_1v60 and ff_n40C_1v95: every endpoint's max arrival within 5 % of the kit's at tt, 10 % at ss and ff; its critical path in ngspice within 5 % of OpenSTA (issue 27) | not built: `./run design gcd`, reports/gcd.md and the CI flow run of a small sequential design are missing | `issues show 27` | issue 27 is not built yet (it follows the whole library, issue 17) |
 | issue/28/readme | README a user's guide of at most about 150 lines, the rest in doc/ pages; every report headed by its command and commit; GAPS.md one short line a row, generated where it can be; progress with an estimate of the time left; `./run main` ending with a table of the medians (issue 28) | not built: README.md is 477 lines | `issues show 28` | issue 28 is not built yet |
 | leakage/conb_1/spice | conb_1's cell_leakage_power within 10 % of the kit's at tt (plain netlist) | 0 nW against the kit's 0.0032400370 nW (-100.0 %); the independent operating point (outputs open, abstol 1e-18) reads 0 W | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-1.4) | the kit's netlist of conb_1 is two poly resistors (res_generic_po, HI-VPWR and LO-VGND, 4.5 ohm) and no junction: with the outputs at their levels every source of the DC run reads 0 A at gmin 1e-13 and 1e-14 (at ss_n40C_1v60, ss_100C_1v40, ff_n40C_1v95, ff_100C_1v65: within 5.6e-17 A, the rounding of Vdd through 4.5 ohm). The kit's value is Vdd^2 x 1e-12 S, the size of SPICE's default gmin, which docap's leakage extrapolates to 0: 1.0000000e-12 S exactly at all ten -40 C corners of the kit (1.28-1.95 V), 1.00001e-12 at tt, 1.15-1.21e-12 at 100 C; decap_3 and lpflow_decapkapwr_3 carry the same number. A 1e12 ohm resistor planted across the supply is measured at 0.00324 nW (seq_kit-1.5) |

@@ -333,20 +333,35 @@ names its commit.
   point with a driven output edge stops once its output (and every other
   driven output of the cell) is within 0.2 % of its rail and its input ramp
   is over (`stop when`; the energy window of the power view, below);
-  three-state points stop past 95 % of the swing (30 % move for disable),
-  not before 0.5 ns past the ramp.
+  three-state enable points stop past 95 % of the swing, not before 0.5 ns
+  past the ramp; a disable (release) point runs 0.5 ns past its ramp.
 - **Three-state**: `three_state_enable` from Z (held at the opposite rail by a
   100 kΩ pull until the enabling edge starts, then released: the output is
   left to its driver and its load) to a driven level at 50 %, its
   transition between the header's thresholds (with the pull kept through
   the edge, ebufn_2 at ss_n40C_1v28 never reached 80 %, and the small
   three-state cells' enable transitions sat 8-37 % off the kit's at tt;
-  released, 1-15 %: `reports/three_state.md`); `three_state_disable` from a driven
-  level to Z under a 100 kΩ pull to the opposite rail, measured to a 10 %
-  move of the output (the Liberty convention; counted from the driven level
-  where a weak driver sits short of the 10 % point against the pull, as
-  einvn_0 does at 1.56 V); its transitions are written as
-  scalar 0 (a disabled output drives nothing). **Load index**: a timing
+  released, 1-15 %: `reports/three_state.md`). `three_state_disable` is the
+  time the driver takes to let go, not the bench's R·C: the output is held
+  at half the supply by a source (through 0.01 Ω), and the delay runs from
+  the enable input's threshold to the last time the current the driver
+  pushes into that source falls past 7.5 % of its value before the edge
+  (`cell_rise` 0 to Z, `cell_fall` 1 to Z). The held output carries no
+  current into its load, so a row is one run per slew written at every
+  load, flat as the kit's rows are (the kit's own rows move by 0.3-5 ps,
+  ebufn_2's cell_fall by 43 ps at its smallest load only). Held level and
+  fraction were chosen by measurement
+  (`studies/three_state_release/study.md`): of held levels 0.25-1 of the
+  supply and fractions 5-15 %, this pair gave the smallest worst per-table
+  median on ebufn_1, ebufn_2, ebufn_8, einvp_1 and einvn_1 (Magic, tt), so
+  those five cells were tuned on; below about 10 % the current of a
+  pull-up released first (ebufn, einvn) falls slowly as the node inside
+  its stack empties, and neighbouring fractions move those tables by
+  several points. The disable transitions are written as scalar 0 (a
+  disabled output drives nothing). Until this change the disable delay was
+  a 10 % move of the output under a 100 kΩ pull, which grew ninefold with
+  the load (ebufn_2 231 % and 277 % from the kit: the bench, not the
+  cell). **Load index**: a timing
   tool adds every pin's `capacitance` on a net, the driving three-state
   pin's included, and the kit's three-state tables follow that (their
   load index is the external load plus the Z pin's capacitance: ebufn_2
@@ -355,7 +370,13 @@ names its commit.
   kit's external loads (its power tables' index) plus our measured
   disabled-output capacitance C_Z, each point runs at the external load,
   C_Z is written as the pin's `capacitance` in every view, and `compare`
-  matches ours and the kit's at equal external load. Before, the index was
+  matches ours and the kit's at equal external load. The output's
+  `internal_power` tables take the same index (the kit indexes them by the
+  external load alone): OpenSTA looks both kinds up at the net's
+  capacitance with every pin's `capacitance` and counts the same for the
+  net's switching power (`tests/three_state.test` ts-5.2 reads a table
+  whose values equal its index), so the energy of a point is its supply
+  energy less 1/2 (external + C_Z) Vdd². Before, the index was
   simulated as the external load: einv/ebufn delays 15-36 % and
   transitions up to 40 % high (reports/library_notes.md).
 - **Pin capacitance**: the charge drawn from the driving source over the
@@ -368,7 +389,8 @@ names its commit.
   VPB). `internal_power` of an output arc = that energy over the whole run
   minus 1/2 C_load Vdd^2 (the switching energy OpenSTA adds for the output
   net; fall_power is therefore about -1/2 C Vdd^2 at large loads, as in the
-  kit); three-state points also lose the energy of their 100 kΩ pull while
+  kit; C_load is the table's load index, on a three-state output the
+  external load plus C_Z); three-state points also lose the energy of their 100 kΩ pull while
   the output is driven. Per related pin, a plain group (the mean over the
   side vectors: OpenSTA weighs one pin's groups alike) and, where a pin pair
   has several vectors, one group per vector under `when`; an edge that
@@ -546,10 +568,12 @@ C-only -5.2 %, -8.5 %), and the x8-x16 drives come closer to the kit
 - Pin capacitance: charge over the input ramp only, at the grid's middle slew
   (0.1225 ns), switching runs: 4.0 % median against the kit with Magic
   netlists, the best of twelve variants measured (`reports/pincap.md`).
-- `three_state_disable` is the one arc kind far from the kit (hundreds of %):
-  the kit's disable delays do not depend on the load and go negative at large
-  slews, so they are not a move of the output under a pull; ours are (100 kΩ,
-  10 % move). The convention differs; the number is ours and is kept.
+- `three_state_disable` (`tclsh scripts/three_state.tcl`, reports/three_state.md):
+  ebufn_2 on Magic netlists 2.7 % (cell_rise) and 3.0 % (cell_fall) from the
+  kit, met; on the plain netlist 36.1 % and 14.6 % (cell_rise misses 25 %,
+  GAPS.md: the enable inverter's node has no wiring capacitance there). Of
+  the five cells the measurement was chosen on, ebufn_8 (15.8 %, 21.4 %),
+  ebufn_1's cell_fall (17.9 %) and einvn_1's (12.6 %) miss 10 % on Magic.
 - **Power** (`tclsh scripts/power.tcl`, `reports/power.md`): output
   internal power against the kit 27.1 % median (plain) and 30.4 % (Magic),
   input pins 21.5 % and 10.0 %: not met (GAPS.md). The kit moves an input's
