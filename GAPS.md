@@ -7,9 +7,8 @@ figure is now met fails. No release is cut while the list holds a row
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
 | three_state/disable/ebufn_2/spice/cell_rise | ebufn_2's three_state_disable cell_rise (0 to Z) against the kit's: median abs error <= 25 % (plain netlist, tt; the specification's limit) | 36.11 % (signed -36.1 %, 49 entries; cell_fall 14.6 %, met; Magic 2.7 % and 3.0 %, met) | `tclsh tests/all.tcl -file three_state.test` (ts-2.spice.cell_rise) | the release is early on the plain netlist, whose nodes carry their devices' capacitance only: 0 to Z is the pull-down stack turned off by the enable inverter (TE_B to a_214_47, X0/X2) driving the two stacked nfets' gates, and that node's wiring is what the Magic netlist adds (Magic meets: 2.7 %); the same cell's data and enable arcs are 20.6 % and 20.5 % fast on the plain netlist (delay medians, reports/three_state.md). Not measured further (the share of the wiring on a_214_47) |
-| median/corner-sample/ss_n40C_1v60/magic/delay | median abs delay error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample nand2_1 buf_1 inv_1 ebufn_2) | 10.5 % with the discrete set (continuous set: 13.7 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | the discrete set's ss pull-up is slow against the kit's ss tables: signed median cell_rise +13.9 % (inv_1 +29.9 %, nand2_1 +15.6 %), cell_fall -5.0 %, and ebufn_2's three_state_disable (our 10 % move under the 100 kohm pull, +180..+360 %, a convention); the ss pfet residual is measured in reports/models_sspfet.md: no model section, no one temperature or supply removes it at more than one corner, a pfet threshold 45-50 mV smaller in magnitude would; the mission cells meet 10 % at this corner (6.6 %, reports/corners.md) |
 | median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % with the discrete set (continuous set: 11.55 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | signed median rise_transition +12.1 % (the ss pull-up as for the delay: inv_1 +27.1 %, nand2_1 +14-15 %, buf_1 +15.8 %), fall_transition -11.2 % (the discrete set's falling transitions are 10-12 % fast at every corner, tt included: reports/models.md); ebufn_2's enable fall_transition -13.9 % |
-| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 11.1 % with the discrete set (continuous set: 20.1 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | three cells of the sample: inv_1 cell_fall at the largest slews, where the delay is near zero and crosses it (mean signed -80 %), ebufn_2 A->Z cell_rise -17.1 % (the C-only extraction's large-drive bias, reports/magic_rc.md) and ebufn_2's three_state_disable (a convention, +3100 % where the kit's value is near zero); signed medians cell_rise +5.3 %, cell_fall -7.0 %; the corner's move is reproduced (mission cells: 9.2 % at this corner, ratio ff/tt ours against the kit's within 2 %, reports/models.md) |
+| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 10.2 % with the discrete set at e1cc047 (11.1 % with the 100 kohm disable reading before it; continuous set: 20.1 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | inv_1 cell_fall at the largest slews, where the delay is near zero and crosses it (mean signed -80 %), and ebufn_2 A->Z cell_rise -17.1 % (the C-only extraction's large-drive bias, reports/magic_rc.md); signed medians cell_rise +5.3 %, cell_fall -7.0 %; the corner's move is reproduced (mission cells: 9.2 % at this corner, ratio ff/tt ours against the kit's within 2 %, reports/models.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.15% (cell_fall, slew 0.988, load 0.0009677: table 0.003621, simulated 0.005183); 19 of 78 values above 5.00%, summed excess 64.00 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 9.00% (rise_transition, slew 0.01518, load 0.0009677: table 0.005752, simulated 0.005278); 18 of 78 values above 5.00%, summed excess 24.21 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 A->Y combinational negative_unate delay | worst 212.94% (cell_fall, slew 0.988, load 0.0008113: table -0.001763, simulated 0.001561); 11 of 78 values above 5.00%, summed excess 229.93 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.19-0.99 ns, absolute errors 2.6-30.4 ps): the same bilinear model on the grid cell refined to each missed point is within 3.35 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17, reports/validate_auto.md) |
@@ -44,11 +43,11 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/magic/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 16.7 %, slew 32.2 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/magic/cell/clkbuf_16 | clkbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.1 %, slew 18.6 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.8 %, slew 14.2 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 21.1 %, slew 26.0 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.4 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 24.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.8 %, slew 14.2 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 21.1 %, slew 26.0 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.4 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 24.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
 | library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: probec_p_8 (Magic netlist). The five o2111 cells (o2111a_1, o2111a_2, o2111ai_1, o2111ai_2, o2111ai_4) are characterised (cap 3.3 %, delay 6.6 %, slew 8.4 % median, reports/library_o2111.md) | `tclsh scripts/library.tcl -netlist magic -cells "probe_p_8 probec_p_8"`; the o2111 cells: reports/library_o2111.md; the whole library: `./run library -netlist magic` | probec_p_8's metal-5 shield (m5_212_112#) is a node that only capacitors touch, non-zero ones (0.0012-0.0074 fF): it has no DC path, so its leakage operating point is singular; a DC path for it (a resistor to ground of a stated value) would change the measurement, and was not added. The o2111 cells had failed on a stale message: ngspice kept a non-convergence from an earlier point's gmin stepping and printed it at a later stop, which then ended as every pause does; the engine reads it as a pause (the point's values equal the same point alone, tests/faults.test) |
 | library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 69 of 437 cells not reached: all 69 sequential. The 171 combinational cells the whole-library run had not reached were run apart (reports/library_rest.md): 166 characterised, 5 failed (library/refused/failed) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md); `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more` (reports/library_rest.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped after 4600 s with a pool of 4, beside corner runs and a CI run; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
@@ -60,9 +59,9 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.6 %, slew 32.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/bufinv_8 | bufinv_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 14.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | cap 11.1 %, delay 21.1 %, slew 21.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.2 %, slew 22.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.8 %, slew 12.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (reports/three_state.md: ebufn_1, einvn_1, einvp_1 now meet 10 %); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), the three_state_disable convention (our 10 % move under the 100 kohm pull grows with the load, the kit's does not), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_2 | einvp_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.049 % (cap 3.872 %, slew 1.787 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix; reports/three_state.md) | found when the per-cell CSV the gate reads went from one decimal to three (it read 10.0 %, met). The three-state load index is fixed (docap::zload). The enable pull is released at the edge (reports/three_state.md). The drive is ours 1.005 rise, 0.875 fall against the kit, and the worst arc is the three_state_disable convention (TE->Z cell_rise, median 688 %). No further cause is measured |
+| library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.2 %, slew 22.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.8 %, slew 12.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| library/magic/cell/einvp_2 | einvp_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.049 % (cap 3.872 %, slew 1.787 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | found when the per-cell CSV the gate reads went from one decimal to three (it read 10.0 %, met). The three-state load index is fixed (docap::zload). The enable pull is released at the edge (reports/three_state.md). The drive is ours 1.005 rise, 0.875 fall against the kit, and the worst arc is the three_state_disable convention (TE->Z cell_rise, median 688 %). No further cause is measured |
 | library/magic/cell/inv_12 | inv_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 44.4 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | library/magic/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 %, slew 18.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
@@ -73,11 +72,11 @@ figure is now met fails. No release is cut while the list holds a row
 | library/magic_rc/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | cap 11.353 %, delay 12.975 %, slew 12.152 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.87 rise, 0.822 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further; its input capacitance misses on both extractions alike (11.1 % C-only, 11.4 % with resistance: the capacitors are the same, docap::magic::RcCaps) |
 | library/magic_rc/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.693 %, slew 27.43 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.613 rise, 0.73 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
 | library/magic_rc/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 11.495 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.844 rise, 0.992 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 13.372 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.945 rise, 0.973 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| library/magic_rc/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 15.12 %, slew 14.596 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.826 rise, 0.768 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| library/magic_rc/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.155 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
-| library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable, a convention apart, is the cell's worst arc (reports/three_state.md) |
+| library/magic_rc/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 13.372 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.945 rise, 0.973 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| library/magic_rc/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 15.12 %, slew 14.596 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.826 rise, 0.768 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| library/magic_rc/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.155 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
 | hdll/ss_n40C_1v44/magic/slew | hdll twins at ss_n40C_1v44, Magic netlists (GDS): median abs transition error against the hdll kit within 10 %, the discrete set (the kits' grids at every other point, 9 of 49 a table) | 12.3 % (cap 5.7 %, delay 7.9 %: met; continuous set, whole grid: 16.10 %) | `tclsh scripts/hdll.tcl -models discrete -grid sample` (reports/hdll.md; both sets: reports/models.md) | signed median rise_transition +11.6 %, fall_transition -12.3 % (reports/models.md, hdll section): the discrete set's ss pull-up slow against the kit's ss tables (ratio ss/tt ours against the kit's: rise_transition +14.4 %), as for hd at the ss corners (reports/models_sspfet.md), and its falling transitions fast at every corner (tt: -13.1 %) |
 | median/corner/ss_n40C_1v28/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v28 tables, plain netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 26.1 % (continuous set, full grid: 32.0 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median fall_transition -27.6 %, rise_transition -3.9 % (reports/models.md): the plain netlist has no wiring capacitance (fall_transition -26.1 % at tt as well), and at ss_n40C_1v28 the discrete set's slow ss pull-up (rise_transition +25.4 % in the ratio view, reports/models_sspfet.md) leaves no margin; the ratio view of falling transitions is -1.6 % |
 | median/corner/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v44 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.4 % (continuous set, full grid: 12.4 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +9.5 %, fall_transition -10.2 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +19.2 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -10.2 % here, -12.2 % at tt) |

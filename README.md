@@ -341,7 +341,8 @@ names its commit.
   transition between the header's thresholds (with the pull kept through
   the edge, ebufn_2 at ss_n40C_1v28 never reached 80 %, and the small
   three-state cells' enable transitions sat 8-37 % off the kit's at tt;
-  released, 1-15 %: `reports/three_state.md`). `three_state_disable` is the
+  released, 1-15 %, measured with the continuous set at commit 0bf87bc;
+  the five cells' enable arcs now: reports/three_state.md). `three_state_disable` is the
   time the driver takes to let go, not the bench's R·C: the output is held
   at half the supply by a source (through 0.01 Ω), and the delay runs from
   the enable input's threshold to the last time the current the driver

@@ -1,105 +1,151 @@
-# Three-state enable: the pull released at the enabling edge
+# Three-state arcs against the kit
 
-`three_state_enable` is measured from Z to a driven level. The output
-starts at the rail opposite the level it will be driven to, held there by
-a 100 kΩ pull (docap::measure::ZPull). Until commit 0bf87bc the pull
-stayed connected through the edge, so the driver had to work against it
-as a DC load that no design has. From this commit on, the pull is
-released as the enabling input edge starts (the deck's pull is a
-conductance set by a source, `VGZ_<out>`, stepped to 0 at the start of
-the ramp). After that the output is left to its driver and its load.
-`three_state_disable` keeps the pull, since a disabled output only moves
-because of it.
+What `three_state_disable`, `three_state_enable`, the data arcs, the output
+pin and the power view of the three-state cells measure at tt_025C_1v80,
+against the kit's shipped tables. Each table names the command that made it
+and the commit of the code it ran.
 
-## At tt, against the kit (Magic netlists)
+## The disable convention
 
-Median |error| and mean signed error (%), (ours − kit) / kit, per arc
-kind. "Delay" covers `cell_rise`/`cell_fall` and "slew" covers
-`*_transition`. Both tables are the output of the same script on the same
-cells. The first ran at commit 0bf87bc, the parent (command run in a
-worktree of that commit, with the script copied in). The second ran at
-this commit.
+`three_state_disable` is the time the driver takes to let go. The output
+is held at half the supply by a source (through 0.01 Ω, `docap::measure`
+`zhold`/`zholdg`), and the delay runs from the enable input's threshold to
+the last time the current the driver pushes into that source falls past
+7.5 % of its value before the edge (`zrelease`): `cell_rise` for 0 to Z,
+`cell_fall` for 1 to Z. The held output carries no current into its load
+capacitor, so the reading does not depend on the load: one run per slew,
+written at every load (the same run at 0.5 fF and 128 fF outside reads
+within 0.05 ps, `tests/three_state.test` ts-1.load). The transitions are
+scalar 0. The Liberty header states this.
 
-Before (pull kept through the edge):
+Held level and fraction were chosen by measurement on five cells, which
+were therefore tuned on: `studies/three_state_release/study.md` (of held
+levels 0.25-1 of the supply and fractions 5-15 %, the pair whose worst
+per-table median over the five cells, Magic, tt, was smallest: 21.4 %,
+ebufn_8). Below
+about 10 % the current of a pull-up released first (ebufn, einvn; its
+gate is the enable input itself) falls slowly while the node inside its
+stack empties into the output, so neighbouring fractions move those
+`cell_fall` tables by several points; the study's tables show how much.
 
-| cell | enable delay median | mean signed | enable slew median | mean signed | data arcs delay median | mean signed | data arcs slew median | mean signed | disable delay median | mean signed |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| ebufn_1 | 9.5 | +11.0 | 19.6 | +23.4 | 6.2 | +3.8 | 5.7 | +5.8 | 164.7 | +438.1 |
-| ebufn_2 | 6.6 | +2.9 | 2.9 | +3.6 | 7.2 | +0.7 | 6.0 | -3.0 | 238.9 | +42.5 |
-| einvn_0 | 11.6 | +14.9 | 38.8 | +44.4 | 10.6 | +5.6 | 4.1 | +7.0 | 210.2 | +585.0 |
-| einvn_1 | 10.5 | +10.1 | 26.0 | +26.8 | 8.3 | +7.7 | 8.8 | +8.2 | 176.9 | +265.0 |
-| einvp_1 | 5.6 | -27.4 | 33.8 | +26.1 | 7.6 | +5.6 | 5.2 | +6.3 | 76.5 | +478.4 |
-| all | 9.2 | +2.3 | 17.6 | +24.9 | 7.2 | +4.7 | 5.8 | +4.9 | 183.1 | +361.8 |
+The measurement it replaces (up to 0191b78) read a 10 % move of the output
+under a 100 kΩ pull with the table's load: the bench's R·C, growing
+ninefold with the load where the kit's rows are flat. The planted fault
+`tests/cases/faults/disable_pulled.patch` puts that reading back; at e1cc047
+it gives ebufn_2 230.6 % (cell_rise) and 277.1 % (cell_fall) from the kit
+on the Magic netlist (`tclsh tests/all.tcl -file three_state.test`, ts-3.1),
+the figures `./run main` had reported at 0191b78 (231 %, 277 %).
 
-After (pull released at the enabling edge):
+## The five cells it was chosen on
 
-| cell | enable delay median | mean signed | enable slew median | mean signed | data arcs delay median | mean signed | data arcs slew median | mean signed | disable delay median | mean signed |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| ebufn_1 | 6.0 | +6.7 | 5.0 | +4.6 | 6.2 | +3.8 | 5.7 | +5.8 | 164.7 | +438.1 |
-| ebufn_2 | 7.7 | +1.0 | 5.8 | -4.7 | 7.2 | +0.7 | 6.0 | -3.0 | 238.9 | +42.5 |
-| einvn_0 | 6.8 | +7.4 | 4.7 | +6.8 | 10.6 | +5.6 | 4.1 | +7.0 | 210.2 | +585.0 |
-| einvn_1 | 7.4 | +5.9 | 8.8 | +7.9 | 8.3 | +7.7 | 8.8 | +8.2 | 176.9 | +265.0 |
-| einvp_1 | 3.0 | -3.7 | 5.8 | +6.4 | 7.6 | +5.6 | 5.2 | +6.3 | 76.5 | +478.4 |
-| all | 6.3 | +3.5 | 6.0 | +4.2 | 7.2 | +4.7 | 5.8 | +4.9 | 183.1 | +361.8 |
+`tclsh scripts/three_state.tcl -netlist magic` and `-netlist spice` (cells
+ebufn_1 ebufn_2 ebufn_8 einvp_1 einvn_1), commit e1cc047. Median |error|
+and signed median (%) over the kit's 49 entries of each disable table, at
+equal external load; the largest spread of a row along the load axis (ps).
 
-Reproduce: `tclsh scripts/three_state.tcl` (cells ebufn_1 ebufn_2 einvn_0
-einvn_1 einvp_1, tt, Magic), at each commit.
+| cell | netlist | cell_rise median | signed | cell_fall median | signed | row spread ours (rise / fall) | row spread kit (rise / fall) |
+|---|---|---:|---:|---:|---:|---:|---:|
+| ebufn_1 | Magic | 3.2 | -3.2 | 17.9 | +17.9 | 0.0 / 0.0 | 5.0 / 2.2 |
+| ebufn_2 | Magic | 2.7 | -2.7 | 3.0 | +0.1 | 0.0 / 0.0 | 2.2 / 42.8 |
+| ebufn_8 | Magic | 15.8 | -15.8 | 21.4 | -20.1 | 0.0 / 0.0 | 2.5 / 0.6 |
+| einvp_1 | Magic | 5.3 | +5.3 | 8.9 | +8.9 | 0.0 / 0.0 | 0.3 / 2.4 |
+| einvn_1 | Magic | 1.7 | -0.5 | 12.6 | -6.7 | 0.0 / 0.0 | 1.1 / 0.6 |
+| ebufn_1 | plain | 33.8 | -33.8 | 16.1 | +16.1 | 0.0 / 0.0 | 5.0 / 2.2 |
+| ebufn_2 | plain | 36.1 | -36.1 | 14.6 | +8.0 | 0.0 / 0.0 | 2.2 / 42.8 |
+| ebufn_8 | plain | 36.2 | -36.2 | 29.0 | -28.4 | 0.0 / 0.0 | 2.5 / 0.6 |
+| einvp_1 | plain | 24.1 | -15.8 | 16.2 | -16.2 | 0.0 / 0.0 | 0.3 / 2.4 |
+| einvn_1 | plain | 34.6 | -34.6 | 45.7 | +45.7 | 0.0 / 0.0 | 1.1 / 0.6 |
 
-- With the pull kept, the enable transitions were 18 % too slow on
-  average, and up to 44 % on einvn_0 (mean signed +24.9 %). The smaller
-  the driver, the larger the error: einvn_0, einvp_1, einvn_1 and ebufn_1
-  were worst and ebufn_2 least. Released, the enable arcs sit where the
-  same cells' data arcs sit (delay 6.3 % against 7.2 %, slew 6.0 %
-  against 5.8 %, with the same sign). The kit's enable tables therefore
-  carry no resistive load either.
-- The data arcs and the disable arcs are identical in both tables, to
-  the digit. The change touches the enable points only.
-- `three_state_disable` is a convention apart (a 10 % move under the
-  pull, which grows with the load where the kit's does not; GAPS.md
-  rows `unseen/.../three_state_disable`, library notes). It is not
-  changed here.
+- The kit's rows are flat but for ebufn_2's `cell_fall`, whose smallest
+  load reads up to 43 ps earlier than its six other loads at slews of
+  0.28 ns and more (0.0119 against 0.0224 ns at 0.28 ns, -0.1037 against
+  -0.0609 ns at 1.5 ns). Ours lies near the smallest-load column there.
+- ebufn_2 meets the specification's limits on the Magic netlist (10 %) in
+  both tables. On the plain netlist its `cell_fall` meets 25 % and its
+  `cell_rise` does not (36.1 %, GAPS.md
+  `three_state/disable/ebufn_2/spice/cell_rise`): 0 to Z is the pull-down
+  stack turned off by the enable inverter (TE_B to a_214_47), whose node
+  carries its devices' capacitance only on the plain netlist. The same
+  cell's data and enable arcs are 20.6 % and 20.5 % fast there (below).
+- ebufn_8 misses 10 % on Magic in both tables, as its data arcs do (15.1 %
+  delay, 33.9 % slew): the C-only extraction leaves out the wiring
+  resistance of the large drives (reports/magic_rc.md). ebufn_1's and
+  einvn_1's `cell_fall` (17.9 %, 12.6 %) are the slowly falling pull-up
+  current described above.
 
-## At the corners
+## The rest of the family, not tuned on
 
-- **ss_n40C_1v28**, the slowest shipped corner. With the pull kept,
-  ebufn_2's enabled output settled below 80 % of 1.28 V against
-  100 kΩ. Its rise transition could not be measured (the `-1e30`
-  placeholder), and the corner was refused on both netlists. Released,
-  it is measured (`tests/corners.test` corners-10.0: ebufn_2 TE_B->Z at
-  slew 1.5 ns, every table positive).
-- **CI sample** (nand2_1 buf_1 inv_1 ebufn_2, Magic, `tclsh
-  tests/all.tcl -file corners.test`). These are transition medians
-  against each corner's own tables.
-  - ff_n40C_1v95: 13.0 % before, 8.6 % after (met).
-  - ss_n40C_1v60: 7.4 % before, 11.55 % after (a GAPS.md row).
-  - At ss, ebufn_2's enable transitions now follow its A->Z arc (mean
-    signed −17.0 % and −15.1 %, against −17.6 % for A->Z). This is the
-    ss model section against the kit's ss tables, which every arc shows
-    (GAPS.md `median/corner-sample/ss_n40C_1v60/magic/delay`). With the
-    pull kept, it had slowed the enable edges toward the kit's ss
-    numbers by accident.
+`tclsh scripts/three_state.tcl -netlist magic -cells {ebufn_4 einvn_0
+einvn_2 einvn_4 einvn_8 einvp_2 einvp_4 einvp_8} -out out/ts_held`, commit
+e1cc047.
 
-## The whole three-state family at tt (Magic), after
+| cell | cell_rise median | signed | cell_fall median | signed | row spread ours (rise / fall) | row spread kit (rise / fall) |
+|---|---:|---:|---:|---:|---:|---:|
+| ebufn_4 | 7.8 | -7.8 | 11.8 | -11.2 | 0.0 / 0.0 | 0.7 / 23.8 |
+| einvn_0 | 3.3 | -3.3 | 7.4 | -3.7 | 0.0 / 0.0 | 0.3 / 0.1 |
+| einvn_2 | 6.5 | -6.5 | 12.0 | +4.3 | 0.0 / 0.0 | 3.7 / 1.6 |
+| einvn_4 | 12.1 | -12.1 | 6.9 | +1.8 | 0.0 / 0.0 | 1.2 / 15.3 |
+| einvn_8 | 20.7 | -20.7 | 13.7 | -13.7 | 0.0 / 0.0 | 1.2 / 0.3 |
+| einvp_2 | 9.0 | -7.2 | 19.2 | +19.2 | 0.0 / 0.0 | 1.2 / 1.1 |
+| einvp_4 | 20.4 | -20.4 | 9.9 | +9.9 | 0.0 / 0.0 | 1.6 / 5.4 |
+| einvp_8 | 42.4 | -42.4 | 3.9 | +3.9 | 0.0 / 0.0 | 8.4 / 2.8 |
 
-`tclsh scripts/library.tcl -netlist magic -cells {ebufn_1 ebufn_2 ebufn_4 ebufn_8 einvn_0 einvn_1 einvn_2 einvn_4 einvn_8 einvp_1 einvp_2 einvp_4 einvp_8} -out out/tristate -steps {run write report gate}`.
-This is the whole-library machinery on the 13 cells. Every table entry is included, `when` groups as well. The per-cell medians are gated at 10 % and tied to GAPS.md (`library/magic/cell/<cell>`). `reports/library.md` has the same family before the fix: 13.2 % delay and 9.8 % slew medians, with ebufn_1, einvn_0, einvn_1 and einvp_1 missing.
+Seven of the 16 tables meet 10 %; the ×4 and ×8 drives miss on the same
+side as their data arcs (einvp_8 delay 29.8 %, einvn_8 27.9 %).
 
-| cell | cap median | delay median | slew median | drive rise | drive fall | 10 % gate |
-|---|---:|---:|---:|---:|---:|---|
-| ebufn_1 | 1.86 | 7.51 | 5.46 | 1.085 | 1.058 | met |
-| ebufn_2 | 1.57 | 9.77 | 5.92 | 0.92 | 0.933 | met |
-| ebufn_4 | 4.31 | 13.82 | 14.18 | 0.808 | 0.828 | GAPS.md |
-| ebufn_8 | 1.89 | 21.09 | 25.98 | 0.702 | 0.638 | GAPS.md |
-| einvn_0 | 6.32 | 12.40 | 4.43 | 1.148 | 1.003 | GAPS.md |
-| einvn_1 | 8.39 | 9.08 | 8.77 | 1.086 | 1.103 | met |
-| einvn_2 | 5.65 | 7.47 | 3.92 | 0.968 | 0.942 | met |
-| einvn_4 | 3.56 | 11.45 | 9.05 | 0.91 | 0.847 | GAPS.md |
-| einvn_8 | 4.69 | 22.18 | 22.10 | 0.762 | 0.651 | GAPS.md |
-| einvp_1 | 9.90 | 8.29 | 5.27 | 1.118 | 1.033 | met |
-| einvp_2 | 3.87 | 10.05 | 1.79 | 1.005 | 0.875 | GAPS.md |
-| einvp_4 | 3.24 | 12.78 | 12.06 | 0.877 | 0.806 | GAPS.md |
-| einvp_8 | 4.72 | 24.77 | 24.55 | 0.75 | 0.628 | GAPS.md |
+## Enable and data arcs, re-measured
 
-Family: cap 4.1 %, delay 12.3 % and slew 8.3 % medians (p90 10.5, 890.8 and 24.6 %). The delay p90 is the disable convention. The enable fix alone brings ebufn_1, einvn_1 and einvp_1 within 10 %, and einvn_0's slew from 14.9 % to 4.4 %. einvp_2 misses by 0.05 points (10.049 %). The gate used to read it as 10.0 % from a one-decimal CSV; the CSV now has three decimals.
+Median |error| and mean signed error (%) against the kit, every entry,
+Magic netlists, the five cells. The same script's enable and data columns
+at 0191b78 (run in a worktree of that commit) and at e1cc047 are equal to
+the digit: the change touches the disable points and the power index only.
 
-Drive is the slope of the output transition against load, ours over the kit's, as in reports/library.md. The _4 and _8 cells that still miss are driven harder than the kit's (drive 0.63-0.91): that is the wiring resistance the C-only extraction leaves out (`-netlist magic_rc`, README). einvn_0 (delay 12.4 %) is the opposite case, a weaker pull-up (drive rise 1.15). This is the small cells' bias that inv_1 shows too.
+| cell | enable delay | signed | enable slew | signed | data delay | signed | data slew | signed |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_1 | 4.3 | -0.9 | 5.6 | -8.4 | 5.6 | -4.0 | 6.0 | -7.7 |
+| ebufn_2 | 7.9 | -5.2 | 15.7 | -15.3 | 8.2 | -5.3 | 15.4 | -13.9 |
+| ebufn_8 | 15.8 | -17.0 | 32.8 | -29.1 | 15.1 | -16.0 | 33.9 | -30.7 |
+| einvp_1 | 8.4 | +8.6 | 3.0 | -5.8 | 9.0 | -7.1 | 3.3 | -5.3 |
+| einvn_1 | 3.7 | -1.6 | 5.1 | -5.5 | 6.6 | -5.6 | 2.7 | -3.8 |
+| all | 6.4 | -3.2 | 10.5 | -12.8 | 7.8 | -7.6 | 9.9 | -12.3 |
+
+Plain netlists (e1cc047): enable 22.1 % delay and 24.7 % slew, data 21.1 %
+and 25.2 %, every cell fast (signed -8.7 to -26.7 %); ebufn_2 enable 20.5 %
+/ 25.0 %, data 20.6 % / 25.2 %.
+
+The three_state functions are unchanged (`tests/cells.test`,
+`tests/liberty.test`). The enable arcs' ebufn_2 slew (15.7 %) is the
+discrete model set's falling transitions, 10-12 % fast at every corner
+(reports/models.md).
+
+## Output pin, leakage and output power
+
+Same runs (Magic, e1cc047). The Z pin's capacitance is the disabled
+output's, measured as an input's; `cell_leakage_power` the mean over the
+states; the output's internal_power per related pin, median |error| at
+equal external load.
+
+| cell | Z capacitance ours (pF) | kit | cell_leakage ours/kit | internal_power Z/data pin | Z/enable pin |
+|---|---:|---:|---:|---:|---:|
+| ebufn_1 | 0.00303407 | 0.00226 | 0.80 | 24.2 | 67.1 |
+| ebufn_2 | 0.00460253 | 0.002754 | 0.91 | 10.8 | 69.2 |
+| ebufn_8 | 0.016774 | 0.00975 | 1.16 | 25.1 | 82.7 |
+| einvp_1 | 0.00275232 | 0.001926 | 2.16 | 15.8 | 104.4 |
+| einvn_1 | 0.00283657 | 0.001993 | 0.91 | 17.9 | 64.0 |
+
+On the plain netlist the Z capacitances are 0.0014-0.011 pF (ebufn_2
+0.0028 pF against the kit's 0.002754). Capacitance and leakage come from
+code this change does not touch. The enable pin's internal power (the
+energy of enabling and disabling, 64-104 % from the kit) is a target on
+GAPS.md through the power rows, not gated here.
+
+## The power index
+
+A three-state output's `internal_power` tables now carry the timing
+tables' index (external load + C_Z) and the energy less 1/2 (external +
+C_Z) Vdd². `tests/three_state.test` ts-5.2 reads `tests/cases/tbuf_index.lib`,
+whose table values equal their index, through OpenSTA 3.1: at set_load
+0.005 and 0.02 pF on the net, the internal power is looked up at 0.008 and
+0.023 pF, and the switching power counts the same capacitance (Z's
+`capacitance` 0.003 pF). ts-5.1 checks that docap's ebufn_2 has one index
+for its timing and power tables.
