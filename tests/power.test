@@ -127,7 +127,9 @@ test power-3.1 {path5s: report_power gives internal, switching and leakage power
     dict for {n x} [dict get $::pathres dynamic] {
         if {$n ne "total" && abs([dict get $x err]) > abs($wi)} { set wi [dict get $x err]; set wn $n }
     }
-    puts "  path power per instance at f: worst [format %.2f%% [expr {100*$wi}]] ($wn)"
+    puts "  path power per instance at f: worst [format %.2f%% [expr {100*$wi}]] ($wn); [join [lmap {n x} [dict get $::pathres dynamic] {
+        expr {$n eq "total" ? [continue] : "$n [format %+.2f%% [expr {100*[dict get $x err]}]]"}
+    }] {, }]"
     set vi [docap::gaps::judge power/path-instance [expr {abs($wi) <= 0.10}] "worst [format %.2f%% [expr {100*$wi}]] ($wn)"]
     list [expr {[dict get $s internal] > 0}] [expr {[dict get $s switching] > 0}] [expr {[dict get $s leakage] > 0}] $v $vi
 } -match regexp -result {^1 1 1 (met|listed) (met|listed)$}

@@ -30,7 +30,7 @@ figure is now met fails. No release is cut while the list holds a row
 | seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 63.9 ps (dlxtp_1 D setup_falling fall_constraint, grid point [2,0]: ours -0.3766 ns, kit -0.3127 ns); median abs 20.2 ps, signed median +10.2 ps, with the discrete set (continuous set: worst 68.4 ps, median abs 21.6 ps, signed median +14.4 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
 | seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 99.6 ps (dlxtp_1 D hold_falling rise_constraint, grid point [2,2]: ours -0.0168 ns, kit -0.1164 ns); median abs 18.3 ps, signed median +5.1 ps, with the discrete set (continuous set: worst 87.8 ps at the same latch hold, median abs 15.3 ps, signed median +1.4 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
 | seq-nonseq-worst | non_seq_setup_rising and non_seq_hold_rising within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfbbn_1 RESET_B/SET_B, related slew 0.01 ns, constrained 0.01 and 1.5 ns) | 107.2 ps (RESET_B SET_B non_seq_hold_rising rise_constraint at 0.01/1.5 ns: ours 0.2937 ns, kit 0.1865 ns) with the discrete set (continuous set: 108.6 ps; at constrained slew 0.01 ns within 7.1 ps; full grids of dfbbn_1, dfbbp_1, sdfbbn_1 (108 entries): median 31.4 ps, worst 110.8 ps) | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-6.1); `tclsh scripts/seq_kit.tcl` (reports/seq_kit.md) | at the slow constrained slew (RESET_B 1.5 ns), measured skew by skew (reports/seq_kit.md): hold: Q first ends at 0 between 0.16 and 0.19 ns, but its fall from SET_B is pushed out by RESET_B's slow release (266.6 ps at the kit's 0.187 ns, 222.9 ps at 0.30 ns, against 203.3 ps at the pass end), so docap's criterion (10 % push-out, as for every constraint) puts it at 0.295 ns where the kit's value is where Q first ends right; setup: Q never moves part way (lowest Q 1.779 V at -0.12 ns, 0.006 V at -0.15 ns), the flip lies 48-76 ps after the kit's -0.074 ns, so the criterion plays no part: ngspice on the Magic netlist switches later along RESET_B's slow ramp, the later bias at slow slews of seq-setup-worst; at constrained slew 0.01 ns both are within 7.1 ps, and every written value is confirmed by fresh runs at +-5 ps (108 of 108, seq_kit-6.3) |
-| power/path-instance | each instance's power on path5s at 100 MHz: OpenSTA report_power under our Liberty within 10 % of the instance's own supplies in one ngspice netlist | worst 24.36 % (u5 ebufn_2; u2 xnor2_1 12.60 %; u1, u3, u4 within 1.8 %; the design total 5.91 %) | `tclsh tests/all.tcl -file power.test` (power-3.1); `tclsh scripts/power.tcl` | u5: OpenSTA adds the three-state output's own `capacitance` (2.7 fF, measured disabled, as the kit writes it) to the net's load, for the switching power and the internal-power lookup, while the enabled output's node is already inside our measured energy; u2: OpenSTA weighs every internal_power group of a related pin alike for a pin in the output function (`when` is not read), so xnor2_1 A gets the mean of its B=0 and B=1 energies (5.33 and 8.96 fJ) where the path holds B=0 |
+| power/path-instance | each instance's power on path5s at 100 MHz: OpenSTA report_power under our Liberty within 10 % of the instance's own supplies in one ngspice netlist | worst 12.56 % (u2 xnor2_1; u1 +0.79 %, u3 -1.52 %, u4 -1.49 %, u5 ebufn_2 -0.24 %; the design total 0.95 %) at 3630b8f (u5 was 24.36 % and the total 5.91 % before e1cc047 indexed the three-state output's internal_power at the external load + C_Z and took 1/2 (external + C_Z) Vdd^2 out of it) | `tclsh tests/all.tcl -file power.test` (power-3.1); `tclsh scripts/power.tcl` | u2: OpenSTA weighs every internal_power group of a related pin alike for a pin in the output function (`when` is not read), so xnor2_1 A gets the mean of its B=0 and B=1 energies (5.33 and 8.96 fJ) where the path holds B=0 |
 | library/refused/level-shifter | every cell of sky130_fd_sc_hd characterised or written (issue 17): the level shifters | 7 cells refused: lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 | `tclsh tests/all.tcl -file library.test` (library-1.3); `./run library` (reports/library.md) | a second, low input supply (LOWLVPWR or VPWRIN) beside VPWR: docap's decks have one supply, its Liberty one voltage_map pair and no level_shifter attributes |
 | library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
 | library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |

@@ -580,10 +580,12 @@ C-only -5.2 %, -8.5 %), and the x8-x16 drives come closer to the kit
   input pins 21.5 % and 10.0 %: not met (GAPS.md). The kit moves an input's
   own energy out of the output tables; with that moved out of ours (not
   written, reported) Magic gives 9.5 %. Leakage per cell 0.62-2.4 x the
-  kit's. The five-cell path at 100 MHz: OpenSTA's `report_power` under our
-  Liberty within 5.9 % of ngspice in total, leakage within 0.01 %; per
-  instance up to 24 % (GAPS.md: ebufn_2's output capacitance added to the
-  load by OpenSTA, xnor2_1's `when` groups averaged). max_capacitance from
+  kit's. The five-cell path at 100 MHz (`tclsh tests/all.tcl -file
+  power.test`, power-3.1, at 3630b8f): OpenSTA's `report_power` under our
+  Liberty within 0.95 % of ngspice in total (5.9 % before the three-state
+  power index), leakage within 1.8 %; per instance within 1.6 % but u2
+  xnor2_1, 12.6 % (GAPS.md: its `when` groups averaged by OpenSTA); the
+  ebufn_2 instance -0.24 % (24 % before). max_capacitance from
   our tables, confirmed by fresh runs within 1.3 %.
 - **Against our own transistor-level runs** (`reports/validation.md`):
   - a five-cell path (clkinv_8, xnor2_1, mux2i_1 S, nor3_4, ebufn_2) simulated
