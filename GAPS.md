@@ -15,13 +15,13 @@ figure is now met fails. No release is cut while the list holds a row
 | unseen/kit/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 B->Y combinational negative_unate delay | worst 19.77% (cell_fall, slew 0.988, load 0.0008113: table 0.014, simulated 0.01745); 10 of 78 values above 5.00%, summed excess 29.71 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.43-0.99 ns, absolute errors 2.4-17.6 ps): the same bilinear model on the grid cell refined to each missed point is within 2.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12, reports/validate_auto.md) |
 | unseen/kit/xnor2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 A->Y combinational negative_unate delay | worst 6.85% (cell_fall, slew 0.988, load 0.0007544: table 0.06149, simulated 0.06601); 4 of 78 values above 5.00%, summed excess 4.29 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.99 ns, absolute errors 4.9-11.7 ps): the same bilinear model on the grid cell refined to each missed point is within 1.33 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.97 %, 8x7, reports/validate_auto.md) |
 | unseen/kit/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, xnor2_1 B->Y combinational negative_unate delay | worst 19.81% (cell_fall, slew 0.988, load 0.0007544: table 0.01503, simulated 0.01875); 8 of 78 values above 5.00%, summed excess 26.56 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.43-0.99 ns, absolute errors 2.8-12.3 ps): the same bilinear model on the grid cell refined to each missed point is within 2.29 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.76 %, 10x12, reports/validate_auto.md) |
-| unseen/kit/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 20.45% (cell_fall, slew 0.4286, load 0.004914: table -0.002671, simulated -0.003358); 3 of 78 values above 5.00%, summed excess 18.10 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: measured before three-state loads were taken at equal external load, docap::zload: misses at slews 0.43-0.99 ns, absolute errors 0.65-1.9 ps): the same bilinear model on the grid cell refined to each missed point is within 3.39 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8, reports/validate_auto.md) |
+| unseen/kit/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 14.71% (cell_fall, slew 0.08067, load 0.003658: table 0.03987, simulated 0.03476); 13 of 78 values above 5.00%, summed excess 68.44 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the release reading (e1cc047) of a pull-up whose gate is the enable input itself is not smooth in the slew: its current falls fast, then stays near 5-10 % of its held value while the node inside the stack empties into the output, and the 7.5 % point falls on that shoulder at some slews and past it at others (ebufn_2's written cell_fall at the kit's slews, Magic: 53.8, 36.0, 37.4, 34.5, 22.2, -3.1, -61.2 ps; the kit's 37.4, 37.1, 38.3, 34.4, 22.4, -2.2, -60.9 ps at its larger loads), so a bilinear lookup between grid slews misses the fresh run by up to 5 ps (studies/three_state_release/study.md). With the 100 kohm reading before e1cc047 this arc's worst was 20.45 %. Not measured further (a release measure that is smooth across the shoulder) |
 | unseen/kit/buf_1/A->X/combinational/positive_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, buf_1 A->X combinational positive_unate delay | worst 6.72% (cell_rise, slew 0.988, load 0.0007947: table 0.06131, simulated 0.06573); 2 of 78 values above 5.00%, summed excess 2.68 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.99 ns, absolute errors 4.5 ps): the same bilinear model on the grid cell refined to each missed point is within 1.18 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (3.39 %, 8x7, reports/validate_auto.md) |
 | unseen/dense/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), clkinv_8 A->Y combinational negative_unate delay | worst 22.72% (cell_fall, slew 1.217, load 0.001346: table -0.002511, simulated -0.002046); 3 of 294 values above 5.00%, summed excess 22.00 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.47 ps at the worst point, discrete set); measured with the continuous set: 21.67 %, 0.40-0.65 ps, the refined cell 6.53 % (diagnostic, reports/validate_dense.md), `-grid auto` meets 5 % on this arc (4.28 %, 17x17) |
 | unseen/dense/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 A->Y combinational negative_unate delay | worst 59.14% (cell_fall, slew 1.217, load 0.0006369: table -0.002384, simulated -0.001498); 2 of 294 values above 5.00%, summed excess 56.23 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89-1.15 ps); the refined cell gives 7.75 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17) |
 | unseen/dense/nand2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), nand2_1 B->Y combinational negative_unate delay | worst 6.20% (cell_fall, slew 1.217, load 0.0006369: table 0.01343, simulated 0.01431); 1 of 294 values above 5.00%, summed excess 1.20 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.89 ps); the refined cell gives 1.16 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.80 %, 11x12) |
 | unseen/dense/xnor2_1/B->Y/combinational/negative_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), xnor2_1 B->Y combinational negative_unate delay | worst 37.55% (cell_fall, slew 1.217, load 0.0006142: table -0.003362, simulated -0.002445); 2 of 294 values above 5.00%, summed excess 38.30 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.92 ps at the worst point, discrete set; the table's value -3.4 ps, the run's -2.4 ps); measured with the continuous set: 6.08 %, 1.0 ps, the refined cell 1.13 % (diagnostic, reports/validate_dense.md), `-grid auto` meets 5 % on this arc (4.76 %, 10x12) |
-| unseen/dense/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.12% (cell_fall, slew 1.217, load 0.02797: table -0.005906, simulated -0.005268); 1 of 294 values above 5.00%, summed excess 7.12 pp | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.64 ps); the refined cell gives 19.93 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8) |
+| unseen/dense/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.12% (cell_fall, slew 1.217, load 0.02797: table -0.005906, simulated -0.005268); 1 of 294 values above 5.00%, summed excess 7.12 pp with the 100 kohm disable reading, before e1cc047; not measured again since | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.64 ps); the refined cell gives 19.93 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8) |
 | fault/miller/mission | the Miller doubling dropped on the pin of the mission cells where overlap is the largest share moves the overlap view beyond 10 % of fresh SPICE switching capacitance and beyond the view's own error spread | a2bb2o_1/A2_N against SPICE 0.9911 fF: unfaulted 1.052 fF (+6.14 %), Miller dropped 0.9155 fF (-7.63 %): a move of -0.137 fF (-13.78 % of SPICE); the view's own spread over 23 pins 21.48 % (mux2i_1/A1) | `tclsh tests/analytic.test -match analytic-3.6` | the move (13.8 % of SPICE) is larger than the tolerance, but the unfaulted overlap view sits 6.1 % above SPICE, so the faulty value lands 7.6 % below it, inside 10 %; and the view's own error reaches 21.5 % on other pins: by capacitance against SPICE this fault cannot be told from the model's error |
 | fault/miller/sample | as fault/miller/mission, on the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | ebufn_2/A against SPICE 1.244 fF: unfaulted 1.312 fF (+5.48 %), Miller dropped 1.158 fF (-6.90 %): a move of -0.154 fF (-12.37 % of SPICE); the view's own spread over 8 pins 16.95 % (nand2_1/A) | `tclsh tests/all.tcl -file validate.test` (validate-3.0) | as fault/miller/mission: the unfaulted view is 5.5 % high, the faulty one 6.9 % low, and the view's own error reaches 17 % |
 | power/internal/spice/output | median abs error of output internal_power against the kit <= 25 % (plain netlists, mission cells) | 27.09 % (8232 entries, the discrete set; input pins 12.02 %, met; continuous set: 27.14 %) | `tclsh scripts/power.tcl` (reports/power.md) | a convention, not a measurement error: the kit moves an input's own energy (its held-vector energy, on its input pin, counted on every edge) out of the output tables; ours keep the whole event's supply energy in the output table and put input-pin energy under `when` on held vectors only (no edge counted twice by OpenSTA). Entries near the zero crossing of fall_power inflate relative errors. fa_1 (two outputs per edge, our equal share) is 42-60 %; the whole-event convention is the one the five-cell path check validates (design total within 5.91 % of ngspice) |
