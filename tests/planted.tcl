@@ -17,14 +17,20 @@
 #	The copy's folder; an error when the patch does not say it is a
 #	deliberate test bug or does not apply.
 
+# the folder of this process's copies (removed by planted_cleanup)
+proc planted_root {} {
+    set tmp [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    return [file join $tmp docap-planted-[pid]]
+}
+proc planted_cleanup {} { file delete -force [planted_root] }
+
 proc planted_copy {patch} {
     set p [file join $::repo tests cases faults $patch]
     set f [open $p]; set first [gets $f]; close $f
     if {![string match "# deliberate test bug*" $first]} {
         return -code error "planted: $patch does not start with \"# deliberate test bug\""
     }
-    set tmp [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
-    set dir [file join $tmp docap-planted-[pid] [file rootname $patch]]
+    set dir [file join [planted_root] [file rootname $patch]]
     file delete -force $dir
     file mkdir $dir
     foreach d {lib templates GAPS.md} { file copy [file join $::repo $d] $dir }

@@ -200,4 +200,5 @@ test ts-5.2 {OpenSTA looks a three-state output's internal_power up at the load 
     set out
 } -result {1 1 1 1}
 
+planted_cleanup
 cleanupTests
