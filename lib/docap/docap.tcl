@@ -30,7 +30,7 @@ foreach ::docap::_f {
     engine/measure_run engine/measure_points char/characterise char/power
     char/power_leak char/power_limits models/power_liberty
     char/power_window checks/power_path checks/design_power char/seq char/seq_walk char/seq_deck
-    char/seq_time char/seq_char char/seq_out char/seq_cons char/seq_nonseq char/seq_run char/seq_hist
+    char/seq_time char/seq_char char/seq_out char/seq_cons char/seq_gate char/seq_nonseq char/seq_run char/seq_hist
     char/seq_power char/seq_power_tables char/seq_leak char/seq_power_limits models/seq_liberty
     checks/seq_compare checks/seq_reg checks/seq_power_check checks/seq_power_compare models/fit models/analytic
     models/analytic_cards models/analytic_cap models/analytic_runs

@@ -36,9 +36,13 @@
 #	Every history that matters is simulated and the worst is written
 #	(Keep): setup and hold over every sensitising side vector and, for
 #	flip-flops, after a long and a short clock phase before the
-#	capturing edge; recovery and removal from either state before the
-#	async assert; clear and preset arcs with the clock at either level
-#	and with the data set to the async value (seq_cons.tcl).
+#	capturing edge, a latch's setup also from the latch open since the
+#	start (and closed once), a clock gate's enable from the latch open
+#	since the start or clocked once, the enable at its old level from
+#	the start or set to it shortly before;
+#	recovery and removal from either state before the async assert;
+#	clear and preset arcs with the clock at either level and with the
+#	data set to the async value (seq_cons.tcl).
 
 namespace eval ::docap::seq::char {
     namespace export arcs cells

@@ -26,9 +26,23 @@
 #	  value less firmly; slow ramps hide it. At the written
 #	  min_pulse_width itself the old value is not captured at all
 #	  (Magic netlist), so the short phase is a stated multiple of tq,
-#	  not the pulse limit (reports/seq_history.md);
+#	  not the pulse limit (reports/seq_history.md); a latch's setup
+#	  also from the latch open since the operating point with the data
+#	  at its old level (held), and the same closed by a pulse clocked x
+#	  tq wide holding it, then opened again (clocked): dlxtp_1's D setup
+#	  at 0.01/0.01 ns (plain netlist, tt), rising, is 130.2 ps from the
+#	  long phase and 131.3 ps from held in an independent deck
+#	  (tests/setup_check.tcl), where the long phase's stimulus in the
+#	  same deck gives 129.9-130.3 ps however long the latch stayed open
+#	  or closed before (0.35-2 ns); falling at 0.5/0.5 ns, 24.2 ps from
+#	  the long phase and held, 24.9 ps from clocked;
 #	- recovery and removal: the state before the async pin is asserted
-#	  either way (IQ 0 and 1), then the release against the clock edge.
+#	  either way (IQ 0 and 1), then the release against the clock edge;
+#	- a clock gate's enable (setup and hold): the enable at its old
+#	  level from the start, or at its new level and set to the old one
+#	  shortly before, each with the latch open since the start or closed
+#	  once by a clock pulse holding that first level (GateCons,
+#	  seq_gate.tcl).
 
 namespace eval ::docap::seq::char {}
 
@@ -87,7 +101,7 @@ proc ::docap::seq::char::VecName {a p} {
 
 proc ::docap::seq::char::Constraints {kit f how p d sc sd x} {
     set kind [dict get $f kind]
-    if {$kind eq "clock_gate"} { return [list [GateCons $kit $f $how $p $d $sc $sd]] }
+    if {$kind eq "clock_gate"} { return [GateCons $kit $f $how $p $d $sc $sd] }
     set out {}
     if {$how in {setup hold}} {
         set nd [expr {1 - $d}]
@@ -108,7 +122,7 @@ proc ::docap::seq::char::Constraints {kit f how p d sc sd x} {
         if {![llength $vs]} { return -code error "docap: no input vector sensitising $p" }
         # p's own level in a vector is the stimulus's: one vector each
         set vs [lsort -unique [lmap a $vs { dict remove $a $p }]]
-        set phases [expr {$kind eq "ff" ? {long short} : {long}}]
+        set phases [expr {$kind eq "ff" ? {long short} : $how eq "setup" ? {long held clocked} : {long}}]
         foreach a $vs {
             foreach ph $phases {
                 lappend out [DataCons $kit $f $how $p $d $sc $sd $a $stay $ph]
@@ -180,7 +194,8 @@ proc ::docap::seq::char::End {kit f how sc sd xpass xfail tc} {
 # docap::seq::char::DataCons --
 #
 #	A setup or hold point of a flip-flop's or latch's data pin from one
-#	side vector a (with IQ) and clock phase (long, short).
+#	side vector a (with IQ) and clock phase (long, short; a latch's
+#	setup also held and clocked, see this file's header).
 
 proc ::docap::seq::char::DataCons {kit f how p d sc sd a stay phase} {
     set kind [dict get $f kind]
@@ -208,6 +223,32 @@ proc ::docap::seq::char::DataCons {kit f how p d sc sd a stay phase} {
         }
         set tc [Place $kit $how $sc $sd $xpass $xfail $ready]
         set hist "long $clk phase"
+    } elseif {$phase eq "held"} {
+        # a latch open from the operating point on, the data at its old
+        # level and the side vector since: the state a latch left
+        # transparent for long reaches (see this file's header)
+        set lv [dict get $f idle]
+        foreach o [dict get $f others] { dict set lv $o [expr {$o eq $p ? $nd : [dict get $a $o]}] }
+        dict set lv $clk $on
+        set s [Sc $lv]
+        set ready [expr {0.2e-9 + $gap}]
+        set edge [expr {1 - $on}]
+        set tc [Place $kit $how $sc $sd $xpass $xfail $ready]
+        set hist "$clk open and $p=$nd from the start"
+    } elseif {$phase eq "clocked"} {
+        # the same, then the latch closed clocked x tq holding the old
+        # level and opened again (see this file's header)
+        set lv [dict get $f idle]
+        foreach o [dict get $f others] { dict set lv $o [expr {$o eq $p ? $nd : [dict get $a $o]}] }
+        dict set lv $clk $on
+        set s [Sc $lv]
+        set w [T $f clocked]
+        Set s $clk 0.2e-9 [expr {1 - $on}]
+        Set s $clk [expr {0.2e-9 + $w}] $on
+        set ready [expr {0.2e-9 + $w + $gap}]
+        set edge [expr {1 - $on}]
+        set tc [Place $kit $how $sc $sd $xpass $xfail $ready]
+        set hist "$clk open and $p=$nd from the start, closed [format %.0f [expr {$w / 1e-12}]] ps"
     } else {
         # the data set while the load pulse keeps the master closed; the
         # clock's inactive phase before the capturing edge is w wide
@@ -295,37 +336,6 @@ proc ::docap::seq::char::AsyncCons {kit f how sc sd x a qb} {
     # a latch's recovery: the delay from the release (the open latch
     # passes its data at the release, not at the closing edge)
     dict set pt tref [expr {$kind eq "latch" && $how eq "recovery" ? [list $tc -1] : [list $tc 0]}]
-    return [Finish $pt $s $kit $f $how $sc $sd $xpass $xfail $tc]
-}
-
-# docap::seq::char::GateCons --
-#
-#	A setup or hold point of a clock gate's enable: the latch closes at
-#	the clock's rise, the output low before.
-
-proc ::docap::seq::char::GateCons {kit f how p d sc sd} {
-    set clk [dict get $f clock]
-    set s [Sc [dict get $f idle]]
-    set nd [expr {1 - $d}]
-    lassign [Bracket $kit $f $how $sc $sd] xpass xfail
-    Set s $p 0.2e-9 $nd
-    set ready [expr {0.2e-9 + [T $f gap]}]
-    set tc [Place $kit $how $sc $sd $xpass $xfail $ready]
-    if {$how eq "setup"} {
-        Set s $p $tc $d $sd -1
-        set keep [expr {$d == 0}]
-    } else {
-        Set s $p $tc $d $sd 1
-        set keep [expr {$nd == 0}]
-    }
-    Set s $clk $tc 1 $sc
-    set pt [dict create history ""]
-    if {$keep} {
-        dict set pt crit glitch; dict set pt level 0; dict set pt from $ready
-    } else {
-        dict set pt crit delay; dict set pt final 1; dict set pt oedge rise
-    }
-    dict set pt tref [list $tc 0]
     return [Finish $pt $s $kit $f $how $sc $sd $xpass $xfail $tc]
 }
 

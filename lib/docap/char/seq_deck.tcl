@@ -39,6 +39,14 @@ namespace eval ::docap::seq::deck {
     # and the deck's times are printed on a 10 fs grid
     variable tmaxbisect 4.99937e-12
     variable tmaxodd 0.999685
+    # the maximum step of a clock gate's glitch points (seq_gate.tcl,
+    # GateCons): the output's peak near the limit is a few % of Vdd per
+    # ps of skew, and 5 ps steps read it low. Measured on sdlclkp_1's and
+    # dlclkp_1's enable setup at the slow clock (1.5 and 0.5 ns, plain
+    # netlist, tt): at the skew a 5 ps bisection wrote, an independent
+    # deck read GCLK's peak at 9.8-9.9 % of Vdd with 5 ps steps, 10.0-10.2 %
+    # with 2 ps and 10.1-10.4 % with 0.5 ps
+    variable tmaxglitch 0.99937e-12
 }
 
 # docap::seq::deck::edge --

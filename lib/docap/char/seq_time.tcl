@@ -30,8 +30,17 @@ namespace eval ::docap::seq::char {
     # the gap between setting a vector and the next edge that depends on
     # it, the settling after the last edge, the bisection margin, and the
     # short clock phase before a flip-flop's capturing edge (one history
-    # of setup and hold, seq_cons.tcl)
-    variable times {load_setup 2.0 load_width 1.5 load_after 1.0 gap 2.0 settle 3.5 margin 3.0 short 1.5}
+    # of setup and hold, seq_cons.tcl), and the pulse that closes the
+    # latch in the clocked histories of a clock gate's and a latch's
+    # setup (seq_cons.tcl, seq_gate.tcl): the latch's floating stack
+    # node moves on while the latch is closed, so the longer the pulse
+    # the later the data may move; measured on sdlclkp_1 (plain netlist, tt, 0.01 ns
+    # slews, an independent deck): GATE's setup 110.75, 110.80, 110.81,
+    # 110.86 and 110.89 ps after a closing pulse of 0.2, 0.5, 1, 3 and
+    # 10 ns, SCE's 121.91 to 122.05 ps; dlxtp_1's D (falling) 38.79,
+    # 38.99 and 39.20 ps after 0.3, 1 and 3.5 ns. 20 tq is 1.19 ns for
+    # sdlclkp_1 there, 3.49 ns for dlxtp_1
+    variable times {load_setup 2.0 load_width 1.5 load_after 1.0 gap 2.0 settle 3.5 margin 3.0 short 1.5 clocked 20.0}
     # the clock-to-output delay the time-base run itself assumes (s):
     # long enough for every corner of the kit
     variable tqguess 2.0e-9

@@ -27,7 +27,7 @@ figure is now met fails. No release is cut while the list holds a row
 | power/internal/spice/output | median abs error of output internal_power against the kit <= 25 % (plain netlists, mission cells) | 27.09 % (8232 entries, the discrete set; input pins 12.02 %, met; continuous set: 27.14 %) | `tclsh scripts/power.tcl` (reports/power.md) | a convention, not a measurement error: the kit moves an input's own energy (its held-vector energy, on its input pin, counted on every edge) out of the output tables; ours keep the whole event's supply energy in the output table and put input-pin energy under `when` on held vectors only (no edge counted twice by OpenSTA). Entries near the zero crossing of fall_power inflate relative errors. fa_1 (two outputs per edge, our equal share) is 42-60 %; the whole-event convention is the one the five-cell path check validates (design total within 5.91 % of ngspice) |
 | power/internal/magic/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists, mission cells) | 31.90 % (8232 entries, the discrete set; continuous set: 30.41 %) | `tclsh scripts/power.tcl` (reports/power.md) | as power/internal/spice/output: with the related input's held energy moved out of our tables (the kit's convention, reported, not written) the median was 9.45 % (continuous set, reports/power.md) |
 | seq-clk2q-median | clock-to-Q median abs error <= 2 % against the kit's tables, Magic netlists, tt (CI: dfrtp_1 and dlxtp_1, rising_edge cell_rise/cell_fall) | 2.75 % (196 values) with the discrete set (continuous set: 5.15 %) | `tclsh tests/all.tcl -file sequential.test` (seq-3.0); `tclsh scripts/sequential.tcl` for all ten cells (reports/sequential.md) | the discrete set's tt is faster than the continuous set's and the clock-to-Q bias changes sign: signed median -2.6 % over dfxtp_1, dfrtp_1 and dlxtp_1 (continuous +4.5 %; reports/models.md, sequential sample), with the transitions -3.6 % (continuous +9.1 %); the combinational Magic cells at tt show the same move (cell_rise signed +6.1 % continuous, -0.7 % discrete). The output stage has the kit netlist's sizes (pfet_01v8_hvt w=1, nfet w=0.65) |
-| seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 63.9 ps (dlxtp_1 D setup_falling fall_constraint, grid point [2,0]: ours -0.3766 ns, kit -0.3127 ns); median abs 20.2 ps, signed median +10.2 ps, with the discrete set (continuous set: worst 68.4 ps, median abs 21.6 ps, signed median +14.4 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
+| seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 62.4 ps (dlxtp_1 D setup_falling fall_constraint, grid point [2,0]: ours -0.3751 ns, kit -0.3127 ns); median abs 19.6 ps, signed median +10.2 ps, with the discrete set and a latch's setup also from the latch open since the start and closed once (held, clocked: reports/clockgate.md; before them 63.9 ps, median abs 20.2 ps) (continuous set: worst 68.4 ps, median abs 21.6 ps, signed median +14.4 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
 | seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 99.6 ps (dlxtp_1 D hold_falling rise_constraint, grid point [2,2]: ours -0.0168 ns, kit -0.1164 ns); median abs 18.3 ps, signed median +5.1 ps, with the discrete set (continuous set: worst 87.8 ps at the same latch hold, median abs 15.3 ps, signed median +1.4 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
 | seq-nonseq-worst | non_seq_setup_rising and non_seq_hold_rising within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfbbn_1 RESET_B/SET_B, related slew 0.01 ns, constrained 0.01 and 1.5 ns) | 107.2 ps (RESET_B SET_B non_seq_hold_rising rise_constraint at 0.01/1.5 ns: ours 0.2937 ns, kit 0.1865 ns) with the discrete set (continuous set: 108.6 ps; at constrained slew 0.01 ns within 7.1 ps; full grids of dfbbn_1, dfbbp_1, sdfbbn_1 (108 entries): median 31.4 ps, worst 110.8 ps) | `tclsh tests/all.tcl -file seq_kit.test` (seq_kit-6.1); `tclsh scripts/seq_kit.tcl` (reports/seq_kit.md) | at the slow constrained slew (RESET_B 1.5 ns), measured skew by skew (reports/seq_kit.md): hold: Q first ends at 0 between 0.16 and 0.19 ns, but its fall from SET_B is pushed out by RESET_B's slow release (266.6 ps at the kit's 0.187 ns, 222.9 ps at 0.30 ns, against 203.3 ps at the pass end), so docap's criterion (10 % push-out, as for every constraint) puts it at 0.295 ns where the kit's value is where Q first ends right; setup: Q never moves part way (lowest Q 1.779 V at -0.12 ns, 0.006 V at -0.15 ns), the flip lies 48-76 ps after the kit's -0.074 ns, so the criterion plays no part: ngspice on the Magic netlist switches later along RESET_B's slow ramp, the later bias at slow slews of seq-setup-worst; at constrained slew 0.01 ns both are within 7.1 ps, and every written value is confirmed by fresh runs at +-5 ps (108 of 108, seq_kit-6.3) |
 | power/path-instance | each instance's power on path5s at 100 MHz: OpenSTA report_power under our Liberty within 10 % of the instance's own supplies in one ngspice netlist | worst 24.36 % (u5 ebufn_2; u2 xnor2_1 12.60 %; u1, u3, u4 within 1.8 %; the design total 5.91 %) | `tclsh tests/all.tcl -file power.test` (power-3.1); `tclsh scripts/power.tcl` | u5: OpenSTA adds the three-state output's own `capacitance` (2.7 fF, measured disabled, as the kit writes it) to the net's load, for the switching power and the internal-power lookup, while the enabled output's node is already inside our measured energy; u2: OpenSTA weighs every internal_power group of a related pin alike for a pin in the output function (`when` is not read), so xnor2_1 A gets the mean of its B=0 and B=1 energies (5.33 and 8.96 fJ) where the path holds B=0 |

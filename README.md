@@ -287,7 +287,14 @@ names its commit.
   histories that matter: every side vector and a short clock phase before
   the capturing edge (setup, hold), IQ 0 and 1 before the async assert
   (recovery, removal), the clock at either level at the async edge
-  (clear, preset) (`reports/seq_history.md`, `tests/seq_history.test`).
+  (clear, preset) (`reports/seq_history.md`, `tests/seq_history.test`),
+  a clock gate's enable at its old level from the start or set to it
+  shortly before, the latch never clocked or closed once by a clock
+  pulse holding that level, and a latch's setup also from the latch
+  open since the start and closed once (`reports/clockgate.md`,
+  `tests/clockgate.test`: written setups checked at the value and
+  +-5 ps from every history by an independent deck,
+  `templates/setup_check.sp`).
   A latch's recovery and removal are taken against its closing edge, the
   latch opened while the async pin is asserted. `scripts/seq_place.tcl
   -cells sequential` places every constraint point of every sequential
@@ -499,7 +506,7 @@ user-level commands; `commands_measure.tcl` pincap, delay and bodybias,
 `commands_check.tcl` their checks of arguments) at the top; `kit/` (kit, kit_hdll, cdl, netlist, magic,
 topology); `engine/` (deck, ngspice, cache, measure, measure_run,
 measure_points); `char/` (arcs, zload, characterise, power and power_*, seq
-and seq_deck/char/cons/out/hist/time/nonseq/run, seq_power and
+and seq_deck/char/cons/gate/out/hist/time/nonseq/run, seq_power and
 seq_power_tables/limits, seq_leak, grid, corners, library, library_extra,
 isolation);
 `models/` (liberty and liberty_write, power_liberty, seq_liberty, fit,
@@ -654,7 +661,7 @@ covering negative, positive, non-unate and three-state arcs, plus the path's
 five cells; the planted engine faults of `tests/engine.test` and
 `tests/faults.test`; the input checks of `tests/inputs.test`; the
 sequential cells of `tests/sequential.test`, `seq_history.test`,
-`seq_power.test`, `seq_kit.test` and the clocked design of
+`seq_power.test`, `seq_kit.test`, `clockgate.test` and the clocked design of
 `design_power.test`). Measured from a fresh clone at commit 8bb7208 (the
 discrete model set), restricted to 2 cores (`taskset -c 2,3 bash .ci/run`,
 an empty `HOME`), with another CI run on two of the other six cores: 2596 s,
