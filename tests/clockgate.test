@@ -58,19 +58,17 @@ test cg-1.1 {the written setup and + 5 ps keep GCLK below 10 % of Vdd from every
 
 # --- planted fault: the old history alone, in a copy of docap's code
 
-set copy [makeDirectory clockgate_planted]
-file delete -force [file join $copy lib] [file join $copy templates]
-file copy [file join $::repo lib] [file join $copy lib]
-file copy [file join $::repo templates] [file join $copy templates]
-set cons [file join $copy lib docap char seq_gate.tcl]
-set fh [open $cons]; set text [read $fh]; close $fh
-# the deliberate test bug: the clock gate's setup and hold from the old
-# history only (the enable at 0 from the start, set to its old level at
-# 0.2 ns, the measured edges gap x tq later: "set" for a falling
-# enable, "held" for a rising one)
-set n [regsub -all {foreach h \{held clocked set clocked_new\}} $text {foreach h [expr {$d ? "held" : "set"}]} text]
-incr n [regsub -all {Set s \$p \$t0 \$nd\n                set ready \[expr \{\$t0 \+ \$w\}\]} $text "Set s \$p \$t0 \$nd\n                set ready \[expr {\$t0 + \$gap}\]" text]
-set fh [open $cons w]; puts -nonewline $fh $text; close $fh
+source [file join $::repo tests planted.tcl]
+# the deliberate test bug (tests/cases/faults/clockgate_one_history.patch):
+# the clock gate's setup and hold from the old history only (the enable at
+# 0 from the start, set to its old level at 0.2 ns, the measured edges gap
+# x tq later: "set" for a falling enable, "held" for a rising one)
+set copy [planted_copy clockgate_one_history.patch]
+# the patch's two changes, as found in the copy (the code has one
+# "set ready [expr {$t0 + $gap}]" of its own)
+set fh [open [file join $copy lib docap char seq_gate.tcl]]; set text [read $fh]; close $fh
+set n [expr {([string first {foreach h [expr {$d ? "held" : "set"}]} $text] >= 0)
+    + [llength [regexp -all -inline {set ready \[expr \{\$t0 \+ \$gap\}\]} $text]] - 1}]
 set script [makeFile {
     lappend auto_path [lindex $argv 0]
     package require docap
@@ -117,4 +115,5 @@ test cg-2.1 {planted fault caught: at the old written value the independent deck
     set out
 } -result {{SCE 0,0 0} {SCE 1,1 0} {GATE 0,0 0}}
 
+planted_cleanup
 cleanupTests
