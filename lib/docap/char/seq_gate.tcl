@@ -45,9 +45,9 @@ namespace eval ::docap::seq::char {}
 #	near 1.1 V, and 1 is kept longer: SCE's setup at 0.01/0.01 ns is
 #	116.3 ps from set, 122.0 ps from clocked, and at the 116.1 ps docap
 #	wrote the clock's pulse passed in full. The input NOR's stack node
-#	(a_109_369) starts lower once the enable has been held long (0.45 V
-#	from the operating point, 0.73 V 0.2 ns after its rise): held
-#	121.0 ps.
+#	(a_109_369) starts lower the longer the enable was high (0.92 V
+#	0.2 ns after its rise, 0.73 V after 3.7 ns, 0.45 V from the
+#	operating point): held 121.0 ps.
 #
 # Arguments:
 #	kit	kit dict

@@ -232,3 +232,14 @@ sdfxtp_1 432 (108).
 Commits: 8335bc8 (time base, brackets, histories), da929d7 (short phase
 covering the data ramp, tests, scripts/seq_place.tcl), ce390b7 (GAPS.md,
 README), and this note's.
+
+## A clock gate's enable and a latch's data (issue 33, item 4)
+
+sdlclkp_1's and dlclkp_1's enable setup and hold now come from four
+histories (the enable at its old level from the operating point or set
+to it shortly before, the latch open since or closed once by a clock
+pulse), dlxtp_1's setup also from the latch open since the operating
+point and closed once; a clock gate's glitch points run at a 1 ps
+maximum step. sdlclkp_1's SCE setup at 0.01/0.01 ns went from 116.1 ps,
+where GCLK passed the clock's pulse, to 122.2 ps. Cause, figures and
+the independent check: `reports/clockgate.md`.
