@@ -48,7 +48,7 @@ proc limits {k cell vals} {
     return $out
 }
 
-test cg-1.0 {sdlclkp_1 SCE and GATE setup_rising fall_constraint: each entry the worst of four histories (held, clocked, set, clocked_new)} -body {
+test cg-1.0 {sdlclkp_1 SCE and GATE setup_rising fall_constraint: each entry from four histories (held, clocked, set, clocked_new), the worst written} -body {
     dict map {p es} $written { lmap e $es { list [lindex $e 0],[lindex $e 1] [lindex $e 3] } }
 } -result {SCE {{0,0 4} {1,1 4}} GATE {{0,0 4} {1,1 4}}}
 

@@ -207,8 +207,11 @@ checks both substitutions were made) writes 116.13 ps (SCE, 0.01),
 clocked history at those values passes GCLK's pulse (100 %, 20.8 %,
 100 %) (cg-2.1). At GATE 0.5/0.5 the old history's value lies 0.5 ps
 inside the new limit (GCLK 10.8 % there) and is not part of the planted
-check. 174 s wall (262 s CPU) on 2 cores (`taskset -c 4,5`,
-`DOCAP_JOBS=2`) with an empty cache.
+check. 174 s wall (262 s CPU) at b17d2c6 and 143 s wall (217 s CPU)
+at 9373123 on 2 cores (`taskset -c 4,5`, `DOCAP_JOBS=2`) with an empty
+cache, another test on the sibling cores; at 9373123 also
+`tests/seq_history.test` 16 of 16 (473 s) and `tests/seq_kit.test` 24 of
+24 at b17d2c6 (519 s).
 
 Points: sdlclkp_1's constraint points go from 72 to 288, dlclkp_1's from
 36 to 144, dlxtp_1's setup points from 18 to 54. The clock-gate points
