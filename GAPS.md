@@ -6,6 +6,11 @@ figure is now met fails. No release is cut while the list holds a row
 (`./run release`).
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
+| three_state/disable/five-cells | issue 33: the three_state_disable tables of ebufn_1, ebufn_2, einvp_1, einvn_1 and ebufn_8 against the kit's, median abs error per table <= 10 % (Magic) and 25 % (plain), tt | Magic: ebufn_8 15.8 % and 21.4 %, ebufn_1 cell_fall 17.9 %, einvn_1 cell_fall 12.6 % (the other six tables 1.7-8.9 %); plain: 8 of 10 tables 24.1-45.7 % (ebufn_2 cell_fall 14.6 %, einvp_1 cell_rise 24.1 %, met) | `tclsh scripts/three_state.tcl -netlist magic` and `-netlist spice` (reports/three_state.md) | ebufn_8: the C-only extraction's large-drive bias, its data arcs miss too (15.1 % delay, 33.9 % slew); ebufn_1's and einvn_1's cell_fall: the pull-up released first keeps 5-10 % of its current while the node inside its stack empties, and the 7.5 % point sits on that shoulder (studies/three_state_release/study.md); plain: the enable inverter's node carries no wiring capacitance, 0 to Z 27-44 % early at every held level and fraction tried. Only ebufn_2 is gated in CI (three_state.test) |
+| three_state/disable/corners | the release reading as close to the kit at ss and ff as at tt (issue 33, not gated) | ebufn_1 cell_fall 100.5 % at ss_n40C_1v60 and 39.5 % at ff_n40C_1v95 (3.2-21.4 % per table at tt; ebufn_2 3.1 and 7.6 % at ss, 10.5 and 18.4 % at ff), Magic | `tclsh studies/three_state_release/release.tcl -netlist magic -corner ss_n40C_1v60 -holds 0.5 -fractions {0.1 0.08 0.075 0.07}` (study.md) | the shoulder of the released pull-up's current moves with the corner: no fraction tried keeps every table within 10 % at tt, ss and ff. Not measured further (a release measure smooth across the shoulder) |
+| seq-gate-hold-unchecked | a clock gate's hold (hold_rising) checked by an independent deck from every history, as its setup is (tests/clockgate.test) | not built: the hold takes the same four histories (docap's values at (0,0) moved later by up to 4.2 ps: sdlclkp_1 SCE -39.3 -> -35.1 ps, GATE -34.8 -> -30.9 ps, dlclkp_1 GATE -36.3 -> -32.5 ps) but no independent deck checks it | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | tests/setup_check.tcl checks setups only |
+| seq-held-history-unexamined | a latch's hold, and a flip-flop's setup and hold, from the history with the data held since the operating point (the history that moved dlxtp_1's setup by 0.7-1.7 ps and sdlclkp_1's by 6 ps) | not examined | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | only the clock gates' enable and a latch's setup were run from it |
+| seq-setup-check-corners | the independent setup check of clock gates and latches on the Magic netlists and at other corners | not run: plain netlist, tt only | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | the stimuli are the same at every corner and netlist, unchecked there |
 | three_state/disable/ebufn_2/spice/cell_rise | ebufn_2's three_state_disable cell_rise (0 to Z) against the kit's: median abs error <= 25 % (plain netlist, tt; the specification's limit) | 36.11 % (signed -36.1 %, 49 entries; cell_fall 14.6 %, met; Magic 2.7 % and 3.0 %, met) | `tclsh tests/all.tcl -file three_state.test` (ts-2.spice.cell_rise) | the release is early on the plain netlist, whose nodes carry their devices' capacitance only: 0 to Z is the pull-down stack turned off by the enable inverter (TE_B to a_214_47, X0/X2) driving the two stacked nfets' gates, and that node's wiring is what the Magic netlist adds (Magic meets: 2.7 %); the same cell's data and enable arcs are 20.6 % and 20.5 % fast on the plain netlist (delay medians, reports/three_state.md). Not measured further (the share of the wiring on a_214_47) |
 | median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % with the discrete set (continuous set: 11.55 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | signed median rise_transition +12.1 % (the ss pull-up as for the delay: inv_1 +27.1 %, nand2_1 +14-15 %, buf_1 +15.8 %), fall_transition -11.2 % (the discrete set's falling transitions are 10-12 % fast at every corner, tt included: reports/models.md); ebufn_2's enable fall_transition -13.9 % |
 | median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 10.2 % with the discrete set at e1cc047 (11.1 % with the 100 kohm disable reading before it; continuous set: 20.1 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | inv_1 cell_fall at the largest slews, where the delay is near zero and crosses it (mean signed -80 %), and ebufn_2 A->Z cell_rise -17.1 % (the C-only extraction's large-drive bias, reports/magic_rc.md); signed medians cell_rise +5.3 %, cell_fall -7.0 %; the corner's move is reproduced (mission cells: 9.2 % at this corner, ratio ff/tt ours against the kit's within 2 %, reports/models.md) |

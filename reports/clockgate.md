@@ -201,8 +201,9 @@ also at + 5 ps (the clocked history passes the full pulse).
 0.01/0.01 and 0.5/0.5 ns written by docap (fresh runs), each with four
 histories (cg-1.0), checked by the independent deck at the value and
 +-5 ps (cg-1.1); a copy of lib/ and templates/ with the old history put
-back (the history list and the set history's wait substituted; cg-2.0
-checks both substitutions were made) writes 116.13 ps (SCE, 0.01),
+back (`tests/cases/faults/clockgate_one_history.patch`, applied by
+`tests/planted.tcl`: the history list and the set history's wait; cg-2.0
+checks both changes are in the copy) writes 116.13 ps (SCE, 0.01),
 256.03 ps (SCE, 0.5) and 106.96 ps (GATE, 0.01), and the independent
 clocked history at those values passes GCLK's pulse (100 %, 20.8 %,
 100 %) (cg-2.1). At GATE 0.5/0.5 the old history's value lies 0.5 ps
