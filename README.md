@@ -366,7 +366,7 @@ names its commit.
   pull-up released first (ebufn, einvn) falls slowly as the node inside
   its stack empties, and neighbouring fractions move those tables by
   several points. The disable transitions are written as scalar 0 (a
-  disabled output drives nothing). Until this change the disable delay was
+  disabled output drives nothing). Before commit cb50838 the disable delay was
   a 10 % move of the output under a 100 kΩ pull, which grew ninefold with
   the load (ebufn_2 231 % and 277 % from the kit: the bench, not the
   cell). **Load index**: a timing
