@@ -689,12 +689,15 @@ five cells; the planted engine faults of `tests/engine.test` and
 `tests/faults.test`; the input checks of `tests/inputs.test`; the
 sequential cells of `tests/sequential.test`, `seq_history.test`,
 `seq_power.test`, `seq_kit.test`, `clockgate.test` and the clocked design of
-`design_power.test`). Measured from a fresh clone at commit 8bb7208 (the
-discrete model set), restricted to 2 cores (`taskset -c 2,3 bash .ci/run`,
-an empty `HOME`), with another CI run on two of the other six cores: 2596 s,
-456 passed, 0 failed (of which design_power.test 593 s, seq_history.test
-254 s, seq_kit.test 212 s, sequential.test 164 s, perf.test 158 s,
-corners.test 126 s).
+`design_power.test`). On a fresh clone at commit d9c8c37 restricted to 2
+cores (`taskset -c 0,1 bash .ci/run`, an empty `HOME`, this machine's
+2.0 GHz cores) the suite passed the 3600 s limit after 23 of 31 files
+(369 passed, 0 failed; design_power.test 859 s, seq_history.test 475 s,
+grid.test 346 s): GAPS.md `ci/two-cores`. At 8bb7208, on the machine that
+measured it, the same command took 2596 s (design_power.test 593 s).
+On 6 cores of the same machine (`taskset -c 2-7 bash .ci/run`, a fresh
+clone at 8eb1c28) the first 22 files took 1886 s with no failure
+(design_power.test 357 s, perf.test 173 s, corners.test 139 s).
 What each check covers: `reports/validation.md`. `tests/power.test` checks
 the power view and the limits on the sample of `liberty.test` (shared decks):
 120 s with an empty cache after `liberty.test` (DOCAP_JOBS=2, on a loaded
