@@ -696,8 +696,8 @@ cores (`taskset -c 0,1 bash .ci/run`, an empty `HOME`, this machine's
 grid.test 346 s): GAPS.md `ci/two-cores`. At 8bb7208, on the machine that
 measured it, the same command took 2596 s (design_power.test 593 s).
 On 6 cores of the same machine (`taskset -c 2-7 bash .ci/run`, a fresh
-clone at 8eb1c28) the first 22 files took 1886 s with no failure
-(design_power.test 357 s, perf.test 173 s, corners.test 139 s).
+clone at 8eb1c28): 2998 s, 489 passed, 0 failed (seq_history.test 463 s,
+design_power.test 357 s, seq_kit.test 277 s, sequential.test 245 s).
 What each check covers: `reports/validation.md`. `tests/power.test` checks
 the power view and the limits on the sample of `liberty.test` (shared decks):
 120 s with an empty cache after `liberty.test` (DOCAP_JOBS=2, on a loaded
