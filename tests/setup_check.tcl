@@ -5,7 +5,7 @@
 # It uses from docap only the kit (models, netlist, the head of a deck,
 # the driver waveform's ramp at a slew) and the ngspice pool.
 #
-# The cells are described here by hand, not by docap's function:
+# The cells are written out in this file, not taken from docap's function:
 #   clock gate: the latch open while CLK is low, GCLK = CLK & latch,
 #     the constraint taken at CLK's rise; the other enable pins at 0;
 #   latch: open while GATE is high, Q follows D, the constraint taken at
