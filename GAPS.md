@@ -12,7 +12,7 @@ figure is now met fails. No release is cut while the list holds a row
 | seq-gate-hold-unchecked | a clock gate's hold (hold_rising) checked by an independent deck from every history, as its setup is (tests/clockgate.test) | not built: the hold takes the same four histories (docap's values at (0,0) moved later by up to 4.2 ps: sdlclkp_1 SCE -39.3 -> -35.1 ps, GATE -34.8 -> -30.9 ps, dlclkp_1 GATE -36.3 -> -32.5 ps) but no independent deck checks it | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | tests/setup_check.tcl checks setups only |
 | seq-held-history-unexamined | a latch's hold, and a flip-flop's setup and hold, from the history with the data held since the operating point (the history that moved dlxtp_1's setup by 0.7-1.7 ps and sdlclkp_1's by 6 ps) | not examined | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | only the clock gates' enable and a latch's setup were run from it |
 | seq-setup-check-corners | the independent setup check of clock gates and latches on the Magic netlists and at other corners | not run: plain netlist, tt only | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | the stimuli are the same at every corner and netlist, unchecked there |
-| three_state/disable/ebufn_2/spice/cell_rise | ebufn_2's three_state_disable cell_rise (0 to Z) against the kit's: median abs error <= 25 % (plain netlist, tt; the specification's limit) | 36.11 % (signed -36.1 %, 49 entries; cell_fall 14.6 %, met; Magic 2.7 % and 3.0 %, met) | `tclsh tests/all.tcl -file three_state.test` (ts-2.spice.cell_rise) | the release is early on the plain netlist, whose nodes carry their devices' capacitance only: 0 to Z is the pull-down stack turned off by the enable inverter (TE_B to a_214_47, X0/X2) driving the two stacked nfets' gates, and that node's wiring is what the Magic netlist adds (Magic meets: 2.7 %); the same cell's data and enable arcs are 20.6 % and 20.5 % fast on the plain netlist (delay medians, reports/three_state.md). Not measured further (the share of the wiring on a_214_47) |
+| three_state/disable/ebufn_2/spice/cell_rise | ebufn_2's three_state_disable cell_rise (0 to Z) against the kit's: median abs error <= 25 % (plain netlist, tt; the specification's limit) | 36.11 % (signed -36.1 %, 49 entries; cell_fall 14.6 %, met; Magic 2.7 % and 3.0 %, met) | `tclsh tests/all.tcl -file three_state.test` (ts-2.spice.cell_rise) | the release is early on the plain netlist, whose nodes carry their devices' capacitance only: 0 to Z is the pull-down stack turned off by the enable inverter (TE_B to a_214_47, X0/X2) driving the two stacked nfets' gates, and the kit's plain subcircuit has no wiring capacitors and no drain or source areas: Magic's capacitors on a_214_47 (about 1 fF) alone take cell_rise to 10.7 %, with Magic's diffusion geometry to 4.2 % (`tclsh studies/three_state_release/plain.tcl`, studies/three_state_release/study.md). No reading of the driver's current can be later than the inverter that turns the stack off, so the plain netlist as the kit ships it cannot meet this figure; the same cell's data and enable arcs are 20.6 % and 20.5 % fast on it (reports/three_state.md) |
 | median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % with the discrete set (continuous set: 11.55 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | signed median rise_transition +12.1 % (the ss pull-up as for the delay: inv_1 +27.1 %, nand2_1 +14-15 %, buf_1 +15.8 %), fall_transition -11.2 % (the discrete set's falling transitions are 10-12 % fast at every corner, tt included: reports/models.md); ebufn_2's enable fall_transition -13.9 % |
 | median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 10.2 % with the discrete set at e1cc047 (11.1 % with the 100 kohm disable reading before it; continuous set: 20.1 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | inv_1 cell_fall at the largest slews, where the delay is near zero and crosses it (mean signed -80 %), and ebufn_2 A->Z cell_rise -17.1 % (the C-only extraction's large-drive bias, reports/magic_rc.md); signed medians cell_rise +5.3 %, cell_fall -7.0 %; the corner's move is reproduced (mission cells: 9.2 % at this corner, ratio ff/tt ours against the kit's within 2 %, reports/models.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.15% (cell_fall, slew 0.988, load 0.0009677: table 0.003621, simulated 0.005183); 19 of 78 values above 5.00%, summed excess 64.00 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |

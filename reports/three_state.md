@@ -65,8 +65,12 @@ equal external load; the largest spread of a row along the load axis (ps).
   `cell_rise` does not (36.1 %, GAPS.md
   `three_state/disable/ebufn_2/spice/cell_rise`): 0 to Z is the pull-down
   stack turned off by the enable inverter (TE_B to a_214_47), whose node
-  carries its devices' capacitance only on the plain netlist. The same
-  cell's data and enable arcs are 20.6 % and 20.5 % fast there (below).
+  carries no wiring capacitance on the plain netlist, whose devices have no
+  drain and source areas either. Magic's capacitors on a_214_47# (about
+  1 fF) alone take `cell_rise` to 10.7 %, with Magic's diffusion geometry
+  to 4.2 % (`tclsh studies/three_state_release/plain.tcl`, its study.md).
+  The same cell's data and enable arcs are 20.6 % and 20.5 % fast there
+  (below).
 - ebufn_8 misses 10 % on Magic in both tables, as its data arcs do (15.1 %
   delay, 33.9 % slew): the C-only extraction leaves out the wiring
   resistance of the large drives (reports/magic_rc.md). ebufn_1's and

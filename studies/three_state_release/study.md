@@ -133,3 +133,30 @@ Findings:
 | 0.5 | 0.08 | 9.1 | 15.4 | 4.4 | 8.6 | 7.9 | 11.3 | 13.4 | 9.3 | 22.0 | 20.2 | 13.2 | 16.5 | 25.5 | 7.7 | 46.0 | 2.2 | 46.0 |
 | 0.5 | 0.075 | 7.8 | 11.8 | 3.3 | 7.4 | 6.5 | 12.0 | 12.1 | 6.9 | 20.7 | 13.7 | 9.0 | 19.2 | 20.4 | 9.9 | 42.4 | 3.9 | 42.4 |
 | 0.5 | 0.07 | 6.4 | 11.0 | 2.2 | 17.2 | 5.0 | 12.3 | 10.6 | 17.6 | 19.3 | 12.4 | 6.5 | 22.1 | 15.6 | 12.5 | 38.5 | 5.7 | 38.5 |
+
+## Why the plain netlist's 0 to Z is early (ebufn_2, tt)
+
+`tclsh studies/three_state_release/plain.tcl -cell ebufn_2 -nodes {a_214_47#}`
+(at the commit that adds `plain.tcl`; the release convention chosen above,
+half the supply and 7.5 %). The kit's plain subcircuit gives no drain and
+source areas or perimeters (ngspice reads them as 0: no junction
+capacitance) and no wiring capacitors. Each row adds one of Magic's to it;
+`cnode` is Magic's capacitors on the enable inverter's output a_214_47#
+(about 1 fF in all), the gate node of the pull-down stack that 0 to Z turns
+off. Median |ours - kit| / kit % (median signed error %):
+
+| netlist | cell_rise | cell_fall |
+|---|---:|---:|
+| plain | 36.1 (-36.1) | 14.6 (+2.9) |
+| plain+geom | 28.9 (-28.9) | 34.4 (+34.4) |
+| plain+cnode | 10.7 (-10.7) | 30.7 (-30.7) |
+| plain+both | 4.2 (-4.2) | 11.5 (-8.4) |
+| magic | 2.7 (-2.7) | 3.0 (-0.5) |
+
+The wiring capacitance on a_214_47# alone takes `cell_rise` from 36.1 % to
+10.7 %; with the junction capacitance of Magic's diffusion geometry, to
+4.2 %. The plain netlist's early 0 to Z is therefore the capacitance the
+kit's plain subcircuit does not carry, not the reading: no reading of the
+driver's current can be later than the enable inverter that turns the
+stack off. (`cell_fall` moves the other way with each single addition:
+the pull-up's node a_320_309# is not given Magic's capacitors here.)
