@@ -137,7 +137,7 @@ Findings:
 ## Why the plain netlist's 0 to Z is early (ebufn_2, tt)
 
 `tclsh studies/three_state_release/plain.tcl -cell ebufn_2 -nodes {a_214_47#}`
-(at the commit that adds `plain.tcl`; the release convention chosen above,
+(commit 71f437c; the release convention chosen above,
 half the supply and 7.5 %). The kit's plain subcircuit gives no drain and
 source areas or perimeters (ngspice reads them as 0: no junction
 capacitance) and no wiring capacitors. Each row adds one of Magic's to it;
