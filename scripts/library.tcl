@@ -85,15 +85,11 @@ if {"bench" in [dict get $o steps]} {
 }
 if {"gate" in [dict get $o steps]} {
     # the figures tied to GAPS.md: each refused capability (one row with
-    # its cells), the cells not reached, and the 10 % Magic median (25 %
-    # plain) per cell for the three-state cells and the drives of 8 and
-    # above (issue 17)
+    # its cells), the cells not reached, and each cell gate (a) left out
     set rep [expr {[dict get $o report] ne "" ? [dict get $o report] : [file join $dir library.md]}]
-    set csvp [expr {[dict get $o csv] ne "" ? [dict get $o csv] : [file join $dir library.csv]}]
     set f [open $resfile]; set saved [read $f]; close $f
     set res [dict get $saved results]
     set net [dict get $o netlist]
-    set bound [expr {$net eq "spice" ? 0.25 : 0.10}]
     set errs {}
     set by [dict create]; set unf {}
     dict for {c r} $res {
@@ -110,19 +106,12 @@ if {"gate" in [dict get $o steps]} {
     if {[dict get $o cells] eq "all"} {
         if {[catch {docap::gaps::judge library/unfinished/$net [expr {![llength $unf]}] "[llength $unf] of [dict size $res] cells not characterised"} m]} { lappend errs $m } else { puts "library/unfinished/$net: $m" }
     }
-    # per-cell medians from the CSV the report wrote
-    set f [open $csvp]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
-    foreach l $lines {
-        set v [split $l ,]
-        lassign $v cell fam class ch area arcs cap delay slew
-        if {!$ch} continue
-        if {$fam ne "tristate" && !([regexp {_(\d+)$} $cell -> d] && $d >= 8)} continue
-        set miss {}
-        foreach n {cap delay slew} x [list $cap $delay $slew] {
-            if {$x ne "" && $x > 100.0 * $bound} { lappend miss "$n $x %" }
-        }
-        set meas [expr {[llength $miss] ? [join $miss {, }] : "cap $cap %, delay $delay %, slew $slew %"}]
-        if {[catch {docap::gaps::judge library/$net/cell/$cell [expr {![llength $miss]}] $meas} m]} { lappend errs $m } else { puts "library/$net/cell/$cell: $m ($meas)" }
+    # the cells gate (a) left out of the written library: each a row of
+    # GAPS.md (scripts/gaps_out.tcl makes them from the header)
+    set h [docap::qualify::header [file join $dir [docap::liberty::libname $k spice].lib]]
+    set judged [concat [dict get $h held] [dict keys [dict get $h left]]]
+    foreach c $judged {
+        if {[catch {docap::gaps::outs $k [list $c] [dict get $h left]} m]} { lappend errs $m } else { puts "[docap::gaps::outid $k $c]: [dict get $m $c]" }
     }
     if {[llength $errs]} { puts stderr [join $errs \n]; exit 1 }
 }

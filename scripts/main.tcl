@@ -36,16 +36,34 @@ if {[dict get $o corners] ne ""} {
 set t0 [clock seconds]
 set written {}
 set paths {}
+set qualified {}
+set notwritten {}
+set unmapped {}
 foreach nl [dict get $o netlists] {
     docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl -jobs [dict get $o jobs]
     docap::cells [dict get $o cells]
     foreach view [dict get $o views] {
         # analytic views are written once, from the plain netlist's run
         if {$nl ne "spice" && $view ne "spice"} continue
-        set p [docap::write_liberty -view $view -out [dict get $o out]]
+        # gate (a) leaves out each cell that misses it (docap::qualify),
+        # and writes no file when none meets it
+        if {[catch {docap::write_liberty -view $view -out [dict get $o out]} p]} {
+            if {![string match "*no cell meets the accuracy gate*" $p]} { return -code error $p }
+            lappend notwritten "$nl $view: [lindex [split $p \n] 0]"
+            continue
+        }
         dict lappend written $nl $p
+        if {$view eq "spice"} { lappend qualified [list [docap::kit::current] $p] }
         docap::sta::check_liberty $p
-        docap::sta::yosys_map $p
+        # Yosys and the path need their cells in the library: a library
+        # gate (a) left them out of is reported, not timed
+        set need {clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2}
+        set lacks [lmap c $need {expr {[dict exists [docap::qualify::leftout] sky130_fd_sc_hd__$c] || "sky130_fd_sc_hd__$c" ni [dict get [docap::qualify::header $p] held] ? $c : [continue]}}]
+        if {[catch {docap::sta::yosys_map $p} e]} { lappend unmapped "$nl $view: [lindex [split $e \n] 0]" }
+        if {[llength $lacks]} {
+            lappend paths [list $nl $view - - "[file tail $p] (not timed: [join $lacks {, }] left out by gate (a))"]
+            continue
+        }
         set r [docap::sta::time_path $p]
         lappend paths [list $nl $view [dict get $r max] [dict get $r min] [file tail $p]]
         docap::util::write_atomic [file join [dict get $o reports] path_${view}_$nl.txt] [dict get $r report]
@@ -95,7 +113,13 @@ if {[catch {
         puts "main: $nl internal power median: output [format %.2f%% [expr {100*[dict get $r out median]}]] ([dict get $r out_verdict]), input [format %.2f%% [expr {100*[dict get $r in median]}]] ([dict get $r in_verdict])"
     }
 } err]} { lappend fail $err }
+# the qualified-count table (gate (a), docap::qualify)
+set Q [docap::qualify::table $qualified]
+if {[llength $notwritten]} { lappend Q "" "Not written (no cell meets gate (a)):" {*}[lmap x $notwritten {string cat "- " $x}] }
+if {[llength $unmapped]} { lappend Q "" "Yosys could not map tests/cases/adder4.v with these libraries alone:" {*}[lmap x $unmapped {string cat "- " $x}] }
+docap::util::write_atomic [file join [dict get $o reports] qualified.md] "# Cells that meet gate (a), tt\n\nReproduce: `./run main`.\n\n[join $Q \n]\n"
 puts "main: [llength [concat {*}[dict values $written]]] libraries written in [expr {[clock seconds]-$t0}] s"
+puts [join $Q \n]
 if {[llength $fail]} {
     puts stderr [join $fail \n]
     if {[dict get $o gate]} { exit 1 }

@@ -21,3 +21,24 @@ proc libfunc {expr assign} {
     return [expr $e]
 }
 set ::mission {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2}
+# studylib --
+#
+#	Every characterised cell of the current selection in one Liberty,
+#	written by docap::liberty::write as docap::qualify::write writes its
+#	candidate before gate (a) leaves cells out. For the tests whose
+#	subject is not gate (a) (conditional groups, power, paths, unseen
+#	points), so that they judge every cell they characterise; what
+#	docap::write_liberty itself writes is tested in qualify.test.
+#
+# Arguments:
+#	dir	output folder
+#	args	docap::characterise's options (-grid)
+#
+# Results:
+#	The path written.
+proc studylib {dir args} {
+    set k [docap::kit::current]
+    set data [docap::characterise {*}$args]
+    file mkdir $dir
+    return [docap::liberty::write $k spice $data [file join $dir [docap::liberty::libname $k spice].lib]]
+}

@@ -81,6 +81,15 @@ foreach nl {spice magic} {
     set libs($nl) [docap::write_liberty -corners [list $slow $fast] -out [file join $outdir $nl]]
     set launched($nl) [expr {[docap::ngspice::launches] - $before}]
     set ledger($nl) [docap::corners::ledger]
+    # every characterised cell of each corner (gate (a)'s candidates),
+    # for the tests that compare the two corners arc by arc
+    set study($nl) [dict create]
+    foreach c [list $slow $fast] {
+        set kc [docap::kit -corner $c -netlist $nl]
+        set full [lmap x $sample {docap::kit::fullname $kc $x}]
+        dict set study($nl) $c [docap::liberty::write $kc spice [dict get $::docap::results [docap::ResultKey $kc $full kit]] \
+            [file join $outdir study_$nl [docap::liberty::libname $kc spice].lib]]
+    }
 
     test corners-2.$nl "$nl: one Liberty per corner, named for it, with its operating conditions" -body {
         set out {}
@@ -115,19 +124,20 @@ foreach nl {spice magic} {
         list [dict size $ledger($nl)] [expr {[dict size $logs] > 0}] [llength $shared] [lrange $wrong 0 2]
     } -result {2 1 0 {}}
 
-    test corners-4.$nl "$nl: OpenSTA reads each corner's Liberty silently, Yosys maps with it" -body {
+    test corners-4.$nl "$nl: OpenSTA reads each corner's written Liberty silently; Yosys maps with every characterised cell of each corner" -body {
         set out {}
         dict for {c p} $libs($nl) {
             docap::sta::check_liberty $p
-            lappend out [expr {[docap::sta::yosys_map $p] > 0}]
+            lappend out [expr {[docap::sta::yosys_map [dict get $study($nl) $c]] > 0}]
         }
         set out
     } -result {1 1}
 
     set bound [expr {$nl eq "spice" ? 0.25 : 0.10}]
     foreach c [list $slow $fast] {
-        test corners-5.$nl.$c "$nl, $c: median |error| against $c's own shipped tables within [expr {int($bound*100)}] % (capacitance, delay, transition), tied to GAPS.md" -body {
+        test corners-5.$nl.$c "$nl, $c: the written library's median |error| against $c's own shipped tables within [expr {int($bound*100)}] % (capacitance, delay, transition: gate (a), a miss fails); each cell left out is a row of GAPS.md" -body {
             set k [docap::kit -corner $c -netlist $nl]
+            docap::gaps::outs $k [lmap x $sample {docap::kit::fullname $k $x}] [docap::qualify::leftout [dict get $libs($nl) $c]]
             set r [docap::compare::run [dict get $k liberty] [list [dict get $libs($nl) $c]] [file join $outdir hist] \
                 -gate [dict create cap $bound delay $bound slew $bound] -gaps median/corner-sample/$c/$nl]
             set s [lindex [dict values [dict get $r libs]] 0]
@@ -141,7 +151,7 @@ foreach nl {spice magic} {
     # 10 % move under a 100 kOhm pull, set by the pull and the load: median
     # ratio 0.98 plain, 0.99 Magic)
     test corners-6.$nl "$nl: the slow corner is slower than the fast one by 20 % or more on every arc kind, the disable arcs included, pin capacitance within 20 %" -body {
-        set d [docap::corners::derate [dict get $libs($nl) $slow] [dict get $libs($nl) $fast]]
+        set d [docap::corners::derate [dict get $study($nl) $slow] [dict get $study($nl) $fast]]
         set out {}
         dict for {kd v} $d {
             puts "  $nl $kd: median ratio $slow/$fast [format %.3f [dict get $v median]]"
@@ -155,7 +165,7 @@ foreach nl {spice magic} {
     } -result {{{combinational delay} {combinational slew} {pin cap} {three_state_disable delay} {three_state_enable delay} {three_state_enable slew}} 1}
 
     test corners-7.$nl "$nl: OpenSTA times a chain at both corners in one run (define_corners), each with its own library" -body {
-        set r [docap::corners::sta $libs($nl) -verilog [file join $repo tests cases chain3c.v] -top chain3c]
+        set r [docap::corners::sta $study($nl) -verilog [file join $repo tests cases chain3c.v] -top chain3c]
         set s [dict get $r $slow max]; set f [dict get $r $fast max]
         puts "  $nl chain3c: $slow [format %.4f $s] ns, $fast [format %.4f $f] ns"
         list [regexp -all -line {^Corner: } [dict get $r ""]] [expr {$s > 1.5 * $f}] [expr {$f > 0}]

@@ -12,7 +12,7 @@ set k [kit_tt magic]
 set cells {dfrtp_1 nand2_1 nand3_1 nand4_1 xnor2_1 xor2_1}
 docap::cells $cells
 set dir [file join $::repo out test_design_power]
-set lib [docap::write_liberty -view spice -out $dir]
+set lib [studylib $dir]
 set data [docap::characterise -cells $cells]
 set ff [docap::kit::fullname $k dfrtp_1]
 

@@ -18,7 +18,7 @@ test grid-1.0 {cells, centres and edge midpoints of a grid (geometric midpoints)
 
 docap::cells $sample
 set t0 [clock seconds]
-set lib [docap::write_liberty -view spice -grid auto -out $outdir]
+set lib [studylib $outdir -grid auto]
 puts "  -grid auto: [expr {[clock seconds]-$t0}] s"
 
 test grid-2.0 {OpenSTA reads the -grid auto Liberty with no error and no warning} -body {

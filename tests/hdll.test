@@ -206,7 +206,9 @@ foreach nl {spice magic} {
     } -result {}
 
     set bound [expr {$nl eq "spice" ? 0.25 : 0.10}]
-    test hdll-4.1.$nl "$nl: medians against the hdll kit within [expr {int($bound*100)}] % (cap, delay, transition), tied to GAPS.md" -constraints $cons -body {
+    test hdll-4.1.$nl "$nl: the written library's medians against the hdll kit within [expr {int($bound*100)}] % (cap, delay, transition: gate (a), a miss fails); each cell left out a row of GAPS.md" -constraints $cons -body {
+        set kh [kit_hdll $nl]
+        docap::gaps::outs $kh [lmap c $cicells {docap::kit::fullname $kh $c}] [docap::qualify::leftout $lib($nl)]
         set r [docap::compare -libs [list $lib($nl)] -hist [file join $tmp hist_$nl] \
             -report [file join $tmp compare_$nl.md] \
             -gate [dict create cap $bound delay $bound slew $bound] -gaps hdll/ci/$nl]

@@ -59,7 +59,9 @@ proc emptycache {name} {
     set docap::ngspice::cachedir $d
     return $d
 }
-# inv_1's Liberty written by a fresh process (a child tclsh) with these
+# inv_1's Liberty (every characterised cell, as studylib writes it; the
+# edited kits' inv_1 is not the kit's, so gate (a) would leave it out)
+# written by a fresh process (a child tclsh) with these
 # kit options, into out, on the cache of this process
 proc fresh {out args} {
     set script [file join $::tmp child.tcl]
@@ -70,7 +72,10 @@ proc fresh {out args} {
         set ::env(DOCAP_QUIET) 1
         docap::kit {*}[lindex $argv 2]
         docap::cells inv_1
-        puts [docap::write_liberty -view spice -out [lindex $argv 1]]
+        # every characterised cell, as tests/common.tcl's studylib
+        set k [docap::kit::current]
+        file mkdir [lindex $argv 1]
+        puts [docap::liberty::write $k spice [docap::characterise] [file join [lindex $argv 1] [docap::liberty::libname $k spice].lib]]
     }
     close $f
     set old $::env(DOCAP_CACHE)
@@ -87,11 +92,11 @@ test inputs-2.1 {another -pdk_root in one process is characterised afresh and wr
     kitcopy $copy
     kit_tt
     docap::cells inv_1
-    set a [docap::write_liberty -out [file join $tmp root_a]]
+    set a [studylib [file join $tmp root_a]]
     docap::kit -corner tt -pdk_root $copy
     docap::cells inv_1
     emptycache root
-    set n [launched {set b [docap::write_liberty -out [file join $tmp root_b]]}]
+    set n [launched {set b [studylib [file join $tmp root_b]]}]
     set c [fresh [file join $tmp root_c] -corner tt -pdk_root $copy]
     set docap::ngspice::cachedir ""
     list [expr {$n > 0}] [expr {[cellgroups $a] ne [cellgroups $b]}] [expr {[slurp $b] eq [slurp $c]}]
@@ -100,17 +105,17 @@ test inputs-2.1 {another -pdk_root in one process is characterised afresh and wr
 test inputs-2.2 {-temp 25.4 after 25 in one process is characterised afresh and writes what a fresh process writes} -body {
     kit_tt
     docap::cells inv_1
-    set a [docap::write_liberty -out [file join $tmp temp_a]]
+    set a [studylib [file join $tmp temp_a]]
     docap::kit -corner tt -temp 25.4 -vdd 1.8
     docap::cells inv_1
     emptycache temp
-    set n [launched {set b [docap::write_liberty -out [file join $tmp temp_b]]}]
+    set n [launched {set b [studylib [file join $tmp temp_b]]}]
     set c [fresh [file join $tmp temp_c] -corner tt -temp 25.4 -vdd 1.8]
     set docap::ngspice::cachedir ""
     # and back at 25 C: the first file again, from the run cache
     kit_tt
     docap::cells inv_1
-    set a2 [docap::write_liberty -out [file join $tmp temp_a2]]
+    set a2 [studylib [file join $tmp temp_a2]]
     list [expr {$n > 0}] [expr {[cellgroups $a] ne [cellgroups $b]}] [expr {[slurp $b] eq [slurp $c]}] \
         [expr {[slurp $a] eq [slurp $a2]}]
 } -result {1 1 1 1}
@@ -120,7 +125,7 @@ test inputs-2.3 {a kit file edited in place (same size, same mtime) and the kit 
     set spice [file join $copy sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     docap::kit -corner tt -pdk_root $copy
     docap::cells inv_1
-    set a [docap::write_liberty -out [file join $tmp edit_a]]
+    set a [studylib [file join $tmp edit_a]]
     set mtime [file mtime $spice]
     set t [slurp $spice]
     set size [string length $t]
@@ -130,7 +135,7 @@ test inputs-2.3 {a kit file edited in place (same size, same mtime) and the kit 
     docap::kit -corner tt -pdk_root $copy
     docap::cells inv_1
     emptycache edit
-    set n [launched {set b [docap::write_liberty -out [file join $tmp edit_b]]}]
+    set n [launched {set b [studylib [file join $tmp edit_b]]}]
     set c [fresh [file join $tmp edit_c] -corner tt -pdk_root $copy]
     set docap::ngspice::cachedir ""
     list [expr {[file size $spice] == $size && [file mtime $spice] == $mtime}] [expr {$n > 0}] \

@@ -70,7 +70,7 @@ test library-1.3 {each refused capability is a row in GAPS.md with its cell coun
     lsort -stride 2 $out
 } -result {keep-alive listed level-shifter listed macro listed no-output listed}
 
-test library-1.4 {the tie cell's levels and the diode's capacitance from ngspice} -body {
+test library-1.4 {the tie cell's levels and the diode's capacitance from ngspice (gate (a) on it: library-1.6)} -body {
     set k [docap::kit::current]
     set lv [docap::library::constant $k ${::lib}__conb_1 {HI LO}]
     set c [docap::library::pincap $k ${::lib}__diode_2 DIODE]
@@ -78,9 +78,9 @@ test library-1.4 {the tie cell's levels and the diode's capacitance from ngspice
     set kc [docap::liberty::attr [lindex [docap::liberty::groups [docap::liberty::cellblock [dict get $k liberty] ${::lib}__diode_2] pin] 0] capacitance]
     set mine [expr {([dict get $c rise] + [dict get $c fall]) / 2.0}]
     set err [expr {abs($mine - $kc) / $kc}]
-    list $lv [expr {$mine > 0 && abs([dict get $c rise] / [dict get $c fall] - 1) < 0.05}] \
-        [docap::gaps::judge library/diode_2/cap [expr {$err <= 0.25}] "[format %.1f [expr {100 * $err}]] % ([format %.6f $mine] pF, kit $kc)"]
-} -match glob -result {{HI 1 LO 0} 1 *}
+    puts "  diode_2 DIODE: [format %.6f $mine] pF, kit $kc, [format %.1f [expr {100 * $err}]] %"
+    list $lv [expr {$mine > 0 && abs([dict get $c rise] / [dict get $c fall] - 1) < 0.05}]
+} -result {{HI 1 LO 0} 1}
 
 test library-1.5 {a cell whose characterisation fails is refused with its error; the others are kept} -setup {
     rename ::docap::characterise::cells ::docap::characterise::cells_saved
@@ -99,7 +99,7 @@ test library-1.5 {a cell whose characterisation fails is refused with its error;
     rename ::docap::characterise::cells_saved ::docap::characterise::cells
 } -result {{inv_1 combinational 1 0} {nand2_1 refused 0 1} {buf_1 combinational 1 0} {tap_1 physical 0 0}}
 
-test library-1.6 {physical-only and constant cells written beside characterised ones; OpenSTA reads the file silently} -body {
+test library-1.6 {physical-only and constant cells written beside characterised ones, judged by gate (a) as they are (a cell left out is a row of GAPS.md); OpenSTA reads the file silently} -body {
     set k [docap::kit::current]
     set cells [lmap c {inv_1 tap_1 conb_1 diode_2 macro_sparecell} {string cat ${::lib}__ $c}]
     set res [docap::library::run $k $cells]
@@ -107,9 +107,12 @@ test library-1.6 {physical-only and constant cells written beside characterised 
     set p [docap::library::write $k $res $dir]
     docap::sta::check_liberty $p
     set f [open $p]; set t [read $f]; close $f
-    list [regexp -all {cell \("sky130} $t] [regexp {pin \("HI"\) \{\s*direction : "output";[^\}]*function : "1"} $t] \
-        [string match *macro_sparecell* $t] [regexp {pin \("DIODE"\) \{\s*direction : "input";[^\}]*capacitance : 0\.000[1-9]} $t]
-} -result {4 1 0 1}
+    # each cell written or left out, tied to GAPS.md (out/...)
+    set outs [docap::gaps::outs $k [lrange $cells 0 3] [docap::qualify::leftout $p]]
+    set written [lmap c $cells {expr {[regexp "cell \\(\"$c\"\\)" $t] ? [regsub "^${::lib}__" $c ""] : [continue]}}]
+    list $written [regexp {pin \("HI"\) \{\s*direction : "output";[^\}]*function : "1"} $t] \
+        [lsort -unique [dict values $outs]] [string match "*- ${::lib}__diode_2: cap * % (3); missed: cap*" $t]
+} -result {{inv_1 tap_1 conb_1} 1 {listed met} 1}
 
 # The cost of the classification is printed, not gated: CPU seconds on
 # this shared machine follow its load (110 s to 130 s on 2 cores for the

@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set outdir [makeDirectory path]
 kit_tt
 docap::cells {clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2}
-set lib [docap::write_liberty -view spice -out $outdir]
+set lib [studylib $outdir]
 set design [docap::path::design [file join $repo tests cases path5s.v] path5s]
 
 test path-1.0 {path5.v cannot be sensitised (c and d feed both the mux data and the nor3 side inputs)} -body {

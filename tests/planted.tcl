@@ -11,7 +11,8 @@
 #	A copy of the code with one patch applied.
 #
 # Arguments:
-#	patch	the patch file's name under tests/cases/faults
+#	patch	the patch file's name under tests/cases/faults (or a list
+#		of them, applied in order)
 #
 # Results:
 #	The copy's folder; an error when the patch does not say it is a
@@ -25,18 +26,23 @@ proc planted_root {} {
 proc planted_cleanup {} { file delete -force [planted_root] }
 
 proc planted_copy {patch} {
-    set p [file join $::repo tests cases faults $patch]
-    set f [open $p]; set first [gets $f]; close $f
-    if {![string match "# deliberate test bug*" $first]} {
-        return -code error "planted: $patch does not start with \"# deliberate test bug\""
+    # several patches (a list) are applied in order to one copy
+    foreach x $patch {
+        set p [file join $::repo tests cases faults $x]
+        set f [open $p]; set first [gets $f]; close $f
+        if {![string match "# deliberate test bug*" $first]} {
+            return -code error "planted: $x does not start with \"# deliberate test bug\""
+        }
     }
-    set dir [file join [planted_root] [file rootname $patch]]
+    set dir [file join [planted_root] [join [lmap x $patch {file rootname $x}] +]]
     file delete -force $dir
     file mkdir $dir
     foreach d {lib templates GAPS.md} { file copy [file join $::repo $d] $dir }
     # git apply outside a repository is a plain patch; it refuses a patch
     # whose context does not match (the code moved: the test fails)
-    exec git -C $dir apply --unsafe-paths -p1 $p
+    foreach x $patch {
+        exec git -C $dir apply --unsafe-paths -p1 [file join $::repo tests cases faults $x]
+    }
     return $dir
 }
 

@@ -16,7 +16,7 @@ set k [kit_tt]
 set sample {clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2 nand2_1 buf_1}
 docap::cells $sample
 set data [docap::characterise]
-set lib [docap::write_liberty -view spice -out $outdir]
+set lib [studylib $outdir]
 set libg [lindex [docap::liberty::parse [docap::liberty::readtext $lib]] 0]
 set ref [dict get $k liberty]
 proc cellg {c} {

@@ -190,7 +190,7 @@ test seq_kit-3.1 {the test pin needs an OR of two pins and one so named: an AND,
 
 set cset {conb_1 lpflow_inputiso0p_1 nand2_1 buf_1 inv_1}
 docap::cells $cset
-set clib [docap::write_liberty -view spice -out [file join $outdir comb]]
+set clib [studylib [file join $outdir comb]]
 
 test seq_kit-4.0 {the isolation and tie cells' Liberty reads in OpenSTA with no warning; the attributes are written} -body {
     docap::sta::check_liberty $clib
@@ -289,7 +289,7 @@ try {
     set scells {dfbbn_1 sdlclkp_1}
     docap::cells $scells
     set sdata [docap::characterise]
-    set slib [docap::write_liberty -view spice -out [file join $outdir seq]]
+    set slib [studylib [file join $outdir seq]]
 } finally {
     set ::docap::characterise::capslew_index $capslew
     rename ::docap::kit::grid {}

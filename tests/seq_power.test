@@ -122,7 +122,7 @@ test seq_power-1.4 {planted fault: a state loaded as its opposite (reach loads 1
 # --- dfrtp_1 characterised and written
 set out [makeDirectory seq_power]
 docap::cells dfrtp_1
-set lib [docap::write_liberty -view spice -out $out]
+set lib [studylib $out]
 set data [docap::characterise -cells dfrtp_1]
 set libg [lindex [docap::liberty::parse [docap::liberty::readtext $lib]] 0]
 set cg [lindex [docap::liberty::groups $libg cell] 0]

@@ -75,7 +75,7 @@ set cells {dfrtp_1 dlxtp_1}
 docap::cells $cells
 set full [lmap c $cells {docap::kit::fullname $k $c}]
 set out [file join $::repo out test_seq]
-set lib [docap::write_liberty -view spice -out $out]
+set lib [studylib $out]
 set data [docap::characterise -cells $cells]
 set ts [dict get $k time_scale]
 

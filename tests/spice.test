@@ -14,7 +14,7 @@ set outdir [makeDirectory liberty]
 foreach nl {spice magic} {
     kit_tt $nl
     docap::cells $sample
-    set lib($nl) [docap::write_liberty -view spice -out $outdir]
+    set lib($nl) [studylib $outdir]
 
     test spice-1.$nl "$nl: the spice-view Liberty is written under our own name" -body {
         list [file exists $lib($nl)] [string match docap_sky130_fd_sc_hd__tt_025C_1v80_spice* [file tail $lib($nl)]]
@@ -63,7 +63,9 @@ foreach nl {spice magic} {
 
     set bound [expr {$nl eq "spice" ? 0.25 : 0.10}]
     test spice-5.$nl "$nl: median |error| against the kit within [expr {int($bound*100)}] % (capacitance and delay apart)" -body {
-        set r [docap::compare -libs [list $lib($nl)] -hist [file join $outdir hist_$nl] \
+        # what write_liberty writes (gate (a) leaves out the cells that miss)
+        set w [docap::write_liberty -view spice -out [file join $outdir written_$nl]]
+        set r [docap::compare -libs [list $w] -hist [file join $outdir hist_$nl] \
             -report [file join $outdir compare_$nl.md] -gate [dict create cap $bound delay $bound]]
         set s [lindex [dict values [dict get $r libs]] 0]
         puts "  $nl: cap median [format %.1f%% [expr {100*[dict get $s classes cap median]}]], delay median [format %.1f%% [expr {100*[dict get $s classes delay median]}]], slew median [format %.1f%% [expr {100*[dict get $s classes slew median]}]]"
@@ -82,15 +84,24 @@ foreach nl {spice magic} {
 }
 
 # The analytic views of the same sample (plain netlists): every Liberty
-# docap writes is read by OpenSTA with no warning and maps with Yosys.
+# docap writes is read by OpenSTA with no warning and maps with Yosys. A
+# view is judged by gate (a) as the spice view is: the square law's and
+# the saturation-current views' cells all miss it, so their files are not
+# written and the call says so.
 kit_tt spice
 docap::cells $sample
-foreach view {overlap junction sqlaw idsat} {
-    test spice-9.$view "$view view: written, read by OpenSTA with no error and no warning, maps with Yosys" -body {
-        set p [docap::write_liberty -view $view -out $outdir]
-        docap::sta::check_liberty $p
-        list [string match *_$view.lib $p] [expr {[docap::sta::yosys_map $p] > 0}]
-    } -result {1 1}
+foreach {view written} {overlap 1 junction 1 sqlaw 0 idsat 0} {
+    test spice-9.$view "$view view: [expr {$written ? "written, read by OpenSTA with no error and no warning, maps with Yosys" : "refused by gate (a), no file"}]" -body {
+        set target [file join $outdir [docap::liberty::libname [docap::kit::current] $view].lib]
+        if {$written} {
+            set p [docap::write_liberty -view $view -out $outdir]
+            docap::sta::check_liberty $p
+            list [string match *_$view.lib $p] [expr {[docap::sta::yosys_map $p] > 0}]
+        } else {
+            list [catch {docap::write_liberty -view $view -out $outdir} m] \
+                [string match "*no cell meets the accuracy gate*" $m] [file exists $target]
+        }
+    } -result [expr {$written ? {1 1} : {1 1 0}}]
 }
 
 test spice-7.0 {step control: default step within 0.5 % of a 0.2 ps step} -body {

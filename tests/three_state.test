@@ -28,7 +28,7 @@ proc written {nl} {
     global outdir
     docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl
     docap::cells {ebufn_2}
-    return [docap::write_liberty -view spice -out [file join $outdir $nl]]
+    return [studylib [file join $outdir $nl]]
 }
 # the medians of a judge's result, in %, one decimal
 proc medians {r} {
@@ -88,7 +88,11 @@ test ts-1.load {a release point reads the same at the grid's smallest and larges
 set child {
     docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist magic
     docap::cells {ebufn_2}
-    set p [docap::write_liberty -view spice -out [file join [file dirname $::docap::home] out magic]]
+    # every characterised cell, as gate (a)'s candidate (ebufn_2 is left
+    # out of write_liberty's Magic library by that gate)
+    set p [file join [file dirname $::docap::home] out magic ebufn_2.lib]
+    file mkdir [file dirname $p]
+    docap::liberty::write [docap::kit::current] spice [docap::characterise] $p
     docap::compare::disable::judge [dict get [docap::kit::current] liberty] $p sky130_fd_sc_hd__ebufn_2 0.10
 }
 foreach {n patch what} {

@@ -13,7 +13,7 @@ set sample {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1}
 set outdir [makeDirectory validate]
 set k [kit_tt]
 docap::cells $sample
-set lib [docap::write_liberty -view spice -out $outdir]
+set lib [studylib $outdir]
 
 # print a tie's figures
 proc show {figs} {
@@ -123,14 +123,17 @@ test validate-3.1 {the faulty copies still parse: the faults are values, not syn
     set n
 } -result 4
 
-# The median gates against the kit's tables, per netlist (25 % plain,
-# 10 % Magic), capacitance, delay and transition, each tied to GAPS.md.
-# The Magic view's decks are spice.test's (shared cache).
+# Gate (a) on what write_liberty writes, per netlist (25 % plain, 10 %
+# Magic): every cell it leaves out a row of GAPS.md, the library's
+# medians of capacitance, delay and transition within the bound (a miss
+# fails). The Magic view's decks are spice.test's (shared cache).
 foreach nl {spice magic} {
-    test validate-4.$nl "$nl: median |error| against the kit of capacitance, delay and transition within [expr {$nl eq "spice" ? 25 : 10}] %, or listed in GAPS.md" -body {
+    test validate-4.$nl "$nl: the written library's median |error| against the kit of capacitance, delay and transition within [expr {$nl eq "spice" ? 25 : 10}] % (gate (a)); each cell left out a row of GAPS.md" -body {
         set kk [kit_tt $nl]
         docap::cells $sample
         set p [docap::write_liberty -view spice -out [file join $outdir $nl]]
+        set outs [docap::gaps::outs $kk [lmap c $sample {docap::kit::fullname $kk $c}] [docap::qualify::leftout $p]]
+        puts "  $nl: [join [lmap {c v} $outs {string cat [regsub {^sky130_fd_sc_hd__} $c {}] " " [expr {$v eq "met" ? "written" : "left out (GAPS.md)"}]}] {, }]"
         set b [expr {$nl eq "spice" ? 0.25 : 0.10}]
         set r [docap::compare::run [dict get $kk liberty] [list $p] [file join $outdir hist_$nl] \
             -gate [dict create cap $b delay $b slew $b] -gaps median/sample/$nl]

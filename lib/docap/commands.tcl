@@ -214,7 +214,7 @@ proc ::docap::write_liberty {args} {
     if {$view ne "spice"} {
         set data [analytic::view $k $view $data]
     }
-    liberty::write $k $view $data $path $failed
+    qualify::write $k $view $data $path $failed
     util::progress "wrote $path"
     if {[dict size $failed]} {
         return -code error [FailedCells docap::write_liberty $failed [llength $cells] $path]

@@ -147,7 +147,12 @@ proc ::docap::corners::write {base names cells out {grid kit} {keepgoing 0}} {
             set data [dict get $::docap::results [::docap::ResultKey $k $cells $grid]]
         }
         set path [file join $out [::docap::liberty::libname $k spice].lib]
-        ::docap::liberty::write $k spice $data $path $failed
+        # a corner none of whose cells meets the accuracy gate is not
+        # written: it fails as a corner does
+        if {[catch {::docap::qualify::write $k spice $data $path $failed} e]} {
+            lappend msg "$c: $e"
+            continue
+        }
         ::docap::util::progress "wrote $path"
         dict set paths $c $path
         dict for {cell e} $failed { lappend msg "$c: $cell: [regsub {^docap: } $e {}]" }

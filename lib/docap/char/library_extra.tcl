@@ -358,9 +358,11 @@ proc ::docap::library::write {kit res dir} {
         }
     }
     set path [file join $dir [::docap::liberty::libname $kit spice].lib]
-    ::docap::liberty::write $kit spice $data $path
-    set L {}
+    # the physical cells' groups, written after the others and judged
+    # with them (docap::qualify::write)
+    set groups [dict create]
     foreach {c d} $extra {
+        set L {}
         set ports [dict get [Nl $kit $c] ports]
         lappend L "    cell (\"$c\") \{" "        area : [$F [dict get $d area]];"
         if {[dict get $res $c class] eq "physical"} { lappend L "        dont_use : true;" "        dont_touch : true;" }
@@ -385,11 +387,7 @@ proc ::docap::library::write {kit res dir} {
             lappend L "        \}"
         }
         lappend L "    \}"
+        dict set groups $c $L
     }
-    if {[llength $L]} {
-        set f [open $path]; set t [read $f]; close $f
-        set i [string last "\}" $t]
-        ::docap::util::write_atomic $path "[string range $t 0 [expr {$i - 1}]][join $L \n]\n\}\n"
-    }
-    return $path
+    return [::docap::qualify::write $kit spice $data $path {} $groups]
 }

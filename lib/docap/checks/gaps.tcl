@@ -11,9 +11,41 @@
 #
 #	Row format (columns in this order):
 #	| id | requirement | measured | command | reason |
+#
+#	An accuracy gate of the specification (docap::qualify: gate (a), the
+#	medians against the kit per cell, class and library; gate (c),
+#	whole timed paths) never stands on the list: `judge` answers a miss
+#	of one with an error, and a row with such an id is an error of
+#	`rows`. What stands instead is each cell left out of a written
+#	library by gate (a) (rows out/<lib>/<netlist>/<corner>/<cell>, see
+#	`outs`), gate (b)'s rows until the written grid meets it, the
+#	unbuilt rows and the unmet targets.
 
 namespace eval ::docap::gaps {
-    namespace export rows has judge path
+    namespace export rows has judge path outs isgate
+    # ids of accuracy gates: kit medians (median/..., per cell
+    # library/<netlist>/cell/<cell>, per pin diode_2, hdll's medians) and
+    # whole timed paths (path/...)
+    variable gates {
+        {^median/}
+        {^library/[^/]+/cell/}
+        {^library/diode_2/cap$}
+        {^hdll/[^/]+/[^/]+/(cap|delay|slew)$}
+        {^path/}
+    }
+}
+
+# docap::gaps::isgate --
+#
+#	Whether an id names an accuracy gate (which never stands on the
+#	list).
+
+proc ::docap::gaps::isgate {id} {
+    variable gates
+    foreach re $gates {
+        if {[regexp $re $id]} { return 1 }
+    }
+    return 0
 }
 
 # docap::gaps::path --
@@ -54,6 +86,9 @@ proc ::docap::gaps::rows {} {
             return -code error "docap::gaps: id \"$id\" stands twice in $p"
         }
         lassign $cols id req meas cmd why
+        if {[isgate $id]} {
+            return -code error "docap::gaps: row \"$id\" of $p is an accuracy gate of the specification (docap::qualify): a miss of it fails CI and never stands on the list; list the cells it leaves out (out/...) instead"
+        }
         dict set res $id [dict create requirement $req measured $meas command $cmd reason $why]
     }
     return $res
@@ -81,6 +116,9 @@ proc ::docap::gaps::has {id} {
 #	disagree (a miss without a row, or a row for a figure now met).
 
 proc ::docap::gaps::judge {id met measured} {
+    if {[isgate $id] && !$met} {
+        return -code error "docap::gaps: accuracy gate \"$id\" missed ($measured): a miss of the specification's gate fails, it cannot stand on GAPS.md"
+    }
     set listed [has $id]
     if {$met && !$listed} { return met }
     if {!$met && $listed} { return listed }
@@ -88,4 +126,39 @@ proc ::docap::gaps::judge {id met measured} {
         return -code error "docap::gaps: figure \"$id\" is met ($measured) but GAPS.md still lists it: remove its row"
     }
     return -code error "docap::gaps: figure \"$id\" is not met ($measured) and GAPS.md has no row for it"
+}
+
+# docap::gaps::outs --
+#
+#	Tie the cells a written library left out by gate (a) to the list:
+#	each cell of the selection is the figure out/<lib>/<netlist>/<corner>/<cell>
+#	(short names), met when the cell was written. A cell left out without
+#	a row, or a row for a cell now written, is an error (judge).
+#
+# Arguments:
+#	kit	the kit dict of the library
+#	cells	the cells asked for (full names)
+#	left	dict cell -> measured errors (docap::qualify::leftout)
+#
+# Results:
+#	dict cell -> met or listed.
+
+proc ::docap::gaps::outs {kit cells left} {
+    set out [dict create]
+    foreach c $cells {
+        set id [outid $kit $c]
+        set met [expr {![dict exists $left $c]}]
+        dict set out $c [judge $id $met [expr {$met ? "written" : "left out: [dict get $left $c]"}]]
+    }
+    return $out
+}
+
+# docap::gaps::outid --
+#
+#	The id of a cell left out of a kit's library.
+
+proc ::docap::gaps::outid {kit cell} {
+    set lib [dict get $kit lib]
+    set short [regsub "^${lib}__" $cell ""]
+    return "out/[regsub {^sky130_fd_sc_} $lib {}]/[dict get $kit netlist]/[dict get $kit opcond]/$short"
 }

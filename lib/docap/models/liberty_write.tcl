@@ -47,11 +47,13 @@ proc ::docap::liberty::FailedNote {failed} {
 #	path	the file to write (through a temporary file and a rename)
 #	failed	dict cell -> error: cells left out, listed in the header
 #		comment with their causes
+#	note	more of the header comment (docap::qualify::Note: the
+#		accuracy gate and the cells it left out)
 #
 # Results:
 #	The path.
 
-proc ::docap::liberty::write {kit view data path {failed {}}} {
+proc ::docap::liberty::write {kit view data path {failed {}} {note ""}} {
     set F ::docap::util::fmt
     set name [libname $kit $view]
     # the power view is measured by ngspice: the closed-form views have none
@@ -70,7 +72,7 @@ proc ::docap::liberty::write {kit view data path {failed {}}} {
     lappend L "/* Written by docap [set ::docap::version] from its own ngspice runs: view $view," \
         "   netlist [dict get $kit netlist], models [expr {[dict exists $kit models] ? "[dict get $kit models] " : ""}][dict get $kit model_lib] section [dict get $kit model_section]," \
         "   corner [dict get $kit opcond] ([dict get $kit temp] C, [dict get $kit vdd] V). [HeaderNote $kit][ThreeStateNote $data][::docap::seq::liberty::headernote $data]" \
-        "   [expr {[Powered $data] ? [::docap::power::liberty::note $kit] : {No power view.}}][::docap::seq::power::note $data][FailedNote $failed] */" \
+        "   [expr {[Powered $data] ? [::docap::power::liberty::note $kit] : {No power view.}}][::docap::seq::power::note $data][FailedNote $failed][string map {*/ {* /}} $note] */" \
         "library (\"$name\") \{"
     lappend L "    technology (\"cmos\");" "    delay_model : \"table_lookup\";" \
         "    time_unit : \"[dict get $kit time_unit]\";" \

@@ -1,8 +1,15 @@
-# GAPS — the one list of unmet figures
-Every figure docap gates and has not yet met stands here as a row; CI
-(`.ci/run`) prints this list, and the tests tie it to the measurements
-both ways (`lib/docap/checks/gaps.tcl`): a miss without a row fails, a row whose
-figure is now met fails. No release is cut while the list holds a row
+# GAPS — the one list of what is not met or not built
+Each row is a figure docap has not met, a part not built, or a cell left
+out of a written library. CI (`.ci/run`) prints this list, and the tests
+tie it to the measurements both ways (`lib/docap/checks/gaps.tcl`): a
+miss without a row fails, a row whose figure is now met fails. An
+accuracy gate of the specification (`lib/docap/checks/qualify.tcl`: (a)
+the medians against the kit, (c) whole timed paths) never stands here: a
+miss of one fails CI. A cell whose model misses gate (a) is left out of
+the library and stands here as a row `out/<lib>/<netlist>/<corner>/<cell>`
+(made by `scripts/gaps_out.tcl` from the libraries' headers). Gate (b)
+(unseen points) stands as its `unseen/` rows until the written grid meets
+it (issue 36). No release is cut while the list holds a row
 (`./run release`).
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
@@ -13,8 +20,6 @@ figure is now met fails. No release is cut while the list holds a row
 | seq-held-history-unexamined | a latch's hold, and a flip-flop's setup and hold, from the history with the data held since the operating point (the history that moved dlxtp_1's setup by 0.7-1.7 ps and sdlclkp_1's by 6 ps) | not examined | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | only the clock gates' enable and a latch's setup were run from it |
 | seq-setup-check-corners | the independent setup check of clock gates and latches on the Magic netlists and at other corners | not run: plain netlist, tt only | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | the stimuli are the same at every corner and netlist, unchecked there |
 | three_state/disable/ebufn_2/spice/cell_rise | ebufn_2's three_state_disable cell_rise (0 to Z) against the kit's: median abs error <= 25 % (plain netlist, tt; the specification's limit) | 36.11 % (signed -36.1 %, 49 entries; cell_fall 14.6 %, met; Magic 2.7 % and 3.0 %, met) | `tclsh tests/all.tcl -file three_state.test` (ts-2.spice.cell_rise) | the release is early on the plain netlist, whose nodes carry their devices' capacitance only: 0 to Z is the pull-down stack turned off by the enable inverter (TE_B to a_214_47, X0/X2) driving the two stacked nfets' gates, and the kit's plain subcircuit has no wiring capacitors and no drain or source areas: Magic's capacitors on a_214_47 (about 1 fF) alone take cell_rise to 10.7 %, with Magic's diffusion geometry to 4.2 % (`tclsh studies/three_state_release/plain.tcl`, studies/three_state_release/study.md). No reading of the driver's current can be later than the inverter that turns the stack off, so the plain netlist as the kit ships it cannot meet this figure; the same cell's data and enable arcs are 20.6 % and 20.5 % fast on it (reports/three_state.md) |
-| median/corner-sample/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists (CI sample) | 11.3 % with the discrete set (continuous set: 11.55 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | signed median rise_transition +12.1 % (the ss pull-up as for the delay: inv_1 +27.1 %, nand2_1 +14-15 %, buf_1 +15.8 %), fall_transition -11.2 % (the discrete set's falling transitions are 10-12 % fast at every corner, tt included: reports/models.md); ebufn_2's enable fall_transition -13.9 % |
-| median/corner-sample/ff_n40C_1v95/magic/delay | median abs delay error <= 10 % against the kit's ff_n40C_1v95 tables, Magic netlists (CI sample) | 10.2 % with the discrete set at e1cc047 (11.1 % with the 100 kohm disable reading before it; continuous set: 20.1 %) | `tclsh tests/all.tcl -file corners.test`; both sets on the mission cells: reports/models.md | inv_1 cell_fall at the largest slews, where the delay is near zero and crosses it (mean signed -80 %), and ebufn_2 A->Z cell_rise -17.1 % (the C-only extraction's large-drive bias, reports/magic_rc.md); signed medians cell_rise +5.3 %, cell_fall -7.0 %; the corner's move is reproduced (mission cells: 9.2 % at this corner, ratio ff/tt ours against the kit's within 2 %, reports/models.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.15% (cell_fall, slew 0.988, load 0.0009677: table 0.003621, simulated 0.005183); 19 of 78 values above 5.00%, summed excess 64.00 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 9.00% (rise_transition, slew 0.01518, load 0.0009677: table 0.005752, simulated 0.005278); 18 of 78 values above 5.00%, summed excess 24.21 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/nand2_1/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, nand2_1 A->Y combinational negative_unate delay | worst 212.94% (cell_fall, slew 0.988, load 0.0008113: table -0.001763, simulated 0.001561); 11 of 78 values above 5.00%, summed excess 229.93 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.19-0.99 ns, absolute errors 2.6-30.4 ps): the same bilinear model on the grid cell refined to each missed point is within 3.35 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.13 %, 16x17, reports/validate_auto.md) |
@@ -41,61 +46,50 @@ figure is now met fails. No release is cut while the list holds a row
 | library/refused/keep-alive | as library/refused/level-shifter: the keep-alive-power cells | 11 cells refused: lpflow_clkbufkapwr_1/2/4/8/16, lpflow_clkinvkapwr_1/2/4/8/16, lpflow_isobufsrckapwr_16 | `tclsh tests/all.tcl -file library.test` (library-1.3) | the output stage is on KAPWR, a supply beside VPWR: multi-supply power domains (a second pg_pin, related_power_pin per pin) not supported; the decap lpflow_decapkapwr_* have no signal pin and are written as physical-only |
 | library/refused/macro | as library/refused/level-shifter: macro_sparecell | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | a macro of 7 instances of library cells (conb_1, inv_2, nand2_2, nor2_2) wired to one output LO, not one cell: hierarchical macros are not flattened or characterised |
 | library/refused/no-output | as library/refused/level-shifter: lpflow_bleeder_1 | 1 cell refused | `tclsh tests/all.tcl -file library.test` (library-1.3) | its input SHORT gates a stack of nfets from VPWR to VGND and drives no output pin: no timing arc; what it is for (bleeding a gated supply) is a power-domain capability docap lacks |
-| library/diode_2/cap | the antenna diode's pin capacitance within 25 % of the kit (plain netlist) | 40.7 % (0.000521 pF, kit 0.000878; continuous set: 40.6 %) | `tclsh tests/all.tcl -file library.test` (library-1.4) | the plain netlist holds the junction alone; the Magic extraction adds 0.44 fF of wiring to DIODE (0.18 fF to VNB, 0.11 to VGND, 0.11 to VPWR, 0.05 to VPB) and measures 0.000965 pF (+9.9 %, `./run library -netlist magic`). Both read the diode's geometry converted from the kit's picometre units (docap::library::DiodeNetlist): as written, ngspice measures 0.43 mF |
 | power/window/mission | the energy window (a delay point stops once every driven output is within 0.2 % of its rail and the input ramp is over; a held input's point runs 0.3 ns past its ramp) within 2 % of a long window (no early stop, 4 x the end time) on nand2_1, ebufn_2, fa_1, o311ai_2 (slews and loads 0, 3, 6 of the grid), relative to the event's energy as OpenSTA books it | combinational arcs worst -41.37 % (o311ai_2 C1->Y fall_power, slew 0.1225 ns, load 0.0005 pF: -0.352 fJ); input pins worst -10.54 % (o311ai_2 C1 rise when !A1&!A2&!A3&B1, -0.518 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | o311ai_2's series stacks leave internal nodes that keep moving charge through the supply after the output has settled; the misses are sub-fJ (under 0.6 fJ), at the smallest load where the event's energy is about 1 fJ. A minimum run time past the ramp (as three-state points have) would cover them at about +40 % CPU on every delay point; not done |
 | power/window-three-state/mission | as power/window/mission, three-state arcs (ebufn_2) | worst 8.89 % (TE_B->Z disable, rise_power at the smallest slew and load, 2.0 fJ) | `tclsh scripts/power.tcl` (reports/power.md) | after a disable the 100 kohm pull moves the floating output for nanoseconds (its time constant with the load), and its coupling to the cell's nodes still moves charge through the supply: the event has no end inside any window shorter than the pull's settling |
 | power/window-three-state | as power/window-three-state/mission, on the test sample (nand2_1, ebufn_2; slews and loads 0 and 6 of the grid) | worst 8.89 % (ebufn_2 TE_B->Z disable rise_power[0,0], 2.0 fJ) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window-three-state/mission |
 | power/window | the energy window within 2 % of a long window on the CI sample (nand2_1, ebufn_2, slews and loads 0 and 6 of the grid), combinational arcs and input pins, relative to the event's energy as OpenSTA books it | combinational -2.39 % (nand2_1 B->Y rise_power at slew 0.01 ns, load 0.0005 pF); input pins -1.41 % (ebufn_2 A when TE_B rise) | `tclsh tests/all.tcl -file power.test` (power-5.1) | as power/window/mission: after the output has settled to 0.2 % the cell's internal (stack) node still moves charge through the supply; sub-fJ at the smallest load |
-| library/magic/cell/buf_12 | buf_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 16.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 16.7 %, slew 32.2 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/clkbuf_16 | clkbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.1 %, slew 18.6 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
-| library/magic/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.8 %, slew 14.2 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 21.1 %, slew 26.0 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_0 | einvn_0: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.4 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 11.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 24.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/inv_16 | inv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 17.6 %, slew 16.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| out/hd/magic/tt_025C_1v80/buf_12 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | slew 16.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| out/hd/magic/tt_025C_1v80/buf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 16.7 %, slew 32.2 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| out/hd/magic/tt_025C_1v80/clkbuf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 10.1 %, slew 18.6 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
+| out/hd/magic/tt_025C_1v80/ebufn_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 13.8 %, slew 14.2 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| out/hd/magic/tt_025C_1v80/ebufn_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 21.1 %, slew 26.0 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| out/hd/magic/tt_025C_1v80/einvn_0 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 12.4 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| out/hd/magic/tt_025C_1v80/einvn_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 11.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| out/hd/magic/tt_025C_1v80/einvp_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 24.8 %, slew 24.5 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| out/hd/magic/tt_025C_1v80/inv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 17.6 %, slew 16.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. large drive: docap's Magic netlist has no wiring resistance; extracted with it (`tclsh scripts/library_rc.tcl -cell inv_16`) inv_16 moves from -10.9..-32.1 % to -6.0..+6.6 % of the kit, clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (reports/library.md, notes 2) |
 | library/refused/failed | every cell of sky130_fd_sc_hd characterised or written (issue 17): the cells whose characterisation failed | 1 cell: probec_p_8 (Magic netlist). The five o2111 cells (o2111a_1, o2111a_2, o2111ai_1, o2111ai_2, o2111ai_4) are characterised (cap 3.3 %, delay 6.6 %, slew 8.4 % median, reports/library_o2111.md) | `tclsh scripts/library.tcl -netlist magic -cells "probe_p_8 probec_p_8"`; the o2111 cells: reports/library_o2111.md; the whole library: `./run library -netlist magic` | probec_p_8's metal-5 shield (m5_212_112#) is a node that only capacitors touch, non-zero ones (0.0012-0.0074 fF): it has no DC path, so its leakage operating point is singular; a DC path for it (a resistor to ground of a stated value) would change the measurement, and was not added. The o2111 cells had failed on a stale message: ngspice kept a non-convergence from an earlier point's gmin stepping and printed it at a later stop, which then ended as every pause does; the engine reads it as a pause (the point's values equal the same point alone, tests/faults.test) |
 | library/unfinished/magic | every cell of sky130_fd_sc_hd characterised at tt on the Magic netlist (issue 17) | 69 of 437 cells not reached: all 69 sequential. The 171 combinational cells the whole-library run had not reached were run apart (reports/library_rest.md): 166 characterised, 5 failed (library/refused/failed) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md); `tclsh scripts/library.tcl -netlist magic -cells {the 171} -out out/more` (reports/library_rest.md) | the run is resumable (each cell saved when its batch ends, the cache keeps every run) and was stopped after 4600 s with a pool of 4, beside corner runs and a CI run; the whole library needs about 22 CPU-hours at tt (reports/bench.md), sequential cells 700-1500 s each |
-| median/corner/ff_100C_1v95/magic/slew | median abs transition error <= 10 % against the kit's ff_100C_1v95 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 10.6 % (continuous set, full grid: 14.4 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition -9.4 %, fall_transition -11.7 % (reports/models.md): the discrete set's transitions are fast at this corner on both edges, its falling transitions 10-12 % fast at every corner, tt included (-12.2 %); the corner's move itself is reproduced (ratio ff/tt ours against the kit's: rise_transition -6.5 %, fall_transition -0.4 %; delay 9.6 %, met); five-cell path ff_100C_1v95/tt in OpenSTA 0.591 (Magic) against the kit's 0.613 |
-| median/corner/ss_n40C_1v35/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v35 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.9 % (continuous set, full grid: 17.9 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +15.8 %, fall_transition -8.7 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +28.0 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -8.7 % here, -12.2 % at tt) |
-| library/magic/cell/buf_8 | buf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 12.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 13.9 %, slew 34.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/bufbuf_8 | bufbuf_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 15.8 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 15.6 %, slew 32.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/bufinv_8 | bufinv_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 14.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | cap 11.1 %, delay 21.1 %, slew 21.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 22.2 %, slew 22.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_4 | einvp_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.8 %, slew 12.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
-| library/magic/cell/einvp_2 | einvp_2: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.049 % (cap 3.872 %, slew 1.787 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | found when the per-cell CSV the gate reads went from one decimal to three (it read 10.0 %, met). The three-state load index is fixed (docap::zload). The enable pull is released at the edge (reports/three_state.md). The drive is ours 1.005 rise, 0.875 fall against the kit, and the worst arc is the three_state_disable convention (TE->Z cell_rise, median 688 %). No further cause is measured |
-| library/magic/cell/inv_12 | inv_12: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 24.8 %, slew 44.4 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 10.7 %, slew 18.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic/cell/nand2_8 | nand2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.6 %, slew 15.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| library/magic_rc/cell/buf_16 | buf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.208 %, slew 14.32 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.854 rise, 0.818 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/bufbuf_16 | bufbuf_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 17.551 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.851 rise, 0.814 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/bufinv_16 | bufinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 15.303 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.859 rise, 0.824 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/clkinv_16 | clkinv_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | cap 11.353 %, delay 12.975 %, slew 12.152 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.87 rise, 0.822 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further; its input capacitance misses on both extractions alike (11.1 % C-only, 11.4 % with resistance: the capacitors are the same, docap::magic::RcCaps) |
-| library/magic_rc/cell/lpflow_isobufsrc_16 | lpflow_isobufsrc_16: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.693 %, slew 27.43 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.613 rise, 0.73 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/lpflow_isobufsrc_8 | lpflow_isobufsrc_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | slew 11.495 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.844 rise, 0.992 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| library/magic_rc/cell/ebufn_4 | ebufn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 13.372 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.945 rise, 0.973 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| library/magic_rc/cell/ebufn_8 | ebufn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 15.12 %, slew 14.596 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.826 rise, 0.768 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| library/magic_rc/cell/einvn_4 | einvn_4: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 10.155 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| library/magic_rc/cell/einvn_8 | einvn_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 17.724 %, slew 14.619 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| library/magic_rc/cell/einvp_8 | einvp_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist with wiring resistance, tt) | delay 20.31 %, slew 16.743 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| hdll/ss_n40C_1v44/magic/slew | hdll twins at ss_n40C_1v44, Magic netlists (GDS): median abs transition error against the hdll kit within 10 %, the discrete set (the kits' grids at every other point, 9 of 49 a table) | 12.3 % (cap 5.7 %, delay 7.9 %: met; continuous set, whole grid: 16.10 %) | `tclsh scripts/hdll.tcl -models discrete -grid sample` (reports/hdll.md; both sets: reports/models.md) | signed median rise_transition +11.6 %, fall_transition -12.3 % (reports/models.md, hdll section): the discrete set's ss pull-up slow against the kit's ss tables (ratio ss/tt ours against the kit's: rise_transition +14.4 %), as for hd at the ss corners (reports/models_sspfet.md), and its falling transitions fast at every corner (tt: -13.1 %) |
-| median/corner/ss_n40C_1v28/spice/slew | median abs transition error <= 25 % against the kit's ss_n40C_1v28 tables, plain netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 26.1 % (continuous set, full grid: 32.0 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median fall_transition -27.6 %, rise_transition -3.9 % (reports/models.md): the plain netlist has no wiring capacitance (fall_transition -26.1 % at tt as well), and at ss_n40C_1v28 the discrete set's slow ss pull-up (rise_transition +25.4 % in the ratio view, reports/models_sspfet.md) leaves no margin; the ratio view of falling transitions is -1.6 % |
-| median/corner/ss_n40C_1v44/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v44 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.4 % (continuous set, full grid: 12.4 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +9.5 %, fall_transition -10.2 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +19.2 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -10.2 % here, -12.2 % at tt) |
-| median/corner/ss_n40C_1v28/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v28 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 13.3 % (continuous set, full grid: 19.5 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +28.0 %, fall_transition -7.0 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +34.4 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -7.0 % here, -12.2 % at tt) |
-| median/corner/ss_n40C_1v40/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v40 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 12.5 % (continuous set, full grid: 14.3 %) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +13.3 %, fall_transition -9.7 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +23.7 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -9.7 % here, -12.2 % at tt) |
+| out/hd/magic/tt_025C_1v80/buf_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | slew 12.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/bufbuf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 13.9 %, slew 34.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/bufbuf_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | slew 15.8 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/bufinv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 15.6 %, slew 32.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/bufinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | slew 14.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/clkinv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 11.1 %, delay 21.1 %, slew 21.9 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/einvn_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 22.2 %, slew 22.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| out/hd/magic/tt_025C_1v80/einvp_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 12.8 %, slew 12.1 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. the three-state load index is fixed (docap::zload: before, 15-40 %) and the enable pull is released at the edge (ebufn_1, einvn_1 and einvp_1 met 10 % in that run); what remains, measured in reports/library.md: the small cells' pull-up drive (drive rise ratio 1.09-1.15, ours weaker, as inv_1's), that run's three_state_disable convention (a 10 % move under a 100 kohm pull, growing with the load; replaced at e1cc047 by the time the driver takes to let go, flat in load: the family's disable tables after it in reports/three_state.md), and for _4/_8 the large-drive bias of the C-only extraction (drive ratio 0.63-0.83, ours stronger; Magic's resistance extraction moves einvp_8 A->Z from +5.9..-34.3 % to +16.4..-21.8 %, scripts/library_rc.tcl) |
+| out/hd/magic/tt_025C_1v80/einvp_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 10.049 % (cap 3.872 %, slew 1.787 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 13 einv/ebufn cells} -steps {run write report gate}` (the three-state family after the enable fix, continuous set) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. found when the per-cell CSV the gate reads went from one decimal to three (it read 10.0 %, met). The three-state load index is fixed (docap::zload). The enable pull is released at the edge (reports/three_state.md). The drive is ours 1.005 rise, 0.875 fall against the kit, and the worst arc is the three_state_disable convention (TE->Z cell_rise, median 688 %). No further cause is measured |
+| out/hd/magic/tt_025C_1v80/inv_12 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 10.7 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/lpflow_isobufsrc_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 24.8 %, slew 44.4 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/lpflow_isobufsrc_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 10.7 %, slew 18.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic/tt_025C_1v80/nand2_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 12.6 %, slew 15.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
+| out/hd/magic_rc/tt_025C_1v80/buf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 10.208 %, slew 14.32 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.854 rise, 0.818 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| out/hd/magic_rc/tt_025C_1v80/bufbuf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | slew 17.551 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.851 rise, 0.814 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| out/hd/magic_rc/tt_025C_1v80/bufinv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | slew 15.303 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.859 rise, 0.824 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| out/hd/magic_rc/tt_025C_1v80/clkinv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 11.353 %, delay 12.975 %, slew 12.152 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.87 rise, 0.822 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further; its input capacitance misses on both extractions alike (11.1 % C-only, 11.4 % with resistance: the capacitors are the same, docap::magic::RcCaps) |
+| out/hd/magic_rc/tt_025C_1v80/lpflow_isobufsrc_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 20.693 %, slew 27.43 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.613 rise, 0.73 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| out/hd/magic_rc/tt_025C_1v80/lpflow_isobufsrc_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | slew 11.495 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.844 rise, 0.992 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
+| out/hd/magic_rc/tt_025C_1v80/ebufn_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 13.372 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.945 rise, 0.973 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| out/hd/magic_rc/tt_025C_1v80/ebufn_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 15.12 %, slew 14.596 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.826 rise, 0.768 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| out/hd/magic_rc/tt_025C_1v80/einvn_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 10.155 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| out/hd/magic_rc/tt_025C_1v80/einvn_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 17.724 %, slew 14.619 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| out/hd/magic_rc/tt_025C_1v80/einvp_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 20.31 %, slew 16.743 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
 | power/internal/magic_rc/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 32.83 % (the discrete set; continuous set: 30.98 %) | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/output (30.4 % C-only, the same capacitors): the kit moves an input's own energy out of its output tables, ours keep the whole event's supply energy there |
-| library/magic/cell/probe_p_8 | probe_p_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | slew 11.757 % (cap 1.005 %, delay 6.466 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | a drive of 8, measured since Magic netlists drop a node only zero-valued capacitors touch (refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
-| library/magic/cell/nor2_8 | nor2_8: median abs error of capacitance, delay and transition each within 10 % of the kit (Magic netlist, tt) | delay 12.043 %, slew 16.824 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 171 of reports/library_rest.md} -steps {run write report gate}` | a drive of 8: the C-only extraction leaves out wiring resistance, as for the other large drives (nand2_8 goes from 12.6/15.0 % to 5.9/3.2 % on -netlist magic_rc, reports/magic_rc.md). nor2_8 was not run on magic_rc |
-| median/corner/ss_n40C_1v60/magic/slew | median abs transition error <= 10 % against the kit's ss_n40C_1v60 tables, Magic netlists, mission cells, the discrete set (the kit's grid at every other point, 9 of 49 a table) | 10.2 % (continuous set, full grid: 9.2 %, met) | `tclsh scripts/corners.tcl -models discrete -grid sample` (reports/corners.md; both sets: reports/models.md) | signed median rise_transition +7.1 %, fall_transition -10.1 % (reports/models.md); the ss pull-up (pfet_01v8_hvt) of the discrete set is slow against the kit's ss tables, more at lower supply (reports/models_sspfet.md: in the ratio view ours ss/tt against the kit's, inv_1/nand2_1/buf_1 rise_transition +11.8 % at this corner); no model section (sf, fs, ss_mm, tt and the rest), no one temperature and no one supply removes it at more than one corner, an ss pfet threshold 45-50 mV smaller in magnitude would at all eight; the falling transitions of the discrete set are 10-12 % fast at every corner, tt included (fall_transition signed -10.1 % here, -12.2 % at tt) |
+| out/hd/magic/tt_025C_1v80/probe_p_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | slew 11.757 % (cap 1.005 %, delay 6.466 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a drive of 8, measured since Magic netlists drop a node only zero-valued capacitors touch (refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
+| out/hd/magic/tt_025C_1v80/nor2_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 12.043 %, slew 16.824 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 171 of reports/library_rest.md} -steps {run write report gate}` | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a drive of 8: the C-only extraction leaves out wiring resistance, as for the other large drives (nand2_8 goes from 12.6/15.0 % to 5.9/3.2 % on -netlist magic_rc, reports/magic_rc.md). nor2_8 was not run on magic_rc |
 | magic_rc/inv_16 | inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, Magic netlist with wiring resistance (magic_rc), tt | cell_rise -13.0 %, cell_fall -13.1 % with the discrete set (continuous set: -6.2 %, -4.4 %, met) | `tclsh tests/all.tcl -file magic.test` (magic-6.1) | the discrete set's tt is faster than the continuous set's on this wide inverter by 8-11 % (C-only extraction: -28.6 %, -28.8 %; continuous -21.1 %, -20.4 %); the wiring resistance takes back 15.6-15.7 points, the rest is the C-only extraction's large-drive bias (drive ratio 0.61-1.05 with resistance, reports/magic_rc.md, continuous set) with the discrete tt's speed on top |
-| hdll/ci/magic/slew | median abs transition error <= 10 % against the hdll kit's tt tables, Magic netlists (CI sample nand2_1, xnor2_1) | 10.47 % with the discrete set (continuous set: met) | `tclsh tests/all.tcl -file hdll.test` (hdll-4.1.magic) | xnor2_1's fall_transition tables, median 19.0-19.3 % on every arc: the discrete set's falling transitions are fast at every corner (hdll, Magic, tt, the twins: fall_transition signed -13 %, reports/models.md; hd mission cells -12.2 %); capacitance and delay meet 10 % |
 | seq-power/leakage-state/CLK&D | dfxtp_1's leakage at CLK&D: the state with Q high lower than with Q low by more than 5 %, as the kit's (its two values differ by 12 %) | Q 0.017628 nW, !Q 0.017561 nW (+0.4 %) with the discrete set (continuous set: -11.7 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-1.3) | the two states differ in the levels the latches hold, so in which of their devices are off; with the discrete set their off-state currents come out equal within 0.4 %, where the continuous set and the kit put Q high 12 % lower; at !CLK&D the discrete set keeps the kit's order (-27.4 %, met). Not measured further (which devices' subthreshold currents the two sets weigh differently) |
-| median/sample/magic/slew | median abs transition error <= 10 % against the kit at tt, Magic netlists, the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | 10.98 % with the discrete set (continuous set: met) | `tclsh tests/all.tcl -file validate.test` (validate-4.magic) | worst arcs xnor2_1 fall_transition (median 19.0-19.2 % on its A and B arcs) and ebufn_2: the discrete set's falling transitions are 10-12 % fast at every corner, tt included (mission cells, Magic, tt: fall_transition signed -12.2 %, reports/models.md); the mission cells meet 10 % at tt (8.3 %, reports/compare_magic.md) |
 | seq-power/input | the sequential sample's input-pin internal_power against the kit: median abs error <= 10 % (Magic netlists, tt) | 11.49 % of 54 entries with the discrete set (continuous set: 7.71 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.input) | the energy an input's edges draw inside the cell, with the outputs held, moves with the model set by 4 points of median; the discrete set's device capacitances are larger (the mission cells' pin capacitance +5-7 % against the continuous set's, README) and its input-pin tables come out further from the kit's. Not measured further (per pin and edge, which internal nodes the two sets charge differently) |
 | issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |
 | issue/27/gcd | the flow's gcd built on docap's library and signed off at tt, ss_n40C_1v60 and ff_n40C_1v95: every endpoint's max arrival within 5 % of the kit's at tt, 10 % at ss and ff; its critical path in ngspice within 5 % of OpenSTA (issue 27) | not built: `./run design gcd`, reports/gcd.md and the CI flow run of a small sequential design are missing | `issues show 27` | issue 27 is not built yet (it follows the whole library, issue 17) |
@@ -105,3 +99,17 @@ figure is now met fails. No release is cut while the list holds a row
 | seq-power/data | data pins' internal_power: median abs error <= 10 % against the kit's tables, Magic netlists, tt (CI: dfxtp_1 D on 3 slews, dfrtp_1 D on 7) | 788.06 % median (20 entries) with the discrete set (continuous set: 771.82 %); eight cells 211.12 % (reports/seq_power.md, continuous set) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.data); `tclsh scripts/seq_power.tcl` (reports/seq_power.md) | a difference of convention, measured: our group is the data edge at the clock's idle level, where the master latch follows D (dfxtp_1 D 13.1/17.2 fJ rise/fall at 0.053 ns); the kit's flip-flop tables match the clock's active level, the master closed (ours there -0.54/5.35 fJ, the kit's -0.65/5.30 fJ; median 4.64 % on dfxtp_1, 3.74 % on dfrtp_1). The master's flip is energy the cell draws once per captured data toggle: an independent clock train (templates/seq_power_check.sp) is within -1.0 % (D at CLK low) and -2.7 % (D at CLK high) of our tables' sum, and -14.4 %/-16.0 % with the active-level group. The kit's clock gate follows our rule (dlclkp_1 GATE 1.78 % median at the open-latch level, 104 % at the other) |
 | seq-power/leakage | leakage_power per state: median abs error <= 10 % against the kit's, Magic netlists, tt (CI: dfxtp_1's 8 and dfrtp_1's 12 states) | 37.97 % median (20 states) with the discrete set (continuous set: 50.37 %, cell_leakage_power 1.80 and 1.50 x the kit's); eight cells 62.07 % (reports/seq_power.md, continuous set) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.leakage); `tclsh scripts/seq_power.tcl` (reports/seq_power.md) | the model library's leakage is not the kit's: combinational cells of the same library, by the combinational view's operating points, are 0.27 (inv_1) to 2.33 (buf_1) x the kit's cell_leakage_power (reports/seq_power.md; 0.62-2.39 on the mission cells, reports/power.md), and the kit ranks some states the other way (dfrtp_1 CLK&D&RESET_B: ours Q 0.0235 nW, !Q 0.0203 nW; the kit's 0.0060 and 0.0155). The method equals the operating points within 0.0003 % on combinational cells (seq_power-1.1) |
 | seq-hold-short-phase | hold of a flip-flop from every clock phase the Liberty allows before the capturing edge, down to its own min_pulse_width (issue 24, every history) | not covered below 1.5 x the cell's clock-to-Q (or the clock's and data's full ramps where longer): sdfxtp_1 D hold_rising at the fastest slews (Magic, tt) is -54 ps after a 0.5 ns low phase, -20 ps after 0.35 ns, +100 ps after 0.25 ns, and at the written min_pulse_width of the low pulse (218 ps) the old value is not captured at all; latches and the clock gate have no short-phase history | `tclsh tests/all.tcl -file seq_history.test`; reports/seq_history.md (the sweep of the low phase) | a master latch open only briefly has not settled when it closes (its clocked feedback nodes still carry the previous value's charge) and holds the old value less firmly; the written hold covers phases of at least 1.5 tq (429 ps for sdfxtp_1), the written min_pulse_width (218 ps) allows shorter ones, so the two tables are not consistent for the shortest clocks |
+
+
+| out/hd/magic/ff_n40C_1v95/inv_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 0.4 % (3), delay 13.1 % (98), slew 7.3 % (98); missed: delay 13.1 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/magic/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 5.9 % (6), delay 10.5 % (294), slew 20.3 % (196); missed: delay 10.5 %, slew 20.3 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/magic/ss_n40C_1v60/nand2_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 2.3 % (6), delay 12.2 % (196), slew 13.0 % (196); missed: delay 12.2 %, slew 13.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/magic/ss_n40C_1v60/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 7.6 % (3), delay 9.2 % (98), slew 16.0 % (98); missed: slew 16.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/magic/ss_n40C_1v60/inv_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 5.3 % (3), delay 16.9 % (98), slew 15.5 % (98); missed: delay 16.9 %, slew 15.5 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/spice/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's ff_n40C_1v95 tables (spice netlist) | cap 25.0 % (6), delay 23.8 % (294), slew 27.8 % (196); missed: slew 27.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hdll/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.7 % (6), delay 9.1 % (784), slew 11.6 % (784); missed: slew 11.6 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/diode_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 40.7 % (3); missed: cap 40.7 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 12.2 % (3), delay 11.2 % (98), slew 14.4 % (98); missed: cap 12.2 %, delay 11.2 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 9.2 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 5.9 % (6), delay 7.4 % (294), slew 15.6 % (196); missed: slew 15.6 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
