@@ -9,13 +9,17 @@
 #	and removed for every cell the file holds. Rows of other cells are
 #	kept. The command column is -command, with the commit of HEAD.
 #
+#	-grid names the grid the libraries were written on when it is not the
+#	kit's (docap::gaps::outid).
+#
 #	tclsh scripts/gaps_out.tcl -libs {a.lib b.lib} -command "..." ?-gaps GAPS.md?
+#	?-grid kit|sample|dense?
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
-set o [docap::util::parseargs gaps_out.tcl [dict create libs "" command "" gaps [docap::gaps::path]] $argv]
+set o [docap::util::parseargs gaps_out.tcl [dict create libs "" command "" gaps [docap::gaps::path] grid kit] $argv]
 if {![llength [dict get $o libs]]} { return -code error "gaps_out.tcl: -libs names no Liberty file" }
 if {[dict get $o command] eq ""} { return -code error "gaps_out.tcl: -command is empty (the command that wrote the libraries)" }
 set commit [string trim [exec git -C [file dirname $here] rev-parse --short HEAD]]
@@ -24,17 +28,16 @@ set f [open [dict get $o gaps]]; set lines [split [read $f] \n]; close $f
 foreach path [dict get $o libs] {
     set x [docap::qualify::header $path]
     set lib [dict get $x lib]
-    set pre "out/[regsub {^sky130_fd_sc_} $lib {}]/[dict get $x netlist]/[dict get $x corner]/"
     set kit [dict create lib $lib netlist [dict get $x netlist] opcond [dict get $x corner]]
     # drop this file's cells, then add a row per cell left out
     set drop {}
-    foreach c [concat [dict get $x held] [dict keys [dict get $x left]]] { lappend drop [docap::gaps::outid $kit $c] }
+    foreach c [concat [dict get $x held] [dict keys [dict get $x left]]] { lappend drop [docap::gaps::outid $kit $c [dict get $o grid]] }
     set lines [lmap l $lines {
         if {[regexp {^\| (\S+) \|} $l -> id] && $id in $drop} continue
         set l
     }]
     dict for {c t} [dict get $x left] {
-        lappend lines "| [docap::gaps::outid $kit $c] | gate (a): median abs error per class <= [dict get $x bound] % against the kit's [dict get $x corner] tables ([dict get $x netlist] netlist) | [string map {| /} $t] | `[dict get $o command]` at $commit | left out of the written library by docap::qualify |"
+        lappend lines "| [docap::gaps::outid $kit $c [dict get $o grid]] | gate (a): median abs error per class <= [dict get $x bound] % against the kit's [dict get $x corner] tables ([dict get $x netlist] netlist) | [string map {| /} $t] | `[dict get $o command]` at $commit | left out of the written library by docap::qualify |"
     }
 }
 # the file ends in one newline

@@ -150,7 +150,9 @@ proc ::docap::corners::write {base names cells out {grid kit} {keepgoing 0}} {
         # a corner none of whose cells meets the accuracy gate is not
         # written: it fails as a corner does
         if {[catch {::docap::qualify::write $k spice $data $path $failed} e]} {
-            lappend msg "$c: $e"
+            # failures (corners_pool.tcl) names it with the others
+            variable failures
+            dict set failures $c $e
             continue
         }
         ::docap::util::progress "wrote $path"

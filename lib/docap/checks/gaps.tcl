@@ -155,10 +155,13 @@ proc ::docap::gaps::outs {kit cells left} {
 
 # docap::gaps::outid --
 #
-#	The id of a cell left out of a kit's library.
+#	The id of a cell left out of a kit's library (written on the kit's
+#	grid, or on the grid named).
 
-proc ::docap::gaps::outid {kit cell} {
+proc ::docap::gaps::outid {kit cell {grid kit}} {
     set lib [dict get $kit lib]
     set short [regsub "^${lib}__" $cell ""]
-    return "out/[regsub {^sky130_fd_sc_} $lib {}]/[dict get $kit netlist]/[dict get $kit opcond]/$short"
+    # a library on another grid than the kit's names it after its corner
+    set g [expr {$grid eq "kit" ? "" : "@$grid"}]
+    return "out/[regsub {^sky130_fd_sc_} $lib {}]/[dict get $kit netlist]/[dict get $kit opcond]$g/$short"
 }
