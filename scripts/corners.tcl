@@ -3,10 +3,10 @@
 #	Every PVT corner at once: the cells characterised at each corner (the
 #	sixteen shipped corners of sky130_fd_sc_hd and tt at -40 C and 125 C,
 #	1.80 V, with "all") on both netlists through one pool per netlist,
-#	one Liberty per corner read by OpenSTA and mapped by Yosys, each
-#	shipped corner compared with its own shipped tables (median gates
-#	25 % plain / 10 % Magic on capacitance, delay and transition, tied to
-#	GAPS.md), derating against tt_025C_1v80, the temperature dependence,
+#	one Liberty per corner of the cells gate (a) lets in (docap::qualify),
+#	read by OpenSTA and mapped by Yosys, each shipped corner compared
+#	with its own shipped tables (median gates 25 % plain / 10 % Magic on
+#	capacitance, delay and transition: a miss fails), derating against tt_025C_1v80, the temperature dependence,
 #	OpenSTA timing tests/cases/path5s.v at every corner in one run
 #	(define_corners) beside the kit's own Liberty, and the same path in
 #	ngspice at ss_n40C_1v60, tt and ff_n40C_1v95.
@@ -19,8 +19,8 @@
 #	the kit's grid, compared there)
 #	(also run by `./run main -corners all`)
 #
-#	Exits 1 when a gated figure is missed and GAPS.md has no row for it
-#	(or lists one that is met).
+#	Exits 1 when a gated figure is missed (an accuracy gate never stands
+#	on GAPS.md), or GAPS.md disagrees with a corner written or not.
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
@@ -86,14 +86,26 @@ foreach nl [dict keys $libs] {
     }
 }
 
-# 2. every file read by OpenSTA and mapped by Yosys, silently
+# 2. every file read by OpenSTA silently, and mapped by Yosys where the
+# cells gate (a) kept let it map
 set readers [dict create]
+set unmapped {}
 dict for {nl byc} $libs {
     dict for {c p} $byc {
         docap::sta::check_liberty $p
-        dict set readers $nl $c [docap::sta::yosys_map $p]
+        if {[catch {docap::sta::yosys_map $p} n]} {
+            lappend unmapped "$c, $nl: [lindex [split $n \n] 0]"
+        } else {
+            dict set readers $nl $c $n
+        }
     }
 }
+# the path's cells gate (a) left out, per netlist and corner
+proc lacking {p cells} {
+    set held [dict get [docap::qualify::header $p] held]
+    return [lmap c $cells {expr {"sky130_fd_sc_hd__$c" in $held ? [continue] : $c}}]
+}
+set untimed {}
 
 # 3. each shipped corner against its own tables, every median gated and
 # tied to GAPS.md (median/corner/<corner>/<netlist>/<class>)
@@ -144,6 +156,15 @@ set havepath [dict get $o path]
 foreach c $pathcells { if {$c ni [dict get $o cells]} { set havepath 0 } }
 if {$havepath} {
     dict for {nl byc} $libs {
+        set lack [dict create]
+        dict for {c p} $byc {
+            set l [lacking $p $pathcells]
+            if {[llength $l]} { dict set lack $c $l }
+        }
+        if {[dict size $lack]} {
+            lappend untimed "$nl netlists, OpenSTA at every corner: not run, the path's cells left out by gate (a): [join [lmap {c l} $lack {string cat $c " (" [join $l {, }] ")"}] {; }]"
+            continue
+        }
         dict set sta $nl [docap::corners::sta $byc]
     }
     set kitlibs [dict create]
@@ -165,6 +186,11 @@ if {$havepath} {
         }
         foreach c [concat $pathcorners $ref] {
             if {![dict exists $chainlibs $c]} continue
+            set l [lacking [dict get $chainlibs $c] $pathcells]
+            if {[llength $l]} {
+                lappend untimed "the path in ngspice at $c (spice netlists): not run, [join $l {, }] left out by gate (a)"
+                continue
+            }
             docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner $c -netlist spice -models $models
             set r [docap::path::check -liberty [dict get $chainlibs $c] -out [file join [dict get $o out] path_$c]]
             set w [dict create rise 0.0 fall 0.0]; set edges 1
@@ -203,7 +229,13 @@ dict for {nl tc} $times {
     lassign $tc tw tcpu tcc tpr tcr
     lappend L "- $nl netlists: [llength [dict keys [dict get $libs $nl]]] corners characterised in one pool, [format %.0f $tw] s wall; $tpr ngspice runs in this run ([format %.0f $tcpu] s CPU), $tcr results taken from the cache, whose runs had cost [format %.0f $tcc] s CPU (a cold run's ngspice CPU: [format %.0f [expr {$tcpu + $tcc}]] s)."
 }
-lappend L "- Every library written read by OpenSTA with no warning and mapped by Yosys (tests/cases/adder4.v): [join [lmap nl [dict keys $readers] {string cat [dict size [dict get $readers $nl]] " $nl"}] {, }]." ""
+lappend L "- Every library written read by OpenSTA with no warning; mapped by Yosys (tests/cases/adder4.v): [join [lmap nl [dict keys $readers] {string cat [dict size [dict get $readers $nl]] " $nl"}] {, }]." ""
+if {[llength $unmapped]} {
+    lappend L "Not mapped by Yosys with the cells gate (a) kept:" "" {*}[lmap x $unmapped {string cat "- " $x}] ""
+}
+if {[llength $untimed]} {
+    lappend L "Not run:" "" {*}[lmap x $untimed {string cat "- " $x}] ""
+}
 if {[dict size $failed]} {
     lappend L "" "**Corners not written** (characterisation failed; each a GAPS.md row `written/corner/<corner>/<netlist>`):" ""
     dict for {nl byc} $failed {
@@ -225,7 +257,7 @@ foreach c $shipped {
             append row " [pct [dict get $s classes $cl median]] | [pct [dict get $s classes $cl p90]] |"
             if {[dict get $s classes $cl median] > [dict get $bounds $nl]} { set ok 0 }
         }
-        lappend L "$row [expr {$ok ? "pass" : "miss (GAPS.md)"}] |"
+        lappend L "$row [expr {$ok ? "pass" : "miss"}] |"
     }
 }
 lappend L "" "Per corner reports: \`out/reports/corners/compare_<corner>_<netlist>.md\`; histograms: \`out/reports/hist_corners/\`." ""

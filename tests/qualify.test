@@ -204,6 +204,34 @@ test qualify-3.2 {planted: the same with qualification turned off: nand2_1 writt
     planted_run {qualify_nand2_slow.patch qualify_off.patch} $child
 } -result {{} 1 0 1 1 0}
 
+test qualify-3.3 {-corners: a corner none of whose cells meets gate (a) is not written and is named; the other corner is written (nand2_1 and buf_1, Magic: both meet at tt, both miss at ss_n40C_1v60, as measured; corners.test's decks)} -body {
+    kit_tt magic
+    docap::cells {nand2_1 buf_1}
+    set d [file join $tmp corners]
+    set rc [catch {docap::write_liberty -corners {tt_025C_1v80 ss_n40C_1v60} -out $d} m]
+    list $rc [regexp {1 of 2 corners failed} $m] \
+        [regexp {ss_n40C_1v60: docap::write_liberty: no cell meets the accuracy gate at ss_n40C_1v60, magic netlist} $m] \
+        [file exists [file join $d docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic.lib]] \
+        [file exists [file join $d docap_sky130_fd_sc_hd__ss_n40C_1v60_spice_magic.lib]]
+} -result {1 1 1 1 0}
+
+# --- the mission cells on the plain netlist --------------------------------
+# nor3_4, mux2i_1, clkinv_8, xnor2_1 and ebufn_2 are the decks of
+# liberty.test, power.test and path.test (shared cache); the Magic
+# netlist's mission cells are not run in CI (GAPS.md ci/mission-magic).
+
+test qualify-4.0 {the mission cells at tt, plain netlist: what write_liberty writes meets gate (a) cell by cell and as a library (a miss fails); each cell left out a row of GAPS.md} -body {
+    kit_tt spice
+    docap::cells $::mission
+    set p [docap::write_liberty -view spice -out [file join $tmp mission]]
+    set outs [docap::gaps::outs $kp [lmap c $::mission {docap::kit::fullname $kp $c}] [docap::qualify::leftout $p]]
+    puts "  mission, plain: [join [lmap {c v} $outs {string cat [regsub {^sky130_fd_sc_hd__} $c {}] " " [expr {$v eq "met" ? "written" : "left out (GAPS.md)"}]}] {, }]"
+    docap::qualify::check $kp $p
+    set r [docap::compare::run [dict get $kp liberty] [list $p] [file join $tmp hist] \
+        -gate {cap 0.25 delay 0.25 slew 0.25} -gaps median/mission/spice]
+    dict get $r failures
+} -result {}
+
 planted_cleanup
 removeDirectory qualify
 cleanupTests

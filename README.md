@@ -36,6 +36,32 @@ unmet figure.
 `out/reports/` (comparison reports and histograms). The committed copies of
 the reports are under `reports/`, a small Liberty sample under `samples/`.
 
+## What is written: the accuracy gates
+
+The specification's accuracy gates, written once in
+`lib/docap/checks/qualify.tcl`:
+- (a) against the kit's shipped tables at the same corner: median |error|
+  at most 10 % on Magic-extracted netlists (C and C+R), at most 25 % on
+  plain netlists, per cell and per class (pin capacitance, delay,
+  transition, and the constraint tables of sequential cells), and across
+  the library;
+- (b) against direct transistor-level runs: worst |error| at most 5 % at
+  points the tables never held;
+- (c) whole timed paths: worst |error| at most 10 %.
+
+`write_liberty` (one corner or `-corners`) and `./run library` judge every
+characterised cell by (a) before writing: a cell that misses in any class
+is left out of the file whole (never one arc of it), and the file's header
+comment lists it with its medians; the call prints it, and
+`docap::qualify::leftout` returns it. A corner none of whose cells meets
+(a) is not written. A corner without shipped tables (tt_n40C_1v80,
+tt_125C_1v80) is written whole, its header saying (a) was not applied. CI
+fails on any miss of (a) or (c) in what it writes; `GAPS.md` holds no
+accuracy gate, only the cells left out (`out/<lib>/<netlist>/<corner>/<cell>`,
+made by `scripts/gaps_out.tcl`), (b)'s rows until the written grid meets
+it, and the targets (power, constraint picoseconds, windows) that are not
+met. The qualified counts: `reports/qualified.md`.
+
 ## As a package
 
 ```tcl
