@@ -141,7 +141,7 @@ test qualify-2.0 {broken input is an error: no file, no library group, a value t
     lappend r [catch {docap::qualify::judge [dict replace $km liberty [file join $tmp nokit.lib]] [lib {nand2_1 delay 1.0}]} e] [string match {*nokit.lib" cannot be read*} $e]
 } -match glob -result {1 1 1 {docap::qualify: no library group in "*nolib.lib"} 1 1 1 1}
 
-test qualify-2.1 {a cell the kit does not have is not judged; one with values none of which meets the kit's grid is missed (the gate cannot run); a tie cell with no value is free} -body {
+test qualify-2.1 {a cell the kit does not have is not judged; one whose delay and transition values meet none of the kit's grid points is missed in those classes though its capacitance compares (the gate cannot run on them); a tie cell with no value is free} -body {
     set p [lib {nand2_1 delay 1.0 nand2_1 delay 1.0 conb_1 delay 1.0}]
     set h [open $p]; set t [read $h]; close $h
     # the first nand2_1 renamed (not in the kit); the second's index_1 moved
@@ -150,13 +150,11 @@ test qualify-2.1 {a cell the kit does not have is not judged; one with values no
     set j [string first "sky130_fd_sc_hd__nand2_1" $t]
     set body [string range $t $j end]
     regsub -all {index_1\s*\("[^"]*"\)} $body {index_1 ("9.1, 9.2, 9.3, 9.4, 9.5, 9.6, 9.7")} body
-    # and its capacitances removed
-    regsub -all {\n\s*(rise_|fall_)?capacitance : [0-9.]+;} $body {} body
     set t "[string range $t 0 [expr {$j - 1}]]$body"
     set h [open $p w]; puts -nonewline $h $t; close $h
     set q [docap::qualify::judge $km $p]
     lmap {c v} [dict get $q cells] { list $c [dict get $v verdict] [dict get $v misses] }
-} -result {{docap_nand2_unknown unjudged {}} {sky130_fd_sc_hd__nand2_1 missed {no value compared with the kit's cell (grids or pins differ)}} {sky130_fd_sc_hd__conb_1 free {}}}
+} -result {{docap_nand2_unknown unjudged {}} {sky130_fd_sc_hd__nand2_1 missed {no delay value compared with the kit's cell (grids or pins differ), no slew value compared with the kit's cell (grids or pins differ)}} {sky130_fd_sc_hd__conb_1 free {}}}
 
 test qualify-2.2 {a corner without shipped tables is not judged, and its header says so} -body {
     set k [docap::kit -corner tt_125C_1v80 -netlist magic]

@@ -187,11 +187,17 @@ proc ::docap::qualify::judge {kit path} {
         }
         set cs [dict create]; set miss {}
         set nvals 0
+        set have [Valued $cg]
         foreach cl $classes {
             set abs [lsort -real [lmap e [dict get $errs $cl] {expr {abs($e)}}]]
             set n [llength $abs]
             incr nvals $n
-            if {!$n} continue
+            if {!$n} {
+                # a class of ours with no value compared: the gate cannot
+                # run on it, so the cell does not pass it
+                if {$kc ne "" && $cl in $have} { lappend miss "no $cl value compared with the kit's cell (grids or pins differ)" }
+                continue
+            }
             set m [::docap::compare::Median $abs]
             dict set cs $cl [list $m $n]
             if {$m > $bound} {
@@ -200,13 +206,9 @@ proc ::docap::qualify::judge {kit path} {
         }
         if {$kc eq ""} {
             set verdict unjudged
-        } elseif {!$nvals && ![Valued $cg]} {
+            set miss {}
+        } elseif {![llength $have]} {
             set verdict free
-        } elseif {!$nvals} {
-            # values of ours that meet nothing of the kit's: the gate
-            # cannot run, so the cell does not pass it
-            set verdict missed
-            set miss [list "no value compared with the kit's cell (grids or pins differ)"]
         } else {
             set verdict [expr {[llength $miss] ? "missed" : "met"}]
         }
@@ -225,15 +227,33 @@ proc ::docap::qualify::judge {kit path} {
 
 # docap::qualify::Valued --
 #
-#	Whether a cell group holds a value of a gated class (an input pin's
-#	capacitance, a timing table).
+#	The gated classes a cell group holds values of: cap (an input pin's
+#	capacitance), delay (cell_rise, cell_fall), slew (a transition table
+#	other than a disable arc's zero scalar), constraint (a constraint
+#	table of a setup, hold, recovery, removal, non_seq or min_pulse_width
+#	group).
 
 proc ::docap::qualify::Valued {cg} {
+    set out {}
     foreach p [::docap::liberty::groups $cg pin] {
-        if {[::docap::liberty::attr $p capacitance ""] ne "" && [::docap::liberty::attr $p direction ""] eq "input"} { return 1 }
-        if {[llength [::docap::liberty::groups $p timing]]} { return 1 }
+        if {[::docap::liberty::attr $p direction ""] eq "input"
+            && [::docap::liberty::attr $p capacitance ""] ne ""} { lappend out cap }
+        foreach t [::docap::liberty::groups $p timing] {
+            set type [::docap::liberty::attr $t timing_type combinational]
+            foreach g [dict get $t groups] {
+                switch -- [dict get $g type] {
+                    cell_rise - cell_fall { lappend out delay }
+                    rise_transition - fall_transition {
+                        if {$type ne "three_state_disable"} { lappend out slew }
+                    }
+                    rise_constraint - fall_constraint {
+                        if {[regexp {^(setup|hold|recovery|removal|non_seq)_|^min_pulse_width$} $type]} { lappend out constraint }
+                    }
+                }
+            }
+        }
     }
-    return 0
+    return [lsort -unique $out]
 }
 
 # docap::qualify::Text --

@@ -118,8 +118,8 @@ Liberty per corner (`docap_sky130_fd_sc_hd__ss_n40C_1v60_spice_magic.lib`)
 with its `operating_conditions` and `nom_*`. `./run main -corners all`
 (scripts/corners.tcl) does it for the mission cells on both netlists, has
 OpenSTA and Yosys read each file, compares each shipped corner with its own
-tables (medians gated 25 % plain / 10 % Magic, tied to GAPS.md as
-`median/corner/<corner>/<netlist>/<class>`), reports derating against
+tables (gate (a): each file holds the cells that meet 25 % plain / 10 %
+Magic, and the library's medians must meet it too), reports derating against
 tt_025C_1v80 and the temperature dependence, times `tests/cases/path5s.v`
 at every corner in one OpenSTA run (`define_corners`,
 `templates/sta_corners.tcl`) beside the kit's own Liberty files, and

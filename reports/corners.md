@@ -1,5 +1,7 @@
 # Every corner: sky130_fd_sc_hd at its shipped PVT corners and beyond
 
+Measured before gate (a) decided what is written (lib/docap/checks/qualify.tcl): every characterised cell was written then, and the medians below are over all of them; the "listed" rows of the table at the end were GAPS.md rows, which an accuracy gate no longer has. What each corner's library now holds: reports/qualified.md.
+
 Models: the discrete set (/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice, reports/models.md); grid: the kit's at every other point (`-grid sample`: 9 of its 49 points a table), compared with the kit at those points.
 
 Cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2, nand2_1, buf_1. Each corner characterised from the model library's own

@@ -94,8 +94,10 @@ fail end. Ours against the kit's tables of the same corner (ns; rows CLK
 
 At ss the differences are in proportion to the slews (5 ns ramps of 8.3 ns)
 and follow the model library's ss section being less extreme than the kit's
-ss tables (the combinational delay row of GAPS.md,
-median/corner-sample/ss_n40C_1v60/magic/delay); no gate is set on them.
+ss tables (the combinational delay median of the corner sample on the
+Magic netlist missed 10 % at ss_n40C_1v60 when this was measured; gate (a)
+now leaves such cells out, GAPS.md out/hd/magic/ss_n40C_1v60/...); no gate
+is set on them.
 
 ## The three defects at tt (Magic netlists)
 

@@ -84,9 +84,11 @@ faults, 0.36 % and 0.03 % of Vdd for the senses).
 
 ## Median gates against the kit's tables (validate-4.x)
 
-Capacitance, delay **and transition**, per netlist, each tied to GAPS.md
-(`median/sample/<netlist>/<class>`; the main job uses
-`median/mission/<netlist>/<class>`):
+Capacitance, delay **and transition**, per netlist (`median/sample/<netlist>/<class>`;
+the main job uses `median/mission/<netlist>/<class>`). Since gate (a)
+decides what is written (lib/docap/checks/qualify.tcl), these are the
+medians of the library write_liberty writes, and a miss fails; the
+figures below were measured before that, on every characterised cell:
 
 | netlist | capacitance | delay | transition | gate | result |
 |---|---:|---:|---:|---:|---|
