@@ -29,7 +29,7 @@ foreach nl {spice magic} {
     set k [docap::kit -corner tt -netlist $nl -jobs [dict get $o jobs]]
     docap::cells [dict get $o cells]
     set p [docap::write_liberty -view spice -out [file join [dict get $o out] tt_$nl]]
-    lappend pairs [list $k $p]
+    lappend pairs [list $k $p kit]
     lappend tt $p
 }
 set k [docap::kit -corner tt -netlist magic -jobs [dict get $o jobs]]
@@ -43,7 +43,7 @@ set failed [docap::corners::failures]
 set corner {}
 foreach c $names {
     if {![dict exists $paths $c]} continue
-    lappend pairs [list [docap::kit -corner $c -netlist magic] [dict get $paths $c]]
+    lappend pairs [list [docap::kit -corner $c -netlist magic] [dict get $paths $c] [dict get $o cornergrid]]
     lappend corner [dict get $paths $c]
 }
 set wall [expr {[clock seconds] - $t0}]
@@ -60,8 +60,10 @@ file mkdir [file dirname [dict get $o report]]
 docap::util::write_atomic [dict get $o report] "[join $L \n]\n"
 puts [join $L \n]
 if {[dict get $o gaps]} {
+    # gaps_out.tcl's own options replace this script's
+    set cg [dict get $o cornergrid]
     set argv [list -libs $tt -command $cmd]
     source [file join $here gaps_out.tcl]
-    set argv [list -libs $corner -command $cmd -grid [dict get $o cornergrid]]
+    set argv [list -libs $corner -command $cmd -grid $cg]
     source [file join $here gaps_out.tcl]
 }

@@ -457,23 +457,25 @@ proc ::docap::qualify::header {path} {
 #	characterised, and the cells of the kit's library at that corner.
 #
 # Arguments:
-#	pairs	list of {kit path}: each written library with its kit dict
+#	pairs	list of {kit path ?grid?}: each written library with its kit
+#		dict and the grid it was written on (default kit)
 #
 # Results:
 #	Markdown lines (a table, then the cells left out per library).
 
 proc ::docap::qualify::table {pairs} {
-    set L [list "| corner | netlist | qualified | characterised | cells of the kit |" "|---|---|---:|---:|---:|"]
+    set L [list "| corner | netlist | grid | qualified | characterised | cells of the kit |" "|---|---|---|---:|---:|---:|"]
     set outs {}
     foreach pair $pairs {
-        lassign $pair kit path
+        lassign $pair kit path grid
+        if {$grid eq ""} { set grid kit }
         set h [header $path]
         set n [llength [dict get $h held]]
         set m [expr {$n + [dict size [dict get $h left]]}]
         set kc [expr {[file readable [dict get $kit liberty]] ? [regexp -all -line {^\s*cell\s*\(} [::docap::liberty::readtext [dict get $kit liberty]]] : "-"}]
-        lappend L "| [dict get $h corner] | [dict get $h netlist] | $n | $m | $kc |"
+        lappend L "| [dict get $h corner] | [dict get $h netlist] | $grid | $n | $m | $kc |"
         if {[dict size [dict get $h left]]} {
-            lappend outs "- [dict get $h corner], [dict get $h netlist]: [join [lmap c [dict keys [dict get $h left]] {regsub {^sky130_fd_sc_\w+?__} $c {}}] {, }]"
+            lappend outs "- [dict get $h corner], [dict get $h netlist], $grid grid: [join [lmap c [dict keys [dict get $h left]] {regsub {^sky130_fd_sc_\w+?__} $c {}}] {, }]"
         }
     }
     if {[llength $outs]} { lappend L "" "Left out by gate (a) (their errors in each file's header and in GAPS.md):" {*}$outs }
