@@ -60,7 +60,13 @@ fails on any miss of (a) or (c) in what it writes; `GAPS.md` holds no
 accuracy gate, only the cells left out (`out/<lib>/<netlist>/<corner>/<cell>`,
 made by `scripts/gaps_out.tcl`), (b)'s rows until the written grid meets
 it, and the targets (power, constraint picoseconds, windows) that are not
-met. The qualified counts: `reports/qualified.md`.
+met.
+
+Of the ten cells of `./run main`, gate (a) lets 5 into the plain library
+and 4 into the Magic one at tt (the kit's grid), and 1 to 6 into the Magic
+library at each of the sixteen shipped corners (every other grid point);
+`tclsh scripts/qualified.tcl` at 31e123e, the table and the cells left out
+in `reports/qualified.md`, each left-out cell a row of `GAPS.md`.
 
 ## As a package
 
