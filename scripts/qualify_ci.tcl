@@ -7,6 +7,8 @@
 #	  ss_n40C_1v60 and ff_n40C_1v95, plain and Magic: corners.test's sample
 #	  hdll tt, plain and Magic: hdll.test's two cells
 #	  tt, plain: library.test's physical and constant cells (library-1.6)
+#	  tt, plain, every other grid point: the mission cells (qualify.test
+#	  qualify-4.0)
 #
 #	tclsh scripts/qualify_ci.tcl ?-out DIR? ?-jobs N?
 
@@ -29,5 +31,10 @@ foreach nl {spice magic} {
 set k [docap::kit -corner tt -netlist spice -jobs [dict get $o jobs]]
 set res [docap::library::run $k [lmap c {inv_1 tap_1 conb_1 diode_2} {docap::kit::fullname $k $c}]]
 lappend libs [docap::library::write $k $res [file join $out library]]
+# the mission cells, plain, every other grid point (qualify.test qualify-4.0)
+docap::cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2}
+set sample [docap::write_liberty -view spice -grid sample -out [file join $out mission_sample]]
 set argv [list -libs $libs -command "tclsh scripts/qualify_ci.tcl"]
+source [file join $here gaps_out.tcl]
+set argv [list -libs [list $sample] -command "tclsh scripts/qualify_ci.tcl" -grid sample]
 source [file join $here gaps_out.tcl]

@@ -214,15 +214,16 @@ test qualify-3.3 {-corners: a corner none of whose cells meets gate (a) is not w
 } -result {1 1 1 1 0}
 
 # --- the mission cells on the plain netlist --------------------------------
-# nor3_4, mux2i_1, clkinv_8, xnor2_1 and ebufn_2 are the decks of
-# liberty.test, power.test and path.test (shared cache); the Magic
-# netlist's mission cells are not run in CI (GAPS.md ci/mission-magic).
+# On the kit's grid at every other point (-grid sample: 9 of a table's 49
+# points, compared with the kit there), for the cost: the eight cells on
+# the kit's grid take about 640 s on 2 cores from an empty cache. The
+# kit's grid and the Magic netlist: ./run main (GAPS.md ci/mission).
 
-test qualify-4.0 {the mission cells at tt, plain netlist: what write_liberty writes meets gate (a) cell by cell and as a library (a miss fails); each cell left out a row of GAPS.md} -body {
+test qualify-4.0 {the mission cells at tt, plain netlist, every other grid point: what write_liberty writes meets gate (a) cell by cell and as a library (a miss fails); each cell left out a row of GAPS.md} -body {
     kit_tt spice
     docap::cells $::mission
-    set p [docap::write_liberty -view spice -out [file join $tmp mission]]
-    set outs [docap::gaps::outs $kp [lmap c $::mission {docap::kit::fullname $kp $c}] [docap::qualify::leftout $p]]
+    set p [docap::write_liberty -view spice -grid sample -out [file join $tmp mission]]
+    set outs [docap::gaps::outs $kp [lmap c $::mission {docap::kit::fullname $kp $c}] [docap::qualify::leftout $p] sample]
     puts "  mission, plain: [join [lmap {c v} $outs {string cat [regsub {^sky130_fd_sc_hd__} $c {}] " " [expr {$v eq "met" ? "written" : "left out (GAPS.md)"}]}] {, }]"
     docap::qualify::check $kp $p
     set r [docap::compare::run [dict get $kp liberty] [list $p] [file join $tmp hist] \

@@ -139,14 +139,15 @@ proc ::docap::gaps::judge {id met measured} {
 #	kit	the kit dict of the library
 #	cells	the cells asked for (full names)
 #	left	dict cell -> measured errors (docap::qualify::leftout)
+#	grid	the grid the library was written on (outid)
 #
 # Results:
 #	dict cell -> met or listed.
 
-proc ::docap::gaps::outs {kit cells left} {
+proc ::docap::gaps::outs {kit cells left {grid kit}} {
     set out [dict create]
     foreach c $cells {
-        set id [outid $kit $c]
+        set id [outid $kit $c $grid]
         set met [expr {![dict exists $left $c]}]
         dict set out $c [judge $id $met [expr {$met ? "written" : "left out: [dict get $left $c]"}]]
     }
