@@ -1,9 +1,10 @@
 # inputs.test -- inputs that used to fail silently (issue 23): results
 # kept across docap::kit calls, an -out whose Liberty is a folder, corner
 # names carrying any condition, NaN and bad keyed options, cells named
-# twice, bin/docap's subcommands against files of the same name, and
-# docap::delay/pincap on a sequential cell. Each must be a clear error
-# before any run or a correct result.
+# twice, bin/docap's subcommands against files of the same name,
+# docap::delay/pincap on a sequential cell, and a cell docap lacks a
+# capability for (a level shifter, a keep-alive cell) given to any entry
+# point. Each must be a clear error before any run or a correct result.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set k [kit_tt]
@@ -271,6 +272,41 @@ test inputs-14.2 {docap::pincap on a flip-flop's pin: the held charge over the r
     lappend r [catch {docap::pincap dfxtp_1 D -method overlap -print 0} msg] [string match {*sequential cell*-method spice only*overlap*} $msg]
     lappend r [catch {docap::pincap dfxtp_1 D -load 0.01 -print 0} msg] [string match {*sequential cell*-load*0.01*} $msg]
 } -result {1 {} 1 1 1 1}
+
+# A cell docap lacks a capability for (a second supply: a level
+# shifter's VPWRIN, a keep-alive KAPWR) is refused by every entry point
+# with one message (docap::library::capable), before any ngspice run,
+# and nothing of it is selected or written.
+proc refusals {c} {
+    set k [kit_tt]
+    set out [file join $::tmp refused_$c]
+    docap::cells inv_1
+    set msgs {}
+    set n [launched {
+        foreach cmd [list [list docap::cells $c] [list docap::cells [list inv_1 $c]] \
+            [list docap::characterise -cells $c] \
+            [list docap::write_liberty -cells $c -out $out] \
+            [list docap::write_liberty -cells $c -corners ss_n40C_1v60 -out $out] \
+            [list docap::pincap $c A -print 0]] {
+            if {![catch $cmd msg]} { set msg "accepted: $cmd" }
+            lappend msgs $msg
+        }
+        set full [docap::kit::fullname $k $c]
+        set r [dict get [docap::library::run $k [list $full] -only classify] $full]
+    }]
+    set files [glob -nocomplain -directory $out *.lib]
+    return [list [lsort -unique $msgs] [dict get $r class] [dict get $r reason] $n $docap::selected $files]
+}
+
+test inputs-15.1 {a level shifter (VPWRIN): docap::cells, characterise -cells, write_liberty -cells and -corners, pincap and the library run refuse it with one message, before any run} -body {
+    lassign [refusals lpflow_lsbuf_lh_hl_isowell_tap_1] msgs class reason n sel files
+    list $msgs $class [expr {[lindex $msgs 0] eq "docap: lpflow_lsbuf_lh_hl_isowell_tap_1 refused: $reason"}] $n $sel $files
+} -result {{{docap: lpflow_lsbuf_lh_hl_isowell_tap_1 refused: a second input supply (VPWRIN): level shifters not supported}} refused 1 0 sky130_fd_sc_hd__inv_1 {}}
+
+test inputs-15.2 {a keep-alive cell (KAPWR): refused by every entry point with one message, before any run} -body {
+    lassign [refusals lpflow_clkinvkapwr_1] msgs class reason n sel files
+    list $msgs $class [expr {[lindex $msgs 0] eq "docap: lpflow_clkinvkapwr_1 refused: $reason"}] $n $sel $files
+} -result {{{docap: lpflow_clkinvkapwr_1 refused: a keep-alive supply (KAPWR) beside VPWR: multi-supply power domains not supported}} refused 1 0 sky130_fd_sc_hd__inv_1 {}}
 
 file delete -force $tmp
 cleanupTests

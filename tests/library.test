@@ -1,10 +1,10 @@
 # library.test -- the whole library (issue 17): docap::cells all puts
 # every cell of the kit in exactly one class from DC and topology runs
 # only (no transient), a few cells per class take the right path, the
-# refusals are rows in GAPS.md, the driver survives a cell that fails,
-# and the physical-only and constant cells are written and read by
-# OpenSTA. The full characterisation is scripts/library.tcl
-# (reports/library.md).
+# refusals are rows in GAPS.md and the commands refuse those cells with
+# the run's own reason, the driver survives a cell that fails, and the
+# physical-only and constant cells are written and read by OpenSTA.
+# The full characterisation is scripts/library.tcl (reports/library.md).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 kit_tt spice
@@ -69,6 +69,24 @@ test library-1.3 {each refused capability is a row in GAPS.md with its cell coun
     }
     lsort -stride 2 $out
 } -result {keep-alive listed level-shifter listed macro listed no-output listed}
+
+test library-1.7 {every cell refused for a missing capability is refused by docap::cells and docap::write_liberty -corners with the same message, before any run} -body {
+    set bad {}; set n 0
+    set b [docap::ngspice::launches]
+    dict for {c r} $::classes {
+        if {[dict get $r class] ne "refused"} continue
+        if {[docap::library::capability [dict get $r reason]] ni {level-shifter keep-alive macro no-output}} continue
+        set short [regsub "^${::lib}__" $c ""]
+        set want "docap: $short refused: [dict get $r reason]"
+        foreach cmd [list [list docap::cells $short] \
+            [list docap::write_liberty -cells $short -corners ss_n40C_1v60 -out [makeDirectory refused]]] {
+            if {![catch $cmd msg]} { set msg "accepted" }
+            if {$msg ne $want} { lappend bad "[lindex $cmd 0] $short: $msg" }
+        }
+        incr n
+    }
+    list $n $bad [expr {[docap::ngspice::launches] - $b}]
+} -result {20 {} 0}
 
 test library-1.4 {the tie cell's levels and the diode's capacitance from ngspice} -body {
     set k [docap::kit::current]

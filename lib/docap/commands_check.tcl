@@ -97,14 +97,15 @@ proc ::docap::CheckTarget {cmd path} {
 # docap::Selection --
 #
 #	The cells a command works on: full names, each once in first-seen
-#	order, checked (a combinational cell docap cannot characterise is
-#	refused, docap::topology::check).
+#	order, checked (a cell docap lacks a capability for is refused,
+#	docap::library::capable, always; a combinational cell docap cannot
+#	characterise, docap::topology::check, when check is 1).
 #
 # Arguments:
 #	cmd	command name, for the message
 #	k	kit dict
 #	names	short or full names
-#	check	1 to check each cell's topology
+#	check	1 to check each cell's topology too
 #
 # Results:
 #	The full names; an error when there are none.
@@ -112,15 +113,17 @@ proc ::docap::CheckTarget {cmd path} {
 proc ::docap::Selection {cmd k names {check 1}} {
     set cells [util::unique [lmap c $names {kit::fullname $k $c}]]
     if {![llength $cells]} { return -code error "$cmd: no cells selected; call docap::cells" }
-    if {$check} {
-        foreach c $cells { Check $k $c }
+    foreach c $cells {
+        if {$check} { Check $k $c } else { library::capable $k $c }
     }
     return $cells
 }
 
 # docap::Check --
 #
-#	A cell docap can characterise: a constant (tie) cell
+#	A cell docap can characterise: none of the capabilities it lacks
+#	(docap::library::capable: a second supply, a macro, an input that
+#	drives no output), and a constant (tie) cell
 #	(docap::library::isconstant), a sequential cell (docap::seq::is),
 #	or a combinational cell docap::topology::check takes.
 #
@@ -129,9 +132,10 @@ proc ::docap::Selection {cmd k names {check 1}} {
 #	c	full cell name
 #
 # Results:
-#	Empty; topology::check's error otherwise.
+#	Empty; capable's or topology::check's error otherwise.
 
 proc ::docap::Check {k c} {
+    library::capable $k $c
     if {[library::isconstant $k $c] || [seq::is $k $c]} return
     topology::check $k $c
 }

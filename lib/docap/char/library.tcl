@@ -24,7 +24,7 @@
 #	one bad cell never stops the others.
 
 namespace eval ::docap::library {
-    namespace export classify all run family capability
+    namespace export classify all run family capability missing capable
     # supplies other than VPWR/VGND/VPB/VNB, and what a cell with one
     # needs that docap lacks
     variable extrasupply {
@@ -38,6 +38,9 @@ namespace eval ::docap::library {
     # turn, so that a run stopped early has covered every family
     variable first {einvp_1 einvn_1 einvn_0 inv_16 clkbuf_16 mux4_1 inv_1 ebufn_1 einvp_8 einvn_8}
     variable progress [dict create]
+    # kit files and cell -> what `missing` found (dropped with the
+    # other memos when another kit is opened, docap::kit::Forget)
+    variable missingmemo [dict create]
 }
 
 # docap::library::all --
@@ -109,25 +112,14 @@ proc ::docap::library::Elements {kit cell} {
 #	physical or constant cell: ports that are not supplies).
 
 proc ::docap::library::classify {kit cell} {
-    variable extrasupply
-    set pg $::docap::netlist::pgpins
-    set short [regsub "^[dict get $kit lib]__" $cell ""]
-    set ports [lrange [regexp -all -inline {\S+} [lindex [Subckt $kit $cell] 0]] 2 end]
-    set ports [lsearch -all -inline -not -glob $ports *=*]
-    set signal [lmap p $ports {expr {$p in $pg ? [continue] : $p}}]
+    lassign [Ports $kit $cell] ports signal
     if {![llength $signal]} {
         return [dict create class physical pins {} reason "no signal pins (tap, fill, decap): area and supplies only"]
     }
-    foreach {s why} $extrasupply {
-        if {$s in $ports} { return [dict create class refused reason $why pins $signal] }
-    }
-    set els [Elements $kit $cell]
-    set kinds [lsort -unique [lmap e $els {lindex $e 0}]]
-    if {"cell" in $kinds} {
-        set subs [lsort -unique [lmap e $els {expr {[lindex $e 0] eq "cell" ? [lindex $e 2] : [continue]}}]]
-        return [dict create class refused pins $signal reason \
-            "a macro of [llength [lsearch -all -index 0 $els cell]] instances of library cells ([join [lmap s $subs {regsub "^[dict get $kit lib]__" $s ""}] {, }]), not one cell: hierarchical macros not supported"]
-    }
+    # a capability docap lacks: the rule every entry point shares
+    set why [missing $kit $cell]
+    if {$why ne ""} { return [dict create class refused reason $why pins $signal] }
+    set kinds [lsort -unique [lmap e [Elements $kit $cell] {lindex $e 0}]]
     if {[catch {::docap::netlist::get $kit $cell} nl]} {
         # a port no transistor touches: a diode-only pin (physical), a
         # resistor to a rail (constant), else refused with the error
@@ -142,10 +134,6 @@ proc ::docap::library::classify {kit cell} {
     if {![llength [dict get $nl inputs]] && ![llength [dict get $nl outputs]]} {
         return [dict create class physical pins {} reason "no signal pins (tap, fill, decap): area and supplies only"]
     }
-    if {![llength [dict get $nl outputs]]} {
-        return [dict create class refused pins $signal reason \
-            "input [join [dict get $nl inputs] {, }] drives no output pin (a supply bleeder switch): no timing arc, its leakage role not modelled"]
-    }
     if {[catch {::docap::topology::check $kit $cell} err]} {
         if {[string match "*sequential cell*" $err]} {
             regexp {\((.*)\)$} $err -> detail
@@ -154,6 +142,96 @@ proc ::docap::library::classify {kit cell} {
         return [dict create class refused pins $signal reason [regsub {^docap: } $err ""]]
     }
     return [dict create class combinational pins $signal reason ""]
+}
+
+# docap::library::Ports --
+#
+#	A cell's ports in its kit subckt, and those of them that are not
+#	supplies: {ports signal}.
+
+proc ::docap::library::Ports {kit cell} {
+    set ports [lrange [regexp -all -inline {\S+} [lindex [Subckt $kit $cell] 0]] 2 end]
+    set ports [lsearch -all -inline -not -glob $ports *=*]
+    set pg $::docap::netlist::pgpins
+    return [list $ports [lmap p $ports {expr {$p in $pg ? [continue] : $p}}]]
+}
+
+# docap::library::missing --
+#
+#	The capability docap lacks to characterise a cell, read from its
+#	netlist alone, before any simulation: a supply beside VPWR, VGND,
+#	VPB and VNB (`extrasupply`: a level shifter's second input supply,
+#	a keep-alive supply), a macro of library cells, or an input that
+#	drives no output pin. The one rule of every entry point: classify
+#	(the whole-library run) and capable (docap::cells,
+#	docap::characterise, docap::write_liberty with or without -corners,
+#	and every measure through docap::topology::check).
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	The reason, naming what is missing, or "" (a cell with no signal
+#	pin is physical-only, not refused: "").
+
+proc ::docap::library::missing {kit cell} {
+    variable missingmemo
+    set key [list {*}[::docap::kit::memokey $kit 0] $cell]
+    if {![dict exists $missingmemo $key]} {
+        dict set missingmemo $key [Missing $kit $cell]
+    }
+    return [dict get $missingmemo $key]
+}
+
+proc ::docap::library::Missing {kit cell} {
+    variable extrasupply
+    # the kit's subckt; for a cell that is not the kit's (a planted
+    # netlist, docap::netlist::put) the netlist docap reads
+    if {![catch {Ports $kit $cell} pp]} {
+        set els [Elements $kit $cell]
+    } elseif {![catch {::docap::netlist::get $kit $cell} nl]} {
+        set pg $::docap::netlist::pgpins
+        set pp [list [dict get $nl ports] [lmap p [dict get $nl ports] {expr {$p in $pg ? [continue] : $p}}]]
+        set els {}
+    } else {
+        return ""
+    }
+    lassign $pp ports signal
+    if {![llength $signal]} { return "" }
+    foreach {s why} $extrasupply {
+        if {$s in $ports} { return $why }
+    }
+    set subs [lsort -unique [lmap e $els {expr {[lindex $e 0] eq "cell" ? [lindex $e 2] : [continue]}}]]
+    if {[llength $subs]} {
+        return "a macro of [llength [lsearch -all -index 0 $els cell]] instances of library cells ([join [lmap s $subs {Short $kit $s}] {, }]), not one cell: hierarchical macros not supported"
+    }
+    # a netlist docap cannot read is classify's to judge (a diode, a tie
+    # cell's resistors): not a capability missing
+    if {[catch {::docap::netlist::get $kit $cell} nl]} { return "" }
+    if {[llength [dict get $nl inputs]] && ![llength [dict get $nl outputs]]} {
+        return "input [join [dict get $nl inputs] {, }] drives no output pin (a supply bleeder switch): no timing arc, its leakage role not modelled"
+    }
+    return ""
+}
+
+# docap::library::capable --
+#
+#	An error for a cell docap lacks a capability for (missing), the
+#	same message from every entry point.
+#
+# Arguments:
+#	kit	a kit dict
+#	cell	full cell name
+#
+# Results:
+#	Empty; an error naming the cell and what is missing.
+
+proc ::docap::library::capable {kit cell} {
+    set why [missing $kit $cell]
+    if {$why ne ""} {
+        return -code error "docap: [Short $kit $cell] refused: $why"
+    }
 }
 
 # docap::library::isconstant --
@@ -185,6 +263,8 @@ proc ::docap::library::isconstant {kit cell} {
 proc ::docap::library::Prefetch {kit cells} {
     set decks {}
     foreach c $cells {
+        # a cell refused for a missing capability needs no state check
+        if {[catch {missing $kit $c} why] || $why ne ""} continue
         if {[catch {::docap::netlist::get $kit $c} nl]} continue
         if {![llength [dict get $nl outputs]]} continue
         set loops [::docap::topology::loops $nl]

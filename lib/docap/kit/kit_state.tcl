@@ -24,6 +24,7 @@ namespace eval ::docap::kit {
         ::docap::analytic::cards ::docap::analytic::idsats ::docap::analytic::calib
         ::docap::deck::modelhits ::docap::deck::modeltexts
         ::docap::ngspice::filehash ::docap::magic::gdshash
+        ::docap::library::missingmemo
     }
 }
 

@@ -37,12 +37,16 @@ namespace eval ::docap::topology {
 # Results:
 #	Empty for a combinational cell; an error for a physical-only cell
 #	("tapvpwrvgnd_1: physical-only cell (no signal pins): not
-#	simulated") or a sequential one ("dlxtp_1: sequential cell (output
-#	holds state): not supported yet", with the vector and the loop).
+#	simulated"), a sequential one ("dlxtp_1: sequential cell (output
+#	holds state): not supported yet", with the vector and the loop), or
+#	one docap lacks a capability for (docap::library::capable).
 
 proc ::docap::topology::check {kit cell} {
     variable cache
     set nl [::docap::netlist::get $kit $cell]
+    # a capability docap lacks (a second supply, a macro, an input that
+    # drives no output): the message every entry point gives
+    ::docap::library::capable $kit $cell
     set key [list {*}[::docap::kit::memokey $kit] [dict get $nl file] $cell]
     if {![dict exists $cache $key]} {
         dict set cache $key [Classify $kit $cell $nl]

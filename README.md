@@ -253,8 +253,16 @@ names its commit.
   picometre units); constant (conb_1: `function : "1"`/`"0"` from DC runs);
   or refused with the missing capability (a second supply: level shifters,
   keep-alive cells; a macro of cells; an input that drives no output), each
-  a row in GAPS.md. A cell whose characterisation fails is refused with its
-  error and nothing of it written; the rest go on (a batch that fails runs
+  a row in GAPS.md. The capability rule is one function
+  (`docap::library::capable`), read from the netlist before any run, and
+  every entry point applies it with the same message (`docap::cells`,
+  `docap::characterise -cells`, `docap::write_liberty -cells` with or
+  without `-corners`, the measures through `topology::check`): "docap:
+  lpflow_lsbuf_lh_hl_isowell_tap_1 refused: a second input supply
+  (VPWRIN): level shifters not supported" (`tests/inputs.test`
+  inputs-15.*, `tests/library.test` library-1.7). A cell whose
+  characterisation fails is refused with its error and nothing of it
+  written; the rest go on (a batch that fails runs
   again cell by cell from the cache). Cells run in pooled batches, the
   issue's misses first then one cell of each family in turn; each cell's
   result is saved when its batch ends (`-steps collect` reports a run
