@@ -7,8 +7,10 @@
 # real limits; output internal power against the kit (25 % median,
 # plain netlists); the energy window against a long one; the five-cell
 # path's power against ngspice (10 %); a planted fault (the load's
-# energy not subtracted) caught by a value. Gated figures are tied to
-# GAPS.md with docap::gaps::judge.
+# energy not subtracted) caught by a value; leakage at cold corners
+# (Magic), its balance against the solve's resolution at Vdd, and a
+# planted leak path it catches. Gated figures are tied to GAPS.md with
+# docap::gaps::judge.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set outdir [makeDirectory power]
@@ -227,6 +229,40 @@ test power-6.2 {planted fault: a leakage run whose ground current is lost (VGND'
     }
     dict set r text [join $lines \n]
     list [catch {docap::power::leakage::Judge $kc $r [list $cinv $ins $srcs $keys 2]} msg] [regexp {does not balance} $msg] [regexp {in deck \S+deck\.sp} $msg]
+} -result {1 1 1}
+
+# The balance of the two sides judged against what the solve resolves at
+# Vdd (docap::power::leakage::Resolution), not a fixed current: o311ai_4
+# on the Magic netlist at ss_n40C_1v60, whose n-well reads +1.24e-15 A
+# where the 0 V side takes 1.4e-17 A (the rounding across its 20 pfets'
+# body networks), balances; the same deck with a leak path to node 0,
+# past every source, does not.
+set ks [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner ss_n40C_1v60 -netlist magic]
+set co [docap::kit::fullname $ks o311ai_4]
+lassign [docap::power::leakage::deck $ks $co] otext oins osrcs okeys
+
+test power-6.3 {o311ai_4 at ss_n40C_1v60 (Magic): every state balances within 10 % and the solve's resolution at Vdd; 32 states, all positive} -body {
+    set r [lindex [docap::ngspice::run [list $otext] "leakage"] 0]
+    set l [docap::power::leakage::Judge $ks $r [list $co $oins $osrcs $okeys 2]]
+    set res [docap::power::leakage::Resolution $ks $co [lrange $osrcs 0 1] [dict get $r deck]]
+    set worst 0.0
+    dict for {key is} [docap::ngspice::values $r [concat {*}[dict values $okeys]] [llength $osrcs]] {
+        set m [expr {abs([tcl::mathop::+ {*}$is])}]
+        if {$m > $worst} { set worst $m }
+    }
+    puts "  o311ai_4 ss_n40C_1v60 Magic: worst sum of the sources' currents [format %.4g $worst] A, resolution [format %.4g [dict get $res current]] A ([dict get $res devices] devices on the supplies)"
+    list [llength $l] [llength [lmap s $l {expr {[dict get $s value] > 0 ? 1 : [continue]}}]]
+} -result {32 32}
+
+test power-6.4 {planted leak path: the same deck with 1e-14 A drawn from Y to node 0, seen by no source, does not balance; the error names the currents compared} -body {
+    set vdd [dict get $ks vdd]
+    set line "VZO_Y zo_Y 0 0\n"
+    if {[string first $line $otext] < 0} { error "no output hold in the deck" }
+    set planted [string map [list $line "${line}RLEAK Y 0 [expr {$vdd / 1e-14}]\n"] $otext]
+    set r [lindex [docap::ngspice::run [list $planted] "leakage, planted leak path"] 0]
+    list [catch {docap::power::leakage::Judge $ks $r [list $co $oins $osrcs $okeys 2]} msg] \
+        [regexp {does not balance: the supplies deliver \S+ A \(VVPWR \S+, VVPB \S+\) and the other sources take \S+ A \(VVGND} $msg] \
+        [regexp {A apart, more than the \S+ A allowed} $msg]
 } -result {1 1 1}
 
 cleanupTests

@@ -19,7 +19,8 @@
 #	+2.1e-16 .. +3.9e-16 A over gmin 0 .. 1e-13 and abstol 1e-16 ..
 #	1e-22, VGND 1.1481e-18 A at every setting). There the supplies read
 #	-2.7e-16 W for a state whose ground takes 1.1e-18 A. The supply side
-#	is kept as a check: the two sides must agree within `balance`.
+#	is kept as a check: the two sides must agree within `balance` of
+#	the leakage plus the solve's resolution at Vdd (Resolution).
 #	Outputs are held at their level (a disabled output: the mean of
 #	the state at 0 V and at Vdd).
 #	cell_leakage_power: the mean over every state of the truth table,
@@ -57,19 +58,54 @@ namespace eval ::docap::power::leakage {
     variable gmins {1e-13 1e-14}
     variable fallback {1e-12 1e-13}
     # The supplies' own currents are kept as a check: they must agree
-    # with the 0 V side within `balance` (A, plus a fraction of the
-    # leakage), or the operating point is not a measurement (a
-    # transient fallback, a node left floating: tens of nA). They cannot
-    # be held closer: their current crosses the pfets' body resistors
-    # (tens of ohm), where the solver's voltage tolerance is current.
-    # Measured: a2bb2o_1 at ff_n40C_1v95 (Magic) !A1_N&A2_N&!B1&!B2
-    # read 1.025e-11 A at the supplies, 9.605e-12 A at VGND (6.6 %);
-    # solved afresh at each gmin both sides give 9.605e-12 A, and VGND
-    # reads 9.60494e-12 A at vntol 1e-6, 1e-9 and 1e-12 while the
-    # supplies' reading moves with it. Its state !A1_N&A2_N&B1&B2 read
-    # 11 % apart: that deck ran again at the fallback gmins, where every
-    # state balanced.
-    variable balance {1e-15 0.1}
+    # with the 0 V side within `balance` (a fraction of the leakage)
+    # plus the solve's resolution (Resolution, `ulps`), or the
+    # operating point is not a measurement (a transient fallback, a node
+    # left floating: tens of nA). They cannot be held closer: their
+    # current crosses the pfets' body resistors (tens of ohm), where the
+    # solver's voltage tolerance is current. Measured: a2bb2o_1 at
+    # ff_n40C_1v95 (Magic) !A1_N&A2_N&!B1&!B2 read 1.025e-11 A at the
+    # supplies, 9.605e-12 A at VGND (6.6 %); solved afresh at each gmin
+    # both sides give 9.605e-12 A, and VGND reads 9.60494e-12 A at
+    # vntol 1e-6, 1e-9 and 1e-12 while the supplies' reading moves with
+    # it. Its state !A1_N&A2_N&B1&B2 read 11 % apart: that deck ran
+    # again at the fallback gmins, where every state balanced.
+    variable balance 0.1
+    # The absolute part of the balance: what the solve resolves at the
+    # supplies, not a fixed current. Both sides are read from one
+    # solution of one linear system, in which every device puts into
+    # the nodes it joins the currents it takes from them: Kirchhoff's
+    # law holds in it to the rounding of the solve, whatever gmin and
+    # abstol (they set how close the solution is to the device
+    # equations, not whether its currents balance). The rounding that
+    # shows is at the n-well: every pfet's body network (the models'
+    # rbodymod = 1: rbpb, rbpd, rbps, rbdb and rbsb, 50 ohm each in
+    # every card of the kit, between four nodes) sits at Vdd, where a
+    # double resolves ulp(Vdd) (2.2e-16 V for 1 <= Vdd < 2), and the
+    # current across a conductance g there is known to g x the ulps its
+    # two ends are off by; the p-well's network sits at 0 V, where
+    # doubles are dense. With every node of the networks within `ulps`
+    # ulp(Vdd) of exact, the supplies read within 2 x ulps x ulp(Vdd) x
+    # G, G the conductance of the networks on the supplies (the devices
+    # whose bulk is a supply at Vdd, 5 / rb each), and the extrapolation
+    # to gmin 0 (i_b - (i_a - i_b) g_b / (g_a - g_b)) carries that times
+    # up to (g_a + g_b) / (g_a - g_b), 11/9 for a decade.
+    # Measured on o311ai_4 (Magic, ss_n40C_1v60, !A1&!A2&!A3&!B1&!C1:
+    # the 0 V side takes 1.373e-17 A, VPB reads +1.24e-15 A): the sum of
+    # all currents is 1.09e-15 to 1.22e-15 A at gmin 1e-18 .. 1e-12 and
+    # the same at abstol 1e-20 and at reltol 1e-7 (no gmin or abstol
+    # term); 7.1e-15 to 7.8e-15 A with the body resistors at 5 ohm, and
+    # 1e-18 A with rbodymod = 0. Over the 308 combinational cells at
+    # five corners (studies/leakage_balance: 2892 decks, both netlists
+    # at the cold slow corners, both gmin pairs) the worst mismatch
+    # beyond 10 % of the take is 4.08 ulp(Vdd) x G (clkinv_16, Magic,
+    # ss_n40C_1v28), in a state whose 0 V side takes under 1e-16 A:
+    # node errors of 1.7 ulp; `ulps` is over twice that. The fixed
+    # 1e-15 A this replaces refused 11 of the 110 cells of drive 4 and
+    # more there at ss_n40C_1v60 (o311ai_4, o2111ai_4, o41ai_4, ...);
+    # this bound refuses none, and still catches 1e-14 A drawn from
+    # o311ai_4's output past every source (tests/power.test).
+    variable ulps 4
     # A netlist with no junction (a tie cell's: resistors and
     # capacitors only) has no DC path between the rails while its
     # outputs sit at their levels: its sources read the rounding of the
@@ -283,7 +319,6 @@ proc ::docap::power::leakage::Judged {kit res infos judge remake label} {
 proc ::docap::power::leakage::Judge {kit r info} {
     variable balance
     variable floor
-    lassign $balance babs brel
     lassign $info cell ins srcs keys nsup
     set passive [expr {[::docap::library::isconstant $kit $cell] && [::docap::library::passive $kit $cell]}]
     set vdd [dict get $kit vdd]
@@ -294,6 +329,7 @@ proc ::docap::power::leakage::Judge {kit r info} {
         return -code error "docap: leakage of $cell: ngspice found no operating point in deck [dict get $r deck]: $bad"
     }
     set vals [::docap::ngspice::values $r [concat {*}[dict values $keys]] [llength $srcs]]
+    set res [Resolution $kit $cell [lrange $srcs 0 $nsup-1] [dict get $r deck]]
     set l {}
     dict for {v ks} $keys {
         set side [dict create]
@@ -306,11 +342,16 @@ proc ::docap::power::leakage::Judge {kit r info} {
         set none $passive
         foreach k $ks {
             set is [dict get $vals $k]
-            foreach i $is { if {abs($i) > $floor} { set none 0 } }
+            # a state of a netlist with no junction whose every source
+            # reads within `floor` of zero: nothing flows, nothing to
+            # balance
+            set quiet $passive
+            foreach i $is { if {abs($i) > $floor} { set none 0; set quiet 0 } }
             set take [::tcl::mathop::+ 0.0 {*}[lrange $is $nsup end]]
             set give [expr {-1.0 * [::tcl::mathop::+ 0.0 {*}[lrange $is 0 $nsup-1]]}]
-            if {abs($give - $take) > $babs + $brel * abs($take)} {
-                return -code error "docap: leakage of $cell at [::docap::liberty::when $side] in deck [dict get $r deck]: the supplies deliver [format %.4g $give] A and the other sources take [format %.4g $take] A: the operating point does not balance"
+            set allowed [expr {$balance * abs($take) + [dict get $res current]}]
+            if {!$quiet && !(abs($give - $take) <= $allowed)} {
+                return -code error "docap: leakage of $cell at [::docap::liberty::when $side] in deck [dict get $r deck]: the operating point does not balance: the supplies deliver [format %.4g $give] A ([Readings $srcs $is 0 $nsup-1]) and the other sources take [format %.4g $take] A ([Readings $srcs $is $nsup end]), [format %.4g [expr {abs($give - $take)}]] A apart, more than the [format %.4g $allowed] A allowed ([format %g [expr {100 * $balance}]] % of the take and the solve's resolution at Vdd [format %.4g [dict get $res current]] A: [ResolutionText $res])"
             }
             set p [expr {$p + $vdd * $take / $ps / [llength $ks]}]
         }
@@ -322,6 +363,102 @@ proc ::docap::power::leakage::Judge {kit r info} {
         lappend l [dict create side $side value $p]
     }
     return $l
+}
+
+# docap::power::leakage::Readings --
+#
+#	The sources' readings of a state as text: "VVPWR -1.865e-17, VVPB
+#	1.241e-15" (A, positive into the source's + node).
+
+proc ::docap::power::leakage::Readings {srcs is from to} {
+    return [join [lmap s [lrange $srcs $from $to] i [lrange $is $from $to] {format "%s %.4g" $s $i}] ", "]
+}
+
+# docap::power::leakage::Resolution --
+#
+#	The current the solve of a leakage deck resolves at its supplies:
+#	a mismatch of the two sides within it is rounding, not a leak (the
+#	reasoning and the measurements at `ulps`).
+#
+# Arguments:
+#	kit	kit dict
+#	cell	full cell name
+#	sups	the supplies' sources (V<pin>)
+#	deck	the run's deck (its .lib line names the model file)
+#
+# Results:
+#	dict: current (A); devices (those whose bulk is a supply at Vdd),
+#	rbody (ohm, the smallest body resistance of the model file),
+#	conductance (S, of their body networks), ulp (of Vdd, V), factor
+#	(of the extrapolation to gmin 0).
+
+proc ::docap::power::leakage::Resolution {kit cell sups deck} {
+    variable ulps
+    variable gmins
+    variable fallback
+    set vdd [dict get $kit vdd]
+    # the netlist the deck includes (deck: the C-only extraction for
+    # magic_rc; a tie cell's own subckt)
+    if {[dict get $kit netlist] eq "magic_rc"} { set kit [dict replace $kit netlist magic] }
+    set devs {}
+    if {![::docap::library::isconstant $kit $cell]} {
+        set devs [dict get [::docap::netlist::get $kit $cell] devices]
+    }
+    set pins [lmap s $sups {string range $s 1 end}]
+    set nd 0
+    foreach d $devs { if {[dict get $d b] in $pins} { incr nd } }
+    set rb [expr {$nd ? [BodyResistance $deck] : 0.0}]
+    set g [expr {$nd ? 5.0 * $nd / $rb : 0.0}]
+    set ulp [expr {2.0 ** (floor(log($vdd) / log(2.0)) - 52)}]
+    set factor 1.0
+    foreach pair [list $gmins $fallback] {
+        lassign $pair ga gb
+        set factor [expr {max($factor, ($ga + $gb) / abs($ga - $gb))}]
+    }
+    return [dict create current [expr {$factor * 2.0 * $ulps * $ulp * $g}] devices $nd \
+        rbody $rb conductance $g ulp $ulp factor $factor]
+}
+
+# docap::power::leakage::ResolutionText --
+#
+#	How Resolution's current is made, for a message.
+
+proc ::docap::power::leakage::ResolutionText {res} {
+    variable ulps
+    dict with res {
+        return "2 x $ulps ulp(Vdd) = [format %.3g [expr {2 * $ulps * $ulp}]] V across the body networks of $devices device(s) on the supplies, five resistors of [format %g $rbody] ohm each, [format %.4g $conductance] S, times [format %.4g $factor] for the extrapolation to gmin 0"
+    }
+}
+
+# docap::power::leakage::BodyResistance --
+#
+#	The smallest body resistance (rbpb, rbpd, rbps, rbdb, rbsb) of the
+#	model file a deck loads; BSIM4's default, 50 ohm, where the file
+#	sets none.
+#
+# Arguments:
+#	deck	a deck's path
+#
+# Results:
+#	Ohm.
+
+proc ::docap::power::leakage::BodyResistance {deck} {
+    variable rbodies
+    set f [open $deck]; set t [read $f]; close $f
+    if {![regexp -line {^\.lib\s+"?([^"\s]+)"?} $t -> lib]} {
+        return -code error "docap: no .lib line in the leakage deck $deck"
+    }
+    if {![info exists rbodies]} { set rbodies [dict create] }
+    set key [list $lib [file size $lib] [file mtime $lib]]
+    if {![dict exists $rbodies $key]} {
+        set f [open $lib]; set m [read $f]; close $f
+        set rs {}
+        foreach {- v} [regexp -all -inline -nocase {\mrb(?:pb|pd|ps|db|sb)\s*=\s*([-+0-9.eE]+)} $m] {
+            if {[string is double -strict $v] && $v > 0} { lappend rs $v }
+        }
+        dict set rbodies $key [expr {[llength $rs] ? [::tcl::mathfunc::min {*}$rs] : 50.0}]
+    }
+    return [dict get $rbodies $key]
 }
 
 # docap::power::leakage::NoOp --

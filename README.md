@@ -428,8 +428,18 @@ names its commit.
   supplies themselves it carries the rounding of the pfets' body
   resistors at Vdd (2e-16 to 4e-16 A, which made cold slow corners read
   a negative leakage and refused them). The supplies' reading is kept as
-  a check (within 1e-15 A + 10 %; a deck that misses it runs again at
-  gmin 1e-12 and 1e-13, then fails naming the deck). A disabled three-state
+  a check: within 10 % plus the solve's resolution at Vdd, 2 x 4 ulp(Vdd)
+  across the body networks (five 50 ohm resistors) of the devices on the
+  supplies, x 11/9 for the extrapolation (4.3e-15 A for o311ai_4's 20
+  pfets, 2.2e-16 A for one); the sum of the sources' currents does not
+  move with gmin, abstol or reltol, and measured at most 4.08 ulp(Vdd) x
+  that conductance beyond 10 % over 308 cells at five corners
+  (`studies/leakage_balance/study.md`; the fixed 1e-15 A it replaces
+  refused 11 cells of drive 4 and more at ss_n40C_1v60 on the Magic
+  netlist, o311ai_4 among them). A deck that misses
+  it runs again at gmin 1e-12 and 1e-13, then fails naming the deck and
+  every source's current; a planted 10 fA leak path to node 0 is caught
+  (`tests/power.test` power-6.4). A disabled three-state
   output is held at 0 V and at Vdd in turn through 1 kΩ (mean kept); `cell_leakage_power` is
   the mean over the states, the kit's convention. `max_transition` on every
   pin is the header's `default_max_transition`; `max_capacitance` is the
