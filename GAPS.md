@@ -103,27 +103,15 @@ it (issue 36). No release is cut while the list holds a row
 | seq-hold-short-phase | hold of a flip-flop from every clock phase the Liberty allows before the capturing edge, down to its own min_pulse_width (issue 24, every history) | not covered below 1.5 x the cell's clock-to-Q (or the clock's and data's full ramps where longer): sdfxtp_1 D hold_rising at the fastest slews (Magic, tt) is -54 ps after a 0.5 ns low phase, -20 ps after 0.35 ns, +100 ps after 0.25 ns, and at the written min_pulse_width of the low pulse (218 ps) the old value is not captured at all; latches and the clock gate have no short-phase history | `tclsh tests/all.tcl -file seq_history.test`; reports/seq_history.md (the sweep of the low phase) | a master latch open only briefly has not settled when it closes (its clocked feedback nodes still carry the previous value's charge) and holds the old value less firmly; the written hold covers phases of at least 1.5 tq (429 ps for sdfxtp_1), the written min_pulse_width (218 ps) allows shorter ones, so the two tables are not consistent for the shortest clocks |
 
 
-| out/hd/magic/ff_n40C_1v95/inv_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 0.4 % (3), delay 13.1 % (98), slew 7.3 % (98); missed: delay 13.1 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
-| out/hd/magic/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 5.9 % (6), delay 10.5 % (294), slew 20.3 % (196); missed: delay 10.5 %, slew 20.3 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
-| out/hd/magic/ss_n40C_1v60/nand2_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 2.3 % (6), delay 12.2 % (196), slew 13.0 % (196); missed: delay 12.2 %, slew 13.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
-| out/hd/magic/ss_n40C_1v60/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 7.6 % (3), delay 9.2 % (98), slew 16.0 % (98); missed: slew 16.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
-| out/hd/magic/ss_n40C_1v60/inv_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 5.3 % (3), delay 16.9 % (98), slew 15.5 % (98); missed: delay 16.9 %, slew 15.5 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
-| out/hd/spice/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's ff_n40C_1v95 tables (spice netlist) | cap 25.0 % (6), delay 23.8 % (294), slew 27.8 % (196); missed: slew 27.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
-| out/hdll/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.7 % (6), delay 9.1 % (784), slew 11.6 % (784); missed: slew 11.6 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/diode_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 40.7 % (3); missed: cap 40.7 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at f3d5e26 | left out of the written library by docap::qualify |
 
 
 
 | out/hd/spice/tt_025C_1v80/a2bb2o_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 29.8 % (12), delay 22.7 % (392), slew 20.9 % (392); missed: cap 29.8 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 | out/hd/spice/tt_025C_1v80/fa_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 39.9 % (9), delay 25.6 % (882), slew 22.5 % (882); missed: cap 39.9 %, delay 25.6 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 | out/hd/spice/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.2 % (294), slew 27.2 % (294); missed: slew 27.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 | out/hd/spice/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.2 % (490), slew 31.3 % (490); missed: delay 28.2 %, slew 31.3 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 | out/hd/magic/tt_025C_1v80/mux2i_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 4.4 % (9), delay 8.9 % (392), slew 10.1 % (392); missed: slew 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 5.9 % (6), delay 7.4 % (294), slew 15.6 % (196); missed: slew 15.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 | out/hd/magic/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 4.6 % (9), delay 12.2 % (294), slew 18.6 % (294); missed: delay 12.2 %, slew 18.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 9.2 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 12.2 % (3), delay 11.2 % (98), slew 14.4 % (98); missed: cap 12.2 %, delay 11.2 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 | out/hd/magic/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 3.7 % (15), delay 10.1 % (490), slew 14.0 % (490); missed: delay 10.1 %, slew 14.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 
 | out/hd/magic/ff_100C_1v65@sample/mux2i_1 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic netlist) | cap 4.6 % (9), delay 11.1 % (72), slew 7.5 % (72); missed: delay 11.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
@@ -224,3 +212,22 @@ it (issue 36). No release is cut while the list holds a row
 | out/hd/magic/tt_100C_1v80@sample/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 2.4 % (6), delay 9.3 % (72), slew 12.8 % (72); missed: slew 12.8 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 | out/hd/magic/tt_100C_1v80@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 12.8 % (3), delay 11.5 % (18), slew 15.0 % (18); missed: cap 12.8 %, delay 11.5 %, slew 15.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
 | out/hd/magic/tt_100C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 2.6 % (15), delay 10.6 % (90), slew 13.2 % (90); missed: delay 10.6 %, slew 13.2 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at 31e123e | left out of the written library by docap::qualify |
+
+| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/spice/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's ff_n40C_1v95 tables (spice netlist) | cap 25.0 % (6), delay 23.8 % (294), slew 27.8 % (196); missed: slew 27.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 12.2 % (3), delay 11.2 % (98), slew 14.4 % (98); missed: cap 12.2 %, delay 11.2 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 9.2 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 5.9 % (6), delay 7.4 % (294), slew 15.6 % (196); missed: slew 15.6 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/ss_n40C_1v60/nand2_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 2.3 % (6), delay 12.2 % (196), slew 13.0 % (196); missed: delay 12.2 %, slew 13.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/ss_n40C_1v60/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 7.6 % (3), delay 9.2 % (98), slew 16.0 % (98); missed: slew 16.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/ss_n40C_1v60/inv_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 5.3 % (3), delay 16.9 % (98), slew 15.5 % (98); missed: delay 16.9 %, slew 15.5 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/ff_n40C_1v95/inv_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 0.4 % (3), delay 13.1 % (98), slew 7.3 % (98); missed: delay 13.1 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 5.9 % (6), delay 10.5 % (294), slew 20.3 % (196); missed: delay 10.5 %, slew 20.3 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hdll/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.7 % (6), delay 9.1 % (784), slew 11.6 % (784); missed: slew 11.6 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/diode_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 40.7 % (3); missed: cap 40.7 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+
+| out/hd/spice/tt_025C_1v80@sample/a2bb2o_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 29.8 % (12), delay 22.8 % (72), slew 20.9 % (72); missed: cap 29.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80@sample/fa_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 39.9 % (9), delay 26.7 % (162), slew 22.0 % (162); missed: cap 39.9 %, delay 26.7 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80@sample/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (54), slew 25.2 % (36); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80@sample/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.3 % (54), slew 26.4 % (54); missed: slew 26.4 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.3 % (90), slew 31.8 % (90); missed: delay 28.3 %, slew 31.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
