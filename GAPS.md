@@ -231,3 +231,4 @@ it (issue 36). No release is cut while the list holds a row
 | out/hd/spice/tt_025C_1v80@sample/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (54), slew 25.2 % (36); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
 | out/hd/spice/tt_025C_1v80@sample/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.3 % (54), slew 26.4 % (54); missed: slew 26.4 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
 | out/hd/spice/tt_025C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.3 % (90), slew 31.8 % (90); missed: delay 28.3 %, slew 31.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 389275d | left out of the written library by docap::qualify |
+| out/hd/magic/ss_n40C_1v60/o311ai_4 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 6.2 % (15), delay 10.2 % (490), slew 13.6 % (490); missed: delay 10.2 %, slew 13.6 % (gate: 10 %) | `docap::kit -corner ss_n40C_1v60 -netlist magic; docap::cells o311ai_4; docap::write_liberty` at 9ae4072 (no file: its only cell left out) | left out of the written library by docap::qualify; its leakage now balances (studies/leakage_balance/study.md) |
