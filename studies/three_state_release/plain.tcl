@@ -72,19 +72,7 @@ proc variant {plain magic geom cnode nodes} {
     return [join $L \n]
 }
 
-# the kit's disable tables: table -> rows
-proc kittables {k cell} {
-    foreach p [docap::liberty::groups [docap::liberty::cellblock [dict get $k liberty] $cell] pin] {
-        foreach t [docap::liberty::groups $p timing] {
-            if {[docap::liberty::attr $t timing_type ""] ne "three_state_disable"} continue
-            foreach tab {cell_rise cell_fall} {
-                set g [lindex [docap::liberty::groups $t $tab] 0]
-                dict set out $tab [lmap s [docap::liberty::attr $g values] {docap::liberty::numbers [list $s]}]
-            }
-        }
-    }
-    return $out
-}
+source [file join $here kit_tables.tcl]
 set kt [kittables $kp $full]
 
 set L [list "[dict get $kp opcond], $full TE_B -> Z three_state_disable against the kit: median |error| % (median signed error %); nodes given Magic's capacitors: [dict get $o nodes]" "" \

@@ -22,21 +22,7 @@ set o [docap::util::parseargs release.tcl {netlist magic cells {ebufn_1 ebufn_2 
     holds {0.5 1.0} fractions {0.15 0.1 0.075 0.05} corner tt models discrete jobs 0} $argv]
 set k [docap::kit -corner [dict get $o corner] -netlist [dict get $o netlist] -models [dict get $o models] -jobs [dict get $o jobs]]
 
-# the kit's disable tables of a cell: table name -> rows
-proc kittables {k cell} {
-    set out [dict create]
-    foreach p [docap::liberty::groups [docap::liberty::cellblock [dict get $k liberty] $cell] pin] {
-        foreach t [docap::liberty::groups $p timing] {
-            if {[docap::liberty::attr $t timing_type ""] ne "three_state_disable"} continue
-            foreach tab {cell_rise cell_fall} {
-                set g [lindex [docap::liberty::groups $t $tab] 0]
-                dict set out $tab [lmap s [docap::liberty::attr $g values] {docap::liberty::numbers [list $s]}]
-            }
-        }
-    }
-    if {![dict size $out]} { return -code error "release.tcl: $cell has no three_state_disable table in [dict get $k liberty]" }
-    return $out
-}
+source [file join $here kit_tables.tcl]
 
 set jobs {}; set kt [dict create]
 foreach c [dict get $o cells] {
