@@ -37,8 +37,9 @@ it (issue 36). No release is cut while the list holds a row
 | unseen/dense/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.12% (cell_fall, slew 1.217, load 0.02797: table -0.005906, simulated -0.005268); 1 of 294 values above 5.00%, summed excess 7.12 pp with the 100 kohm disable reading, before e1cc047; not measured again since | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.64 ps); the refined cell gives 19.93 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8) |
 | fault/miller/mission | the Miller doubling dropped on the pin of the mission cells where overlap is the largest share moves the overlap view beyond 10 % of fresh SPICE switching capacitance and beyond the view's own error spread | a2bb2o_1/A2_N against SPICE 0.9911 fF: unfaulted 1.052 fF (+6.14 %), Miller dropped 0.9155 fF (-7.63 %): a move of -0.137 fF (-13.78 % of SPICE); the view's own spread over 23 pins 21.48 % (mux2i_1/A1) | `tclsh tests/analytic.test -match analytic-3.6` | the move (13.8 % of SPICE) is larger than the tolerance, but the unfaulted overlap view sits 6.1 % above SPICE, so the faulty value lands 7.6 % below it, inside 10 %; and the view's own error reaches 21.5 % on other pins: by capacitance against SPICE this fault cannot be told from the model's error |
 | fault/miller/sample | as fault/miller/mission, on the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | ebufn_2/A against SPICE 1.244 fF: unfaulted 1.312 fF (+5.48 %), Miller dropped 1.158 fF (-6.90 %): a move of -0.154 fF (-12.37 % of SPICE); the view's own spread over 8 pins 16.95 % (nand2_1/A) | `tclsh tests/all.tcl -file validate.test` (validate-3.0) | as fault/miller/mission: the unfaulted view is 5.5 % high, the faulty one 6.9 % low, and the view's own error reaches 17 % |
-| power/internal/spice/output | median abs error of output internal_power against the kit <= 25 % (plain netlists, mission cells) | 27.09 % (8232 entries, the discrete set; input pins 12.02 %, met; continuous set: 27.14 %) | `tclsh scripts/power.tcl` (reports/power.md) | a convention, not a measurement error: the kit moves an input's own energy (its held-vector energy, on its input pin, counted on every edge) out of the output tables; ours keep the whole event's supply energy in the output table and put input-pin energy under `when` on held vectors only (no edge counted twice by OpenSTA). Entries near the zero crossing of fall_power inflate relative errors. fa_1 (two outputs per edge, our equal share) is 42-60 %; the whole-event convention is the one the five-cell path check validates (design total within 5.91 % of ngspice) |
-| power/internal/magic/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists, mission cells) | 31.90 % (8232 entries, the discrete set; continuous set: 30.41 %) | `tclsh scripts/power.tcl` (reports/power.md) | as power/internal/spice/output: with the related input's held energy moved out of our tables (the kit's convention, reported, not written) the median was 9.45 % (continuous set, reports/power.md) |
+| power/internal/spice/input | median abs error of input internal_power against the kit <= 25 % (plain netlists, the mission cells written) | 25.75 % over the five cells gate (a) writes of the ten (mux2i_1, xnor2_1, clkinv_8, nand2_1, buf_1); output 23.27 %, met | `./run main` at 131dc4d | since gate (a) decides what is written the figure is over those five; over all ten cells (before gate (a)) input was 12.02 % and output 27.09 % (reports/power.md). Not measured further (which of the five cells' input energies carry the error) |
+| power/internal/magic/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists, mission cells) | 34.19 % over the four cells gate (a) writes (`./run main` at 131dc4d); before gate (a), over all ten: 31.90 % (8232 entries, the discrete set; continuous set: 30.41 %) | `tclsh scripts/power.tcl` (reports/power.md) | as power/internal/spice/output: with the related input's held energy moved out of our tables (the kit's convention, reported, not written) the median was 9.45 % (continuous set, reports/power.md) |
+| power/internal/magic/input | median abs error of input internal_power against the kit <= 10 % (Magic netlists, the mission cells written) | 12.69 % over the four cells gate (a) writes of the ten (a2bb2o_1, fa_1, nand2_1, buf_1) | `./run main` at 131dc4d | since gate (a) decides what is written the figure is over those four; over all ten cells (before gate (a)) it was 10.03 % (reports/power.md, continuous set). Not measured further |
 | seq-clk2q-median | clock-to-Q median abs error <= 2 % against the kit's tables, Magic netlists, tt (CI: dfrtp_1 and dlxtp_1, rising_edge cell_rise/cell_fall) | 2.75 % (196 values) with the discrete set (continuous set: 5.15 %) | `tclsh tests/all.tcl -file sequential.test` (seq-3.0); `tclsh scripts/sequential.tcl` for all ten cells (reports/sequential.md) | the discrete set's tt is faster than the continuous set's and the clock-to-Q bias changes sign: signed median -2.6 % over dfxtp_1, dfrtp_1 and dlxtp_1 (continuous +4.5 %; reports/models.md, sequential sample), with the transitions -3.6 % (continuous +9.1 %); the combinational Magic cells at tt show the same move (cell_rise signed +6.1 % continuous, -0.7 % discrete). The output stage has the kit netlist's sizes (pfet_01v8_hvt w=1, nfet w=0.65) |
 | seq-setup-worst | setup within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 62.4 ps (dlxtp_1 D setup_falling fall_constraint, grid point [2,0]: ours -0.3751 ns, kit -0.3127 ns); median abs 19.6 ps, signed median +10.2 ps, with the discrete set and a latch's setup also from the latch open since the start and closed once (held, clocked: reports/clockgate.md; before them 63.9 ps, median abs 20.2 ps) (continuous set: worst 68.4 ps, median abs 21.6 ps, signed median +14.4 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.setup) | ours is later (signed median +12.4 ps rise, +13.7 ps fall), most at slow clock and data slews where the internal nodes' edges are slowest, as the clock-to-Q bias of seq-clk2q-median; the criterion is the kit's own (10 % clock-to-Q push-out, bisection to 0.5 ps, every value confirmed by fresh runs at +-5 ps, seq-4.0); the constraint load is not the cause: the grid's 4th load (8.9 fF) instead of the smallest moves dfxtp_1 setups by 4-7 ps only |
 | seq-hold-worst | hold within 10 ps of the kit at every table point, Magic netlists, tt (CI: dfrtp_1 D, dlxtp_1 D) | worst 99.6 ps (dlxtp_1 D hold_falling rise_constraint, grid point [2,2]: ours -0.0168 ns, kit -0.1164 ns); median abs 18.3 ps, signed median +5.1 ps, with the discrete set (continuous set: worst 87.8 ps at the same latch hold, median abs 15.3 ps, signed median +1.4 ps) | `tclsh tests/all.tcl -file sequential.test` (seq-3.hold) | flip-flop holds are within -35..+33 ps (the same slower internal nodes move them both ways with the clock slew); the latch's hold (glitch criterion: Q must stay within 10 % of Vdd after the closing edge, there being no output edge to push out) misses most at slow slews, where the kit's criterion is not stated beyond violation_delay_degrade_pct |
