@@ -597,8 +597,18 @@ From `./run main` (eight mission cells plus nand2_1 and buf_1, which ABC's
 liberty mapper needs: without a NAND2 and a buffer Yosys cannot map any design
 with the library): 16 min with an empty cache for both netlists, a pool of 4
 on this machine while six other characterisations shared its 8 cores (4 min
-12 s on 6 quiet cores before the power view was added; every view written,
-read by OpenSTA, mapped by Yosys, compared). Reports: `reports/`.
+12 s on 6 quiet cores before the power view was added). Reports: `reports/`.
+
+Since gate (a) decides what is written (`./run main` at 131dc4d, from a
+warm cache): the plain library holds 5 of the 10 cells and the Magic one 4
+(a2bb2o_1, fa_1, nand2_1, buf_1), and no inverter, so Yosys cannot map
+`tests/cases/adder4.v` with the Magic library alone (ABC: "failed with
+status B"); the overlap and junction views are written, the square-law and
+saturation-current views are not (none of their cells meets 25 %); the path
+under each view is timed only where the library holds its five cells, which
+at tt is none of them (out/reports/paths.md says so). The run ends with the
+qualified-count table (out/reports/qualified.md) and exits 0. The tables
+below were measured before gate (a), on every characterised cell.
 
 Run: `tclsh scripts/main.tcl -netlists {spice magic magic_rc}` at commit 1eedac6
 (the discrete model set), 1585 s on a pool of 4 beside two other runs. The
