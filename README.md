@@ -749,15 +749,16 @@ five cells; the planted engine faults of `tests/engine.test` and
 `tests/faults.test`; the input checks of `tests/inputs.test`; the
 sequential cells of `tests/sequential.test`, `seq_history.test`,
 `seq_power.test`, `seq_kit.test`, `clockgate.test` and the clocked design of
-`design_power.test`). On a fresh clone at commit d9c8c37 restricted to 2
-cores (`taskset -c 0,1 bash .ci/run`, an empty `HOME`, this machine's
-2.0 GHz cores) the suite passed the 3600 s limit after 23 of 31 files
-(369 passed, 0 failed; design_power.test 859 s, seq_history.test 475 s,
-grid.test 346 s): GAPS.md `ci/two-cores`. At 8bb7208, on the machine that
-measured it, the same command took 2596 s (design_power.test 593 s).
-On 6 cores of the same machine (`taskset -c 2-7 bash .ci/run`, a fresh
-clone at 8eb1c28): 2998 s, 489 passed, 0 failed (seq_history.test 463 s,
-design_power.test 357 s, seq_kit.test 277 s, sequential.test 245 s).
+`design_power.test`; gate (a) on what write_liberty writes and its planted
+patches in `tests/qualify.test`). On 2 cores (`taskset -c 0,1 bash .ci/run`,
+a fresh clone at 89639f6, an empty `HOME`, this machine's 2.0 GHz cores) the
+suite had run 13 of 34 files in 2157 s (240 passed, 0 failed;
+design_power.test 928 s); the files not reached took over 1500 s at d9c8c37
+on the same cores, past the 3600 s limit: GAPS.md
+`ci/two-cores`. The tests whose subject is not gate (a) (conditional groups,
+power, paths, unseen points) judge every characterised cell
+(`tests/common.tcl` studylib, the candidate gate (a) judges), so that a cell
+left out of the written library is still checked.
 What each check covers: `reports/validation.md`. `tests/power.test` checks
 the power view and the limits on the sample of `liberty.test` (shared decks):
 120 s with an empty cache after `liberty.test` (DOCAP_JOBS=2, on a loaded
