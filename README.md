@@ -185,7 +185,8 @@ against the kit's ss tables, most at low supply (rise transition +12 % at
 ss_n40C_1v60, +32 % at ss_n40C_1v28 in the ratio view), and no model
 section, temperature or supply reading removes it at more than one corner
 (`reports/models_sspfet.md`); its falling transitions are 10–12 % fast at
-every corner, tt included. Both stand in `GAPS.md` with their numbers.
+every corner, tt included. Gate (a) now leaves out the cells these make
+miss at a corner (`reports/qualified.md`, GAPS.md `out/` rows).
 The discrete set's ss section, reduced to a cell's devices with all their
 bins but every parameter kept (the reducer of commit 9147ba5), loaded in
 3.2 s a process: its 381 `.param` statements define some 11,800 names,
@@ -729,7 +730,7 @@ set's whole-grid figures (commit 7225cf4 and before) in brackets.
 | ff_100C_1v95, plain | 16.1 % (15.5) | 24.0 % (9.6) | 24.1 % (12.2) | 25 %: met |
 | ff_100C_1v95, Magic | 3.8 % (4.1) | 7.1 % (16.5) | 9.2 % (9.4) | 10 %: met |
 | ss_n40C_1v44, plain | 17.0 % (21.2) | 17.2 % (23.9) | 21.1 % (25.4) | 25 %: met |
-| ss_n40C_1v44, Magic | 5.7 % (3.3) | 7.9 % (9.0) | 12.3 % (16.1) | 10 %: transition missed (GAPS.md) |
+| ss_n40C_1v44, Magic | 5.7 % (3.3) | 7.9 % (9.0) | 12.3 % (16.1) | 10 %: transition missed (measured over every cell, before gate (a) left out the cells that miss) |
 
 At tt on Magic netlists the hdll twins take 1.08–1.33 × the area of the hd
 cells, their pins 0.99–1.04 × the capacitance (the kits: 1.01–1.02 ×), and
