@@ -13,7 +13,7 @@ it (issue 36). No release is cut while the list holds a row
 (`./run release`).
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
-| ci/two-cores | `.ci/run` within 60 minutes on 2 cores (`taskset -c 0,1`), the brief's limit | at 89639f6 (a clean clone, `taskset -c 0,1`, empty HOME; other cores ran scripts/main.tcl for about 4 minutes of it): ended at 2157 s, before its limit, after 13 of 34 files, 240 passed, 0 failed (design_power 928 s, corners 261 s, engine 205 s, faults 172 s, dense 151 s, grid 151 s, clockgate 131 s, cells 102 s); the files not reached took 1500 s and more on the same cores at d9c8c37, and qualify.test (new) takes about 300 s after them. At d9c8c37: over 3600 s, 23 of 31 files at the limit (369 passed, 0 failed) | `taskset -c 0,1 bash .ci/run` | the ngspice CPU of the suite on two of this machine's 2.0 GHz cores: design_power.test alone takes 928 s; the clock gates' four enable histories (issue 33) and gate (a)'s tests (issue 34: qualify.test, the mission cells' plain library on every other grid point, 640 s on the kit's grid) add runs. The CPU a point is issue 37's (a maximum step from the output's own transition: 2.8 times less CPU a point, measured there). On 6 cores the suite is green (README) |
+| ci/two-cores | `.ci/run` within 60 minutes on 2 cores (`taskset -c 0,1`), the brief's limit | at 89639f6 (a clean clone, `taskset -c 0,1`, empty HOME; other cores ran scripts/main.tcl for about 4 minutes of it): ended at 2157 s, before its limit, after 13 of 34 files, 240 passed, 0 failed (design_power 928 s, corners 261 s, engine 205 s, faults 172 s, dense 151 s, grid 151 s, clockgate 131 s, cells 102 s); the files not reached took 1500 s and more on the same cores at d9c8c37, and qualify.test (new) takes about 300 s after them. At d9c8c37: over 3600 s, 23 of 31 files at the limit (369 passed, 0 failed) | `taskset -c 0,1 bash .ci/run` | the ngspice CPU of the suite on two of this machine's 2.0 GHz cores: design_power.test alone takes 928 s; the clock gates' four enable histories (issue 33) and gate (a)'s tests (issue 34: qualify.test, the mission cells' plain library on every other grid point, 640 s on the kit's grid) add runs. The CPU a point is issue 37's (a maximum step from the output's own transition: 2.8 times less CPU a point, measured there). On 6 cores at 1bab324 the suite is green in 3332 s, 506 passed, 0 failed (README) |
 | ci/mission-magic | issue 34: CI runs gate (a) on what it writes for the CI sample and the mission cells | CI runs it on the CI sample on both netlists on the kit's grid (validate.test, corners.test, hdll.test) and on the mission cells on the plain netlist on every other grid point (qualify.test qualify-4.0); the mission cells on the kit's grid and on the Magic netlist are not run in CI | `tclsh tests/all.tcl -file qualify.test` | cost: the eight mission cells on the kit's grid take 640 s on 2 cores from an empty cache on the plain netlist alone (measured at 389275d), more with Magic's extractions, which does not fit the 60-minute limit on 2 cores beside the suite (ci/two-cores; issue 37 is the CPU a point). `./run main` runs both netlists on the kit's grid and fails on a miss |
 | ci/path-written | issue 34: CI runs gate (c) (whole timed paths, worst abs error <= 10 %) on what write_liberty writes | path.test times tests/cases/path5s.v (clkinv_8, xnor2_1, mux2i_1, nor3_4, ebufn_2) with every characterised cell of the plain netlist (tests/common.tcl studylib), not with the written library: gate (a) leaves nor3_4 (slew 27.2 %) and ebufn_2 (slew 25.2 %) out of it (GAPS out/hd/spice/tt_025C_1v80/...), so the path cannot be timed on it | `tclsh tests/all.tcl -file path.test` | a path of written cells only is not built; the tables of the cells the written library holds are the same in both files, so path5s's check covers them, not the library as written |
 | three_state/disable/five-cells | issue 33: the three_state_disable tables of ebufn_1, ebufn_2, einvp_1, einvn_1 and ebufn_8 against the kit's, median abs error per table <= 10 % (Magic) and 25 % (plain), tt | Magic: ebufn_8 15.8 % and 21.4 %, ebufn_1 cell_fall 17.9 %, einvn_1 cell_fall 12.6 % (the other six tables 1.7-8.9 %); plain: 8 of 10 tables 24.1-45.7 % (ebufn_2 cell_fall 14.6 %, einvp_1 cell_rise 24.1 %, met) | `tclsh scripts/three_state.tcl -netlist magic` and `-netlist spice` (reports/three_state.md) | ebufn_8: the C-only extraction's large-drive bias, its data arcs miss too (15.1 % delay, 33.9 % slew); ebufn_1's and einvn_1's cell_fall: the pull-up released first keeps 5-10 % of its current while the node inside its stack empties, and the 7.5 % point sits on that shoulder (studies/three_state_release/study.md); plain: the enable inverter's node carries no wiring capacitance, 0 to Z 27-44 % early at every held level and fraction tried. Only ebufn_2 is gated in CI (three_state.test) |

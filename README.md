@@ -756,7 +756,10 @@ a fresh clone at 89639f6, an empty `HOME`, this machine's 2.0 GHz cores) the
 suite had run 13 of 34 files in 2157 s (240 passed, 0 failed;
 design_power.test 928 s); the files not reached took over 1500 s at d9c8c37
 on the same cores, past the 3600 s limit: GAPS.md
-`ci/two-cores`. The tests whose subject is not gate (a) (conditional groups,
+`ci/two-cores`. On 6 cores of the same machine (`taskset -c 2-7 bash
+.ci/run`, a fresh clone at 1bab324, an empty `HOME`): 3332 s, 506 passed,
+0 failed (seq_history.test 426 s, design_power.test 396 s, seq_kit.test
+335 s, sequential.test 286 s). The tests whose subject is not gate (a) (conditional groups,
 power, paths, unseen points) judge every characterised cell
 (`tests/common.tcl` studylib, the candidate gate (a) judges), so that a cell
 left out of the written library is still checked.
