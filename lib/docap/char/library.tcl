@@ -186,8 +186,8 @@ proc ::docap::library::missing {kit cell} {
 
 proc ::docap::library::Missing {kit cell} {
     variable extrasupply
-    # the kit's subckt; for a cell that is not the kit's (a planted
-    # netlist, docap::netlist::put) the netlist docap reads
+    # the kit's subckt; for a cell that is not the kit's (a netlist
+    # given by docap::netlist::put) the netlist docap reads
     if {![catch {Ports $kit $cell} pp]} {
         set els [Elements $kit $cell]
     } elseif {![catch {::docap::netlist::get $kit $cell} nl]} {
