@@ -258,7 +258,7 @@ test analytic-4.6 {bad method is an error naming it} -body {
 
 # --- views ------------------------------------------------------------
 
-# A spice-shaped view of one cell built by hand: the arcs and grids of the
+# A spice-shaped view of one cell built here in Tcl: the arcs and grids of the
 # kit, every table entry a placeholder 0.1 (the shape is what matters).
 proc fake_view {cell} {
     set nl [::docap::netlist::get $::kit $cell]
