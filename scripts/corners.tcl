@@ -100,10 +100,9 @@ dict for {nl byc} $libs {
         }
     }
 }
-# the path's cells gate (a) left out, per netlist and corner
+# the path's cells gate (a) left out of a library (short names)
 proc lacking {p cells} {
-    set held [dict get [docap::qualify::header $p] held]
-    return [lmap c $cells {expr {"sky130_fd_sc_hd__$c" in $held ? [continue] : $c}}]
+    return [lmap c [docap::qualify::lacks $p [lmap c $cells {string cat sky130_fd_sc_hd__ $c}]] {regsub {^sky130_fd_sc_hd__} $c {}}]
 }
 set untimed {}
 

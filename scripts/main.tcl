@@ -58,7 +58,7 @@ foreach nl [dict get $o netlists] {
         # Yosys and the path need their cells in the library: a library
         # gate (a) left them out of is reported, not timed
         set need {clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2}
-        set lacks [lmap c $need {expr {[dict exists [docap::qualify::leftout] sky130_fd_sc_hd__$c] || "sky130_fd_sc_hd__$c" ni [dict get [docap::qualify::header $p] held] ? $c : [continue]}}]
+        set lacks [lmap c [docap::qualify::lacks $p [lmap c $need {string cat sky130_fd_sc_hd__ $c}]] {regsub {^sky130_fd_sc_hd__} $c {}}]
         if {[catch {docap::sta::yosys_map $p} e]} { lappend unmapped "$nl $view: [lindex [split $e \n] 0]" }
         if {[llength $lacks]} {
             lappend paths [list $nl $view - - "[file tail $p] (not timed: [join $lacks {, }] left out by gate (a))"]

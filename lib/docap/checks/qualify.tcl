@@ -25,13 +25,16 @@
 #	constraint tables here), a kit value of 0 not compared.
 
 namespace eval ::docap::qualify {
-    namespace export bound judge write leftout check
+    namespace export bound judge write leftout check header table lacks
     # gate (a): the largest median |error| per netlist kind
     variable bounds {spice 0.25 magic 0.10 magic_rc 0.10}
     # gate (b) and gate (c)
     variable unseen 0.05
     variable path 0.10
     variable classes {cap delay slew constraint}
+    # the timing types whose rise/fall_constraint tables are the
+    # constraint class
+    variable constrainttypes {^(setup|hold|recovery|removal|non_seq)_|^min_pulse_width$}
     # the cells the last write left out: dict cell -> message; and per
     # file written (or refused), path -> that dict
     variable last [dict create]
@@ -79,8 +82,7 @@ proc ::docap::qualify::Constraints {ours kc} {
     dict for {key ov} $o {
         lassign $key pin rel type tab
         if {$tab ni {rise_constraint fall_constraint}} continue
-        if {![string match setup_* $type] && ![string match hold_* $type] && ![string match recovery_* $type]
-            && ![string match removal_* $type] && ![string match non_seq_* $type] && $type ne "min_pulse_width"} continue
+        if {![regexp $::docap::qualify::constrainttypes $type]} continue
         if {![dict exists $k $key]} continue
         lassign $ov oi1 oi2 ovals
         lassign [dict get $k $key] ki1 ki2 kvals
@@ -247,7 +249,7 @@ proc ::docap::qualify::Valued {cg} {
                         if {$type ne "three_state_disable"} { lappend out slew }
                     }
                     rise_constraint - fall_constraint {
-                        if {[regexp {^(setup|hold|recovery|removal|non_seq)_|^min_pulse_width$} $type]} { lappend out constraint }
+                        if {[regexp $::docap::qualify::constrainttypes $type]} { lappend out constraint }
                     }
                 }
             }
@@ -480,4 +482,21 @@ proc ::docap::qualify::table {pairs} {
     }
     if {[llength $outs]} { lappend L "" "Left out by gate (a) (their errors in each file's header and in GAPS.md):" {*}$outs }
     return $L
+}
+
+# docap::qualify::lacks --
+#
+#	The cells of a list that a written library does not hold (left out
+#	by gate (a), or never characterised).
+#
+# Arguments:
+#	path	a Liberty file written by docap::qualify::write
+#	cells	full cell names
+#
+# Results:
+#	The cells of the list not in the file, in the list's order.
+
+proc ::docap::qualify::lacks {path cells} {
+    set held [dict get [header $path] held]
+    return [lmap c $cells {expr {$c in $held ? [continue] : $c}}]
 }
