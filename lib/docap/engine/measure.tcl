@@ -24,6 +24,19 @@ namespace eval ::docap::measure {
     variable tmaxdiv 50
     variable tmaxabs 2e-12
     variable tmaxmin 0.5e-12
+    # maximum time step of a driven edge's delay point from the output's
+    # own transition: the header-threshold transition estimated from the
+    # two points before it in its table row (same arc, vector, edges and
+    # slew, smaller loads, in the same deck), extrapolated linearly in
+    # the load, over tmaxout; never below the ramp's step (tstep) and at
+    # most outmax. A point without two such points before it takes the
+    # ramp's step. 0: every point takes the ramp's step. Measured on 980
+    # points of ten cells (Magic, tt, one arc each, the kit's grids)
+    # against a 0.1 ps step at reltol 1e-5 (studies/step/study.md): the
+    # same worst delay and transition errors as the ramp's step alone
+    # (0.072 %, 0.75 %), 2.1 times fewer time points.
+    variable tmaxout 100
+    variable outmax 100e-12
     # simulator options of transient decks
     variable options ""
     variable retries 3
@@ -203,6 +216,7 @@ proc ::docap::measure::Deck {kit nl points title} {
     variable zhold
     variable zholdg
     variable zrelease
+    variable tmaxout
     # the supplies at Vdd whose energy is integrated (docap::deck::head
     # names them V<pin>): VPWR and the n-well VPB
     set vsup [::docap::power::supplies $nl]
@@ -228,6 +242,9 @@ proc ::docap::measure::Deck {kit nl points title} {
     set body {}
     set keys {}
     set t0 [expr {10e-12}]
+    # the points before this one whose transitions the deck keeps
+    # ({row load id}), for the output-based step (tmaxout)
+    set prev {}
     foreach pt $points {
         set id [dict get $pt id]
         set pin [dict get $pt pin]
@@ -286,6 +303,7 @@ proc ::docap::measure::Deck {kit nl points title} {
         if {[dict get $pt what] eq "release"} { set est $zsettle }
         set tstop [expr {$tend + $est}]
         set tmax [tstep $dur]
+        lassign [OutStep $pt $prev $tmax] row step
         set meas {}
         set names {}
         switch -- [dict get $pt what] {
@@ -430,8 +448,13 @@ proc ::docap::measure::Deck {kit nl points title} {
         foreach n $names { lappend init "let $n = -1e30" }
         set guard [Aborted $stop $names]
         set cond [join [lmap n $names {expr {"$n < -1e29"}}] " or "]
+        set keep {}
+        if {$row ne ""} {
+            lappend prev [list $row [dict get $pt load] $id]
+            set keep [list "set dcp_s_$id = \"\$&dcp_s\""]
+        }
         lappend body "* point $id" \
-            "let dcp_tstop = $tstop" "let dcp_tmax = $tmax" "let dcp_tries = 0" {*}$init \
+            "let dcp_tstop = $tstop" "let dcp_tmax = $tmax" {*}$step "let dcp_tries = 0" {*}$init \
             {*}$pre "delete all" {*}$stop \
             "while ($cond) and (dcp_tries < $retries)" \
             "let dcp_tlast = dcp_tstop" \
@@ -439,7 +462,7 @@ proc ::docap::measure::Deck {kit nl points title} {
             {*}$meas {*}$guard \
             "let dcp_tstop = dcp_tstop * 4" "let dcp_tries = dcp_tries + 1" "end" \
             "echo \"DOCAP $id[join [lmap n $names {string cat " \$&" $n}] {}] \$&dcp_tlast\"" \
-            "destroy all"
+            {*}$keep "destroy all"
         # the values, then the last tstop tried (a delay beyond the window
         # that was simulated is not a measurement)
         lappend keys [list $id [expr {[llength $names] + 1}]]
@@ -452,6 +475,46 @@ proc ::docap::measure::Deck {kit nl points title} {
     dict set map OPTIONS $options
     dict set map BODY [join $body \n]
     return [list [::docap::deck::fill tran $map] $keys]
+}
+
+# docap::measure::OutStep --
+#
+#	The output-based maximum step of a delay point (see tmaxout): its
+#	table row, and the control lines that set dcp_tmax from the two
+#	points of that row before it in the deck.
+#
+# Arguments:
+#	pt	the point dict
+#	prev	{row load id} of the deck's points before it that keep
+#		their transition
+#
+# Results:
+#	{row lines}: row "" for a point that keeps no transition (not a
+#	driven edge's delay point, or tmaxout 0); lines empty where the
+#	ramp's step stands.
+
+proc ::docap::measure::OutStep {pt prev tramp} {
+    variable tmaxout
+    variable outmax
+    if {$tmaxout <= 0 || [dict get $pt what] ne "delay" ||
+        [dict get $pt oedge] ni {rise fall z_to_1 z_to_0}} {
+        return [list "" {}]
+    }
+    set row [list [dict get $pt pin] [dict get $pt dir] [dict get $pt side] \
+        [dict get $pt out] [dict get $pt oedge] [dict get $pt slew]]
+    if {[llength $prev] < 2} { return [list $row {}] }
+    lassign [lindex $prev end-1] ra ca ia
+    lassign [lindex $prev end] rb cb ib
+    set c [dict get $pt load]
+    if {$ra ne $row || $rb ne $row || !($ca < $cb && $cb < $c)} {
+        return [list $row {}]
+    }
+    # linear in the load through the two points before
+    set k [expr {($c - $cb) / ($cb - $ca)}]
+    set l [list "let dcp_tmax = (\$dcp_s_$ib + (\$dcp_s_$ib - \$dcp_s_$ia) * $k) / $tmaxout" \
+        "if dcp_tmax < $tramp" "let dcp_tmax = $tramp" "end" \
+        "if dcp_tmax > $outmax" "let dcp_tmax = $outmax" "end"]
+    return [list $row $l]
 }
 
 # docap::measure::OtherFinals --
