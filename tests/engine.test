@@ -137,8 +137,15 @@ test engine-2.8 {two docap processes on one cache and one cell both succeed with
     list $rcs [expr {[lindex $texts 0] eq [lindex $texts 1]}] [string match *cell* [lindex $texts 0]]
 } -result {{0 0} 1 1}
 
-test engine-2.9 {SIGTERM mid-run: docap ends its ngspice processes and leaves no temporary file; a rerun succeeds} -constraints unix -body {
-    set d [fresh term]
+# termrun --
+#	inv_1 characterised and written by a child process under the slow
+#	wrapper (each run waits 30 s first), sent SIGTERM once its runs are
+#	up. mode "read": its output a pipe this process reads to the end;
+#	"closed": its output a pipe whose reader has already ended (| true),
+#	so that every write fails. Returns {runs-before runs-after exited
+#	exit-status files-left liberty-written}.
+proc termrun {mode} {
+    set d [fresh term$mode]
     set script [makeFile {
         lappend auto_path [lindex $argv 0]
         package require docap
@@ -148,13 +155,18 @@ test engine-2.9 {SIGTERM mid-run: docap ends its ngspice processes and leaves no
         docap::cells inv_1
         puts [docap::write_liberty -view spice -out [lindex $argv 2]]
     } term.tcl]
-    set o [file join [makeDirectory engine] term_out]
+    set o [file join [makeDirectory engine] term_out$mode]
     file delete -force $o
-    set ::env(DOCAP_NGSPICE) $wrapper
+    set ::env(DOCAP_NGSPICE) $::wrapper
     set ::env(DOCAP_FAULT) slow
-    set c [open |[list [info nameofexecutable] $script [file join $::repo lib] $d $o 2>@1] r]
+    set cmd [list [info nameofexecutable] $script [file join $::repo lib] $d $o]
+    if {$mode eq "read"} {
+        set c [open |[list {*}$cmd 2>@1] r]
+        set p [pid $c]
+    } else {
+        set p [lindex [exec {*}$cmd |& true &] 0]
+    }
     set ::env(DOCAP_NGSPICE) ""; set ::env(DOCAP_FAULT) ""
-    set p [pid $c]
     # wait until its ngspice wrappers run
     for {set i 0} {$i < 100} {incr i} {
         after 100
@@ -162,14 +174,45 @@ test engine-2.9 {SIGTERM mid-run: docap ends its ngspice processes and leaves no
     }
     set before [running $d]
     exec kill -TERM $p
-    catch {close $c}
+    # it must end while its first runs still wait (30 s): 100 x 0.1 s
+    set status ""
+    if {$mode eq "read"} {
+        # the whole output, then the exit status
+        fconfigure $c -blocking 0
+        for {set i 0} {$i < 100 && ![eof $c]} {incr i} { read $c; after 100 }
+        set exited [eof $c]
+        fconfigure $c -blocking 1
+        if {$exited} {
+            catch {close $c} - opts
+            set status [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 0}]
+        }
+    } else {
+        # ended: no process, or a zombie not yet reaped
+        set gone {p {expr {[catch {exec cat /proc/$p/stat} st] || [string match "* Z *" $st]}}}
+        for {set i 0} {$i < 100} {incr i} {
+            after 100
+            if {[apply $gone $p]} break
+        }
+        set exited [apply $gone $p]
+        set status -
+    }
+    if {!$exited} { catch {exec kill -KILL $p}; if {$mode eq "read"} { catch {close $c} } }
     after 500
     set after [running $d]
     set left [concat [glob -nocomplain -directory $d */*/run.*] [glob -nocomplain -directory $o *.tmp*]]
+    list [expr {$before >= 2}] $after $exited $status $left [glob -nocomplain -directory $o *.lib]
+}
+
+test engine-2.9 {SIGTERM mid-run: docap ends its ngspice processes and exits (status 143) before any run ends, leaving no temporary file and no Liberty; a rerun succeeds} -constraints unix -body {
+    set r [termrun read]
     # a rerun from the same cache succeeds
     set n [launched {set v [onepoint]}]
-    list [expr {$before >= 2}] $after $left [expr {[dict get $v cell_fall] < 0}]
-} -result {1 0 {} 1}
+    list {*}$r [expr {[dict get $v cell_fall] < 0}]
+} -result {1 0 1 143 {} {} 1}
+
+test engine-2.9b {SIGTERM mid-run with its output a pipe whose reader has ended: the message it cannot write does not keep it running (before, the handler stopped at the write and the process went on starting runs and wrote the Liberty)} -constraints unix -body {
+    termrun closed
+} -result {1 0 1 - {} {}}
 
 test engine-2.10 {a temporary Liberty left by a killed process is removed by the next write} -body {
     fresh tmpclean

@@ -304,25 +304,31 @@ proc ::docap::ngspice::Traps {} {
 proc ::docap::ngspice::Interrupted {sig} {
     variable pids
     variable owner
-    # every process of each run's chain (shell, time, ngspice), the
-    # deepest first: not left to the parent-death guard's chain
-    dict for {chan ps} $pids {
-        foreach p $ps {
-            foreach q [lreverse [Tree $p]] { catch {kill KILL $q} }
+    # the process exits whatever fails in here: a message to a closed
+    # stderr (a pipe whose reader has gone) raised an error that ended
+    # the handler before its exit, and the process went on starting runs
+    try {
+        # every process of each run's chain (shell, time, ngspice), the
+        # deepest first: not left to the parent-death guard's chain
+        dict for {chan ps} $pids {
+            foreach p $ps {
+                foreach q [lreverse [Tree $p]] { catch {kill KILL $q} }
+            }
         }
-    }
-    # then their folders; a folder a dying process still wrote into is
-    # removed on the next pass (at most three)
-    if {$owner ne ""} {
-        for {set pass 0} {$pass < 3} {incr pass} {
-            set left [glob -nocomplain -directory [cachedir] -type d */*/run.$owner.*]
-            if {![llength $left]} break
-            foreach s $left { catch {file delete -force $s} }
+        # then their folders; a folder a dying process still wrote into
+        # is removed on the next pass (at most three)
+        if {$owner ne ""} {
+            for {set pass 0} {$pass < 3} {incr pass} {
+                set left [glob -nocomplain -directory [cachedir] -type d */*/run.$owner.*]
+                if {![llength $left]} break
+                foreach s $left { catch {file delete -force $s} }
+            }
         }
+        ::docap::util::cleanup
+        catch {puts stderr "docap: $sig: ended [dict size $pids] ngspice run(s) and removed their files"}
+    } finally {
+        exit [expr {$sig eq "SIGINT" ? 130 : 143}]
     }
-    ::docap::util::cleanup
-    puts stderr "docap: $sig: ended [dict size $pids] ngspice run(s) and removed their files"
-    exit [expr {$sig eq "SIGINT" ? 130 : 143}]
 }
 
 # docap::ngspice::Tree --
