@@ -1,7 +1,8 @@
 # path.test -- a whole timed path (clkinv_8 -> xnor2_1 -> mux2i_1 S ->
 # nor3_4 -> ebufn_2, a -> z, 0.05 ns input transition, 5 fF load) timed
 # by OpenSTA under the spice-view Liberty and simulated by ngspice as one
-# transistor-level netlist; the SPEF OpenSTA reads; the SDF round trip.
+# transistor-level netlist; the SPEF OpenSTA reads; the SDF round trip;
+# gate (c) on the library write_liberty writes (path5w.v).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set outdir [makeDirectory path]
@@ -48,6 +49,32 @@ test path-4.0 {SDF: docap's SDF read back with no warning annotates every cell a
     lassign [dict get $r cell_arcs] an tot
     list [expr {[dict get $r worst] <= [dict get $r tol]}] [expr {$an == $tot}]
 } -result {1 1}
+
+# gate (c) on what write_liberty writes: a path of cells the plain
+# library holds after gate (a) (tests/cases/path5w.v); a path cell left
+# out of the library is a failure (the path cannot be timed under it)
+test path-5.0 {gate (c) on the written library: path5w (clkinv_8, xnor2_1, mux2i_1, nand2_1, buf_1), every path within 10 % of the chain, with and without wire capacitance} -body {
+    set k [kit_tt spice]
+    set cells {clkinv_8 xnor2_1 mux2i_1 nand2_1 buf_1}
+    docap::cells $cells
+    set w [docap::write_liberty -view spice -out [file join $outdir written]]
+    set missing [docap::qualify::lacks $w [lmap c $cells {docap::kit::fullname $k $c}]]
+    if {[llength $missing]} { return "left out of the written library by gate (a): $missing" }
+    set out {}
+    foreach wc {0 0.002} {
+        set r [docap::path::check -liberty $w -verilog [file join $repo tests cases path5w.v] -top path5w \
+            -wirecap $wc -out [file join $outdir p5w$wc]]
+        set worst 0.0; set edges 1; set n 0
+        foreach p [dict get $r paths] {
+            incr n
+            set worst [expr {max($worst, abs([dict get $p error]))}]
+            set edges [expr {$edges && [dict get $p edge_ok]}]
+        }
+        puts "  written library, wire cap $wc pF: worst |error| [format %.2f%% [expr {100*$worst}]] over $n paths"
+        lappend out $n $edges [expr {$worst <= 0.10}]
+    }
+    set out
+} -result {8 1 1 8 1 1}
 
 removeDirectory path
 cleanupTests

@@ -213,11 +213,12 @@ test qualify-3.3 {-corners: a corner none of whose cells meets gate (a) is not w
         [file exists [file join $d docap_sky130_fd_sc_hd__ss_n40C_1v60_spice_magic.lib]]
 } -result {1 1 1 1 0}
 
-# --- the mission cells on the plain netlist --------------------------------
+# --- the mission cells on both netlists ------------------------------------
 # On the kit's grid at every other point (-grid sample: 9 of a table's 49
 # points, compared with the kit there), for the cost: the eight cells on
-# the kit's grid take about 640 s on 2 cores from an empty cache. The
-# kit's grid and the Magic netlist: ./run main (GAPS.md ci/mission).
+# the kit's grid took about 640 s on 2 cores from an empty cache (plain
+# netlist, before the output-based step of docap::measure). Every point
+# of the kit's grid: ./run main.
 
 test qualify-4.0 {the mission cells at tt, plain netlist, every other grid point: what write_liberty writes meets gate (a) cell by cell and as a library (a miss fails); each cell left out a row of GAPS.md} -body {
     kit_tt spice
@@ -228,6 +229,18 @@ test qualify-4.0 {the mission cells at tt, plain netlist, every other grid point
     docap::qualify::check $kp $p
     set r [docap::compare::run [dict get $kp liberty] [list $p] [file join $tmp hist] \
         -gate {cap 0.25 delay 0.25 slew 0.25} -gaps median/mission/spice]
+    dict get $r failures
+} -result {}
+
+test qualify-4.1 {the mission cells at tt, Magic netlist, every other grid point: what write_liberty writes meets gate (a) cell by cell and as a library (a miss fails); each cell left out a row of GAPS.md} -body {
+    kit_tt magic
+    docap::cells $::mission
+    set p [docap::write_liberty -view spice -grid sample -out [file join $tmp mission_magic]]
+    set outs [docap::gaps::outs $km [lmap c $::mission {docap::kit::fullname $km $c}] [docap::qualify::leftout $p] sample]
+    puts "  mission, Magic: [join [lmap {c v} $outs {string cat [regsub {^sky130_fd_sc_hd__} $c {}] " " [expr {$v eq "met" ? "written" : "left out (GAPS.md)"}]}] {, }]"
+    docap::qualify::check $km $p
+    set r [docap::compare::run [dict get $km liberty] [list $p] [file join $tmp hist_magic] \
+        -gate {cap 0.10 delay 0.10 slew 0.10} -gaps median/mission/magic]
     dict get $r failures
 } -result {}
 

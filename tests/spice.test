@@ -104,18 +104,24 @@ foreach {view written} {overlap 1 junction 1 sqlaw 0 idsat 0} {
     } -result [expr {$written ? {1 1} : {1 1 0}}]
 }
 
-test spice-7.0 {step control: default step within 0.5 % of a 0.2 ps step} -body {
+test spice-7.0 {step control: the default steps (the ramp's, and the output-based one from the third load of a row on) within 0.5 % of a 0.2 ps step} -body {
     set k [kit_tt]
     set cell sky130_fd_sc_hd__xnor2_1
     set arc [lindex [docap::arcs::arcs $k $cell] 0]
     dict set arc vectors [lrange [dict get $arc vectors] 0 0]
     dict set arc edges [lrange [dict get $arc edges] 0 0]
-    set job [dict create cell $cell arc $arc slews {0.01 1.5} loads {0.0005 0.06}]
+    set job [dict create cell $cell arc $arc slews {0.01 1.5} loads {0.0005 0.005 0.03 0.12}]
+    # the decks of the default run: the third and fourth loads of each
+    # row take the output-based step
+    lassign [docap::measure::TablePoints $k [list $job] 0] pts
+    set text [lindex [docap::measure::Deck $k [docap::netlist::get $k $cell] $pts t] 0]
+    set outsteps [regexp -all {let dcp_tmax = \(\$dcp_s_} $text]
     set def [dict get [lindex [docap::measure::arctables $k [list $job]] 0] 0]
-    lassign [list $docap::measure::tmaxdiv $docap::measure::tmaxabs $docap::measure::tmaxmin] a b c
+    set saved [list $docap::measure::tmaxdiv $docap::measure::tmaxabs $docap::measure::tmaxmin $docap::measure::tmaxout]
     set docap::measure::tmaxdiv 1e9; set docap::measure::tmaxabs 0.2e-12; set docap::measure::tmaxmin 0.2e-12
+    set docap::measure::tmaxout 0
     set ref [dict get [lindex [docap::measure::arctables $k [list $job]] 0] 0]
-    lassign [list $a $b $c] docap::measure::tmaxdiv docap::measure::tmaxabs docap::measure::tmaxmin
+    lassign $saved docap::measure::tmaxdiv docap::measure::tmaxabs docap::measure::tmaxmin docap::measure::tmaxout
     set e 0
     foreach tab {cell_rise cell_fall rise_transition fall_transition} {
         foreach ra [dict get $def $tab] rb [dict get $ref $tab] {
@@ -123,8 +129,8 @@ test spice-7.0 {step control: default step within 0.5 % of a 0.2 ps step} -body 
         }
     }
     puts "  worst step error [format %.3f%% [expr {100*$e}]]"
-    expr {$e <= 0.005}
-} -result 1
+    list $outsteps [expr {$e <= 0.005}]
+} -result {8 1}
 
 # The held capacitance (side inputs such that the pin moves no output) is
 # checked against an independent value: the closed form of the overlap
