@@ -13,9 +13,6 @@ it (issue 36). No release is cut while the list holds a row
 (`./run release`).
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
-| ci/two-cores | `.ci/run` within 60 minutes on 2 cores (`taskset -c 0,1`), the brief's limit | at 89639f6 (a clean clone, `taskset -c 0,1`, empty HOME; other cores ran scripts/main.tcl for about 4 minutes of it): ended at 2157 s, before its limit, after 13 of 34 files, 240 passed, 0 failed (design_power 928 s, corners 261 s, engine 205 s, faults 172 s, dense 151 s, grid 151 s, clockgate 131 s, cells 102 s); the files not reached took 1500 s and more on the same cores at d9c8c37, and qualify.test (new) takes about 300 s after them. At d9c8c37: over 3600 s, 23 of 31 files at the limit (369 passed, 0 failed) | `taskset -c 0,1 bash .ci/run` | the ngspice CPU of the suite on two of this machine's 2.0 GHz cores: design_power.test alone takes 928 s; the clock gates' four enable histories (issue 33) and gate (a)'s tests (issue 34: qualify.test, the mission cells' plain library on every other grid point, 640 s on the kit's grid) add runs. The CPU a point is issue 37's (a maximum step from the output's own transition: 2.8 times less CPU a point, measured there). On 6 cores at 1bab324 the suite is green in 3332 s, 506 passed, 0 failed (README) |
-| ci/mission-magic | issue 34: CI runs gate (a) on what it writes for the CI sample and the mission cells | CI runs it on the CI sample on both netlists on the kit's grid (validate.test, corners.test, hdll.test) and on the mission cells on the plain netlist on every other grid point (qualify.test qualify-4.0); the mission cells on the kit's grid and on the Magic netlist are not run in CI | `tclsh tests/all.tcl -file qualify.test` | cost: the eight mission cells on the kit's grid take 640 s on 2 cores from an empty cache on the plain netlist alone (measured at 389275d), more with Magic's extractions, which does not fit the 60-minute limit on 2 cores beside the suite (ci/two-cores; issue 37 is the CPU a point). `./run main` runs both netlists on the kit's grid and fails on a miss |
-| ci/path-written | issue 34: CI runs gate (c) (whole timed paths, worst abs error <= 10 %) on what write_liberty writes | path.test times tests/cases/path5s.v (clkinv_8, xnor2_1, mux2i_1, nor3_4, ebufn_2) with every characterised cell of the plain netlist (tests/common.tcl studylib), not with the written library: gate (a) leaves nor3_4 (slew 27.2 %) and ebufn_2 (slew 25.2 %) out of it (GAPS out/hd/spice/tt_025C_1v80/...), so the path cannot be timed on it | `tclsh tests/all.tcl -file path.test` | a path of written cells only is not built; the tables of the cells the written library holds are the same in both files, so path5s's check covers them, not the library as written |
 | three_state/disable/five-cells | issue 33: the three_state_disable tables of ebufn_1, ebufn_2, einvp_1, einvn_1 and ebufn_8 against the kit's, median abs error per table <= 10 % (Magic) and 25 % (plain), tt | Magic: ebufn_8 15.8 % and 21.4 %, ebufn_1 cell_fall 17.9 %, einvn_1 cell_fall 12.6 % (the other six tables 1.7-8.9 %); plain: 8 of 10 tables 24.1-45.7 % (ebufn_2 cell_fall 14.6 %, einvp_1 cell_rise 24.1 %, met) | `tclsh scripts/three_state.tcl -netlist magic` and `-netlist spice` (reports/three_state.md) | ebufn_8: the C-only extraction's large-drive bias, its data arcs miss too (15.1 % delay, 33.9 % slew); ebufn_1's and einvn_1's cell_fall: the pull-up released first keeps 5-10 % of its current while the node inside its stack empties, and the 7.5 % point sits on that shoulder (studies/three_state_release/study.md); plain: the enable inverter's node carries no wiring capacitance, 0 to Z 27-44 % early at every held level and fraction tried. Only ebufn_2 is gated in CI (three_state.test) |
 | three_state/disable/corners | the release reading as close to the kit at ss and ff as at tt (issue 33, not gated) | ebufn_1 cell_fall 100.5 % at ss_n40C_1v60 and 39.5 % at ff_n40C_1v95 (3.2-21.4 % per table at tt; ebufn_2 3.1 and 7.6 % at ss, 10.5 and 18.4 % at ff), Magic | `tclsh studies/three_state_release/release.tcl -netlist magic -corner ss_n40C_1v60 -holds 0.5 -fractions {0.1 0.08 0.075 0.07}` (study.md) | the shoulder of the released pull-up's current moves with the corner: no fraction tried keeps every table within 10 % at tt, ss and ff. Not measured further (a release measure smooth across the shoulder) |
 | seq-gate-hold-unchecked | a clock gate's hold (hold_rising) checked by an independent deck from every history, as its setup is (tests/clockgate.test) | not built: the hold takes the same four histories (docap's values at (0,0) moved later by up to 4.2 ps: sdlclkp_1 SCE -39.3 -> -35.1 ps, GATE -34.8 -> -30.9 ps, dlclkp_1 GATE -36.3 -> -32.5 ps) but no independent deck checks it | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | tests/setup_check.tcl checks setups only |
@@ -37,6 +34,7 @@ it (issue 36). No release is cut while the list holds a row
 | unseen/dense/ebufn_2/TE_B->Z/three_state_disable/positive_unate/delay | worst relative error <= 5 % at unseen points (midpoints of every interval, 3 random), dense grid (13x13), ebufn_2 TE_B->Z three_state_disable positive_unate delay | worst 12.12% (cell_fall, slew 1.217, load 0.02797: table -0.005906, simulated -0.005268); 1 of 294 values above 5.00%, summed excess 7.12 pp with the 100 kohm disable reading, before e1cc047; not measured again since | `tclsh scripts/validate.tcl -grid dense` (dense.test covers clkinv_8 and xnor2_1) | every miss is at slew 1.217 ns, in the kit's last slew interval (0.988-1.5 ns) where the delay is small or crosses zero (absolute error 0.64 ps); the refined cell gives 19.93 % (diagnostic, reports/validate_dense.md); `-grid auto` meets 5 % on this arc (4.97 %, 9x8) |
 | fault/miller/mission | the Miller doubling dropped on the pin of the mission cells where overlap is the largest share moves the overlap view beyond 10 % of fresh SPICE switching capacitance and beyond the view's own error spread | a2bb2o_1/A2_N against SPICE 0.9911 fF: unfaulted 1.052 fF (+6.14 %), Miller dropped 0.9155 fF (-7.63 %): a move of -0.137 fF (-13.78 % of SPICE); the view's own spread over 23 pins 21.48 % (mux2i_1/A1) | `tclsh tests/analytic.test -match analytic-3.6` | the move (13.8 % of SPICE) is larger than the tolerance, but the unfaulted overlap view sits 6.1 % above SPICE, so the faulty value lands 7.6 % below it, inside 10 %; and the view's own error reaches 21.5 % on other pins: by capacitance against SPICE this fault cannot be told from the model's error |
 | fault/miller/sample | as fault/miller/mission, on the CI sample (clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1) | ebufn_2/A against SPICE 1.244 fF: unfaulted 1.312 fF (+5.48 %), Miller dropped 1.158 fF (-6.90 %): a move of -0.154 fF (-12.37 % of SPICE); the view's own spread over 8 pins 16.95 % (nand2_1/A) | `tclsh tests/all.tcl -file validate.test` (validate-3.0) | as fault/miller/mission: the unfaulted view is 5.5 % high, the faulty one 6.9 % low, and the view's own error reaches 17 % |
+| engine/step/energy | every delay point's energy within 1 % or 0.1 fJ of a converged reference (issue 37's target for the engine's accuracy) | the output-based maximum step: worst clkinv_8 A rise, slew 0.023 ns, load 1.38 pF, 0.15 fJ off a 13.5 fJ event (1.09 %; 0.44 % with the ramp's step alone); the other 979 points of the study within it | `tclsh studies/step/study.tcl V DIR` for V in out, ramp and ref, then `tclsh studies/step/compare.tcl DIR` at b02a20a (studies/step/study.md) | the step at that point (its transition / 100, about 11 ps) is coarser than the ramp's (0.5 ps) over the whole run; not measured further (whether the window's end or the input edge carries the error) |
 | power/internal/spice/input | median abs error of input internal_power against the kit <= 25 % (plain netlists, the mission cells written) | 25.75 % over the five cells gate (a) writes of the ten (mux2i_1, xnor2_1, clkinv_8, nand2_1, buf_1); output 23.27 %, met | `./run main` at 131dc4d | since gate (a) decides what is written the figure is over those five; over all ten cells (before gate (a)) input was 12.02 % and output 27.09 % (reports/power.md). Not measured further (which of the five cells' input energies carry the error) |
 | power/internal/magic/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists, mission cells) | 34.19 % over the four cells gate (a) writes (`./run main` at 131dc4d); before gate (a), over all ten: 31.90 % (8232 entries, the discrete set; continuous set: 30.41 %) | `tclsh scripts/power.tcl` (reports/power.md) | as power/internal/spice/output: with the related input's held energy moved out of our tables (the kit's convention, reported, not written) the median was 9.45 % (continuous set, reports/power.md) |
 | power/internal/magic/input | median abs error of input internal_power against the kit <= 10 % (Magic netlists, the mission cells written) | 12.69 % over the four cells gate (a) writes of the ten (a2bb2o_1, fa_1, nand2_1, buf_1) | `./run main` at 131dc4d | since gate (a) decides what is written the figure is over those four; over all ten cells (before gate (a)) it was 10.03 % (reports/power.md, continuous set). Not measured further |

@@ -751,15 +751,14 @@ five cells; the planted engine faults of `tests/engine.test` and
 sequential cells of `tests/sequential.test`, `seq_history.test`,
 `seq_power.test`, `seq_kit.test`, `clockgate.test` and the clocked design of
 `design_power.test`; gate (a) on what write_liberty writes and its planted
-patches in `tests/qualify.test`). On 2 cores (`taskset -c 0,1 bash .ci/run`,
-a fresh clone at 89639f6, an empty `HOME`, this machine's 2.0 GHz cores) the
-suite had run 13 of 34 files in 2157 s (240 passed, 0 failed;
-design_power.test 928 s); the files not reached took over 1500 s at d9c8c37
-on the same cores, past the 3600 s limit: GAPS.md
-`ci/two-cores`. On 6 cores of the same machine (`taskset -c 2-7 bash
-.ci/run`, a fresh clone at 1bab324, an empty `HOME`): 3332 s, 506 passed,
-0 failed (seq_history.test 426 s, design_power.test 396 s, seq_kit.test
-335 s, sequential.test 286 s). The tests whose subject is not gate (a) (conditional groups,
+patches in `tests/qualify.test`; gate (a) on the mission cells on both
+netlists, every other grid point; gate (c) on the written library,
+`tests/path.test` path-5.0). On 2 cores (`taskset -c 2,3 bash .ci/run`, a
+fresh clone at b02a20a, an empty `HOME`, this machine's AMD EPYC cores, the
+other six cores running studies and scripts/qualified.tcl on 4 jobs):
+2628 s, 506 passed, 0 failed (seq_history.test 290 s, design_power.test
+447 s, seq_kit.test 259 s, sequential.test 222 s, engine.test 160 s).
+The tests whose subject is not gate (a) (conditional groups,
 power, paths, unseen points) judge every characterised cell
 (`tests/common.tcl` studylib, the candidate gate (a) judges), so that a cell
 left out of the written library is still checked.
