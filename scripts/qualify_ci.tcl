@@ -9,6 +9,8 @@
 #	  tt, plain: library.test's physical and constant cells (library-1.6)
 #	  tt, plain, every other grid point: the mission cells (qualify.test
 #	  qualify-4.0)
+#	The mission cells on the Magic netlist at every other grid point
+#	(qualify-4.1) are scripts/qualified.tcl's tt_025C_1v80 sample library.
 #
 #	tclsh scripts/qualify_ci.tcl ?-out DIR? ?-jobs N?
 

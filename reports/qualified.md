@@ -4,7 +4,7 @@ Gate (a) of the specification (`lib/docap/checks/qualify.tcl`): a cell is writte
 
 Cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2, nand2_1, buf_1. At tt on both netlists on the kit's grid; at every other shipped corner on the Magic netlist on the kit's grid at every other point (9 of 49 points a table, compared with the kit there), for the cost.
 
-Reproduce: `tclsh scripts/qualified.tcl -out /work/run-main/qual2 -jobs 4 -gaps 1` at commit 31e123e (4 jobs, 57 s wall, every ngspice run taken from the cache of the same command's first run at 289f562, which took 3084 s wall on 4 jobs beside other work; the verdicts of the two runs are the same).
+Reproduce: `tclsh scripts/qualified.tcl -out /work/step/qual -jobs 4 -gaps 1` at commit 89fb33e (4 jobs, 1499 s wall).
 
 | corner | netlist | grid | qualified | characterised | cells of the kit |
 |---|---|---|---:|---:|---:|
