@@ -65,7 +65,7 @@ met.
 Of the ten cells of `./run main`, gate (a) lets 5 into the plain library
 and 4 into the Magic one at tt (the kit's grid), and 1 to 6 into the Magic
 library at each of the sixteen shipped corners (every other grid point);
-`tclsh scripts/qualified.tcl` at 31e123e, the table and the cells left out
+`tclsh scripts/qualified.tcl` at 89fb33e, the table and the cells left out
 in `reports/qualified.md`, each left-out cell a row of `GAPS.md`.
 
 ## As a package

@@ -65,3 +65,21 @@ those of the ngspice processes, noisy on the shared machine (the ramp's
 step read 68.6, 72.5 and 88.5 s in three runs). The fixed-step variants'
 errors are worst at the smallest loads, where the output edge lasts a few
 picoseconds and the step must follow it.
+
+**Cells and a corner the study was not run on.** The same study with
+the cells a21oi_4, mux4_1, dlygate4sd3_1, and3_4, or4_1 and clkbuf_16,
+plain netlists at ss_n40C_1v60 (588 points; a copy of study.tcl with
+those two lines changed, at 9fd147c): 2.18 times fewer time points
+(693096 against 1513612), the output-based step within 0.006 % of the
+ramp's in transition and 0.261 % in delay. The largest delay difference
+is dlygate4sd3_1 (A rise, slew 0.079 ns, load 0.27 pF: 4.918 ns against
+4.905 ns), so its 98 points were run against the reference as well:
+
+| dlygate4sd3_1, ss_n40C_1v60, plain | time points | delay median / p95 / worst (%) | transition median / p95 / worst (%) | energy median / p95 / worst |
+|---|---:|---|---|---|
+| ramp | 300195 | 0.000 / 0.002 / 0.002 | 0.002 / 0.053 / 0.135 | 0.002 / 0.044 / 0.068 |
+| out | 103635 | 0.001 / 0.091 / 0.261 | 0.003 / 0.053 / 0.135 | 0.011 / 0.085 / 0.112 |
+
+Within the issue's 0.5 % for delay, but a hundred times the ramp's step's
+error on this cell: the delay cell's slow inner stage, not the output,
+sets the time its delay is read over. Not investigated further.
