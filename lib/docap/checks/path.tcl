@@ -192,7 +192,9 @@ proc ::docap::path::spef {kit d wirecap path} {
 # docap::path::sta --
 #
 #	OpenSTA's paths from one input to one output: for each launch edge
-#	and end edge the latest (max) and the earliest (min) path.
+#	and end edge the latest (max) and the earliest (min) path. An end
+#	edge a launch edge cannot give (every cell of the path unate) has
+#	no path; each launch edge must give one.
 #
 # Arguments:
 #	liberty	the Liberty file
@@ -223,12 +225,18 @@ proc ::docap::path::sta {liberty d args} {
     foreach inst [dict get $d instances] {
         dict for {p n} [dict get $inst pins] { dict set netof [dict get $inst name]/$p $n }
     }
-    set paths {}
+    set paths {}; set none {}
     set parts [split [string map {DOCAP-PATH \x01} $out] \x01]
     foreach part [lrange $parts 1 end] {
         set hdr [lindex [split $part \n] 0]
         lassign $hdr from to kind
         if {$from eq "end"} break
+        # an end edge the launch edge cannot give (a path of unate
+        # cells): counted, and each launch edge must give one of the two
+        if {[regexp -line {^No paths found\.$} $part]} {
+            lappend none [list $from $to $kind]
+            continue
+        }
         set nodes {}
         foreach line [split $part \n] {
             if {![regexp {^\s*((?:-?[0-9.]+\s+)+)([v^])\s+(\S+)\s+\(([^)]+)\)\s*$} $line -> nums e pin what]} continue
@@ -248,8 +256,15 @@ proc ::docap::path::sta {liberty d args} {
         }
         lappend paths [dict create from $from to $to kind $kind arrival $arr nodes $nodes]
     }
-    if {[llength $paths] != 8} {
-        return -code error "docap::path::sta: expected 8 path reports, got [llength $paths]: [string range $out end-600 end]"
+    if {[llength $paths] + [llength $none] != 8} {
+        return -code error "docap::path::sta: expected 8 path reports, got [expr {[llength $paths] + [llength $none]}]: [string range $out end-600 end]"
+    }
+    foreach from {rise fall} {
+        foreach kind {max min} {
+            if {![llength [lmap p $paths {expr {[dict get $p from] eq $from && [dict get $p kind] eq $kind ? 1 : [continue]}}]]} {
+                return -code error "docap::path::sta: no $kind path from [dict get $o from] ($from) to [dict get $o to] at either edge in OpenSTA's report"
+            }
+        }
     }
     return [dict create report $out paths $paths]
 }

@@ -18,7 +18,8 @@
 #	  (c) whole timed paths: worst |error| at most 10 %.
 #	Only these decide whether a model is written or CI passes; every
 #	other figure docap reports is a target. write_liberty applies (a);
-#	(b) and (c) are run by docap::validate and docap::path.
+#	(b) and (c) are run by docap::validate and docap::path; (c)'s verdict
+#	on a path run is docap::qualify::paths (qualify_path.tcl).
 #
 #	Errors are (ours - kit) / |kit| at the kit's own grid points
 #	(docap::compare::collect for capacitance, delay and transition; the
