@@ -752,8 +752,9 @@ sequential cells of `tests/sequential.test`, `seq_history.test`,
 `seq_power.test`, `seq_kit.test`, `clockgate.test` and the clocked design of
 `design_power.test`; gate (a) on what write_liberty writes and its planted
 patches in `tests/qualify.test`; gate (a) on the mission cells on both
-netlists, every other grid point; gate (c) on the written library,
-`tests/path.test` path-5.0). On 2 cores (`taskset -c 2,3 bash .ci/run`, a
+netlists, every other grid point; gate (c) on the written plain and
+Magic libraries, `tests/path.test` path-5, and its verdict's planted
+cases, path-6). On 2 cores (`taskset -c 2,3 bash .ci/run`, a
 fresh clone at b02a20a, an empty `HOME`, this machine's AMD EPYC cores, the
 other six cores running studies and scripts/qualified.tcl on 4 jobs):
 2628 s, 506 passed, 0 failed (seq_history.test 290 s, design_power.test
