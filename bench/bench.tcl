@@ -29,7 +29,8 @@ set k [docap::kit -netlist spice -jobs $cores]
 set cells [docap::cells [dict get $o cells]]
 
 proc usage {} { return $docap::ngspice::usage }
-proc reset {} { set docap::ngspice::usage [dict create procs 0 cpu 0.0 maxrss 0] }
+# every counter of the pool back to zero (whatever counters it keeps)
+proc reset {} { set docap::ngspice::usage [dict map {key v} $docap::ngspice::usage {expr {0}}] }
 
 # model load: a deck with the models and one cell, no analysis; median of
 # 3, with the reduced models the decks use and with the kit's library
