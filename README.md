@@ -754,11 +754,12 @@ sequential cells of `tests/sequential.test`, `seq_history.test`,
 patches in `tests/qualify.test`; gate (a) on the mission cells on both
 netlists, every other grid point; gate (c) on the written plain and
 Magic libraries, `tests/path.test` path-5, and its verdict's planted
-cases, path-6). On 2 cores (`taskset -c 2,3 bash .ci/run`, a
-fresh clone at b02a20a, an empty `HOME`, this machine's AMD EPYC cores, the
-other six cores running studies and scripts/qualified.tcl on 4 jobs):
-2628 s, 506 passed, 0 failed (seq_history.test 290 s, design_power.test
-447 s, seq_kit.test 259 s, sequential.test 222 s, engine.test 160 s).
+cases, path-6). On 2 cores (`taskset -c 0,1 bash .ci/run`, a fresh clone
+at f1684fa, an empty `HOME`, this machine's AMD EPYC cores, the other six
+cores running two more `.ci/run`s one after the other, scripts/qualify_ci.tcl,
+studies/step and bench/bench.tcl): 2358 s, 509
+passed, 0 failed (design_power.test 419 s, seq_kit.test 244 s,
+seq_history.test 238 s, sequential.test 220 s, qualify.test 176 s).
 The tests whose subject is not gate (a) (conditional groups,
 power, paths, unseen points) judge every characterised cell
 (`tests/common.tcl` studylib, the candidate gate (a) judges), so that a cell

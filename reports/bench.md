@@ -1,32 +1,47 @@
 # Benchmark: full tt characterisation against its physical limit
 
-Machine: 8 cores seen, pool of 8 ngspice processes; cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2 (plain netlists, every arc and sensitising vector, full 7x7 grids, pin capacitances).
+Machine: 4 cores seen, pool of 4 ngspice processes; cells: a2bb2o_1, mux2i_1, fa_1, ebufn_2, nor3_4, xnor2_1, clkinv_8, o311ai_2 (plain netlists, every arc and sensitising vector, full 7x7 grids, pin capacitances).
 
 | figure | value |
 |---|---:|
-| wall time, empty cache | 82.2 s |
-| ngspice processes | 153 |
-| transient analyses (delay and charge points) | 6586 |
+| wall time, empty cache | 105.6 s |
+| ngspice processes | 190 |
+| transient analyses (delay and charge points) | 8014 |
 | DC operating points (truth tables) | 164 |
-| CPU of all ngspice processes | 603.1 s |
-| model load CPU per process (median of 3), reduced models / kit library | 0.16 s / 3.65 s |
-| sum of tran CPU (processes minus loads) | 578.7 s |
-| physical limit: tran CPU / cores | 72.3 s |
-| **wall / limit** (target <= 1.3) | **1.14** |
-| peak memory of one ngspice (max RSS) | 57 MB |
-| peak memory of the pool (jobs x max RSS; grows linearly with -jobs) | 456 MB |
-| baseline fa_1 CIN->COUT, 98 points, one process per point loading the kit's library (as peers do): wall / CPU | 72.4 s / 552.4 s |
-| same, one process per point, reduced models: wall / CPU | 4.6 s / 34.4 s |
-| same points, one process, reduced models: wall / CPU | 15.9 s / 15.9 s |
-| **CPU per point, one-per-point (kit library) / batched** (target >= 8) | **34.7** |
-| CPU per point, one-per-point (reduced models) / batched | 2.2 |
-| warm-cache rerun: wall (target <= 5 s), ngspice started | 1.7 s, 0 |
+| CPU of all ngspice processes | 395.4 s |
+| model load CPU per process (median of 3), reduced models / kit library | 0.15 s / 13.18 s |
+| sum of tran CPU (processes minus loads) | 366.9 s |
+| physical limit: tran CPU / cores | 91.7 s |
+| **wall / limit** (target <= 1.3) | **1.15** |
+| peak memory of one ngspice (max RSS) | 41 MB |
+| peak memory of the pool (jobs x max RSS; grows linearly with -jobs) | 165 MB |
+| baseline fa_1 CIN->COUT, 98 points, one process per point loading the kit's library (as peers do): wall / CPU | 343.6 s / 1346.1 s |
+| same, one process per point, reduced models: wall / CPU | 7.6 s / 28.0 s |
+| same points, one process, reduced models: wall / CPU | 13.1 s / 7.2 s |
+| **CPU per point, one-per-point (kit library) / batched** (target >= 8) | **188.3** |
+| CPU per point, one-per-point (reduced models) / batched | 3.9 |
+| warm-cache rerun: wall (target <= 5 s), ngspice started | 2.1 s, 0 |
 
 Model load is paid once per deck, never once per point: a pin's points (pin-capacitance and delay points share them) are split into decks of about 5.0 s estimated CPU (at most 200 points), run costliest first. Decks load the kit's reduced models (docap::deck::models).
 
-Reproduce: `tclsh bench/bench.tcl` (empty cache under out/bench).
+Reproduce: `tclsh bench/bench.tcl -jobs 4` (empty cache under out/bench).
 
-Measured with `tclsh bench/bench.tcl` (all 8 cores, pool of 8) on this machine with no other run on it; a 13 s test run (27 s CPU) overlapped its first minute. wall / limit 1.14, against 1.08 in the `-jobs 6` run below, which shared the machine with other work; both meet the 1.3 target (the difference between the two was not investigated).
+Measured with `tclsh bench/bench.tcl -jobs 4 -out FILE` under `taskset -c 4-7` on a clone at 49df89f with the bench.tcl of 3b2004d (the engine of both commits is the same), the other four cores running `.ci/run` twice (load on the machine throughout).
+
+## The output-based maximum step (docap::measure::tmaxout), in the same run
+
+The same command on a clone at bd5a867 (the ramp's step alone; its bench.tcl with the counter reset of 3b2004d, without which it failed on its first reused deck), run just before the one above on the same four cores:
+
+| figure | bd5a867 (the ramp's step) | 49df89f (the output-based step) |
+|---|---:|---:|
+| wall time, empty cache | 170.5 s | 105.6 s |
+| ngspice processes | 190 | 190 |
+| transient analyses (delay and charge points) | 8014 | 8014 |
+| CPU of all ngspice processes | 654.1 s | 395.4 s |
+| sum of tran CPU (processes minus loads) | 619.9 s | 366.9 s |
+| wall / limit (target <= 1.3) | 1.10 | 1.15 |
+
+The step study (studies/step/study.md: 980 points of ten cells, Magic, tt) counts 2.1 times fewer time points, with the same worst delay and transition errors against a converged reference; here the CPU of the whole characterisation (pin capacitances and the truth tables included, which keep their steps) is 1.65 times lower. The one-process-per-point rows above give each point a deck of its own, so no point has the two points before it that the output-based step is estimated from: their ratio to the batched run grew because the batched points got cheaper, not because a launch got slower.
 
 ## Before and after (issue 8), an earlier run under load
 
