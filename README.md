@@ -376,8 +376,15 @@ names its commit.
   group holds the entry-wise worst, and where a pin pair has more than one
   vector each gets a conditional group of its own (`when : "!B"`,
   `sdf_cond : "B==1'b0"`) beside it. Step control: maximum step = input ramp
-  / 50 within [0.5 ps, 2 ps]; measured within 0.61 % of a 0.2 ps step
-  (worst of fa_1, mux2i_1 and ebufn_2 arcs; see `measure.tcl`). A delay
+  / 50 within [0.5 ps, 2 ps]; a driven edge's delay point with two points
+  of its table row before it in its deck takes instead the output
+  transition extrapolated from those two (linear in the load) / 100, never
+  below the ramp's step, at most 100 ps (`docap::measure::tmaxout`):
+  2.1 times fewer time points than the ramp's step alone, with the same
+  worst delay and transition errors (0.072 %, 0.75 %) against a 0.1 ps,
+  reltol 1e-5 reference on 980 points of ten cells
+  (`studies/step/study.md`, which also gives its energy and a delay cell
+  at ss where it is 0.26 % off). A delay
   point with a driven output edge stops once its output (and every other
   driven output of the cell) is within 0.2 % of its rail and its input ramp
   is over (`stop when`; the energy window of the power view, below);
