@@ -31,15 +31,22 @@ test path-2.0 {OpenSTA reads the SPEF with no warning and annotates every net} -
 # capacitance and with 2 fF on every net. These paths are timed under
 # every characterised cell (studylib): nor3_4 and ebufn_2 are left out of
 # the written library by gate (a); path-5 times what write_liberty writes.
+# judged --
+#	Gate (c)'s verdict on a docap::path::check result, with whether every
+#	node's edge was the one OpenSTA reported: {n edges verdict worst}.
+proc judged {r} {
+    set v [docap::qualify::paths $r]
+    set edges [expr {[::tcl::mathop::* 1 {*}[lmap p [dict get $r paths] {dict get $p edge_ok}]]}]
+    return [list [dict get $v n] $edges [dict get $v verdict] [dict get $v worst]]
+}
 foreach wc {0 0.002} {
     set res($wc) [docap::path::check -liberty $lib -wirecap $wc -out [file join $outdir w$wc]]
     foreach launch {rise fall} {
         test path-3.$wc.$launch "wire cap $wc pF: $launch at a, gate (c), edges as reported" -body {
             set mine [dict create paths [lmap p [dict get $res($wc) paths] {expr {[dict get $p from] eq $launch ? $p : [continue]}}]]
-            set v [docap::qualify::paths $mine]
-            set edges [expr {[::tcl::mathop::* 1 {*}[lmap p [dict get $mine paths] {dict get $p edge_ok}]]}]
-            puts "  wire cap $wc pF, $launch launched: worst |error| [format %.2f%% [expr {100*[dict get $v worst]}]] over [dict get $v n] paths"
-            list [dict get $v n] $edges [dict get $v verdict]
+            lassign [judged $mine] n edges verdict worst
+            puts "  wire cap $wc pF, $launch launched: worst |error| [format %.2f%% [expr {100*$worst}]] over $n paths"
+            list $n $edges $verdict
         } -result {4 1 met}
     }
 }
@@ -51,46 +58,35 @@ test path-4.0 {SDF: docap's SDF read back with no warning annotates every cell a
     list [expr {[dict get $r worst] <= [dict get $r tol]}] [expr {$an == $tot}]
 } -result {1 1}
 
-# gate (c) on what write_liberty writes: a path of cells the plain
-# library holds after gate (a) (tests/cases/path5w.v); a path cell left
-# out of the library is a failure (the path cannot be timed under it)
-test path-5.0 {gate (c) on the written library: path5w (clkinv_8, xnor2_1, mux2i_1, nand2_1, buf_1), every path within 10 % of the chain, with and without wire capacitance} -body {
-    set k [kit_tt spice]
-    set cells {clkinv_8 xnor2_1 mux2i_1 nand2_1 buf_1}
+# gate (c) on what write_liberty writes: a path of cells the library of a
+# netlist holds after gate (a), timed under that library without and with
+# 2 fF of wire capacitance; a path cell left out of the library is a
+# failure (the path cannot be timed under it). Returns {n edges verdict}
+# for each wire capacitance.
+proc writtenpath {netlist cells top label} {
+    set k [kit_tt $netlist]
     docap::cells $cells
-    set w [docap::write_liberty -view spice -out [file join $outdir written]]
+    set w [docap::write_liberty -view spice -out [file join $::outdir written_$netlist]]
     set missing [docap::qualify::lacks $w [lmap c $cells {docap::kit::fullname $k $c}]]
-    if {[llength $missing]} { return "left out of the written library by gate (a): $missing" }
+    if {[llength $missing]} { kit_tt; return "left out of the written library by gate (a): $missing" }
+    # the chain is simulated on the netlist of the current kit
     set out {}
     foreach wc {0 0.002} {
-        set r [docap::path::check -liberty $w -verilog [file join $repo tests cases path5w.v] -top path5w \
-            -wirecap $wc -out [file join $outdir p5w$wc]]
-        set v [docap::qualify::paths $r]
-        set edges [expr {[::tcl::mathop::* 1 {*}[lmap p [dict get $r paths] {dict get $p edge_ok}]]}]
-        puts "  written library, wire cap $wc pF: worst |error| [format %.2f%% [expr {100*[dict get $v worst]}]] over [dict get $v n] paths"
-        lappend out [dict get $v n] $edges [dict get $v verdict]
+        set r [docap::path::check -liberty $w -verilog [file join $::repo tests cases $top.v] -top $top \
+            -wirecap $wc -out [file join $::outdir $top$wc]]
+        lassign [judged $r] n edges verdict worst
+        puts "  $label, wire cap $wc pF: worst |error| [format %.2f%% [expr {100*$worst}]] over $n paths"
+        lappend out $n $edges $verdict
     }
-    set out
+    kit_tt
+    return $out
+}
+test path-5.0 {gate (c) on the written library: path5w (clkinv_8, xnor2_1, mux2i_1, nand2_1, buf_1), every path within 10 % of the chain, with and without wire capacitance} -body {
+    writtenpath spice {clkinv_8 xnor2_1 mux2i_1 nand2_1 buf_1} path5w "written library"
 } -result {8 1 met 8 1 met}
 
 test path-5.1 {gate (c) on the written library, Magic netlist: path4m (nand2_1, buf_1, nand2_1, buf_1), every path within 10 % of the chain, with and without wire capacitance} -body {
-    set k [kit_tt magic]
-    set cells {nand2_1 buf_1}
-    docap::cells $cells
-    set w [docap::write_liberty -view spice -out [file join $outdir written_magic]]
-    set missing [docap::qualify::lacks $w [lmap c $cells {docap::kit::fullname $k $c}]]
-    if {[llength $missing]} { return "left out of the written library by gate (a): $missing" }
-    set out {}
-    foreach wc {0 0.002} {
-        set r [docap::path::check -liberty $w -verilog [file join $repo tests cases path4m.v] -top path4m \
-            -wirecap $wc -out [file join $outdir p4m$wc]]
-        set v [docap::qualify::paths $r]
-        set edges [expr {[::tcl::mathop::* 1 {*}[lmap p [dict get $r paths] {dict get $p edge_ok}]]}]
-        puts "  written Magic library, wire cap $wc pF: worst |error| [format %.2f%% [expr {100*[dict get $v worst]}]] over [dict get $v n] paths"
-        lappend out [dict get $v n] $edges [dict get $v verdict]
-    }
-    kit_tt
-    set out
+    writtenpath magic {nand2_1 buf_1} path4m "written Magic library"
 } -result {4 1 met 4 1 met}
 
 # --- gate (c)'s verdict on planted results --------------------------------

@@ -216,7 +216,6 @@ proc ::docap::measure::Deck {kit nl points title} {
     variable zhold
     variable zholdg
     variable zrelease
-    variable tmaxout
     # the supplies at Vdd whose energy is integrated (docap::deck::head
     # names them V<pin>): VPWR and the n-well VPB
     set vsup [::docap::power::supplies $nl]
