@@ -13,9 +13,11 @@
 #	model's 0, as in the kit's hd plain netlists (the CDL's area=0.063
 #	perim=1.14 are one placeholder for every device, not its diffusions).
 #	The CDL's sa/sb/sd (length of diffusion) are dropped by default, as
-#	the hd plain netlists and Magic's extraction carry none (kept, they
-#	move the DC transfer curve of clkinvlp_2 off hd's: tests/hdll.test
-#	hdll-2.6); -lod 1 keeps them.
+#	the hd plain netlists carry none: the plain netlist of either library
+#	is the kit's devices without layout geometry, and the Magic
+#	extractions carry the layout's own per finger (docap::lod). Kept,
+#	they move the DC transfer curve of clkinvlp_2 off hd's
+#	(tests/hdll.test hdll-2.6); -lod 1 keeps them.
 #
 #	The file is written once in docap's cache, keyed by the sha256 of the
 #	CDL text and of this translator's settings; the kit is never written.

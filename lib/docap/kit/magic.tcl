@@ -61,6 +61,24 @@ proc ::docap::magic::Template {} {
     return $template
 }
 
+# docap::magic::Lod --
+#
+#	The text of lib/docap/kit/lod.tcl, read once: the extraction script
+#	carries it (Magic's Tcl computes sa/sb/sd), so it is part of an
+#	extraction's cache key.
+
+proc ::docap::magic::Lod {} {
+    variable lodtext
+    if {![info exists lodtext]} {
+        set p [file join $::docap::home lib docap kit lod.tcl]
+        if {![file readable $p]} {
+            return -code error "docap: no length-of-diffusion code $p"
+        }
+        set f [open $p]; set lodtext [read $f]; close $f
+    }
+    return $lodtext
+}
+
 # docap::magic::script --
 #
 #	The Magic script that extracts one cell.
@@ -75,7 +93,7 @@ proc ::docap::magic::Template {} {
 #	The script text; an error if a placeholder is left unfilled.
 
 proc ::docap::magic::script {mag cell out {rc 0}} {
-    set text [string map [list "{{LOAD}}" [LoadLines $mag $cell] "{{CELL}}" $cell "{{OUT}}" $out] [Template]]
+    set text [string map [list "{{LOAD}}" [LoadLines $mag $cell] "{{CELL}}" $cell "{{OUT}}" $out "{{LOD}}" [Lod]] [Template]]
     if {$rc} {
         # with wiring resistance: Magic's extresist between the
         # extraction and ext2spice (tolerance 10: a resistor is kept
@@ -83,7 +101,7 @@ proc ::docap::magic::script {mag cell out {rc 0}} {
         # devices' own)
         set text [string map [list "with C-only parasitics (no resistance)" "with parasitic capacitors and wiring resistance" \
             "extract no resistance" "extract do resistance" \
-            "extract all" "extract all\n    ext2sim labels on\n    ext2sim\n    extresist tolerance 10\n    extresist all" \
+            "    ext2spice lvs" "    ext2sim labels on\n    ext2sim\n    extresist tolerance 10\n    extresist all\n    ext2spice lvs" \
             "ext2spice -o" "ext2spice extresist on\n    ext2spice -o"] $text]
     }
     if {[regexp {\{\{([A-Z_0-9]+)\}\}} $text -> left]} {
@@ -411,7 +429,8 @@ proc ::docap::magic::RcCaps {path conly} {
 # docap::magic::Check --
 #
 #	Compare an extracted netlist with the kit's SPICE netlist: the same
-#	ports in the same order and the same transistors (model, W, L).
+#	ports in the same order and the same transistors (model, W, L), each
+#	with its sa and sb from the layout.
 #
 # Arguments:
 #	kit	a kit dict
@@ -429,6 +448,17 @@ proc ::docap::magic::Check {kit cell nl} {
     set a [Sizes $nl]; set b [Sizes $plain]
     if {$a ne $b} {
         return -code error "docap: Magic extraction of $cell ([dict get $nl file]) has transistors \{$a\}, the kit's netlist \{$b\} (model W/um L/um)"
+    }
+    # every transistor carries its length of diffusion from the layout
+    # (docap::lod): sa and sb past its gate, between 0.1 um and 100 um
+    # (a value in other units, or none, is refused)
+    foreach d [dict get $nl devices] {
+        foreach k {sa sb} {
+            set v [dict get $d $k]
+            if {!($v > 1e-7 && $v < 1e-4)} {
+                return -code error "docap: Magic extraction of $cell ([dict get $nl file]): transistor [dict get $d name] has $k = $v m, not a length of diffusion from the layout"
+            }
+        }
     }
 }
 

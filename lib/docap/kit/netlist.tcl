@@ -5,8 +5,8 @@
 #	or with capacitors and wiring resistors (-netlist magic_rc).
 #	A parsed netlist is a dict: cell, file (the file a deck includes),
 #	ports (in order), inputs, outputs, power, ground, wells, devices (list
-#	of dicts: name d g s b model w l ad as pd ps, sizes in metres and
-#	square metres), caps (list of {name n1 n2 value}), text (the subckt).
+#	of dicts: name d g s b model w l ad as pd ps sa sb sd, sizes in
+#	metres and square metres), caps (list of {name n1 n2 value}), text (the subckt).
 
 namespace eval ::docap::netlist {
     namespace export get put parse
@@ -162,7 +162,10 @@ proc ::docap::netlist::parse {path cell {scale 1e-6} {merge 0}} {
                 foreach k {ad as} {
                     dict set dev $k [expr {[dict exists $params $k] ? [Value [dict get $params $k]]*$scale*$scale : 0.0}]
                 }
-                foreach k {pd ps} {
+                # lengths: the junction perimeters, and the length of
+                # diffusion (sa, sb, sd: 0 where the netlist gives none,
+                # BSIM4's "not given")
+                foreach k {pd ps sa sb sd} {
                     dict set dev $k [expr {[dict exists $params $k] ? [Value [dict get $params $k]]*$scale : 0.0}]
                 }
                 lappend devices $dev
