@@ -578,13 +578,47 @@ names its commit.
   largest load against the kit, rise/fall: −21.1 % / −20.4 % C-only,
   −6.2 % / −4.4 % with resistance (`tests/magic.test` magic-6.1). For the
   large drives see `reports/magic_rc.md`.
+- **Length of diffusion** (`lod.tcl`): every transistor of both Magic
+  netlists carries `sa`, `sb` and `sd` from the layout, per finger. The
+  sky130 model cards hold BSIM4's stress terms (`saref = sbref = 1.04 um`,
+  `ku0`, `kvth0` …), which do nothing on an instance without them: a
+  device near the end of its diffusion gets a faster pfet and a slower
+  nfet. After `extract all`, Magic's own Tcl saves the cell as Magic holds
+  it (the `.mag` view, or the GDS for hdll) to the work folder and
+  computes, for each device line of the `.ext` file, the distance from its
+  gate to the end of the active area on either side (`sa`, `sb`: across
+  the other fingers of a shared diffusion, butted taps included) and to
+  the neighbouring gate (`sd`, 0 where there is none). Where the
+  diffusion's end varies along the width, `sa` is BSIM4's effective value
+  of an irregular diffusion. The values are written into the `.ext` device
+  lines, which `ext2spice` passes on (with `extresist` too). Under the
+  decks' `.option scale=1e-6`, `sa=0.26` reads as 0.26 um (ngspice 45
+  scales `sa`/`sb`/`sd` as it scales `w`). inv_1 gets 0.26 um a side,
+  inv_4's fingers 0.26|1.52 and 0.68|1.10 um; the kit's CDL gives every
+  device 0.265 um, which the layout matches where a diffusion ends, not on
+  inner fingers. An extraction whose transistor lacks a value between 0.1
+  and 100 um is refused (`tests/lod.test`). Effect per cell and edge:
+  `reports/fidelity.md`.
+- **The plain netlist stays as the kit ships it** (no `sa`/`sb`/`sd`, no
+  drain/source areas): it is the kit's own device list, judged by gate
+  (a)'s 25 % bound; the Magic netlists are the layout's. With the CDL's
+  one value (0.265 um on every device) the x1 cells come closer (inv_1
+  delay median 15.5 to 10.3 %) but the multi-finger cells, whose inner
+  fingers sit 0.68 to 3.2 um from the end of their diffusion, rise too
+  fast (cell_rise: clkinv_8 -23.7 to -35.0 %, nor3_4 -24.4 to -36.6 %;
+  nor3_4's delay median 24.2 to 29.3 %, past 25 %). With the layout's
+  per-finger values the delay medians move by 5.3 points at most: the
+  plain netlist lacks mostly the layout's capacitance
+  (`studies/lod_plain/study.md`, ten cells at tt). The hdll
+  plain netlist, translated from the CDL, drops the CDL's `sa`/`sb`/`sd`
+  for the same reason (`docap::cdl`, `-lod 1` keeps them).
 
 ## Layout
 
 `lib/docap/` one file per concern, no file above about 500 lines, grouped by
 stage: `docap.tcl` (the loader), `util.tcl` and `commands.tcl` (the
 user-level commands; `commands_measure.tcl` pincap, delay and bodybias,
-`commands_check.tcl` their checks of arguments) at the top; `kit/` (kit, kit_hdll, cdl, netlist, magic,
+`commands_check.tcl` their checks of arguments) at the top; `kit/` (kit, kit_hdll, cdl, netlist, lod, magic,
 topology); `engine/` (deck, ngspice, cache, measure, measure_run,
 measure_points); `char/` (arcs, zload, characterise, power and power_*, seq
 and seq_deck/char/cons/gate/out/hist/time/nonseq/run, seq_power and
