@@ -226,6 +226,22 @@ test lod-4.3 {the hdll cells read from the GDS (no mag/ views): nand2_1's transi
     list [lsort -unique [fingers $k nand2_1]] [llength [fingers $k inv_4]]
 } -result {{{nfet_01v8 0.650 0.310 0.730 0.270} {pfet_01v8_hvt 1.000 0.270 0.740 0.290}} 8}
 
+test lod-4.5 {the extraction's check of the length of diffusion at its limits (0.1 um and 100 um), on one of inv_1's two transistors, the other untouched: just inside passes, just outside fails, on sa and on sb} -constraints magic -body {
+    set k [kit_tt magic]
+    set c [docap::kit::fullname $k inv_1]
+    set nl [docap::netlist::get $k $c]
+    set out {}
+    foreach key {sa sb} {
+        foreach v {0.0999e-6 0.1001e-6 99.99e-6 100.01e-6} {
+            set devs [dict get $nl devices]
+            lset devs 1 [dict replace [lindex $devs 1] $key $v]
+            set ok [expr {![catch {docap::magic::Check $k $c [dict replace $nl devices $devs]} e]}]
+            lappend out $key $v $ok
+        }
+    }
+    set out
+} -result {sa 0.0999e-6 0 sa 0.1001e-6 1 sa 99.99e-6 1 sa 100.01e-6 0 sb 0.0999e-6 0 sb 0.1001e-6 1 sb 99.99e-6 1 sb 100.01e-6 0}
+
 # --- inv_1's deck, against the fixture and the kit --------------------
 
 test lod-5.0 {inv_1's deck includes the Magic netlist whose transistors carry the layout's sa/sb/sd, by value against the committed fixture tests/cases/lod_inv_1.spice (the extracted device lines)} -constraints magic -body {
@@ -281,6 +297,18 @@ test lod-5.3 {deliberate test bug lod_dropped_unchecked.patch (no sa/sb/sd writt
     puts "  planted: inv_1 cell_rise median [format %+.2f [expr {100*$m}]] % over $n points"
     list [expr {abs($m) <= [docap::qualify::bound magic]}] [expr {$m > 0}] $n
 } -result {0 1 9}
+
+test lod-6.0 {gate (a) writes a x1 inverter, nand2_1 and nor2_1 at tt on the Magic netlist (docap::write_liberty, the kit's grid every other point): none of the five small cells is left out} -constraints magic -setup {
+    set d [file join $::tmp docap-lod-write-[pid]]
+} -body {
+    docap::kit -corner tt -netlist magic
+    docap::cells {inv_1 inv_2 clkinv_1 nand2_1 nor2_1}
+    set p [docap::write_liberty -view spice -grid sample -out $d]
+    set h [docap::qualify::header $p]
+    list [lsort [lmap c [dict get $h held] {regsub {^.*__} $c {}}]] [dict keys [docap::qualify::leftout $p]]
+} -cleanup {
+    file delete -force $d
+} -result {{clkinv_1 inv_1 inv_2 nand2_1 nor2_1} {}}
 
 planted_cleanup
 cleanupTests

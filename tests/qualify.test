@@ -202,15 +202,15 @@ test qualify-3.2 {planted: the same with qualification turned off: nand2_1 writt
     planted_run {qualify_nand2_slow.patch qualify_off.patch} $child
 } -result {{} 1 0 1 1 0}
 
-test qualify-3.3 {-corners: a corner none of whose cells meets gate (a) is not written and is named; the other corner is written (nand2_1 and buf_1, Magic: both meet at tt, both miss at ss_n40C_1v60, as measured; corners.test's decks)} -body {
+test qualify-3.3 {-corners: a corner none of whose cells meets gate (a) is not written and is named; the other corner is written (nand2_2 and nor2_2, Magic: both meet at tt, both miss at ff_n40C_1v95, as measured by scripts/fidelity.tcl at e50f696: delay 8.1 and 7.2 % at tt, 10.8 and 10.7 % at ff)} -body {
     kit_tt magic
-    docap::cells {nand2_1 buf_1}
+    docap::cells {nand2_2 nor2_2}
     set d [file join $tmp corners]
-    set rc [catch {docap::write_liberty -corners {tt_025C_1v80 ss_n40C_1v60} -out $d} m]
+    set rc [catch {docap::write_liberty -corners {tt_025C_1v80 ff_n40C_1v95} -out $d} m]
     list $rc [regexp {1 of 2 corners failed} $m] \
-        [regexp {ss_n40C_1v60: docap::write_liberty: no cell meets the accuracy gate at ss_n40C_1v60, magic netlist} $m] \
+        [regexp {ff_n40C_1v95: docap::write_liberty: no cell meets the accuracy gate at ff_n40C_1v95, magic netlist} $m] \
         [file exists [file join $d docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic.lib]] \
-        [file exists [file join $d docap_sky130_fd_sc_hd__ss_n40C_1v60_spice_magic.lib]]
+        [file exists [file join $d docap_sky130_fd_sc_hd__ff_n40C_1v95_spice_magic.lib]]
 } -result {1 1 1 1 0}
 
 # --- the mission cells on both netlists ------------------------------------

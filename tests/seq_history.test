@@ -52,10 +52,13 @@ test hist-1.3 {dfxtp_1 D setup at ss_n40C_1v60 where the fixed bracket could not
 # was given to the next step's pin. The step is doubled while an output
 # crosses Vdd/2 later than half a step.
 # the walk's step doubles until every output has settled: dfsbp_2 at
-# ss_n40C_1v60 takes 3 ns with the continuous set (Q settles 1.47 ns after
-# CLK), 6 ns with the discrete set (slower ss pull-up)
+# ss_n40C_1v60 takes 6 ns with either model set. With the continuous set
+# its Q settles 1.57 ns after CLK in the 3 ns walk, past half the step
+# (1.49 ns before the Magic netlist's devices carried their length of
+# diffusion, docap::lod, when 3 ns was enough); the discrete set's ss
+# pull-up is slower still
 set kssc [docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner ss_n40C_1v60 -netlist magic -models continuous]
-test hist-1.6 {dfsbp_2's function at ss_n40C_1v60, read from a walk whose step was doubled: to 3 ns with the continuous set, to 6 ns with the discrete set} -body {
+test hist-1.6 {dfsbp_2's function at ss_n40C_1v60, read from a walk whose step was doubled: to 6 ns with the continuous set and with the discrete set} -body {
     set out {}
     foreach kx [list $kssc $kss] {
         set full [docap::kit::fullname $kx dfsbp_2]
@@ -64,7 +67,7 @@ test hist-1.6 {dfsbp_2's function at ss_n40C_1v60, read from a walk whose step w
             [expr {[docap::seq::walkstep $kx $full] / 1e-9}]
     }
     set out
-} -result {continuous ff CLK D !SET_B {Q IQ Q_N IQ_N} 3.0 discrete ff CLK D !SET_B {Q IQ Q_N IQ_N} 6.0}
+} -result {continuous ff CLK D !SET_B {Q IQ Q_N IQ_N} 6.0 discrete ff CLK D !SET_B {Q IQ Q_N IQ_N} 6.0}
 
 test hist-1.7 {planted fault: without the settling check the 1.5 ns walk of dfsbp_2 at ss_n40C_1v60 (continuous set) is misread (an output change given to a CLK fall)} -setup {
     set savedc $docap::seq::cache

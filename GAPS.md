@@ -212,22 +212,22 @@ it (issue 36). No release is cut while the list holds a row
 | out/hd/magic/tt_100C_1v80@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 12.8 % (3), delay 11.5 % (18), slew 15.0 % (18); missed: cap 12.8 %, delay 11.5 %, slew 15.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/step/qual -jobs 4 -gaps 1` at 89fb33e | left out of the written library by docap::qualify |
 | out/hd/magic/tt_100C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 2.6 % (15), delay 10.6 % (90), slew 13.2 % (90); missed: delay 10.6 %, slew 13.2 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /work/step/qual -jobs 4 -gaps 1` at 89fb33e | left out of the written library by docap::qualify |
 
-| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/spice/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's ff_n40C_1v95 tables (spice netlist) | cap 25.0 % (6), delay 23.8 % (294), slew 27.8 % (196); missed: slew 27.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 12.2 % (3), delay 11.2 % (98), slew 14.4 % (98); missed: cap 12.2 %, delay 11.2 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 9.2 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 5.9 % (6), delay 7.4 % (294), slew 15.6 % (196); missed: slew 15.6 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/magic/ss_n40C_1v60/nand2_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 2.3 % (6), delay 12.2 % (196), slew 13.0 % (196); missed: delay 12.2 %, slew 13.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/magic/ss_n40C_1v60/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 7.6 % (3), delay 9.2 % (98), slew 16.0 % (98); missed: slew 16.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/magic/ss_n40C_1v60/inv_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 5.3 % (3), delay 16.9 % (98), slew 15.5 % (98); missed: delay 16.9 %, slew 15.5 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/magic/ff_n40C_1v95/inv_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 0.4 % (3), delay 13.1 % (98), slew 7.3 % (98); missed: delay 13.1 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/magic/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 5.9 % (6), delay 10.5 % (294), slew 20.3 % (196); missed: delay 10.5 %, slew 20.3 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hdll/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.7 % (6), delay 9.1 % (784), slew 11.6 % (784); missed: slew 11.6 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/diode_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 40.7 % (3); missed: cap 40.7 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
 
-| out/hd/spice/tt_025C_1v80@sample/a2bb2o_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 29.8 % (12), delay 22.8 % (72), slew 20.9 % (72); missed: cap 29.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80@sample/fa_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 39.9 % (9), delay 26.7 % (162), slew 22.0 % (162); missed: cap 39.9 %, delay 26.7 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80@sample/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (54), slew 25.2 % (36); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80@sample/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.3 % (54), slew 26.4 % (54); missed: slew 26.4 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.3 % (90), slew 31.8 % (90); missed: delay 28.3 %, slew 31.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9fd147c | left out of the written library by docap::qualify |
 | out/hd/magic/ss_n40C_1v60/o311ai_4 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 6.2 % (15), delay 10.2 % (490), slew 13.6 % (490); missed: delay 10.2 %, slew 13.6 % (gate: 10 %) | `docap::kit -corner ss_n40C_1v60 -netlist magic; docap::cells o311ai_4; docap::write_liberty` at 9ae4072 (no file: its only cell left out) | left out of the written library by docap::qualify; its leakage now balances (studies/leakage_balance/study.md) |
+| magic/hdll/special-nfet | every cell of sky130_fd_sc_hdll extracted by Magic from the GDS with the kit netlist's transistors | 32 sequential cells refused by docap::magic::Check: dfrtp_1/2/4, dfstp_1/2/4, dlrtn_1/2/4, dlrtp_1/2/4, dlxtn_1/2/4, sdfbbp_1, sdfrbp_1/2, sdfrtn_1, sdfrtp_1/2/4, sdfxbp_1/2, sdfxtp_1/2/4, sdlclkp_1/2/4, sedfxbp_1/2 | `docap::kit -lib sky130_fd_sc_hdll -netlist magic; docap::netlist::get` on every cell of the library, at e50f696 (the same refusal at e8c72c4) | Magic names their 0.36 um nfets sky130_fd_pr__special_nfet_01v8 where the kit's CDL has nfet_01v8 (2 or 4 devices a cell); which name the layout's marker layer means is not settled, so no mapping is made |
+
+| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/spice/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's ff_n40C_1v95 tables (spice netlist) | cap 25.0 % (6), delay 23.8 % (294), slew 27.8 % (196); missed: slew 27.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 11.8 % (3), delay 11.8 % (98), slew 14.4 % (98); missed: cap 11.8 %, delay 11.8 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 7.0 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 6.1 % (6), delay 6.0 % (294), slew 17.6 % (196); missed: slew 17.6 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/magic/ss_n40C_1v60/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v60 tables (magic netlist) | cap 7.9 % (6), delay 4.5 % (294), slew 10.3 % (196); missed: slew 10.3 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/magic/ff_n40C_1v95/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic netlist) | cap 6.7 % (6), delay 8.7 % (294), slew 21.9 % (196); missed: slew 21.9 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hdll/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 7.3 % (784), slew 12.1 % (784); missed: slew 12.1 % (gate: 10 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/diode_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 40.7 % (3); missed: cap 40.7 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+
+| out/hd/spice/tt_025C_1v80@sample/a2bb2o_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 29.8 % (12), delay 22.8 % (72), slew 20.9 % (72); missed: cap 29.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80@sample/fa_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 39.9 % (9), delay 26.7 % (162), slew 22.0 % (162); missed: cap 39.9 %, delay 26.7 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80@sample/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (54), slew 25.2 % (36); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80@sample/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.3 % (54), slew 26.4 % (54); missed: slew 26.4 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.3 % (90), slew 31.8 % (90); missed: delay 28.3 %, slew 31.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
