@@ -147,7 +147,12 @@ test seq_power-2.2 {dfrtp_1: one plain internal_power on every input (7 slews, r
     set res
 } -result {CLK 1 {} 7 1 D 1 {} 7 1 RESET_B 1 {} 7 1 CLK 1 1 RESET_B 0 1 1.5 1.5 1.5 1.5}
 
-test seq_power-2.3 {dfrtp_1: leakage_power for its 12 reachable states (the kit's when), cell_leakage_power their mean; max_capacitance where our transition reaches max_transition, a fresh run within 2 %} -body {
+# max_capacitance: where our transition reaches max_transition within the
+# grid, a fresh run there within 2 % of it; where it does not (dfrtp_1's Q
+# on the Magic netlist since its devices carry their length of diffusion,
+# docap::lod: 1.44 ns at the grid's last load against 1.5 ns), the grid's
+# last load, a fresh run there below max_transition
+test seq_power-2.3 {dfrtp_1: leakage_power for its 12 reachable states (the kit's when), cell_leakage_power their mean; max_capacitance where our transition reaches max_transition (a fresh run within 2 % of it), else the grid's last load (a fresh run below it)} -body {
     set kc [docap::liberty::cellblock $ref $fr]
     set kw [lsort [lmap g [docap::liberty::groups $kc leakage_power] {docap::compare::power::Cond [docap::liberty::attr $g when]}]]
     set ow [lsort [lmap g [docap::liberty::groups $cg leakage_power] {docap::compare::power::Cond [docap::liberty::attr $g when]}]]
@@ -155,8 +160,11 @@ test seq_power-2.3 {dfrtp_1: leakage_power for its 12 reachable states (the kit'
     set mean [expr {[tcl::mathop::+ {*}$vs] / [llength $vs]}]
     set m [dict get $data $fr outputs Q maxcap]
     puts "  dfrtp_1 Q max_capacitance [format %.4g [dict get $m load]] pF: fresh run [format %.4g [dict get $m measured]] ns ([format %+.3f%% [expr {100*[dict get $m err]}]])"
+    set last [lindex [dict get [docap::kit::grid $k $fr Q CLK] loads] end]
+    set confirmed [expr {[dict get $m reached] ? abs([dict get $m err]) <= 0.02
+        : [dict get $m err] <= 0 && abs([dict get $m load] - $last) <= 1e-9 * $last}]
     list [llength $ow] [expr {$kw eq $ow}] [expr {abs([docap::liberty::attr $cg cell_leakage_power] - $mean) <= 1e-5 * $mean}] \
-        [expr {abs([dict get $m err]) <= 0.02}] [expr {abs([docap::liberty::attr [pin $cg Q] max_capacitance] - [dict get $m load]) <= 1e-5 * [dict get $m load]}]
+        $confirmed [expr {abs([docap::liberty::attr [pin $cg Q] max_capacitance] - [dict get $m load]) <= 1e-5 * [dict get $m load]}]
 } -result {12 1 1 1 1}
 
 test seq_power-2.4 {planted fault: max_capacitance 10 % too large, the fresh run's transition is past max_transition by more than 2 %} -body {

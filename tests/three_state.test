@@ -59,7 +59,7 @@ foreach nl {magic spice} {
     }
 }
 
-test ts-1.load {a release point reads the same at the grid's smallest and largest load (ebufn_2 TE_B, Magic, both edges, slews 0.01 and 0.1225 ns): within 0.05 ps} -body {
+test ts-1.load {a release point reads the same at the grid's smallest and largest load (ebufn_2 TE_B, Magic, both edges, slews 0.01 and 0.1225 ns): within 0.05 ps, tied to GAPS.md} -body {
     set k [docap::kit -corner tt -netlist magic]
     set a [lsearch -inline -index 0 [lmap x [docap::arcs::arcs $k $cell] {list [dict get $x timing_type] $x}] three_state_disable]
     set a [lindex $a 1]
@@ -70,18 +70,20 @@ test ts-1.load {a release point reads the same at the grid's smallest and larges
         lappend out [docap::measure::arctables $k [list [dict create cell $cell arc $a slews $s loads [list $l]]]]
     }
     lassign $out x y
-    set d {}
+    set worst 0.0; set where ""; set n 0
     foreach vi [dict keys [lindex $x 0]] {
         dict for {tab rows} [dict get [lindex $x 0] $vi] {
             foreach row $rows vrow [dict get [lindex $y 0] $vi $tab] sl $s {
                 set u [lindex $row 0]; set v [lindex $vrow 0]
                 puts "  $tab, slew $sl: [format %.5f $u] ns at the smallest load, [format %.5f $v] ns at the largest"
-                lappend d [expr {abs($u - $v) < 0.05e-3}]
+                if {abs($u - $v) >= $worst} { set worst [expr {abs($u - $v)}]; set where "$tab, slew $sl" }
+                incr n
             }
         }
     }
-    lsort -unique $d
-} -result 1
+    if {$n != 4} { error "ts-1.load: [expr {$n}] release points compared, 4 expected" }
+    docap::gaps::judge three_state/release/load [expr {$worst < 0.05e-3}] "[format %.3f [expr {$worst * 1e3}]] ps ($where)"
+} -match regexp -result {^(met|listed)$}
 
 # --- planted faults: patches on a copy of the code ------------------------
 

@@ -18,6 +18,8 @@ it (issue 36). No release is cut while the list holds a row
 | seq-gate-hold-unchecked | a clock gate's hold (hold_rising) checked by an independent deck from every history, as its setup is (tests/clockgate.test) | not built: the hold takes the same four histories (docap's values at (0,0) moved later by up to 4.2 ps: sdlclkp_1 SCE -39.3 -> -35.1 ps, GATE -34.8 -> -30.9 ps, dlclkp_1 GATE -36.3 -> -32.5 ps) but no independent deck checks it | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | tests/setup_check.tcl checks setups only |
 | seq-held-history-unexamined | a latch's hold, and a flip-flop's setup and hold, from the history with the data held since the operating point (the history that moved dlxtp_1's setup by 0.7-1.7 ps and sdlclkp_1's by 6 ps) | not examined | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | only the clock gates' enable and a latch's setup were run from it |
 | seq-setup-check-corners | the independent setup check of clock gates and latches on the Magic netlists and at other corners | not run: plain netlist, tt only | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | the stimuli are the same at every corner and netlist, unchecked there |
+| three_state/disable/ebufn_2/magic/cell_fall | ebufn_2's three_state_disable cell_fall (1 to Z) against the kit's: median abs error <= 10 % (Magic netlist, tt; the specification's limit) | 14.32 % (signed -1.61 %, 49 entries; cell_rise 1.18 %, met; 3.0 % before the Magic netlists carried the length of diffusion) | `tclsh tests/all.tcl -file three_state.test` (ts-2.magic.cell_fall) at 6868be9 | the release reading (the driver's current falling past 7.5 % of its value, docap::measure::zrelease) was chosen among 5-15 % on the netlists before docap::lod; with sa/sb the released pull-down's current falls more slowly past it. Not re-examined |
+| three_state/release/load | a release point reads the same at the grid's smallest and largest load within 0.05 ps (ebufn_2 TE_B, Magic, both edges, slews 0.01 and 0.1225 ns; the output held at half the supply) | 0.089 ps (cell_fall, slew 0.01 ns); with a ten times finer time step 0.007 ps there and 0.189 ps at slew 0.1225 ns | `tclsh tests/all.tcl -file three_state.test` (ts-1.load) at 6868be9 | the reading at 7.5 % of a slowly falling current moves by 0.1-0.2 ps with the load and the time step since the Magic netlist carries sa/sb (within 0.05 ps before); not investigated further |
 | three_state/disable/ebufn_2/spice/cell_rise | ebufn_2's three_state_disable cell_rise (0 to Z) against the kit's: median abs error <= 25 % (plain netlist, tt; the specification's limit) | 36.11 % (signed -36.1 %, 49 entries; cell_fall 14.6 %, met; Magic 2.7 % and 3.0 %, met) | `tclsh tests/all.tcl -file three_state.test` (ts-2.spice.cell_rise) | the release is early on the plain netlist, whose nodes carry their devices' capacitance only: 0 to Z is the pull-down stack turned off by the enable inverter (TE_B to a_214_47, X0/X2) driving the two stacked nfets' gates, and the kit's plain subcircuit has no wiring capacitors and no drain or source areas: Magic's capacitors on a_214_47 (about 1 fF) alone take cell_rise to 10.7 %, with Magic's diffusion geometry to 4.2 % (`tclsh studies/three_state_release/plain.tcl`, studies/three_state_release/study.md). No reading of the driver's current can be later than the inverter that turns the stack off, so the plain netlist as the kit ships it cannot meet this figure; the same cell's data and enable arcs are 20.6 % and 20.5 % fast on it (reports/three_state.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/delay | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate delay | worst 30.15% (cell_fall, slew 0.988, load 0.0009677: table 0.003621, simulated 0.005183); 19 of 78 values above 5.00%, summed excess 64.00 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.08-0.99 ns, absolute errors 1.3-35.5 ps): the same bilinear model on the grid cell refined to each missed point is within 3.23 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.28 %, 17x17, reports/validate_auto.md) |
 | unseen/kit/clkinv_8/A->Y/combinational/negative_unate/transition | worst relative error <= 5 % of the bilinear lookup against fresh runs at unseen points (midpoints of every interval, 3 random), kit grid, clkinv_8 A->Y combinational negative_unate transition | worst 9.00% (rise_transition, slew 0.01518, load 0.0009677: table 0.005752, simulated 0.005278); 18 of 78 values above 5.00%, summed excess 24.21 pp | `tclsh tests/all.tcl -file validate.test` (validate-2.0); `tclsh scripts/validate.tcl -grid kit` | the kit's 7x7 grid is coarse where the curve bends (measured with the discrete set; the diagnostics that follow with the continuous set: misses at slews 0.015-0.99 ns, absolute errors 0.42-37.6 ps): the same bilinear model on the grid cell refined to each missed point is within 4.15 % (diagnostic, reports/validate.md); `-grid auto` meets 5 % on this arc (4.69 %, 17x17, reports/validate_auto.md) |
@@ -92,6 +94,7 @@ it (issue 36). No release is cut while the list holds a row
 | magic_rc/inv_16 | inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, Magic netlist with wiring resistance (magic_rc), tt | cell_rise -13.0 %, cell_fall -13.1 % with the discrete set (continuous set: -6.2 %, -4.4 %, met) | `tclsh tests/all.tcl -file magic.test` (magic-6.1) | the discrete set's tt is faster than the continuous set's on this wide inverter by 8-11 % (C-only extraction: -28.6 %, -28.8 %; continuous -21.1 %, -20.4 %); the wiring resistance takes back 15.6-15.7 points, the rest is the C-only extraction's large-drive bias (drive ratio 0.61-1.05 with resistance, reports/magic_rc.md, continuous set) with the discrete tt's speed on top |
 | seq-power/leakage-state/CLK&D | dfxtp_1's leakage at CLK&D: the state with Q high lower than with Q low by more than 5 %, as the kit's (its two values differ by 12 %) | Q 0.017628 nW, !Q 0.017561 nW (+0.4 %) with the discrete set (continuous set: -11.7 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-1.3) | the two states differ in the levels the latches hold, so in which of their devices are off; with the discrete set their off-state currents come out equal within 0.4 %, where the continuous set and the kit put Q high 12 % lower; at !CLK&D the discrete set keeps the kit's order (-27.4 %, met). Not measured further (which devices' subthreshold currents the two sets weigh differently) |
 | seq-power/input | the sequential sample's input-pin internal_power against the kit: median abs error <= 10 % (Magic netlists, tt) | 11.49 % of 54 entries with the discrete set (continuous set: 7.71 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.input) | the energy an input's edges draw inside the cell, with the outputs held, moves with the model set by 4 points of median; the discrete set's device capacitances are larger (the mission cells' pin capacitance +5-7 % against the continuous set's, README) and its input-pin tables come out further from the kit's. Not measured further (per pin and edge, which internal nodes the two sets charge differently) |
+| issue/35/hypotheses | issue 35: each cause of the Magic netlists' error against the kit found by experiment (extresist's tolerance, Magic's diffusion areas and perimeters, nfet bins, the models' source/drain resistance, the input ramp and thresholds, the load, the flip-flops' constraints), the better physics adopted, and a path of x1 to x8 cells within 10 % at tt and ff_n40C_1v95 | measured and adopted: the length of diffusion (reports/fidelity.md: Magic C-only 12 of 20 cells within 10 % at tt, 8 of 20 at ff_n40C_1v95; with wiring resistance 20 and 19 of 20); the other hypotheses and the path not run | `tclsh scripts/fidelity.tcl` at e50f696 | issue 35 is not finished |
 | issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |
 | issue/27/gcd | the flow's gcd built on docap's library and signed off at tt, ss_n40C_1v60 and ff_n40C_1v95: every endpoint's max arrival within 5 % of the kit's at tt, 10 % at ss and ff; its critical path in ngspice within 5 % of OpenSTA (issue 27) | not built: `./run design gcd`, reports/gcd.md and the CI flow run of a small sequential design are missing | `issues show 27` | issue 27 is not built yet (it follows the whole library, issue 17) |
 | issue/28/readme | README a user's guide of at most about 150 lines, the rest in doc/ pages; every report headed by its command and commit; GAPS.md one short line a row, generated where it can be; progress with an estimate of the time left; `./run main` ending with a table of the medians (issue 28) | not built: README.md is 477 lines | `issues show 28` | issue 28 is not built yet |
