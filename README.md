@@ -63,10 +63,13 @@ it, and the targets (power, constraint picoseconds, windows) that are not
 met.
 
 Of the ten cells of `./run main`, gate (a) lets 5 into the plain library
-and 4 into the Magic one at tt (the kit's grid), and 1 to 6 into the Magic
-library at each of the sixteen shipped corners (every other grid point);
-`tclsh scripts/qualified.tcl` at 89fb33e, the table and the cells left out
-in `reports/qualified.md`, each left-out cell a row of `GAPS.md`.
+and 5 into the Magic one at tt (the kit's grid), and 2 to 9 into the Magic
+library at each of the sixteen shipped corners (every other grid point;
+92 cell-corners in all, 62 before the Magic devices carried their length of
+diffusion: the ss corners gained, the ff corners lost a2bb2o_1, fa_1 and
+mux2i_1 on transition); `tclsh scripts/qualified.tcl` at 6868be9, the
+table and the cells left out in `reports/qualified.md`, each left-out cell
+a row of `GAPS.md`.
 
 ## As a package
 
@@ -643,7 +646,8 @@ on this machine while six other characterisations shared its 8 cores (4 min
 
 Since gate (a) decides what is written (`./run main` at 131dc4d, from a
 warm cache): the plain library holds 5 of the 10 cells and the Magic one 4
-(a2bb2o_1, fa_1, nand2_1, buf_1), and no inverter, so Yosys cannot map
+(a2bb2o_1, fa_1, nand2_1, buf_1; 5 since the length of diffusion, with
+mux2i_1: `reports/qualified.md`), and no inverter, so Yosys cannot map
 `tests/cases/adder4.v` with the Magic library alone (ABC: "failed with
 status B"); the overlap and junction views are written, the square-law and
 saturation-current views are not (none of their cells meets 25 %); the path
@@ -795,7 +799,10 @@ sequential cells of `tests/sequential.test`, `seq_history.test`,
 patches in `tests/qualify.test`; gate (a) on the mission cells on both
 netlists, every other grid point; gate (c) on the written plain and
 Magic libraries, `tests/path.test` path-5, and its verdict's planted
-cases, path-6). On 2 cores (`taskset -c 0,1 bash .ci/run`, a fresh clone
+cases, path-6; the length of diffusion in `tests/lod.test`: made-up layouts
+worked out by hand, kit cells against their `.mag` coordinates and the
+CDL, inv_1's deck against a committed fixture, inv_1's cell_rise against
+the kit, and two planted patches that drop `sa`/`sb`). On 2 cores (`taskset -c 0,1 bash .ci/run`, a fresh clone
 at f1684fa, an empty `HOME`, this machine's AMD EPYC cores, the other six
 cores running two more `.ci/run`s one after the other, scripts/qualify_ci.tcl,
 studies/step and bench/bench.tcl): 2358 s, 509

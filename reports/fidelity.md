@@ -53,6 +53,16 @@ What moved the wrong way:
 - ebufn_2's three_state_disable cell_fall (C only, tt): 3.0 → 14.3 %
   (`tests/three_state.test`; GAPS.md three_state/disable/ebufn_2/magic/cell_fall).
 
+Gate (a) on the ten cells of `./run main` (`tclsh scripts/qualified.tcl
+-jobs 4 -gaps 1` at 6868be9 against 89fb33e, `reports/qualified.md`): at tt on
+the kit's grid 5 of 10 written on the Magic netlist (4 before, mux2i_1 added);
+over the sixteen shipped corners on the Magic netlist (every other grid point)
+92 cell-corners written against 62. The ss corners gain (ss_n40C_1v35 1 → 8,
+ss_100C_1v40 3 → 9); the ff corners lose (ff_n40C_1v95 4 → 2, ff_100C_1v95
+4 → 2): on the C-only netlist at ff a2bb2o_1's and fa_1's rise_transition come
+out too fast (−5.3 → −14.0 %, −5.4 → −12.7 % at ff_n40C_1v95), where with
+wiring resistance both meet 10 % (section 2).
+
 The plain netlist is left as the kit ships it: `studies/lod_plain/study.md`.
 
 ## 2. Wiring resistance (`-netlist magic_rc`): measured, not yet the default
