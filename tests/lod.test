@@ -2,7 +2,7 @@
 #
 #	The devices' length of diffusion (sa, sb, sd) that docap::lod gives
 #	every transistor of a Magic extraction: on made-up layouts with the
-#	values worked out by hand, on kit cells against the layout's
+#	values stated from their coordinates, on kit cells against the layout's
 #	coordinates read from the .mag files and against the kit's CDL,
 #	in inv_1's deck against a committed fixture, and its effect on
 #	inv_1's rising delay against the kit, with the deliberate test bugs
@@ -25,7 +25,7 @@ proc ssd {d} {
     lmap k {sa sb sd} { format %.6g [dict get $d $k] }
 }
 
-# --- made-up layouts, values by hand --------------------------------
+# --- made-up layouts, values stated from their coordinates ---------
 
 test lod-1.0 {one gate on a rectangle of diffusion: sa and sb are the diffusion past each side, sd 0 (no neighbour), channel along x} -body {
     # ndiff 0..100 x 0..50; the gate 40..50 (L 10, W 50)

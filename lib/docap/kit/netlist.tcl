@@ -16,8 +16,9 @@ namespace eval ::docap::netlist {
 
 # docap::netlist::put --
 #
-#	Give a cell's netlist dict for a kit, where get finds it (a netlist
-#	that is not the kit's: a planted fault in a test).
+#	Give a cell's netlist dict for a kit, where get finds it: a netlist
+#	that is not the kit's (a study's variant of a cell, a test's broken
+#	netlist).
 #
 # Arguments:
 #	kit	kit dict

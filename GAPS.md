@@ -95,6 +95,15 @@ it (issue 36). No release is cut while the list holds a row
 | seq-power/leakage-state/CLK&D | dfxtp_1's leakage at CLK&D: the state with Q high lower than with Q low by more than 5 %, as the kit's (its two values differ by 12 %) | Q 0.017628 nW, !Q 0.017561 nW (+0.4 %) with the discrete set (continuous set: -11.7 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-1.3) | the two states differ in the levels the latches hold, so in which of their devices are off; with the discrete set their off-state currents come out equal within 0.4 %, where the continuous set and the kit put Q high 12 % lower; at !CLK&D the discrete set keeps the kit's order (-27.4 %, met). Not measured further (which devices' subthreshold currents the two sets weigh differently) |
 | seq-power/input | the sequential sample's input-pin internal_power against the kit: median abs error <= 10 % (Magic netlists, tt) | 11.49 % of 54 entries with the discrete set (continuous set: 7.71 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.input) | the energy an input's edges draw inside the cell, with the outputs held, moves with the model set by 4 points of median; the discrete set's device capacitances are larger (the mission cells' pin capacitance +5-7 % against the continuous set's, README) and its input-pin tables come out further from the kit's. Not measured further (per pin and edge, which internal nodes the two sets charge differently) |
 | issue/35/hypotheses | issue 35: each cause of the Magic netlists' error against the kit found by experiment (extresist's tolerance, Magic's diffusion areas and perimeters, nfet bins, the models' source/drain resistance, the input ramp and thresholds, the load, the flip-flops' constraints), the better physics adopted, and a path of x1 to x8 cells within 10 % at tt and ff_n40C_1v95 | measured and adopted: the length of diffusion (reports/fidelity.md: Magic C-only 12 of 20 cells within 10 % at tt, 8 of 20 at ff_n40C_1v95; with wiring resistance 20 and 19 of 20); the other hypotheses and the path not run | `tclsh scripts/fidelity.tcl` at e50f696 | issue 35 is not finished |
+| issue/38/checks-that-cannot-run | issue 38: a check that cannot run, or finds nothing to compare, fails; planted bugs live in the tests, never as switches in the product | not built | `issues show 38` | issue 38 is not built yet |
+| issue/39/gates-at-limit | issue 39: every gate shown to decide at its limit: both sides, one item among many, min against max, off the grid | not built | `issues show 39` | issue 39 is not built yet |
+| issue/40/interactive | issue 40: interactive use as a timing engineer expects it: results printed, every cell kind answered, nothing lost on Ctrl-C | not built | `issues show 40` | issue 40 is not built yet |
+| issue/41/lvf | issue 41: LVF on-chip variation tables from the kit's mismatch models, read by OpenSTA, against Monte Carlo | not built | `issues show 41` | issue 41 is not built yet |
+| issue/42/ccs | issue 42: CCS timing (output current, receiver capacitance) read by OpenSTA's ccs_ceff, against SPICE on real wires | not built | `issues show 42` | issue 42 is not built yet |
+| issue/43/slurm | issue 43: the same runs as Slurm job arrays over the same cache | not built | `issues show 43` | issue 43 is not built yet |
+| issue/48/closed-form-views | issue 48: the closed-form views written and timed as the specification asks, and every written library mapped by Yosys | not built | `issues show 48` | issue 48 is not built yet |
+| issue/49/gate-a-unjudged | issue 49: gate (a) where the kit has no table to judge by, one bound per netlist, and the cases its tests miss | not built | `issues show 49` | issue 49 is not built yet |
+| issue/50/one-concern-a-folder | issue 50: folders that follow the namespaces, studies apart from the product, layers a test holds | not built | `issues show 50` | issue 50 is not built yet |
 | issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |
 | issue/27/gcd | the flow's gcd built on docap's library and signed off at tt, ss_n40C_1v60 and ff_n40C_1v95: every endpoint's max arrival within 5 % of the kit's at tt, 10 % at ss and ff; its critical path in ngspice within 5 % of OpenSTA (issue 27) | not built: `./run design gcd`, reports/gcd.md and the CI flow run of a small sequential design are missing | `issues show 27` | issue 27 is not built yet (it follows the whole library, issue 17) |
 | issue/28/readme | README a user's guide of at most about 150 lines, the rest in doc/ pages; every report headed by its command and commit; GAPS.md one short line a row, generated where it can be; progress with an estimate of the time left; `./run main` ending with a table of the medians (issue 28) | not built: README.md is 477 lines | `issues show 28` | issue 28 is not built yet |

@@ -799,10 +799,11 @@ sequential cells of `tests/sequential.test`, `seq_history.test`,
 patches in `tests/qualify.test`; gate (a) on the mission cells on both
 netlists, every other grid point; gate (c) on the written plain and
 Magic libraries, `tests/path.test` path-5, and its verdict's planted
-cases, path-6; the length of diffusion in `tests/lod.test`: made-up layouts
-worked out by hand, kit cells against their `.mag` coordinates and the
-CDL, inv_1's deck against a committed fixture, inv_1's cell_rise against
-the kit, and two planted patches that drop `sa`/`sb`). On 2 cores (`taskset -c 0,1 bash .ci/run`, a fresh clone
+cases, path-6; the length of diffusion in `tests/lod.test`: made-up
+layouts whose values the tests state from their coordinates, kit cells
+against their `.mag` coordinates and the CDL, inv_1's deck against a
+committed fixture, inv_1's cell_rise against the kit, and two planted
+patches that drop `sa`/`sb`). On 2 cores (`taskset -c 0,1 bash .ci/run`, a fresh clone
 at f1684fa, an empty `HOME`, this machine's AMD EPYC cores, the other six
 cores running two more `.ci/run`s one after the other, scripts/qualify_ci.tcl,
 studies/step and bench/bench.tcl): 2358 s, 509
