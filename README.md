@@ -804,11 +804,10 @@ layouts whose values the tests state from their coordinates, kit cells
 against their `.mag` coordinates and the CDL, inv_1's deck against a
 committed fixture, inv_1's cell_rise against the kit, and two planted
 patches that drop `sa`/`sb`). On 2 cores (`taskset -c 0,1 bash .ci/run`, a fresh clone
-at f1684fa, an empty `HOME`, this machine's AMD EPYC cores, the other six
-cores running two more `.ci/run`s one after the other, scripts/qualify_ci.tcl,
-studies/step and bench/bench.tcl): 2358 s, 509
-passed, 0 failed (design_power.test 419 s, seq_kit.test 244 s,
-seq_history.test 238 s, sequential.test 220 s, qualify.test 176 s).
+at 23af1e8, an empty `HOME`, this machine's AMD EPYC cores, the other six
+cores running another `.ci/run` and then test files): 2211 s, 545
+passed, 0 failed (design_power.test 378 s, seq_kit.test 226 s,
+seq_history.test 222 s, sequential.test 199 s, qualify.test 183 s).
 The tests whose subject is not gate (a) (conditional groups,
 power, paths, unseen points) judge every characterised cell
 (`tests/common.tcl` studylib, the candidate gate (a) judges), so that a cell
