@@ -17,12 +17,18 @@
 #	checkout (an older commit's worktree), so the same script measures
 #	the code before and after a change.
 #
+#	-setup FILE: a Tcl file sourced once the package is loaded, for a
+#	study of one hypothesis (studies/fidelity_hyp/): it may redefine
+#	docap's procs, and it may define ::fidelity::netlist {kit nl}, which
+#	is given each cell's netlist dict before the runs and returns the
+#	one to simulate (docap::netlist::put). The TSV names the file.
+#
 #	With -join {before.tsv after.tsv} -report FILE: a Markdown report of
 #	two such TSVs side by side, one table per netlist and corner.
 #
 #	tclsh scripts/fidelity.tcl ?-lib DIR? ?-cells {...}?
 #	?-netlists {magic magic_rc}? ?-corners {tt ff_n40C_1v95}? ?-out DIR?
-#	?-jobs N? ?-tsv FILE?
+#	?-jobs N? ?-tsv FILE? ?-setup FILE?
 #	tclsh scripts/fidelity.tcl -join {before.tsv after.tsv} -report FILE
 #	?-title TEXT?
 
@@ -42,7 +48,15 @@ package require docap
 set o [docap::util::parseargs fidelity.tcl {
     lib "" cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2 nand2_1 buf_1}
     netlists {magic magic_rc} corners {tt ff_n40C_1v95} out out/fidelity jobs 0
-    tsv out/fidelity/fidelity.tsv join "" report "" title "Fidelity before and after"} $argv]
+    tsv out/fidelity/fidelity.tsv join "" report "" title "Fidelity before and after" setup ""} $argv]
+if {[dict get $o setup] ne ""} {
+    if {![file readable [dict get $o setup]]} {
+        puts stderr "fidelity.tcl: -setup: no file \"[dict get $o setup]\""
+        exit 1
+    }
+    namespace eval ::fidelity {}
+    source [dict get $o setup]
+}
 set bound 0.10
 set tables {cell_rise cell_fall rise_transition fall_transition}
 set columns [list netlist corner cell cap delay slew {*}$tables n met error]
@@ -113,6 +127,9 @@ proc Measure {nl corner cells out jobs} {
         } else {
             lappend full [lindex $f 0]
         }
+    }
+    if {[info commands ::fidelity::netlist] ne ""} {
+        foreach c $full { docap::netlist::put $k $c [::fidelity::netlist $k [docap::netlist::get $k $c]] }
     }
     if {[llength $full]} {
         # the call write_liberty makes: a cell that fails fails alone

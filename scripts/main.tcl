@@ -1,11 +1,13 @@
 # main.tcl --
 #
 #	The main job: characterise the mission's eight cells at tt on the
-#	kit's plain netlists and on Magic extractions, write the Liberty
+#	default netlist (magic_rc: Magic's extraction with wiring
+#	resistance), the C-only Magic extraction and the kit's plain
+#	netlists, write the Liberty
 #	views, check that OpenSTA and Yosys read them, and compare them with
 #	the kit's shipped tables.
 #
-#	tclsh scripts/main.tcl ?-out DIR? ?-cells {...}? ?-netlists {spice magic}?
+#	tclsh scripts/main.tcl ?-out DIR? ?-cells {...}? ?-netlists {magic_rc magic spice}?
 #	?-views {spice overlap junction sqlaw idsat}? ?-reports DIR?
 #	?-corners all|shipped|extra|{names}? (every corner at once: the
 #	spice view per corner, scripts/corners.tcl, instead of tt)
@@ -20,7 +22,7 @@ package require docap
 # phases of AIG node", "ABC failed with status B").
 set o [docap::util::parseargs main.tcl {
     out out/lib cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2 nand2_1 buf_1}
-    netlists {spice magic} views {spice overlap junction sqlaw idsat} reports out/reports
+    netlists {magic_rc magic spice} views {spice overlap junction sqlaw idsat} reports out/reports
     gate 1 jobs 0 corners ""} $argv]
 if {[dict get $o corners] ne ""} {
     # several corners: scripts/corners.tcl with this job's options

@@ -125,7 +125,7 @@ test analytic-2.1 {Cox of nfet_01v8 from toxe is positive and physical; nfet and
 test analytic-2.2 {pfet_01v8_hvt carries a per-instance delvto in the continuous set, none in the discrete set (its corners refit each bin)} -body {
     set out {}
     foreach m {continuous discrete} {
-        set km [::docap::kit -corner tt -models $m]
+        set km [::docap::kit -netlist spice -corner tt -models $m]
         set mc [::docap::analytic::modelcards $km sky130_fd_sc_hd__mux2i_1]
         lappend out $m [expr {[dict get $mc devices X0 inst delvto] != 0}]
     }

@@ -26,26 +26,26 @@ test kit-1.1 {fa_1 COUT grids are the kit's 7-point grids} -body {
 } -result {1 7 7}
 
 test kit-2.0 {unknown corner is an error naming it} -body {
-    docap::kit -corner xx
+    docap::kit -netlist spice -corner xx
 } -returnCodes error -match glob -result {*unknown corner "xx"*}
 
 test kit-2.1 {corner without a shipped Liberty needs -temp and -vdd} -body {
-    docap::kit -corner sf
+    docap::kit -netlist spice -corner sf
 } -returnCodes error -match glob -result {*no shipped Liberty for corner "sf"*-temp and -vdd*}
 
 test kit-2.2 {corner without Liberty is allowed with explicit conditions} -body {
-    dict get [docap::kit -corner sf -temp 25 -vdd 1.8] opcond
+    dict get [docap::kit -netlist spice -corner sf -temp 25 -vdd 1.8] opcond
 } -result sf_025C_1v80
 
 test kit-2.3 {unknown pdk and lib name what was looked for} -body {
-    list [catch {docap::kit -pdk nokit} a] $a [catch {docap::kit -lib nolib} b] $b
+    list [catch {docap::kit -netlist spice -pdk nokit} a] $a [catch {docap::kit -netlist spice -lib nolib} b] $b
 } -match glob -result {1 {*unknown pdk "nokit"*} 1 {*unknown lib "nolib"*}}
 
 test kit-2.4 {missing kit file: a PDK root without the model library} -setup {
     set d [makeDirectory fakepdk]
     file mkdir [file join $d sky130A libs.ref sky130_fd_sc_hd]
 } -body {
-    docap::kit -pdk_root $d
+    docap::kit -netlist spice -pdk_root $d
 } -cleanup { removeDirectory fakepdk } -returnCodes error -match glob -result {*model library not found*}
 
 test kit-2.5 {unknown netlist kind and option} -body {
@@ -53,7 +53,7 @@ test kit-2.5 {unknown netlist kind and option} -body {
 } -match glob -result {1 {*unknown netlist "foo"*} 1 {*unknown option "-bogus"*}}
 
 test kit-2.6 {-models: an unknown set is an error naming it and the two sets} -body {
-    docap::kit -models fast
+    docap::kit -netlist spice -models fast
 } -returnCodes error -match glob -result {*unknown models "fast", must be continuous or discrete*}
 
 test kit-2.7 {-models: each set's library file, the default set when none is given, and the written header naming set, file and section} -setup {
@@ -61,13 +61,13 @@ test kit-2.7 {-models: each set's library file, the default set when none is giv
 } -body {
     set out {}
     foreach m {continuous discrete} {
-        set k [docap::kit -corner ss_n40C_1v60 -models $m]
+        set k [docap::kit -netlist spice -corner ss_n40C_1v60 -models $m]
         set p [docap::liberty::write $k spice [dict create] [file join $d $m.lib]]
         set f [open $p]; set t [read $f]; close $f
         lappend out [dict get $k models] [file join {*}[lrange [file split [dict get $k model_lib]] end-2 end]] \
             [string match "*models $m [dict get $k model_lib] section ss,*" $t]
     }
-    lappend out [expr {[dict get [docap::kit -corner tt] models] eq [docap::kit::modelset]}]
+    lappend out [expr {[dict get [docap::kit -netlist spice -corner tt] models] eq [docap::kit::modelset]}]
 } -cleanup { kit_tt; removeDirectory hdrmodels } -result {continuous libs.tech/combined/sky130.lib.spice 1 discrete libs.tech/ngspice/sky130.lib.spice 1 1}
 
 test kit-2.8 {docap::kit::sample: every other point from the second; an axis too short is an error naming it} -body {

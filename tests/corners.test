@@ -23,7 +23,7 @@ test corners-1.0 {every shipped corner: its own section, temperature, supply, Li
     set names [docap::kit::shipped [dict get $k libdir] [dict get $k lib]]
     set bad {}
     foreach c $names {
-        set k [docap::kit -corner $c]
+        set k [docap::kit -netlist spice -corner $c]
         lassign [docap::kit::CornerConditions $c] t v
         set h [docap::liberty::header [dict get $k liberty]]
         set oc [lindex [docap::liberty::groups $h operating_conditions] 0]
@@ -49,16 +49,16 @@ test corners-1.1 {corners without a shipped Liberty: conditions from the name, h
 } -result {{tt_n40C_1v80 tt {} tt_025C_1v80} {tt_125C_1v80 tt {} tt_100C_1v80} {tt_n40C_1v80 tt {} tt_025C_1v80} {ss_025C_1v50 ss {} ss_n40C_1v44}}
 
 test corners-1.2 {-temp or -vdd contradicting a full corner name is an error naming both} -body {
-    docap::kit -corner ff_n40C_1v95 -temp 25
+    docap::kit -netlist spice -corner ff_n40C_1v95 -temp 25
 } -returnCodes error -match glob -result {*-temp 25 contradicts corner "ff_n40C_1v95"*}
 
 test corners-1.3 {a corner with no shipped table is compared with nothing} -body {
-    docap::kit -corner tt_125C_1v80
+    docap::kit -netlist spice -corner tt_125C_1v80
     docap::compare -libs [list [file join $outdir none.lib]]
 } -returnCodes error -match glob -result {*tt_125C_1v80 has no shipped Liberty*}
 
 test corners-1.4 {the written header says the corner and where its header comes from} -body {
-    set k [docap::kit -corner tt_125C_1v80]
+    set k [docap::kit -netlist spice -corner tt_125C_1v80]
     set p [docap::liberty::write $k spice [dict create] [file join $outdir hdr.lib]]
     set f [open $p]; set t [read $f]; close $f
     set h [lindex [docap::liberty::parse $t] 0]

@@ -240,8 +240,8 @@ test engine-3.0 {a cell's Liberty group is byte-identical characterised alone or
 
 test engine-4.0 {bad option values are errors naming them; an unwritable -out fails before any run} -body {
     set r {}
-    lappend r [catch {docap::kit -temp abc} e] $e
-    lappend r [catch {docap::kit -vdd -1} e] $e
+    lappend r [catch {docap::kit -netlist spice -temp abc} e] $e
+    lappend r [catch {docap::kit -netlist spice -vdd -1} e] $e
     set n [launched {lappend r [catch {docap::write_liberty -view spice -out /proc/docap-no} e] $e}]
     lappend r $n [catch {docap::write_liberty -view foo} e] $e
     kit_tt
@@ -268,7 +268,7 @@ test engine-6.0 {a note from ngspice's stderr inside an echoed line does not spl
 
 test engine-7.0 {a transient ngspice aborts (Timestep too small at the ramp's end, hdll ss_n40C_1v44 nand2_1, largest slew and load) is run again on another step and measured} -body {
     fresh abort
-    set hk [docap::kit -lib sky130_fd_sc_hdll -corner ss_n40C_1v44]
+    set hk [docap::kit -netlist spice -lib sky130_fd_sc_hdll -corner ss_n40C_1v44]
     set g [docap::kit::grid $hk sky130_fd_sc_hdll__nand2_1 Y A]
     set r [docap::delay nand2_1 A Y -slew [lindex [dict get $g slews] end] -load [lindex [dict get $g loads] end] -print 0]
     set v [dict get $r spice [lindex [dict keys [dict get $r spice]] 0]]

@@ -138,7 +138,7 @@ test faults-10.1 {a kit whose cell netlist has a .subckt with no .ends (inv_1's 
     set j [string first ".ends" $t $i]
     set t [string replace $t $j [expr {$j + 4}] "* (its .ends taken out)"]
     set f [open [file join $dir $hd spice sky130_fd_sc_hd.spice] w]; puts -nonewline $f $t; close $f
-    docap::kit -pdk_root $dir
+    docap::kit -netlist spice -pdk_root $dir
     set n [launched {set rc [catch {docap::cells inv_1; writelib brokenkit} msg]}]
     kit_tt
     docap::cells inv_1

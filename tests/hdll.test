@@ -65,14 +65,14 @@ test hdll-1.1 {hdll found inside a pdk's libs.ref too} -constraints hdll -setup 
     if {![file isdirectory $src]} { set src [file join $hdllroot sky130A libs.ref sky130_fd_sc_hdll] }
     file link -symbolic [file join $root sky130A libs.ref sky130_fd_sc_hdll] $src
 } -body {
-    set k [docap::kit -lib sky130_fd_sc_hdll -pdk_root $root]
+    set k [docap::kit -netlist spice -lib sky130_fd_sc_hdll -pdk_root $root]
     string equal [dict get $k libdir] [file join $root sky130A libs.ref sky130_fd_sc_hdll]
 } -cleanup {
     file delete -force $root
 } -result 1
 
 test hdll-1.2 {an unknown library names both places looked in} -body {
-    docap::kit -lib sky130_fd_sc_nosuch
+    docap::kit -netlist spice -lib sky130_fd_sc_nosuch
 } -returnCodes error -match glob -result {docap::kit: unknown lib "sky130_fd_sc_nosuch": no folder */libs.ref/sky130_fd_sc_nosuch nor */sky130_fd_sc_nosuch (have: *sky130_fd_sc_hd*}
 
 test hdll-1.3 {the three gzipped corners: conditions from the header, grids read} -constraints hdll -body {

@@ -94,11 +94,11 @@ test inputs-2.1 {another -pdk_root in one process is characterised afresh and wr
     kit_tt
     docap::cells inv_1
     set a [studylib [file join $tmp root_a]]
-    docap::kit -corner tt -pdk_root $copy
+    docap::kit -netlist spice -corner tt -pdk_root $copy
     docap::cells inv_1
     emptycache root
     set n [launched {set b [studylib [file join $tmp root_b]]}]
-    set c [fresh [file join $tmp root_c] -corner tt -pdk_root $copy]
+    set c [fresh [file join $tmp root_c] -netlist spice -corner tt -pdk_root $copy]
     set docap::ngspice::cachedir ""
     list [expr {$n > 0}] [expr {[cellgroups $a] ne [cellgroups $b]}] [expr {[slurp $b] eq [slurp $c]}]
 } -result {1 1 1}
@@ -107,11 +107,11 @@ test inputs-2.2 {-temp 25.4 after 25 in one process is characterised afresh and 
     kit_tt
     docap::cells inv_1
     set a [studylib [file join $tmp temp_a]]
-    docap::kit -corner tt -temp 25.4 -vdd 1.8
+    docap::kit -netlist spice -corner tt -temp 25.4 -vdd 1.8
     docap::cells inv_1
     emptycache temp
     set n [launched {set b [studylib [file join $tmp temp_b]]}]
-    set c [fresh [file join $tmp temp_c] -corner tt -temp 25.4 -vdd 1.8]
+    set c [fresh [file join $tmp temp_c] -netlist spice -corner tt -temp 25.4 -vdd 1.8]
     set docap::ngspice::cachedir ""
     # and back at 25 C: the first file again, from the run cache
     kit_tt
@@ -124,7 +124,7 @@ test inputs-2.2 {-temp 25.4 after 25 in one process is characterised afresh and 
 test inputs-2.3 {a kit file edited in place (same size, same mtime) and the kit reopened: characterised afresh, as a fresh process} -body {
     set copy [file join $tmp kit]
     set spice [file join $copy sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    docap::kit -corner tt -pdk_root $copy
+    docap::kit -netlist spice -corner tt -pdk_root $copy
     docap::cells inv_1
     set a [studylib [file join $tmp edit_a]]
     set mtime [file mtime $spice]
@@ -133,11 +133,11 @@ test inputs-2.3 {a kit file edited in place (same size, same mtime) and the kit 
     set i [string first "w=2e+06u" $t [string first ".subckt sky130_fd_sc_hd__inv_1 " $t]]
     set f [open $spice w]; puts -nonewline $f [string replace $t $i [expr {$i + 7}] "w=3e+06u"]; close $f
     file mtime $spice $mtime
-    docap::kit -corner tt -pdk_root $copy
+    docap::kit -netlist spice -corner tt -pdk_root $copy
     docap::cells inv_1
     emptycache edit
     set n [launched {set b [studylib [file join $tmp edit_b]]}]
-    set c [fresh [file join $tmp edit_c] -corner tt -pdk_root $copy]
+    set c [fresh [file join $tmp edit_c] -netlist spice -corner tt -pdk_root $copy]
     set docap::ngspice::cachedir ""
     list [expr {[file size $spice] == $size && [file mtime $spice] == $mtime}] [expr {$n > 0}] \
         [expr {[cellgroups $a] ne [cellgroups $b]}] [expr {[slurp $b] eq [slurp $c]}]
@@ -173,9 +173,9 @@ test inputs-4.1 {a corner name carrying a supply or temperature out of range: an
     set r {}
     set n [launched {
         foreach {c what} {tt_025C_7v00 {vdd 7.0 V} tt_025C_0v00 {vdd 0.0 V} tt_999C_9v99 {temp 999 C} ff_n300C_1v95 {temp -300 C}} {
-            lappend r [catch {docap::kit -corner $c} msg] [string match "*corner \"$c\" carries $what*" $msg]
+            lappend r [catch {docap::kit -netlist spice -corner $c} msg] [string match "*corner \"$c\" carries $what*" $msg]
         }
-        lappend r [catch {docap::kit -corner tt_025C_7v00 -vdd 7} msg] [string match "*-vdd*7*" $msg]
+        lappend r [catch {docap::kit -netlist spice -corner tt_025C_7v00 -vdd 7} msg] [string match "*-vdd*7*" $msg]
     }]
     lappend r $n [dict get [docap::kit::current] opcond]
 } -result {1 1 1 1 1 1 1 1 1 1 0 tt_025C_1v80}
@@ -190,7 +190,7 @@ test inputs-4.2 {write_liberty -corners: a corner carrying an out-of-range suppl
 test inputs-8.1 {-temp NaN, -vdd nan, Inf: an error naming the option and the value} -body {
     set r {}
     foreach {opt v} {-temp NaN -vdd nan -temp inf -vdd -Inf} {
-        lappend r [catch {docap::kit -corner tt {*}[list $opt $v]} msg] [string match "*$opt must be*got \"$v\"*" $msg]
+        lappend r [catch {docap::kit -netlist spice -corner tt {*}[list $opt $v]} msg] [string match "*$opt must be*got \"$v\"*" $msg]
     }
     lappend r [dict get [docap::kit::current] opcond]
 } -result {1 1 1 1 1 1 1 1 tt_025C_1v80}
@@ -224,7 +224,7 @@ test inputs-8.3 {other keyed options: cells all -only, bodybias -vnb/-outside, c
         {docap::bodybias inv_1 A Y -outside maybe -print 0} {docap::bodybias: -outside*"maybe"*}
         {docap::bodybias inv_1 A Y -slew nan -print 0} {docap::bodybias: -slew "nan"*}
         {docap::characterise -grid foo} {docap::characterise: unknown grid "foo"*}
-        {docap::kit -jobs x} {docap::kit: -jobs*"x"*}
+        {docap::kit -netlist spice -jobs x} {docap::kit: -jobs*"x"*}
     } {
         lappend r [expr {[catch $cmd msg] && [string match $pat $msg]}]
     }

@@ -14,6 +14,7 @@ source [file join [file dirname [file normalize [info script]]] planted.tcl]
 set tmp [makeDirectory qualify]
 set km [kit_tt magic]
 set kp [kit_tt spice]
+set krc [kit_tt magic_rc]
 set ref [dict get $km liberty]
 
 # scaled --
@@ -213,7 +214,7 @@ test qualify-3.3 {-corners: a corner none of whose cells meets gate (a) is not w
         [file exists [file join $d docap_sky130_fd_sc_hd__ff_n40C_1v95_spice_magic.lib]]
 } -result {1 1 1 1 0}
 
-# --- the mission cells on both netlists ------------------------------------
+# --- the mission cells on the three netlists ------------------------------------
 # On the kit's grid at every other point (-grid sample: 9 of a table's 49
 # points, compared with the kit there), for the cost: the eight cells on
 # the kit's grid took about 640 s on 2 cores from an empty cache (plain
@@ -241,6 +242,18 @@ test qualify-4.1 {the mission cells at tt, Magic netlist, every other grid point
     docap::qualify::check $km $p
     set r [docap::compare::run [dict get $km liberty] [list $p] [file join $tmp hist_magic] \
         -gate {cap 0.10 delay 0.10 slew 0.10} -gaps median/mission/magic]
+    dict get $r failures
+} -result {}
+
+test qualify-4.2 {the mission cells at tt, the default netlist (magic_rc), every other grid point: what write_liberty writes meets gate (a) cell by cell and as a library (a miss fails); each cell left out a row of GAPS.md} -body {
+    kit_tt magic_rc
+    docap::cells $::mission
+    set p [docap::write_liberty -view spice -grid sample -out [file join $tmp mission_magic_rc]]
+    set outs [docap::gaps::outs $krc [lmap c $::mission {docap::kit::fullname $krc $c}] [docap::qualify::leftout $p] sample]
+    puts "  mission, magic_rc: [join [lmap {c v} $outs {string cat [regsub {^sky130_fd_sc_hd__} $c {}] " " [expr {$v eq "met" ? "written" : "left out (GAPS.md)"}]}] {, }]"
+    docap::qualify::check $krc $p
+    set r [docap::compare::run [dict get $krc liberty] [list $p] [file join $tmp hist_magic_rc] \
+        -gate {cap 0.10 delay 0.10 slew 0.10} -gaps median/mission/magic_rc]
     dict get $r failures
 } -result {}
 

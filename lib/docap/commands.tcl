@@ -17,7 +17,10 @@ namespace eval ::docap {
 #	Open a kit and make it the current one.
 #
 # Arguments:
-#	-pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice|magic
+#	-pdk sky130A -lib sky130_fd_sc_hd -corner tt
+#	-netlist magic_rc|magic|spice (default magic_rc: Magic's extraction
+#	of the layout with capacitance and wiring resistance, the netlist
+#	that meets gate (a) on the most cells, reports/fidelity.md)
 #	-temp T -vdd V -pdk_root DIR -jobs N -models continuous|discrete
 #	(the kit's model set, docap::kit::modelfile; default
 #	docap::kit::modelset)
@@ -27,7 +30,7 @@ namespace eval ::docap {
 
 proc ::docap::kit {args} {
     set o [util::parseargs docap::kit {pdk sky130A lib sky130_fd_sc_hd corner tt
-        netlist spice temp "" vdd "" pdk_root "" jobs 0 models ""} $args]
+        netlist magic_rc temp "" vdd "" pdk_root "" jobs 0 models ""} $args]
     if {![string is integer -strict [dict get $o jobs]] || [dict get $o jobs] < 0} {
         return -code error "docap::kit: -jobs must be a whole number, got \"[dict get $o jobs]\""
     }

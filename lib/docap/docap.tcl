@@ -39,7 +39,7 @@ foreach ::docap::_f {
     checks/compare_power checks/compare_disable checks/qualify checks/qualify_path checks/twins checks/sta commands commands_measure commands_check checks/validate
     checks/validate_unseen checks/validate_faults checks/validate_sense
     checks/validate_model checks/validate_report char/grid checks/path
-    checks/path_chain checks/path_check models/playback char/corners char/corners_pool
+    checks/path_chain checks/path_check checks/path_kit models/playback char/corners char/corners_pool
     models/bodybias char/library char/library_extra checks/library_report
     char/isolation
 } {

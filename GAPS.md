@@ -94,7 +94,8 @@ it (issue 36). No release is cut while the list holds a row
 | magic_rc/inv_16 | inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, Magic netlist with wiring resistance (magic_rc), tt | cell_rise -13.0 %, cell_fall -13.1 % with the discrete set (continuous set: -6.2 %, -4.4 %, met) | `tclsh tests/all.tcl -file magic.test` (magic-6.1) | the discrete set's tt is faster than the continuous set's on this wide inverter by 8-11 % (C-only extraction: -28.6 %, -28.8 %; continuous -21.1 %, -20.4 %); the wiring resistance takes back 15.6-15.7 points, the rest is the C-only extraction's large-drive bias (drive ratio 0.61-1.05 with resistance, reports/magic_rc.md, continuous set) with the discrete tt's speed on top |
 | seq-power/leakage-state/CLK&D | dfxtp_1's leakage at CLK&D: the state with Q high lower than with Q low by more than 5 %, as the kit's (its two values differ by 12 %) | Q 0.017628 nW, !Q 0.017561 nW (+0.4 %) with the discrete set (continuous set: -11.7 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-1.3) | the two states differ in the levels the latches hold, so in which of their devices are off; with the discrete set their off-state currents come out equal within 0.4 %, where the continuous set and the kit put Q high 12 % lower; at !CLK&D the discrete set keeps the kit's order (-27.4 %, met). Not measured further (which devices' subthreshold currents the two sets weigh differently) |
 | seq-power/input | the sequential sample's input-pin internal_power against the kit: median abs error <= 10 % (Magic netlists, tt) | 11.49 % of 54 entries with the discrete set (continuous set: 7.71 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.input) | the energy an input's edges draw inside the cell, with the outputs held, moves with the model set by 4 points of median; the discrete set's device capacitances are larger (the mission cells' pin capacitance +5-7 % against the continuous set's, README) and its input-pin tables come out further from the kit's. Not measured further (per pin and edge, which internal nodes the two sets charge differently) |
-| issue/35/hypotheses | issue 35: each cause of the Magic netlists' error against the kit found by experiment (extresist's tolerance, Magic's diffusion areas and perimeters, nfet bins, the models' source/drain resistance, the input ramp and thresholds, the load, the flip-flops' constraints), the better physics adopted, and a path of x1 to x8 cells within 10 % at tt and ff_n40C_1v95 | measured and adopted: the length of diffusion (reports/fidelity.md: Magic C-only 12 of 20 cells within 10 % at tt, 8 of 20 at ff_n40C_1v95; with wiring resistance 20 and 19 of 20); the other hypotheses and the path not run | `tclsh scripts/fidelity.tcl` at e50f696 | issue 35 is not finished |
+| issue/35/hypotheses | issue 35: each cause of the Magic netlists' error against the kit found by experiment and the better physics adopted, the flip-flops' constraints included | measured (reports/fidelity.md): the length of diffusion and the wiring resistance adopted (magic_rc the default netlist: 10 of 10 mission cells at tt, 141 of 160 cell-corners over the sixteen corners); extresist's tolerance, Magic's areas, the bins, the S/D resistance, the ramp and thresholds, the load are no cause. Not found: why x4 cells stay fast with resistance (mux2i_4 delay 14.9 %, slew 16.5 % at tt; xnor2_4 slew 11.5 %), the contacts' and diffusion's resistance not measured; edfxtp_1's D setup fall +33 ps median at tt, +97 ps at ss_n40C_1v60 (a soft push-out curve, not explained); the constraint tables per side vector (`when`) not written | `tclsh scripts/fidelity.tcl`, `tclsh studies/edfxtp_setup/run_all.tcl` | issue 35 is not finished |
+| issue/35/path | issue 35: a path of x1 to x8 cells as the flow's resizer picks them timed by OpenSTA under docap's default Liberty and the kit's at tt and ff_n40C_1v95, every endpoint within 10 % | tests/cases/gcd_path (21 cell types): with every characterised cell written, worst 5.74 % at tt and 7.24 % at ff_n40C_1v95 (reports/kitpath.md); under the library gate (a) writes, not timed: buf_12, mux2i_4, xnor2_4 left out at tt, a21oi_4, a221oi_2, mux2i_4, o21ai_4, xnor2_4 at ff_n40C_1v95 (their out/ rows); the check runs in the report, not in CI (21 cells on the kit's grid at two corners: 1029 s wall on 3 cores) | `tclsh scripts/kitpath.tcl` | the x4 cells' miss of gate (a) (issue/35/hypotheses) |
 | issue/38/checks-that-cannot-run | issue 38: a check that cannot run, or finds nothing to compare, fails; planted bugs live in the tests, never as switches in the product | not built | `issues show 38` | issue 38 is not built yet |
 | issue/39/gates-at-limit | issue 39: every gate shown to decide at its limit: both sides, one item among many, min against max, off the grid | not built | `issues show 39` | issue 39 is not built yet |
 | issue/40/interactive | issue 40: interactive use as a timing engineer expects it: results printed, every cell kind answered, nothing lost on Ctrl-C | not built | `issues show 40` | issue 40 is not built yet |
@@ -135,16 +136,6 @@ it (issue 36). No release is cut while the list holds a row
 | out/hd/spice/tt_025C_1v80@sample/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.3 % (54), slew 26.4 % (54); missed: slew 26.4 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
 | out/hd/spice/tt_025C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.3 % (90), slew 31.8 % (90); missed: delay 28.3 %, slew 31.8 % (gate: 25 %) | `tclsh scripts/qualify_ci.tcl` at 9b95dde | left out of the written library by docap::qualify |
 
-| out/hd/spice/tt_025C_1v80/a2bb2o_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 29.8 % (12), delay 22.7 % (392), slew 20.9 % (392); missed: cap 29.8 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/fa_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 39.9 % (9), delay 25.6 % (882), slew 22.5 % (882); missed: cap 39.9 %, delay 25.6 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.2 % (294), slew 27.2 % (294); missed: slew 27.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.2 % (490), slew 31.3 % (490); missed: delay 28.2 %, slew 31.3 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 6.1 % (6), delay 6.0 % (294), slew 17.6 % (196); missed: slew 17.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 4.5 % (9), delay 13.0 % (294), slew 17.7 % (294); missed: delay 13.0 %, slew 17.7 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 7.0 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 11.8 % (3), delay 11.8 % (98), slew 14.4 % (98); missed: cap 11.8 %, delay 11.8 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 3.4 % (15), delay 11.5 % (490), slew 14.0 % (490); missed: delay 11.5 %, slew 14.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
 
 | out/hd/magic/ff_100C_1v65@sample/a2bb2o_1 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic netlist) | cap 5.3 % (12), delay 4.9 % (72), slew 10.6 % (72); missed: slew 10.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
 | out/hd/magic/ff_100C_1v65@sample/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic netlist) | cap 6.5 % (6), delay 6.3 % (54), slew 19.5 % (36); missed: slew 19.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
@@ -214,3 +205,43 @@ it (issue 36). No release is cut while the list holds a row
 | out/hd/magic/tt_100C_1v80@sample/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 2.4 % (6), delay 6.9 % (72), slew 12.3 % (72); missed: slew 12.3 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
 | out/hd/magic/tt_100C_1v80@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 12.5 % (3), delay 10.5 % (18), slew 14.9 % (18); missed: cap 12.5 %, delay 10.5 %, slew 14.9 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
 | out/hd/magic/tt_100C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 2.6 % (15), delay 11.8 % (90), slew 14.4 % (90); missed: delay 11.8 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
+
+| out/hd/magic_rc/tt_025C_1v80/buf_12 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 3.2 % (3), delay 5.5 % (98), slew 10.0 % (98); missed: slew 10.0 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/tt_025C_1v80/mux2i_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 4.9 % (9), delay 14.9 % (392), slew 16.5 % (392); missed: delay 14.9 %, slew 16.5 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/tt_025C_1v80/xnor2_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 7.6 % (6), delay 9.7 % (392), slew 11.5 % (392); missed: slew 11.5 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v95/a21oi_4 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 1.8 % (9), delay 8.6 % (294), slew 10.0 % (294); missed: slew 10.0 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v95/a221oi_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 1.2 % (15), delay 9.2 % (490), slew 14.6 % (490); missed: slew 14.6 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v95/mux2i_4 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 3.8 % (9), delay 12.0 % (392), slew 20.8 % (392); missed: delay 12.0 %, slew 20.8 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v95/o21ai_4 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 3.5 % (9), delay 7.3 % (294), slew 10.0 % (294); missed: slew 10.0 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v95/xnor2_4 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 5.3 % (6), delay 13.7 % (392), slew 13.5 % (392); missed: delay 13.7 %, slew 13.5 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+
+| out/hd/spice/tt_025C_1v80/a2bb2o_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 29.8 % (12), delay 22.7 % (392), slew 20.9 % (392); missed: cap 29.8 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/fa_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 39.9 % (9), delay 25.6 % (882), slew 22.5 % (882); missed: cap 39.9 %, delay 25.6 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.2 % (294), slew 27.2 % (294); missed: slew 27.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.2 % (490), slew 31.3 % (490); missed: delay 28.2 %, slew 31.3 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 6.1 % (6), delay 6.0 % (294), slew 17.6 % (196); missed: slew 17.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 4.5 % (9), delay 13.0 % (294), slew 17.7 % (294); missed: delay 13.0 %, slew 17.7 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 7.0 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 11.8 % (3), delay 11.8 % (98), slew 14.4 % (98); missed: cap 11.8 %, delay 11.8 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 3.4 % (15), delay 11.5 % (490), slew 14.0 % (490); missed: delay 11.5 %, slew 14.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+
+| out/hd/magic_rc/ff_100C_1v65@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic_rc netlist) | cap 11.6 % (3), delay 5.5 % (18), slew 5.5 % (18); missed: cap 11.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_100C_1v65@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic_rc netlist) | cap 2.5 % (15), delay 7.6 % (90), slew 12.0 % (90); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_100C_1v95@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v95 tables (magic_rc netlist) | cap 11.9 % (3), delay 6.4 % (18), slew 5.3 % (18); missed: cap 11.9 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_100C_1v95@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v95 tables (magic_rc netlist) | cap 2.1 % (15), delay 9.4 % (90), slew 12.0 % (90); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v56@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v56 tables (magic_rc netlist) | cap 6.4 % (9), delay 10.9 % (162), slew 8.4 % (162); missed: delay 10.9 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v56@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v56 tables (magic_rc netlist) | cap 10.8 % (3), delay 4.8 % (18), slew 5.0 % (18); missed: cap 10.8 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v65@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v65 tables (magic_rc netlist) | cap 6.2 % (9), delay 10.5 % (162), slew 8.1 % (162); missed: delay 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v65@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v65 tables (magic_rc netlist) | cap 10.5 % (3), delay 4.9 % (18), slew 5.5 % (18); missed: cap 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v76@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v76 tables (magic_rc netlist) | cap 6.1 % (9), delay 10.3 % (162), slew 7.8 % (162); missed: delay 10.3 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v95@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 2.4 % (15), delay 7.3 % (90), slew 10.1 % (90); missed: slew 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v28@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v28 tables (magic_rc netlist) | cap 8.7 % (9), delay 6.5 % (162), slew 10.1 % (162); missed: slew 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v28@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v28 tables (magic_rc netlist) | cap 10.7 % (3), delay 1.3 % (18), slew 3.1 % (18); missed: cap 10.7 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v35@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v35 tables (magic_rc netlist) | cap 10.6 % (3), delay 1.8 % (18), slew 3.9 % (18); missed: cap 10.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v35@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v35 tables (magic_rc netlist) | cap 11.5 % (3), delay 5.6 % (18), slew 6.6 % (18); missed: cap 11.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v40@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v40 tables (magic_rc netlist) | cap 10.2 % (3), delay 2.2 % (18), slew 3.9 % (18); missed: cap 10.2 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v40@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v40 tables (magic_rc netlist) | cap 11.0 % (3), delay 5.6 % (18), slew 6.2 % (18); missed: cap 11.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v44@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v44 tables (magic_rc netlist) | cap 10.1 % (3), delay 2.4 % (18), slew 4.3 % (18); missed: cap 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v44@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v44 tables (magic_rc netlist) | cap 10.2 % (3), delay 5.5 % (18), slew 6.6 % (18); missed: cap 10.2 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |
+| out/hd/magic_rc/tt_100C_1v80@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic_rc netlist) | cap 10.5 % (3), delay 5.3 % (18), slew 5.9 % (18); missed: cap 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out -report /tmp/q/qualified.md -gaps 1 -jobs 3` at fe509ad | left out of the written library by docap::qualify |

@@ -15,7 +15,7 @@ its values serve only as the reference in `compare`.
 
 ```sh
 ./run main    # characterise the eight sample cells at tt, write the Liberty views, compare with the kit
-./run main -netlists "spice magic magic_rc"   # the same with Magic's wiring resistance as a third netlist
+./run main -netlists magic_rc   # the same on the default netlist alone (Magic's extraction with wiring resistance)
 ./run test    # the test suite; last line "N passed, N failed"
 ./run main -corners all   # the same cells at every PVT corner (reports/corners.md)
 ./run library -netlist magic   # every cell of the library at tt (reports/library.md)
@@ -62,21 +62,20 @@ made by `scripts/gaps_out.tcl`), (b)'s rows until the written grid meets
 it, and the targets (power, constraint picoseconds, windows) that are not
 met.
 
-Of the ten cells of `./run main`, gate (a) lets 5 into the plain library
-and 5 into the Magic one at tt (the kit's grid), and 2 to 9 into the Magic
-library at each of the sixteen shipped corners (every other grid point;
-92 cell-corners in all, 62 before the Magic devices carried their length of
-diffusion: the ss corners gained, the ff corners lost a2bb2o_1, fa_1 and
-mux2i_1 on transition); `tclsh scripts/qualified.tcl` at 6868be9, the
-table and the cells left out in `reports/qualified.md`, each left-out cell
-a row of `GAPS.md`.
+Of the ten cells of `./run main`, gate (a) lets all 10 into the library of
+the default netlist (magic_rc) at tt on the kit's grid, 5 into the C-only
+Magic one and 5 into the plain one; over the sixteen shipped corners on the
+default netlist (every other grid point) 141 of 160 cell-corners, against
+92 on the C-only Magic netlist (`tclsh scripts/qualified.tcl` at the commit
+`reports/qualified.md` names, the table and the cells left out there, each
+left-out cell a row of `GAPS.md`).
 
 ## As a package
 
 ```tcl
 # tclsh, from a checkout:  TCLLIBPATH=$PWD/lib tclsh   (or lappend auto_path $PWD/lib)
 package require docap
-docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist spice   ;# or -netlist magic, magic_rc
+docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt   ;# -netlist magic_rc (default), magic or spice
 docap::cells {fa_1 mux2i_1 ebufn_2}
 docap::pincap mux2i_1 S -edge rise -method {spice overlap junction}
 docap::delay fa_1 CIN COUT -method {spice sqlaw idsat}      ;# -slew -load, or -table 1
@@ -96,7 +95,8 @@ docap::compare -libs [glob out/lib/*.lib] -hist out/hist -report out/compare.md
 
 Options of `docap::kit`: `-pdk -lib -corner` (tt, or a full corner such as
 `ss_n40C_1v60`; a process corner without a shipped Liberty needs `-temp` and
-`-vdd`), `-netlist spice|magic|magic_rc`, `-models continuous|discrete` (the
+`-vdd`), `-netlist magic_rc|magic|spice` (default `magic_rc`, see "The default
+netlist" below), `-models continuous|discrete` (the
 kit's model set, see "Model sets" below), `-temp -vdd -pdk_root -jobs` (pool size,
 default `nproc`). Bad input (unknown pdk, lib, corner, cell, pin, method,
 netlist; a missing kit file; ngspice absent; a temperature or supply out of
@@ -602,6 +602,20 @@ names its commit.
   inner fingers. An extraction whose transistor lacks a value between 0.1
   and 100 um is refused (`tests/lod.test`). Effect per cell and edge:
   `reports/fidelity.md`.
+- **The default netlist is `magic_rc`**: `docap::kit` without `-netlist`,
+  `bin/docap` and `./run main` (first of its three netlists) characterise
+  Magic's extraction with wiring resistance and the devices' length of
+  diffusion. It meets gate (a) on more cells than the others: of twenty
+  cells on the kit's grid, 20 at tt and 19 at ff_n40C_1v95, against 12
+  and 8 C-only (`reports/fidelity.md`, `scripts/fidelity.tcl` at e50f696);
+  the plain netlist, judged by the looser 25 % bound, put a four-cell
+  path 30 % early against the kit. A path of the flow's gcd under the
+  default Liberty against the kit's: `reports/kitpath.md`. `tests/rc.test`
+  checks nor3_4's default netlist by value against
+  `tests/cases/rc_nor3_4.spice` and its tables against the kit, with the
+  deliberate test bugs that take the wiring resistance away. hdll's
+  sequential cells cannot be extracted by Magic (GAPS.md
+  magic/hdll/special-nfet): give them `-netlist spice`.
 - **The plain netlist stays as the kit ships it** (no `sa`/`sb`/`sd`, no
   drain/source areas): it is the kit's own device list, judged by gate
   (a)'s 25 % bound; the Magic netlists are the layout's. With the CDL's
