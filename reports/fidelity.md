@@ -17,7 +17,7 @@ full tables: `studies/fidelity_hyp/` (netlist variants as `-setup` files of
 | hypothesis | effect on the nine cells (signed median change of cell_rise / cell_fall / rise_transition / fall_transition, points of %) | verdict |
 |---|---|---|
 | 1. length of diffusion (sa, sb, sd) | x1/x2 rise 8-15 points slower, fall 4-7 faster (section 1) | physics, adopted (e50f696) |
-| 2. wiring resistance (magic_rc) | tt: 5 of 9 cells meet C-only, 9 of 9 with resistance; ff_n40C_1v95 3 and 8 of 9 | physics, adopted: the default netlist |
+| 2. wiring resistance (magic_rc) | tt: 5 of 9 cells meet C-only, 9 of 9 with resistance; ff_n40C_1v95 3 and 8 of 9 | physics, adopted: the default netlist (cc137e7) |
 | 3. extresist's tolerance (1, 10, 1000) | none: the same netlists at all three | no cause |
 | 4. Magic's drain/source areas and perimeters | they sum exactly to the layout's diffusion of each node; removing them all: -5.7 / -5.2 / -4.8 / -5.3 (magic_rc, tt) | no cause: the areas are the layout's |
 | 5. the nfet bins | every device has the kit netlist's W/L; the bin edge at W = 0.65 um moves the saturation current by 0.05 % | no cause |
@@ -96,7 +96,7 @@ clkinv_8 11.8 → 5.1 %, 14.4 → 5.6 % (cap 11.8 → 9.6 %); o311ai_2 11.5 →
 fast edges were the resistance of their wiring, which the C-only netlist
 lacks: a physical element of the layout, not a fit.
 
-Adopted (this commit): `docap::kit`'s default `-netlist` is `magic_rc`, and
+Adopted (cc137e7): `docap::kit`'s default `-netlist` is `magic_rc`, and
 `./run main` writes it first. `./run main` at tt (`tclsh scripts/main.tcl
 -out /tmp/mainrun/lib -reports /tmp/mainrun/reports -jobs 3`): gate (a)
 writes 10 of the 10 mission cells on `magic_rc`, 5 on `magic`, 5 on `spice`.
@@ -116,7 +116,7 @@ docap runs `extresist tolerance 10`. The nine cells extracted with tolerance
 1 and 1000 (`studies/fidelity_hyp/tolerance.tcl`, `FIDELITY_TOLERANCE=1` and
 `1000`, `tclsh scripts/fidelity.tcl -cells '<nine>' -netlists magic_rc
 -corners 'tt ff_n40C_1v95' -setup studies/fidelity_hyp/tolerance.tcl` at
-fe509ad with the changes of this commit under lib) give netlists equal to
+fe509ad with cc137e7's changes under lib, uncommitted then) give netlists equal to
 tolerance 10's element by element (the same 23 to 225 resistors a cell):
 every ngspice run was a cache hit of the tolerance-10 runs. A cell's nets
 are short against its devices' own delay at every tolerance tried.
