@@ -228,7 +228,7 @@ of inv_4 at load index 6:
 | nand2_1 (167 fF) | 64 x inv_1 (16 x inv_4) | 0.517/0.420 (0.587/0.406) | +2.7..+4.3 (+11.5..+18.6) | -9.2..-15.2 (-10.6..-17.6) | +8.2..+8.6 (+8.1..+8.6) | +10.3..+13.2 (+10.8..+13.8) |
 | clkinv_8 (1381 fF) | 536 x inv_1 (136 x inv_4) | 0.511/0.421 (0.585/0.407) | +1.8..+3.2 (+10.8..+18.8) | -9.6..-15.2 (-11.3..-18.0) | +8.0..+8.5 (+7.9..+8.5) | +10.4..+12.8 (+11.1..+13.7) |
 
-Side check (a DC sweep by hand, not in `run.tcl`): the switching threshold
+Side check (a DC sweep run once, not in `run.tcl`): the switching threshold
 v(Y) = v(A) is 0.839 V for inv_1 and 0.803 V for inv_4. Both are below Vdd/2.
 
 ## What it shows
