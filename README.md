@@ -817,11 +817,14 @@ cases, path-6; the length of diffusion in `tests/lod.test`: made-up
 layouts whose values the tests state from their coordinates, kit cells
 against their `.mag` coordinates and the CDL, inv_1's deck against a
 committed fixture, inv_1's cell_rise against the kit, and two planted
-patches that drop `sa`/`sb`). On 2 cores (`taskset -c 0,1 bash .ci/run`, a fresh clone
-at 23af1e8, an empty `HOME`, this machine's AMD EPYC cores, the other six
-cores running another `.ci/run` and then test files): 2211 s, 545
-passed, 0 failed (design_power.test 378 s, seq_kit.test 226 s,
-seq_history.test 222 s, sequential.test 199 s, qualify.test 183 s).
+patches that drop `sa`/`sb`; the default netlist in `tests/rc.test`:
+nor3_4's extraction against a committed fixture and against the kit, and
+two planted patches that take the wiring resistance away; the kit-path
+check in `tests/kitpath.test`). On 2 cores (`taskset -c 0,1 bash .ci/run`,
+a fresh clone at 60d7a4f, an empty `HOME`, this machine's AMD EPYC cores,
+the other cores running characterisations): 2345 s, 558 passed, 0 failed
+(design_power.test 384 s, qualify.test 328 s, seq_history.test 233 s,
+seq_kit.test 223 s, sequential.test 192 s).
 The tests whose subject is not gate (a) (conditional groups,
 power, paths, unseen points) judge every characterised cell
 (`tests/common.tcl` studylib, the candidate gate (a) judges), so that a cell

@@ -277,3 +277,12 @@ slew median: mux2i_4 31.4 / 35.8 % plain, 21.2 / 28.7 % C-only, 14.9 /
 -netlists 'magic spice' -corners tt`), and hypotheses 3 to 8 do not account
 for it. Not measured: the contacts' and diffusion's resistance as Magic's
 extresist models them against the layout.
+
+The model set tried on them (not adopted): with the kit's continuous set
+(`docap::kit -models continuous`, through a `-setup` file wrapping
+`docap::kit`; `tclsh scripts/fidelity.tcl ... -netlists magic_rc` at
+60d7a4f) the five x4 and x12 cells meet 10 % at tt (mux2i_4 delay / slew
+7.6 / 8.8 %, xnor2_4 5.5 / 5.9 %, buf_12 1.7 / 1.4 %), but of the twenty
+cells of section 1 only 9 meet at tt and 2 at ff_n40C_1v95 (20 and 19 on
+the discrete set): the continuous set slows every cell by 5 to 30 %, so it
+does not single out what the x4 cells lack.
