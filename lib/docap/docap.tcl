@@ -25,7 +25,7 @@ namespace eval ::docap {
 
 foreach ::docap::_f {
     util checks/gaps models/liberty models/liberty_write kit/kit
-    kit/kit_state kit/kit_models kit/kit_hdll kit/cdl kit/netlist kit/lod kit/magic engine/deck engine/ngspice
+    kit/kit_state kit/kit_models kit/kit_hdll kit/cdl kit/netlist kit/lod kit/magic kit/magic_rc engine/deck engine/ngspice
     engine/outcome engine/cache char/arcs kit/topology char/zload engine/measure
     engine/measure_run engine/measure_points char/characterise char/power
     char/power_leak char/power_limits models/power_liberty

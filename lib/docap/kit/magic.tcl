@@ -20,9 +20,10 @@ namespace eval ::docap::magic {
     variable template ""
     # sha256 of GDS files: path -> {mtime size hash}
     variable gdshash [dict create]
-    # the version of Rewrite, part of an extraction's key (a folder
-    # rewritten by an older Rewrite is not reused)
-    variable rewrite 3
+    # the version of Rewrite and RcCaps, part of an extraction's key (a
+    # folder rewritten by an older one is not reused); 7: RcCaps puts
+    # the capacitors of a net inside the cell on its heaviest piece
+    variable rewrite 7
 }
 
 # docap::magic::binary --
@@ -96,12 +97,15 @@ proc ::docap::magic::script {mag cell out {rc 0}} {
     set text [string map [list "{{LOAD}}" [LoadLines $mag $cell] "{{CELL}}" $cell "{{OUT}}" $out "{{LOD}}" [Lod]] [Template]]
     if {$rc} {
         # with wiring resistance: Magic's extresist between the
-        # extraction and ext2spice (tolerance 10: a resistor is kept
-        # where the net's delay it models is above a tenth of the
-        # devices' own)
+        # extraction and ext2spice, on every net (all), tolerance 10 for
+        # its simplification of each network. extresist finds the cell
+        # through the box: without "select top cell" it runs on nothing
+        # in a Magic with no window, and only the port nets get
+        # resistors (from extract's own pass, "extract do resistance"),
+        # the nets inside the cell none (reports/fidelity.md, section 11)
         set text [string map [list "with C-only parasitics (no resistance)" "with parasitic capacitors and wiring resistance" \
             "extract no resistance" "extract do resistance" \
-            "    ext2spice lvs" "    ext2sim labels on\n    ext2sim\n    extresist tolerance 10\n    extresist all\n    ext2spice lvs" \
+            "    ext2spice lvs" "    ext2sim labels on\n    ext2sim\n    select top cell\n    extresist tolerance 10\n    extresist all\n    ext2spice lvs" \
             "ext2spice -o" "ext2spice extresist on\n    ext2spice -o"] $text]
     }
     if {[regexp {\{\{([A-Z_0-9]+)\}\}} $text -> left]} {
@@ -231,6 +235,7 @@ proc ::docap::magic::extract {kit cell} {
     }
     set nl [::docap::netlist::parse $out $cell $scale $rc]
     Check $kit $cell $nl
+    if {$rc} { CheckRc $cell $nl }
     return $nl
 }
 
@@ -364,66 +369,6 @@ proc ::docap::magic::Rewrite {cell in out ports} {
 
 proc ::docap::magic::Words {line} {
     return [regexp -all -inline {\S+} [regsub {\s\$.*$} $line ""]]
-}
-
-# docap::magic::RcCaps --
-#
-#	The capacitors of an RC extraction replaced by those of the C-only
-#	extraction of the same cell. extresist moves every coupling
-#	capacitor to the substrate on both of its nets and ext2spice keeps
-#	the original coupling capacitor where a piece of the net keeps the
-#	net's name, so the RC file counts coupling twice (Magic issue 550):
-#	inv_16 reads 20.7 fF of parasitics against 9.6 fF C-only, and its
-#	input pin 7-13 % above the kit where the C-only extraction is within
-#	8 %. Each C-only capacitor is put on the node of the RC file that
-#	bears its net's name, else on the net's first piece (<net>.n0,
-#	<net>.t0, ... in sorted order); one whose net is not in the RC file
-#	at all is dropped and named in a comment.
-#
-# Arguments:
-#	path	the RC netlist (rewritten in place)
-#	conly	the C-only netlist of the cell
-#
-# Results:
-#	None.
-
-proc ::docap::magic::RcCaps {path conly} {
-    set f [open $path]; set lines [split [read $f] \n]; close $f
-    set kept {}; set nodes [dict create]
-    foreach l $lines {
-        set w [Words $l]
-        set kind [string toupper [string index [lindex $w 0] 0]]
-        if {$kind eq "C"} continue
-        if {[string match -nocase .subckt* $l]} {
-            foreach n [lrange $w 2 end] { if {[string first = $n] < 0} { dict set nodes $n 1 } }
-        } elseif {$kind eq "R"} {
-            foreach n [lrange $w 1 2] { dict set nodes $n 1 }
-        } elseif {$kind in {X M}} {
-            foreach n [lrange $w 1 4] { dict set nodes $n 1 }
-        }
-        lappend kept $l
-    }
-    set f [open $conly]; set ct [read $f]; close $f
-    set caps {}; set lost {}
-    foreach l [split $ct \n] {
-        set w [Words $l]
-        if {[string toupper [string index [lindex $w 0] 0]] ne "C" || [llength $w] < 4} continue
-        set ends {}
-        foreach n [lrange $w 1 2] {
-            if {![dict exists $nodes $n]} {
-                set pieces [lsort [lsearch -all -inline -glob [dict keys $nodes] [string map {* \\* ? \\? [ \\[ ] \\]} $n].*]]
-                set n [expr {[llength $pieces] ? [lindex $pieces 0] : ""}]
-            }
-            lappend ends $n
-        }
-        if {"" in $ends} { lappend lost [lindex $w 0]; continue }
-        lappend caps "[lindex $w 0] [lindex $ends 0] [lindex $ends 1] [lindex $w 3]"
-    }
-    set end [lsearch -regexp -nocase $kept {^\.ends}]
-    set note "* docap: capacitors of the C-only extraction ([llength $caps]) in place of the RC file's"
-    if {[llength $lost]} { append note "; dropped (net not in the RC file): $lost" }
-    set kept [linsert $kept $end $note {*}$caps]
-    ::docap::util::write_atomic $path [join $kept \n]
 }
 
 # docap::magic::Check --
