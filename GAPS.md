@@ -77,25 +77,20 @@ it (issue 36). No release is cut while the list holds a row
 | out/hd/magic/tt_025C_1v80/lpflow_isobufsrc_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 24.8 %, slew 44.4 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | out/hd/magic/tt_025C_1v80/lpflow_isobufsrc_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 10.7 %, slew 18.5 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
 | out/hd/magic/tt_025C_1v80/nand2_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 12.6 %, slew 15.0 % (continuous set, before the default changed: issue 17 measures the library again) | `./run library -netlist magic -steps {collect write tools report gate}` (scripts/library.tcl; reports/library.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a large drive: the C-only Magic extraction leaves out the wiring resistance of its wide devices, so our output is stronger (drive ratio below 1 in reports/library.md); extracted with resistance inv_16 A->Y goes from -10.9..-32.1 % to -6.0..+6.6 % of the kit and clkbuf_16 from -8.0..-32.4 % to -10.9..+8.0 % (scripts/library_rc.tcl); an RC extraction is the fix, not made (it moves every Magic figure) |
-| out/hd/magic_rc/tt_025C_1v80/buf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 10.208 %, slew 14.32 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.854 rise, 0.818 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| out/hd/magic_rc/tt_025C_1v80/bufbuf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | slew 17.551 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.851 rise, 0.814 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| out/hd/magic_rc/tt_025C_1v80/bufinv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | slew 15.303 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.859 rise, 0.824 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| out/hd/magic_rc/tt_025C_1v80/clkinv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 11.353 %, delay 12.975 %, slew 12.152 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.87 rise, 0.822 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further; its input capacitance misses on both extractions alike (11.1 % C-only, 11.4 % with resistance: the capacitors are the same, docap::magic::RcCaps) |
-| out/hd/magic_rc/tt_025C_1v80/lpflow_isobufsrc_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 20.693 %, slew 27.43 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.613 rise, 0.73 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| out/hd/magic_rc/tt_025C_1v80/lpflow_isobufsrc_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | slew 11.495 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.844 rise, 0.992 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further |
-| out/hd/magic_rc/tt_025C_1v80/ebufn_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 13.372 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.945 rise, 0.973 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| out/hd/magic_rc/tt_025C_1v80/ebufn_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 15.12 %, slew 14.596 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.826 rise, 0.768 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| out/hd/magic_rc/tt_025C_1v80/einvn_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 10.155 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.976 rise, 0.988 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| out/hd/magic_rc/tt_025C_1v80/einvn_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 17.724 %, slew 14.619 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.83 rise, 0.797 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
-| out/hd/magic_rc/tt_025C_1v80/einvp_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | delay 20.31 %, slew 16.743 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic_rc -cells {the 20 large drives of reports/magic_rc.md} -steps {run write report gate}` (reports/magic_rc.md) | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. with wiring resistance our output is still stronger than the kit's (drive ratio, our transition slope against load over the kit's: 0.822 rise, 0.753 fall; 1.0 is the kit). Magic's extresist at tolerance 10 leaves out resistance that the kit's extraction has, or the kit extracted another way; not measured further. three_state_disable was that run's worst arc (a 10 % move under a 100 kohm pull; replaced at e1cc047 by the time the driver takes to let go, reports/three_state.md) |
+| out/hd/magic_rc/tt_025C_1v80/buf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 4.1 %, delay 9.2 %, slew 14.4 %; missed: slew 14.4 % (gate: 10 %); signed medians cell_rise -12.7 %, cell_fall -5.8 %, rise_transition -16.4 %, fall_transition -8.1 % | `tclsh scripts/fidelity.tcl -cells '<these 11 large drives>' -netlists magic_rc -corners tt -jobs 3` on e5fddb0's lib/ (every cell written on the kit's grid, no gate; gate (a)'s class medians) | with the resistance of every net (e5fddb0) the x4 and x8 drives of the same run meet (ebufn_4/8, einvn_4/8, einvp_8, lpflow_isobufsrc_8); the x16 outputs stay fast (transitions -15 to -20 %): the resistance or capacitance of their wide output nets against the kit's extraction not measured; the whole library's run is issue 17's |
+| out/hd/magic_rc/tt_025C_1v80/bufbuf_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 2.6 %, delay 6.2 %, slew 19.2 %; missed: slew 19.2 % (gate: 10 %); signed medians cell_rise -7.4 %, cell_fall -2.0 %, rise_transition -19.8 %, fall_transition -14.4 % | `tclsh scripts/fidelity.tcl -cells '<these 11 large drives>' -netlists magic_rc -corners tt -jobs 3` on e5fddb0's lib/ (every cell written on the kit's grid, no gate; gate (a)'s class medians) | with the resistance of every net (e5fddb0) the x4 and x8 drives of the same run meet (ebufn_4/8, einvn_4/8, einvp_8, lpflow_isobufsrc_8); the x16 outputs stay fast (transitions -15 to -20 %): the resistance or capacitance of their wide output nets against the kit's extraction not measured; the whole library's run is issue 17's |
+| out/hd/magic_rc/tt_025C_1v80/bufinv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 4.8 %, delay 7.2 %, slew 16.4 %; missed: slew 16.4 % (gate: 10 %); signed medians cell_rise -6.3 %, cell_fall -7.4 %, rise_transition -18.4 %, fall_transition -12.1 % | `tclsh scripts/fidelity.tcl -cells '<these 11 large drives>' -netlists magic_rc -corners tt -jobs 3` on e5fddb0's lib/ (every cell written on the kit's grid, no gate; gate (a)'s class medians) | with the resistance of every net (e5fddb0) the x4 and x8 drives of the same run meet (ebufn_4/8, einvn_4/8, einvp_8, lpflow_isobufsrc_8); the x16 outputs stay fast (transitions -15 to -20 %): the resistance or capacitance of their wide output nets against the kit's extraction not measured; the whole library's run is issue 17's |
+| out/hd/magic_rc/tt_025C_1v80/clkinv_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 18.5 %, delay 14.9 %, slew 15.4 %; missed: cap 18.5 %, delay 14.9 %, slew 15.4 % (gate: 10 %); signed medians cell_rise -11.2 %, cell_fall -15.9 %, rise_transition -15.2 %, fall_transition -16.3 % | `tclsh scripts/fidelity.tcl -cells '<these 11 large drives>' -netlists magic_rc -corners tt -jobs 3` on e5fddb0's lib/ (every cell written on the kit's grid, no gate; gate (a)'s class medians) | with the resistance of every net (e5fddb0) the x4 and x8 drives of the same run meet (ebufn_4/8, einvn_4/8, einvp_8, lpflow_isobufsrc_8); the x16 outputs stay fast (transitions -15 to -20 %): the resistance or capacitance of their wide output nets against the kit's extraction not measured; the whole library's run is issue 17's |
+| out/hd/magic_rc/tt_025C_1v80/lpflow_isobufsrc_16 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 5.1 %, delay 15.4 %, slew 19.0 %; missed: delay 15.4 %, slew 19.0 % (gate: 10 %); signed medians cell_rise -14.6 %, cell_fall -18.6 %, rise_transition -19.1 %, fall_transition -16.5 % | `tclsh scripts/fidelity.tcl -cells '<these 11 large drives>' -netlists magic_rc -corners tt -jobs 3` on e5fddb0's lib/ (every cell written on the kit's grid, no gate; gate (a)'s class medians) | with the resistance of every net (e5fddb0) the x4 and x8 drives of the same run meet (ebufn_4/8, einvn_4/8, einvp_8, lpflow_isobufsrc_8); the x16 outputs stay fast (transitions -15 to -20 %): the resistance or capacitance of their wide output nets against the kit's extraction not measured; the whole library's run is issue 17's |
 | power/internal/magic_rc/output | median abs error of output internal_power against the kit <= 10 % (Magic netlists with wiring resistance, mission cells) | 32.83 % (the discrete set; continuous set: 30.98 %) | `./run main -netlists {spice magic magic_rc}` (scripts/main.tcl) | as power/internal/magic/output (30.4 % C-only, the same capacitors): the kit moves an input's own energy out of its output tables, ours keep the whole event's supply energy there |
 | out/hd/magic/tt_025C_1v80/probe_p_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | slew 11.757 % (cap 1.005 %, delay 6.466 %) (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {probe_p_8 probec_p_8} -steps {run write report gate}` | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a drive of 8, measured since Magic netlists drop a node only zero-valued capacitors touch (refused before, see library/refused/failed). Its output is a buffer with a metal-5 probe pad on X. The C-only extraction leaves out wiring resistance, as for the other large drives (reports/magic_rc.md); on -netlist magic_rc it was not run |
 | out/hd/magic/tt_025C_1v80/nor2_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | delay 12.043 %, slew 16.824 % (continuous set, before the default changed: issue 17 measures the library again) | `tclsh scripts/library.tcl -netlist magic -cells {the 171 of reports/library_rest.md} -steps {run write report gate}` | measured with the continuous model set; not measured again with the default (discrete) set: the whole library's run is issue 17's. a drive of 8: the C-only extraction leaves out wiring resistance, as for the other large drives (nand2_8 goes from 12.6/15.0 % to 5.9/3.2 % on -netlist magic_rc, reports/magic_rc.md). nor2_8 was not run on magic_rc |
 | magic_rc/inv_16 | inv_16 A->Y at the kit's fourth slew and largest load within 10 % of the kit on both edges, Magic netlist with wiring resistance (magic_rc), tt | cell_rise -13.0 %, cell_fall -13.1 % with the discrete set (continuous set: -6.2 %, -4.4 %, met) | `tclsh tests/all.tcl -file magic.test` (magic-6.1) | the discrete set's tt is faster than the continuous set's on this wide inverter by 8-11 % (C-only extraction: -28.6 %, -28.8 %; continuous -21.1 %, -20.4 %); the wiring resistance takes back 15.6-15.7 points, the rest is the C-only extraction's large-drive bias (drive ratio 0.61-1.05 with resistance, reports/magic_rc.md, continuous set) with the discrete tt's speed on top |
 | seq-power/leakage-state/CLK&D | dfxtp_1's leakage at CLK&D: the state with Q high lower than with Q low by more than 5 %, as the kit's (its two values differ by 12 %) | Q 0.017628 nW, !Q 0.017561 nW (+0.4 %) with the discrete set (continuous set: -11.7 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-1.3) | the two states differ in the levels the latches hold, so in which of their devices are off; with the discrete set their off-state currents come out equal within 0.4 %, where the continuous set and the kit put Q high 12 % lower; at !CLK&D the discrete set keeps the kit's order (-27.4 %, met). Not measured further (which devices' subthreshold currents the two sets weigh differently) |
 | seq-power/input | the sequential sample's input-pin internal_power against the kit: median abs error <= 10 % (Magic netlists, tt) | 11.49 % of 54 entries with the discrete set (continuous set: 7.71 %, met) | `tclsh tests/all.tcl -file seq_power.test` (seq_power-5.input) | the energy an input's edges draw inside the cell, with the outputs held, moves with the model set by 4 points of median; the discrete set's device capacitances are larger (the mission cells' pin capacitance +5-7 % against the continuous set's, README) and its input-pin tables come out further from the kit's. Not measured further (per pin and edge, which internal nodes the two sets charge differently) |
-| issue/35/hypotheses | issue 35: each cause of the Magic netlists' error against the kit found by experiment and the better physics adopted, the flip-flops' constraints included | measured (reports/fidelity.md): the length of diffusion and the wiring resistance adopted (magic_rc the default netlist: 10 of 10 mission cells at tt, 141 of 160 cell-corners over the sixteen corners); extresist's tolerance, Magic's areas, the bins, the S/D resistance, the ramp and thresholds, the load are no cause. Not found: why x4 cells stay fast with resistance (mux2i_4 delay 14.9 %, slew 16.5 % at tt; xnor2_4 slew 11.5 %), the contacts' and diffusion's resistance not measured; edfxtp_1's D setup fall +33 ps median at tt, +97 ps at ss_n40C_1v60 (a soft push-out curve, not explained); the constraint tables per side vector (`when`) not written | `tclsh scripts/fidelity.tcl`, `tclsh studies/edfxtp_setup/run_all.tcl` | issue 35 is not finished |
-| issue/35/path | issue 35: a path of x1 to x8 cells as the flow's resizer picks them timed by OpenSTA under docap's default Liberty and the kit's at tt and ff_n40C_1v95, every endpoint within 10 % | tests/cases/gcd_path (21 cell types): with every characterised cell written, worst 5.74 % at tt and 7.24 % at ff_n40C_1v95 (reports/kitpath.md); under the library gate (a) writes, not timed: buf_12, mux2i_4, xnor2_4 left out at tt, a21oi_4, a221oi_2, mux2i_4, o21ai_4, xnor2_4 at ff_n40C_1v95 (their out/ rows); the check runs in the report, not in CI (21 cells on the kit's grid at two corners: 1029 s wall on 3 cores) | `tclsh scripts/kitpath.tcl` | the x4 cells' miss of gate (a) (issue/35/hypotheses) |
+| issue/35/hypotheses | issue 35: each cause of the Magic netlists' error against the kit found by experiment and the better physics adopted, the flip-flops' constraints included | measured (reports/fidelity.md): the length of diffusion, the wiring resistance of the port nets and, since e5fddb0, of the nets inside each cell adopted (26 of 26 cells at tt, 24 of 26 at ff_n40C_1v95, on the kit's grid; section 11); extresist's tolerance, Magic's areas, the bins, the S/D resistance, the ramp and thresholds, the load are no cause. Found, not mended: fa_1 (delay 13.1 %) and a221oi_2 (delay 16.9 %, slew 25.2 %) miss at ff_n40C_1v95 because the kit's ff tables follow another side vector than its tt ones (studies/kit_vectors: 56 of the 58 arcs off by more than 10 % at ff come within 10 % on another of docap's vectors, most often the fastest; docap's default is the worst vector, and choosing the nearest would fit the kit). Not found: edfxtp_1's D setup fall +33 ps median at tt, +97 ps at ss_n40C_1v60 (a soft push-out curve, not explained); the constraint tables per side vector (`when`) not written | `tclsh scripts/fidelity.tcl -cells '<26 cells>' -netlists magic_rc -corners 'tt ff_n40C_1v95' -jobs 4` on e5fddb0's lib/, `tclsh studies/edfxtp_setup/run_all.tcl` | issue 35 is not finished |
+| issue/35/path | issue 35: a path of x1 to x8 cells as the flow's resizer picks them timed by OpenSTA under docap's default Liberty and the kit's at tt and ff_n40C_1v95, every endpoint within 10 % | tests/cases/gcd_path (21 cell types), on e5fddb0's lib/: at tt under the library gate (a) writes (all 21 cells), worst end arrival 3.94 %, met; at ff_n40C_1v95 not timed under it: a221oi_2 left out (delay 16.9 %, slew 25.2 %; its out/ row); with every characterised cell written, worst 3.94 % at ff (reports/kitpath.md). The check runs in the report, not in CI (21 cells on the kit's grid at two corners: 1905 s wall on 4 cores) | `tclsh scripts/kitpath.tcl -jobs 4` | a221oi_2's miss at ff_n40C_1v95 (issue/35/hypotheses) |
+| magic_rc/hd/probe-extresist | every cell of sky130_fd_sc_hd with a layout extracted with wiring resistance (-netlist magic_rc) | probe_p_8 and probec_p_8 refused: Magic 8.3.629 stops with a segmentation violation in `extresist all` on them (their metal-5 resistor over the cell); the other 432 cells with a layout extract, conb_1, diode_2 and macro_sparecell refused as on every netlist (a port on no transistor) | `docap::netlist::get` with `-netlist magic_rc` on every cell of the library, on e5fddb0's lib/ | the crash is Magic's; before e5fddb0 extresist ran on no cell and probe_p_8 had the port nets' resistors from extract's own pass; `-netlist magic` or `spice` serves probe_p_8 |
 | issue/38/checks-that-cannot-run | issue 38: a check that cannot run, or finds nothing to compare, fails; planted bugs live in the tests, never as switches in the product | not built | `issues show 38` | issue 38 is not built yet |
 | issue/39/gates-at-limit | issue 39: every gate shown to decide at its limit: both sides, one item among many, min against max, off the grid | not built | `issues show 39` | issue 39 is not built yet |
 | issue/40/interactive | issue 40: interactive use as a timing engineer expects it: results printed, every cell kind answered, nothing lost on Ctrl-C | not built | `issues show 40` | issue 40 is not built yet |
@@ -206,44 +201,41 @@ it (issue 36). No release is cut while the list holds a row
 | out/hd/magic/tt_100C_1v80@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 12.5 % (3), delay 10.5 % (18), slew 14.9 % (18); missed: cap 12.5 %, delay 10.5 %, slew 14.9 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
 | out/hd/magic/tt_100C_1v80@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic netlist) | cap 2.6 % (15), delay 11.8 % (90), slew 14.4 % (90); missed: delay 11.8 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/w/qualified -jobs 4 -gaps 1` at fc7f5c5 | left out of the written library by docap::qualify |
 
-| out/hd/magic_rc/tt_025C_1v80/buf_12 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 3.2 % (3), delay 5.5 % (98), slew 10.0 % (98); missed: slew 10.0 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
-| out/hd/magic_rc/tt_025C_1v80/mux2i_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 4.9 % (9), delay 14.9 % (392), slew 16.5 % (392); missed: delay 14.9 %, slew 16.5 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
-| out/hd/magic_rc/tt_025C_1v80/xnor2_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic_rc netlist) | cap 7.6 % (6), delay 9.7 % (392), slew 11.5 % (392); missed: slew 11.5 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v95/a21oi_4 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 1.8 % (9), delay 8.6 % (294), slew 10.0 % (294); missed: slew 10.0 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v95/a221oi_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 1.2 % (15), delay 9.2 % (490), slew 14.6 % (490); missed: slew 14.6 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v95/mux2i_4 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 3.8 % (9), delay 12.0 % (392), slew 20.8 % (392); missed: delay 12.0 %, slew 20.8 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v95/o21ai_4 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 3.5 % (9), delay 7.3 % (294), slew 10.0 % (294); missed: slew 10.0 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v95/xnor2_4 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 5.3 % (6), delay 13.7 % (392), slew 13.5 % (392); missed: delay 13.7 %, slew 13.5 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 3` at fe509ad | left out of the written library by docap::qualify |
 
 
 
-| out/hd/spice/tt_025C_1v80/a2bb2o_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 29.8 % (12), delay 22.7 % (392), slew 20.9 % (392); missed: cap 29.8 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/fa_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 39.9 % (9), delay 25.6 % (882), slew 22.5 % (882); missed: cap 39.9 %, delay 25.6 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.2 % (294), slew 27.2 % (294); missed: slew 27.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/spice/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.2 % (490), slew 31.3 % (490); missed: delay 28.2 %, slew 31.3 % (gate: 25 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 6.1 % (6), delay 6.0 % (294), slew 17.6 % (196); missed: slew 17.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 4.5 % (9), delay 13.0 % (294), slew 17.7 % (294); missed: delay 13.0 %, slew 17.7 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 7.0 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 11.8 % (3), delay 11.8 % (98), slew 14.4 % (98); missed: cap 11.8 %, delay 11.8 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 3.4 % (15), delay 11.5 % (490), slew 14.0 % (490); missed: delay 11.5 %, slew 14.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
 
-| out/hd/magic_rc/ff_100C_1v65@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic_rc netlist) | cap 11.6 % (3), delay 5.5 % (18), slew 5.5 % (18); missed: cap 11.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_100C_1v65@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic_rc netlist) | cap 2.5 % (15), delay 7.6 % (90), slew 12.0 % (90); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_100C_1v95@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v95 tables (magic_rc netlist) | cap 11.9 % (3), delay 6.4 % (18), slew 5.3 % (18); missed: cap 11.9 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_100C_1v95@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v95 tables (magic_rc netlist) | cap 2.1 % (15), delay 9.4 % (90), slew 12.0 % (90); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v56@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v56 tables (magic_rc netlist) | cap 6.4 % (9), delay 10.9 % (162), slew 8.4 % (162); missed: delay 10.9 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v56@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v56 tables (magic_rc netlist) | cap 10.8 % (3), delay 4.8 % (18), slew 5.0 % (18); missed: cap 10.8 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v65@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v65 tables (magic_rc netlist) | cap 6.2 % (9), delay 10.5 % (162), slew 8.1 % (162); missed: delay 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v65@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v65 tables (magic_rc netlist) | cap 10.5 % (3), delay 4.9 % (18), slew 5.5 % (18); missed: cap 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v76@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v76 tables (magic_rc netlist) | cap 6.1 % (9), delay 10.3 % (162), slew 7.8 % (162); missed: delay 10.3 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ff_n40C_1v95@sample/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 2.4 % (15), delay 7.3 % (90), slew 10.1 % (90); missed: slew 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ss_n40C_1v28@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v28 tables (magic_rc netlist) | cap 8.7 % (9), delay 6.5 % (162), slew 10.1 % (162); missed: slew 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ss_n40C_1v28@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v28 tables (magic_rc netlist) | cap 10.7 % (3), delay 1.3 % (18), slew 3.1 % (18); missed: cap 10.7 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ss_n40C_1v35@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v35 tables (magic_rc netlist) | cap 10.6 % (3), delay 1.8 % (18), slew 3.9 % (18); missed: cap 10.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ss_n40C_1v35@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v35 tables (magic_rc netlist) | cap 11.5 % (3), delay 5.6 % (18), slew 6.6 % (18); missed: cap 11.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ss_n40C_1v40@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v40 tables (magic_rc netlist) | cap 10.2 % (3), delay 2.2 % (18), slew 3.9 % (18); missed: cap 10.2 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ss_n40C_1v40@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v40 tables (magic_rc netlist) | cap 11.0 % (3), delay 5.6 % (18), slew 6.2 % (18); missed: cap 11.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ss_n40C_1v44@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v44 tables (magic_rc netlist) | cap 10.1 % (3), delay 2.4 % (18), slew 4.3 % (18); missed: cap 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/ss_n40C_1v44@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v44 tables (magic_rc netlist) | cap 10.2 % (3), delay 5.5 % (18), slew 6.6 % (18); missed: cap 10.2 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
-| out/hd/magic_rc/tt_100C_1v80@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic_rc netlist) | cap 10.5 % (3), delay 5.3 % (18), slew 5.9 % (18); missed: cap 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -out /tmp/q/out2 -gaps 1 -jobs 3` at cc137e7 | left out of the written library by docap::qualify |
+
+| out/hd/magic_rc/ff_n40C_1v95/a221oi_2 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 1.8 % (15), delay 16.9 % (490), slew 25.2 % (490); missed: delay 16.9 %, slew 25.2 % (gate: 10 %) | `tclsh scripts/kitpath.tcl -jobs 4` at e5fddb0 | left out of the written library by docap::qualify; its default table is its worst side vector, where the kit's ff table follows the fastest (studies/kit_vectors: C1 -> Y rise 1.575 times the kit's, 1.037 with !A1&!A2&!B1&!B2) |
+
+| out/hd/spice/tt_025C_1v80/a2bb2o_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 29.8 % (12), delay 22.7 % (392), slew 20.9 % (392); missed: cap 29.8 % (gate: 25 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/fa_1 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 39.9 % (9), delay 25.6 % (882), slew 22.5 % (882); missed: cap 39.9 %, delay 25.6 % (gate: 25 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 23.4 % (6), delay 22.2 % (294), slew 25.2 % (196); missed: slew 25.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.3 % (9), delay 24.2 % (294), slew 27.2 % (294); missed: slew 27.2 % (gate: 25 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/spice/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 25 % against the kit's tt_025C_1v80 tables (spice netlist) | cap 10.9 % (15), delay 28.2 % (490), slew 31.3 % (490); missed: delay 28.2 %, slew 31.3 % (gate: 25 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/ebufn_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 6.1 % (6), delay 6.0 % (294), slew 17.6 % (196); missed: slew 17.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/nor3_4 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 4.5 % (9), delay 13.0 % (294), slew 17.7 % (294); missed: delay 13.0 %, slew 17.7 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/xnor2_1 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 2.6 % (6), delay 7.0 % (392), slew 12.0 % (392); missed: slew 12.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 11.8 % (3), delay 11.8 % (98), slew 14.4 % (98); missed: cap 11.8 %, delay 11.8 %, slew 14.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic/tt_025C_1v80/o311ai_2 | gate (a): median abs error per class <= 10 % against the kit's tt_025C_1v80 tables (magic netlist) | cap 3.4 % (15), delay 11.5 % (490), slew 14.0 % (490); missed: delay 11.5 %, slew 14.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+
+| out/hd/magic_rc/ff_100C_1v65@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic_rc netlist) | cap 5.7 % (9), delay 11.2 % (162), slew 6.9 % (162); missed: delay 11.2 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_100C_1v65@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v65 tables (magic_rc netlist) | cap 11.6 % (3), delay 5.5 % (18), slew 5.5 % (18); missed: cap 11.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_100C_1v95@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v95 tables (magic_rc netlist) | cap 5.9 % (9), delay 10.5 % (162), slew 6.4 % (162); missed: delay 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_100C_1v95@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_100C_1v95 tables (magic_rc netlist) | cap 11.9 % (3), delay 6.4 % (18), slew 5.3 % (18); missed: cap 11.9 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v56@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v56 tables (magic_rc netlist) | cap 6.3 % (9), delay 13.3 % (162), slew 10.5 % (162); missed: delay 13.3 %, slew 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v56@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v56 tables (magic_rc netlist) | cap 10.8 % (3), delay 4.8 % (18), slew 5.0 % (18); missed: cap 10.8 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v65@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v65 tables (magic_rc netlist) | cap 6.2 % (9), delay 13.5 % (162), slew 10.0 % (162); missed: delay 13.5 %, slew 10.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v65@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v65 tables (magic_rc netlist) | cap 10.5 % (3), delay 4.9 % (18), slew 5.5 % (18); missed: cap 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v76@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v76 tables (magic_rc netlist) | cap 6.0 % (9), delay 13.3 % (162), slew 9.1 % (162); missed: delay 13.3 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ff_n40C_1v95@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ff_n40C_1v95 tables (magic_rc netlist) | cap 6.1 % (9), delay 12.9 % (162), slew 8.6 % (162); missed: delay 12.9 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v28@sample/a2bb2o_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v28 tables (magic_rc netlist) | cap 6.6 % (12), delay 8.8 % (72), slew 10.0 % (72); missed: slew 10.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v28@sample/fa_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v28 tables (magic_rc netlist) | cap 8.7 % (9), delay 7.0 % (162), slew 10.4 % (162); missed: slew 10.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v28@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v28 tables (magic_rc netlist) | cap 10.7 % (3), delay 1.3 % (18), slew 3.1 % (18); missed: cap 10.7 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v35@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v35 tables (magic_rc netlist) | cap 10.6 % (3), delay 1.8 % (18), slew 3.9 % (18); missed: cap 10.6 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v35@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v35 tables (magic_rc netlist) | cap 11.4 % (3), delay 5.7 % (18), slew 7.0 % (18); missed: cap 11.4 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v40@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v40 tables (magic_rc netlist) | cap 10.2 % (3), delay 2.2 % (18), slew 3.9 % (18); missed: cap 10.2 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v40@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v40 tables (magic_rc netlist) | cap 11.0 % (3), delay 5.7 % (18), slew 6.7 % (18); missed: cap 11.0 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v44@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v44 tables (magic_rc netlist) | cap 10.1 % (3), delay 2.4 % (18), slew 4.3 % (18); missed: cap 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/ss_n40C_1v44@sample/buf_1 | gate (a): median abs error per class <= 10 % against the kit's ss_n40C_1v44 tables (magic_rc netlist) | cap 10.1 % (3), delay 5.7 % (18), slew 6.9 % (18); missed: cap 10.1 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |
+| out/hd/magic_rc/tt_100C_1v80@sample/clkinv_8 | gate (a): median abs error per class <= 10 % against the kit's tt_100C_1v80 tables (magic_rc netlist) | cap 10.5 % (3), delay 5.3 % (18), slew 5.9 % (18); missed: cap 10.5 % (gate: 10 %) | `tclsh scripts/qualified.tcl -jobs 5 -gaps 1 -out /tmp/s35/qualified` at e5fddb0 | left out of the written library by docap::qualify |

@@ -567,14 +567,24 @@ names its commit.
   it, ngspice's `res_generic_m5` model let 5.86 pA out of the circuit.
   No mission cell has either.
 - **Magic with wiring resistance** (`-netlist magic_rc`): the same
-  extraction with Magic's `extresist` (tolerance 10) between `extract` and
-  `ext2spice`. The resistors split each net into pieces (`Y.t2`,
-  `Y.n5`). docap reads the devices and capacitors on the nets that the
-  resistors join, so pins, arcs and topology are the cell's, and the deck
-  includes the file with its resistors. The capacitors are the C-only
-  extraction's, each on the node that bears its net's name. The reason is
-  that extresist counts every coupling capacitor twice: it moves it to the
-  substrate on both nets and keeps the original (Magic issue 550).
+  extraction with Magic's `extresist all` (tolerance 10) between `extract`
+  and `ext2spice`, on every net of the cell. extresist finds its cell
+  through the box: the script selects the top cell first, without which
+  (in a Magic with no window) it ran on nothing and only the port nets
+  had resistors, from `extract`'s own pass (reports/fidelity.md, section
+  11). An extraction where a transistor's drain, gate or source is on no
+  resistor is refused (`docap::magic::CheckRc`). The resistors split each
+  net into pieces (`Y.t2`, `Y.n5`; a net inside the cell loses its `#`,
+  `a_1191_21.t6`). docap reads the devices and capacitors on the nets that
+  the resistors join, so pins, arcs and topology are the cell's, and the
+  deck includes the file with its resistors. The capacitors are the C-only
+  extraction's: on a port net, on the port's node; on a net inside the
+  cell, on the piece on which the RC file itself puts the most
+  capacitance (`docap::magic::RcCaps`, `lib/docap/kit/magic_rc.tcl`;
+  spreading it over the net's eight heaviest pieces moved no measured
+  value by more than 0.03 %, reports/fidelity.md, section 11). The reason is that extresist counts every coupling
+  capacitor twice on the port nets: it moves it to the substrate on both
+  nets and keeps the original (Magic issue 550).
   Measured on inv_16: 20.7 fF of parasitics against 9.6 fF C-only, and
   the input pin 7-13 % above the kit's, 21 % on clkinv_16. Liberty files
   are named `..._magic_rc.lib`. inv_16 A->Y at the kit's fourth slew and
@@ -608,12 +618,17 @@ names its commit.
   diffusion. It meets gate (a) on more cells than the others: of twenty
   cells on the kit's grid, 20 at tt and 19 at ff_n40C_1v95, against 12
   and 8 C-only (`reports/fidelity.md`, `scripts/fidelity.tcl` at e50f696);
+  with the resistance of the nets inside each cell (e5fddb0), 26 of 26
+  cells at tt and 24 of 26 at ff_n40C_1v95 (the twenty and six x2-x12
+  cells of the gcd path; section 11);
   the plain netlist, judged by the looser 25 % bound, put a four-cell
   path 30 % early against the kit. A path of the flow's gcd under the
   default Liberty against the kit's: `reports/kitpath.md`. `tests/rc.test`
   checks nor3_4's default netlist by value against
   `tests/cases/rc_nor3_4.spice` and its tables against the kit, with the
-  deliberate test bugs that take the wiring resistance away. hdll's
+  deliberate test bugs that take the wiring resistance away, and mux2i_4,
+  whose nets inside the cell need it; `tests/rc_caps.test` the sharing
+  of the capacitors and the check on made-up files. hdll's
   sequential cells cannot be extracted by Magic (GAPS.md
   magic/hdll/special-nfet): give them `-netlist spice`.
 - **The plain netlist stays as the kit ships it** (no `sa`/`sb`/`sd`, no
@@ -818,13 +833,19 @@ layouts whose values the tests state from their coordinates, kit cells
 against their `.mag` coordinates and the CDL, inv_1's deck against a
 committed fixture, inv_1's cell_rise against the kit, and two planted
 patches that drop `sa`/`sb`; the default netlist in `tests/rc.test`:
-nor3_4's extraction against a committed fixture and against the kit, and
-two planted patches that take the wiring resistance away; the kit-path
-check in `tests/kitpath.test`). On 2 cores (`taskset -c 0,1 bash .ci/run`,
-a fresh clone at 60d7a4f, an empty `HOME`, this machine's AMD EPYC cores,
-the other cores running characterisations): 2345 s, 558 passed, 0 failed
-(design_power.test 384 s, qualify.test 328 s, seq_history.test 233 s,
-seq_kit.test 223 s, sequential.test 192 s).
+nor3_4's extraction against a committed fixture and against the kit,
+mux2i_4's nets inside the cell, and planted patches that take the wiring
+resistance away, from every net or from the nets inside the cell, each
+refused by the extraction's check and, with the check removed, caught by
+the kit comparison; where the capacitors of a net inside a cell go, in
+`tests/rc_caps.test`; the kit-path check in `tests/kitpath.test`). On 2
+cores (`taskset -c 0,1 bash .ci/run`, a fresh clone at 60d7a4f, an empty
+`HOME`, this machine's AMD EPYC cores, the other cores running
+characterisations): 2345 s, 558 passed, 0 failed (design_power.test
+384 s, qualify.test 328 s, seq_history.test 233 s, seq_kit.test 223 s,
+sequential.test 192 s). Since extresist runs on every net (e5fddb0) the
+runs of the default netlist take more CPU (1.42 times on the 26 cells of
+reports/fidelity.md, section 11).
 The tests whose subject is not gate (a) (conditional groups,
 power, paths, unseen points) judge every characterised cell
 (`tests/common.tcl` studylib, the candidate gate (a) judges), so that a cell

@@ -18,13 +18,14 @@ full tables: `studies/fidelity_hyp/` (netlist variants as `-setup` files of
 |---|---|---|
 | 1. length of diffusion (sa, sb, sd) | x1/x2 rise 8-15 points slower, fall 4-7 faster (section 1) | physics, adopted (e50f696) |
 | 2. wiring resistance (magic_rc) | tt: 5 of 9 cells meet C-only, 9 of 9 with resistance; ff_n40C_1v95 3 and 8 of 9 | physics, adopted: the default netlist (cc137e7) |
-| 3. extresist's tolerance (1, 10, 1000) | none: the same netlists at all three | no cause |
+| 3. extresist's tolerance (1, 10, 1000) | none: the same netlists at all three (then, extresist ran on no cell: section 11; with it on every net, mux2i_4's netlist is still the same at all three) | no cause |
 | 4. Magic's drain/source areas and perimeters | they sum exactly to the layout's diffusion of each node; removing them all: -5.7 / -5.2 / -4.8 / -5.3 (magic_rc, tt) | no cause: the areas are the layout's |
 | 5. the nfet bins | every device has the kit netlist's W/L; the bin edge at W = 0.65 um moves the saturation current by 0.05 % | no cause |
 | 6. the models' source/drain resistance | nrs/nrd from the layout (rsh = 1 ohm/sq): -0.02 % saturation current | no cause |
 | 7. input ramp and output thresholds | the kit's waveform is a linear ramp and its thresholds 50 % / 20-80 %, which docap reads and applies | no cause (nothing differs) |
 | 8. the load (next stage's pins against a capacitor) | pins: cell_fall -6.6, rise_transition +7.2 (all points), further from the kit | no cause; a Liberty index is a capacitance |
 | 9. the flip-flops' constraints (edfxtp_1) | section 9 | see section 9 |
+| 11. the resistance of the nets inside a cell (extresist ran on no cell; only the port nets had resistors) | tt: o311ai_2 +6.0 / +13.7 / +6.0 / +17.0, nor3_4 +7.8 / +0.1 / +10.5 / 0.0, the x1 cells +0 to +3; 23 of 26 cells meet before, 26 after (ff_n40C_1v95: 20 and 24) | physics, adopted (e5fddb0) |
 
 ## 1. The devices' length of diffusion (sa, sb, sd): adopted
 
@@ -107,8 +108,10 @@ resistance away (the default back to C-only; the extraction without
 extresist), under each of which nor3_4 misses 10 % (delay 11.7 %, slew
 17.7 %). The qualified counts over the sixteen corners: `reports/qualified.md`.
 
-What is left on the default netlist (twenty cells, e50f696): o311ai_2's slew
-at ff_n40C_1v95 (10.2 %); fa_1's delay at ff_n40C_1v95 at 9.9 %.
+What was left on the default netlist (twenty cells, e50f696): o311ai_2's slew
+at ff_n40C_1v95 (10.2 %); fa_1's delay at ff_n40C_1v95 at 9.9 %. Since
+e5fddb0 (every net's resistance, section 11): o311ai_2 meets at ff (8.3 %),
+fa_1's delay at ff_n40C_1v95 is 13.1 %.
 
 ## 3. extresist's tolerance: no effect
 
@@ -118,8 +121,13 @@ docap runs `extresist tolerance 10`. The nine cells extracted with tolerance
 -corners 'tt ff_n40C_1v95' -setup studies/fidelity_hyp/tolerance.tcl` at
 fe509ad with cc137e7's changes under lib, uncommitted then) give netlists equal to
 tolerance 10's element by element (the same 23 to 225 resistors a cell):
-every ngspice run was a cache hit of the tolerance-10 runs. A cell's nets
-are short against its devices' own delay at every tolerance tried.
+every ngspice run was a cache hit of the tolerance-10 runs. The reason was
+found later (section 11): the script's `extresist` ran on no cell (it finds
+its cell through the box, and there was none), so the tolerance reached
+nothing; the resistors came from `extract`'s own pass over the port nets.
+With `extresist` on every net (section 11), mux2i_4 extracted at tolerance
+1, 10 and 1000 gives the same 273 resistors (Magic run on the script of
+`docap::magic::script` with the tolerance changed, outside docap's cache).
 
 ## 4. Magic's drain and source areas and perimeters: no cause
 
@@ -262,21 +270,27 @@ table is `reports/kitpath.md`.
 
 | corner | every cell written: worst end error (20 arrivals) | docap's Liberty (gate (a) applied) |
 |---|---:|---|
-| tt_025C_1v80 | 5.74 % (\_088\_ rise, -5.7 %) | not timed: buf_12, mux2i_4, xnor2_4 left out |
-| ff_n40C_1v95 | 7.24 % (\_088\_ rise, -7.2 %) | not timed: a21oi_4, a221oi_2, mux2i_4, o21ai_4, xnor2_4 left out |
+| tt_025C_1v80 | 3.94 % (\_101\_ fall, +3.9 %) | gate (c) met, worst 3.94 %: all 21 cells written |
+| ff_n40C_1v95 | 3.94 % | not timed: a221oi_2 left out (delay 16.9 %, slew 25.2 %) |
 
-Every end arrival is within the specification's 10 % at both corners when
-every characterised cell is written; the worst path (\_044\_) within 3.1 %
-at tt and 3.6 % at ff. Gate (a) leaves x4 cells out of the written library,
-so the design cannot be timed under it: those cells stand on GAPS.md
-(out/hd/magic_rc/...) with their errors. They are fast on both edges; each
-step of extraction brings them closer but not within 10 % (at tt, delay /
-slew median: mux2i_4 31.4 / 35.8 % plain, 21.2 / 28.7 % C-only, 14.9 /
-16.5 % with resistance; xnor2_4 34.0 / 37.7, 20.0 / 28.1, 9.7 / 11.5 %;
-`tclsh scripts/fidelity.tcl -cells 'mux2i_4 xnor2_4 buf_12 o21ai_4 a21oi_4'
--netlists 'magic spice' -corners tt`), and hypotheses 3 to 8 do not account
-for it. Not measured: the contacts' and diffusion's resistance as Magic's
-extresist models them against the layout.
+On e5fddb0's `lib/` (`tclsh scripts/kitpath.tcl -jobs 4`; section 11),
+every end arrival is within the specification's 10 % at both corners when
+every characterised cell is written, and at tt under the library gate (a)
+writes, which now holds all 21 cells. At ff_n40C_1v95 gate (a) leaves
+a221oi_2 out (section 11: its C1 → Y rise against the kit's ff table), so
+the design cannot be timed under that library; a221oi_2 stands on GAPS.md
+(out/hd/magic_rc/ff_n40C_1v95/a221oi_2) with its errors.
+
+Before e5fddb0 (at fe509ad, the port nets' resistance only): worst 5.74 %
+at tt and 7.24 % at ff_n40C_1v95 with every cell written, arrivals 5.7
+to 7.2 % early; under gate (a) not timed at either corner (buf_12,
+mux2i_4, xnor2_4 left out at tt; a21oi_4, a221oi_2, mux2i_4, o21ai_4,
+xnor2_4 at ff). The x4 cells were fast on both edges; each step of
+extraction brought them closer (at tt, delay / slew median: mux2i_4 31.4 /
+35.8 % plain, 21.2 / 28.7 % C-only, 14.9 / 16.5 % with the port nets'
+resistance, 1.3 / 2.5 % with every net's; `tclsh scripts/fidelity.tcl
+-cells 'mux2i_4 xnor2_4 buf_12 o21ai_4 a21oi_4' -netlists 'magic spice'
+-corners tt` at fe509ad for the first two).
 
 The model set tried on them (not adopted): with the kit's continuous set
 (`docap::kit -models continuous`, through a `-setup` file wrapping
@@ -285,4 +299,133 @@ The model set tried on them (not adopted): with the kit's continuous set
 7.6 / 8.8 %, xnor2_4 5.5 / 5.9 %, buf_12 1.7 / 1.4 %), but of the twenty
 cells of section 1 only 9 meet at tt and 2 at ff_n40C_1v95 (20 and 19 on
 the discrete set): the continuous set slows every cell by 5 to 30 %, so it
-does not single out what the x4 cells lack.
+does not single out what the x4 cells lack. What they lacked was the
+resistance of their inner nets (section 11).
+
+## 11. The resistance of the nets inside a cell: found, adopted
+
+What was wrong: `extresist` finds the cell it works on through Magic's box.
+docap's extraction script ran it in a Magic with no window and no box, so
+it ran on no cell and said nothing. The resistors of every `magic_rc`
+netlist until e5fddb0 came from `extract`'s own pass under `extract do
+resistance`, which extracts the nets with a label only: the ports. The nets
+inside a cell kept none: a stack's middle nodes, the inverted select of a
+mux driving eight gates, the first stage's output of a buffer. The Magic
+log said so ("Total Nets: 13, Nets extracted: 8" for mux2i_4, its five
+internal nets left). Found by running Magic on mux2i_4 with docap's
+script (`docap::magic::script`) and reading Magic's log and the netlist:
+no resistor on `a_1191_21#`, `a_109_47#`, `a_109_297#`, `a_445_47#`,
+`a_445_297#`.
+
+The change (e5fddb0, `lib/docap/kit/magic.tcl`, `magic_rc.tcl`): the
+script selects the top cell before `extresist all`, which then extracts
+all 13 of mux2i_4's nets (206 resistors become 273). ext2spice names the
+pieces of an inner net without its `#` (`a_1191_21.t6`); docap's C-only
+capacitors of such a net, which the earlier code looked up by the name
+with `#` and dropped, now go to the piece on which the RC file itself puts
+the most capacitance, and a capacitor whose net is in neither form is an
+error (a well with no tap, which no transistor touches, keeps its node).
+Sharing each capacitor out over the net's eight heaviest pieces instead
+moved no measured value of mux2i_4, a221oi_2 or fa_1 by more than 0.03 %
+(one deck each, run with `ngspice -b` on both netlists) and took 44 % more CPU
+per mux2i_4 run, so the single piece is kept. The runs of this section
+were made on the same `lib/` before `RcCaps` read the C-only file in one
+pass instead of two (e5fddb0): it writes the same netlists
+(`tests/rc.test` checks nor3_4's by value against its fixture, and
+`tests/rc_caps.test` the sharing). `docap::magic::CheckRc`
+refuses an RC netlist where a transistor's drain, gate or source is on no
+resistor. Over the library: every hd cell with a layout extracts (432)
+except probe_p_8 and probec_p_8, on which Magic 8.3.629 stops with a
+segmentation violation in `extresist` (GAPS.md
+magic_rc/hd/probe-extresist), and conb_1, diode_2 and macro_sparecell,
+refused on every netlist as before (a port on no transistor); hdll's 293
+cells extract, its 32 sequential cells refused as before
+(magic/hdll/special-nfet).
+
+Measured: `tclsh scripts/fidelity.tcl -cells '<26 cells>' -netlists
+magic_rc -corners 'tt ff_n40C_1v95' -jobs 4`, before with `-lib` a
+checkout of 61879a7, after on e5fddb0's `lib/` (the twenty cells of
+section 1 and the six x2-x12 cells of the gcd path that gate (a) left out,
+on the kit's grid, every cell written):
+
+tt: signed median error (%) of cell_rise / cell_fall / rise_transition / fall_transition, and delay / slew medians of |error|, before → after
+
+| cell | cell_rise | cell_fall | rise_transition | fall_transition | delay | slew | meets |
+|---|---:|---:|---:|---:|---:|---:|---|
+| nor3_4 | -7.7 → +0.1 | -1.9 → -1.8 | -10.0 → +0.5 | -1.5 → -1.5 | 4.9 → 1.6 | 5.4 → 2.0 | yes → yes |
+| clkinv_8 | -4.0 → -4.0 | -4.9 → -4.9 | -6.0 → -6.0 | -3.5 → -3.5 | 5.1 → 5.1 | 5.6 → 5.6 | yes → yes |
+| o311ai_2 | -3.2 → +2.8 | -12.5 → +1.2 | -2.0 → +4.0 | -15.1 → +1.9 | 6.1 → 2.1 | 6.8 → 3.0 | yes → yes |
+| xnor2_1 | +0.5 → +1.2 | -1.2 → +0.1 | +3.4 → +4.1 | -2.8 → -0.7 | 1.1 → 1.0 | 3.0 → 1.7 | yes → yes |
+| mux2i_1 | +0.3 → +3.4 | -6.0 → +0.5 | +2.4 → +5.6 | -6.9 → +1.7 | 2.3 → 2.0 | 5.9 → 4.5 | yes → yes |
+| nand2_1 | +6.7 → +6.7 | -1.6 → -0.7 | +6.5 → +6.5 | -1.6 → -0.8 | 4.0 → 4.0 | 4.3 → 3.6 | yes → yes |
+| a2bb2o_1 | +6.1 → +6.7 | +3.2 → +6.4 | +7.5 → +7.8 | +0.6 → +3.5 | 4.5 → 6.6 | 6.4 → 7.1 | yes → yes |
+| fa_1 | +6.4 → +7.5 | +2.7 → +4.0 | +6.9 → +8.0 | +5.3 → +7.5 | 4.5 → 6.4 | 6.8 → 7.9 | yes → yes |
+| buf_1 | +4.9 → +5.6 | +4.9 → +5.9 | +6.3 → +6.3 | -0.3 → +0.3 | 4.9 → 5.6 | 4.9 → 5.5 | yes → yes |
+| mux2i_4 | -14.7 → -0.3 | -15.0 → -1.1 | -16.4 → +3.2 | -13.4 → +0.5 | 14.9 → 1.3 | 16.5 → 2.5 | no → yes |
+| xnor2_4 | -8.7 → -1.7 | -10.5 → -4.3 | -7.3 → +0.2 | -20.5 → -6.0 | 9.7 → 3.0 | 11.5 → 2.8 | no → yes |
+| buf_12 | -7.6 → -1.9 | -2.0 → -0.1 | -9.8 → -4.9 | -1.8 → -1.5 | 5.5 → 2.4 | 10.0 → 8.8 | no → yes |
+| a21oi_4 | -9.5 → -0.9 | -1.6 → +0.7 | -11.8 → +0.3 | -3.2 → +0.7 | 5.8 → 1.1 | 6.5 → 1.5 | yes → yes |
+| a221oi_2 | -5.6 → +3.0 | +1.4 → +1.8 | -6.2 → +5.5 | +1.4 → +2.5 | 3.2 → 2.2 | 4.3 → 4.8 | yes → yes |
+| o21ai_4 | -5.7 → -1.2 | -11.6 → +0.5 | -6.1 → +0.0 | -13.2 → +0.7 | 8.8 → 1.5 | 8.0 → 1.4 | yes → yes |
+| nand2_4 | -0.4 → -0.4 | -7.0 → -0.1 | +1.2 → +1.1 | -7.2 → -0.1 | 2.7 → 1.1 | 3.6 → 1.6 | yes → yes |
+
+Cells meeting 10 % in cap, delay and slew at tt: 23 of 26 before, 26 of 26 after.
+
+ff_n40C_1v95: signed median error (%) of cell_rise / cell_fall / rise_transition / fall_transition, and delay / slew medians of |error|, before → after
+
+| cell | cell_rise | cell_fall | rise_transition | fall_transition | delay | slew | meets |
+|---|---:|---:|---:|---:|---:|---:|---|
+| nor3_4 | -9.4 → +0.3 | -3.9 → -3.8 | -12.8 → +0.9 | -1.4 → -1.6 | 5.7 → 2.0 | 6.0 → 2.2 | yes → yes |
+| clkinv_8 | -4.2 → -4.2 | -7.0 → -7.0 | -4.4 → -4.4 | -3.5 → -3.5 | 5.9 → 5.9 | 5.9 → 5.9 | yes → yes |
+| o311ai_2 | -3.2 → +2.6 | -5.0 → +2.8 | -5.0 → +7.9 | -3.9 → +8.6 | 7.5 → 2.8 | 10.2 → 8.3 | no → yes |
+| xnor2_1 | +0.5 → +1.2 | -0.2 → +1.2 | +3.4 → +4.2 | -0.9 → +1.2 | 1.0 → 1.3 | 2.3 → 1.8 | yes → yes |
+| mux2i_1 | +1.2 → +4.9 | -2.5 → +4.7 | -0.7 → +3.6 | -8.7 → +1.9 | 4.9 → 5.1 | 3.6 → 2.5 | yes → yes |
+| nand2_1 | +5.9 → +5.8 | -0.3 → +0.5 | +6.1 → +6.1 | -0.3 → +0.5 | 4.7 → 5.1 | 3.4 → 3.7 | yes → yes |
+| a2bb2o_1 | +6.5 → +7.2 | +8.6 → +10.4 | +7.1 → +7.7 | +4.9 → +7.8 | 6.6 → 7.7 | 6.9 → 7.7 | yes → yes |
+| fa_1 | +8.5 → +11.6 | +12.2 → +16.0 | +7.2 → +8.5 | +6.9 → +8.2 | 9.9 → 13.1 | 7.2 → 8.4 | yes → no |
+| buf_1 | +5.3 → +6.3 | +5.1 → +5.7 | +5.8 → +5.8 | +1.2 → +2.1 | 5.2 → 6.0 | 5.1 → 5.4 | yes → yes |
+| mux2i_4 | -11.6 → +2.5 | -10.8 → +1.6 | -22.2 → +1.2 | -17.0 → -0.0 | 12.0 → 4.0 | 20.9 → 1.2 | no → yes |
+| xnor2_4 | -11.0 → -2.1 | -14.6 → -5.7 | -9.4 → -0.5 | -24.4 → -6.4 | 13.7 → 3.6 | 13.5 → 3.0 | no → yes |
+| buf_12 | -9.5 → -3.9 | -2.4 → -0.2 | -9.7 → -5.0 | -0.5 → +0.6 | 5.1 → 2.9 | 9.8 → 8.8 | yes → yes |
+| a21oi_4 | -3.1 → -0.1 | -4.2 → +0.7 | -9.5 → +2.4 | -2.0 → +2.8 | 8.6 → 1.8 | 10.0 → 2.8 | no → yes |
+| a221oi_2 | +12.4 → +26.1 | +3.6 → +3.9 | +13.5 → +32.2 | +15.4 → +16.5 | 9.2 → 16.9 | 14.6 → 25.2 | no → no |
+| o21ai_4 | -5.6 → -0.9 | -7.3 → -0.0 | -6.7 → +2.7 | -5.1 → +1.9 | 7.3 → 1.8 | 10.0 → 2.4 | no → yes |
+| nand2_4 | -0.5 → -0.4 | -10.3 → -0.1 | +0.1 → +0.6 | -8.4 → +0.7 | 3.2 → 1.1 | 3.1 → 1.4 | yes → yes |
+
+Cells meeting 10 % in cap, delay and slew at ff_n40C_1v95: 20 of 26 before, 24 of 26 after.
+
+The stacked pull-downs that fell fast (the issue's second pattern:
+o311ai_2 cell_fall −12.5 %, nand2_4 −7.0 %, o21ai_4 −11.6 % at tt) and the
+x4 cells fast on both edges (mux2i_4, xnor2_4, a21oi_4) were the missing
+resistance of the nets inside them: each now within 6.5 % on every edge at
+both corners (signed medians). The cells whose inner nets are short move little (inv_1,
+clkinv_8 not at all: they have none). Moved the wrong way: cells that were
+already slow become slower, fa_1 at ff_n40C_1v95 past 10 % (delay 9.9 →
+13.1 %, cell_fall +12.2 → +16.0 %) and a221oi_2 at ff_n40C_1v95 (delay 9.2
+→ 16.9 %, slew 14.6 → 25.2 %). At tt both meet (6.4 % and 2.2 %).
+The cause is what the kit's tables stand for (`studies/kit_vectors/`):
+at ff_n40C_1v95 the kit's one table per arc follows another side vector
+than at tt. a221oi_2's C1 → Y rise is 1.575 times the kit's with docap's
+default (the worst vector, which gate (a) compares) and 1.037 with all its
+side inputs low; fa_1's SUM fall from CIN 1.417 against 1.047 (`A&B`). Over
+152 arcs of eleven cells, 58 are off by more than 10 % at ff (10 at tt), and
+on 56 of them another of docap's vectors is within 10 % of the kit's,
+most often the fastest. Gate (a) keeps comparing docap's worst vector with
+the kit's table as it stands (choosing the nearest vector would fit docap
+to the kit), so fa_1 and a221oi_2 stay left out at ff_n40C_1v95.
+
+Over the sixteen corners (`tclsh scripts/qualified.tcl -jobs 5 -gaps 1` at
+e5fddb0, the ten mission and sample cells on the sample grid;
+`reports/qualified.md`): 140 of 160 cell-corners meet gate (a), against 141
+at cc137e7. o311ai_2 now meets at ff_100C_1v65, ff_100C_1v95 and
+ff_n40C_1v95, where it missed; fa_1 misses at those three (it missed at
+ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76 and ss_n40C_1v28 before and
+still does), a2bb2o_1 at ss_n40C_1v28. At tt all ten are written on the
+kit's grid, as before.
+
+CPU: the 26 cells at both corners took 4204 s of ngspice CPU after against
+2957 s before (1.42 times: the inner nets' pieces are nodes of their own),
+1990 s against 1808 s wall on 4 cores.
+
+Adopted: physics (the layout's wiring resistance, which the extraction
+meant to include and did not). The default netlist stays `magic_rc`.

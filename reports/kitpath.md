@@ -6,64 +6,85 @@ Cells: a21o_4, a21oi_4, a221oi_2, buf_12, buf_4, buf_6, buf_8, clkinv_1, maj3_2,
 
 ## tt_025C_1v80
 
-Left out by gate (a): buf_12, mux2i_4, xnor2_4 (their errors in the file's header).
-
-Under docap's Liberty (gate (a) applied): not timed: docap: OpenSTA on gcd_path under /tmp/kp/out2/tt/gated/docap_sky130_fd_sc_hd__tt_025C_1v80_spice_magic_rc.lib: Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 44, module sky130_fd_sc_hd__buf_12 not found. Creating black box for place139.; Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 45, module sky130_fd_sc_hd__mux2i_4 not found. Creating black box for _127_.; Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 65, module sky130_fd_sc_hd__xnor2_4 not found. Creating black box for _119___159_.
-
-Under every cell written (no gate): gate (c) met, worst 5.74 % over 20 end arrivals.
+Under docap's Liberty (gate (a) applied): gate (c) met, worst 3.94 % over 20 end arrivals.
 
 | end | edge | kit (ns) | docap (ns) | error |
 |---|---|---:|---:|---:|
-| _044_ | fall max | 2.0858 | 2.0393 | -2.23 % |
-| _044_ | fall min | 2.0250 | 1.9630 | -3.06 % |
-| _044_ | rise max | 1.9362 | 1.9439 | +0.40 % |
-| _044_ | rise min | 1.9272 | 1.9050 | -1.15 % |
-| _053_ | fall max | 2.0138 | 2.0140 | +0.01 % |
-| _053_ | fall min | 1.9528 | 1.9346 | -0.93 % |
-| _053_ | rise max | 1.7725 | 1.7826 | +0.57 % |
-| _053_ | rise min | 1.7644 | 1.7466 | -1.01 % |
-| _080_ | fall max | 1.9897 | 1.9821 | -0.38 % |
-| _080_ | fall min | 1.9292 | 1.9045 | -1.28 % |
-| _080_ | rise max | 1.7460 | 1.7501 | +0.23 % |
-| _080_ | rise min | 1.7381 | 1.7142 | -1.38 % |
-| _088_ | fall max | 0.6910 | 0.6689 | -3.20 % |
-| _088_ | fall min | 0.6910 | 0.6690 | -3.18 % |
-| _088_ | rise max | 0.5190 | 0.4893 | -5.74 % |
-| _088_ | rise min | 0.5191 | 0.4894 | -5.73 % |
-| _101_ | fall max | 0.6666 | 0.6484 | -2.73 % |
-| _101_ | fall min | 0.6667 | 0.6485 | -2.74 % |
-| _101_ | rise max | 0.4809 | 0.4551 | -5.37 % |
-| _101_ | rise min | 0.4809 | 0.4550 | -5.38 % |
+| _044_ | fall max | 2.0858 | 2.1232 | +1.79 % |
+| _044_ | fall min | 2.0250 | 2.0407 | +0.77 % |
+| _044_ | rise max | 1.9362 | 2.0028 | +3.44 % |
+| _044_ | rise min | 1.9272 | 1.9652 | +1.97 % |
+| _053_ | fall max | 2.0138 | 2.0586 | +2.22 % |
+| _053_ | fall min | 1.9528 | 1.9761 | +1.19 % |
+| _053_ | rise max | 1.7725 | 1.8401 | +3.82 % |
+| _053_ | rise min | 1.7644 | 1.8040 | +2.25 % |
+| _080_ | fall max | 1.9897 | 2.0295 | +2.00 % |
+| _080_ | fall min | 1.9292 | 1.9483 | +0.99 % |
+| _080_ | rise max | 1.7460 | 1.8067 | +3.48 % |
+| _080_ | rise min | 1.7381 | 1.7707 | +1.88 % |
+| _088_ | fall max | 0.6910 | 0.7127 | +3.14 % |
+| _088_ | fall min | 0.6910 | 0.7127 | +3.14 % |
+| _088_ | rise max | 0.5190 | 0.5164 | -0.52 % |
+| _088_ | rise min | 0.5191 | 0.5163 | -0.53 % |
+| _101_ | fall max | 0.6666 | 0.6929 | +3.94 % |
+| _101_ | fall min | 0.6667 | 0.6929 | +3.93 % |
+| _101_ | rise max | 0.4809 | 0.4822 | +0.28 % |
+| _101_ | rise min | 0.4809 | 0.4823 | +0.28 % |
+
+Under every cell written (no gate): gate (c) met, worst 3.94 % over 20 end arrivals.
+
+| end | edge | kit (ns) | docap (ns) | error |
+|---|---|---:|---:|---:|
+| _044_ | fall max | 2.0858 | 2.1232 | +1.79 % |
+| _044_ | fall min | 2.0250 | 2.0407 | +0.77 % |
+| _044_ | rise max | 1.9362 | 2.0028 | +3.44 % |
+| _044_ | rise min | 1.9272 | 1.9652 | +1.97 % |
+| _053_ | fall max | 2.0138 | 2.0586 | +2.22 % |
+| _053_ | fall min | 1.9528 | 1.9761 | +1.19 % |
+| _053_ | rise max | 1.7725 | 1.8401 | +3.82 % |
+| _053_ | rise min | 1.7644 | 1.8040 | +2.25 % |
+| _080_ | fall max | 1.9897 | 2.0295 | +2.00 % |
+| _080_ | fall min | 1.9292 | 1.9483 | +0.99 % |
+| _080_ | rise max | 1.7460 | 1.8067 | +3.48 % |
+| _080_ | rise min | 1.7381 | 1.7707 | +1.88 % |
+| _088_ | fall max | 0.6910 | 0.7127 | +3.14 % |
+| _088_ | fall min | 0.6910 | 0.7127 | +3.14 % |
+| _088_ | rise max | 0.5190 | 0.5164 | -0.52 % |
+| _088_ | rise min | 0.5191 | 0.5163 | -0.53 % |
+| _101_ | fall max | 0.6666 | 0.6929 | +3.94 % |
+| _101_ | fall min | 0.6667 | 0.6929 | +3.93 % |
+| _101_ | rise max | 0.4809 | 0.4822 | +0.28 % |
+| _101_ | rise min | 0.4809 | 0.4823 | +0.28 % |
 
 ## ff_n40C_1v95
 
-Left out by gate (a): a21oi_4, a221oi_2, mux2i_4, o21ai_4, xnor2_4 (their errors in the file's header).
+Left out by gate (a): a221oi_2 (their errors in the file's header).
 
-Under docap's Liberty (gate (a) applied): not timed: docap: OpenSTA on gcd_path under /tmp/kp/out2/ff_n40C_1v95/gated/docap_sky130_fd_sc_hd__ff_n40C_1v95_spice_magic_rc.lib: Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 38, module sky130_fd_sc_hd__o21ai_4 not found. Creating black box for _119___163_.; Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 40, module sky130_fd_sc_hd__a21oi_4 not found. Creating black box for _119___166_.; Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 45, module sky130_fd_sc_hd__mux2i_4 not found. Creating black box for _127_.; Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 65, module sky130_fd_sc_hd__xnor2_4 not found. Creating black box for _119___159_.; Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 69, module sky130_fd_sc_hd__a221oi_2 not found. Creating black box for _119___222_.
+Under docap's Liberty (gate (a) applied): not timed: docap: OpenSTA on gcd_path under /tmp/s35/kitpath/ff_n40C_1v95/gated/docap_sky130_fd_sc_hd__ff_n40C_1v95_spice_magic_rc.lib: Warning 198: /work/main/tests/cases/gcd_path/gcd_path.v line 69, module sky130_fd_sc_hd__a221oi_2 not found. Creating black box for _119___222_.
 
-Under every cell written (no gate): gate (c) met, worst 7.24 % over 20 end arrivals.
+Under every cell written (no gate): gate (c) met, worst 3.94 % over 20 end arrivals.
 
 | end | edge | kit (ns) | docap (ns) | error |
 |---|---|---:|---:|---:|
-| _044_ | fall max | 1.3684 | 1.3225 | -3.35 % |
-| _044_ | fall min | 1.3345 | 1.2870 | -3.55 % |
-| _044_ | rise max | 1.2970 | 1.2924 | -0.36 % |
-| _044_ | rise min | 1.2745 | 1.2674 | -0.55 % |
-| _053_ | fall max | 1.3113 | 1.3015 | -0.75 % |
-| _053_ | fall min | 1.2793 | 1.2676 | -0.92 % |
-| _053_ | rise max | 1.1801 | 1.1793 | -0.07 % |
-| _053_ | rise min | 1.1589 | 1.1578 | -0.09 % |
-| _080_ | fall max | 1.2970 | 1.2809 | -1.24 % |
-| _080_ | fall min | 1.2637 | 1.2456 | -1.43 % |
-| _080_ | rise max | 1.1642 | 1.1591 | -0.44 % |
-| _080_ | rise min | 1.1433 | 1.1375 | -0.50 % |
-| _088_ | fall max | 0.4594 | 0.4386 | -4.53 % |
-| _088_ | fall min | 0.4594 | 0.4387 | -4.52 % |
-| _088_ | rise max | 0.3493 | 0.3241 | -7.22 % |
-| _088_ | rise min | 0.3494 | 0.3241 | -7.24 % |
-| _101_ | fall max | 0.4419 | 0.4236 | -4.14 % |
-| _101_ | fall min | 0.4419 | 0.4236 | -4.13 % |
-| _101_ | rise max | 0.3228 | 0.3005 | -6.90 % |
-| _101_ | rise min | 0.3228 | 0.3006 | -6.89 % |
+| _044_ | fall max | 1.3684 | 1.3908 | +1.64 % |
+| _044_ | fall min | 1.3345 | 1.3525 | +1.35 % |
+| _044_ | rise max | 1.2970 | 1.3409 | +3.38 % |
+| _044_ | rise min | 1.2745 | 1.3166 | +3.30 % |
+| _053_ | fall max | 1.3113 | 1.3380 | +2.03 % |
+| _053_ | fall min | 1.2793 | 1.3012 | +1.71 % |
+| _053_ | rise max | 1.1801 | 1.2262 | +3.91 % |
+| _053_ | rise min | 1.1589 | 1.2039 | +3.88 % |
+| _080_ | fall max | 1.2970 | 1.3202 | +1.79 % |
+| _080_ | fall min | 1.2637 | 1.2825 | +1.49 % |
+| _080_ | rise max | 1.1642 | 1.2056 | +3.55 % |
+| _080_ | rise min | 1.1433 | 1.1832 | +3.50 % |
+| _088_ | fall max | 0.4594 | 0.4734 | +3.06 % |
+| _088_ | fall min | 0.4594 | 0.4735 | +3.07 % |
+| _088_ | rise max | 0.3493 | 0.3461 | -0.91 % |
+| _088_ | rise min | 0.3494 | 0.3461 | -0.93 % |
+| _101_ | fall max | 0.4419 | 0.4593 | +3.94 % |
+| _101_ | fall min | 0.4419 | 0.4592 | +3.93 % |
+| _101_ | rise max | 0.3228 | 0.3231 | +0.08 % |
+| _101_ | rise min | 0.3228 | 0.3231 | +0.08 % |
 
-Made by `tclsh scripts/kitpath.tcl -jobs 3 -out /tmp/kp/out2 -report reports/kitpath.md` at commit cc137e7 (3 jobs, 14 s wall).
+Made by `tclsh scripts/kitpath.tcl -jobs 4 -out /tmp/s35/kitpath` on the `lib/` of e5fddb0 (run from a working tree at 61879a7 that held those changes uncommitted; 4 jobs, 1905 s wall).
