@@ -12,7 +12,7 @@
 #	ngspice at ss_n40C_1v60, tt and ff_n40C_1v95.
 #
 #	tclsh scripts/corners.tcl ?-corners all|shipped|extra|{names}?
-#	?-cells {...}? ?-netlists {spice magic}? ?-out DIR? ?-reports DIR?
+#	?-cells {...}? ?-netlists {magic_rc magic spice}? ?-out DIR? ?-reports DIR?
 #	?-report FILE? ?-path 1? ?-gate 1? ?-jobs N?
 #	?-models continuous|discrete? (default: docap::kit::modelset)
 #	?-grid kit|sample? (sample: docap::kit::sample, every other point of
@@ -27,8 +27,8 @@ lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
 set o [docap::util::parseargs corners.tcl {corners all
-    cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2 nand2_1 buf_1}
-    netlists {spice magic} out out/corners/lib reports out/reports report "" path 1 gate 1 jobs 0
+    cells {a2bb2o_1 mux2i_1 fa_1 ebufn_2 nor3_4 xnor2_1 clkinv_8 o311ai_2 nand2_1 buf_1 inv_1}
+    netlists {magic_rc magic spice} out out/corners/lib reports out/reports report "" path 1 gate 1 jobs 0
     models "" grid kit} $argv]
 set models [expr {[dict get $o models] ne "" ? [dict get $o models] : [docap::kit::modelset]}]
 set grid [dict get $o grid]
@@ -39,7 +39,8 @@ set hist [file join $reports hist_corners]
 set ref tt_025C_1v80
 set pathcorners {ss_n40C_1v60 ff_n40C_1v95}
 set pathcells {clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2}
-set bounds {spice 0.25 magic 0.10}
+# gate (a)'s bound per netlist, as docap::qualify writes it
+set bounds $docap::qualify::bounds
 
 proc pct {x} { return [format %.1f [expr {100.0 * $x}]] }
 proc fx {x} { if {$x eq ""} { return - }; return [format %.3f $x] }
@@ -86,19 +87,24 @@ foreach nl [dict keys $libs] {
     }
 }
 
-# 2. every file read by OpenSTA silently, and mapped by Yosys where the
-# cells gate (a) kept let it map
+# 2. every file read by OpenSTA silently, and mapped by Yosys: a library
+# that cannot be mapped (docap::sta::mapcheck names what it lacks and the
+# gate (a) errors that left those cells out) fails the run
 set readers [dict create]
 set unmapped {}
 dict for {nl byc} $libs {
     dict for {c p} $byc {
         docap::sta::check_liberty $p
-        if {[catch {docap::sta::yosys_map $p} n]} {
-            lappend unmapped "$c, $nl: [lindex [split $n \n] 0]"
+        set m [docap::sta::mapcheck $p]
+        if {![dict get $m mapped]} {
+            lappend unmapped "$c, $nl: [dict get $m text]"
         } else {
-            dict set readers $nl $c $n
+            dict set readers $nl $c [dict get $m cells]
         }
     }
+}
+if {[llength $unmapped]} {
+    lappend unlisted "corners: Yosys cannot map tests/cases/adder4.v with [llength $unmapped] written librar[expr {[llength $unmapped] == 1 ? "y" : "ies"}]:\n[join $unmapped \n]"
 }
 # the path's cells gate (a) left out of a library (short names)
 proc lacking {p cells} {
@@ -230,7 +236,7 @@ dict for {nl tc} $times {
 }
 lappend L "- Every library written read by OpenSTA with no warning; mapped by Yosys (tests/cases/adder4.v): [join [lmap nl [dict keys $readers] {string cat [dict size [dict get $readers $nl]] " $nl"}] {, }]." ""
 if {[llength $unmapped]} {
-    lappend L "Not mapped by Yosys with the cells gate (a) kept:" "" {*}[lmap x $unmapped {string cat "- " $x}] ""
+    lappend L "Not mapped by Yosys with the cells gate (a) kept (the specification's check: a failure of the run):" "" {*}[lmap x $unmapped {string cat "- " $x}] ""
 }
 if {[llength $untimed]} {
     lappend L "Not run:" "" {*}[lmap x $untimed {string cat "- " $x}] ""

@@ -9,8 +9,9 @@
 #
 #	tclsh scripts/library.tcl ?-netlist magic|spice? ?-corner tt?
 #	?-cells all|{names}? ?-out DIR? ?-report FILE? ?-csv FILE?
-#	?-steps {run write report}? (also tools: OpenSTA and Yosys on the
-#	written Liberty, alu16 mapped; gate: the figures tied to GAPS.md;
+#	?-steps {run write tools report}? (tools: OpenSTA and Yosys on the
+#	written Liberty, alu16 mapped, either failing fails the run; also
+#	gate: the figures tied to GAPS.md;
 #	collect: the results of a run
 #	stopped early, from its saved cells, -wall its wall time; bench: the cost section of
 #	-bench FILE, measured after a run) ?-jobs N?
@@ -21,7 +22,7 @@ lappend auto_path [file join [file dirname $here] lib]
 package require docap
 
 set o [docap::util::parseargs library.tcl {netlist magic corner tt cells all out out/library
-    report "" csv "" notes reports/library_notes.md bench reports/bench.md warmskip {} wall 0 steps {run write report} jobs 0} $argv]
+    report "" csv "" notes reports/library_notes.md bench reports/bench.md warmskip {} wall 0 steps {run write tools report} jobs 0} $argv]
 docap::kit -netlist [dict get $o netlist] -corner [dict get $o corner] -jobs [dict get $o jobs]
 set k [docap::kit::current]
 set dir [file join [dict get $o out] [dict get $o netlist]_[dict get $k opcond]]
@@ -55,14 +56,22 @@ if {"write" in [dict get $o steps]} {
     set lib [docap::library::write $k [dict get $saved results] $dir]
     docap::util::progress "wrote $lib"
 }
+set toolfail {}
 if {"tools" in [dict get $o steps]} {
-    # OpenSTA and Yosys read the whole Liberty; Yosys maps alu16 with it alone
+    # OpenSTA and Yosys read the whole Liberty; Yosys maps alu16 with it
+    # alone. Either failing fails the run (after the report).
     set lib [file join $dir [docap::liberty::libname $k spice].lib]
     set T {}
-    if {[catch {docap::sta::check_liberty $lib} err]} { lappend T "- OpenSTA: FAILED: $err" } else { lappend T "- OpenSTA `read_liberty` of the whole file: no error, no warning (docap::sta::check_liberty)." }
-    if {[catch {docap::sta::yosys_map $lib [file join $docap::home tests cases alu16.v] alu16} n]} {
-        lappend T "- Yosys: FAILED: $n"
+    if {[catch {docap::sta::check_liberty $lib} err]} {
+        lappend T "- OpenSTA: FAILED: $err"
+        lappend toolfail "library: OpenSTA on $lib: $err"
+    } else { lappend T "- OpenSTA `read_liberty` of the whole file: no error, no warning (docap::sta::check_liberty)." }
+    set m [docap::sta::mapcheck $lib [file join $docap::home tests cases alu16.v] alu16]
+    if {![dict get $m mapped]} {
+        lappend T "- Yosys: FAILED: [dict get $m text]"
+        lappend toolfail "library: $lib: [dict get $m text]"
     } else {
+        set n [dict get $m cells]
         set f [open [file join $docap::home out yosys [file rootname [file tail $lib]]_alu16.v]]; set v [read $f]; close $f
         set kinds [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $v]]
         lappend T "- Yosys maps tests/cases/alu16.v (16-bit add, subtract, compare, bitwise, result mux) with this Liberty alone: $n cells of [llength $kinds] kinds, no warning, no unmapped gate (docap::sta::yosys_map)."
@@ -115,3 +124,4 @@ if {"gate" in [dict get $o steps]} {
     }
     if {[llength $errs]} { puts stderr [join $errs \n]; exit 1 }
 }
+if {[llength $toolfail]} { puts stderr [join $toolfail \n]; exit 1 }

@@ -89,6 +89,28 @@ test path-5.1 {gate (c) on the written library, Magic netlist: path4m (nand2_1, 
     writtenpath magic {nand2_1 buf_1} path4m "written Magic library"
 } -result {4 1 met 4 1 met}
 
+# --- the closed-form views ------------------------------------------------
+# The specification: OpenSTA times one small path under each analytic
+# view, and its errors are reported, not gated. path5s under each
+# closed-form view of its five cells (plain netlist, written whole),
+# every arrival set beside the same chain simulated by ngspice. What is
+# checked: the view holds the five cells, OpenSTA times the eight paths
+# (each launch edge, end edge, latest and earliest), each beside a
+# positive SPICE delay with a finite error; the error is printed, not
+# judged.
+foreach view {overlap junction sqlaw idsat} {
+    test path-7.$view "$view view: path5s timed by OpenSTA under it, each of its 8 paths beside the chain's run (error reported, not gated)" -body {
+        kit_tt
+        docap::cells {clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2}
+        set v [docap::write_liberty -view $view -out [file join $outdir views]]
+        set held [lsort [dict get [docap::qualify::header $v] held]]
+        set r [docap::path::check -liberty $v -wirecap 0 -out [file join $outdir view_$view]]
+        set ok [llength [lmap q [dict get $r paths] {expr {[dict get $q spice] > 0 && [string is double -strict [dict get $q error]] ? 1 : [continue]}}]]
+        puts "  $view view: worst |error| against the chain [format %.2f%% [expr {100*[dict get $r worst]}]] over [llength [dict get $r paths]] paths (reported, not gated)"
+        list [expr {$held eq [lsort [lmap c {clkinv_8 xnor2_1 mux2i_1 nor3_4 ebufn_2} {string cat sky130_fd_sc_hd__ $c}]]}] [llength [dict get $r paths]] $ok
+    } -result {1 8 8}
+}
+
 # --- gate (c)'s verdict on planted results --------------------------------
 # Eight paths (each launch edge, end edge, latest and earliest) at 5 %
 # error, one of them moved just past the bound or just within it, above

@@ -5,9 +5,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # The sample covers every arc kind: negative_unate (clkinv_8, nand2_1),
 # non_unate split in two (xnor2_1), three_state enable/disable and
-# positive_unate (ebufn_2, buf_1). ABC's liberty mapper needs a NAND2 (or
-# AND2) and a buffer in the library ("Could not match both phases of AIG
-# node", "ABC failed with status B" without them): nand2_1 and buf_1.
+# positive_unate (ebufn_2, buf_1). ABC's &nf mapper (Yosys's abc) needs
+# an inverter and a buffer in the library, and a NAND2 or AND2: clkinv_8,
+# buf_1 and nand2_1 (docap::sta::mapcheck).
 set sample {clkinv_8 nand2_1 xnor2_1 ebufn_2 buf_1}
 set outdir [makeDirectory liberty]
 
@@ -25,8 +25,9 @@ foreach nl {spice magic} {
     } -result {}
 
     test spice-3.$nl "$nl: Yosys maps a 4-bit adder with it alone" -body {
-        expr {[docap::sta::yosys_map $lib($nl)] > 0}
-    } -result 1
+        set m [docap::sta::mapcheck $lib($nl)]
+        list [dict get $m mapped] [expr {[dict get $m cells] > 0}] [dict get $m missing]
+    } -result {1 1 {}}
 
     test spice-4.$nl "$nl: no table or capacitance equals the kit's to 4 significant digits" -body {
         set ours [lindex [docap::liberty::parse [docap::liberty::readtext $lib($nl)]] 0]
@@ -72,6 +73,19 @@ foreach nl {spice magic} {
         dict get $r pass
     } -result 1
 
+    # the specification's check on the library write_liberty writes:
+    # Yosys maps adder4.v with it alone, or the verdict names what the
+    # library lacks and the gate (a) errors that left it out; tied to
+    # GAPS.md both ways (yosys/<netlist>/tt_025C_1v80/ci-sample)
+    test spice-5.1.$nl "$nl: Yosys maps adder4.v with the library write_liberty writes (a miss names the missing kind and is a row of GAPS.md)" -body {
+        set w [file join $outdir written_$nl [file tail $lib($nl)]]
+        set m [docap::sta::mapcheck $w]
+        puts "  $nl, written library: [dict get $m text]"
+        set v [docap::gaps::judge yosys/$nl/tt_025C_1v80/ci-sample [dict get $m mapped] [dict get $m text]]
+        # a miss names a kind the library lacks
+        expr {[dict get $m mapped] || [llength [dict get $m missing]] > 0}
+    } -result 1
+
     test spice-6.$nl "$nl: a second identical run launches no ngspice" -body {
         set before [docap::ngspice::launches]
         # a new characterisation from scratch in this process: clear the
@@ -83,26 +97,64 @@ foreach nl {spice magic} {
     } -result 0
 }
 
-# The analytic views of the same sample (plain netlists): every Liberty
-# docap writes is read by OpenSTA with no warning and maps with Yosys. A
-# view is judged by gate (a) as the spice view is: the square law's and
-# the saturation-current views' cells all miss it, so their files are not
-# written and the call says so.
+# The closed-form views of the same sample (plain netlists), as the
+# specification asks: its study views, written with every characterised
+# cell, their errors against the kit reported in the header and not
+# gated; each read by OpenSTA with no warning and mapped by Yosys.
 kit_tt spice
 docap::cells $sample
-foreach {view written} {overlap 1 junction 1 sqlaw 0 idsat 0} {
-    test spice-9.$view "$view view: [expr {$written ? "written, read by OpenSTA with no error and no warning, maps with Yosys" : "refused by gate (a), no file"}]" -body {
-        set target [file join $outdir [docap::liberty::libname [docap::kit::current] $view].lib]
-        if {$written} {
-            set p [docap::write_liberty -view $view -out $outdir]
-            docap::sta::check_liberty $p
-            list [string match *_$view.lib $p] [expr {[docap::sta::yosys_map $p] > 0}]
-        } else {
-            list [catch {docap::write_liberty -view $view -out $outdir} m] \
-                [string match "*no cell meets the accuracy gate*" $m] [file exists $target]
-        }
-    } -result [expr {$written ? {1 1} : {1 1 0}}]
+foreach view {overlap junction sqlaw idsat} {
+    test spice-9.$view "$view view: written whole (every cell, its errors in the header, not gated), read by OpenSTA with no warning, maps with Yosys" -body {
+        set p [docap::write_liberty -view $view -out $outdir]
+        docap::sta::check_liberty $p
+        set h [docap::qualify::header $p]
+        set f [open $p]; set head [lindex [split [read $f] *] 1]; close $f
+        set reported [llength [lmap c $sample {expr {[regexp "sky130_fd_sc_hd__$c: cap \[0-9.\]+ %" $head] ? $c : [continue]}}]]
+        set m [docap::sta::mapcheck $p]
+        puts "  $view: [llength [dict get $h held]] cells written, $reported with their class medians in the header; [dict get $m text]"
+        list [string match *_$view.lib $p] [lsort [dict get $h held]] [dict get $h bound] \
+            [regexp {Its errors are reported, not gated} $head] $reported [dict get $m mapped]
+    } -result [list 1 [lsort [lmap c $sample {string cat sky130_fd_sc_hd__ $c}]] {} 1 [llength $sample] 1]
 }
+
+# dropcell --
+#	A Liberty text without one cell group (by brace matching).
+proc dropcell {text cell} {
+    set i [string first "cell (\"$cell\")" $text]
+    if {$i < 0} { return -code error "dropcell: no cell $cell" }
+    set j [string first "\{" $text $i]
+    set depth 0
+    for {set k $j} {$k < [string length $text]} {incr k} {
+        switch -- [string index $text $k] {
+            "\{" { incr depth }
+            "\}" { if {[incr depth -1] == 0} break }
+        }
+    }
+    return [string replace $text $i $k ""]
+}
+# The mapping check on copies of the plain sample's library with one kind
+# taken away: a library that cannot be mapped fails with what it lacks
+# named, and ABC's crash named as a crash, never a pass.
+set f [open $lib(spice)]; set fulltext [read $f]; close $f
+foreach {cell kind} {clkinv_8 inverter buf_1 buffer} {
+    test spice-3.no$kind "a copy of the library without its $kind ($cell): the mapping check fails, naming the missing $kind and ABC's crash" -body {
+        set c [file join $outdir no_$kind.lib]
+        set f [open $c w]; puts -nonewline $f [dropcell $fulltext sky130_fd_sc_hd__$cell]; close $f
+        set m [docap::sta::mapcheck $c]
+        puts "  without $cell: [dict get $m text]"
+        list [dict get $m mapped] [dict get $m missing] [dict get $m abc] [string match "*ABC crashed*no $kind*" [dict get $m text]]
+    } -result [list 0 $kind crash 1]
+}
+test spice-3.garbled {a garbled copy of the library (a cell group cut in half): the mapping check fails, never a pass} -body {
+    set c [file join $outdir garbled.lib]
+    set i [string first "cell (\"sky130_fd_sc_hd__nand2_1\")" $fulltext]
+    set f [open $c w]; puts -nonewline $f [string range $fulltext 0 [expr {$i + 400}]]; close $f
+    set m [docap::sta::mapcheck $c]
+    list [dict get $m mapped] [string match "Yosys cannot map*" [dict get $m text]]
+} -result {0 1}
+test spice-3.nofile {the mapping check on a file that is not there is an error} -body {
+    docap::sta::mapcheck [file join $outdir nothere.lib]
+} -returnCodes error -match glob -result {*nothere.lib*}
 
 test spice-7.0 {step control: the default steps (the ramp's, and the output-based one from the third load of a row on) within 0.5 % of a 0.2 ps step} -body {
     set k [kit_tt]

@@ -178,7 +178,10 @@ proc ::docap::FailedCells {cmd failed total where} {
 #	lib, netlist and model set, one pool for all; spice view only
 #
 # Results:
-#	The path written; with -corners a dict corner -> path.
+#	The path written; with -corners a dict corner -> path. The spice
+#	view holds the cells that meet gate (a) (docap::qualify::write); a
+#	closed-form view every characterised cell, its errors against the
+#	kit in its header, reported and not gated (docap::qualify::study).
 
 proc ::docap::write_liberty {args} {
     variable selected
@@ -214,10 +217,13 @@ proc ::docap::write_liberty {args} {
     if {![dict size $data]} {
         return -code error [FailedCells docap::write_liberty $failed [llength $cells] ""]
     }
-    if {$view ne "spice"} {
-        set data [analytic::view $k $view $data]
+    if {$view eq "spice"} {
+        # the sign-off view: gate (a) leaves out each cell that misses
+        qualify::write $k $view $data $path $failed
+    } else {
+        # a closed-form study view: written whole, its errors reported
+        qualify::study $k $view [analytic::view $k $view $data] $path $failed
     }
-    qualify::write $k $view $data $path $failed
     util::progress "wrote $path"
     if {[dict size $failed]} {
         return -code error [FailedCells docap::write_liberty $failed [llength $cells] $path]

@@ -36,7 +36,7 @@ foreach ::docap::_f {
     models/analytic_cards models/analytic_cap models/analytic_runs
     models/analytic_delay models/analytic_view checks/compare
     checks/compare_report checks/compare_tables checks/compare_when
-    checks/compare_power checks/compare_disable checks/qualify checks/qualify_path checks/twins checks/sta commands commands_measure commands_check checks/validate
+    checks/compare_power checks/compare_disable checks/qualify checks/qualify_study checks/qualify_path checks/twins checks/sta commands commands_measure commands_check checks/validate
     checks/validate_unseen checks/validate_faults checks/validate_sense
     checks/validate_model checks/validate_report char/grid checks/path
     checks/path_chain checks/path_check checks/path_kit models/playback char/corners char/corners_pool

@@ -423,12 +423,14 @@ proc ::docap::qualify::check {kit path} {
 #	holds.
 #
 # Arguments:
-#	path	a Liberty file written by docap::qualify::write
+#	path	a Liberty file written by docap::qualify::write or, a
+#		closed-form view, docap::qualify::study
 #
 # Results:
-#	dict lib (the cells' library prefix), netlist, corner, bound (%),
-#	left (cell -> measured errors), held (the cells written); an error
-#	when the header has no account of gate (a).
+#	dict lib (the cells' library prefix), netlist, corner, bound (%;
+#	empty for a closed-form view, which is not gated), left (cell ->
+#	measured errors), held (the cells written); an error when the
+#	header has no account of gate (a) and is no closed-form view's.
 
 proc ::docap::qualify::header {path} {
     set f [open $path]; set text [read $f]; close $f
@@ -437,7 +439,11 @@ proc ::docap::qualify::header {path} {
     if {![regexp {netlist (\S+), models} $head -> nl]} { return -code error "docap::qualify: $path names no netlist in its header" }
     if {![regexp {corner (\S+) \(} $head -> corner]} { return -code error "docap::qualify: $path names no corner in its header" }
     if {![regexp {Accuracy gate \(a\)[ :(]+[^<]*<= ([0-9.]+) %} $head -> bound]} {
-        return -code error "docap::qualify: $path has no account of the accuracy gate in its header"
+        # a closed-form view (docap::qualify::study) is not gated
+        if {![regexp {Closed-form view \((overlap|junction|sqlaw|idsat)\): } $head]} {
+            return -code error "docap::qualify: $path has no account of the accuracy gate in its header"
+        }
+        set bound ""
     }
     set left [dict create]
     foreach {- c t} [regexp -all -inline { - (sky130_fd_sc_\w+?): (.*?\(gate: [0-9.]+ %\))} $head] {

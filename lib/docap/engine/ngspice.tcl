@@ -197,8 +197,13 @@ proc ::docap::ngspice::run {decks {label decks}} {
             if {$onprogress ne ""} {
                 {*}$onprogress $label $ndone $total [expr {([clock milliseconds]-$t0)/1000.0}] [lmap j $donejobs {lindex $j 2}]
             } else {
-                ::docap::util::progress [format "%s: %d/%d ngspice runs done, %.1f s" \
-                    $label $ndone $total [expr {([clock milliseconds]-$t0)/1000.0}]]
+                set el [expr {([clock milliseconds]-$t0)/1000.0}]
+                # time left: the mean time a finished run took so far
+                # times the runs still to do (the pool's runs differ in
+                # length, so it is an estimate)
+                set left [expr {$ndone && $ndone < $total ? " (about [format %.0f [expr {$el/$ndone*($total-$ndone)}]] s left)" : ""}]
+                ::docap::util::progress [format "%s: %d/%d ngspice runs done, %.1f s%s" \
+                    $label $ndone $total $el $left]
             }
         }
         if {[llength $failed]} {

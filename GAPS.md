@@ -97,7 +97,7 @@ it (issue 36). No release is cut while the list holds a row
 | issue/41/lvf | issue 41: LVF on-chip variation tables from the kit's mismatch models, read by OpenSTA, against Monte Carlo | not built | `issues show 41` | issue 41 is not built yet |
 | issue/42/ccs | issue 42: CCS timing (output current, receiver capacitance) read by OpenSTA's ccs_ceff, against SPICE on real wires | not built | `issues show 42` | issue 42 is not built yet |
 | issue/43/slurm | issue 43: the same runs as Slurm job arrays over the same cache | not built | `issues show 43` | issue 43 is not built yet |
-| issue/48/closed-form-views | issue 48: the closed-form views written and timed as the specification asks, and every written library mapped by Yosys | not built | `issues show 48` | issue 48 is not built yet |
+| yosys/magic/tt_025C_1v80/ci-sample | the specification's check: Yosys maps a small design (tests/cases/adder4.v) with any cell library written; here the library write_liberty writes of tests/spice.test's sample (clkinv_8, nand2_1, xnor2_1, ebufn_2, buf_1) on the C-only Magic netlist at tt | not mapped: gate (a) keeps nand2_1 and buf_1 only, no inverter, and ABC refuses the library ("ABC script did not complete successfully"); clkinv_8, the sample's inverter, left out by gate (a): cap 11.8 %, delay 11.8 %, slew 14.4 % | `tclsh tests/all.tcl -file spice.test` (spice-5.1.magic) | no inverter of the C-only Magic netlist meets gate (a) at tt (clkinv_8 above; inv_1 delay 14.7 %, slew 11.7 %, issue 48's text): the netlist lacks the wiring resistance that the default netlist (magic_rc) has, whose library of the same sample maps; the design is not changed to avoid the missing cell |
 | issue/49/gate-a-unjudged | issue 49: gate (a) where the kit has no table to judge by, one bound per netlist, and the cases its tests miss | not built | `issues show 49` | issue 49 is not built yet |
 | issue/50/one-concern-a-folder | issue 50: folders that follow the namespaces, studies apart from the product, layers a test holds | not built | `issues show 50` | issue 50 is not built yet |
 | issue/26/checker | every Liberty entry type re-simulated by a checker with its own decks and measurement code, sharing nothing with engine/ and char/ (issue 26) | not built: docap's checks (checks/validate*.tcl, the probes) run through its own engine | `issues show 26` | issue 26 is not built yet: checks/verify/, its table per entry type in CI, planted faults per entry type (x2, x0.5, rise/fall swapped, sense swapped, setup/hold swapped, min for max), a case just past every gate's bound on each side, and the test of the spec's values are missing |

@@ -14,7 +14,7 @@ its values serve only as the reference in `compare`.
 ## Two commands on a fresh machine
 
 ```sh
-./run main    # characterise the eight sample cells at tt, write the Liberty views, compare with the kit
+./run main    # the mission's eight cells plus inv_1, nand2_1, buf_1 at tt: Liberty views, paths, Yosys, the kit
 ./run main -netlists magic_rc   # the same on the default netlist alone (Magic's extraction with wiring resistance)
 ./run test    # the test suite; last line "N passed, N failed"
 ./run main -corners all   # the same cells at every PVT corner (reports/corners.md)
@@ -23,7 +23,10 @@ its values serve only as the reference in `compare`.
 
 Each installs what is missing first (as root, `apt-get install
 --no-install-recommends tcllib tcllib-critcl tclx8.4 gnuplot-nox time`, each
-check run as a script file and repeated after the install). ngspice 45, OpenSTA (`sta`), `yosys` and `magic`
+check run as a script file and repeated after the install; while another
+apt-get or dpkg holds the dpkg lock it waits, up to 10 minutes: tried by
+holding the dpkg and apt list locks from another process for 15 s, not in
+CI). ngspice 45, OpenSTA (`sta`), `yosys` and `magic`
 come with the machine image and the kit is expected under `$PDK_ROOT`
 (default `/opt/pdk`). CI (`.ci/run`) runs `./run test` with an empty cache.
 All named Debian packages were served; `tcllib-critcl` is added for the C
@@ -62,13 +65,41 @@ made by `scripts/gaps_out.tcl`), (b)'s rows until the written grid meets
 it, and the targets (power, constraint picoseconds, windows) that are not
 met.
 
-Of the ten cells of `./run main`, gate (a) lets all 10 into the library of
-the default netlist (magic_rc) at tt on the kit's grid, 5 into the C-only
-Magic one and 5 into the plain one; over the sixteen shipped corners on the
-default netlist (every other grid point) 141 of 160 cell-corners, against
-92 on the C-only Magic netlist (`tclsh scripts/qualified.tcl` at the commit
-`reports/qualified.md` names, the table and the cells left out there, each
-left-out cell a row of `GAPS.md`).
+Which views are gated: gate (a) applies to the spice view alone, the
+library docap offers for sign-off and what `write_liberty` writes without
+`-view`. The closed-form views (`-view overlap`, `junction`, `sqlaw`,
+`idsat`) are the specification's study views: each is written with every
+characterised cell, its header lists each cell's class medians against
+the kit, and those errors are reported, not gated
+(`docap::qualify::study`); no command writes one by default. `./run main`
+times `tests/cases/path5s.v` under each closed-form view and under each
+netlist's spice view that holds its five cells, every arrival beside the
+same chain simulated by ngspice (`out/reports/paths.md`; in CI,
+`tests/path.test` path-7 for the views).
+
+Yosys maps `tests/cases/adder4.v` with every library `./run main` and
+`./run main -corners` write, and `tests/cases/alu16.v` with the one
+`./run library` writes; a library it cannot map fails the run, the message
+naming what the library lacks and the gate (a) errors that left those
+cells out (`docap::sta::mapcheck`). Yosys's `abc` runs ABC's `&nf`
+mapper, which needs a one-input inverter and a one-input buffer: without
+either it ends on signal 11 ("ABC failed with status B"), with the kit's
+own Liberty cut down to the same cells as with docap's. In CI,
+`tests/spice.test` maps the sample's libraries (every characterised cell,
+the library `write_liberty` writes, the four closed-form views) and copies
+with the inverter or the buffer taken out, which must fail naming it; the
+libraries other tests write to test one concern (a cell or two) are not
+mapped, as they hold no inverter, buffer and NAND2 together.
+
+Of the eleven cells of `./run main`, gate (a) lets all 11 into the library
+of the default netlist (magic_rc) at tt on the kit's grid, 6 into the
+C-only Magic one and 6 into the plain one (the run below). Over the sixteen
+shipped corners on the default netlist (every other grid point), of the ten
+cells without inv_1, `tclsh scripts/qualified.tcl` at e5fddb0 lets in 140
+of 160 cell-corners (`reports/qualified.md`: the table and the cells left
+out there, each left-out cell a row of `GAPS.md`); at cc137e7, before the
+wiring resistance inside the cells, 141, against 92 on the C-only Magic
+netlist.
 
 ## As a package
 
@@ -125,7 +156,9 @@ and 125 °C; `shipped`; `extra`; or names) characterises every corner in
 coroutines whose decks go to one ngspice pool together, and writes one
 Liberty per corner (`docap_sky130_fd_sc_hd__ss_n40C_1v60_spice_magic.lib`)
 with its `operating_conditions` and `nom_*`. `./run main -corners all`
-(scripts/corners.tcl) does it for the mission cells on both netlists, has
+(scripts/corners.tcl) does it for the mission cells (with nand2_1, buf_1
+and inv_1) on the three netlists (magic_rc, magic, spice; a library Yosys
+cannot map fails the run, as in `./run main`), has
 OpenSTA and Yosys read each file, compares each shipped corner with its own
 tables (gate (a): each file holds the cells that meet 25 % plain / 10 %
 Magic, and the library's medians must meet it too), reports derating against
@@ -667,22 +700,27 @@ failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
 
 ## What the mission run measured (tt, sky130_fd_sc_hd)
 
-From `./run main` (eight mission cells plus nand2_1 and buf_1, which ABC's
-liberty mapper needs: without a NAND2 and a buffer Yosys cannot map any design
-with the library): 16 min with an empty cache for both netlists, a pool of 4
-on this machine while six other characterisations shared its 8 cores (4 min
-12 s on 6 quiet cores before the power view was added). Reports: `reports/`.
+From `./run main` (the eight mission cells plus nand2_1, buf_1 and inv_1:
+ABC's liberty mapper needs a NAND2, a buffer and an inverter, see above),
+run at a32b982 with this README's changes to `scripts/main.tcl` and
+`lib/` (the commit that holds them is named in `reports/paths.md` and
+`reports/qualified.md`): 1556 s from an empty cache for the three
+netlists, a pool of 4 (`taskset -c 4-7`) while tests ran on the other 4
+cores; 41 s from a warm cache.
 
-Since gate (a) decides what is written (`./run main` at 131dc4d, from a
-warm cache): the plain library holds 5 of the 10 cells and the Magic one 4
-(a2bb2o_1, fa_1, nand2_1, buf_1; 5 since the length of diffusion, with
-mux2i_1: `reports/qualified.md`), and no inverter, so Yosys cannot map
-`tests/cases/adder4.v` with the Magic library alone (ABC: "failed with
-status B"); the overlap and junction views are written, the square-law and
-saturation-current views are not (none of their cells meets 25 %); the path
-under each view is timed only where the library holds its five cells, which
-at tt is none of them (out/reports/paths.md says so). The run ends with the
-qualified-count table (out/reports/qualified.md) and exits 0. The tables
+Gate (a) decides what is written: magic_rc holds all 11 cells, the C-only
+Magic library 6 (a2bb2o_1, mux2i_1, fa_1, nand2_1, buf_1, inv_1) and the
+plain one 6 (mux2i_1, xnor2_1, clkinv_8, nand2_1, buf_1, inv_1); the
+errors of the cells left out are in each file's header and in `GAPS.md`.
+The four closed-form views are written with all 11 cells of the plain
+netlist. Yosys maps `tests/cases/adder4.v` with each of the 7 libraries
+alone. OpenSTA times `tests/cases/path5s.v` under magic_rc's spice view
+and the four closed-form views, and `tests/cases/path4s.v` (inv_1,
+nand2_1, mux2i_1, buf_1) under the C-only Magic and the plain spice
+views, which lack path5s's nor3_4 and ebufn_2: every spice view's path is
+within 5 % of its chain run in ngspice (gate (c): 10 %), the overlap and
+junction views within 4.1 %, sqlaw within 27.3 % and idsat within 45.6 %
+(`reports/paths.md`, `reports/qualified.md`). The run exits 0. The tables
 below were measured before gate (a), on every characterised cell.
 
 Run: `tclsh scripts/main.tcl -netlists {spice magic magic_rc}` at commit 1eedac6
