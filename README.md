@@ -702,11 +702,10 @@ failure), `tests/cases/` inputs we wrote, `reports/` short committed reports.
 
 From `./run main` (the eight mission cells plus nand2_1, buf_1 and inv_1:
 ABC's liberty mapper needs a NAND2, a buffer and an inverter, see above),
-run at a32b982 with this README's changes to `scripts/main.tcl` and
-`lib/` (the commit that holds them is named in `reports/paths.md` and
-`reports/qualified.md`): 1556 s from an empty cache for the three
-netlists, a pool of 4 (`taskset -c 4-7`) while tests ran on the other 4
-cores; 41 s from a warm cache.
+`./run main -jobs 4` (`taskset -c 4-7`, tests running on the other 4
+cores): 1556 s from an empty cache for the three netlists on the tree
+committed as af3af76, and the same figures again from the cache at af3af76
+(`reports/paths.md` is that run's).
 
 Gate (a) decides what is written: magic_rc holds all 11 cells, the C-only
 Magic library 6 (a2bb2o_1, mux2i_1, fa_1, nand2_1, buf_1, inv_1) and the
