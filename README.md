@@ -29,6 +29,9 @@ holding the dpkg and apt list locks from another process for 15 s, not in
 CI). ngspice 45, OpenSTA (`sta`), `yosys` and `magic`
 come with the machine image and the kit is expected under `$PDK_ROOT`
 (default `/opt/pdk`). CI (`.ci/run`) runs `./run test` with an empty cache.
+`./run test` runs the test files as separate processes, as many at once as
+the cores it may use (`nproc`; `./run test -files N`), each file's output
+printed whole when it ends.
 All named Debian packages were served; `tcllib-critcl` is added for the C
 sha256 (pure-Tcl sha256 is ~400x slower on a deck), `tclx8.4` (TclX) for
 the signal trap that ends docap's ngspice runs on SIGINT/SIGTERM.
