@@ -13,6 +13,7 @@ it (issue 36). No release is cut while the list holds a row
 (`./run release`).
 | id | requirement | measured | command | reason |
 |---|---|---|---|---|
+| ci/two-cores-time | the specification's CI bound: `.ci/run` on a clean clone within 60 minutes on 2 cores (`taskset -c 0,1`) | 5454 s on this machine (Intel Xeon, 2.00 GHz), a clean clone at f684c43 with `DOCAP_CI_LIMIT=7200`, 593 passed, 0 failed; with the default limit of 3600 s a run at 0dd3306 (one test file at a time) was stopped after 25 of 35 files | `d=$(mktemp -d); git clone -q . $d/c; cd $d/c; HOME=$d taskset -c 0,1 bash .ci/run` | not met on this machine: design_power.test at 60d7a4f takes 951 s here against 384 s in the 2345 s CI run of 60d7a4f on an AMD EPYC machine, and the default netlist's runs take 1.42 times the CPU since e5fddb0; no test was removed or shortened to meet it, and .ci/run's limit stays 3600 s |
 | three_state/disable/five-cells | issue 33: the three_state_disable tables of ebufn_1, ebufn_2, einvp_1, einvn_1 and ebufn_8 against the kit's, median abs error per table <= 10 % (Magic) and 25 % (plain), tt | Magic: ebufn_8 15.8 % and 21.4 %, ebufn_1 cell_fall 17.9 %, einvn_1 cell_fall 12.6 % (the other six tables 1.7-8.9 %); plain: 8 of 10 tables 24.1-45.7 % (ebufn_2 cell_fall 14.6 %, einvp_1 cell_rise 24.1 %, met) | `tclsh scripts/three_state.tcl -netlist magic` and `-netlist spice` (reports/three_state.md) | ebufn_8: the C-only extraction's large-drive bias, its data arcs miss too (15.1 % delay, 33.9 % slew); ebufn_1's and einvn_1's cell_fall: the pull-up released first keeps 5-10 % of its current while the node inside its stack empties, and the 7.5 % point sits on that shoulder (studies/three_state_release/study.md); plain: the enable inverter's node carries no wiring capacitance, 0 to Z 27-44 % early at every held level and fraction tried. Only ebufn_2 is gated in CI (three_state.test) |
 | three_state/disable/corners | the release reading as close to the kit at ss and ff as at tt (issue 33, not gated) | ebufn_1 cell_fall 100.5 % at ss_n40C_1v60 and 39.5 % at ff_n40C_1v95 (3.2-21.4 % per table at tt; ebufn_2 3.1 and 7.6 % at ss, 10.5 and 18.4 % at ff), Magic | `tclsh studies/three_state_release/release.tcl -netlist magic -corner ss_n40C_1v60 -holds 0.5 -fractions {0.1 0.08 0.075 0.07}` (study.md) | the shoulder of the released pull-up's current moves with the corner: no fraction tried keeps every table within 10 % at tt, ss and ff. Not measured further (a release measure smooth across the shoulder) |
 | seq-gate-hold-unchecked | a clock gate's hold (hold_rising) checked by an independent deck from every history, as its setup is (tests/clockgate.test) | not built: the hold takes the same four histories (docap's values at (0,0) moved later by up to 4.2 ps: sdlclkp_1 SCE -39.3 -> -35.1 ps, GATE -34.8 -> -30.9 ps, dlclkp_1 GATE -36.3 -> -32.5 ps) but no independent deck checks it | `tclsh scripts/clockgate.tcl` (reports/clockgate.md) | tests/setup_check.tcl checks setups only |

@@ -879,13 +879,19 @@ resistance away, from every net or from the nets inside the cell, each
 refused by the extraction's check and, with the check removed, caught by
 the kit comparison; where the capacitors of a net inside a cell go, in
 `tests/rc_caps.test`; the kit-path check in `tests/kitpath.test`). On 2
-cores (`taskset -c 0,1 bash .ci/run`, a fresh clone at 60d7a4f, an empty
-`HOME`, this machine's AMD EPYC cores, the other cores running
-characterisations): 2345 s, 558 passed, 0 failed (design_power.test
-384 s, qualify.test 328 s, seq_history.test 233 s, seq_kit.test 223 s,
-sequential.test 192 s). Since extresist runs on every net (e5fddb0) the
-runs of the default netlist take more CPU (1.42 times on the 26 cells of
-reports/fidelity.md, section 11).
+cores (`taskset -c 0,1 bash .ci/run`, a fresh clone at f684c43, an empty
+`HOME`, `DOCAP_CI_LIMIT=7200`, this machine's Intel Xeon cores at 2.00
+GHz): 5454 s, 593 passed, 0 failed, two test files at a time
+(design_power.test 1757 s, qualify.test 1478 s, seq_kit.test 1041 s,
+seq_history.test 937 s, sequential.test 933 s, each sharing the two cores
+with another file). That is over the specification's 60 minutes, a row of
+`GAPS.md` (ci/two-cores-time): with `.ci/run`'s own limit (3600 s) a run
+at 0dd3306, one file at a time, was stopped after 25 of 35 files. On this
+machine design_power.test at 60d7a4f takes 951 s alone on 2 cores
+(`taskset -c 6,7`), against 384 s in the CI run of 60d7a4f on an AMD EPYC
+machine (2345 s, 558 passed); since extresist runs on every net (e5fddb0)
+the runs of the default netlist take more CPU (1.42 times on the 26 cells
+of reports/fidelity.md, section 11).
 The tests whose subject is not gate (a) (conditional groups,
 power, paths, unseen points) judge every characterised cell
 (`tests/common.tcl` studylib, the candidate gate (a) judges), so that a cell
