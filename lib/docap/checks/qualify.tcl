@@ -298,15 +298,7 @@ proc ::docap::qualify::write {kit view data path {failed {}} {extras {}}} {
     variable bypath
     set last [dict create]
     dict set bypath $path {}
-    variable serial
-    set cand $path.candidate[pid].[incr serial]
-    ::docap::liberty::write $kit $view $data $cand $failed
-    Append $cand $extras
-    if {[catch {judge $kit $cand} q opts]} {
-        file delete -force $cand
-        return -options $opts $q
-    }
-    file delete -force $cand
+    set q [Candidate $kit $view $data $path $failed $extras]
     set bound [dict get $q bound]
     set keep [dict create]
     set left [dict create]
@@ -334,6 +326,31 @@ proc ::docap::qualify::write {kit view data path {failed {}} {extras {}}} {
     dict set bypath $path $left
     dict for {c m} $left { ::docap::util::progress "left out of $path: $c: $m" }
     return $path
+}
+
+# docap::qualify::Candidate --
+#
+#	Every cell of data (and extras) written to a candidate file beside
+#	path and judged against the kit (docap::qualify::judge); the file
+#	is removed.
+#
+# Arguments:
+#	kit view data path failed extras	as docap::qualify::write
+#
+# Results:
+#	judge's verdict; judge's error, with no file left, when it fails.
+
+proc ::docap::qualify::Candidate {kit view data path failed {extras {}}} {
+    variable serial
+    set cand $path.candidate[pid].[incr serial]
+    ::docap::liberty::write $kit $view $data $cand $failed
+    Append $cand $extras
+    if {[catch {judge $kit $cand} q opts]} {
+        file delete -force $cand
+        return -options $opts $q
+    }
+    file delete -force $cand
+    return $q
 }
 
 # docap::qualify::Append --

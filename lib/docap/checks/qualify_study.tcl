@@ -30,19 +30,12 @@ namespace eval ::docap::qualify {
 proc ::docap::qualify::study {kit view data path {failed {}}} {
     variable last
     variable bypath
-    variable serial
     if {$view ni {overlap junction sqlaw idsat}} {
         return -code error "docap::qualify::study: \"$view\" is not a closed-form view (overlap, junction, sqlaw or idsat)"
     }
     set last [dict create]
     dict set bypath $path {}
-    set cand $path.candidate[pid].[incr serial]
-    ::docap::liberty::write $kit $view $data $cand $failed
-    if {[catch {judge $kit $cand} q opts]} {
-        file delete -force $cand
-        return -options $opts $q
-    }
-    file delete -force $cand
+    set q [Candidate $kit $view $data $path $failed]
     ::docap::liberty::write $kit $view $data $path $failed [StudyNote $kit $view $q]
     return $path
 }
