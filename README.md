@@ -889,7 +889,9 @@ with another file). That is over the specification's 60 minutes, a row of
 at 0dd3306, one file at a time, was stopped after 25 of 35 files. On this
 machine design_power.test at 60d7a4f takes 951 s alone on 2 cores
 (`taskset -c 6,7`), against 384 s in the CI run of 60d7a4f on an AMD EPYC
-machine (2345 s, 558 passed); since extresist runs on every net (e5fddb0)
+machine (2345 s, 558 passed). On this machine's 8 cores (no `taskset`,
+eight test files at a time) a clean clone at 995416a: 1462 s, 593 passed,
+0 failed. Since extresist runs on every net (e5fddb0)
 the runs of the default netlist take more CPU (1.42 times on the 26 cells
 of reports/fidelity.md, section 11).
 The tests whose subject is not gate (a) (conditional groups,
