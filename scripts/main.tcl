@@ -50,6 +50,7 @@ set notwritten {}
 set unmapped {}
 set mapped {}
 set pathmiss {}
+set pathjudged 0
 # the path timed under each library, OpenSTA against the same chain
 # simulated by ngspice (docap::path::check): tests/cases/path5s.v, or
 # under a spice view that lacks one of its cells tests/cases/path4s.v
@@ -88,7 +89,7 @@ foreach nl [dict get $o netlists] {
             lappend why "$d: [join $lacks {, }]"
         }
         if {$top eq ""} {
-            lappend paths [list $nl $view - [file tail $p] "not timed: left out by gate (a): [join $why {; }]"]
+            lappend paths [list $nl $view - [file tail $p] "not timed: cells not in the library (left out by gate (a) or not characterised): [join $why {; }]"]
             continue
         }
         set r [docap::path::check -liberty $p -wirecap 0 -verilog [file join $docap::home tests cases $top.v] \
@@ -97,6 +98,7 @@ foreach nl [dict get $o netlists] {
         # gate (c) on the spice view's path (the closed-form views'
         # errors are reported, not gated)
         if {$view eq "spice"} {
+            incr pathjudged
             set g [docap::qualify::paths $r]
             if {[dict get $g verdict] ne "met"} {
                 lappend pathmiss "$nl spice view, $top: gate (c) missed: [join [dict get $g missed] {; }]"
@@ -120,7 +122,7 @@ foreach r $paths {
 }
 if {[llength $pathmiss]} {
     append md "\nGate (c) (worst |error| of a timed path <= 10 %, the spice views only) missed:\n\n[join [lmap x $pathmiss {string cat "- " $x}] \n]\n"
-} elseif {[llength [lsearch -all -index 1 -exact [lsearch -all -inline -not -index 4 $paths "not timed*"] spice]]} {
+} elseif {$pathjudged} {
     append md "\nGate (c) (worst |error| of a timed path <= 10 %) is met on every spice view's path timed above.\n"
 } else {
     append md "\nGate (c) judged no path: no spice view holds the cells of either path.\n"
@@ -134,7 +136,7 @@ docap::util::write_atomic [file join [dict get $o reports] paths.md] $md
 set fail $pathmiss
 foreach nl [dict get $o netlists] {
     docap::kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt -netlist $nl
-    set bound [expr {$nl eq "spice" ? 0.25 : 0.10}]
+    set bound [dict get $docap::qualify::bounds $nl]
     set spice [lsearch -all -inline [dict get $written $nl] *_spice*.lib]
     set others [lsearch -all -inline -not [dict get $written $nl] *_spice*.lib]
     if {[catch {docap::compare -libs $spice -hist [file join [dict get $o reports] hist] \
